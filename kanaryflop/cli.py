@@ -1,0 +1,36 @@
+"""Command-line entry point: ``kanaryflop <command> --help``."""
+from __future__ import annotations
+
+import argparse
+import importlib
+import os
+import sys
+
+# command -> (module, help). Each module provides add_arguments(parser) and run(args) -> int.
+COMMANDS = {
+    "check-tools": ("kanaryflop.tools", "check that every external tool and the PDK are present"),
+    "validate": ("kanaryflop.spec", "validate the YAML cell specs"),
+    "characterise": ("kanaryflop.characterise.run", "measure P:N ratios and stack factors in ngspice"),
+    "bench-characterise": ("kanaryflop.characterise.benchmark",
+                           "time the 1.8 V characterisation of all corners"),
+    "build": ("kanaryflop.library", "generate every cell: schematic, GDS, .mag"),
+    "signoff": ("kanaryflop.verify.harness", "run the sign-off harness on built cells"),
+    "measure": ("kanaryflop.verify.measure", "measure rise/fall balance and compare with kit cells"),
+}
+
+
+def main(argv: list[str] | None = None) -> int:
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    parser = argparse.ArgumentParser(prog="kanaryflop", description=__doc__)
+    sub = parser.add_subparsers(dest="command", required=True)
+    for name, (module, help_text) in COMMANDS.items():
+        p = sub.add_parser(name, help=help_text, description=help_text)
+        p.set_defaults(_module=module)
+        mod = importlib.import_module(module)
+        mod.add_arguments(p)
+    args = parser.parse_args(argv)
+    return importlib.import_module(args._module).run(args) or 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

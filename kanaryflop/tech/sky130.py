@@ -1,0 +1,113 @@
+"""Every fact about the SKY130 process and the library frame, in one place.
+
+All lengths are integer nanometres (laygo2's unit here: 1 unit = 1 nm). Rule names follow the
+SKY130 periphery rule table (e.g. ``poly.2``) so a reader can check each number against the kit's
+documentation. Placers, routers, writers and checks read from here; nothing else types a rule in.
+"""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+# --- tool and kit locations -------------------------------------------------------------------
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = os.environ.get("PDK", "sky130A")
+KIT = PDK_ROOT / PDK
+KIT_LIB = "sky130_fd_sc_hd"
+KIT_GDS = KIT / "libs.ref" / KIT_LIB / "gds" / f"{KIT_LIB}.gds"
+KIT_SPICE = KIT / "libs.ref" / KIT_LIB / "spice" / f"{KIT_LIB}.spice"
+KIT_TECHLEF = KIT / "libs.ref" / KIT_LIB / "techlef" / f"{KIT_LIB}__nom.tlef"
+KIT_LEF = KIT / "libs.ref" / KIT_LIB / "lef" / f"{KIT_LIB}.lef"
+MAGICRC = KIT / "libs.tech" / "magic" / f"{PDK}.magicrc"
+KLAYOUT_DRC = KIT / "libs.tech" / "klayout" / "drc" / f"{PDK}_mr.drc"
+NETGEN_SETUP = KIT / "libs.tech" / "netgen" / f"{PDK}_setup.tcl"
+# Per-corner model library (libs.tech/ngspice). The combined library loads faster, but its ss
+# corner ran 12-17 % faster than the kit's ss Liberty on the same extracted cell, while the
+# per-corner models tracked the kit's Liberty within ~5 % (shared/notes/signoff-tools.md). The
+# library's figures are compared with the kit's, so they come from the models the kit agrees with.
+NGSPICE_LIB = KIT / "libs.tech" / "ngspice" / "sky130.lib.spice"
+NGSPICE_SPINIT = KIT / "libs.tech" / "ngspice" / "spinit"
+TAP_CELL = f"{KIT_LIB}__tapvpwrvgnd_1"
+
+LIBRARY = "kanaryflop"
+
+# --- devices ----------------------------------------------------------------------------------
+DEVICES = {
+    # name: (polarity, minimum L, minimum W, supply range in volts)
+    "nfet_01v8": ("n", 150, 360, (0.0, 1.95)),
+    "nfet_01v8_lvt": ("n", 150, 360, (0.0, 1.95)),
+    "pfet_01v8": ("p", 150, 420, (0.0, 1.95)),
+    "pfet_01v8_hvt": ("p", 150, 420, (0.0, 1.95)),
+}
+MIN_NFET_W = 360  # library invariant: nfets at least 0.36 um wide
+
+
+def model_name(device: str) -> str:
+    """The kit's full device name, as written in netlists (X-lines)."""
+    return f"sky130_fd_pr__{device}"
+
+
+# --- frame ------------------------------------------------------------------------------------
+SITE_NAME = "kanaryflop_dh"
+SITE_W = 460
+ROW_H = 2720
+CELL_H = 2 * ROW_H            # 5.44 um: two rows, the upper one mirrored
+RAIL_W = 480                  # met1 rails, centred on y = 0, ROW_H, CELL_H
+LI_RAIL_W = 170               # li1 rail under each met1 rail
+LI_PITCH_X = 460              # li1 vertical tracks at x = 230 + k * 460 (sky130_fd_sc_hd)
+LI_OFFSET_X = 230
+LI_PITCH_Y = 340              # horizontal tracks at y = 170 + k * 340 in each row
+LI_OFFSET_Y = 170
+M1_PITCH = 340
+
+# Layer map (GDS layer, datatype).
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon1": (66, 44),
+    "npc": (95, 20),
+    "li1": (67, 20),
+    "li1_pin": (67, 16),
+    "li1_label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_pin": (68, 16),
+    "met1_label": (68, 5),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "hvtp": (78, 44),
+    "lvtn": (125, 44),
+    "areaid_sc": (81, 4),
+    "prbndry": (235, 4),
+    "nwell_pin": (64, 16),
+    "nwell_label": (64, 5),
+    "pwell_pin": (122, 16),
+    "pwell_label": (64, 59),
+}
+
+# Implant and well bands of one sky130_fd_sc_hd row (measured from the kit's cells so that
+# abutment merges cleanly); y in the row's own frame, VGND at y=0 and VPWR at y=ROW_H.
+NWELL_Y0 = 1305               # nwell from here to above the VPWR rail
+NWELL_OVER = 190              # nwell and implants extend this far past the cell edge/rail
+NSDM_Y1 = 1015
+PSDM_Y0 = 1355
+HVTP_Y0 = 1250
+
+# --- design rules (nm) ------------------------------------------------------------------------
+R = {
+    "diff.width": 150, "diff.space": 270, "diff.edge": 135,     # half the spacing to the cell edge
+    "diff.poly_ext": 250,           # diff extension beyond a gate (source/drain length)
+    "poly.width": 150, "poly.space": 210, "poly.diff_ext": 130, "poly.diff_space": 75,
+    "licon.size": 170, "licon.space": 170, "licon.diff_enc": 40, "licon.diff_enc2": 60,
+    "licon.poly_enc": 50, "licon.poly_enc2": 80, "licon.gate_space": 55,
+    "licon.poly_diff_space": 190, "npc.licon_enc": 100, "npc.space": 270,
+    "li.width": 170, "li.space": 170, "li.licon_enc2": 80,
+    "mcon.size": 170, "mcon.space": 190, "m1.mcon_enc": 30, "m1.mcon_enc2": 60,
+    "m1.width": 140, "m1.space": 140,
+    "nwell.pdiff_enc": 180, "nwell.ndiff_space": 340,
+    "implant.enc": 125,
+}
