@@ -29,6 +29,11 @@ NGSPICE_LIB = KIT / "libs.tech" / "ngspice" / "sky130.lib.spice"
 NGSPICE_SPINIT = KIT / "libs.tech" / "ngspice" / "spinit"
 TAP_CELL = f"{KIT_LIB}__tapvpwrvgnd_1"
 
+# Process corners, and the temperature each is simulated at: the kit's Liberty naming
+# (sky130_fd_sc_hd__tt_025C_1v80, __ss_100C_1v60, __ff_n40C_1v95; sf/fs at 25 C).
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+CORNER_TEMPS = {"tt": 25.0, "ss": 100.0, "ff": -40.0, "sf": 25.0, "fs": 25.0}
+
 LIBRARY = "kanaryflop"
 
 # --- devices ----------------------------------------------------------------------------------
