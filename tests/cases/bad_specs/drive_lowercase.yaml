@@ -1,0 +1,8 @@
+# expect: field 'drives': unknown drive 'x2' (did you mean 'X2'?)
+name: badcell
+function: razor_ff
+drives: [X1, x2]
+supplies: [1.8]
+corners: [tt, ss]
+devices:
+  logic: {pull_up: pfet_01v8_hvt, pull_down: nfet_01v8}

@@ -1,0 +1,8 @@
+# expect: field 'name': duplicate cell name 'or4', already defined in
+name: or4
+function: razor_ff
+drives: [X1, X2]
+supplies: [1.8]
+corners: [tt, ss]
+devices:
+  logic: {pull_up: pfet_01v8_hvt, pull_down: nfet_01v8}

@@ -1,0 +1,9 @@
+# expect: field 'low_supply': expected true or false, got str 'yes please'
+name: badcell
+function: razor_ff
+drives: [X1, X2]
+supplies: [1.8]
+corners: [tt, ss]
+devices:
+  logic: {pull_up: pfet_01v8_hvt, pull_down: nfet_01v8}
+low_supply: yes please

@@ -1,0 +1,8 @@
+# expect: malformed YAML at line 7, column 8: expected ',' or ']'
+name: badcell
+function: razor_ff
+drives: [X1, X2]
+supplies: [1.8]
+corners: [tt, ss
+devices:
+  logic: {pull_up: pfet_01v8_hvt, pull_down: nfet_01v8}

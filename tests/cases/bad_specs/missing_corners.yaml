@@ -1,0 +1,7 @@
+# expect: field 'corners': missing required field
+name: badcell
+function: razor_ff
+drives: [X1, X2]
+supplies: [1.8]
+devices:
+  logic: {pull_up: pfet_01v8_hvt, pull_down: nfet_01v8}
