@@ -1,0 +1,88 @@
+"""Shared pieces of the sign-off checks: paths, check results, running tools, reading GDS."""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import time
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from kanaryflop.tech import sky130 as tech
+
+ROOT = Path(__file__).resolve().parents[2]
+BUILD = ROOT / "build"
+CELLS_DIR = BUILD / "cells"
+SIGNOFF_BUILD = BUILD / "signoff"
+REPORTS = ROOT / "reports" / "signoff"
+
+
+@dataclass
+class CheckResult:
+    """Outcome of one check of one cell. ``passed`` is False on any violation or tool failure."""
+    check: str
+    passed: bool
+    seconds: float = 0.0
+    summary: str = ""
+    details: dict = field(default_factory=dict)
+
+    def to_json(self) -> dict:
+        return asdict(self)
+
+
+@dataclass
+class CellInputs:
+    """Where a cell's views are: its GDS and its reference schematic (LVS)."""
+    cell: str
+    gds: Path
+    spice: Path
+
+    @classmethod
+    def from_build(cls, cell: str, cells_dir: Path = CELLS_DIR) -> "CellInputs":
+        d = Path(cells_dir) / cell
+        return cls(cell, d / f"{cell}.gds", d / f"{cell}.spice")
+
+
+def workdir(cell: str, check: str, base: Path = SIGNOFF_BUILD) -> Path:
+    """A clean scratch directory build/signoff/<cell>/<check>/."""
+    d = Path(base) / cell / check
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    return d
+
+
+def run_tool(cmd: list[str], cwd: Path, log: str, timeout: float = 600,
+             env: dict | None = None) -> subprocess.CompletedProcess:
+    """Run an external tool, stdout+stderr to ``cwd/log``; never raises on a non-zero exit."""
+    e = dict(os.environ)
+    e.setdefault("OMP_NUM_THREADS", "1")
+    if env:
+        e.update(env)
+    p = subprocess.run(cmd, cwd=cwd, env=e, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                       text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+    (Path(cwd) / log).write_text(p.stdout)
+    return p
+
+
+def magic(script: Path, cwd: Path, log: str = "magic.log", timeout: float = 600):
+    """Magic in batch mode with the kit's rc file (shared/notes/signoff-tools.md)."""
+    return run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(tech.MAGICRC), str(Path(script).resolve())],
+                    cwd, log, timeout)
+
+
+class Timer:
+    def __enter__(self):
+        self.t0 = time.perf_counter()
+        return self
+
+    def __exit__(self, *exc):
+        self.seconds = time.perf_counter() - self.t0
+
+
+def top_cell_name(gds: Path) -> str:
+    import gdstk
+    names = [c.name for c in gdstk.read_gds(str(gds)).top_level()]
+    if len(names) != 1:
+        raise ValueError(f"{gds}: expected one top cell, found {names}")
+    return names[0]
