@@ -33,6 +33,8 @@ TAP_CELL = f"{KIT_LIB}__tapvpwrvgnd_1"
 # (sky130_fd_sc_hd__tt_025C_1v80, __ss_100C_1v60, __ff_n40C_1v95; sf/fs at 25 C).
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 CORNER_TEMPS = {"tt": 25.0, "ss": 100.0, "ff": -40.0, "sf": 25.0, "fs": 25.0}
+# and the supply of each in the kit's Liberty names (volts)
+CORNER_VDD = {"tt": 1.80, "ss": 1.60, "ff": 1.95, "sf": 1.80, "fs": 1.80}
 
 LIBRARY = "kanaryflop"
 
