@@ -1,0 +1,185 @@
+"""Sign-off harness: every check on every built cell, one JSON report per cell and a summary.
+
+``kanaryflop signoff -j N [cells...]`` (default: every cell in build/cells). Each check reads the
+cell's GDS (and its reference schematic, for LVS), never the generator's data. Reports go to
+reports/signoff/<cell>.json and reports/signoff/summary.md; scratch files to build/signoff/<cell>/.
+"""
+from __future__ import annotations
+
+import json
+import multiprocessing as mp
+import sys
+import time
+import traceback
+from pathlib import Path
+
+from . import drc_klayout, drc_magic, invariants, lvs, pex_sim, wrappers, xor_kit
+from .common import CELLS_DIR, REPORTS, SIGNOFF_BUILD, CellInputs, CheckResult, workdir
+
+CHECKS = ("drc_magic", "drc_klayout", "lvs", "pex_sim", "invariants", "xor_kit")
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+
+
+def topology(cell: str):
+    """The cell's Topology from the library; the harness's own kit-derived test layout otherwise."""
+    from . import devcell
+    if cell == devcell.DEV_CELL:
+        return devcell.topology()
+    import kanaryflop.library as library
+    return library.topology(cell)
+
+
+def sim_vectors(topo):
+    """Test vectors: the topology's own sequence if it has one, else every input combination of
+    a combinational cell. None when neither exists (the check then fails: not verified)."""
+    seq = getattr(topo, "test_vectors", None)
+    if callable(seq):
+        return [v if isinstance(v, pex_sim.Vector) else pex_sim.Vector(*v) for v in seq()]
+    if topo.function and set(topo.function) == set(topo.outputs):
+        return pex_sim.combinational_vectors(topo)
+    return None
+
+
+def _guard(name: str, fn, *a, **kw) -> CheckResult:
+    t0 = time.perf_counter()
+    try:
+        return fn(*a, **kw)
+    except Exception as e:  # a crashing check is a failed check, with its traceback reported
+        return CheckResult(name, False, time.perf_counter() - t0, f"error: {e}",
+                           {"traceback": traceback.format_exc()})
+
+
+def _pex(inputs: CellInputs, work: Path) -> CheckResult:
+    topo = topology(inputs.cell)
+    vecs = sim_vectors(topo)
+    if vecs is None:
+        return CheckResult(pex_sim.NAME, False, 0.0,
+                           "no test vectors (sequential cell without a sequence): not verified")
+    return pex_sim.check(inputs.cell, inputs.gds, topo, work, vectors=vecs)
+
+
+def run_all(cell: str, cells_dir: Path = CELLS_DIR, reports: Path = REPORTS,
+            build: Path = SIGNOFF_BUILD, checks=CHECKS, inputs: CellInputs | None = None,
+            progress=None) -> dict:
+    """Run the checks on one cell; writes <reports>/<cell>.json and returns its content."""
+    inputs = inputs or CellInputs.from_build(cell, cells_dir)
+    t0 = time.perf_counter()
+    results: list[CheckResult] = []
+    layouts = None
+
+    def note(r: CheckResult):
+        results.append(r)
+        if progress:
+            progress(cell, r)
+
+    for name in checks:
+        work = workdir(cell, name, build)
+        if name in ("drc_magic", "drc_klayout"):
+            if layouts is None:
+                lw = workdir(cell, "wrappers", build)
+                layouts = _guard("wrappers", wrappers.build_all, inputs.gds, cell, lw)
+                if isinstance(layouts, CheckResult):
+                    note(layouts)
+                    continue
+            mod = drc_magic if name == "drc_magic" else drc_klayout
+            note(_guard(name, mod.check, cell, layouts, work))
+        elif name == "lvs":
+            note(_guard(name, lvs.check, cell, inputs.gds, inputs.spice, work))
+        elif name == "pex_sim":
+            note(_guard(name, _pex, inputs, work))
+        elif name == "invariants":
+            signals = [p for p in lvs.subckt_ports(inputs.spice, cell) if p not in SUPPLIES] \
+                if inputs.spice.exists() else None
+            note(_guard(name, invariants.check, cell, inputs.gds, signals))
+        elif name == "xor_kit":
+            note(_guard(name, xor_kit.check, cell, inputs.gds))
+        else:
+            raise ValueError(f"unknown check {name}")
+    report = {"cell": cell, "gds": str(inputs.gds), "spice": str(inputs.spice),
+              "passed": bool(results) and all(r.passed for r in results),
+              "seconds": round(time.perf_counter() - t0, 2),
+              "checks": {r.check: r.to_json() for r in results}}
+    reports = Path(reports)
+    reports.mkdir(parents=True, exist_ok=True)
+    (reports / f"{cell}.json").write_text(json.dumps(report, indent=1, default=str) + "\n")
+    return report
+
+
+def _print_progress(cell: str, r: CheckResult) -> None:
+    print(f"  {cell:32s} {r.check:12s} {'PASS' if r.passed else 'FAIL'} {r.seconds:6.1f} s  "
+          f"{r.summary}", flush=True)
+
+
+def _worker(job):
+    cell, cells_dir, reports, build = job
+    return run_all(cell, Path(cells_dir), Path(reports), Path(build), progress=_print_progress)
+
+
+def summary(reports: list[dict]) -> str:
+    lines = ["# Sign-off summary", "",
+             "Each entry: PASS/FAIL and the check's run time in seconds (one core). Details in "
+             "<cell>.json.", "",
+             "| cell | " + " | ".join(CHECKS) + " | total s | result |",
+             "|" + "---|" * (len(CHECKS) + 3)]
+    for rep in sorted(reports, key=lambda r: r["cell"]):
+        cells = []
+        for c in CHECKS:
+            r = rep["checks"].get(c)
+            cells.append("-" if r is None else
+                         f"{'PASS' if r['passed'] else 'FAIL'} {r['seconds']:.1f}")
+        lines.append(f"| {rep['cell']} | " + " | ".join(cells)
+                     + f" | {rep['seconds']:.1f} | {'PASS' if rep['passed'] else 'FAIL'} |")
+    failing = [rep for rep in reports if not rep["passed"]]
+    if failing:
+        lines += ["", "## Failures", ""]
+        for rep in sorted(failing, key=lambda r: r["cell"]):
+            for c, r in rep["checks"].items():
+                if not r["passed"]:
+                    lines.append(f"- {rep['cell']} {c}: {r['summary']}")
+    return "\n".join(lines) + "\n"
+
+
+def run_cells(cells: list[str], jobs: int = 1, cells_dir: Path = CELLS_DIR,
+              reports: Path = REPORTS, build: Path = SIGNOFF_BUILD) -> list[dict]:
+    work = [(c, str(cells_dir), str(reports), str(build)) for c in cells]
+    out = []
+    if jobs > 1 and len(cells) > 1:
+        with mp.get_context("spawn").Pool(min(jobs, len(cells))) as pool:
+            for i, rep in enumerate(pool.imap_unordered(_worker, work), 1):
+                out.append(rep)
+                print(f"[{i}/{len(cells)}] {rep['cell']}: {'PASS' if rep['passed'] else 'FAIL'} "
+                      f"({rep['seconds']:.1f} s)", flush=True)
+    else:
+        for i, job in enumerate(work, 1):
+            rep = _worker(job)
+            out.append(rep)
+            print(f"[{i}/{len(cells)}] {rep['cell']}: {'PASS' if rep['passed'] else 'FAIL'} "
+                  f"({rep['seconds']:.1f} s)", flush=True)
+    Path(reports).mkdir(parents=True, exist_ok=True)
+    (Path(reports) / "summary.md").write_text(summary(out))
+    return out
+
+
+def add_arguments(parser) -> None:
+    parser.add_argument("cells", nargs="*", help="cells to check (default: all in build/cells)")
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="cells checked in parallel")
+    parser.add_argument("--cells-dir", type=Path, default=CELLS_DIR,
+                        help="directory of built cells (<cell>/<cell>.gds and .spice)")
+    parser.add_argument("--reports", type=Path, default=REPORTS, help="report directory")
+
+
+def run(args) -> int:
+    cells = args.cells or sorted(p.name for p in Path(args.cells_dir).iterdir()
+                                 if (p / f"{p.name}.gds").exists()) \
+        if Path(args.cells_dir).is_dir() else args.cells
+    if not cells:
+        print(f"kanaryflop signoff: no cells in {args.cells_dir}", file=sys.stderr)
+        return 1
+    print(f"signoff: {len(cells)} cells, {args.jobs} jobs", flush=True)
+    reps = run_cells(cells, args.jobs, args.cells_dir, args.reports)
+    bad = [r["cell"] for r in reps if not r["passed"]]
+    print(f"signoff: {len(reps) - len(bad)}/{len(reps)} cells pass; summary in "
+          f"{Path(args.reports) / 'summary.md'}", flush=True)
+    if bad:
+        print(f"signoff: failing: {' '.join(sorted(bad))}", file=sys.stderr)
+    return 1 if bad else 0

@@ -1,0 +1,201 @@
+"""Check 4: parasitic extraction (C-only and R+C) simulated in ngspice at tt and ss.
+
+Both extracted netlists are instantiated in one deck per corner (the models load once, ~12 s),
+driven by the same piecewise-linear inputs. A test is a list of :class:`Vector`: from time ``t``
+the inputs hold ``inputs``; just before the next vector starts (``settle`` after ``t`` at the
+latest) each output in ``expect`` must be at full swing: >= 0.9*VDD for 1, <= 0.1*VDD for 0.
+Combinational cells get every input vector (Topology.evaluate); sequential cells pass their own
+sequences (clock edges are inputs like any other).
+"""
+from __future__ import annotations
+
+import itertools
+import re
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from kanaryflop.tech import sky130 as tech
+
+from .common import CheckResult, Timer, magic, run_tool
+from .lvs import add_body_labels
+
+NAME = "pex_sim"
+CORNERS = ("tt", "ss")
+PERIOD = 2e-9        # one vector per 2 ns
+SLEW = 50e-12        # input ramps
+C_LOAD = 5e-15       # on every output
+HIGH, LOW = 0.9, 0.1  # full swing, fraction of VDD
+MODES = ("c", "rc")
+
+_EXTRACT = {
+    "c": """\
+drc off
+gds read {gds}
+load {top}
+select top cell
+extract path {ext}
+extract all
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -p {ext} -o {out}
+quit -noprompt
+""",
+    # R+C route from shared/notes/signoff-tools.md
+    "rc": """\
+drc off
+gds read {gds}
+load {top}
+select top cell
+extract path {ext}
+extract all
+ext2sim labels on
+ext2sim -p {ext}
+extresist tolerance 10
+extresist all
+ext2spice extresist on
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -p {ext} -o {out}
+quit -noprompt
+""",
+}
+
+
+@dataclass
+class Vector:
+    t: float                      # seconds: inputs switch here
+    inputs: dict[str, int]
+    expect: dict[str, int] = field(default_factory=dict)
+
+
+def combinational_vectors(topology, period: float = PERIOD) -> list[Vector]:
+    """Every input combination, one per period, with the expected outputs."""
+    vecs = []
+    for k, bits in enumerate(itertools.product((0, 1), repeat=len(topology.inputs))):
+        ins = dict(zip(topology.inputs, bits))
+        vecs.append(Vector(k * period, ins, topology.evaluate(ins)))
+    return vecs
+
+
+def extract(gds: Path, cell: str, work: Path, mode: str) -> Path:
+    d = work / f"ext_{mode}"
+    d.mkdir(exist_ok=True)
+    out = work / f"{cell}.{mode}.spice"
+    script = work / f"extract_{mode}.tcl"
+    script.write_text(_EXTRACT[mode].format(gds=gds, top=cell, ext=d, out=out))
+    # ext2sim writes its .sim/.nodes into the current directory: run inside d
+    magic(script, d, f"extract_{mode}.log")
+    return out
+
+
+def _subckt(netlist: str, cell: str, new: str) -> tuple[str, list[str]]:
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", netlist, re.M | re.I)
+    if not m:
+        raise ValueError(f"no .subckt {cell} in the extracted netlist")
+    ports = m.group(1).split()
+    # Magic marks capacitors to a floating substrate node with a trailing "**FLOATING" remark,
+    # which ngspice reads as a parameter: make it a comment
+    netlist = re.sub(r"\s+\*\*FLOATING\s*$", "", netlist, flags=re.M)
+    netlist = re.sub(rf"^\.subckt\s+{re.escape(cell)}\b", f".subckt {new}", netlist, flags=re.M | re.I)
+    netlist = re.sub(rf"^\.ends\s+{re.escape(cell)}\b", f".ends {new}", netlist, flags=re.M | re.I)
+    return netlist, ports
+
+
+def _pwl(values: list[tuple[float, float]]) -> str:
+    return " ".join(f"{t:.4g} {v:.4g}" for t, v in values)
+
+
+def testbench(cell: str, netlists: dict[str, Path], vectors: list[Vector], inputs: list[str],
+              outputs: list[str], corner: str) -> tuple[str, list[tuple[str, str, int, int, float]]]:
+    """Deck text and the list of measurements (name, mode, vector index, expected, time)."""
+    vdd = tech.CORNER_VDD[corner]
+    lines = [f"* {cell} extracted, {corner}",
+             f'.lib "{tech.NGSPICE_LIB}" {corner}',
+             f".temp {tech.CORNER_TEMPS[corner]:g}",
+             ".option gmin=1e-15",
+             f"Vvpwr VPWR 0 {vdd}", "Vvgnd VGND 0 0"]
+    end = vectors[-1].t + PERIOD
+    for pin in inputs:
+        pts = []
+        for k, v in enumerate(vectors):
+            lvl = vdd * v.inputs[pin]
+            prev = vdd * vectors[k - 1].inputs[pin] if k else lvl
+            pts += [(v.t, prev), (v.t + SLEW, lvl)] if k else [(0.0, lvl)]
+        lines.append(f"Vin_{pin} {pin} 0 PWL({_pwl(pts)})")
+    meas = []
+    for mode, path in netlists.items():
+        sub = f"{cell}__{mode}"
+        text, ports = _subckt(path.read_text(), cell, sub)
+        lines.append(text)
+        conn = []
+        for p in ports:
+            if p in inputs or p in ("VPWR", "VGND"):
+                conn.append(p)
+            elif p == "VPB":           # bodies as tied by the taps in a placed row
+                conn.append("VPWR")
+            elif p == "VNB":
+                conn.append("VGND")
+            elif p in outputs:
+                conn.append(f"{p}_{mode}")
+            else:
+                conn.append(f"{mode}_nc_{p}")   # extra port: left open, LVS reports it
+        lines.append(f"X{mode} {' '.join(conn)} {sub}")
+        for o in outputs:
+            lines.append(f"Cload_{o}_{mode} {o}_{mode} 0 {C_LOAD:g}")
+    for k, v in enumerate(vectors):
+        t_chk = (vectors[k + 1].t if k + 1 < len(vectors) else end) - 0.05 * PERIOD
+        for o, e in v.expect.items():
+            for mode in netlists:
+                name = f"m_{mode}_{o}_{k}".lower()
+                lines.append(f".meas tran {name} find v({o}_{mode}) at={t_chk:.6g}")
+                meas.append((name, mode, k, e, t_chk, o))
+    lines += [f".tran 10p {end:.6g}", ".end"]
+    return "\n".join(lines) + "\n", meas
+
+
+def simulate(cell: str, netlists: dict[str, Path], vectors: list[Vector], inputs: list[str],
+             outputs: list[str], corner: str, work: Path) -> dict:
+    deck, meas = testbench(cell, netlists, vectors, inputs, outputs, corner)
+    d = work / corner
+    d.mkdir(exist_ok=True)
+    shutil.copy(tech.NGSPICE_SPINIT, d / ".spiceinit")
+    (d / "tb.spice").write_text(deck)
+    p = run_tool(["ngspice", "-b", "tb.spice"], d, "ngspice.log", env={"OMP_NUM_THREADS": "1"})
+    log = p.stdout
+    got = {m.group(1).lower(): float(m.group(2))
+           for m in re.finditer(r"^(m_\S+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
+    vdd = tech.CORNER_VDD[corner]
+    fails = []
+    for name, mode, k, e, t, o in meas:
+        v = got.get(name)
+        ok = v is not None and (v >= HIGH * vdd if e else v <= LOW * vdd)
+        if not ok:
+            fails.append({"extraction": mode, "vector": k, "inputs": vectors[k].inputs,
+                          "output": o, "expected": e, "volts": v, "t": t})
+    return {"ok": p.returncode == 0 and not fails and len(got) == len(meas),
+            "measurements": len(meas), "measured": len(got), "failures": fails[:20],
+            "n_failures": len(fails), "vdd": vdd, "exit": p.returncode}
+
+
+def check(cell: str, gds: Path, topology, work: Path, vectors: list[Vector] | None = None,
+          corners=CORNERS) -> CheckResult:
+    work = Path(work).resolve()
+    with Timer() as t:
+        lab = work / f"{cell}.gds"
+        add_body_labels(Path(gds).resolve(), cell, lab)
+        nets = {m: extract(lab, cell, work, m) for m in MODES}
+        missing = [m for m, p in nets.items() if not p.exists()]
+        if missing:
+            res = {"error": f"extraction wrote no netlist: {missing}"}
+        else:
+            if vectors is None:
+                vectors = combinational_vectors(topology)
+            res = {"vectors": len(vectors)}
+            for c in corners:
+                res[c] = simulate(cell, nets, vectors, topology.inputs, topology.outputs, c, work)
+    ok = "error" not in res and all(res[c]["ok"] for c in corners)
+    summ = res.get("error") or "; ".join(
+        f"{c}: {res[c]['measurements'] - res[c]['n_failures']}/{res[c]['measurements']} full swing"
+        for c in corners)
+    return CheckResult(NAME, ok, t.seconds, summ, res)
