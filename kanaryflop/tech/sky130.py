@@ -47,6 +47,11 @@ DEVICES = {
     "pfet_01v8_hvt": ("p", 150, 420, (0.0, 1.95)),
 }
 MIN_NFET_W = 360  # library invariant: nfets at least 0.36 um wide
+# Narrowest nfet the generator draws. Magic's sky130 extraction names a 0.36 um nfet
+# sky130_fd_pr__special_nfet_01v8 (the SRAM device), and the 0.36 um nfet_01v8 has no model bin
+# at L = 0.15 in the combined models: 0.42 um is the smallest logic nfet that extracts and
+# simulates as sky130_fd_pr__nfet_01v8.
+MIN_DRAWN_NFET_W = 420
 
 
 def model_name(device: str) -> str:

@@ -1,0 +1,81 @@
+"""Error-collect OR4: a NOR4 whose four-high pull-up is sized by the measured stack factor, then
+an inverter; X = A | B | C | D.
+
+Sizing (all from reports/characterise.json through :mod:`kanaryflop.sizing`): r = balanced P:N
+width ratio of an inverter, k4 = fitted pfet stack factor 1 + 3 alpha. The NOR4 nfets are the
+narrowest logic nfet (0.42 um, see tech.MIN_DRAWN_NFET_W); its pull-up is two parallel four-high chains of height H = r k4 0.42 / 2, so the
+NOR stage rises as fast as it falls. Every pfet of the cell has the height H (one diffusion strip);
+each inverter finger is H of pfet over H / r of nfet. X1 has one inverter finger, X2 two. With
+``naive=True`` sizing k4 is 4 (the textbook factor), which over-sizes the pull-up.
+"""
+from __future__ import annotations
+
+from kanaryflop.layout.stick import Island, OutputPin, Plan
+from kanaryflop.schematic.topology import Device, Topology
+from kanaryflop.tech import template as T
+from kanaryflop.tech import sky130 as tech
+
+FUNCTION = "error_or4"
+DRIVES = {"X1": 1, "X2": 2}
+INPUTS = ["A", "B", "C", "D"]
+
+
+def _snap(w: float) -> int:
+    return int(round(w / 10.0)) * 10
+
+
+def sizes(r: float, k4: float) -> dict[str, int]:
+    """Device widths (nm)."""
+    wn_nor = tech.MIN_DRAWN_NFET_W
+    h = _snap(r * k4 * wn_nor / 2)
+    wn_inv = _snap(h / r)
+    if h > T.P_MAX_W or wn_inv > T.NB_MAX_W or wn_inv < tech.MIN_DRAWN_NFET_W:
+        raise ValueError(f"or4: pfet {h} nm / inverter nfet {wn_inv} nm do not fit the template")
+    return {"p": h, "n_nor": wn_nor, "n_inv": wn_inv}
+
+
+def cell_name(drive: str) -> str:
+    return f"{tech.LIBRARY}__or4_{DRIVES[drive]}"
+
+
+def topology(drive: str, r: float, k4: float, pfet="pfet_01v8_hvt", nfet="nfet_01v8") -> Topology:
+    """The designer's schematic: NOR4 with parallel nfets and two series pull-up chains
+    (Y-A-B-C-D-VPWR and Y-B-A-D-C-VPWR), then an inverter of ``m`` fingers."""
+    z = sizes(r, k4)
+    m = DRIVES[drive]
+    t = Topology(cell_name(drive), INPUTS, ["X"], function={"X": "A or B or C or D"})
+    for a in INPUTS:
+        t.add(Device(f"MN{a}", nfet, "Y", a, "VGND", "VNB", z["n_nor"]))
+    for c, order in enumerate((["A", "B", "C", "D"], ["B", "A", "D", "C"])):
+        nodes = ["Y", f"p{c}1", f"p{c}2", f"p{c}3", "VPWR"]
+        for i, a in enumerate(order):
+            t.add(Device(f"MP{c}{a}", pfet, nodes[i], a, nodes[i + 1], "VPB", z["p"]))
+    for f in range(m):
+        t.add(Device(f"MPX{f}", pfet, "X", "Y", "VPWR", "VPB", z["p"]))
+        t.add(Device(f"MNX{f}", nfet, "X", "Y", "VGND", "VNB", z["n_inv"]))
+    return t
+
+
+def plan(drive: str, r: float, k4: float, pfet="pfet_01v8_hvt", nfet="nfet_01v8") -> Plan:
+    """Stick layout, columns left to right: inverter fingers (pfets in P, nfets in the top row
+    NT), then the two pull-up chains in P with the NOR nfets under the first chain in NB.
+
+        P : [X|VPWR] .. VPWR D . C . B . A Y B . A . D . C VPWR
+        NT: [X|VGND] .. VGND
+        NB:                  VGND D Y C VGND B Y A VGND
+    """
+    z = sizes(r, k4)
+    m = DRIVES[drive]
+    p_inv = [("VPWR" if (m - i) % 2 == 0 else "X") for i in range(m + 1)]
+    n_inv = ["VGND" if t == "VPWR" else t for t in p_inv]
+    chain1, chain2 = ["D", "C", "B", "A"], ["B", "A", "D", "C"]
+    p_terms = p_inv + [".p13", ".p12", ".p11", "Y", ".p01", ".p02", ".p03", "VPWR"]
+    islands = [
+        Island("P", 0, p_terms, ["Y"] * m + chain1 + chain2, z["p"]),
+        Island("NT", 0, n_inv, ["Y"] * m, z["n_inv"]),
+        Island("NB", m, ["VGND", "Y", "VGND", "Y", "VGND"], chain1, z["n_nor"]),
+    ]
+    bands = {j: ("B" if j % 2 == 0 else "T") for j in range(m + 8)}
+    outputs = [OutputPin("X", 0, "T")]
+    pin_column = {a: m + chain1.index(a) for a in INPUTS}
+    return Plan(cell_name(drive), m + 9, islands, bands, INPUTS, outputs, pfet, nfet, pin_column)

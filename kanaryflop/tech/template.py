@@ -1,0 +1,94 @@
+"""The double-height template: where each device region, gate band and routing row lies.
+
+A cell is 5.44 um high: bottom row (VGND at y=0, VPWR at 2.72) and a mirrored top row (VPWR at
+2.72, VGND at 5.44). Its regions, bottom to top:
+
+  NB  nfets of the bottom row          diff y in [235, 890]
+  B   gate band: poly contacts          licon y in [1125, 1295]
+  P   pfets, one tall region across the shared VPWR rail, diff y within [1485, 3955]
+  T   gate band of the top row (mirror of B)
+  NT  nfets of the top row (mirror of NB)
+
+Gates stand in columns at x = 690 + 460 j; source/drain contact columns at x = 460 (i + 1).
+Every number comes from the rules in :mod:`kanaryflop.tech.sky130`; this module derives the
+template from them and asserts the derivation, so a rule change that breaks the template fails
+loudly instead of emitting a bad layout.
+"""
+from __future__ import annotations
+
+from kanaryflop.tech import sky130 as tech
+
+R = tech.R
+H = tech.CELL_H
+X0 = tech.SITE_W                   # first source/drain column
+PITCH = tech.SITE_W                # contacted gate pitch = one site
+
+
+def mirror(y: int) -> int:
+    return H - y
+
+
+def sd_x(i: int) -> int:
+    return X0 + PITCH * i
+
+
+def gate_x(j: int) -> int:
+    return X0 + PITCH * j + PITCH // 2
+
+
+def cell_width(n_sd: int) -> int:
+    """Width of a cell whose last source/drain column has index n_sd - 1."""
+    return PITCH * (n_sd + 1)
+
+
+# --- nfet region of the bottom row --------------------------------------------------------------
+NB_Y0 = R["diff.edge"] + 100                           # 235: clear of the VGND li1 rail's contacts
+NB_Y1 = tech.NSDM_Y1 - R["implant.enc"]                # 890: nsdm must enclose ndiff
+assert NB_Y1 <= tech.NWELL_Y0 - R["nwell.ndiff_space"]
+NB_MAX_W = NB_Y1 - NB_Y0
+
+# --- gate band B ------------------------------------------------------------------------------
+P_Y0 = tech.NWELL_Y0 + R["nwell.pdiff_enc"]            # 1485: nwell encloses pdiff
+assert P_Y0 - R["implant.enc"] >= tech.PSDM_Y0
+B_LICON = (P_Y0 - R["licon.poly_diff_space"] - R["licon.size"],
+           P_Y0 - R["licon.poly_diff_space"])          # (1125, 1295)
+assert B_LICON[0] - NB_Y1 >= R["licon.poly_diff_space"]
+B_PAD_POLY = (B_LICON[0] - R["licon.poly_enc2"], B_LICON[1] + R["licon.poly_enc2"])
+B_PAD_LI = (B_LICON[0] - R["li.licon_enc2"], B_LICON[1] + R["li.licon_enc2"])
+B_NPC = (B_LICON[0] - R["npc.licon_enc"], B_LICON[1] + R["npc.licon_enc"])
+POLY_PAD_HALF_W = R["licon.size"] // 2 + R["licon.poly_enc"]    # 135
+assert 2 * POLY_PAD_HALF_W + R["poly.space"] > PITCH, "pads of adjacent gates must alternate bands"
+PIN_Y_B = 1190                                         # li1 track y = 170 + 3 * 340, inside the pad
+assert B_PAD_LI[0] + 85 <= PIN_Y_B <= B_PAD_LI[1] - 85
+
+# --- li1 strips on source/drain columns ---------------------------------------------------------
+LI_RAIL_TOP = tech.LI_RAIL_W // 2                       # 85
+NB_LI = (LI_RAIL_TOP + R["li.space"], B_PAD_LI[0] - R["li.space"])   # (255, 875)
+P_LI = (B_PAD_LI[1] + R["li.space"], mirror(B_PAD_LI[1] + R["li.space"]))  # (1545, 3895)
+P_Y1 = mirror(P_Y0)
+P_MAX_W = P_Y1 - P_Y0
+
+# --- met1 routing rows (centres) ---------------------------------------------------------------
+# A met1 node is the mcon pad: 290 wide (x) by 230 high (y); wires are 230 wide. Rows keep 140
+# from the rails and from each other.
+M1_NODE_W = R["mcon.size"] + 2 * R["m1.mcon_enc2"]      # 290 along x
+M1_NODE_H = R["mcon.size"] + 2 * R["m1.mcon_enc"]       # 230 along y
+M1_WIRE = M1_NODE_H
+M1_X_STEP = PITCH // 2                                  # nodes every 230 in x
+ROW_MIN = tech.RAIL_W // 2 + R["m1.space"] + M1_NODE_H // 2          # 495
+ROW_NB = ROW_MIN
+ROW_B = ROW_NB + 2 * (M1_NODE_H + R["m1.space"])                    # 1235: on the gate pads
+assert B_PAD_LI[0] + 85 <= ROW_B <= B_PAD_LI[1] - 85
+ROW_P0 = P_LI[0] + R["mcon.size"] // 2                               # 1630
+ROWS_BOTTOM = [ROW_NB, ROW_NB + M1_NODE_H + R["m1.space"], ROW_B, ROW_P0,
+               ROW_P0 + M1_NODE_H + R["m1.space"]]
+assert ROWS_BOTTOM[-1] + M1_NODE_H // 2 + R["m1.space"] <= tech.ROW_H - tech.RAIL_W // 2
+assert all(b - a >= M1_NODE_H + R["m1.space"] for a, b in zip(ROWS_BOTTOM, ROWS_BOTTOM[1:]))
+ROWS = ROWS_BOTTOM + [mirror(y) for y in reversed(ROWS_BOTTOM)]
+ROW_T = mirror(ROW_B)
+ROW_NT = mirror(ROW_NB)
+ROWS_P = [y for y in ROWS if P_LI[0] + 85 <= y <= P_LI[1] - 85]
+
+
+def band_rows(band: str) -> int:
+    return ROW_B if band == "B" else ROW_T
