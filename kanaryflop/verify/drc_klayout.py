@@ -33,6 +33,7 @@ def parse_lyrdb(path: Path) -> Counter:
 
 def run_one(gds: Path, top: str, work: Path) -> dict:
     work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
     report = work / f"{top}.lyrdb"
     report.unlink(missing_ok=True)
     p = run_tool(["klayout", "-b", "-r", str(tech.KLAYOUT_DRC), "-rd", f"input={Path(gds).resolve()}",

@@ -36,6 +36,7 @@ quit -noprompt
 def run_one(gds: Path, top: str, work: Path) -> dict:
     """Magic full-style DRC of one layout, flattened. Returns {'errors', 'rules', 'ok'}."""
     work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
     report = work / f"{top}.drc.txt"
     script = work / f"{top}.drc.tcl"
     script.write_text(_SCRIPT.format(gds=Path(gds).resolve(), top=top, report=report))

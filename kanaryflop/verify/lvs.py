@@ -114,6 +114,7 @@ def tie_reference(ref: str, cell: str, merged: dict[str, str]) -> str:
 
 def run_lvs(gds: Path, ref_spice: Path, cell: str, work: Path) -> dict:
     work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
     lab_gds = work / f"{cell}.gds"
     added = add_body_labels(Path(gds).resolve(), cell, lab_gds)
     lay = extract(lab_gds, cell, work)

@@ -181,6 +181,7 @@ def simulate(cell: str, netlists: dict[str, Path], vectors: list[Vector], inputs
 def check(cell: str, gds: Path, topology, work: Path, vectors: list[Vector] | None = None,
           corners=CORNERS) -> CheckResult:
     work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
     with Timer() as t:
         lab = work / f"{cell}.gds"
         add_body_labels(Path(gds).resolve(), cell, lab)
