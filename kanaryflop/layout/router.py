@@ -35,20 +35,19 @@ def _route_net(terms: list[set[Node]], owner: dict[Node, str], net: str, kmax: i
                     return False
         return True
 
-    tree: set[Node] = set(terms[0]) if len(terms[0]) == 1 else {min(terms[0])}
-    remaining = [t for t in terms[1:]]
-    # start from the candidate of the first terminal closest to the others
-    if len(terms[0]) > 1 and remaining:
-        others = [n for t in remaining for n in t]
-        tree = {min(terms[0], key=lambda a: min(abs(a[0] - b[0]) + abs(a[1] - b[1]) for b in others))}
-    for n in tree:
-        if not free(n):
-            raise RoutingError(f"{net}: terminal {n} blocked")
+    # Candidates of one terminal are joined by the terminal's own li1 (a strip or pad), so once
+    # a terminal is reached all its free candidates become sources; only nodes on a path are drawn.
+    tree: set[Node] = set()
+    sources: set[Node] = {n for n in terms[0] if free(n)}
+    remaining = list(terms[1:])
+    if not sources:
+        raise RoutingError(f"{net}: every candidate of terminal {sorted(terms[0])} is blocked")
     while remaining:
         targets = {n: i for i, t in enumerate(remaining) for n in t}
-        dist = {n: 0 for n in tree}
-        prev: dict[Node, Node | None] = {n: None for n in tree}
-        heap = [(0, n) for n in tree]
+        starts = sources | tree
+        dist = {n: 0 for n in starts}
+        prev: dict[Node, Node | None] = {n: None for n in starts}
+        heap = [(0, n) for n in starts]
         hit = None
         while heap:
             d, n = heapq.heappop(heap)
@@ -59,6 +58,8 @@ def _route_net(terms: list[set[Node]], owner: dict[Node, str], net: str, kmax: i
                 break
             k, r = n
             for m, c in (((k + 1, r), 1), ((k - 1, r), 1), ((k, r + 1), 3), ((k, r - 1), 3)):
+                if m[1] != r and 0 <= m[1] < nrows and _crosses_rail(r, m[1]):
+                    continue
                 if free(m) and d + c < dist.get(m, 1 << 30):
                     dist[m] = d + c
                     prev[m] = n
@@ -69,6 +70,7 @@ def _route_net(terms: list[set[Node]], owner: dict[Node, str], net: str, kmax: i
         while n is not None:
             tree.add(n)
             n = prev[n]
+        sources |= {m for m in remaining[targets[hit]] if free(m)}
         remaining.pop(targets[hit])
     return tree
 
@@ -101,12 +103,18 @@ def _orders(order: list[str]):
     yield from itertools.permutations(order)
 
 
+def _crosses_rail(r0: int, r1: int) -> bool:
+    """met1 cannot pass the shared VPWR rail between the two halves."""
+    lo, hi = sorted((T.ROWS[r0], T.ROWS[r1]))
+    return lo < T.tech.ROW_H < hi
+
+
 def edges(tree: set[Node]) -> list[tuple[Node, Node]]:
     """Grid edges between adjacent nodes of one tree."""
     out = []
     for k, r in tree:
         if (k + 1, r) in tree:
             out.append(((k, r), (k + 1, r)))
-        if (k, r + 1) in tree:
+        if (k, r + 1) in tree and not _crosses_rail(r, r + 1):
             out.append(((k, r), (k, r + 1)))
     return out
