@@ -14,6 +14,7 @@ COMMANDS = {
     "bench-characterise": ("kanaryflop.characterise.benchmark",
                            "time the 1.8 V characterisation of all corners"),
     "build": ("kanaryflop.library", "generate every cell: schematic, GDS, .mag"),
+    "views": ("kanaryflop.views.writer", "write (or --check) the LEF and CDL under lib/"),
     "signoff": ("kanaryflop.verify.harness", "run the sign-off harness on built cells"),
     "measure": ("kanaryflop.verify.measure", "measure rise/fall balance and compare with kit cells"),
 }

@@ -1,0 +1,133 @@
+"""The library: which cells exist (from the specs), and building each one's schematic and layout.
+
+``kanaryflop build`` writes, per cell, into build/cells/<cell>/: <cell>.spice (the schematic from
+the family's topology, used by LVS and the CDL), <cell>.gds (from the family's stick plan) and
+<cell>.mag (read back from the GDS by Magic).
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from kanaryflop import sizing, spec
+from kanaryflop.cells import or4
+from kanaryflop.layout.stick import realise
+from kanaryflop.tech import sky130 as tech
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+CELLS_DIR = BUILD / "cells"
+
+# function -> generator module (one per cell family, parameterised by drive)
+FAMILIES = {"error_or4": or4}
+
+
+@dataclass(frozen=True)
+class CellRef:
+    name: str
+    function: str
+    drive: str
+    spec: spec.CellSpec
+
+
+def cells(spec_paths=None) -> list[CellRef]:
+    """Every cell the specs ask for whose family has a generator, in spec order."""
+    out = []
+    for sp in spec.load_specs(spec_paths):
+        fam = FAMILIES.get(sp.function)
+        if fam is None:
+            continue
+        for d in sp.drives:
+            out.append(CellRef(fam.cell_name(d), sp.function, d, sp))
+    return out
+
+
+def unbuilt_families(spec_paths=None) -> list[str]:
+    return sorted({sp.function for sp in spec.load_specs(spec_paths)} - set(FAMILIES))
+
+
+def find(cell: str) -> CellRef:
+    for c in cells():
+        if c.name == cell:
+            return c
+    raise KeyError(f"no cell {cell!r} in the specs (known: {[c.name for c in cells()]})")
+
+
+def _sizing_args(ref: CellRef, naive: bool) -> dict:
+    pair = ref.spec.devices["logic"]
+    r = sizing.pn_ratio(corner="tt", supply=1.8, pair=pair.key)
+    k4 = sizing.stack_factor(pair.pull_up, 4, corner="tt", supply=1.8, naive=naive)
+    return {"r": r, "k4": k4, "pfet": pair.pull_up, "nfet": pair.pull_down}
+
+
+def topology(cell: str, naive: bool = False):
+    ref = find(cell)
+    fam = FAMILIES[ref.function]
+    return fam.topology(ref.drive, **_sizing_args(ref, naive))
+
+
+def build_cell(cell: str, outdir: Path | None = None, naive: bool = False) -> Path:
+    """Write the cell's schematic, GDS and .mag into outdir (default build/cells/<cell>)."""
+    ref = find(cell)
+    fam = FAMILIES[ref.function]
+    args = _sizing_args(ref, naive)
+    outdir = Path(outdir or CELLS_DIR / cell)
+    tmp = outdir.with_name(outdir.name + ".tmp")
+    shutil.rmtree(tmp, ignore_errors=True)
+    tmp.mkdir(parents=True)
+    (tmp / f"{cell}.spice").write_text(fam.topology(ref.drive, **args).spice())
+    realise(fam.plan(ref.drive, **args)).write_gds(tmp / f"{cell}.gds", cell)
+    write_mag(tmp / f"{cell}.gds", cell, tmp)
+    shutil.rmtree(outdir, ignore_errors=True)
+    tmp.rename(outdir)
+    return outdir
+
+
+def write_mag(gds: Path, cell: str, outdir: Path) -> Path:
+    """Magic reads the GDS and writes <cell>.mag beside it."""
+    script = outdir / "write_mag.tcl"
+    script.write_text(f"gds read {gds.resolve()}\nload {cell}\nsave {(outdir / cell).resolve()}\n"
+                      "quit -noprompt\n")
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(tech.MAGICRC), str(script)],
+                       cwd=outdir, capture_output=True, text=True, timeout=300)
+    mag = outdir / f"{cell}.mag"
+    if not mag.exists():
+        raise RuntimeError(f"magic wrote no {mag}:\n{p.stdout[-2000:]}\n{p.stderr[-2000:]}")
+    script.unlink()
+    return mag
+
+
+def _build_one(args):
+    cell, naive, outdir = args
+    t = time.time()
+    build_cell(cell, outdir, naive)
+    return cell, time.time() - t
+
+
+def add_arguments(parser) -> None:
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--naive-stack", action="store_true",
+                        help="size pull-up stacks with the textbook factor n instead of the "
+                             "measured one (into build/naive/, to show that it breaks balance)")
+
+
+def run(args) -> int:
+    names = args.cells or [c.name for c in cells()]
+    base = BUILD / "naive" if args.naive_stack else CELLS_DIR
+    missing = unbuilt_families()
+    if missing and not args.cells:
+        print(f"kanaryflop build: no generator yet for: {', '.join(missing)}", file=sys.stderr)
+    jobs = [(n, args.naive_stack, base / n) for n in names]
+    t0 = time.time()
+    with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as ex:
+        for i, (cell, dt) in enumerate(ex.map(_build_one, jobs), 1):
+            print(f"[{i}/{len(jobs)}] built {cell} in {dt:.1f} s", file=sys.stderr)
+    print(f"kanaryflop build: {len(jobs)} cells in {time.time() - t0:.1f} s -> {base}")
+    return 0

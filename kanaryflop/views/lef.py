@@ -1,0 +1,96 @@
+"""LEF view, read from the generated GDS: the library's SITE, and per cell its size, pins and OBS.
+
+Pin shapes are the li1 pin shapes (67/16) under each li1 label, the rails are the met1 pin shapes
+(68/16) under the VGND/VPWR labels, and the body pins VPB/VNB sit on nwell/pwell as in the kit's
+LEF. Everything else on li1 and met1 becomes OBS.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as db
+
+from kanaryflop.tech import sky130 as tech
+
+
+def site() -> str:
+    w, h = tech.SITE_W / 1000, tech.CELL_H / 1000
+    return (f"SITE {tech.SITE_NAME}\n  SYMMETRY Y ;\n  CLASS CORE ;\n"
+            f"  SIZE {w:.3f} BY {h:.3f} ;\nEND {tech.SITE_NAME}\n")
+
+
+def _region(ly, top, name):
+    return db.Region(top.begin_shapes_rec(ly.layer(*tech.LAYERS[name])))
+
+
+def _labels(ly, top, name):
+    out = []
+    for s in top.shapes(ly.layer(*tech.LAYERS[name])).each():
+        if s.is_text():
+            out.append((s.text.string, db.Point(s.text.x, s.text.y)))
+    return out
+
+
+def _shapes(region: db.Region, layer: str, indent: str) -> list[str]:
+    lines = [f"{indent}LAYER {layer} ;"]
+    for p in region.merged().each():
+        pts = [(pt.x / 1000, pt.y / 1000) for pt in p.each_point_hull()]
+        if p.is_box():
+            b = p.bbox()
+            lines.append(f"{indent}  RECT {b.left / 1000:.3f} {b.bottom / 1000:.3f} "
+                         f"{b.right / 1000:.3f} {b.top / 1000:.3f} ;")
+        else:
+            flat = " ".join(f"{x:.3f} {y:.3f}" for x, y in pts)
+            lines.append(f"{indent}  POLYGON {flat} ;")
+    return lines
+
+
+def cell_lef(gds: Path, cell: str, inputs: list[str], outputs: list[str],
+             antenna: dict[str, tuple[str, float]] | None = None) -> str:
+    """The MACRO of one cell. ``antenna`` maps a pin to ("gate"|"diff", area um2)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    bnd = _region(ly, top, "prbndry").bbox()
+    li_pin = _region(ly, top, "li1_pin")
+    m1_pin = _region(ly, top, "met1_pin")
+    out = [f"MACRO {cell}", "  CLASS CORE ;", "  ORIGIN 0.000 0.000 ;",
+           f"  FOREIGN {cell} ;", f"  SIZE {bnd.width() / 1000:.3f} BY {bnd.height() / 1000:.3f} ;",
+           "  SYMMETRY X Y ;", f"  SITE {tech.SITE_NAME} ;"]
+    used_li = db.Region()
+    for name, pt in _labels(ly, top, "li1_label"):
+        if name not in inputs + outputs:
+            raise ValueError(f"{cell}: label {name} is not a pin of the cell")
+        shapes = db.Region([p for p in li_pin.each() if p.inside(pt) or p.bbox().contains(pt)])
+        if shapes.is_empty():
+            raise ValueError(f"{cell}: label {name} has no li1 pin shape under it")
+        used_li += shapes
+        direction = "INPUT" if name in inputs else "OUTPUT"
+        out += [f"  PIN {name}", f"    DIRECTION {direction} ;", "    USE SIGNAL ;"]
+        if antenna and name in antenna:
+            kind, area = antenna[name]
+            key = "ANTENNAGATEAREA" if kind == "gate" else "ANTENNADIFFAREA"
+            out.append(f"    {key} {area:.6f} ;")
+        out += ["    PORT"] + _shapes(shapes, "li1", "      ") + ["    END", f"  END {name}"]
+    for name, use in (("VGND", "GROUND"), ("VPWR", "POWER")):
+        pts = [pt for n, pt in _labels(ly, top, "met1_label") if n == name]
+        shapes = db.Region([p for p in m1_pin.each() if any(p.bbox().contains(pt) for pt in pts)])
+        if shapes.is_empty():
+            raise ValueError(f"{cell}: no met1 rail labelled {name}")
+        out += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    SHAPE ABUTMENT ;",
+                "    PORT"] + _shapes(shapes, "met1", "      ") + ["    END", f"  END {name}"]
+    for name, layer, use in (("VPB", "nwell", "POWER"), ("VNB", "pwell", "GROUND")):
+        pin = _region(ly, top, "nwell_pin" if layer == "nwell" else "pwell_pin")
+        out += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT"] \
+            + _shapes(pin, layer, "      ") + ["    END", f"  END {name}"]
+    obs_li = _region(ly, top, "li1") - used_li
+    obs_m1 = _region(ly, top, "met1") - m1_pin
+    out += ["  OBS"] + _shapes(obs_li, "li1", "    ") + _shapes(obs_m1, "met1", "    ")
+    out += ["  END", f"END {cell}"]
+    return "\n".join(out) + "\n"
+
+
+def library_lef(macros: list[str]) -> str:
+    head = ['VERSION 5.7 ;', 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;',
+            'UNITS', '  DATABASE MICRONS 1000 ;', 'END UNITS', '']
+    return "\n".join(head) + site() + "\n" + "\n".join(macros) + "END LIBRARY\n"
