@@ -1,4 +1,5 @@
-# kanaryflop: `make` builds the whole library, `make test` runs the tests.
+# kanaryflop: `make` builds the whole library (characterisation, cells, views, sign-off, reports);
+# `make test` rebuilds every cell from source and runs the tests.
 SHELL := /bin/bash
 PY    ?= python3.11
 VENV  := .venv
@@ -6,12 +7,12 @@ BIN   := $(VENV)/bin
 JOBS  ?= $(shell nproc)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv tools characterise cells signoff test clean
+.PHONY: all venv tools characterise cells views signoff measure test clean
 
-all: venv tools characterise cells signoff
+all: tools characterise cells views signoff measure
 
 $(BIN)/kanaryflop: pyproject.toml
-	@command -v $(PY) >/dev/null || PY=python3; $${PY:-$(PY)} -m venv $(VENV) || python3 -m venv $(VENV)
+	@if command -v $(PY) >/dev/null; then $(PY) -m venv $(VENV); else python3 -m venv $(VENV); fi
 	$(BIN)/pip install -q -e '.[test]'
 	@touch $@
 
@@ -26,10 +27,16 @@ characterise: venv
 cells: venv
 	$(BIN)/kanaryflop build -j $(JOBS)
 
-signoff: venv
+views: cells
+	$(BIN)/kanaryflop views
+
+signoff: cells
 	$(BIN)/kanaryflop signoff -j $(JOBS)
 
-test: venv tools
+measure: cells
+	$(BIN)/kanaryflop measure
+
+test: tools cells
 	$(BIN)/pytest -q -n $(JOBS) tests
 
 clean:
