@@ -125,3 +125,90 @@ def cut_schematic_node(spice: Path, cell: str, out: Path) -> dict:
     Path(out).write_text("\n".join(lines) + "\n")
     return {"fault": "schematic node cut", "net": net, "device": f[0],
             "terminal": "dgsb"[j - 1], "new_net": f"{net}_cut"}
+
+
+# --- invariant faults ---------------------------------------------------------------------------
+
+def _replace(ly, top, name: str, region) -> None:
+    idx = _layer(ly, name)
+    top.shapes(idx).clear()
+    top.shapes(idx).insert(region)
+
+
+def shift_rail(gds: Path, cell: str, out: Path, cut: int = 40) -> dict:
+    """Trim ``cut`` nm off the bottom edge of the VGND rail at y = 0 (rail narrower, off centre)."""
+    import klayout.db as db
+    ly, top = _flat(gds, cell)
+    half = tech.RAIL_W // 2
+    box = db.Region(db.Box(-10**6, -half, 10**6, -half + cut))
+    for name in ("met1", "met1_pin"):
+        r = db.Region(top.begin_shapes_rec(_layer(ly, name)))
+        _replace(ly, top, name, r - box)
+    ly.write(str(out))
+    return {"fault": "rail narrowed", "cut_nm": cut}
+
+
+def narrow_nfet(gds: Path, cell: str, out: Path, target: int = tech.MIN_NFET_W - 40) -> dict:
+    """Cut diff beside one nfet gate so that the gate becomes ``target`` nm wide."""
+    import klayout.db as db
+    ly, top = _flat(gds, cell)
+    reg = {n: db.Region(top.begin_shapes_rec(_layer(ly, n))).merged()
+           for n in ("poly", "diff", "nsdm", "nwell")}
+    gates = (reg["poly"] & reg["diff"] & reg["nsdm"]) - reg["nwell"]
+    for g in gates.each():
+        b = g.bbox()
+        # the gate's width runs along the poly: the side that lies on poly edges
+        on_poly = db.Region(g).edges() & reg["poly"].edges()
+        vertical = all(e.dx() == 0 for e in on_poly.each())
+        w = b.height() if vertical else b.width()
+        if w <= target:
+            continue
+        d = w - target
+        if vertical:   # trim diff above the gate's top end, across the whole source/drain
+            cutbox = db.Box(b.left - 1000, b.top - d, b.right + 1000, b.top + 10)
+        else:
+            cutbox = db.Box(b.right - d, b.bottom - 1000, b.right + 10, b.top + 1000)
+        _replace(ly, top, "diff", reg["diff"] - db.Region(cutbox))
+        ly.write(str(out))
+        return {"fault": "nfet narrowed", "from_nm": w, "to_nm": target,
+                "at_um": [b.center().x / 1e3, b.center().y / 1e3]}
+    raise ValueError(f"{cell}: no nfet wider than {target} nm")
+
+
+def move_pin_off_track(gds: Path, cell: str, out: Path, dx: int = tech.LI_PITCH_X // 4) -> dict:
+    """Move the first li1 pin shape and its label by ``dx`` nm along x, off the track grid."""
+    import klayout.db as db
+    ly, top = _flat(gds, cell)
+    pin = _layer(ly, "li1_pin")
+    shapes = list(top.shapes(pin).each())
+    if not shapes:
+        raise ValueError(f"{cell}: no li1 pin shapes")
+    s = shapes[0]
+    b = s.bbox()
+    s.transform(db.Trans(dx, 0))
+    lab = _layer(ly, "li1_label")
+    for t in top.shapes(lab).each():
+        if t.is_text() and b.contains(db.Point(t.text.x, t.text.y)):
+            t.transform(db.Trans(dx, 0))
+    ly.write(str(out))
+    return {"fault": "pin moved", "dx_nm": dx, "from_um": [b.left / 1e3, b.bottom / 1e3]}
+
+
+def wrong_height(gds: Path, cell: str, out: Path, height: int = tech.CELL_H - tech.SITE_W) -> dict:
+    """Draw a prBoundary (235/4) of the wrong height over the cell's width."""
+    import klayout.db as db
+    ly, top = _flat(gds, cell)
+    sc = db.Region(top.begin_shapes_rec(_layer(ly, "areaid_sc")))
+    b = sc.bbox()
+    top.shapes(_layer(ly, "prbndry")).insert(db.Box(b.left, b.bottom, b.right, b.bottom + height))
+    ly.write(str(out))
+    return {"fault": "prBoundary height", "height_nm": height}
+
+
+def add_shape(gds: Path, cell: str, out: Path, layer: str, box_nm: tuple[int, int, int, int]) -> dict:
+    """Add one rectangle on ``layer`` (e.g. to make a kit copy differ from the kit)."""
+    import klayout.db as db
+    ly, top = _flat(gds, cell)
+    top.shapes(_layer(ly, layer)).insert(db.Box(*box_nm))
+    ly.write(str(out))
+    return {"fault": "shape added", "layer": layer, "box_nm": list(box_nm)}
