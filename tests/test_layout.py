@@ -1,0 +1,75 @@
+"""The stick-plan generator refuses plans that would break a rule, and its router keeps met1
+off the shared VPWR rail."""
+import pytest
+
+from kanaryflop.cells import or4
+from kanaryflop.layout import router, stick
+from kanaryflop.layout.stick import Island, OutputPin, Plan, PlanError
+from kanaryflop.tech import sky130 as tech
+from kanaryflop.tech import template as T
+
+
+def _inv(bands, w_n=420, w_p=1000):
+    return Plan("t_inv", 2, [Island("P", 0, ["VPWR", "X"], ["A"], w_p),
+                             Island("NB", 0, ["VGND", "X"], ["A"], w_n)],
+                bands, ["A"], [OutputPin("X", 0, "T" if bands[0] == "B" else "B")])
+
+
+def test_inverter_plan_realises_with_pins_and_frame():
+    s = stick.realise(_inv({0: "B"}))
+    labels = {t for _, t, _, _ in s.labels}
+    assert {"A", "X", "VGND", "VPWR", "VPB", "VNB"} <= labels
+    assert s.rects["areaid_sc"][0].y1 == tech.CELL_H
+    assert s.rects["prbndry"][0].x1 % tech.SITE_W == 0
+    # every pin label sits on a li1 track
+    for layer, _, x, y in s.labels:
+        if layer == "li1_label":
+            assert (x - tech.LI_OFFSET_X) % tech.LI_PITCH_X == 0
+            assert (y - tech.LI_OFFSET_Y) % tech.LI_PITCH_Y == 0
+
+
+def test_adjacent_pads_in_one_band_are_refused():
+    p = Plan("t", 3, [Island("NB", 0, ["VGND", "X", "VGND"], ["A", "A"], 420)],
+             {0: "B", 1: "B"}, ["A"], [])
+    with pytest.raises(PlanError, match="both contact in band B"):
+        stick.realise(p)
+
+
+def test_nfet_below_drawable_minimum_is_refused():
+    with pytest.raises(PlanError, match="outside"):
+        Island("NB", 0, ["VGND", "X"], ["A"], 300)
+
+
+def test_poly_beside_foreign_diffusion_is_refused():
+    # column 1 gates only NT but contacts in band B: its poly passes 30 nm from the P island
+    p = Plan("t", 3, [Island("P", 0, ["VPWR", "X"], ["A"], 1000),
+                      Island("NT", 1, ["VGND", "X"], ["B"], 420)],
+             {0: "T", 1: "B"}, ["A", "B"], [])
+    with pytest.raises(PlanError, match="too close"):
+        stick.realise(p)
+
+
+def test_router_never_crosses_the_vpwr_rail():
+    low = T.ROWS.index(T.ROWS_BOTTOM[-1])
+    nets = {"N": [{(3, 0)}, {(3, low + 1)}]}
+    with pytest.raises(router.RoutingError):
+        router.route(nets, kmax=10)
+
+
+def test_router_keeps_nets_apart():
+    nets = {"A": [{(2, 0)}, {(8, 0)}], "B": [{(4, 1)}, {(4, 2)}]}
+    trees = router.route(nets, kmax=12)
+    for (ka, ra) in trees["A"]:
+        for (kb, rb) in trees["B"]:
+            assert ra != rb or abs(ka - kb) >= 2
+
+
+@pytest.mark.parametrize("drive", ["X1", "X2"])
+def test_or4_plan_devices_match_its_topology(drive):
+    """The plan and the schematic are written separately; LVS checks them on the layout, this
+    checks the device count and sizes before any tool runs."""
+    r, k4 = 2.5, 3.0
+    topo = or4.topology(drive, r, k4)
+    drawn = stick.devices(or4.plan(drive, r, k4))
+    assert sorted(d[5] for d in drawn) == sorted(d.w for d in topo.devices)
+    assert len(drawn) == len(topo.devices)
