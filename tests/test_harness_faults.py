@@ -25,11 +25,13 @@ def _library():
 
 
 def _first_cell(lib) -> str:
-    for attr in ("CELLS", "cells", "cell_names", "all_cells"):
+    """The first cell the library lists (CellRef.name or a plain name)."""
+    for attr in ("cells", "CELLS"):
         v = getattr(lib, attr, None)
         v = v() if callable(v) else v
         if v:
-            return sorted(v)[0] if not isinstance(v, (list, tuple)) else v[0]
+            first = list(v)[0]
+            return getattr(first, "name", first)
     raise RuntimeError("kanaryflop.library has build_cell but no cell list: set KANARYFLOP_TEST_CELL")
 
 

@@ -183,3 +183,10 @@ def run(args) -> int:
     if bad:
         print(f"signoff: failing: {' '.join(sorted(bad))}", file=sys.stderr)
     return 1 if bad else 0
+
+
+if __name__ == "__main__":   # python -m kanaryflop.verify.harness [-j N] [cells...]
+    import argparse
+    ap = argparse.ArgumentParser(prog="kanaryflop signoff", description=__doc__)
+    add_arguments(ap)
+    sys.exit(run(ap.parse_args()))

@@ -178,6 +178,17 @@ def simulate(cell: str, netlists: dict[str, Path], vectors: list[Vector], inputs
             "n_failures": len(fails), "vdd": vdd, "exit": p.returncode}
 
 
+def _census(netlist: Path) -> dict:
+    """Devices, resistors and capacitors in an extracted netlist (R+C must have resistors)."""
+    n = {"devices": 0, "resistors": 0, "capacitors": 0}
+    for line in netlist.read_text().splitlines():
+        c = line[:1].upper()
+        key = {"X": "devices", "M": "devices", "R": "resistors", "C": "capacitors"}.get(c)
+        if key:
+            n[key] += 1
+    return n
+
+
 def check(cell: str, gds: Path, topology, work: Path, vectors: list[Vector] | None = None,
           corners=CORNERS) -> CheckResult:
     work = Path(work).resolve()
@@ -192,10 +203,12 @@ def check(cell: str, gds: Path, topology, work: Path, vectors: list[Vector] | No
         else:
             if vectors is None:
                 vectors = combinational_vectors(topology)
-            res = {"vectors": len(vectors)}
+            res = {"vectors": len(vectors), "extracted": {m: _census(p) for m, p in nets.items()}}
             for c in corners:
                 res[c] = simulate(cell, nets, vectors, topology.inputs, topology.outputs, c, work)
     ok = "error" not in res and all(res[c]["ok"] for c in corners)
+    if ok and not (res["extracted"]["rc"]["resistors"] and res["extracted"]["c"]["capacitors"]):
+        ok, res["error"] = False, f"parasitics missing from the extraction: {res['extracted']}"
     summ = res.get("error") or "; ".join(
         f"{c}: {res[c]['measurements'] - res[c]['n_failures']}/{res[c]['measurements']} full swing"
         for c in corners)
