@@ -1,9 +1,9 @@
 """Fault tests of the sign-off harness: each injected fault must fail its check, and the
 unmodified cell must pass the same check.
 
-The cell under test comes from ``kanaryflop.library.build_cell(cell, outdir)`` when the library
-provides it (cell: $KANARYFLOP_TEST_CELL, else the library's first cell); until then from the
-harness's kit-derived double-height test layout (kanaryflop.verify.devcell).
+Two cells under test: one from ``kanaryflop.library.build_cell(cell, outdir)`` (cell:
+$KANARYFLOP_TEST_CELL, else the library's first cell; skipped only while build_cell does not
+exist), and the harness's kit-derived double-height test layout (kanaryflop.verify.devcell).
 """
 from __future__ import annotations
 
@@ -35,11 +35,15 @@ def _first_cell(lib) -> str:
     raise RuntimeError("kanaryflop.library has build_cell but no cell list: set KANARYFLOP_TEST_CELL")
 
 
-@pytest.fixture(scope="module")
-def cell(tmp_path_factory) -> CellInputs:
+@pytest.fixture(scope="module", params=["library", "kitdev"])
+def cell(request, tmp_path_factory) -> CellInputs:
+    """A library cell from build_cell when the library has it; and always the kit-derived test
+    layout, so the harness's own mechanics are covered even before the library builds."""
     out = tmp_path_factory.mktemp("cell")
     lib = _library()
-    if lib is not None and hasattr(lib, "build_cell"):
+    if request.param == "library":
+        if lib is None or not hasattr(lib, "build_cell"):
+            pytest.skip("kanaryflop.library.build_cell does not exist yet")
         name = os.environ.get("KANARYFLOP_TEST_CELL") or _first_cell(lib)
         lib.build_cell(name, out)
         gds = next(out.rglob(f"{name}.gds"))

@@ -107,35 +107,63 @@ def tapped(cell_gds: Path, cell: str, out: Path) -> str:
 
 
 def array(cell_gds: Path, cell: str, out: Path) -> str:
-    """Abutment array. Rows 0-1: [tap kit kit] cell, cell, cell(MY) [kit kit tap], with inv_1 and
-    dfxtp_1 on both sides in both rows (directly adjacent: inv_1 bottom-left and top-right,
-    dfxtp_1 top-left and bottom-right). Rows 2-3: the cell stacked on itself sharing the VGND rail
-    at y = 5.44 (copy MX, origin y = 10.88), also R180 beside it, between taps."""
+    """Abutment array: groups side by side, each between tap cells in both rows (taps also keep
+    every diffusion within the latch-up tap distance, as a placer would):
+      A: bottom row inv_1 | cell | dfxtp_1, top row dfxtp_1 | cell | inv_1;
+      B: bottom row dfxtp_1 | cell | inv_1, top row inv_1 | cell | dfxtp_1
+         (so each kit cell is directly beside the cell on both sides, in both rows; kit cells R0
+         in the bottom row, MX in the top row);
+      C1: cell | cell (R0 beside R0); C2: cell | cell MY (right edges facing);
+      C3: cell MY | cell (left edges facing);
+      on top of C2, sharing the VGND rail at y = 5.44: the cell mirrored in Y (MX, origin y = 10.88)
+      and beside it its R180 copy, between taps (rows 2 and 3).
+    Returns the top cell's name."""
     import gdstk
     dut, k = _sources(cell_gds, cell)
     name = f"{cell}__array"
     top = gdstk.Cell(name)
     p = _Placer(top)
     tw, cw = _width(k[TAP]), _width(dut)
-    # left of the cluster: bottom row ...dff, inv | ; top row ...inv, dff |
-    for row, seq in ((0, (TAP, DFF, INV)), (1, (TAP, INV, DFF))):
-        x = -sum(_width(k[n]) for n in seq)
-        for n in seq:
-            x = p.place(k[n], x, row)
-    x = p.place(dut, 0.0, 0)
-    x = p.place(dut, x, 0)
-    x_end = p.place(dut, x, 0, mirror_y=True)
-    for row, seq in ((0, (DFF, INV, TAP)), (1, (INV, DFF, TAP))):
-        xx = x_end
-        for n in seq:
-            xx = p.place(k[n], xx, row)
-    # stacked: rows 2-3 (row 2 is R0 at y=5.44 ... the double-height copy spans rows 2,3 mirrored)
+
+    def kit_group(x: float, left: dict, right: dict) -> float:
+        """Cell at x + widest left side; returns the group's right end."""
+        lw = max(sum(_width(k[n]) for n in seq) for seq in left.values())
+        xc = x + lw
+        for row, seq in left.items():
+            xx = xc - sum(_width(k[n]) for n in seq)
+            for n in seq:
+                xx = p.place(k[n], xx, row)
+        end = p.place(dut, xc, 0)
+        ends = []
+        for row, seq in right.items():
+            xx = end
+            for n in seq:
+                xx = p.place(k[n], xx, row)
+            ends.append(xx)
+        return max(ends)
+
+    def self_group(x: float, mirrors: tuple[bool, bool]) -> tuple[float, float]:
+        for row in (0, 1):
+            p.place(k[TAP], x, row)
+        xc = x + tw
+        xx = xc
+        for m in mirrors:
+            xx = p.place(dut, xx, 0, mirror_y=m)
+        for row in (0, 1):
+            p.place(k[TAP], xx, row)
+        return xc, xx + tw
+
+    x = kit_group(0.0, {0: (TAP, INV), 1: (TAP, DFF)}, {0: (DFF, TAP), 1: (INV, TAP)})
+    x = kit_group(x, {0: (TAP, DFF), 1: (TAP, INV)}, {0: (INV, TAP), 1: (DFF, TAP)})
+    _, x = self_group(x, (False, False))
+    xc2, x = self_group(x, (False, True))
+    _, x = self_group(x, (True, False))
+    # stacked over C2: rows 2-3, the copies mirrored in Y (MX) above cell and cell MY
     for row in (2, 3):
-        p.place(k[TAP], -tw, row)
-    _place_mx(top, dut, 0.0, False)
-    _place_mx(top, dut, cw, True)
-    for row in (2, 3):
-        p.place(k[TAP], 2 * cw, row)
+        p.place(k[TAP], xc2 - tw, row)
+        p.place(k[TAP], xc2 + 2 * cw, row)
+    _place_mx(top, dut, xc2, False)
+    _place_mx(top, dut, xc2 + cw, True)
     _write(top, out)
     return name
 
