@@ -6,6 +6,8 @@ the nwell under the VPWR rail and a VNB text on the substrate under the VGND rai
 in the report); devices whose body is on another well piece still mismatch. If the cell itself ties
 a body to its rail (own taps), Magic merges the two ports into one net under one name; the
 reference is then tied the same way, and the report says so, and nothing else is merged.
+A pin drawn in separate pieces (the two VGND rails) is one net through its name only, as in a
+placed row; the report lists such pins.
 """
 from __future__ import annotations
 
@@ -136,7 +138,15 @@ def run_lvs(gds: Path, ref_spice: Path, cell: str, work: Path) -> dict:
     res = netgen(lay, ref, cell, work)
     missing = sorted(set(ref_ports) - set(lay_ports) - set(merged))
     extra = sorted(set(lay_ports) - set(ref_ports))
-    res.update({"body_labels_added": added, "bodies_tied_in_layout": merged,
+    # a port drawn as separate pieces (the two VGND rails of a double-height cell) is one net
+    # only through its name, as in a placed row where the rails abut; reported, not hidden
+    ext_text = (work / "ext" / f"{cell}.ext").read_text()
+    split = {}
+    for n in eports:
+        k = len(re.findall(rf'^node "{re.escape(n)}" ', ext_text, re.M))
+        if k > 1:
+            split[n] = k
+    res.update({"ports_joined_by_name": split, "body_labels_added": added, "bodies_tied_in_layout": merged,
                 "layout_ports": lay_ports, "reference_ports": ref_ports,
                 "missing_ports": missing, "extra_ports": extra})
     res["ok"] = res["match"] and res["pins_equivalent"] and not missing and not extra
@@ -152,6 +162,8 @@ def check(cell: str, gds: Path, ref_spice: Path, work: Path) -> CheckResult:
         summ = ("circuits match uniquely" if res["match"] else "netlists do not match")
         if res["missing_ports"] or res["extra_ports"]:
             summ += f"; missing ports {res['missing_ports']}, extra {res['extra_ports']}"
+        if res["ports_joined_by_name"]:
+            summ += f"; pins in separate pieces joined by name: {res['ports_joined_by_name']}"
         if res["bodies_tied_in_layout"]:
             summ += f"; bodies tied in the layout: {res['bodies_tied_in_layout']}"
     return CheckResult(NAME, res["ok"], t.seconds, summ, res)
