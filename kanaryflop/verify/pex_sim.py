@@ -127,6 +127,9 @@ def testbench(cell: str, netlists: dict[str, Path], vectors: list[Vector], input
     for mode, path in netlists.items():
         sub = f"{cell}__{mode}"
         text, ports = _subckt(path.read_text(), cell, sub)
+        absent = [p for p in [*inputs, *outputs, "VPWR", "VGND"] if p not in ports]
+        if absent:
+            raise ValueError(f"{mode} extraction: pins {absent} are not ports of the netlist")
         lines.append(text)
         conn = []
         for p in ports:
