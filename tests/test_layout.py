@@ -28,11 +28,24 @@ def test_inverter_plan_realises_with_pins_and_frame():
             assert (y - tech.LI_OFFSET_Y) % tech.LI_PITCH_Y == 0
 
 
-def test_adjacent_pads_in_one_band_are_refused():
-    p = Plan("t", 3, [Island("NB", 0, ["VGND", "X", "VGND"], ["A", "A"], 420)],
-             {0: "B", 1: "B"}, ["A"], [])
-    with pytest.raises(PlanError, match="both contact in band B"):
+def test_two_nets_in_one_row_of_a_column_are_refused():
+    p = Plan("t", 2, [Island("NB", 0, ["VGND", "X"], ["A"], 420),
+                      Island("PB", 0, ["VPWR", "X"], ["B"], 840)], {}, ["A", "B"], [])
+    with pytest.raises(PlanError, match="one net per row"):
         stick.realise(p)
+
+
+def test_split_poly_column_carries_a_net_per_row():
+    """Bottom row gated by A, top row by B, in the same column: two poly segments, two pads."""
+    p = Plan("t", 3, [Island("NB", 0, ["VGND", "X"], ["A"], 420),
+                      Island("PB", 0, ["VPWR", "X"], ["A"], 840),
+                      Island("PT", 0, ["VPWR", "Y"], ["B"], 840),
+                      Island("NT", 0, ["VGND", "Y"], ["B"], 420)], {}, ["A", "B"],
+             [OutputPin("X", 1, "B"), OutputPin("Y", 1, "T")])
+    s = stick.realise(p)
+    polys = [r for r in s.rects["poly"] if r.x1 - r.x0 == 150]
+    assert len(polys) == 2 and polys[0].spacing(polys[1]) >= tech.R["poly.space"]
+    assert {t for l, t, _, _ in s.labels if l == "li1_label"} == {"A", "B", "X", "Y"}
 
 
 def test_nfet_below_drawable_minimum_is_refused():
@@ -41,9 +54,10 @@ def test_nfet_below_drawable_minimum_is_refused():
 
 
 def test_poly_beside_foreign_diffusion_is_refused():
-    # column 1 gates only NT but contacts in band B: its poly passes 30 nm from the P island
+    # column 1 gates NB and NT: its poly crosses the pfet region 30 nm from the P island's end
     p = Plan("t", 3, [Island("P", 0, ["VPWR", "X"], ["A"], 1000),
-                      Island("NT", 1, ["VGND", "X"], ["B"], 420)],
+                      Island("NT", 1, ["VGND", "X"], ["B"], 420),
+                      Island("NB", 1, ["VGND", "X"], ["B"], 420)],
              {0: "T", 1: "B"}, ["A", "B"], [])
     with pytest.raises(PlanError, match="too close"):
         stick.realise(p)

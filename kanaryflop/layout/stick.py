@@ -18,6 +18,7 @@ from kanaryflop.tech import template as T
 
 R = tech.R
 RAILS = {"VGND", "VPWR"}
+REGIONS = ("NB", "P", "PB", "PT", "NT")
 LI_MIN_LEN = 340          # li.6: 0.0561 um2 minimum area at 0.17 um width, with margin
 PAD_HALF_W = 95           # li1 pads 0.19 x 0.33 um: above li.6 minimum area
 
@@ -32,23 +33,28 @@ class Island:
 
     A terminal written as ".name" is an internal node of a series stack and gets no contact.
     """
-    region: str                 # "NB", "P" or "NT"
+    region: str                 # "NB", "P", "PB", "PT" or "NT"
     start: int
     terms: list[str]
-    gates: list[str]
+    gates: list[str | None]     # None: diffusion passes under a column that gates elsewhere
     w: int                      # device width (diff height), nm
 
     def __post_init__(self):
         if len(self.terms) != len(self.gates) + 1:
             raise PlanError(f"island at {self.start}: {len(self.terms)} terminals for "
                             f"{len(self.gates)} gates")
-        if self.region not in ("NB", "P", "NT"):
+        if self.region not in REGIONS:
             raise PlanError(f"unknown region {self.region}")
-        limit = T.P_MAX_W if self.region == "P" else T.NB_MAX_W
-        lo = tech.MIN_NFET_W if self.region != "P" else tech.DEVICES["pfet_01v8"][2]
+        limit = {"P": T.P_MAX_W, "PB": T.PB_MAX_W, "PT": T.PB_MAX_W}.get(self.region, T.NB_MAX_W)
+        lo = tech.MIN_DRAWN_NFET_W if self.region in ("NB", "NT") else tech.DEVICES["pfet_01v8"][2]
         if not lo <= self.w <= limit or self.w % 10:
             raise PlanError(f"{self.region} width {self.w} nm outside [{lo}, {limit}] "
                             f"or not a multiple of 10 nm")
+        for i, g in enumerate(self.gates):
+            if g is None and self.terms[i].lstrip(".") != self.terms[i + 1].lstrip("."):
+                raise PlanError(f"{self.region} island at {self.start}: terminals "
+                                f"{self.terms[i]} and {self.terms[i + 1]} joined by plain "
+                                f"diffusion must be one node")
 
     @property
     def end(self) -> int:
@@ -59,15 +65,25 @@ class Island:
             return T.NB_Y0, T.NB_Y0 + self.w
         if self.region == "NT":
             return T.mirror(T.NB_Y0 + self.w), T.mirror(T.NB_Y0)
+        if self.region == "PB":
+            return T.PB_Y0, T.PB_Y0 + self.w
+        if self.region == "PT":
+            return T.mirror(T.PB_Y0 + self.w), T.mirror(T.PB_Y0)
         mid = tech.ROW_H
         return mid - self.w // 2, mid + self.w - self.w // 2
 
     def li_band(self) -> tuple[int, int]:
-        if self.region == "NB":
-            return T.NB_LI
-        if self.region == "NT":
-            return T.mirror(T.NB_LI[1]), T.mirror(T.NB_LI[0])
-        return T.P_LI
+        return {"NB": T.NB_LI, "NT": (T.mirror(T.NB_LI[1]), T.mirror(T.NB_LI[0])),
+                "P": T.P_LI, "PB": T.PB_LI, "PT": T.PT_LI}[self.region]
+
+    @property
+    def is_p(self) -> bool:
+        return self.region in ("P", "PB", "PT")
+
+    def rows(self) -> list[int]:
+        """met1 routing rows where an mcon can land on this island's strips."""
+        return {"NB": [T.ROW_NB], "NT": [T.ROW_NT], "P": T.ROWS_P, "PB": T.ROWS_PB,
+                "PT": T.ROWS_PT}[self.region]
 
 
 @dataclass
@@ -105,7 +121,8 @@ def _column_gates(plan: Plan) -> dict[int, list[tuple[Island, str]]]:
         if isl.start < 0 or isl.end >= plan.n_sd:
             raise PlanError(f"{plan.cell}: island {isl.start}..{isl.end} outside 0..{plan.n_sd - 1}")
         for i, g in enumerate(isl.gates):
-            cols.setdefault(isl.start + i, []).append((isl, g))
+            if g is not None:
+                cols.setdefault(isl.start + i, []).append((isl, g))
     return cols
 
 
@@ -113,9 +130,11 @@ def devices(plan: Plan) -> list[tuple[str, str, str, str, str, int]]:
     """(model, d, g, s, b, w) of every transistor the plan draws (for self-checks)."""
     out = []
     for isl in plan.islands:
-        model = plan.pfet if isl.region == "P" else plan.nfet
-        body = "VPB" if isl.region == "P" else "VNB"
+        model = plan.pfet if isl.is_p else plan.nfet
+        body = "VPB" if isl.is_p else "VNB"
         for i, g in enumerate(isl.gates):
+            if g is None:
+                continue
             out.append((model, isl.terms[i].lstrip("."), g, isl.terms[i + 1].lstrip("."), body, isl.w))
     return out
 
@@ -145,68 +164,79 @@ def realise(plan: Plan) -> Shapes:
                 raise PlanError(f"{plan.cell}: islands at {ia.start} ({ia.region}) and "
                                 f"{ib.start} ({ib.region}) closer than diff spacing")
 
-    # poly columns with their contact pads
+    # poly: per column one segment per gate net (a net in each row = split poly), each with a
+    # contact pad in its band
+    band_pads: dict[str, list[tuple[int, str]]] = {"B": [], "T": []}   # (column, net)
     for j, users in sorted(cols.items()):
-        nets = {g for _, g in users}
-        if len(nets) != 1:
-            raise PlanError(f"{plan.cell}: gate column {j} carries several nets {sorted(nets)}")
-        net = nets.pop()
-        band = plan.bands.get(j)
-        if band not in ("B", "T"):
-            raise PlanError(f"{plan.cell}: gate column {j} has no band (B or T)")
-        if plan.bands.get(j + 1) == band and (j + 1) in cols:
-            raise PlanError(f"{plan.cell}: gate columns {j} and {j + 1} both contact in band {band}")
-        x = T.gate_x(j)
-        pad_poly = T.B_PAD_POLY if band == "B" else (T.mirror(T.B_PAD_POLY[1]), T.mirror(T.B_PAD_POLY[0]))
-        ys = [y for isl, _ in users for y in isl.y_range()]
-        lo = min(min(ys) - R["poly.diff_ext"], pad_poly[0])
-        hi = max(max(ys) + R["poly.diff_ext"], pad_poly[1])
-        line = s.add("poly", Rect(x - R["poly.width"] // 2, lo, x + R["poly.width"] // 2, hi))
-        pad = s.add("poly", Rect(x - T.POLY_PAD_HALF_W, pad_poly[0], x + T.POLY_PAD_HALF_W, pad_poly[1]))
-        gated = {id(isl) for isl, _ in users}
-        for isl, d in diffs:
-            if id(isl) in gated and line.overlaps(d):
-                continue
-            for p in (line, pad):
-                if p.spacing(d) < R["poly.diff_space"]:
-                    raise PlanError(f"{plan.cell}: poly of column {j} passes too close to the "
-                                    f"{isl.region} island at {isl.start}")
-        lic = T.B_LICON if band == "B" else (T.mirror(T.B_LICON[1]), T.mirror(T.B_LICON[0]))
-        s.add("licon1", Rect(x - 85, lic[0], x + 85, lic[1]))
-        npc = T.B_NPC if band == "B" else (T.mirror(T.B_NPC[1]), T.mirror(T.B_NPC[0]))
-        s.add("npc", Rect(x - 85 - R["npc.licon_enc"], npc[0], x + 85 + R["npc.licon_enc"], npc[1]))
-        li_pad = T.B_PAD_LI if band == "B" else (T.mirror(T.B_PAD_LI[1]), T.mirror(T.B_PAD_LI[0]))
-        s.add("li1", Rect(x - PAD_HALF_W, li_pad[0], x + PAD_HALF_W, li_pad[1]))
-        row = T.ROWS.index(T.band_rows(band))
-        terminals.setdefault(net, []).append({(x // T.M1_X_STEP, row)})
-        if net in plan.inputs and plan.pin_column.get(net, j) == j and net not in _pinned(s):
-            pin_y = T.PIN_Y_B if band == "B" else T.mirror(T.PIN_Y_B)
-            s.add("li1_pin", Rect(x - PAD_HALF_W, li_pad[0], x + PAD_HALF_W, li_pad[1]))
-            s.label("li1_label", net, x, pin_y)
+        segments = _segments(plan, j, users)
+        lines = []
+        for net, isls, band in segments:
+            x = T.gate_x(j)
+            pad_poly = _band(T.B_PAD_POLY, band)
+            ys = [y for isl in isls for y in isl.y_range()]
+            lo = min(min(ys) - R["poly.diff_ext"], pad_poly[0])
+            hi = max(max(ys) + R["poly.diff_ext"], pad_poly[1])
+            line = s.add("poly", Rect(x - R["poly.width"] // 2, lo, x + R["poly.width"] // 2, hi))
+            pad = s.add("poly", Rect(x - T.POLY_PAD_HALF_W, pad_poly[0], x + T.POLY_PAD_HALF_W,
+                                     pad_poly[1]))
+            lines.append(line)
+            gated = {id(isl) for isl in isls}
+            for isl, d in diffs:
+                if id(isl) in gated and line.overlaps(d):
+                    continue
+                for p in (line, pad):
+                    if p.spacing(d) < R["poly.diff_space"]:
+                        raise PlanError(f"{plan.cell}: poly of column {j} ({net}) passes too "
+                                        f"close to the {isl.region} island at {isl.start}")
+            lic = _band(T.B_LICON, band)
+            s.add("licon1", Rect(x - 85, lic[0], x + 85, lic[1]))
+            li_pad = _band(T.B_PAD_LI, band)
+            s.add("li1", Rect(x - PAD_HALF_W, li_pad[0], x + PAD_HALF_W, li_pad[1]))
+            band_pads[band].append((j, net))
+            terminals.setdefault(net, []).append({(x // T.M1_X_STEP, T.ROWS.index(T.band_rows(band)))})
+        if len(lines) == 2 and lines[0].spacing(lines[1]) < R["poly.space"]:
+            raise PlanError(f"{plan.cell}: split poly of column {j} closer than poly spacing")
+    for band, pads in band_pads.items():
+        if pads:   # one npc strip per band over the whole cell, as the kit's cells draw it
+            npc = _band(T.B_NPC, band)
+            s.add("npc", Rect(0, npc[0], W, npc[1]))
 
-    # S/D strips join the routing as terminals (rails connect directly)
-    for (region, i), (strip, isl, net) in li_strips.items():
-        if net in RAILS:
-            continue
-        x = T.sd_x(i)
-        if region == "NB":
-            rows = [T.ROWS.index(T.ROW_NB)]
-        elif region == "NT":
-            rows = [T.ROWS.index(T.ROW_NT)]
-        else:
-            rows = [T.ROWS.index(y) for y in T.ROWS_P]
-        terminals.setdefault(net, []).append({(x // T.M1_X_STEP, r) for r in rows})
-
+    # pins: inputs on one of their gate pads, outputs on a free band slot; each pin's li1 reaches
+    # the nearest li1 track
+    taken = {(j, band) for band, pads in band_pads.items() for j, _ in pads}
+    pin_slots = []
+    for net in plan.inputs:
+        cands = [(j, band) for band, pads in band_pads.items() for j, n in pads if n == net]
+        if not cands:
+            raise PlanError(f"{plan.cell}: input {net} has no gate pad")
+        want = plan.pin_column.get(net)
+        cands.sort(key=lambda c: (c[0] != want, c[0]))
+        pin_slots.append((net, cands[0]))
     for pin in plan.outputs:
-        if plan.bands.get(pin.column) == pin.band and pin.column in cols:
+        if (pin.column, pin.band) in taken:
             raise PlanError(f"{plan.cell}: pin {pin.net} on the gate pad slot of column {pin.column}")
         x = T.gate_x(pin.column)
-        li_pad = T.B_PAD_LI if pin.band == "B" else (T.mirror(T.B_PAD_LI[1]), T.mirror(T.B_PAD_LI[0]))
+        li_pad = _band(T.B_PAD_LI, pin.band)
         s.add("li1", Rect(x - PAD_HALF_W, li_pad[0], x + PAD_HALF_W, li_pad[1]))
-        s.add("li1_pin", Rect(x - PAD_HALF_W, li_pad[0], x + PAD_HALF_W, li_pad[1]))
-        s.label("li1_label", pin.net, x, T.PIN_Y_B if pin.band == "B" else T.mirror(T.PIN_Y_B))
-        row = T.ROWS.index(T.band_rows(pin.band))
-        terminals.setdefault(pin.net, []).append({(x // T.M1_X_STEP, row)})
+        terminals.setdefault(pin.net, []).append(
+            {(x // T.M1_X_STEP, T.ROWS.index(T.band_rows(pin.band)))})
+        pin_slots.append((pin.net, (pin.column, pin.band)))
+        taken.add((pin.column, pin.band))
+    _pin_shapes(s, plan, pin_slots, taken, W)
+
+    # S/D strips join the routing as terminals (rails connect directly); strips of one node
+    # joined by plain diffusion (a None gate between them) form one terminal
+    for isl in plan.islands:
+        run: set = set()
+        for i, net in enumerate(isl.terms):
+            if not net.startswith(".") and net not in RAILS:
+                x = T.sd_x(isl.start + i)
+                run |= {(x // T.M1_X_STEP, T.ROWS.index(y)) for y in isl.rows()}
+            joined = i < len(isl.gates) and isl.gates[i] is None
+            if not joined:
+                if run:
+                    terminals.setdefault(net.lstrip("."), []).append(run)
+                run = set()
 
     missing = [n for n in plan.inputs if n not in _pinned(s)]
     if missing:
@@ -214,7 +244,7 @@ def realise(plan: Plan) -> Shapes:
 
     # met1 routing of every signal net with more than one terminal
     to_route = {n: t for n, t in terminals.items() if len(t) > 1}
-    trees = router.route(to_route, kmax=W // T.M1_X_STEP - 1)
+    trees = router.route(to_route, kmax=(W - T.M1_EDGE) // T.M1_X_STEP)
     for net, tree in trees.items():
         cand = {nd for t in terminals[net] for nd in t}
         for nd in tree:
@@ -231,6 +261,62 @@ def realise(plan: Plan) -> Shapes:
             else:
                 s.add("met1", Rect(x0 - T.M1_WIRE // 2, y0, x0 + T.M1_WIRE // 2, y1))
     return s
+
+
+def _band(rng: tuple[int, int], band: str) -> tuple[int, int]:
+    """A y-range given for band B, placed in ``band`` (T is B mirrored)."""
+    return rng if band == "B" else (T.mirror(rng[1]), T.mirror(rng[0]))
+
+
+BOTTOM, TOP = {"NB", "PB", "P"}, {"PT", "NT", "P"}
+
+
+def _segments(plan: Plan, j: int, users) -> list[tuple[str, list[Island], str]]:
+    """The poly segments of column j: (net, islands it gates, contact band)."""
+    by_net: dict[str, list[Island]] = {}
+    for isl, g in users:
+        by_net.setdefault(g, []).append(isl)
+    out = []
+    for net, isls in by_net.items():
+        regions = {i.region for i in isls}
+        if regions <= BOTTOM - {"P"}:
+            band = "B"
+        elif regions <= TOP - {"P"}:
+            band = "T"
+        else:
+            band = plan.bands.get(j, "B")
+        out.append((net, isls, band))
+    if len(out) > 2 or (len(out) == 2 and {b for _, _, b in out} != {"B", "T"}):
+        raise PlanError(f"{plan.cell}: column {j} carries {sorted(by_net)}: a column holds one "
+                        f"net per row at most")
+    return out
+
+
+def _pin_shapes(s: Shapes, plan: Plan, pin_slots, taken, W: int) -> None:
+    """li1 pin shape and label for each pin: its pad, widened to the nearest li1 track."""
+    pads = {}
+    for net, (j, band) in pin_slots:
+        x = T.gate_x(j)
+        li_pad = _band(T.B_PAD_LI, band)
+        k = round((x - tech.LI_OFFSET_X) / tech.LI_PITCH_X)
+        options = sorted((tech.LI_OFFSET_X + kk * tech.LI_PITCH_X for kk in (k - 1, k, k + 1)),
+                         key=lambda t: abs(t - x))
+        for xt in options:
+            x0, x1 = min(x - PAD_HALF_W, xt - 85), max(x + PAD_HALF_W, xt + 85)
+            r = Rect(x0, li_pad[0], x1, li_pad[1])
+            if x0 < 85 or x1 > W - 85:
+                continue
+            others = [Rect(T.gate_x(jj) - PAD_HALF_W, li_pad[0], T.gate_x(jj) + PAD_HALF_W, li_pad[1])
+                      for (jj, bb) in taken if bb == band and jj != j] + pads.get(band, [])
+            if all(o.spacing(r) >= R["li.space"] for o in others):
+                break
+        else:
+            raise PlanError(f"{plan.cell}: pin {net} cannot reach a li1 track")
+        s.add("li1", r)
+        s.add("li1_pin", r)
+        pads.setdefault(band, []).append(r)
+        pin_y = T.PIN_Y_B if band == "B" else T.mirror(T.PIN_Y_B)
+        s.label("li1_label", net, xt, pin_y)
 
 
 def _pinned(s: Shapes) -> set[str]:
@@ -268,7 +354,7 @@ def _sd_strip(s: Shapes, isl: Island, i: int, net: str, y0: int, y1: int):
     elif net == "VGND" and isl.region == "NT":
         top = tech.CELL_H
     elif net == "VPWR":
-        if isl.region != "P":
+        if not isl.is_p:
             raise PlanError("VPWR on an nfet strip")
         bot, top = min(bot, tech.ROW_H - 85), max(top, tech.ROW_H + 85)
         s.add("mcon", box(x, tech.ROW_H, 170, 170))

@@ -9,7 +9,10 @@ A cell is 5.44 um high: bottom row (VGND at y=0, VPWR at 2.72) and a mirrored to
   T   gate band of the top row (mirror of B)
   NT  nfets of the top row (mirror of NB)
 
-Gates stand in columns at x = 690 + 460 j; source/drain contact columns at x = 460 (i + 1).
+Gates stand in columns at x = 720 + 480 j; source/drain contact columns at x = 480 (i + 1). The
+gate pitch, 0.48 um, is wider than the 0.46 um site so that poly contact pads of neighbouring
+gates clear the poly spacing in the same band (two 0.27 um pads need 0.48 um): every column can
+contact in either band, and a column can carry one gate net in each row (split poly).
 Every number comes from the rules in :mod:`kanaryflop.tech.sky130`; this module derives the
 template from them and asserts the derivation, so a rule change that breaks the template fails
 loudly instead of emitting a bad layout.
@@ -20,8 +23,8 @@ from kanaryflop.tech import sky130 as tech
 
 R = tech.R
 H = tech.CELL_H
-X0 = tech.SITE_W                   # first source/drain column
-PITCH = tech.SITE_W                # contacted gate pitch = one site
+PITCH = 480                        # gate pitch: pad 270 + poly spacing 210
+X0 = PITCH                         # first source/drain column
 
 
 def mirror(y: int) -> int:
@@ -37,8 +40,10 @@ def gate_x(j: int) -> int:
 
 
 def cell_width(n_sd: int) -> int:
-    """Width of a cell whose last source/drain column has index n_sd - 1."""
-    return PITCH * (n_sd + 1)
+    """Width (a whole number of sites) of a cell whose last S/D column has index n_sd - 1:
+    its diffusion must stay half a diff spacing inside the cell edge."""
+    need = sd_x(n_sd - 1) + R["licon.size"] // 2 + R["licon.diff_enc"] + R["diff.edge"]
+    return -(-need // tech.SITE_W) * tech.SITE_W
 
 
 # --- nfet region of the bottom row --------------------------------------------------------------
@@ -57,7 +62,7 @@ B_PAD_POLY = (B_LICON[0] - R["licon.poly_enc2"], B_LICON[1] + R["licon.poly_enc2
 B_PAD_LI = (B_LICON[0] - R["li.licon_enc2"], B_LICON[1] + R["li.licon_enc2"])
 B_NPC = (B_LICON[0] - R["npc.licon_enc"], B_LICON[1] + R["npc.licon_enc"])
 POLY_PAD_HALF_W = R["licon.size"] // 2 + R["licon.poly_enc"]    # 135
-assert 2 * POLY_PAD_HALF_W + R["poly.space"] > PITCH, "pads of adjacent gates must alternate bands"
+assert 2 * POLY_PAD_HALF_W + R["poly.space"] <= PITCH, "pads of adjacent gates must clear"
 PIN_Y_B = 1190                                         # li1 track y = 170 + 3 * 340, inside the pad
 assert B_PAD_LI[0] + 85 <= PIN_Y_B <= B_PAD_LI[1] - 85
 
@@ -74,7 +79,8 @@ P_MAX_W = P_Y1 - P_Y0
 M1_NODE_W = R["mcon.size"] + 2 * R["m1.mcon_enc2"]      # 290 along x
 M1_NODE_H = R["mcon.size"] + 2 * R["m1.mcon_enc"]       # 230 along y
 M1_WIRE = M1_NODE_H
-M1_X_STEP = PITCH // 2                                  # nodes every 230 in x
+M1_X_STEP = PITCH // 2                                  # nodes every 240 in x
+M1_EDGE = M1_NODE_W // 2 + R["m1.space"] // 2           # node centre to cell edge, min
 ROW_MIN = tech.RAIL_W // 2 + R["m1.space"] + M1_NODE_H // 2          # 495
 ROW_NB = ROW_MIN
 ROW_B = ROW_NB + 2 * (M1_NODE_H + R["m1.space"])                    # 1235: on the gate pads
@@ -92,3 +98,17 @@ ROWS_P = [y for y in ROWS if P_LI[0] + 85 <= y <= P_LI[1] - 85]
 
 def band_rows(band: str) -> int:
     return ROW_B if band == "B" else ROW_T
+
+# --- split pfet regions: PB (bottom row) and PT (top row, mirrored) -----------------------------
+# A cell whose two rows carry different circuits uses two pfet strips, one per row, kept a diff
+# spacing apart under the shared VPWR rail.
+PB_Y0 = P_Y0
+# the two rows' poly of one column (split poly) keep endcaps and poly spacing apart
+PB_MAX_Y1 = tech.ROW_H - R["poly.diff_ext"] - R["poly.space"] // 2 - 5   # 2480
+PB_MAX_W = PB_MAX_Y1 - PB_Y0                                       # 995 -> 990 usable
+assert (mirror(PB_MAX_Y1) - R["poly.diff_ext"]) - (PB_MAX_Y1 + R["poly.diff_ext"]) >= R["poly.space"]
+# li1 of a signal strip stays a li1 space away from a VPWR strip's rail contact on the other row
+PB_LI = (P_LI[0], tech.ROW_H - R["mcon.size"] // 2 - R["li.space"])   # (1545, 2465)
+PT_LI = (mirror(PB_LI[1]), mirror(PB_LI[0]))
+ROWS_PB = [y for y in ROWS_P if y < tech.ROW_H]
+ROWS_PT = [y for y in ROWS_P if y > tech.ROW_H]
