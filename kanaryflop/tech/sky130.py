@@ -116,7 +116,9 @@ R = {
     "poly.width": 150, "poly.space": 210, "poly.diff_ext": 130, "poly.diff_space": 75,
     "licon.size": 170, "licon.space": 170, "licon.diff_enc": 40, "licon.diff_enc2": 60,
     "licon.poly_enc": 50, "licon.poly_enc2": 80, "licon.gate_space": 55,
-    "licon.poly_diff_space": 190, "npc.licon_enc": 100, "npc.space": 270,
+    "licon.poly_diff_space": 190,
+    "licon.poly_pdiff_space": 235,  # licon.9 + psdm.5a: poly contact to p+ diffusion
+    "npc.licon_enc": 100, "npc.space": 270,
     "li.width": 170, "li.space": 170, "li.licon_enc2": 80,
     "mcon.size": 170, "mcon.space": 190, "m1.mcon_enc": 30, "m1.mcon_enc2": 60,
     "m1.width": 140, "m1.space": 140,

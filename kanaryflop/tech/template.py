@@ -55,8 +55,8 @@ NB_MAX_W = NB_Y1 - NB_Y0
 # --- gate band B ------------------------------------------------------------------------------
 P_Y0 = tech.NWELL_Y0 + R["nwell.pdiff_enc"]            # 1485: nwell encloses pdiff
 assert P_Y0 - R["implant.enc"] >= tech.PSDM_Y0
-B_LICON = (P_Y0 - R["licon.poly_diff_space"] - R["licon.size"],
-           P_Y0 - R["licon.poly_diff_space"])          # (1125, 1295)
+B_LICON = (P_Y0 - R["licon.poly_pdiff_space"] - R["licon.size"],
+           P_Y0 - R["licon.poly_pdiff_space"])         # (1080, 1250)
 assert B_LICON[0] - NB_Y1 >= R["licon.poly_diff_space"]
 B_PAD_POLY = (B_LICON[0] - R["licon.poly_enc2"], B_LICON[1] + R["licon.poly_enc2"])
 B_PAD_LI = (B_LICON[0] - R["li.licon_enc2"], B_LICON[1] + R["li.licon_enc2"])
@@ -85,7 +85,7 @@ ROW_MIN = tech.RAIL_W // 2 + R["m1.space"] + M1_NODE_H // 2          # 495
 ROW_NB = ROW_MIN
 ROW_B = ROW_NB + 2 * (M1_NODE_H + R["m1.space"])                    # 1235: on the gate pads
 assert B_PAD_LI[0] + 85 <= ROW_B <= B_PAD_LI[1] - 85
-ROW_P0 = P_LI[0] + R["mcon.size"] // 2                               # 1630
+ROW_P0 = max(P_LI[0] + R["mcon.size"] // 2, ROW_B + M1_NODE_H + R["m1.space"])   # 1605
 ROWS_BOTTOM = [ROW_NB, ROW_NB + M1_NODE_H + R["m1.space"], ROW_B, ROW_P0,
                ROW_P0 + M1_NODE_H + R["m1.space"]]
 assert ROWS_BOTTOM[-1] + M1_NODE_H // 2 + R["m1.space"] <= tech.ROW_H - tech.RAIL_W // 2
