@@ -53,29 +53,34 @@ def test_nfet_below_drawable_minimum_is_refused():
         Island("NB", 0, ["VGND", "X"], ["A"], 300)
 
 
-def test_poly_beside_foreign_diffusion_is_refused():
-    # column 1 gates NB and NT: its poly crosses the pfet region 30 nm from the P island's end
-    p = Plan("t", 3, [Island("P", 0, ["VPWR", "X"], ["A"], 1000),
-                      Island("NT", 1, ["VGND", "X"], ["B"], 420),
-                      Island("NB", 1, ["VGND", "X"], ["B"], 420)],
-             {0: "T", 1: "B"}, ["A", "B"], [])
-    with pytest.raises(PlanError, match="too close"):
+def test_plain_diffusion_must_join_one_node():
+    with pytest.raises(PlanError, match="must be one node"):
+        Island.parse("NB", 0, "VGND A X - Y", 420)
+
+
+def test_islands_closer_than_diffusion_spacing_are_refused():
+    p = Plan("t", 4, [Island.parse("NB", 0, "VGND A X", 420), Island.parse("NB", 2, "VGND B Y", 420)],
+             {}, ["A", "B"], [])
+    with pytest.raises(PlanError, match="diff spacing"):
         stick.realise(p)
 
 
-def test_router_never_crosses_the_vpwr_rail():
+def test_router_crosses_the_vpwr_rail_only_on_met2():
     low = T.ROWS.index(T.ROWS_BOTTOM[-1])
-    nets = {"N": [{(3, 0)}, {(3, low + 1)}]}
-    with pytest.raises(router.RoutingError):
-        router.route(nets, kmax=10)
+    trees = router.route({"N": [{(3, 0)}, {(3, low + 1)}]}, kmax=10)
+    for (k0, i0, z), (k1, i1, _) in router.edges(trees["N"]):
+        lo, hi = sorted((T.ROWS2[i0], T.ROWS2[i1]))
+        if lo < tech.ROW_H < hi:
+            assert z == 2
+    assert any(z == 2 for _, _, z in trees["N"])
 
 
 def test_router_keeps_nets_apart():
     nets = {"A": [{(2, 0)}, {(8, 0)}], "B": [{(4, 1)}, {(4, 2)}]}
     trees = router.route(nets, kmax=12)
-    for (ka, ra) in trees["A"]:
-        for (kb, rb) in trees["B"]:
-            assert ra != rb or abs(ka - kb) >= 2
+    for (ka, ia, za) in trees["A"]:
+        for (kb, ib, zb) in trees["B"]:
+            assert za != zb or ia != ib or abs(ka - kb) >= 2
 
 
 @pytest.mark.parametrize("drive", ["X1", "X2"])

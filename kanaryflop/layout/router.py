@@ -1,53 +1,137 @@
-"""A small met1 maze router on the template's grid.
+"""A two-layer (met1, met2) maze router on the template's grid, with negotiated congestion.
 
-Nodes are (k, row): x = 230 k, y = template.ROWS[row]. A node used by one net blocks the nodes
-beside it in the same row (x +- 230) for every other net, which keeps met1 pads 170 nm apart;
-rows are 370 nm apart so vertical neighbours never clash. Nets are routed one after another
-(Dijkstra from the growing tree to the nearest unreached terminal); if a net fails, the order is
-rotated and the whole cell is routed again.
+Nodes are (k, i, z): x = 240 k, y = template.ROWS2[i], z = 1 (met1) or 2 (met2). met1 exists only
+on the met1 rows (template.ROWS) and never crosses the shared VPWR rail; met2 also has three rows
+under the rail, so nets cross between the halves on met2. A via1 joins the layers at a met1 row.
+
+Spacing is kept by occupancy: a node used by a net claims its two neighbours in the same row and
+layer (pads 240 apart would touch); a via also claims the met1 nodes of the rows above and below
+(its 260 nm pad is too tall for a 370 nm row pitch next to another pad). Nets are routed with
+Dijkstra from their growing tree to the nearest unreached terminal; PathFinder passes raise the
+price of shared nodes until no node is claimed by two nets.
 """
 from __future__ import annotations
 
 import heapq
-import itertools
 
+from kanaryflop.tech import sky130 as tech
 from kanaryflop.tech import template as T
 
-Node = tuple[int, int]
+Node = tuple[int, int, int]
+BLOCKED = "\0"
+M1_ROWS = {T.ROWS2.index(y) for y in T.ROWS}
+NROWS = len(T.ROWS2)
 
 
 class RoutingError(RuntimeError):
     pass
 
 
-def _route_net(terms: list[set[Node]], owner: dict[Node, str], net: str, kmax: int,
-               reserved: dict[Node, str]) -> set[Node]:
-    nrows = len(T.ROWS)
+def m1(k: int, r: int) -> Node:
+    """The met1 node at grid x k on met1 row index r (an index into template.ROWS)."""
+    return (k, T.ROWS2.index(T.ROWS[r]), 1)
 
-    def free(n: Node) -> bool:
-        k, r = n
-        if not (1 <= k <= kmax and 0 <= r < nrows):
-            return False
+
+def _crosses_rail(i0: int, i1: int) -> bool:
+    lo, hi = sorted((T.ROWS2[i0], T.ROWS2[i1]))
+    return lo < tech.ROW_H < hi or tech.ROW_H in (lo, hi)
+
+
+def _neighbours(n: Node):
+    k, i, z = n
+    yield (k + 1, i, z), 1.0
+    yield (k - 1, i, z), 1.0
+    for j in (i - 1, i + 1):
+        if not 0 <= j < NROWS:
+            continue
+        if z == 1:
+            if j in M1_ROWS and not _crosses_rail(i, j):
+                yield (k, j, 1), 1.5
+        else:
+            yield (k, j, 2), 1.5
+    if i in M1_ROWS:
+        yield (k, i, 3 - z), 4.0
+
+
+def _claims(tree: set[Node]):
+    """Every node a tree keeps other nets away from."""
+    for k, i, z in tree:
         for kk in (k - 1, k, k + 1):
-            for table in (owner, reserved):
-                o = table.get((kk, r))
-                if o is not None and o != net:
-                    return False
-        return True
+            yield (kk, i, z)
+        if z == 2 and (k, i, 1) in tree:          # a via
+            for j in (i - 1, i + 1):
+                for kk in (k - 1, k, k + 1):
+                    yield (kk, j, 1)
 
-    # Candidates of one terminal are joined by the terminal's own li1 (a strip or pad), so once
-    # a terminal is reached all its free candidates become sources; only nodes on a path are drawn.
-    tree: set[Node] = set()
-    sources: set[Node] = {n for n in terms[0] if free(n)}
-    remaining = list(terms[1:])
+
+def _usage(trees: dict[str, set[Node]]) -> dict[Node, set[str]]:
+    use: dict[Node, set[str]] = {}
+    for net, tree in trees.items():
+        for nd in _claims(tree):
+            use.setdefault(nd, set()).add(net)
+    return use
+
+
+def _conflicts(trees: dict[str, set[Node]]) -> set[Node]:
+    use = _usage(trees)
+    return {nd for net, tree in trees.items() for nd in tree if use.get(nd, set()) - {net}}
+
+
+def route(nets: dict[str, list[set[tuple[int, int]]]], kmax: int,
+          tries: int = 120) -> dict[str, set[Node]]:
+    """Route every net. Terminals are sets of met1 candidates (k, r) joined by the terminal's own
+    li1; the result is each net's set of nodes (k, i, z)."""
+    terms = {n: [{m1(k, r) for k, r in t} for t in ts] for n, ts in nets.items()}
+    hard: dict[Node, str] = {}
+    for n, ts in terms.items():
+        for t in ts:
+            if len(t) == 1:
+                (k, i, z), = t
+                if hard.get((k, i, z), n) not in (n, BLOCKED):
+                    raise RoutingError(f"terminals of {n} and {hard[(k, i, z)]} meet at {(k, i)}")
+                hard[(k, i, z)] = n
+                for kk in (k - 1, k + 1):    # the gap between two pins' pads is nobody's
+                    hard[(kk, i, z)] = n if hard.get((kk, i, z), n) == n else BLOCKED
+    hist: dict[Node, float] = {}
+    trees: dict[str, set[Node]] = {}
+    order = sorted(terms, key=lambda n: (len(terms[n]), n))
+    pres = 0.5
+    conflicts: set[Node] = set()
+    for _ in range(tries):
+        for net in order:
+            trees.pop(net, None)
+            trees[net] = _route_one(terms[net], net, kmax, hard, _usage(trees), hist, pres)
+        conflicts = _conflicts(trees)
+        if not conflicts:
+            return trees
+        for nd in conflicts:
+            hist[nd] = hist.get(nd, 0.0) + 1.0
+        pres *= 1.5
+    raise RoutingError(f"congestion left after {tries} passes at {sorted(conflicts)[:6]}")
+
+
+def _route_one(terms, net, kmax, hard, usage, hist, pres) -> set[Node]:
+    def cost(n: Node) -> float | None:
+        k, i, z = n
+        if not (1 <= k <= kmax and 0 <= i < NROWS) or (z == 1 and i not in M1_ROWS):
+            return None
+        h = hard.get(n)
+        if h is not None and h != net:
+            return None
+        others = len(usage.get(n, set()) - {net})
+        return (1.0 + hist.get(n, 0.0)) * (1.0 + pres * others) * (1.3 if z == 2 else 1.0)
+
+    sources = {n for n in terms[0] if cost(n) is not None}
     if not sources:
         raise RoutingError(f"{net}: every candidate of terminal {sorted(terms[0])} is blocked")
+    tree: set[Node] = set()
+    remaining = list(terms[1:])
     while remaining:
         targets = {n: i for i, t in enumerate(remaining) for n in t}
         starts = sources | tree
-        dist = {n: 0 for n in starts}
+        dist = {n: 0.0 for n in starts}
         prev: dict[Node, Node | None] = {n: None for n in starts}
-        heap = [(0, n) for n in starts]
+        heap = [(0.0, n) for n in starts]
         hit = None
         while heap:
             d, n = heapq.heappop(heap)
@@ -56,65 +140,35 @@ def _route_net(terms: list[set[Node]], owner: dict[Node, str], net: str, kmax: i
             if n in targets:
                 hit = n
                 break
-            k, r = n
-            for m, c in (((k + 1, r), 1), ((k - 1, r), 1), ((k, r + 1), 3), ((k, r - 1), 3)):
-                if m[1] != r and 0 <= m[1] < nrows and _crosses_rail(r, m[1]):
+            for m, step in _neighbours(n):
+                c = cost(m)
+                if c is None:
                     continue
-                if free(m) and d + c < dist.get(m, 1 << 30):
-                    dist[m] = d + c
+                nd = d + step * c
+                if nd < dist.get(m, float("inf")):
+                    dist[m] = nd
                     prev[m] = n
-                    heapq.heappush(heap, (d + c, m))
+                    heapq.heappush(heap, (nd, m))
         if hit is None:
-            raise RoutingError(f"{net}: cannot reach {remaining[0]}")
+            raise RoutingError(f"{net}: cannot reach {sorted(remaining[0])}")
         n = hit
         while n is not None:
             tree.add(n)
             n = prev[n]
-        sources |= {m for m in remaining[targets[hit]] if free(m)}
+        sources |= {m for m in remaining[targets[hit]] if cost(m) is not None}
         remaining.pop(targets[hit])
+    if not tree:
+        tree = {min(sources)}
     return tree
 
 
-def route(nets: dict[str, list[set[Node]]], kmax: int, tries: int = 24) -> dict[str, set[Node]]:
-    """Route every net; returns the node set of each net's tree."""
-    order = sorted(nets, key=lambda n: (-len(nets[n]), n))
-    last = None
-    for attempt, perm in enumerate(itertools.islice(_orders(order), tries)):
-        owner: dict[Node, str] = {}
-        # single-candidate terminals are reserved for their net from the start
-        reserved = {next(iter(t)): n for n, ts in nets.items() for t in ts if len(t) == 1}
-        result = {}
-        try:
-            for net in perm:
-                tree = _route_net(nets[net], owner, net, kmax, reserved)
-                for nd in tree:
-                    owner[nd] = net
-                result[net] = tree
-            return result
-        except RoutingError as e:
-            last = e
-    raise RoutingError(f"no routing found after {tries} orders: {last}")
-
-
-def _orders(order: list[str]):
-    yield list(order)
-    for i in range(1, len(order)):
-        yield order[i:] + order[:i]
-    yield from itertools.permutations(order)
-
-
-def _crosses_rail(r0: int, r1: int) -> bool:
-    """met1 cannot pass the shared VPWR rail between the two halves."""
-    lo, hi = sorted((T.ROWS[r0], T.ROWS[r1]))
-    return lo < T.tech.ROW_H < hi
-
-
 def edges(tree: set[Node]) -> list[tuple[Node, Node]]:
-    """Grid edges between adjacent nodes of one tree."""
+    """Wire segments between adjacent nodes of one tree on one layer."""
     out = []
-    for k, r in tree:
-        if (k + 1, r) in tree:
-            out.append(((k, r), (k + 1, r)))
-        if (k, r + 1) in tree and not _crosses_rail(r, r + 1):
-            out.append(((k, r), (k, r + 1)))
+    for k, i, z in tree:
+        if (k + 1, i, z) in tree:
+            out.append(((k, i, z), (k + 1, i, z)))
+        j = i + 1
+        if (k, j, z) in tree and (z == 2 or not _crosses_rail(i, j)):
+            out.append(((k, i, z), (k, j, z)))
     return out

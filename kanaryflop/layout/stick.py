@@ -56,6 +56,16 @@ class Island:
                                 f"{self.terms[i]} and {self.terms[i + 1]} joined by plain "
                                 f"diffusion must be one node")
 
+    @classmethod
+    def parse(cls, region: str, start: int, text: str, w: int) -> "Island":
+        """An island from a stick string: nodes and gates alternate, "n0 g0 n1 g1 n2";
+        a gate written "-" is plain diffusion under a column that gates elsewhere."""
+        tok = text.split()
+        if len(tok) % 2 == 0:
+            raise PlanError(f"stick string needs node gate node ...: {text!r}")
+        gates = [None if g == "-" else g for g in tok[1::2]]
+        return cls(region, start, tok[0::2], gates, w)
+
     @property
     def end(self) -> int:
         return self.start + len(self.gates)
@@ -99,6 +109,23 @@ class OutputPin:
 
 
 @dataclass
+class Bridge:
+    """A li1 strip at S/D column ``sd`` joining a net's bottom and top pfet rows, under the VPWR
+    rail: the only way a net crosses between the rows besides a shared poly column."""
+    net: str
+    sd: int
+
+
+def free_bridge_sites(islands: list[Island], n_sd: int) -> list[int]:
+    """S/D columns with no contact in either pfet row (a bridge's li1 can pass there)."""
+    used = set()
+    for isl in islands:
+        if isl.region in ("PB", "PT", "P"):
+            used |= {isl.start + i for i, t in enumerate(isl.terms) if not t.startswith(".")}
+    return [i for i in range(n_sd) if i not in used]
+
+
+@dataclass
 class Plan:
     cell: str
     n_sd: int                   # number of S/D columns; width = (n_sd + 1) sites
@@ -109,6 +136,7 @@ class Plan:
     pfet: str = "pfet_01v8_hvt"
     nfet: str = "nfet_01v8"
     pin_column: dict[str, int] = field(default_factory=dict)   # input -> column of its pin
+    bridges: list[Bridge] = field(default_factory=list)
 
     @property
     def width(self) -> int:
@@ -242,25 +270,45 @@ def realise(plan: Plan) -> Shapes:
     if missing:
         raise PlanError(f"{plan.cell}: inputs without a gate pad: {missing}")
 
-    # met1 routing of every signal net with more than one terminal
+    for br in plan.bridges:
+        if br.sd in free_bridge_sites(plan.islands, plan.n_sd):
+            x = T.sd_x(br.sd)
+            lo, hi = T.ROWS_PB[0] - 85, T.ROWS_PT[-1] + 85
+            s.add("li1", Rect(x - 85, lo, x + 85, hi))
+            terminals.setdefault(br.net, []).append(
+                {(x // T.M1_X_STEP, T.ROWS.index(y)) for y in T.ROWS_PB + T.ROWS_PT})
+        else:
+            raise PlanError(f"{plan.cell}: bridge for {br.net} at S/D {br.sd} meets a contact")
+
+    # routing of every signal net with more than one terminal, on met1 and met2
     to_route = {n: t for n, t in terminals.items() if len(t) > 1}
     trees = router.route(to_route, kmax=(W - T.M1_EDGE) // T.M1_X_STEP)
     for net, tree in trees.items():
-        cand = {nd for t in terminals[net] for nd in t}
-        for nd in tree:
-            x, y = nd[0] * T.M1_X_STEP, T.ROWS[nd[1]]
+        _draw_route(s, li_strips, tree, {router.m1(k, r) for t in terminals[net] for k, r in t})
+    return s
+
+
+def _draw_route(s: Shapes, li_strips, tree, cand) -> None:
+    for k, i, z in tree:
+        x, y = k * T.M1_X_STEP, T.ROWS2[i]
+        if z == 1:
             s.add("met1", box(x, y, T.M1_NODE_W, T.M1_NODE_H))
-            if nd in cand:
+            if (k, i, z) in cand:
                 s.add("mcon", box(x, y, 170, 170))
                 _cover_li(s, li_strips, x, y)
-        for (k0, r0), (k1, r1) in router.edges(tree):
-            x0, y0 = k0 * T.M1_X_STEP, T.ROWS[r0]
-            x1, y1 = k1 * T.M1_X_STEP, T.ROWS[r1]
-            if r0 == r1:
-                s.add("met1", Rect(x0, y0 - T.M1_WIRE // 2, x1, y0 + T.M1_WIRE // 2))
-            else:
-                s.add("met1", Rect(x0 - T.M1_WIRE // 2, y0, x0 + T.M1_WIRE // 2, y1))
-    return s
+            if (k, i, 2) in tree:
+                s.add("via", box(x, y, R["via.size"], R["via.size"]))
+                s.add("met1", box(x, y, T.VIA_PAD_W, T.VIA_PAD_H))
+                s.add("met2", box(x, y, T.VIA_PAD_W, T.VIA_PAD_H))
+        else:
+            s.add("met2", box(x, y, T.M2_WIRE, T.M2_WIRE))
+    for (k0, i0, z), (k1, i1, _) in router.edges(tree):
+        x0, y0, x1, y1 = k0 * T.M1_X_STEP, T.ROWS2[i0], k1 * T.M1_X_STEP, T.ROWS2[i1]
+        layer, w = ("met1", T.M1_WIRE) if z == 1 else ("met2", T.M2_WIRE)
+        if i0 == i1:
+            s.add(layer, Rect(x0, y0 - w // 2, x1, y0 + w // 2))
+        else:
+            s.add(layer, Rect(x0 - w // 2, y0, x0 + w // 2, y1))
 
 
 def _band(rng: tuple[int, int], band: str) -> tuple[int, int]:
@@ -271,24 +319,34 @@ def _band(rng: tuple[int, int], band: str) -> tuple[int, int]:
 BOTTOM, TOP = {"NB", "PB", "P"}, {"PT", "NT", "P"}
 
 
+ORDER = {"NB": 0, "PB": 1, "P": 1.5, "PT": 2, "NT": 3}   # bottom to top
+
+
 def _segments(plan: Plan, j: int, users) -> list[tuple[str, list[Island], str]]:
-    """The poly segments of column j: (net, islands it gates, contact band)."""
-    by_net: dict[str, list[Island]] = {}
+    """The poly segments of column j: (net, islands it gates, contact band). Each row gets its
+    own segment (split poly); one net in both rows shares one segment when the regions it gates
+    are contiguous (e.g. both pfet rows), which also carries the net between the rows."""
+    by_key: dict[tuple[str, str], list[Island]] = {}
     for isl, g in users:
-        by_net.setdefault(g, []).append(isl)
+        row = "both" if isl.region == "P" else ("B" if isl.region in BOTTOM else "T")
+        by_key.setdefault((g, row), []).append(isl)
+    for g in {k[0] for k in by_key}:
+        parts = [k for k in by_key if k[0] == g]
+        if len(parts) < 2:
+            continue
+        isls = [i for k in parts for i in by_key[k]]
+        idx = sorted({ORDER[i.region] for i in isls})
+        if 1.5 in idx or idx[-1] - idx[0] == len(idx) - 1:   # a tall P island, or contiguous
+            for k in parts:
+                del by_key[k]
+            by_key[(g, "both")] = isls
     out = []
-    for net, isls in by_net.items():
-        regions = {i.region for i in isls}
-        if regions <= BOTTOM - {"P"}:
-            band = "B"
-        elif regions <= TOP - {"P"}:
-            band = "T"
-        else:
-            band = plan.bands.get(j, "B")
+    for (net, row), isls in by_key.items():
+        band = row if row in ("B", "T") else plan.bands.get(j, "B")
         out.append((net, isls, band))
     if len(out) > 2 or (len(out) == 2 and {b for _, _, b in out} != {"B", "T"}):
-        raise PlanError(f"{plan.cell}: column {j} carries {sorted(by_net)}: a column holds one "
-                        f"net per row at most")
+        raise PlanError(f"{plan.cell}: column {j} carries {sorted(k[0] for k in by_key)}: a "
+                        f"column holds one net per row at most")
     return out
 
 

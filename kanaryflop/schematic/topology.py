@@ -38,6 +38,7 @@ class Topology:
     devices: list[Device] = field(default_factory=list)
     function: dict[str, str] = field(default_factory=dict)
     supplies: tuple[str, ...] = ("VGND", "VNB", "VPB", "VPWR")
+    sequential: str = ""         # "" for combinational cells, else the sequential kind
 
     @property
     def ports(self) -> list[str]:

@@ -122,6 +122,8 @@ R = {
     "li.width": 170, "li.space": 170, "li.licon_enc2": 80,
     "mcon.size": 170, "mcon.space": 190, "m1.mcon_enc": 30, "m1.mcon_enc2": 60,
     "m1.width": 140, "m1.space": 140,
+    "via.size": 150, "via.m1_enc": 55, "via.m1_enc2": 85, "via.m2_enc": 55, "via.m2_enc2": 85,
+    "m2.width": 140, "m2.space": 140,
     "nwell.pdiff_enc": 180, "nwell.ndiff_space": 340,
     "implant.enc": 125,
 }

@@ -112,3 +112,13 @@ PB_LI = (P_LI[0], tech.ROW_H - R["mcon.size"] // 2 - R["li.space"])   # (1545, 2
 PT_LI = (mirror(PB_LI[1]), mirror(PB_LI[0]))
 ROWS_PB = [y for y in ROWS_P if y < tech.ROW_H]
 ROWS_PT = [y for y in ROWS_P if y > tech.ROW_H]
+
+# --- met2: a second routing layer over the cell ---------------------------------------------------
+# met2 uses the met1 rows and three more under the VPWR rail, so a net can cross between the
+# halves; via1 pads are 320 x 260 on both metals (via.4a/5a, via2 rules on met2).
+ROWS_M2_EXTRA = [tech.ROW_H - 370, tech.ROW_H, tech.ROW_H + 370]
+ROWS2 = sorted(ROWS + ROWS_M2_EXTRA)
+assert all(b - a >= 370 for a, b in zip(ROWS2, ROWS2[1:]))
+VIA_PAD_W = R["via.size"] + 2 * R["via.m1_enc2"]        # 320 along x
+VIA_PAD_H = R["via.size"] + 2 * R["via.m1_enc"]         # 260 along y
+M2_WIRE = R["m2.width"]
