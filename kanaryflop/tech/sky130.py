@@ -127,3 +127,11 @@ R = {
     "nwell.pdiff_enc": 180, "nwell.ndiff_space": 340,
     "implant.enc": 125,
 }
+
+# --- rise/fall balance ------------------------------------------------------------------------
+# Tolerance on |t_rise - t_fall| / mean at the cell output X (worst input pin; tt, 1.8 V, 25 C,
+# R+C-extracted layout, 50 ps input slew, 4 fF per unit drive: kanaryflop.verify.measure).
+# PROVISIONAL: not yet validated against (a) our OR4 X1/X2 meeting it and (b) the naive-stack
+# OR4 breaking it -- with the current characterisation (pfet_01v8_hvt k4 = 4.6 > naive 4) and
+# template (inverter nfet <= 655 nm) neither OR4 sizing can be built; see reports/compare.md.
+BALANCE_TOL = 0.10

@@ -26,6 +26,7 @@ see ``BALANCE_NODE``.
 from __future__ import annotations
 
 import json
+import os
 import re
 import shutil
 import sys
@@ -307,7 +308,7 @@ def report_name(r: dict) -> str:
     return f"{r['cell']}__naive" if r["kind"] == "naive" else r["cell"]
 
 
-def compare_md(results: list[dict], command: str) -> str:
+def compare_md(results: list[dict], command: str, errors: dict | None = None) -> str:
     tol = getattr(tech, "BALANCE_TOL", None)
     c = results[0]["conditions"]
     out = [
@@ -345,6 +346,9 @@ def compare_md(results: list[dict], command: str) -> str:
                    f"{100 * r['mismatch_X']:.1f} % ({r['worst_pin_X']}) | "
                    f"{100 * r['mismatch_Y']:.1f} % ({r['worst_pin_Y']}) | {verdict} | "
                    f"{r['cin_max_fF']:.2f} |")
+    if errors:
+        out += ["", "Not measured (the error as raised):", ""]
+        out += [f"- {name}: {msg}" for name, msg in errors.items()]
     return "\n".join(out) + "\n"
 
 
@@ -372,7 +376,7 @@ def run(args) -> int:
                  if kit_counterpart(n) not in names and not n.startswith(KIT_PREFIX)]
     REPORTS.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
-    results, failed = [None] * len(jobs), 0
+    results, errors = [None] * len(jobs), {}
 
     def one(i):
         cell, naive = jobs[i]
@@ -382,6 +386,7 @@ def run(args) -> int:
             r = measure_cell(cell, naive)
         except Exception as e:  # report and go on with the others
             log(f"measure: {tag} FAILED: {e}")
+            errors[tag] = " ".join(str(e).split())
             return i, None
         (REPORTS / f"{report_name(r)}.json").write_text(json.dumps(r, indent=1) + "\n")
         log(f"measure: {tag}: mismatch X {100 * r['mismatch_X']:.1f} % Y {100 * r['mismatch_Y']:.1f} %"
@@ -391,12 +396,12 @@ def run(args) -> int:
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as ex:
         for i, r in ex.map(one, range(len(jobs))):
             results[i] = r
-            failed += r is None
     done = [r for r in results if r]
     if done:
-        cmd = "kanaryflop measure " + " ".join(
+        env = os.environ.get("KANARYFLOP_CHARACTERISE")
+        cmd = (f"KANARYFLOP_CHARACTERISE={env} " if env else "") + "kanaryflop measure " + " ".join(
             list(args.cells) + (["--naive"] if args.naive else []) + (["--kit"] if args.kit else []))
-        COMPARE.write_text(compare_md(done, cmd.strip()))
+        COMPARE.write_text(compare_md(done, cmd.strip(), errors))
         print(f"kanaryflop measure: {len(done)} cells in {time.time() - t0:.0f} s -> {REPORTS}, "
               f"{COMPARE.relative_to(ROOT)}")
     tol = getattr(tech, "BALANCE_TOL", None)
@@ -404,4 +409,4 @@ def run(args) -> int:
            and r["mismatch"] > tol]
     if bad:
         print(f"kanaryflop measure: over BALANCE_TOL {tol}: {', '.join(bad)}")
-    return 1 if failed or bad else 0
+    return 1 if errors or bad else 0
