@@ -2,11 +2,13 @@
 an inverter; X = A | B | C | D.
 
 Sizing (all from reports/characterise.json through :mod:`kanaryflop.sizing`): r = balanced P:N
-width ratio of an inverter, k4 = fitted pfet stack factor 1 + 3 alpha. The NOR4 nfets are the
-narrowest logic nfet (0.42 um, see tech.MIN_DRAWN_NFET_W); its pull-up is two parallel four-high chains of height H = r k4 0.42 / 2, so the
-NOR stage rises as fast as it falls. Every pfet of the cell has the height H (one diffusion strip);
-each inverter finger is H of pfet over H / r of nfet. X1 has one inverter finger, X2 two. With
-``naive=True`` sizing k4 is 4 (the textbook factor), which over-sizes the pull-up.
+width ratio of an inverter, k4 = the pfet stack factor 1 + 3 alpha fitted from the measured
+k2..k4. The NOR4 nfets are the narrowest logic nfet (0.42 um, tech.MIN_DRAWN_NFET_W). Its
+pull-up is two parallel four-high chains of height H = r k4 0.42 / 2, so the NOR stage rises as
+fast as it falls. Each input sits next to Y in one chain and next to VPWR in the other, so no
+input is systematically slower. Every pfet of the cell has the height H (one diffusion strip);
+each inverter finger is H of pfet over H / r of nfet, split between the two nfet rows. X1 has
+one inverter finger, X2 two. With ``naive=True`` sizing k4 is 4 (the textbook factor n).
 """
 from __future__ import annotations
 
@@ -28,54 +30,62 @@ def sizes(r: float, k4: float) -> dict[str, int]:
     """Device widths (nm)."""
     wn_nor = tech.MIN_DRAWN_NFET_W
     h = _snap(r * k4 * wn_nor / 2)
-    wn_inv = _snap(h / r)
-    if h > T.P_MAX_W or wn_inv > T.NB_MAX_W or wn_inv < tech.MIN_DRAWN_NFET_W:
-        raise ValueError(f"or4: pfet {h} nm / inverter nfet {wn_inv} nm do not fit the template")
-    return {"p": h, "n_nor": wn_nor, "n_inv": wn_inv}
+    wn_half = _snap(h / r / 2)               # inverter nfet finger: half in each nfet row
+    if h > T.P_MAX_W or wn_half > T.NB_MAX_W or wn_half < tech.MIN_DRAWN_NFET_W:
+        raise ValueError(f"or4: pfet {h} nm / inverter nfet 2 x {wn_half} nm do not fit the "
+                         f"template (pfet <= {T.P_MAX_W}, nfet {tech.MIN_DRAWN_NFET_W}.."
+                         f"{T.NB_MAX_W} per row); r = {r:.3f}, k4 = {k4:.3f}")
+    return {"p": h, "n_nor": wn_nor, "n_inv_half": wn_half}
 
 
 def cell_name(drive: str) -> str:
     return f"{tech.LIBRARY}__or4_{DRIVES[drive]}"
 
 
-def topology(drive: str, r: float, k4: float, pfet="pfet_01v8_hvt", nfet="nfet_01v8") -> Topology:
+CHAINS = (["A", "B", "C", "D"], ["D", "C", "B", "A"])      # from Y towards VPWR
+
+
+def topology(drive: str, r: float, k4: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topology:
     """The designer's schematic: NOR4 with parallel nfets and two series pull-up chains
-    (Y-A-B-C-D-VPWR and Y-B-A-D-C-VPWR), then an inverter of ``m`` fingers."""
+    (Y-A-B-C-D-VPWR and Y-D-C-B-A-VPWR), then an inverter of ``m`` fingers."""
     z = sizes(r, k4)
     m = DRIVES[drive]
     t = Topology(cell_name(drive), INPUTS, ["X"], function={"X": "A or B or C or D"})
     for a in INPUTS:
         t.add(Device(f"MN{a}", nfet, "Y", a, "VGND", "VNB", z["n_nor"]))
-    for c, order in enumerate((["A", "B", "C", "D"], ["B", "A", "D", "C"])):
+    for c, order in enumerate(CHAINS):
         nodes = ["Y", f"p{c}1", f"p{c}2", f"p{c}3", "VPWR"]
         for i, a in enumerate(order):
             t.add(Device(f"MP{c}{a}", pfet, nodes[i], a, nodes[i + 1], "VPB", z["p"]))
     for f in range(m):
         t.add(Device(f"MPX{f}", pfet, "X", "Y", "VPWR", "VPB", z["p"]))
-        t.add(Device(f"MNX{f}", nfet, "X", "Y", "VGND", "VNB", z["n_inv"]))
+        t.add(Device(f"MNX{f}b", nfet, "X", "Y", "VGND", "VNB", z["n_inv_half"]))
+        t.add(Device(f"MNX{f}t", nfet, "X", "Y", "VGND", "VNB", z["n_inv_half"]))
     return t
 
 
-def plan(drive: str, r: float, k4: float, pfet="pfet_01v8_hvt", nfet="nfet_01v8") -> Plan:
-    """Stick layout, columns left to right: inverter fingers (pfets in P, nfets in the top row
-    NT), then the two pull-up chains in P with the NOR nfets under the first chain in NB.
+def plan(drive: str, r: float, k4: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Plan:
+    """Stick layout, columns left to right: inverter fingers (pfets in P, nfets in both nfet
+    rows), then the two pull-up chains in P with the NOR nfets under the second chain in NB.
 
-        P : [X|VPWR] .. VPWR D . C . B . A Y B . A . D . C VPWR
+        P : [X|VPWR] .. VPWR D . C . B . A Y D . C . B . A VPWR
+        NB: [X|VGND] .. VGND                  VGND D Y C VGND B Y A VGND
         NT: [X|VGND] .. VGND
-        NB:                  VGND D Y C VGND B Y A VGND
     """
     z = sizes(r, k4)
     m = DRIVES[drive]
     p_inv = [("VPWR" if (m - i) % 2 == 0 else "X") for i in range(m + 1)]
     n_inv = ["VGND" if t == "VPWR" else t for t in p_inv]
-    chain1, chain2 = ["D", "C", "B", "A"], ["B", "A", "D", "C"]
-    p_terms = p_inv + [".p13", ".p12", ".p11", "Y", ".p01", ".p02", ".p03", "VPWR"]
+    chain1 = list(reversed(CHAINS[0]))          # VPWR side first
+    chain2 = CHAINS[1]                          # Y side first
+    p_terms = p_inv + [".p03", ".p02", ".p01", "Y", ".p11", ".p12", ".p13", "VPWR"]
     islands = [
         Island("P", 0, p_terms, ["Y"] * m + chain1 + chain2, z["p"]),
-        Island("NT", 0, n_inv, ["Y"] * m, z["n_inv"]),
-        Island("NB", m, ["VGND", "Y", "VGND", "Y", "VGND"], chain1, z["n_nor"]),
+        Island("NB", 0, n_inv, ["Y"] * m, z["n_inv_half"]),
+        Island("NT", 0, n_inv, ["Y"] * m, z["n_inv_half"]),
+        Island("NB", m + 4, ["VGND", "Y", "VGND", "Y", "VGND"], chain2, z["n_nor"]),
     ]
-    bands = {j: ("B" if j % 2 == 0 else "T") for j in range(m + 8)}
+    bands = {j: "BT"[j % 2] for j in range(m + 8)}   # spread the pads over both bands
     outputs = [OutputPin("X", 0, "T")]
-    pin_column = {a: m + chain1.index(a) for a in INPUTS}
+    pin_column = {a: m + 4 + chain2.index(a) for a in INPUTS}
     return Plan(cell_name(drive), m + 9, islands, bands, INPUTS, outputs, pfet, nfet, pin_column)

@@ -239,7 +239,7 @@ def realise(plan: Plan) -> Shapes:
             raise PlanError(f"{plan.cell}: input {net} has no gate pad")
         want = plan.pin_column.get(net)
         cands.sort(key=lambda c: (c[0] != want, c[0]))
-        pin_slots.append((net, cands[0]))
+        pin_slots.append((net, cands))
     for pin in plan.outputs:
         if (pin.column, pin.band) in taken:
             raise PlanError(f"{plan.cell}: pin {pin.net} on the gate pad slot of column {pin.column}")
@@ -248,7 +248,7 @@ def realise(plan: Plan) -> Shapes:
         s.add("li1", Rect(x - PAD_HALF_W, li_pad[0], x + PAD_HALF_W, li_pad[1]))
         terminals.setdefault(pin.net, []).append(
             {(x // T.M1_X_STEP, T.ROWS.index(T.band_rows(pin.band)))})
-        pin_slots.append((pin.net, (pin.column, pin.band)))
+        pin_slots.append((pin.net, [(pin.column, pin.band)]))
         taken.add((pin.column, pin.band))
     _pin_shapes(s, plan, pin_slots, taken, W)
 
@@ -351,30 +351,34 @@ def _segments(plan: Plan, j: int, users) -> list[tuple[str, list[Island], str]]:
 
 
 def _pin_shapes(s: Shapes, plan: Plan, pin_slots, taken, W: int) -> None:
-    """li1 pin shape and label for each pin: its pad, widened to the nearest li1 track."""
-    pads = {}
-    for net, (j, band) in pin_slots:
-        x = T.gate_x(j)
-        li_pad = _band(T.B_PAD_LI, band)
-        k = round((x - tech.LI_OFFSET_X) / tech.LI_PITCH_X)
-        options = sorted((tech.LI_OFFSET_X + kk * tech.LI_PITCH_X for kk in (k - 1, k, k + 1)),
-                         key=lambda t: abs(t - x))
-        for xt in options:
-            x0, x1 = min(x - PAD_HALF_W, xt - 85), max(x + PAD_HALF_W, xt + 85)
-            r = Rect(x0, li_pad[0], x1, li_pad[1])
-            if x0 < 85 or x1 > W - 85:
-                continue
-            others = [Rect(T.gate_x(jj) - PAD_HALF_W, li_pad[0], T.gate_x(jj) + PAD_HALF_W, li_pad[1])
-                      for (jj, bb) in taken if bb == band and jj != j] + pads.get(band, [])
-            if all(o.spacing(r) >= R["li.space"] for o in others):
+    """li1 pin shape and label for each pin: one of its pads (in order of preference), widened
+    to the nearest li1 track that keeps li1 spacing to every other pad and pin."""
+    placed: dict[str, list[Rect]] = {}
+    for net, slots in pin_slots:
+        found = None
+        for j, band in slots:
+            x = T.gate_x(j)
+            li_pad = _band(T.B_PAD_LI, band)
+            others = [Rect(T.gate_x(jj) - PAD_HALF_W, li_pad[0], T.gate_x(jj) + PAD_HALF_W,
+                           li_pad[1]) for (jj, bb) in taken if bb == band and jj != j]
+            others += placed.get(band, [])
+            k = round((x - tech.LI_OFFSET_X) / tech.LI_PITCH_X)
+            for xt in sorted((tech.LI_OFFSET_X + kk * tech.LI_PITCH_X for kk in (k - 1, k, k + 1)),
+                             key=lambda t: abs(t - x)):
+                r = Rect(min(x - PAD_HALF_W, xt - 85), li_pad[0], max(x + PAD_HALF_W, xt + 85),
+                         li_pad[1])
+                if r.x0 >= 85 and r.x1 <= W - 85 and all(o.spacing(r) >= R["li.space"] for o in others):
+                    found = (r, xt, band)
+                    break
+            if found:
                 break
-        else:
-            raise PlanError(f"{plan.cell}: pin {net} cannot reach a li1 track")
+        if not found:
+            raise PlanError(f"{plan.cell}: pin {net} cannot reach a li1 track from any of its pads")
+        r, xt, band = found
         s.add("li1", r)
         s.add("li1_pin", r)
-        pads.setdefault(band, []).append(r)
-        pin_y = T.PIN_Y_B if band == "B" else T.mirror(T.PIN_Y_B)
-        s.label("li1_label", net, xt, pin_y)
+        placed.setdefault(band, []).append(r)
+        s.label("li1_label", net, xt, T.PIN_Y_B if band == "B" else T.mirror(T.PIN_Y_B))
 
 
 def _pinned(s: Shapes) -> set[str]:
