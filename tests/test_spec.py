@@ -28,16 +28,23 @@ def test_good_set_loads():
     or4 = by_fn["error_or4"]
     assert or4.name == "or4" and or4.drives == ("X1", "X2")
     assert by_fn["razor_ff"].drives == ("X1", "X2", "X4")
+    hvt = spec.DevicePair("pfet_01v8_hvt", "nfet_01v8")
     for s in specs:
         assert s.supplies[0] == 1.8
         assert set(s.corners) == {"tt", "ss", "ff", "sf", "fs"}
-        assert s.devices["logic"] == spec.DevicePair("pfet_01v8_hvt", "nfet_01v8")
+        assert s.devices["logic"].pull_up in spec.PULL_UP
+        assert s.devices["logic"].pull_down in spec.PULL_DOWN
+    # the kit's sky130_fd_sc_hd pairs hvt pfets with standard nfets: the default of the families
+    assert sum(s.devices["logic"] == hvt for s in specs) >= 5
     canary = by_fn["canary_ff"]
     assert canary.low_supply and canary.supplies == (1.8, 0.3, 0.2)
     cfg = spec.configuration(specs)
     assert cfg.supplies == (1.8, 0.3, 0.2)
-    assert cfg.pairs == (spec.DevicePair("pfet_01v8_hvt", "nfet_01v8"),)
-    assert cfg.devices == ("nfet_01v8", "pfet_01v8_hvt")
+    assert hvt in cfg.pairs
+    assert set(cfg.pairs) == {s.devices["logic"] for s in specs}
+    assert {"nfet_01v8", "pfet_01v8_hvt"} <= set(cfg.devices)
+    assert set(cfg.devices) == {d for p in cfg.pairs for d in (p.pull_up, p.pull_down)}
+    assert cfg.nfet_l_study == canary.nfet_l_study
 
 
 def test_low_supply_defaults_false(tmp_path):
