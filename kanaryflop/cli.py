@@ -14,7 +14,13 @@ COMMANDS = {
     "bench-characterise": ("kanaryflop.characterise.benchmark",
                            "time the 1.8 V characterisation of all corners"),
     "build": ("kanaryflop.library", "generate every cell: schematic, GDS, .mag"),
-    "views": ("kanaryflop.views.writer", "write (or --check) the LEF and CDL under lib/"),
+    "views": ("kanaryflop.views.writer",
+              "write (or --check) the LEF, CDL, Liberty and Verilog under lib/"),
+    "bench-liberty": ("kanaryflop.libchar.run",
+                      "time the Liberty characterisation of all cells at its corners"),
+    "check-liberty": ("kanaryflop.libchar.check",
+                      "OpenSTA reads and report_checks, off-grid interpolation check, Verilog "
+                      "models against the Liberty functions"),
     "signoff": ("kanaryflop.verify.harness", "run the sign-off harness on built cells"),
     "measure": ("kanaryflop.verify.measure", "measure rise/fall balance and compare with kit cells"),
 }

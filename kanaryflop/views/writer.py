@@ -2,6 +2,10 @@
 
 lib/kanaryflop.lef: the SITE and every cell's MACRO, read from build/cells/<cell>/<cell>.gds.
 lib/kanaryflop.cdl: every cell's schematic (the same netlist LVS compares against).
+lib/kanaryflop__<corner>.lib: Liberty per corner (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95), from
+    kanaryflop.libchar's ngspice runs on the R+C extracted layouts (cached under build/libchar/
+    while its inputs are unchanged).
+lib/kanaryflop.v: behavioural Verilog with specify delays from the tt Liberty.
 """
 from __future__ import annotations
 
@@ -10,12 +14,21 @@ from pathlib import Path
 
 from kanaryflop import library
 from kanaryflop.tech import sky130 as tech
-from kanaryflop.views import lef
+from kanaryflop.views import lef, liberty, verilog
 
 LIB = library.ROOT / "lib"
 
 
-def render(cells_dir: Path = library.CELLS_DIR) -> dict[str, str]:
+def timing_views(jobs: int = 3, use_cache: bool = True) -> dict[str, str]:
+    """The Liberty files and the Verilog models, keyed by file name under lib/."""
+    from kanaryflop.libchar import run as libchar
+    res = libchar.characterise(corners=libchar.LIBERTY_CORNERS, jobs=jobs, use_cache=use_cache)
+    out = {liberty.file_name(c): liberty.render(r) for c, r in res.items()}
+    out[verilog.file_name()] = verilog.render(res["tt"], out[liberty.file_name("tt")])
+    return out
+
+
+def render(cells_dir: Path = library.CELLS_DIR, jobs: int = 3) -> dict[str, str]:
     """The text of every view, keyed by file name under lib/."""
     macros, cdl = [], [f"* {tech.LIBRARY}: cell schematics (written from each family's topology)\n"]
     for ref in library.cells():
@@ -26,16 +39,19 @@ def render(cells_dir: Path = library.CELLS_DIR) -> dict[str, str]:
         topo = library.topology(ref.name)
         macros.append(lef.cell_lef(gds, ref.name, topo.inputs, topo.outputs))
         cdl.append(topo.spice())
-    return {f"{tech.LIBRARY}.lef": lef.library_lef(macros), f"{tech.LIBRARY}.cdl": "\n".join(cdl)}
+    return {f"{tech.LIBRARY}.lef": lef.library_lef(macros), f"{tech.LIBRARY}.cdl": "\n".join(cdl),
+            **timing_views(jobs)}
 
 
 def add_arguments(parser) -> None:
     parser.add_argument("--check", action="store_true",
                         help="compare with the committed files instead of writing them")
+    parser.add_argument("-j", "--jobs", type=int, default=3,
+                        help="Liberty corners characterised in parallel (one ngspice each)")
 
 
 def run(args) -> int:
-    views = render()
+    views = render(jobs=args.jobs)
     bad = []
     for name, text in views.items():
         path = LIB / name

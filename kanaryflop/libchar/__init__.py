@@ -1,0 +1,19 @@
+"""Cell characterisation for the Liberty and Verilog views.
+
+Everything here comes from the project's own ngspice runs on each cell's R+C extracted netlist
+(Magic, through :func:`kanaryflop.verify.pex_sim.extract`), with the kit's per-corner models
+(``tech.NGSPICE_LIB``). The pieces, one small module per measurement (CharLib's tree):
+
+* :mod:`.arcs`      what to measure, derived from the cell's Topology (combinational arcs now;
+                    sequential kinds -- clock-to-Q, setup/hold, recovery/removal, min pulse
+                    width -- plug in as further Arc kinds and probes);
+* :mod:`.grid`      the table axes (input slew x output load, load scaled with drive) and
+                    bilinear interpolation, the same arithmetic as a Liberty reader's;
+* :mod:`.deck`      one ngspice deck per corner holding every probe's instances: the models load
+                    once, every (arc, slew, load) point is its own instance in that deck;
+* :mod:`.combinational` delay, transition and internal energy of an arc over the grid;
+* :mod:`.capacitance`   input pin capacitance (rise/fall) and an input pin's hidden energy;
+* :mod:`.leakage`       leakage power per input state;
+* :mod:`.run`       extraction, the per-corner runs (in parallel), the cache and the benchmark;
+* :mod:`.interp`    the off-grid re-simulation check of the tables.
+"""

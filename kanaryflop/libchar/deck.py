@@ -1,0 +1,176 @@
+"""One ngspice deck per corner: every probe's instances side by side, one session.
+
+The kit's per-corner models take ~12 s to load, so a corner is one deck: every cell's extracted
+subcircuit is defined once and every measurement point is an *instance* of it with its own supply
+source (``VP<k>``, so its energy can be integrated alone), its own input sources and its own load.
+All instances share the transient's time axis: switching inputs change at ``T1`` (first edge) and
+``T2`` (second edge, back again); the run ends at ``T_END``. ngspice ``.meas`` statements measure
+each instance; only the vectors they read are saved (``.save``), which keeps memory small.
+
+Bodies: VPB is tied to the instance's VPWR and VNB to VGND (ground), as the taps in a placed row
+do. Extra ports of an extracted netlist (Magic sometimes keeps a well under its own name) are
+left open.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from kanaryflop.tech import sky130 as tech
+from kanaryflop.verify.pex_sim import _subckt
+
+# time axis (seconds)
+T1 = 0.2e-9
+WINDOW = 7.0e-9          # from one edge to the next: ramp + delay + output settling, ss corner
+T2 = T1 + WINDOW
+T_END = T2 + WINDOW
+SLEW_LO, SLEW_HI = 0.2, 0.8   # slew thresholds (fractions of VDD), the kit's 20 %-80 %
+RAMP_PER_SLEW = 1.0 / (SLEW_HI - SLEW_LO)   # full 0-100 % ramp time per 20-80 % slew
+# Time-step control. All instances share one time axis, so the run's cost is (instances x
+# time points). A tight relative tolerance with trtol=1 puts the points where some instance is
+# switching and lets quiet stretches take long steps (up to TMAX). Against a 2 ps fixed-maximum
+# reference on the OR4 cells this agreed within 0.1 % on delays and 5 % on the fastest (30-50 ps)
+# output transitions, at a fifth of the time points.
+RELTOL, TRTOL = 1e-4, 1
+TSTEP, TMAX = 2e-12, 50e-12
+# Operating point: at ff (-40 C) with gmin 1e-15 (kept low so that it does not add to leakage) the
+# direct Newton solution of a full deck fails, and ngspice's gmin and source stepping then spent
+# over 4 minutes failing before its transient operating point succeeded. gminsteps=0 srcsteps=0
+# go from a failed direct solution straight to the transient operating point.
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Instance:
+    name: str                 # k<n>
+    cell: str
+    vdd: str                  # its supply source
+    sources: dict[str, str]   # switching input pin -> its source
+    nodes: dict[str, str]     # pin -> node
+
+
+@dataclass
+class Deck:
+    corner: str
+    t_end: float = T_END
+    title: str = ""
+    subckts: dict[str, tuple[str, list[str], list[str], list[str]]] = field(default_factory=dict)
+    lines: list[str] = field(default_factory=list)
+    meas: list[str] = field(default_factory=list)
+    saves: list[str] = field(default_factory=list)
+    n: int = 0
+
+    @property
+    def vdd(self) -> float:
+        return tech.CORNER_VDD[self.corner]
+
+    def add_cell(self, cell: str, netlist: Path, inputs: list[str], outputs: list[str]) -> None:
+        if cell in self.subckts:
+            return
+        text, ports = _subckt(Path(netlist).read_text(), cell, f"{cell}__rc")
+        absent = [p for p in [*inputs, *outputs, "VPWR", "VGND"] if p not in ports]
+        if absent:
+            raise ValueError(f"{cell}: pins {absent} are not ports of the extracted netlist")
+        self.subckts[cell] = (text, ports, list(inputs), list(outputs))
+
+    def instance(self, cell: str, drive: dict[str, object], loads: dict[str, float]) -> Instance:
+        """An instance of ``cell``. ``drive`` maps each input to a level (0/1) or an edge list
+        [(t, level, slew_seconds), ...] starting from ``level0`` given as the first item
+        ``(0, level0, 0)``; ``loads`` maps outputs to a capacitance in pF."""
+        text, ports, inputs, outputs = self.subckts[cell]
+        k = f"k{self.n}"
+        self.n += 1
+        vp = f"VP{k}"
+        pwr = f"p{k}"
+        self.lines.append(f"{vp} {pwr} 0 {self.vdd:g}")
+        sources, nodes = {}, {}
+        for pin in inputs:
+            w = drive[pin]
+            if isinstance(w, int):
+                nodes[pin] = pwr if w else "0"
+                continue
+            node = f"{k}_{pin}"
+            src = f"VI{k}_{pin}"
+            self.lines.append(f"{src} {node} 0 PWL({self._pwl(w)})")
+            sources[pin], nodes[pin] = src, node
+        for o in outputs:
+            nodes[o] = f"{k}_{o}"
+            c = loads.get(o, 0.0)
+            if c:
+                self.lines.append(f"CL{k}_{o} {nodes[o]} 0 {c:.6g}p")
+        conn = []
+        for p in ports:
+            if p in nodes:
+                conn.append(nodes[p])
+            elif p in ("VPWR", "VPB"):
+                conn.append(pwr)
+            elif p in ("VGND", "VNB"):
+                conn.append("0")
+            else:
+                conn.append(f"{k}_nc_{p}")
+        self.lines.append(f"X{k} {' '.join(conn)} {cell}__rc")
+        return Instance(k, cell, vp, sources, nodes)
+
+    def _pwl(self, edges) -> str:
+        (_, level0, _), *rest = edges
+        pts = [(0.0, level0 * self.vdd)]
+        for t, lvl, slew in rest:
+            prev = pts[-1][1]
+            pts += [(t, prev), (t + slew * RAMP_PER_SLEW, lvl * self.vdd)]
+        return " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
+
+    def measure(self, name: str, spec: str, save: list[str] = ()) -> str:
+        self.meas.append(f".meas tran {name} {spec}")
+        self.saves.extend(save)
+        return name
+
+    def text(self) -> str:
+        out = [f"* {self.title or 'kanaryflop characterisation'}: corner {self.corner}",
+               f'.lib "{tech.NGSPICE_LIB}" {self.corner}',
+               f".temp {tech.CORNER_TEMPS[self.corner]:g}",
+               f".option gmin=1e-15 klu reltol={RELTOL:g} trtol={TRTOL:g} gminsteps=0 srcsteps=0",
+               ""]
+        for text, *_ in self.subckts.values():
+            out.append(text)
+        out += self.lines
+        out.append(".save " + " ".join(dict.fromkeys(self.saves)))
+        out += self.meas
+        out += [f".tran {TSTEP:g} {self.t_end:.6g} 0 {TMAX:g}", ".end"]
+        return "\n".join(out) + "\n"
+
+    def run(self, work: Path, timeout: float = 3000) -> tuple[dict[str, float], float]:
+        """Run ngspice once; returns (measurement name -> value, seconds)."""
+        work = Path(work)
+        work.mkdir(parents=True, exist_ok=True)
+        shutil.copy(tech.NGSPICE_SPINIT, work / ".spiceinit")
+        (work / "deck.spice").write_text(self.text())
+        t0 = time.time()
+        env = {"OMP_NUM_THREADS": "1", "PATH": _path()}
+        p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=work, env=env, text=True,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                           stdin=subprocess.DEVNULL, timeout=timeout)
+        dt = time.time() - t0
+        (work / "ngspice.log").write_text(p.stdout)
+        got = {m.group(1).lower(): float(m.group(2))
+               for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)}
+        names = [m.split()[2].lower() for m in self.meas]
+        missing = [n for n in names if n not in got]
+        if p.returncode != 0 or missing:
+            errs = [ln for ln in p.stdout.splitlines() if "rror" in ln][:10]
+            raise SimulationError(
+                f"ngspice ({self.corner}) exit {p.returncode}, {len(missing)} of {len(names)} "
+                f"measurements missing (first: {missing[:5]}); errors: {errs}; "
+                f"log {work / 'ngspice.log'}")
+        return {n: got[n] for n in names}, dt
+
+
+def _path() -> str:
+    import os
+    return os.environ.get("PATH", "/usr/bin:/bin")

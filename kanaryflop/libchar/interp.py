@@ -1,0 +1,119 @@
+"""Off-grid check of a Liberty file: interpolated tables against a fresh simulation.
+
+For every cell of the file, a generator seeded with (seed, cell) picks one timing arc and one
+(input slew, output load) point strictly inside the table's range and at least ``OFF_GRID`` (in
+relative terms) away from every index value on both axes. The point is simulated on its own
+instance in the same way the tables were (:func:`combinational.plan_point`; one ngspice session
+for all cells of the corner), and the table's bilinear interpolation at the point -- read from
+the Liberty *file*, so a damaged file is caught -- must be within ``TOL`` of the simulation for
+cell_rise, cell_fall, rise_transition and fall_transition.
+
+Simulated values are cached in build/libchar/interp_cache.json keyed by everything they depend
+on (netlist, code, corner, arc, point), so that repeated checks of copies of a file do not
+re-simulate.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import random
+from pathlib import Path
+
+from kanaryflop import library
+
+from . import arcs as arcs_mod
+from . import combinational, grid
+from .deck import Deck
+from .run import WORK, code_hash, extracted
+
+TOL = 0.10
+OFF_GRID = 0.05         # the point is at least 5 % away from every grid value
+SEED = 20240611
+QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CACHE = WORK / "interp_cache.json"
+
+
+def _off_grid(x: float, axis: list[float]) -> bool:
+    return all(abs(x - a) / a >= OFF_GRID for a in axis)
+
+
+def pick(lib_cell, cell: str, seed: int = SEED) -> dict:
+    """The arc (output pin, related pin) and point to check for one cell of a parsed Liberty."""
+    rng = random.Random(f"{seed}:{cell}")
+    timings = [(p.args[0], t) for p in lib_cell.find("pin") for t in p.find("timing")]
+    if not timings:
+        raise ValueError(f"{cell}: no timing arcs in the Liberty")
+    out, t = rng.choice(timings)
+    i1, i2, _ = t.find("cell_rise")[0].table()
+    while True:
+        s = grid.sig4(grid.log_uniform(rng, i1[0], i1[-1]))
+        c = grid.sig4(grid.log_uniform(rng, i2[0], i2[-1]))
+        if _off_grid(s, i1) and _off_grid(c, i2):
+            break
+    return {"cell": cell, "pin": out, "related": t.attrs["related_pin"].strip('"'),
+            "slew": s, "load": c}
+
+
+def interpolate(lib_cell, p: dict) -> dict[str, float]:
+    (pin,) = lib_cell.find("pin", p["pin"])
+    (t,) = [t for t in pin.find("timing") if t.attrs["related_pin"].strip('"') == p["related"]]
+    out = {}
+    for q in QUANTITIES:
+        i1, i2, vals = t.find(q)[0].table()
+        out[q] = grid.bilinear(i1, i2, vals, p["slew"], p["load"])
+    return out
+
+
+def _key(corner: str, p: dict, netlist: Path) -> str:
+    h = hashlib.sha256()
+    for part in (corner, json.dumps(p, sort_keys=True), code_hash()):
+        h.update(part.encode())
+    h.update(netlist.read_bytes())
+    return h.hexdigest()
+
+
+def simulate(corner: str, picks: list[dict], work: Path) -> list[dict[str, float]]:
+    """One ngspice session for all picks of a corner (results cached)."""
+    cache = json.loads(CACHE.read_text()) if CACHE.exists() else {}
+    nets = {p["cell"]: extracted(p["cell"]) for p in picks}
+    keys = [_key(corner, p, nets[p["cell"]]) for p in picks]
+    todo = [i for i, k in enumerate(keys) if k not in cache]
+    if todo:
+        deck = Deck(corner, title="kanaryflop off-grid check")
+        planned = []
+        for i in todo:
+            p = picks[i]
+            topo = library.topology(p["cell"])
+            deck.add_cell(p["cell"], nets[p["cell"]], topo.inputs, topo.outputs)
+            (arc,) = [a for a in arcs_mod.arcs(topo)
+                      if a.pin == p["pin"] and a.related == p["related"]]
+            pts = [combinational.plan_point(deck, p["cell"], topo.inputs, arc, case,
+                                            p["slew"], p["load"]) for case in arc.cases]
+            planned.append((i, pts))
+        got, _ = deck.run(work / f"interp_{corner}")
+        for i, pts in planned:
+            vals = [combinational.collect_point(pt, got) for pt in pts]
+            cache[keys[i]] = {q: max(v[q] for v in vals) for q in QUANTITIES}
+        CACHE.parent.mkdir(parents=True, exist_ok=True)
+        fresh = json.loads(CACHE.read_text()) if CACHE.exists() else {}
+        fresh.update(cache)
+        CACHE.write_text(json.dumps(fresh, indent=1))
+    return [cache[k] for k in keys]
+
+
+def check(lib_text: str, corner: str, seed: int = SEED, tol: float = TOL,
+          work: Path = WORK) -> dict:
+    """{"ok", "points": [{cell, pin, related, slew, load, table, simulated, error}]}."""
+    from kanaryflop.views import liberty
+    lib = liberty.parse(lib_text)
+    cells = {c.args[0]: c for c in lib.find("cell")}
+    picks = [pick(lc, name, seed) for name, lc in cells.items()]
+    sims = simulate(corner, picks, Path(work))
+    points, ok = [], True
+    for p, sim in zip(picks, sims):
+        table = interpolate(cells[p["cell"]], p)
+        err = {q: abs(table[q] - sim[q]) / abs(sim[q]) for q in QUANTITIES}
+        good = all(e <= tol for e in err.values())
+        ok &= good
+        points.append({**p, "table": table, "simulated": sim, "error": err, "ok": good})
+    return {"ok": ok and bool(points), "corner": corner, "tol": tol, "points": points}

@@ -1,0 +1,340 @@
+"""Liberty view per corner, from the project's characterisation (:mod:`kanaryflop.libchar`).
+
+File names pair with the kit's: lib/kanaryflop__tt_025C_1v80.lib with
+sky130_fd_sc_hd__tt_025C_1v80.lib, and so on. Units are the kit's (ns, pF, V, mA, kohm, nW;
+internal power tables are energies in pJ). Every number is written to 4 significant digits.
+
+Also here: a small reader for Liberty text (:func:`parse`), used by the checks to read tables
+back from a file, so that what is checked is what a tool reads.
+"""
+from __future__ import annotations
+
+import ast
+import re
+from dataclasses import dataclass, field
+
+from kanaryflop.tech import sky130 as tech
+
+DEFAULT_MAX_TRANSITION = 1.5   # ns: the last point of the slew axis
+
+
+def corner_name(corner: str) -> str:
+    """tt -> tt_025C_1v80, ff -> ff_n40C_1v95 (the kit's naming)."""
+    t = tech.CORNER_TEMPS[corner]
+    temp = f"n{abs(t):02.0f}C" if t < 0 else f"{t:03.0f}C"
+    v = tech.CORNER_VDD[corner]
+    return f"{corner}_{temp}_{int(v)}v{round((v - int(v)) * 100):02d}"
+
+
+def file_name(corner: str) -> str:
+    return f"{tech.LIBRARY}__{corner_name(corner)}.lib"
+
+
+def num(x: float) -> str:
+    """4 significant digits, no exponent where it can be avoided."""
+    v = float(f"{x:.4g}")
+    if v == 0:
+        return "0"
+    s = f"{v:.12f}".rstrip("0").rstrip(".")
+    return s if abs(v) >= 1e-6 else f"{v:.4g}"
+
+
+# --- boolean functions ---------------------------------------------------------------------------
+
+def _expr(node, ops) -> str:
+    if isinstance(node, ast.BoolOp):
+        op = ops["and"] if isinstance(node.op, ast.And) else ops["or"]
+        return op.join(_wrap(v, ops) for v in node.values)
+    if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.Not):
+        return ops["not"] + _wrap(node.operand, ops)
+    if isinstance(node, ast.BinOp) and isinstance(node.op, ast.BitXor):
+        return f"{_wrap(node.left, ops)}{ops['xor']}{_wrap(node.right, ops)}"
+    if isinstance(node, ast.Name):
+        return node.id
+    if isinstance(node, ast.Constant) and node.value in (0, 1, True, False):
+        return ops["1"] if node.value else ops["0"]
+    raise ValueError(f"unsupported expression: {ast.dump(node)}")
+
+
+def _wrap(node, ops) -> str:
+    s = _expr(node, ops)
+    return s if isinstance(node, (ast.Name, ast.Constant)) else f"({s})"
+
+
+LIBERTY_OPS = {"and": " & ", "or": " | ", "not": "!", "xor": " ^ ", "1": "1", "0": "0"}
+VERILOG_OPS = {"and": " & ", "or": " | ", "not": "~", "xor": " ^ ", "1": "1'b1", "0": "1'b0"}
+
+
+def translate(expr: str, ops: dict) -> str:
+    """A Topology function (Python boolean syntax) in Liberty or Verilog syntax."""
+    return _expr(ast.parse(expr, mode="eval").body, ops)
+
+
+def evaluate_liberty(func: str, values: dict[str, int]) -> int:
+    """Evaluate a Liberty function string (! & | ^, parentheses, ' postfix not, space-free
+    names) for one input vector."""
+    s = re.sub(r"([A-Za-z_][A-Za-z0-9_]*)'", r"(!\1)", func)
+    s = s.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("*", " and ")
+    s = s.replace("+", " or ")
+    env = {k: bool(v) for k, v in values.items()}
+    return int(bool(eval(s, {"__builtins__": {}}, env)))   # noqa: S307 (operators only)
+
+
+# --- writer --------------------------------------------------------------------------------------
+
+def _index(vals) -> str:
+    return '"' + ", ".join(num(v) for v in vals) + '"'
+
+
+def _table(name: str, template: str, i1, i2, values, ind: str) -> list[str]:
+    rows = [", ".join(num(v) for v in row) for row in values]
+    out = [f'{ind}{name} ("{template}") {{',
+           f"{ind}    index_1({_index(i1)});", f"{ind}    index_2({_index(i2)});"]
+    body = (", \\\n" + ind + "        ").join(f'"{r}"' for r in rows)
+    out += [f"{ind}    values({body});", f"{ind}}}"]
+    return out
+
+
+def _templates(shapes: set[tuple[int, int]]) -> list[str]:
+    out = []
+    for n1, n2 in sorted(shapes):
+        idx1 = ", ".join(str(k + 1) for k in range(n1))
+        idx2 = ", ".join(str(k + 1) for k in range(n2))
+        out += [f'    lu_table_template ("kf_delay_{n1}x{n2}") {{',
+                '        variable_1 : "input_net_transition";',
+                '        variable_2 : "total_output_net_capacitance";',
+                f'        index_1("{idx1}");', f'        index_2("{idx2}");', "    }",
+                f'    power_lut_template ("kf_power_{n1}x{n2}") {{',
+                '        variable_1 : "input_transition_time";',
+                '        variable_2 : "total_output_net_capacitance";',
+                f'        index_1("{idx1}");', f'        index_2("{idx2}");', "    }"]
+    return out
+
+
+def render(res: dict) -> str:
+    """The Liberty text of one corner's characterisation (libchar.run.characterise)."""
+    corner = res["corner"]
+    name = corner_name(corner)
+    vdd = res["vdd"]
+    shapes = {(len(c["index_1"]), len(c["index_2"])) for c in res["cells"].values()}
+    L = [f'library ("{tech.LIBRARY}__{name}") {{',
+         '    /* kanaryflop: characterised by kanaryflop.libchar from ngspice runs on each '
+         'cell\'s R+C extracted layout, ',
+         f'       {tech.NGSPICE_LIB.name} corner {corner}, {res["temp"]:g} C, {vdd:g} V. */',
+         '    technology ("cmos");',
+         '    delay_model : "table_lookup";',
+         '    bus_naming_style : "%s[%d]";',
+         '    time_unit : "1ns";',
+         '    voltage_unit : "1V";',
+         '    current_unit : "1mA";',
+         '    pulling_resistance_unit : "1kohm";',
+         '    leakage_power_unit : "1nW";',
+         '    capacitive_load_unit (1, "pf");',
+         '    revision : 1.0;',
+         '    default_cell_leakage_power : 0;',
+         '    default_fanout_load : 1;',
+         '    default_inout_pin_cap : 0;',
+         '    default_input_pin_cap : 0;',
+         '    default_output_pin_cap : 0;',
+         '    default_leakage_power_density : 0;',
+         f'    default_max_transition : {num(DEFAULT_MAX_TRANSITION)};',
+         '    input_threshold_pct_rise : 50;',
+         '    input_threshold_pct_fall : 50;',
+         '    output_threshold_pct_rise : 50;',
+         '    output_threshold_pct_fall : 50;',
+         '    slew_lower_threshold_pct_rise : 20;',
+         '    slew_lower_threshold_pct_fall : 20;',
+         '    slew_upper_threshold_pct_rise : 80;',
+         '    slew_upper_threshold_pct_fall : 80;',
+         '    slew_derate_from_library : 1;',
+         '    nom_process : 1;',
+         f'    nom_temperature : {num(res["temp"])};',
+         f'    nom_voltage : {num(vdd)};',
+         f'    operating_conditions ("{name}") {{',
+         '        process : 1;',
+         f'        temperature : {num(res["temp"])};',
+         f'        voltage : {num(vdd)};',
+         '    }',
+         f'    default_operating_conditions : "{name}";',
+         f'    voltage_map ("VPWR", {num(vdd)});',
+         '    voltage_map ("VGND", 0);',
+         f'    voltage_map ("VPB", {num(vdd)});',
+         '    voltage_map ("VNB", 0);',
+         *_templates(shapes)]
+    for cell, c in res["cells"].items():
+        L += _cell(cell, c)
+    L.append("}")
+    return "\n".join(L) + "\n"
+
+
+def _cell(cell: str, c: dict) -> list[str]:
+    i1, i2 = c["index_1"], c["index_2"]
+    shape = f"{len(i1)}x{len(i2)}"
+    leak = c["leakage"]
+    L = ["", f'    cell ("{cell}") {{',
+         f"        area : {num(c['area'])};",
+         f'        cell_footprint : "{c["footprint"]}";',
+         f"        cell_leakage_power : {num(sum(x['power'] for x in leak) / len(leak))};"]
+    for x in leak:
+        cond = "&".join(p if v else f"!{p}" for p, v in x["state"].items())
+        L += ["        leakage_power () {", f"            value : {num(x['power'])};",
+              f'            when : "{cond}";', "        }"]
+    for pg, typ, bias in (("VPWR", "primary_power", "VPB"), ("VGND", "primary_ground", "VNB"),
+                          ("VPB", "nwell", None), ("VNB", "pwell", None)):
+        L += [f'        pg_pin ("{pg}") {{', f'            pg_type : "{typ}";',
+              f'            voltage_name : "{pg}";']
+        if bias:
+            L.append(f'            related_bias_pin : "{bias}";')
+        else:
+            L.append('            physical_connection : "device_layer";')
+        L.append("        }")
+    for pin in c["inputs"]:
+        p = c["pins"][pin]
+        L += [f'        pin ("{pin}") {{', '            direction : "input";',
+              f"            capacitance : {num(p['capacitance'])};",
+              f"            rise_capacitance : {num(p['rise_capacitance'])};",
+              f"            fall_capacitance : {num(p['fall_capacitance'])};",
+              f"            max_transition : {num(i1[-1])};",
+              '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+        if "rise_power" in p:
+            L += ["            internal_power () {",
+                  '                rise_power ("scalar") {',
+                  f'                    values ("{num(p["rise_power"])}");', "                }",
+                  '                fall_power ("scalar") {',
+                  f'                    values ("{num(p["fall_power"])}");', "                }",
+                  "            }"]
+        L.append("        }")
+    for out in c["outputs"]:
+        func = translate(c["function"][out], LIBERTY_OPS)
+        L += [f'        pin ("{out}") {{', '            direction : "output";',
+              f'            function : "{func}";',
+              f"            max_capacitance : {num(c['max_capacitance'])};",
+              f"            max_transition : {num(i1[-1])};",
+              '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";',
+              '            power_down_function : "(!VPWR + VGND)";']
+        for a in c["arcs"]:
+            if a["pin"] != out:
+                continue
+            t = a["tables"]
+            ind = " " * 16
+            L += ["            timing () {", f'                related_pin : "{a["related"]}";',
+                  f'                timing_sense : "{a["sense"]}";',
+                  '                timing_type : "combinational";']
+            for q in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                L += _table(q, f"kf_delay_{shape}", i1, i2, t[q], ind)
+            L += ["            }", "            internal_power () {",
+                  f'                related_pin : "{a["related"]}";']
+            for q in ("rise_power", "fall_power"):
+                L += _table(q, f"kf_power_{shape}", i1, i2, t[q], ind)
+            L.append("            }")
+        L.append("        }")
+    L.append("    }")
+    return L
+
+
+# --- reader --------------------------------------------------------------------------------------
+
+@dataclass
+class Group:
+    kind: str
+    args: list[str]
+    attrs: dict[str, str] = field(default_factory=dict)
+    complex: dict[str, list[list[str]]] = field(default_factory=dict)
+    groups: list["Group"] = field(default_factory=list)
+
+    def find(self, kind: str, name: str | None = None) -> list["Group"]:
+        return [g for g in self.groups if g.kind == kind and (name is None or g.args[:1] == [name])]
+
+    def table(self) -> tuple[list[float], list[float], list[list[float]]]:
+        def floats(s):
+            return [float(x) for x in s.replace("\\", "").split(",") if x.strip()]
+        i1 = floats(self.complex["index_1"][0][0])
+        i2 = floats(self.complex["index_2"][0][0])
+        vals = [floats(r) for r in self.complex["values"][0]]
+        return i1, i2, vals
+
+
+_TOK = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|(\\\n)|([{}();:,])|([^\s{}();:,"]+))',
+                  re.S)
+
+
+def _tokens(text: str):
+    pos = 0
+    while True:
+        m = _TOK.match(text, pos)
+        if not m or m.end() == pos:
+            if text[pos:].strip():
+                raise ValueError(f"Liberty: cannot read at {text[pos:pos + 40]!r}")
+            return
+        pos = m.end()
+        if m.group(1) or m.group(3):
+            continue
+        if m.group(2):
+            yield ("str", m.group(2)[1:-1])
+        elif m.group(4):
+            yield ("p", m.group(4))
+        else:
+            yield ("id", m.group(5))
+
+
+def parse(text: str) -> Group:
+    """The top group (``library``) of a Liberty text."""
+    toks = list(_tokens(text))
+    pos = 0
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def group_body(g: Group):
+        nonlocal pos
+        while True:
+            kind, val = take()
+            if (kind, val) == ("p", "}"):
+                return
+            name = val
+            k2, v2 = take()
+            if (k2, v2) == ("p", ":"):
+                parts = []
+                while toks[pos] != ("p", ";"):
+                    parts.append(take()[1])
+                take()
+                g.attrs[name] = " ".join(parts)
+            elif (k2, v2) == ("p", "("):
+                args, cur = [], []
+                while toks[pos] != ("p", ")"):
+                    t = take()
+                    if t == ("p", ","):
+                        args.append(" ".join(cur))
+                        cur = []
+                    else:
+                        cur.append(t[1])
+                take()
+                if cur:
+                    args.append(" ".join(cur))
+                if pos < len(toks) and toks[pos] == ("p", "{"):
+                    take()
+                    sub = Group(name, args)
+                    group_body(sub)
+                    g.groups.append(sub)
+                else:
+                    if pos < len(toks) and toks[pos] == ("p", ";"):
+                        take()
+                    g.complex.setdefault(name, []).append(args)
+            else:
+                raise ValueError(f"Liberty: unexpected {v2!r} after {name!r}")
+
+    kind, name = take()
+    if take() != ("p", "("):
+        raise ValueError("Liberty: expected library (")
+    args = []
+    while toks[pos] != ("p", ")"):
+        t = take()
+        if t != ("p", ","):
+            args.append(t[1])
+    take()
+    take()   # {
+    top = Group(name, args)
+    group_body(top)
+    return top

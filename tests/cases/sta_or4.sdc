@@ -1,0 +1,5 @@
+create_clock -name clk -period 2.0 [get_ports clk]
+set_input_delay 0.2 -clock clk [get_ports {e0 e1 e2 e3 e4 e5}]
+set_output_delay 0.2 -clock clk [get_ports err]
+set_input_transition 0.05 [get_ports {e0 e1 e2 e3 e4 e5 clk}]
+set_load 0.005 [get_ports err]
