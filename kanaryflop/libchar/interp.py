@@ -24,7 +24,7 @@ from kanaryflop import library
 from . import arcs as arcs_mod
 from . import combinational, grid
 from .deck import Deck
-from .run import WORK, code_hash, extracted
+from .run import WORK, code_hash, extracted, locked
 
 TOL = 0.10
 OFF_GRID = 0.05         # the point is at least 5 % away from every grid value
@@ -74,8 +74,14 @@ def _key(corner: str, p: dict, netlist: Path) -> str:
 
 def simulate(corner: str, picks: list[dict], work: Path) -> list[dict[str, float]]:
     """One ngspice session for all picks of a corner (results cached)."""
+    with locked(WORK / f"interp_{corner}.lock"):
+        return _simulate(corner, picks, work)
+
+
+def _simulate(corner: str, picks: list[dict], work: Path) -> list[dict[str, float]]:
+    with locked(WORK / "extract.lock"):
+        nets = {p["cell"]: extracted(p["cell"]) for p in picks}
     cache = json.loads(CACHE.read_text()) if CACHE.exists() else {}
-    nets = {p["cell"]: extracted(p["cell"]) for p in picks}
     keys = [_key(corner, p, nets[p["cell"]]) for p in picks]
     todo = [i for i, k in enumerate(keys) if k not in cache]
     if todo:
@@ -94,10 +100,12 @@ def simulate(corner: str, picks: list[dict], work: Path) -> list[dict[str, float
         for i, pts in planned:
             vals = [combinational.collect_point(pt, got) for pt in pts]
             cache[keys[i]] = {q: max(v[q] for v in vals) for q in QUANTITIES}
-        CACHE.parent.mkdir(parents=True, exist_ok=True)
-        fresh = json.loads(CACHE.read_text()) if CACHE.exists() else {}
-        fresh.update(cache)
-        CACHE.write_text(json.dumps(fresh, indent=1))
+        with locked(WORK / "interp_cache.lock"):
+            fresh = json.loads(CACHE.read_text()) if CACHE.exists() else {}
+            fresh.update({k: cache[k] for k in keys})
+            tmp = CACHE.with_suffix(".tmp")
+            tmp.write_text(json.dumps(fresh, indent=1))
+            tmp.replace(CACHE)
     return [cache[k] for k in keys]
 
 

@@ -21,6 +21,8 @@ instances, ngspice sessions, wall time, and seconds per cell per corner.
 """
 from __future__ import annotations
 
+import contextlib
+import fcntl
 import hashlib
 import json
 import os
@@ -165,13 +167,31 @@ def cache_key(corner: str, cells: dict) -> str:
     return _sha(*parts)
 
 
+@contextlib.contextmanager
+def locked(path: Path):
+    """An exclusive lock on ``path`` (parallel test workers share build/libchar/)."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "a") as f:
+        fcntl.flock(f, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(f, fcntl.LOCK_UN)
+
+
 def characterise(names: list[str] | None = None, corners=LIBERTY_CORNERS, jobs: int = 3,
                  use_cache: bool = True, work: Path = WORK) -> dict[str, dict]:
     """corner -> characterisation (see the module docstring)."""
-    use_cache = use_cache and not os.environ.get("KANARYFLOP_LIBCHAR_NOCACHE")
     work = Path(work).resolve()
+    with locked(work / "lock"):
+        return _characterise(names, corners, jobs, use_cache, work)
+
+
+def _characterise(names, corners, jobs, use_cache, work) -> dict[str, dict]:
+    use_cache = use_cache and not os.environ.get("KANARYFLOP_LIBCHAR_NOCACHE")
     work.mkdir(parents=True, exist_ok=True)
-    cells = cell_inputs(names)
+    with locked(WORK / "extract.lock"):
+        cells = cell_inputs(names)
     results, todo = {}, []
     for c in corners:
         key = cache_key(c, cells)
