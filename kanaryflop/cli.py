@@ -21,6 +21,7 @@ COMMANDS = {
     "check-liberty": ("kanaryflop.libchar.check",
                       "OpenSTA reads and report_checks, off-grid interpolation check, Verilog "
                       "models against the Liberty functions"),
+    "datasheet": ("kanaryflop.views.datasheet", "write the one-page PDF datasheet of each cell"),
     "signoff": ("kanaryflop.verify.harness", "run the sign-off harness on built cells"),
     "measure": ("kanaryflop.verify.measure", "measure rise/fall balance and compare with kit cells"),
 }
