@@ -63,9 +63,15 @@ def _entry(corner: str, supply: float, path=None) -> dict:
 def pn_ratio(corner: str = "tt", supply: float = 1.8, pair: str = DEFAULT_PAIR,
              path=None) -> float:
     """Balanced Wp/Wn of an inverter for the device pair ``"pfet_x/nfet_y"``."""
-    e = _entry(corner, supply, path)["pn_ratio"]
+    entry = _entry(corner, supply, path)
+    e = entry["pn_ratio"]
     if pair not in e:
         raise SizingError(f"pair {pair!r} not characterised (have: {', '.join(e)})")
+    detail = entry.get("pn_detail", {}).get(pair, {})
+    if detail.get("balanced") is False:
+        raise SizingError(f"{pair} at {corner} {_supply_key(supply)} V has no balanced P:N "
+                          f"ratio (best {e[pair]}, rise/fall mismatch "
+                          f"{detail.get('mismatch', float('nan')):.2%}): {detail.get('note', '')}")
     return float(e[pair])
 
 

@@ -27,6 +27,9 @@ BALANCE_TOL = 0.002       # search target |tr - tf| / mean; the requirement is 1
 REQUIRED_BALANCE = 0.01
 RATIO_DIGITS = 5          # significant digits of the reported ratio
 MAX_ITER = 30
+SCAN_RANGE = (1 / 32, 64.0)  # Wp/Wn searched (Wp <= 27 um); coarse scan when |g| has a local min
+SCAN_POINTS = 23
+MAX_GROWTH = 4            # time-scale x8 steps allowed beyond a calibrated one
 SETTLE = 0.5              # the whole chain must switch within this fraction of a half period
 HEADROOM = 1.5            # the half period is HEADROOM / SETTLE times the chain delay
 POINTS_PER_STAGE_DELAY = 25   # max time step = stage delay / this
@@ -70,6 +73,7 @@ class CornerRun:
         # expected simulation count, for progress: per supply 1 op + per pair ~12 transients
         self.expected = len(self.supplies) * (1 + 12 * len(self.pairs))
         self.timing = {}     # supply -> (thalf, trf, maxstep) found by calibration
+        self.calibrated: set[float] = set()
 
     # --- session helpers ----------------------------------------------------------------------
     def _tick(self, what: str) -> None:
@@ -116,10 +120,15 @@ class CornerRun:
         return stack, study
 
     # --- inverter chain -----------------------------------------------------------------------
-    def chain(self, i: int, ratio: float) -> Chain:
-        """Simulate chain i at ``ratio``; adapt the time scale until the chain settles."""
+    def chain(self, i: int, ratio: float) -> Chain | None:
+        """Simulate chain i at ``ratio``; adapt the time scale until the chain settles.
+
+        None when it does not switch cleanly within MAX_GROWTH times the time scale that worked
+        before at this supply (an extreme ratio whose stages no longer cross VDD/2 in time)."""
         d = self.deck
-        for _ in range(12):
+        start = self.timing[self.vdd]
+        tries = MAX_GROWTH if self.vdd in self.calibrated else 12
+        for _ in range(tries):
             thalf, trf, maxstep = self.timing[self.vdd]
             wn, wp = self.widths(i, ratio)
             self._reset(**{d.wn_param(i): wn, d.wp_param(i): wp, "thalf": thalf, "trf": trf})
@@ -142,10 +151,17 @@ class CornerRun:
                 if want[2] < 0.5 * maxstep or c.through > 0.8 * SETTLE * thalf:
                     self.timing[self.vdd] = want
                     continue
+                self.calibrated.add(self.vdd)
                 return c
             self.timing[self.vdd] = (thalf * 8, trf * 8, maxstep * 8)
-        raise CharacteriseError(f"{self.corner} {self.vdd:g} V: chain {d.pairs[i].key} at ratio "
-                                f"{ratio:.4g} never settled (see {self.workdir}/ngspice.log)")
+        if self.vdd not in self.calibrated:
+            raise CharacteriseError(f"{self.corner} {self.vdd:g} V: chain {d.pairs[i].key} at "
+                                    f"ratio {ratio:.4g} never settled (see "
+                                    f"{self.workdir}/ngspice.log)")
+        self.timing[self.vdd] = start
+        self.progress(f"characterise: {self.corner} {self.vdd:g} V: {d.pairs[i].key} at ratio "
+                      f"{ratio:.4g} does not switch cleanly: point skipped")
+        return None
 
     def widths(self, i: int, ratio: float) -> tuple[float, float]:
         """(Wn, Wp) in um of chain i: Wn = CHAIN_WN, both scaled up if Wp would be below the
@@ -164,36 +180,114 @@ class CornerRun:
         return thalf, stage, stage / POINTS_PER_STAGE_DELAY
 
     def balance(self, i: int, start: float) -> dict:
-        """Secant search with bracketing on x = ln(ratio), g(x) = ln(tr / tf) (decreasing)."""
+        """Find the Wp/Wn at which rise and fall agree; x = ln(ratio), g(x) = ln(tr / tf).
+
+        g falls as the pfet widens. Step from ``start`` towards g = 0, doubling the step, until
+        g changes sign; then regula falsi (Illinois) inside the bracket. Where |g| stops falling
+        before a sign change (model bins of different threshold can make g non-monotonic, e.g.
+        ff -40 C at 0.3 V), a golden-section search looks for the minimum of |g|; if even that
+        does not balance, the best ratio is reported with ``balanced: false``.
+        """
         pair = self.deck.pairs[i]
+        seen: dict[float, tuple[float, Chain]] = {}
 
         def g(x):
-            c = self.chain(i, math.exp(x))
-            self._tick(f"{pair.key} ratio {math.exp(x):.4g}: rise/fall {c.tr / c.tf:.4f}")
-            return math.log(c.tr / c.tf), c
+            if x not in seen:
+                c = self.chain(i, math.exp(x))
+                if c is None:
+                    seen[x] = (math.nan, None)
+                else:
+                    self._tick(f"{pair.key} ratio {math.exp(x):.4g}: rise/fall "
+                               f"{c.tr / c.tf:.4f}")
+                    seen[x] = (math.log(c.tr / c.tf), c)
+            return seen[x][0]
+
+        def done(x):
+            return seen[x][1] is not None and seen[x][1].mismatch < BALANCE_TOL
+
+        def size(x):
+            return math.inf if seen[x][1] is None else abs(seen[x][0])
+
+        def bracket():
+            """A pair (lo, hi) of evaluated points with g of opposite sign, nearest each other."""
+            xs = sorted(x for x in seen if seen[x][1] is not None)
+            for u, v in zip(xs, xs[1:]):
+                if seen[u][0] * seen[v][0] < 0:
+                    return u, v
+            return None
+
+        lx0, lx1 = math.log(SCAN_RANGE[0]), math.log(SCAN_RANGE[1])
+        dx = (lx1 - lx0) / (SCAN_POINTS - 1)
+
+        def scan():
+            """Coarse log grid over SCAN_RANGE, then golden section around the best point.
+            Returns an x that balances, or None (look for a bracket, else unbalanced)."""
+            for k in range(SCAN_POINTS):
+                x = lx0 + k * dx
+                g(x)
+                if done(x):
+                    return x
+            if bracket() is not None:
+                return None
+            xb = min(seen, key=size)
+            return self._golden(g, done, size, bracket, xb - dx, xb + dx)
 
         x0 = math.log(start)
-        g0, c0 = g(x0)
-        if c0.mismatch < BALANCE_TOL:
+        g0 = g(x0)
+        if seen[x0][1] is None:           # the last supply's ratio is far off here: scan
+            best = scan()
+            if best is not None:
+                return self._final(i, math.exp(best))
+            if bracket() is None:
+                return self._unbalanced(i, seen, "rise/fall stays outside the 1 % band over "
+                                                 f"Wp/Wn {SCAN_RANGE[0]:g}..{SCAN_RANGE[1]:g}: "
+                                                 "no balanced ratio")
+            x0 = bracket()[0]
+            g0 = seen[x0][0]
+        if done(x0):
             return self._final(i, math.exp(x0))
-        # bracket: step in the direction that reduces |g|
         step = 0.4 if g0 > 0 else -0.4
-        x1 = x0 + step
-        g1, c1 = g(x1)
-        while g0 * g1 > 0:
-            if abs(x1) > math.log(200):
-                raise CharacteriseError(f"{self.corner} {self.vdd:g} V: no balanced P:N ratio "
-                                        f"for {pair.key} between 1/200 and 200")
-            x0, g0 = x1, g1
+        path = [x0]
+        xmin, xmax = math.log(SCAN_RANGE[0]), math.log(SCAN_RANGE[1])
+        while bracket() is None:
+            x1 = min(max(path[-1] + step, xmin), xmax)
+            if x1 in seen:
+                return self._unbalanced(i, seen, f"no balanced ratio within Wp/Wn "
+                                                 f"{SCAN_RANGE[0]:g}..{SCAN_RANGE[1]:g}")
+            g1 = g(x1)
+            if done(x1):
+                return self._final(i, math.exp(x1))
+            if g1 * g0 < 0:
+                break
+            if size(x1) >= size(path[-1]):          # passed a minimum of |g| (or left the range)
+                lo = path[-2] if len(path) > 1 else path[-1] - step
+                best = self._golden(g, done, size, bracket, min(lo, x1), max(lo, x1))
+                if best is not None:
+                    return self._final(i, math.exp(best))
+                if bracket() is not None:
+                    break
+                # a local minimum: scan the whole range on a coarse log grid for a sign change
+                best = scan()
+                if best is not None:
+                    return self._final(i, math.exp(best))
+                if bracket() is not None:
+                    break
+                return self._unbalanced(i, seen, "rise/fall stays outside the 1 % band over "
+                                                 f"Wp/Wn {SCAN_RANGE[0]:g}..{SCAN_RANGE[1]:g}: "
+                                                 "no balanced ratio")
+            path.append(x1)
             step *= 2
-            x1 = x1 + step
-            g1, c1 = g(x1)
-        lo, glo, hi, ghi = (x0, g0, x1, g1)      # g(lo), g(hi) of opposite sign
+        lo, hi = bracket()
+        glo, ghi = seen[lo][0], seen[hi][0]
         side = 0
         for _ in range(MAX_ITER):
             x = (lo * ghi - hi * glo) / (ghi - glo)          # regula falsi (Illinois)
-            gx, cx = g(x)
-            if cx.mismatch < BALANCE_TOL:
+            gx = g(x)
+            if seen[x][1] is None:
+                raise CharacteriseError(f"{self.corner} {self.vdd:g} V: {pair.key} chain does "
+                                        f"not switch at ratio {math.exp(x):.4g} inside the "
+                                        f"bracket")
+            if done(x):
                 return self._final(i, math.exp(x))
             if gx * ghi < 0:
                 lo, glo = hi, ghi
@@ -206,16 +300,48 @@ class CornerRun:
         raise CharacteriseError(f"{self.corner} {self.vdd:g} V: P:N search for {pair.key} did "
                                 f"not converge in {MAX_ITER} steps")
 
-    def _final(self, i: int, ratio: float) -> dict:
+    @staticmethod
+    def _golden(g, done, size, bracket, a: float, b: float, steps: int = 12):
+        """Minimise |g| on [a, b]; stop early at a balanced point or a sign change."""
+        phi = (math.sqrt(5) - 1) / 2
+        c, d = b - phi * (b - a), a + phi * (b - a)
+        for _ in range(steps):
+            for x in (c, d):
+                g(x)
+                if done(x):
+                    return x
+            if bracket() is not None:
+                return None
+            if size(c) < size(d):
+                b, d = d, c
+                c = b - phi * (b - a)
+            else:
+                a, c = c, d
+                d = a + phi * (b - a)
+        return None
+
+    def _unbalanced(self, i: int, seen: dict, why: str) -> dict:
+        x = min(seen, key=lambda v: math.inf if seen[v][1] is None else abs(seen[v][0]))
+        res = self._final(i, math.exp(x), balanced=False)
+        res["note"] = why
+        self.progress(f"characterise: {self.corner} {self.vdd:g} V: WARNING {self.deck.pairs[i].key}"
+                      f": {why}; best ratio {res['ratio']} (mismatch {res['mismatch']:.2%})")
+        return res
+
+    def _final(self, i: int, ratio: float, balanced: bool = True) -> dict:
         r = round_sig(ratio, RATIO_DIGITS)
         c = self.chain(i, r)
-        if c.mismatch >= REQUIRED_BALANCE:
+        if c is None:
+            raise CharacteriseError(f"{self.corner} {self.vdd:g} V: chain does not switch at "
+                                    f"the final ratio {r}")
+        if balanced and c.mismatch >= REQUIRED_BALANCE:
             raise CharacteriseError(f"{self.corner} {self.vdd:g} V: ratio {r} gives rise/fall "
                                     f"mismatch {c.mismatch:.3%} (> 1 %)")
-        self._tick(f"{self.deck.pairs[i].key} balanced at {r}")
+        balanced = c.mismatch < REQUIRED_BALANCE
+        self._tick(f"{self.deck.pairs[i].key} {'balanced' if balanced else 'best'} at {r}")
         thalf, trf, maxstep = self.timing[self.vdd]
         wn, wp = self.widths(i, r)
-        return {"ratio": r, "wn_um": round(wn, 6), "wp_um": round(wp, 6),
+        return {"ratio": r, "balanced": balanced, "wn_um": round(wn, 6), "wp_um": round(wp, 6),
                 "t_rise_s": c.tr, "t_fall_s": c.tf, "mismatch": c.mismatch,
                 "tran": {"thalf_s": thalf, "trf_s": trf, "maxstep_s": maxstep}}
 

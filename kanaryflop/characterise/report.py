@@ -53,9 +53,16 @@ def markdown(rep: dict) -> str:
     for c, cr in rep["corners"].items():
         for v, e in cr["supplies"].items():
             for pair, d in e["pn_detail"].items():
-                out.append(f"| {c} | {cr['temp_c']:g} | {v} | {pair} | {d['ratio']:.4g} | "
+                flag = "" if d.get("balanced", True) else " (not balanced)"
+                out.append(f"| {c} | {cr['temp_c']:g} | {v} | {pair} | {d['ratio']:.5g}{flag} | "
                            f"{_t(d['t_rise_s'])} | {_t(d['t_fall_s'])} | {d['mismatch']:.3%} | "
                            f"{_ctx(PAPER_PN, v)} |")
+    notes = [f"- {c} {v} V {pair}: {d['note']}" for c, cr in rep["corners"].items()
+             for v, e in cr["supplies"].items() for pair, d in e["pn_detail"].items()
+             if not d.get("balanced", True)]
+    if notes:
+        out += ["", "Points without a balanced ratio (the best ratio found is listed; "
+                "`kanaryflop.sizing.pn_ratio` refuses them):", ""] + notes
     out += ["", "## Stack factors k_n = I_single / I_stack(n), fit k_n = 1 + alpha (n-1)", "",
             f"| corner | VDD (V) | device | k2 | k3 | k4 | alpha | 1+alpha | RMS residual | "
             f"naive k4 | {CONTEXT} |",

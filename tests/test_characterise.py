@@ -1,0 +1,144 @@
+"""Integration: the committed reports/characterise.json agrees with fresh, independent ngspice runs.
+
+Each check writes its own small deck (not the characteriser's) and runs ngspice in batch mode.
+"""
+from __future__ import annotations
+
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from kanaryflop import sizing
+from kanaryflop.tech import sky130 as tech
+
+ROOT = Path(__file__).resolve().parent.parent
+REPORT = ROOT / "reports" / "characterise.json"
+NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not tech.NGSPICE_LIB.exists(),
+                                   reason="ngspice or the SKY130 models are not installed")
+
+
+@pytest.fixture(scope="module")
+def report():
+    return json.loads(REPORT.read_text())
+
+
+def run_deck(tmp: Path, deck: str) -> str:
+    tmp.mkdir(parents=True, exist_ok=True)
+    (tmp / ".spiceinit").write_text(tech.NGSPICE_SPINIT.read_text() + "\nset num_threads=1\n")
+    (tmp / "t.cir").write_text(deck)
+    p = subprocess.run(["ngspice", "-b", "t.cir"], cwd=tmp, capture_output=True, text=True,
+                       timeout=120, env={**__import__("os").environ, "OMP_NUM_THREADS": "1"})
+    out = p.stdout + p.stderr
+    assert "could not find a valid modelname" not in out
+    return out
+
+
+def value(out: str, name: str) -> float:
+    m = re.search(rf"^{name}\s*=\s*({NUM})", out, re.M | re.I)
+    assert m, f"{name} not in ngspice output:\n{out[-3000:]}"
+    return float(m.group(1))
+
+
+def test_schema(report):
+    assert set(report["corners"]) == set(tech.CORNERS)
+    assert report["simulations"] > 0 and report["wall_s"] > 0
+    assert "sky130.lib.spice" in report["models"]["library"]
+    for c, cr in report["corners"].items():
+        assert cr["temp_c"] == tech.CORNER_TEMPS[c]
+        e = cr["supplies"]["1.8"]
+        assert e["pn_ratio"]["pfet_01v8_hvt/nfet_01v8"] > 0
+        for dev in ("nfet_01v8", "pfet_01v8_hvt"):
+            s = e["stack"][dev]
+            assert {"k2", "k3", "k4", "alpha", "residual"} <= set(s)
+            assert 1 < s["k2"] < s["k3"] < s["k4"]
+        for d in e["pn_detail"].values():
+            assert d["mismatch"] < 0.01
+
+
+@needs_ngspice
+def test_inverter_chain_balanced_at_reported_ratio(report, tmp_path):
+    e = report["corners"]["tt"]["supplies"]["1.8"]
+    pair = "pfet_01v8_hvt/nfet_01v8"
+    r = e["pn_ratio"][pair]
+    d = e["pn_detail"][pair]
+    assert d["wp_um"] / d["wn_um"] == pytest.approx(r, rel=1e-4)
+    th, trf, step = d["tran"]["thalf_s"], d["tran"]["trf_s"], d["tran"]["maxstep_s"]
+    lines = [f'.lib "{tech.NGSPICE_LIB}" tt', ".temp 25",
+             ".subckt inv a y vp vn",
+             f"XP y a vp vp sky130_fd_pr__pfet_01v8_hvt w={d['wp_um']:.6g} l=0.15",
+             f"XN y a vn vn sky130_fd_pr__nfet_01v8 w={d['wn_um']:.6g} l=0.15",
+             ".ends inv", "Vdd vdd 0 1.8",
+             f"Vin n0 0 pulse(0 1.8 {th:g} {trf:g} {trf:g} {th:g} {2 * th:g})"]
+    lines += [f"X{k} n{k - 1} n{k} vdd 0 inv" for k in range(1, 9)]
+    lines += [".control", f"tran {step:g} {3 * th + 2 * trf:g} 0 {step:g}",
+              "meas tran trise trig v(n3) val=0.9 fall=1 targ v(n4) val=0.9 rise=1",
+              "meas tran tfall trig v(n3) val=0.9 rise=1 targ v(n4) val=0.9 fall=1",
+              ".endc", ".end"]
+    out = run_deck(tmp_path, "* chain\n" + "\n".join(lines) + "\n")
+    tr, tf = value(out, "trise"), value(out, "tfall")
+    assert tr > 0 and tf > 0
+    assert abs(tr - tf) / (0.5 * (tr + tf)) < 0.01
+    # and the ratio matters: the textbook 2:1 is far from balanced with hvt pfets
+    assert r > 2.5
+
+
+@needs_ngspice
+@pytest.mark.parametrize("dev,n", [("nfet_01v8", 2), ("pfet_01v8_hvt", 3)])
+def test_stack_point(report, tmp_path, dev, n):
+    s = report["corners"]["tt"]["supplies"]["1.8"]["stack"][dev]
+    w, l = s["w_um"], s["l_um"]
+    model = tech.model_name(dev)
+    lines = [f'.lib "{tech.NGSPICE_LIB}" tt', ".temp 25", "Vdd vdd 0 1.8"]
+    # single device and an n-stack, all gates on
+    if dev.startswith("n"):
+        lines += ["V1 d1 0 1.8", f"XA d1 vdd 0 0 {model} w={w} l={l}", "Vn dn 0 1.8"]
+        nodes = ["dn"] + [f"m{m}" for m in range(1, n)] + ["0"]
+        lines += [f"XS{m} {nodes[m]} vdd {nodes[m + 1]} 0 {model} w={w} l={l}" for m in range(n)]
+    else:
+        lines += ["V1 s1 0 1.8", f"XA 0 0 s1 vdd {model} w={w} l={l}", "Vn sn 0 1.8"]
+        nodes = ["sn"] + [f"m{m}" for m in range(1, n)] + ["0"]
+        lines += [f"XS{m} {nodes[m + 1]} 0 {nodes[m]} vdd {model} w={w} l={l}" for m in range(n)]
+    lines += [".control", "op", "print i(V1) i(Vn)", ".endc", ".end"]
+    out = run_deck(tmp_path, "* stack\n" + "\n".join(lines) + "\n")
+    k = value(out, r"i\(v1\)") / value(out, r"i\(vn\)")
+    assert k == pytest.approx(s[f"k{n}"], rel=0.01)
+    # the fitted factor is close to the measured one and far from the textbook n
+    fitted = sizing.stack_factor(dev, n, corner="tt", supply=1.8, path=REPORT)
+    assert fitted == pytest.approx(1 + s["alpha"] * (n - 1))
+    assert abs(fitted - k) < abs(n - k)
+
+
+def test_sizing_reads_report():
+    r = sizing.pn_ratio(path=REPORT)
+    rep = json.loads(REPORT.read_text())
+    assert r == rep["corners"]["tt"]["supplies"]["1.8"]["pn_ratio"]["pfet_01v8_hvt/nfet_01v8"]
+    a = rep["corners"]["ss"]["supplies"]["1.8"]["stack"]["nfet_01v8"]["alpha"]
+    assert sizing.stack_factor("nfet_01v8", 4, corner="ss", path=REPORT) == pytest.approx(1 + 3 * a)
+    assert sizing.stack_factor("nfet_01v8", 4, naive=True, path=REPORT) == 4.0
+    with pytest.raises(sizing.SizingError, match="corner 'xx'"):
+        sizing.pn_ratio(corner="xx", path=REPORT)
+    with pytest.raises(sizing.SizingError, match="supply 1.1 V"):
+        sizing.pn_ratio(supply=1.1, path=REPORT)
+
+
+def test_sizing_missing_report(tmp_path):
+    with pytest.raises(sizing.SizingError, match="make characterise"):
+        sizing.pn_ratio(path=tmp_path / "nope.json")
+
+
+def test_sizing_refuses_unbalanced_point(tmp_path):
+    rep = {"corners": {"ff": {"temp_c": -40.0, "supplies": {"0.3": {
+        "pn_ratio": {"pfet_01v8_hvt/nfet_01v8": 7.1},
+        "pn_detail": {"pfet_01v8_hvt/nfet_01v8": {"balanced": False, "mismatch": 0.016,
+                                                   "note": "no balanced ratio"}},
+        "stack": {}}}}}}
+    p = tmp_path / "characterise.json"
+    p.write_text(json.dumps(rep))
+    with pytest.raises(sizing.SizingError, match="no balanced P:N ratio"):
+        sizing.pn_ratio(corner="ff", supply=0.3, path=p)
