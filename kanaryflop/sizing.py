@@ -71,7 +71,8 @@ def pn_ratio(corner: str = "tt", supply: float = 1.8, pair: str = DEFAULT_PAIR,
     if detail.get("balanced") is False:
         raise SizingError(f"{pair} at {corner} {_supply_key(supply)} V has no balanced P:N "
                           f"ratio (best {e[pair]}, rise/fall mismatch "
-                          f"{detail.get('mismatch', float('nan')):.2%}): {detail.get('note', '')}")
+                          f"{detail.get('mismatch') or float('nan'):.2%}): "
+                          f"{detail.get('note', '')}")
     return float(e[pair])
 
 

@@ -89,6 +89,7 @@ class Configuration:
     pairs: tuple[DevicePair, ...]
     nfet_l_study: tuple[float, ...] = ()
     l_study_devices: tuple[str, ...] = ()
+    pair_supplies: dict[str, tuple[float, ...]] = field(default_factory=dict)  # pair key -> V
 
     @property
     def devices(self) -> tuple[str, ...]:
@@ -298,7 +299,10 @@ def configuration(specs: list[CellSpec]) -> Configuration:
     pairs: dict[DevicePair, None] = {}
     study: set[float] = set()
     study_devs: dict[str, None] = {}
+    pair_sup: dict[str, dict[float, None]] = {}
     for s in specs:
+        for p in s.pairs:
+            pair_sup.setdefault(p.key, {}).update(dict.fromkeys(s.supplies))
         supplies.update(dict.fromkeys(s.supplies))
         corners.update(s.corners)
         pairs.update(dict.fromkeys(s.pairs))
@@ -310,7 +314,8 @@ def configuration(specs: list[CellSpec]) -> Configuration:
         supplies=tuple(sorted(supplies, key=lambda v: (v != NOMINAL_SUPPLY, -v))),
         corners=tuple(c for c in tech.CORNERS if c in corners),
         pairs=tuple(pairs), nfet_l_study=tuple(sorted(study)),
-        l_study_devices=tuple(study_devs))
+        l_study_devices=tuple(study_devs),
+        pair_supplies={k: tuple(v) for k, v in pair_sup.items()})
 
 
 # --- CLI --------------------------------------------------------------------------------------

@@ -61,10 +61,13 @@ def round_sig(x: float, digits: int) -> float:
 class CornerRun:
     def __init__(self, corner: str, supplies, pairs: list[DevicePair], stack_devices: list[str],
                  l_study: dict[str, list[float]], workdir: Path,
-                 progress: Callable[[str], None] | None = None):
+                 progress: Callable[[str], None] | None = None,
+                 pair_supplies: dict[str, tuple[float, ...]] | None = None):
         self.corner = corner
         self.supplies = list(supplies)
         self.pairs = list(pairs)
+        # the supplies at which each pair's P:N ratio is wanted (the specs using it ask for)
+        self.pair_supplies = pair_supplies or {}
         self.deck = netlist.Deck(corner, self.pairs, list(stack_devices), l_study)
         self.workdir = Path(workdir)
         self.progress = progress or (lambda msg: print(msg, file=sys.stderr, flush=True))
@@ -154,10 +157,6 @@ class CornerRun:
                 self.calibrated.add(self.vdd)
                 return c
             self.timing[self.vdd] = (thalf * 8, trf * 8, maxstep * 8)
-        if self.vdd not in self.calibrated:
-            raise CharacteriseError(f"{self.corner} {self.vdd:g} V: chain {d.pairs[i].key} at "
-                                    f"ratio {ratio:.4g} never settled (see "
-                                    f"{self.workdir}/ngspice.log)")
         self.timing[self.vdd] = start
         self.progress(f"characterise: {self.corner} {self.vdd:g} V: {d.pairs[i].key} at ratio "
                       f"{ratio:.4g} does not switch cleanly: point skipped")
@@ -321,7 +320,14 @@ class CornerRun:
         return None
 
     def _unbalanced(self, i: int, seen: dict, why: str) -> dict:
-        x = min(seen, key=lambda v: math.inf if seen[v][1] is None else abs(seen[v][0]))
+        valid = [v for v in seen if seen[v][1] is not None]
+        if not valid:
+            why = (f"the chain does not switch cleanly at any Wp/Wn in "
+                   f"{SCAN_RANGE[0]:g}..{SCAN_RANGE[1]:g}")
+            self.progress(f"characterise: {self.corner} {self.vdd:g} V: WARNING "
+                          f"{self.deck.pairs[i].key}: {why}")
+            return {"ratio": None, "balanced": False, "mismatch": None, "note": why}
+        x = min(valid, key=lambda v: abs(seen[v][0]))
         res = self._final(i, math.exp(x), balanced=False)
         res["note"] = why
         self.progress(f"characterise: {self.corner} {self.vdd:g} V: WARNING {self.deck.pairs[i].key}"
@@ -364,6 +370,8 @@ class CornerRun:
                 self.timing.setdefault(vdd, self._timing_for(30e-12 * (1.8 / vdd) ** 2))
                 pn, detail = {}, {}
                 for i, p in enumerate(self.pairs):
+                    if p.key in self.pair_supplies and vdd not in self.pair_supplies[p.key]:
+                        continue
                     res = self.balance(i, ratio_start[p.key])
                     ratio_start[p.key] = res["ratio"]
                     pn[p.key] = res["ratio"]
@@ -380,9 +388,9 @@ class CornerRun:
 
 
 def characterise_corner(corner, supplies, pairs, stack_devices, l_study, workdir,
-                        progress=None) -> dict:
+                        progress=None, pair_supplies=None) -> dict:
     try:
         return CornerRun(corner, supplies, pairs, stack_devices, l_study, workdir,
-                         progress).run()
+                         progress, pair_supplies).run()
     except NgspiceError as e:
         raise CharacteriseError(str(e)) from None

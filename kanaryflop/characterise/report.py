@@ -53,6 +53,10 @@ def markdown(rep: dict) -> str:
     for c, cr in rep["corners"].items():
         for v, e in cr["supplies"].items():
             for pair, d in e["pn_detail"].items():
+                if d["ratio"] is None:
+                    out.append(f"| {c} | {cr['temp_c']:g} | {v} | {pair} | none | - | - | - | "
+                               f"{_ctx(PAPER_PN, v)} |")
+                    continue
                 flag = "" if d.get("balanced", True) else " (not balanced)"
                 out.append(f"| {c} | {cr['temp_c']:g} | {v} | {pair} | {d['ratio']:.5g}{flag} | "
                            f"{_t(d['t_rise_s'])} | {_t(d['t_fall_s'])} | {d['mismatch']:.3%} | "

@@ -53,12 +53,12 @@ def plan(cfg: specmod.Configuration, supplies=None, corners=None):
         for dev in cfg.l_study_devices:
             lmin = netlist.L_MIN[dev]
             l_study[dev] = [lmin] + [v for v in cfg.nfet_l_study if v > lmin]
-    return supplies, corners, list(cfg.pairs), stack_devices, l_study
+    return supplies, corners, list(cfg.pairs), stack_devices, l_study, dict(cfg.pair_supplies)
 
 
 def characterise(cfg, supplies=None, corners=None, jobs=None, workdir=BUILD, log=None) -> dict:
     """Run every corner in parallel; return the report dictionary."""
-    supplies, corners, pairs, stack_devices, l_study = plan(cfg, supplies, corners)
+    supplies, corners, pairs, stack_devices, l_study, pair_supplies = plan(cfg, supplies, corners)
     jobs = max(1, min(jobs or default_jobs(), len(corners)))
     os.environ["OMP_NUM_THREADS"] = "1"
     log = log or (lambda msg: print(msg, file=sys.stderr, flush=True))
@@ -67,7 +67,7 @@ def characterise(cfg, supplies=None, corners=None, jobs=None, workdir=BUILD, log
     t0 = time.monotonic()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {c: pool.submit(characterise_corner, c, supplies, pairs, stack_devices, l_study,
-                                  Path(workdir) / c, log) for c in corners}
+                                  Path(workdir) / c, log, pair_supplies) for c in corners}
         results = {c: f.result() for c, f in futures.items()}
     wall = time.monotonic() - t0
     sims = sum(r.pop("simulations") for r in results.values())
