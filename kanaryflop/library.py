@@ -62,7 +62,15 @@ def find(cell: str) -> CellRef:
 def _sizing_args(ref: CellRef, naive: bool) -> dict:
     pair = ref.spec.devices["logic"]
     r = sizing.pn_ratio(corner="tt", supply=1.8, pair=pair.key)
-    k4 = sizing.stack_factor(pair.pull_up, 4, corner="tt", supply=1.8, naive=naive)
+    fam = FAMILIES[ref.function]
+    if naive:
+        k4 = 4.0
+    elif hasattr(fam, "pullup_positions"):
+        # per input, the positions it takes in the parallel pull-up chains; balance the mean
+        ks = [sizing.parallel_chain_factor(pair.pull_up, 4, pos) for pos in fam.pullup_positions()]
+        k4 = sum(ks) / len(ks)
+    else:
+        k4 = sizing.stack_factor(pair.pull_up, 4, corner="tt", supply=1.8)
     return {"r": r, "k4": k4, "pfet": pair.pull_up, "nfet": pair.pull_down}
 
 

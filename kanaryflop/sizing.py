@@ -83,6 +83,25 @@ def alpha(device: str, corner: str = "tt", supply: float = 1.8, path=None) -> fl
     return float(e[device]["alpha"])
 
 
+def stack_delay_factors(device: str, corner: str = "tt", supply: float = 1.8,
+                        path=None) -> dict:
+    """Delay-equivalent stack factors (transient, per switching position) of ``device``."""
+    e = _entry(corner, supply, path).get("stack_delay", {})
+    if device not in e:
+        raise SizingError(f"no delay stack factors for {device!r} at {corner} "
+                          f"{_supply_key(supply)} V: run `make characterise`")
+    return e[device]
+
+
+def parallel_chain_factor(device: str, height: int, positions: list[int], corner: str = "tt",
+                          supply: float = 1.8, path=None) -> float:
+    """Effective stack factor of parallel chains of ``height`` devices in which the switching
+    input sits at ``positions`` (1 = next to the output): the chains' conductances add, so it is
+    the harmonic mean of the measured per-position delay factors."""
+    f = stack_delay_factors(device, corner, supply, path)["by_position"][str(height)]
+    return len(positions) / sum(1.0 / f[p - 1] for p in positions)
+
+
 def stack_factor(device: str, n: int, corner: str = "tt", supply: float = 1.8,
                  naive: bool = False, path=None) -> float:
     """Width factor for each device of an n-stack: 1 + alpha (n - 1) from the fit.

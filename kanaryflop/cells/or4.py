@@ -2,13 +2,15 @@
 an inverter; X = A | B | C | D.
 
 Sizing (all from reports/characterise.json through :mod:`kanaryflop.sizing`): r = balanced P:N
-width ratio of an inverter, k4 = the pfet stack factor 1 + 3 alpha fitted from the measured
-k2..k4. The NOR4 nfets are the narrowest logic nfet (0.42 um, tech.MIN_DRAWN_NFET_W). Its
+width ratio of an inverter; k4 = the delay-equivalent factor of the two parallel four-high
+chains, from the characteriser's transient stack runs: per input the harmonic mean of the
+per-position factors of its two positions, averaged over the inputs. (The DC factor
+1 + 3 alpha = 4.59 over-sizes the pull-up: the extracted X1 rose 21 % faster than it fell.) The NOR4 nfets are the narrowest logic nfet (0.42 um, tech.MIN_DRAWN_NFET_W). Its
 pull-up is two parallel four-high chains of height H = r k4 0.42 / 2, so the NOR stage rises as
 fast as it falls. Each input sits next to Y in one chain and next to VPWR in the other, so no
 input is systematically slower. Every pfet of the cell has the height H (one diffusion strip);
 each inverter finger is H of pfet over H / r of nfet, split between the two nfet rows. X1 has
-one inverter finger, X2 two. With ``naive=True`` sizing k4 is 4 (the textbook factor n).
+one inverter finger, X2 two. With ``--naive-stack`` sizing k4 is 4 (the textbook factor n).
 """
 from __future__ import annotations
 
@@ -30,12 +32,19 @@ def sizes(r: float, k4: float) -> dict[str, int]:
     """Device widths (nm)."""
     wn_nor = tech.MIN_DRAWN_NFET_W
     h = _snap(r * k4 * wn_nor / 2)
-    wn_half = _snap(h / r / 2)               # inverter nfet finger: half in each nfet row
+    # inverter nfet finger, half in each nfet row; never under the narrowest drawable nfet (the
+    # pull-down is then slightly strong: reported by the balance bench, not hidden)
+    wn_half = max(_snap(h / r / 2), tech.MIN_DRAWN_NFET_W)
     if h > T.P_MAX_W or wn_half > T.NB_MAX_W or wn_half < tech.MIN_DRAWN_NFET_W:
         raise ValueError(f"or4: pfet {h} nm / inverter nfet 2 x {wn_half} nm do not fit the "
                          f"template (pfet <= {T.P_MAX_W}, nfet {tech.MIN_DRAWN_NFET_W}.."
                          f"{T.NB_MAX_W} per row); r = {r:.3f}, k4 = {k4:.3f}")
     return {"p": h, "n_nor": wn_nor, "n_inv_half": wn_half}
+
+
+def pullup_positions() -> list[list[int]]:
+    """For each input, its position (1 = next to Y) in each pull-up chain."""
+    return [[chain.index(a) + 1 for chain in CHAINS] for a in INPUTS]
 
 
 def cell_name(drive: str) -> str:

@@ -14,12 +14,13 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from kanaryflop.characterise import netlist
+from kanaryflop.characterise import netlist, stack_delay
 from kanaryflop.characterise.fit import fit_alpha
 from kanaryflop.characterise.ngspice import NgspiceError, Session
 from kanaryflop.spec import DevicePair
 from kanaryflop.tech import sky130 as tech
 
+NOMINAL = 1.8             # V: the supply the cells are balanced at
 LOW_SUPPLY_BELOW = 1.0    # V: below this, .option gmin=1e-15 (and abstol 1e-15)
 LOW_GMIN = 1e-15
 LOW_ABSTOL = 1e-15
@@ -381,6 +382,12 @@ class CornerRun:
                     entry["nfet_l_study"] = study
                 out["supplies"][f"{vdd:g}"] = entry
             out["simulations"] = s.simulations
+        # delay-equivalent stack factors at the nominal supply (one batch transient)
+        if NOMINAL in self.supplies and self.deck.stack_devices:
+            sd = stack_delay.measure(self.corner, NOMINAL, list(self.deck.stack_devices),
+                                     self.workdir / "stack_delay")
+            out["supplies"][f"{NOMINAL:g}"]["stack_delay"] = sd
+            out["simulations"] += 1
         out["wall_s"] = time.monotonic() - t0
         self.progress(f"characterise: {self.corner}: done, {out['simulations']} simulations in "
                       f"{out['wall_s']:.1f} s")

@@ -66,3 +66,42 @@ def factors(t: dict[tuple[int, int], float]) -> dict:
             **{f"k{n}": mean[n] for n in range(2, NMAX + 1)},
             "alpha": alpha, "residual": residual,
             "conditions": {"w_um": W_UM, "load_f": LOAD_F, "slew_s": SLEW_S}}
+
+
+def measure(corner: str, vdd: float, devices: list[str], workdir) -> dict:
+    """One batch ngspice run with every device's stacks; returns {device: factors(...)}."""
+    import re
+    import shutil
+    import subprocess
+    from pathlib import Path
+
+    work = Path(workdir)
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copy(tech.NGSPICE_SPINIT, work / ".spiceinit")
+    body, meas = [], []
+    for d in devices:
+        b, m = netlist(d, vdd)
+        body.append(b)
+        meas += m
+    deck = (f"* delay-equivalent stack factors, {corner} {vdd:g} V\n"
+            f".lib {tech.NGSPICE_LIB} {corner}\n.temp {tech.CORNER_TEMPS[corner]}\n"
+            f"Vdd vdd 0 {vdd}\n" + "\n".join(body) +
+            "\n.tran 1p 2n\n.control\nset num_threads=1\nrun\n" + "\n".join(meas) +
+            "\n.endc\n.end\n")
+    (work / "stack_delay.cir").write_text(deck)
+    p = subprocess.run(["ngspice", "-b", "stack_delay.cir"], cwd=work, capture_output=True,
+                       text=True, timeout=600, env={**__import__("os").environ, "OMP_NUM_THREADS": "1"})
+    (work / "stack_delay.log").write_text(p.stdout + p.stderr)
+    t: dict[str, dict] = {}
+    for line in p.stdout.splitlines():
+        m = re.match(r"t_(\w+?)_(\d)_(\d)\s*=\s*([-+\d.eE]+)", line.strip())
+        if m:
+            t.setdefault(m.group(1), {})[(int(m.group(2)), int(m.group(3)))] = float(m.group(4))
+    out = {}
+    for d in devices:
+        need = {(n, q) for n in range(1, NMAX + 1) for q in range(1, n + 1)}
+        if set(t.get(d, {})) != need:
+            raise RuntimeError(f"stack delay run ({work}) measured {sorted(t.get(d, {}))} of "
+                               f"{sorted(need)} for {d}; see stack_delay.log")
+        out[d] = factors(t[d])
+    return out

@@ -131,7 +131,8 @@ R = {
 # --- rise/fall balance ------------------------------------------------------------------------
 # Tolerance on |t_rise - t_fall| / mean at the cell output X (worst input pin; tt, 1.8 V, 25 C,
 # R+C-extracted layout, 50 ps input slew, 4 fF per unit drive: kanaryflop.verify.measure).
-# PROVISIONAL: not yet validated against (a) our OR4 X1/X2 meeting it and (b) the naive-stack
-# OR4 breaking it -- with the current characterisation (pfet_01v8_hvt k4 = 4.6 > naive 4) and
-# template (inverter nfet <= 655 nm) neither OR4 sizing can be built; see reports/compare.md.
+# Measured (reports/compare.md): OR4 X1 7.9 %, X2 3.5 % sized with the measured delay-equivalent
+# pfet stack factor; 20.8 % / 16.6 % sized with the DC-fitted factor 1 + 3 alpha = 4.59; 9.1 % /
+# 4.8 % with the textbook factor 4, which lies within 2 % of the measured 3.92 at 1.8 V, so the
+# naive sizing does not break this tolerance (see README, "Balance").
 BALANCE_TOL = 0.10
