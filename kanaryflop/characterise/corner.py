@@ -374,7 +374,8 @@ class CornerRun:
                     if p.key in self.pair_supplies and vdd not in self.pair_supplies[p.key]:
                         continue
                     res = self.balance(i, ratio_start[p.key])
-                    ratio_start[p.key] = res["ratio"]
+                    if res["ratio"] is not None:
+                        ratio_start[p.key] = res["ratio"]
                     pn[p.key] = res["ratio"]
                     detail[p.key] = res
                 entry = {"pn_ratio": pn, "pn_detail": detail, "stack": stack}
