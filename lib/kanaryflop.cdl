@@ -1,0 +1,40 @@
+* kanaryflop: cell schematics (written from each family's topology)
+
+.subckt kanaryflop__or4_1 A B C D VGND VNB VPB VPWR X
+XMNA Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNB Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNC Y C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMND Y D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP0A Y A p01 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMP0B p01 B p02 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMP0C p02 C p03 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMP0D p03 D VPWR VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMP1D Y D p11 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMP1C p11 C p12 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMP1B p12 B p13 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMP1A p13 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMPX0 X Y VPWR VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMNX0b X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNX0t X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends kanaryflop__or4_1
+
+.subckt kanaryflop__or4_2 A B C D VGND VNB VPB VPWR X
+XMNA Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNB Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNC Y C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMND Y D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP0A Y A p01 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMP0B p01 B p02 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMP0C p02 C p03 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMP0D p03 D VPWR VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMP1D Y D p11 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMP1C p11 C p12 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMP1B p12 B p13 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMP1A p13 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMPX0 X Y VPWR VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMNX0b X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNX0t X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPX1 X Y VPWR VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMNX1b X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNX1t X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends kanaryflop__or4_2
