@@ -1,0 +1,181 @@
+"""Liberty views: OpenSTA reads them, the tables interpolate to fresh simulations within 10 %, a
+damaged table is caught, and the committed files are what the code regenerates.
+
+The characterisation is cached under build/libchar/ keyed by its inputs (extracted netlists,
+code, corner), so these tests reuse one run while nothing changed; ``test_fresh_tt_run_reproduces
+_committed`` re-simulates the tt corner without the cache.
+"""
+from __future__ import annotations
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from kanaryflop import library
+from kanaryflop.libchar import arcs, grid, interp, run, sta
+from kanaryflop.views import liberty, writer
+
+CORNERS = run.LIBERTY_CORNERS
+LIB = writer.LIB
+
+
+def _ensure_built():
+    for ref in library.cells():
+        if not (library.CELLS_DIR / ref.name / f"{ref.name}.gds").exists():
+            library.build_cell(ref.name)
+
+
+@pytest.fixture(scope="module")
+def characterised():
+    _ensure_built()
+    return run.characterise(corners=CORNERS, jobs=len(CORNERS))
+
+
+@pytest.fixture(scope="module")
+def regenerated(characterised):
+    return writer.timing_views(jobs=len(CORNERS))
+
+
+def committed(corner: str) -> str:
+    return (LIB / liberty.file_name(corner)).read_text()
+
+
+def test_file_names_pair_with_the_kit():
+    assert [liberty.file_name(c) for c in CORNERS] == [
+        "kanaryflop__tt_025C_1v80.lib", "kanaryflop__ss_100C_1v60.lib",
+        "kanaryflop__ff_n40C_1v95.lib"]
+    for c in CORNERS:
+        kit = sta.KIT_LIBERTY.parent / f"sky130_fd_sc_hd__{liberty.corner_name(c)}.lib"
+        assert kit.exists(), kit
+
+
+def test_committed_equals_regenerated(regenerated):
+    names = [liberty.file_name(c) for c in CORNERS] + ["kanaryflop.v"]
+    assert sorted(regenerated) == sorted(names)
+    for name in names:
+        assert (LIB / name).read_text() == regenerated[name], f"lib/{name} is stale"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_reads_liberty_without_warnings(corner, tmp_path):
+    r = sta.read_liberty(LIB / liberty.file_name(corner), tmp_path)
+    assert r["problems"] == []
+    assert r["ok"]
+    assert r["cells"] == len(library.cells())
+
+
+def test_sta_read_check_catches_a_broken_liberty(tmp_path):
+    """The read check is not blind: an undefined table template makes sta complain."""
+    bad = tmp_path / "bad.lib"
+    bad.write_text(committed("tt").replace('cell_rise ("kf_delay_', 'cell_rise ("nosuch_', 1))
+    r = sta.read_liberty(bad, tmp_path / "w")
+    assert not r["ok"] and r["problems"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_report_checks_through_our_cells(corner, tmp_path):
+    case = sta.CASES / "sta_or4"
+    r = sta.report_checks([LIB / liberty.file_name(corner)], case.with_suffix(".v"),
+                          case.with_suffix(".sdc"), case.name, tmp_path)
+    assert r["problems"] == [], r["report"][-2000:]
+    assert r["ok"], r["report"][-2000:]
+    # both drives appear on the reported paths, with positive delays taken from our tables
+    for cell in ("kanaryflop__or4_1", "kanaryflop__or4_2"):
+        delays = re.findall(rf"^\s*([0-9.]+)\s+[0-9.]+\s+[\^v] u_or\d/X \({cell}\)", r["report"],
+                            re.M)
+        assert delays and all(float(d) > 0 for d in delays), cell
+    assert all(math.isfinite(s) for s in r["slacks"])
+
+
+def test_tables_are_physical(characterised):
+    for corner, res in characterised.items():
+        for cell, c in res["cells"].items():
+            drive = grid.drive_of(cell)
+            assert c["index_2"] == grid.loads(drive)
+            assert c["index_2"][-1] == pytest.approx(drive * grid.loads(1)[-1], rel=1e-3)
+            topo = library.topology(cell)
+            assert len(c["arcs"]) == len(arcs.arcs(topo)) == len(topo.inputs)
+            for a in c["arcs"]:
+                t = a["tables"]
+                for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    for row in t[q]:
+                        assert all(v > 0 for v in row), (corner, cell, q)
+                        # more load, more delay and slower edges
+                        assert all(b > a_ for a_, b in zip(row, row[1:])), (corner, cell, q, row)
+            for p in c["pins"].values():
+                assert 0.0005 < p["capacitance"] < 0.05   # pF
+            assert all(x["power"] > 0 for x in c["leakage"])
+            assert len(c["leakage"]) == 2 ** len(topo.inputs)
+
+
+def test_corners_order_as_the_process(characterised):
+    """ss slower than tt slower than ff, at every table point of every arc."""
+    cells = characterised["tt"]["cells"]
+    for cell in cells:
+        for k in range(len(cells[cell]["arcs"])):
+            t = {c: characterised[c]["cells"][cell]["arcs"][k]["tables"]["cell_rise"]
+                 for c in CORNERS}
+            for i, row in enumerate(t["tt"]):
+                for j, v in enumerate(row):
+                    assert t["ff"][i][j] < v < t["ss"][i][j]
+
+
+def test_functions_written_from_the_topology():
+    lib = liberty.parse(committed("tt"))
+    for lc in lib.find("cell"):
+        topo = library.topology(lc.args[0])
+        for out in topo.outputs:
+            (pin,) = lc.find("pin", out)
+            func = pin.attrs["function"].strip('"')
+            for vec in arcs.input_states(topo):
+                assert liberty.evaluate_liberty(func, vec) == topo.evaluate(vec)[out]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_interpolation_within_10_percent(corner):
+    r = interp.check(committed(corner), corner)
+    assert len(r["points"]) == len(library.cells())
+    for p in r["points"]:
+        lc = {c.args[0]: c for c in liberty.parse(committed(corner)).find("cell")}[p["cell"]]
+        (pin,) = lc.find("pin", p["pin"])
+        i1, i2, _ = pin.find("timing")[0].find("cell_rise")[0].table()
+        assert p["slew"] not in i1 and p["load"] not in i2          # off the grid
+        assert i1[0] < p["slew"] < i1[-1] and i2[0] < p["load"] < i2[-1]
+        for q, e in p["error"].items():
+            assert e <= interp.TOL, (p["cell"], q, p["table"][q], p["simulated"][q])
+    assert r["ok"]
+
+
+def test_halved_delay_is_caught(tmp_path):
+    """Halve the cell_rise table of the arc the check picks for the first cell, in a copy of the
+    tt Liberty: the check must fail on that cell's cell_rise and only there."""
+    text = committed("tt")
+    lib = liberty.parse(text)
+    first = lib.find("cell")[0]
+    p = interp.pick(first, first.args[0])
+    # locate that cell's pin, timing group and its cell_rise values in the text
+    c0 = text.index(f'cell ("{first.args[0]}")')
+    p0 = text.index(f'pin ("{p["pin"]}")', c0)
+    t0 = text.index(f'related_pin : "{p["related"]}";', p0)
+    v0 = text.index("values(", text.index("cell_rise (", t0))
+    v1 = text.index(");", v0)
+    halved = re.sub(r"[0-9.]+(?:e-?\d+)?",
+                    lambda m: liberty.num(float(m.group(0)) / 2), text[v0 + 7:v1])
+    damaged = text[:v0 + 7] + halved + text[v1:]
+    assert damaged != text
+    (tmp_path / "damaged.lib").write_text(damaged)
+    r = interp.check(damaged, "tt")
+    assert not r["ok"]
+    bad = [(q["cell"], k) for q in r["points"] for k, e in q["error"].items() if e > interp.TOL]
+    assert bad == [(first.args[0], "cell_rise")]
+    pt = next(q for q in r["points"] if q["cell"] == first.args[0])
+    assert pt["error"]["cell_rise"] == pytest.approx(0.5, abs=0.08)
+
+
+def test_fresh_tt_run_reproduces_committed(tmp_path):
+    """Re-simulate the tt corner from scratch (no cache): the same Liberty, digit for digit."""
+    _ensure_built()
+    res = run.characterise(corners=("tt",), jobs=1, use_cache=False, work=tmp_path)
+    assert liberty.render(res["tt"]) == committed("tt")
