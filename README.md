@@ -26,12 +26,59 @@ The command line: `.venv/bin/kanaryflop --help` (`validate`, `characterise`,
 
 ## Status
 
-| family | cells | generator | sign-off |
-|---|---|---|---|
-| error_or4 | kanaryflop__or4_1, kanaryflop__or4_2 | yes | see reports/signoff/summary.md |
-| razor_ff, razor_ff_reset, transition_detector_ff, double_sampling_ff, canary_ff, sticky_error_latch | specs only | not yet | - |
+| family | cells | state |
+|---|---|---|
+| error_or4 | kanaryflop__or4_1, kanaryflop__or4_2 | generated, signed off (reports/signoff/summary.md), all views in lib/ |
+| razor_ff | kanaryflop__razor_{1,2,4} | topology and stick plan in kanaryflop/cells/razor.py; **does not route yet** (see below); not registered |
+| razor_ff_reset, transition_detector_ff, double_sampling_ff, canary_ff, sticky_error_latch | specs only | no generator yet |
 
 `kanaryflop build` says which spec families have no generator yet.
+
+Measured on the committed build (8-core machine; one core per check):
+
+| | or4_1 | or4_2 |
+|---|---|---|
+| Magic DRC full, tapped / abutment array | 0 / 0 | 0 / 0 |
+| KLayout sky130A_mr.drc (feol, beol, offgrid), tapped / array | 0 / 0 | 0 / 0 |
+| netgen LVS | match uniquely | match uniquely |
+| PEX (C and R+C) tt and ss, 16 vectors each | 32/32, 32/32 full swing | 32/32, 32/32 |
+| area | 27.53 um2 (kit or4_1: 7.51) | 32.53 um2 (kit or4_2: 8.76) |
+| rise/fall mismatch at X, worst pin (tolerance 10 %) | 7.9 % (kit or4_1: 127 %) | 3.5 % (kit or4_2: 136 %) |
+| worst delay A..D to X, 4/8 fF | 161 ps (kit: 499 ps) | 185 ps (kit: 663 ps) |
+| input capacitance | 6.2 fF (kit: 2.3 fF) | 6.3 fF (kit: 2.3 fF) |
+| one cell through the whole harness | 36 s | 36 s |
+
+The balanced, double-height OR4 is 3.7 times the kit's area and three times its input
+capacitance; in return it is three times faster in its slow (falling) direction and balanced.
+
+### Balance and the stack factor
+
+The characteriser reports both what the issue asked for, DC stack factors k_n = I_1/I_n with
+alpha fitted to k_n = 1 + alpha (n - 1), and delay-equivalent factors from transient runs per
+switching position (`kanaryflop/characterise/stack_delay.py`). The cells are sized with the
+latter, because the DC figure mis-predicts switching stacks: at tt 1.8 V the pfet_01v8 DC k4 is
+4.61 (fit 4.59), and the OR4 sized with it rose 21 % faster than it fell (X1; X2 17 %). The
+delay factors are 3.16 (switching device next to the output) to 4.54 (next to the rail), and the
+OR4's two chains give each input one position of each kind: effective k4 = 3.92. Sized with it:
+X1 7.9 %, X2 3.5 %.
+
+The textbook factor n = 4 lies within 2 % of 3.92, so at 1.8 V the naive sizing
+(`kanaryflop build --naive-stack`, then `kanaryflop measure --naive`) is **not** worse than the
+measured one by a margin a tolerance can separate (X1 9.1 %, X2 4.8 %). The project does not pick
+a tolerance to make it fail; reports/compare.md has all figures.
+
+pfet_01v8_hvt (the kit's choice) needs P:N 4.46 at tt for balance; a balanced OR4 with it does
+not fit the 5.44 um template, so the OR4 spec uses pfet_01v8 (P:N 1.82).
+
+### What blocks the flip-flops
+
+The layout generator places gates on a uniform 0.48 um column grid with a poly contact pad per
+gate in the band between the nfet and pfet rows. Every nfet-to-pfet connection of a node must then
+hop over the pad band on met2 (met1 cannot pass between two pads 0.48 um apart), and the Razor
+flip-flop's 46 devices leave the met1/met2 router with conflicts it cannot resolve
+(`kanaryflop/cells/razor.py`, `realise(plan("X1", r))` raises RoutingError). The next step is
+li1 routing between staggered contacts (non-uniform gate pitch around output nodes), as the
+kit's flip-flops do.
 
 ## Cell specs
 
@@ -55,6 +102,13 @@ writes `reports/characterise.json` and `reports/characterise.md`. The cell sizin
   "simulations": <count>, "wall_s": <seconds> }
 ```
 
+The delay-equivalent stack factors sit beside the DC ones as
+`supplies."1.8".stack_delay.<device>` = {by_position: {n: [k(n, p) for p = 1..n]}, k2, k3, k4,
+alpha, residual, conditions}.
+
+`kanaryflop characterise --supplies 1.8` for all five corners: 79 simulations, 37 s on 8 cores;
+`kanaryflop bench-characterise` prints the 2-core figure.
+
 Models: the per-corner library `libs.tech/ngspice/sky130.lib.spice`. The combined library loads
 faster, but its ss corner ran 12-17 % faster than the kit's own ss Liberty on the same extracted
 cell, while the per-corner models tracked the kit's Liberty within about 5 %; the library is
@@ -75,9 +129,11 @@ compared with the kit's cells, so it uses the models that agree with the kit.
   independent descriptions.
 - GDS is written with gdstk; `.mag` is read back from the GDS by Magic.
 
-laygo2 is a declared dependency, but its grid objects are not yet used: the template's grids are
-plain integer nanometre grids in `tech/template.py`, and laygo2's GDS exporter is known to write
-wrong output on these machines (shared notes), so all layout goes through gdstk.
+laygo2 is a declared dependency, but its grid objects are not used: the template's grids are
+plain integer nanometre grids in `tech/template.py` (placement columns, routing rows, met1/met2
+router), and laygo2's GDS exporter writes wrong output on these machines (shared notes), so all
+layout goes through gdstk. Gates sit on a 0.48 um pitch (a poly pad of 0.27 um plus the 0.21 um
+poly spacing), not the 0.46 um site: cells are still whole sites wide.
 
 The smallest logic nfet drawn is 0.42 um (`MIN_DRAWN_NFET_W`): Magic extracts a 0.36 um nfet as
 `sky130_fd_pr__special_nfet_01v8`, and 0.36 um has no model bin at L = 0.15 in the combined models.
@@ -101,3 +157,13 @@ KLayout XOR against every sky130_fd_sc_hd cell. Results: `reports/signoff/<cell>
 kit's cells extracted the same way: `reports/compare.md`. `kanaryflop build --naive-stack` builds
 the cells with the textbook stack factor n into `build/naive/`, and `kanaryflop measure --naive`
 shows that it breaks the committed tolerance.
+
+## Views
+
+`kanaryflop views` writes, from the built cells and the project's own ngspice runs (R+C extracted
+netlists), `lib/kanaryflop.lef` (the `kanaryflop_dh` SITE, 0.46 x 5.44, and every MACRO with its
+li1 pins, met1 rails and OBS read from the GDS), `lib/kanaryflop.cdl` (the schematics LVS uses),
+`lib/kanaryflop__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib` (NLDM 7x7 delay/transition,
+internal power, leakage per state, pin capacitance) and `lib/kanaryflop.v` (behavioural models
+with specify paths from the tt Liberty). `kanaryflop views --check` regenerates and compares with
+the committed files. `kanaryflop datasheet` writes one PDF page per cell into build/datasheets/.
