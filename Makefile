@@ -4,7 +4,8 @@ SHELL := /bin/bash
 PY    ?= python3.11
 VENV  := .venv
 BIN   := $(VENV)/bin
-JOBS  ?= $(shell nproc)
+# nproc obeys OMP_NUM_THREADS, which this Makefile sets to 1 for ngspice: ask it without
+JOBS  ?= $(shell env -u OMP_NUM_THREADS nproc)
 export OMP_NUM_THREADS := 1
 
 .PHONY: all venv tools characterise cells views signoff measure test clean
