@@ -31,12 +31,14 @@ T_END = T2 + WINDOW
 SLEW_LO, SLEW_HI = 0.2, 0.8   # slew thresholds (fractions of VDD), the kit's 20 %-80 %
 RAMP_PER_SLEW = 1.0 / (SLEW_HI - SLEW_LO)   # full 0-100 % ramp time per 20-80 % slew
 # Time-step control. All instances share one time axis, so the run's cost is (instances x
-# time points). A tight relative tolerance with trtol=1 puts the points where some instance is
-# switching and lets quiet stretches take long steps (up to TMAX). Against a 2 ps fixed-maximum
-# reference on the OR4 cells this agreed within 0.1 % on delays and 5 % on the fastest (30-50 ps)
-# output transitions, at a fifth of the time points.
+# Newton iterations). A tight relative tolerance with trtol=1 puts the time points where some
+# instance is switching and lets quiet stretches take long steps (up to TMAX). Against a run with
+# a 2 ps maximum step (7168 time points, 6.7x the iterations) on the full OR4 deck, these settings
+# (605 points) agreed within 0.4 ps on every 50 % crossing, 3.4 % on the 20-80 % transitions
+# (the fastest, ~30 ps edges, where the measurement interpolates between time points) and 0.4 %
+# on energies. reltol 2e-4 gave 5.5 %, trtol 3 7.9 %, Gear integration more points.
 RELTOL, TRTOL = 1e-4, 1
-TSTEP, TMAX = 2e-12, 50e-12
+TSTEP, TMAX = 2e-12, 100e-12
 # Operating point: at ff (-40 C) with gmin 1e-15 (kept low so that it does not add to leakage) the
 # direct Newton solution of a full deck fails, and ngspice's gmin and source stepping then spent
 # over 4 minutes failing before its transient operating point succeeded. gminsteps=0 srcsteps=0

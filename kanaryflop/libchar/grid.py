@@ -5,6 +5,12 @@ output load (pF). Both are geometric (each point a constant ratio from the last)
 tables are, since delay varies smoothly on a log scale of both. The load axis scales with drive:
 an X2 cell's loads are twice an X1's. Points are rounded to 4 significant digits so the Liberty
 index is exactly the value simulated.
+
+Seven slews by five loads: delay is close to linear in load, so bilinear interpolation needs few
+load points, but it bends with slew. Measured on the OR4 tables at all three corners (7x7 runs):
+keeping 4 of the 7 load points interpolated the other three within 4.6 % (transitions) and 3.2 %
+(delays); keeping 4 of the 7 slews missed by up to 12 %. Five loads cost 29 % fewer instances
+than seven.
 """
 from __future__ import annotations
 
@@ -13,7 +19,7 @@ import math
 import re
 
 N_SLEW = 7
-N_LOAD = 7
+N_LOAD = 5
 SLEW_MIN, SLEW_MAX = 0.01, 1.5          # ns (the kit's range)
 LOAD_MIN_X1, LOAD_MAX_X1 = 0.0005, 0.13  # pF for drive 1; times drive for larger cells
 
