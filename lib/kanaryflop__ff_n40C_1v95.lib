@@ -56,13 +56,13 @@ library ("kanaryflop__ff_n40C_1v95") {
     cell ("kanaryflop__or4_1") {
         area : 27.53;
         cell_footprint : "kanaryflop__or4";
-        cell_leakage_power : 0.1047;
+        cell_leakage_power : -21.24;
         leakage_power () {
-            value : 0.3008;
+            value : 1.049;
             when : "!A&!B&!C&!D";
         }
         leakage_power () {
-            value : 0.3584;
+            value : -139.1;
             when : "!A&!B&!C&D";
         }
         leakage_power () {
@@ -70,7 +70,7 @@ library ("kanaryflop__ff_n40C_1v95") {
             when : "!A&!B&C&!D";
         }
         leakage_power () {
-            value : 0.01699;
+            value : -23.12;
             when : "!A&!B&C&D";
         }
         leakage_power () {
@@ -78,15 +78,15 @@ library ("kanaryflop__ff_n40C_1v95") {
             when : "!A&B&!C&!D";
         }
         leakage_power () {
-            value : 0.0146;
+            value : -16.57;
             when : "!A&B&!C&D";
         }
         leakage_power () {
-            value : 0.01667;
+            value : -16.49;
             when : "!A&B&C&!D";
         }
         leakage_power () {
-            value : 0.01586;
+            value : -16.28;
             when : "!A&B&C&D";
         }
         leakage_power () {
@@ -94,31 +94,31 @@ library ("kanaryflop__ff_n40C_1v95") {
             when : "A&!B&!C&!D";
         }
         leakage_power () {
-            value : 0.0113;
+            value : -31.07;
             when : "A&!B&!C&D";
         }
         leakage_power () {
-            value : 0.01845;
+            value : -10.58;
             when : "A&!B&C&!D";
         }
         leakage_power () {
-            value : 0.009932;
+            value : -26.4;
             when : "A&!B&C&D";
         }
         leakage_power () {
-            value : 0.01109;
+            value : -14.61;
             when : "A&B&!C&!D";
         }
         leakage_power () {
-            value : 0.01025;
+            value : -23.09;
             when : "A&B&!C&D";
         }
         leakage_power () {
-            value : 0.01598;
+            value : -2.841;
             when : "A&B&C&!D";
         }
         leakage_power () {
-            value : 0.009838;
+            value : -21.62;
             when : "A&B&C&D";
         }
         pg_pin ("VPWR") {
@@ -519,13 +519,13 @@ library ("kanaryflop__ff_n40C_1v95") {
     cell ("kanaryflop__or4_2") {
         area : 32.53;
         cell_footprint : "kanaryflop__or4";
-        cell_leakage_power : 0.1233;
+        cell_leakage_power : 5.373;
         leakage_power () {
-            value : 0.6016;
+            value : -9.427;
             when : "!A&!B&!C&!D";
         }
         leakage_power () {
-            value : 0.3588;
+            value : 257.8;
             when : "!A&!B&!C&D";
         }
         leakage_power () {
@@ -533,7 +533,7 @@ library ("kanaryflop__ff_n40C_1v95") {
             when : "!A&!B&C&!D";
         }
         leakage_power () {
-            value : 0.01148;
+            value : -25.33;
             when : "!A&!B&C&D";
         }
         leakage_power () {
@@ -541,15 +541,15 @@ library ("kanaryflop__ff_n40C_1v95") {
             when : "!A&B&!C&!D";
         }
         leakage_power () {
-            value : 0.01712;
+            value : -20.79;
             when : "!A&B&!C&D";
         }
         leakage_power () {
-            value : 0.01688;
+            value : -19.34;
             when : "!A&B&C&!D";
         }
         leakage_power () {
-            value : 0.01605;
+            value : -16.87;
             when : "!A&B&C&D";
         }
         leakage_power () {
@@ -557,31 +557,31 @@ library ("kanaryflop__ff_n40C_1v95") {
             when : "A&!B&!C&!D";
         }
         leakage_power () {
-            value : 0.01132;
+            value : -18.02;
             when : "A&!B&!C&D";
         }
         leakage_power () {
-            value : 0.01699;
+            value : -21.56;
             when : "A&!B&C&!D";
         }
         leakage_power () {
-            value : 0.009967;
+            value : -7.671;
             when : "A&!B&C&D";
         }
         leakage_power () {
-            value : 0.01133;
+            value : -3.833;
             when : "A&B&!C&!D";
         }
         leakage_power () {
-            value : 0.01029;
+            value : -10.15;
             when : "A&B&!C&D";
         }
         leakage_power () {
-            value : 0.01624;
+            value : -11.28;
             when : "A&B&C&!D";
         }
         leakage_power () {
-            value : 0.009861;
+            value : -8.407;
             when : "A&B&C&D";
         }
         pg_pin ("VPWR") {

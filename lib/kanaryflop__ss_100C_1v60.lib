@@ -56,7 +56,7 @@ library ("kanaryflop__ss_100C_1v60") {
     cell ("kanaryflop__or4_1") {
         area : 27.53;
         cell_footprint : "kanaryflop__or4";
-        cell_leakage_power : 0.03879;
+        cell_leakage_power : 0.03878;
         leakage_power () {
             value : 0.07827;
             when : "!A&!B&!C&!D";
@@ -70,7 +70,7 @@ library ("kanaryflop__ss_100C_1v60") {
             when : "!A&!B&C&!D";
         }
         leakage_power () {
-            value : 0.01601;
+            value : 0.016;
             when : "!A&!B&C&D";
         }
         leakage_power () {
@@ -82,11 +82,11 @@ library ("kanaryflop__ss_100C_1v60") {
             when : "!A&B&!C&D";
         }
         leakage_power () {
-            value : 0.01564;
+            value : 0.01563;
             when : "!A&B&C&!D";
         }
         leakage_power () {
-            value : 0.01221;
+            value : 0.0122;
             when : "!A&B&C&D";
         }
         leakage_power () {
@@ -98,7 +98,7 @@ library ("kanaryflop__ss_100C_1v60") {
             when : "A&!B&!C&D";
         }
         leakage_power () {
-            value : 0.01656;
+            value : 0.01655;
             when : "A&!B&C&!D";
         }
         leakage_power () {
@@ -114,7 +114,7 @@ library ("kanaryflop__ss_100C_1v60") {
             when : "A&B&!C&D";
         }
         leakage_power () {
-            value : 0.01221;
+            value : 0.0122;
             when : "A&B&C&!D";
         }
         leakage_power () {
@@ -529,7 +529,7 @@ library ("kanaryflop__ss_100C_1v60") {
             when : "!A&!B&!C&D";
         }
         leakage_power () {
-            value : 0.07993;
+            value : 0.07992;
             when : "!A&!B&C&!D";
         }
         leakage_power () {
@@ -545,7 +545,7 @@ library ("kanaryflop__ss_100C_1v60") {
             when : "!A&B&!C&D";
         }
         leakage_power () {
-            value : 0.0159;
+            value : 0.01591;
             when : "!A&B&C&!D";
         }
         leakage_power () {
@@ -553,7 +553,7 @@ library ("kanaryflop__ss_100C_1v60") {
             when : "!A&B&C&D";
         }
         leakage_power () {
-            value : 0.1127;
+            value : 0.1126;
             when : "A&!B&!C&!D";
         }
         leakage_power () {
@@ -565,7 +565,7 @@ library ("kanaryflop__ss_100C_1v60") {
             when : "A&!B&C&!D";
         }
         leakage_power () {
-            value : 0.01267;
+            value : 0.01268;
             when : "A&!B&C&D";
         }
         leakage_power () {
@@ -577,7 +577,7 @@ library ("kanaryflop__ss_100C_1v60") {
             when : "A&B&!C&D";
         }
         leakage_power () {
-            value : 0.01248;
+            value : 0.01247;
             when : "A&B&C&!D";
         }
         leakage_power () {

@@ -70,7 +70,7 @@ library ("kanaryflop__tt_025C_1v80") {
             when : "!A&!B&C&!D";
         }
         leakage_power () {
-            value : 0.005464;
+            value : 0.005463;
             when : "!A&!B&C&D";
         }
         leakage_power () {
@@ -78,15 +78,15 @@ library ("kanaryflop__tt_025C_1v80") {
             when : "!A&B&!C&!D";
         }
         leakage_power () {
-            value : 0.005536;
+            value : 0.005534;
             when : "!A&B&!C&D";
         }
         leakage_power () {
-            value : 0.004425;
+            value : 0.004422;
             when : "!A&B&C&!D";
         }
         leakage_power () {
-            value : 0.003432;
+            value : 0.003428;
             when : "!A&B&C&D";
         }
         leakage_power () {
@@ -98,7 +98,7 @@ library ("kanaryflop__tt_025C_1v80") {
             when : "A&!B&!C&D";
         }
         leakage_power () {
-            value : 0.005532;
+            value : 0.005533;
             when : "A&!B&C&!D";
         }
         leakage_power () {
@@ -106,19 +106,19 @@ library ("kanaryflop__tt_025C_1v80") {
             when : "A&!B&C&D";
         }
         leakage_power () {
-            value : 0.005463;
+            value : 0.005465;
             when : "A&B&!C&!D";
         }
         leakage_power () {
-            value : 0.004422;
+            value : 0.004421;
             when : "A&B&!C&D";
         }
         leakage_power () {
-            value : 0.003431;
+            value : 0.003429;
             when : "A&B&C&!D";
         }
         leakage_power () {
-            value : 0.003776;
+            value : 0.003774;
             when : "A&B&C&D";
         }
         pg_pin ("VPWR") {
@@ -519,7 +519,7 @@ library ("kanaryflop__tt_025C_1v80") {
     cell ("kanaryflop__or4_2") {
         area : 32.53;
         cell_footprint : "kanaryflop__or4";
-        cell_leakage_power : 0.0868;
+        cell_leakage_power : 0.08679;
         leakage_power () {
             value : 0.416;
             when : "!A&!B&!C&!D";
@@ -533,7 +533,7 @@ library ("kanaryflop__tt_025C_1v80") {
             when : "!A&!B&C&!D";
         }
         leakage_power () {
-            value : 0.005578;
+            value : 0.005568;
             when : "!A&!B&C&D";
         }
         leakage_power () {
@@ -541,11 +541,11 @@ library ("kanaryflop__tt_025C_1v80") {
             when : "!A&B&!C&!D";
         }
         leakage_power () {
-            value : 0.005649;
+            value : 0.005641;
             when : "!A&B&!C&D";
         }
         leakage_power () {
-            value : 0.004538;
+            value : 0.004526;
             when : "!A&B&C&!D";
         }
         leakage_power () {
@@ -557,31 +557,31 @@ library ("kanaryflop__tt_025C_1v80") {
             when : "A&!B&!C&!D";
         }
         leakage_power () {
-            value : 0.006756;
+            value : 0.006755;
             when : "A&!B&!C&D";
         }
         leakage_power () {
-            value : 0.005648;
+            value : 0.005638;
             when : "A&!B&C&!D";
         }
         leakage_power () {
-            value : 0.00453;
+            value : 0.004528;
             when : "A&!B&C&D";
         }
         leakage_power () {
-            value : 0.005583;
+            value : 0.005566;
             when : "A&B&!C&!D";
         }
         leakage_power () {
-            value : 0.004538;
+            value : 0.004529;
             when : "A&B&!C&D";
         }
         leakage_power () {
-            value : 0.003544;
+            value : 0.003536;
             when : "A&B&C&!D";
         }
         leakage_power () {
-            value : 0.003886;
+            value : 0.003883;
             when : "A&B&C&D";
         }
         pg_pin ("VPWR") {

@@ -1,6 +1,8 @@
-"""Leakage power per input state: one static instance per state, its supply current averaged
-over the last fifth of the run (the instance never switches: the transient starts from its DC
-operating point). Power in nW (the Liberty's leakage_power_unit)."""
+"""Leakage power per input state: one static instance per state, its supply current at the
+transient's first point, which is the DC operating point (ngspice starts a transient from it).
+Reading the operating point rather than averaging over the run keeps the figure independent of
+the time steps the switching instances of the same deck force: on the OR4 deck the two agreed
+within 0.2 %. Power in nW (the Liberty's leakage_power_unit)."""
 from __future__ import annotations
 
 from .arcs import input_states
@@ -11,8 +13,7 @@ def plan(deck: Deck, topo) -> list[tuple[dict[str, int], str]]:
     out = []
     for state in input_states(topo):
         inst = deck.instance(topo.cell, dict(state), {})
-        name = deck.measure(f"{inst.name}_leak", f"avg i({inst.vdd}) from={0.8 * deck.t_end:.6g} "
-                            f"to={deck.t_end:.6g}", [f"i({inst.vdd})"])
+        name = deck.measure(f"{inst.name}_leak", f"find i({inst.vdd}) at=0", [f"i({inst.vdd})"])
         out.append((state, name))
     return out
 

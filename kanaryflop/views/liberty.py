@@ -215,6 +215,10 @@ def _cell(cell: str, c: dict) -> list[str]:
         for a in c["arcs"]:
             if a["pin"] != out:
                 continue
+            if a["kind"] != "combinational":
+                # sequential kinds (clock-to-Q with timing_type rising_edge, and on input pins
+                # setup_rising/hold_rising, recovery/removal, min_pulse_width) get writers here
+                raise NotImplementedError(f"{cell}: no Liberty writer for {a['kind']} arcs yet")
             t = a["tables"]
             ind = " " * 16
             L += ["            timing () {", f'                related_pin : "{a["related"]}";',
