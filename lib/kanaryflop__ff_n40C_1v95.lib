@@ -56,13 +56,13 @@ library ("kanaryflop__ff_n40C_1v95") {
     cell ("kanaryflop__or4_1") {
         area : 27.53;
         cell_footprint : "kanaryflop__or4";
-        cell_leakage_power : -21.24;
+        cell_leakage_power : 0.1041;
         leakage_power () {
-            value : 1.049;
+            value : 0.3008;
             when : "!A&!B&!C&!D";
         }
         leakage_power () {
-            value : -139.1;
+            value : 0.4034;
             when : "!A&!B&!C&D";
         }
         leakage_power () {
@@ -70,23 +70,23 @@ library ("kanaryflop__ff_n40C_1v95") {
             when : "!A&!B&C&!D";
         }
         leakage_power () {
-            value : -23.12;
+            value : 0.008282;
             when : "!A&!B&C&D";
         }
         leakage_power () {
-            value : 0.2309;
+            value : 0.2308;
             when : "!A&B&!C&!D";
         }
         leakage_power () {
-            value : -16.57;
+            value : 0.008553;
             when : "!A&B&!C&D";
         }
         leakage_power () {
-            value : -16.49;
+            value : 0.004936;
             when : "!A&B&C&!D";
         }
         leakage_power () {
-            value : -16.28;
+            value : 0.007096;
             when : "!A&B&C&D";
         }
         leakage_power () {
@@ -94,31 +94,31 @@ library ("kanaryflop__ff_n40C_1v95") {
             when : "A&!B&!C&!D";
         }
         leakage_power () {
-            value : -31.07;
+            value : 0.01217;
             when : "A&!B&!C&D";
         }
         leakage_power () {
-            value : -10.58;
+            value : 0.008551;
             when : "A&!B&C&!D";
         }
         leakage_power () {
-            value : -26.4;
+            value : 0.01052;
             when : "A&!B&C&D";
         }
         leakage_power () {
-            value : -14.61;
+            value : 0.008285;
             when : "A&B&!C&!D";
         }
         leakage_power () {
-            value : -23.09;
+            value : 0.01052;
             when : "A&B&!C&D";
         }
         leakage_power () {
-            value : -2.841;
+            value : 0.007096;
             when : "A&B&C&!D";
         }
         leakage_power () {
-            value : -21.62;
+            value : 0.01014;
             when : "A&B&C&D";
         }
         pg_pin ("VPWR") {
@@ -151,10 +151,10 @@ library ("kanaryflop__ff_n40C_1v95") {
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.008449");
+                    values ("-0.00848");
                 }
                 fall_power ("scalar") {
-                    values ("0.008446");
+                    values ("0.008475");
                 }
             }
         }
@@ -168,10 +168,10 @@ library ("kanaryflop__ff_n40C_1v95") {
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.0101");
+                    values ("-0.01011");
                 }
                 fall_power ("scalar") {
-                    values ("0.01013");
+                    values ("0.01018");
                 }
             }
         }
@@ -185,10 +185,10 @@ library ("kanaryflop__ff_n40C_1v95") {
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.009619");
+                    values ("-0.009638");
                 }
                 fall_power ("scalar") {
-                    values ("0.01001");
+                    values ("0.01003");
                 }
             }
         }
@@ -519,13 +519,13 @@ library ("kanaryflop__ff_n40C_1v95") {
     cell ("kanaryflop__or4_2") {
         area : 32.53;
         cell_footprint : "kanaryflop__or4";
-        cell_leakage_power : 5.373;
+        cell_leakage_power : 0.1229;
         leakage_power () {
-            value : -9.427;
+            value : 0.6016;
             when : "!A&!B&!C&!D";
         }
         leakage_power () {
-            value : 257.8;
+            value : 0.4034;
             when : "!A&!B&!C&D";
         }
         leakage_power () {
@@ -533,7 +533,7 @@ library ("kanaryflop__ff_n40C_1v95") {
             when : "!A&!B&C&!D";
         }
         leakage_power () {
-            value : -25.33;
+            value : 0.008295;
             when : "!A&!B&C&D";
         }
         leakage_power () {
@@ -541,15 +541,15 @@ library ("kanaryflop__ff_n40C_1v95") {
             when : "!A&B&!C&!D";
         }
         leakage_power () {
-            value : -20.79;
+            value : 0.008574;
             when : "!A&B&!C&D";
         }
         leakage_power () {
-            value : -19.34;
+            value : 0.004951;
             when : "!A&B&C&!D";
         }
         leakage_power () {
-            value : -16.87;
+            value : 0.007113;
             when : "!A&B&C&D";
         }
         leakage_power () {
@@ -557,31 +557,31 @@ library ("kanaryflop__ff_n40C_1v95") {
             when : "A&!B&!C&!D";
         }
         leakage_power () {
-            value : -18.02;
+            value : 0.01219;
             when : "A&!B&!C&D";
         }
         leakage_power () {
-            value : -21.56;
+            value : 0.008561;
             when : "A&!B&C&!D";
         }
         leakage_power () {
-            value : -7.671;
+            value : 0.01053;
             when : "A&!B&C&D";
         }
         leakage_power () {
-            value : -3.833;
+            value : 0.008295;
             when : "A&B&!C&!D";
         }
         leakage_power () {
-            value : -10.15;
+            value : 0.01054;
             when : "A&B&!C&D";
         }
         leakage_power () {
-            value : -11.28;
+            value : 0.007105;
             when : "A&B&C&!D";
         }
         leakage_power () {
-            value : -8.407;
+            value : 0.01015;
             when : "A&B&C&D";
         }
         pg_pin ("VPWR") {
@@ -614,10 +614,10 @@ library ("kanaryflop__ff_n40C_1v95") {
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.008515");
+                    values ("-0.008546");
                 }
                 fall_power ("scalar") {
-                    values ("0.008513");
+                    values ("0.008542");
                 }
             }
         }
@@ -631,10 +631,10 @@ library ("kanaryflop__ff_n40C_1v95") {
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.009382");
+                    values ("-0.009388");
                 }
                 fall_power ("scalar") {
-                    values ("0.00942");
+                    values ("0.009467");
                 }
             }
         }
@@ -648,10 +648,10 @@ library ("kanaryflop__ff_n40C_1v95") {
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.00922");
+                    values ("-0.009239");
                 }
                 fall_power ("scalar") {
-                    values ("0.009607");
+                    values ("0.009629");
                 }
             }
         }

@@ -13,8 +13,9 @@ so one instance gives both edges of the arc:
   timer adds from the net capacitance). What remains is short-circuit current and the charging
   of the cell's own nodes.
 
-Each window must end with the output settled within 2 % of its rail: otherwise the window is too
-short for the point and the run fails rather than reporting a truncated edge.
+The output must be within 2 % of its rail when the first edge starts (a wrong operating point
+fails here) and at the end of each window (otherwise the window is too short for the point): the
+run fails rather than reporting a truncated edge.
 """
 from __future__ import annotations
 
@@ -54,6 +55,7 @@ def plan_point(deck: Deck, cell: str, inputs: list[str], arc: Arc, case: Sensiti
     second = "fall" if first == "rise" else "rise"
     pt = Point(inst.name, first, slew_ns, load_pf, deck.vdd, deck.t_end)
     v = deck.vdd
+    deck.measure(pt._m("v0"), f"find v({out}) at={T1:.6g}")
     for edge, t0, t1 in ((first, T1, T2), (second, T2, deck.t_end)):
         lo_hi = (SLEW_LO, SLEW_HI) if edge == "rise" else (SLEW_HI, SLEW_LO)
         for tag, frac in (("50", 0.5), ("a", lo_hi[0]), ("b", lo_hi[1])):
@@ -69,6 +71,10 @@ def collect_point(pt: Point, got: dict[str, float]) -> dict[str, float]:
     """Liberty units: ns and pJ."""
     res = {}
     ramp = pt.slew * RAMP_PER_SLEW
+    start = got[pt._m("v0")] / pt.vdd
+    if abs(start - (0.0 if pt.out_first == "rise" else 1.0)) > SETTLE:
+        raise ValueError(f"{pt.inst}: output not at its rail before the first edge "
+                         f"({start:.3f} VDD): the operating point is wrong")
     for edge, t0 in ((pt.out_first, T1 * 1e9), ("fall" if pt.out_first == "rise" else "rise",
                                                   T2 * 1e9)):
         settled = got[pt._m(f"{edge}v")] / pt.vdd

@@ -39,11 +39,11 @@ RAMP_PER_SLEW = 1.0 / (SLEW_HI - SLEW_LO)   # full 0-100 % ramp time per 20-80 %
 # on energies. reltol 2e-4 gave 5.5 %, trtol 3 7.9 %, Gear integration more points.
 RELTOL, TRTOL = 1e-4, 1
 TSTEP, TMAX = 2e-12, 100e-12
-# Operating point: at ff (-40 C) with gmin 1e-15 (kept low so that it does not add to leakage) the
-# direct Newton solution of a full deck fails, and ngspice's gmin and source stepping then spent
-# over 4 minutes failing before its transient operating point succeeded. gminsteps=0 srcsteps=0
-# go from a failed direct solution straight to the transient operating point.
-
+# Operating point: ngspice's own sequence (direct Newton, gmin stepping, source stepping, then a
+# pseudo-transient). gmin stays at 1e-15 so that it adds nothing to leakage. The pseudo-transient's
+# end point is not a DC solution (at ff, -40 C, it left -140 nW "leakage" on static instances), so
+# Deck.op records which way ngspice started and leakage falls back to a late-run average; the
+# switching instances' outputs are checked at their rail just before the first edge.
 
 class SimulationError(RuntimeError):
     pass
@@ -68,6 +68,7 @@ class Deck:
     meas: list[str] = field(default_factory=list)
     saves: list[str] = field(default_factory=list)
     n: int = 0
+    op: str = ""          # after run(): "dc" or "transient" (how ngspice found the start point)
 
     @property
     def vdd(self) -> float:
@@ -137,7 +138,7 @@ class Deck:
         out = [f"* {self.title or 'kanaryflop characterisation'}: corner {self.corner}",
                f'.lib "{tech.NGSPICE_LIB}" {self.corner}',
                f".temp {tech.CORNER_TEMPS[self.corner]:g}",
-               f".option gmin=1e-15 klu reltol={RELTOL:g} trtol={TRTOL:g} gminsteps=0 srcsteps=0",
+               f".option gmin=1e-15 klu reltol={RELTOL:g} trtol={TRTOL:g}",
                ""]
         for text, *_ in self.subckts.values():
             out.append(text)
@@ -160,6 +161,7 @@ class Deck:
                            stdin=subprocess.DEVNULL, timeout=timeout)
         dt = time.time() - t0
         (work / "ngspice.log").write_text(p.stdout)
+        self.op = "transient" if "Transient op started" in p.stdout else "dc"
         got = {m.group(1).lower(): float(m.group(2))
                for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)}
         names = [m.split()[2].lower() for m in self.meas]

@@ -1,8 +1,13 @@
-"""Leakage power per input state: one static instance per state, its supply current at the
-transient's first point, which is the DC operating point (ngspice starts a transient from it).
-Reading the operating point rather than averaging over the run keeps the figure independent of
-the time steps the switching instances of the same deck force: on the OR4 deck the two agreed
-within 0.2 %. Power in nW (the Liberty's leakage_power_unit)."""
+"""Leakage power per input state: one static instance per state.
+
+The figure is the instance's supply current at the transient's first point, which is the DC
+operating point ngspice starts the transient from: independent of the time steps that the
+switching instances of the same deck force (the late-run average moved in the 4th digit when
+other instances changed). If ngspice could only find its start point by a pseudo-transient
+(``Deck.op == "transient"``) that point is not a DC solution, and the average over the last fifth
+of the run is used instead; the result says which (``leakage_from``). Power in nW (the Liberty's
+leakage_power_unit).
+"""
 from __future__ import annotations
 
 from .arcs import input_states
@@ -13,10 +18,18 @@ def plan(deck: Deck, topo) -> list[tuple[dict[str, int], str]]:
     out = []
     for state in input_states(topo):
         inst = deck.instance(topo.cell, dict(state), {})
-        name = deck.measure(f"{inst.name}_leak", f"find i({inst.vdd}) at=0", [f"i({inst.vdd})"])
+        name = f"{inst.name}_leak"
+        deck.measure(f"{name}_op", f"find i({inst.vdd}) at=0", [f"i({inst.vdd})"])
+        deck.measure(f"{name}_avg", f"avg i({inst.vdd}) from={0.8 * deck.t_end:.6g} "
+                     f"to={deck.t_end:.6g}")
         out.append((state, name))
     return out
 
 
-def collect(plans, got: dict[str, float], vdd: float) -> list[dict]:
-    return [{"state": state, "power": -got[name] * vdd * 1e9} for state, name in plans]
+def source(deck: Deck) -> str:
+    return "operating_point" if deck.op == "dc" else "late_average"
+
+
+def collect(plans, got: dict[str, float], vdd: float, deck: Deck) -> list[dict]:
+    suffix = "_op" if deck.op == "dc" else "_avg"
+    return [{"state": state, "power": -got[name + suffix] * vdd * 1e9} for state, name in plans]

@@ -118,12 +118,13 @@ def plan_cell(deck: Deck, cell: str, topo) -> dict:
     }
 
 
-def collect_cell(plan: dict, got: dict, vdd: float) -> dict:
+def collect_cell(plan: dict, got: dict, deck: Deck) -> dict:
+    vdd = deck.vdd
     return {
         "index_1": plan["slews"], "index_2": plan["loads"], "max_capacitance": plan["loads"][-1],
         "arcs": [combinational.collect_arc(p, got) for p in plan["arcs"]],
         "pins": capacitance.collect(plan["caps"], got, vdd),
-        "leakage": leakage.collect(plan["leak"], got, vdd),
+        "leakage": leakage.collect(plan["leak"], got, vdd, deck),
     }
 
 
@@ -138,13 +139,13 @@ def run_corner(corner: str, cells: dict[str, dict], work: Path) -> dict:
     got, dt = deck.run(work / corner)
     out = {"corner": corner, "vdd": deck.vdd, "temp": tech.CORNER_TEMPS[corner],
            "instances": deck.n, "measurements": len(deck.meas), "ngspice_seconds": round(dt, 2),
-           "cells": {}}
+           "operating_point": deck.op, "leakage_from": leakage.source(deck), "cells": {}}
     for cell, info in cells.items():
         topo = info["topology"]
         out["cells"][cell] = {
             "area": info["area"], "footprint": footprint(cell), "drive": grid.drive_of(cell),
             "inputs": topo.inputs, "outputs": topo.outputs, "function": topo.function,
-            **collect_cell(plans[cell], got, deck.vdd)}
+            **collect_cell(plans[cell], got, deck)}
     return out
 
 
