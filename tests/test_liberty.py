@@ -179,3 +179,18 @@ def test_fresh_tt_run_reproduces_committed(tmp_path):
     _ensure_built()
     res = run.characterise(corners=("tt",), jobs=1, use_cache=False, work=tmp_path)
     assert liberty.render(res["tt"]) == committed("tt")
+
+
+def test_leakage_falls_back_after_a_pseudo_transient_start():
+    """A transient started from ngspice's pseudo-transient point is not at DC: leakage must then
+    come from the late-run average, not from the first point."""
+    from kanaryflop.libchar import leakage
+    from kanaryflop.libchar.deck import Deck
+    plans = [({"A": 0}, "k0_leak")]
+    got = {"k0_leak_op": -7.7e-8, "k0_leak_avg": -2.0e-12}
+    d = Deck("tt")
+    d.op = "dc"
+    assert leakage.collect(plans, got, 1.8, d)[0]["power"] == pytest.approx(7.7e-8 * 1.8e9)
+    d.op = "transient"
+    assert leakage.collect(plans, got, 1.8, d)[0]["power"] == pytest.approx(2.0e-12 * 1.8e9)
+    assert leakage.source(d) == "late_average"
