@@ -167,3 +167,27 @@ li1 pins, met1 rails and OBS read from the GDS), `lib/kanaryflop.cdl` (the schem
 internal power, leakage per state, pin capacitance) and `lib/kanaryflop.v` (behavioural models
 with specify paths from the tt Liberty). `kanaryflop views --check` regenerates and compares with
 the committed files. `kanaryflop datasheet` writes one PDF page per cell into build/datasheets/.
+
+### Timing views in detail
+
+Every Liberty number comes from the project's own ngspice runs on each cell's R+C extracted
+layout with the kit's per-corner models. Each corner is one ngspice session: every (arc, slew,
+load) point is its own instance in one deck; corners run in parallel (`-j`). Tables are 7 input
+slews (0.01-1.5 ns) by 5 loads (0.5 fF-0.13 pF times the drive): delay is near-linear in load
+(4 of 7 load points interpolated the other three within 4.6 %), not in slew. Internal power is
+energy in pJ; leakage per input state from the DC operating point; pin capacitance rise/fall from
+charge over VDD. Results are cached in `build/libchar/`, keyed on the extracted netlists, the code,
+the models and the corner (`KANARYFLOP_LIBCHAR_NOCACHE=1` forces a re-run).
+`kanaryflop bench-liberty`: 984 instances, 136 s on 2 cores for both OR4s at three corners
+(22.6 s wall per cell per corner). `kanaryflop check-liberty`: OpenSTA reads every file with no
+warning, `report_checks` on tests/cases/sta_or4.v, one seeded off-grid point per cell re-simulated
+within 10 % of the interpolated table (worst 2.0 %), Verilog against the Liberty function on every
+vector. Files are reproducible digit for digit on one machine; another CPU or libm may flip a 4th
+digit.
+
+Detection window (for the error-detecting flip-flops, not written yet): D keeps the main
+flip-flop's `setup_rising`/`hold_rising` against CLK; the window is a second pair against the
+falling edge: `setup_falling` = the latest arrival the shadow latch still catches (the window's
+end), `hold_falling` = the short-path constraint (earlier new data would flag a false error);
+`min_pulse_width` high on CLK bounds its width. The Verilog carries the same `$setup`/`$hold` on
+`negedge CLK` and `$width`.
