@@ -21,7 +21,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from kanaryflop.tech import sky130 as tech
-from kanaryflop.verify.pex_sim import _subckt
+from kanaryflop.verify.pex_sim import renamed_subckt
 
 # time axis (seconds)
 T1 = 0.2e-9
@@ -77,7 +77,7 @@ class Deck:
     def add_cell(self, cell: str, netlist: Path, inputs: list[str], outputs: list[str]) -> None:
         if cell in self.subckts:
             return
-        text, ports = _subckt(Path(netlist).read_text(), cell, f"{cell}__rc")
+        text, ports = renamed_subckt(Path(netlist).read_text(), cell, f"{cell}__rc")
         absent = [p for p in [*inputs, *outputs, "VPWR", "VGND"] if p not in ports]
         if absent:
             raise ValueError(f"{cell}: pins {absent} are not ports of the extracted netlist")

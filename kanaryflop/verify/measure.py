@@ -38,7 +38,7 @@ from kanaryflop.tech import sky130 as tech
 
 from .common import BUILD, CELLS_DIR, ROOT, run_tool
 from .lvs import add_body_labels
-from .pex_sim import extract
+from .pex_sim import extract, renamed_subckt
 
 CORNER = "tt"
 VDD = tech.CORNER_VDD[CORNER]          # 1.8 V
@@ -119,19 +119,6 @@ def source(cell: str, naive: bool = False, cells_dir: Path | None = None) -> tup
 
 # --- netlist ------------------------------------------------------------------------------------
 
-def _subckt(netlist: str, cell: str, new: str) -> tuple[str, list[str]]:
-    """The extracted subcircuit renamed to ``new``, and its ports."""
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", netlist, re.M | re.I)
-    if not m:
-        raise ValueError(f"no .subckt {cell} in the extracted netlist")
-    ports = m.group(1).split()
-    # Magic's trailing "**FLOATING" remark would be read as a parameter by ngspice
-    netlist = re.sub(r"\s+\*\*FLOATING\s*$", "", netlist, flags=re.M)
-    netlist = re.sub(rf"^\.subckt\s+{re.escape(cell)}\b", f".subckt {new}", netlist,
-                     flags=re.M | re.I)
-    netlist = re.sub(rf"^\.ends\s+{re.escape(cell)}\b", f".ends {new}", netlist,
-                     flags=re.M | re.I)
-    return netlist, ports
 
 
 _DEV = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\S+)", re.M | re.I)
@@ -160,7 +147,7 @@ def bench(cell: str, netlist_path: Path, drive: int) -> tuple[str, float, str]:
     """One deck: an instance per input pin. Returns (deck, load, Y node name)."""
     text = netlist_path.read_text()
     sub = f"{cell}__{MODE}"
-    body, ports = _subckt(text, cell, sub)
+    body, ports = renamed_subckt(text, cell, sub)
     ynode = find_stage_node(body)
     # bring the stage node out as an extra port
     body = re.sub(rf"^(\.subckt\s+{re.escape(sub)}\b.*)$", lambda m: m.group(1) + f" {ynode}",

@@ -89,7 +89,8 @@ def extract(gds: Path, cell: str, work: Path, mode: str) -> Path:
     return out
 
 
-def _subckt(netlist: str, cell: str, new: str) -> tuple[str, list[str]]:
+def renamed_subckt(netlist: str, cell: str, new: str) -> tuple[str, list[str]]:
+    """The extracted subcircuit renamed to ``new``, and its ports."""
     m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", netlist, re.M | re.I)
     if not m:
         raise ValueError(f"no .subckt {cell} in the extracted netlist")
@@ -126,7 +127,7 @@ def testbench(cell: str, netlists: dict[str, Path], vectors: list[Vector], input
     meas = []
     for mode, path in netlists.items():
         sub = f"{cell}__{mode}"
-        text, ports = _subckt(path.read_text(), cell, sub)
+        text, ports = renamed_subckt(path.read_text(), cell, sub)
         absent = [p for p in [*inputs, *outputs, "VPWR", "VGND"] if p not in ports]
         if absent:
             raise ValueError(f"{mode} extraction: pins {absent} are not ports of the netlist")
