@@ -16,7 +16,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kanaryflop import sizing, spec
-from kanaryflop.cells import or4
+import inspect
+
+from kanaryflop.cells import or4, razor
 from kanaryflop.layout.stick import realise
 from kanaryflop.tech import sky130 as tech
 
@@ -25,7 +27,7 @@ BUILD = ROOT / "build"
 CELLS_DIR = BUILD / "cells"
 
 # function -> generator module (one per cell family, parameterised by drive)
-FAMILIES = {"error_or4": or4}
+FAMILIES = {"error_or4": or4, "razor_ff": razor}
 
 
 @dataclass(frozen=True)
@@ -74,10 +76,16 @@ def _sizing_args(ref: CellRef, naive: bool) -> dict:
     return {"r": r, "k4": k4, "pfet": pair.pull_up, "nfet": pair.pull_down}
 
 
+def _call(fn, drive: str, args: dict):
+    """Call a family's topology/plan with the sizing arguments it takes."""
+    params = inspect.signature(fn).parameters
+    return fn(drive, **{k: v for k, v in args.items() if k in params})
+
+
 def topology(cell: str, naive: bool = False):
     ref = find(cell)
     fam = FAMILIES[ref.function]
-    return fam.topology(ref.drive, **_sizing_args(ref, naive))
+    return _call(fam.topology, ref.drive, _sizing_args(ref, naive))
 
 
 def build_cell(cell: str, outdir: Path | None = None, naive: bool = False) -> Path:
@@ -89,8 +97,8 @@ def build_cell(cell: str, outdir: Path | None = None, naive: bool = False) -> Pa
     tmp = outdir.with_name(outdir.name + ".tmp")
     shutil.rmtree(tmp, ignore_errors=True)
     tmp.mkdir(parents=True)
-    (tmp / f"{cell}.spice").write_text(fam.topology(ref.drive, **args).spice())
-    realise(fam.plan(ref.drive, **args)).write_gds(tmp / f"{cell}.gds", cell)
+    (tmp / f"{cell}.spice").write_text(_call(fam.topology, ref.drive, args).spice())
+    realise(_call(fam.plan, ref.drive, args)).write_gds(tmp / f"{cell}.gds", cell)
     write_mag(tmp / f"{cell}.gds", cell, tmp)
     shutil.rmtree(outdir, ignore_errors=True)
     tmp.rename(outdir)

@@ -17,7 +17,8 @@ Layout: two rows on shared columns (split poly); see :func:`plan`.
 """
 from __future__ import annotations
 
-from kanaryflop.layout.stick import Island, OutputPin, Plan
+from kanaryflop.layout.compose import Part, clocked_inverter, compose, inverter
+from kanaryflop.layout.stick import OutputPin, Plan
 from kanaryflop.schematic.topology import Device, Topology
 from kanaryflop.tech import sky130 as tech
 from kanaryflop.tech import template as T
@@ -61,10 +62,10 @@ def _inverter(t, name, a, y, z, pfet, nfet, fingers=1):
         t.add(Device(f"MN{name}{sfx}", nfet, y, a, "VGND", "VNB", z["n"]))
 
 
-def topology(drive: str, r: float, pfet="pfet_01v8_hvt", nfet="nfet_01v8") -> Topology:
+def topology(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topology:
     z = sizes(r)
     m = DRIVES[drive]
-    t = Topology(cell_name(drive), ["CLK", "D"], ["ERR", "Q"], sequential="razor")
+    t = Topology(cell_name(drive), ["CLK", "D"], ["ERR", "Q"], sequential="razor_ff")
     _inverter(t, "CKB", "CLK", "ckb", z, pfet, nfet)
     _inverter(t, "CK", "ckb", "ck", z, pfet, nfet)
     # master: CI1 passes D while CLK = 0, CI2 holds while CLK = 1
@@ -93,40 +94,33 @@ def topology(drive: str, r: float, pfet="pfet_01v8_hvt", nfet="nfet_01v8") -> To
     return t
 
 
-def _fingers(first: str, rail: str, gate: str, out: str, m: int) -> str:
-    """rail g out g rail ... for m fingers, starting from ``first`` (= rail)."""
-    toks = [first]
-    for f in range(m):
-        toks += [gate, out if f % 2 == 0 else rail]
-    return " ".join(toks)
-
-
-def plan(drive: str, r: float, pfet="pfet_01v8_hvt", nfet="nfet_01v8") -> Plan:
-    """Stick layout. Bottom row: m inverter, master, slave, Q fingers; the ck inverter. Top row:
-    CLK inverter, shadow (aligned with the master, so their pfet-only clock columns share one
-    poly across both rows and carry ck and ckb between them), ERR fingers; the AOI22; the s and
-    h inverters. Other nets cross between the rows on met2."""
+def plan(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Plan:
+    """Stick layout from stages (kanaryflop.layout.compose). Bottom row: the master (CI1, M,
+    CI2), the slave (CI3, S, CI4) and the Q inverter; top row: the clock inverters, the shadow
+    latch (CI5, H, CI6), the XOR compare (AOI22) and the ERR inverter. Every stage output is a
+    li1 through between its row's nfet and pfet strips; the remaining nets (clocks, D, s/sb to
+    the compare) are routed on met1/met2."""
     z = sizes(r)
     m = DRIVES[drive]
     n, p = z["n"], z["p"]
-    q_end = 13 + m                        # S/D after the last Q finger
-    inv_ck = q_end + 2
-    err_end = 7 + m
-    aoi = err_end + 2
-    inv_sh = aoi + 6
-    bottom_p = ("mb m VPWR - VPWR ck .a1 D m mb .a2 - .a2 ckb VPWR - VPWR ckb .a3 mb s sb "
-                ".a4 - .a4 ck " + _fingers("VPWR", "VPWR", "s", "Q", m))
-    bottom_n = ("mb m VGND ckb .b1 - .b1 D m mb .b2 ck VGND - VGND ck .b3 - .b3 mb s sb "
-                ".b4 ckb VGND - " + _fingers("VGND", "VGND", "s", "Q", m))
-    top_p = "ckb CLK VPWR - VPWR ck .a6 hb h D .a5 - .a5 ckb " + _fingers("VPWR", "VPWR", "xn", "ERR", m)
-    top_n = "ckb CLK VGND ckb .b6 - .b6 hb h D .b5 ck VGND - " + _fingers("VGND", "VGND", "xn", "ERR", m)
-    islands = [
-        Island.parse("PB", 0, bottom_p, p), Island.parse("NB", 0, bottom_n, n),
-        Island.parse("PB", inv_ck, "VPWR ckb ck", p), Island.parse("NB", inv_ck, "VGND ckb ck", n),
-        Island.parse("PT", 0, top_p, p), Island.parse("NT", 0, top_n, n),
-        Island.parse("PT", aoi, "VPWR s e sb xn h e hb VPWR", p),
-        Island.parse("NT", aoi, "c1 s xn sb .c2 h VGND hb c1", n),
-        Island.parse("PT", inv_sh, "sb s VPWR h hb", p), Island.parse("NT", inv_sh, "sb s VGND h hb", n),
-    ]
-    outputs = [OutputPin("Q", q_end, "B"), OutputPin("ERR", err_end, "T")]
-    return Plan(cell_name(drive), inv_sh + 3, islands, {}, ["CLK", "D"], outputs, pfet, nfet)
+    bottom = [clocked_inverter("D", "m", "ck", "ckb", n, p, "a1", "B"),
+              inverter("m", "mb", n, p, "B"),
+              clocked_inverter("mb", "m", "ckb", "ck", n, p, "a2", "B"),
+              clocked_inverter("mb", "s", "ckb", "ck", n, p, "a3", "B"),
+              inverter("s", "sb", n, p, "B"),
+              clocked_inverter("sb", "s", "ck", "ckb", n, p, "a4", "B"),
+              inverter("s", "Q", n, p, "B", fingers=m)]
+    top = [inverter("CLK", "ckb", n, p, "T"),
+           inverter("ckb", "ck", n, p, "T"),
+           clocked_inverter("D", "h", "ckb", "ck", n, p, "a5", "T"),
+           inverter("h", "hb", n, p, "T"),
+           clocked_inverter("hb", "h", "ck", "ckb", n, p, "a6", "T"),
+           [Part("PT", 0, "e s VPWR hb e h xn sb e", p),
+            Part("NT", 0, "xn s .c1 hb VGND h .c2 sb xn", n)],
+           inverter("xn", "ERR", n, p, "T", fingers=m)]
+    c, (ob, ot) = compose([bottom, top])
+    q, e = ob[-1], ot[-1]
+    islands, n_sd = c.result()
+    outputs = [OutputPin("Q", q + m, "B"), OutputPin("ERR", e + m, "T")]
+    n_sd = max(n_sd, q + m + 2, e + m + 2)
+    return Plan(cell_name(drive), n_sd, islands, {}, ["CLK", "D"], outputs, pfet, nfet)

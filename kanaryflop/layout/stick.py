@@ -139,8 +139,64 @@ class Plan:
     bridges: list[Bridge] = field(default_factory=list)
 
     @property
+    def geometry(self) -> "Columns":
+        return Columns(self.n_sd, geo_throughs(self))
+
+    @property
     def width(self) -> int:
-        return T.cell_width(self.n_sd)
+        return self.geometry.width
+
+
+# pfet strip region -> the nfet strip region of the same row (a through joins the two)
+ROW_PAIRS = (("NB", "PB"), ("NT", "PT"))
+THROUGH_GAP = T.M1_X_STEP          # extra x on each side of a through column (pads 480 away)
+
+
+def geo_throughs(plan: "Plan") -> dict[int, list[tuple[str, str]]]:
+    """S/D columns where a row's nfet strip and pfet strip carry the same signal net: their
+    li1 joins straight across the row's gate band ({column: [(row, net)]}). Such a column is
+    widened by THROUGH_GAP on each side so the gate pads beside it keep the li1 spacing
+    (pad centre 480 from the strip centre: 95 + 170 + 85 = 350 needed)."""
+    at: dict[tuple[str, int], str] = {}
+    for isl in plan.islands:
+        for i, net in enumerate(isl.terms):
+            if not net.startswith(".") and net not in RAILS:
+                at[(isl.region, isl.start + i)] = net
+    out: dict[int, list[tuple[str, str]]] = {}
+    for (region, i), net in sorted(at.items(), key=lambda kv: kv[0][1]):
+        for n_reg, p_reg in ROW_PAIRS:
+            if region == n_reg and at.get((p_reg, i)) == net:
+                out.setdefault(i, []).append(("B" if n_reg == "NB" else "T", net))
+    return out
+
+
+class Columns:
+    """x of every S/D and gate column: the template's uniform gate pitch, widened around
+    through columns (one router step on each side, so every x stays on the met1 grid)."""
+
+    def __init__(self, n_sd: int, thr: dict[int, list] | None = None):
+        self.n_sd = n_sd
+        self.thr = set(thr or ())
+        self._sd = []
+        x = T.X0
+        for i in range(n_sd + 1):
+            if i:
+                x += T.PITCH + (THROUGH_GAP if i - 1 in self.thr else 0) + \
+                    (THROUGH_GAP if i in self.thr else 0)
+            self._sd.append(x)
+        assert all(v % T.M1_X_STEP == 0 for v in self._sd)
+
+    def sd_x(self, i: int) -> int:
+        return self._sd[i]
+
+    def gate_x(self, j: int) -> int:
+        return self._sd[j] + T.PITCH // 2 + (THROUGH_GAP if j in self.thr else 0)
+
+    @property
+    def width(self) -> int:
+        need = (self.sd_x(self.n_sd - 1) + R["licon.size"] // 2 + R["licon.diff_enc"]
+                + R["diff.edge"])
+        return -(-need // tech.SITE_W) * tech.SITE_W
 
 
 def _column_gates(plan: Plan) -> dict[int, list[tuple[Island, str]]]:
@@ -169,7 +225,8 @@ def devices(plan: Plan) -> list[tuple[str, str, str, str, str, int]]:
 
 def realise(plan: Plan) -> Shapes:
     s = Shapes()
-    W = plan.width
+    geo = plan.geometry
+    W = geo.width
     _frame(s, W, hvt=plan.pfet.endswith("hvt"))
     cols = _column_gates(plan)
     diffs: list[tuple[Island, Rect]] = []
@@ -180,12 +237,13 @@ def realise(plan: Plan) -> Shapes:
     for isl in plan.islands:
         y0, y1 = isl.y_range()
         enc = R["licon.size"] // 2 + R["licon.diff_enc"]
-        d = s.add("diff", Rect(T.sd_x(isl.start) - enc, y0, T.sd_x(isl.end) + enc, y1))
+        d = s.add("diff", Rect(geo.sd_x(isl.start) - enc, y0, geo.sd_x(isl.end) + enc, y1))
         diffs.append((isl, d))
         for i, net in enumerate(isl.terms):
             if net.startswith("."):
                 continue
-            li_strips[(isl.region, isl.start + i)] = _sd_strip(s, isl, isl.start + i, net, y0, y1)
+            li_strips[(isl.region, isl.start + i)] = _sd_strip(s, geo, isl, isl.start + i, net,
+                                                                y0, y1)
     for i, (ia, ra) in enumerate(diffs):
         for ib, rb in diffs[i + 1:]:
             if ra.spacing(rb) < R["diff.space"]:
@@ -199,7 +257,7 @@ def realise(plan: Plan) -> Shapes:
         segments = _segments(plan, j, users)
         lines = []
         for net, isls, band in segments:
-            x = T.gate_x(j)
+            x = geo.gate_x(j)
             pad_poly = _band(T.B_PAD_POLY, band)
             ys = [y for isl in isls for y in isl.y_range()]
             lo = min(min(ys) - R["poly.diff_ext"], pad_poly[0])
@@ -229,6 +287,30 @@ def realise(plan: Plan) -> Shapes:
             npc = _band(T.B_NPC, band)
             s.add("npc", Rect(0, npc[0], W, npc[1]))
 
+    # throughs: a row's nfet and pfet strips of one net joined by li1 across the gate band
+    through_li: dict[str, list[Rect]] = {"B": [], "T": []}
+    through_nodes: list[tuple[str, set]] = []
+    for i, rows in geo_throughs(plan).items():
+        x = geo.sd_x(i)
+        for band, net in rows:
+            n_reg, p_reg = ("NB", "PB") if band == "B" else ("NT", "PT")
+            lo_s, hi_s = li_strips[(n_reg, i)][0], li_strips[(p_reg, i)][0]
+            if band == "T":
+                lo_s, hi_s = hi_s, lo_s
+            r = s.add("li1", Rect(x - 85, lo_s.y0, x + 85, hi_s.y1))
+            for jj, n in band_pads[band]:
+                gx = geo.gate_x(jj)
+                pad = Rect(gx - PAD_HALF_W, _band(T.B_PAD_LI, band)[0], gx + PAD_HALF_W,
+                           _band(T.B_PAD_LI, band)[1])
+                if pad.spacing(r) < R["li.space"]:
+                    raise PlanError(f"{plan.cell}: through of {net} at S/D {i} meets the pad of "
+                                    f"column {jj}")
+            through_li[band].append(r)
+            k = x // T.M1_X_STEP
+            rows_y = [y for y in T.ROWS if r.y0 + 85 <= y <= r.y1 - 85]
+            through_nodes.append((net, {(k, T.ROWS.index(y)) for y in rows_y}))
+            li_strips[(f"through{band}", i)] = (r, None, net)
+
     # pins: inputs on one of their gate pads, outputs on a free band slot; each pin's li1 reaches
     # the nearest li1 track
     taken = {(j, band) for band, pads in band_pads.items() for j, _ in pads}
@@ -243,14 +325,14 @@ def realise(plan: Plan) -> Shapes:
     for pin in plan.outputs:
         if (pin.column, pin.band) in taken:
             raise PlanError(f"{plan.cell}: pin {pin.net} on the gate pad slot of column {pin.column}")
-        x = T.gate_x(pin.column)
+        x = geo.gate_x(pin.column)
         li_pad = _band(T.B_PAD_LI, pin.band)
         s.add("li1", Rect(x - PAD_HALF_W, li_pad[0], x + PAD_HALF_W, li_pad[1]))
         terminals.setdefault(pin.net, []).append(
             {(x // T.M1_X_STEP, T.ROWS.index(T.band_rows(pin.band)))})
         pin_slots.append((pin.net, [(pin.column, pin.band)]))
         taken.add((pin.column, pin.band))
-    _pin_shapes(s, plan, pin_slots, taken, W)
+    _pin_shapes(s, geo, plan, pin_slots, taken, W, through_li)
 
     # S/D strips join the routing as terminals (rails connect directly); strips of one node
     # joined by plain diffusion (a None gate between them) form one terminal
@@ -258,7 +340,7 @@ def realise(plan: Plan) -> Shapes:
         run: set = set()
         for i, net in enumerate(isl.terms):
             if not net.startswith(".") and net not in RAILS:
-                x = T.sd_x(isl.start + i)
+                x = geo.sd_x(isl.start + i)
                 run |= {(x // T.M1_X_STEP, T.ROWS.index(y)) for y in isl.rows()}
             joined = i < len(isl.gates) and isl.gates[i] is None
             if not joined:
@@ -266,13 +348,25 @@ def realise(plan: Plan) -> Shapes:
                     terminals.setdefault(net.lstrip("."), []).append(run)
                 run = set()
 
+    # a through makes the terminals of its two strips (and itself) one terminal
+    for net, nodes in through_nodes:
+        ts = terminals.setdefault(net, [])
+        joined = set(nodes)
+        keep = []
+        for t in ts:
+            if t & nodes:
+                joined |= t
+            else:
+                keep.append(t)
+        terminals[net] = keep + [joined]
+
     missing = [n for n in plan.inputs if n not in _pinned(s)]
     if missing:
         raise PlanError(f"{plan.cell}: inputs without a gate pad: {missing}")
 
     for br in plan.bridges:
         if br.sd in free_bridge_sites(plan.islands, plan.n_sd):
-            x = T.sd_x(br.sd)
+            x = geo.sd_x(br.sd)
             lo, hi = T.ROWS_PB[0] - 85, T.ROWS_PT[-1] + 85
             s.add("li1", Rect(x - 85, lo, x + 85, hi))
             terminals.setdefault(br.net, []).append(
@@ -284,24 +378,39 @@ def realise(plan: Plan) -> Shapes:
     to_route = {n: t for n, t in terminals.items() if len(t) > 1}
     trees = router.route(to_route, kmax=(W - T.M1_EDGE) // T.M1_X_STEP)
     for net, tree in trees.items():
-        _draw_route(s, li_strips, tree, {router.m1(k, r) for t in terminals[net] for k, r in t})
+        _draw_route(s, geo, li_strips, tree, {router.m1(k, r) for t in terminals[net] for k, r in t})
     return s
 
 
-def _draw_route(s: Shapes, li_strips, tree, cand) -> None:
+def _draw_route(s: Shapes, geo: Columns, li_strips, tree, cand) -> None:
     for k, i, z in tree:
         x, y = k * T.M1_X_STEP, T.ROWS2[i]
         if z == 1:
             s.add("met1", box(x, y, T.M1_NODE_W, T.M1_NODE_H))
             if (k, i, z) in cand:
                 s.add("mcon", box(x, y, 170, 170))
-                _cover_li(s, li_strips, x, y)
+                _cover_li(s, geo, li_strips, x, y)
             if (k, i, 2) in tree:
                 s.add("via", box(x, y, R["via.size"], R["via.size"]))
                 s.add("met1", box(x, y, T.VIA_PAD_W, T.VIA_PAD_H))
                 s.add("met2", box(x, y, T.VIA_PAD_W, T.VIA_PAD_H))
         else:
             s.add("met2", box(x, y, T.M2_WIRE, T.M2_WIRE))
+    # a via pad and a met1 node of the same net in the neighbouring row would leave a notch
+    # narrower than met1 spacing: fill the gap between them (same net, the router keeps other
+    # nets off both)
+    for k, i, z in tree:
+        if z != 2 or (k, i, 1) not in tree:
+            continue
+        for j in (i - 1, i + 1):
+            for kk in (k - 1, k, k + 1):
+                if (kk, j, 1) in tree and 0 <= j < len(T.ROWS2):
+                    a = box(k * T.M1_X_STEP, T.ROWS2[i], T.VIA_PAD_W, T.VIA_PAD_H)
+                    b = box(kk * T.M1_X_STEP, T.ROWS2[j], T.M1_NODE_W, T.M1_NODE_H)
+                    x0, x1 = max(a.x0, b.x0), min(a.x1, b.x1)
+                    y0, y1 = min(a.y1, b.y1), max(a.y0, b.y0)
+                    if x1 > x0 and y1 > y0 and y1 - y0 < R["m1.space"]:
+                        s.add("met1", Rect(x0, y0, x1, y1))
     for (k0, i0, z), (k1, i1, _) in router.edges(tree):
         x0, y0, x1, y1 = k0 * T.M1_X_STEP, T.ROWS2[i0], k1 * T.M1_X_STEP, T.ROWS2[i1]
         layer, w = ("met1", T.M1_WIRE) if z == 1 else ("met2", T.M2_WIRE)
@@ -350,18 +459,19 @@ def _segments(plan: Plan, j: int, users) -> list[tuple[str, list[Island], str]]:
     return out
 
 
-def _pin_shapes(s: Shapes, plan: Plan, pin_slots, taken, W: int) -> None:
+def _pin_shapes(s: Shapes, geo: Columns, plan: Plan, pin_slots, taken, W: int,
+                blocks: dict[str, list[Rect]]) -> None:
     """li1 pin shape and label for each pin: one of its pads (in order of preference), widened
     to the nearest li1 track that keeps li1 spacing to every other pad and pin."""
     placed: dict[str, list[Rect]] = {}
     for net, slots in pin_slots:
         found = None
         for j, band in slots:
-            x = T.gate_x(j)
+            x = geo.gate_x(j)
             li_pad = _band(T.B_PAD_LI, band)
-            others = [Rect(T.gate_x(jj) - PAD_HALF_W, li_pad[0], T.gate_x(jj) + PAD_HALF_W,
+            others = [Rect(geo.gate_x(jj) - PAD_HALF_W, li_pad[0], geo.gate_x(jj) + PAD_HALF_W,
                            li_pad[1]) for (jj, bb) in taken if bb == band and jj != j]
-            others += placed.get(band, [])
+            others += placed.get(band, []) + blocks.get(band, [])
             k = round((x - tech.LI_OFFSET_X) / tech.LI_PITCH_X)
             for xt in sorted((tech.LI_OFFSET_X + kk * tech.LI_PITCH_X for kk in (k - 1, k, k + 1)),
                              key=lambda t: abs(t - x)):
@@ -385,18 +495,20 @@ def _pinned(s: Shapes) -> set[str]:
     return {t for layer, t, _, _ in s.labels if layer == "li1_label"}
 
 
-def _cover_li(s: Shapes, strips, x: int, y: int) -> None:
+def _cover_li(s: Shapes, geo: Columns, strips, x: int, y: int) -> None:
     """Extend the li1 strip under an mcon so it encloses it (gate and pin pads already do)."""
     for (region, i), (strip, isl, net) in strips.items():
+        if isl is None:
+            continue
         lo, hi = isl.li_band()
-        if T.sd_x(i) == x and lo <= y - 85 and y + 85 <= hi:
+        if geo.sd_x(i) == x and lo <= y - 85 and y + 85 <= hi:
             s.add("li1", Rect(x - 85, min(strip.y0, y - 85), x + 85, max(strip.y1, y + 85)))
             return
 
 
-def _sd_strip(s: Shapes, isl: Island, i: int, net: str, y0: int, y1: int):
+def _sd_strip(s: Shapes, geo: Columns, isl: Island, i: int, net: str, y0: int, y1: int):
     """Contacts of one source/drain column and the li1 strip over them."""
-    x = T.sd_x(i)
+    x = geo.sd_x(i)
     lo_li, hi_li = isl.li_band()
     lo = max(y0 + R["licon.diff_enc2"], lo_li + R["li.licon_enc2"])
     hi = min(y1 - R["licon.diff_enc2"], hi_li - R["li.licon_enc2"])

@@ -1,0 +1,162 @@
+"""Compose a stick plan from stages placed left to right in the two rows of the cell.
+
+A stage is a small group of islands (a clocked inverter, an inverter, an AOI) written relative to
+its own first S/D column. :class:`RowComposer` places each stage at the leftmost position where
+
+- every island of the stage starts at least two S/D columns after the last island of its region
+  (one empty column keeps the diffusion spacing), or exactly on that island's last S/D column
+  when both are the same supply rail, and then the two islands merge into one strip;
+- its gate columns lie right of every gate column the same row already uses (a column carries
+  one net per row), unless a stage asks to share a column with the same net.
+
+Bottom row = regions NB and PB, top row = PT and NT. The stages' text is the same stick
+notation :meth:`stick.Island.parse` reads.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from kanaryflop.layout.stick import RAILS, Island
+
+ROW_OF = {"NB": "B", "PB": "B", "PT": "T", "NT": "T"}
+
+
+@dataclass
+class Part:
+    region: str
+    offset: int           # S/D column of the island's first node, relative to the stage
+    text: str             # "n0 g0 n1 ..." stick notation
+    w: int
+
+
+class RowComposer:
+    def __init__(self):
+        self.islands: dict[str, list[list]] = {r: [] for r in ROW_OF}   # [start, terms, gates, w]
+        self.last_gate: dict[str, int] = {"B": -1, "T": -1}
+        self.anchor: dict[str, int] = {}
+
+    def _fits(self, s: int, parts: list[Part]) -> bool | None:
+        row_gates: dict[str, list[int]] = {}
+        for p in parts:
+            tok = p.text.split()
+            a = s + p.offset
+            if a < 0:
+                return False
+            isl = self.islands[p.region]
+            if isl:
+                start, terms, gates, w = isl[-1]
+                end = start + len(gates)
+                merge = (a == end and tok[0] == terms[-1] and tok[0] in RAILS and w == p.w)
+                if not (a >= end + 2 or merge):
+                    return False
+            for i, g in enumerate(tok[1::2]):
+                if g != "-":
+                    row_gates.setdefault(ROW_OF[p.region], []).append(a + i)
+        return all(min(cols) > self.last_gate[row] for row, cols in row_gates.items())
+
+    def _origin(self, parts: list[Part], at_least: int) -> int:
+        s = at_least
+        while not self._fits(s, parts):
+            s += 1
+        return s
+
+    def place(self, parts: list[Part], name: str = "", at_least: int = 0,
+              flip: bool = True) -> int:
+        """Place a stage, or its mirror image if that ends further left (``flip``); returns
+        the stage's S/D origin."""
+        options = [parts] + ([reversed_stage(parts)] if flip else [])
+        best = min(options, key=lambda ps: (self._origin(ps, at_least) + _span(ps),
+                                            options.index(ps)))
+        parts = best
+        s = self._origin(parts, at_least)
+        for p in parts:
+            tok = p.text.split()
+            a = s + p.offset
+            isl = self.islands[p.region]
+            terms, gates = tok[0::2], tok[1::2]
+            if isl and isl[-1][0] + len(isl[-1][2]) == a:      # merge on a shared rail
+                isl[-1][1].extend(terms[1:])
+                isl[-1][2].extend(gates)
+            else:
+                isl.append([a, list(terms), list(gates), p.w])
+            used = [a + i for i, g in enumerate(gates) if g != "-"]
+            if used:
+                row = ROW_OF[p.region]
+                self.last_gate[row] = max(self.last_gate[row], max(used))
+        if name:
+            self.anchor[name] = s
+        return s
+
+    def result(self) -> tuple[list[Island], int]:
+        """The islands, and the number of S/D columns the plan needs."""
+        out = []
+        n_sd = 0
+        for region, isls in self.islands.items():
+            for start, terms, gates, w in isls:
+                text = " ".join(t for pair in zip(terms, gates + [""]) for t in pair if t)
+                out.append(Island.parse(region, start, text, w))
+                n_sd = max(n_sd, start + len(gates) + 1)
+        return out, n_sd
+
+
+def _span(parts: list[Part]) -> int:
+    return max(p.offset + len(p.text.split()) // 2 for p in parts)
+
+
+def reversed_stage(parts: list[Part]) -> list[Part]:
+    """The stage mirrored left to right (same devices, same series order from each rail)."""
+    n = _span(parts)
+    return [Part(p.region, n - (p.offset + len(p.text.split()) // 2),
+                 " ".join(reversed(p.text.split())), p.w) for p in parts]
+
+
+def compose(rows: list[list[list[Part]]]) -> tuple["RowComposer", list[list[int]]]:
+    """Place the stages of each row (each row's stages in order), choosing for every stage
+    the orientation (as written or mirrored) that gives the row the shortest length; rows
+    are independent, so each is searched on its own (2^stages orientations). Returns the
+    composer and every stage's S/D origin, per row."""
+    import itertools
+    c = RowComposer()
+    origins = []
+    for stages in rows:
+        best = None
+        for flips in itertools.product((False, True), repeat=len(stages)):
+            trial = RowComposer()
+            org = [trial.place(reversed_stage(st) if f else st, flip=False)
+                   for st, f in zip(stages, flips)]
+            end = max(o + _span(st) for o, st in zip(org, stages))
+            if best is None or end < best[0]:
+                best = (end, flips)
+        org = [c.place(reversed_stage(st) if f else st, flip=False)
+               for st, f in zip(stages, best[1])]
+        origins.append(org)
+    return c, origins
+
+
+# --- stages ---------------------------------------------------------------------------------
+def inverter(a: str, y: str, wn: int, wp: int, row: str = "B", fingers: int = 1,
+             p_first: str = "VPWR") -> list[Part]:
+    """``fingers`` inverter fingers on shared gate columns: "VPWR a y a VPWR ..." over
+    "VGND a y a VGND ...": the outputs are throughs."""
+    p_nodes, n_nodes = ["VPWR"], ["VGND"]
+    for f in range(fingers):
+        out = y if f % 2 == 0 else "VPWR"
+        p_nodes.append(out)
+        n_nodes.append(y if f % 2 == 0 else "VGND")
+    p = " ".join(x for i, n in enumerate(p_nodes) for x in ((n, a) if i < fingers else (n,)))
+    n = " ".join(x for i, m in enumerate(n_nodes) for x in ((m, a) if i < fingers else (m,)))
+    pr, nr = ("PB", "NB") if row == "B" else ("PT", "NT")
+    return [Part(pr, 0, p, wp), Part(nr, 0, n, wn)]
+
+
+def clocked_inverter(data: str, out: str, p_clk: str, n_clk: str, wn: int, wp: int,
+                     internal: str, row: str = "B", mirrored: bool = False) -> list[Part]:
+    """VPWR -p_clk- .p -data- out over out -data- .n -n_clk- VGND, the output a through; the
+    pfets take the first two gate columns and the nfets the next two (or the mirror image:
+    nfets first), so each stack's clock device sits at its rail."""
+    pr, nr = ("PB", "NB") if row == "B" else ("PT", "NT")
+    if not mirrored:
+        return [Part(pr, 0, f"VPWR {p_clk} .{internal}p {data} {out}", wp),
+                Part(nr, 2, f"{out} {data} .{internal}n {n_clk} VGND", wn)]
+    return [Part(nr, 0, f"VGND {n_clk} .{internal}n {data} {out}", wn),
+            Part(pr, 2, f"{out} {data} .{internal}p {p_clk} VPWR", wp)]
