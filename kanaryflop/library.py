@@ -27,7 +27,11 @@ BUILD = ROOT / "build"
 CELLS_DIR = BUILD / "cells"
 
 # function -> generator module (one per cell family, parameterised by drive)
-FAMILIES = {"error_or4": or4, "razor_ff": razor}
+FAMILIES = {"error_or4": or4}
+# Families whose generator builds, routes and passes LVS but whose cells do not yet pass the
+# whole sign-off harness (README, Status): built and checked on request, never part of the
+# library (its views, its block, `make cells`) until they do.
+CANDIDATES = {"razor_ff": razor}
 
 
 @dataclass(frozen=True)
@@ -38,11 +42,17 @@ class CellRef:
     spec: spec.CellSpec
 
 
-def cells(spec_paths=None) -> list[CellRef]:
-    """Every cell the specs ask for whose family has a generator, in spec order."""
+def _family(function: str):
+    return FAMILIES.get(function) or CANDIDATES.get(function)
+
+
+def cells(spec_paths=None, candidates: bool = False) -> list[CellRef]:
+    """Every cell the specs ask for whose family has a generator, in spec order (with
+    ``candidates``, also the cells of CANDIDATES families)."""
     out = []
+    fams = {**FAMILIES, **CANDIDATES} if candidates else FAMILIES
     for sp in spec.load_specs(spec_paths):
-        fam = FAMILIES.get(sp.function)
+        fam = fams.get(sp.function)
         if fam is None:
             continue
         for d in sp.drives:
@@ -55,16 +65,17 @@ def unbuilt_families(spec_paths=None) -> list[str]:
 
 
 def find(cell: str) -> CellRef:
-    for c in cells():
+    known = cells(candidates=True)
+    for c in known:
         if c.name == cell:
             return c
-    raise KeyError(f"no cell {cell!r} in the specs (known: {[c.name for c in cells()]})")
+    raise KeyError(f"no cell {cell!r} in the specs (known: {[c.name for c in known]})")
 
 
 def _sizing_args(ref: CellRef, naive: bool) -> dict:
     pair = ref.spec.devices["logic"]
     r = sizing.pn_ratio(corner="tt", supply=1.8, pair=pair.key)
-    fam = FAMILIES[ref.function]
+    fam = _family(ref.function)
     if naive:
         k4 = 4.0
     elif hasattr(fam, "pullup_positions"):
@@ -84,14 +95,14 @@ def _call(fn, drive: str, args: dict):
 
 def topology(cell: str, naive: bool = False):
     ref = find(cell)
-    fam = FAMILIES[ref.function]
+    fam = _family(ref.function)
     return _call(fam.topology, ref.drive, _sizing_args(ref, naive))
 
 
 def build_cell(cell: str, outdir: Path | None = None, naive: bool = False) -> Path:
     """Write the cell's schematic, GDS and .mag into outdir (default build/cells/<cell>)."""
     ref = find(cell)
-    fam = FAMILIES[ref.function]
+    fam = _family(ref.function)
     args = _sizing_args(ref, naive)
     outdir = Path(outdir or CELLS_DIR / cell)
     tmp = outdir.with_name(outdir.name + ".tmp")

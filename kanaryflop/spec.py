@@ -309,6 +309,9 @@ def configuration(specs: list[CellSpec]) -> Configuration:
         if s.nfet_l_study:
             study.update(s.nfet_l_study)
             study_devs.update(dict.fromkeys(p.pull_down for p in s.pairs))
+    # the kit's own pair is always measured, so the library's choice is compared with it
+    pairs.setdefault(KIT_PAIR, None)
+    pair_sup.setdefault(KIT_PAIR.key, {NOMINAL_SUPPLY: None})
     return Configuration(
         cells=tuple(specs),
         supplies=tuple(sorted(supplies, key=lambda v: (v != NOMINAL_SUPPLY, -v))),
@@ -316,6 +319,9 @@ def configuration(specs: list[CellSpec]) -> Configuration:
         pairs=tuple(pairs), nfet_l_study=tuple(sorted(study)),
         l_study_devices=tuple(study_devs),
         pair_supplies={k: tuple(v) for k, v in pair_sup.items()})
+
+
+KIT_PAIR = DevicePair("pfet_01v8_hvt", "nfet_01v8")   # sky130_fd_sc_hd's pairing
 
 
 # --- CLI --------------------------------------------------------------------------------------

@@ -34,15 +34,19 @@ def test_good_set_loads():
         assert set(s.corners) == {"tt", "ss", "ff", "sf", "fs"}
         assert s.devices["logic"].pull_up in spec.PULL_UP
         assert s.devices["logic"].pull_down in spec.PULL_DOWN
-    # the kit's sky130_fd_sc_hd pairs hvt pfets with standard nfets: the default of the families
-    assert sum(s.devices["logic"] == hvt for s in specs) >= 5
+    # the kit pairs hvt pfets with standard nfets, but a balanced hvt pfet (P:N 4.46 at tt)
+    # does not fit the split pfet rows of the double-height template (README): every family
+    # uses pfet_01v8
+    std = spec.DevicePair("pfet_01v8", "nfet_01v8")
+    assert all(s.devices["logic"] == std for s in specs)
     canary = by_fn["canary_ff"]
     assert canary.low_supply and canary.supplies == (1.8, 0.3, 0.2)
     cfg = spec.configuration(specs)
     assert cfg.supplies == (1.8, 0.3, 0.2)
-    assert hvt in cfg.pairs
-    assert set(cfg.pairs) == {s.devices["logic"] for s in specs}
-    assert {"nfet_01v8", "pfet_01v8_hvt"} <= set(cfg.devices)
+    # the kit's pair is characterised beside the specs' own, for comparison
+    assert hvt in cfg.pairs and cfg.pair_supplies[hvt.key] == (1.8,)
+    assert set(cfg.pairs) == {s.devices["logic"] for s in specs} | {hvt}
+    assert {"nfet_01v8", "pfet_01v8", "pfet_01v8_hvt"} <= set(cfg.devices)
     assert set(cfg.devices) == {d for p in cfg.pairs for d in (p.pull_up, p.pull_down)}
     assert cfg.nfet_l_study == canary.nfet_l_study
 

@@ -31,6 +31,12 @@ class Topology:
     ``inputs``/``outputs`` are signal pins in the kit's order; ``function`` maps each output to a
     Python boolean expression over the inputs (the same text, with Verilog operators, drives the
     behavioural model).
+
+    A sequential cell names its family in ``sequential`` (razor_ff, razor_ff_reset,
+    transition_detector_ff, double_sampling_ff, canary_ff, sticky_error_latch: the reference
+    models of :mod:`kanaryflop.schematic.behaviour`) and its internal timing parameters in
+    ``timing`` (seconds: ``window`` for the transition detector, ``canary_delay`` for the
+    canary); its sign-off sequence is then :attr:`test_vectors`.
     """
     cell: str
     inputs: list[str]
@@ -39,10 +45,20 @@ class Topology:
     function: dict[str, str] = field(default_factory=dict)
     supplies: tuple[str, ...] = ("VGND", "VNB", "VPB", "VPWR")
     sequential: str = ""         # "" for combinational cells, else the sequential kind
+    timing: dict[str, float] = field(default_factory=dict)   # the family's internal delays, s
 
     @property
     def ports(self) -> list[str]:
         return [*self.inputs, *self.supplies, *self.outputs]
+
+    @property
+    def test_vectors(self):
+        """The sign-off sequence (a callable returning pex_sim vectors with expectations from the
+        family's reference model) of a sequential cell; None for a combinational one."""
+        if not self.sequential:
+            return None
+        from kanaryflop.schematic import behaviour
+        return lambda: behaviour.topology_vectors(self)
 
     def add(self, dev: Device) -> None:
         if any(d.name == dev.name for d in self.devices):
