@@ -18,7 +18,7 @@ from pathlib import Path
 from kanaryflop import sizing, spec
 import inspect
 
-from kanaryflop.cells import or4, razor
+from kanaryflop.cells import errlatch, or4, razor
 from kanaryflop.layout.stick import realise
 from kanaryflop.tech import sky130 as tech
 
@@ -31,7 +31,7 @@ FAMILIES = {"error_or4": or4}
 # Families whose generator builds, routes and passes LVS but whose cells do not yet pass the
 # whole sign-off harness (README, Status): built and checked on request, never part of the
 # library (its views, its block, `make cells`) until they do.
-CANDIDATES = {"razor_ff": razor}
+CANDIDATES = {"razor_ff": razor, "sticky_error_latch": errlatch}
 
 
 @dataclass(frozen=True)

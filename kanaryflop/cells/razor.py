@@ -17,7 +17,7 @@ Layout: two rows on shared columns (split poly); see :func:`plan`.
 """
 from __future__ import annotations
 
-from kanaryflop.layout.compose import Part, clocked_inverter, compose, inverter
+from kanaryflop.layout.compose import Part, Stage, clocked_inverter, inverter, realise_first
 from kanaryflop.layout.stick import OutputPin, Plan
 from kanaryflop.schematic.topology import Device, Topology
 from kanaryflop.tech import sky130 as tech
@@ -94,33 +94,47 @@ def topology(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topolo
     return t
 
 
-def plan(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Plan:
-    """Stick layout from stages (kanaryflop.layout.compose). Bottom row: the master (CI1, M,
-    CI2), the slave (CI3, S, CI4) and the Q inverter; top row: the clock inverters, the shadow
-    latch (CI5, H, CI6), the XOR compare (AOI22) and the ERR inverter. Every stage output is a
-    li1 through between its row's nfet and pfet strips; the remaining nets (clocks, D, s/sb to
-    the compare) are routed on met1/met2."""
+def stages(drive: str, r: float) -> list[Stage]:
+    """The flip-flop as layout stages, in signal order. The master and slave latches stay in
+    the bottom row and the shadow latch and compare in the top row; the single inverters may
+    take either row (the search balances the rows)."""
     z = sizes(r)
     m = DRIVES[drive]
     n, p = z["n"], z["p"]
-    bottom = [clocked_inverter("D", "m", "ck", "ckb", n, p, "a1", "B"),
-              inverter("m", "mb", n, p, "B"),
-              clocked_inverter("mb", "m", "ckb", "ck", n, p, "a2", "B"),
-              clocked_inverter("mb", "s", "ckb", "ck", n, p, "a3", "B"),
-              inverter("s", "sb", n, p, "B"),
-              clocked_inverter("sb", "s", "ck", "ckb", n, p, "a4", "B"),
-              inverter("s", "Q", n, p, "B", fingers=m)]
-    top = [inverter("CLK", "ckb", n, p, "T"),
-           inverter("ckb", "ck", n, p, "T"),
-           clocked_inverter("D", "h", "ckb", "ck", n, p, "a5", "T"),
-           inverter("h", "hb", n, p, "T"),
-           clocked_inverter("hb", "h", "ck", "ckb", n, p, "a6", "T"),
-           [Part("PT", 0, "e s VPWR hb e h xn sb e", p),
-            Part("NT", 0, "xn s .c1 hb VGND h .c2 sb xn", n)],
-           inverter("xn", "ERR", n, p, "T", fingers=m)]
-    c, (ob, ot) = compose([bottom, top])
-    q, e = ob[-1], ot[-1]
-    islands, n_sd = c.result()
-    outputs = [OutputPin("Q", q + m, "B"), OutputPin("ERR", e + m, "T")]
-    n_sd = max(n_sd, q + m + 2, e + m + 2)
-    return Plan(cell_name(drive), n_sd, islands, {}, ["CLK", "D"], outputs, pfet, nfet)
+
+    def inv(a, y, fingers=1):
+        return lambda row: inverter(a, y, n, p, row, fingers=fingers)
+
+    def ci(d, o, pc, nc, tag):
+        return lambda row: clocked_inverter(d, o, pc, nc, n, p, tag, row)
+
+    def aoi(row):
+        return [Part("PT", 0, "e s VPWR hb e h xn sb e", p),
+                Part("NT", 0, "xn s .c1 hb VGND h .c2 sb xn", n)]
+
+    return [Stage("CKB", inv("CLK", "ckb")), Stage("CK", inv("ckb", "ck")),
+            Stage("CI1", ci("D", "m", "ck", "ckb", "a1"), "B"), Stage("M", inv("m", "mb")),
+            Stage("CI2", ci("mb", "m", "ckb", "ck", "a2"), "B"),
+            Stage("CI3", ci("mb", "s", "ckb", "ck", "a3"), "B"), Stage("S", inv("s", "sb")),
+            Stage("CI4", ci("sb", "s", "ck", "ckb", "a4"), "B"),
+            Stage("Q", inv("s", "Q", m), "B"),
+            Stage("CI5", ci("D", "h", "ckb", "ck", "a5"), "T"), Stage("H", inv("h", "hb")),
+            Stage("CI6", ci("hb", "h", "ck", "ckb", "a6"), "T"),
+            Stage("AOI", aoi, "T"), Stage("ERR", inv("xn", "ERR", m), "T")]
+
+
+def plan(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Plan:
+    """Stick layout from stages (kanaryflop.layout.compose): the shortest arrangement that
+    routes. Every stage output is a li1 through between its row's nfet and pfet strips; the
+    remaining nets (clocks, D, s/sb to the compare) are routed on met1/met2."""
+    m = DRIVES[drive]
+
+    def make(c, where, wide):
+        islands, n_sd = c.result()
+        q, e = where["Q"][1], where["ERR"][1]
+        outputs = [OutputPin("Q", q + m, "B"), OutputPin("ERR", e + m, "T")]
+        n_sd = max(n_sd, q + m + 2, e + m + 2)
+        return Plan(cell_name(drive), n_sd, islands, {}, ["CLK", "D"], outputs, pfet, nfet,
+                    wide=wide)
+
+    return realise_first(stages(drive, r), make)[0]

@@ -110,27 +110,108 @@ def reversed_stage(parts: list[Part]) -> list[Part]:
                  " ".join(reversed(p.text.split())), p.w) for p in parts]
 
 
-def compose(rows: list[list[list[Part]]]) -> tuple["RowComposer", list[list[int]]]:
-    """Place the stages of each row (each row's stages in order), choosing for every stage
-    the orientation (as written or mirrored) that gives the row the shortest length; rows
-    are independent, so each is searched on its own (2^stages orientations). Returns the
-    composer and every stage's S/D origin, per row."""
+def _row_options(stages) -> list[tuple[int, tuple]]:
+    """Every (length, choice) of one row's stages, shortest first."""
     import itertools
-    c = RowComposer()
-    origins = []
-    for stages in rows:
-        best = None
-        for flips in itertools.product((False, True), repeat=len(stages)):
-            trial = RowComposer()
-            org = [trial.place(reversed_stage(st) if f else st, flip=False)
-                   for st, f in zip(stages, flips)]
-            end = max(o + _span(st) for o, st in zip(org, stages))
-            if best is None or end < best[0]:
-                best = (end, flips)
-        org = [c.place(reversed_stage(st) if f else st, flip=False)
-               for st, f in zip(stages, best[1])]
-        origins.append(org)
-    return c, origins
+    options = []
+    for st in stages:
+        alts = st.alternatives if isinstance(st, Alternatives) else [st]
+        options.append([a for alt in alts for a in (alt, reversed_stage(alt))])
+    out = []
+    for choice in itertools.product(*options):
+        trial = RowComposer()
+        end = 0
+        for st in choice:
+            o = trial.place(st, flip=False)
+            end = max(end, o + _span(st))
+        out.append((end, choice))
+    out.sort(key=lambda t: t[0])
+    return out
+
+
+@dataclass
+class Stage:
+    """A stage of a cell: ``build(row)`` gives its Parts (or Alternatives) in row "B" or "T";
+    ``rows`` are the rows it may take. Stages keep their listed order within a row."""
+    name: str
+    build: object
+    rows: str = "BT"
+
+
+def arrangements(stages: list[Stage], limit: int = 8):
+    """Arrangements of the stages, shortest rows first: every assignment of the stages to
+    their allowed rows, and in each row every choice of alternative and orientation (as
+    written or mirrored), searched exhaustively. Yields (composer, {stage name: (row,
+    origin)}) for the ``limit`` arrangements whose longer row is shortest (ties: the shorter
+    total)."""
+    import itertools
+    flexible = [st for st in stages if len(st.rows) > 1]
+    cache: dict[tuple, list] = {}
+    found = []
+    for assign in itertools.product(*[st.rows for st in flexible]):
+        row_of = {st.name: st.rows for st in stages}
+        row_of.update({st.name: r for st, r in zip(flexible, assign)})
+        per_row = []
+        for row in "BT":
+            names = tuple(st.name for st in stages if row_of[st.name] == row)
+            if (names, row) not in cache:
+                built = [st.build(row) for st in stages if row_of[st.name] == row]
+                cache[(names, row)] = _row_options(built)[:limit]
+            per_row.append((names, cache[(names, row)]))
+        for (nb, ob), (nt, ot) in [(per_row[0], per_row[1])]:
+            for cb in ob:
+                for ct in ot:
+                    found.append((max(cb[0], ct[0]), cb[0] + ct[0], nb, cb[1], nt, ct[1]))
+    found.sort(key=lambda f: (f[0], f[1]))
+    for _, _, nb, cb, nt, ct in found[:limit]:
+        c = RowComposer()
+        where = {}
+        for names, choice, row in ((nb, cb, "B"), (nt, ct, "T")):
+            for name, st in zip(names, choice):
+                where[name] = (row, c.place(st, flip=False))
+        yield c, where
+
+
+def realise_first(stages: list[Stage], make_plan, limit: int = 8, widen_rounds: int = 8,
+                  tries: int = 40, seeds: int = 3):
+    """The first arrangement (shortest first) whose plan realises, with its shapes.
+
+    ``make_plan(composer, where, wide)`` turns an arrangement into a Plan. When routing fails,
+    the through nearest the congestion is widened (stick.WIDE_GAP: a met1 node between the
+    through and each pad beside it) and the plan is routed again, up to ``widen_rounds``
+    times; then the next arrangement is tried. Raises the last error if none realises."""
+    from kanaryflop.layout import stick
+    from kanaryflop.layout.router import RoutingError
+    last = None
+    for c, where in arrangements(stages, limit):
+        wide: set[int] = set()
+        for _ in range(widen_rounds + 1):
+            plan = make_plan(c, where, frozenset(wide))
+            congested: list[int] = []
+            try:
+                for seed in range(seeds):       # other net orders before widening
+                    try:
+                        return plan, stick.realise(plan, tries=tries, seed=seed)
+                    except RoutingError as e:
+                        last = e
+                        congested += e.congested
+            except stick.PlanError as e:        # this arrangement cannot be drawn
+                last = e
+                break
+            geo = plan.geometry
+            near = [geo.sd_of_x(geo.x(k)) for k in congested if k < len(geo.lattice)]
+            # widen the narrow through closest to most of the congestion
+            cand = sorted(geo.thr - wide, key=lambda i: sum(abs(i - n) for n in near))
+            if not cand or not near:
+                break
+            wide.add(cand[0])
+    raise last
+
+
+@dataclass
+class Alternatives:
+    """Equivalent layouts of one stage (same devices), for :func:`compose` to choose from."""
+    alternatives: list[list[Part]]
 
 
 # --- stages ---------------------------------------------------------------------------------
@@ -147,6 +228,18 @@ def inverter(a: str, y: str, wn: int, wp: int, row: str = "B", fingers: int = 1,
     n = " ".join(x for i, m in enumerate(n_nodes) for x in ((m, a) if i < fingers else (m,)))
     pr, nr = ("PB", "NB") if row == "B" else ("PT", "NT")
     return [Part(pr, 0, p, wp), Part(nr, 0, n, wn)]
+
+
+def split_inverter(a: str, y: str, wn: int, wp: int, row: str = "B") -> list[Part]:
+    """An inverter whose pfet and nfet gates stand in neighbouring columns (the gate net gets a
+    pad in each): "VPWR a y" then "y a VGND", the output a through. It fits the zig-zag of
+    clocked inverters without the empty columns a shared-gate inverter needs."""
+    pr, nr = ("PB", "NB") if row == "B" else ("PT", "NT")
+    return [Part(pr, 0, f"VPWR {a} {y}", wp), Part(nr, 1, f"{y} {a} VGND", wn)]
+
+
+def any_inverter(a: str, y: str, wn: int, wp: int, row: str = "B") -> Alternatives:
+    return Alternatives([inverter(a, y, wn, wp, row), split_inverter(a, y, wn, wp, row)])
 
 
 def clocked_inverter(data: str, out: str, p_clk: str, n_clk: str, wn: int, wp: int,

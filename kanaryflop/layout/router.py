@@ -24,7 +24,11 @@ NROWS = len(T.ROWS2)
 
 
 class RoutingError(RuntimeError):
-    pass
+    """Routing failed; ``congested`` lists the lattice x indices (k) where nets still collide."""
+
+    def __init__(self, msg: str, congested=()):
+        super().__init__(msg)
+        self.congested = sorted(set(congested))
 
 
 def m1(k: int, r: int) -> Node:
@@ -37,10 +41,23 @@ def _crosses_rail(i0: int, i1: int) -> bool:
     return lo < tech.ROW_H < hi or tech.ROW_H in (lo, hi)
 
 
+PASS: set[Node] = set()
+# lattice x indices whose met1 nodes (on the rows next to a via's) come too close to the via's
+# 320 x 260 pad: centre distance under VIA_REACH (a met1 node or another via pad diagonally)
+VIA_REACH = 407
+VIA_NEAR: dict[int, list[int]] = {}
+
+
 def _neighbours(n: Node):
     k, i, z = n
-    yield (k + 1, i, z), 1.0
-    yield (k - 1, i, z), 1.0
+    if n in PASS:                      # straight through on met1 only
+        for j in (i - 1, i + 1):
+            if j in M1_ROWS and not _crosses_rail(i, j):
+                yield (k, j, 1), 1.5
+        return
+    for kk in (k + 1, k - 1):
+        if (kk, i, z) not in PASS:
+            yield (kk, i, z), 1.0
     for j in (i - 1, i + 1):
         if not 0 <= j < NROWS:
             continue
@@ -49,18 +66,37 @@ def _neighbours(n: Node):
                 yield (k, j, 1), 1.5
         else:
             yield (k, j, 2), 1.5
-    if i in M1_ROWS:
+    if i in M1_ROWS and not _near_pass(k, i) and 0 < i < NROWS - 1:
+        # (no via on the outermost rows: its 260 nm pad would come within 140 of a VGND rail)
         yield (k, i, 3 - z), 4.0
+
+
+def _near_pass(k: int, i: int) -> bool:
+    """A via here would come too close to a pass-through wire (or be on one)."""
+    return any((kk, i, 1) in PASS for kk in (k - 1, k, k + 1))
+
+
+class Tree(set):
+    """A routed net: its nodes, and ``vias``, the (k, i) where the path changes layer (a tree
+    may also hold a met1 and a met2 node at one place without a via between them)."""
+
+    def __init__(self, nodes=()):
+        super().__init__(nodes)
+        self.vias: set[tuple[int, int]] = set()
 
 
 def _claims(tree: set[Node]):
     """Every node a tree keeps other nets away from."""
     for k, i, z in tree:
+        if (k, i, z) in PASS:
+            yield (k, i, z)
+            continue
         for kk in (k - 1, k, k + 1):
-            yield (kk, i, z)
+            if (kk, i, z) not in PASS:
+                yield (kk, i, z)
         if z == 2 and (k, i, 1) in tree:          # a via
             for j in (i - 1, i + 1):
-                for kk in (k - 1, k, k + 1):
+                for kk in VIA_NEAR.get(k, (k - 1, k, k + 1)):
                     yield (kk, j, 1)
 
 
@@ -78,10 +114,21 @@ def _conflicts(trees: dict[str, set[Node]]) -> set[Node]:
 
 
 def route(nets: dict[str, list[set[tuple[int, int]]]], kmax: int,
-          tries: int = 120) -> dict[str, set[Node]]:
+          tries: int = 120, passes: set[tuple[int, int]] = frozenset(),
+          seed: int = 0, xs: list[int] | None = None) -> dict[str, set[Node]]:
     """Route every net. Terminals are sets of met1 candidates (k, r) joined by the terminal's own
-    li1; the result is each net's set of nodes (k, i, z)."""
-    terms = {n: [{m1(k, r) for k, r in t} for t in ts] for n, ts in nets.items()}
+    li1; the result is each net's set of nodes (k, i, z).
+
+    ``passes`` are met1 nodes (k, r) between two pads far enough apart for a minimum-width
+    vertical met1 wire (no landing pad, no via): a net may cross there straight up or down;
+    such a node keeps no neighbours and is kept by none."""
+    global PASS, VIA_NEAR
+    PASS = {m1(k, r) for k, r in passes}
+    VIA_NEAR = {} if xs is None else {
+        k: [kk for kk in range(len(xs)) if abs(xs[kk] - xs[k]) < VIA_REACH] for k in range(len(xs))}
+    # a pass-through carries no landing pad: never a terminal's contact point
+    terms = {n: [{m1(k, r) for k, r in t if m1(k, r) not in PASS} for t in ts]
+             for n, ts in nets.items()}
     hard: dict[Node, str] = {}
     for n, ts in terms.items():
         for t in ts:
@@ -91,10 +138,15 @@ def route(nets: dict[str, list[set[tuple[int, int]]]], kmax: int,
                     raise RoutingError(f"terminals of {n} and {hard[(k, i, z)]} meet at {(k, i)}")
                 hard[(k, i, z)] = n
                 for kk in (k - 1, k + 1):    # the gap between two pins' pads is nobody's
+                    if (kk, i, z) in PASS:
+                        continue
                     hard[(kk, i, z)] = n if hard.get((kk, i, z), n) == n else BLOCKED
     hist: dict[Node, float] = {}
     trees: dict[str, set[Node]] = {}
     order = sorted(terms, key=lambda n: (len(terms[n]), n))
+    if seed:   # another net order (PathFinder's result depends on it)
+        import random
+        random.Random(seed).shuffle(order)
     pres = 0.5
     conflicts: set[Node] = set()
     for _ in range(tries):
@@ -107,7 +159,8 @@ def route(nets: dict[str, list[set[tuple[int, int]]]], kmax: int,
         for nd in conflicts:
             hist[nd] = hist.get(nd, 0.0) + 1.0
         pres *= 1.5
-    raise RoutingError(f"congestion left after {tries} passes at {sorted(conflicts)[:6]}")
+    raise RoutingError(f"congestion left after {tries} passes at {sorted(conflicts)[:6]}",
+                       [k for k, _, _ in conflicts])
 
 
 def _route_one(terms, net, kmax, hard, usage, hist, pres) -> set[Node]:
@@ -124,7 +177,7 @@ def _route_one(terms, net, kmax, hard, usage, hist, pres) -> set[Node]:
     sources = {n for n in terms[0] if cost(n) is not None}
     if not sources:
         raise RoutingError(f"{net}: every candidate of terminal {sorted(terms[0])} is blocked")
-    tree: set[Node] = set()
+    tree: Tree = Tree()
     remaining = list(terms[1:])
     while remaining:
         targets = {n: i for i, t in enumerate(remaining) for n in t}
@@ -154,11 +207,14 @@ def _route_one(terms, net, kmax, hard, usage, hist, pres) -> set[Node]:
         n = hit
         while n is not None:
             tree.add(n)
-            n = prev[n]
+            p = prev[n]
+            if p is not None and p[:2] == n[:2]:       # a layer change: a via
+                tree.vias.add(n[:2])
+            n = p
         sources |= {m for m in remaining[targets[hit]] if cost(m) is not None}
         remaining.pop(targets[hit])
     if not tree:
-        tree = {min(sources)}
+        tree = Tree({min(sources)})
     return tree
 
 

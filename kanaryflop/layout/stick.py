@@ -137,10 +137,11 @@ class Plan:
     nfet: str = "nfet_01v8"
     pin_column: dict[str, int] = field(default_factory=dict)   # input -> column of its pin
     bridges: list[Bridge] = field(default_factory=list)
+    wide: frozenset = frozenset()   # through columns widened for routing (Columns.gap)
 
     @property
     def geometry(self) -> "Columns":
-        return Columns(self.n_sd, geo_throughs(self))
+        return Columns(self.n_sd, geo_throughs(self), self.wide)
 
     @property
     def width(self) -> int:
@@ -149,14 +150,15 @@ class Plan:
 
 # pfet strip region -> the nfet strip region of the same row (a through joins the two)
 ROW_PAIRS = (("NB", "PB"), ("NT", "PT"))
-THROUGH_GAP = T.M1_X_STEP          # extra x on each side of a through column (pads 480 away)
+THROUGH_GAP = 120                  # extra x on each side of a through column (pads 360 away)
+WIDE_GAP = 240                     # a widened through: pads 480 away, a met1 node between
 
 
 def geo_throughs(plan: "Plan") -> dict[int, list[tuple[str, str]]]:
     """S/D columns where a row's nfet strip and pfet strip carry the same signal net: their
     li1 joins straight across the row's gate band ({column: [(row, net)]}). Such a column is
     widened by THROUGH_GAP on each side so the gate pads beside it keep the li1 spacing
-    (pad centre 480 from the strip centre: 95 + 170 + 85 = 350 needed)."""
+    (pad centre 360 from the strip centre: 95 + 170 + 85 = 350 needed)."""
     at: dict[tuple[str, int], str] = {}
     for isl in plan.islands:
         for i, net in enumerate(isl.terms):
@@ -172,25 +174,62 @@ def geo_throughs(plan: "Plan") -> dict[int, list[tuple[str, str]]]:
 
 class Columns:
     """x of every S/D and gate column: the template's uniform gate pitch, widened around
-    through columns (one router step on each side, so every x stays on the met1 grid)."""
+    through columns; and the router's x lattice (index k -> x): every S/D and gate column,
+    with points every M1_X_STEP filling wider gaps. Lattice steps are never below M1_X_STEP,
+    so the router's one-node keep-out keeps met1 pads of different nets apart."""
 
-    def __init__(self, n_sd: int, thr: dict[int, list] | None = None):
+    def __init__(self, n_sd: int, thr: dict[int, list] | None = None, wide=()):
         self.n_sd = n_sd
         self.thr = set(thr or ())
+        self.wide = set(wide)
         self._sd = []
         x = T.X0
         for i in range(n_sd + 1):
             if i:
-                x += T.PITCH + (THROUGH_GAP if i - 1 in self.thr else 0) + \
-                    (THROUGH_GAP if i in self.thr else 0)
+                x += T.PITCH + self.gap(i - 1) + self.gap(i)
             self._sd.append(x)
-        assert all(v % T.M1_X_STEP == 0 for v in self._sd)
+        xs = sorted({v for i in range(n_sd) for v in (self._sd[i], self.gate_x(i))})
+        lat = [0]
+        x = T.M1_X_STEP
+        while x < xs[0]:
+            lat.append(x)
+            x += T.M1_X_STEP
+        for a, b in zip(xs, xs[1:] + [xs[-1] + 10 * T.M1_X_STEP]):
+            lat.append(a)
+            x = a + T.M1_X_STEP
+            while x + T.M1_X_STEP <= b:
+                lat.append(x)
+                x += T.M1_X_STEP
+        self.lattice = lat
+        self._k = {v: k for k, v in enumerate(lat)}
+        assert all(b - a >= T.M1_X_STEP for a, b in zip(lat, lat[1:]))
+
+    def k(self, x: int) -> int:
+        """The router lattice index of x (an S/D or gate column)."""
+        return self._k[x]
+
+    def x(self, k: int) -> int:
+        return self.lattice[k]
+
+    def kmax(self, width: int) -> int:
+        return max(k for k, v in enumerate(self.lattice) if v <= width - T.M1_EDGE)
 
     def sd_x(self, i: int) -> int:
         return self._sd[i]
 
+    def gap(self, i: int) -> int:
+        """Extra x on each side of S/D column i: THROUGH_GAP at a through, WIDE_GAP at a
+        through the plan widens to leave room for met1 crossing the gate band beside it."""
+        if i not in self.thr:
+            return 0
+        return WIDE_GAP if i in self.wide else THROUGH_GAP
+
     def gate_x(self, j: int) -> int:
-        return self._sd[j] + T.PITCH // 2 + (THROUGH_GAP if j in self.thr else 0)
+        return self._sd[j] + T.PITCH // 2 + self.gap(j)
+
+    def sd_of_x(self, x: int) -> int:
+        """The S/D column nearest to x."""
+        return min(range(self.n_sd), key=lambda i: abs(self._sd[i] - x))
 
     @property
     def width(self) -> int:
@@ -223,7 +262,7 @@ def devices(plan: Plan) -> list[tuple[str, str, str, str, str, int]]:
     return out
 
 
-def realise(plan: Plan) -> Shapes:
+def realise(plan: Plan, tries: int = 120, seed: int = 0) -> Shapes:
     s = Shapes()
     geo = plan.geometry
     W = geo.width
@@ -279,7 +318,7 @@ def realise(plan: Plan) -> Shapes:
             li_pad = _band(T.B_PAD_LI, band)
             s.add("li1", Rect(x - PAD_HALF_W, li_pad[0], x + PAD_HALF_W, li_pad[1]))
             band_pads[band].append((j, net))
-            terminals.setdefault(net, []).append({(x // T.M1_X_STEP, T.ROWS.index(T.band_rows(band)))})
+            terminals.setdefault(net, []).append({(geo.k(x), T.ROWS.index(T.band_rows(band)))})
         if len(lines) == 2 and lines[0].spacing(lines[1]) < R["poly.space"]:
             raise PlanError(f"{plan.cell}: split poly of column {j} closer than poly spacing")
     for band, pads in band_pads.items():
@@ -306,7 +345,7 @@ def realise(plan: Plan) -> Shapes:
                     raise PlanError(f"{plan.cell}: through of {net} at S/D {i} meets the pad of "
                                     f"column {jj}")
             through_li[band].append(r)
-            k = x // T.M1_X_STEP
+            k = geo.k(x)
             rows_y = [y for y in T.ROWS if r.y0 + 85 <= y <= r.y1 - 85]
             through_nodes.append((net, {(k, T.ROWS.index(y)) for y in rows_y}))
             li_strips[(f"through{band}", i)] = (r, None, net)
@@ -321,7 +360,12 @@ def realise(plan: Plan) -> Shapes:
             raise PlanError(f"{plan.cell}: input {net} has no gate pad")
         want = plan.pin_column.get(net)
         cands.sort(key=lambda c: (c[0] != want, c[0]))
-        pin_slots.append((net, cands))
+        # fallback: a free band slot near a pad, joined to the net by the router (where no
+        # gate pad of the net can reach a li1 track past its neighbours)
+        near = min(geo.gate_x(j) for j, _ in cands)
+        free = sorted(((j, b) for j in range(plan.n_sd - 1) for b in "BT"
+                       if (j, b) not in taken), key=lambda c: abs(geo.gate_x(c[0]) - near))
+        pin_slots.append((net, cands + [(j, b, "free") for j, b in free]))
     for pin in plan.outputs:
         if (pin.column, pin.band) in taken:
             raise PlanError(f"{plan.cell}: pin {pin.net} on the gate pad slot of column {pin.column}")
@@ -329,10 +373,10 @@ def realise(plan: Plan) -> Shapes:
         li_pad = _band(T.B_PAD_LI, pin.band)
         s.add("li1", Rect(x - PAD_HALF_W, li_pad[0], x + PAD_HALF_W, li_pad[1]))
         terminals.setdefault(pin.net, []).append(
-            {(x // T.M1_X_STEP, T.ROWS.index(T.band_rows(pin.band)))})
+            {(geo.k(x), T.ROWS.index(T.band_rows(pin.band)))})
         pin_slots.append((pin.net, [(pin.column, pin.band)]))
         taken.add((pin.column, pin.band))
-    _pin_shapes(s, geo, plan, pin_slots, taken, W, through_li)
+    _pin_shapes(s, geo, plan, pin_slots, taken, W, through_li, terminals)
 
     # S/D strips join the routing as terminals (rails connect directly); strips of one node
     # joined by plain diffusion (a None gate between them) form one terminal
@@ -341,7 +385,7 @@ def realise(plan: Plan) -> Shapes:
         for i, net in enumerate(isl.terms):
             if not net.startswith(".") and net not in RAILS:
                 x = geo.sd_x(isl.start + i)
-                run |= {(x // T.M1_X_STEP, T.ROWS.index(y)) for y in isl.rows()}
+                run |= {(geo.k(x), T.ROWS.index(y)) for y in isl.rows()}
             joined = i < len(isl.gates) and isl.gates[i] is None
             if not joined:
                 if run:
@@ -370,27 +414,49 @@ def realise(plan: Plan) -> Shapes:
             lo, hi = T.ROWS_PB[0] - 85, T.ROWS_PT[-1] + 85
             s.add("li1", Rect(x - 85, lo, x + 85, hi))
             terminals.setdefault(br.net, []).append(
-                {(x // T.M1_X_STEP, T.ROWS.index(y)) for y in T.ROWS_PB + T.ROWS_PT})
+                {(geo.k(x), T.ROWS.index(y)) for y in T.ROWS_PB + T.ROWS_PT})
         else:
             raise PlanError(f"{plan.cell}: bridge for {br.net} at S/D {br.sd} meets a contact")
 
     # routing of every signal net with more than one terminal, on met1 and met2
     to_route = {n: t for n, t in terminals.items() if len(t) > 1}
-    trees = router.route(to_route, kmax=(W - T.M1_EDGE) // T.M1_X_STEP)
+    trees = router.route(to_route, kmax=geo.kmax(W), passes=_passes(geo, band_pads),
+                         tries=tries, seed=seed, xs=geo.lattice)
     for net, tree in trees.items():
         _draw_route(s, geo, li_strips, tree, {router.m1(k, r) for t in terminals[net] for k, r in t})
     return s
 
 
+def _passes(geo: "Columns", band_pads) -> set[tuple[int, int]]:
+    """Band-row lattice nodes beside a pad where a minimum-width vertical met1 wire clears the
+    met1 landing pads of the gate pads on both sides (met1 spacing)."""
+    need = T.M1_NODE_W // 2 + R["m1.space"] + R["m1.width"] // 2
+    out = set()
+    for band, pads in band_pads.items():
+        row = T.ROWS.index(T.band_rows(band))
+        xs = [geo.gate_x(j) for j, _ in pads]
+        if not xs:
+            continue
+        for k, x in enumerate(geo.lattice):
+            if k == 0 or x in xs:
+                continue
+            near = [abs(x - px) for px in xs]
+            if min(near) < T.M1_X_STEP * 2 and min(near) >= need:
+                out.add((k, row))
+    return out
+
+
 def _draw_route(s: Shapes, geo: Columns, li_strips, tree, cand) -> None:
     for k, i, z in tree:
-        x, y = k * T.M1_X_STEP, T.ROWS2[i]
+        x, y = geo.x(k), T.ROWS2[i]
+        if (k, i, z) in router.PASS:
+            continue                  # a pass-through: only its minimum-width wire is drawn
         if z == 1:
             s.add("met1", box(x, y, T.M1_NODE_W, T.M1_NODE_H))
             if (k, i, z) in cand:
                 s.add("mcon", box(x, y, 170, 170))
                 _cover_li(s, geo, li_strips, x, y)
-            if (k, i, 2) in tree:
+            if (k, i) in tree.vias:
                 s.add("via", box(x, y, R["via.size"], R["via.size"]))
                 s.add("met1", box(x, y, T.VIA_PAD_W, T.VIA_PAD_H))
                 s.add("met2", box(x, y, T.VIA_PAD_W, T.VIA_PAD_H))
@@ -400,20 +466,46 @@ def _draw_route(s: Shapes, geo: Columns, li_strips, tree, cand) -> None:
     # narrower than met1 spacing: fill the gap between them (same net, the router keeps other
     # nets off both)
     for k, i, z in tree:
-        if z != 2 or (k, i, 1) not in tree:
+        if z != 2 or (k, i) not in tree.vias:
             continue
         for j in (i - 1, i + 1):
             for kk in (k - 1, k, k + 1):
                 if (kk, j, 1) in tree and 0 <= j < len(T.ROWS2):
-                    a = box(k * T.M1_X_STEP, T.ROWS2[i], T.VIA_PAD_W, T.VIA_PAD_H)
-                    b = box(kk * T.M1_X_STEP, T.ROWS2[j], T.M1_NODE_W, T.M1_NODE_H)
+                    a = box(geo.x(k), T.ROWS2[i], T.VIA_PAD_W, T.VIA_PAD_H)
+                    b = box(geo.x(kk), T.ROWS2[j], T.M1_NODE_W, T.M1_NODE_H)
                     x0, x1 = max(a.x0, b.x0), min(a.x1, b.x1)
+                    if kk == k:                   # straight above/below: the pad's whole width
+                        x0, x1 = a.x0, a.x1
                     y0, y1 = min(a.y1, b.y1), max(a.y0, b.y0)
                     if x1 > x0 and y1 > y0 and y1 - y0 < R["m1.space"]:
+                        if x1 - x0 < R["m1.width"]:      # at least a minimum-width bridge
+                            c = (x0 + x1) // 10 * 5
+                            x0, x1 = c - R["m1.width"] // 2, c + R["m1.width"] // 2
                         s.add("met1", Rect(x0, y0, x1, y1))
+    # two vias of the net on neighbouring rows closer than the pads' diagonal spacing: join
+    # their pads on both metals (the router keeps other nets' vias and nodes away from both)
+    for k, i in tree.vias:
+        for kk, j in tree.vias:
+            if j == i + 1 and 0 < abs(geo.x(kk) - geo.x(k)) < router.VIA_REACH:
+                xa, xb = sorted((geo.x(k), geo.x(kk)))
+                for layer in ("met1", "met2"):
+                    s.add(layer, Rect(xa - T.VIA_PAD_W // 2, T.ROWS2[i], xb + T.VIA_PAD_W // 2,
+                                      T.ROWS2[j]))
+    # a via's met2 pad (320 wide) stops 10 nm short of a vertical met2 wire on the next
+    # lattice node of the same net: fill between them at the pad's height
+    for k, i, z in tree:
+        if z != 2 or (k, i) not in tree.vias:
+            continue
+        for kk in (k - 1, k + 1):
+            if (kk, i, 2) in tree and ((kk, i - 1, 2) in tree or (kk, i + 1, 2) in tree):
+                xa, xb = sorted((geo.x(k), geo.x(kk)))
+                s.add("met2", Rect(xa, T.ROWS2[i] - T.VIA_PAD_H // 2, xb,
+                                   T.ROWS2[i] + T.VIA_PAD_H // 2))
     for (k0, i0, z), (k1, i1, _) in router.edges(tree):
-        x0, y0, x1, y1 = k0 * T.M1_X_STEP, T.ROWS2[i0], k1 * T.M1_X_STEP, T.ROWS2[i1]
+        x0, y0, x1, y1 = geo.x(k0), T.ROWS2[i0], geo.x(k1), T.ROWS2[i1]
         layer, w = ("met1", T.M1_WIRE) if z == 1 else ("met2", T.M2_WIRE)
+        if (k0, i0, z) in router.PASS or (k1, i1, z) in router.PASS:
+            w = R["m1.width"]
         if i0 == i1:
             s.add(layer, Rect(x0, y0 - w // 2, x1, y0 + w // 2))
         else:
@@ -460,13 +552,15 @@ def _segments(plan: Plan, j: int, users) -> list[tuple[str, list[Island], str]]:
 
 
 def _pin_shapes(s: Shapes, geo: Columns, plan: Plan, pin_slots, taken, W: int,
-                blocks: dict[str, list[Rect]]) -> None:
+                blocks: dict[str, list[Rect]], terminals) -> None:
     """li1 pin shape and label for each pin: one of its pads (in order of preference), widened
     to the nearest li1 track that keeps li1 spacing to every other pad and pin."""
     placed: dict[str, list[Rect]] = {}
     for net, slots in pin_slots:
         found = None
-        for j, band in slots:
+        for j, band, *free in slots:
+            if free and (j, band) in taken:
+                continue
             x = geo.gate_x(j)
             li_pad = _band(T.B_PAD_LI, band)
             others = [Rect(geo.gate_x(jj) - PAD_HALF_W, li_pad[0], geo.gate_x(jj) + PAD_HALF_W,
@@ -479,6 +573,10 @@ def _pin_shapes(s: Shapes, geo: Columns, plan: Plan, pin_slots, taken, W: int,
                          li_pad[1])
                 if r.x0 >= 85 and r.x1 <= W - 85 and all(o.spacing(r) >= R["li.space"] for o in others):
                     found = (r, xt, band)
+                    if free:
+                        taken.add((j, band))
+                        terminals.setdefault(net, []).append(
+                            {(geo.k(x), T.ROWS.index(T.band_rows(band)))})
                     break
             if found:
                 break

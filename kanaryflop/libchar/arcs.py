@@ -6,9 +6,10 @@ tried: where the output follows the pin the arc is positive unate, where it foll
 negative unate. One sensitising vector per sense is simulated (the first in binary order); a pin
 with both senses (XOR-like) is ``non_unate`` and its tables are the worst (largest) of the two.
 
-Sequential cells will add further kinds (``clock_to_q``, ``setup``/``hold``,
-``recovery``/``removal``, ``min_pulse_width``) with their own probes; Liberty and Verilog writers
-dispatch on :attr:`Arc.kind`.
+Sequential cells (``topo.sequential`` set) take their arcs from their family's description in
+:mod:`.sequential` (kinds ``rising_edge`` and ``combinational``); their constraints (setup/hold,
+min_pulse_width, later recovery/removal) are searches in :mod:`.constraint`. Liberty and Verilog
+writers dispatch on the kind.
 """
 from __future__ import annotations
 
@@ -28,7 +29,7 @@ class Sensitisation:
 
 @dataclass(frozen=True)
 class Arc:
-    kind: str                       # "combinational" (sequential kinds later)
+    kind: str                       # "combinational" or "rising_edge"
     pin: str                        # the output (or constrained pin)
     related: str                    # the related input pin
     cases: tuple[Sensitisation, ...] = field(default_factory=tuple)
@@ -68,9 +69,15 @@ def combinational_arcs(topo) -> list[Arc]:
 
 
 def arcs(topo) -> list[Arc]:
+    """Delay arcs of a cell: combinational ones from its functions; a sequential cell's
+    (``topo.sequential`` names its family) from the family's description
+    (:func:`sequential.arcs`: ``rising_edge`` clock-to-output and the error flag's arcs)."""
+    if topo.sequential:
+        from . import sequential
+        return sequential.arcs(topo)
     if is_combinational(topo):
         return combinational_arcs(topo)
-    raise NotImplementedError(f"{topo.cell}: sequential arcs are not characterised yet")
+    raise NotImplementedError(f"{topo.cell}: neither combinational nor a sequential family")
 
 
 def input_states(topo) -> list[dict[str, int]]:

@@ -15,7 +15,7 @@ from __future__ import annotations
 
 import itertools
 
-from .deck import T1, T2, Deck
+from .deck import T1, T2, T_END, Deck
 
 CAP_SLEW = 0.05   # ns
 
@@ -43,7 +43,7 @@ def plan(deck: Deck, topo, load: float) -> dict:
             drive = {**side, pin: [(0, 0, 0), (T1, 1, s), (T2, 0, s)]}
             inst = deck.instance(topo.cell, drive, {o: load for o in topo.outputs})
             src = inst.vdd if role == "hidden" else inst.sources[pin]
-            for edge, t0, t1 in (("rise", T1, T2), ("fall", T2, deck.t_end)):
+            for edge, t0, t1 in (("rise", T1, T2), ("fall", T2, T_END)):
                 deck.measure(f"{inst.name}_{role}_{edge}", f"integ i({src}) from={t0:.6g} "
                              f"to={t1:.6g}", [f"i({src})"])
             entry[role] = inst.name

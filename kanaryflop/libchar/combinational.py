@@ -22,7 +22,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .arcs import Arc, Sensitisation
-from .deck import RAMP_PER_SLEW, SLEW_HI, SLEW_LO, T1, T2, Deck
+from .deck import RAMP_PER_SLEW, SLEW_HI, SLEW_LO, T1, T2, T_END, Deck
 
 SETTLE = 0.02
 QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
@@ -53,10 +53,10 @@ def plan_point(deck: Deck, cell: str, inputs: list[str], arc: Arc, case: Sensiti
     out = inst.nodes[arc.pin]
     first = "rise" if case.sense == "positive_unate" else "fall"
     second = "fall" if first == "rise" else "rise"
-    pt = Point(inst.name, first, slew_ns, load_pf, deck.vdd, deck.t_end)
+    pt = Point(inst.name, first, slew_ns, load_pf, deck.vdd, T_END)
     v = deck.vdd
     deck.measure(pt._m("v0"), f"find v({out}) at={T1:.6g}")
-    for edge, t0, t1 in ((first, T1, T2), (second, T2, deck.t_end)):
+    for edge, t0, t1 in ((first, T1, T2), (second, T2, T_END)):
         lo_hi = (SLEW_LO, SLEW_HI) if edge == "rise" else (SLEW_HI, SLEW_LO)
         for tag, frac in (("50", 0.5), ("a", lo_hi[0]), ("b", lo_hi[1])):
             deck.measure(pt._m(f"{edge}{tag}"),

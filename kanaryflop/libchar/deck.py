@@ -50,6 +50,13 @@ class SimulationError(RuntimeError):
 
 
 @dataclass
+class Series:
+    """An input driven by voltage sources in series (SPICE source specs, e.g. ``PWL(...)``,
+    ``PULSE(...)``); the last one's name is the pin's source."""
+    specs: list[str]
+
+
+@dataclass
 class Instance:
     name: str                 # k<n>
     cell: str
@@ -98,6 +105,18 @@ class Deck:
             w = drive[pin]
             if isinstance(w, int):
                 nodes[pin] = pwr if w else "0"
+                continue
+            if isinstance(w, Series):
+                # sources in series from ground: their voltages add (a fixed preparation
+                # waveform plus a PULSE whose timing ``alter`` can change between runs)
+                node, prev, names = f"{k}_{pin}", "0", []
+                for j, spec in enumerate(w.specs):
+                    nxt = node if j == len(w.specs) - 1 else f"{k}_{pin}_s{j}"
+                    src = f"VI{k}_{pin}_{j}"
+                    self.lines.append(f"{src} {nxt} {prev} {spec}")
+                    names.append(src)
+                    prev = nxt
+                sources[pin], nodes[pin] = names[-1], node
                 continue
             node = f"{k}_{pin}"
             src = f"VI{k}_{pin}"

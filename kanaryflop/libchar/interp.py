@@ -22,9 +22,9 @@ from pathlib import Path
 from kanaryflop import library
 
 from . import arcs as arcs_mod
-from . import combinational, grid
+from . import combinational, grid, sequential
 from .deck import Deck
-from .run import WORK, code_hash, extracted, locked
+from .run import WORK, code_hash, extracted, locked, pending_input
 
 TOL = 0.10
 OFF_GRID = 0.05         # the point is at least 5 % away from every grid value
@@ -40,7 +40,13 @@ def _off_grid(x: float, axis: list[float]) -> bool:
 def pick(lib_cell, cell: str, seed: int = SEED) -> dict:
     """The arc (output pin, related pin) and point to check for one cell of a parsed Liberty."""
     rng = random.Random(f"{seed}:{cell}")
-    timings = [(p.args[0], t) for p in lib_cell.find("pin") for t in p.find("timing")]
+    # delay arcs with all four tables: combinational arcs, and a flip-flop's clock-to-Q
+    # (rising_edge); a sequential cell is checked on its clock-to-Q arc
+    timings = [(p.args[0], t) for p in lib_cell.find("pin") for t in p.find("timing")
+               if all(t.find(q) for q in QUANTITIES)]
+    if lib_cell.find("ff"):
+        timings = [(o, t) for o, t in timings
+                   if t.attrs.get("timing_type", "").strip('"') == "rising_edge"]
     if not timings:
         raise ValueError(f"{cell}: no timing arcs in the Liberty")
     out, t = rng.choice(timings)
@@ -51,12 +57,15 @@ def pick(lib_cell, cell: str, seed: int = SEED) -> dict:
         if _off_grid(s, i1) and _off_grid(c, i2):
             break
     return {"cell": cell, "pin": out, "related": t.attrs["related_pin"].strip('"'),
+            "timing_type": t.attrs.get("timing_type", '"combinational"').strip('"'),
             "slew": s, "load": c}
 
 
 def interpolate(lib_cell, p: dict) -> dict[str, float]:
     (pin,) = lib_cell.find("pin", p["pin"])
-    (t,) = [t for t in pin.find("timing") if t.attrs["related_pin"].strip('"') == p["related"]]
+    (t,) = [t for t in pin.find("timing") if t.attrs["related_pin"].strip('"') == p["related"]
+            and t.attrs.get("timing_type", '"combinational"').strip('"')
+            == p.get("timing_type", "combinational")]
     out = {}
     for q in QUANTITIES:
         i1, i2, vals = t.find(q)[0].table()
@@ -72,15 +81,21 @@ def _key(corner: str, p: dict, netlist: Path) -> str:
     return h.hexdigest()
 
 
-def simulate(corner: str, picks: list[dict], work: Path) -> list[dict[str, float]]:
-    """One ngspice session for all picks of a corner (results cached)."""
+def simulate(corner: str, picks: list[dict], work: Path,
+             schematic: bool = False) -> list[dict[str, float]]:
+    """One ngspice session for all picks of a corner (results cached). ``schematic``: cells of
+    families not yet in the library are simulated on their schematic, as characterised."""
     with locked(WORK / f"interp_{corner}.lock"):
-        return _simulate(corner, picks, work)
+        return _simulate(corner, picks, work, schematic)
 
 
-def _simulate(corner: str, picks: list[dict], work: Path) -> list[dict[str, float]]:
+def _simulate(corner: str, picks: list[dict], work: Path,
+              schematic: bool = False) -> list[dict[str, float]]:
+    inputs = {p["cell"]: pending_input(p["cell"], schematic) for p in picks}
+    inputs = {k: v for k, v in inputs.items() if v is not None}
     with locked(WORK / "extract.lock"):
-        nets = {p["cell"]: extracted(p["cell"]) for p in picks}
+        nets = {p["cell"]: (inputs[p["cell"]]["netlist"] if p["cell"] in inputs
+                            else extracted(p["cell"])) for p in picks}
     cache = json.loads(CACHE.read_text()) if CACHE.exists() else {}
     keys = [_key(corner, p, nets[p["cell"]]) for p in picks]
     todo = [i for i, k in enumerate(keys) if k not in cache]
@@ -89,8 +104,19 @@ def _simulate(corner: str, picks: list[dict], work: Path) -> list[dict[str, floa
         planned = []
         for i in todo:
             p = picks[i]
-            topo = library.topology(p["cell"])
+            topo = (inputs[p["cell"]]["topology"] if p["cell"] in inputs
+                    else library.topology(p["cell"]))
             deck.add_cell(p["cell"], nets[p["cell"]], topo.inputs, topo.outputs)
+            if topo.sequential:
+                # the same stimulus as the tables' (sequential.plan_main): CLK->Q
+                fam = sequential.family(topo)
+                if (p["pin"], p["related"]) != (fam.q, fam.clock):
+                    raise ValueError(f"{p['cell']}: only the clock-to-Q arc is re-simulated")
+                deck.t_end = sequential.T_END * sequential.NS
+                pt = sequential.plan_main(deck, p["cell"], fam, topo.inputs, p["slew"],
+                                          p["load"])
+                planned.append((i, ("seq", fam, pt)))
+                continue
             (arc,) = [a for a in arcs_mod.arcs(topo)
                       if a.pin == p["pin"] and a.related == p["related"]]
             pts = [combinational.plan_point(deck, p["cell"], topo.inputs, arc, case,
@@ -98,6 +124,10 @@ def _simulate(corner: str, picks: list[dict], work: Path) -> list[dict[str, floa
             planned.append((i, pts))
         got, _ = deck.run(work / f"interp_{corner}")
         for i, pts in planned:
+            if pts[0] == "seq":
+                q = sequential.collect_main(pts[2], pts[1], got)["q"]
+                cache[keys[i]] = {k: q[k] for k in QUANTITIES}
+                continue
             vals = [combinational.collect_point(pt, got) for pt in pts]
             cache[keys[i]] = {q: max(v[q] for v in vals) for q in QUANTITIES}
         with locked(WORK / "interp_cache.lock"):
@@ -110,13 +140,13 @@ def _simulate(corner: str, picks: list[dict], work: Path) -> list[dict[str, floa
 
 
 def check(lib_text: str, corner: str, seed: int = SEED, tol: float = TOL,
-          work: Path = WORK) -> dict:
+          work: Path = WORK, schematic: bool = False) -> dict:
     """{"ok", "points": [{cell, pin, related, slew, load, table, simulated, error}]}."""
     from kanaryflop.views import liberty
     lib = liberty.parse(lib_text)
     cells = {c.args[0]: c for c in lib.find("cell")}
     picks = [pick(lc, name, seed) for name, lc in cells.items()]
-    sims = simulate(corner, picks, Path(work))
+    sims = simulate(corner, picks, Path(work), schematic)
     points, ok = [], True
     for p, sim in zip(picks, sims):
         table = interpolate(cells[p["cell"]], p)

@@ -11,7 +11,7 @@ leakage_power_unit).
 from __future__ import annotations
 
 from .arcs import input_states
-from .deck import Deck
+from .deck import T_END, Deck
 
 
 def plan(deck: Deck, topo) -> list[tuple[dict[str, int], str]]:
@@ -20,8 +20,8 @@ def plan(deck: Deck, topo) -> list[tuple[dict[str, int], str]]:
         inst = deck.instance(topo.cell, dict(state), {})
         name = f"{inst.name}_leak"
         deck.measure(f"{name}_op", f"find i({inst.vdd}) at=0", [f"i({inst.vdd})"])
-        deck.measure(f"{name}_avg", f"avg i({inst.vdd}) from={0.8 * deck.t_end:.6g} "
-                     f"to={deck.t_end:.6g}")
+        deck.measure(f"{name}_avg", f"avg i({inst.vdd}) from={0.8 * T_END:.6g} "
+                     f"to={T_END:.6g}")
         out.append((state, name))
     return out
 

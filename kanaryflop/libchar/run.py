@@ -35,7 +35,7 @@ from kanaryflop import library
 from kanaryflop.tech import sky130 as tech
 
 from . import arcs as arcs_mod
-from . import capacitance, combinational, grid, leakage
+from . import capacitance, combinational, constraint, grid, leakage, sequential
 from .deck import Deck
 
 WORK = library.BUILD / "libchar"
@@ -89,6 +89,46 @@ def extracted(cell: str, cells_dir: Path = library.CELLS_DIR) -> Path:
     return out
 
 
+# Families whose layout does not exist yet: characterised on their schematic netlist (no
+# parasitics) until the cell is registered in the library and has a GDS; then cell_inputs()
+# takes the R+C extracted netlist like every other cell. The Liberty says which it was.
+PENDING = {"razor_": "kanaryflop.cells.razor"}
+
+
+def pending_module(cell: str):
+    import importlib
+    short = cell.removeprefix(f"{tech.LIBRARY}__")
+    for prefix, mod in PENDING.items():
+        if short.startswith(prefix):
+            return importlib.import_module(mod)
+    return None
+
+
+def schematic_input(cell: str) -> dict:
+    """topology, netlist (the schematic, written to build/libchar/schematic/), area (the stick
+    plan's frame) for a cell of a family without layout yet."""
+    from kanaryflop import sizing
+    mod = pending_module(cell)
+    if mod is None:
+        raise KeyError(f"{cell}: not in the library and no pending family generator")
+    drive = next(d for d in mod.DRIVES if mod.cell_name(d) == cell)
+    pfet, nfet = "pfet_01v8", "nfet_01v8"
+    r = sizing.pn_ratio(corner="tt", supply=1.8, pair=f"{pfet}/{nfet}")
+    topo = mod.topology(drive, r, pfet=pfet, nfet=nfet)
+    d = (WORK / "schematic").resolve()
+    d.mkdir(parents=True, exist_ok=True)
+    net = d / f"{cell}.spice"
+    text = topo.spice()
+    if not net.exists() or net.read_text() != text:
+        net.write_text(text)
+    gds = library.CELLS_DIR / cell / f"{cell}.gds"
+    if gds.exists():
+        area = cell_area(gds, cell)
+    else:   # no layout yet: the stick plan's frame
+        area = round(mod.plan(drive, r, pfet=pfet, nfet=nfet).width * tech.CELL_H / 1e6, 4)
+    return {"topology": topo, "netlist": net, "area": area, "netlist_kind": "schematic"}
+
+
 def cell_area(gds: Path, cell: str) -> float:
     import klayout.db as db
     ly = db.Layout()
@@ -104,11 +144,19 @@ def footprint(cell: str) -> str:
 
 # --- one corner --------------------------------------------------------------------------------
 
-def plan_cell(deck: Deck, cell: str, topo) -> dict:
+def plan_cell(deck: Deck, cell: str, topo, axes: dict | None = None) -> dict:
     drive = grid.drive_of(cell)
-    slews, loads = grid.slews(), grid.loads(drive)
-    if not arcs_mod.is_combinational(topo):
-        raise NotImplementedError(f"{cell}: sequential characterisation is not written yet")
+    axes = axes or {}
+    slews = axes.get("slews") or grid.slews()
+    loads = [grid.sig4(x * drive) for x in axes["loads_x1"]] if axes.get("loads_x1") \
+        else grid.loads(drive)
+    if topo.sequential:
+        return {
+            "sequential": True, "slews": slews, "loads": loads,
+            "tables": sequential.plan_tables(deck, cell, topo, slews, loads),
+            "pins": sequential.plan_pins(deck, cell, topo, slews, loads[0]),
+            "leak": sequential.plan_leakage(deck, cell, topo),
+        }
     return {
         "slews": slews, "loads": loads,
         "arcs": [combinational.plan_arc(deck, cell, topo.inputs, a, slews, loads)
@@ -120,6 +168,14 @@ def plan_cell(deck: Deck, cell: str, topo) -> dict:
 
 def collect_cell(plan: dict, got: dict, deck: Deck) -> dict:
     vdd = deck.vdd
+    if plan.get("sequential"):
+        return {
+            "index_1": plan["slews"], "index_2": plan["loads"],
+            "max_capacitance": plan["loads"][-1],
+            "arcs": sequential.collect_tables(plan["tables"], got),
+            "pins": sequential.collect_pins(plan["pins"], got, vdd),
+            "leakage": sequential.collect_leakage(plan["leak"], got, vdd),
+        }
     return {
         "index_1": plan["slews"], "index_2": plan["loads"], "max_capacitance": plan["loads"][-1],
         "arcs": [combinational.collect_arc(p, got) for p in plan["arcs"]],
@@ -128,41 +184,89 @@ def collect_cell(plan: dict, got: dict, deck: Deck) -> dict:
     }
 
 
-def run_corner(corner: str, cells: dict[str, dict], work: Path) -> dict:
-    """One deck, one ngspice session: every cell's every point at this corner."""
+def run_corner(corner: str, cells: dict[str, dict], work: Path, axes: dict | None = None) -> dict:
+    """One deck, one ngspice session for every table point of every cell at this corner; for
+    sequential cells a second deck of constraint searches, bisected in one interactive
+    session (:mod:`.constraint`)."""
+    axes = axes or {}
     deck = Deck(corner, title=f"{tech.LIBRARY} Liberty characterisation")
+    seq = [c for c, i in cells.items() if i["topology"].sequential]
+    if seq:
+        deck.t_end = sequential.T_END * sequential.NS
     plans = {}
     for cell, info in cells.items():
         topo = info["topology"]
         deck.add_cell(cell, info["netlist"], topo.inputs, topo.outputs)
-        plans[cell] = plan_cell(deck, cell, topo)
+        plans[cell] = plan_cell(deck, cell, topo, axes)
     got, dt = deck.run(work / corner)
     out = {"corner": corner, "vdd": deck.vdd, "temp": tech.CORNER_TEMPS[corner],
            "instances": deck.n, "measurements": len(deck.meas), "ngspice_seconds": round(dt, 2),
            "operating_point": deck.op, "leakage_from": leakage.source(deck), "cells": {}}
+    searches, caxis = [], axes.get("constraint_slews") or constraint.slews()
+    if seq:
+        cdeck = Deck(corner, title=f"{tech.LIBRARY} constraint searches",
+                     t_end=constraint.T_END * constraint.NS)
+        for cell in seq:
+            info = cells[cell]
+            topo = info["topology"]
+            cdeck.add_cell(cell, info["netlist"], topo.inputs, topo.outputs)
+            searches += constraint.plan(cdeck, cell, topo, plans[cell]["loads"][0], caxis)
+        runs, cdt = constraint.search(cdeck, searches, work / f"{corner}_constraints")
+        out["instances"] += cdeck.n
+        out["constraint_searches"] = len(searches)
+        out["constraint_runs"] = runs
+        out["ngspice_seconds"] = round(dt + cdt, 2)
+        out["measurements"] += len(cdeck.meas) * runs
     for cell, info in cells.items():
         topo = info["topology"]
         out["cells"][cell] = {
             "area": info["area"], "footprint": footprint(cell), "drive": grid.drive_of(cell),
             "inputs": topo.inputs, "outputs": topo.outputs, "function": topo.function,
             **collect_cell(plans[cell], got, deck)}
+        if topo.sequential:
+            fam = sequential.family(topo)
+            out["cells"][cell].update({
+                "sequential": fam.name, "clock": fam.clock, "data": fam.data, "q": fam.q,
+                "err": fam.err, "shadow": fam.shadow,
+                "netlist_kind": info.get("netlist_kind", "rc_extracted")})
+            out["cells"][cell]["arcs"] += constraint.collect(searches, cell, fam, caxis)
     return out
 
 
-def cell_inputs(names: list[str] | None = None, cells_dir: Path = library.CELLS_DIR) -> dict:
+def pending_input(cell: str, schematic: bool = False,
+                  cells_dir: Path = library.CELLS_DIR) -> dict | None:
+    """For a cell of a family not yet in the library: its schematic netlist while it has no GDS
+    (or when ``schematic`` is asked for), else its R+C extraction like every other cell. None
+    for library cells."""
+    if cell in {c.name for c in library.cells()} or pending_module(cell) is None:
+        return None
+    info = schematic_input(cell)
+    gds = Path(cells_dir) / cell / f"{cell}.gds"
+    if schematic or not gds.exists():
+        return info
+    return {**info, "netlist": extracted(cell, cells_dir), "netlist_kind": "rc_extracted"}
+
+
+def cell_inputs(names: list[str] | None = None, cells_dir: Path = library.CELLS_DIR,
+                schematic: bool = False) -> dict:
     names = names or [c.name for c in library.cells()]
     out = {}
     for n in names:
+        info = pending_input(n, schematic, cells_dir)
+        if info is not None:
+            out[n] = info
+            continue
         gds = cell_gds(n, cells_dir)
         out[n] = {"topology": library.topology(n), "netlist": extracted(n, cells_dir),
                   "area": cell_area(gds, n)}
     return out
 
 
-def cache_key(corner: str, cells: dict) -> str:
-    parts = [corner.encode(), str(tech.NGSPICE_LIB).encode(), code_hash().encode()]
+def cache_key(corner: str, cells: dict, axes: dict | None = None) -> str:
+    parts = [corner.encode(), json.dumps(axes or {}, sort_keys=True).encode(), str(tech.NGSPICE_LIB).encode(), code_hash().encode()]
     for n, info in cells.items():
         parts += [n.encode(), Path(info["netlist"]).read_bytes(),
+                  info.get("netlist_kind", "rc_extracted").encode(),
                   json.dumps([info["area"], info["topology"].function,
                               info["topology"].inputs, info["topology"].outputs]).encode()]
     return _sha(*parts)
@@ -181,21 +285,25 @@ def locked(path: Path):
 
 
 def characterise(names: list[str] | None = None, corners=LIBERTY_CORNERS, jobs: int = 3,
-                 use_cache: bool = True, work: Path = WORK) -> dict[str, dict]:
-    """corner -> characterisation (see the module docstring)."""
+                 use_cache: bool = True, work: Path = WORK,
+                 axes: dict | None = None, schematic: bool = False) -> dict[str, dict]:
+    """corner -> characterisation (see the module docstring). ``axes`` overrides the table axes
+    (keys "slews", "loads_x1", "constraint_slews"; tests use small grids), else the production
+    grids of :mod:`.grid` and :func:`constraint.slews`."""
     work = Path(work).resolve()
     with locked(work / "lock"):
-        return _characterise(names, corners, jobs, use_cache, work)
+        return _characterise(names, corners, jobs, use_cache, work, axes, schematic)
 
 
-def _characterise(names, corners, jobs, use_cache, work) -> dict[str, dict]:
+def _characterise(names, corners, jobs, use_cache, work, axes=None,
+                  schematic=False) -> dict[str, dict]:
     use_cache = use_cache and not os.environ.get("KANARYFLOP_LIBCHAR_NOCACHE")
     work.mkdir(parents=True, exist_ok=True)
     with locked(WORK / "extract.lock"):
-        cells = cell_inputs(names)
+        cells = cell_inputs(names, schematic=schematic)
     results, todo = {}, []
     for c in corners:
-        key = cache_key(c, cells)
+        key = cache_key(c, cells, axes)
         f = work / f"{c}.json"
         if use_cache and f.exists():
             data = json.loads(f.read_text())
@@ -208,7 +316,7 @@ def _characterise(names, corners, jobs, use_cache, work) -> dict[str, dict]:
         c, key, f = item
         t = time.time()
         log(f"libchar: {c}: simulating {len(cells)} cells in one ngspice session")
-        res = run_corner(c, cells, work)
+        res = run_corner(c, cells, work, axes)
         res["key"] = key
         f.write_text(json.dumps(res, indent=1))
         log(f"libchar: {c}: {res['instances']} instances in {time.time() - t:.1f} s")
@@ -227,12 +335,15 @@ def add_arguments(parser) -> None:
     parser.add_argument("-j", "--jobs", type=int, default=len(LIBERTY_CORNERS),
                         help="corners simulated in parallel")
     parser.add_argument("--corners", nargs="+", default=list(LIBERTY_CORNERS))
+    parser.add_argument("--schematic", action="store_true",
+                        help="cells of families without a library entry yet: use the schematic "
+                             "netlist even if a GDS exists")
 
 
 def run(args) -> int:
     t0 = time.time()
     res = characterise(args.cells or None, tuple(args.corners), args.jobs, use_cache=False,
-                       work=WORK / "bench")
+                       work=WORK / "bench", schematic=getattr(args, "schematic", False))
     wall = time.time() - t0
     n_cells = len(next(iter(res.values()))["cells"])
     sims = sum(r["instances"] for r in res.values())
@@ -242,7 +353,10 @@ def run(args) -> int:
           f"({sims // max(1, n_cells * len(res))} per cell per corner), "
           f"{sum(r['measurements'] for r in res.values())} measurements")
     for c, r in res.items():
-        print(f"  {c}: {r['instances']} instances, ngspice {r['ngspice_seconds']:.1f} s")
+        extra = (f" (of which {r['constraint_searches']} constraint searches bisected in "
+                 f"{r['constraint_runs']} runs of one interactive session)"
+                 if r.get("constraint_searches") else "")
+        print(f"  {c}: {r['instances']} instances{extra}, ngspice {r['ngspice_seconds']:.1f} s")
     print(f"  wall {wall:.1f} s; ngspice time per cell per corner "
           f"{ng / (n_cells * len(res)):.1f} s; wall per cell per corner "
           f"{wall / (n_cells * len(res)):.1f} s")

@@ -40,7 +40,8 @@ def read_liberty(lib: Path, work: Path) -> dict:
             "cells": int(m.group(1)) if m else 0, "problems": bad, "exit": code}
 
 
-def report_checks(libs: list[Path], netlist: Path, sdc: Path, top: str, work: Path) -> dict:
+def report_checks(libs: list[Path], netlist: Path, sdc: Path, top: str, work: Path,
+                  through: str = "u_or*/X") -> dict:
     reads = "\n".join(f"read_liberty {Path(p).resolve()}" for p in [KIT_LIBERTY, *libs])
     script = f"""{reads}
 read_verilog {Path(netlist).resolve()}
@@ -48,7 +49,7 @@ link_design {top}
 read_sdc {Path(sdc).resolve()}
 report_checks -path_delay max -fields {{slew cap input_pins}} -digits 4
 report_checks -path_delay min -digits 4
-report_checks -path_delay max -through [get_pins -hierarchical u_or*/X] -digits 4
+report_checks -path_delay max -through [get_pins -hierarchical {through}] -digits 4
 """
     code, out = _sta(script, work)
     bad = [ln for ln in out.splitlines() if _BAD.search(ln)]

@@ -111,6 +111,31 @@ def _templates(shapes: set[tuple[int, int]]) -> list[str]:
     return out
 
 
+def _seq_templates(res: dict) -> list[str]:
+    """Constraint (related CLK slew x constrained D slew, the kit's ``vio`` layout), 1-D
+    min-pulse-width and 1-D input power templates for the sequential cells."""
+    n_c = sorted({len(a["index_1"]) for c in res["cells"].values() for a in c["arcs"]
+                  if a["kind"] == "constraint"})
+    n_p = sorted({len(p["power_index"]) for c in res["cells"].values()
+                  for p in c["pins"].values() if "power_index" in p})
+    out = []
+    for n in n_c:
+        idx = ", ".join(str(k + 1) for k in range(n))
+        out += [f'    lu_table_template ("kf_constraint_{n}x{n}") {{',
+                '        variable_1 : "related_pin_transition";',
+                '        variable_2 : "constrained_pin_transition";',
+                f'        index_1("{idx}");', f'        index_2("{idx}");', "    }",
+                f'    lu_table_template ("kf_mpw_{n}") {{',
+                '        variable_1 : "related_pin_transition";',
+                f'        index_1("{idx}");', "    }"]
+    for n in n_p:
+        idx = ", ".join(str(k + 1) for k in range(n))
+        out += [f'    power_lut_template ("kf_inpower_{n}") {{',
+                '        variable_1 : "input_transition_time";',
+                f'        index_1("{idx}");', "    }"]
+    return out
+
+
 def render(res: dict) -> str:
     """The Liberty text of one corner's characterisation (libchar.run.characterise)."""
     corner = res["corner"]
@@ -160,9 +185,9 @@ def render(res: dict) -> str:
          '    voltage_map ("VGND", 0);',
          f'    voltage_map ("VPB", {num(vdd)});',
          '    voltage_map ("VNB", 0);',
-         *_templates(shapes)]
+         *_templates(shapes), *_seq_templates(res)]
     for cell, c in res["cells"].items():
-        L += _cell(cell, c)
+        L += _seq_cell(cell, c) if c.get("sequential") else _cell(cell, c)
     L.append("}")
     return "\n".join(L) + "\n"
 
@@ -230,6 +255,136 @@ def _cell(cell: str, c: dict) -> list[str]:
                   f'                related_pin : "{a["related"]}";']
             for q in ("rise_power", "fall_power"):
                 L += _table(q, f"kf_power_{shape}", i1, i2, t[q], ind)
+            L.append("            }")
+        L.append("        }")
+    L.append("    }")
+    return L
+
+
+# --- sequential cells ----------------------------------------------------------------------------
+
+# The storage of a sequential family as Liberty sees it: the flip-flop (IQ, clocked on the
+# rising clock) and, where the family has one, the shadow latch (IS, transparent while CLK = 1);
+# the error flag's function in terms of both.
+SEQ_STORAGE = {
+    "razor_ff": {"ff": ("IQ", "IQN"), "latch": ("IS", "ISN"), "q": "IQ", "err": "IQ ^ IS"},
+}
+
+
+def _pg_pins() -> list[str]:
+    L = []
+    for pg, typ, bias in (("VPWR", "primary_power", "VPB"), ("VGND", "primary_ground", "VNB"),
+                          ("VPB", "nwell", None), ("VNB", "pwell", None)):
+        L += [f'        pg_pin ("{pg}") {{', f'            pg_type : "{typ}";',
+              f'            voltage_name : "{pg}";']
+        if bias:
+            L.append(f'            related_bias_pin : "{bias}";')
+        else:
+            L.append('            physical_connection : "device_layer";')
+        L.append("        }")
+    return L
+
+
+def _table1(name: str, template: str, i1, values, ind: str) -> list[str]:
+    return [f'{ind}{name} ("{template}") {{', f"{ind}    index_1({_index(i1)});",
+            f'{ind}    values("{", ".join(num(v) for v in values)}");', f"{ind}}}"]
+
+
+def _seq_cell(cell: str, c: dict) -> list[str]:
+    """A sequential cell: ff (and shadow latch) groups, clock-to-output and error-flag arcs,
+    setup/hold against both clock edges (the detection window), min pulse widths."""
+    st = SEQ_STORAGE[c["sequential"]]
+    i1, i2 = c["index_1"], c["index_2"]
+    shape = f"{len(i1)}x{len(i2)}"
+    clk, data, q, err = c["clock"], c["data"], c["q"], c["err"]
+    leak = c["leakage"]
+    ind = " " * 16
+    L = ["", f'    cell ("{cell}") {{',
+         f"        area : {num(c['area'])};",
+         f'        cell_footprint : "{c["footprint"]}";',
+         f"        /* characterised on the {c['netlist_kind'].replace('_', ' ')} netlist */",
+         f"        cell_leakage_power : {num(sum(x['power'] for x in leak) / len(leak))};"]
+    for x in leak:
+        cond = "&".join(p if v else f"!{p}" for p, v in x["state"].items())
+        L += ["        leakage_power () {", f"            value : {num(x['power'])};",
+              f'            when : "{cond}";', "        }"]
+    L += _pg_pins()
+    iq, iqn = st["ff"]
+    L += [f'        ff ("{iq}", "{iqn}") {{', f'            clocked_on : "{clk}";',
+          f'            next_state : "{data}";', "        }"]
+    if st.get("latch") and c.get("shadow"):
+        isv, isn = st["latch"]
+        L += [f'        latch ("{isv}", "{isn}") {{', f'            enable : "{clk}";',
+              f'            data_in : "{data}";', "        }"]
+    cons = [a for a in c["arcs"] if a["kind"] == "constraint"]
+    for pin in c["inputs"]:
+        p = c["pins"][pin]
+        L += [f'        pin ("{pin}") {{', '            direction : "input";',
+              f"            capacitance : {num(p['capacitance'])};",
+              f"            rise_capacitance : {num(p['rise_capacitance'])};",
+              f"            fall_capacitance : {num(p['fall_capacitance'])};",
+              f"            max_transition : {num(i1[-1])};",
+              '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+        if pin == clk:
+            L.append('            clock : "true";')
+        L.append("            internal_power () {")
+        if "power_index" in p:
+            n = len(p["power_index"])
+            for qn in ("rise_power", "fall_power"):
+                L += _table1(qn, f"kf_inpower_{n}", p["power_index"], p[qn], ind)
+        else:
+            for qn in ("rise_power", "fall_power"):
+                L += [f'{ind}{qn} ("scalar") {{', f'{ind}    values ("{num(p[qn])}");',
+                      f"{ind}}}"]
+        L.append("            }")
+        for a in cons:
+            if a["pin"] != pin:
+                continue
+            n = len(a["index_1"])
+            L += ["            timing () {", f'                related_pin : "{a["related"]}";',
+                  f'                timing_type : "{a["timing_type"]}";']
+            for qn in ("rise_constraint", "fall_constraint"):
+                if a["timing_type"] == "min_pulse_width":
+                    L += _table1(qn, f"kf_mpw_{n}", a["index_1"], a["tables"][qn], ind)
+                else:
+                    L += _table(qn, f"kf_constraint_{n}x{n}", a["index_1"], a["index_2"],
+                                a["tables"][qn], ind)
+            L.append("            }")
+        L.append("        }")
+    funcs = {q: st["q"], err: st["err"] if st.get("latch") and c.get("shadow") else None}
+    for out in c["outputs"]:
+        L += [f'        pin ("{out}") {{', '            direction : "output";']
+        if funcs.get(out):
+            L.append(f'            function : "{funcs[out]}";')
+        L += [f"            max_capacitance : {num(c['max_capacitance'])};",
+              f"            max_transition : {num(i1[-1])};",
+              '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";',
+              '            power_down_function : "(!VPWR + VGND)";']
+        power = []
+        for a in c["arcs"]:
+            if a["pin"] != out or a["kind"] == "constraint":
+                continue
+            t = a["tables"]
+            L += ["            timing () {", f'                related_pin : "{a["related"]}";']
+            if a["kind"] == "combinational":
+                L += [f'                timing_sense : "{a["sense"]}";',
+                      '                timing_type : "combinational";']
+                if a.get("when"):
+                    L += [f'                when : "{a["when"]}";',
+                          f'                sdf_cond : "{a["when"]}";']
+            else:
+                L.append(f'                timing_type : "{a["kind"]}";')
+            for qn in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                if qn in t:
+                    L += _table(qn, f"kf_delay_{shape}", i1, i2, t[qn], ind)
+            L.append("            }")
+            if "rise_power" in t:
+                power.append(a)
+        for a in power:
+            L += ["            internal_power () {",
+                  f'                related_pin : "{a["related"]}";']
+            for qn in ("rise_power", "fall_power"):
+                L += _table(qn, f"kf_power_{shape}", i1, i2, a["tables"][qn], ind)
             L.append("            }")
         L.append("        }")
     L.append("    }")

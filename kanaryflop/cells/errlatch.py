@@ -1,0 +1,91 @@
+"""Sticky error latch with clear: once E is seen high, ERR stays high until CLR_B goes low.
+
+Circuit: the state is held by an OAI21 and an inverter in a loop,
+  qb = ~((E | q) & CLR_B),   q = ~qb,   ERR = ~qb (its own output inverter, so the load on ERR
+  never disturbs the loop).
+CLR_B low forces qb high (clear dominates); with CLR_B high, E high pulls qb low and the loop
+keeps it there after E falls. Static CMOS: no race, no clock.
+
+Sizing, all from reports/characterise.json (kanaryflop.sizing): wn = the narrowest logic nfet,
+wp = r wn (r the balanced P:N ratio). The OAI's pull-down is a two-high stack whose switching
+input (E) sits next to the output: its nfets are wn times the measured delay factor k_n(2, 1);
+its pull-up for E is the two-high pfet chain with E next to the rail: r wn k_p(2, 2), drawn as
+two parallel chains of half that width so each pfet fits a split pfet row. The CLR_B pfet
+(a single device) is as wide as the chain's fingers. ERR rises through one pfet and falls
+through one nfet of the output inverter, whose sizes are r wn / wn.
+"""
+from __future__ import annotations
+
+from kanaryflop import sizing
+from kanaryflop.layout.compose import Part, Stage, inverter, realise_first
+from kanaryflop.layout.stick import OutputPin, Plan
+from kanaryflop.schematic.topology import Device, Topology
+from kanaryflop.tech import sky130 as tech
+from kanaryflop.tech import template as T
+
+FUNCTION = "sticky_error_latch"
+DRIVES = {"X1": 1}
+
+
+def _snap(w: float) -> int:
+    return int(round(w / 10.0)) * 10
+
+
+def cell_name(drive: str) -> str:
+    return f"{tech.LIBRARY}__errlatch_{DRIVES[drive]}"
+
+
+def sizes(r: float, pfet: str = "pfet_01v8", nfet: str = "nfet_01v8") -> dict[str, int]:
+    wn = tech.MIN_DRAWN_NFET_W
+    kn = sizing.stack_delay_factors(nfet)["by_position"]["2"][0]     # E next to the output
+    kp = sizing.stack_delay_factors(pfet)["by_position"]["2"][1]     # E next to the rail
+    z = {"n": wn, "p": _snap(r * wn), "n_oai": _snap(kn * wn),
+         "p_oai": _snap(r * kp * wn / 2)}
+    if z["p_oai"] > T.PB_MAX_W or z["p"] > T.PB_MAX_W or z["n_oai"] > T.NB_MAX_W:
+        raise ValueError(f"errlatch: sizes {z} do not fit the split rows "
+                         f"(pfet <= {T.PB_MAX_W}, nfet <= {T.NB_MAX_W})")
+    return z
+
+
+def topology(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topology:
+    z = sizes(r, pfet, nfet)
+    t = Topology(cell_name(drive), ["CLR_B", "E"], ["ERR"], sequential=FUNCTION)
+    # OAI21: qb = ~((E | q) & CLR_B)
+    t.add(Device("MNE", nfet, "x", "E", "qb", "VNB", z["n_oai"]))
+    t.add(Device("MNQ", nfet, "qb", "q", "x", "VNB", z["n_oai"]))
+    t.add(Device("MNC", nfet, "VGND", "CLR_B", "x", "VNB", z["n_oai"]))
+    t.add(Device("MPC", pfet, "qb", "CLR_B", "VPWR", "VPB", z["p_oai"]))
+    for f, y in ((0, "y0"), (1, "y1")):
+        t.add(Device(f"MPE{f}", pfet, "VPWR", "E", y, "VPB", z["p_oai"]))
+        t.add(Device(f"MPQ{f}", pfet, y, "q", "qb", "VPB", z["p_oai"]))
+    for name, out in (("INVQ", "q"), ("INVERR", "ERR")):
+        t.add(Device(f"MP{name}", pfet, out, "qb", "VPWR", "VPB", z["p"]))
+        t.add(Device(f"MN{name}", nfet, out, "qb", "VGND", "VNB", z["n"]))
+    return t
+
+
+def stages(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> list[Stage]:
+    """The OAI21 (CLR_B, E, q columns shared by its nfets and pfets; the second pfet chain
+    beside them) and the two inverters."""
+    z = sizes(r, pfet, nfet)
+
+    def oai(row):
+        pr, nr = ("PB", "NB") if row == "B" else ("PT", "NT")
+        return [Part(pr, 0, "qb CLR_B VPWR E .y0 q qb q .y1 E VPWR", z["p_oai"]),
+                Part(nr, 0, "VGND CLR_B x E qb q x", z["n_oai"])]
+
+    return [Stage("OAI", oai),
+            Stage("Q", lambda row: inverter("qb", "q", z["n"], z["p"], row)),
+            Stage("ERR", lambda row: inverter("qb", "ERR", z["n"], z["p"], row))]
+
+
+def plan(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Plan:
+    def make(c, where, wide):
+        islands, n_sd = c.result()
+        row, e = where["ERR"]
+        outputs = [OutputPin("ERR", e + 1, row)]
+        n_sd = max(n_sd, e + 3)
+        return Plan(cell_name(drive), n_sd, islands, {}, ["CLR_B", "E"], outputs, pfet, nfet,
+                    wide=wide)
+
+    return realise_first(stages(drive, r, pfet, nfet), make)[0]

@@ -1,0 +1,314 @@
+"""Sequential cells: a small description per family, the arcs derived from it, and the table
+probes (clock-to-output delay, error-flag arcs, internal power, pin capacitance, leakage).
+
+A family is described by its pins' roles (:class:`Family`): the clock, the data input, the
+flip-flop output, the error output and, if it has one, a shadow latch that stays transparent
+while the clock is high (the detection window). The arcs follow from the roles:
+
+* ``rising_edge`` CLK -> Q (cell_rise/fall, transitions, internal energy), tables over CLK slew x
+  Q load, the combinational grid;
+* with an error output fed by a shadow latch: ``rising_edge`` CLK -> ERR, falling only (the
+  rising edge clears a flagged error: Q takes the new data and the shadow agrees), and D -> ERR
+  ``combinational`` non-unate (while CLK is high the shadow is transparent, a late D change sets
+  ERR, a change back clears it) over D slew x ERR load;
+* constraints of D against CLK (:mod:`.constraint`): setup_rising/hold_rising for the flip-flop,
+  setup_falling/hold_falling for the shadow (the detection window), min_pulse_width of CLK.
+
+Families still without a generator (razor_ff_reset with recovery/removal, double_sampling_ff,
+transition_detector_ff, canary_ff, sticky_error_latch) are described here so their arcs come from
+the same code; their probes refuse until they are written (:func:`family`).
+
+One main instance per (CLK slew, load) point runs this sequence (ramp start times; the reset
+edges are fast, the measured edges have the point's slew, D has the same slew as CLK):
+
+    0.2 ns  CLK rises with D = 0            (reset: Q = 0, shadow = 0)
+    3.0 ns  CLK falls
+    4.0 ns  D rises                         (met setup by >= 2.75 ns)
+    R1      CLK rises                       Q rises                  CLK->Q rise
+    R1+6    D falls (CLK high)              shadow 0, Q 1: ERR rises D->ERR rise
+    F1      CLK falls                       ERR held
+    R2      CLK rises (D = 0)               Q falls, ERR clears      CLK->Q fall, CLK->ERR fall
+    R2+6    D rises (CLK high)              ERR rises                D->ERR rise
+    R2+12   D falls (CLK high)              ERR falls                D->ERR fall
+    F2      CLK falls
+
+Each output must be within 2 % of its rail at the end of every measured window. Energies: the
+instance's VPWR energy over the window, less C_load * VDD^2 for an output charged in it.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from .arcs import Arc
+from .deck import RAMP_PER_SLEW, SLEW_HI, SLEW_LO, Deck
+
+SETTLE = 0.02
+FAST = 0.05           # ns: the slew of the preparation edges
+NS = 1e-9
+R0, F0, D0 = 0.2, 3.0, 4.0
+R1 = 8.0
+W = 6.0               # ns: a measured window (edge to the next event)
+D1 = R1 + W
+F1 = D1 + W
+R2 = F1 + W
+D2 = R2 + W
+D3 = D2 + W
+F2 = D3 + W
+T_END = F2 + 1.0      # ns
+LEAK_FROM = 20.0      # ns: static instances settled; leakage averaged from here to T_END
+
+
+@dataclass(frozen=True)
+class Family:
+    name: str
+    clock: str
+    data: str
+    q: str
+    err: str = ""
+    shadow: bool = False          # a shadow latch transparent while the clock is high
+    reset: str = ""               # active-low asynchronous reset (recovery/removal)
+    extra_clock: str = ""         # a delayed second clock (double sampling)
+    ready: bool = False           # probes written for it
+
+
+FAMILIES = {
+    "razor_ff": Family("razor_ff", "CLK", "D", "Q", "ERR", shadow=True, ready=True),
+    "razor_ff_reset": Family("razor_ff_reset", "CLK", "D", "Q", "ERR", shadow=True,
+                             reset="RESET_B"),
+    "double_sampling_ff": Family("double_sampling_ff", "CLK", "D", "Q", "ERR",
+                                 extra_clock="CLKD"),
+    "transition_detector_ff": Family("transition_detector_ff", "CLK", "D", "Q", "ERR"),
+    "canary_ff": Family("canary_ff", "CLK", "D", "Q", "ERR"),
+}
+ALIASES = {"razor": "razor_ff"}
+
+
+def family(topo) -> Family:
+    name = ALIASES.get(topo.sequential, topo.sequential)
+    if name not in FAMILIES:
+        raise NotImplementedError(f"{topo.cell}: no sequential description for {name!r}")
+    fam = FAMILIES[name]
+    if not fam.ready:
+        raise NotImplementedError(f"{topo.cell}: {name} probes are not written yet")
+    missing = [p for p in (fam.clock, fam.data, fam.reset, fam.extra_clock) if p
+               and p not in topo.inputs] + [p for p in (fam.q, fam.err) if p
+                                            and p not in topo.outputs]
+    if missing:
+        raise ValueError(f"{topo.cell}: pins {missing} of family {name} are not cell pins")
+    return fam
+
+
+def arcs(topo) -> list[Arc]:
+    """Delay arcs (kinds ``rising_edge`` and ``combinational``) of a sequential cell; the
+    constraint arcs are :func:`constraint.searches`."""
+    fam = family(topo)
+    out = [Arc("rising_edge", fam.q, fam.clock)]
+    if fam.err and fam.shadow:
+        out += [Arc("rising_edge", fam.err, fam.clock), Arc("combinational", fam.err, fam.data)]
+    return out
+
+
+def _ramp(slew_ns: float) -> float:
+    return slew_ns * RAMP_PER_SLEW
+
+
+@dataclass
+class MainPoint:
+    inst: str
+    slew: float
+    load: float
+    vdd: float
+
+
+# (measurement tag, output, edge, ramp start of the related edge in ns, related edge's slew is
+# the point's, window end)
+def _events():
+    return [
+        ("q_rise", "q", "rise", R1, D1),
+        ("e_set1", "err", "rise", D1, F1),
+        ("q_fall", "q", "fall", R2, D2),
+        ("e_clr", "err", "fall", R2, D2),
+        ("e_set2", "err", "rise", D2, D3),
+        ("e_rst", "err", "fall", D3, F2),
+    ]
+
+
+def plan_main(deck: Deck, cell: str, fam: Family, inputs: list[str], slew_ns: float,
+              load_pf: float) -> MainPoint:
+    s = slew_ns * NS
+    f = FAST * NS
+    clk = [(0, 0, 0), (R0 * NS, 1, f), (F0 * NS, 0, f), (R1 * NS, 1, s), (F1 * NS, 0, s),
+           (R2 * NS, 1, s), (F2 * NS, 0, s)]
+    d = [(0, 0, 0), (D0 * NS, 1, s), (D1 * NS, 0, s), (D2 * NS, 1, s), (D3 * NS, 0, s)]
+    drive = {p: 0 for p in inputs}
+    drive[fam.clock], drive[fam.data] = clk, d
+    loads = {fam.q: load_pf, **({fam.err: load_pf} if fam.err else {})}
+    inst = deck.instance(cell, drive, loads)
+    pt = MainPoint(inst.name, slew_ns, load_pf, deck.vdd)
+    v = deck.vdd
+    nodes = {"q": inst.nodes[fam.q], "err": inst.nodes.get(fam.err, "")}
+    for tag, o, edge, t0, t1 in _events():
+        if o == "err" and not fam.err:
+            continue
+        out = nodes[o]
+        lo_hi = (SLEW_LO, SLEW_HI) if edge == "rise" else (SLEW_HI, SLEW_LO)
+        for sfx, frac in (("50", 0.5), ("a", lo_hi[0]), ("b", lo_hi[1])):
+            deck.measure(f"{inst.name}_{tag}{sfx}",
+                         f"when v({out})={frac * v:.6g} {edge}=1 td={t0 * NS:.6g}", [f"v({out})"])
+        deck.measure(f"{inst.name}_{tag}v", f"find v({out}) at={t1 * NS - 1e-12:.6g}")
+        deck.measure(f"{inst.name}_{tag}e", f"integ i({inst.vdd}) from={t0 * NS:.6g} "
+                     f"to={t1 * NS:.6g}", [f"i({inst.vdd})"])
+    return pt
+
+
+def collect_main(pt: MainPoint, fam: Family, got: dict[str, float]) -> dict[str, dict]:
+    """{"q": {cell_rise, rise_transition, cell_fall, fall_transition, rise_power, fall_power},
+    "err_clk": {cell_fall, fall_transition}, "err_d": {cell_rise, ..., rise_power, fall_power}}
+    in ns and pJ."""
+    ramp = _ramp(pt.slew)
+    m = {}
+    for tag, o, edge, t0, _ in _events():
+        if o == "err" and not fam.err:
+            continue
+        k = f"{pt.inst}_{tag}"
+        settled = got[f"{k}v"] / pt.vdd
+        if abs(settled - (1.0 if edge == "rise" else 0.0)) > SETTLE:
+            raise ValueError(f"{pt.inst}: {tag}: output not settled by the window's end "
+                             f"({settled:.3f} VDD; slew {pt.slew} ns, load {pt.load} pF)")
+        energy = -got[f"{k}e"] * pt.vdd * 1e12
+        m[tag] = {"delay": got[f"{k}50"] * 1e9 - (t0 + 0.5 * ramp),
+                  "transition": (got[f"{k}b"] - got[f"{k}a"]) * 1e9,
+                  "power": energy - (pt.load * pt.vdd ** 2 if edge == "rise" else 0.0)}
+    out = {"q": {"cell_rise": m["q_rise"]["delay"], "rise_transition": m["q_rise"]["transition"],
+                 "cell_fall": m["q_fall"]["delay"], "fall_transition": m["q_fall"]["transition"],
+                 "rise_power": m["q_rise"]["power"], "fall_power": m["q_fall"]["power"]}}
+    if fam.err:
+        out["err_clk"] = {"cell_fall": m["e_clr"]["delay"],
+                          "fall_transition": m["e_clr"]["transition"]}
+        rises = (m["e_set1"], m["e_set2"])
+        out["err_d"] = {"cell_rise": max(r["delay"] for r in rises),
+                        "rise_transition": max(r["transition"] for r in rises),
+                        "cell_fall": m["e_rst"]["delay"],
+                        "fall_transition": m["e_rst"]["transition"],
+                        "rise_power": max(r["power"] for r in rises),
+                        "fall_power": m["e_rst"]["power"]}
+    return out
+
+
+DELAY_Q = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+@dataclass
+class SeqPlan:
+    fam: Family
+    points: list[list[MainPoint]]     # [slew][load]
+
+
+def plan_tables(deck: Deck, cell: str, topo, slews, loads) -> SeqPlan:
+    fam = family(topo)
+    return SeqPlan(fam, [[plan_main(deck, cell, fam, topo.inputs, s, ld) for ld in loads]
+                         for s in slews])
+
+
+def collect_tables(plan: SeqPlan, got: dict[str, float]) -> list[dict]:
+    fam = plan.fam
+    res = [[collect_main(p, fam, got) for p in row] for row in plan.points]
+
+    def table(group, q):
+        return [[res[i][j][group][q] for j in range(len(res[0]))] for i in range(len(res))]
+
+    arcs = [{"kind": "rising_edge", "pin": fam.q, "related": fam.clock, "sense": "non_unate",
+             "tables": {q: table("q", q) for q in (*DELAY_Q, "rise_power", "fall_power")}}]
+    if fam.err:
+        arcs.append({"kind": "rising_edge", "pin": fam.err, "related": fam.clock,
+                     "sense": "non_unate", "edges": ["fall"],
+                     "tables": {q: table("err_clk", q) for q in ("cell_fall", "fall_transition")}})
+        arcs.append({"kind": "combinational", "pin": fam.err, "related": fam.data,
+                     "sense": "non_unate", "when": fam.clock,
+                     "tables": {q: table("err_d", q)
+                                for q in (*DELAY_Q, "rise_power", "fall_power")}})
+    return arcs
+
+
+# --- pins: capacitance and internal energy ---------------------------------------------------
+
+CAP_SLEW = 0.05   # ns
+
+
+def plan_pins(deck: Deck, cell: str, topo, slews, load: float) -> dict:
+    """CLK: with D = 0 static (Q stays 0), the clock's own energy per edge over the CLK slews
+    (1-D tables) and its capacitance at CAP_SLEW; D: with CLK = 0 (master transparent, outputs
+    unchanged), its capacitance and energy per edge at CAP_SLEW."""
+    fam = family(topo)
+    f = FAST * NS
+    plans = {}
+    outs = {o: load for o in topo.outputs}
+
+    def probe(pin, slew_ns, static):
+        s = slew_ns * NS
+        drive = {p: 0 for p in topo.inputs}
+        drive.update(static)
+        if pin == fam.clock:
+            # reset edge first (Q = 0 from a defined state), then the measured edges
+            drive[pin] = [(0, 0, 0), (R0 * NS, 1, f), (F0 * NS, 0, f), (R1 * NS, 1, s),
+                          (D1 * NS, 0, s)]
+        else:
+            drive[pin] = [(0, 0, 0), (R1 * NS, 1, s), (D1 * NS, 0, s)]
+        inst = deck.instance(cell, drive, outs)
+        for edge, t0, t1 in (("rise", R1, D1), ("fall", D1, F1)):
+            for tag, src in (("q", inst.sources[pin]), ("e", inst.vdd)):
+                deck.measure(f"{inst.name}_{tag}{edge}",
+                             f"integ i({src}) from={t0 * NS:.6g} to={t1 * NS:.6g}", [f"i({src})"])
+        return inst.name
+
+    plans[fam.clock] = {"cap": probe(fam.clock, CAP_SLEW, {fam.data: 0}),
+                        "power": [probe(fam.clock, s, {fam.data: 0}) for s in slews],
+                        "slews": list(slews)}
+    plans[fam.data] = {"cap": probe(fam.data, CAP_SLEW, {fam.clock: 0})}
+    return plans
+
+
+def collect_pins(plans: dict, got: dict[str, float], vdd: float) -> dict:
+    out = {}
+    for pin, e in plans.items():
+        k = e["cap"]
+        rise = -got[f"{k}_qrise"] / vdd * 1e12
+        fall = got[f"{k}_qfall"] / vdd * 1e12
+        r = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
+        if "power" in e:
+            r["power_index"] = e["slews"]
+            r["rise_power"] = [-got[f"{n}_erise"] * vdd * 1e12 for n in e["power"]]
+            r["fall_power"] = [-got[f"{n}_efall"] * vdd * 1e12 for n in e["power"]]
+        else:
+            r["rise_power"] = -got[f"{k}_erise"] * vdd * 1e12
+            r["fall_power"] = -got[f"{k}_efall"] * vdd * 1e12
+        out[pin] = r
+    return out
+
+
+# --- leakage per state ---------------------------------------------------------------------------
+
+def plan_leakage(deck: Deck, cell: str, topo) -> list[tuple[dict[str, int], str]]:
+    """One instance per (CLK, D, Q): a fast clock edge with D = Q stores Q (and the shadow);
+    then D takes its state's value (with CLK still high, the shadow follows it). Static from
+    about 6 ns; the supply current averaged from LEAK_FROM to the end is the leakage."""
+    fam = family(topo)
+    f = FAST * NS
+    out = []
+    for clk in (0, 1):
+        for d in (0, 1):
+            for q in (0, 1):
+                drive = {p: 0 for p in topo.inputs}
+                ck = [(0, 0, 0), (R0 * NS, 1, f)] + ([(F0 * NS, 0, f)] if not clk else [])
+                drive[fam.clock] = ck
+                drive[fam.data] = [(0, q, 0)] + ([(5.0 * NS, d, f)] if d != q else [(5.0 * NS, q, f)])
+                inst = deck.instance(cell, drive, {})
+                name = f"{inst.name}_leak"
+                deck.measure(f"{name}_avg", f"avg i({inst.vdd}) from={LEAK_FROM * NS:.6g} "
+                             f"to={T_END * NS:.6g}", [f"i({inst.vdd})"])
+                out.append(({fam.clock: clk, fam.data: d, fam.q: q}, name))
+    return out
+
+
+def collect_leakage(plans, got: dict[str, float], vdd: float) -> list[dict]:
+    return [{"state": state, "power": -got[name + "_avg"] * vdd * 1e9} for state, name in plans]

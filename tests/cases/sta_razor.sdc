@@ -1,0 +1,5 @@
+create_clock -name clk -period 4.0 [get_ports clk]
+set_input_delay 0.2 -clock clk [get_ports d_in]
+set_output_delay 0.2 -clock clk [get_ports {q_out err_out}]
+set_input_transition 0.05 [get_ports {d_in clk}]
+set_load 0.005 [get_ports {q_out err_out}]
