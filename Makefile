@@ -8,7 +8,7 @@ BIN   := $(VENV)/bin
 JOBS  ?= $(shell env -u OMP_NUM_THREADS nproc)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv tools characterise cells views signoff measure test clean
+.PHONY: all venv tools characterise cells views signoff measure test pytest clean
 
 all: tools characterise cells views signoff measure
 
@@ -37,7 +37,9 @@ signoff: cells
 measure: cells
 	$(BIN)/kanaryflop measure
 
-test: tools cells
+test: tools cells pytest
+
+pytest: venv
 	$(BIN)/pytest -q -n $(JOBS) tests
 
 clean:

@@ -38,3 +38,18 @@ XMPX1 X Y VPWR VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
 XMNX1b X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNX1t X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends kanaryflop__or4_2
+
+.subckt kanaryflop__errlatch_1 CLR_B E VGND VNB VPB VPWR ERR
+XMNE x E qb VNB sky130_fd_pr__nfet_01v8 w=0.57 l=0.15
+XMNQ qb q x VNB sky130_fd_pr__nfet_01v8 w=0.57 l=0.15
+XMNC VGND CLR_B x VNB sky130_fd_pr__nfet_01v8 w=0.57 l=0.15
+XMPC qb CLR_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPE0 VPWR E y0 VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPQ0 y0 q qb VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPE1 VPWR E y1 VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPQ1 y1 q qb VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPINVQ q qb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNINVQ q qb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPINVERR ERR qb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNINVERR ERR qb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends kanaryflop__errlatch_1

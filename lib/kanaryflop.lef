@@ -232,4 +232,101 @@ MACRO kanaryflop__or4_2
       POLYGON 2.975 4.090 2.975 4.320 3.005 4.320 3.005 4.460 2.975 4.460 2.975 4.690 3.005 4.690 3.005 4.830 2.975 4.830 2.975 5.060 5.185 5.060 5.185 4.830 5.155 4.830 5.155 4.690 5.185 4.690 5.185 4.460 5.155 4.460 5.155 4.320 5.185 4.320 5.185 4.090 4.895 4.090 4.895 4.320 4.925 4.320 4.925 4.460 4.895 4.460 4.895 4.690 4.925 4.690 4.925 4.830 3.235 4.830 3.235 4.690 3.265 4.690 3.265 4.460 3.235 4.460 3.235 4.320 3.265 4.320 3.265 4.090 ;
   END
 END kanaryflop__or4_2
+
+MACRO kanaryflop__errlatch_1
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN kanaryflop__errlatch_1 ;
+  SIZE 4.140 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE kanaryflop_dh ;
+  PIN CLR_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 1.000 0.935 1.330 ;
+    END
+  END CLR_B
+  PIN E
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.225 1.000 1.695 1.330 ;
+    END
+  END E
+  PIN ERR
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.185 4.110 2.615 4.440 ;
+    END
+  END ERR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 4.140 0.240 ;
+        RECT 0.000 5.200 4.140 5.680 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 4.140 2.960 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.145 2.635 0.315 2.805 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      POLYGON 0.000 -0.085 0.000 0.085 0.395 0.085 0.395 0.705 0.565 0.705 0.565 0.085 4.140 0.085 4.140 -0.085 ;
+      RECT 0.995 0.375 1.165 0.715 ;
+      RECT 1.715 0.375 1.885 0.715 ;
+      RECT 2.435 0.375 2.605 0.715 ;
+      RECT 2.185 1.000 2.375 1.330 ;
+      RECT 2.665 1.000 2.855 1.330 ;
+      RECT 3.145 1.000 3.335 1.330 ;
+      RECT 0.395 1.520 0.565 2.220 ;
+      RECT 2.435 1.550 2.605 2.220 ;
+      RECT 3.395 1.550 3.565 2.805 ;
+      RECT 0.995 1.550 1.165 3.885 ;
+      RECT 0.745 4.110 0.935 4.440 ;
+      RECT 1.225 4.110 1.415 4.440 ;
+      RECT 0.395 3.215 0.565 5.140 ;
+      RECT 1.715 3.215 1.885 5.140 ;
+      POLYGON 0.995 4.810 0.995 5.355 0.000 5.355 0.000 5.525 4.140 5.525 4.140 5.355 1.165 5.355 1.165 4.810 ;
+    LAYER met1 ;
+      POLYGON 0.695 0.380 0.695 0.610 0.680 0.610 0.680 0.995 1.000 0.995 1.000 0.610 1.225 0.610 1.225 0.380 ;
+      POLYGON 2.375 0.380 2.375 0.610 3.560 0.610 3.560 0.995 3.880 0.995 3.880 0.610 3.865 0.610 3.865 0.380 ;
+      RECT 1.160 1.105 1.480 1.365 ;
+      POLYGON 2.600 1.105 2.600 1.120 2.135 1.120 2.135 1.350 2.600 1.350 2.600 1.365 2.920 1.365 2.920 1.105 ;
+      POLYGON 1.655 0.380 1.655 0.610 1.685 0.610 1.685 0.750 1.655 0.750 1.655 0.980 1.685 0.980 1.685 1.120 1.655 1.120 1.655 1.350 1.685 1.350 1.685 1.490 1.655 1.490 1.655 1.720 1.685 1.720 1.685 1.860 0.640 1.860 0.640 1.475 0.320 1.475 0.320 1.860 0.335 1.860 0.335 2.090 2.665 2.090 2.665 1.860 1.915 1.860 1.915 1.720 1.945 1.720 1.945 1.490 1.915 1.490 1.915 1.350 1.945 1.350 1.945 1.120 1.915 1.120 1.915 0.980 1.945 0.980 1.945 0.750 1.915 0.750 1.915 0.610 1.945 0.610 1.945 0.380 ;
+      POLYGON 3.095 1.120 3.095 1.350 3.125 1.350 3.125 1.490 3.095 1.490 3.095 1.720 3.020 1.720 3.020 1.845 2.840 1.845 2.840 2.105 3.160 2.105 3.160 2.090 3.385 2.090 3.385 1.860 3.355 1.860 3.355 1.720 3.385 1.720 3.385 1.490 3.355 1.490 3.355 1.350 3.385 1.350 3.385 1.120 ;
+      POLYGON 0.320 3.335 0.320 3.720 0.335 3.720 0.335 3.950 0.725 3.950 0.725 4.090 0.695 4.090 0.695 4.320 1.465 4.320 1.465 4.090 0.955 4.090 0.955 3.950 0.985 3.950 0.985 3.720 0.640 3.720 0.640 3.335 ;
+      RECT 1.655 4.090 2.425 4.320 ;
+      POLYGON 3.320 3.335 3.320 3.350 2.615 3.350 2.615 3.580 2.645 3.580 2.645 3.720 2.615 3.720 2.615 3.950 2.645 3.950 2.645 4.090 2.615 4.090 2.615 4.320 2.645 4.320 2.645 4.460 0.335 4.460 0.335 4.690 2.905 4.690 2.905 4.460 2.875 4.460 2.875 4.320 2.905 4.320 2.905 4.090 2.875 4.090 2.875 3.950 2.905 3.950 2.905 3.720 2.875 3.720 2.875 3.580 3.320 3.580 3.320 3.595 3.640 3.595 3.640 3.335 ;
+  END
+END kanaryflop__errlatch_1
 END LIBRARY

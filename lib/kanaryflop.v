@@ -35,3 +35,24 @@ module kanaryflop__or4_2 (X, A, B, C, D);
         (D +=> X) = (0.2251, 0.2158);
     endspecify
 endmodule
+
+// sticky_error_latch (reference: kanaryflop.schematic.behaviour)
+module kanaryflop__errlatch_1 (ERR, CLR_B, E);
+    output ERR;
+    input CLR_B;
+    input E;
+
+    reg e;
+    always @(E or CLR_B)
+        if (!CLR_B) e <= 1'b0; else if (E) e <= 1'b1;
+    assign ERR = e;
+
+    specify
+        (posedge E => (ERR +: E)) = (0.22);
+        (negedge CLR_B => (ERR +: CLR_B)) = (0.2092);
+        $width(negedge CLR_B, 0.8374);
+        $recovery(posedge CLR_B, negedge E, 0.4375);
+        // removal_falling (posedge CLR_B, negedge E): -0.3047 ns, negative: no $removal limit (the interval is inside its pair's check)
+        $width(posedge E, 0.8374);
+    endspecify
+endmodule

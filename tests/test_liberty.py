@@ -14,7 +14,8 @@ from pathlib import Path
 import pytest
 
 from kanaryflop import library
-from kanaryflop.libchar import arcs, grid, interp, run, sta
+from kanaryflop.libchar import arcs, grid, interp, run, setclear, sta
+from kanaryflop.schematic import behaviour
 from kanaryflop.views import liberty, writer
 
 CORNERS = run.LIBERTY_CORNERS
@@ -89,6 +90,16 @@ def test_report_checks_through_our_cells(corner, tmp_path):
     assert all(math.isfinite(s) for s in r["slacks"])
 
 
+DELAY_QS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# a static set/clear latch's one-edge arcs (libchar.setclear): the quantities each carries
+SET_CLEAR_QS = {"preset": ("cell_rise", "rise_transition"),
+                "clear": ("cell_fall", "fall_transition")}
+
+
+def _delay_arcs(c):
+    return [a for a in c["arcs"] if a["kind"] != "constraint"]
+
+
 def test_tables_are_physical(characterised):
     for corner, res in characterised.items():
         for cell, c in res["cells"].items():
@@ -96,10 +107,21 @@ def test_tables_are_physical(characterised):
             assert c["index_2"] == grid.loads(drive)
             assert c["index_2"][-1] == pytest.approx(drive * grid.loads(1)[-1], rel=1e-3)
             topo = library.topology(cell)
-            assert len(c["arcs"]) == len(arcs.arcs(topo)) == len(topo.inputs)
-            for a in c["arcs"]:
+            if topo.sequential:
+                # the sticky error latch: preset E -> ERR and clear CLR_B -> ERR, both pins'
+                # pulse widths and CLR_B's recovery/removal against E
+                assert setclear.handles(topo)
+                assert sorted(a["kind"] for a in _delay_arcs(c)) == ["clear", "preset"]
+                assert sorted(a["timing_type"] for a in c["arcs"] if a["kind"] == "constraint") \
+                    == ["min_pulse_width", "min_pulse_width", "recovery_falling",
+                        "removal_falling"]
+            else:
+                assert len(c["arcs"]) == len(arcs.arcs(topo)) == len(topo.inputs)
+            for a in _delay_arcs(c):
                 t = a["tables"]
-                for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                qs = SET_CLEAR_QS[a["kind"]] if topo.sequential else DELAY_QS
+                assert set(qs) <= set(t)
+                for q in qs:
                     for row in t[q]:
                         assert all(v > 0 for v in row), (corner, cell, q)
                         # more load, more delay and slower edges
@@ -107,25 +129,55 @@ def test_tables_are_physical(characterised):
             for p in c["pins"].values():
                 assert 0.0005 < p["capacitance"] < 0.05   # pF
             assert all(x["power"] > 0 for x in c["leakage"])
-            assert len(c["leakage"]) == 2 ** len(topo.inputs)
+            if topo.sequential:
+                # every reachable (CLR_B, E, ERR), the stored ERR = 1 with E = 0 among them
+                assert sorted(tuple(x["state"].values()) for x in c["leakage"]) == [
+                    (0, 0, 0), (0, 1, 0), (1, 0, 0), (1, 0, 1), (1, 1, 1)]
+            else:
+                assert len(c["leakage"]) == 2 ** len(topo.inputs)
 
 
 def test_corners_order_as_the_process(characterised):
-    """ss slower than tt slower than ff, at every table point of every arc."""
+    """ss slower than tt slower than ff, at every table point of every delay arc."""
     cells = characterised["tt"]["cells"]
     for cell in cells:
-        for k in range(len(cells[cell]["arcs"])):
-            t = {c: characterised[c]["cells"][cell]["arcs"][k]["tables"]["cell_rise"]
+        for k, a in enumerate(_delay_arcs(cells[cell])):
+            q = "cell_rise" if "cell_rise" in a["tables"] else "cell_fall"
+            t = {c: _delay_arcs(characterised[c]["cells"][cell])[k]["tables"][q]
                  for c in CORNERS}
             for i, row in enumerate(t["tt"]):
                 for j, v in enumerate(row):
                     assert t["ff"][i][j] < v < t["ss"][i][j]
 
 
+def _latch_next(lc, vec, prev):
+    """The state a Liberty latch group without enable holds after ``vec``: clear, preset (both:
+    clear_preset_var1), else ``prev``."""
+    (g,) = lc.find("latch")
+    clear = liberty.evaluate_liberty(g.attrs["clear"].strip('"'), vec)
+    preset = liberty.evaluate_liberty(g.attrs["preset"].strip('"'), vec)
+    if clear and preset:
+        return {"L": 0, "H": 1}[g.attrs["clear_preset_var1"].strip('"')]
+    return 0 if clear else 1 if preset else prev
+
+
 def test_functions_written_from_the_topology():
     lib = liberty.parse(committed("tt"))
     for lc in lib.find("cell"):
         topo = library.topology(lc.args[0])
+        if topo.sequential:
+            # the latch group against the family's reference model: from each stored state,
+            # each input vector
+            (err,) = lc.find("pin", "ERR")
+            assert err.attrs["function"].strip('"') == lc.find("latch")[0].args[0]
+            for prev in (0, 1):
+                prep = ([(0.0, {"CLR_B": 1, "E": 1}), (1e-9, {"E": 0})] if prev
+                        else [(0.0, {"CLR_B": 0, "E": 0}), (1e-9, {"CLR_B": 1})])
+                for vec in arcs.input_states(topo):
+                    (ref,) = behaviour.simulate(topo.sequential, [*prep, (2e-9, dict(vec))],
+                                                [3e-9])
+                    assert _latch_next(lc, vec, prev) == ref["ERR"], (prev, vec)
+            continue
         for out in topo.outputs:
             (pin,) = lc.find("pin", out)
             func = pin.attrs["function"].strip('"')

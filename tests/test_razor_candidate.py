@@ -1,6 +1,6 @@
 """The Razor-style flip-flop generator (a candidate family, library.CANDIDATES) builds X1 from
 source, routes, and passes every sign-off check but one: Magic's full DRC of the abutment
-array finds only latch-up tap distance (LU.2/LU.3), because at 18.4 um two copies side by side
+array finds only latch-up tap distance (LU.2/LU.3), because at 16.1 um two copies side by side
 put diffusion more than 15 um from the nearest tap. That is the one thing keeping it out of
 the library (README, Status); this test pins both facts, so a generator change that breaks
 LVS, the extracted simulation or any other rule fails here."""

@@ -137,4 +137,8 @@ def plan(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Plan:
         return Plan(cell_name(drive), n_sd, islands, {}, ["CLK", "D"], outputs, pfet, nfet,
                     wide=wide)
 
-    return realise_first(stages(drive, r), make)[0]
+    # The flip-flop's 46 devices leave the met1/met2 router little room at the compact
+    # arrangements (README, Status): every through starts widened, and the search walks the
+    # arrangements in order with two net orders each.
+    return realise_first(stages(drive, r), make, limit=24, widen_rounds=0, tries=60, seeds=2,
+                         all_wide=True)[0]

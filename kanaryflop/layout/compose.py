@@ -173,25 +173,27 @@ def arrangements(stages: list[Stage], limit: int = 8):
 
 
 def realise_first(stages: list[Stage], make_plan, limit: int = 8, widen_rounds: int = 8,
-                  tries: int = 40, seeds: int = 3):
+                  tries: int = 40, seeds: int = 3, all_wide: bool = False):
     """The first arrangement (shortest first) whose plan realises, with its shapes.
 
     ``make_plan(composer, where, wide)`` turns an arrangement into a Plan. When routing fails,
     the through nearest the congestion is widened (stick.WIDE_GAP: a met1 node between the
     through and each pad beside it) and the plan is routed again, up to ``widen_rounds``
-    times; then the next arrangement is tried. Raises the last error if none realises."""
+    times; then the next arrangement is tried (``all_wide``: every through widened from the
+    start). Raises the last error if none realises."""
     from kanaryflop.layout import stick
     from kanaryflop.layout.router import RoutingError
     last = None
     for c, where in arrangements(stages, limit):
-        wide: set[int] = set()
+        wide: set[int] = set(make_plan(c, where, frozenset()).geometry.thr) if all_wide else set()
         for _ in range(widen_rounds + 1):
             plan = make_plan(c, where, frozenset(wide))
             congested: list[int] = []
             try:
                 for seed in range(seeds):       # other net orders before widening
+                    plan.route_tries, plan.route_seed = tries, seed
                     try:
-                        return plan, stick.realise(plan, tries=tries, seed=seed)
+                        return plan, stick.realise(plan)
                     except RoutingError as e:
                         last = e
                         congested += e.congested

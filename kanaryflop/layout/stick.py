@@ -138,6 +138,8 @@ class Plan:
     pin_column: dict[str, int] = field(default_factory=dict)   # input -> column of its pin
     bridges: list[Bridge] = field(default_factory=list)
     wide: frozenset = frozenset()   # through columns widened for routing (Columns.gap)
+    route_tries: int = 120          # router passes, and the net order (seed) that routed it
+    route_seed: int = 0
 
     @property
     def geometry(self) -> "Columns":
@@ -262,7 +264,7 @@ def devices(plan: Plan) -> list[tuple[str, str, str, str, str, int]]:
     return out
 
 
-def realise(plan: Plan, tries: int = 120, seed: int = 0) -> Shapes:
+def realise(plan: Plan, tries: int | None = None, seed: int | None = None) -> Shapes:
     s = Shapes()
     geo = plan.geometry
     W = geo.width
@@ -421,7 +423,8 @@ def realise(plan: Plan, tries: int = 120, seed: int = 0) -> Shapes:
     # routing of every signal net with more than one terminal, on met1 and met2
     to_route = {n: t for n, t in terminals.items() if len(t) > 1}
     trees = router.route(to_route, kmax=geo.kmax(W), passes=_passes(geo, band_pads),
-                         tries=tries, seed=seed, xs=geo.lattice)
+                         tries=plan.route_tries if tries is None else tries,
+                         seed=plan.route_seed if seed is None else seed, xs=geo.lattice)
     for net, tree in trees.items():
         _draw_route(s, geo, li_strips, tree, {router.m1(k, r) for t in terminals[net] for k, r in t})
     return s
@@ -478,9 +481,10 @@ def _draw_route(s: Shapes, geo: Columns, li_strips, tree, cand) -> None:
                         x0, x1 = a.x0, a.x1
                     y0, y1 = min(a.y1, b.y1), max(a.y0, b.y0)
                     if x1 > x0 and y1 > y0 and y1 - y0 < R["m1.space"]:
-                        if x1 - x0 < R["m1.width"]:      # at least a minimum-width bridge
-                            c = (x0 + x1) // 10 * 5
-                            x0, x1 = c - R["m1.width"] // 2, c + R["m1.width"] // 2
+                        if x1 - x0 < R["m1.width"]:      # at least a minimum-width bridge,
+                            c = (x0 + x1) // 10 * 5         # kept within the via pad's width
+                            x0 = max(a.x0, min(c - R["m1.width"] // 2, a.x1 - R["m1.width"]))
+                            x1 = x0 + R["m1.width"]
                         s.add("met1", Rect(x0, y0, x1, y1))
     # two vias of the net on neighbouring rows closer than the pads' diagonal spacing: join
     # their pads on both metals (the router keeps other nets' vias and nodes away from both)

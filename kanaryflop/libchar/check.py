@@ -2,7 +2,9 @@
 
 1. OpenSTA reads every lib/*.lib alone with no warning or error;
 2. report_checks on tests/cases/sta_or4.v (kit tt Liberty for the kit cells, ours for ours) at
-   each corner reports paths through our cells with no warning;
+   each corner reports paths through our cells with no warning; likewise
+   tests/cases/sta_errlatch.v through the sticky error latch's preset/clear arcs when the
+   library has the cell;
 3. the off-grid interpolation check (:mod:`.interp`) of every corner's Liberty, corners in
    parallel (one ngspice session each);
 4. the Verilog models against the tt Liberty's functions on every input vector.
@@ -25,6 +27,8 @@ from .run import LIBERTY_CORNERS, WORK
 LIB = library.ROOT / "lib"
 REPORT = library.ROOT / "reports" / "liberty_check.json"
 STA_CASE = sta.CASES / "sta_or4"
+# further cases: (netlist, the cell it needs, the pins the path must go through)
+STA_CASES_EXTRA = [(sta.CASES / "sta_errlatch", "kanaryflop__errlatch_1", "u_err/ERR")]
 
 
 def run_checks(lib_dir: Path = LIB, corners=LIBERTY_CORNERS, jobs: int = 3,
@@ -37,6 +41,13 @@ def run_checks(lib_dir: Path = LIB, corners=LIBERTY_CORNERS, jobs: int = 3,
                               STA_CASE.name, work / f"report_{c}")
         r.pop("report")
         out["report_checks"][c] = r
+        for case, cell, through in STA_CASES_EXTRA:
+            if cell not in {x.name for x in library.cells()}:
+                continue
+            r = sta.report_checks([p], case.with_suffix(".v"), case.with_suffix(".sdc"),
+                                  case.name, work / f"report_{case.name}_{c}", through=through)
+            r.pop("report")
+            out["report_checks"][f"{c}:{case.name}"] = r
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         for c, r in zip(corners, ex.map(lambda c: interp.check(libs[c].read_text(), c, seed),
                                         corners)):

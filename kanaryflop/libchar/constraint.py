@@ -258,6 +258,14 @@ class Session:
         return {m.group(1).lower(): float(m.group(2))
                 for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", out, re.M)}
 
+    def load(self, deck: Deck, name: str) -> None:
+        """Make ``deck`` the session's circuit (``source``; the same process, so one session
+        can run several decks one after the other)."""
+        text = deck.text().replace(".option ", ".option noinit ", 1)
+        (self.work / name).write_text(text)
+        self.p.stdin.write(f"source {name}\n")
+        self._until_marker()
+
     def close(self) -> None:
         try:
             self.p.stdin.write("quit\n")
@@ -278,38 +286,46 @@ def search(deck: Deck, searches: list[Search], work: Path,
     t0 = time.time()
     ses = Session(deck, work)
     try:
-        got = ses.run([s.alter(s.hi) for s in searches])
-        runs = 1
-        bad = []
-        for s in searches:
-            ok, delay = s.passed(got, s.hi)
-            s.history.append((s.hi, ok))
-            if not ok:
-                bad.append(f"{s.inst} {s.kind} clk {s.clk_slew} d {s.d_slew} new {s.new}")
-            s.ref = delay
-        if bad:
-            raise RuntimeError(f"constraint searches fail at their passing end: {bad[:5]}")
-        while any(s.hi - s.lo > resolution for s in searches):
-            taus = {s.inst: (s.lo + s.hi) / 2 for s in searches}
-            got = ses.run([s.alter(taus[s.inst]) for s in searches])
-            runs += 1
-            for s in searches:
-                tau = taus[s.inst]
-                if s.hi - s.lo <= resolution:
-                    continue
-                ok, _ = s.passed(got, tau)
-                s.history.append((tau, ok))
-                if ok:
-                    s.hi = tau
-                else:
-                    s.lo = tau
+        runs, _ = bisect_in(ses, searches, resolution)
     finally:
         ses.close()
+    return runs, time.time() - t0
+
+
+def bisect_in(ses: Session, searches: list[Search],
+              resolution: float = RESOLUTION) -> tuple[int, dict[str, float]]:
+    """Bisect every search in an open session. Returns (runs, the first run's measurements:
+    every search at its passing end, and whatever else the deck measures)."""
+    got = first = ses.run([s.alter(s.hi) for s in searches])
+    runs = 1
+    bad = []
+    for s in searches:
+        ok, delay = s.passed(got, s.hi)
+        s.history.append((s.hi, ok))
+        if not ok:
+            bad.append(f"{s.inst} {s.kind} clk {s.clk_slew} d {s.d_slew} new {s.new}")
+        s.ref = delay
+    if bad:
+        raise RuntimeError(f"constraint searches fail at their passing end: {bad[:5]}")
+    while any(s.hi - s.lo > resolution for s in searches):
+        taus = {s.inst: (s.lo + s.hi) / 2 for s in searches}
+        got = ses.run([s.alter(taus[s.inst]) for s in searches])
+        runs += 1
+        for s in searches:
+            tau = taus[s.inst]
+            if s.hi - s.lo <= resolution:
+                continue
+            ok, _ = s.passed(got, tau)
+            s.history.append((tau, ok))
+            if ok:
+                s.hi = tau
+            else:
+                s.lo = tau
     for s in searches:
         if not s.kind.startswith("mpw") and not any(not ok for _, ok in s.history):
             raise RuntimeError(f"{s.cell} {s.kind} ({s.inst}): passes over the whole range "
                                f"down to {s.lo} ns: widen the search")
-    return runs, time.time() - t0
+    return runs, first
 
 
 def collect(searches: list[Search], cell: str, fam, axis=None) -> list[dict]:

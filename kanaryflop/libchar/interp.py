@@ -6,7 +6,10 @@ relative terms) away from every index value on both axes. The point is simulated
 instance in the same way the tables were (:func:`combinational.plan_point`; one ngspice session
 for all cells of the corner), and the table's bilinear interpolation at the point -- read from
 the Liberty *file*, so a damaged file is caught -- must be within ``TOL`` of the simulation for
-cell_rise, cell_fall, rise_transition and fall_transition.
+cell_rise, cell_fall, rise_transition and fall_transition. A static set/clear latch (the sticky
+error latch) has one-edge arcs: its preset arc (E -> ERR) is checked on cell_rise and
+rise_transition, its clear arc (CLR_B -> ERR) on cell_fall and fall_transition, re-simulated with
+the tables' own stimulus (:func:`setclear.plan_point`).
 
 Simulated values are cached in build/libchar/interp_cache.json keyed by everything they depend
 on (netlist, code, corner, arc, point), so that repeated checks of copies of a file do not
@@ -22,7 +25,7 @@ from pathlib import Path
 from kanaryflop import library
 
 from . import arcs as arcs_mod
-from . import combinational, grid, sequential
+from . import combinational, grid, sequential, setclear
 from .deck import Deck
 from .run import WORK, code_hash, extracted, locked, pending_input
 
@@ -41,16 +44,23 @@ def pick(lib_cell, cell: str, seed: int = SEED) -> dict:
     """The arc (output pin, related pin) and point to check for one cell of a parsed Liberty."""
     rng = random.Random(f"{seed}:{cell}")
     # delay arcs with all four tables: combinational arcs, and a flip-flop's clock-to-Q
-    # (rising_edge); a sequential cell is checked on its clock-to-Q arc
-    timings = [(p.args[0], t) for p in lib_cell.find("pin") for t in p.find("timing")
-               if all(t.find(q) for q in QUANTITIES)]
+    # (rising_edge); a sequential cell is checked on its clock-to-Q arc. A static set/clear
+    # latch (a latch group without enable) has one-edge arcs only: preset (cell_rise and
+    # rise_transition) and clear (cell_fall and fall_transition); it is checked on one of them.
+    if _set_clear(lib_cell):
+        timings = [(p.args[0], t) for p in lib_cell.find("pin") for t in p.find("timing")
+                   if t.attrs.get("timing_type", "").strip('"') in ("preset", "clear")
+                   and _quantities(t)]
+    else:
+        timings = [(p.args[0], t) for p in lib_cell.find("pin") for t in p.find("timing")
+                   if all(t.find(q) for q in QUANTITIES)]
     if lib_cell.find("ff"):
         timings = [(o, t) for o, t in timings
                    if t.attrs.get("timing_type", "").strip('"') == "rising_edge"]
     if not timings:
         raise ValueError(f"{cell}: no timing arcs in the Liberty")
     out, t = rng.choice(timings)
-    i1, i2, _ = t.find("cell_rise")[0].table()
+    i1, i2, _ = t.find(_quantities(t)[0])[0].table()
     while True:
         s = grid.sig4(grid.log_uniform(rng, i1[0], i1[-1]))
         c = grid.sig4(grid.log_uniform(rng, i2[0], i2[-1]))
@@ -61,13 +71,32 @@ def pick(lib_cell, cell: str, seed: int = SEED) -> dict:
             "slew": s, "load": c}
 
 
+def _set_clear(lib_cell) -> bool:
+    return any("enable" not in g.attrs and "preset" in g.attrs for g in lib_cell.find("latch"))
+
+
+def _quantities(t) -> list[str]:
+    """The delay quantities a timing group has: all four, or one edge's delay and transition
+    (cell_rise with rise_transition, or cell_fall with fall_transition); [] otherwise."""
+    if all(t.find(q) for q in QUANTITIES):
+        return list(QUANTITIES)
+    for pair in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        if all(t.find(q) for q in pair) and not any(t.find(q) for q in QUANTITIES
+                                                      if q not in pair):
+            return list(pair)
+    return []
+
+
 def interpolate(lib_cell, p: dict) -> dict[str, float]:
     (pin,) = lib_cell.find("pin", p["pin"])
     (t,) = [t for t in pin.find("timing") if t.attrs["related_pin"].strip('"') == p["related"]
             and t.attrs.get("timing_type", '"combinational"').strip('"')
             == p.get("timing_type", "combinational")]
     out = {}
-    for q in QUANTITIES:
+    qs = _quantities(t)
+    if not qs:
+        raise ValueError(f"{p['cell']}: {p['related']}->{p['pin']} has no complete delay tables")
+    for q in qs:
         i1, i2, vals = t.find(q)[0].table()
         out[q] = grid.bilinear(i1, i2, vals, p["slew"], p["load"])
     return out
@@ -107,12 +136,23 @@ def _simulate(corner: str, picks: list[dict], work: Path,
             topo = (inputs[p["cell"]]["topology"] if p["cell"] in inputs
                     else library.topology(p["cell"]))
             deck.add_cell(p["cell"], nets[p["cell"]], topo.inputs, topo.outputs)
+            if setclear.handles(topo):
+                # the tables' own stimulus (setclear.plan_point): preset and clear in turn
+                r = setclear.roles(topo)
+                arc = {(r["q"], r["set"]): "set", (r["q"], r["clear"]): "clr"}.get(
+                    (p["pin"], p["related"]))
+                if arc is None:
+                    raise ValueError(f"{p['cell']}: no {p['related']}->{p['pin']} arc")
+                deck.t_end = max(deck.t_end, setclear.T_END * setclear.NS)
+                pt = setclear.plan_point(deck, p["cell"], topo, p["slew"], p["load"])
+                planned.append((i, ("setclear", arc, pt)))
+                continue
             if topo.sequential:
                 # the same stimulus as the tables' (sequential.plan_main): CLK->Q
                 fam = sequential.family(topo)
                 if (p["pin"], p["related"]) != (fam.q, fam.clock):
                     raise ValueError(f"{p['cell']}: only the clock-to-Q arc is re-simulated")
-                deck.t_end = sequential.T_END * sequential.NS
+                deck.t_end = max(deck.t_end, sequential.T_END * sequential.NS)
                 pt = sequential.plan_main(deck, p["cell"], fam, topo.inputs, p["slew"],
                                           p["load"])
                 planned.append((i, ("seq", fam, pt)))
@@ -124,6 +164,12 @@ def _simulate(corner: str, picks: list[dict], work: Path,
             planned.append((i, pts))
         got, _ = deck.run(work / f"interp_{corner}")
         for i, pts in planned:
+            if pts[0] == "setclear":
+                m = setclear.collect_point(pts[2], got)[pts[1]]
+                edge = "rise" if pts[1] == "set" else "fall"
+                cache[keys[i]] = {f"cell_{edge}": m["delay"], f"{edge}_transition":
+                                  m["transition"]}
+                continue
             if pts[0] == "seq":
                 q = sequential.collect_main(pts[2], pts[1], got)["q"]
                 cache[keys[i]] = {k: q[k] for k in QUANTITIES}
@@ -150,7 +196,7 @@ def check(lib_text: str, corner: str, seed: int = SEED, tol: float = TOL,
     points, ok = [], True
     for p, sim in zip(picks, sims):
         table = interpolate(cells[p["cell"]], p)
-        err = {q: abs(table[q] - sim[q]) / abs(sim[q]) for q in QUANTITIES}
+        err = {q: abs(table[q] - sim[q]) / abs(sim[q]) for q in table}
         good = all(e <= tol for e in err.values())
         ok &= good
         points.append({**p, "table": table, "simulated": sim, "error": err, "ok": good})

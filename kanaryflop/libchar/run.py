@@ -35,7 +35,7 @@ from kanaryflop import library
 from kanaryflop.tech import sky130 as tech
 
 from . import arcs as arcs_mod
-from . import capacitance, combinational, constraint, grid, leakage, sequential
+from . import capacitance, combinational, constraint, grid, leakage, sequential, setclear
 from .deck import Deck
 
 WORK = library.BUILD / "libchar"
@@ -187,8 +187,43 @@ def collect_cell(plan: dict, got: dict, deck: Deck) -> dict:
 def run_corner(corner: str, cells: dict[str, dict], work: Path, axes: dict | None = None) -> dict:
     """One deck, one ngspice session for every table point of every cell at this corner; for
     sequential cells a second deck of constraint searches, bisected in one interactive
-    session (:mod:`.constraint`)."""
+    session (:mod:`.constraint`). Static set/clear latches (:mod:`.setclear`) run in their own
+    single session (tables, pins, leakage and constraints together), so that adding one leaves
+    the other cells' deck, and so their numbers, exactly as they were."""
     axes = axes or {}
+    latches = {c: i for c, i in cells.items() if setclear.handles(i["topology"])}
+    rest = {c: i for c, i in cells.items() if c not in latches}
+    if rest:
+        out = _run_deck(corner, rest, work, axes)
+    else:
+        out = {"corner": corner, "vdd": tech.CORNER_VDD[corner],
+               "temp": tech.CORNER_TEMPS[corner], "instances": 0, "measurements": 0,
+               "ngspice_seconds": 0.0, "cells": {}}
+    if latches:
+        slews = axes.get("slews") or grid.slews()
+
+        def loads_of(cell):
+            d = grid.drive_of(cell)
+            return ([grid.sig4(x * d) for x in axes["loads_x1"]] if axes.get("loads_x1")
+                    else grid.loads(d))
+
+        got, fig = setclear.run_corner(corner, latches, slews, loads_of,
+                                       work / f"{corner}_setclear",
+                                       axes.get("constraint_slews"))
+        for cell, c in got.items():
+            c["footprint"] = footprint(cell)
+        out["cells"].update(got)
+        out["instances"] += fig["instances"]
+        out["measurements"] += fig["measurements"]
+        out["ngspice_seconds"] = round(out["ngspice_seconds"] + fig["ngspice_seconds"], 2)
+        out["setclear_sessions"] = 1
+        out["constraint_searches"] = out.get("constraint_searches", 0) + fig["constraint_searches"]
+        out["setclear_runs"] = fig["constraint_runs"]
+    out["cells"] = {c: out["cells"][c] for c in cells}
+    return out
+
+
+def _run_deck(corner: str, cells: dict[str, dict], work: Path, axes: dict) -> dict:
     deck = Deck(corner, title=f"{tech.LIBRARY} Liberty characterisation")
     seq = [c for c, i in cells.items() if i["topology"].sequential]
     if seq:
@@ -354,7 +389,8 @@ def run(args) -> int:
           f"{sum(r['measurements'] for r in res.values())} measurements")
     for c, r in res.items():
         extra = (f" (of which {r['constraint_searches']} constraint searches bisected in "
-                 f"{r['constraint_runs']} runs of one interactive session)"
+                 f"{r.get('constraint_runs', r.get('setclear_runs'))} runs of one interactive "
+                 f"session)"
                  if r.get("constraint_searches") else "")
         print(f"  {c}: {r['instances']} instances{extra}, ngspice {r['ngspice_seconds']:.1f} s")
     print(f"  wall {wall:.1f} s; ngspice time per cell per corner "

@@ -212,3 +212,21 @@ def add_shape(gds: Path, cell: str, out: Path, layer: str, box_nm: tuple[int, in
     top.shapes(_layer(ly, layer)).insert(db.Box(*box_nm))
     ly.write(str(out))
     return {"fault": "shape added", "layer": layer, "box_nm": list(box_nm)}
+
+
+def swap_pin_labels(gds: Path, cell: str, out: Path, a: str, b: str) -> dict:
+    """Exchange the li1 labels of input pins ``a`` and ``b`` (the two inputs swapped)."""
+    ly, top = _flat(gds, cell)
+    lab = _layer(ly, "li1_label")
+    found = {}
+    for t in top.shapes(lab).each():
+        if t.is_text() and t.text.string in (a, b):
+            found[t.text.string] = t
+    if set(found) != {a, b}:
+        raise ValueError(f"{cell}: labels {a} and {b} not both found (have {sorted(found)})")
+    ta, tb = found[a].text, found[b].text
+    na, nb = ta.dup(), tb.dup()
+    na.string, nb.string = b, a
+    found[a].text, found[b].text = na, nb
+    ly.write(str(out))
+    return {"fault": "inputs swapped", "pins": [a, b]}

@@ -1,6 +1,6 @@
 """Sign-off harness: every check on every built cell, one JSON report per cell and a summary.
 
-``kanaryflop signoff -j N [cells...]`` (default: every cell in build/cells). Each check reads the
+``kanaryflop signoff -j N [cells...]`` (default: every library cell built in build/cells). Each check reads the
 cell's GDS (and its reference schematic, for LVS), never the generator's data. Reports go to
 reports/signoff/<cell>.json and reports/signoff/summary.md; scratch files to build/signoff/<cell>/.
 """
@@ -169,9 +169,11 @@ def add_arguments(parser) -> None:
 
 
 def run(args) -> int:
-    cells = args.cells or sorted(p.name for p in Path(args.cells_dir).iterdir()
-                                 if (p / f"{p.name}.gds").exists()) \
-        if Path(args.cells_dir).is_dir() else args.cells
+    if not args.cells:       # the library's cells (candidates only when named)
+        import kanaryflop.library as library
+        args.cells = [c.name for c in library.cells()
+                      if (Path(args.cells_dir) / c.name / f"{c.name}.gds").exists()]
+    cells = args.cells
     if not cells:
         print(f"kanaryflop signoff: no cells in {args.cells_dir}", file=sys.stderr)
         return 1

@@ -187,7 +187,10 @@ def render(res: dict) -> str:
          '    voltage_map ("VNB", 0);',
          *_templates(shapes), *_seq_templates(res)]
     for cell, c in res["cells"].items():
-        L += _seq_cell(cell, c) if c.get("sequential") else _cell(cell, c)
+        if c.get("sequential") in SET_CLEAR:
+            L += _set_clear_cell(cell, c)
+        else:
+            L += _seq_cell(cell, c) if c.get("sequential") else _cell(cell, c)
     L.append("}")
     return "\n".join(L) + "\n"
 
@@ -385,6 +388,94 @@ def _seq_cell(cell: str, c: dict) -> list[str]:
                   f'                related_pin : "{a["related"]}";']
             for qn in ("rise_power", "fall_power"):
                 L += _table(qn, f"kf_power_{shape}", i1, i2, a["tables"][qn], ind)
+            L.append("            }")
+        L.append("        }")
+    L.append("    }")
+    return L
+
+
+# --- static set/clear latches ----------------------------------------------------------------------
+
+# A static latch with no clock (the sticky error latch): a latch group with only preset and
+# clear -- no enable, no data -- and the output's function its state. clear_preset_var1/2 give
+# the state while both are active: clear dominates (IQ = L; IQN = H).
+SET_CLEAR = {"sticky_error_latch": {"state": ("IQ", "IQN"), "both": ("L", "H")}}
+
+
+def _set_clear_cell(cell: str, c: dict) -> list[str]:
+    """Arcs: ``preset`` (set pin -> output, rising) and ``clear`` (clear pin -> output,
+    falling), both positive_unate (the output follows the set pin's rise and the active-low
+    clear's fall); min_pulse_width of the set pin high and of the clear pin low; recovery and
+    removal of the clear's release against the set pin's falling edge."""
+    st = SET_CLEAR[c["sequential"]]
+    i1, i2 = c["index_1"], c["index_2"]
+    shape = f"{len(i1)}x{len(i2)}"
+    leak = c["leakage"]
+    ind = " " * 16
+    L = ["", f'    cell ("{cell}") {{',
+         f"        area : {num(c['area'])};",
+         f'        cell_footprint : "{c["footprint"]}";',
+         f"        /* characterised on the {c['netlist_kind'].replace('_', ' ')} netlist */",
+         f"        cell_leakage_power : {num(sum(x['power'] for x in leak) / len(leak))};"]
+    for x in leak:
+        cond = "&".join(p if v else f"!{p}" for p, v in x["state"].items())
+        L += ["        leakage_power () {", f"            value : {num(x['power'])};",
+              f'            when : "{cond}";', "        }"]
+    L += _pg_pins()
+    iq, iqn = st["state"]
+    v1, v2 = st["both"]
+    L += [f'        latch ("{iq}", "{iqn}") {{', f'            clear : "!{c["clear"]}";',
+          f'            preset : "{c["set"]}";', f'            clear_preset_var1 : "{v1}";',
+          f'            clear_preset_var2 : "{v2}";', "        }"]
+    cons = [a for a in c["arcs"] if a["kind"] == "constraint"]
+    for pin in c["inputs"]:
+        p = c["pins"][pin]
+        L += [f'        pin ("{pin}") {{', '            direction : "input";',
+              f"            capacitance : {num(p['capacitance'])};",
+              f"            rise_capacitance : {num(p['rise_capacitance'])};",
+              f"            fall_capacitance : {num(p['fall_capacitance'])};",
+              f"            max_transition : {num(i1[-1])};",
+              '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";',
+              "            internal_power () {"]
+        for qn in ("rise_power", "fall_power"):
+            L += [f'{ind}{qn} ("scalar") {{', f'{ind}    values ("{num(p[qn])}");', f"{ind}}}"]
+        L.append("            }")
+        for a in cons:
+            if a["pin"] != pin:
+                continue
+            n = len(a["index_1"])
+            L += ["            timing () {", f'                related_pin : "{a["related"]}";',
+                  f'                timing_type : "{a["timing_type"]}";']
+            for qn, vals in a["tables"].items():
+                if a["timing_type"] == "min_pulse_width":
+                    L += _table1(qn, f"kf_mpw_{n}", a["index_1"], vals, ind)
+                else:
+                    L += _table(qn, f"kf_constraint_{n}x{n}", a["index_1"], a["index_2"], vals,
+                                ind)
+            L.append("            }")
+        L.append("        }")
+    for out in c["outputs"]:
+        L += [f'        pin ("{out}") {{', '            direction : "output";',
+              f'            function : "{iq}";',
+              f"            max_capacitance : {num(c['max_capacitance'])};",
+              f"            max_transition : {num(i1[-1])};",
+              '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";',
+              '            power_down_function : "(!VPWR + VGND)";']
+        arcs = [a for a in c["arcs"] if a["pin"] == out and a["kind"] in ("preset", "clear")]
+        for a in arcs:
+            L += ["            timing () {", f'                related_pin : "{a["related"]}";',
+                  f'                timing_sense : "{a["sense"]}";',
+                  f'                timing_type : "{a["kind"]}";']
+            for qn in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                if qn in a["tables"]:
+                    L += _table(qn, f"kf_delay_{shape}", i1, i2, a["tables"][qn], ind)
+            L.append("            }")
+        for a in arcs:
+            L += ["            internal_power () {",
+                  f'                related_pin : "{a["related"]}";']
+            for qn in ("rise_power", "fall_power"):
+                if qn in a["tables"]:
+                    L += _table(qn, f"kf_power_{shape}", i1, i2, a["tables"][qn], ind)
             L.append("            }")
         L.append("        }")
     L.append("    }")

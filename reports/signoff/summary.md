@@ -4,5 +4,6 @@ Each entry: PASS/FAIL and the check's run time in seconds (one core). Details in
 
 | cell | drc_magic | drc_klayout | lvs | pex_sim | invariants | xor_kit | total s | result |
 |---|---|---|---|---|---|---|---|---|
-| kanaryflop__or4_1 | PASS 1.7 | PASS 5.6 | PASS 0.3 | PASS 27.7 | PASS 0.1 | PASS 0.2 | 35.8 | PASS |
-| kanaryflop__or4_2 | PASS 1.7 | PASS 5.7 | PASS 0.3 | PASS 28.2 | PASS 0.1 | PASS 0.2 | 36.4 | PASS |
+| kanaryflop__errlatch_1 | PASS 3.2 | PASS 9.2 | PASS 0.5 | PASS 55.0 | PASS 0.1 | PASS 0.3 | 68.6 | PASS |
+| kanaryflop__or4_1 | PASS 3.4 | PASS 10.4 | PASS 0.5 | PASS 51.5 | PASS 0.1 | PASS 0.2 | 66.6 | PASS |
+| kanaryflop__or4_2 | PASS 3.1 | PASS 9.0 | PASS 0.7 | PASS 53.4 | PASS 0.2 | PASS 0.4 | 67.1 | PASS |
