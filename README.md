@@ -14,6 +14,9 @@ make          # builds the library: characterisation, every cell and view, sign-
 make test     # rebuilds every cell from source and runs the tests (what .ci/run calls)
 ```
 
+`.ci/run` runs the same steps as stages (venv, tools, cells, tests) and prints each stage's
+wall time; pytest closes with its `N passed` line.
+
 Both create `.venv` (Python 3.11) and install the package with its dependencies (laygo2, numpy,
 pyyaml, matplotlib, gdstk, klayout, pytest). `make tools` checks the system tools and says which
 is missing: magic, netgen, klayout, ngspice, openroad, sta, iverilog, and the SKY130 kit in
@@ -29,27 +32,33 @@ The command line: `.venv/bin/kanaryflop --help` (`validate`, `characterise`,
 | family | cells | state |
 |---|---|---|
 | error_or4 | kanaryflop__or4_1, kanaryflop__or4_2 | generated, signed off (reports/signoff/summary.md), all views in lib/ |
-| razor_ff | kanaryflop__razor_{1,2,4} | topology and stick plan in kanaryflop/cells/razor.py; **does not route yet** (see below); not registered |
-| razor_ff_reset, transition_detector_ff, double_sampling_ff, canary_ff, sticky_error_latch | specs only | no generator yet |
+| sticky_error_latch | kanaryflop__errlatch_1 | generated, signed off, all views in lib/ (Liberty: a latch with preset E and clear !CLR_B) |
+| razor_ff | kanaryflop__razor_{1,2,4} | **candidate** (`library.CANDIDATES`): X1 and X2 build, route, match LVS, simulate extracted (46/46 vectors tt and ss), pass KLayout DRC and Magic DRC between taps; **not in the library** because at 16.1 um two copies side by side break latch-up tap distance (Magic LU.2/LU.3) in the abutment array; X4 does not route. Sequential Liberty code exists (schematic netlist); no view is committed |
+| razor_ff_reset, transition_detector_ff, double_sampling_ff, canary_ff | specs, reference models and Verilog models only | no generator: they are as large as the Razor cell and hit the same width limit |
 
-`kanaryflop build` says which spec families have no generator yet.
+`kanaryflop build` builds the library's cells; `kanaryflop build kanaryflop__razor_1` builds a
+candidate; `tests/test_razor_candidate.py` pins the candidate's state (every check but the
+array's latch-up distance passes).
 
 Measured on the committed build (8-core machine; one core per check):
 
-| | or4_1 | or4_2 |
-|---|---|---|
-| Magic DRC full, tapped / abutment array | 0 / 0 | 0 / 0 |
-| KLayout sky130A_mr.drc (feol, beol, offgrid), tapped / array | 0 / 0 | 0 / 0 |
-| netgen LVS | match uniquely | match uniquely |
-| PEX (C and R+C) tt and ss, 16 vectors each | 32/32, 32/32 full swing | 32/32, 32/32 |
-| area | 27.53 um2 (kit or4_1: 7.51) | 32.53 um2 (kit or4_2: 8.76) |
-| rise/fall mismatch at X, worst pin (tolerance 10 %) | 7.9 % (kit or4_1: 127 %) | 3.5 % (kit or4_2: 136 %) |
-| worst delay A..D to X, 4/8 fF | 161 ps (kit: 499 ps) | 185 ps (kit: 663 ps) |
-| input capacitance | 6.2 fF (kit: 2.3 fF) | 6.3 fF (kit: 2.3 fF) |
-| one cell through the whole harness | 36 s | 36 s |
+| | or4_1 | or4_2 | errlatch_1 |
+|---|---|---|---|
+| Magic DRC full, tapped / abutment array | 0 / 0 | 0 / 0 | 0 / 0 |
+| KLayout sky130A_mr.drc (feol, beol, offgrid), tapped / array | 0 / 0 | 0 / 0 | 0 / 0 |
+| netgen LVS | match uniquely | match uniquely | match uniquely |
+| PEX (C and R+C) tt and ss | 32/32, 32/32 full swing | 32/32, 32/32 | 24/24, 24/24 (sequence from the reference model) |
+| area | 27.53 um2 (kit or4_1: 7.51) | 32.53 um2 (kit or4_2: 8.76) | 22.52 um2 (kit o21ai_1 + 2 inv_1: 12.51) |
+| rise/fall mismatch at X, worst pin (tolerance 10 %) | 7.9 % (kit or4_1: 127 %) | 3.5 % (kit or4_2: 136 %) | not measured yet |
+| delay, tt middle table point | 161 ps worst A..D to X, 4 fF (kit: 499 ps) | 185 ps at 8 fF (kit: 663 ps) | E to ERR 220 ps, CLR_B to ERR 209 ps (8 fF, 0.12 ns slew) |
+| input capacitance | 6.2 fF (kit: 2.3 fF) | 6.3 fF (kit: 2.3 fF) | E 4.1 fF, CLR_B 2.1 fF |
+| one cell through the whole harness (one core) | 67 s | 67 s | 69 s |
 
 The balanced, double-height OR4 is 3.7 times the kit's area and three times its input
 capacitance; in return it is three times faster in its slow (falling) direction and balanced.
+The error latch (OAI21 + two inverters, 10 devices, 4.14 um wide) is 1.8 times the area of the
+same circuit built from kit cells; minimum pulses: E high 99 ps sets it, CLR_B low 104 ps clears
+it (tt, fastest slew); leakage 0.9 to 2.7 nW by state.
 
 ### Balance and the stack factor
 
@@ -72,13 +81,21 @@ not fit the 5.44 um template, so the OR4 spec uses pfet_01v8 (P:N 1.82).
 
 ### What blocks the flip-flops
 
-The layout generator places gates on a uniform 0.48 um column grid with a poly contact pad per
-gate in the band between the nfet and pfet rows. Every nfet-to-pfet connection of a node must then
-hop over the pad band on met2 (met1 cannot pass between two pads 0.48 um apart), and the Razor
-flip-flop's 46 devices leave the met1/met2 router with conflicts it cannot resolve
-(`kanaryflop/cells/razor.py`, `realise(plan("X1", r))` raises RoutingError). The next step is
-li1 routing between staggered contacts (non-uniform gate pitch around output nodes), as the
-kit's flip-flops do.
+The Razor-style flip-flop (46 devices: six clocked inverters, five inverters, an AOI22 XOR) is
+generated from stages (`kanaryflop/cells/razor.py`): every stage output is a li1 *through*
+across its row's gate band, and the composer searches stage orientations and row assignments
+for the shortest arrangement. The shortest arrangements are 14.26 um wide but do not route:
+every gate has a poly pad in the band, so the band rows are walls for met1, and the via
+keep-outs (a 260 nm via pad is too tall for the 370 nm row pitch) make met2 expensive. Widening
+the throughs (two extra 120 nm steps each) gives the router a met1 crossing beside each; the
+first arrangement that routes has them all widened: 16.1 um. A double-height cell must stay
+under about 15.3 um, or two copies side by side leave diffusion more than 15 um from a tap
+(Magic LU.2/LU.3 in the abutment array), and the kit's tap pitch of 14 um could not place it.
+What was measured on the way (all in this session): 14.26 um (no widening) fails in every one
+of 24 arrangements; with up to three throughs widened (<= 15.18 um) none of 16 arrangements
+routes; split-gate inverters and per-row clock buffers made the cell no narrower. Next step: li1
+local routing inside the diffusion rows (the kit's flip-flops route most of their nets in li1),
+which frees the met1 rows that the pads block now.
 
 ## Cell specs
 
@@ -127,7 +144,24 @@ compared with the kit's cells, so it uses the models that agree with the kit.
 - `kanaryflop/cells/<family>.py`: one generator per family, parameterised by drive, with the
   family's schematic (topology) written separately from its stick plan, so LVS compares two
   independent descriptions.
+- `kanaryflop/layout/compose.py`: stages (a clocked inverter, an inverter, an AOI) placed left to
+  right in the two rows; rails merge where two stages meet on the same supply; the search tries
+  every orientation and row assignment and, when routing fails, widens the through nearest the
+  congestion and tries other net orders. The winning net order is kept in the plan
+  (`route_seed`), so the build reproduces the searched layout exactly.
+- Throughs (`stick.geo_throughs`): where a row's nfet and pfet strips carry the same net at one
+  S/D column, a li1 strip joins them across the gate band; the gate pads beside it move 120 nm
+  away (li1 spacing), so x is no longer a uniform grid and the router works on a lattice of the
+  actual S/D and gate positions (`stick.Columns`).
+- The router records where a path changes layer (vias are never inferred from a met1 and a met2
+  node of one net meeting), keeps other nets out of a via's reach measured in nm on the lattice,
+  fills same-net notches next to via pads, and never puts a via on the outermost rows (its pad
+  would come within 140 nm of a VGND rail). The OR4s' GDS are identical before and after.
 - GDS is written with gdstk; `.mag` is read back from the GDS by Magic.
+
+All families use pfet_01v8 (P:N 1.82): a balanced pfet_01v8_hvt (P:N 4.46) does not fit the
+split pfet rows of the double-height template (990 nm). The characteriser still measures the
+kit's pair (pfet_01v8_hvt/nfet_01v8) beside the specs' own, for comparison.
 
 laygo2 is a declared dependency, but its grid objects are not used: the template's grids are
 plain integer nanometre grids in `tech/template.py` (placement columns, routing rows, met1/met2
@@ -185,7 +219,23 @@ within 10 % of the interpolated table (worst 2.0 %), Verilog against the Liberty
 vector. Files are reproducible digit for digit on one machine; another CPU or libm may flip a 4th
 digit.
 
-Detection window (for the error-detecting flip-flops, not written yet): D keeps the main
+The sticky error latch is written as a Liberty `latch` group with only `preset : "E"` and
+`clear : "!CLR_B"` (clear dominates), `ERR : IQ`, arcs of timing_type `preset` and `clear`,
+`min_pulse_width` on E (high) and CLR_B (low), and recovery/removal of CLR_B against E
+*falling* (E is a level: E rising near the release sets ERR either way; the race that matters
+is E falling while CLR_B releases). It has its own ngspice session per corner (~130 s), so the
+OR4 decks and their numbers stay as they were. OpenSTA reads it with no warning but only times
+preset/clear arcs with `set sta_preset_clear_arcs_enabled 1` (tests/cases/sta_errlatch.sdc):
+a design using the latch needs that line.
+
+Sequential characterisation (kanaryflop/libchar/sequential.py, constraint.py): CLK->Q and
+CLK->ERR tables, setup/hold against both clock edges by bisection (10 % CLK->Q push-out), many
+searches per ngspice session; written as an `ff` group plus a `latch` group (the shadow latch),
+Q = IQ, ERR = IQ ^ IS, which OpenSTA accepts without warning. It runs on the Razor candidate's
+schematic netlist in tests; a full production grid (3x3 constraint tables) was measured at
+~12-15 min per corner on one core, too slow for CI until the constraint decks are profiled.
+
+Detection window (for the error-detecting flip-flops, not in lib/ yet): D keeps the main
 flip-flop's `setup_rising`/`hold_rising` against CLK; the window is a second pair against the
 falling edge: `setup_falling` = the latest arrival the shadow latch still catches (the window's
 end), `hold_falling` = the short-path constraint (earlier new data would flag a false error);
