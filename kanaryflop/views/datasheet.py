@@ -3,8 +3,11 @@ layout drawn from its GDS, area, the measured delays and rise/fall mismatch next
 tolerance, input capacitance, and the nearest kit cell measured by the same bench.
 
 Figures come only from files the build wrote: the cell's GDS, reports/measure/<cell>.json (the
-R+C extracted bench) and the kit cell's measure report. A figure that was not measured is printed
-as "not measured", never filled in.
+R+C extracted bench), the kit cell's measure report and the committed Liberty files
+(lib/kanaryflop__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib): per timing arc the delay and
+transition at each table's middle point at the three corners, minimum pulse widths,
+recovery/removal, pin capacitance and the leakage range. A figure that was not measured is printed
+as "not measured" (or "balance not measured"), never filled in.
 """
 from __future__ import annotations
 
@@ -21,18 +24,151 @@ from matplotlib.patches import Polygon  # noqa: E402
 
 from kanaryflop import library  # noqa: E402
 from kanaryflop.tech import sky130 as tech  # noqa: E402
+from kanaryflop.views import liberty  # noqa: E402
 
 OUT = library.BUILD / "datasheets"
 MEASURE = library.ROOT / "reports" / "measure"
 # drawing order and colours of the layers shown in the picture
 DRAW = [("nwell", "#d8e8d0"), ("diff", "#6ab04c"), ("poly", "#d63031"), ("li1", "#0984e3"),
         ("met1", "#a29bfe"), ("met2", "#fdcb6e")]
+LIB_DIR = library.ROOT / "lib"
+CORNERS = ("tt", "ss", "ff")
+LIB_FILES = {"tt": "kanaryflop__tt_025C_1v80.lib", "ss": "kanaryflop__ss_100C_1v60.lib",
+             "ff": "kanaryflop__ff_n40C_1v95.lib"}
 NEAREST_KIT = {"error_or4": {1: "sky130_fd_sc_hd__or4_1", 2: "sky130_fd_sc_hd__or4_2"}}
 
 
 def _measure(name: str) -> dict | None:
     p = MEASURE / f"{name}.json"
     return json.loads(p.read_text()) if p.exists() else None
+
+
+_LIB_CACHE: dict[Path, liberty.Group] = {}
+
+
+def _lib_cell(corner: str, cell: str, lib_dir: Path = LIB_DIR) -> liberty.Group | None:
+    path = lib_dir / LIB_FILES[corner]
+    if not path.exists():
+        return None
+    if path not in _LIB_CACHE:
+        _LIB_CACHE[path] = liberty.parse(path.read_text())
+    found = _LIB_CACHE[path].find("cell", cell)
+    return found[0] if found else None
+
+
+def _floats(s: str) -> list[float]:
+    return [float(x) for x in s.replace("\\", "").split(",") if x.strip()]
+
+
+def middle(g: liberty.Group) -> tuple[float, float | None, float | None]:
+    """(value, index_1, index_2) at the table's middle point (index len // 2 on each axis)."""
+    if "index_2" in g.complex:
+        i1, i2, vals = g.table()
+        a, b = len(i1) // 2, len(i2) // 2
+        return vals[a][b], i1[a], i2[b]
+    vals = [v for r in g.complex["values"][0] for v in _floats(r)]
+    i1 = _floats(g.complex["index_1"][0][0]) if "index_1" in g.complex else []
+    if i1:
+        return vals[len(i1) // 2], i1[len(i1) // 2], None
+    return vals[0], None, None
+
+
+def fmt_ps(ns: float | None) -> str:
+    """A Liberty time (ns) as the datasheet prints it."""
+    return "-" if ns is None else f"{1000 * ns:.1f}"
+
+
+def _arcs(c: liberty.Group) -> list[tuple[str, str, str, liberty.Group]]:
+    """(out pin, related pin, timing_type, timing group) for every timing group of the cell."""
+    out = []
+    for pin in c.find("pin"):
+        for t in pin.find("timing"):
+            out.append((pin.args[0], t.attrs.get("related_pin", "?"),
+                        t.attrs.get("timing_type", "combinational"), t))
+    return out
+
+
+DELAY_KINDS = (("rise", "cell_rise", "rise_transition"), ("fall", "cell_fall", "fall_transition"))
+CONSTRAINT_TYPES = ("min_pulse_width", "recovery_rising", "recovery_falling", "removal_rising",
+                    "removal_falling", "setup_rising", "setup_falling", "hold_rising",
+                    "hold_falling")
+
+
+def liberty_tables(cell: str, lib_dir: Path = LIB_DIR) -> dict:
+    """Everything the datasheet prints from the Liberty files, as strings (ps, fF, nW).
+
+    delay: rows [arc, edge, delay tt, ss, ff, transition tt, ss, ff]
+    constraint: rows [pin, related, type, edge, tt, ss, ff, tt at the first (fastest) index]
+    cap: rows [pin, tt, ss, ff]; leakage: rows [corner, min, max, cell_leakage_power]
+    conditions: the tt middle point's input slew and load, per arc
+    """
+    libs = {k: _lib_cell(k, cell, lib_dir) for k in CORNERS}
+    present = [k for k in CORNERS if libs[k] is not None]
+    res = {"delay": [], "constraint": [], "cap": [], "leakage": [], "conditions": [],
+           "constraint_at": {}, "corners": present}
+    if not present:
+        return res
+    ref = libs[present[0]]
+
+    def same(corner, pin, rel, ttype, idx):
+        c = libs[corner]
+        if c is None:
+            return None
+        arcs = [a for a in _arcs(c) if a[:3] == (pin, rel, ttype)]
+        return arcs[idx][3] if idx < len(arcs) else None
+
+    seen: dict[tuple, int] = {}
+    for pin, rel, ttype, t in _arcs(ref):
+        key = (pin, rel, ttype)
+        idx = seen.get(key, 0)
+        seen[key] = idx + 1
+        per = {k: same(k, pin, rel, ttype, idx) for k in CORNERS}
+        if ttype in CONSTRAINT_TYPES:
+            for edge, kind in (("rise", "rise_constraint"), ("fall", "fall_constraint")):
+                if not t.find(kind):
+                    continue
+                vals = []
+                for k in CORNERS:
+                    g = per[k].find(kind) if per[k] is not None else []
+                    vals.append(fmt_ps(middle(g[0])[0]) if g else "-")
+                g0 = t.find(kind)[0]
+                first = _floats(g0.complex["values"][0][0])[0]
+                _, a, b = middle(g0)
+                fast = _floats(g0.complex["index_1"][0][0])[0]
+                at = (f"{fmt_ps(a)}" + (f"/{fmt_ps(b)}" if b is not None else "")
+                      + f" ps (fastest {fmt_ps(fast)} ps)")
+                res["constraint_at"].setdefault(at, set()).add(
+                    "pulse width" if ttype == "min_pulse_width" else ttype.split("_")[0])
+                res["constraint"].append([pin, rel, ttype, edge, *vals, fmt_ps(first)])
+            continue
+        for edge, dk, tk in DELAY_KINDS:
+            if not t.find(dk):
+                continue
+            row = [f"{rel} -> {pin} ({ttype})", edge]
+            for kind in (dk, tk):
+                for k in CORNERS:
+                    g = per[k].find(kind) if per[k] is not None else []
+                    row.append(fmt_ps(middle(g[0])[0]) if g else "-")
+            res["delay"].append(row)
+            _, slew, load = middle(t.find(dk)[0])
+            cond = f"{rel} -> {pin}: slew {fmt_ps(slew)} ps, load {1000 * load:.2f} fF"
+            if cond not in res["conditions"]:
+                res["conditions"].append(cond)
+    for pin in ref.find("pin"):
+        if pin.attrs.get("direction") != "input":
+            continue
+        row = [pin.args[0]]
+        for k in CORNERS:
+            p = libs[k].find("pin", pin.args[0]) if libs[k] is not None else []
+            row.append(f"{1000 * float(p[0].attrs['capacitance']):.2f}"
+                       if p and "capacitance" in p[0].attrs else "-")
+        res["cap"].append(row)
+    for k in present:
+        lk = [float(g.attrs["value"]) for g in libs[k].find("leakage_power") if "value" in g.attrs]
+        cl = libs[k].attrs.get("cell_leakage_power")
+        res["leakage"].append([k, f"{min(lk):#.3g}" if lk else "-",
+                               f"{max(lk):#.3g}" if lk else "-", f"{float(cl):#.3g}" if cl else "-"])
+    return res
 
 
 def draw_layout(ax, gds: Path, cell: str) -> None:
@@ -64,7 +200,19 @@ def _delay_rows(m: dict | None) -> list[list[str]]:
     return rows
 
 
-def render(cell: str, out: Path = OUT) -> Path:
+def _table(fig, rect, rows, header, title, widths=None):
+    ax = fig.add_axes(rect)
+    ax.axis("off")
+    tab = ax.table(cellText=rows, colLabels=header, loc="upper center", colWidths=widths)
+    tab.auto_set_font_size(False)
+    tab.set_fontsize(7)
+    tab.scale(1, 1.0)
+    ax.set_title(title, fontsize=8)
+    return tab
+
+
+def figure(cell: str, lib_dir: Path = LIB_DIR):
+    """The datasheet page of one cell as a matplotlib figure (caller closes it)."""
     ref = library.find(cell)
     topo = library.topology(cell)
     gds = library.CELLS_DIR / cell / f"{cell}.gds"
@@ -74,60 +222,123 @@ def render(cell: str, out: Path = OUT) -> Path:
     drive = library.FAMILIES[ref.function].DRIVES[ref.drive]
     kit_name = NEAREST_KIT.get(ref.function, {}).get(drive)
     km = _measure(kit_name) if kit_name else None
+    lt = liberty_tables(cell, lib_dir)
 
     fig = plt.figure(figsize=(8.27, 11.69))
-    fig.suptitle(f"{cell}   ({ref.function}, drive {ref.drive})", fontsize=13, weight="bold")
+    fig.suptitle(f"{cell}   ({ref.function}, drive {ref.drive})", fontsize=13, weight="bold",
+                 y=0.985)
     fn = "; ".join(f"{o} = {e}" for o, e in topo.function.items()) or topo.sequential
     pins = ", ".join(f"{p} (in)" for p in topo.inputs) + ", " + ", ".join(
         f"{p} (out)" for p in topo.outputs) + ", VPWR, VGND, VPB, VNB"
-    fig.text(0.06, 0.94, f"Function: {fn}\nPins: {pins}\nSize: double height (5.44 um) on "
+    fig.text(0.06, 0.955, f"Function: {fn}\nPins: {pins}\nSize: double height (5.44 um) on "
              f"site {tech.SITE_NAME}; devices {len(topo.devices)} "
              f"({', '.join(sorted({d.device for d in topo.devices}))})", fontsize=8, va="top")
-    ax = fig.add_axes([0.08, 0.55, 0.84, 0.33])
+    ax = fig.add_axes([0.08, 0.71, 0.84, 0.19])
     draw_layout(ax, gds, cell)
 
-    cond = m["conditions"] if m else {}
+    # --- measured balance (kanaryflop measure) ---------------------------------------------
     tol = getattr(tech, "BALANCE_TOL", None)
     lines = []
     if m:
+        cond = m["conditions"]
         lines.append(f"Area {m['area_um2']:.2f} um2 ({m['width_um']:.2f} x {m['height_um']:.2f} um)")
-        lines.append(f"Rise/fall mismatch at X, worst pin: {100 * m['mismatch_X']:.1f} % "
-                     f"(at the NOR output Y: {100 * m['mismatch_Y']:.1f} %); committed tolerance "
-                     f"{100 * tol:.0f} %: {'met' if m['mismatch_X'] <= tol else 'NOT met'}"
-                     if tol is not None else "")
-        lines.append(f"Conditions: {json.dumps(cond)}")
+        if tol is not None:
+            lines.append(f"Rise/fall mismatch at X, worst pin: {100 * m['mismatch_X']:.1f} % "
+                         f"(at the NOR output Y: {100 * m['mismatch_Y']:.1f} %); committed "
+                         f"tolerance {100 * tol:.0f} %: "
+                         f"{'met' if m['mismatch_X'] <= tol else 'NOT met'}")
+        keys = [k for k in cond if k not in ("models", "extraction")]
+        lines.append("Conditions: " + ", ".join(f"{k} {cond[k]}" for k in keys))
     else:
-        lines.append("Delay, mismatch and capacitance: not measured (run `kanaryflop measure`).")
-    fig.text(0.06, 0.52, "\n".join(lines), fontsize=8, va="top", wrap=True)
+        lines.append(f"Area {ref_area(cell, lib_dir)}. Rise/fall balance: balance not measured "
+                     "(no reports/measure data; run `kanaryflop measure`).")
+    fig.text(0.06, 0.668, "\n".join(lines), fontsize=7, va="top", wrap=True)
 
-    ax2 = fig.add_axes([0.06, 0.22, 0.88, 0.22])
-    ax2.axis("off")
-    rows = _delay_rows(m)
-    header = ["input", "X rise (ps)", "X fall (ps)", "mismatch", "Cin (fF)"]
-    if km:
-        header += [f"{kit_name} rise", "fall", "Cin"]
-        for r, (pin, v) in zip(rows, km["pins"].items()):
-            r += [f"{v['delay_rise_ps']:.1f}", f"{v['delay_fall_ps']:.1f}", f"{v['cin_fF']:.2f}"]
-    tab = ax2.table(cellText=rows, colLabels=header, loc="upper center", fontsize=7)
-    tab.auto_set_font_size(False)
-    tab.set_fontsize(7)
-    ax2.set_title("Delays on the R+C extracted netlist, tt 1.8 V 25 C "
-                  + (f"(beside {kit_name}, {km['area_um2']:.2f} um2, same bench)" if km else ""),
-                  fontsize=8)
-    fig.text(0.06, 0.05, "Generated by kanaryflop from the cell's GDS and its own ngspice runs; "
-             "Liberty per corner in lib/.", fontsize=7)
+    y = 0.63 if m else 0.615
+    if m:
+        rows = _delay_rows(m)
+        header = ["input", "X rise (ps)", "X fall (ps)", "mismatch", "Cin (fF)"]
+        if km:
+            header += ["kit rise (ps)", "kit fall (ps)", "kit Cin (fF)"]
+            for r, (pin, v) in zip(rows, km["pins"].items()):
+                r += [f"{v['delay_rise_ps']:.1f}", f"{v['delay_fall_ps']:.1f}",
+                      f"{v['cin_fF']:.2f}"]
+        y -= 0.02
+        _table(fig, [0.06, y - 0.11, 0.88, 0.11], rows, header,
+               "Measured balance, R+C extracted netlist, tt 1.8 V 25 C "
+               + (f"(beside {kit_name}, {km['area_um2']:.2f} um2, same bench)" if km else ""))
+        y -= 0.016 * (len(rows) + 1) + 0.05
+
+    # --- Liberty ----------------------------------------------------------------------------
+    corners = "tt 1.80 V 25 C / ss 1.60 V 100 C / ff 1.95 V -40 C"
+    if lt["delay"]:
+        h = 0.016 * (len(lt["delay"]) + 1)
+        conds = {c.split(": ", 1)[1] for c in lt["conditions"]}
+        where = (next(iter(conds)) if len(conds) == 1 else "; ".join(lt["conditions"]))
+        _table(fig, [0.04, y - h, 0.92, h], lt["delay"],
+               ["arc", "edge", "delay tt", "ss", "ff", "transition tt", "ss", "ff"],
+               f"Liberty (lib/), ps, at the middle table point ({where})\n{corners}",
+               widths=[0.30, 0.07] + [0.105] * 6)
+        y -= h + 0.04
+    else:
+        fig.text(0.06, y, "Liberty timing: not in lib/", fontsize=8, va="top")
+        y -= 0.03
+    if lt["constraint"]:
+        h = 0.016 * (len(lt["constraint"]) + 1)
+        y -= 0.02
+        _table(fig, [0.04, y - h, 0.92, h], lt["constraint"],
+               ["pin", "related", "type", "edge", "tt", "ss", "ff", "tt, fastest slew"],
+               "Liberty constraints, ps, at the middle table point and (tt) the fastest slew\n"
+               + "; ".join(f"{'/'.join(sorted(v))} slew {k}"
+                           for k, v in sorted(lt["constraint_at"].items())),
+               widths=[0.09, 0.09, 0.22, 0.07, 0.1, 0.1, 0.1, 0.15])
+        y -= h + 0.03
+    y -= 0.02
+    h = 0.016 * (max(len(lt["cap"]), len(lt["leakage"])) + 1)
+    if lt["cap"]:
+        _table(fig, [0.04, y - h, 0.42, h], lt["cap"], ["input", "C tt (fF)", "ss", "ff"],
+               "Liberty pin capacitance")
+    if lt["leakage"]:
+        _table(fig, [0.52, y - h, 0.44, h], lt["leakage"],
+               ["corner", "min (nW)", "max (nW)", "cell avg"], "Liberty leakage by state")
+    fig.text(0.06, 0.02, "Generated by kanaryflop from the cell's GDS, its own ngspice runs "
+             "(reports/measure) and the committed Liberty files in lib/.", fontsize=7)
+    return fig
+
+
+def ref_area(cell: str, lib_dir: Path = LIB_DIR) -> str:
+    c = _lib_cell("tt", cell, lib_dir)
+    return f"{float(c.attrs['area']):.2f} um2 (Liberty)" if c is not None and "area" in c.attrs \
+        else "not measured"
+
+
+def page_text(fig) -> str:
+    """All text drawn on a datasheet page (titles, labels, table cells), one item a line."""
+    from matplotlib.text import Text
+    out = [t.get_text() for t in fig.findobj(Text)]
+    for ax in fig.axes:
+        for tab in ax.tables:   # table cells, row by row, left to right
+            out += [c.get_text().get_text() for _, c in sorted(tab.get_celld().items())]
+    return "\n".join(t for t in out if t)
+
+
+def render(cell: str, out: Path = OUT, png: bool = False) -> Path:
+    fig = figure(cell)
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{cell}.pdf"
     fig.savefig(path)
+    if png:
+        fig.savefig(out / f"{cell}.png", dpi=110)
     plt.close(fig)
     return path
 
 
 def add_arguments(parser) -> None:
     parser.add_argument("cells", nargs="*", help="cells (default: all)")
+    parser.add_argument("--png", action="store_true", help="also write a PNG copy of each page")
 
 
 def run(args) -> int:
     for cell in args.cells or [c.name for c in library.cells()]:
-        print(f"wrote {render(cell).relative_to(library.ROOT)}", file=sys.stderr)
+        print(f"wrote {render(cell, png=args.png).relative_to(library.ROOT)}", file=sys.stderr)
     return 0

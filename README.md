@@ -56,7 +56,7 @@ Measured on the committed build (8-core machine; one core per check):
 
 The balanced, double-height OR4 is 3.7 times the kit's area and three times its input
 capacitance; in return it is three times faster in its slow (falling) direction and balanced.
-The error latch (OAI21 + two inverters, 10 devices, 4.14 um wide) is 1.8 times the area of the
+The error latch (OAI21 with its pull-up chain in two fingers, plus two inverters: 12 devices, 4.14 um wide) is 1.8 times the area of the
 same circuit built from kit cells; minimum pulses: E high 99 ps sets it, CLR_B low 104 ps clears
 it (tt, fastest slew); leakage 0.9 to 2.7 nW by state.
 
