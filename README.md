@@ -49,7 +49,7 @@ Measured on the committed build (8-core machine; one core per check):
 | netgen LVS | match uniquely | match uniquely | match uniquely |
 | PEX (C and R+C) tt and ss | 32/32, 32/32 full swing | 32/32, 32/32 | 24/24, 24/24 (sequence from the reference model) |
 | area | 27.53 um2 (kit or4_1: 7.51) | 32.53 um2 (kit or4_2: 8.76) | 22.52 um2 (kit o21ai_1 + 2 inv_1: 12.51) |
-| rise/fall mismatch at X, worst pin (tolerance 10 %) | 7.9 % (kit or4_1: 127 %) | 3.5 % (kit or4_2: 136 %) | not measured yet |
+| rise/fall mismatch at X, worst pin (tolerance 10 %) | 7.9 % (kit or4_1: 127 %) | 3.5 % (kit or4_2: 136 %) | ERR rise (E) vs fall (CLR_B): 5.0 % at tt from the Liberty middle point (ss 15.5 %, ff 3.9 %); not yet on the OR4's balance bench |
 | delay, tt middle table point | 161 ps worst A..D to X, 4 fF (kit: 499 ps) | 185 ps at 8 fF (kit: 663 ps) | E to ERR 220 ps, CLR_B to ERR 209 ps (8 fF, 0.12 ns slew) |
 | input capacitance | 6.2 fF (kit: 2.3 fF) | 6.3 fF (kit: 2.3 fF) | E 4.1 fF, CLR_B 2.1 fF |
 | one cell through the whole harness (one core) | 67 s | 67 s | 69 s |
