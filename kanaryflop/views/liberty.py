@@ -293,15 +293,10 @@ def _table1(name: str, template: str, i1, values, ind: str) -> list[str]:
             f'{ind}    values("{", ".join(num(v) for v in values)}");', f"{ind}}}"]
 
 
-def _seq_cell(cell: str, c: dict) -> list[str]:
-    """A sequential cell: ff (and shadow latch) groups, clock-to-output and error-flag arcs,
-    setup/hold against both clock edges (the detection window), min pulse widths."""
-    st = SEQ_STORAGE[c["sequential"]]
-    i1, i2 = c["index_1"], c["index_2"]
-    shape = f"{len(i1)}x{len(i2)}"
-    clk, data, q, err = c["clock"], c["data"], c["q"], c["err"]
+def _stateful_header(cell: str, c: dict) -> list[str]:
+    """Opening of a sequential or set/clear cell: area, footprint, the netlist it was
+    characterised on, leakage (average and per state) and the supply pins."""
     leak = c["leakage"]
-    ind = " " * 16
     L = ["", f'    cell ("{cell}") {{',
          f"        area : {num(c['area'])};",
          f'        cell_footprint : "{c["footprint"]}";',
@@ -311,7 +306,18 @@ def _seq_cell(cell: str, c: dict) -> list[str]:
         cond = "&".join(p if v else f"!{p}" for p, v in x["state"].items())
         L += ["        leakage_power () {", f"            value : {num(x['power'])};",
               f'            when : "{cond}";', "        }"]
-    L += _pg_pins()
+    return L + _pg_pins()
+
+
+def _seq_cell(cell: str, c: dict) -> list[str]:
+    """A sequential cell: ff (and shadow latch) groups, clock-to-output and error-flag arcs,
+    setup/hold against both clock edges (the detection window), min pulse widths."""
+    st = SEQ_STORAGE[c["sequential"]]
+    i1, i2 = c["index_1"], c["index_2"]
+    shape = f"{len(i1)}x{len(i2)}"
+    clk, data, q, err = c["clock"], c["data"], c["q"], c["err"]
+    ind = " " * 16
+    L = _stateful_header(cell, c)
     iq, iqn = st["ff"]
     L += [f'        ff ("{iq}", "{iqn}") {{', f'            clocked_on : "{clk}";',
           f'            next_state : "{data}";', "        }"]
@@ -410,18 +416,8 @@ def _set_clear_cell(cell: str, c: dict) -> list[str]:
     st = SET_CLEAR[c["sequential"]]
     i1, i2 = c["index_1"], c["index_2"]
     shape = f"{len(i1)}x{len(i2)}"
-    leak = c["leakage"]
     ind = " " * 16
-    L = ["", f'    cell ("{cell}") {{',
-         f"        area : {num(c['area'])};",
-         f'        cell_footprint : "{c["footprint"]}";',
-         f"        /* characterised on the {c['netlist_kind'].replace('_', ' ')} netlist */",
-         f"        cell_leakage_power : {num(sum(x['power'] for x in leak) / len(leak))};"]
-    for x in leak:
-        cond = "&".join(p if v else f"!{p}" for p, v in x["state"].items())
-        L += ["        leakage_power () {", f"            value : {num(x['power'])};",
-              f'            when : "{cond}";', "        }"]
-    L += _pg_pins()
+    L = _stateful_header(cell, c)
     iq, iqn = st["state"]
     v1, v2 = st["both"]
     L += [f'        latch ("{iq}", "{iqn}") {{', f'            clear : "!{c["clear"]}";',
