@@ -17,8 +17,8 @@ Layout: two rows on shared columns (split poly); see :func:`plan`.
 """
 from __future__ import annotations
 
-from kanaryflop.layout.compose import Part, Stage, clocked_inverter, inverter, realise_first
-from kanaryflop.layout.stick import OutputPin, Plan
+from kanaryflop.layout.compose import Part, Stage, clocked_inverter, inverter, realise_narrowest
+from kanaryflop.layout.stick import OutputPin, Plan, pin_beside_through
 from kanaryflop.schematic.topology import Device, Topology
 from kanaryflop.tech import sky130 as tech
 from kanaryflop.tech import template as T
@@ -95,9 +95,11 @@ def topology(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topolo
 
 
 def stages(drive: str, r: float) -> list[Stage]:
-    """The flip-flop as layout stages, in signal order. The master and slave latches stay in
-    the bottom row and the shadow latch and compare in the top row; the single inverters may
-    take either row (the search balances the rows)."""
+    """The flip-flop as layout stages, in the order each row takes them. The bottom row holds
+    the slave latch, Q and the compare; the top row the master and the shadow latch, so D
+    stays in the top row and only mb, h and hb cross to the bottom. The clock inverters
+    lead a row each (the search picks which), so the clock starts at the cell's left and
+    its poly-sharing columns line up with the first clocked inverters."""
     z = sizes(r)
     m = DRIVES[drive]
     n, p = z["n"], z["p"]
@@ -109,36 +111,44 @@ def stages(drive: str, r: float) -> list[Stage]:
         return lambda row: clocked_inverter(d, o, pc, nc, n, p, tag, row)
 
     def aoi(row):
-        return [Part("PT", 0, "e s VPWR hb e h xn sb e", p),
-                Part("NT", 0, "xn s .c1 hb VGND h .c2 sb xn", n)]
+        pr, nr = ("PB", "NB") if row == "B" else ("PT", "NT")
+        return [Part(pr, 0, "e s VPWR hb e h xn sb e", p),
+                Part(nr, 0, "xn s .c1 hb VGND h .c2 sb xn", n)]
 
     return [Stage("CKB", inv("CLK", "ckb")), Stage("CK", inv("ckb", "ck")),
-            Stage("CI1", ci("D", "m", "ck", "ckb", "a1"), "B"), Stage("M", inv("m", "mb")),
-            Stage("CI2", ci("mb", "m", "ckb", "ck", "a2"), "B"),
-            Stage("CI3", ci("mb", "s", "ckb", "ck", "a3"), "B"), Stage("S", inv("s", "sb")),
+            Stage("CI3", ci("mb", "s", "ckb", "ck", "a3"), "B"), Stage("S", inv("s", "sb"), "B"),
             Stage("CI4", ci("sb", "s", "ck", "ckb", "a4"), "B"),
             Stage("Q", inv("s", "Q", m), "B"),
-            Stage("CI5", ci("D", "h", "ckb", "ck", "a5"), "T"), Stage("H", inv("h", "hb")),
-            Stage("CI6", ci("hb", "h", "ck", "ckb", "a6"), "T"),
-            Stage("AOI", aoi, "T"), Stage("ERR", inv("xn", "ERR", m), "T")]
+            Stage("AOI", aoi, "B"), Stage("ERR", inv("xn", "ERR", m), "B"),
+            Stage("CI1", ci("D", "m", "ck", "ckb", "a1"), "T"), Stage("M", inv("m", "mb"), "T"),
+            Stage("CI2", ci("mb", "m", "ckb", "ck", "a2"), "T"),
+            Stage("CI5", ci("D", "h", "ckb", "ck", "a5"), "T"), Stage("H", inv("h", "hb"), "T"),
+            Stage("CI6", ci("hb", "h", "ck", "ckb", "a6"), "T")]
+
+
+# (arrangement rank, net order) that routed each drive last time: the build tries it first
+# and searches only if it no longer routes (compose.realise_narrowest)
+ROUTE_HINT = {"X1": (5, 0)}
 
 
 def plan(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Plan:
-    """Stick layout from stages (kanaryflop.layout.compose): the shortest arrangement that
+    """Stick layout from stages (kanaryflop.layout.compose): the narrowest arrangement that
     routes. Every stage output is a li1 through between its row's nfet and pfet strips; the
-    remaining nets (clocks, D, s/sb to the compare) are routed on met1/met2."""
+    outputs' pins sit beside their throughs; the remaining nets are routed on met1/met2."""
     m = DRIVES[drive]
 
     def make(c, where, wide):
         islands, n_sd = c.result()
-        q, e = where["Q"][1], where["ERR"][1]
-        outputs = [OutputPin("Q", q + m, "B"), OutputPin("ERR", e + m, "T")]
-        n_sd = max(n_sd, q + m + 2, e + m + 2)
+        outputs = []
+        for net in ("Q", "ERR"):
+            row, origin = where[net]
+            pin = pin_beside_through(islands, n_sd, net, row)
+            if pin is None:
+                pin = OutputPin(net, origin + m, row)
+                n_sd = max(n_sd, origin + m + 2)
+            outputs.append(pin)
         return Plan(cell_name(drive), n_sd, islands, {}, ["CLK", "D"], outputs, pfet, nfet,
                     wide=wide)
 
-    # The flip-flop's 46 devices leave the met1/met2 router little room at the compact
-    # arrangements (README, Status): every through starts widened, and the search walks the
-    # arrangements in order with two net orders each.
-    return realise_first(stages(drive, r), make, limit=24, widen_rounds=0, tries=60, seeds=2,
-                         all_wide=True)[0]
+    return realise_narrowest(stages(drive, r), make, limit=60, tries=80, seeds=3,
+                             hint=ROUTE_HINT.get(drive))[0]

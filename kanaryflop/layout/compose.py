@@ -210,6 +210,31 @@ def realise_first(stages: list[Stage], make_plan, limit: int = 8, widen_rounds: 
     raise last
 
 
+def realise_narrowest(stages: list[Stage], make_plan, limit: int = 60, tries: int = 80,
+                      seeds: int = 3, hint: tuple[int, int] | None = None):
+    """The narrowest plan that routes: the ``limit`` shortest arrangements are turned into
+    plans, ranked by their real width (throughs widen a plan, so S/D count alone misleads),
+    and routed in that order with ``seeds`` net orders each. ``hint`` = (rank, seed) of a
+    known winner is tried first (the build records it, so a rebuild routes once); if it no
+    longer routes, the search runs. Returns (plan, shapes, (rank, seed))."""
+    from kanaryflop.layout import stick
+    from kanaryflop.layout.router import RoutingError
+    plans = [make_plan(c, where, frozenset()) for c, where in arrangements(stages, limit)]
+    order = sorted(range(len(plans)), key=lambda r: (plans[r].width, r))
+    attempts = [(r, sd) for r in order for sd in range(seeds)]
+    if hint is not None and hint[0] < len(plans):
+        attempts.insert(0, hint)
+    last = None
+    for rank, seed in attempts:
+        plan = plans[rank]
+        plan.route_tries, plan.route_seed = tries, seed
+        try:
+            return plan, stick.realise(plan), (rank, seed)
+        except (RoutingError, stick.PlanError) as e:
+            last = e
+    raise last
+
+
 @dataclass
 class Alternatives:
     """Equivalent layouts of one stage (same devices), for :func:`compose` to choose from."""

@@ -96,6 +96,8 @@ def _claims(tree: set[Node]):
                 yield (kk, i, z)
         if z == 2 and (k, i, 1) in tree:          # a via
             for j in (i - 1, i + 1):
+                if not 0 <= j < NROWS or abs(T.ROWS2[j] - T.ROWS2[i]) >= T.VIA_FREE_PITCH:
+                    continue                      # far enough for any pad or node there
                 for kk in VIA_NEAR.get(k, (k - 1, k, k + 1)):
                     yield (kk, j, 1)
 
@@ -159,8 +161,12 @@ def route(nets: dict[str, list[set[tuple[int, int]]]], kmax: int,
         for nd in conflicts:
             hist[nd] = hist.get(nd, 0.0) + 1.0
         pres *= 1.5
-    raise RoutingError(f"congestion left after {tries} passes at {sorted(conflicts)[:6]}",
+    use = _usage(trees)
+    who = {nd: sorted(use.get(nd, ())) for nd in sorted(conflicts)[:6]}
+    err = RoutingError(f"congestion left after {tries} passes at {who}",
                        [k for k, _, _ in conflicts])
+    err.trees = trees
+    raise err
 
 
 def _route_one(terms, net, kmax, hard, usage, hist, pres) -> set[Node]:

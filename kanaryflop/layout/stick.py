@@ -20,7 +20,7 @@ R = tech.R
 RAILS = {"VGND", "VPWR"}
 REGIONS = ("NB", "P", "PB", "PT", "NT")
 LI_MIN_LEN = 340          # li.6: 0.0561 um2 minimum area at 0.17 um width, with margin
-PAD_HALF_W = 95           # li1 pads 0.19 x 0.33 um: above li.6 minimum area
+PAD_HALF_W = 85           # li1 pads 0.17 x 0.33 um: li.6 minimum area (0.0561 um2) exactly
 
 
 class PlanError(ValueError):
@@ -108,6 +108,22 @@ class OutputPin:
     band: str
 
 
+def pin_beside_through(islands: list[Island], n_sd: int, net: str, band: str) -> OutputPin | None:
+    """An output pin in a free gate slot of ``band`` right beside the through that carries
+    ``net`` (the band join makes pad and through one li1 shape), or None if no such slot
+    lies inside 0..n_sd-2. Costs no column, unlike a pin past the end of the row."""
+    row_regions = ("NB", "PB") if band == "B" else ("NT", "PT")
+    gated = {isl.start + i for isl in islands if isl.region in row_regions
+             for i, g in enumerate(isl.gates) if g is not None}
+    plan = Plan("", n_sd, islands, {}, [], [])
+    for col, rows in sorted(geo_throughs(plan).items()):
+        if (band, net) in rows:
+            for j in (col, col - 1):
+                if 0 <= j <= n_sd - 2 and j not in gated:
+                    return OutputPin(net, j, band)
+    return None
+
+
 @dataclass
 class Bridge:
     """A li1 strip at S/D column ``sd`` joining a net's bottom and top pfet rows, under the VPWR
@@ -152,7 +168,7 @@ class Plan:
 
 # pfet strip region -> the nfet strip region of the same row (a through joins the two)
 ROW_PAIRS = (("NB", "PB"), ("NT", "PT"))
-THROUGH_GAP = 120                  # extra x on each side of a through column (pads 360 away)
+THROUGH_GAP = 115                  # extra x on each side of a through: pads 355 away, a met1 pass over it
 WIDE_GAP = 240                     # a widened through: pads 480 away, a met1 node between
 
 
@@ -160,7 +176,7 @@ def geo_throughs(plan: "Plan") -> dict[int, list[tuple[str, str]]]:
     """S/D columns where a row's nfet strip and pfet strip carry the same signal net: their
     li1 joins straight across the row's gate band ({column: [(row, net)]}). Such a column is
     widened by THROUGH_GAP on each side so the gate pads beside it keep the li1 spacing
-    (pad centre 360 from the strip centre: 95 + 170 + 85 = 350 needed)."""
+    (pad centre 340 from the strip centre: 85 + 170 + 85 needed)."""
     at: dict[tuple[str, int], str] = {}
     for isl in plan.islands:
         for i, net in enumerate(isl.terms):
@@ -349,7 +365,7 @@ def realise(plan: Plan, tries: int | None = None, seed: int | None = None) -> Sh
             through_li[band].append(r)
             k = geo.k(x)
             rows_y = [y for y in T.ROWS if r.y0 + 85 <= y <= r.y1 - 85]
-            through_nodes.append((net, {(k, T.ROWS.index(y)) for y in rows_y}))
+            through_nodes.append((net, {(k, T.ROWS.index(y)) for y in rows_y}, band))
             li_strips[(f"through{band}", i)] = (r, None, net)
 
     # pins: inputs on one of their gate pads, outputs on a free band slot; each pin's li1 reaches
@@ -378,6 +394,7 @@ def realise(plan: Plan, tries: int | None = None, seed: int | None = None) -> Sh
             {(geo.k(x), T.ROWS.index(T.band_rows(pin.band)))})
         pin_slots.append((pin.net, [(pin.column, pin.band)]))
         taken.add((pin.column, pin.band))
+    joins = _band_joins(s, geo, plan, band_pads, through_li, taken, through_nodes)
     _pin_shapes(s, geo, plan, pin_slots, taken, W, through_li, terminals)
 
     # S/D strips join the routing as terminals (rails connect directly); strips of one node
@@ -395,7 +412,7 @@ def realise(plan: Plan, tries: int | None = None, seed: int | None = None) -> Sh
                 run = set()
 
     # a through makes the terminals of its two strips (and itself) one terminal
-    for net, nodes in through_nodes:
+    for net, nodes, _ in through_nodes:
         ts = terminals.setdefault(net, [])
         joined = set(nodes)
         keep = []
@@ -405,6 +422,16 @@ def realise(plan: Plan, tries: int | None = None, seed: int | None = None) -> Sh
             else:
                 keep.append(t)
         terminals[net] = keep + [joined]
+
+    # li1 joins in a band make their pads and throughs one terminal
+    for net, a, b in joins:
+        ts = terminals.get(net, [])
+        ta = [t for t in ts if a in t]
+        tb = [t for t in ts if b in t]
+        if ta and tb and ta[0] is not tb[0]:
+            ts.remove(ta[0])
+            ts.remove(tb[0])
+            ts.append(ta[0] | tb[0])
 
     missing = [n for n in plan.inputs if n not in _pinned(s)]
     if missing:
@@ -430,6 +457,46 @@ def realise(plan: Plan, tries: int | None = None, seed: int | None = None) -> Sh
     return s
 
 
+def _band_joins(s: Shapes, geo: "Columns", plan: Plan, band_pads, through_li, taken,
+                through_nodes) -> list[tuple[str, tuple, tuple]]:
+    """Join neighbours of one net in a gate band on li1: along the band, a gate pad, an output
+    pin pad or a through followed by another of the same net, with nothing between them, are
+    joined by a li1 strip at the pads' height (it keeps the li1 spacing to the source/drain
+    strips above and below, as the pads do). Such a group becomes one routing terminal, which
+    takes a net off the met1 rows the pads crowd. Free band slots under a join are marked
+    taken (no pin pad may land there); the join strips are added to ``through_li`` so pin
+    shapes keep clear of them. Returns (net, node, node) of each join."""
+    joins = []
+    pins = {(p.column, p.band): p.net for p in plan.outputs}
+    for band in "BT":
+        row = T.ROWS.index(T.band_rows(band))
+        li = _band(T.B_PAD_LI, band)
+        objs = []          # (x0, x1, net, node)
+        for j, net in band_pads[band]:
+            x = geo.gate_x(j)
+            objs.append((x - PAD_HALF_W, x + PAD_HALF_W, net, (geo.k(x), row)))
+        for (j, b), net in pins.items():
+            if b == band:
+                x = geo.gate_x(j)
+                objs.append((x - PAD_HALF_W, x + PAD_HALF_W, net, (geo.k(x), row)))
+        for r, (net, nodes, _) in zip(through_li[band],
+                                   [tn for tn in through_nodes if tn[2] == band]):
+            objs.append((r.x0, r.x1, net, min(nodes)))
+        objs.sort()
+        new = []
+        for a, b in zip(objs, objs[1:]):
+            if a[2] != b[2] or b[0] <= a[1]:
+                continue
+            r = s.add("li1", Rect(a[1], li[0], b[0], li[1]))
+            new.append(r)
+            joins.append((a[2], a[3], b[3]))
+            for j in range(plan.n_sd - 1):
+                if a[1] < geo.gate_x(j) < b[0]:
+                    taken.add((j, band))
+        through_li[band].extend(new)
+    return joins
+
+
 def _passes(geo: "Columns", band_pads) -> set[tuple[int, int]]:
     """Band-row lattice nodes beside a pad where a minimum-width vertical met1 wire clears the
     met1 landing pads of the gate pads on both sides (met1 spacing)."""
@@ -450,6 +517,33 @@ def _passes(geo: "Columns", band_pads) -> set[tuple[int, int]]:
 
 
 def _draw_route(s: Shapes, geo: Columns, li_strips, tree, cand) -> None:
+    start = {layer: len(s.rects[layer]) for layer in ("met1", "met2")}
+    _draw_tree(s, geo, li_strips, tree, cand)
+    for layer, n in start.items():
+        _close_notches(s, layer, s.rects[layer][n:])
+
+
+def _close_notches(s: Shapes, layer: str, rects: list[Rect]) -> None:
+    """Fill the notches and gaps narrower than the metal spacing between shapes of one net
+    (a morphological closing: grow by half the spacing, shrink back). The filling lies
+    between shapes of the same net, so no other net's spacing changes; the DRC checks of
+    the harness verify the result."""
+    import klayout.db as kdb
+    if not rects:
+        return
+    half = R["m1.space" if layer == "met1" else "m2.space"] // 2
+    reg = kdb.Region()
+    for r in rects:
+        reg.insert(kdb.Box(r.x0, r.y0, r.x1, r.y1))
+    reg.merge()
+    closed = reg.sized(half, half, 2).sized(-half, -half, 2)
+    for trap in (closed - reg).decompose_trapezoids_to_region().each():
+        b = trap.bbox()
+        if b.width() > 0 and b.height() > 0:
+            s.add(layer, Rect(b.left, b.bottom, b.right, b.top))
+
+
+def _draw_tree(s: Shapes, geo: Columns, li_strips, tree, cand) -> None:
     for k, i, z in tree:
         x, y = geo.x(k), T.ROWS2[i]
         if (k, i, z) in router.PASS:
@@ -495,6 +589,15 @@ def _draw_route(s: Shapes, geo: Columns, li_strips, tree, cand) -> None:
                 for layer in ("met1", "met2"):
                     s.add(layer, Rect(xa - T.VIA_PAD_W // 2, T.ROWS2[i], xb + T.VIA_PAD_W // 2,
                                       T.ROWS2[j]))
+    # a via's met1 pad (260 high) beside a same-row node of the net (230 high) leaves a 15 nm
+    # step that makes a notch with any wire leaving that node: fill between them at the pad's
+    # height
+    for k, i in tree.vias:
+        for kk in (k - 1, k + 1):
+            if (kk, i, 1) in tree:
+                xa, xb = sorted((geo.x(k), geo.x(kk)))
+                s.add("met1", Rect(xa, T.ROWS2[i] - T.VIA_PAD_H // 2, xb,
+                                   T.ROWS2[i] + T.VIA_PAD_H // 2))
     # a via's met2 pad (320 wide) stops 10 nm short of a vertical met2 wire on the next
     # lattice node of the same net: fill between them at the pad's height
     for k, i, z in tree:
@@ -569,7 +672,10 @@ def _pin_shapes(s: Shapes, geo: Columns, plan: Plan, pin_slots, taken, W: int,
             li_pad = _band(T.B_PAD_LI, band)
             others = [Rect(geo.gate_x(jj) - PAD_HALF_W, li_pad[0], geo.gate_x(jj) + PAD_HALF_W,
                            li_pad[1]) for (jj, bb) in taken if bb == band and jj != j]
-            others += placed.get(band, []) + blocks.get(band, [])
+            own = Rect(x - PAD_HALF_W, li_pad[0], x + PAD_HALF_W, li_pad[1])
+            # shapes touching the pad are its own net's (a band join): not obstacles
+            others += [o for o in placed.get(band, []) + blocks.get(band, [])
+                       if o.spacing(own) > 0]
             k = round((x - tech.LI_OFFSET_X) / tech.LI_PITCH_X)
             for xt in sorted((tech.LI_OFFSET_X + kk * tech.LI_PITCH_X for kk in (k - 1, k, k + 1)),
                              key=lambda t: abs(t - x)):

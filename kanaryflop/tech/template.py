@@ -85,7 +85,12 @@ ROW_MIN = tech.RAIL_W // 2 + R["m1.space"] + M1_NODE_H // 2          # 495
 ROW_NB = ROW_MIN
 ROW_B = ROW_NB + 2 * (M1_NODE_H + R["m1.space"])                    # 1235: on the gate pads
 assert B_PAD_LI[0] + 85 <= ROW_B <= B_PAD_LI[1] - 85
-ROW_P0 = max(P_LI[0] + R["mcon.size"] // 2, ROW_B + M1_NODE_H + R["m1.space"])   # 1605
+# The first pfet row keeps a via pad's clearance from the gate pads' met1 (400 = two via pad
+# half-heights and a met1 space), so a net can change layer right beside the band.
+VIA_PAD_W = R["via.size"] + 2 * R["via.m1_enc2"]        # 320 along x
+VIA_PAD_H = R["via.size"] + 2 * R["via.m1_enc"]         # 260 along y
+VIA_FREE_PITCH = VIA_PAD_H + R["m1.space"]              # rows this far apart: vias ignore each other
+ROW_P0 = max(P_LI[0] + R["mcon.size"] // 2, ROW_B + VIA_FREE_PITCH)   # 1635
 ROWS_BOTTOM = [ROW_NB, ROW_NB + M1_NODE_H + R["m1.space"], ROW_B, ROW_P0,
                ROW_P0 + M1_NODE_H + R["m1.space"]]
 assert ROWS_BOTTOM[-1] + M1_NODE_H // 2 + R["m1.space"] <= tech.ROW_H - tech.RAIL_W // 2
@@ -116,9 +121,12 @@ ROWS_PT = [y for y in ROWS_P if y > tech.ROW_H]
 # --- met2: a second routing layer over the cell ---------------------------------------------------
 # met2 uses the met1 rows and three more under the VPWR rail, so a net can cross between the
 # halves; via1 pads are 320 x 260 on both metals (via.4a/5a, via2 rules on met2).
-ROWS_M2_EXTRA = [tech.ROW_H - 370, tech.ROW_H, tech.ROW_H + 370]
-ROWS2 = sorted(ROWS + ROWS_M2_EXTRA)
-assert all(b - a >= 370 for a, b in zip(ROWS2, ROWS2[1:]))
-VIA_PAD_W = R["via.size"] + 2 * R["via.m1_enc2"]        # 320 along x
-VIA_PAD_H = R["via.size"] + 2 * R["via.m1_enc"]         # 260 along y
 M2_WIRE = R["m2.width"]
+_M2_EXTRA = ROWS_BOTTOM[-1] + VIA_PAD_H // 2 + R["m2.space"] + M2_WIRE // 2 + 25   # 2375
+ROWS_M2_EXTRA = [_M2_EXTRA, tech.ROW_H, mirror(_M2_EXTRA)]
+ROWS2 = sorted(ROWS + ROWS_M2_EXTRA)
+# met2: wires (140) on neighbouring rows keep the met2 space, and a via pad (260) on a met1
+# row keeps it from a wire on an extra row
+assert all(b - a >= M2_WIRE + R["m2.space"] for a, b in zip(ROWS2, ROWS2[1:]))
+assert all(abs(a - b) >= VIA_PAD_H // 2 + R["m2.space"] + M2_WIRE // 2
+           for a in ROWS for b in ROWS_M2_EXTRA)
