@@ -27,11 +27,11 @@ BUILD = ROOT / "build"
 CELLS_DIR = BUILD / "cells"
 
 # function -> generator module (one per cell family, parameterised by drive)
-FAMILIES = {"error_or4": or4, "sticky_error_latch": errlatch}
+FAMILIES = {"error_or4": or4, "sticky_error_latch": errlatch, "razor_ff": razor}
 # Families whose generator builds, routes and passes LVS but whose cells do not yet pass the
 # whole sign-off harness (README, Status): built and checked on request, never part of the
 # library (its views, its block, `make cells`) until they do.
-CANDIDATES = {"razor_ff": razor}
+CANDIDATES: dict = {}
 
 
 @dataclass(frozen=True)

@@ -128,7 +128,7 @@ def stages(drive: str, r: float) -> list[Stage]:
 
 # (arrangement rank, net order) that routed each drive last time: the build tries it first
 # and searches only if it no longer routes (compose.realise_narrowest)
-ROUTE_HINT = {"X1": (5, 0)}
+ROUTE_HINT = {"X1": (5, 0), "X2": (39, 1)}
 
 
 def plan(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Plan:
