@@ -56,7 +56,21 @@ def cells(spec_paths=None, candidates: bool = False) -> list[CellRef]:
         if fam is None:
             continue
         for d in sp.drives:
+            if d in getattr(fam, "NOT_YET", {}) and not candidates:
+                continue
             out.append(CellRef(fam.cell_name(d), sp.function, d, sp))
+    return out
+
+
+def missing_drives(spec_paths=None) -> dict[str, str]:
+    """Cells the specs ask for that the library does not have yet, with the reason (a
+    family's NOT_YET): reported, never silently dropped."""
+    out = {}
+    for sp in spec.load_specs(spec_paths):
+        fam = FAMILIES.get(sp.function)
+        for d, why in (getattr(fam, "NOT_YET", {}) if fam else {}).items():
+            if d in sp.drives:
+                out[fam.cell_name(d)] = why
     return out
 
 

@@ -126,6 +126,12 @@ def stages(drive: str, r: float) -> list[Stage]:
             Stage("CI6", ci("hb", "h", "ck", "ckb", "a6"), "T")]
 
 
+# Drives the spec asks for that the generator cannot fit yet (library.missing_drives): X4's
+# four-finger Q and ERR inverters make the narrowest arrangement 15.64 um (ERR in either row)
+# to 17.48 um; two copies side by side must stay within 15.18 um of the taps (latch-up, LU.2/3).
+NOT_YET = {"X4": "narrowest arrangement 15.64 um > 15.18 um (latch-up tap distance in the "
+                 "abutment array)"}
+
 # (arrangement rank, net order) that routed each drive last time: the build tries it first
 # and searches only if it no longer routes (compose.realise_narrowest)
 ROUTE_HINT = {"X1": (5, 0), "X2": (39, 1)}
