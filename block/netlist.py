@@ -1,0 +1,182 @@
+"""Generate the block's gate-level netlist from the library's cell list (block/views.py).
+
+kf_block: a BITS-bit, STAGES-stage pipeline register of the library's Razor flip-flops.
+
+    d<i> --> R[0][i] -- xor2(q[0][i], q[0][i+1]) -- PAD x dlygate --> R[1][i] -- ... --> buf --> q<i>
+
+Every Razor ERR is OR-collected through a tree of the library's OR4 cells; the tree's output is
+gated with CLK low (kit and2b: ERR is defined only from the falling edge on) and sets the
+library's sticky error latch, cleared by clr_b; its output, buffered, is the port err.
+Flip-flops and OR4s take the drives of their family in turn, so every cell and drive in lib/ is
+used at least once; a family the generator has no wiring rule for stops it (no library cell is
+left out silently).
+
+The delay cells between stages keep the shortest stage-to-stage path longer than the clock's
+high phase plus the Razor's hold against the falling edge (the shadow latch is open while CLK is
+high): without them a stage would flag the previous stage's fresh data as an error. OpenSTA checks
+it (hold_falling in the Razor's Liberty).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+from pathlib import Path
+
+from . import views
+
+TOP = "kf_block"
+BITS = 8
+STAGES = 2
+PAD = 3                     # kit delay cells per stage-to-stage path
+PERIOD_NS = 10.0
+HIGH_NS = 1.5               # clock high phase: the Razor's detection window
+KIT = "sky130_fd_sc_hd__"
+K = {"clkbuf": KIT + "clkbuf_8", "buf": KIT + "buf_1", "obuf": KIT + "buf_2",
+     "xor": KIT + "xor2_1", "pad": KIT + "dlygate4sd3_1", "gate": KIT + "and2b_1",
+     "tie": KIT + "conb_1"}
+HANDLED = {"razor_ff", "error_or4", "sticky_error_latch"}
+
+
+class Netlist:
+    def __init__(self):
+        self.insts: list[tuple[str, str, dict[str, str]]] = []
+        self.wires: list[str] = []
+        self.role: dict[str, str] = {}
+
+    def add(self, cell: str, name: str, pins: dict[str, str], role: str = ""):
+        self.insts.append((cell, name, pins))
+        if role:
+            self.role[name] = role
+        return name
+
+    def wire(self, name: str) -> str:
+        self.wires.append(name)
+        return name
+
+
+def build(cells: list[views.LibCell], bits: int = BITS, stages: int = STAGES, pad: int = PAD):
+    if stages < 2:
+        raise ValueError("the pipeline needs two stages or more")
+    fams = views.by_function(cells)
+    unknown = sorted(set(fams) - HANDLED)
+    if unknown:
+        raise ValueError(f"no wiring rule for library families {unknown}: extend block/netlist.py")
+    for need in ("razor_ff", "error_or4", "sticky_error_latch"):
+        if need not in fams:
+            raise ValueError(f"lib/ has no {need} cell; the block needs one "
+                             f"(cells in lib/: {[c.name for c in cells]})")
+    razors, or4s, latches = fams["razor_ff"], fams["error_or4"], fams["sticky_error_latch"]
+    n = Netlist()
+    ins = ["clk", "clr_b"] + [f"d{i}" for i in range(bits)]
+    outs = [f"q{i}" for i in range(bits)] + ["err"]
+    clk = n.wire("clk_buf")
+    n.add(K["clkbuf"], "u_clkbuf", {"A": "clk", "X": clk})
+    clr = n.wire("clr_b_buf")
+    n.add(K["buf"], "u_clrbuf", {"A": "clr_b", "X": clr})
+
+    ff: dict[tuple[int, int], str] = {}
+    errs: list[str] = []
+    k = 0
+    q_prev = [f"d{i}" for i in range(bits)]
+    for s in range(stages):
+        q_now = []
+        for i in range(bits):
+            if s == 0:
+                d = q_prev[i]
+            else:
+                x = n.wire(f"s{s}_x{i}")
+                n.add(K["xor"], f"u_s{s}_xor{i}", {"A": q_prev[i], "B": q_prev[(i + 1) % bits], "X": x})
+                for p in range(pad):
+                    y = n.wire(f"s{s}_p{i}_{p}")
+                    n.add(K["pad"], f"u_s{s}_pad{i}_{p}", {"A": x, "X": y})
+                    x = y
+                d = x
+            c = razors[k % len(razors)]
+            k += 1
+            q, e = n.wire(f"s{s}_q{i}"), n.wire(f"s{s}_err{i}")
+            name = n.add(c.name, f"u_s{s}_ff{i}", {"CLK": clk, "D": d, "Q": q, "ERR": e},
+                         role=f"ff {s} {i}")
+            ff[(s, i)] = name
+            errs.append(e)
+            q_now.append(q)
+        q_prev = q_now
+    for i in range(bits):
+        n.add(K["obuf"], f"u_obuf{i}", {"A": q_prev[i], "X": f"q{i}"})
+
+    # OR4 tree; drives in turn; the root gets the strongest drive
+    level, j, lvl = errs, 0, 0
+    tie = None
+    while len(level) > 1:
+        nxt = []
+        groups = [level[g:g + 4] for g in range(0, len(level), 4)]
+        for g, grp in enumerate(groups):
+            if len(grp) < 4 and tie is None:
+                tie = n.wire("tie_lo")
+                n.add(K["tie"], "u_tie", {"LO": tie, "HI": n.wire("tie_hi_unused")})
+            grp = grp + [tie] * (4 - len(grp))
+            root = len(groups) == 1
+            c = or4s[-1] if root else or4s[j % len(or4s)]
+            j += 0 if root else 1
+            x = n.wire("err_any" if root else f"or_l{lvl}_{g}")
+            n.add(c.name, f"u_or_l{lvl}_{g}", dict(zip(("A", "B", "C", "D"), grp), X=x),
+                  role=f"or4 {lvl} {g}")
+            nxt.append(x)
+        level, lvl = nxt, lvl + 1
+    err_any = level[0]
+    err_set = n.wire("err_set")
+    n.add(K["gate"], "u_errgate", {"A_N": clk, "B": err_any, "X": err_set})
+    sticky = n.wire("err_sticky")
+    n.add(latches[0].name, "u_errlatch", {"E": err_set, "CLR_B": clr, "ERR": sticky}, role="latch")
+    for m, c in enumerate(latches[1:], 1):      # further latch drives watch the same error
+        n.add(c.name, f"u_errlatch{m}", {"E": err_set, "CLR_B": clr, "ERR": n.wire(f"err_sticky{m}")},
+              role="latch")
+    n.add(K["obuf"], "u_obuf_err", {"A": sticky, "X": "err"})
+
+    used = {c for c, _, _ in n.insts}
+    missing = [c.name for c in cells if c.name not in used]
+    if missing:
+        raise ValueError(f"library cells not instantiated: {missing}")
+    return n, ins, outs, ff
+
+
+def verilog(n: Netlist, ins, outs) -> str:
+    L = [f"// {TOP}: generated by block/netlist.py from the cells in lib/ -- do not edit",
+         f"module {TOP} ({', '.join(ins + outs)});"]
+    L += [f"  input {p};" for p in ins] + [f"  output {p};" for p in outs]
+    L += [f"  wire {w};" for w in n.wires]
+    for cell, name, pins in n.insts:
+        conns = ", ".join(f".{p}({net})" for p, net in pins.items())
+        L.append(f"  {cell} {name} ({conns});")
+    L.append("endmodule")
+    return "\n".join(L) + "\n"
+
+
+def write(out: Path, views_dir: Path = views.LIB, liberty: bool = True, **kw) -> dict:
+    cells = views.cells(views_dir, liberty=liberty)
+    n, ins, outs, ff = build(cells, **kw)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"{TOP}.v").write_text(verilog(n, ins, outs))
+    counts: dict[str, int] = {}
+    for c, _, _ in n.insts:
+        counts[c] = counts.get(c, 0) + 1
+    info = {"top": TOP, "bits": kw.get("bits", BITS), "stages": kw.get("stages", STAGES),
+            "pad": kw.get("pad", PAD), "period_ns": PERIOD_NS, "high_ns": HIGH_NS,
+            "inputs": ins, "outputs": outs, "ff": {f"{s},{i}": v for (s, i), v in ff.items()},
+            "library_cells": [c.name for c in cells], "dh_cells": [c.name for c in cells],
+            "cell_counts": counts}
+    (out / f"{TOP}.json").write_text(json.dumps(info, indent=1))
+    return info
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--views", type=Path, default=views.LIB)
+    ap.add_argument("--out", type=Path, required=True)
+    ap.add_argument("--no-liberty", action="store_true", help="(development) skip the Liberty check")
+    a = ap.parse_args(argv)
+    info = write(a.out, a.views, liberty=not a.no_liberty)
+    print(json.dumps(info["cell_counts"], indent=1))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,289 @@
+"""Proof of detection: sweep D's arrival across the clock edge on the extracted (R+C) netlist
+and compare ERR and Q with the window the cell's own Liberty file states.
+
+One ngspice run per corner holds one instance per arrival time. Each instance sees:
+
+    CLK rises at T0 with D = 0                       Q = 0, shadow = 0
+    CLK falls at T0 + P/2                            ERR = 0
+    CLK rises at TR = T0 + P                         the edge under test
+    D rises at TR + a                                a: the arrival, swept
+    CLK falls at TF = TR + P/2                       end of the shadow's transparency
+    Q and ERR are read at TR + P - GUARD             (ERR is defined while CLK is low)
+
+The arrival a runs from ``-LEAD`` (well before setup) to P/2 + ``TAIL`` (well past the window),
+in steps of STEP_FRACTION of the period P (1 %). From the Liberty (first table point: the
+fastest CLK and D slews, which the bench uses) the window reads, with S_r, H_r the D rise
+constraints against CLK rising and S_f, H_f against CLK falling:
+
+    a <= -S_r              the flip-flop takes D: Q = 1, and ERR = 0
+    H_r <= a <= P/2 - S_f  the flip-flop missed D, the shadow caught it: Q = 0, ERR = 1
+    a >= P/2 + H_f         both missed it (it is the next cycle's data): Q = 0, ERR = 0
+
+and inside the apertures between them the cell may go either way; there ERR must still equal
+Q xor (the shadow's value), i.e. ERR = 1 only if Q missed a D the window covers. So ERR asserts
+only inside the stated window (-S_r, P/2 + H_f), and everywhere else Q is the reference model's
+value for that arrival. Every output must be at full swing (10 % of VDD) where read.
+"""
+from __future__ import annotations
+
+import json
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from kanaryflop.libchar.deck import RAMP_PER_SLEW, Deck
+from kanaryflop.tech import sky130 as tech
+
+PERIOD = 2e-9             # s
+STEP_FRACTION = 0.01      # the arrival step, a fraction of the period
+LEAD = 0.5e-9             # first arrival: this long before the edge (setup is ~0.1 ns)
+TAIL = 0.5e-9             # last arrival: this long after the falling edge
+T0 = 0.5e-9               # the first (reset) rising edge
+# The bench reads settled levels only, so ngspice's default relative tolerance serves (the
+# characterisation decks use 1e-4 for their 50 % crossings).
+RELTOL = 1e-3
+GUARD = 0.1e-9            # outputs read this long before the next rising edge would be
+FULL = 0.1                # full swing: within 10 % of VDD
+LOAD_PF = 0.004           # on Q and ERR
+CORNERS = ("tt", "ss")
+
+
+class _Deck(Deck):
+    def text(self) -> str:
+        from kanaryflop.libchar import deck as d
+        return super().text().replace(f"reltol={d.RELTOL:g}", f"reltol={RELTOL:g}", 1)
+
+
+@dataclass
+class Window:
+    """The Liberty's D rise constraints (ns): setup/hold against CLK rising and falling."""
+    setup_rising: float
+    hold_rising: float
+    setup_falling: float
+    hold_falling: float
+    slew: float               # the table point's slews (ns), used for CLK and D edges
+
+
+def liberty_window(lib_text: str, cell: str) -> Window:
+    """The first table point (fastest slews) of each D rise constraint of ``cell``."""
+    from kanaryflop.views import liberty
+    top = liberty.parse(lib_text)
+    (lc,) = top.find("cell", cell)
+    (d,) = lc.find("pin", "D")
+    vals, slew = {}, None
+    for t in d.find("timing"):
+        kind = t.attrs["timing_type"].strip('"')
+        (rc,) = t.find("rise_constraint")
+        i1, i2, v = rc.table()
+        vals[kind] = v[0][0]
+        slew = i1[0]
+    missing = {"setup_rising", "hold_rising", "setup_falling", "hold_falling"} - set(vals)
+    if missing:
+        raise ValueError(f"{cell}: the Liberty states no {sorted(missing)} on D")
+    return Window(vals["setup_rising"], vals["hold_rising"], vals["setup_falling"],
+                  vals["hold_falling"], slew)
+
+
+def arrivals(period: float = PERIOD) -> list[float]:
+    step = STEP_FRACTION * period
+    n = int(round((period / 2 + TAIL + LEAD) / step))
+    return [-LEAD + i * step for i in range(n + 1)]
+
+
+def expected(a_ns: float, w: Window, period_ns: float) -> dict:
+    """What the Liberty window says for an arrival a (ns): Q and ERR (None: either)."""
+    if a_ns <= -w.setup_rising:
+        return {"Q": 1, "ERR": 0, "region": "captured"}
+    if a_ns < w.hold_rising:
+        return {"Q": None, "ERR": None, "region": "setup/hold aperture"}
+    if a_ns <= period_ns / 2 - w.setup_falling:
+        return {"Q": 0, "ERR": 1, "region": "detected"}
+    if a_ns < period_ns / 2 + w.hold_falling:
+        return {"Q": 0, "ERR": None, "region": "window-end aperture"}
+    return {"Q": 0, "ERR": 0, "region": "next cycle"}
+
+
+def bench(cell: str, netlist: Path, corner: str, w: Window, work: Path,
+          period: float = PERIOD) -> dict:
+    """Run the sweep at one corner; returns the per-point results and the disagreements."""
+    deck = _Deck(corner, t_end=T0 + 2 * period, title=f"{cell} detection bench")
+    deck.add_cell(cell, netlist, ["CLK", "D"], ["ERR", "Q"])
+    slew = w.slew * 1e-9
+    ramp = slew * RAMP_PER_SLEW
+    tr, tf = T0 + period, T0 + 1.5 * period
+    clk = [(0, 0, 0), (T0 - ramp / 2, 1, slew), (T0 + period / 2 - ramp / 2, 0, slew),
+           (tr - ramp / 2, 1, slew), (tf - ramp / 2, 0, slew)]
+    t_read = tr + period - GUARD
+    points = []
+    for a in arrivals(period):
+        d = [(0, 0, 0), (tr + a - ramp / 2, 1, slew)]
+        inst = deck.instance(cell, {"CLK": clk, "D": d}, {"Q": LOAD_PF, "ERR": LOAD_PF})
+        for o in ("Q", "ERR"):
+            deck.measure(f"{inst.name}_{o.lower()}", f"find v({inst.nodes[o]}) at={t_read:.6g}",
+                         [f"v({inst.nodes[o]})"])
+        points.append((a, inst.name))
+    got, dt = deck.run(work / corner)
+    vdd = deck.vdd
+    rows, bad = [], []
+    for a, k in points:
+        a_ns = a * 1e9
+        v = {o: got[f"{k}_{o.lower()}"] for o in ("Q", "ERR")}
+        lvl = {o: (1 if x >= (1 - FULL) * vdd else 0 if x <= FULL * vdd else None)
+               for o, x in v.items()}
+        exp = expected(a_ns, w, period * 1e9)
+        problems = [f"{o} not at full swing ({v[o]:.3f} V)" for o in v if lvl[o] is None]
+        for o in ("Q", "ERR"):
+            if exp[o] is not None and lvl[o] is not None and lvl[o] != exp[o]:
+                problems.append(f"{o} = {lvl[o]}, the Liberty window says {exp[o]}")
+        # inside the apertures ERR must still be consistent: set only if Q missed D
+        if exp["ERR"] is None and lvl["ERR"] == 1 and lvl["Q"] == 1:
+            problems.append("ERR set although Q took D")
+        rows.append({"arrival_ns": round(a_ns, 4), "Q_V": round(v["Q"], 4),
+                     "ERR_V": round(v["ERR"], 4), "region": exp["region"]})
+        if problems:
+            bad.append({"arrival_ns": round(a_ns, 4), "problems": problems})
+    err_at = [r["arrival_ns"] for r in rows if r["ERR_V"] >= (1 - FULL) * vdd]
+    return {"corner": corner, "period_ns": period * 1e9, "step_ns": STEP_FRACTION * period * 1e9,
+            "points": len(rows), "ngspice_seconds": round(dt, 1),
+            "measured_window_ns": [min(err_at), max(err_at)] if err_at else None,
+            "stated_window_ns": {"detected_from": w.hold_rising,
+                                 "detected_to": round(period * 1e9 / 2 - w.setup_falling, 4),
+                                 "err_possible_from": -w.setup_rising,
+                                 "err_possible_to": round(period * 1e9 / 2 + w.hold_falling, 4)},
+            "disagreements": bad, "rows": rows}
+
+
+def plot(result: dict, cell: str, path: Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    rows = result["rows"]
+    a = [r["arrival_ns"] for r in rows]
+    fig, ax = plt.subplots(figsize=(7, 3))
+    ax.plot(a, [r["Q_V"] for r in rows], ".-", label="Q")
+    ax.plot(a, [r["ERR_V"] for r in rows], ".-", label="ERR")
+    s = result["stated_window_ns"]
+    ax.axvspan(s["detected_from"], s["detected_to"], color="tab:green", alpha=0.15,
+               label="Liberty: detected")
+    ax.axvspan(s["err_possible_from"], s["detected_from"], color="grey", alpha=0.15)
+    ax.axvspan(s["detected_to"], s["err_possible_to"], color="grey", alpha=0.15,
+               label="apertures")
+    ax.set_xlabel("D arrival after CLK rising edge (ns)")
+    ax.set_ylabel("V at end of cycle")
+    ax.set_title(f"{cell} detection sweep, {result['corner']}")
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path, dpi=100)
+    plt.close(fig)
+
+
+def bench_cell(cell: str, lib_dir: Path, work: Path, corners=CORNERS, netlist=None) -> dict:
+    """The bench at each corner against lib/<library>__<corner>.lib; writes a JSON and a plot per
+    corner into ``work``."""
+    from kanaryflop.libchar.run import extracted
+    from kanaryflop.views.liberty import file_name
+    work = Path(work)
+    net = Path(netlist) if netlist else extracted(cell)
+    out = {"cell": cell, "corners": {}}
+    for corner in corners:
+        w = liberty_window((Path(lib_dir) / file_name(corner)).read_text(), cell)
+        t = time.time()
+        res = bench(cell, net, corner, w, work / cell)
+        res["seconds"] = round(time.time() - t, 1)
+        plot(res, cell, work / cell / f"{corner}.png")
+        (work / cell / f"{corner}.json").write_text(json.dumps(res, indent=1))
+        out["corners"][corner] = {k: v for k, v in res.items() if k != "rows"}
+    out["ok"] = all(not c["disagreements"] for c in out["corners"].values())
+    return out
+
+
+def report_md(results: list[dict]) -> str:
+    lines = ["# Detection bench", "",
+             f"D arrival swept across the clock edge in steps of {STEP_FRACTION:.0%} of a "
+             f"{PERIOD * 1e9:g} ns period, one instance per arrival, on the R+C extracted "
+             "netlist; the window is the cell's Liberty (`kanaryflop detection`).", "",
+             "| cell | corner | points | Liberty: ERR certain (ns) | Liberty: ERR possible (ns) "
+             "| measured ERR (ns) | disagreements |", "|---|---|---|---|---|---|---|"]
+    for r in results:
+        for corner, c in r["corners"].items():
+            s = c["stated_window_ns"]
+            m = c["measured_window_ns"]
+            lines.append(
+                f"| {r['cell']} | {corner} | {c['points']} | {s['detected_from']:.3f} .. "
+                f"{s['detected_to']:.3f} | {s['err_possible_from']:.3f} .. "
+                f"{s['err_possible_to']:.3f} | "
+                f"{'none' if m is None else f'{m[0]:.2f} .. {m[1]:.2f}'} | "
+                f"{len(c['disagreements'])} |")
+    return "\n".join(lines) + "\n"
+
+
+def detecting_cells() -> list[str]:
+    """The library's error-detecting flip-flops (their Liberty states a detection window)."""
+    from kanaryflop import library
+    return [c.name for c in library.cells() if c.function.endswith("_ff")]
+
+
+def cut_shadow_node(cell: str, out_dir: Path, cells_dir: Path | None = None) -> Path:
+    """A damaged copy of a Razor cell's GDS: the shadow latch's storage node h is cut from the
+    clocked inverter that writes it (the one gated by D): the contacts of that inverter's
+    output strips are removed, so D can no longer reach the node its keeper, its inverter and
+    the compare read. Written as <out_dir>/<cell>.gds with the true schematic beside it."""
+    import klayout.db as kdb
+    from kanaryflop import library, sizing
+    from kanaryflop.cells import razor
+    cells_dir = Path(cells_dir or library.CELLS_DIR)
+    ref = library.find(cell)
+    r = sizing.pn_ratio(corner="tt", supply=1.8, pair="pfet_01v8/nfet_01v8")
+    plan = razor.plan(ref.drive, r)
+    geo = plan.geometry
+    cols = {(isl.region, isl.start + j) for isl in plan.islands for i, g in enumerate(isl.gates)
+            if g == "D" for j in (i, i + 1) if isl.terms[j] == "h"}
+    if not cols:
+        raise ValueError(f"{cell}: no strip of h beside a D gate")
+    ly = kdb.Layout()
+    ly.read(str(cells_dir / cell / f"{cell}.gds"))
+    top = ly.cell(cell)
+    layer = ly.layer(*tech.LAYERS["licon1"])
+    spans = []
+    for region, i in cols:
+        isl = next(x for x in plan.islands if x.region == region and x.start <= i <= x.end)
+        spans.append((geo.sd_x(i), *isl.y_range()))
+    removed = 0
+    for sh in list(top.shapes(layer).each()):
+        c = sh.bbox().center()
+        if any(c.x == x and y0 <= c.y <= y1 for x, y0, y1 in spans):
+            top.shapes(layer).erase(sh)
+            removed += 1
+    if not removed:
+        raise ValueError(f"{cell}: found no contact of h's strips to remove")
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gds = out_dir / f"{cell}.gds"
+    ly.write(str(gds))
+    (out_dir / f"{cell}.spice").write_text(library.topology(cell).spice())
+    return gds
+
+
+def add_arguments(parser) -> None:
+    parser.add_argument("cells", nargs="*", help="cells (default: every error-detecting cell)")
+    parser.add_argument("--lib", default=None, help="directory of the Liberty files (lib/)")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("-j", "--jobs", type=int, default=2)
+
+
+def run(args) -> int:
+    from concurrent.futures import ThreadPoolExecutor
+    from kanaryflop import library
+    lib_dir = Path(args.lib) if args.lib else library.ROOT / "lib"
+    work = library.BUILD / "detection"
+    cells = args.cells or detecting_cells()
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as ex:
+        results = list(ex.map(lambda c: bench_cell(c, lib_dir, work, tuple(args.corners)),
+                              cells))
+    reports = library.ROOT / "reports"
+    (reports / "detection.md").write_text(report_md(results))
+    for r in results:
+        for corner, c in r["corners"].items():
+            print(f"{r['cell']} {corner}: {c['points']} points, measured ERR "
+                  f"{c['measured_window_ns']} ns, {len(c['disagreements'])} disagreements")
+    return 0 if all(r["ok"] for r in results) else 1
