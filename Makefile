@@ -8,9 +8,9 @@ BIN   := $(VENV)/bin
 JOBS  ?= $(shell env -u OMP_NUM_THREADS nproc)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv tools characterise cells views signoff measure datasheets test pytest clean
+.PHONY: all venv tools characterise cells views signoff measure detection datasheets test pytest clean
 
-all: tools characterise cells views signoff measure datasheets
+all: tools characterise cells views signoff measure detection datasheets
 
 $(BIN)/kanaryflop: pyproject.toml
 	@if command -v $(PY) >/dev/null; then $(PY) -m venv $(VENV); else python3 -m venv $(VENV); fi
@@ -36,6 +36,9 @@ signoff: cells
 
 measure: cells
 	$(BIN)/kanaryflop measure
+
+detection: views
+	$(BIN)/kanaryflop detection -j $(JOBS)
 
 datasheets: views measure
 	$(BIN)/kanaryflop datasheet --png

@@ -76,6 +76,10 @@ class Deck:
     saves: list[str] = field(default_factory=list)
     n: int = 0
     op: str = ""          # after run(): "dc" or "transient" (how ngspice found the start point)
+    lib: Path | None = None   # the model file (default: the kit's corner cut to the devices used)
+    spans: dict[str, tuple[int, int]] = field(default_factory=dict)   # instance -> its lines
+    cells: dict[str, str] = field(default_factory=dict)               # instance -> cell
+    meas_saves: dict[str, list[str]] = field(default_factory=dict)    # measurement -> vectors
 
     @property
     def vdd(self) -> float:
@@ -97,6 +101,7 @@ class Deck:
         text, ports, inputs, outputs = self.subckts[cell]
         k = f"k{self.n}"
         self.n += 1
+        start = len(self.lines)
         vp = f"VP{k}"
         pwr = f"p{k}"
         self.lines.append(f"{vp} {pwr} 0 {self.vdd:g}")
@@ -138,6 +143,8 @@ class Deck:
             else:
                 conn.append(f"{k}_nc_{p}")
         self.lines.append(f"X{k} {' '.join(conn)} {cell}__rc")
+        self.spans[k] = (start, len(self.lines))
+        self.cells[k] = cell
         return Instance(k, cell, vp, sources, nodes)
 
     def _pwl(self, edges) -> str:
@@ -151,21 +158,75 @@ class Deck:
     def measure(self, name: str, spec: str, save: list[str] = ()) -> str:
         self.meas.append(f".meas tran {name} {spec}")
         self.saves.extend(save)
+        self.meas_saves[name] = list(save)
         return name
+
+    def model_lib(self) -> Path:
+        """The model file: the kit's corner cut to the devices of this deck's cells
+        (:mod:`.models`; the same numbers, ~0.05 s to load instead of ~20 s)."""
+        if self.lib is None:
+            from . import models
+            self.lib = models.library_for(self.corner, [t for t, *_ in self.subckts.values()])
+        return self.lib
 
     def text(self) -> str:
         out = [f"* {self.title or 'kanaryflop characterisation'}: corner {self.corner}",
-               f'.lib "{tech.NGSPICE_LIB}" {self.corner}',
+               f'.include "{self.model_lib()}"',
                f".temp {tech.CORNER_TEMPS[self.corner]:g}",
                f".option gmin=1e-15 klu reltol={RELTOL:g} trtol={TRTOL:g}",
                ""]
         for text, *_ in self.subckts.values():
             out.append(text)
         out += self.lines
-        out.append(".save " + " ".join(dict.fromkeys(self.saves)))
+        if self.saves:
+            out.append(".save " + " ".join(dict.fromkeys(self.saves)))
         out += self.meas
         out += [f".tran {TSTEP:g} {self.t_end:.6g} 0 {TMAX:g}", ".end"]
         return "\n".join(out) + "\n"
+
+    def split(self) -> dict[str, "Deck"]:
+        """One deck per instance (its lines, its cell, its measurements: those named
+        ``<instance>_...``), on the same model file and time axis."""
+        self.model_lib()
+        mine: dict[str, list[str]] = {k: [] for k in self.spans}
+        for m in self.meas:
+            name = m.split()[2]
+            k = name.split("_", 1)[0]
+            if k not in mine:
+                raise ValueError(f"measurement {name} names no instance")
+            mine[k].append(m)
+        out = {}
+        for k, (a, b) in self.spans.items():
+            cell = self.cells[k]
+            d = Deck(self.corner, self.t_end, f"{self.title} {k}", {cell: self.subckts[cell]},
+                     self.lines[a:b], mine[k], lib=self.lib)
+            for m in mine[k]:
+                d.saves += self.meas_saves.get(m.split()[2], [])
+            d.n = 1
+            out[k] = d
+        return out
+
+    def run_each(self, pool, work: Path) -> tuple[dict[str, float], float]:
+        """Every instance in its own ngspice run (:mod:`.runner`), ``pool`` running them;
+        the same result as :meth:`run` (measurement -> value) and the runs' summed seconds.
+        ``op`` is "transient" if any run had to start from a pseudo-transient."""
+        from . import runner
+        cwd = runner.prepare(work)
+        futs = {k: pool.submit(d.text(), cwd, k) for k, d in self.split().items()}
+        got, ops, secs = {}, set(), 0.0
+        for k, f in futs.items():
+            g, op, dt = f.result()
+            got.update(g)
+            ops.add(op)
+            secs += dt
+        self.op = "transient" if "transient" in ops else "dc"
+        names = [m.split()[2].lower() for m in self.meas]
+        missing = [n for n in names if n not in got]
+        if missing:
+            raise SimulationError(
+                f"ngspice ({self.corner}): {len(missing)} of {len(names)} measurements missing "
+                f"(first: {missing[:5]}); decks under {cwd}")
+        return {n: got[n] for n in names}, secs
 
     def run(self, work: Path, timeout: float = 3000) -> tuple[dict[str, float], float]:
         """Run ngspice once; returns (measurement name -> value, seconds)."""

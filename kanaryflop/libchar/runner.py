@@ -28,8 +28,8 @@ from pathlib import Path
 from kanaryflop.tech import sky130 as tech
 
 _MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
-_FAILED = re.compile(r"simulation\(s\) aborted|timestep too small|doAnalyses|"
-                     r"run simulation\(s\) aborted|Error: ", re.I)
+# a failed ``.meas`` (an output that never crossed) is a missing value, not a failed run
+_FAILED = re.compile(r"simulation\(s\) aborted|timestep too small|doAnalyses", re.I)
 
 
 class SimulationError(RuntimeError):

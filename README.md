@@ -33,12 +33,12 @@ The command line: `.venv/bin/kanaryflop --help` (`validate`, `characterise`,
 |---|---|---|
 | error_or4 | kanaryflop__or4_1, kanaryflop__or4_2 | generated, signed off (reports/signoff/summary.md), all views in lib/ |
 | sticky_error_latch | kanaryflop__errlatch_1 | generated, signed off, all views in lib/ (Liberty: a latch with preset E and clear !CLR_B) |
-| razor_ff | kanaryflop__razor_{1,2,4} | **candidate** (`library.CANDIDATES`): X1 and X2 build, route, match LVS, simulate extracted (46/46 vectors tt and ss), pass KLayout DRC and Magic DRC between taps; **not in the library** because at 16.1 um two copies side by side break latch-up tap distance (Magic LU.2/LU.3) in the abutment array; X4 does not route. Sequential Liberty code exists (schematic netlist); no view is committed |
-| razor_ff_reset, transition_detector_ff, double_sampling_ff, canary_ff | specs, reference models and Verilog models only | no generator: they are as large as the Razor cell and hit the same width limit |
+| razor_ff | kanaryflop__razor_1, kanaryflop__razor_2 | generated (13.8 / 14.72 um), signed off 6/6; X4 not yet (15.64 um, see below) |
+| razor_ff_reset, transition_detector_ff, double_sampling_ff, canary_ff | specs, reference models and Verilog models only | no generator yet; the Razor's stages and router changes are what they will be built from |
 
-`kanaryflop build` builds the library's cells; `kanaryflop build kanaryflop__razor_1` builds a
-candidate; `tests/test_razor_candidate.py` pins the candidate's state (every check but the
-array's latch-up distance passes).
+`kanaryflop build` builds the library's cells; `kanaryflop build kanaryflop__razor_4` builds a
+drive the library does not hold yet (`library.missing_drives()` lists them with the reason;
+tests/test_library_cells.py checks that every cell the specs ask for is built or listed).
 
 Measured on the committed build (8-core machine; one core per check):
 
@@ -79,23 +79,37 @@ a tolerance to make it fail; reports/compare.md has all figures.
 pfet_01v8_hvt (the kit's choice) needs P:N 4.46 at tt for balance; a balanced OR4 with it does
 not fit the 5.44 um template, so the OR4 spec uses pfet_01v8 (P:N 1.82).
 
-### What blocks the flip-flops
+### The Razor flip-flop layout
 
 The Razor-style flip-flop (46 devices: six clocked inverters, five inverters, an AOI22 XOR) is
-generated from stages (`kanaryflop/cells/razor.py`): every stage output is a li1 *through*
-across its row's gate band, and the composer searches stage orientations and row assignments
-for the shortest arrangement. The shortest arrangements are 14.26 um wide but do not route:
-every gate has a poly pad in the band, so the band rows are walls for met1, and the via
-keep-outs (a 260 nm via pad is too tall for the 370 nm row pitch) make met2 expensive. Widening
-the throughs (two extra 120 nm steps each) gives the router a met1 crossing beside each; the
-first arrangement that routes has them all widened: 16.1 um. A double-height cell must stay
-under about 15.3 um, or two copies side by side leave diffusion more than 15 um from a tap
-(Magic LU.2/LU.3 in the abutment array), and the kit's tap pitch of 14 um could not place it.
-What was measured on the way (all in this session): 14.26 um (no widening) fails in every one
-of 24 arrangements; with up to three throughs widened (<= 15.18 um) none of 16 arrangements
-routes; split-gate inverters and per-row clock buffers made the cell no narrower. Next step: li1
-local routing inside the diffusion rows (the kit's flip-flops route most of their nets in li1),
-which frees the met1 rows that the pads block now.
+generated from stages (`kanaryflop/cells/razor.py`). The top row holds the master and the shadow
+latch (both take D), the bottom row the slave, Q, the compare and ERR; the two clock inverters
+lead the rows. Every stage output is a li1 *through* across its row's gate band; the composer
+searches orientations and row assignments, the arrangements are ranked by their real width and
+routed in that order with three net orders each. The winner (arrangement rank, net order) is
+recorded per drive (`razor.ROUTE_HINT`), so a rebuild routes once (about 5 s); if the hint no
+longer routes, the search runs again (about 100 s for X1, 540 s for X2).
+
+| drive | width | area | state |
+|---|---|---|---|
+| X1 | 13.80 um (30 sites) | 75.07 um2 | library, sign-off 6/6 |
+| X2 | 14.72 um (32 sites) | 80.08 um2 | library, sign-off 6/6 |
+| X4 | narrowest arrangement 15.64 um | - | **not yet** (`library.missing_drives()`): above 15.18 um two copies side by side leave diffusion more than 15 um from a tap (LU.2/LU.3) |
+
+The kit composite of the same function (dfxtp_1 + dlxtn_1 + xor2_1) is 43.8 um2: the X1 is 1.7
+times that. What made the flip-flop routable (last session's best was 16.1 um, which failed the
+latch-up distance in the abutment array):
+
+- gate pads of 0.17 x 0.33 um (li.6's minimum area exactly) instead of 0.19 um, and throughs
+  115 nm from their pads on each side, which is just enough for a minimum-width met1 wire to
+  cross the band over every through (a *pass*);
+- *band joins*: along a gate band, a pad, an output pin or a through followed by another of the
+  same net with nothing between them are joined on li1 and become one routing terminal;
+- the first pfet routing row moved to 400 nm from the band row, so a via fits beside the gate
+  pads' met1 (at 370 nm its pad came 15 nm too close); the router keeps a via's keep-out only on
+  rows closer than that;
+- output pins in a free band slot beside their own through (no extra column);
+- same-net notches on met1/met2 closed by a morphological closing per net.
 
 ## Cell specs
 
