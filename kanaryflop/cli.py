@@ -24,6 +24,9 @@ COMMANDS = {
     "datasheet": ("kanaryflop.views.datasheet", "write the one-page PDF datasheet of each cell"),
     "signoff": ("kanaryflop.verify.harness", "run the sign-off harness on built cells"),
     "measure": ("kanaryflop.verify.measure", "measure rise/fall balance and compare with kit cells"),
+    "compare-seq": ("kanaryflop.verify.compare_seq",
+                    "the Razor flip-flops next to the kit composite (dfxtp_1 + dlxtp_1 + xor2_1): "
+                    "area, CLK->Q, setup/hold, energy per cycle, leakage -> reports/compare.md"),
     "detection": ("kanaryflop.verify.detection",
                   "sweep D across the clock edge on extracted error-detecting cells and compare "
                   "ERR and Q with the Liberty's window"),
