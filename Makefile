@@ -36,6 +36,7 @@ signoff: cells
 
 measure: cells
 	$(BIN)/kanaryflop measure
+	$(BIN)/kanaryflop compare-seq
 
 detection: views
 	$(BIN)/kanaryflop detection -j $(JOBS)
@@ -50,3 +51,8 @@ pytest: venv
 
 clean:
 	rm -rf build
+
+# the routed demonstration block (issue 7): build/block/, reports/block.md
+.PHONY: block
+block: venv
+	$(BIN)/python -m block.flow

@@ -354,7 +354,9 @@ def run(args) -> int:
     names = list(args.cells)
     if not names:
         from kanaryflop import library
-        names = [c.name for c in library.cells()]
+        # this bench drives one input of a combinational cell; the flip-flops have their own
+        # (kanaryflop compare-seq), the error latch its Liberty
+        names = [c.name for c in library.cells() if not library.topology(c.name).sequential]
     jobs = [(n, False) for n in names]
     if args.naive:
         jobs += [(n, True) for n in names if not n.startswith(KIT_PREFIX)]
