@@ -1,8 +1,10 @@
 """LEF view, read from the generated GDS: the library's SITE, and per cell its size, pins and OBS.
 
-Pin shapes are the li1 pin shapes (67/16) under each li1 label, the rails are the met1 pin shapes
-(68/16) under the VGND/VPWR labels, and the body pins VPB/VNB sit on nwell/pwell as in the kit's
-LEF. Everything else on li1 and met1 becomes OBS.
+Pin shapes are the li1 pin shapes (67/16) under each li1 label, plus the met1 and met2 the pin's
+net reaches inside the cell through mcon and via1 (a placer-router may land on those: leaving
+them out, or listing them as OBS, left OpenROAD no access point on pins whose net the cell routes
+on metal). The rails are the met1 pin shapes (68/16) under the VGND/VPWR labels, and the body pins
+VPB/VNB sit on nwell/pwell as in the kit's LEF. Every other li1, met1, met2 and via1 shape is OBS.
 """
 from __future__ import annotations
 
@@ -45,6 +47,26 @@ def _shapes(region: db.Region, layer: str, indent: str) -> list[str]:
     return lines
 
 
+def _net_metal(ly, top, pin: db.Region) -> tuple[db.Region, db.Region]:
+    """The met1 and met2 of the net a li1 pin shape belongs to, followed through li1, mcon and
+    via1 inside the cell."""
+    li = _region(ly, top, "li1").merged()
+    mcon, via = _region(ly, top, "mcon"), _region(ly, top, "via")
+    m1, m2 = _region(ly, top, "met1").merged(), _region(ly, top, "met2").merged()
+    rails = _region(ly, top, "met1_pin")
+    m1 = m1 - rails
+    net_li = li.interacting(pin)
+    own1, own2 = db.Region(), db.Region()
+    while True:
+        n1 = (own1 + m1.interacting(mcon.interacting(net_li))).merged()
+        n1 = (n1 + m1.interacting(via.interacting(own2))).merged()
+        n2 = (own2 + m2.interacting(via.interacting(n1))).merged()
+        nl = (net_li + li.interacting(mcon.interacting(n1))).merged()
+        if n1.area() == own1.area() and n2.area() == own2.area() and nl.area() == net_li.area():
+            return n1 & m1, n2
+        own1, own2, net_li = n1, n2, nl
+
+
 def cell_lef(gds: Path, cell: str, inputs: list[str], outputs: list[str],
              antenna: dict[str, tuple[str, float]] | None = None) -> str:
     """The MACRO of one cell. ``antenna`` maps a pin to ("gate"|"diff", area um2)."""
@@ -57,7 +79,7 @@ def cell_lef(gds: Path, cell: str, inputs: list[str], outputs: list[str],
     out = [f"MACRO {cell}", "  CLASS CORE ;", "  ORIGIN 0.000 0.000 ;",
            f"  FOREIGN {cell} ;", f"  SIZE {bnd.width() / 1000:.3f} BY {bnd.height() / 1000:.3f} ;",
            "  SYMMETRY X Y ;", f"  SITE {tech.SITE_NAME} ;"]
-    used_li = db.Region()
+    used_li, used_m1, used_m2 = db.Region(), db.Region(), db.Region()
     for name, pt in _labels(ly, top, "li1_label"):
         if name not in inputs + outputs:
             raise ValueError(f"{cell}: label {name} is not a pin of the cell")
@@ -65,13 +87,21 @@ def cell_lef(gds: Path, cell: str, inputs: list[str], outputs: list[str],
         if shapes.is_empty():
             raise ValueError(f"{cell}: label {name} has no li1 pin shape under it")
         used_li += shapes
+        own1, own2 = _net_metal(ly, top, shapes)
+        used_m1 += own1
+        used_m2 += own2
         direction = "INPUT" if name in inputs else "OUTPUT"
         out += [f"  PIN {name}", f"    DIRECTION {direction} ;", "    USE SIGNAL ;"]
         if antenna and name in antenna:
             kind, area = antenna[name]
             key = "ANTENNAGATEAREA" if kind == "gate" else "ANTENNADIFFAREA"
             out.append(f"    {key} {area:.6f} ;")
-        out += ["    PORT"] + _shapes(shapes, "li1", "      ") + ["    END", f"  END {name}"]
+        port = _shapes(shapes, "li1", "      ")
+        if not own1.is_empty():
+            port += _shapes(own1, "met1", "      ")
+        if not own2.is_empty():
+            port += _shapes(own2, "met2", "      ")
+        out += ["    PORT"] + port + ["    END", f"  END {name}"]
     for name, use in (("VGND", "GROUND"), ("VPWR", "POWER")):
         pts = [pt for n, pt in _labels(ly, top, "met1_label") if n == name]
         shapes = db.Region([p for p in m1_pin.each() if any(p.bbox().contains(pt) for pt in pts)])
@@ -84,8 +114,14 @@ def cell_lef(gds: Path, cell: str, inputs: list[str], outputs: list[str],
         out += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT"] \
             + _shapes(pin, layer, "      ") + ["    END", f"  END {name}"]
     obs_li = _region(ly, top, "li1") - used_li
-    obs_m1 = _region(ly, top, "met1") - m1_pin
+    obs_m1 = _region(ly, top, "met1") - m1_pin - used_m1
+    obs_m2 = _region(ly, top, "met2") - used_m2
     out += ["  OBS"] + _shapes(obs_li, "li1", "    ") + _shapes(obs_m1, "met1", "    ")
+    if not obs_m2.is_empty():
+        out += _shapes(obs_m2, "met2", "    ")
+    via = _region(ly, top, "via")
+    if not via.is_empty():
+        out += _shapes(via, "via", "    ")
     out += ["  END", f"END {cell}"]
     return "\n".join(out) + "\n"
 

@@ -54,9 +54,15 @@ def check_against_gds(lef_text: str, gds: Path, cell: str) -> list[str]:
     bbox = db.Region(top.begin_shapes_rec(ly.layer(*tech.LAYERS["prbndry"]))).bbox()
     if m["size"] != (bbox.width(), bbox.height()):
         errors.append(f"{cell}: LEF SIZE {m['size']} but GDS boundary {bbox.width()} x {bbox.height()}")
-    shapes = {"li1": db.Region(top.begin_shapes_rec(ly.layer(*tech.LAYERS["li1_pin"]))),
-              "met1": db.Region(top.begin_shapes_rec(ly.layer(*tech.LAYERS["met1_pin"])))}
+    def region(name):
+        return db.Region(top.begin_shapes_rec(ly.layer(*tech.LAYERS[name])))
+
+    # rails: the met1 pin shapes; signal pins: the li1 pin shapes, and the drawn met1/met2 of
+    # the pin's net (lef.py lists the metal a pin's net reaches inside the cell)
+    rails = {"met1": region("met1_pin")}
+    signal = {"li1": region("li1_pin"), "met1": region("met1"), "met2": region("met2")}
     for pin, rects in m["pins"].items():
+        shapes = rails if pin in ("VGND", "VPWR") else signal
         for layer, (x0, y0, x1, y1) in rects:
             if layer not in shapes:
                 continue
