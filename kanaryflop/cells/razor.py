@@ -156,5 +156,11 @@ def plan(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Plan:
         return Plan(cell_name(drive), n_sd, islands, {}, ["CLK", "D"], outputs, pfet, nfet,
                     wide=wide)
 
-    return realise_narrowest(stages(drive, r), make, limit=60, tries=80, seeds=3,
-                             hint=ROUTE_HINT.get(drive))[0]
+    hint = ROUTE_HINT.get(drive)
+    plan_, _, won = realise_narrowest(stages(drive, r), make, limit=60, tries=80, seeds=3,
+                                      hint=hint)
+    if won != hint:
+        import sys
+        print(f"razor {drive}: routed at (arrangement rank, net order) {won}; the hint "
+              f"{hint} did not route: update ROUTE_HINT", file=sys.stderr)
+    return plan_
