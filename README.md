@@ -111,6 +111,42 @@ latch-up distance in the abutment array):
 - output pins in a free band slot beside their own through (no extra column);
 - same-net notches on met1/met2 closed by a morphological closing per net.
 
+## Detection bench (issue 6)
+
+`kanaryflop detection [cells] [--corners tt ss]` (also `make detection`) sweeps D's arrival
+across the clock edge on each error-detecting cell's R+C extracted netlist: one instance per
+arrival, 101 arrivals from 0.5 ns before the rising edge to 0.5 ns past the falling edge in 20 ps
+steps (1 % of the 2 ns period), one ngspice run per corner, outputs read just before the next
+rising edge. The window comes from the committed Liberty (the first table point of the D rise
+constraints): `setup_rising`/`hold_rising` against CLK rising bound where Q takes D,
+`setup_falling`/`hold_falling` against CLK falling bound the shadow latch's window. The bench
+requires Q = 1 and ERR = 0 before the setup, Q = 0 and ERR = 1 from the hold to the falling edge
+less `setup_falling`, Q = 0 and ERR = 0 after the falling edge plus `hold_falling`, full swing
+everywhere, and ERR never set while Q took D. Report: reports/detection.md; per corner JSON and a
+plot in build/detection/<cell>/. Planted fault (tests/test_detection.py): a Razor copy whose
+shadow storage node is cut from the clocked inverter that writes it (its output contacts
+removed) fails LVS and the bench. Measured on kanaryflop__razor_1 at tt before its Liberty
+existed: ERR set for arrivals from -0.02 ns to 1.06 ns (falling edge at 1.0 ns), 145 s for the
+101-instance run on a loaded machine.
+
+## The flip-flops next to the kit
+
+`kanaryflop compare-seq` (part of `make measure`) runs the Razor cells and the kit composite
+dfxtp_1 + dlxtp_1 + xor2_1 (43.8 um2; dlxtp_1 is dlxtn_1's size with the enable in the phase this
+function needs) on their own R+C extracted layouts in two ngspice runs, and writes the section
+"Razor flip-flops next to the kit" of reports/compare.md: area, CLK->Q, setup/hold (20 ps sweep,
+10 % push-out), energy per cycle at 0/10/100 % D activity, leakage. First figures (tt, 4 fF per
+drive, before the CLK->Q measurement window fix for X2's fall): X1 75.07 um2 vs 43.79, CLK->Q
+421/373 ps vs 331/300, setup 40 ps vs 80, hold 40 ps vs -60, energy at 10 % activity
+0.082 pJ vs 0.069 pJ per cycle, leakage 25.8 nW vs 10.6 nW (the library's pfet_01v8 leaks more
+than the kit's hvt pfets).
+
+## LEF pins
+
+A signal pin's PORT lists its li1 pin shape and the met1/met2 its net reaches inside the cell;
+every other li1, met1, met2 and via1 shape is OBS. With the li1 shape alone OpenROAD found no
+access point on pins the cell routes on metal, and routed over cell met2 it did not know about.
+
 ## Cell specs
 
 One YAML file per family under `specs/`; `kanaryflop validate` checks them. Fields are described in
