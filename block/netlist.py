@@ -162,8 +162,9 @@ def write(out: Path, views_dir: Path = views.LIB, liberty: bool = True, **kw) ->
     info = {"top": TOP, "bits": kw.get("bits", BITS), "stages": kw.get("stages", STAGES),
             "pad": kw.get("pad", PAD), "period_ns": PERIOD_NS, "high_ns": HIGH_NS,
             "inputs": ins, "outputs": outs, "ff": {f"{s},{i}": v for (s, i), v in ff.items()},
-            "library_cells": [c.name for c in cells], "dh_cells": [c.name for c in cells],
-            "cell_counts": counts}
+            "library_cells": [c.name for c in cells],
+            "cell_counts": counts,
+            "library_instances": {name: c for c, name, _ in n.insts if c.startswith("kanaryflop__")}}
     (out / f"{TOP}.json").write_text(json.dumps(info, indent=1))
     return info
 

@@ -4,7 +4,7 @@
 #   KF_LIBS                    Liberty files (tt) for timing-aware steps, space separated (may be empty)
 #   KF_NETLIST KF_TOP KF_OUT   gate-level netlist, top module, output directory
 #   KF_UTIL                    target core utilisation (0..1)
-#   KF_TAP_PITCH               maximum tap-to-tap distance in a row (um)
+#   KF_TAP_PITCH               tap-to-tap distance in a row (um, a multiple of 0.46)
 #   KF_RCX                     OpenRCX rules file for extraction (may be empty)
 # The flow never resizes, buffers or removes cells: the routed netlist is the generated one
 # (shared/notes/openroad-double-height.md: the resizer removed custom cells).
@@ -39,10 +39,14 @@ foreach inst [$block getInsts] {
   set cell_area [expr {$cell_area + [$m getWidth] * [$m getHeight] / double($dbu * $dbu)}]
 }
 set side [expr {sqrt($cell_area / $::env(KF_UTIL))}]
-# width on the 0.46 um site grid; height a whole number of double-height rows (5.44 um), so the
-# double-height rows fill the core as the single-height ones do
-set core_w [expr {ceil($side / 0.46) * 0.46}]
-set core_h [expr {ceil($side / 5.44) * 5.44}]
+# width: a whole number of tap pitches plus one tap (evenly spaced tap columns), + 3 sites of room
+# for the last met4 strap pair, which stands over the tap columns; height: a whole number of
+# double-height rows (5.44 um), so the double-height rows fill the core as the single-height
+# ones do, and as many as the target utilisation asks for
+set tap_pitch $::env(KF_TAP_PITCH)
+set npitch [expr {max(1, round(($side - 0.46) / $tap_pitch))}]
+set core_w [expr {$npitch * $tap_pitch + 0.46 + 3 * 0.46}]
+set core_h [expr {ceil($cell_area / $::env(KF_UTIL) / $core_w / 5.44) * 5.44}]
 set mx 9.2
 set my 10.88
 initialize_floorplan -die_area [list 0 0 [expr {$core_w + 2 * $mx}] [expr {$core_h + 2 * $my}]] \
@@ -62,19 +66,12 @@ stamp floorplan
 # (tapcell's checkerboard leaves 13.5 um between the taps of two neighbouring rows, narrower than
 # a double-height Razor cell, which spans both rows; aligned columns leave whole gaps.)
 set tapm [$db findMaster $tap_master]
-set tapw [$tapm getWidth]
-set site_w [expr {round(0.46 * $dbu)}]
+set pitch [expr {round($tap_pitch * $dbu)}]
 set ntap 0
 foreach row [$block getRows] {
   if {[[$row getSite] getName] ne "unithd"} { continue }
   set bb [$row getBBox]
-  set x0 [$bb xMin]
-  set x1 [expr {[$bb xMax] - $tapw}]
-  set pitch_max [expr {round($::env(KF_TAP_PITCH) * $dbu)}]
-  set n [expr {int(ceil(double($x1 - $x0) / $pitch_max))}]
-  set step [expr {(($x1 - $x0) / $n / $site_w) * $site_w}]
-  for {set k 0} {$k <= $n} {incr k} {
-    set x [expr {$k == $n ? $x1 : $x0 + $k * $step}]
+  for {set x [$bb xMin]} {$x + [$tapm getWidth] <= [$bb xMax]} {incr x $pitch} {
     set inst [odb::dbInst_create $block $tapm "TAP_[incr ntap]"]
     $inst setOrient [$row getOrient]
     $inst setLocation $x [$bb yMin]
@@ -94,8 +91,10 @@ global_connect
 # pdngen draws some followpin rails on the wrong net while double-height rows exist
 # (shared/notes/openroad-double-height.md): take those rows out, build the grid, put them back.
 set saved {}
+# KF_PDN_WITH_DH_ROWS=1 skips the workaround (only to show that the rail check sees the trap)
+set with_dh [expr {[info exists ::env(KF_PDN_WITH_DH_ROWS)] && $::env(KF_PDN_WITH_DH_ROWS)}]
 foreach row [$block getRows] {
-  if {[[$row getSite] getName] eq $dh_site} {
+  if {!$with_dh && [[$row getSite] getName] eq $dh_site} {
     lappend saved [list [$row getName] [$row getSite] {*}[$row getOrigin] [$row getOrient] \
         [$row getDirection] [$row getSiteCount] [$row getSpacing]]
     odb::dbRow_destroy $row
@@ -104,15 +103,58 @@ foreach row [$block getRows] {
 set_voltage_domain -name CORE -power VPWR -ground VGND
 define_pdn_grid -name grid -voltage_domains CORE -pins {met4 met5}
 add_pdn_stripe -grid grid -layer met1 -width 0.48 -followpins
-add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 27.14 -offset 13.57
-add_pdn_stripe -grid grid -layer met5 -width 1.6 -pitch 27.2 -offset 13.6
+# met4 straps over the tap columns (VPWR and VGND alternate, one tap pitch apart): their via
+# stacks down to the met1 rails then stand where only taps and kit cells are (see the rows below)
+set strap_w 1.6
+set strap_off [expr {$tap_pitch + 0.23}]   ;# the strap centre line (pdngen offset)
+add_pdn_stripe -grid grid -layer met4 -width $strap_w -pitch [expr {2 * $tap_pitch}] -offset $strap_off
+add_pdn_stripe -grid grid -layer met5 -width 1.6 -pitch 27.2 -offset 5.0
 add_pdn_connect -grid grid -layers {met1 met4}
 add_pdn_connect -grid grid -layers {met4 met5}
 pdngen
+
+# The double-height rows come back in segments that keep clear of the met4 straps' via stacks
+# (met1 to met4 through via1/met2/via2/met3 on every rail): the library's cells have met2 and
+# via1 of their own, which a via stack above them would short (a kit cell has none).
+set keep [expr {round(0.3 * $dbu)}]
+set straps {}
+foreach netname {VPWR VGND} {
+  foreach sw [[$block findNet $netname] getSWires] {
+    foreach w [$sw getWires] {
+      if {![$w isVia] && [[$w getTechLayer] getName] eq "met4"} {
+        lappend straps [list [expr {[$w xMin] - $keep}] [expr {[$w xMax] + $keep}]]
+      }
+    }
+  }
+}
+set straps [lsort -integer -index 0 -unique $straps]
+set nseg 0
 foreach r $saved {
   lassign $r name site x y orient dir count spacing
-  odb::dbRow_create $block $name $site $x $y $orient $dir $count $spacing
+  set sw [$site getWidth]
+  set xend [expr {$x + $count * $sw}]
+  set segs {}
+  set cur $x
+  foreach st $straps {
+    lassign $st a b
+    if {$b <= $cur || $a >= $xend} { continue }
+    # last whole site ending at or before a; first site start at or after b
+    set e [expr {$x + (($a - $x) / $sw) * $sw}]
+    if {$e > $cur} { lappend segs [list $cur $e] }
+    set cur [expr {$x + (($b - $x + $sw - 1) / $sw) * $sw}]
+  }
+  if {$cur < $xend} { lappend segs [list $cur $xend] }
+  set k 0
+  foreach sg $segs {
+    lassign $sg a b
+    set n [expr {($b - $a) / $sw}]
+    if {$n <= 0} { continue }
+    odb::dbRow_create $block "${name}_$k" $site $a $y $orient $dir $n $spacing
+    incr k
+    incr nseg
+  }
 }
+puts "KF_DH_SEGMENTS $nseg straps [llength $straps]"
 puts "KF_DH_ROWS [llength $saved]"
 stamp pdn
 
@@ -126,13 +168,17 @@ check_placement -verbose
 filler_placement $fills
 check_placement -verbose
 stamp detailed_placement
+if {[info exists ::env(KF_STOP_AFTER)] && $::env(KF_STOP_AFTER) eq "place"} {
+  write_db $out/$top.odb
+  exit
+}
 
 # ---- routing -------------------------------------------------------------------------------------
 set_routing_layers -signal met1-met5
 set_global_routing_layer_adjustment met1-met5 0.2
 global_route -verbose
 stamp global_route
-detailed_route -output_drc $out/route_drc.rpt -droute_end_iter 30 -verbose 0
+detailed_route -output_drc $out/route_drc.rpt -droute_end_iter $::env(KF_DRT_ITERS) -verbose 1
 stamp detailed_route
 set ndrc 0
 if {[file exists $out/route_drc.rpt]} {
@@ -141,59 +187,6 @@ if {[file exists $out/route_drc.rpt]} {
   close $f
 }
 puts "KF_ROUTE_DRC $ndrc"
-
-# ---- rail polarity of every instance from the routed result ---------------------------------------
-# each met1 shape of a VPWR/VGND pin must overlap followpin rails of its own net only
-set rails {}
-foreach netname {VPWR VGND} {
-  set net [$block findNet $netname]
-  foreach sw [$net getSWires] {
-    foreach w [$sw getWires] {
-      if {[$w isVia]} { continue }
-      if {[[$w getTechLayer] getName] ne "met1"} { continue }
-      lappend rails [list $netname [$w xMin] [$w yMin] [$w xMax] [$w yMax]]
-    }
-  }
-}
-set f [open $out/rails.txt w]
-set bad 0
-set ndh 0
-foreach inst [$block getInsts] {
-  set m [$inst getMaster]
-  set site [$m getSite]
-  set is_dh [expr {$site ne "NULL" && [$site getName] eq $dh_site}]
-  if {$is_dh} { incr ndh }
-  set tr [$inst getTransform]
-  set checks {}
-  foreach mt [$m getMTerms] {
-    set pn [$mt getName]
-    if {$pn ne "VPWR" && $pn ne "VGND"} { continue }
-    foreach mp [$mt getMPins] {
-      foreach g [$mp getGeometry] {
-        if {[$g getTechLayer] eq "NULL" || [[$g getTechLayer] getName] ne "met1"} { continue }
-        set r [odb::Rect]
-        $r init [$g xMin] [$g yMin] [$g xMax] [$g yMax]
-        $tr apply $r
-        set hit {}
-        foreach rl $rails {
-          lassign $rl rn xl yl xh yh
-          if {[$r xMin] < $xh && [$r xMax] > $xl && [$r yMin] < $yh && [$r yMax] > $yl} {
-            lappend hit $rn
-          }
-        }
-        set hit [lsort -unique $hit]
-        set ok [expr {$hit eq $pn}]
-        if {!$ok} { incr bad }
-        lappend checks [format "%s@%.2f:%s" $pn [expr {([$r yMin] + [$r yMax]) / 2.0 / $dbu}] \
-            [expr {$ok ? "ok" : "BAD($hit)"}]]
-      }
-    }
-  }
-  puts $f [format "%s %s %s %s %s" [$inst getName] [$m getName] [expr {$is_dh ? "dh" : "sh"}] \
-      [$inst getOrient] [join $checks " "]]
-}
-close $f
-puts "KF_RAILS dh_instances $ndh bad_pins $bad"
 
 # ---- outputs -------------------------------------------------------------------------------------
 write_def $out/$top.def
@@ -225,8 +218,6 @@ puts $f [format "  \"core_um\": \[%.3f, %.3f\]," [expr {[$core dx] / double($dbu
 puts $f [format "  \"cell_area_um2\": %.3f," $std_area]
 puts $f [format "  \"netlist_cell_area_um2\": %.3f," $cell_area]
 puts $f "  \"route_drc\": $ndrc,"
-puts $f "  \"rail_bad_pins\": $bad,"
-puts $f "  \"dh_instances\": $ndh,"
 puts $f "  \"taps\": $ntap,"
 set items {}
 dict for {k v} $counts { lappend items "\"$k\": $v" }

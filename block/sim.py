@@ -1,0 +1,148 @@
+"""Gate-level simulation of the routed block in Icarus Verilog, with delays.
+
+The routed netlist (OpenROAD write_verilog) runs on the kit's Verilog models (their timing
+variant: specify blocks) and the library's lib/kanaryflop.v, with the SDF that OpenSTA writes from
+the routed parasitics at tt annotated onto it (-gspecify, $sdf_annotate). Delays matter: the
+Razor's shadow latch is open while CLK is high, so only real stage-to-stage delays tell a late
+arrival from the next stage's fresh data.
+
+The testbench (written here from the block's description, build/block/kf_block.json):
+  reset      clr_b low for 3 cycles;
+  clean      20 cycles of random data, changed only in the low phase: no Razor ERR, err stays 0,
+             q follows a cycle model of the pipeline (d sampled at the rising edge);
+  late       one bit's d toggles LATE_NS after a rising edge (inside the high phase): that bit's
+             stage-0 ERR rises after the falling edge, no other ERR does, and the sticky err rises;
+  after      6 clean cycles: the bit's ERR falls again, err stays 1 (sticky);
+  clear      clr_b low for one cycle: err falls, and stays 0 over 5 more clean cycles.
+Every check prints a line "KF_CHECK <name> <PASS|FAIL> <detail>"; the run ends "KF_DONE".
+"""
+from __future__ import annotations
+
+import json
+import random
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import views
+
+LATE_NS = 0.5
+CLEAN, AFTER, CLEAN2 = 20, 6, 5
+
+
+def testbench(info: dict, sdf: Path | None, late_bit: int, seed: int = 7) -> str:
+    B, S, T, H = info["bits"], info["stages"], info["period_ns"], info["high_ns"]
+    rnd = random.Random(seed)
+    ins = ", ".join(f".d{i}(d[{i}])" for i in range(B))
+    outs = ", ".join(f".q{i}(q[{i}])" for i in range(B))
+    errs = [f"dut.s{s}_err{i}" for s in range(S) for i in range(B)]
+    L = ["`timescale 1ns / 1ps", "module tb;",
+         f"  reg clk = 0, clr_b = 0; reg [{B-1}:0] d = 0; wire [{B-1}:0] q; wire err;",
+         f"  kf_block dut (.clk(clk), .clr_b(clr_b), {ins}, {outs}, .err(err));",
+         f"  wire [{len(errs)-1}:0] errs = {{{', '.join(reversed(errs))}}};",
+         f"  reg [{B-1}:0] st [0:{S-1}]; integer j, cyc = 0, fails = 0;"]
+    if sdf:
+        L.append(f'  initial $sdf_annotate("{sdf}", dut);')
+    L += [f"  initial begin #10; forever begin clk = 1; #{H}; clk = 0; #{T - H}; end end",
+          "  // the delay from a rising CLK edge to the first q change after it: > 0 proves the SDF",
+          "  real last_rise = 0; reg seen = 0;",
+          "  always @(posedge clk) last_rise = $realtime;",
+          "  always @(q) if (cyc > 6 && !seen && clr_b) begin seen = 1;",
+          '    $display("KF_CLK_TO_Q %0.4f", $realtime - last_rise); end',
+          "  // cycle model: every stage samples at the rising edge",
+          "  always @(posedge clk) begin",
+          f"    for (j = {S-1}; j > 0; j = j - 1) st[j] <= st[j-1] ^ {{st[j-1][0], st[j-1][{B-1}:1]}};",
+          "    st[0] <= d; cyc <= cyc + 1;",
+          "  end",
+          "  task check(input [8*24-1:0] name, input ok, input [8*64-1:0] detail);",
+          "    begin",
+          f'      $display("KF_CHECK %0s %0s t=%0.3f %0s | errs=%h err=%b q=%h model=%h", name, ok ? "PASS" : "FAIL", $realtime, detail, errs, err, q, st[{S - 1}]);',
+          "      if (!ok) fails = fails + 1;",
+          "    end",
+          "  endtask",
+          f"  // the testbench acts at fixed points of cycle n (rising edge at 10 + n*{T}):",
+          f"  //   check at fall + 4.0 ns (outputs settled), new data at fall + 5.0 ns (the low phase)",
+          "  task wait_cycle_point(input integer n, input real off);",
+          f"    begin #(10 + n * {T} + off - $realtime); end",
+          "  endtask",
+          "  integer n;",
+          "  initial begin",
+          "    d = 0; clr_b = 0;"]
+    chk_at, new_at = H + 4.0, H + 5.0
+    def data(n):
+        return f"{rnd.getrandbits(B)}"
+    n = 0
+    # reset, pipeline filled with known data
+    for n in range(0, 3):
+        L.append(f"    wait_cycle_point({n}, {new_at}); d = {B}'d{data(n)};")
+    L.append(f"    wait_cycle_point(2, {new_at + 0.5}); clr_b = 1;")
+    first = 3 + S
+    def clean(n, err_expect, tag):
+        L.append(f"    wait_cycle_point({n}, {chk_at});")
+        L.append(f'    check("{tag}_err_none", errs === 0, "no Razor ERR");')
+        L.append(f'    check("{tag}_sticky", err === 1\'b{err_expect}, "err {err_expect}");')
+        L.append(f'    check("{tag}_q", q === st[{S-1}], "q follows the model");')
+        L.append(f"    wait_cycle_point({n}, {new_at}); d = {B}'d{data(n)};")
+    for n in range(3, first + CLEAN):
+        if n < first:
+            L.append(f"    wait_cycle_point({n}, {new_at}); d = {B}'d{data(n)};")
+        else:
+            clean(n, 0, "clean")
+    late = first + CLEAN
+    idx = late_bit  # stage 0 ERR index in errs
+    L.append(f"    wait_cycle_point({late}, {LATE_NS}); d[{late_bit}] = ~d[{late_bit}];   // late arrival")
+    L.append(f"    wait_cycle_point({late}, {chk_at});")
+    L.append(f'    check("late_err_bit", errs[{idx}] === 1\'b1, "stage 0 bit {late_bit} ERR");')
+    L.append(f'    check("late_err_only", (errs & ~({len(errs)}\'d1 << {idx})) === 0, "no other ERR");')
+    L.append(f'    check("late_sticky", err === 1\'b1, "err set");')
+    L.append(f'    check("late_q", q === st[{S-1}], "q follows the model");')
+    L.append(f"    wait_cycle_point({late}, {new_at}); d = {B}'d{data(late)};")
+    for n in range(late + 1, late + 1 + AFTER):
+        clean(n, 1, "after")
+    n = late + 1 + AFTER
+    L.append(f"    wait_cycle_point({n}, {new_at}); clr_b = 0;")
+    L.append(f"    wait_cycle_point({n + 1}, {new_at}); clr_b = 1; d = {B}'d{data(n)};")
+    for m in range(n + 2, n + 2 + CLEAN2):
+        clean(m, 0, "cleared")
+    L += ['    $display("KF_DONE fails=%0d", fails);', "    $finish;", "  end", "endmodule"]
+    return "\n".join(L) + "\n"
+
+
+def run(netlist: Path, info: dict, work: Path, sdf: Path | None, views_dir: Path = views.LIB,
+        late_bit: int = 3) -> dict:
+    work = Path(work).resolve()
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    tb = work / "tb.v"
+    tb.write_text(testbench(info, Path(sdf).resolve() if sdf else None, late_bit))
+    # the routed netlist's cells only: the kit file holds every cell; iverilog elaborates the used ones
+    cmd = ["iverilog", "-g2012", "-gspecify", "-DUNIT_DELAY=#0", "-o", str(work / "sim.vvp"),
+           "-s", "tb", *[str(p) for p in views.KIT_VERILOG], str(views.verilog_path(views_dir)),
+           str(Path(netlist).resolve()), str(tb)]
+    c = subprocess.run(cmd, cwd=work, capture_output=True, text=True, timeout=600)
+    (work / "compile.log").write_text(c.stdout + c.stderr)
+    if c.returncode != 0:
+        return {"ok": False, "error": "iverilog failed (compile.log)", "checks": {}}
+    r = subprocess.run(["vvp", "-n", str(work / "sim.vvp")], cwd=work, capture_output=True,
+                       text=True, timeout=600)
+    (work / "sim.log").write_text(r.stdout + r.stderr)
+    checks: dict[str, dict] = {}
+    for m in re.finditer(r"^KF_CHECK (\S+) (PASS|FAIL) t=(\S+) (.*)$", r.stdout, re.M):
+        c = checks.setdefault(m.group(1), {"pass": 0, "fail": 0, "first_fail": None})
+        if m.group(2) == "PASS":
+            c["pass"] += 1
+        else:
+            c["fail"] += 1
+            c["first_fail"] = c["first_fail"] or float(m.group(3))
+    done = re.search(r"^KF_DONE fails=(\d+)", r.stdout, re.M)
+    sdf_warn = sorted(set(re.findall(r"SDF WARNING: \S+ (.*)", r.stdout + r.stderr)))
+    cq = re.search(r"^KF_CLK_TO_Q (\S+)", r.stdout, re.M)
+    res = {"checks": checks, "completed": bool(done), "sdf": str(sdf) if sdf else None,
+           "sdf_warnings": sdf_warn, "late_bit": late_bit,
+           "clk_to_q_ns": float(cq.group(1)) if cq else None}
+    res["ok"] = bool(done) and int(done.group(1)) == 0 and (res["clk_to_q_ns"] or 0) > 0.05 and all(
+        k in checks for k in ("clean_err_none", "late_err_bit", "late_err_only", "late_sticky",
+                              "after_sticky", "cleared_sticky"))
+    return res

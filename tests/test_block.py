@@ -1,0 +1,184 @@
+"""The routed block of issue 7 (block/, `make block`).
+
+The flow's results are read from build/block/report.json; the flow is run first (once per
+session) when that report is missing or older than the block's sources or the library views.
+Quick tests of the netlist generator and the testbench need no flow run.
+"""
+import fcntl
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+# block/ is not part of the installed package: import it from the repository
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from block import flow, netlist, sim, views  # noqa: E402
+from kanaryflop import library
+
+ROOT = library.ROOT
+REPORT = flow.OUT / "report.json"
+SOURCES = [*sorted((ROOT / "block").glob("*.py")), *sorted((ROOT / "block").glob("*.tcl")),
+           ROOT / "block" / "kf_block.sdc", *sorted((ROOT / "lib").iterdir()),
+           *sorted((ROOT / "kanaryflop" / "cells").glob("*.py")),
+           *sorted((ROOT / "kanaryflop" / "layout").glob("*.py"))]
+
+
+# --- quick: the generator and the testbench ----------------------------------------------------
+
+def _lib_cells():
+    try:
+        return views.cells()
+    except ValueError as e:          # a cell in the LEF without its other views
+        pytest.fail(f"lib/ views are inconsistent: {e}")
+
+
+def test_netlist_uses_every_library_cell():
+    cells = _lib_cells()
+    fams = views.by_function(cells)
+    if "razor_ff" not in fams:
+        pytest.fail(f"lib/ holds no Razor flip-flop views yet (cells: {[c.name for c in cells]})")
+    n, ins, outs, ff = netlist.build(cells)
+    used = {c for c, _, _ in n.insts}
+    assert {c.name for c in cells} <= used
+    # a pipeline of two stages or more, BITS Razor flip-flops per stage
+    assert len(ff) == netlist.BITS * netlist.STAGES and netlist.STAGES >= 2
+    assert all(next(c for c, name, _ in n.insts if name == inst).startswith("kanaryflop__razor")
+               for inst in ff.values())
+    # every Razor ERR reaches the OR4 tree, and the tree's root the latch through the CLK-low gate
+    pins = {name: p for _, name, p in n.insts}
+    or_inputs = {net for name, p in pins.items() if name.startswith("u_or_") for k, net in p.items()
+                 if k in "ABCD"}
+    assert {p["ERR"] for name, p in pins.items() if name in ff.values()} <= or_inputs
+    assert pins["u_errgate"]["B"] == "err_any" and pins["u_errlatch"]["E"] == pins["u_errgate"]["X"]
+
+
+def test_netlist_refuses_unknown_family():
+    cells = _lib_cells()
+    odd = views.LibCell("kanaryflop__mystery_1", "mystery_ff", "X1", ("CLK", "D"), ("Q",), 5.0, 5.44)
+    with pytest.raises(ValueError, match="mystery_ff"):
+        netlist.build(cells + [odd])
+
+
+def test_testbench_has_a_late_arrival_inside_the_high_phase():
+    info = {"bits": 8, "stages": 2, "period_ns": 10.0, "high_ns": 1.5}
+    tb = sim.testbench(info, None, late_bit=3)
+    assert "d[3] = ~d[3];   // late arrival" in tb
+    assert 0 < sim.LATE_NS < info["high_ns"]
+    for name in ("clean_err_none", "late_err_bit", "late_err_only", "late_sticky", "after_sticky",
+                 "cleared_sticky"):
+        assert f'"{name}"' in tb
+
+
+@pytest.mark.parametrize("workaround", [True, False])
+def test_rail_check_sees_the_pdngen_trap(tmp_path, workaround):
+    """Placed (not routed) with and without the pdngen row workaround: the rail check finds the
+    double-height cells on wrong-net rails without it (shared/notes/openroad-double-height.md),
+    and none with it. Shows the check can fail."""
+    cells = _lib_cells()
+    if "razor_ff" not in views.by_function(cells):
+        pytest.fail("lib/ holds no Razor flip-flop views yet")
+    netlist.write(tmp_path, views.LIB)
+    env = flow.pnr_env(views.LIB, tmp_path, tmp_path / f"{netlist.TOP}.v", KF_STOP_AFTER="place",
+                       KF_PDN_WITH_DH_ROWS=0 if workaround else 1)
+    flow._run(["openroad", "-no_init", "-no_splash", "-exit", str(flow.HERE / "pnr.tcl")], env,
+              tmp_path / "pnr.log")
+    r = flow.rail_check(tmp_path / f"{netlist.TOP}.odb", tmp_path)
+    assert r["dh_instances"] >= len(cells)
+    if workaround:
+        assert r["bad"] == 0, r
+    else:
+        assert r["bad_dh"] > 0, r
+
+
+# --- the flow's results -------------------------------------------------------------------------
+
+def _stale() -> bool:
+    newest = max(p.stat().st_mtime for p in SOURCES if p.exists())
+    return not REPORT.exists() or REPORT.stat().st_mtime < newest
+
+
+@pytest.fixture(scope="session")
+def report():
+    # one flow run however many pytest-xdist workers ask: the first takes the lock and runs it
+    lock = ROOT / "build" / "block.lock"
+    lock.parent.mkdir(exist_ok=True)
+    with open(lock, "w") as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        if _stale():
+            subprocess.run([sys.executable, "-m", "block.flow"], cwd=ROOT, timeout=1200)
+    assert REPORT.exists(), "the block flow wrote no report"
+    r = json.loads(REPORT.read_text())
+    assert r.get("error") is None, f"the block flow stopped: {r.get('error')}"
+    return r
+
+
+def test_flow_ran_within_ten_minutes(report):
+    assert report["total_s"] < 600
+
+
+def test_every_library_cell_is_placed(report):
+    masters = report["pnr"]["masters"]
+    for c in report["cells"]["library"]:
+        assert masters.get(c, 0) >= 1, c
+    assert report["rails"]["dh_instances"] == sum(masters.get(c, 0) for c in report["cells"]["library"])
+
+
+def test_library_lef_matches_built_cells(report):
+    assert report["cells"]["lef_differs_from_built_gds"] == []
+
+
+def test_router_clean(report):
+    assert report["pnr"]["route_drc"] == 0
+
+
+def test_rail_polarity(report):
+    r = report["rails"]
+    assert r["dh_instances"] > 0 and r["rail_pins"] > 0
+    assert r["bad"] == 0 and r["bad_dh"] == 0
+
+
+def test_drc_magic_zero(report):
+    d = report["drc_magic"]
+    assert d["errors"] == 0, d.get("rules")
+    assert d["ok"]
+
+
+def test_drc_klayout_zero(report):
+    d = report["drc_klayout"]
+    assert d["violations"] == 0, d.get("rules")
+    assert d["ok"] and d["rules_checked"] > 100
+
+
+def test_lvs_matches(report):
+    lvs = report["lvs"]
+    assert lvs["match"], lvs.get("report")
+    assert lvs["devices"][0] == lvs["devices"][1] > 0
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_timing_met(report, corner):
+    s = report["sta"][corner]
+    assert not s["errors"], s["errors"]
+    assert s["wns_max"] >= 0 and s["wns_min"] >= 0, s
+    assert s["violators"] == 0, s
+    # the clock's phases cover every Razor's min pulse width (read at the routed CLK slew)
+    assert s["clk_pulse"] and all(w["margin_ns"] >= 0 for w in s["clk_pulse"].values()), s["clk_pulse"]
+
+
+def test_simulation(report):
+    s = report["sim"]
+    assert s["completed"] and s["sdf"], s
+    assert s["clk_to_q_ns"] > 0.05, s   # delays from the SDF are in effect
+    c = s["checks"]
+    # clean cycles: no ERR, err low, q as the model -- every one of them
+    assert c["clean_err_none"]["pass"] >= sim.CLEAN and c["clean_err_none"]["fail"] == 0
+    assert c["clean_sticky"]["fail"] == 0 and c["clean_q"]["fail"] == 0
+    # the late arrival raises that bit's ERR (only it) and the sticky latch
+    for k in ("late_err_bit", "late_err_only", "late_sticky"):
+        assert c[k] == {"pass": 1, "fail": 0, "first_fail": None}, (k, c[k])
+    # the ERR falls again, the latch holds until cleared, then stays clear
+    assert c["after_err_none"]["fail"] == 0 and c["after_sticky"]["fail"] == 0
+    assert c["cleared_sticky"]["pass"] == sim.CLEAN2 and c["cleared_sticky"]["fail"] == 0
+    assert s["ok"]
