@@ -1,9 +1,9 @@
 """Sequential characterisation and Liberty (Razor flip-flop, kanaryflop__razor_1, tt).
 
-The Razor layout does not route yet, so the cell is characterised on its schematic netlist
-(run.schematic_input); once it has a GDS, run.cell_inputs takes the R+C extracted netlist like
-every other cell. To keep the test short, the clock-to-output tables use the production 7x5
-grid but the constraint searches one slew (0.5 ns) instead of the production 3x3.
+The Razor is a library cell: it is characterised on its R+C extraction, like every other cell
+(run.cell_inputs; the schematic serves a family whose layout does not exist yet). To keep the
+test short, the clock-to-output tables use the production 7x5 grid but the constraint searches
+one slew (0.5 ns) instead of the production 3x3.
 """
 from __future__ import annotations
 
@@ -11,20 +11,27 @@ import re
 
 import pytest
 
+from kanaryflop import library
 from kanaryflop.libchar import constraint, interp, run, sequential, sta
 from kanaryflop.libchar.deck import Deck
 from kanaryflop.views import liberty
 
 CELL = "kanaryflop__razor_1"
 AXES = {"constraint_slews": [0.5]}
-MARGIN = 0.010   # ns, twice the bisection's resolution
+MARGIN = 0.010   # ns, twice the search's resolution
 
 
 @pytest.fixture(scope="module")
-def razor(tmp_path_factory):
+def inputs():
+    if not (library.CELLS_DIR / CELL / f"{CELL}.gds").exists():
+        library.build_cell(CELL)
+    return run.cell_inputs([CELL])[CELL]
+
+
+@pytest.fixture(scope="module")
+def razor(tmp_path_factory, inputs):
     work = tmp_path_factory.mktemp("libchar")
-    res = run.characterise([CELL], corners=("tt",), jobs=1, work=work, axes=AXES,
-                           schematic=True)["tt"]
+    res = run.characterise([CELL], corners=("tt",), work=work, axes=AXES)["tt"]
     return res, liberty.render(res)
 
 
@@ -79,38 +86,54 @@ def test_liberty_structure(razor):
         assert 0.0005 < c["pins"][p]["capacitance"] < 0.05
 
 
-def _setup_search(deck, topo, res, new):
-    (s,) = [s for s in constraint.plan(deck, CELL, topo, res["cells"][CELL]["index_2"][0],
-                                       AXES["constraint_slews"])
-            if s.kind == "setup_rising" and s.new == new]
-    return s
-
-
-def test_setup_found_is_consistent(razor, tmp_path):
-    """Re-simulate: D arriving MARGIN before the found setup time is captured within the
-    pushout criterion, MARGIN after it is not."""
+def test_characterised_on_the_rc_extraction(razor, inputs):
     res, _ = razor
-    c = res["cells"][CELL]
-    (setup,) = [a for a in c["arcs"] if a.get("timing_type") == "setup_rising"]
-    info = run.schematic_input(CELL)
-    topo = info["topology"]
+    assert res["cells"][CELL]["netlist_kind"] == "rc_extracted"
+    assert inputs["netlist"].name.endswith(".rc.spice")
+    # every table point and every search evaluation is its own single-instance run
+    assert res["constraint_searches"] == 10
+    assert res["instances"] == 52 + res["constraint_runs"]
+
+
+def test_constraints_found_are_consistent(razor, inputs, tmp_path):
+    """Re-simulate every constraint point (each kind, D rising and falling, and the pulse
+    widths): the value in the table passes (the passing end, never optimistic) and MARGIN below
+    it fails (the search closed on a failure within its resolution); a pulse width that works
+    down to its own ramp reports the ramp."""
+    res, _ = razor
+    arcs = {a.get("timing_type"): a for a in res["cells"][CELL]["arcs"]
+            if a["kind"] == "constraint"}
+    topo = inputs["topology"]
     deck = Deck("tt", t_end=constraint.T_END * constraint.NS)
-    deck.add_cell(CELL, info["netlist"], topo.inputs, topo.outputs)
-    searches, taus = [], []
-    for new, q in ((1, "rise_constraint"), (0, "fall_constraint")):
-        t = setup["tables"][q][0][0]
-        for tau in (t + MARGIN, t - MARGIN):
-            searches.append(_setup_search(deck, topo, res, new))
+    deck.add_cell(CELL, inputs["netlist"], topo.inputs, topo.outputs)
+    searches, taus, want = [], [], []
+    planned = constraint.plan(deck, CELL, topo, res["cells"][CELL]["index_2"][0],
+                              AXES["constraint_slews"])
+    for s in planned:
+        t_type = constraint.KINDS[s.kind][0]
+        tables = arcs[t_type]["tables"]
+        if s.kind.startswith("mpw"):
+            t = tables["rise_constraint" if s.kind == "mpw_high" else "fall_constraint"][0]
+        else:
+            t = tables["rise_constraint" if s.new else "fall_constraint"][0][0]
+        for tau, ok in ((t, True), (t - MARGIN, False)):
+            if tau < s.lo - 1e-12:
+                assert s.kind.startswith("mpw") and t == pytest.approx(s.lo)
+                continue
+            searches.append(s)
             taus.append(tau)
+            want.append(ok)
+    assert len(searches) >= 18
     got = constraint.evaluate(deck, searches, taus, tmp_path)
-    assert got == [True, False, True, False], (taus, got)
+    bad = [(s.kind, s.new, tau, g) for s, tau, g, w in zip(searches, taus, got, want) if g != w]
+    assert not bad, bad
 
 
 def test_halved_clk_to_q_is_caught(razor):
     """The off-grid check re-simulates the razor's CLK->Q arc: the table as written passes,
     the same file with CLK->Q cell_rise halved fails on cell_rise only."""
     _, text = razor
-    r = interp.check(text, "tt", schematic=True)
+    r = interp.check(text, "tt")
     (p,) = r["points"]
     assert (p["related"], p["pin"], p["timing_type"]) == ("CLK", "Q", "rising_edge")
     assert r["ok"], p
@@ -120,7 +143,7 @@ def test_halved_clk_to_q_is_caught(razor):
     halved = re.sub(r"[0-9.]+(?:e-?\d+)?", lambda m: liberty.num(float(m.group(0)) / 2),
                     text[v0 + 7:v1])
     damaged = text[:v0 + 7] + halved + text[v1:]
-    r = interp.check(damaged, "tt", schematic=True)
+    r = interp.check(damaged, "tt")
     assert not r["ok"]
     (p,) = r["points"]
     assert [k for k, e in p["error"].items() if e > interp.TOL] == ["cell_rise"]

@@ -9,11 +9,14 @@ Everything here comes from the project's own ngspice runs on each cell's R+C ext
                     width -- plug in as further Arc kinds and probes);
 * :mod:`.grid`      the table axes (input slew x output load, load scaled with drive) and
                     bilinear interpolation, the same arithmetic as a Liberty reader's;
-* :mod:`.deck`      one ngspice deck per corner holding every probe's instances: the models load
-                    once, every (arc, slew, load) point is its own instance in that deck;
+* :mod:`.deck`      the probes' instances, planned in one deck per corner and run each on its
+                    own (:mod:`.runner`: ``jobs`` ngspice runs at a time; :mod:`.models`: the
+                    kit's corner cut to the devices in use, so a run loads in ~0.05 s);
 * :mod:`.combinational` delay, transition and internal energy of an arc over the grid;
 * :mod:`.capacitance`   input pin capacitance (rise/fall) and an input pin's hidden energy;
 * :mod:`.leakage`       leakage power per input state;
+* :mod:`.constraint`    setup/hold/pulse-width searches (one instance per point, guessed from
+                    solved neighbours, closed to 5 ps at the passing end);
 * :mod:`.run`       extraction, the per-corner runs (in parallel), the cache and the benchmark;
 * :mod:`.interp`    the off-grid re-simulation check of the tables.
 """

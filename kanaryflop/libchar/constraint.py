@@ -1,14 +1,26 @@
-"""Timing constraints of sequential cells, found by bisection in one ngspice session per corner.
+"""Timing constraints of sequential cells: one search per table point, each evaluation its own
+single-instance ngspice run.
 
 Every constraint point is a *search*: one instance of the cell whose stimulus has a single
-variable offset tau (a PULSE source, changed between runs with ngspice's ``alter``). All searches
-of all sequential cells of a corner are instances of one deck, loaded once into one interactive
-ngspice session (``ngspice -p``); each run simulates every search at its current tau and Python
-halves every search's interval from the results. The first run puts every search at its passing
-end (``hi``): it checks the search is sound and gives the reference delay for the pushout
-criterion. The result is the smallest passing tau once the interval is below ``RESOLUTION``
-(the passing end: the constraint is never optimistic by more than nothing and pessimistic by at
-most RESOLUTION).
+variable offset tau (a PULSE source). Each evaluation simulates that instance alone at one tau
+(:mod:`.runner`: the model library cut to the devices in use, runs spread over the ``jobs``
+cores). The first evaluation of a search is its passing end (``hi``): it checks the search is
+sound and gives the reference delay for the pushout criterion. The search then narrows its
+bracket [lo (failing), hi (passing)] until hi - lo <= ``RESOLUTION`` and returns hi: the
+constraint is never optimistic and at most RESOLUTION pessimistic (a pulse width that works at
+its own ramp, the lowest possible, returns the ramp itself).
+
+How it narrows (:meth:`Search.propose`): with a guess of the result (from the table's points
+already solved, or from another drive of the cell, :func:`search`), it first tries just above
+and just below the guess, widening the step while the two do not bracket the result; then, where
+both ends of the bracket have a value of the criterion's continuous margin (a pushout or glitch
+that the simulation measured on both sides), regula falsi with the Illinois modification, else
+bisection, which is also the fallback whenever the bracket fails to halve in two steps; a point
+within one resolution of an end moves to one resolution from it, so that a result the other way
+closes the bracket. (Measured on the Razor: the pushout stays flat within 1 % until the D change
+comes within some tens of ps of the capture boundary, and the glitch is either ~0 or a full
+swing, so most steps are bisections; the guesses save most: 7.4 simulations per search against
+12 for plain bisection, fewer again for a second drive.)
 
 Criteria (the kit's: ``violation_delay_degrade_pct : 10``):
 
@@ -25,27 +37,37 @@ Criteria (the kit's: ``violation_delay_degrade_pct : 10``):
 
 Sign convention (Liberty's): setup is the time D may change *before* the edge, hold the time
 *after* it. Time axis of a search (ns): reset edges at 0.2 (rise, fast) and 2.5 (fall, fast),
-measured CLK rising 50 % point at TR, falling 50 % at TF, run ends at T_END.
+then the kind's own events (:data:`TIMES`): CLK's measured rising 50 % point TR, its falling one
+TF (falling-edge checks only), and the run's end.
 """
 from __future__ import annotations
 
 import re
-import shutil
-import subprocess
-import time
+from concurrent.futures import FIRST_COMPLETED, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kanaryflop.tech import sky130 as tech
 
-from . import sequential
+from . import runner, sequential
 from .deck import RAMP_PER_SLEW, Deck, Series
 
 NS = 1e-9
 R0, F0 = 0.2, 2.5
 D_EARLY = 3.0
-TR, TF = 10.0, 16.0
-T_END = 22.0
+# kind -> (TR: CLK's rising 50 % point, TF: its falling one or None (CLK stays high), the run's
+# end), ns. Each search is its own run, so each kind's axis is only as long as its events need:
+# the reset pulse (R0, F0), D's event (at most 3 ns plus half its 2.5 ns ramp before or after
+# the edge), the observed output's settling at ss, and nothing after. A rising-edge check ends
+# before CLK would fall; a falling-edge check puts its rising edge right after the reset.
+TIMES = {
+    "setup_rising": (8.0, None, 12.0),      # D from TR - 4.25 ns (after the reset) to TR + 2.75
+    "hold_rising": (10.0, None, 16.0),      # D new from D_EARLY, back at up to TR + 4.25 ns
+    "setup_falling": (5.0, 11.0, 17.0),     # D from TF - 4.25 ns to TF + 3.25
+    "hold_falling": (5.0, 11.0, 17.0),
+    "mpw_high": (7.0, None, 16.5),          # the pulse from TR - 1.25 ns, at most 6.25 ns wide
+    "mpw_low": (7.0, None, 16.5),
+}
+T_END = max(t[2] for t in TIMES.values())   # a deck holding every kind's instances
 RESOLUTION = 0.005        # ns
 PUSHOUT = 0.10
 GLITCH = 0.10             # fraction of VDD
@@ -86,7 +108,22 @@ class Search:
     hi: float
     vdd: float
     ref: float | None = None  # reference delay (ns) at hi
-    history: list = field(default_factory=list)
+    history: list = field(default_factory=list)     # (tau, passed) per simulation
+    # the search's state (see propose())
+    text: str = ""            # its single-instance deck, PULSE_MARK for the varied source
+    prior: float | None = None
+    stage: str = ""
+    u: float = 0.0
+    u0: float = 0.0
+    base: float | None = None
+    steps: int = 0
+    glo: float | None = None  # margins at the ends (None: unknown)
+    ghi: float | None = None
+    widths: list = field(default_factory=list)
+    kept: str = ""
+    last_step: str = ""
+    started: bool = False
+    finished: bool = False
 
     @property
     def role(self) -> str:
@@ -97,6 +134,7 @@ class Search:
         v = self.vdd
         rd, rc = ramp(self.d_slew), ramp(self.clk_slew)
         old, new = (1 - self.new) * v, self.new * v
+        TR, TF, _ = TIMES[self.kind]
         if self.kind == "setup_rising":
             p = [old, new, TR - tau - rd / 2, rd, rd, LONG, 2 * LONG]
         elif self.kind == "hold_rising":
@@ -112,39 +150,187 @@ class Search:
             p = [0, -v, TR - rc / 2, rc, rc, tau - rc, 2 * LONG]
         return [x * (NS if k >= 2 else 1) for k, x in enumerate(p)]
 
-    def alter(self, tau: float) -> str:
-        vals = " ".join(f"{x:.6g}" for x in self.pulse(tau))
-        return f"alter @{self.src.lower()}[pulse] = [ {vals} ]"
-
     def event(self, tau: float) -> float:
         """The 50 % time (ns) the observed delay is measured from."""
+        TR, TF, _ = TIMES[self.kind]
         if self.kind in ("setup_rising", "hold_rising"):
             return TR
         return TF - tau          # setup_falling: D's own 50 % point
 
-    def passed(self, got: dict[str, float], tau: float) -> tuple[bool, float | None]:
+    @property
+    def t_end(self) -> float:
+        return TIMES[self.kind][2]
+
+    # --- the search: a bracket [lo, hi] with hi passing, narrowed until hi - lo <= resolution
+
+    def measure(self, got: dict[str, float], tau: float
+                ) -> tuple[bool, float | None, float | None]:
+        """(passed, delay in ns or None, margin or None). The margin is the continuous
+        quantity the criterion compares, signed so that it passes at <= 0: the pushout
+        (delay / reference - 1 - PUSHOUT) or the glitch (peak / VDD - GLITCH); None where
+        there is none (a pulse width, an output that did not reach its value)."""
         v = self.vdd
         m = {k: got.get(f"{self.inst}_{k}") for k in ("o50", "oend", "omax", "qend", "eend")}
         if self.kind.startswith("mpw"):
             ok = (m["qend"] is not None and abs(m["qend"] - v) <= FINAL * v
                   and m["eend"] is not None and m["eend"] <= FINAL * v)
-            return ok, None
+            return ok, None, None
         if self.kind == "hold_falling":
-            return m["omax"] is not None and m["omax"] <= GLITCH * v, None
+            return _glitch(m["omax"], v)
         target = self.new * v if self.role == "q" else v
         if m["o50"] is None or m["oend"] is None or abs(m["oend"] - target) > FINAL * v:
-            return False, None
-        delay = m["o50"] * 1e9 - self.event(tau)
+            return False, None, None
+        return self._pushout(m["o50"] * 1e9 - self.event(tau))
+
+    def _pushout(self, delay: float):
         if self.ref is None:
-            return True, delay
-        return delay <= (1 + PUSHOUT) * self.ref, delay
+            return True, delay, -PUSHOUT
+        ok = delay <= (1 + PUSHOUT) * self.ref
+        if self.ref <= 0:
+            return ok, delay, None
+        g = delay / self.ref - (1 + PUSHOUT)
+        return ok, delay, (min(g, 0.0) if ok else max(g, 1e-12))
+
+    def passed(self, got: dict[str, float], tau: float) -> tuple[bool, float | None]:
+        ok, delay, _ = self.measure(got, tau)
+        return ok, delay
+
+    @property
+    def lo_allowed(self) -> bool:
+        """A pulse width's lower end (the pulse's own ramp) is itself a possible result."""
+        return self.kind.startswith("mpw")
+
+    def deck_at(self, tau: float) -> str:
+        return self.text.replace(PULSE_MARK, _pulse_text(self.pulse(tau)))
+
+    def alter(self, tau: float) -> str:
+        """The ngspice command that sets the varied source to offset tau."""
+        return f"alter @{self.src.lower()}[pulse] = [ {_pulse_values(self.pulse(tau))} ]"
+
+    def begin(self, prior: float | None = None, u0: float = 0.05) -> None:
+        """Start (the first evaluation is the passing end, ``hi``); ``prior``: a guess of the
+        result, tried first at prior + u0 and prior - u0 (steps that grow GROW-fold while
+        they do not bracket the result)."""
+        self.started = True
+        self.prior, self.u0 = prior, u0
+        self.stage = "ref"
+
+    def feed(self, tau: float, got: dict[str, float]) -> None:
+        ok, delay, g = self.measure(got, tau)
+        self.history.append((tau, ok))
+        if self.stage == "ref":
+            if not ok:
+                raise RuntimeError(f"constraint search fails at its passing end: {self.inst} "
+                                   f"{self.kind} clk {self.clk_slew} d {self.d_slew} new "
+                                   f"{self.new} ({self.hi} ns)")
+            self.ref, self.ghi = delay, g
+            self.widths = [self.hi - self.lo]
+            self.stage = "bottom" if self.lo_allowed else (
+                "up" if self.prior is not None else "refine")
+            self.u = self.u0
+            return
+        step = self.last_step
+        if ok:
+            self.hi, self.ghi = tau, g
+            if step == "interp" and self.kept == "lo" and self.glo is not None:
+                self.glo /= 2          # Illinois: the lower end kept twice
+            self.kept = "lo"
+        else:
+            self.lo, self.glo = tau, g
+            if step == "interp" and self.kept == "hi" and self.ghi is not None:
+                self.ghi /= 2          # Illinois: the upper end kept twice
+            self.kept = "hi"
+        self.widths.append(self.hi - self.lo)
+        if self.stage == "bottom":
+            self.stage = "up" if self.prior is not None else "refine"
+        elif self.stage == "up":
+            # a pass above the prediction ends this stage; a failure widens the step up
+            self.steps += 1
+            if ok:
+                self.stage, self.u, self.base, self.steps = "down", self.u0, None, 0
+            else:
+                self.u *= GROW
+        elif self.stage == "down":
+            self.steps += 1
+            if not ok:
+                self.stage = "refine"
+            else:
+                self.u *= GROW
+
+    def propose(self, resolution: float = RESOLUTION) -> float | None:
+        """The next offset to simulate, or None when the search is done (the result is hi:
+        it passed, and lo is a failure at most ``resolution`` below it, or lo itself passed
+        for a pulse width)."""
+        lo, hi = self.lo, self.hi
+        if hi - lo <= resolution or (self.lo_allowed and any(ok and t == lo
+                                                              for t, ok in self.history)):
+            self.finished = True
+            return None
+        self.last_step = "bisect"
+        if self.stage == "bottom":
+            return lo
+        mid = (lo + hi) / 2
+        # around a prediction: up from it until a pass, then down until a failure, each step
+        # GROW times the last but at most half way to the bracket's end, and at most
+        # MAX_GALLOP steps each way (a wrong guess costs little more than bisecting would)
+        if self.stage == "up" and self.base is None:
+            if lo < self.prior < hi:
+                self.base, self.steps = self.prior, 0
+            else:
+                self.stage = "refine"
+        if self.stage == "up":
+            x = self.base + min(self.u, (hi - self.base) / 2)
+            if self.steps >= MAX_GALLOP:
+                self.stage = "refine"
+            elif self.base + self.u >= hi:     # hi (passing) is already above the guess
+                self.stage, self.u, self.base = "down", self.u0, None
+            else:
+                self.last_step = "prior"
+                return self._clamp(x, resolution)
+        if self.stage == "down":
+            if self.base is None:
+                self.base, self.steps = min(self.prior, hi), 0
+            x = self.base - min(self.u, (self.base - lo) / 2)
+            if self.steps >= MAX_GALLOP or self.base <= lo:
+                self.stage = "refine"
+            else:
+                self.last_step = "prior"
+                return self._clamp(x, resolution)
+        x = None
+        w = self.widths
+        stalled = len(w) >= 3 and w[-1] > 0.5 * w[-3]
+        if self.glo is not None and self.ghi is not None and self.glo > 0 >= self.ghi \
+                and not stalled:
+            x = hi - self.ghi * (hi - lo) / (self.ghi - self.glo)
+            self.last_step = "interp"
+        if x is None:
+            x = mid
+            self.last_step = "bisect"
+        return self._clamp(x, resolution)
+
+    def _clamp(self, x: float, resolution: float) -> float:
+        """Keep x inside the bracket; a point within one resolution of an end moves to just
+        under one resolution from it, where a result the other way closes the bracket (and
+        a bracket of at most two resolutions is halved: either result closes it)."""
+        lo, hi = self.lo, self.hi
+        if hi - lo <= 2 * resolution:
+            return (lo + hi) / 2
+        return min(max(x, lo + 0.98 * resolution), hi - 0.98 * resolution)
 
 
-def _clk_pwl(deck: Deck, slew: float) -> list:
+def _glitch(peak: float | None, v: float) -> tuple[bool, None, float | None]:
+    if peak is None:
+        return False, None, None
+    g = peak / v - GLITCH
+    return g <= 0, None, g
+
+
+def _clk_pwl(kind: str, slew: float) -> list:
     s, f = slew * NS, FAST * NS
     r = ramp(slew)
-    return [(0, 0, 0), (R0 * NS, 1, f), (F0 * NS, 0, f), ((TR - r / 2) * NS, 1, s),
-            ((TF - r / 2) * NS, 0, s)]
+    TR, TF, _ = TIMES[kind]
+    out = [(0, 0, 0), (R0 * NS, 1, f), (F0 * NS, 0, f), ((TR - r / 2) * NS, 1, s)]
+    return out + ([((TF - r / 2) * NS, 0, s)] if TF is not None else [])
 
 
 def plan(deck: Deck, cell: str, topo, load: float, axis=None) -> list[Search]:
@@ -164,7 +350,7 @@ def plan(deck: Deck, cell: str, topo, load: float, axis=None) -> list[Search]:
             for cs in axis:
                 for ds in axis:
                     drive = {p: 0 for p in topo.inputs}
-                    drive[fam.clock] = _clk_pwl(deck, cs)
+                    drive[fam.clock] = _clk_pwl(kind, cs)
                     s = Search(cell, kind, cs, ds, new, "", "", lo, hi, v)
                     drive[fam.data] = Series([_pulse_text(s.pulse(hi))])
                     inst = deck.instance(cell, drive, loads)
@@ -188,15 +374,30 @@ def plan(deck: Deck, cell: str, topo, load: float, axis=None) -> list[Search]:
     return out
 
 
+PW_MIN = 1e-15      # s: ngspice reads a zero rise, fall or width as its default (TSTOP!)
+
+
+def _pulse_values(p: list[float]) -> str:
+    """A PULSE source's parameters (SI units) as text. A pulse exactly as wide as its own ramp
+    has a zero flat top, which ngspice would read as "as long as the run": it gets 1 fs."""
+    p = list(p)
+    for k in (3, 4, 5):
+        if p[k] < -PW_MIN:
+            raise ValueError(f"a negative PULSE time: {p}")
+        p[k] = max(p[k], PW_MIN)
+    return " ".join(f"{x:.6g}" for x in p)
+
+
 def _pulse_text(p: list[float]) -> str:
-    return "PULSE(" + " ".join(f"{x:.6g}" for x in p) + ")"
+    return f"PULSE({_pulse_values(p)})"
 
 
 def _measure(deck: Deck, s: Search, inst, fam) -> None:
     v = deck.vdd
     k = inst.name
     q, e = inst.nodes[fam.q], inst.nodes.get(fam.err)
-    end = T_END * NS - 1e-12
+    TR, _, t_end = TIMES[s.kind]
+    end = t_end * NS - 1e-12
     if s.kind.startswith("mpw"):
         deck.measure(f"{k}_qend", f"find v({q}) at={end:.6g}", [f"v({q})"])
         deck.measure(f"{k}_eend", f"find v({e}) at={end:.6g}", [f"v({e})"])
@@ -214,118 +415,162 @@ def _measure(deck: Deck, s: Search, inst, fam) -> None:
     deck.measure(f"{k}_oend", f"find v({node}) at={end:.6g}")
 
 
-# --- the interactive session -------------------------------------------------------------------
+# --- running the searches ------------------------------------------------------------------------
 
-class Session:
-    """ngspice in pipe mode on one deck: ``run`` it, read the measurements, ``alter``, again."""
-
-    def __init__(self, deck: Deck, work: Path):
-        self.work = Path(work)
-        self.work.mkdir(parents=True, exist_ok=True)
-        shutil.copy(tech.NGSPICE_SPINIT, self.work / ".spiceinit")
-        text = deck.text().replace(".option ", ".option noinit ", 1)
-        (self.work / "deck.spice").write_text(text)
-        self.names = [m.split()[2].lower() for m in deck.meas]
-        self.log = open(self.work / "ngspice.log", "w")
-        self.p = subprocess.Popen(["ngspice", "-p", "deck.spice"], cwd=self.work, text=True,
-                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                  stderr=subprocess.STDOUT,
-                                  env={"OMP_NUM_THREADS": "1", "PATH": _path()})
-        self.k = 0
-        self._until_marker()
-
-    def _until_marker(self) -> str:
-        self.k += 1
-        mark = f"KF_MARK_{self.k}"
-        self.p.stdin.write(f"echo {mark}\n")
-        self.p.stdin.flush()
-        lines = []
-        for ln in self.p.stdout:
-            self.log.write(ln)
-            if ln.strip() == mark:
-                return "".join(lines)
-            lines.append(ln)
-        raise RuntimeError(f"ngspice ended early; see {self.work / 'ngspice.log'}")
-
-    def run(self, alters: list[str]) -> dict[str, float]:
-        self.p.stdin.write("".join(a + "\n" for a in alters) + "run\n")
-        out = self._until_marker()
-        self.p.stdin.write("destroy all\n")
-        self._until_marker()
-        # a failed ``.meas`` (an output that never crossed) is a failing search, not an error
-        if re.search(r"simulation\(s\) aborted|timestep too small|doAnalyses", out, re.I):
-            raise RuntimeError(f"ngspice run failed: {out[-1500:]}")
-        return {m.group(1).lower(): float(m.group(2))
-                for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", out, re.M)}
-
-    def load(self, deck: Deck, name: str) -> None:
-        """Make ``deck`` the session's circuit (``source``; the same process, so one session
-        can run several decks one after the other)."""
-        text = deck.text().replace(".option ", ".option noinit ", 1)
-        (self.work / name).write_text(text)
-        self.p.stdin.write(f"source {name}\n")
-        self._until_marker()
-
-    def close(self) -> None:
-        try:
-            self.p.stdin.write("quit\n")
-            self.p.stdin.flush()
-            self.p.wait(timeout=60)
-        finally:
-            self.log.close()
+PULSE_MARK = "@KF_PULSE@"
+# ns: the first step around a prediction: small where the additive model predicts (measured
+# within ~15 ps on the Razor's tables), larger where only the nearest solved point does
+# (~150 ps off: the slews move setup and hold by a good part of their ramp)
+PRIOR_U_ADDITIVE, PRIOR_U_NEAREST = 0.005, 0.1
+# ns: around the same point of another drive of the cell (the Razor X2 within 17 ps of the X1)
+PRIOR_U_CELL = 0.005
+GROW = 2
+MAX_GALLOP = 3     # steps up (or down) from a prediction before falling back to bisection
 
 
-def _path() -> str:
-    import os
-    return os.environ.get("PATH", "/usr/bin:/bin")
+def _template(text: str, s: Search) -> str:
+    """A search's single-instance deck: the varied source's spec replaced by PULSE_MARK, the
+    run ending at the kind's end."""
+    pat = re.compile(rf"^({re.escape(s.src)} \S+ \S+ ).*$", re.M)
+    out, n = pat.subn(lambda m: m.group(1) + PULSE_MARK, text)
+    tran = re.compile(r"^\.tran (\S+) (\S+) (.*)$", re.M)
+    out, m = tran.subn(lambda m: f".tran {m.group(1)} {s.t_end * NS:.6g} {m.group(3)}", out)
+    if n != 1 or m != 1:
+        raise ValueError(f"source {s.src} or .tran not found once in its deck")
+    return out
 
 
-def search(deck: Deck, searches: list[Search], work: Path,
-           resolution: float = RESOLUTION) -> tuple[int, float]:
-    """Bisect every search in one session; fills s.lo/s.hi/s.ref. Returns (runs, seconds)."""
-    t0 = time.time()
-    ses = Session(deck, work)
+def _grid_pos(s: Search, axis: list[float]) -> tuple[int, int]:
+    i = axis.index(s.clk_slew)
+    return (i, i) if s.kind.startswith("mpw") else (i, axis.index(s.d_slew))
+
+
+def predict(pos: tuple[int, int], solved: dict[tuple[int, int], float],
+            centre: tuple[int, int]) -> tuple[float | None, float]:
+    """A neighbour-based guess of a search's result and the first step around it: additive
+    in the two slews when the centre and the point's row and column at the centre are
+    solved, else the nearest solved point (mean of the nearest if several)."""
+    if not solved:
+        return None, 0.0
+    (i, j), (ic, jc) = pos, centre
+    a, b, c = solved.get((i, jc)), solved.get((ic, j)), solved.get((ic, jc))
+    if None not in (a, b, c) and (i, jc) != pos and (ic, j) != pos:
+        return a + b - c, PRIOR_U_ADDITIVE
+    dist = {p: abs(p[0] - i) + abs(p[1] - j) for p in solved}
+    near = min(dist.values())
+    vals = [solved[p] for p, d in dist.items() if d == near]
+    return sum(vals) / len(vals), PRIOR_U_NEAREST
+
+
+def search(deck: Deck, searches: list[Search], work: Path, pool=None,
+           resolution: float = RESOLUTION, axis=None) -> tuple[int, float]:
+    """Solve every search (fills s.lo/s.hi/s.ref/s.history); each search runs its own instance
+    alone, in its own interactive ngspice session on one of ``pool``'s workers (:func:`_solve`).
+    Returns (simulations, their seconds).
+
+    The searches of one table (one kind and D direction of one cell: the slew grid) run in
+    waves from the grid's centre outwards: the centre from its full interval, each later point
+    from a bracket around the value its solved neighbours predict (:func:`predict`), which
+    the search widens as long as its ends do not bracket the result. The tables are the same
+    as with every point on its full interval: only the number of simulations changes."""
+    own = pool is None
+    pool = pool or runner.Pool()
     try:
-        runs, _ = bisect_in(ses, searches, resolution)
+        return _search(deck, searches, Path(work), pool, resolution, axis)
     finally:
-        ses.close()
-    return runs, time.time() - t0
+        if own:
+            pool.close()
 
 
-def bisect_in(ses: Session, searches: list[Search],
-              resolution: float = RESOLUTION) -> tuple[int, dict[str, float]]:
-    """Bisect every search in an open session. Returns (runs, the first run's measurements:
-    every search at its passing end, and whatever else the deck measures)."""
-    got = first = ses.run([s.alter(s.hi) for s in searches])
-    runs = 1
-    bad = []
+def _reference_cells(cells) -> dict[str, str]:
+    """cell -> the cell whose results guide its searches: the smallest drive of the same
+    footprint (``..._razor_1`` for ``..._razor_2``); itself for that one."""
+    from . import grid
+    first: dict[str, str] = {}
+    ref = {}
+    for c in sorted(cells, key=lambda c: (c.rsplit("_", 1)[0], grid.drive_of(c))):
+        ref[c] = first.setdefault(c.rsplit("_", 1)[0], c)
+    return ref
+
+
+def _solve(s: Search, cwd: Path, resolution: float):
+    """One search from start to end in one interactive ngspice session (the circuit parsed
+    once, the varied source altered between runs). Returns ((runs, seconds), runs, seconds)."""
+    runs, secs = 0, 0.0
+    with runner.Session(s.deck_at(s.hi), cwd, s.inst) as ses:
+        tau = s.hi
+        while tau is not None:
+            got, _, dt = ses.run([s.alter(tau)])
+            runs += 1
+            secs += dt
+            s.feed(tau, got)
+            tau = s.propose(resolution)
+    if not s.kind.startswith("mpw") and all(ok for _, ok in s.history):
+        raise RuntimeError(f"{s.cell} {s.kind} ({s.inst}): passes over the whole range down "
+                           f"to {s.lo} ns: widen the search")
+    return (runs, secs), runs, secs
+
+
+def _search(deck, searches, work, pool, resolution, axis):
+    cwd = runner.prepare(work)
+    subs = deck.split()
     for s in searches:
-        ok, delay = s.passed(got, s.hi)
-        s.history.append((s.hi, ok))
-        if not ok:
-            bad.append(f"{s.inst} {s.kind} clk {s.clk_slew} d {s.d_slew} new {s.new}")
-        s.ref = delay
-    if bad:
-        raise RuntimeError(f"constraint searches fail at their passing end: {bad[:5]}")
-    while any(s.hi - s.lo > resolution for s in searches):
-        taus = {s.inst: (s.lo + s.hi) / 2 for s in searches}
-        got = ses.run([s.alter(taus[s.inst]) for s in searches])
-        runs += 1
+        s.text = _template(subs[s.inst].text(), s)
+    axis = list(axis or sorted({s.clk_slew for s in searches}))
+    centre = (len(axis) // 2, len(axis) // 2)
+    pos = {id(s): _grid_pos(s, axis) for s in searches}
+    wave = {id(s): sum(abs(a - b) for a, b in zip(pos[id(s)], centre)) for s in searches}
+    groups: dict[tuple, list[Search]] = {}
+    for s in searches:
+        groups.setdefault((s.cell, s.kind, s.new), []).append(s)
+    solved: dict[tuple, dict] = {g: {} for g in groups}
+    ref = _reference_cells({s.cell for s in searches})
+    running: dict = {}
+    runs, secs = 0, 0.0
+
+    def guess(s):
+        """None while the search must wait; else (prior, u0)."""
+        g = (s.cell, s.kind, s.new)
+        own = solved[g]
+        p = pos[id(s)]
+        if ref[s.cell] != s.cell:
+            # another drive of a solved cell: its value at the same point, shifted by the
+            # difference of the two tables' centres once this one's centre is known
+            other = solved[(ref[s.cell], s.kind, s.new)]
+            if p not in other or (p != centre and centre not in own):
+                return None
+            shift = own[centre] - other[centre] if p != centre else 0.0
+            return other[p] + shift, PRIOR_U_CELL
+        if any(wave[id(o)] < wave[id(s)] and pos[id(o)] not in own for o in groups[g]):
+            return None     # the table's points nearer its centre first
+        return predict(p, own, centre)
+
+    def start_ready():
         for s in searches:
-            tau = taus[s.inst]
-            if s.hi - s.lo <= resolution:
-                continue
-            ok, _ = s.passed(got, tau)
-            s.history.append((tau, ok))
-            if ok:
-                s.hi = tau
-            else:
-                s.lo = tau
-    for s in searches:
-        if not s.kind.startswith("mpw") and not any(not ok for _, ok in s.history):
-            raise RuntimeError(f"{s.cell} {s.kind} ({s.inst}): passes over the whole range "
-                               f"down to {s.lo} ns: widen the search")
-    return runs, first
+            if not s.started:
+                g = guess(s)
+                if g is not None:
+                    s.begin(*g)
+                    running[pool.call(_solve, s, cwd, resolution)] = s
+
+    start_ready()
+    try:
+        while running:
+            done, _ = wait(list(running), return_when=FIRST_COMPLETED)
+            for f in done:
+                s = running.pop(f)
+                n, dt = f.result()
+                runs += n
+                secs += dt
+                solved[(s.cell, s.kind, s.new)][pos[id(s)]] = s.hi
+            start_ready()
+    except BaseException:
+        for f in running:
+            f.cancel()
+        raise
+    if not all(s.finished for s in searches):
+        raise RuntimeError("constraint searches left waiting (a scheduling error)")
+    return runs, secs
 
 
 def collect(searches: list[Search], cell: str, fam, axis=None) -> list[dict]:
@@ -354,17 +599,21 @@ def collect(searches: list[Search], cell: str, fam, axis=None) -> list[dict]:
 
 
 def evaluate(deck: Deck, searches: list[Search], taus: list[float], work: Path) -> list[bool]:
-    """Re-simulate searches at given offsets (one session): a first run at each search's passing
-    end gives its reference delay, a second run applies ``taus``; returns pass/fail per search.
-    Used to confirm a found constraint (pass just above it, fail just below)."""
-    ses = Session(deck, work)
-    try:
-        got = ses.run([s.alter(s.hi) for s in searches])
-        for s in searches:
-            ok, s.ref = s.passed(got, s.hi)
+    """Re-simulate searches at given offsets: a first run at each search's passing end gives
+    its reference delay, a second applies ``taus``; returns pass/fail per search. Used to
+    confirm a found constraint (pass just above it, fail just below)."""
+    cwd = runner.prepare(work)
+    subs = deck.split()
+    unique = list({id(s): s for s in searches}.values())
+    with runner.Pool() as pool:
+        texts = {id(s): _template(subs[s.inst].text(), s) for s in unique}
+        refs = [pool.submit(texts[id(s)].replace(PULSE_MARK, _pulse_text(s.pulse(s.hi))),
+                            cwd, s.inst) for s in unique]
+        for s, f in zip(unique, refs):
+            s.ref = None
+            ok, s.ref = s.passed(f.result()[0], s.hi)
             if not ok:
                 raise RuntimeError(f"{s.inst} {s.kind}: fails at its passing end {s.hi} ns")
-        got = ses.run([s.alter(t) for s, t in zip(searches, taus)])
-        return [s.passed(got, t)[0] for s, t in zip(searches, taus)]
-    finally:
-        ses.close()
+        runs = [pool.submit(texts[id(s)].replace(PULSE_MARK, _pulse_text(s.pulse(x))), cwd,
+                            s.inst) for s, x in zip(searches, taus)]
+        return [s.passed(f.result()[0], x)[0] for s, f, x in zip(searches, runs, taus)]

@@ -1,11 +1,17 @@
-"""One ngspice deck per corner: every probe's instances side by side, one session.
+"""Simulation decks: every probe an *instance* of a cell, planned side by side in one deck.
 
-The kit's per-corner models take ~12 s to load, so a corner is one deck: every cell's extracted
-subcircuit is defined once and every measurement point is an *instance* of it with its own supply
-source (``VP<k>``, so its energy can be integrated alone), its own input sources and its own load.
-All instances share the transient's time axis: switching inputs change at ``T1`` (first edge) and
-``T2`` (second edge, back again); the run ends at ``T_END``. ngspice ``.meas`` statements measure
-each instance; only the vectors they read are saved (``.save``), which keeps memory small.
+Every cell's extracted subcircuit is defined once and every measurement point is an instance of
+it with its own supply source (``VP<k>``, so its energy can be integrated alone), its own input
+sources and its own load. Switching inputs change at ``T1`` (first edge) and ``T2`` (second
+edge, back again); the run ends at ``T_END``. ngspice ``.meas`` statements measure each
+instance (named ``<instance>_...``); only the vectors they read are saved (``.save``).
+
+The characterisation runs each instance on its own (:meth:`Deck.split`, :meth:`Deck.run_each`,
+:mod:`.runner`): instances side by side share one time axis, so each is solved at every time
+point any of them needs, and a deck of instances whose edges fall at different times costs many
+times the sum of its instances alone. Alone, a run is as long as its own events need
+(``Deck.ends``) and loads only the models it uses (:mod:`.models`). :meth:`Deck.run` still runs
+a whole deck in one ngspice process (other benches use it).
 
 Bodies: VPB is tied to the instance's VPWR and VNB to VGND (ground), as the taps in a placed row
 do. Extra ports of an extracted netlist (Magic sometimes keeps a well under its own name) are
@@ -14,7 +20,6 @@ left open.
 from __future__ import annotations
 
 import re
-import shutil
 import subprocess
 import time
 from dataclasses import dataclass, field
@@ -39,6 +44,14 @@ RAMP_PER_SLEW = 1.0 / (SLEW_HI - SLEW_LO)   # full 0-100 % ramp time per 20-80 %
 # on energies. reltol 2e-4 gave 5.5 %, trtol 3 7.9 %, Gear integration more points.
 RELTOL, TRTOL = 1e-4, 1
 TSTEP, TMAX = 2e-12, 100e-12
+# A single-instance run (Deck.split, what the characterisation runs) has only its own instance's
+# time points: with trtol=1 its 20 %-80 % transitions of fast edges interpolated over too few
+# points (up to 11 % off a 2 ps max-step reference on the Razor's tables, where the deck of all
+# instances side by side had 6 %), and its setup/hold boundaries moved by up to 4.5 ps
+# (optimistic by 3.5 ps on a hold). trtol=0.1: transitions within 1.4 %, delays within 0.06 %,
+# energies within 0.35 % of the reference, constraint boundaries within 0-1 ps above a 2 ps
+# max-step search's; 1.5x the time of trtol=1.
+SPLIT_TRTOL = 0.1
 # Operating point: ngspice's own sequence (direct Newton, gmin stepping, source stepping, then a
 # pseudo-transient). gmin stays at 1e-15 so that it adds nothing to leakage. The pseudo-transient's
 # end point is not a DC solution (at ff, -40 C, it left -140 nW "leakage" on static instances), so
@@ -77,9 +90,11 @@ class Deck:
     n: int = 0
     op: str = ""          # after run(): "dc" or "transient" (how ngspice found the start point)
     lib: Path | None = None   # the model file (default: the kit's corner cut to the devices used)
+    trtol: float = TRTOL
     spans: dict[str, tuple[int, int]] = field(default_factory=dict)   # instance -> its lines
     cells: dict[str, str] = field(default_factory=dict)               # instance -> cell
     meas_saves: dict[str, list[str]] = field(default_factory=dict)    # measurement -> vectors
+    ends: dict[str, float] = field(default_factory=dict)     # instance -> a longer run (s)
 
     @property
     def vdd(self) -> float:
@@ -163,17 +178,28 @@ class Deck:
 
     def model_lib(self) -> Path:
         """The model file: the kit's corner cut to the devices of this deck's cells
-        (:mod:`.models`; the same numbers, ~0.05 s to load instead of ~20 s)."""
+        (:mod:`.models`; the same numbers, ~0.05 s to load instead of ~20 s), or the kit's
+        library itself for netlists whose device sizes are not plain numbers."""
         if self.lib is None:
             from . import models
-            self.lib = models.library_for(self.corner, [t for t, *_ in self.subckts.values()])
+            try:
+                self.lib = models.library_for(self.corner,
+                                              [t for t, *_ in self.subckts.values()])
+            except ValueError:
+                self.lib = Path(tech.NGSPICE_LIB)
         return self.lib
+
+    def _lib_line(self) -> str:
+        lib = self.model_lib()
+        if lib == Path(tech.NGSPICE_LIB):
+            return f'.lib "{lib}" {self.corner}'
+        return f'.include "{lib}"'
 
     def text(self) -> str:
         out = [f"* {self.title or 'kanaryflop characterisation'}: corner {self.corner}",
-               f'.include "{self.model_lib()}"',
+               self._lib_line(),
                f".temp {tech.CORNER_TEMPS[self.corner]:g}",
-               f".option gmin=1e-15 klu reltol={RELTOL:g} trtol={TRTOL:g}",
+               f".option gmin=1e-15 klu reltol={RELTOL:g} trtol={self.trtol:g}",
                ""]
         for text, *_ in self.subckts.values():
             out.append(text)
@@ -181,7 +207,8 @@ class Deck:
         if self.saves:
             out.append(".save " + " ".join(dict.fromkeys(self.saves)))
         out += self.meas
-        out += [f".tran {TSTEP:g} {self.t_end:.6g} 0 {TMAX:g}", ".end"]
+        t_end = max([self.t_end, *self.ends.values()])
+        out += [f".tran {TSTEP:g} {t_end:.6g} 0 {TMAX:g}", ".end"]
         return "\n".join(out) + "\n"
 
     def split(self) -> dict[str, "Deck"]:
@@ -198,8 +225,9 @@ class Deck:
         out = {}
         for k, (a, b) in self.spans.items():
             cell = self.cells[k]
-            d = Deck(self.corner, self.t_end, f"{self.title} {k}", {cell: self.subckts[cell]},
-                     self.lines[a:b], mine[k], lib=self.lib)
+            d = Deck(self.corner, self.ends.get(k, self.t_end), f"{self.title} {k}",
+                     {cell: self.subckts[cell]},
+                     self.lines[a:b], mine[k], lib=self.lib, trtol=SPLIT_TRTOL)
             for m in mine[k]:
                 d.saves += self.meas_saves.get(m.split()[2], [])
             d.n = 1
@@ -230,9 +258,8 @@ class Deck:
 
     def run(self, work: Path, timeout: float = 3000) -> tuple[dict[str, float], float]:
         """Run ngspice once; returns (measurement name -> value, seconds)."""
-        work = Path(work)
-        work.mkdir(parents=True, exist_ok=True)
-        shutil.copy(tech.NGSPICE_SPINIT, work / ".spiceinit")
+        from . import runner
+        work = runner.prepare(work)
         (work / "deck.spice").write_text(self.text())
         t0 = time.time()
         env = {"OMP_NUM_THREADS": "1", "PATH": _path()}

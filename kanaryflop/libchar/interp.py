@@ -3,8 +3,8 @@
 For every cell of the file, a generator seeded with (seed, cell) picks one timing arc and one
 (input slew, output load) point strictly inside the table's range and at least ``OFF_GRID`` (in
 relative terms) away from every index value on both axes. The point is simulated on its own
-instance in the same way the tables were (:func:`combinational.plan_point`; one ngspice session
-for all cells of the corner), and the table's bilinear interpolation at the point -- read from
+instance in the same way the tables were (:func:`combinational.plan_point`; each instance its
+own ngspice run, as in the characterisation), and the table's bilinear interpolation at the point -- read from
 the Liberty *file*, so a damaged file is caught -- must be within ``TOL`` of the simulation for
 cell_rise, cell_fall, rise_transition and fall_transition. A static set/clear latch (the sticky
 error latch) has one-edge arcs: its preset arc (E -> ERR) is checked on cell_rise and
@@ -25,7 +25,7 @@ from pathlib import Path
 from kanaryflop import library
 
 from . import arcs as arcs_mod
-from . import combinational, grid, sequential, setclear
+from . import combinational, grid, runner, sequential, setclear
 from .deck import Deck
 from .run import WORK, code_hash, extracted, locked, pending_input
 
@@ -162,7 +162,8 @@ def _simulate(corner: str, picks: list[dict], work: Path,
             pts = [combinational.plan_point(deck, p["cell"], topo.inputs, arc, case,
                                             p["slew"], p["load"]) for case in arc.cases]
             planned.append((i, pts))
-        got, _ = deck.run(work / f"interp_{corner}")
+        with runner.Pool() as pool:     # each point its own run, as the tables were
+            got, _ = deck.run_each(pool, work / f"interp_{corner}")
         for i, pts in planned:
             if pts[0] == "setclear":
                 m = setclear.collect_point(pts[2], got)[pts[1]]

@@ -26,14 +26,13 @@ import re
 import threading
 from pathlib import Path
 
-from kanaryflop import library
 from kanaryflop.tech import sky130 as tech
 
 _INC = re.compile(r'^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?', re.I)
 _ASSIGN = re.compile(r"([A-Za-z_][\w.]*)\s*=\s*('[^']*'|\{[^}]*\}|\"[^\"]*\"|[^\s'{\"]+)")
 _IDENT = re.compile(r"[A-Za-z_]\w*")
 _DEVICE = re.compile(r"^\s*X\S*\s.*?\b(sky130_fd_pr__\w+)\b(.*)$", re.I)
-WORK = library.BUILD / "libchar" / "models"
+WORK = Path(__file__).resolve().parents[2] / "build" / "libchar" / "models"   # library.BUILD
 SCALE = 1e-6        # the kit's ``.option scale=1.0u``: netlist sizes are in um
 
 
@@ -88,7 +87,27 @@ def _text(s: list[str]) -> str:
 
 
 def _strip_comment(t: str) -> str:
+    """A line without its inline comment (``; ...`` or `` $ ...``)."""
     return re.split(r"\s\$|;", t, maxsplit=1)[0]
+
+
+def _code(s: list[str]) -> str:
+    """A statement's text without its lines' inline comments, continuations joined."""
+    return " ".join(_strip_comment(x).strip().lstrip("+") for x in s)
+
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+           "p": 1e-12, "f": 1e-15}
+
+
+def _num(text: str) -> float:
+    """A SPICE number (``0.42``, ``420000u``, ``1meg``); ValueError for anything else (an
+    expression)."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                     text.strip().lower())
+    if not m:
+        raise ValueError(f"not a number: {text}")
+    return float(m.group(1)) * _SUFFIX.get(m.group(2) or "", 1.0)
 
 
 def device_sizes(texts) -> dict[str, set[tuple[float, float]]]:
@@ -101,12 +120,15 @@ def device_sizes(texts) -> dict[str, set[tuple[float, float]]]:
             if not m:
                 continue
             kv = {k.lower(): v for k, v in re.findall(r"(\w+)\s*=\s*(\S+)", m.group(2))}
+            sizes = out.setdefault(m.group(1).lower(), set())
+            if "w" not in kv and "l" not in kv:
+                continue            # a diode: not binned by size (and not a subcircuit)
             try:
-                w, l_ = float(kv["w"]) * SCALE, float(kv["l"]) * SCALE
-                nf = float(kv.get("nf", 1))
+                w, l_ = _num(kv["w"]) * SCALE, _num(kv["l"]) * SCALE
+                nf = _num(kv.get("nf", "1"))
             except (KeyError, ValueError) as e:
-                raise ValueError(f"{net}: device size not understood: {ln}") from e
-            out.setdefault(m.group(1).lower(), set()).update({(l_, w), (l_, w / nf)})
+                raise ValueError(f"device size not understood: {ln}") from e
+            sizes.update({(l_, w), (l_, w / nf)})
     return out
 
 
@@ -134,22 +156,24 @@ def subset(corner: str, sizes: dict[str, set[tuple[float, float]]],
         top.append(("st", s))
     need = set(sizes)
     missing = need - set(blocks)
-    if missing:
-        raise ValueError(f"devices {sorted(missing)} not defined in {corner}")
+    if missing:       # e.g. a diode, a model card instantiated as X: the caller uses the kit's
+        raise ValueError(f"devices {sorted(missing)} are not subcircuits of {corner}")
     todo = list(need)
     while todo:
         for s in blocks[todo.pop()]:
-            for w in _text(s).lower().split():
+            for w in _code(s).lower().split():
                 if w in blocks and w not in need:
                     need.add(w)
                     todo.append(w)
     all_sizes = [x for v in sizes.values() for x in v]
+    unbinned = any(not sizes[n] for n in need)
 
     def keep_bin(s):
         head = s[0].strip().lower()
-        if not head.startswith(".model") or not re.search(r"\.\d+$", head.split()[1]):
+        if unbinned or not head.startswith(".model") or \
+                not re.search(r"\.\d+$", head.split()[1]):
             return True
-        t = _text(s).lower()
+        t = _code(s).lower()
         g = {}
         for k in ("lmin", "lmax", "wmin", "wmax"):
             m = re.search(rf"\b{k}\s*=\s*([-+0-9.e]+)", t)
@@ -170,7 +194,7 @@ def subset(corner: str, sizes: dict[str, set[tuple[float, float]]],
     order: list[tuple[int, str]] = []
     for i, (kind, s) in enumerate(top):
         if kind == "st" and s[0].strip().lower().startswith(".param"):
-            body = _strip_comment(_text(s).strip()[len(".param"):])
+            body = _code(s).strip()[len(".param"):]
             rest = _ASSIGN.sub("", body).strip()
             if rest:
                 raise ValueError(f"a .param statement not understood: {s[0]} ... ({rest!r})")
@@ -181,10 +205,20 @@ def subset(corner: str, sizes: dict[str, set[tuple[float, float]]],
     refs: set[str] = set()
     for b in kept_blocks.values():
         for s in b:
-            refs.update(x.lower() for x in _IDENT.findall(_text(s)))
+            refs.update(x.lower() for x in _IDENT.findall(_code(s)))
     for kind, s in top:
-        if kind == "st" and not s[0].strip().lower().startswith(".param"):
-            refs.update(x.lower() for x in _IDENT.findall(_text(s)))
+        if kind != "st":
+            continue
+        head = s[0].strip().lower()
+        if not head.startswith((".param", ".model")):
+            refs.update(x.lower() for x in _IDENT.findall(_code(s)))
+    # top-level model cards the kept subcircuits use (a diode's), with what they reference
+    cards = {s[0].split()[1].lower() for kind, s in top
+             if kind == "st" and s[0].strip().lower().startswith(".model")} & refs
+    for kind, s in top:
+        if kind == "st" and s[0].strip().lower().startswith(".model") and \
+                s[0].split()[1].lower() in cards:
+            refs.update(x.lower() for x in _IDENT.findall(_code(s)))
     want: set[str] = set()
     todo = [r for r in refs if r in params]
     while todo:
@@ -209,7 +243,8 @@ def subset(corner: str, sizes: dict[str, set[tuple[float, float]]],
                 if _ASSIGN.match(a).group(1).lower() in want:
                     out.append(f".param {a}")
         elif head.startswith(".model"):
-            continue           # other devices' cards (diodes, resistors, ...) at top level
+            if head.split()[1] in cards:
+                out += s       # other devices' cards (diodes, resistors, ...) are left out
         elif head.startswith((".option", ".func", ".temp")):
             out += s
         else:

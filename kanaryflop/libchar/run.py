@@ -1,4 +1,5 @@
-"""Characterise the library for its Liberty views: extraction, one ngspice session per corner.
+"""Characterise the library for its Liberty views: extraction, then every probe of every cell at
+every corner as its own single-instance ngspice run, ``jobs`` runs at a time (:mod:`.runner`).
 
 ``characterise(cells, corners, jobs)`` returns, per corner, a JSON-able dict (Liberty units: ns,
 pF, pJ, nW)::
@@ -16,8 +17,9 @@ characterisation code (this package), the model library path and the corner. An 
 reuses the stored result; a changed one re-simulates. ``KANARYFLOP_LIBCHAR_NOCACHE=1`` forces
 re-simulation.
 
-``kanaryflop bench-liberty`` re-simulates (no cache) and prints the figures CI needs: simulation
-instances, ngspice sessions, wall time, and seconds per cell per corner.
+``kanaryflop bench-liberty`` re-simulates (no cache) and prints the figures CI needs: the
+simulations (one instance each: table points, pins, leakage states, constraint search
+evaluations), the ngspice processes at a time, wall time, and seconds per cell per corner.
 """
 from __future__ import annotations
 
@@ -35,7 +37,7 @@ from kanaryflop import library
 from kanaryflop.tech import sky130 as tech
 
 from . import arcs as arcs_mod
-from . import capacitance, combinational, constraint, grid, leakage, sequential, setclear
+from . import capacitance, combinational, constraint, grid, leakage, runner, sequential, setclear
 from .deck import Deck
 
 WORK = library.BUILD / "libchar"
@@ -184,17 +186,20 @@ def collect_cell(plan: dict, got: dict, deck: Deck) -> dict:
     }
 
 
-def run_corner(corner: str, cells: dict[str, dict], work: Path, axes: dict | None = None) -> dict:
-    """One deck, one ngspice session for every table point of every cell at this corner; for
-    sequential cells a second deck of constraint searches, bisected in one interactive
-    session (:mod:`.constraint`). Static set/clear latches (:mod:`.setclear`) run in their own
-    single session (tables, pins, leakage and constraints together), so that adding one leaves
-    the other cells' deck, and so their numbers, exactly as they were."""
+def run_corner(corner: str, cells: dict[str, dict], work: Path, axes: dict | None = None,
+               pool: runner.Pool | None = None) -> dict:
+    """Every table point, pin and leakage probe of every cell at this corner, each its own
+    ngspice run of one instance (:mod:`.runner`), and for sequential cells the constraint
+    searches (:mod:`.constraint`), all run by ``pool`` (default: one of :func:`runner.
+    default_jobs` processes). Static set/clear latches are planned by :mod:`.setclear`."""
+    if pool is None:
+        with runner.Pool() as own:
+            return run_corner(corner, cells, work, axes, own)
     axes = axes or {}
     latches = {c: i for c, i in cells.items() if setclear.handles(i["topology"])}
     rest = {c: i for c, i in cells.items() if c not in latches}
     if rest:
-        out = _run_deck(corner, rest, work, axes)
+        out = _run_deck(corner, rest, work, axes, pool)
     else:
         out = {"corner": corner, "vdd": tech.CORNER_VDD[corner],
                "temp": tech.CORNER_TEMPS[corner], "instances": 0, "measurements": 0,
@@ -209,21 +214,22 @@ def run_corner(corner: str, cells: dict[str, dict], work: Path, axes: dict | Non
 
         got, fig = setclear.run_corner(corner, latches, slews, loads_of,
                                        work / f"{corner}_setclear",
-                                       axes.get("constraint_slews"))
+                                       axes.get("constraint_slews"), pool)
         for cell, c in got.items():
             c["footprint"] = footprint(cell)
         out["cells"].update(got)
         out["instances"] += fig["instances"]
         out["measurements"] += fig["measurements"]
         out["ngspice_seconds"] = round(out["ngspice_seconds"] + fig["ngspice_seconds"], 2)
-        out["setclear_sessions"] = 1
+        out["setclear_sessions"] = 1      # the latches were characterised by .setclear
         out["constraint_searches"] = out.get("constraint_searches", 0) + fig["constraint_searches"]
-        out["setclear_runs"] = fig["constraint_runs"]
+        out["constraint_runs"] = out.get("constraint_runs", 0) + fig["constraint_runs"]
     out["cells"] = {c: out["cells"][c] for c in cells}
     return out
 
 
-def _run_deck(corner: str, cells: dict[str, dict], work: Path, axes: dict) -> dict:
+def _run_deck(corner: str, cells: dict[str, dict], work: Path, axes: dict,
+              pool: runner.Pool) -> dict:
     deck = Deck(corner, title=f"{tech.LIBRARY} Liberty characterisation")
     seq = [c for c, i in cells.items() if i["topology"].sequential]
     if seq:
@@ -233,25 +239,23 @@ def _run_deck(corner: str, cells: dict[str, dict], work: Path, axes: dict) -> di
         topo = info["topology"]
         deck.add_cell(cell, info["netlist"], topo.inputs, topo.outputs)
         plans[cell] = plan_cell(deck, cell, topo, axes)
-    got, dt = deck.run(work / corner)
-    out = {"corner": corner, "vdd": deck.vdd, "temp": tech.CORNER_TEMPS[corner],
-           "instances": deck.n, "measurements": len(deck.meas), "ngspice_seconds": round(dt, 2),
-           "operating_point": deck.op, "leakage_from": leakage.source(deck), "cells": {}}
     searches, caxis = [], axes.get("constraint_slews") or constraint.slews()
+    # the table runs and the constraint searches share the pool: submit the tables from a
+    # helper thread while this one drives the searches
+    with ThreadPoolExecutor(max_workers=1) as helper:
+        tables = helper.submit(deck.run_each, pool, work / corner)
+        runs, cdt, cmeas = (_searches(corner, cells, seq, plans, work, caxis, pool, searches)
+                            if seq else (0, 0.0, 0))
+        got, dt = tables.result()
+    out = {"corner": corner, "vdd": deck.vdd, "temp": tech.CORNER_TEMPS[corner],
+           "instances": deck.n, "measurements": len(deck.meas),
+           "ngspice_seconds": round(dt + cdt, 2),
+           "operating_point": deck.op, "leakage_from": leakage.source(deck), "cells": {}}
     if seq:
-        cdeck = Deck(corner, title=f"{tech.LIBRARY} constraint searches",
-                     t_end=constraint.T_END * constraint.NS)
-        for cell in seq:
-            info = cells[cell]
-            topo = info["topology"]
-            cdeck.add_cell(cell, info["netlist"], topo.inputs, topo.outputs)
-            searches += constraint.plan(cdeck, cell, topo, plans[cell]["loads"][0], caxis)
-        runs, cdt = constraint.search(cdeck, searches, work / f"{corner}_constraints")
-        out["instances"] += cdeck.n
         out["constraint_searches"] = len(searches)
         out["constraint_runs"] = runs
-        out["ngspice_seconds"] = round(dt + cdt, 2)
-        out["measurements"] += len(cdeck.meas) * runs
+        out["instances"] += runs
+        out["measurements"] += cmeas
     for cell, info in cells.items():
         topo = info["topology"]
         out["cells"][cell] = {
@@ -266,6 +270,23 @@ def _run_deck(corner: str, cells: dict[str, dict], work: Path, axes: dict) -> di
                 "netlist_kind": info.get("netlist_kind", "rc_extracted")})
             out["cells"][cell]["arcs"] += constraint.collect(searches, cell, fam, caxis)
     return out
+
+
+def _searches(corner, cells, seq, plans, work, caxis, pool, searches) -> tuple[int, float]:
+    cdeck = Deck(corner, title=f"{tech.LIBRARY} constraint searches",
+                 t_end=constraint.T_END * constraint.NS)
+    for cell in seq:
+        info = cells[cell]
+        topo = info["topology"]
+        cdeck.add_cell(cell, info["netlist"], topo.inputs, topo.outputs)
+        searches += constraint.plan(cdeck, cell, topo, plans[cell]["loads"][0], caxis)
+    runs, secs = constraint.search(cdeck, searches, work / f"{corner}_constraints", pool,
+                                   axis=caxis)
+    per = {}
+    for m in cdeck.meas:
+        k = m.split()[2].split("_", 1)[0]
+        per[k] = per.get(k, 0) + 1
+    return runs, secs, sum(len(s.history) * per[s.inst] for s in searches)
 
 
 def pending_input(cell: str, schematic: bool = False,
@@ -319,7 +340,7 @@ def locked(path: Path):
             fcntl.flock(f, fcntl.LOCK_UN)
 
 
-def characterise(names: list[str] | None = None, corners=LIBERTY_CORNERS, jobs: int = 3,
+def characterise(names: list[str] | None = None, corners=LIBERTY_CORNERS, jobs: int | None = None,
                  use_cache: bool = True, work: Path = WORK,
                  axes: dict | None = None, schematic: bool = False) -> dict[str, dict]:
     """corner -> characterisation (see the module docstring). ``axes`` overrides the table axes
@@ -347,18 +368,18 @@ def _characterise(names, corners, jobs, use_cache, work, axes=None,
                 continue
         todo.append((c, key, f))
 
-    def one(item):
+    def one(item, pool):
         c, key, f = item
         t = time.time()
-        log(f"libchar: {c}: simulating {len(cells)} cells in one ngspice session")
-        res = run_corner(c, cells, work, axes)
+        log(f"libchar: {c}: simulating {len(cells)} cells ({pool.jobs} ngspice processes)")
+        res = run_corner(c, cells, work, axes, pool)
         res["key"] = key
         f.write_text(json.dumps(res, indent=1))
         log(f"libchar: {c}: {res['instances']} instances in {time.time() - t:.1f} s")
         return c, res
 
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        for c, res in ex.map(one, todo):
+    with runner.Pool(jobs) as pool, ThreadPoolExecutor(max_workers=max(1, len(todo))) as ex:
+        for c, res in ex.map(lambda item: one(item, pool), todo):
             results[c] = res
     return {c: results[c] for c in corners}
 
@@ -367,8 +388,9 @@ def _characterise(names, corners, jobs, use_cache, work, axes=None,
 
 def add_arguments(parser) -> None:
     parser.add_argument("cells", nargs="*", help="cells (default: all)")
-    parser.add_argument("-j", "--jobs", type=int, default=len(LIBERTY_CORNERS),
-                        help="corners simulated in parallel")
+    parser.add_argument("-j", "--jobs", type=int, default=None,
+                        help="ngspice processes at a time, shared by all corners (default: the "
+                             "cores this process may run on)")
     parser.add_argument("--corners", nargs="+", default=list(LIBERTY_CORNERS))
     parser.add_argument("--schematic", action="store_true",
                         help="cells of families without a library entry yet: use the schematic "
@@ -377,23 +399,21 @@ def add_arguments(parser) -> None:
 
 def run(args) -> int:
     t0 = time.time()
-    res = characterise(args.cells or None, tuple(args.corners), args.jobs, use_cache=False,
+    jobs = args.jobs or runner.default_jobs()
+    res = characterise(args.cells or None, tuple(args.corners), jobs, use_cache=False,
                        work=WORK / "bench", schematic=getattr(args, "schematic", False))
     wall = time.time() - t0
     n_cells = len(next(iter(res.values()))["cells"])
+    n = n_cells * len(res)
     sims = sum(r["instances"] for r in res.values())
     ng = sum(r["ngspice_seconds"] for r in res.values())
-    print(f"bench-liberty: {n_cells} cells x {len(res)} corners, {len(res)} ngspice sessions "
-          f"(-j {args.jobs}), {sims} simulated instances "
-          f"({sims // max(1, n_cells * len(res))} per cell per corner), "
-          f"{sum(r['measurements'] for r in res.values())} measurements")
+    print(f"bench-liberty: {n_cells} cells x {len(res)} corners, {jobs} ngspice processes at a "
+          f"time (-j), {sims} simulations of one instance each ({sims / n:.0f} per cell per "
+          f"corner), {sum(r['measurements'] for r in res.values())} measurements")
     for c, r in res.items():
-        extra = (f" (of which {r['constraint_searches']} constraint searches bisected in "
-                 f"{r.get('constraint_runs', r.get('setclear_runs'))} runs of one interactive "
-                 f"session)"
-                 if r.get("constraint_searches") else "")
-        print(f"  {c}: {r['instances']} instances{extra}, ngspice {r['ngspice_seconds']:.1f} s")
-    print(f"  wall {wall:.1f} s; ngspice time per cell per corner "
-          f"{ng / (n_cells * len(res)):.1f} s; wall per cell per corner "
-          f"{wall / (n_cells * len(res)):.1f} s")
+        extra = (f" (of which {r['constraint_runs']} evaluations of {r['constraint_searches']} "
+                 f"constraint searches)" if r.get("constraint_searches") else "")
+        print(f"  {c}: {r['instances']} simulations{extra}, ngspice {r['ngspice_seconds']:.1f} s")
+    print(f"  wall {wall:.1f} s; ngspice time per cell per corner {ng / n:.1f} s; wall per cell "
+          f"per corner {wall / n:.1f} s")
     return 0

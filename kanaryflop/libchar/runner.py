@@ -16,10 +16,11 @@ and log in that directory.
 """
 from __future__ import annotations
 
+import itertools
 import os
 import re
-import shutil
 import subprocess
+import tempfile
 import threading
 import time
 from concurrent.futures import Future, ThreadPoolExecutor
@@ -44,12 +45,22 @@ def default_jobs() -> int:
         return max(1, os.cpu_count() or 1)
 
 
+# ngspice sets its own OpenMP thread count (2, whatever OMP_NUM_THREADS says); two runs on two
+# cores then spin in OpenMP barriers: a 0.6 s run took 12 s (as kanaryflop.characterise.ngspice
+# found for its sessions). One thread each runs at full speed side by side.
+SPINIT_EXTRA = "set num_threads=1\n"
+
+
 def prepare(cwd: Path) -> Path:
+    """A run directory: the kit's spinit as .spiceinit, with one OpenMP thread."""
     cwd = Path(cwd)
     cwd.mkdir(parents=True, exist_ok=True)
+    text = Path(tech.NGSPICE_SPINIT).read_text().rstrip("\n") + "\n" + SPINIT_EXTRA
     init = cwd / ".spiceinit"
-    if not init.exists():
-        shutil.copy(tech.NGSPICE_SPINIT, init)
+    if not init.exists() or init.read_text() != text:
+        tmp = cwd / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        tmp.write_text(text)
+        tmp.replace(init)
     return cwd
 
 
@@ -61,17 +72,28 @@ def simulate(text: str, cwd: Path, name: str = "run", timeout: float = 900
              ) -> tuple[dict[str, float], str, float]:
     """One batch run of ``text`` in ``cwd``. Returns (measurement -> value, how the operating
     point was found: "dc" or "transient", seconds)."""
+    # the deck goes through a file: fed on ngspice's standard input by subprocess.run with a
+    # timeout (Python then writes the pipe in small chunks), ngspice spun for ~12 s per run
+    fd, deck = tempfile.mkstemp(prefix=f"{name}_", suffix=".spice", dir=cwd)
+    with os.fdopen(fd, "w") as f:
+        f.write(text)
     t0 = time.time()
-    p = subprocess.run(["ngspice", "-b"], cwd=cwd, input=text, text=True,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=timeout,
-                       env={"OMP_NUM_THREADS": "1", "PATH": _path()})
-    dt = time.time() - t0
+    try:
+        p = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=cwd, text=True,
+                           stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                           stderr=subprocess.STDOUT, timeout=timeout,
+                           env={"OMP_NUM_THREADS": "1", "PATH": _path()})
+    finally:
+        dt = time.time() - t0
+        os.unlink(deck)
     if p.returncode != 0 or _FAILED.search(p.stdout):
         (Path(cwd) / f"failed_{name}.spice").write_text(text)
         (Path(cwd) / f"failed_{name}.log").write_text(p.stdout)
         errs = [ln for ln in p.stdout.splitlines() if "rror" in ln or "abort" in ln][:5]
         raise SimulationError(f"ngspice run {name} failed (exit {p.returncode}): {errs}; "
                               f"see {Path(cwd) / f'failed_{name}.log'}")
+    with open(Path(cwd) / "runs.log", "a") as f:      # name, seconds: for profiling
+        f.write(f"{name} {dt:.3f}\n")
     got = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(p.stdout)}
     op = "transient" if "Transient op started" in p.stdout else "dc"
     return got, op, dt
@@ -91,6 +113,17 @@ class Pool:
     def submit(self, text: str, cwd: Path, name: str = "run") -> Future:
         return self.ex.submit(self._one, text, cwd, name)
 
+    def call(self, fn, *args) -> Future:
+        """Run ``fn(*args)`` on one of the pool's workers (it runs ngspice itself, e.g. a
+        :class:`Session`; it returns (result, runs, seconds) for the pool's figures)."""
+        def task():
+            res, runs, secs = fn(*args)
+            with self.lock:
+                self.seconds += secs
+                self.runs += runs
+            return res
+        return self.ex.submit(task)
+
     def _one(self, text, cwd, name):
         got, op, dt = simulate(text, cwd, name)
         with self.lock:
@@ -100,6 +133,79 @@ class Pool:
 
     def close(self) -> None:
         self.ex.shutdown(wait=True, cancel_futures=True)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+
+class Session:
+    """One circuit loaded once in an interactive ngspice (``ngspice -p``), simulated again and
+    again with sources changed by ``alter`` in between: a search's evaluations differ only in one
+    source, and parsing the circuit (its transistors' model expressions) is about a fifth of a
+    run. ``run`` returns what :func:`simulate` does."""
+
+    _ids = itertools.count()
+
+    def __init__(self, text: str, cwd: Path, name: str = "session"):
+        self.cwd, self.name = Path(cwd), name
+        self.deck = self.cwd / f"{name}_{next(self._ids)}_{os.getpid()}.spice"
+        self.deck.write_text(text)
+        self.text = text
+        self.log: list[str] = []
+        self.k = 0
+        self.p = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.cwd, text=True,
+                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                  stderr=subprocess.STDOUT,
+                                  env={"OMP_NUM_THREADS": "1", "PATH": _path()})
+        self._until_marker()
+
+    def _until_marker(self) -> str:
+        self.k += 1
+        mark = f"KF_MARK_{self.k}"
+        self.p.stdin.write(f"echo {mark}\n")
+        self.p.stdin.flush()
+        lines = []
+        for ln in self.p.stdout:
+            if ln.strip() == mark:
+                out = "".join(lines)
+                self.log.append(out)
+                return out
+            lines.append(ln)
+        self._fail("ngspice ended early")
+
+    def _fail(self, why: str):
+        (self.cwd / f"failed_{self.name}.spice").write_text(self.text)
+        (self.cwd / f"failed_{self.name}.log").write_text("".join(self.log[-3:]))
+        raise SimulationError(f"ngspice session {self.name}: {why}; see "
+                              f"{self.cwd / f'failed_{self.name}.log'}")
+
+    def run(self, alters: list[str]) -> tuple[dict[str, float], str, float]:
+        t0 = time.time()
+        self.p.stdin.write("".join(a + "\n" for a in alters) + "run\n")
+        out = self._until_marker()
+        self.p.stdin.write("destroy all\n")
+        self._until_marker()
+        dt = time.time() - t0
+        if _FAILED.search(out):
+            self._fail("a run failed")
+        with open(self.cwd / "runs.log", "a") as f:
+            f.write(f"{self.name} {dt:.3f}\n")
+        got = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(out)}
+        op = "transient" if "Transient op started" in out else "dc"
+        return got, op, dt
+
+    def close(self) -> None:
+        try:
+            self.p.stdin.write("quit\n")
+            self.p.stdin.flush()
+            self.p.wait(timeout=60)
+        except (OSError, subprocess.TimeoutExpired):
+            self.p.kill()
+        finally:
+            self.deck.unlink(missing_ok=True)
 
     def __enter__(self):
         return self

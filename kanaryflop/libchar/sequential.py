@@ -25,14 +25,15 @@ edges are fast, the measured edges have the point's slew, D has the same slew as
     3.0 ns  CLK falls
     4.0 ns  D rises                         (met setup by >= 2.75 ns)
     R1      CLK rises                       Q rises                  CLK->Q rise
-    R1+6    D falls (CLK high)              shadow 0, Q 1: ERR rises D->ERR rise
+    R1+W    D falls (CLK high)              shadow 0, Q 1: ERR rises D->ERR rise
     F1      CLK falls                       ERR held
     R2      CLK rises (D = 0)               Q falls, ERR clears      CLK->Q fall, CLK->ERR fall
-    R2+6    D rises (CLK high)              ERR rises                D->ERR rise
-    R2+12   D falls (CLK high)              ERR falls                D->ERR fall
+    R2+W    D rises (CLK high)              ERR rises                D->ERR rise
+    R2+2W   D falls (CLK high)              ERR falls                D->ERR fall
     F2      CLK falls
 
-Each output must be within 2 % of its rail at the end of every measured window. Energies: the
+(R1 = 8 ns, windows W = 6 ns, 9 ns at ss: :data:`WINDOWS`.) Each output must be within 2 % of
+its rail at the end of every measured window. Energies: the
 instance's VPWR energy over the window, less C_load * VDD^2 for an output charged in it.
 """
 from __future__ import annotations
@@ -48,6 +49,10 @@ NS = 1e-9
 R0, F0, D0 = 0.2, 3.0, 4.0
 R1 = 8.0
 W = 6.0               # ns: a measured window (edge to the next event)
+# At ss (1.6 V, 100 C) the Razor's outputs into the largest load take up to 7.9 ns from the
+# edge's start to within 2 % of their rail (slew 1.5 ns; 5.3 ns at tt): the main instances there
+# get longer windows (each instance is its own run, with its own end).
+WINDOWS = {"ss": 9.0}
 D1 = R1 + W
 F1 = D1 + W
 R2 = F1 + W
@@ -56,6 +61,25 @@ D3 = D2 + W
 F2 = D3 + W
 T_END = F2 + 1.0      # ns
 LEAK_FROM = 20.0      # ns: static instances settled; leakage averaged from here to T_END
+
+
+@dataclass(frozen=True)
+class Timeline:
+    """The main instance's events (ns) for a window ``w``: R1 D1 F1 R2 D2 D3 F2, end."""
+    w: float = W
+
+    @property
+    def times(self) -> dict[str, float]:
+        t = {"R1": R1}
+        for a, b in (("D1", "R1"), ("F1", "D1"), ("R2", "F1"), ("D2", "R2"), ("D3", "D2"),
+                     ("F2", "D3")):
+            t[a] = t[b] + self.w
+        t["end"] = t["F2"] + 1.0
+        return t
+
+
+def timeline(corner: str) -> Timeline:
+    return Timeline(WINDOWS.get(corner, W))
 
 
 @dataclass(frozen=True)
@@ -118,18 +142,20 @@ class MainPoint:
     slew: float
     load: float
     vdd: float
+    tl: Timeline = Timeline()
 
 
 # (measurement tag, output, edge, ramp start of the related edge in ns, related edge's slew is
 # the point's, window end)
-def _events():
+def _events(tl: Timeline = Timeline()):
+    t = tl.times
     return [
-        ("q_rise", "q", "rise", R1, D1),
-        ("e_set1", "err", "rise", D1, F1),
-        ("q_fall", "q", "fall", R2, D2),
-        ("e_clr", "err", "fall", R2, D2),
-        ("e_set2", "err", "rise", D2, D3),
-        ("e_rst", "err", "fall", D3, F2),
+        ("q_rise", "q", "rise", t["R1"], t["D1"]),
+        ("e_set1", "err", "rise", t["D1"], t["F1"]),
+        ("q_fall", "q", "fall", t["R2"], t["D2"]),
+        ("e_clr", "err", "fall", t["R2"], t["D2"]),
+        ("e_set2", "err", "rise", t["D2"], t["D3"]),
+        ("e_rst", "err", "fall", t["D3"], t["F2"]),
     ]
 
 
@@ -137,17 +163,20 @@ def plan_main(deck: Deck, cell: str, fam: Family, inputs: list[str], slew_ns: fl
               load_pf: float) -> MainPoint:
     s = slew_ns * NS
     f = FAST * NS
-    clk = [(0, 0, 0), (R0 * NS, 1, f), (F0 * NS, 0, f), (R1 * NS, 1, s), (F1 * NS, 0, s),
-           (R2 * NS, 1, s), (F2 * NS, 0, s)]
-    d = [(0, 0, 0), (D0 * NS, 1, s), (D1 * NS, 0, s), (D2 * NS, 1, s), (D3 * NS, 0, s)]
+    tl = timeline(deck.corner)
+    t = {k: x * NS for k, x in tl.times.items()}
+    clk = [(0, 0, 0), (R0 * NS, 1, f), (F0 * NS, 0, f), (t["R1"], 1, s), (t["F1"], 0, s),
+           (t["R2"], 1, s), (t["F2"], 0, s)]
+    d = [(0, 0, 0), (D0 * NS, 1, s), (t["D1"], 0, s), (t["D2"], 1, s), (t["D3"], 0, s)]
     drive = {p: 0 for p in inputs}
     drive[fam.clock], drive[fam.data] = clk, d
     loads = {fam.q: load_pf, **({fam.err: load_pf} if fam.err else {})}
     inst = deck.instance(cell, drive, loads)
-    pt = MainPoint(inst.name, slew_ns, load_pf, deck.vdd)
+    deck.ends[inst.name] = t["end"]
+    pt = MainPoint(inst.name, slew_ns, load_pf, deck.vdd, tl)
     v = deck.vdd
     nodes = {"q": inst.nodes[fam.q], "err": inst.nodes.get(fam.err, "")}
-    for tag, o, edge, t0, t1 in _events():
+    for tag, o, edge, t0, t1 in _events(tl):
         if o == "err" and not fam.err:
             continue
         out = nodes[o]
@@ -167,7 +196,7 @@ def collect_main(pt: MainPoint, fam: Family, got: dict[str, float]) -> dict[str,
     in ns and pJ."""
     ramp = _ramp(pt.slew)
     m = {}
-    for tag, o, edge, t0, _ in _events():
+    for tag, o, edge, t0, _ in _events(pt.tl):
         if o == "err" and not fam.err:
             continue
         k = f"{pt.inst}_{tag}"

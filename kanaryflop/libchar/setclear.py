@@ -1,5 +1,5 @@
-"""Static set/clear latches (the sticky error latch): tables, pins, leakage and constraints in
-one interactive ngspice session per corner.
+"""Static set/clear latches (the sticky error latch): tables, pins, leakage and constraints,
+every instance and every search evaluation its own ngspice run (:mod:`.runner`).
 
 A cell of such a family has no clock: a level on the set input (E) sets the output (ERR), a low
 level on the active-low clear (CLR_B) clears it and dominates. Liberty models it as a latch
@@ -24,9 +24,7 @@ in a state where ERR cannot move (E with CLR_B = 0; CLR_B with E = 0 and ERR = 0
 instance per reachable state (CLR_B, E, ERR), including the stored ERR = 1 with E = 0 and the
 cleared ERR = 0 with CLR_B = 1, averaged over the run's quiet end.
 
-Constraints, bisected in the same session (:func:`constraint.bisect_in`), on a second deck of
-their own that the session loads after the tables' run (so that the bisection's runs do not
-re-simulate the tables; the second load of the models costs less than one table run):
+Constraints, searched as the flip-flops' are (:func:`constraint.search`) on a deck of their own:
 
 * min_pulse_width of E high (rise_constraint): the narrowest E pulse (50 %-50 %) that leaves ERR
   set (within 10 % of VDD at the end), with CLR_B = 1 and ERR = 0 before;
@@ -46,7 +44,6 @@ kit's three slews (:func:`constraint.slews`); pulse widths 1-D over the pin's ow
 """
 from __future__ import annotations
 
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -263,6 +260,10 @@ class Search(constraint.Search):
     def role(self) -> str:
         return "err"
 
+    @property
+    def t_end(self) -> float:
+        return T_END
+
     def pulse(self, tau: float) -> list[float]:
         v = self.vdd
         rel, con = ramp(self.clk_slew), ramp(self.d_slew)
@@ -276,21 +277,21 @@ class Search(constraint.Search):
             p = [0, v, TF + tau - con / 2, con, con, LONG, 2 * LONG]
         return [x * (NS if k >= 2 else 1) for k, x in enumerate(p)]
 
-    def passed(self, got: dict[str, float], tau: float) -> tuple[bool, float | None]:
+    def measure(self, got: dict[str, float], tau: float):
+        """(passed, delay, margin) as :meth:`constraint.Search.measure`: pulse widths pass or
+        fail, removal is a glitch margin, recovery a pushout margin."""
         v = self.vdd
         m = {k: got.get(f"{self.inst}_{k}") for k in ("o50", "oend", "omax")}
         if self.kind == "mpw_high":
-            return m["oend"] is not None and abs(m["oend"] - v) <= constraint.FINAL * v, None
+            return (m["oend"] is not None and abs(m["oend"] - v) <= constraint.FINAL * v,
+                    None, None)
         if self.kind == "mpw_low":
-            return m["oend"] is not None and m["oend"] <= constraint.FINAL * v, None
+            return m["oend"] is not None and m["oend"] <= constraint.FINAL * v, None, None
         if self.kind == "removal":
-            return m["omax"] is not None and m["omax"] <= constraint.GLITCH * v, None
+            return constraint._glitch(m["omax"], v)
         if m["o50"] is None or m["oend"] is None or abs(m["oend"] - v) > constraint.FINAL * v:
-            return False, None
-        delay = m["o50"] * 1e9 - (TF - tau)      # from CLR_B's release (50 %)
-        if self.ref is None:
-            return True, delay
-        return delay <= (1 + constraint.PUSHOUT) * self.ref, delay
+            return False, None, None
+        return self._pushout(m["o50"] * 1e9 - (TF - tau))      # from CLR_B's release (50 %)
 
 
 def plan_constraints(deck: Deck, cell: str, topo, load: float, axis=None) -> list[Search]:
@@ -358,13 +359,16 @@ def collect_constraints(searches: list[Search], r: dict, axis) -> list[dict]:
 # --- one corner ----------------------------------------------------------------------------------
 
 def run_corner(corner: str, cells: dict[str, dict], slews, loads_of, work: Path,
-               axis=None) -> tuple[dict, dict]:
-    """Every set/clear latch of ``cells`` at one corner, in one interactive ngspice session.
-    ``loads_of(cell)``: the cell's load axis. Returns (cell -> characterisation, run figures)."""
-    from . import grid
+               axis=None, pool=None) -> tuple[dict, dict]:
+    """Every set/clear latch of ``cells`` at one corner: each table, pin and leakage instance
+    its own ngspice run, and the constraint searches (:func:`constraint.search`), all on
+    ``pool``. ``loads_of(cell)``: the cell's load axis. Returns (cell -> characterisation, run
+    figures)."""
+    from . import grid, runner
+    if pool is None:
+        with runner.Pool() as own:
+            return run_corner(corner, cells, slews, loads_of, work, axis, own)
     axis = list(axis or constraint.slews())
-    # two decks, one session: the tables (one run) and then the constraint searches (bisected),
-    # so that the bisection's runs do not re-simulate the table instances
     deck = Deck(corner, title="kanaryflop set/clear latches: tables", t_end=T_END * NS)
     cdeck = Deck(corner, title="kanaryflop set/clear latches: constraints", t_end=T_END * NS)
     plans, searches = {}, []
@@ -378,20 +382,13 @@ def run_corner(corner: str, cells: dict[str, dict], slews, loads_of, work: Path,
                        "pins": plan_pins(deck, cell, topo, loads[0]),
                        "leak": plan_leakage(deck, cell, topo)}
         searches += plan_constraints(cdeck, cell, topo, loads[0], axis)
-    t0 = time.time()
-    ses = constraint.Session(deck, Path(work))
-    try:
-        got = ses.run([])
-        ses.load(cdeck, "constraints.spice")
-        runs, _ = constraint.bisect_in(ses, searches)
-    finally:
-        ses.close()
-    dt = time.time() - t0
-    names = [m.split()[2].lower() for m in deck.meas]
-    missing = [n for n in names if n not in got]
-    if missing:
-        raise RuntimeError(f"{corner}: {len(missing)} table measurements missing "
-                           f"(first: {missing[:5]}); see {Path(work) / 'ngspice.log'}")
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=1) as helper:
+        tables = helper.submit(deck.run_each, pool, Path(work) / "tables")
+        runs, cdt = constraint.search(cdeck, searches, Path(work) / "constraints", pool,
+                                      axis=axis)
+        got, dt = tables.result()
+    dt += cdt
     out = {}
     for cell, info in cells.items():
         p, topo = plans[cell], info["topology"]
@@ -406,7 +403,10 @@ def run_corner(corner: str, cells: dict[str, dict], slews, loads_of, work: Path,
             "leakage": collect_leakage(p["leak"], got, deck.vdd, r["q"]),
             "sequential": topo.sequential, "set": r["set"], "clear": r["clear"], "q": r["q"],
             "netlist_kind": info.get("netlist_kind", "rc_extracted")}
-    figures = {"instances": deck.n + cdeck.n, "constraint_searches": len(searches),
+    figures = {"instances": deck.n + runs, "constraint_searches": len(searches),
                "constraint_runs": runs, "ngspice_seconds": round(dt, 2),
-               "measurements": len(deck.meas) + len(cdeck.meas) * runs}
+               "measurements": len(deck.meas) + sum(
+                   len(s.history) * sum(1 for m in cdeck.meas
+                                        if m.split()[2].startswith(s.inst + "_"))
+                   for s in searches)}
     return out, figures
