@@ -125,9 +125,17 @@ less `setup_falling`, Q = 0 and ERR = 0 after the falling edge plus `hold_fallin
 everywhere, and ERR never set while Q took D. Report: reports/detection.md; per corner JSON and a
 plot in build/detection/<cell>/. Planted fault (tests/test_detection.py): a Razor copy whose
 shadow storage node is cut from the clocked inverter that writes it (its output contacts
-removed) fails LVS and the bench. Measured on kanaryflop__razor_1 at tt before its Liberty
-existed: ERR set for arrivals from -0.02 ns to 1.06 ns (falling edge at 1.0 ns), 145 s for the
-101-instance run on a loaded machine.
+removed) fails LVS and the bench.
+
+Measured against the committed Liberty (reports/detection.md): at tt both drives agree on all
+101 arrivals (ERR from -0.02 to 1.06 ns; the Liberty promises it from 0.045 to 1.054 ns and
+allows it from -0.039 to 1.074 ns). At ss each drive has 2 disagreements, both in the aperture at
+the window's end (arrival 1.04-1.08 ns, just after the falling edge): ERR is still between the
+rails (0.3-1.4 V) 0.9 ns after the falling edge, because the shadow latch resolves slowly when D
+changes right at its closing edge. That is a real metastability finding, left failing in the
+test: the Liberty and datasheet must state how long after the falling edge ERR is valid (an ERR
+resolution time measured over the aperture), or the bench's read time must become that stated
+time. Each run takes 100-150 s for 101 instances.
 
 ## The flip-flops next to the kit
 
