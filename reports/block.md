@@ -2,9 +2,24 @@
 
 Written by `make block` (block/flow.py); every figure below is from that run. Outputs (GDS, DEF, ODB, SPEF, SDF, reports, PNG) are in build/block/.
 
-**The flow stopped**: ValueError: kanaryflop__razor_1 is in /work/main/lib/kanaryflop.lef but missing from: ['tt', 'ss', 'ff', 'verilog']
+**The flow stopped**: RuntimeError: openroad failed (exit 1), see /work/main/build/block/pnr.log:
+[INFO DRT-0033] met1 shape region query size = 3472.
+[INFO DRT-0033] via shape region query size = 661.
+[INFO DRT-0033] met2 shape region query size = 1697.
+[INFO DRT-0033] via2 shape region query size = 100.
+[INFO DRT-0033] met3 shape region query size = 94.
+[INFO DRT-0033] via3 shape region query size = 100.
+[INFO DRT-0033] met4 shape region query size = 34.
+[INFO DRT-0033] via4 shape region query size = 5.
+[INFO DRT-0033] met5 shape region query size = 15.
+[INFO DRT-0165] Start pin access.
+[ERROR DRT-0073] No access point for u_errlatch/CLR_B (kanaryflop__errlatch_1).
+[ERROR DRT-0073] No access point for u_s0_ff0/Q (kanaryflop__razor_1).
+[ERROR DRT-0073] No access point for u_s0_ff2/Q (kanaryflop__razor_1).
+[ERROR DRT-0073] No access point for u_s1_ff2/Q (kanaryflop__razor_1).
+Error: pnr.tcl, 181 DRT-0073
 
-No netlist was generated.
+8-bit, 2-stage pipeline register of the library's Razor flip-flops; ERR outputs OR-collected through the library's OR4 cells into the sticky error latch; kit cells around them. Clock 10.0 ns, high 1.5 ns (the Razor's detection window); 3 kit delay cells per stage-to-stage path.
 
 | | |
 |---|---|
@@ -20,8 +35,8 @@ No netlist was generated.
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | None  |
 | netgen LVS | NO MATCH (devices None, nets None) |
 | simulation (Icarus, SDF tt) | not run |
-| library LEF vs built GDS | DIFFERS:  |
-| run time | 0 s (cells 0) |
+| library LEF vs built GDS | same |
+| run time | 32 s (cells 11, netlist 0, pnr 20) |
 
-Checks: route_drc_zero NO, rails_ok NO, drc_magic_zero NO, drc_klayout_zero NO, lvs_match NO, sim_ok NO, sta_tt_ss_met NO, clock_phases_cover_min_pulse NO, lef_matches_gds NO
+Checks: route_drc_zero NO, rails_ok NO, drc_magic_zero NO, drc_klayout_zero NO, lvs_match NO, sim_ok NO, sta_tt_ss_met NO, clock_phases_cover_min_pulse NO, lef_matches_gds yes
 
