@@ -29,7 +29,7 @@ def _solve(s: Search, threshold: float, prior=None, margin=None, u0=0.05):
         return ok, (0.5 if ok else None), g
     s.measure = measure
     s.begin(prior, u0)
-    tau, n = s.hi, 0
+    tau, n = s.first(), 0
     while tau is not None:
         assert s.lo - 1e-12 <= tau <= s.hi + 1e-12, (tau, s.lo, s.hi)
         s.feed(tau, {})
@@ -87,12 +87,22 @@ def test_pulse_width_may_end_at_its_ramp():
     r = constraint.ramp(0.5)
     s = _search("mpw_high", r, 5.0)
     n = _solve(s, r - 1.0)            # works down to (and below) its own ramp
-    assert s.hi == s.lo == r and n == 2
+    assert s.hi == s.lo == r and n == 1   # its ramp passes: nothing else to simulate
     for t in (r + 0.001, 0.9, 3.3):
         for prior in (None, t, r):
             s = _search("mpw_high", r, 5.0)
             _solve(s, t, prior, u0=0.1)
             _check(s, t)
+
+
+def test_a_range_without_a_passing_end_is_refused():
+    lo, hi = constraint.KINDS["hold_falling"][2]
+    s = _search("hold_falling", lo, hi)
+    with pytest.raises(RuntimeError, match="passing end"):
+        _solve(s, hi + 1.0)           # passes nowhere in its range
+    s = _search("setup_rising", *constraint.KINDS["setup_rising"][2])
+    with pytest.raises(RuntimeError, match="passing end"):
+        _solve(s, 10.0)
 
 
 def test_predict_from_solved_neighbours():

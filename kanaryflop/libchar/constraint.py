@@ -4,11 +4,12 @@ single-instance ngspice run.
 Every constraint point is a *search*: one instance of the cell whose stimulus has a single
 variable offset tau (a PULSE source). Each evaluation simulates that instance alone at one tau
 (:mod:`.runner`: the model library cut to the devices in use, runs spread over the ``jobs``
-cores). The first evaluation of a search is its passing end (``hi``): it checks the search is
-sound and gives the reference delay for the pushout criterion. The search then narrows its
-bracket [lo (failing), hi (passing)] until hi - lo <= ``RESOLUTION`` and returns hi: the
-constraint is never optimistic and at most RESOLUTION pessimistic (a pulse width that works at
-its own ramp, the lowest possible, returns the ramp itself).
+cores). A pushout criterion's first evaluation is the search's passing end (``hi``): it gives
+the reference delay and checks the search is sound; a glitch or pulse-width search simulates
+its passing end only if nothing else passes (and then must pass there). The search narrows its
+bracket [lo (failing), hi (passing)] until hi - lo <= ``RESOLUTION`` and returns hi, a point
+that passed: the constraint is never optimistic and at most RESOLUTION pessimistic (a pulse
+width that works at its own ramp, the lowest possible, returns the ramp itself).
 
 How it narrows (:meth:`Search.propose`): with a guess of the result (from the table's points
 already solved, or from another drive of the cell, :func:`search`), it first tries just above
@@ -74,6 +75,8 @@ GLITCH = 0.10             # fraction of VDD
 FINAL = 0.10              # an output "at" a value: within 10 % of VDD
 FAST = sequential.FAST
 LONG = 100.0              # ns: a PULSE's width/period that outlasts the run
+
+PUSHOUT_KINDS = {"setup_rising", "hold_rising", "setup_falling", "recovery"}
 
 # kind -> (Liberty timing_type, observed output role, (lo, hi) of tau in ns)
 KINDS = {
@@ -207,27 +210,42 @@ class Search:
         """The ngspice command that sets the varied source to offset tau."""
         return f"alter @{self.src.lower()}[pulse] = [ {_pulse_values(self.pulse(tau))} ]"
 
+    @property
+    def needs_reference(self) -> bool:
+        """A pushout criterion needs the delay at the passing end first; a glitch or a pulse
+        width does not (its passing end is simulated only if no other point passes)."""
+        return self.kind in PUSHOUT_KINDS
+
     def begin(self, prior: float | None = None, u0: float = 0.05) -> None:
-        """Start (the first evaluation is the passing end, ``hi``); ``prior``: a guess of the
-        result, tried first at prior + u0 and prior - u0 (steps that grow GROW-fold while
-        they do not bracket the result)."""
+        """Start; ``prior``: a guess of the result, tried first at prior + u0 and prior - u0
+        (steps that grow GROW-fold while they do not bracket the result)."""
         self.started = True
         self.prior, self.u0 = prior, u0
         self.stage = "ref"
+        if not self.needs_reference:
+            self._after_reference()
+
+    def _after_reference(self) -> None:
+        self.widths = [self.hi - self.lo]
+        self.stage = "bottom" if self.lo_allowed else (
+            "up" if self.prior is not None else "refine")
+        self.u = self.u0
+
+    def first(self, resolution: float = RESOLUTION) -> float:
+        """The first offset to simulate."""
+        return self.hi if self.stage == "ref" else self.propose(resolution)
 
     def feed(self, tau: float, got: dict[str, float]) -> None:
         ok, delay, g = self.measure(got, tau)
         self.history.append((tau, ok))
-        if self.stage == "ref":
+        if self.stage in ("ref", "verify"):
             if not ok:
                 raise RuntimeError(f"constraint search fails at its passing end: {self.inst} "
                                    f"{self.kind} clk {self.clk_slew} d {self.d_slew} new "
                                    f"{self.new} ({self.hi} ns)")
-            self.ref, self.ghi = delay, g
-            self.widths = [self.hi - self.lo]
-            self.stage = "bottom" if self.lo_allowed else (
-                "up" if self.prior is not None else "refine")
-            self.u = self.u0
+            if self.stage == "ref":
+                self.ref, self.ghi = delay, g
+                self._after_reference()
             return
         step = self.last_step
         if ok:
@@ -264,6 +282,9 @@ class Search:
         lo, hi = self.lo, self.hi
         if hi - lo <= resolution or (self.lo_allowed and any(ok and t == lo
                                                               for t, ok in self.history)):
+            if not any(ok and t == hi for t, ok in self.history):
+                self.stage = "verify"      # every point failed: the passing end must pass
+                return hi
             self.finished = True
             return None
         self.last_step = "bisect"
@@ -498,7 +519,7 @@ def _solve(s: Search, cwd: Path, resolution: float):
     once, the varied source altered between runs). Returns ((runs, seconds), runs, seconds)."""
     runs, secs = 0, 0.0
     with runner.Session(s.deck_at(s.hi), cwd, s.inst) as ses:
-        tau = s.hi
+        tau = s.first(resolution)
         while tau is not None:
             got, _, dt = ses.run([s.alter(tau)])
             runs += 1

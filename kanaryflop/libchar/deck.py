@@ -237,15 +237,24 @@ class Deck:
     def run_each(self, pool, work: Path) -> tuple[dict[str, float], float]:
         """Every instance in its own ngspice run (:mod:`.runner`), ``pool`` running them;
         the same result as :meth:`run` (measurement -> value) and the runs' summed seconds.
-        ``op`` is "transient" if any run had to start from a pseudo-transient."""
+        ``op`` is "transient" if any run had to start from a pseudo-transient.
+
+        Instances whose decks differ only in the values of their PWL sources and load
+        capacitors (the points of one table) run one after the other in one interactive
+        session (:func:`_run_group`): the circuit is parsed once and ``alter``-ed between
+        runs, which saves about 0.1 s a run (half of a small cell's run)."""
         from . import runner
         cwd = runner.prepare(work)
-        futs = {k: pool.submit(d.text(), cwd, k) for k, d in self.split().items()}
+        groups: dict[str, list[tuple[str, Deck]]] = {}
+        for k, d in self.split().items():
+            groups.setdefault(_shape(d.text(), k), []).append((k, d))
+        futs = [pool.call(_run_group, members[i:i + GROUP_SIZE], cwd)
+                for members in groups.values() for i in range(0, len(members), GROUP_SIZE)]
         got, ops, secs = {}, set(), 0.0
-        for k, f in futs.items():
+        for f in futs:
             g, op, dt = f.result()
             got.update(g)
-            ops.add(op)
+            ops.update(op)
             secs += dt
         self.op = "transient" if "transient" in ops else "dc"
         names = [m.split()[2].lower() for m in self.meas]
@@ -280,6 +289,65 @@ class Deck:
                 f"measurements missing (first: {missing[:5]}); errors: {errs}; "
                 f"log {work / 'ngspice.log'}")
         return {n: got[n] for n in names}, dt
+
+
+_INST = r"(?<![A-Za-z0-9_])(VP|VI|CL|X|p)?{k}(?![0-9])"
+_VALUED = re.compile(r"^(VI\S+|CL\S+) (\S+) (\S+) (.*)$")
+GROUP_SIZE = 6        # runs of one session at most (a table's points spread over workers)
+
+
+def _rename(text: str, k: str, to: str) -> str:
+    return re.sub(_INST.format(k=re.escape(k)), lambda m: (m.group(1) or "") + to, text)
+
+
+def _shape(text: str, k: str) -> str:
+    """A deck with its instance named K, its title dropped and the values of its PWL sources
+    and load capacitors masked: decks of one shape differ only in those values."""
+    lines = _rename(text, k, "K").splitlines()[1:]
+    out = []
+    for ln in lines:
+        m = _VALUED.match(ln)
+        if m and (ln.startswith("CL") or m.group(4).startswith("PWL(")):
+            ln = f"{m.group(1)} {m.group(2)} {m.group(3)} *"
+        out.append(ln)
+    return "\n".join(out)
+
+
+def _values(text: str) -> dict[str, str]:
+    """source or capacitor name (lower case) -> its value (PWL points, or a capacitance)."""
+    out = {}
+    for ln in text.splitlines():
+        m = _VALUED.match(ln)
+        if m and ln.startswith("CL"):
+            out[m.group(1).lower()] = m.group(4)
+        elif m and m.group(4).startswith("PWL("):
+            out[m.group(1).lower()] = m.group(4)[4:-1]
+    return out
+
+
+def _run_group(members: list, cwd: Path):
+    """Run decks of one shape in one session: the first as loaded, each other one by altering
+    the first's PWL sources and capacitors to its values (its measurements come back under
+    its own names). Returns ((values, ops, seconds), runs, seconds)."""
+    from . import runner
+    got, ops, secs, runs = {}, set(), 0.0, 0
+    k0, d0 = members[0]
+    base = _values(d0.text())
+    prefix = f"{k0}_".lower()
+    with runner.Session(d0.text(), cwd, k0) as ses:
+        for k, d in members:
+            mine = _values(_rename(d.text(), k, k0))
+            if set(mine) != set(base):
+                raise ValueError(f"{k}: not the shape of {k0}")
+            alters = [f"alter {name} = {val}" if name.startswith("cl")
+                      else f"alter @{name}[pwl] = [ {val} ]" for name, val in mine.items()]
+            g, op, dt = ses.run(alters)
+            got.update({(f"{k}_{n[len(prefix):]}" if n.startswith(prefix) else n): v
+                        for n, v in g.items()})
+            ops.add(op)
+            secs += dt
+            runs += 1
+    return (got, ops, secs), runs, secs
 
 
 def _path() -> str:
