@@ -20,8 +20,8 @@ bisection, which is also the fallback whenever the bracket fails to halve in two
 within one resolution of an end moves to one resolution from it, so that a result the other way
 closes the bracket. (Measured on the Razor: the pushout stays flat within 1 % until the D change
 comes within some tens of ps of the capture boundary, and the glitch is either ~0 or a full
-swing, so most steps are bisections; the guesses save most: 7.4 simulations per search against
-12 for plain bisection, fewer again for a second drive.)
+swing, so most steps are bisections; the guesses save most: 7.0 simulations per search on the
+Razor X1 against 12 for plain bisection, 4.1 on the X2 guided by the X1.)
 
 Criteria (the kit's: ``violation_delay_degrade_pct : 10``):
 

@@ -50,7 +50,8 @@ TSTEP, TMAX = 2e-12, 100e-12
 # instances side by side had 6 %), and its setup/hold boundaries moved by up to 4.5 ps
 # (optimistic by 3.5 ps on a hold). trtol=0.1: transitions within 1.4 %, delays within 0.06 %,
 # energies within 0.35 % of the reference, constraint boundaries within 0-1 ps above a 2 ps
-# max-step search's; 1.5x the time of trtol=1.
+# max-step search's; 1.5x the time of trtol=1. (trtol=0.2 and 0.3 left holds up to 0.9 ps
+# optimistic; a 1 ns maximum step with trtol=0.1 one hold 0.9 ps optimistic.)
 SPLIT_TRTOL = 0.1
 # Operating point: ngspice's own sequence (direct Newton, gmin stepping, source stepping, then a
 # pseudo-transient). gmin stays at 1e-15 so that it adds nothing to leakage. The pseudo-transient's

@@ -10,9 +10,12 @@ run costs about what its instance's own simulation does, so each probe runs alon
 ``jobs`` of them at a time.
 
 :class:`Pool` is shared by every corner of a characterisation: ``jobs`` bounds the ngspice
-processes of the whole run (one per core). Each run is ``ngspice -b`` reading the deck on its
-standard input in a directory holding the kit's ``.spiceinit``; a failed run leaves its deck
-and log in that directory.
+processes of the whole run (one per core). A run is either ``ngspice -b`` on a deck file
+(:func:`simulate`) or one more run of a circuit already loaded in an interactive ngspice
+(:class:`Session`: a constraint search's evaluations, a table's points; parsing the circuit is
+about 0.1 s, half of a small cell's run), in a directory holding the kit's ``.spiceinit`` (with
+one OpenMP thread: see SPINIT_EXTRA). A failed run leaves its deck and log in that directory;
+``runs.log`` there lists every run's seconds.
 """
 from __future__ import annotations
 
