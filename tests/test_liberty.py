@@ -161,10 +161,55 @@ def _latch_next(lc, vec, prev):
     return 0 if clear else 1 if preset else prev
 
 
+def _liberty_step(lc, state, prev_in, vec):
+    """One input vector through the cell's Liberty ff and latch groups (the semantics STA gives
+    them): the ff loads next_state, as the inputs were before, on the rising edge of clocked_on;
+    a latch follows data_in while enable is true."""
+    state = dict(state)
+    for g in lc.find("ff"):
+        clk = g.attrs["clocked_on"].strip('"')
+        if prev_in is not None and not liberty.evaluate_liberty(clk, prev_in) \
+                and liberty.evaluate_liberty(clk, vec):
+            q, qn = g.args
+            state[q] = liberty.evaluate_liberty(g.attrs["next_state"].strip('"'), prev_in)
+            state[qn] = 1 - state[q]
+    for g in lc.find("latch"):
+        if "enable" in g.attrs and liberty.evaluate_liberty(g.attrs["enable"].strip('"'), vec):
+            q, qn = g.args
+            state[q] = liberty.evaluate_liberty(g.attrs["data_in"].strip('"'), vec)
+            state[qn] = 1 - state[q]
+    return state
+
+
+def _check_storage_groups(lc, topo):
+    """A flip-flop family's ff/latch groups and output functions, run through the family's
+    sign-off sequence, give every output the reference model expects (capture, hold, ERR on a
+    late arrival and not on an early one)."""
+    fam = behaviour.family(topo.sequential)
+    vecs = behaviour.vectors_from_steps(topo.sequential, behaviour.SEQUENCES[fam.name]({}))
+    state, prev, seen = None, None, set()
+    for v in vecs:
+        if state is None:      # storage starts as the first vector's inputs would leave it
+            state = {}
+            for g in lc.find("ff") + lc.find("latch"):
+                state[g.args[0]], state[g.args[1]] = 0, 1
+        state = _liberty_step(lc, state, prev, v.inputs)
+        prev = dict(v.inputs)
+        for out, want in v.expect.items():
+            (pin,) = lc.find("pin", out)
+            got = liberty.evaluate_liberty(pin.attrs["function"].strip('"'), {**v.inputs, **state})
+            assert got == want, (lc.args[0], out, v.t, v.inputs, state)
+            seen.add((out, want))
+    assert seen == {(o, b) for o in fam.outputs for b in (0, 1)}, seen
+
+
 def test_functions_written_from_the_topology():
     lib = liberty.parse(committed("tt"))
     for lc in lib.find("cell"):
         topo = library.topology(lc.args[0])
+        if lc.find("ff"):
+            _check_storage_groups(lc, topo)
+            continue
         if topo.sequential:
             # the latch group against the family's reference model: from each stored state,
             # each input vector
