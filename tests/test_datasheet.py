@@ -40,7 +40,9 @@ def test_page_has_liberty_delay(page):
     e_err = _tt_middle("E", "cell_rise")
     clr_err = _tt_middle("CLR_B", "cell_fall")
     want = f"{1000 * e_err:.1f}"
-    assert want == "220.0"   # the figure the README quotes (ps)
+    # the figures the README quotes (ps) are the committed Liberty's
+    readme = (library.ROOT / "README.md").read_text()
+    assert f"E to ERR {1000 * e_err:.0f} ps, CLR_B to ERR {1000 * clr_err:.0f} ps" in readme
     # the row of the E -> ERR arc: arc, edge, then the tt delay
     i = lines.index("E -> ERR (preset)")
     assert lines[i + 1:i + 3] == ["rise", want]
@@ -54,8 +56,14 @@ def test_page_has_constraints_cap_leakage(page):
     lines = text.splitlines()
     for kind in ("min_pulse_width", "recovery_falling", "removal_falling"):
         assert kind in lines
-    assert "4.14" in lines and "2.12" in lines           # E, CLR_B capacitance tt (fF)
-    assert "0.918" in lines and "2.72" in lines          # tt leakage range (nW)
+    # E, CLR_B capacitance tt (fF) and the tt leakage range (nW), read from the Liberty here
+    text_lib = (library.ROOT / "lib" / "kanaryflop__tt_025C_1v80.lib").read_text()
+    cell = liberty.parse(text_lib).find("cell", CELL)[0]
+    for pin in ("E", "CLR_B"):
+        cap = float(cell.find("pin", pin)[0].attrs["capacitance"])
+        assert 0.5e-3 < cap < 20e-3 and f"{1000 * cap:.2f}" in lines, pin
+    leak = [float(g.attrs["value"]) for g in cell.find("leakage_power")]
+    assert len(leak) >= 4 and f"{min(leak):#.3g}" in lines and f"{max(leak):#.3g}" in lines
 
 
 def test_rendered_pdf(tmp_path):

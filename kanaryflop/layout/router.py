@@ -117,13 +117,20 @@ def _conflicts(trees: dict[str, set[Node]]) -> set[Node]:
 
 def route(nets: dict[str, list[set[tuple[int, int]]]], kmax: int,
           tries: int = 120, passes: set[tuple[int, int]] = frozenset(),
-          seed: int = 0, xs: list[int] | None = None) -> dict[str, set[Node]]:
+          seed: int = 0, xs: list[int] | None = None,
+          access: dict[str, tuple[int, int]] | None = None) -> dict[str, set[Node]]:
     """Route every net. Terminals are sets of met1 candidates (k, r) joined by the terminal's own
     li1; the result is each net's set of nodes (k, i, z).
 
     ``passes`` are met1 nodes (k, r) between two pads far enough apart for a minimum-width
     vertical met1 wire (no landing pad, no via): a net may cross there straight up or down;
-    such a node keeps no neighbours and is kept by none."""
+    such a node keeps no neighbours and is kept by none.
+
+    ``access`` maps each pin net to its access node (k, r) on the pin's pad: the cell's own
+    routing keeps it as it would a via of that net there (the met1 and met2 node and both
+    neighbours; no other net's via on the rows next to it within VIA_REACH), so that a block's
+    detailed router can land an mcon with its met1 pad and go up a via1 wherever it puts them
+    on the pin."""
     global PASS, VIA_NEAR
     PASS = {m1(k, r) for k, r in passes}
     VIA_NEAR = {} if xs is None else {
@@ -143,6 +150,18 @@ def route(nets: dict[str, list[set[tuple[int, int]]]], kmax: int,
                     if (kk, i, z) in PASS:
                         continue
                     hard[(kk, i, z)] = n if hard.get((kk, i, z), n) == n else BLOCKED
+    novia: dict[tuple[int, int], str] = {}
+    for n, (k, r) in (access or {}).items():
+        _, i, _ = m1(k, r)
+        for z in (1, 2):
+            for kk in (k - 1, k, k + 1):
+                if (kk, i, z) in PASS:
+                    continue
+                hard[(kk, i, z)] = n if hard.get((kk, i, z), n) == n else BLOCKED
+        for j in (i - 1, i + 1):
+            if 0 <= j < NROWS and abs(T.ROWS2[j] - T.ROWS2[i]) < T.VIA_FREE_PITCH:
+                for kk in VIA_NEAR.get(k, (k - 1, k, k + 1)):
+                    novia[(kk, j)] = n if novia.get((kk, j), n) == n else BLOCKED
     hist: dict[Node, float] = {}
     trees: dict[str, set[Node]] = {}
     order = sorted(terms, key=lambda n: (len(terms[n]), n))
@@ -154,7 +173,8 @@ def route(nets: dict[str, list[set[tuple[int, int]]]], kmax: int,
     for _ in range(tries):
         for net in order:
             trees.pop(net, None)
-            trees[net] = _route_one(terms[net], net, kmax, hard, _usage(trees), hist, pres)
+            trees[net] = _route_one(terms[net], net, kmax, hard, _usage(trees), hist, pres,
+                                    novia)
         conflicts = _conflicts(trees)
         if not conflicts:
             return trees
@@ -169,7 +189,8 @@ def route(nets: dict[str, list[set[tuple[int, int]]]], kmax: int,
     raise err
 
 
-def _route_one(terms, net, kmax, hard, usage, hist, pres) -> set[Node]:
+def _route_one(terms, net, kmax, hard, usage, hist, pres, novia=None) -> set[Node]:
+    novia = novia or {}
     def cost(n: Node) -> float | None:
         k, i, z = n
         if not (1 <= k <= kmax and 0 <= i < NROWS) or (z == 1 and i not in M1_ROWS):
@@ -202,6 +223,8 @@ def _route_one(terms, net, kmax, hard, usage, hist, pres) -> set[Node]:
             for m, step in _neighbours(n):
                 c = cost(m)
                 if c is None:
+                    continue
+                if m[:2] == n[:2] and novia.get(m[:2], net) != net:
                     continue
                 nd = d + step * c
                 if nd < dist.get(m, float("inf")):

@@ -395,7 +395,7 @@ def realise(plan: Plan, tries: int | None = None, seed: int | None = None) -> Sh
         pin_slots.append((pin.net, [(pin.column, pin.band)]))
         taken.add((pin.column, pin.band))
     joins = _band_joins(s, geo, plan, band_pads, through_li, taken, through_nodes)
-    _pin_shapes(s, geo, plan, pin_slots, taken, W, through_li, terminals)
+    access = _pin_shapes(s, geo, plan, pin_slots, taken, W, through_li, terminals)
 
     # S/D strips join the routing as terminals (rails connect directly); strips of one node
     # joined by plain diffusion (a None gate between them) form one terminal
@@ -451,7 +451,8 @@ def realise(plan: Plan, tries: int | None = None, seed: int | None = None) -> Sh
     to_route = {n: t for n, t in terminals.items() if len(t) > 1}
     trees = router.route(to_route, kmax=geo.kmax(W), passes=_passes(geo, band_pads),
                          tries=plan.route_tries if tries is None else tries,
-                         seed=plan.route_seed if seed is None else seed, xs=geo.lattice)
+                         seed=plan.route_seed if seed is None else seed, xs=geo.lattice,
+                         access=access)
     for net, tree in trees.items():
         _draw_route(s, geo, li_strips, tree, {router.m1(k, r) for t in terminals[net] for k, r in t})
     return s
@@ -659,10 +660,13 @@ def _segments(plan: Plan, j: int, users) -> list[tuple[str, list[Island], str]]:
 
 
 def _pin_shapes(s: Shapes, geo: Columns, plan: Plan, pin_slots, taken, W: int,
-                blocks: dict[str, list[Rect]], terminals) -> None:
+                blocks: dict[str, list[Rect]], terminals) -> dict[str, tuple[int, int]]:
     """li1 pin shape and label for each pin: one of its pads (in order of preference), widened
-    to the nearest li1 track that keeps li1 spacing to every other pad and pin."""
+    to the nearest li1 track that keeps li1 spacing to every other pad and pin. Returns each
+    pin's access node (k, met1 row index) on its pad, which the router keeps clear for a
+    placer's router to drop an mcon and via1 on."""
     placed: dict[str, list[Rect]] = {}
+    access: dict[str, tuple[int, int]] = {}
     for net, slots in pin_slots:
         found = None
         for j, band, *free in slots:
@@ -697,6 +701,8 @@ def _pin_shapes(s: Shapes, geo: Columns, plan: Plan, pin_slots, taken, W: int,
         s.add("li1_pin", r)
         placed.setdefault(band, []).append(r)
         s.label("li1_label", net, xt, T.PIN_Y_B if band == "B" else T.mirror(T.PIN_Y_B))
+        access[net] = (geo.k(geo.gate_x(j)), T.ROWS.index(T.band_rows(band)))
+    return access
 
 
 def _pinned(s: Shapes) -> set[str]:

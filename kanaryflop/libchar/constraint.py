@@ -30,6 +30,12 @@ Criteria (the kit's: ``violation_delay_degrade_pct : 10``):
 * setup_falling (D vs CLK falling, observed at ERR: the latest D change the shadow latch still
   catches, the detection window's end): ERR ends high and D->ERR is at most 10 % longer than
   with D early in the high phase;
+* each pushout is checked twice: to the output's 50 % point (the kit's delay) and to its full
+  swing (within 10 % of VDD of the new value). A storage node left near its metastable point
+  passes its output's 50 % point on time and then crawls: at ss the shadow latch, with D 10-30 ps
+  inside a 50 %-only boundary, left ERR at 1.0-1.4 V of 1.6 V 0.9 ns after CLK fell (the
+  detection bench, verify/detection.py). The full-swing time grows with the resolution time, so
+  it moves the boundary to where the output settles as promptly as far from the edge;
 * hold_falling (the next cycle's D after CLK falling, observed at ERR): ERR never rises above
   10 % of VDD (no false error);
 * min_pulse_width high / low (CLK pulse width, 50 %-50 %): Q ends at the new value and ERR low.
@@ -173,7 +179,8 @@ class Search:
         (delay / reference - 1 - PUSHOUT) or the glitch (peak / VDD - GLITCH); None where
         there is none (a pulse width, an output that did not reach its value)."""
         v = self.vdd
-        m = {k: got.get(f"{self.inst}_{k}") for k in ("o50", "oend", "omax", "qend", "eend")}
+        m = {k: got.get(f"{self.inst}_{k}")
+             for k in ("o50", "ofull", "oend", "omax", "qend", "eend")}
         if self.kind.startswith("mpw"):
             ok = (m["qend"] is not None and abs(m["qend"] - v) <= FINAL * v
                   and m["eend"] is not None and m["eend"] <= FINAL * v)
@@ -181,18 +188,23 @@ class Search:
         if self.kind == "hold_falling":
             return _glitch(m["omax"], v)
         target = self.new * v if self.role == "q" else v
-        if m["o50"] is None or m["oend"] is None or abs(m["oend"] - target) > FINAL * v:
+        if m["o50"] is None or m["ofull"] is None or m["oend"] is None \
+                or abs(m["oend"] - target) > FINAL * v:
             return False, None, None
-        return self._pushout(m["o50"] * 1e9 - self.event(tau))
+        t = self.event(tau)
+        return self._pushout((m["o50"] * 1e9 - t, m["ofull"] * 1e9 - t))
 
-    def _pushout(self, delay: float):
+    def _pushout(self, delays: tuple[float, float]):
+        """Both delays (to 50 % and to full swing) within PUSHOUT of the reference's; the
+        margin is the larger of the two pushouts."""
         if self.ref is None:
-            return True, delay, -PUSHOUT
-        ok = delay <= (1 + PUSHOUT) * self.ref
-        if self.ref <= 0:
-            return ok, delay, None
-        g = delay / self.ref - (1 + PUSHOUT)
-        return ok, delay, (min(g, 0.0) if ok else max(g, 1e-12))
+            return True, delays, -PUSHOUT
+        ok = all(d <= (1 + PUSHOUT) * r for d, r in zip(delays, self.ref))
+        gs = [d / r - (1 + PUSHOUT) for d, r in zip(delays, self.ref) if r > 0]
+        if len(gs) < len(delays):
+            return ok, delays, None
+        g = max(gs)
+        return ok, delays, (min(g, 0.0) if ok else max(g, 1e-12))
 
     def passed(self, got: dict[str, float], tau: float) -> tuple[bool, float | None]:
         ok, delay, _ = self.measure(got, tau)
@@ -433,6 +445,8 @@ def _measure(deck: Deck, s: Search, inst, fam) -> None:
         else TR + 3.0
     deck.measure(f"{k}_o50", f"when v({node})={0.5 * v:.6g} {edge}=1 td={t0 * NS:.6g}",
                  [f"v({node})"])
+    full = (1 - FINAL) * v if edge == "rise" else FINAL * v
+    deck.measure(f"{k}_ofull", f"when v({node})={full:.6g} {edge}=1 td={t0 * NS:.6g}")
     deck.measure(f"{k}_oend", f"find v({node}) at={end:.6g}")
 
 

@@ -281,7 +281,7 @@ class Search(constraint.Search):
         """(passed, delay, margin) as :meth:`constraint.Search.measure`: pulse widths pass or
         fail, removal is a glitch margin, recovery a pushout margin."""
         v = self.vdd
-        m = {k: got.get(f"{self.inst}_{k}") for k in ("o50", "oend", "omax")}
+        m = {k: got.get(f"{self.inst}_{k}") for k in ("o50", "ofull", "oend", "omax")}
         if self.kind == "mpw_high":
             return (m["oend"] is not None and abs(m["oend"] - v) <= constraint.FINAL * v,
                     None, None)
@@ -289,9 +289,11 @@ class Search(constraint.Search):
             return m["oend"] is not None and m["oend"] <= constraint.FINAL * v, None, None
         if self.kind == "removal":
             return constraint._glitch(m["omax"], v)
-        if m["o50"] is None or m["oend"] is None or abs(m["oend"] - v) > constraint.FINAL * v:
+        if m["o50"] is None or m["ofull"] is None or m["oend"] is None \
+                or abs(m["oend"] - v) > constraint.FINAL * v:
             return False, None, None
-        return self._pushout(m["o50"] * 1e9 - (TF - tau))      # from CLR_B's release (50 %)
+        t = TF - tau                                   # from CLR_B's release (50 %)
+        return self._pushout((m["o50"] * 1e9 - t, m["ofull"] * 1e9 - t))
 
 
 def plan_constraints(deck: Deck, cell: str, topo, load: float, axis=None) -> list[Search]:
@@ -317,6 +319,8 @@ def plan_constraints(deck: Deck, cell: str, topo, load: float, axis=None) -> lis
         if kind == "recovery":
             deck.measure(f"{s.inst}_o50", f"when v({s.out})={0.5 * v:.6g} rise=1 "
                          f"td={(TS + 0.5) * NS:.6g}")
+            deck.measure(f"{s.inst}_ofull", f"when v({s.out})={(1 - constraint.FINAL) * v:.6g} "
+                         f"rise=1 td={(TS + 0.5) * NS:.6g}")
         found.append(s)
 
     def pulse(s):
