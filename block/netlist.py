@@ -27,7 +27,10 @@ from . import views
 TOP = "kf_block"
 BITS = 8
 STAGES = 2
-PAD = 3                     # kit delay cells per stage-to-stage path
+PAD = 4                     # kit delay cells per stage-to-stage path (3 left the ff corner's
+                            # shortest path 0.13 ns short of the shadow latch's hold)
+IN_PAD = 1                  # kit delay cells on each data input (at ss the inputs' 0.5 ns of
+                            # hold after the falling edge fell 0.06 ns short without one)
 PERIOD_NS = 10.0
 HIGH_NS = 1.5               # clock high phase: the Razor's detection window
 KIT = "sky130_fd_sc_hd__"
@@ -83,6 +86,10 @@ def build(cells: list[views.LibCell], bits: int = BITS, stages: int = STAGES, pa
         for i in range(bits):
             if s == 0:
                 d = q_prev[i]
+                for p in range(IN_PAD):
+                    y = n.wire(f"d{i}_p{p}")
+                    n.add(K["pad"], f"u_in_pad{i}_{p}", {"A": d, "X": y})
+                    d = y
             else:
                 x = n.wire(f"s{s}_x{i}")
                 n.add(K["xor"], f"u_s{s}_xor{i}", {"A": q_prev[i], "B": q_prev[(i + 1) % bits], "X": x})

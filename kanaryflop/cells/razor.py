@@ -134,7 +134,7 @@ NOT_YET = {"X4": "narrowest arrangement 15.64 um > 15.18 um (latch-up tap distan
 
 # (arrangement rank, net order) that routed each drive last time: the build tries it first
 # and searches only if it no longer routes (compose.realise_narrowest)
-ROUTE_HINT = {"X1": (37, 2), "X2": (6, 1)}
+ROUTE_HINT = {"X1": (24, 0), "X2": (12, 0)}
 
 
 def plan(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Plan:

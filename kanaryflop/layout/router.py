@@ -127,10 +127,11 @@ def route(nets: dict[str, list[set[tuple[int, int]]]], kmax: int,
     such a node keeps no neighbours and is kept by none.
 
     ``access`` maps each pin net to its access node (k, r) on the pin's pad: the cell's own
-    routing keeps it as it would a via of that net there (the met1 and met2 node and both
-    neighbours; no other net's via on the rows next to it within VIA_REACH), so that a block's
-    detailed router can land an mcon with its met1 pad and go up a via1 wherever it puts them
-    on the pin."""
+    routing keeps it, and the nodes around it, for that net on both layers (the node and both
+    neighbours in its row; on the rows next to it closer than VIA_FREE_PITCH, every node within
+    VIA_REACH), so that a block's detailed router can land an mcon with its met1 pad and go up a
+    via1 wherever its tracks put them on the pin (its y track is 45 nm off the cell's row: a
+    met2 wire on the next row left its via1 pad 125 nm away on the Razor X2's Q)."""
     global PASS, VIA_NEAR
     PASS = {m1(k, r) for k, r in passes}
     VIA_NEAR = {} if xs is None else {
@@ -150,18 +151,16 @@ def route(nets: dict[str, list[set[tuple[int, int]]]], kmax: int,
                     if (kk, i, z) in PASS:
                         continue
                     hard[(kk, i, z)] = n if hard.get((kk, i, z), n) == n else BLOCKED
-    novia: dict[tuple[int, int], str] = {}
     for n, (k, r) in (access or {}).items():
         _, i, _ = m1(k, r)
-        for z in (1, 2):
-            for kk in (k - 1, k, k + 1):
-                if (kk, i, z) in PASS:
-                    continue
-                hard[(kk, i, z)] = n if hard.get((kk, i, z), n) == n else BLOCKED
-        for j in (i - 1, i + 1):
-            if 0 <= j < NROWS and abs(T.ROWS2[j] - T.ROWS2[i]) < T.VIA_FREE_PITCH:
-                for kk in VIA_NEAR.get(k, (k - 1, k, k + 1)):
-                    novia[(kk, j)] = n if novia.get((kk, j), n) == n else BLOCKED
+        keep = [(kk, i) for kk in (k - 1, k, k + 1)]
+        keep += [(kk, j) for j in (i - 1, i + 1)
+                 if 0 <= j < NROWS and abs(T.ROWS2[j] - T.ROWS2[i]) < T.VIA_FREE_PITCH
+                 for kk in VIA_NEAR.get(k, (k - 1, k, k + 1))]
+        for kk, j in keep:
+            for z in (1, 2):
+                if (kk, j, z) not in PASS:
+                    hard[(kk, j, z)] = n if hard.get((kk, j, z), n) == n else BLOCKED
     hist: dict[Node, float] = {}
     trees: dict[str, set[Node]] = {}
     order = sorted(terms, key=lambda n: (len(terms[n]), n))
@@ -173,8 +172,7 @@ def route(nets: dict[str, list[set[tuple[int, int]]]], kmax: int,
     for _ in range(tries):
         for net in order:
             trees.pop(net, None)
-            trees[net] = _route_one(terms[net], net, kmax, hard, _usage(trees), hist, pres,
-                                    novia)
+            trees[net] = _route_one(terms[net], net, kmax, hard, _usage(trees), hist, pres)
         conflicts = _conflicts(trees)
         if not conflicts:
             return trees
@@ -189,8 +187,7 @@ def route(nets: dict[str, list[set[tuple[int, int]]]], kmax: int,
     raise err
 
 
-def _route_one(terms, net, kmax, hard, usage, hist, pres, novia=None) -> set[Node]:
-    novia = novia or {}
+def _route_one(terms, net, kmax, hard, usage, hist, pres) -> set[Node]:
     def cost(n: Node) -> float | None:
         k, i, z = n
         if not (1 <= k <= kmax and 0 <= i < NROWS) or (z == 1 and i not in M1_ROWS):
@@ -223,8 +220,6 @@ def _route_one(terms, net, kmax, hard, usage, hist, pres, novia=None) -> set[Nod
             for m, step in _neighbours(n):
                 c = cost(m)
                 if c is None:
-                    continue
-                if m[:2] == n[:2] and novia.get(m[:2], net) != net:
                     continue
                 nd = d + step * c
                 if nd < dist.get(m, float("inf")):

@@ -20,7 +20,7 @@ class Rect:
     def __post_init__(self):
         if self.x1 <= self.x0 or self.y1 <= self.y0:
             raise ValueError(f"empty rectangle {self}")
-        if any(v % 5 for v in (self.x0, self.y0, self.x1, self.y1)):
+        if any(v % tech.GRID for v in (self.x0, self.y0, self.x1, self.y1)):
             raise ValueError(f"rectangle off the 5 nm grid: {self}")
 
     def spacing(self, o: "Rect") -> float:

@@ -453,8 +453,10 @@ def realise(plan: Plan, tries: int | None = None, seed: int | None = None) -> Sh
                          tries=plan.route_tries if tries is None else tries,
                          seed=plan.route_seed if seed is None else seed, xs=geo.lattice,
                          access=access)
-    for net, tree in trees.items():
-        _draw_route(s, geo, li_strips, tree, {router.m1(k, r) for t in terminals[net] for k, r in t})
+    drawn = {net: _draw_route(s, geo, li_strips, tree,
+                              {router.m1(k, r) for t in terminals[net] for k, r in t})
+             for net, tree in trees.items()}
+    _add_fills(s, drawn)
     return s
 
 
@@ -517,31 +519,47 @@ def _passes(geo: "Columns", band_pads) -> set[tuple[int, int]]:
     return out
 
 
-def _draw_route(s: Shapes, geo: Columns, li_strips, tree, cand) -> None:
+def _draw_route(s: Shapes, geo: Columns, li_strips, tree, cand) -> dict:
+    """Draw one net's tree; returns {layer: (the net's rects, its notch fills)}."""
     start = {layer: len(s.rects[layer]) for layer in ("met1", "met2")}
     _draw_tree(s, geo, li_strips, tree, cand)
-    for layer, n in start.items():
-        _close_notches(s, layer, s.rects[layer][n:])
+    return {layer: (s.rects[layer][n:], _close_notches(layer, s.rects[layer][n:]))
+            for layer, n in start.items()}
 
 
-def _close_notches(s: Shapes, layer: str, rects: list[Rect]) -> None:
-    """Fill the notches and gaps narrower than the metal spacing between shapes of one net
-    (a morphological closing: grow by half the spacing, shrink back). The filling lies
-    between shapes of the same net, so no other net's spacing changes; the DRC checks of
-    the harness verify the result."""
+def _add_fills(s: Shapes, drawn: dict[str, dict]) -> None:
+    """Add each net's notch fills that keep the metal spacing to every other shape of the layer
+    (a fill in a concave corner moves that corner out: on the Razor X1 a via pad's corner came
+    136 nm from another net's wire end). A notch left open is the DRC checks' to report."""
+    for layer in ("met1", "met2"):
+        space = R["m1.space" if layer == "met1" else "m2.space"]
+        for net, per in drawn.items():
+            own, fills = per[layer]
+            mine = {id(r) for r in own}
+            others = [r for r in s.rects[layer] if id(r) not in mine]
+            for f in fills:
+                if all(o.spacing(f) >= space for o in others):
+                    s.add(layer, f)
+
+
+def _close_notches(layer: str, rects: list[Rect]) -> list[Rect]:
+    """The fill of the notches and gaps narrower than the metal spacing between shapes of one
+    net (a morphological closing: grow by half the spacing, shrink back)."""
     import klayout.db as kdb
     if not rects:
-        return
+        return []
     half = R["m1.space" if layer == "met1" else "m2.space"] // 2
     reg = kdb.Region()
     for r in rects:
         reg.insert(kdb.Box(r.x0, r.y0, r.x1, r.y1))
     reg.merge()
     closed = reg.sized(half, half, 2).sized(-half, -half, 2)
+    out = []
     for trap in (closed - reg).decompose_trapezoids_to_region().each():
         b = trap.bbox()
         if b.width() > 0 and b.height() > 0:
-            s.add(layer, Rect(b.left, b.bottom, b.right, b.top))
+            out.append(Rect(b.left, b.bottom, b.right, b.top))
+    return out
 
 
 def _draw_tree(s: Shapes, geo: Columns, li_strips, tree, cand) -> None:
@@ -600,15 +618,20 @@ def _draw_tree(s: Shapes, geo: Columns, li_strips, tree, cand) -> None:
                 s.add("met1", Rect(xa, T.ROWS2[i] - T.VIA_PAD_H // 2, xb,
                                    T.ROWS2[i] + T.VIA_PAD_H // 2))
     # a via's met2 pad (320 wide) stops 10 nm short of a vertical met2 wire on the next
-    # lattice node of the same net: fill between them at the pad's height
+    # lattice node of the same net: fill between them up to the pad's edge, on the side the
+    # wire leaves only (the other half would move the pad's corner towards the next row: 136 nm
+    # from another net's via pad there on the Razor X1)
     for k, i, z in tree:
         if z != 2 or (k, i) not in tree.vias:
             continue
         for kk in (k - 1, k + 1):
-            if (kk, i, 2) in tree and ((kk, i - 1, 2) in tree or (kk, i + 1, 2) in tree):
-                xa, xb = sorted((geo.x(k), geo.x(kk)))
-                s.add("met2", Rect(xa, T.ROWS2[i] - T.VIA_PAD_H // 2, xb,
-                                   T.ROWS2[i] + T.VIA_PAD_H // 2))
+            if (kk, i, 2) not in tree:
+                continue
+            xa, xb = sorted((geo.x(k), geo.x(kk)))
+            if (kk, i - 1, 2) in tree:
+                s.add("met2", Rect(xa, T.ROWS2[i] - T.VIA_PAD_H // 2, xb, T.ROWS2[i]))
+            if (kk, i + 1, 2) in tree:
+                s.add("met2", Rect(xa, T.ROWS2[i], xb, T.ROWS2[i] + T.VIA_PAD_H // 2))
     for (k0, i0, z), (k1, i1, _) in router.edges(tree):
         x0, y0, x1, y1 = geo.x(k0), T.ROWS2[i0], geo.x(k1), T.ROWS2[i1]
         layer, w = ("met1", T.M1_WIRE) if z == 1 else ("met2", T.M2_WIRE)

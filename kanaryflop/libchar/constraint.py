@@ -30,12 +30,13 @@ Criteria (the kit's: ``violation_delay_degrade_pct : 10``):
 * setup_falling (D vs CLK falling, observed at ERR: the latest D change the shadow latch still
   catches, the detection window's end): ERR ends high and D->ERR is at most 10 % longer than
   with D early in the high phase;
-* each pushout is checked twice: to the output's 50 % point (the kit's delay) and to its full
-  swing (within 10 % of VDD of the new value). A storage node left near its metastable point
+* each pushout is checked twice: to the output's 50 % point (the kit's delay) and to the last
+  time it crosses into full swing (within 10 % of VDD of the new value). A storage node left near its metastable point
   passes its output's 50 % point on time and then crawls: at ss the shadow latch, with D 10-30 ps
   inside a 50 %-only boundary, left ERR at 1.0-1.4 V of 1.6 V 0.9 ns after CLK fell (the
-  detection bench, verify/detection.py). The full-swing time grows with the resolution time, so
-  it moves the boundary to where the output settles as promptly as far from the edge;
+  detection bench, verify/detection.py). The last full-swing crossing grows with the resolution
+  time (and with a droop back from full swing), so it moves the boundary to where the output
+  settles as promptly as far from the edge;
 * hold_falling (the next cycle's D after CLK falling, observed at ERR): ERR never rises above
   10 % of VDD (no false error);
 * min_pulse_width high / low (CLK pulse width, 50 %-50 %): Q ends at the new value and ERR low.
@@ -446,7 +447,7 @@ def _measure(deck: Deck, s: Search, inst, fam) -> None:
     deck.measure(f"{k}_o50", f"when v({node})={0.5 * v:.6g} {edge}=1 td={t0 * NS:.6g}",
                  [f"v({node})"])
     full = (1 - FINAL) * v if edge == "rise" else FINAL * v
-    deck.measure(f"{k}_ofull", f"when v({node})={full:.6g} {edge}=1 td={t0 * NS:.6g}")
+    deck.measure(f"{k}_ofull", f"when v({node})={full:.6g} {edge}=last td={t0 * NS:.6g}")
     deck.measure(f"{k}_oend", f"find v({node}) at={end:.6g}")
 
 

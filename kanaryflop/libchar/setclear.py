@@ -320,7 +320,7 @@ def plan_constraints(deck: Deck, cell: str, topo, load: float, axis=None) -> lis
             deck.measure(f"{s.inst}_o50", f"when v({s.out})={0.5 * v:.6g} rise=1 "
                          f"td={(TS + 0.5) * NS:.6g}")
             deck.measure(f"{s.inst}_ofull", f"when v({s.out})={(1 - constraint.FINAL) * v:.6g} "
-                         f"rise=1 td={(TS + 0.5) * NS:.6g}")
+                         f"rise=last td={(TS + 0.5) * NS:.6g}")
         found.append(s)
 
     def pulse(s):

@@ -9,6 +9,9 @@ from __future__ import annotations
 import os
 from pathlib import Path
 
+# manufacturing grid (nm): every drawn coordinate is a multiple
+GRID = 5
+
 # --- tool and kit locations -------------------------------------------------------------------
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PDK = os.environ.get("PDK", "sky130A")
