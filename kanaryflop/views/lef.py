@@ -4,7 +4,8 @@ Pin shapes are the li1 pin shapes (67/16) under each li1 label, plus the met1 an
 net reaches inside the cell through mcon and via1 (a placer-router may land on those: leaving
 them out, or listing them as OBS, left OpenROAD no access point on pins whose net the cell routes
 on metal). The rails are the met1 pin shapes (68/16) under the VGND/VPWR labels, and the body pins
-VPB/VNB sit on nwell/pwell as in the kit's LEF. Every other li1, met1, met2 and via1 shape is OBS.
+VPB/VNB sit on nwell/pwell as in the kit's LEF. Every other li1, met1, met2 shape and every mcon
+and via1 cut is OBS.
 """
 from __future__ import annotations
 
@@ -119,9 +120,12 @@ def cell_lef(gds: Path, cell: str, inputs: list[str], outputs: list[str],
     out += ["  OBS"] + _shapes(obs_li, "li1", "    ") + _shapes(obs_m1, "met1", "    ")
     if not obs_m2.is_empty():
         out += _shapes(obs_m2, "met2", "    ")
-    via = _region(ly, top, "via")
-    if not via.is_empty():
-        out += _shapes(via, "via", "    ")
+    # the cuts: a block's router keeps its own mcon and via1 at cut spacing from them (without
+    # the mcons it dropped its access mcon 35-45 nm beside the cell's own: ct.1/ct.2, mcon.2)
+    for layer in ("mcon", "via"):
+        cuts = _region(ly, top, layer)
+        if not cuts.is_empty():
+            out += _shapes(cuts, layer, "    ")
     out += ["  END", f"END {cell}"]
     return "\n".join(out) + "\n"
 
