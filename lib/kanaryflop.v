@@ -12,10 +12,10 @@ module kanaryflop__or4_1 (X, A, B, C, D);
     assign X = A | B | C | D;
 
     specify
-        (A +=> X) = (0.1972, 0.1844);
-        (B +=> X) = (0.2078, 0.1991);
-        (C +=> X) = (0.2063, 0.1987);
-        (D +=> X) = (0.1991, 0.1839);
+        (A +=> X) = (0.1977, 0.1849);
+        (B +=> X) = (0.2083, 0.1996);
+        (C +=> X) = (0.2068, 0.1992);
+        (D +=> X) = (0.1996, 0.1843);
     endspecify
 endmodule
 
@@ -29,10 +29,10 @@ module kanaryflop__or4_2 (X, A, B, C, D);
     assign X = A | B | C | D;
 
     specify
-        (A +=> X) = (0.2263, 0.2167);
-        (B +=> X) = (0.233, 0.2313);
-        (C +=> X) = (0.2346, 0.2312);
-        (D +=> X) = (0.2251, 0.2159);
+        (A +=> X) = (0.2275, 0.218);
+        (B +=> X) = (0.2342, 0.2325);
+        (C +=> X) = (0.2358, 0.2324);
+        (D +=> X) = (0.2263, 0.2172);
     endspecify
 endmodule
 
@@ -50,19 +50,19 @@ module kanaryflop__razor_1 (ERR, Q, CLK, D);
     assign ERR = q ^ s;
 
     specify
-        (posedge CLK => (ERR : D)) = (0.6263);
-        (D => ERR) = (0.4323, 0.4999);
-        (posedge CLK => (Q +: D)) = (0.4924, 0.4429);
+        (posedge CLK => (ERR : D)) = (0.6174);
+        (D => ERR) = (0.4152, 0.4815);
+        (posedge CLK => (Q +: D)) = (0.4928, 0.4344);
         $width(posedge CLK, 0.8333);
         $width(negedge CLK, 0.8333);
-        $setup(posedge D, posedge CLK, 0.03809);
-        $setup(negedge D, posedge CLK, 0.05178);
+        $setup(posedge D, posedge CLK, 0.04248);
+        $setup(negedge D, posedge CLK, 0.05697);
         $hold(posedge CLK, posedge D, 0.06543);
-        // hold_rising (posedge CLK, negedge D): -0.01912 ns, negative: no $hold limit (the interval is inside its pair's check)
-        // setup_falling (posedge D, negedge CLK): -0.09185 ns, negative: no $setup limit (the interval is inside its pair's check)
-        $setup(negedge D, negedge CLK, 0.1345);
-        $hold(negedge CLK, posedge D, 0.1134);
-        // hold_falling (negedge CLK, negedge D): -0.1068 ns, negative: no $hold limit (the interval is inside its pair's check)
+        // hold_rising (posedge CLK, negedge D): -0.02363 ns, negative: no $hold limit (the interval is inside its pair's check)
+        // setup_falling (posedge D, negedge CLK): -0.09311 ns, negative: no $setup limit (the interval is inside its pair's check)
+        $setup(negedge D, negedge CLK, 0.1377);
+        $hold(negedge CLK, posedge D, 0.1165);
+        // hold_falling (negedge CLK, negedge D): -0.1098 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 
@@ -80,19 +80,19 @@ module kanaryflop__razor_2 (ERR, Q, CLK, D);
     assign ERR = q ^ s;
 
     specify
-        (posedge CLK => (ERR : D)) = (0.7009);
-        (D => ERR) = (0.4377, 0.5173);
-        (posedge CLK => (Q +: D)) = (0.5215, 0.4774);
+        (posedge CLK => (ERR : D)) = (0.7043);
+        (D => ERR) = (0.4624, 0.5461);
+        (posedge CLK => (Q +: D)) = (0.5246, 0.4811);
         $width(posedge CLK, 0.8333);
         $width(negedge CLK, 0.8333);
-        $setup(posedge D, posedge CLK, 0.04809);
-        $setup(negedge D, posedge CLK, 0.05677);
-        $hold(posedge CLK, posedge D, 0.06043);
-        // hold_rising (posedge CLK, negedge D): -0.02912 ns, negative: no $hold limit (the interval is inside its pair's check)
-        // setup_falling (posedge D, negedge CLK): -0.09685 ns, negative: no $setup limit (the interval is inside its pair's check)
-        $setup(negedge D, negedge CLK, 0.142);
-        $hold(negedge CLK, posedge D, 0.1184);
-        // hold_falling (negedge CLK, negedge D): -0.1067 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $setup(posedge D, posedge CLK, 0.04248);
+        $setup(negedge D, posedge CLK, 0.05697);
+        $hold(posedge CLK, posedge D, 0.07043);
+        // hold_rising (posedge CLK, negedge D): -0.01863 ns, negative: no $hold limit (the interval is inside its pair's check)
+        // setup_falling (posedge D, negedge CLK): -0.08811 ns, negative: no $setup limit (the interval is inside its pair's check)
+        $setup(negedge D, negedge CLK, 0.1577);
+        $hold(negedge CLK, posedge D, 0.1115);
+        // hold_falling (negedge CLK, negedge D): -0.1148 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 
@@ -108,11 +108,11 @@ module kanaryflop__errlatch_1 (ERR, CLR_B, E);
     assign ERR = e;
 
     specify
-        (posedge E => (ERR +: E)) = (0.2169);
-        (negedge CLR_B => (ERR +: CLR_B)) = (0.2053);
+        (posedge E => (ERR +: E)) = (0.2149);
+        (negedge CLR_B => (ERR +: CLR_B)) = (0.2077);
         $width(negedge CLR_B, 0.8333);
-        $recovery(posedge CLR_B, negedge E, 0.4307);
-        // removal_falling (posedge CLR_B, negedge E): -0.2976 ns, negative: no $removal limit (the interval is inside its pair's check)
+        $recovery(posedge CLR_B, negedge E, 0.4372);
+        // removal_falling (posedge CLR_B, negedge E): -0.3033 ns, negative: no $removal limit (the interval is inside its pair's check)
         $width(posedge E, 0.8333);
     endspecify
 endmodule
