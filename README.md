@@ -33,7 +33,7 @@ The command line: `.venv/bin/kanaryflop --help` (`validate`, `characterise`,
 |---|---|---|
 | error_or4 | kanaryflop__or4_1, kanaryflop__or4_2 | generated, signed off (reports/signoff/summary.md), all views in lib/ |
 | sticky_error_latch | kanaryflop__errlatch_1 | generated, signed off, all views in lib/ (Liberty: a latch with preset E and clear !CLR_B) |
-| razor_ff | kanaryflop__razor_1, kanaryflop__razor_2 | generated (13.8 / 14.72 um), signed off 6/6; X4 not yet (15.64 um, see below) |
+| razor_ff | kanaryflop__razor_1, kanaryflop__razor_2 | generated (14.26 / 14.72 um), signed off 6/6, all views in lib/, placed and routed clean in the block; X4 not yet (15.64 um, see below) |
 | razor_ff_reset, transition_detector_ff, double_sampling_ff, canary_ff | specs, reference models and Verilog models only | no generator yet; the Razor's stages and router changes are what they will be built from |
 
 `kanaryflop build` builds the library's cells; `kanaryflop build kanaryflop__razor_4` builds a
@@ -50,8 +50,8 @@ Measured on the committed build (8-core machine; one core per check):
 | PEX (C and R+C) tt and ss | 32/32, 32/32 full swing | 32/32, 32/32 | 24/24, 24/24 (sequence from the reference model) |
 | area | 27.53 um2 (kit or4_1: 7.51) | 32.53 um2 (kit or4_2: 8.76) | 22.52 um2 (kit o21ai_1 + 2 inv_1: 12.51) |
 | rise/fall mismatch at X, worst pin (tolerance 10 %) | 7.9 % (kit or4_1: 127 %) | 3.5 % (kit or4_2: 136 %) | ERR rise (E) vs fall (CLR_B): 5.0 % at tt from the Liberty middle point (ss 15.5 %, ff 3.9 %); not yet on the OR4's balance bench |
-| delay, tt middle table point | 161 ps worst A..D to X, 4 fF (kit: 499 ps) | 185 ps at 8 fF (kit: 663 ps) | E to ERR 220 ps, CLR_B to ERR 209 ps (8 fF, 0.12 ns slew) |
-| input capacitance | 6.2 fF (kit: 2.3 fF) | 6.3 fF (kit: 2.3 fF) | E 4.1 fF, CLR_B 2.1 fF |
+| delay, tt middle table point | 161 ps worst A..D to X, 4 fF (kit: 499 ps) | 185 ps at 8 fF (kit: 663 ps) | E to ERR 215 ps, CLR_B to ERR 208 ps (8 fF, 0.12 ns slew) |
+| input capacitance | 6.2 fF (kit: 2.3 fF) | 6.3 fF (kit: 2.3 fF) | E 3.9 fF, CLR_B 2.1 fF |
 | one cell through the whole harness (one core) | 67 s | 67 s | 69 s |
 
 The balanced, double-height OR4 is 3.7 times the kit's area and three times its input
@@ -92,12 +92,13 @@ longer routes, the search runs again (about 100 s for X1, 540 s for X2).
 
 | drive | width | area | state |
 |---|---|---|---|
-| X1 | 13.80 um (30 sites) | 75.07 um2 | library, sign-off 6/6 |
+| X1 | 14.26 um (31 sites) | 77.57 um2 | library, sign-off 6/6 |
 | X2 | 14.72 um (32 sites) | 80.08 um2 | library, sign-off 6/6 |
 | X4 | narrowest arrangement 15.64 um | - | **not yet** (`library.missing_drives()`): above 15.18 um two copies side by side leave diffusion more than 15 um from a tap (LU.2/LU.3) |
 
-The kit composite of the same function (dfxtp_1 + dlxtn_1 + xor2_1) is 43.8 um2: the X1 is 1.7
-times that. What made the flip-flop routable (last session's best was 16.1 um, which failed the
+The kit composite of the same function (dfxtp_1 + dlxtn_1 + xor2_1) is 43.8 um2: the X1 is 1.8
+times that. (The X1 was 13.80 um before the pin-access keep-outs below; with them its narrowest
+routable arrangement is 14.26 um.) What made the flip-flop routable (last session's best was 16.1 um, which failed the
 latch-up distance in the abutment array):
 
 - gate pads of 0.17 x 0.33 um (li.6's minimum area exactly) instead of 0.19 um, and throughs
@@ -109,7 +110,15 @@ latch-up distance in the abutment array):
   pads' met1 (at 370 nm its pad came 15 nm too close); the router keeps a via's keep-out only on
   rows closer than that;
 - output pins in a free band slot beside their own through (no extra column);
-- same-net notches on met1/met2 closed by a morphological closing per net.
+- same-net notches on met1/met2 closed by a morphological closing per net; a fill is kept only
+  where it keeps the metal spacing to every other net (a concave-corner fill once moved a via
+  pad's corner 136 nm from another net);
+- *pin access* for the block's router: each pin's access node on its pad is kept by the cell's
+  router for the pin's net on met1 and met2, with both neighbours in its row and every node
+  within a via's reach on the rows beside it (OpenROAD puts the mcon on its own 0.34 um track,
+  45 nm off the cell's row: a met2 wire on the next row left its via1 pad 125 nm away). Without
+  it detailed routing stopped with DRT-0073 (no access point) on the Razor's Q and the latch's
+  CLR_B.
 
 ## Detection bench (issue 6)
 
@@ -152,8 +161,21 @@ than the kit's hvt pfets).
 ## LEF pins
 
 A signal pin's PORT lists its li1 pin shape and the met1/met2 its net reaches inside the cell;
-every other li1, met1, met2 and via1 shape is OBS. With the li1 shape alone OpenROAD found no
-access point on pins the cell routes on metal, and routed over cell met2 it did not know about.
+every other li1, met1, met2 shape and every mcon and via1 cut is OBS. With the li1 shape alone
+OpenROAD found no access point on pins the cell routes on metal, and routed over cell met2 it did
+not know about; without the mcon cuts it dropped its access mcon 35-45 nm beside the cell's own
+(ct.1/ct.2 in the merged GDS).
+
+## The routed block (issue 7)
+
+`make block` (block/, details in block/README.md) generates an 8-bit, 2-stage Razor pipeline
+register with the ERR outputs OR-collected by the library's OR4s into the sticky error latch,
+places and routes it with OpenROAD next to sky130_fd_sc_hd cells and taps, and checks the result:
+reports/block.md. Last run (106 s on the 8-core machine): 22 double-height library instances,
+OpenROAD router DRC 0, Magic DRC (full) 0 and KLayout sky130A_mr.drc 0 on the merged GDS, netgen
+LVS match uniquely (82 devices), rail polarity 0 wrong of 1092 rail pins, OpenSTA met at tt/ss/ff
+(hold worst 0.22 ns at ff, with 4 delay cells per stage path and one per input), Icarus with the
+tt SDF 97/97 checks including a late arrival flagged at bit 3.
 
 ## Cell specs
 

@@ -19,8 +19,8 @@ the flow when the report is older than its sources).
 ## The circuit
 
 `kf_block`: 8 bits, 2 stages of Razor flip-flops (drives taken in turn: every drive in lib/ is
-used). Stage 0 samples the inputs `d0..d7`; stage 1 samples `d[i] ^ d[i+1]` of stage 0 through 3
-kit delay cells (`dlygate4sd3_1`); `q0..q7` are stage 1 through `buf_2`. The 16 ERR outputs go
+used). Stage 0 samples the inputs `d0..d7` through one kit delay cell each; stage 1 samples
+`d[i] ^ d[i+1]` of stage 0 through 4 kit delay cells (`dlygate4sd3_1`); `q0..q7` are stage 1 through `buf_2`. The 16 ERR outputs go
 through a tree of the library's OR4 cells (first level drives in turn, the root the strongest),
 are gated with CLK low (`and2b_1`: a Razor ERR is defined from the falling edge on) and set the
 sticky error latch, cleared by `clr_b`; its output is `err`. A library family the generator has no
