@@ -8,9 +8,9 @@ BIN   := $(VENV)/bin
 JOBS  ?= $(shell env -u OMP_NUM_THREADS nproc)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv tools characterise cells views signoff measure detection datasheets test pytest clean
+.PHONY: all venv tools characterise cells views signoff measure err-valid detection datasheets test pytest clean
 
-all: tools characterise cells views signoff measure detection datasheets
+all: tools characterise cells views signoff measure err-valid detection datasheets
 
 $(BIN)/kanaryflop: pyproject.toml
 	@if command -v $(PY) >/dev/null; then $(PY) -m venv $(VENV); else python3 -m venv $(VENV); fi
@@ -38,10 +38,15 @@ measure: cells
 	$(BIN)/kanaryflop measure
 	$(BIN)/kanaryflop compare-seq
 
-detection: views
+# when ERR is valid after CLK falls, against the Liberty just written: the datasheet prints it
+# and the detection bench reads at it
+err-valid: views
+	$(BIN)/kanaryflop err-valid -j $(JOBS)
+
+detection: err-valid
 	$(BIN)/kanaryflop detection -j $(JOBS)
 
-datasheets: views measure
+datasheets: views measure err-valid
 	$(BIN)/kanaryflop datasheet --png
 
 test: tools cells pytest

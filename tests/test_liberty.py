@@ -107,7 +107,18 @@ def test_tables_are_physical(characterised):
             assert c["index_2"] == grid.loads(drive)
             assert c["index_2"][-1] == pytest.approx(drive * grid.loads(1)[-1], rel=1e-3)
             topo = library.topology(cell)
-            if topo.sequential:
+            razor = topo.sequential == "razor_ff"
+            if razor:
+                # CLK -> Q both edges, CLK -> ERR falling (the rising edge clears a flag),
+                # D -> ERR both edges (the shadow latch is transparent while CLK is high); D's
+                # setup/hold against both clock edges, CLK's pulse widths
+                assert sorted((a["kind"], a["pin"], a["related"]) for a in _delay_arcs(c)) == [
+                    ("combinational", "ERR", "D"), ("rising_edge", "ERR", "CLK"),
+                    ("rising_edge", "Q", "CLK")]
+                assert sorted(a["timing_type"] for a in c["arcs"] if a["kind"] == "constraint") \
+                    == ["hold_falling", "hold_rising", "min_pulse_width", "setup_falling",
+                        "setup_rising"]
+            elif topo.sequential:
                 # the sticky error latch: preset E -> ERR and clear CLR_B -> ERR, both pins'
                 # pulse widths and CLR_B's recovery/removal against E
                 assert setclear.handles(topo)
@@ -119,7 +130,9 @@ def test_tables_are_physical(characterised):
                 assert len(c["arcs"]) == len(arcs.arcs(topo)) == len(topo.inputs)
             for a in _delay_arcs(c):
                 t = a["tables"]
-                qs = SET_CLEAR_QS[a["kind"]] if topo.sequential else DELAY_QS
+                qs = (SET_CLEAR_QS[a["kind"]] if a["kind"] in SET_CLEAR_QS
+                      else ("cell_fall", "fall_transition") if a["pin"] == "ERR"
+                      and a["related"] == "CLK" else DELAY_QS)
                 assert set(qs) <= set(t)
                 for q in qs:
                     for row in t[q]:
@@ -129,7 +142,11 @@ def test_tables_are_physical(characterised):
             for p in c["pins"].values():
                 assert 0.0005 < p["capacitance"] < 0.05   # pF
             assert all(x["power"] > 0 for x in c["leakage"])
-            if topo.sequential:
+            if razor:
+                # every (CLK, D, Q): Q holds either value under both CLK levels and D
+                assert sorted(tuple(x["state"].values()) for x in c["leakage"]) == [
+                    (a, b, q) for a in (0, 1) for b in (0, 1) for q in (0, 1)]
+            elif topo.sequential:
                 # every reachable (CLR_B, E, ERR), the stored ERR = 1 with E = 0 among them
                 assert sorted(tuple(x["state"].values()) for x in c["leakage"]) == [
                     (0, 0, 0), (0, 1, 0), (1, 0, 0), (1, 0, 1), (1, 1, 1)]

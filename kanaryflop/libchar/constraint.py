@@ -31,12 +31,14 @@ Criteria (the kit's: ``violation_delay_degrade_pct : 10``):
   catches, the detection window's end): ERR ends high and D->ERR is at most 10 % longer than
   with D early in the high phase;
 * each pushout is checked twice: to the output's 50 % point (the kit's delay) and to the last
-  time it crosses into full swing (within 10 % of VDD of the new value). A storage node left near its metastable point
-  passes its output's 50 % point on time and then crawls: at ss the shadow latch, with D 10-30 ps
-  inside a 50 %-only boundary, left ERR at 1.0-1.4 V of 1.6 V 0.9 ns after CLK fell (the
-  detection bench, verify/detection.py). The last full-swing crossing grows with the resolution
-  time (and with a droop back from full swing), so it moves the boundary to where the output
-  settles as promptly as far from the edge;
+  time it crosses into full swing (within 10 % of VDD of the new value). A storage node left
+  near its metastable point can pass its output's 50 % point on time and then crawl; the last
+  full-swing crossing grows with the resolution time (and with a droop back from full swing), so
+  it keeps the boundary where the output settles as promptly as far from the edge. On the Razor
+  the 50 % pushout is the one that binds (ss X1: 8.2 % to 50 %, 7.6 % to full swing with D 50 ps
+  after CLK falls). That ERR is still rising 0.9 ns after CLK falls there is not a crawl: D->ERR
+  itself is 0.7-0.8 ns at ss, so ERR follows a D at the window's end about that much later
+  (when ERR is valid after CLK falls is measured by verify/err_valid.py);
 * hold_falling (the next cycle's D after CLK falling, observed at ERR): ERR never rises above
   10 % of VDD (no false error);
 * min_pulse_width high / low (CLK pulse width, 50 %-50 %): Q ends at the new value and ERR low.
@@ -579,7 +581,14 @@ def _search(deck, searches, work, pool, resolution, axis):
             return other[p] + shift, PRIOR_U_CELL
         if any(wave[id(o)] < wave[id(s)] and pos[id(o)] not in own for o in groups[g]):
             return None     # the table's points nearer its centre first
-        return predict(p, own, centre)
+        # only from the points nearer the centre: which points of its own wave happen to be
+        # solved first depends on the workers' timing, and a different guess can end the
+        # search on a different point within the resolution (the Liberty changed in its 4th
+        # digit between a 1-job and a 6-job run)
+        w = wave[id(s)]
+        inner = {q: v for q, v in own.items()
+                 if sum(abs(a - b) for a, b in zip(q, centre)) < w}
+        return predict(p, inner, centre)
 
     def start_ready():
         for s in searches:

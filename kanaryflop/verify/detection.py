@@ -1,14 +1,21 @@
 """Proof of detection: sweep D's arrival across the clock edge on the extracted (R+C) netlist
 and compare ERR and Q with the window the cell's own Liberty file states.
 
-One ngspice run per corner holds one instance per arrival time. Each instance sees:
+One instance per arrival time, each its own ngspice run (:meth:`Deck.run_each`). Each sees:
 
     CLK rises at T0 with D = 0                       Q = 0, shadow = 0
     CLK falls at T0 + P/2                            ERR = 0
     CLK rises at TR = T0 + P                         the edge under test
     D rises at TR + a                                a: the arrival, swept
     CLK falls at TF = TR + P/2                       end of the shadow's transparency
-    Q and ERR are read at TR + P - GUARD             (ERR is defined while CLK is low)
+    Q and ERR are read at TF + t_valid               (ERR is defined while CLK is low)
+
+t_valid is the cell's stated ERR valid time at the corner: measured by :mod:`.err_valid` against
+the same Liberty and printed in the datasheet. ERR follows D through the shadow latch and the
+compare, so for D arriving at the window's end ERR settles one D->ERR delay (plus the 10 %
+pushout the setup_falling search allows) after D: at ss that is later than half a 2 ns period
+after CLK falls, and a read at a fixed time before the next rising edge would call an ERR that
+behaves as the Liberty says "not at full swing".
 
 The arrival a runs from ``-LEAD`` (well before setup) to P/2 + ``TAIL`` (well past the window),
 in steps of STEP_FRACTION of the period P (1 %). From the Liberty (first table point: the
@@ -19,10 +26,12 @@ constraints against CLK rising and S_f, H_f against CLK falling:
     H_r <= a <= P/2 - S_f  the flip-flop missed D, the shadow caught it: Q = 0, ERR = 1
     a >= P/2 + H_f         both missed it (it is the next cycle's data): Q = 0, ERR = 0
 
-and inside the apertures between them the cell may go either way; there ERR must still equal
-Q xor (the shadow's value), i.e. ERR = 1 only if Q missed a D the window covers. So ERR asserts
-only inside the stated window (-S_r, P/2 + H_f), and everywhere else Q is the reference model's
-value for that arrival. Every output must be at full swing (10 % of VDD) where read.
+Outside the apertures every output must be at full swing (10 % of VDD) where read, and Q is the
+reference model's value for that arrival. Inside the apertures between them the cell may go
+either way and an output may still be settling (the levels are recorded, the settling is
+:mod:`.err_valid`'s), but ERR may be set only if Q clearly missed D: ERR above 10 % of VDD with
+Q not at full swing low is a disagreement. So ERR asserts only inside the stated window
+(-S_r, P/2 + H_f).
 """
 from __future__ import annotations
 
@@ -31,6 +40,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from kanaryflop.libchar import runner
 from kanaryflop.libchar.deck import RAMP_PER_SLEW, Deck
 from kanaryflop.tech import sky130 as tech
 
@@ -39,19 +49,9 @@ STEP_FRACTION = 0.01      # the arrival step, a fraction of the period
 LEAD = 0.5e-9             # first arrival: this long before the edge (setup is ~0.1 ns)
 TAIL = 0.5e-9             # last arrival: this long after the falling edge
 T0 = 0.5e-9               # the first (reset) rising edge
-# The bench reads settled levels only, so ngspice's default relative tolerance serves (the
-# characterisation decks use 1e-4 for their 50 % crossings).
-RELTOL = 1e-3
-GUARD = 0.1e-9            # outputs read this long before the next rising edge would be
 FULL = 0.1                # full swing: within 10 % of VDD
 LOAD_PF = 0.004           # on Q and ERR
 CORNERS = ("tt", "ss")
-
-
-class _Deck(Deck):
-    def text(self) -> str:
-        from kanaryflop.libchar import deck as d
-        return super().text().replace(f"reltol={d.RELTOL:g}", f"reltol={RELTOL:g}", 1)
 
 
 @dataclass
@@ -103,26 +103,42 @@ def expected(a_ns: float, w: Window, period_ns: float) -> dict:
     return {"Q": 0, "ERR": 0, "region": "next cycle"}
 
 
-def bench(cell: str, netlist: Path, corner: str, w: Window, work: Path,
-          period: float = PERIOD) -> dict:
-    """Run the sweep at one corner; returns the per-point results and the disagreements."""
-    deck = _Deck(corner, t_end=T0 + 2 * period, title=f"{cell} detection bench")
-    deck.add_cell(cell, netlist, ["CLK", "D"], ["ERR", "Q"])
+def edge_times(period: float = PERIOD) -> tuple[float, float]:
+    """(TR, TF): the 50 % points (s) of the edge under test and of the falling edge after it."""
+    return T0 + period, T0 + 1.5 * period
+
+
+def add_point(deck: Deck, cell: str, w: Window, a: float, period: float = PERIOD,
+              load: float = LOAD_PF):
+    """One instance of the sweep: the clock of the module docstring, D rising at TR + a (s),
+    both with the Liberty's first table slew, ``load`` pF on Q and ERR."""
     slew = w.slew * 1e-9
     ramp = slew * RAMP_PER_SLEW
-    tr, tf = T0 + period, T0 + 1.5 * period
+    tr, tf = edge_times(period)
     clk = [(0, 0, 0), (T0 - ramp / 2, 1, slew), (T0 + period / 2 - ramp / 2, 0, slew),
            (tr - ramp / 2, 1, slew), (tf - ramp / 2, 0, slew)]
-    t_read = tr + period - GUARD
+    d = [(0, 0, 0), (tr + a - ramp / 2, 1, slew)]
+    return deck.instance(cell, {"CLK": clk, "D": d}, {"Q": load, "ERR": load})
+
+
+def bench(cell: str, netlist: Path, corner: str, w: Window, work: Path, valid_ns: float,
+          period: float = PERIOD, jobs: int = 2) -> dict:
+    """Run the sweep at one corner, reading Q and ERR ``valid_ns`` after CLK falls (the stated
+    ERR valid time); returns the per-point results and the disagreements."""
+    tr, tf = edge_times(period)
+    t_read = tf + valid_ns * 1e-9
+    deck = Deck(corner, t_end=max(T0 + 2 * period, t_read + 0.1e-9),
+                title=f"{cell} detection bench")
+    deck.add_cell(cell, netlist, ["CLK", "D"], ["ERR", "Q"])
     points = []
     for a in arrivals(period):
-        d = [(0, 0, 0), (tr + a - ramp / 2, 1, slew)]
-        inst = deck.instance(cell, {"CLK": clk, "D": d}, {"Q": LOAD_PF, "ERR": LOAD_PF})
+        inst = add_point(deck, cell, w, a, period)
         for o in ("Q", "ERR"):
             deck.measure(f"{inst.name}_{o.lower()}", f"find v({inst.nodes[o]}) at={t_read:.6g}",
                          [f"v({inst.nodes[o]})"])
         points.append((a, inst.name))
-    got, dt = deck.run(work / corner)
+    with runner.Pool(jobs) as pool:
+        got, dt = deck.run_each(pool, Path(work) / corner)
     vdd = deck.vdd
     rows, bad = [], []
     for a, k in points:
@@ -131,13 +147,19 @@ def bench(cell: str, netlist: Path, corner: str, w: Window, work: Path,
         lvl = {o: (1 if x >= (1 - FULL) * vdd else 0 if x <= FULL * vdd else None)
                for o, x in v.items()}
         exp = expected(a_ns, w, period * 1e9)
-        problems = [f"{o} not at full swing ({v[o]:.3f} V)" for o in v if lvl[o] is None]
+        problems = []
         for o in ("Q", "ERR"):
-            if exp[o] is not None and lvl[o] is not None and lvl[o] != exp[o]:
+            if exp[o] is None:
+                continue        # an aperture: the level is recorded, either value allowed
+            if lvl[o] is None:
+                problems.append(f"{o} not at full swing ({v[o]:.3f} V) {valid_ns * 1e3:.0f} ps "
+                                "after CLK falls")
+            elif lvl[o] != exp[o]:
                 problems.append(f"{o} = {lvl[o]}, the Liberty window says {exp[o]}")
-        # inside the apertures ERR must still be consistent: set only if Q missed D
-        if exp["ERR"] is None and lvl["ERR"] == 1 and lvl["Q"] == 1:
-            problems.append("ERR set although Q took D")
+        # inside the apertures ERR must still be consistent: set only if Q clearly missed D
+        if exp["ERR"] is None and v["ERR"] > FULL * vdd and lvl["Q"] != 0:
+            problems.append(f"ERR set ({v['ERR']:.3f} V) although Q did not clearly miss D "
+                            f"({v['Q']:.3f} V)")
         rows.append({"arrival_ns": round(a_ns, 4), "Q_V": round(v["Q"], 4),
                      "ERR_V": round(v["ERR"], 4), "region": exp["region"]})
         if problems:
@@ -145,6 +167,7 @@ def bench(cell: str, netlist: Path, corner: str, w: Window, work: Path,
     err_at = [r["arrival_ns"] for r in rows if r["ERR_V"] >= (1 - FULL) * vdd]
     return {"corner": corner, "period_ns": period * 1e9, "step_ns": STEP_FRACTION * period * 1e9,
             "points": len(rows), "ngspice_seconds": round(dt, 1),
+            "read_after_fall_ns": valid_ns,
             "measured_window_ns": [min(err_at), max(err_at)] if err_at else None,
             "stated_window_ns": {"detected_from": w.hold_rising,
                                  "detected_to": round(period * 1e9 / 2 - w.setup_falling, 4),
@@ -177,18 +200,22 @@ def plot(result: dict, cell: str, path: Path) -> None:
     plt.close(fig)
 
 
-def bench_cell(cell: str, lib_dir: Path, work: Path, corners=CORNERS, netlist=None) -> dict:
-    """The bench at each corner against lib/<library>__<corner>.lib; writes a JSON and a plot per
-    corner into ``work``."""
+def bench_cell(cell: str, lib_dir: Path, work: Path, corners=CORNERS, netlist=None,
+               jobs: int = 2, valid: Path | None = None) -> dict:
+    """The bench at each corner against lib/<library>__<corner>.lib, read at the ERR valid time
+    stated for that Liberty (:func:`.err_valid.valid_ns`, from ``valid``: reports/err_valid.json
+    by default); writes a JSON and a plot per corner into ``work``."""
     from kanaryflop.libchar.run import extracted
+    from kanaryflop.verify import err_valid
     from kanaryflop.views.liberty import file_name
     work = Path(work)
     net = Path(netlist) if netlist else extracted(cell)
     out = {"cell": cell, "corners": {}}
     for corner in corners:
         w = liberty_window((Path(lib_dir) / file_name(corner)).read_text(), cell)
+        t_valid = err_valid.valid_ns(cell, corner, w, valid or err_valid.REPORT)
         t = time.time()
-        res = bench(cell, net, corner, w, work / cell)
+        res = bench(cell, net, corner, w, work / cell, t_valid, jobs=jobs)
         res["seconds"] = round(time.time() - t, 1)
         plot(res, cell, work / cell / f"{corner}.png")
         (work / cell / f"{corner}.json").write_text(json.dumps(res, indent=1))
@@ -201,15 +228,18 @@ def report_md(results: list[dict]) -> str:
     lines = ["# Detection bench", "",
              f"D arrival swept across the clock edge in steps of {STEP_FRACTION:.0%} of a "
              f"{PERIOD * 1e9:g} ns period, one instance per arrival, on the R+C extracted "
-             "netlist; the window is the cell's Liberty (`kanaryflop detection`).", "",
-             "| cell | corner | points | Liberty: ERR certain (ns) | Liberty: ERR possible (ns) "
-             "| measured ERR (ns) | disagreements |", "|---|---|---|---|---|---|---|"]
+             "netlist; the window is the cell's Liberty; Q and ERR are read at the stated ERR "
+             "valid time after CLK falls (reports/err_valid.md) (`kanaryflop detection`).", "",
+             "| cell | corner | points | read after CLK falls (ps) | Liberty: ERR certain (ns) "
+             "| Liberty: ERR possible (ns) | measured ERR (ns) | disagreements |",
+             "|---|---|---|---|---|---|---|---|"]
     for r in results:
         for corner, c in r["corners"].items():
             s = c["stated_window_ns"]
             m = c["measured_window_ns"]
             lines.append(
-                f"| {r['cell']} | {corner} | {c['points']} | {s['detected_from']:.3f} .. "
+                f"| {r['cell']} | {corner} | {c['points']} | "
+                f"{1000 * c['read_after_fall_ns']:.0f} | {s['detected_from']:.3f} .. "
                 f"{s['detected_to']:.3f} | {s['err_possible_from']:.3f} .. "
                 f"{s['err_possible_to']:.3f} | "
                 f"{'none' if m is None else f'{m[0]:.2f} .. {m[1]:.2f}'} | "
@@ -272,14 +302,11 @@ def add_arguments(parser) -> None:
 
 
 def run(args) -> int:
-    from concurrent.futures import ThreadPoolExecutor
     from kanaryflop import library
     lib_dir = Path(args.lib) if args.lib else library.ROOT / "lib"
     work = library.BUILD / "detection"
     cells = args.cells or detecting_cells()
-    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as ex:
-        results = list(ex.map(lambda c: bench_cell(c, lib_dir, work, tuple(args.corners)),
-                              cells))
+    results = [bench_cell(c, lib_dir, work, tuple(args.corners), jobs=args.jobs) for c in cells]
     reports = library.ROOT / "reports"
     (reports / "detection.md").write_text(report_md(results))
     for r in results:

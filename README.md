@@ -120,31 +120,46 @@ latch-up distance in the abutment array):
   it detailed routing stopped with DRT-0073 (no access point) on the Razor's Q and the latch's
   CLR_B.
 
-## Detection bench (issue 6)
+## Detection bench and when ERR is valid (issues 5, 6)
+
+`kanaryflop err-valid` (`make err-valid`) measures, per corner and drive, when ERR is valid after
+CLK's falling 50 % point, on the R+C extracted netlist against the committed Liberty: the worst
+settling time (within 10 % of VDD of the final value, for good) over every D arrival outside the
+Liberty's apertures, rounded up to 10 ps, is the *stated ERR valid time*; the datasheet prints
+it. Inside the window-end aperture (where the shadow latch closes on a changing D) a 1 ps sweep
+gives the worst settling seen, and the latch's decision point is bisected to 0.1 fs and settling
+measured 1e-12 to 1e-15 s from it (reports/err_valid.md):
+
+| | tt X1 / X2 | ss X1 / X2 | ff X1 / X2 |
+|---|---|---|---|
+| ERR valid after CLK falls, D outside the apertures (ps) | 480 / 500 | 900 / 940 | 320 / 320 |
+| worst in the window-end aperture, 1 ps grid (ps) | 653 / 704 | 1460 / 1538 | 448 / 413 |
+| shadow latch regeneration tau (ps) | 54 / 58 | 140 / 150 | 29 / 32 |
+
+The valid time is set by D arriving at the window's end: D -> ERR itself is 0.7-0.8 ns at ss.
+Settling grows by tau ln 10 per decade of distance from the decision point (R^2 >= 0.997): a
+design reading ERR must allow the stated time plus tau ln(T_w / delta) for the metastable case,
+or synchronise ERR.
 
 `kanaryflop detection [cells] [--corners tt ss]` (also `make detection`) sweeps D's arrival
-across the clock edge on each error-detecting cell's R+C extracted netlist: one instance per
-arrival, 101 arrivals from 0.5 ns before the rising edge to 0.5 ns past the falling edge in 20 ps
-steps (1 % of the 2 ns period), one ngspice run per corner, outputs read just before the next
-rising edge. The window comes from the committed Liberty (the first table point of the D rise
-constraints): `setup_rising`/`hold_rising` against CLK rising bound where Q takes D,
-`setup_falling`/`hold_falling` against CLK falling bound the shadow latch's window. The bench
-requires Q = 1 and ERR = 0 before the setup, Q = 0 and ERR = 1 from the hold to the falling edge
-less `setup_falling`, Q = 0 and ERR = 0 after the falling edge plus `hold_falling`, full swing
-everywhere, and ERR never set while Q took D. Report: reports/detection.md; per corner JSON and a
-plot in build/detection/<cell>/. Planted fault (tests/test_detection.py): a Razor copy whose
-shadow storage node is cut from the clocked inverter that writes it (its output contacts
-removed) fails LVS and the bench.
+across the clock edge: 101 arrivals from 0.5 ns before the rising edge to 0.5 ns past the falling
+edge in 20 ps steps (1 % of the 2 ns period), each its own run, Q and ERR read at the stated ERR
+valid time (the bench refuses a missing or stale figure). The window comes from the committed
+Liberty (first table point of the D rise constraints): Q = 1 and ERR = 0 before `setup_rising`,
+Q = 0 and ERR = 1 from `hold_rising` to the falling edge less `setup_falling`, Q = 0 and ERR = 0
+after the falling edge plus `hold_falling`, full swing everywhere outside the apertures, and ERR
+never set while Q took D. reports/detection.md: 0 disagreements on 101 arrivals for both drives
+at tt and ss (about 30 s per cell). Reading 100 ps before the stated time at ss fails, exactly
+at the window's end (arrivals 1.02/1.04 ns; tested). Planted fault (tests/test_detection.py): a
+Razor copy whose shadow storage node is cut from the clocked inverter that writes it fails LVS
+and the bench.
 
-Measured against the committed Liberty (reports/detection.md): at tt both drives agree on all
-101 arrivals (ERR from -0.02 to 1.06 ns; the Liberty promises it from 0.045 to 1.054 ns and
-allows it from -0.039 to 1.074 ns). At ss each drive has 2 disagreements, both in the aperture at
-the window's end (arrival 1.04-1.08 ns, just after the falling edge): ERR is still between the
-rails (0.3-1.4 V) 0.9 ns after the falling edge, because the shadow latch resolves slowly when D
-changes right at its closing edge. That is a real metastability finding, left failing in the
-test: the Liberty and datasheet must state how long after the falling edge ERR is valid (an ERR
-resolution time measured over the aperture), or the bench's read time must become that stated
-time. Each run takes 100-150 s for 101 instances.
+The last session's ss "metastability" disagreements were this: the bench read at a fixed 0.9 ns
+after the falling edge, before ERR for a D at the window's end had finished rising (a normal
+D -> ERR delay, not a slow latch). The constraint searches now also apply their 10 % pushout to
+the output's last crossing into full swing, and a search's first guess uses only table points
+nearer the centre, so the Liberty no longer depends on how many workers ran it (a 1-job and a
+6-job run had differed in a 4th digit).
 
 ## The flip-flops next to the kit
 
@@ -309,13 +324,14 @@ preset/clear arcs with `set sta_preset_clear_arcs_enabled 1` (tests/cases/sta_er
 a design using the latch needs that line.
 
 Sequential characterisation (kanaryflop/libchar/sequential.py, constraint.py): CLK->Q and
-CLK->ERR tables, setup/hold against both clock edges by bisection (10 % CLK->Q push-out), many
-searches per ngspice session; written as an `ff` group plus a `latch` group (the shadow latch),
-Q = IQ, ERR = IQ ^ IS, which OpenSTA accepts without warning. It runs on the Razor candidate's
-schematic netlist in tests; a full production grid (3x3 constraint tables) was measured at
-~12-15 min per corner on one core, too slow for CI until the constraint decks are profiled.
+CLK->ERR tables, D->ERR while the shadow latch is open, setup/hold against both clock edges and
+CLK's pulse widths; written as an `ff` group plus a `latch` group (the shadow latch), Q = IQ,
+ERR = IQ ^ IS, which OpenSTA accepts without warning. Every constraint point is a search (10 %
+pushout to the 50 % point and to full swing; regula falsi/bisection to 5 ps, guided by the
+table's inner points and by the X1 for the X2), each in its own interactive ngspice session.
+`kanaryflop views -j 8`: all five cells at three corners in 5.2 min on the 8-core machine.
 
-Detection window (for the error-detecting flip-flops, not in lib/ yet): D keeps the main
+Detection window (the Razor cells): D keeps the main
 flip-flop's `setup_rising`/`hold_rising` against CLK; the window is a second pair against the
 falling edge: `setup_falling` = the latest arrival the shadow latch still catches (the window's
 end), `hold_falling` = the short-path constraint (earlier new data would flag a false error);

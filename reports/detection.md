@@ -1,10 +1,10 @@
 # Detection bench
 
-D arrival swept across the clock edge in steps of 1% of a 2 ns period, one instance per arrival, on the R+C extracted netlist; the window is the cell's Liberty (`kanaryflop detection`).
+D arrival swept across the clock edge in steps of 1% of a 2 ns period, one instance per arrival, on the R+C extracted netlist; the window is the cell's Liberty; Q and ERR are read at the stated ERR valid time after CLK falls (reports/err_valid.md) (`kanaryflop detection`).
 
-| cell | corner | points | Liberty: ERR certain (ns) | Liberty: ERR possible (ns) | measured ERR (ns) | disagreements |
-|---|---|---|---|---|---|---|
-| kanaryflop__razor_1 | tt | 101 | 0.045 .. 1.054 | -0.039 .. 1.074 | -0.02 .. 1.06 | 0 |
-| kanaryflop__razor_1 | ss | 101 | 0.080 .. 1.052 | -0.107 .. 1.093 | -0.08 .. 1.02 | 2 |
-| kanaryflop__razor_2 | tt | 101 | 0.045 .. 1.054 | -0.041 .. 1.076 | -0.02 .. 1.06 | 0 |
-| kanaryflop__razor_2 | ss | 101 | 0.075 .. 1.054 | -0.114 .. 1.095 | -0.10 .. 1.04 | 2 |
+| cell | corner | points | read after CLK falls (ps) | Liberty: ERR certain (ns) | Liberty: ERR possible (ns) | measured ERR (ns) | disagreements |
+|---|---|---|---|---|---|---|---|
+| kanaryflop__razor_1 | tt | 101 | 480 | 0.048 .. 1.053 | -0.039 .. 1.077 | -0.02 .. 1.04 | 0 |
+| kanaryflop__razor_1 | ss | 101 | 900 | 0.079 .. 1.052 | -0.107 .. 1.094 | -0.08 .. 1.04 | 0 |
+| kanaryflop__razor_2 | tt | 101 | 500 | 0.048 .. 1.053 | -0.039 .. 1.077 | -0.02 .. 1.04 | 0 |
+| kanaryflop__razor_2 | ss | 101 | 940 | 0.084 .. 1.047 | -0.112 .. 1.089 | -0.08 .. 1.04 | 0 |
