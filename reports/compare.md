@@ -43,3 +43,18 @@ Summary (worst pin):
 | kanaryflop__or4_2__naive | naive | 32.53 | 4.8 % (A) | 2.6 % (B) | meets 10 % | 6.31 |
 | sky130_fd_sc_hd__or4_1 | kit | 7.51 | 127.5 % (A) | 163.3 % (A) | breaks 10 % | 2.31 |
 | sky130_fd_sc_hd__or4_2 | kit | 8.76 | 135.8 % (A) | 166.8 % (A) | breaks 10 % | 2.31 |
+
+## Razor flip-flops next to the kit
+
+Produced by `kanaryflop compare-seq` (kanaryflop.verify.compare_seq): two ngspice runs, 261 instances, every cell on its own R+C extracted layout; tt, 1.8 V, CLK/D ramps 50 ps, 4 fF per unit of drive on Q and ERR, period 4 ns; setup/hold swept in 20 ps steps (10 % CLK->Q push-out). The kit composite is dfxtp_1 + dlxtp_1 + xor2_1 (module docstring).
+
+| cell | area um2 | CLK->Q rise / fall ps | setup ps | hold ps | energy/cycle pJ at 0 % / 10 % / 100 % D activity | leakage nW |
+|---|---|---|---|---|---|---|
+| kanaryflop__razor_1 | 77.57 | 422 / 365 | 40.0 | 40.0 | 0.0736 / 0.0831 / 0.1739 | 26.27 |
+| kanaryflop__razor_2 | 80.08 | 451 / 409 | 40.0 | 40.0 | 0.0752 / 0.0870 / 0.1917 | 25.49 |
+| razor_kit | 43.79 | 331 / 300 | 80.0 | -60.0 | 0.0600 / 0.0693 / 0.1548 | 18.29 |
+
+Overheads against the kit composite:
+
+- kanaryflop__razor_1: area x1.77, CLK->Q x1.28 (worst edge), energy at 10 % activity x1.20, leakage x1.44
+- kanaryflop__razor_2: area x1.83, CLK->Q x1.36 (worst edge), energy at 10 % activity x1.26, leakage x1.39
