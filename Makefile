@@ -8,9 +8,9 @@ BIN   := $(VENV)/bin
 JOBS  ?= $(shell env -u OMP_NUM_THREADS nproc)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv tools characterise cells views signoff measure err-valid detection datasheets test pytest clean
+.PHONY: all venv tools characterise cells views balance signoff measure err-valid detection datasheets test pytest clean
 
-all: tools characterise cells views signoff measure err-valid detection datasheets
+all: tools characterise cells views balance signoff measure err-valid detection datasheets
 
 $(BIN)/kanaryflop: pyproject.toml
 	@if command -v $(PY) >/dev/null; then $(PY) -m venv $(VENV); else python3 -m venv $(VENV); fi
@@ -30,6 +30,10 @@ cells: venv
 
 views: cells
 	$(BIN)/kanaryflop views
+
+# rise/fall mismatch of every output and CLK->Q skew across drives, from the Liberty just written
+balance: views
+	$(BIN)/kanaryflop balance
 
 signoff: cells
 	$(BIN)/kanaryflop signoff -j $(JOBS)

@@ -27,6 +27,9 @@ COMMANDS = {
     "compare-seq": ("kanaryflop.verify.compare_seq",
                     "the Razor flip-flops next to the kit composite (dfxtp_1 + dlxtp_1 + xor2_1): "
                     "area, CLK->Q, setup/hold, energy per cycle, leakage -> reports/compare.md"),
+    "balance": ("kanaryflop.verify.balance",
+                "rise/fall mismatch of every output and CLK->Q skew across drives, from the "
+                "Liberty files, against the committed tolerance -> reports/balance.md"),
     "err-valid": ("kanaryflop.verify.err_valid",
                   "when ERR is valid after CLK falls (per corner) and how it settles inside the "
                   "window-end aperture -> reports/err_valid.{json,md}"),

@@ -64,7 +64,7 @@ XMPCI4a CI4_p ck VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMPCI4b s sb CI4_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMNCI4a CI4_n ckb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNCI4b s sb CI4_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPQ Q s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPQ Q s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
 XMNQ Q s VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPCI5a CI5_p ckb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMPCI5b h D CI5_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
@@ -80,10 +80,10 @@ XMNX1 xn s c1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNX2 c1 hb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNX3 xn sb c2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNX4 c2 h VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPX1 e s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMPX2 e hb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMPX3 xn sb e VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMPX4 xn h e VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPX1 e s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
+XMPX2 e hb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
+XMPX3 xn sb e VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
+XMPX4 xn h e VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
 XMPERR ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMNERR ERR xn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends kanaryflop__razor_1
@@ -113,9 +113,9 @@ XMPCI4a CI4_p ck VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMPCI4b s sb CI4_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMNCI4a CI4_n ckb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNCI4b s sb CI4_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPQ_0 Q s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPQ_0 Q s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
 XMNQ_0 Q s VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPQ_1 Q s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPQ_1 Q s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
 XMNQ_1 Q s VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPCI5a CI5_p ckb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMPCI5b h D CI5_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
@@ -131,10 +131,10 @@ XMNX1 xn s c1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNX2 c1 hb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNX3 xn sb c2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNX4 c2 h VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPX1 e s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMPX2 e hb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMPX3 xn sb e VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMPX4 xn h e VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPX1 e s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
+XMPX2 e hb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
+XMPX3 xn sb e VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
+XMPX4 xn h e VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
 XMPERR_0 ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMNERR_0 ERR xn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPERR_1 ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15

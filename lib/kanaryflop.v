@@ -50,19 +50,19 @@ module kanaryflop__razor_1 (ERR, Q, CLK, D);
     assign ERR = q ^ s;
 
     specify
-        (posedge CLK => (ERR : D)) = (0.6174);
-        (D => ERR) = (0.4152, 0.4815);
-        (posedge CLK => (Q +: D)) = (0.4928, 0.4344);
+        (posedge CLK => (ERR : D)) = (0.6139);
+        (D => ERR) = (0.4317, 0.4686);
+        (posedge CLK => (Q +: D)) = (0.4846, 0.4468);
         $width(posedge CLK, 0.8333);
         $width(negedge CLK, 0.8333);
         $setup(posedge D, posedge CLK, 0.04248);
-        $setup(negedge D, posedge CLK, 0.05697);
+        $setup(negedge D, posedge CLK, 0.05563);
         $hold(posedge CLK, posedge D, 0.06543);
-        // hold_rising (posedge CLK, negedge D): -0.02363 ns, negative: no $hold limit (the interval is inside its pair's check)
-        // setup_falling (posedge D, negedge CLK): -0.09311 ns, negative: no $setup limit (the interval is inside its pair's check)
-        $setup(negedge D, negedge CLK, 0.1377);
-        $hold(negedge CLK, posedge D, 0.1165);
-        // hold_falling (negedge CLK, negedge D): -0.1098 ns, negative: no $hold limit (the interval is inside its pair's check)
+        // hold_rising (posedge CLK, negedge D): -0.0239 ns, negative: no $hold limit (the interval is inside its pair's check)
+        // setup_falling (posedge D, negedge CLK): -0.09084 ns, negative: no $setup limit (the interval is inside its pair's check)
+        $setup(negedge D, negedge CLK, 0.1484);
+        $hold(negedge CLK, posedge D, 0.1116);
+        // hold_falling (negedge CLK, negedge D): -0.1129 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 
@@ -80,19 +80,19 @@ module kanaryflop__razor_2 (ERR, Q, CLK, D);
     assign ERR = q ^ s;
 
     specify
-        (posedge CLK => (ERR : D)) = (0.7043);
-        (D => ERR) = (0.4624, 0.5461);
-        (posedge CLK => (Q +: D)) = (0.5246, 0.4811);
+        (posedge CLK => (ERR : D)) = (0.697);
+        (D => ERR) = (0.4784, 0.5238);
+        (posedge CLK => (Q +: D)) = (0.5177, 0.498);
         $width(posedge CLK, 0.8333);
         $width(negedge CLK, 0.8333);
         $setup(posedge D, posedge CLK, 0.04248);
-        $setup(negedge D, posedge CLK, 0.05697);
+        $setup(negedge D, posedge CLK, 0.05063);
         $hold(posedge CLK, posedge D, 0.07043);
-        // hold_rising (posedge CLK, negedge D): -0.01863 ns, negative: no $hold limit (the interval is inside its pair's check)
-        // setup_falling (posedge D, negedge CLK): -0.08811 ns, negative: no $setup limit (the interval is inside its pair's check)
-        $setup(negedge D, negedge CLK, 0.1577);
-        $hold(negedge CLK, posedge D, 0.1115);
-        // hold_falling (negedge CLK, negedge D): -0.1148 ns, negative: no $hold limit (the interval is inside its pair's check)
+        // hold_rising (posedge CLK, negedge D): -0.0189 ns, negative: no $hold limit (the interval is inside its pair's check)
+        // setup_falling (posedge D, negedge CLK): -0.08584 ns, negative: no $setup limit (the interval is inside its pair's check)
+        $setup(negedge D, negedge CLK, 0.1609);
+        $hold(negedge CLK, posedge D, 0.1066);
+        // hold_falling (negedge CLK, negedge D): -0.1229 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 
@@ -111,7 +111,7 @@ module kanaryflop__errlatch_1 (ERR, CLR_B, E);
         (posedge E => (ERR +: E)) = (0.2149);
         (negedge CLR_B => (ERR +: CLR_B)) = (0.2077);
         $width(negedge CLR_B, 0.8333);
-        $recovery(posedge CLR_B, negedge E, 0.4372);
+        $recovery(posedge CLR_B, negedge E, 0.4374);
         // removal_falling (posedge CLR_B, negedge E): -0.3033 ns, negative: no $removal limit (the interval is inside its pair's check)
         $width(posedge E, 0.8333);
     endspecify

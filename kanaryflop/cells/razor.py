@@ -9,8 +9,8 @@ Circuit (static CMOS, clocked-inverter latches; ckb = ~CLK, ck = ~ckb):
   compare xn = ~(s hb + sb h) (AOI22, = XNOR(s, h)),  ERR = ~xn = Q xor S
 
 Sizing: every nfet is the narrowest logic nfet; every pfet is r times it, r the measured
-balanced P:N ratio (the clocked inverters' two-high stacks are stacked on both sides, so the
-same ratio balances them to the measured stack factors' difference). Drives scale the Q and
+balanced P:N ratio, except the stages in :data:`BOOST` (the Q inverter's and the AOI22's
+pfets, widened so the extracted cell's CLK->Q and D->ERR balance). Drives scale the Q and
 ERR inverters by fingers: X1 one, X2 two, X4 four.
 
 Layout: two rows on shared columns (split poly); see :func:`plan`.
@@ -31,13 +31,34 @@ def _snap(w: float) -> int:
     return int(round(w / 10.0)) * 10
 
 
-def sizes(r: float) -> dict[str, int]:
-    wn = tech.MIN_DRAWN_NFET_W
-    wp = _snap(r * wn)
+# Stages drawn wider than the balanced inverter, as (nfet, pfet) factors on its widths. With
+# every stage at the measured P:N the R+C extracted cell missed the balance tolerance although
+# its schematic balanced within 3 %: CLK->Q rose 12.6 % (X1) later than it fell, because the
+# wiring loads the clock nets and Q rises only once ck (two inverters after CLK) opens the
+# slave's nfets, while it falls as soon as ckb (one inverter) opens its pfets; ERR fell 14.8 %
+# (X1) to 16.6 % (X2) later than it rose, because its falling path pulls up through two pfet
+# stacks (CI5, the AOI22) where its rising path pulls down through two nfet stacks. The Q
+# inverter's and the AOI22's pfets are drawn at the split pfet row's width (1.28 x 770 nm =
+# 980 nm), which the route hints still route: tt middle table point (reports/balance.md).
+# Widening the clocked inverters or the ERR inverter instead moves the arrangement off its
+# route hint (a new route search per drive) and was not needed.
+BOOST: dict[str, tuple[float, float]] = {"Q": (1.0, 1.28), "AOI": (1.0, 1.28)}
+
+
+def sizes(r: float, boost: tuple[float, float] = (1.0, 1.0)) -> dict[str, int]:
+    """nfet and pfet width (nm) of a stage: the narrowest logic nfet and r times it (the
+    measured balanced P:N), each times the stage's boost factor."""
+    bn, bp = boost
+    wn = _snap(tech.MIN_DRAWN_NFET_W * bn)
+    wp = _snap(r * tech.MIN_DRAWN_NFET_W * bp)
     if wp > T.PB_MAX_W // 10 * 10:
         raise ValueError(f"razor: pfet {wp} nm (r = {r:.3f}) exceeds the split pfet row "
                          f"({T.PB_MAX_W} nm); use a stronger pull-up device")
     return {"n": wn, "p": wp}
+
+
+def _z(stage: str, r: float) -> dict[str, int]:
+    return sizes(r, BOOST.get(stage, (1.0, 1.0)))
 
 
 def cell_name(drive: str) -> str:
@@ -66,22 +87,23 @@ def topology(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topolo
     z = sizes(r)
     m = DRIVES[drive]
     t = Topology(cell_name(drive), ["CLK", "D"], ["ERR", "Q"], sequential="razor_ff")
-    _inverter(t, "CKB", "CLK", "ckb", z, pfet, nfet)
-    _inverter(t, "CK", "ckb", "ck", z, pfet, nfet)
+    _inverter(t, "CKB", "CLK", "ckb", _z("CKB", r), pfet, nfet)
+    _inverter(t, "CK", "ckb", "ck", _z("CK", r), pfet, nfet)
     # master: CI1 passes D while CLK = 0, CI2 holds while CLK = 1
-    _clocked_inverter(t, "CI1", "D", "m", "ck", "ckb", z, pfet, nfet, True, True)
-    _inverter(t, "M", "m", "mb", z, pfet, nfet)
-    _clocked_inverter(t, "CI2", "mb", "m", "ckb", "ck", z, pfet, nfet, True, True)
+    _clocked_inverter(t, "CI1", "D", "m", "ck", "ckb", _z("CI1", r), pfet, nfet, True, True)
+    _inverter(t, "M", "m", "mb", _z("M", r), pfet, nfet)
+    _clocked_inverter(t, "CI2", "mb", "m", "ckb", "ck", _z("CI2", r), pfet, nfet, True, True)
     # slave: CI3 passes mb while CLK = 1, CI4 holds while CLK = 0
-    _clocked_inverter(t, "CI3", "mb", "s", "ckb", "ck", z, pfet, nfet, True, True)
-    _inverter(t, "S", "s", "sb", z, pfet, nfet)
-    _clocked_inverter(t, "CI4", "sb", "s", "ck", "ckb", z, pfet, nfet, True, True)
-    _inverter(t, "Q", "s", "Q", z, pfet, nfet, m)
+    _clocked_inverter(t, "CI3", "mb", "s", "ckb", "ck", _z("CI3", r), pfet, nfet, True, True)
+    _inverter(t, "S", "s", "sb", _z("S", r), pfet, nfet)
+    _clocked_inverter(t, "CI4", "sb", "s", "ck", "ckb", _z("CI4", r), pfet, nfet, True, True)
+    _inverter(t, "Q", "s", "Q", _z("Q", r), pfet, nfet, m)
     # shadow: CI5 passes D while CLK = 1, CI6 holds while CLK = 0
-    _clocked_inverter(t, "CI5", "D", "h", "ckb", "ck", z, pfet, nfet, True, True)
-    _inverter(t, "H", "h", "hb", z, pfet, nfet)
-    _clocked_inverter(t, "CI6", "hb", "h", "ck", "ckb", z, pfet, nfet, True, True)
+    _clocked_inverter(t, "CI5", "D", "h", "ckb", "ck", _z("CI5", r), pfet, nfet, True, True)
+    _inverter(t, "H", "h", "hb", _z("H", r), pfet, nfet)
+    _clocked_inverter(t, "CI6", "hb", "h", "ck", "ckb", _z("CI6", r), pfet, nfet, True, True)
     # compare: xn = ~(s hb + sb h); ERR = ~xn
+    z = _z("AOI", r)
     t.add(Device("MNX1", nfet, "xn", "s", "c1", "VNB", z["n"]))
     t.add(Device("MNX2", nfet, "c1", "hb", "VGND", "VNB", z["n"]))
     t.add(Device("MNX3", nfet, "xn", "sb", "c2", "VNB", z["n"]))
@@ -90,7 +112,7 @@ def topology(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topolo
     t.add(Device("MPX2", pfet, "e", "hb", "VPWR", "VPB", z["p"]))
     t.add(Device("MPX3", pfet, "xn", "sb", "e", "VPB", z["p"]))
     t.add(Device("MPX4", pfet, "xn", "h", "e", "VPB", z["p"]))
-    _inverter(t, "ERR", "xn", "ERR", z, pfet, nfet, m)
+    _inverter(t, "ERR", "xn", "ERR", _z("ERR", r), pfet, nfet, m)
     return t
 
 
@@ -100,30 +122,36 @@ def stages(drive: str, r: float) -> list[Stage]:
     stays in the top row and only mb, h and hb cross to the bottom. The clock inverters
     lead a row each (the search picks which), so the clock starts at the cell's left and
     its poly-sharing columns line up with the first clocked inverters."""
-    z = sizes(r)
     m = DRIVES[drive]
-    n, p = z["n"], z["p"]
 
-    def inv(a, y, fingers=1):
-        return lambda row: inverter(a, y, n, p, row, fingers=fingers)
+    def inv(name, a, y, fingers=1):
+        z = _z(name, r)
+        return Stage(name, lambda row: inverter(a, y, z["n"], z["p"], row, fingers=fingers))
 
-    def ci(d, o, pc, nc, tag):
-        return lambda row: clocked_inverter(d, o, pc, nc, n, p, tag, row)
+    def ci(name, d, o, pc, nc, tag, row):
+        z = _z(name, r)
+        return Stage(name, lambda rw: clocked_inverter(d, o, pc, nc, z["n"], z["p"], tag, rw),
+                     row)
+
+    za = _z("AOI", r)
 
     def aoi(row):
         pr, nr = ("PB", "NB") if row == "B" else ("PT", "NT")
-        return [Part(pr, 0, "e s VPWR hb e h xn sb e", p),
-                Part(nr, 0, "xn s .c1 hb VGND h .c2 sb xn", n)]
+        return [Part(pr, 0, "e s VPWR hb e h xn sb e", za["p"]),
+                Part(nr, 0, "xn s .c1 hb VGND h .c2 sb xn", za["n"])]
 
-    return [Stage("CKB", inv("CLK", "ckb")), Stage("CK", inv("ckb", "ck")),
-            Stage("CI3", ci("mb", "s", "ckb", "ck", "a3"), "B"), Stage("S", inv("s", "sb"), "B"),
-            Stage("CI4", ci("sb", "s", "ck", "ckb", "a4"), "B"),
-            Stage("Q", inv("s", "Q", m), "B"),
-            Stage("AOI", aoi, "B"), Stage("ERR", inv("xn", "ERR", m), "B"),
-            Stage("CI1", ci("D", "m", "ck", "ckb", "a1"), "T"), Stage("M", inv("m", "mb"), "T"),
-            Stage("CI2", ci("mb", "m", "ckb", "ck", "a2"), "T"),
-            Stage("CI5", ci("D", "h", "ckb", "ck", "a5"), "T"), Stage("H", inv("h", "hb"), "T"),
-            Stage("CI6", ci("hb", "h", "ck", "ckb", "a6"), "T")]
+    def row(stage, r_):
+        return Stage(stage.name, stage.build, r_)
+
+    return [inv("CKB", "CLK", "ckb"), inv("CK", "ckb", "ck"),
+            ci("CI3", "mb", "s", "ckb", "ck", "a3", "B"), row(inv("S", "s", "sb"), "B"),
+            ci("CI4", "sb", "s", "ck", "ckb", "a4", "B"),
+            row(inv("Q", "s", "Q", m), "B"),
+            Stage("AOI", aoi, "B"), row(inv("ERR", "xn", "ERR", m), "B"),
+            ci("CI1", "D", "m", "ck", "ckb", "a1", "T"), row(inv("M", "m", "mb"), "T"),
+            ci("CI2", "mb", "m", "ckb", "ck", "a2", "T"),
+            ci("CI5", "D", "h", "ckb", "ck", "a5", "T"), row(inv("H", "h", "hb"), "T"),
+            ci("CI6", "hb", "h", "ck", "ckb", "a6", "T")]
 
 
 # Drives the spec asks for that the generator cannot fit yet (library.missing_drives): X4's

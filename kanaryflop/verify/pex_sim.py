@@ -86,7 +86,52 @@ def extract(gds: Path, cell: str, work: Path, mode: str) -> Path:
     script.write_text(_EXTRACT[mode].format(gds=gds, top=cell, ext=d, out=out))
     # ext2sim writes its .sim/.nodes into the current directory: run inside d
     magic(script, d, f"extract_{mode}.log")
+    if out.exists():
+        out.write_text(canonical_netlist(out.read_text()))
     return out
+
+
+C_DECIMALS = 4
+
+
+def canonical_netlist(text: str) -> str:
+    """The extracted netlist in one order whatever order Magic wrote it in.
+
+    Magic writes the same devices, resistors and capacitors of one layout in a different order
+    from run to run (and a capacitor's two nodes either way round); ngspice's matrix follows
+    the element order, so the same cell gave Liberty values that differed in the fourth digit
+    between two builds. Here the two nodes of every R and C are sorted, the element lines are
+    sorted by kind and text, and each kind is renumbered from 0. Magic also sums a few
+    capacitances in a varying order (0.15859f in one run, 0.1586f in the next): capacitances
+    are written to C_DECIMALS decimals of a fF (0.1 aF)."""
+    head, body, tail = [], [], []
+    part = head
+    for line in text.splitlines():
+        if part is head and line.lower().startswith(".subckt"):
+            head.append(line)
+            part = body
+            continue
+        if part is body and line.lower().startswith(".ends"):
+            part = tail
+        if part is body and line[:1].upper() in "XRC" and line.strip():
+            kind, *f = line.split()
+            if kind[0].upper() in "RC" and len(f) >= 3:
+                f[:2] = sorted(f[:2])
+            if kind[0].upper() == "C" and len(f) >= 3 and f[2].endswith("f"):
+                f[2] = f"{round(float(f[2][:-1]), C_DECIMALS):.{C_DECIMALS}f}f"
+            body.append((kind[0].upper(), " ".join(f)))
+        elif part is body and line.strip():
+            raise ValueError(f"canonical_netlist: unexpected line in the subcircuit: {line!r}")
+        elif part is not body:
+            part.append(line)
+    body.sort()
+    count: dict[str, int] = {}
+    lines = []
+    for kind, rest in body:
+        n = count.get(kind, 0)
+        count[kind] = n + 1
+        lines.append(f"{kind}{n} {rest}")
+    return "\n".join(head + lines + tail) + "\n"
 
 
 def renamed_subckt(netlist: str, cell: str, new: str) -> tuple[str, list[str]]:

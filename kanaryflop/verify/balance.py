@@ -1,0 +1,187 @@
+"""Rise/fall balance of every output, and clock-to-output skew across drives, read from the
+library's Liberty files (the project's own ngspice runs on the R+C extracted layouts).
+
+The product promise is that every drive is sized so its rise and fall delays balance. This
+module states, per cell and output, the mismatch |rise - fall| / mean at the Liberty table's
+middle point (middle input slew, middle load; the load axis scales with drive), and per family
+the spread of the clock-to-Q delay (mean of rise and fall) across its drives at those
+drive-scaled loads. Both are held to :data:`kanaryflop.tech.sky130.BALANCE_TOL` at tt; ss and
+ff are reported beside it.
+
+Which delays pair up for an output:
+* an arc with both cell_rise and cell_fall (combinational A -> X, CLK -> Q, D -> ERR): its
+  two tables;
+* an output with no such arc (the sticky latch's ERR: set by E, cleared by CLR_B): the rise of
+  the arc that only rises against the fall of the arc that only falls.
+An arc that only ever moves one way beside an arc with both (the Razor's CLK -> ERR, which only
+clears an error) has no partner and is not a balance figure.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from kanaryflop.tech import sky130 as tech
+from kanaryflop.views import liberty
+
+LIB_DIR = Path(__file__).resolve().parents[2] / "lib"
+CLOCK_TYPES = ("rising_edge", "falling_edge")
+
+
+@dataclass(frozen=True)
+class Pair:
+    """One output's rise and fall delay (ns) at the middle table point."""
+    cell: str
+    output: str
+    rise_arc: str          # "REL (timing_type)"
+    fall_arc: str
+    rise: float
+    fall: float
+    slew: float            # ns, the middle input slew
+    load: float            # pF, the middle load
+
+    @property
+    def mismatch(self) -> float:
+        return abs(self.rise - self.fall) / ((self.rise + self.fall) / 2)
+
+
+def _middle(table: liberty.Group) -> tuple[float, float, float]:
+    i1, i2, vals = table.table()
+    a, b = len(i1) // 2, len(i2) // 2
+    return vals[a][b], i1[a], i2[b]
+
+
+def _arcs(cell: liberty.Group):
+    for pin in cell.find("pin"):
+        for t in pin.find("timing"):
+            kind = t.attrs.get("timing_type", "combinational")
+            yield pin.args[0], t.attrs.get("related_pin", "?"), kind, t
+
+
+def pairs(cell: liberty.Group) -> list[Pair]:
+    """Every output's rise/fall pairs (see the module docstring)."""
+    name = cell.args[0]
+    out: list[Pair] = []
+    singles: dict[str, dict[str, tuple]] = {}
+    both_seen: set[str] = set()
+    for pin, rel, kind, t in _arcs(cell):
+        r, f = t.find("cell_rise"), t.find("cell_fall")
+        label = f"{rel} ({kind})"
+        if r and f:
+            (vr, s, l), (vf, _, _) = _middle(r[0]), _middle(f[0])
+            out.append(Pair(name, pin, label, label, vr, vf, s, l))
+            both_seen.add(pin)
+        elif r:
+            singles.setdefault(pin, {}).setdefault("rise", (label, *_middle(r[0])))
+        elif f:
+            singles.setdefault(pin, {}).setdefault("fall", (label, *_middle(f[0])))
+    for pin, edges in singles.items():
+        if pin in both_seen or len(edges) != 2:
+            continue
+        (lr, vr, s, l), (lf, vf, _, _) = edges["rise"], edges["fall"]
+        out.append(Pair(name, pin, lr, lf, vr, vf, s, l))
+    return out
+
+
+def clock_to_q(cell: liberty.Group) -> float | None:
+    """Mean of the clock -> Q rise and fall delay at the middle point (ns), None if the cell has
+    no clocked Q."""
+    for pin, rel, kind, t in _arcs(cell):
+        if pin == "Q" and kind in CLOCK_TYPES and t.find("cell_rise") and t.find("cell_fall"):
+            return (_middle(t.find("cell_rise")[0])[0] + _middle(t.find("cell_fall")[0])[0]) / 2
+    return None
+
+
+def family_of(cell: str) -> str:
+    """kanaryflop__razor_2 -> kanaryflop__razor: drives of one family share the stem."""
+    return cell.rsplit("_", 1)[0]
+
+
+def report(text: str, tol: float = tech.BALANCE_TOL) -> dict:
+    """{"pairs": [...], "skew": {family: {...}}, "failures": [...]} for one Liberty text."""
+    lib = liberty.parse(text)
+    res = {"tolerance": tol, "pairs": [], "skew": {}, "failures": []}
+    ckq: dict[str, dict[str, float]] = {}
+    for cell in lib.find("cell"):
+        name = cell.args[0]
+        for p in pairs(cell):
+            res["pairs"].append({"cell": name, "output": p.output, "rise_arc": p.rise_arc,
+                                 "fall_arc": p.fall_arc, "rise_ns": p.rise, "fall_ns": p.fall,
+                                 "slew_ns": p.slew, "load_pf": p.load,
+                                 "mismatch": round(p.mismatch, 4)})
+            if p.mismatch > tol:
+                res["failures"].append(f"{name} {p.output}: rise {1000 * p.rise:.0f} ps "
+                                       f"({p.rise_arc}) vs fall {1000 * p.fall:.0f} ps "
+                                       f"({p.fall_arc}): {100 * p.mismatch:.1f} % > "
+                                       f"{100 * tol:.0f} %")
+        q = clock_to_q(cell)
+        if q is not None:
+            ckq.setdefault(family_of(name), {})[name] = q
+    for fam, per in ckq.items():
+        if len(per) < 2:
+            continue
+        lo, hi = min(per.values()), max(per.values())
+        skew = (hi - lo) / (sum(per.values()) / len(per))
+        res["skew"][fam] = {"clk_to_q_ns": per, "skew": round(skew, 4)}
+        if skew > tol:
+            res["failures"].append(f"{fam}: CLK->Q across drives {1000 * lo:.0f}..{1000 * hi:.0f}"
+                                   f" ps: skew {100 * skew:.1f} % > {100 * tol:.0f} %")
+    return res
+
+
+def of_cell(cell: str, corner: str = "tt", lib_dir: Path = LIB_DIR) -> dict:
+    """The figures of one cell (its pairs, and its family's skew) from the committed Liberty."""
+    path = lib_dir / liberty.file_name(corner)
+    rep = report(path.read_text())
+    return {"pairs": [p for p in rep["pairs"] if p["cell"] == cell],
+            "skew": rep["skew"].get(family_of(cell)), "tolerance": rep["tolerance"]}
+
+
+def report_md(reports: dict[str, dict]) -> str:
+    """reports/balance.md from {corner: report}."""
+    tol = next(iter(reports.values()))["tolerance"]
+    lines = ["# Rise/fall balance and CLK->Q skew across drives", "",
+             "Written by `kanaryflop balance` from the Liberty files in lib/ (R+C extracted "
+             "netlists, the project's own ngspice runs), at each table's middle point (middle "
+             "input slew, middle load; loads scale with drive). Mismatch = |rise - fall| / "
+             f"mean. The committed tolerance is {100 * tol:.0f} %, held at tt (the corner the "
+             "cells are sized at); ss and ff are shown beside it.", "",
+             "| cell | output | rise arc | fall arc | " + " | ".join(
+                 f"{k} rise / fall ps (mismatch)" for k in reports) + " |",
+             "|---|---|---|---|" + "---|" * len(reports)]
+    first = next(iter(reports.values()))
+    for i, p in enumerate(first["pairs"]):
+        row = [p["cell"], p["output"], p["rise_arc"], p["fall_arc"]]
+        for rep in reports.values():
+            q = rep["pairs"][i]
+            row.append(f"{1000 * q['rise_ns']:.0f} / {1000 * q['fall_ns']:.0f} "
+                       f"({100 * q['mismatch']:.1f} %)")
+        lines.append("| " + " | ".join(row) + " |")
+    lines += ["", "| family | " + " | ".join(f"{k} CLK->Q per drive ps (skew)" for k in reports)
+              + " |", "|---|" + "---|" * len(reports)]
+    for fam in first["skew"]:
+        row = [fam]
+        for rep in reports.values():
+            s = rep["skew"][fam]
+            row.append(", ".join(f"{c.rsplit('_', 1)[1]}: {1000 * v:.0f}"
+                                 for c, v in s["clk_to_q_ns"].items())
+                       + f" ({100 * s['skew']:.1f} %)")
+        lines.append("| " + " | ".join(row) + " |")
+    tt = reports.get("tt", first)
+    lines += ["", f"tt: {'every output and family within the tolerance' if not tt['failures'] else 'NOT met: ' + '; '.join(tt['failures'])}", ""]
+    return "\n".join(lines)
+
+
+def add_arguments(parser) -> None:
+    parser.add_argument("--lib-dir", type=Path, default=LIB_DIR)
+
+
+def run(args) -> int:
+    reps = {c: report((args.lib_dir / liberty.file_name(c)).read_text())
+            for c in ("tt", "ss", "ff")}
+    out = Path(__file__).resolve().parents[2] / "reports" / "balance.md"
+    out.write_text(report_md(reps))
+    print(f"wrote {out}")
+    for f in reps["tt"]["failures"]:
+        print(f"kanaryflop balance: tt: {f}")
+    return 1 if reps["tt"]["failures"] else 0

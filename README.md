@@ -311,8 +311,14 @@ the models and the corner (`KANARYFLOP_LIBCHAR_NOCACHE=1` forces a re-run).
 (22.6 s wall per cell per corner). `kanaryflop check-liberty`: OpenSTA reads every file with no
 warning, `report_checks` on tests/cases/sta_or4.v, one seeded off-grid point per cell re-simulated
 within 10 % of the interpolated table (worst 2.0 %), Verilog against the Liberty function on every
-vector. Files are reproducible digit for digit on one machine; another CPU or libm may flip a 4th
-digit.
+vector. Files are reproducible digit for digit from a clean build: Magic writes one layout's
+parasitics in a different order from run to run (and a capacitor's two nodes either way round,
+and sums a few capacitances in another order: 0.15859 fF in one run, 0.1586 fF in the next), and
+ngspice's matrix follows the element order, so two builds of the same GDS once gave Liberty files
+that differed in the 4th digit on the Razor arcs (and a 2-core CI run failed its
+committed-equals-regenerated test on it). `pex_sim.canonical_netlist` now sorts every extracted
+netlist (R and C nodes sorted, elements sorted and renumbered, capacitances to 0.1 aF):
+tests/test_extraction_order.py.
 
 The sticky error latch is written as a Liberty `latch` group with only `preset : "E"` and
 `clear : "!CLR_B"` (clear dominates), `ERR : IQ`, arcs of timing_type `preset` and `clear`,
