@@ -257,7 +257,7 @@ def figure(cell: str, lib_dir: Path = LIB_DIR):
     lines.append(balance_line(cell, lib_dir))
     fig.text(0.06, 0.668, "\n".join(lines), fontsize=7, va="top", wrap=True)
 
-    y = 0.63 if m else 0.615
+    y = (0.63 if m else 0.615) - 0.025      # room for the balance line (wraps once)
     if m:
         rows = _delay_rows(m)
         header = ["input", "X rise (ps)", "X fall (ps)", "mismatch", "Cin (fF)"]

@@ -33,7 +33,7 @@ The command line: `.venv/bin/kanaryflop --help` (`validate`, `characterise`,
 |---|---|---|
 | error_or4 | kanaryflop__or4_1, kanaryflop__or4_2 | generated, signed off (reports/signoff/summary.md), all views in lib/ |
 | sticky_error_latch | kanaryflop__errlatch_1 | generated, signed off, all views in lib/ (Liberty: a latch with preset E and clear !CLR_B) |
-| razor_ff | kanaryflop__razor_1, kanaryflop__razor_2 | generated (14.26 / 14.72 um), signed off 6/6, all views in lib/, placed and routed clean in the block; X4 not yet (15.64 um, see below) |
+| razor_ff | kanaryflop__razor_1, kanaryflop__razor_2 | generated (14.26 / 14.72 um), signed off 6/6, balanced within 10 % at tt (Q, ERR, CLK->Q across drives), all views in lib/, placed and routed clean in the block; X4 not yet (15.64 um, see below) |
 | razor_ff_reset, transition_detector_ff, double_sampling_ff, canary_ff | specs, reference models and Verilog models only | no generator yet; the Razor's stages and router changes are what they will be built from |
 
 `kanaryflop build` builds the library's cells; `kanaryflop build kanaryflop__razor_4` builds a
@@ -281,6 +281,31 @@ KLayout XOR against every sky130_fd_sc_hd cell. Results: `reports/signoff/<cell>
 `reports/signoff/summary.md`.
 
 ## Balance and comparison
+
+`kanaryflop balance` (part of `make`) reads the Liberty files and states, per cell and output,
+the rise/fall mismatch |rise - fall| / mean at the middle table point (middle slew, middle
+load; the load axis scales with drive), and per family the spread of CLK->Q (mean of rise and
+fall) across drives at those drive-scaled loads: reports/balance.md, one line of each
+datasheet, and tests/test_balance_liberty.py, which holds every library cell to the committed
+10 % at tt and shows that a scaled delay table or a slower X2 is caught. At tt:
+
+| cell | output (arc) | mismatch |
+|---|---|---|
+| or4_1 / or4_2 | X (worst input) | 8.0 % / 4.3 % |
+| razor_1 | Q (CLK), ERR (D) | 8.1 %, 8.2 % |
+| razor_2 | Q (CLK), ERR (D) | 3.9 %, 9.1 % |
+| errlatch_1 | ERR (E rise vs CLR_B fall) | 3.4 % |
+| Razor CLK->Q across drives | X1 466 ps, X2 508 ps | 8.7 % |
+
+The Razor needed more than the measured P:N: with every stage at P:N 1.82 its schematic
+balanced within 3 %, but the extracted cell's CLK->Q rose 12.6 % (X1) later than it fell and
+its ERR fell 14.8 % (X1) and 16.6 % (X2) later than it rose. Q rises only after ck (two
+inverters after CLK, on a heavily wired net) opens the slave's nfets, and ERR falls through two
+pfet stacks (the shadow's clocked inverter and the AOI22) where it rises through two nfet
+stacks. The Q inverter's and the AOI22's pfets are drawn at the split pfet row's width (980 nm
+instead of 770 nm, `razor.BOOST`); the cells keep their widths and route hints. (Widening the
+clocked inverters or the ERR inverter moved the arrangement off its route hint and was not
+needed.) ss and ff are reported beside tt; the cells are sized at tt, and ff's ERR is at 12 %.
 
 `kanaryflop measure` measures rise/fall delays on the R+C extracted netlist and compares with the
 kit's cells extracted the same way: `reports/compare.md`. `kanaryflop build --naive-stack` builds

@@ -14,15 +14,15 @@ Written by `make block` (block/flow.py); every figure below is from that run. Ou
 | taps / fill | 78 / 375 |
 | router DRC (OpenROAD) | 0 |
 | rail polarity | 0 wrong of 1092 rail pins; double-height instances 22, wrong 0 |
-| STA tt worst slack setup / hold | 2.4616 / 0.6845 ns; 0 violators; Razor CLK pulse-width margin 1.1102 ns |
-| STA ss worst slack setup / hold | 1.9429 / 1.0426 ns; 0 violators; Razor CLK pulse-width margin 0.8909 ns |
-| STA ff worst slack setup / hold | 2.6114 / 0.2235 ns; 0 violators; Razor CLK pulse-width margin 1.214 ns |
+| STA tt worst slack setup / hold | 2.4631 / 0.6872 ns; 0 violators; Razor CLK pulse-width margin 1.1078 ns |
+| STA ss worst slack setup / hold | 1.9475 / 1.0494 ns; 0 violators; Razor CLK pulse-width margin 0.8831 ns |
+| STA ff worst slack setup / hold | 2.6126 / 0.2375 ns; 0 violators; Razor CLK pulse-width margin 1.212 ns |
 | Magic DRC (full, flat) | 0  |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0  |
 | netgen LVS | match uniquely (devices [82, 82], nets [110, 110]) |
 | simulation (Icarus, SDF tt) | 97 checks passed, 0 failed; late arrival at bit 3 |
 | library LEF vs built GDS | same |
-| run time | 106 s (cells 13, netlist 0, pnr 61, rails 0, sta 1, gds 0, png 1, drc_magic 4, drc_klayout 8, sim 0, lvs 21, signoff 30) |
+| run time | 242 s (cells 42, netlist 0, pnr 145, rails 1, sta 4, gds 0, png 1, drc_magic 7, drc_klayout 12, sim 0, lvs 37, signoff 49) |
 
 Checks: route_drc_zero yes, rails_ok yes, drc_magic_zero yes, drc_klayout_zero yes, lvs_match yes, sim_ok yes, sta_tt_ss_met yes, clock_phases_cover_min_pulse yes, lef_matches_gds yes
 
