@@ -1,6 +1,6 @@
-"""The datasheet of the sticky error latch prints its Liberty timing (it used to say only
-"not measured"): the E -> ERR tt delay on the page is the committed Liberty's middle table point,
-read here independently of the datasheet code."""
+"""The datasheet of the sticky error latch prints its Liberty timing and balance (it used to say
+only "not measured"): the E -> ERR tt delay on the page is the committed Liberty's middle table
+point, read here independently of the datasheet code."""
 from __future__ import annotations
 
 import re
@@ -48,7 +48,11 @@ def test_page_has_liberty_delay(page):
     assert lines[i + 1:i + 3] == ["rise", want]
     j = lines.index("CLR_B -> ERR (clear)")
     assert lines[j + 1:j + 3] == ["fall", f"{1000 * clr_err:.1f}"]
-    assert "not measured" in text and "balance not measured" in text
+    # the latch has no balance bench of its own: its ERR rise (set by E) against its fall
+    # (cleared by CLR_B) at the same Liberty point stands beside the committed tolerance
+    mism = abs(e_err - clr_err) / ((e_err + clr_err) / 2)
+    assert f"ERR {100 * mism:.1f} % (E rise, CLR_B fall)" in text
+    assert "committed tolerance 10 %: met" in text
 
 
 def test_page_has_constraints_cap_leakage(page):

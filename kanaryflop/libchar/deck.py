@@ -92,6 +92,7 @@ class Deck:
     op: str = ""          # after run(): "dc" or "transient" (how ngspice found the start point)
     lib: Path | None = None   # the model file (default: the kit's corner cut to the devices used)
     trtol: float = TRTOL
+    reltol: float = RELTOL    # a bench that resolves a latch's decision point asks for less
     spans: dict[str, tuple[int, int]] = field(default_factory=dict)   # instance -> its lines
     cells: dict[str, str] = field(default_factory=dict)               # instance -> cell
     meas_saves: dict[str, list[str]] = field(default_factory=dict)    # measurement -> vectors
@@ -200,7 +201,7 @@ class Deck:
         out = [f"* {self.title or 'kanaryflop characterisation'}: corner {self.corner}",
                self._lib_line(),
                f".temp {tech.CORNER_TEMPS[self.corner]:g}",
-               f".option gmin=1e-15 klu reltol={RELTOL:g} trtol={self.trtol:g}",
+               f".option gmin=1e-15 klu reltol={self.reltol:g} trtol={self.trtol:g}",
                ""]
         for text, *_ in self.subckts.values():
             out.append(text)
@@ -228,7 +229,8 @@ class Deck:
             cell = self.cells[k]
             d = Deck(self.corner, self.ends.get(k, self.t_end), f"{self.title} {k}",
                      {cell: self.subckts[cell]},
-                     self.lines[a:b], mine[k], lib=self.lib, trtol=SPLIT_TRTOL)
+                     self.lines[a:b], mine[k], lib=self.lib, trtol=SPLIT_TRTOL,
+                     reltol=self.reltol)
             for m in mine[k]:
                 d.saves += self.meas_saves.get(m.split()[2], [])
             d.n = 1

@@ -53,9 +53,21 @@ DELTAS = [10.0 ** -k for k in range(12, 16)]    # s: offsets from the decision p
 R2_EXPONENTIAL = 0.95     # a fit at least this good (each side fitted) is called exponential
 
 
+# ngspice's relative tolerance for these runs. With the characterisation decks' 1e-4 the
+# solver's own error near the decision point stood in for the offset: at ss the Razor X2
+# settled 1567/2040/2218 ps at 1e-12/1e-13/1e-14 s from it (no exponential fit, R^2 0.94);
+# at 1e-6 the same points settle 1565/1925/2281/2590 ps down to 1e-15 s (tau 149 ps,
+# R^2 0.999).
+RELTOL = 1e-6
+
+
 class _Deck(Deck):
     """D's edge time printed to 15 digits: the bisection's offsets are far below the 6 digits
-    (10 fs at 3.5 ns) the characterisation decks print."""
+    (10 fs at 3.5 ns) the characterisation decks print; the tighter :data:`RELTOL`."""
+
+    def __init__(self, *args, **kwargs):
+        kwargs.setdefault("reltol", RELTOL)
+        super().__init__(*args, **kwargs)
 
     def _pwl(self, edges) -> str:
         (_, level0, _), *rest = edges

@@ -132,12 +132,15 @@ measured 1e-12 to 1e-15 s from it (reports/err_valid.md):
 
 | | tt X1 / X2 | ss X1 / X2 | ff X1 / X2 |
 |---|---|---|---|
-| ERR valid after CLK falls, D outside the apertures (ps) | 480 / 500 | 900 / 940 | 320 / 320 |
-| worst in the window-end aperture, 1 ps grid (ps) | 653 / 704 | 1460 / 1538 | 448 / 413 |
-| shadow latch regeneration tau (ps) | 54 / 58 | 140 / 150 | 29 / 32 |
+| ERR valid after CLK falls, D outside the apertures (ps) | 510 / 510 | 940 / 980 | 330 / 330 |
+| worst in the window-end aperture, 1 ps grid (ps) | 750 / 708 | 1631 / 1712 | 463 / 425 |
+| shadow latch regeneration tau (ps) | 58 / 63 | 146 / 149 | 31 / 34 |
 
 The valid time is set by D arriving at the window's end: D -> ERR itself is 0.7-0.8 ns at ss.
-Settling grows by tau ln 10 per decade of distance from the decision point (R^2 >= 0.997): a
+Settling grows by tau ln 10 per decade of distance from the decision point (R^2 >= 0.998 at
+every corner and drive; these runs use ngspice reltol 1e-6, because at the characterisation
+decks' 1e-4 the solver's own error near the decision point stood in for the offset: the X2 at
+ss settled 1567/2040/2218 ps at 1e-12/1e-13/1e-14 s, no exponential fit): a
 design reading ERR must allow the stated time plus tau ln(T_w / delta) for the metastable case,
 or synchronise ERR.
 
@@ -167,11 +170,18 @@ nearer the centre, so the Liberty no longer depends on how many workers ran it (
 dfxtp_1 + dlxtp_1 + xor2_1 (43.8 um2; dlxtp_1 is dlxtn_1's size with the enable in the phase this
 function needs) on their own R+C extracted layouts in two ngspice runs, and writes the section
 "Razor flip-flops next to the kit" of reports/compare.md: area, CLK->Q, setup/hold (20 ps sweep,
-10 % push-out), energy per cycle at 0/10/100 % D activity, leakage. First figures (tt, 4 fF per
-drive, before the CLK->Q measurement window fix for X2's fall): X1 75.07 um2 vs 43.79, CLK->Q
-421/373 ps vs 331/300, setup 40 ps vs 80, hold 40 ps vs -60, energy at 10 % activity
-0.082 pJ vs 0.069 pJ per cycle, leakage 25.8 nW vs 10.6 nW (the library's pfet_01v8 leaks more
-than the kit's hvt pfets).
+10 % push-out), energy per cycle at 0/10/100 % D activity, leakage. At tt, 4 fF per unit of
+drive, on the balanced layouts:
+
+| | area um2 | CLK->Q rise / fall ps | setup / hold ps | energy per cycle at 10 % D activity | leakage |
+|---|---|---|---|---|---|
+| razor_1 | 77.57 (x1.77) | 418 / 378 (x1.26) | 40 / 40 | 0.083 pJ (x1.20) | 26.1 nW (x1.43) |
+| razor_2 | 80.08 (x1.83) | 449 / 426 (x1.36) | 40 / 40 | 0.087 pJ (x1.26) | 25.1 nW (x1.37) |
+| kit dfxtp_1 + dlxtp_1 + xor2_1 | 43.79 | 331 / 300 | 80 / -60 | 0.069 pJ | 18.3 nW |
+
+The overheads are stated against the composite: the double-height balanced cell is 1.8 times
+its area and about 30 % slower from CLK to Q; the library's pfet_01v8 leaks more than the kit's
+hvt pfets.
 
 ## LEF pins
 
@@ -186,11 +196,25 @@ not know about; without the mcon cuts it dropped its access mcon 35-45 nm beside
 `make block` (block/, details in block/README.md) generates an 8-bit, 2-stage Razor pipeline
 register with the ERR outputs OR-collected by the library's OR4s into the sticky error latch,
 places and routes it with OpenROAD next to sky130_fd_sc_hd cells and taps, and checks the result:
-reports/block.md. Last run (106 s on the 8-core machine): 22 double-height library instances,
+reports/block.md. Last run (242 s on the 8-core machine while three other benches ran; 106 s
+alone): 22 double-height library instances,
 OpenROAD router DRC 0, Magic DRC (full) 0 and KLayout sky130A_mr.drc 0 on the merged GDS, netgen
 LVS match uniquely (82 devices), rail polarity 0 wrong of 1092 rail pins, OpenSTA met at tt/ss/ff
-(hold worst 0.22 ns at ff, with 4 delay cells per stage path and one per input), Icarus with the
+(hold worst 0.24 ns at ff, with 4 delay cells per stage path and one per input), Icarus with the
 tt SDF 97/97 checks including a late arrival flagged at bit 3.
+
+## The CI gate (issue 6)
+
+`.ci/run` = venv, tools, `make cells` (every cell rebuilt from source), `make pytest` (pytest
+-n on every core): the sign-off harness on every cell, the views regenerated and compared with
+lib/ digit for digit, one off-grid arc per cell re-simulated, OpenSTA on every Liberty, the
+Verilog models in Icarus, the balance check, the detection bench and ERR valid time, the
+routed block (DRC, LVS, rail polarity, STA, gate-level simulation), and the damaged copies
+(spacing cut, contact removed, inputs swapped, inner node and shadow node cut, LEF pin moved,
+Liberty delay halved, naive stack). Measured on a clean clone with `taskset -c 0,1` (2 cores) at
+929c7b3: venv 30 s, tools 1 s, cells 18 s, tests 2454 s, 2503 s (42 min) in all; the same on 8
+cores: 657 s. That run failed only the two Liberty-equality tests, on the extraction order
+described under *Timing views in detail* (fixed since).
 
 ## Cell specs
 
