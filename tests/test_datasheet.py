@@ -81,3 +81,28 @@ def test_middle_reader_matches_table():
     assert [r[:2] for r in rows] == [["E -> ERR (preset)", "rise"], ["CLR_B -> ERR (clear)", "fall"]]
     assert rows[0][2] == f"{1000 * _tt_middle('E', 'cell_rise'):.1f}"
     assert re.fullmatch(r"\d+\.\d", rows[0][3]) and re.fullmatch(r"\d+\.\d", rows[0][4])
+
+
+def test_razor_page_stands_beside_the_kit_composite():
+    """The Razor's page prints the compare-seq figures of the cell and of the kit composite
+    (dfxtp_1 + dlxtp_1 + xor2_1), read here from reports/compare_seq.json."""
+    import json
+    cell = "kanaryflop__razor_1"
+    if not (library.CELLS_DIR / cell / f"{cell}.gds").exists():
+        library.build_cell(cell)
+    fig = datasheet.figure(cell)
+    try:
+        text = datasheet.page_text(fig)
+    finally:
+        plt.close(fig)
+    res = json.loads((library.ROOT / "reports" / "compare_seq.json").read_text())
+    c, k = res["cells"][cell], res["cells"]["razor_kit"]
+    assert "Beside the kit composite dfxtp_1 + dlxtp_1 + xor2_1" in text
+    assert f"area {c['area_um2']:.2f} vs {k['area_um2']:.2f} um2" in text
+    assert f"setup/hold {c['setup_ps']:.0f}/{c['hold_ps']:.0f} vs " \
+           f"{k['setup_ps']:.0f}/{k['hold_ps']:.0f} ps" in text
+    assert f"leakage {c['leakage_nW']:.1f} vs {k['leakage_nW']:.1f} nW" in text
+    # the report is for the committed cell: its area is the Liberty's
+    lib_cell = liberty.parse((library.ROOT / "lib" / "kanaryflop__tt_025C_1v80.lib")
+                             .read_text()).find("cell", cell)[0]
+    assert abs(float(lib_cell.attrs["area"]) - c["area_um2"]) < 0.01

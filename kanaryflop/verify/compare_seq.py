@@ -39,6 +39,30 @@ CYCLES = 10
 KIT = "sky130_fd_sc_hd"
 COMPOSITE = "razor_kit"
 KIT_PARTS = {"ff": f"{KIT}__dfxtp_1", "latch": f"{KIT}__dlxtp_1", "xor": f"{KIT}__xor2_1"}
+RESULT = Path(__file__).resolve().parents[2] / "reports" / "compare_seq.json"
+
+
+def beside_kit(cell: str, path: Path = RESULT) -> str | None:
+    """The cell's compare-seq figures next to the kit composite's, as one datasheet text
+    block; None when the report does not hold the cell."""
+    if not path.exists():
+        return None
+    res = json.loads(path.read_text())
+    c, k = res["cells"].get(cell), res["cells"].get(COMPOSITE)
+    if c is None or k is None:
+        return None
+    cond = res["conditions"]
+    e = lambda r: "/".join(f"{r['energy_pJ_per_cycle'][a]:.3f}" for a in ("0%", "10%", "100%"))
+    return (f"Beside the kit composite {KIT_PARTS['ff'].split('__')[1]} + "
+            f"{KIT_PARTS['latch'].split('__')[1]} + {KIT_PARTS['xor'].split('__')[1]} (same "
+            f"bench, R+C extracted, tt {cond['vdd']:g} V, {cond['load_fF_per_drive']:g} fF per "
+            f"unit of drive; reports/compare.md), ours vs kit:\n"
+            f"area {c['area_um2']:.2f} vs {k['area_um2']:.2f} um2; CLK->Q rise/fall "
+            f"{c['clk_q_rise_ps']:.0f}/{c['clk_q_fall_ps']:.0f} vs "
+            f"{k['clk_q_rise_ps']:.0f}/{k['clk_q_fall_ps']:.0f} ps; setup/hold "
+            f"{c['setup_ps']:.0f}/{c['hold_ps']:.0f} vs {k['setup_ps']:.0f}/{k['hold_ps']:.0f} ps\n"
+            f"energy per clock cycle at 0/10/100 % D activity {e(c)} vs {e(k)} pJ; leakage "
+            f"{c['leakage_nW']:.1f} vs {k['leakage_nW']:.1f} nW")
 
 
 class _Deck(Deck):
@@ -265,6 +289,8 @@ def run(args) -> int:
             library.build_cell(c)
     res = run_compare(cells, library.BUILD / "compare_seq")
     (library.BUILD / "compare_seq" / "result.json").write_text(json.dumps(res, indent=1))
+    # the figures the datasheets print beside the kit composite (small, committed)
+    RESULT.write_text(json.dumps(res, indent=1) + "\n")
     md = report_md(res, "kanaryflop compare-seq")
     path = library.ROOT / "reports" / "compare.md"
     text = path.read_text() if path.exists() else ""

@@ -304,6 +304,10 @@ def figure(cell: str, lib_dir: Path = LIB_DIR):
     if lt["leakage"]:
         _table(fig, [0.52, y - h, 0.44, h], lt["leakage"],
                ["corner", "min (nW)", "max (nW)", "cell avg"], "Liberty leakage by state")
+    from kanaryflop.verify import compare_seq
+    kit = compare_seq.beside_kit(cell)
+    if kit:
+        fig.text(0.06, 0.135, kit, fontsize=7, va="top")
     if cell in detection.detecting_cells():
         fig.text(0.06, 0.075, "When ERR is valid (D outside the Liberty's apertures; ERR "
                  f"load {1000 * detection.LOAD_PF:g} fF, fastest slews; reports/err_valid.md):\n"
