@@ -212,10 +212,11 @@ lib/ digit for digit, one off-grid arc per cell re-simulated, OpenSTA on every L
 Verilog models in Icarus, the balance check, the detection bench and ERR valid time, the
 routed block (DRC, LVS, rail polarity, STA, gate-level simulation), and the damaged copies
 (spacing cut, contact removed, inputs swapped, inner node and shadow node cut, LEF pin moved,
-Liberty delay halved, naive stack). Measured on a clean clone with `taskset -c 0,1` (2 cores) at
-929c7b3: venv 30 s, tools 1 s, cells 18 s, tests 2454 s, 2503 s (42 min) in all; the same on 8
-cores: 657 s. That run failed only the two Liberty-equality tests, on the extraction order
-described under *Timing views in detail* (fixed since).
+Liberty delay halved, naive stack). Measured on clean clones: with `taskset -c 0,1` (2 cores)
+at 6879e03, 234 passed: venv 31 s, tools 2 s, cells 17 s, tests 2149 s, 2199 s (37 min) in all;
+at 13849d6 on 6 cores (`taskset -c 2-7`, beside the 2-core run), 235 passed in 1190 s. An
+earlier 2-core run (929c7b3, 42 min) failed only the two Liberty-equality tests, on the
+extraction order described under *Timing views in detail* (fixed since).
 
 ## Cell specs
 
