@@ -84,7 +84,6 @@ def _inverter(t, name, a, y, z, pfet, nfet, fingers=1):
 
 
 def topology(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topology:
-    z = sizes(r)
     m = DRIVES[drive]
     t = Topology(cell_name(drive), ["CLK", "D"], ["ERR", "Q"], sequential="razor_ff")
     _inverter(t, "CKB", "CLK", "ckb", _z("CKB", r), pfet, nfet)
@@ -124,9 +123,10 @@ def stages(drive: str, r: float) -> list[Stage]:
     its poly-sharing columns line up with the first clocked inverters."""
     m = DRIVES[drive]
 
-    def inv(name, a, y, fingers=1):
+    def inv(name, a, y, fingers=1, rows="BT"):
         z = _z(name, r)
-        return Stage(name, lambda row: inverter(a, y, z["n"], z["p"], row, fingers=fingers))
+        return Stage(name, lambda row: inverter(a, y, z["n"], z["p"], row, fingers=fingers),
+                     rows)
 
     def ci(name, d, o, pc, nc, tag, row):
         z = _z(name, r)
@@ -140,17 +140,14 @@ def stages(drive: str, r: float) -> list[Stage]:
         return [Part(pr, 0, "e s VPWR hb e h xn sb e", za["p"]),
                 Part(nr, 0, "xn s .c1 hb VGND h .c2 sb xn", za["n"])]
 
-    def row(stage, r_):
-        return Stage(stage.name, stage.build, r_)
-
     return [inv("CKB", "CLK", "ckb"), inv("CK", "ckb", "ck"),
-            ci("CI3", "mb", "s", "ckb", "ck", "a3", "B"), row(inv("S", "s", "sb"), "B"),
+            ci("CI3", "mb", "s", "ckb", "ck", "a3", "B"), inv("S", "s", "sb", rows="B"),
             ci("CI4", "sb", "s", "ck", "ckb", "a4", "B"),
-            row(inv("Q", "s", "Q", m), "B"),
-            Stage("AOI", aoi, "B"), row(inv("ERR", "xn", "ERR", m), "B"),
-            ci("CI1", "D", "m", "ck", "ckb", "a1", "T"), row(inv("M", "m", "mb"), "T"),
+            inv("Q", "s", "Q", m, rows="B"),
+            Stage("AOI", aoi, "B"), inv("ERR", "xn", "ERR", m, rows="B"),
+            ci("CI1", "D", "m", "ck", "ckb", "a1", "T"), inv("M", "m", "mb", rows="T"),
             ci("CI2", "mb", "m", "ckb", "ck", "a2", "T"),
-            ci("CI5", "D", "h", "ckb", "ck", "a5", "T"), row(inv("H", "h", "hb"), "T"),
+            ci("CI5", "D", "h", "ckb", "ck", "a5", "T"), inv("H", "h", "hb", rows="T"),
             ci("CI6", "hb", "h", "ck", "ckb", "a6", "T")]
 
 

@@ -45,36 +45,23 @@ class Pair:
         return abs(self.rise - self.fall) / ((self.rise + self.fall) / 2)
 
 
-def _middle(table: liberty.Group) -> tuple[float, float, float]:
-    i1, i2, vals = table.table()
-    a, b = len(i1) // 2, len(i2) // 2
-    return vals[a][b], i1[a], i2[b]
-
-
-def _arcs(cell: liberty.Group):
-    for pin in cell.find("pin"):
-        for t in pin.find("timing"):
-            kind = t.attrs.get("timing_type", "combinational")
-            yield pin.args[0], t.attrs.get("related_pin", "?"), kind, t
-
-
 def pairs(cell: liberty.Group) -> list[Pair]:
     """Every output's rise/fall pairs (see the module docstring)."""
     name = cell.args[0]
     out: list[Pair] = []
     singles: dict[str, dict[str, tuple]] = {}
     both_seen: set[str] = set()
-    for pin, rel, kind, t in _arcs(cell):
+    for pin, rel, kind, t in liberty.timing_arcs(cell):
         r, f = t.find("cell_rise"), t.find("cell_fall")
         label = f"{rel} ({kind})"
         if r and f:
-            (vr, s, l), (vf, _, _) = _middle(r[0]), _middle(f[0])
+            (vr, s, l), (vf, _, _) = liberty.middle(r[0]), liberty.middle(f[0])
             out.append(Pair(name, pin, label, label, vr, vf, s, l))
             both_seen.add(pin)
         elif r:
-            singles.setdefault(pin, {}).setdefault("rise", (label, *_middle(r[0])))
+            singles.setdefault(pin, {}).setdefault("rise", (label, *liberty.middle(r[0])))
         elif f:
-            singles.setdefault(pin, {}).setdefault("fall", (label, *_middle(f[0])))
+            singles.setdefault(pin, {}).setdefault("fall", (label, *liberty.middle(f[0])))
     for pin, edges in singles.items():
         if pin in both_seen or len(edges) != 2:
             continue
@@ -86,9 +73,9 @@ def pairs(cell: liberty.Group) -> list[Pair]:
 def clock_to_q(cell: liberty.Group) -> float | None:
     """Mean of the clock -> Q rise and fall delay at the middle point (ns), None if the cell has
     no clocked Q."""
-    for pin, rel, kind, t in _arcs(cell):
+    for pin, rel, kind, t in liberty.timing_arcs(cell):
         if pin == "Q" and kind in CLOCK_TYPES and t.find("cell_rise") and t.find("cell_fall"):
-            return (_middle(t.find("cell_rise")[0])[0] + _middle(t.find("cell_fall")[0])[0]) / 2
+            return (liberty.middle(t.find("cell_rise")[0])[0] + liberty.middle(t.find("cell_fall")[0])[0]) / 2
     return None
 
 

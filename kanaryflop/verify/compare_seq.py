@@ -52,7 +52,9 @@ def beside_kit(cell: str, path: Path = RESULT) -> str | None:
     if c is None or k is None:
         return None
     cond = res["conditions"]
-    e = lambda r: "/".join(f"{r['energy_pJ_per_cycle'][a]:.3f}" for a in ("0%", "10%", "100%"))
+
+    def e(r):
+        return "/".join(f"{r['energy_pJ_per_cycle'][a]:.3f}" for a in ("0%", "10%", "100%"))
     return (f"Beside the kit composite {KIT_PARTS['ff'].split('__')[1]} + "
             f"{KIT_PARTS['latch'].split('__')[1]} + {KIT_PARTS['xor'].split('__')[1]} (same "
             f"bench, R+C extracted, tt {cond['vdd']:g} V, {cond['load_fF_per_drive']:g} fF per "
@@ -288,7 +290,6 @@ def run(args) -> int:
         if not (library.CELLS_DIR / c / f"{c}.gds").exists():
             library.build_cell(c)
     res = run_compare(cells, library.BUILD / "compare_seq")
-    (library.BUILD / "compare_seq" / "result.json").write_text(json.dumps(res, indent=1))
     # the figures the datasheets print beside the kit composite (small, committed)
     RESULT.write_text(json.dumps(res, indent=1) + "\n")
     md = report_md(res, "kanaryflop compare-seq")

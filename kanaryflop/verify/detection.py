@@ -294,16 +294,26 @@ def cut_shadow_node(cell: str, out_dir: Path, cells_dir: Path | None = None) -> 
     return gds
 
 
-def add_arguments(parser) -> None:
+def add_bench_arguments(parser, corners=CORNERS) -> None:
+    """The command line of the benches on the error-detecting cells (detection, err-valid)."""
     parser.add_argument("cells", nargs="*", help="cells (default: every error-detecting cell)")
     parser.add_argument("--lib", default=None, help="directory of the Liberty files (lib/)")
-    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--corners", nargs="+", default=list(corners))
     parser.add_argument("-j", "--jobs", type=int, default=2)
+
+
+def lib_dir_of(args) -> Path:
+    from kanaryflop import library
+    return Path(args.lib) if args.lib else library.ROOT / "lib"
+
+
+def add_arguments(parser) -> None:
+    add_bench_arguments(parser)
 
 
 def run(args) -> int:
     from kanaryflop import library
-    lib_dir = Path(args.lib) if args.lib else library.ROOT / "lib"
+    lib_dir = lib_dir_of(args)
     work = library.BUILD / "detection"
     cells = args.cells or detecting_cells()
     results = [bench_cell(c, lib_dir, work, tuple(args.corners), jobs=args.jobs) for c in cells]

@@ -63,11 +63,7 @@ RELTOL = 1e-6
 
 class _Deck(Deck):
     """D's edge time printed to 15 digits: the bisection's offsets are far below the 6 digits
-    (10 fs at 3.5 ns) the characterisation decks print; the tighter :data:`RELTOL`."""
-
-    def __init__(self, *args, **kwargs):
-        kwargs.setdefault("reltol", RELTOL)
-        super().__init__(*args, **kwargs)
+    (10 fs at 3.5 ns) the characterisation decks print."""
 
     def _pwl(self, edges) -> str:
         (_, level0, _), *rest = edges
@@ -96,7 +92,7 @@ def settle(cell: str, netlist: Path, corner: str, w: Window, arrivals: list[floa
     "q" (likewise), "settle_ns" (ERR's last crossing into its final band less TF; None: it
     never left that band, or it did not resolve)}."""
     tr, tf = detection.edge_times(period)
-    deck = _Deck(corner, t_end=tf + SPAN, title=f"{cell} ERR valid")
+    deck = _Deck(corner, t_end=tf + SPAN, title=f"{cell} ERR valid", reltol=RELTOL)
     deck.add_cell(cell, netlist, ["CLK", "D"], ["ERR", "Q"])
     v = deck.vdd
     end = tf + SPAN - 1e-12
@@ -361,14 +357,11 @@ def datasheet_lines(cell: str, lib_dir: Path, path: Path = REPORT) -> list[str]:
 
 
 def add_arguments(parser) -> None:
-    parser.add_argument("cells", nargs="*", help="cells (default: every error-detecting cell)")
-    parser.add_argument("--lib", default=None, help="directory of the Liberty files (lib/)")
-    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
-    parser.add_argument("-j", "--jobs", type=int, default=2)
+    detection.add_bench_arguments(parser, CORNERS)
 
 
 def run(args) -> int:
-    lib_dir = Path(args.lib) if args.lib else library.ROOT / "lib"
+    lib_dir = detection.lib_dir_of(args)
     cells = args.cells or detection.detecting_cells()
     todo = [(c, k) for c in cells for k in args.corners]
     with runner.Pool(args.jobs) as pool, ThreadPoolExecutor(max_workers=len(todo)) as ex:

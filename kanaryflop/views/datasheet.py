@@ -59,21 +59,8 @@ def _lib_cell(corner: str, cell: str, lib_dir: Path = LIB_DIR) -> liberty.Group 
     return found[0] if found else None
 
 
-def _floats(s: str) -> list[float]:
-    return [float(x) for x in s.replace("\\", "").split(",") if x.strip()]
-
-
-def middle(g: liberty.Group) -> tuple[float, float | None, float | None]:
-    """(value, index_1, index_2) at the table's middle point (index len // 2 on each axis)."""
-    if "index_2" in g.complex:
-        i1, i2, vals = g.table()
-        a, b = len(i1) // 2, len(i2) // 2
-        return vals[a][b], i1[a], i2[b]
-    vals = [v for r in g.complex["values"][0] for v in _floats(r)]
-    i1 = _floats(g.complex["index_1"][0][0]) if "index_1" in g.complex else []
-    if i1:
-        return vals[len(i1) // 2], i1[len(i1) // 2], None
-    return vals[0], None, None
+_floats = liberty.floats
+middle = liberty.middle
 
 
 def fmt_ps(ns: float | None) -> str:
@@ -81,14 +68,7 @@ def fmt_ps(ns: float | None) -> str:
     return "-" if ns is None else f"{1000 * ns:.1f}"
 
 
-def _arcs(c: liberty.Group) -> list[tuple[str, str, str, liberty.Group]]:
-    """(out pin, related pin, timing_type, timing group) for every timing group of the cell."""
-    out = []
-    for pin in c.find("pin"):
-        for t in pin.find("timing"):
-            out.append((pin.args[0], t.attrs.get("related_pin", "?"),
-                        t.attrs.get("timing_type", "combinational"), t))
-    return out
+_arcs = liberty.timing_arcs
 
 
 DELAY_KINDS = (("rise", "cell_rise", "rise_transition"), ("fall", "cell_fall", "fall_transition"))

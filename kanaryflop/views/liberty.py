@@ -492,12 +492,40 @@ class Group:
         return [g for g in self.groups if g.kind == kind and (name is None or g.args[:1] == [name])]
 
     def table(self) -> tuple[list[float], list[float], list[list[float]]]:
-        def floats(s):
-            return [float(x) for x in s.replace("\\", "").split(",") if x.strip()]
         i1 = floats(self.complex["index_1"][0][0])
         i2 = floats(self.complex["index_2"][0][0])
         vals = [floats(r) for r in self.complex["values"][0]]
         return i1, i2, vals
+
+
+def floats(s: str) -> list[float]:
+    """The numbers of one quoted Liberty list ("0.1, 0.2, ...", continuation backslashes
+    dropped)."""
+    return [float(x) for x in s.replace("\\", "").split(",") if x.strip()]
+
+
+def middle(g: Group) -> tuple[float, float | None, float | None]:
+    """(value, index_1, index_2) at a table's middle point (index len // 2 on each axis)."""
+    if "index_2" in g.complex:
+        i1, i2, vals = g.table()
+        a, b = len(i1) // 2, len(i2) // 2
+        return vals[a][b], i1[a], i2[b]
+    vals = [v for r in g.complex["values"][0] for v in floats(r)]
+    i1 = floats(g.complex["index_1"][0][0]) if "index_1" in g.complex else []
+    if i1:
+        return vals[len(i1) // 2], i1[len(i1) // 2], None
+    return vals[0], None, None
+
+
+def timing_arcs(cell: Group) -> list[tuple[str, str, str, Group]]:
+    """(output pin, related pin, timing_type, timing group) for every timing group of a cell
+    group; a group without timing_type is combinational."""
+    out = []
+    for pin in cell.find("pin"):
+        for t in pin.find("timing"):
+            out.append((pin.args[0], t.attrs.get("related_pin", "?"),
+                        t.attrs.get("timing_type", "combinational"), t))
+    return out
 
 
 _TOK = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|(\\\n)|([{}();:,])|([^\s{}();:,"]+))',
