@@ -8,9 +8,9 @@ BIN   := $(VENV)/bin
 JOBS  ?= $(shell env -u OMP_NUM_THREADS nproc)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all venv tools characterise cells views balance signoff measure err-valid detection datasheets test pytest clean
+.PHONY: all venv tools characterise cells views balance signoff measure err-valid detection datasheets layout-metrics not-met test pytest clean
 
-all: tools characterise cells views balance signoff measure err-valid detection datasheets
+all: tools characterise cells views balance signoff measure err-valid detection datasheets layout-metrics not-met
 
 $(BIN)/kanaryflop: pyproject.toml
 	@if command -v $(PY) >/dev/null; then $(PY) -m venv $(VENV); else python3 -m venv $(VENV); fi
@@ -52,6 +52,14 @@ detection: err-valid
 
 datasheets: views measure err-valid
 	$(BIN)/kanaryflop datasheet --png
+
+# density and wiring of every cell beside the kit's, from build/cells -> reports/layout_metrics.{md,json}
+layout-metrics: venv
+	$(BIN)/kanaryflop layout-metrics
+
+# what the library does not meet yet, from the specs and build/cells -> reports/not_met.md
+not-met: venv
+	$(BIN)/kanaryflop not-met
 
 test: tools cells pytest
 

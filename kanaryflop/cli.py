@@ -36,6 +36,12 @@ COMMANDS = {
     "detection": ("kanaryflop.verify.detection",
                   "sweep D across the clock edge on extracted error-detecting cells and compare "
                   "ERR and Q with the Liberty's window"),
+    "layout-metrics": ("kanaryflop.verify.layout_metrics",
+                       "width, device density, li1/met1/met2 cover, met2 shapes and via1 cuts of "
+                       "the library's cells and kit cells -> reports/layout_metrics.{md,json}"),
+    "not-met": ("kanaryflop.verify.not_met",
+                "the figures the library does not meet yet (missing cells, width, wiring "
+                "style) -> reports/not_met.md"),
 }
 
 

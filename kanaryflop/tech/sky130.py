@@ -139,3 +139,21 @@ R = {
 # 4.8 % with the textbook factor 4, which lies within 2 % of the measured 3.92 at 1.8 V, so the
 # naive sizing does not break this tolerance (see README, "Balance").
 BALANCE_TOL = 0.10
+
+# --- library rules on a cell's layout (issue 12; kanaryflop.verify.layout_metrics) ------------
+# Wiring style: a cell wires itself on li1 and met1, as the kit's hand-drawn cells do; met2 and
+# via1 above the cells belong to the block's router (and to the platform's power-grid via stacks,
+# shared/notes/openroad-double-height.md), so a cell has none of either, anywhere.
+WIRING_MAX_MET2_SHAPES = 0
+WIRING_MAX_VIA1_CUTS = 0
+# met1 inside a cell, outside its rail bands (RAIL_W high on every multiple of ROW_H), at most
+# this fraction of the cell's frame area. The kit's cells measure 0-10 % (dfxtp_1 6 %, dfrtp_1
+# 10 %: shared/notes/kit-layout-style.md, reports/layout_metrics.md): met1 only where li1 cannot
+# cross.
+WIRING_MET1_MAX_COVER = 0.10
+# Widest cell, in sites, that ORFS sky130hd's own flow can place: its `tapcell -distance 14`
+# lays a checkerboard (row r taps every 60 sites, row r+1 the same offset by 30), so a
+# double-height cell, spanning both rows, has 29 sites (13.34 um) between taps; wider cells stay
+# unplaced (DPL-0036) whatever the utilisation (shared/notes/openroad-double-height.md). (The
+# project's own block, block/pnr.tcl, lays tap columns aligned across rows instead.)
+MAX_CELL_SITES = 29

@@ -1,0 +1,78 @@
+"""reports/not_met.md (kanaryflop not-met): every figure the library does not meet yet, from the
+code. The expected rows are recomputed here from the specs and from the built GDS: wiring style
+with wiring_style_violations, widths from the frame read with gdstk (not the metrics' KLayout
+reader)."""
+import gdstk
+
+from kanaryflop import cli, library, spec
+from kanaryflop.tech import sky130 as tech
+from kanaryflop.verify import not_met
+
+
+def table(path) -> list[list[str]]:
+    """The rows of the markdown table in ``path`` (header and rule dropped)."""
+    lines = [l for l in path.read_text().splitlines() if l.startswith("| ")]
+    assert lines[0] == "| what | cell/family | measured | target | why |"
+    return [[c.strip() for c in l.strip("|").split(" | ")] for l in lines[1:]]
+
+
+def written(tmp_path, name="not_met.md"):
+    out = tmp_path / name
+    assert cli.main(["not-met", "--out", str(out)]) == 0
+    return out
+
+
+def gds(cell):
+    return library.CELLS_DIR / cell / f"{cell}.gds"
+
+
+def test_wiring_rows_are_the_cells_failing_the_wiring_style(tmp_path):
+    from kanaryflop.verify.layout_metrics import wiring_style_violations
+    rows = table(written(tmp_path))
+    got: dict[str, int] = {}
+    for what, cell, *_ in rows:
+        if what.startswith(not_met.WIRING):
+            got[cell] = got.get(cell, 0) + 1
+    expected = {c.name: len(v) for c in library.cells()
+                if (v := wiring_style_violations(gds(c.name), c.name))}
+    assert got == expected
+
+
+def test_every_missing_cell_and_unbuilt_family_is_listed(tmp_path):
+    rows = table(written(tmp_path))
+    subjects = {r[1] for r in rows}
+    specs = spec.load_specs()
+    unbuilt = sorted({sp.function for sp in specs} - set(library.FAMILIES))
+    assert unbuilt, "every spec family has a generator: this test has nothing to show"
+    for function in unbuilt:
+        drives = []
+        for sp in specs:
+            if sp.function == function:
+                drives += [d for d in sp.drives if d not in drives]
+        assert f"family {function}, drives {'/'.join(drives)}" in subjects, function
+    have = {c.name for c in library.cells()}
+    for sp in specs:
+        fam = library.FAMILIES.get(sp.function)
+        for d in sp.drives if fam else ():
+            assert fam.cell_name(d) in have or fam.cell_name(d) in subjects, (sp.function, d)
+
+
+def test_width_rows_are_the_cells_wider_than_the_tap_room(tmp_path):
+    rows = table(written(tmp_path))
+    got = {r[1] for r in rows if r[0] == "cell width"}
+    wide = set()
+    for c in library.cells():
+        top = gdstk.read_gds(gds(c.name)).top_level()
+        assert len(top) == 1
+        pb = top[0].get_polygons(layer=tech.LAYERS["prbndry"][0],
+                                 datatype=tech.LAYERS["prbndry"][1])
+        (x0, _), (x1, _) = pb[0].bounding_box()
+        if round((x1 - x0) * 1000) > tech.MAX_CELL_SITES * tech.SITE_W:
+            wide.add(c.name)
+    assert got == wide
+
+
+def test_same_output_twice_and_equal_to_the_committed_report(tmp_path):
+    a, b = written(tmp_path, "a.md").read_text(), written(tmp_path, "b.md").read_text()
+    assert a == b
+    assert not_met.OUT.read_text() == a, "reports/not_met.md is stale: run kanaryflop not-met"
