@@ -123,7 +123,11 @@ def build_cell(cell: str, outdir: Path | None = None, naive: bool = False) -> Pa
     shutil.rmtree(tmp, ignore_errors=True)
     tmp.mkdir(parents=True)
     (tmp / f"{cell}.spice").write_text(_call(fam.topology, ref.drive, args).spice())
-    realise(_call(fam.plan, ref.drive, args)).write_gds(tmp / f"{cell}.gds", cell)
+    if hasattr(fam, "layout"):        # the dense, li1-wired template
+        shapes = _call(fam.layout, ref.drive, args).realise()
+    else:
+        shapes = realise(_call(fam.plan, ref.drive, args))
+    shapes.write_gds(tmp / f"{cell}.gds", cell)
     write_mag(tmp / f"{cell}.gds", cell, tmp)
     shutil.rmtree(outdir, ignore_errors=True)
     tmp.rename(outdir)

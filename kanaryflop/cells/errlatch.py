@@ -89,3 +89,28 @@ def plan(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Plan:
                     wide=wide)
 
     return realise_first(stages(drive, r, pfet, nfet), make)[0]
+
+
+def layout(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8"):
+    """The dense layout: four gate columns (qb, CLR_B, q, E) through both rows.
+
+        PT: ERR [qb] VPWR [CLR_B] qb [q] .y1 [E] VPWR      INVERR p, MPC, MPQ1, MPE1
+        PB: q [qb] VPWR          qb [q] .y0 [E] VPWR      INVQ p, MPQ0, MPE0
+        NB: q [qb] VGND [CLR_B] x  [q] qb   [E] x         INVQ n, MNC, MNQ, MNE
+        NT: ERR [qb] VGND                                   INVERR n
+    """
+    from kanaryflop.layout.dense import Layout, g, s
+    z = sizes(r, pfet, nfet)
+    L = Layout(cell_name(drive), pfet, nfet)
+    L.strip("NB", 0, "q qb VGND CLR_B x q qb E x", [z["n"], z["n_oai"], z["n_oai"], z["n_oai"]])
+    L.strip("PB", 0, "q qb VPWR", z["p"])
+    L.strip("PB", 2, "qb q .y0 E VPWR", z["p_oai"])
+    L.strip("PT", 0, "ERR qb VPWR CLR_B qb q .y1 E VPWR", [z["p"], z["p_oai"], z["p_oai"],
+                                                          z["p_oai"]])
+    L.strip("NT", 0, "ERR qb VGND", z["n"])
+    L.pads({0: "T", 1: "B", 2: "B", 3: "T"})
+    # room for ERR beside qb's contact in band T, and for qb to rise beside q's in band B
+    L.min_gap(s(0), g(0), 340)
+    L.min_gap(g(2), s(3), 340)
+    L.pins("CLR_B", "E", "ERR")
+    return L

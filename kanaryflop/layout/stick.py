@@ -284,7 +284,7 @@ def realise(plan: Plan, tries: int | None = None, seed: int | None = None) -> Sh
     s = Shapes()
     geo = plan.geometry
     W = geo.width
-    _frame(s, W, hvt=plan.pfet.endswith("hvt"))
+    draw_frame(s, W, hvt=plan.pfet.endswith("hvt"))
     cols = _column_gates(plan)
     diffs: list[tuple[Island, Rect]] = []
     terminals: dict[str, list[set]] = {}
@@ -781,7 +781,7 @@ def _sd_strip(s: Shapes, geo: Columns, isl: Island, i: int, net: str, y0: int, y
     return strip, isl, net
 
 
-def _frame(s: Shapes, W: int, hvt: bool) -> None:
+def draw_frame(s: Shapes, W: int, hvt: bool) -> None:
     """Rails, wells, implants, area id and boundary of a double-height cell of width W."""
     H = tech.CELL_H
     s.add("prbndry", Rect(0, 0, W, H))

@@ -130,3 +130,33 @@ ROWS2 = sorted(ROWS + ROWS_M2_EXTRA)
 assert all(b - a >= M2_WIRE + R["m2.space"] for a, b in zip(ROWS2, ROWS2[1:]))
 assert all(abs(a - b) >= VIA_PAD_H // 2 + R["m2.space"] + M2_WIRE // 2
            for a in ROWS for b in ROWS_M2_EXTRA)
+
+
+# === the dense template (li1-wired, kit style; kanaryflop.tech.grids, kanaryflop.layout.dense) ===
+# Each row is a kit row: nfets next to VGND, one gate band, pfets next to the shared VPWR rail;
+# the top row is the mirror image (y -> H - y). Gate columns may carry one net through both rows
+# (continuous poly under the VPWR rail) or one net per row (split poly). Internal wiring runs on
+# li1 (horizontal li1 tracks at LI_OFFSET_Y + k LI_PITCH_Y, vertical on the S/D and gate
+# columns) and poly; met1 only as short jumpers.
+D_NB_Y0 = NB_Y0                                        # 235: nfet diffusion starts here
+D_PAD_Y = tech.LI_OFFSET_Y + 3 * tech.LI_PITCH_Y       # 1190: gate contacts, on a li1 track
+D_PAD_LICON = (D_PAD_Y - R["licon.size"] // 2, D_PAD_Y + R["licon.size"] // 2)   # (1105, 1275)
+D_NB_MAX_Y1 = min(NB_Y1, D_PAD_LICON[0] - R["licon.poly_diff_space"])           # 890
+D_NB_MAX_W = D_NB_MAX_Y1 - D_NB_Y0                                             # 655
+D_PB_Y0_MIN = max(P_Y0, D_PAD_LICON[1] + R["licon.poly_pdiff_space"])          # 1510
+D_PB_Y1 = PB_MAX_Y1                                    # 2480: split poly still clears the top row's
+D_PB_MAX_W = D_PB_Y1 - D_PB_Y0_MIN                     # 970
+# poly pad (licon enclosed 50 across, 80 along the gate) and its npc strip across the cell
+D_PAD_POLY = (D_PAD_LICON[0] - R["licon.poly_enc2"], D_PAD_LICON[1] + R["licon.poly_enc2"])
+D_NPC = (D_PAD_LICON[0] - R["npc.licon_enc"], D_PAD_LICON[1] + R["npc.licon_enc"])
+assert D_PAD_POLY[0] - D_NB_MAX_Y1 >= R["poly.diff_space"]
+assert D_PB_Y0_MIN - R["implant.enc"] >= tech.PSDM_Y0 and D_PB_Y0_MIN >= P_Y0
+# gate pitch rules along a row (centre to centre)
+D_SD_GATE = R["licon.size"] // 2 + R["licon.gate_space"] + R["poly.width"] // 2   # 215
+D_GATE_GATE = POLY_PAD_HALF_W + R["poly.space"] + R["poly.width"] // 2            # 420: a pad beside a gate
+D_PAD_PAD = 2 * POLY_PAD_HALF_W + R["poly.space"]                                 # 480: two pads side by side
+D_SD_EDGE = R["licon.size"] // 2 + R["licon.diff_enc"]                            # 125: contact centre to diff end
+D_EDGE = D_SD_EDGE + R["diff.edge"]                                               # 260: contact centre to cell edge
+D_BREAK = 2 * D_SD_EDGE + R["diff.space"]                                         # 520: contacts across a diff break
+D_GATE_DIFF_END = R["poly.width"] // 2 + R["poly.diff_space"]                     # 150: gate centre to another diff's end
+assert 2 * D_SD_GATE >= R["licon.size"] + 2 * R["licon.gate_space"] + R["poly.width"]
