@@ -31,14 +31,15 @@ def _snap(w: float) -> int:
 def sizes(r: float, k4: float) -> dict[str, int]:
     """Device widths (nm)."""
     wn_nor = tech.MIN_DRAWN_NFET_W
-    h = _snap(r * k4 * wn_nor / 2)
+    h = 2 * _snap(r * k4 * wn_nor / 4)          # even: it folds into two fingers
     # inverter nfet finger, half in each nfet row; never under the narrowest drawable nfet (the
     # pull-down is then slightly strong: reported by the balance bench, not hidden)
     wn_half = max(_snap(h / r / 2), tech.MIN_DRAWN_NFET_W)
-    if h > T.P_MAX_W or wn_half > T.NB_MAX_W or wn_half < tech.MIN_DRAWN_NFET_W:
-        raise ValueError(f"or4: pfet {h} nm / inverter nfet 2 x {wn_half} nm do not fit the "
-                         f"template (pfet <= {T.P_MAX_W}, nfet {tech.MIN_DRAWN_NFET_W}.."
-                         f"{T.NB_MAX_W} per row); r = {r:.3f}, k4 = {k4:.3f}")
+    if h // 2 > T.D_PB_MAX_W or h % 20 or wn_half > T.D_NB_MAX_W:
+        raise ValueError(f"or4: pfet {h} nm (two fingers) / inverter nfet 2 x {wn_half} nm do "
+                         f"not fit the template (pfet finger <= {T.D_PB_MAX_W}, nfet "
+                         f"{tech.MIN_DRAWN_NFET_W}..{T.D_NB_MAX_W} per row); r = {r:.3f}, "
+                         f"k4 = {k4:.3f}")
     return {"p": h, "n_nor": wn_nor, "n_inv_half": wn_half}
 
 
@@ -54,20 +55,30 @@ def cell_name(drive: str) -> str:
 CHAINS = (["A", "B", "C", "D"], ["D", "C", "B", "A"])      # from Y towards VPWR
 
 
+FOLD = 2      # every pfet of height H is drawn as two fingers of H / 2 (one per pfet row)
+
+
 def topology(drive: str, r: float, k4: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topology:
     """The designer's schematic: NOR4 with parallel nfets and two series pull-up chains
-    (Y-A-B-C-D-VPWR and Y-D-C-B-A-VPWR), then an inverter of ``m`` fingers."""
+    (Y-A-B-C-D-VPWR and Y-D-C-B-A-VPWR), then an inverter of ``m`` fingers.
+
+    A pfet of height H does not fit a pfet row (at most template.D_PB_MAX_W), so each chain is
+    folded into two parallel chains of H / 2, each with its own inner nodes (a folded series
+    stack: the two halves carry the same currents, so the inner nodes need no join), and each
+    inverter pfet into two fingers of H / 2."""
     z = sizes(r, k4)
     m = DRIVES[drive]
+    hp = z["p"] // FOLD
     t = Topology(cell_name(drive), INPUTS, ["X"], function={"X": "A or B or C or D"})
     for a in INPUTS:
         t.add(Device(f"MN{a}", nfet, "Y", a, "VGND", "VNB", z["n_nor"]))
     for c, order in enumerate(CHAINS):
-        nodes = ["Y", f"p{c}1", f"p{c}2", f"p{c}3", "VPWR"]
-        for i, a in enumerate(order):
-            t.add(Device(f"MP{c}{a}", pfet, nodes[i], a, nodes[i + 1], "VPB", z["p"]))
+        for f in range(FOLD):
+            nodes = ["Y", f"p{c}{f}1", f"p{c}{f}2", f"p{c}{f}3", "VPWR"]
+            for i, a in enumerate(order):
+                t.add(Device(f"MP{c}{a}{f}", pfet, nodes[i], a, nodes[i + 1], "VPB", hp))
     for f in range(m):
-        t.add(Device(f"MPX{f}", pfet, "X", "Y", "VPWR", "VPB", z["p"]))
+        t.add(Device(f"MPX{f}", pfet, "X", "Y", "VPWR", "VPB", hp, nf=FOLD))
         t.add(Device(f"MNX{f}b", nfet, "X", "Y", "VGND", "VNB", z["n_inv_half"]))
         t.add(Device(f"MNX{f}t", nfet, "X", "Y", "VGND", "VNB", z["n_inv_half"]))
     return t
@@ -98,3 +109,32 @@ def plan(drive: str, r: float, k4: float, pfet="pfet_01v8", nfet="nfet_01v8") ->
     outputs = [OutputPin("X", 0, "T")]
     pin_column = {a: m + 4 + chain2.index(a) for a in INPUTS}
     return Plan(cell_name(drive), m + 9, islands, bands, INPUTS, outputs, pfet, nfet, pin_column)
+
+
+def layout(drive: str, r: float, k4: float, pfet="pfet_01v8", nfet="nfet_01v8"):
+    """The dense layout. Gate columns 0-7 run through both rows, each holding one finger of
+    each chain (A B C D A B C D): the bottom pfet row carries chain 0's first finger and chain
+    1's first finger, the top row the second fingers in the other order, so every column has
+    one input in both rows; the NOR nfets stand under columns 4-7, and the inverter's pfet
+    fingers and nfets (top row) share the top chain's VPWR at S/D 8.
+
+        PT: VPWR [A] . [B] . [C] . [D] Y [A] . [B] . [C] . [D] VPWR [Y] X [Y] VPWR ...
+        PB: Y    [A] . [B] . [C] . [D] VPWR [A] . [B] . [C] . [D] Y
+        NB:                            VGND [A] Y [B] VGND [C] Y [D] VGND
+        NT:                                                      VGND [Y] X [Y] VGND ...
+    """
+    from kanaryflop.layout.dense import Layout
+    z = sizes(r, k4)
+    m = DRIVES[drive]
+    hp = z["p"] // FOLD
+    L = Layout(cell_name(drive), pfet, nfet)
+    L.strip("PB", 0, "Y A .p001 B .p002 C .p003 D VPWR A .p113 B .p112 C .p111 D Y", hp)
+    L.strip("PT", 0, "VPWR A .p103 B .p102 C .p101 D Y A .p011 B .p012 C .p013 D VPWR"
+            + " Y X Y VPWR" * m, hp)
+    L.strip("NB", 4, "VGND A Y B VGND C Y D VGND", z["n_nor"])
+    L.strip("NT", 8, "VGND" + " Y X Y VGND" * m, z["n_inv_half"])
+    # chain columns alternate bands (pads 840 apart in each); the inverter contacts its gates
+    # in band B, below its own rows, so X crosses band T freely
+    L.pads({j: "BT"[j % 2] if j < 8 else "B" for j in range(8 + 2 * m)})
+    L.pins(*INPUTS, "X")
+    return L

@@ -159,6 +159,10 @@ class Layout:
                     raise PlanError(f"{self.cell}: column {j} ({rows['B']}) runs through both "
                                     f"rows: say in which band its contact lies")
                 segs.append((j, rows["B"], band, ["B", "T"]))
+            elif len(rows) == 1 and self.pad_band.get(j) not in (None, *rows):
+                # one row's gate contacted in the other row's band: the poly runs across
+                (row, net), = rows.items()
+                segs.append((j, net, self.pad_band[j], ["B", "T"]))
             else:
                 for row, net in rows.items():
                     segs.append((j, net, row, [row]))
@@ -284,8 +288,9 @@ class Layout:
                 x = xs[2 * (st.start + i)]
                 c0, c1 = self._contact_span(st, i)
                 rail = {"NB": 0, "NT": H}.get(st.region, tech.ROW_H)
-                netted.append(("li1", Rect(x - 85, max(min(c0, rail), -85), x + 85,
-                                           min(max(c1, rail), H + 85)), net))
+                # to the rail, and over its mcon (ct.4: li1 covers the mcon)
+                netted.append(("li1", Rect(x - 85, max(min(c0, rail - 85), -85), x + 85,
+                                           min(max(c1, rail + 85), H + 85)), net))
                 if net == "VPWR":
                     netted.append(("mcon", Rect(x - 85, rail - 85, x + 85, rail + 85), net))
         netted += [("li1", Rect(0, y - tech.LI_RAIL_W // 2, W, y + tech.LI_RAIL_W // 2), "VGND")
@@ -295,6 +300,7 @@ class Layout:
         # signal wiring: li1 first, met1 jumpers where li1 has no way
         pin_at = self._wire(dsn, lib, netted, track_x)
         netted += [x for x in self._walk(dsn) if x not in netted]
+        netted += notch_fills(netted)
         shapes = Shapes()
         draw_frame(shapes, W, hvt=self.pfet.endswith("hvt"))
         for band in sorted({band for _, _, band, _ in self.poly_segments()}):
@@ -442,6 +448,39 @@ class Layout:
                             continue
                         raise PlanError(f"{self.cell}: {layer} of {na} {ra} and {nb} {rb} "
                                         f"closer than {rule} nm")
+
+
+def notch_fills(netted) -> list[tuple[str, Rect, str]]:
+    """li1 of one net closer than li1 spacing but not touching (a contact strip beside a wire
+    of its own net): filled, as a notch must be (li.3 holds within a net too). The fill spans
+    the gap and is at least a li1 width across."""
+    out = []
+    rule, wmin = R["li.space"], R["li.width"]
+    rs = [(r, n) for ly, r, n in netted if ly == "li1" and n]
+    for a in range(len(rs)):
+        ra, na = rs[a]
+        for b in range(a + 1, len(rs)):
+            rb, nb = rs[b]
+            if na != nb or ra.overlaps(rb) or not 0 < ra.spacing(rb) < rule:
+                continue
+            if min(ra.y1, rb.y1) > max(ra.y0, rb.y0):          # side by side in x
+                lo, hi = max(ra.y0, rb.y0), min(ra.y1, rb.y1)
+                if hi - lo < wmin:
+                    lo, hi = (lo, lo + wmin) if hi + wmin - (hi - lo) <= max(ra.y1, rb.y1) \
+                        else (hi - wmin, hi)
+                x0, x1 = min(ra.x1, rb.x1), max(ra.x0, rb.x0)
+                out.append(("li1", Rect(x0, lo, x1, hi), na))
+            elif min(ra.x1, rb.x1) > max(ra.x0, rb.x0):        # one above the other
+                lo, hi = max(ra.x0, rb.x0), min(ra.x1, rb.x1)
+                if hi - lo < wmin:
+                    lo, hi = (lo, lo + wmin) if hi + wmin - (hi - lo) <= max(ra.x1, rb.x1) \
+                        else (hi - wmin, hi)
+                y0, y1 = min(ra.y1, rb.y1), max(ra.y0, rb.y0)
+                out.append(("li1", Rect(lo, y0, hi, y1), na))
+            else:                                              # corner to corner
+                out.append(("li1", Rect(min(ra.x1, rb.x1) - wmin, min(ra.y1, rb.y1) - wmin,
+                                        max(ra.x0, rb.x0) + wmin, max(ra.y0, rb.y0) + wmin), na))
+    return out
 
 
 def route_ys(ys: list[int]) -> list[int]:

@@ -119,7 +119,11 @@ class Lattice:
         sq = self.square(n)
         rule = R["li.space"] if z == 0 else R["m1.space"]
         out = []
-        for a in range(max(0, i - 4), min(len(self.xs), i + 5)):
+        reach = 2 * M1_HALF_X + R["m1.space"]        # no square beyond this x distance is near
+        x = self.xs[i]
+        for a in range(len(self.xs)):
+            if abs(self.xs[a] - x) >= reach:
+                continue
             for b in range(max(0, j - 1), min(len(self.ys), j + 2)):
                 m = (a, b, z)
                 if m == n or (z == 1 and b not in self.m1_rows):
