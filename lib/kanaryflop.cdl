@@ -5,15 +5,24 @@ XMNA Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNB Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNC Y C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMND Y D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP0A Y A p01 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-XMP0B p01 B p02 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-XMP0C p02 C p03 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-XMP0D p03 D VPWR VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-XMP1D Y D p11 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-XMP1C p11 C p12 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-XMP1B p12 B p13 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-XMP1A p13 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-XMPX0 X Y VPWR VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMP0A0 Y A p001 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP0B0 p001 B p002 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP0C0 p002 C p003 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP0D0 p003 D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP0A1 Y A p011 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP0B1 p011 B p012 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP0C1 p012 C p013 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP0D1 p013 D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP1D0 Y D p101 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP1C0 p101 C p102 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP1B0 p102 B p103 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP1A0 p103 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP1D1 Y D p111 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP1C1 p111 C p112 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP1B1 p112 B p113 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP1A1 p113 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMPX0_0 X Y VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMPX0_1 X Y VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
 XMNX0b X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNX0t X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends kanaryflop__or4_1
@@ -23,18 +32,28 @@ XMNA Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNB Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNC Y C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMND Y D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP0A Y A p01 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-XMP0B p01 B p02 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-XMP0C p02 C p03 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-XMP0D p03 D VPWR VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-XMP1D Y D p11 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-XMP1C p11 C p12 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-XMP1B p12 B p13 VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-XMP1A p13 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-XMPX0 X Y VPWR VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMP0A0 Y A p001 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP0B0 p001 B p002 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP0C0 p002 C p003 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP0D0 p003 D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP0A1 Y A p011 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP0B1 p011 B p012 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP0C1 p012 C p013 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP0D1 p013 D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP1D0 Y D p101 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP1C0 p101 C p102 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP1B0 p102 B p103 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP1A0 p103 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP1D1 Y D p111 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP1C1 p111 C p112 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP1B1 p112 B p113 VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMP1A1 p113 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMPX0_0 X Y VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMPX0_1 X Y VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
 XMNX0b X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNX0t X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPX1 X Y VPWR VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XMPX1_0 X Y VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
+XMPX1_1 X Y VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
 XMNX1b X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNX1t X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends kanaryflop__or4_2

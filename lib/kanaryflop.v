@@ -12,10 +12,10 @@ module kanaryflop__or4_1 (X, A, B, C, D);
     assign X = A | B | C | D;
 
     specify
-        (A +=> X) = (0.1977, 0.1849);
-        (B +=> X) = (0.2083, 0.1996);
-        (C +=> X) = (0.2068, 0.1992);
-        (D +=> X) = (0.1996, 0.1843);
+        (A +=> X) = (0.1967, 0.1837);
+        (B +=> X) = (0.2078, 0.1989);
+        (C +=> X) = (0.2056, 0.1984);
+        (D +=> X) = (0.1986, 0.1833);
     endspecify
 endmodule
 
@@ -29,10 +29,10 @@ module kanaryflop__or4_2 (X, A, B, C, D);
     assign X = A | B | C | D;
 
     specify
-        (A +=> X) = (0.2275, 0.218);
-        (B +=> X) = (0.2342, 0.2325);
-        (C +=> X) = (0.2358, 0.2324);
-        (D +=> X) = (0.2263, 0.2172);
+        (A +=> X) = (0.2259, 0.2175);
+        (B +=> X) = (0.2361, 0.2329);
+        (C +=> X) = (0.2339, 0.2324);
+        (D +=> X) = (0.2279, 0.2171);
     endspecify
 endmodule
 
@@ -108,11 +108,11 @@ module kanaryflop__errlatch_1 (ERR, CLR_B, E);
     assign ERR = e;
 
     specify
-        (posedge E => (ERR +: E)) = (0.2149);
-        (negedge CLR_B => (ERR +: CLR_B)) = (0.2077);
+        (posedge E => (ERR +: E)) = (0.2128);
+        (negedge CLR_B => (ERR +: CLR_B)) = (0.193);
         $width(negedge CLR_B, 0.8333);
-        $recovery(posedge CLR_B, negedge E, 0.4374);
-        // removal_falling (posedge CLR_B, negedge E): -0.3033 ns, negative: no $removal limit (the interval is inside its pair's check)
+        $recovery(posedge CLR_B, negedge E, 0.417);
+        // removal_falling (posedge CLR_B, negedge E): -0.2824 ns, negative: no $removal limit (the interval is inside its pair's check)
         $width(posedge E, 0.8333);
     endspecify
 endmodule

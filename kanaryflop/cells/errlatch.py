@@ -10,15 +10,14 @@ Sizing, all from reports/characterise.json (kanaryflop.sizing): wn = the narrowe
 wp = r wn (r the balanced P:N ratio). The OAI's pull-down is a two-high stack whose switching
 input (E) sits next to the output: its nfets are wn times the measured delay factor k_n(2, 1);
 its pull-up for E is the two-high pfet chain with E next to the rail: r wn k_p(2, 2), drawn as
-two parallel chains of half that width so each pfet fits a split pfet row. The CLR_B pfet
+two parallel chains of half that width so each pfet fits a pfet row. The CLR_B pfet
 (a single device) is as wide as the chain's fingers. ERR rises through one pfet and falls
 through one nfet of the output inverter, whose sizes are r wn / wn.
 """
 from __future__ import annotations
 
 from kanaryflop import sizing
-from kanaryflop.layout.compose import Part, Stage, inverter, realise_first
-from kanaryflop.layout.stick import OutputPin, Plan
+from kanaryflop.layout.dense import Layout, g, s
 from kanaryflop.schematic.topology import Device, Topology
 from kanaryflop.tech import sky130 as tech
 from kanaryflop.tech import template as T
@@ -41,9 +40,9 @@ def sizes(r: float, pfet: str = "pfet_01v8", nfet: str = "nfet_01v8") -> dict[st
     kp = sizing.stack_delay_factors(pfet)["by_position"]["2"][1]     # E next to the rail
     z = {"n": wn, "p": _snap(r * wn), "n_oai": _snap(kn * wn),
          "p_oai": _snap(r * kp * wn / 2)}
-    if z["p_oai"] > T.PB_MAX_W or z["p"] > T.PB_MAX_W or z["n_oai"] > T.NB_MAX_W:
-        raise ValueError(f"errlatch: sizes {z} do not fit the split rows "
-                         f"(pfet <= {T.PB_MAX_W}, nfet <= {T.NB_MAX_W})")
+    if max(z["p_oai"], z["p"]) > T.D_PB_MAX_W or z["n_oai"] > T.D_NB_MAX_W:
+        raise ValueError(f"errlatch: sizes {z} do not fit the template's rows "
+                         f"(pfet <= {T.D_PB_MAX_W}, nfet <= {T.D_NB_MAX_W})")
     return z
 
 
@@ -64,33 +63,6 @@ def topology(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topolo
     return t
 
 
-def stages(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> list[Stage]:
-    """The OAI21 (CLR_B, E, q columns shared by its nfets and pfets; the second pfet chain
-    beside them) and the two inverters."""
-    z = sizes(r, pfet, nfet)
-
-    def oai(row):
-        pr, nr = ("PB", "NB") if row == "B" else ("PT", "NT")
-        return [Part(pr, 0, "qb CLR_B VPWR E .y0 q qb q .y1 E VPWR", z["p_oai"]),
-                Part(nr, 0, "VGND CLR_B x E qb q x", z["n_oai"])]
-
-    return [Stage("OAI", oai),
-            Stage("Q", lambda row: inverter("qb", "q", z["n"], z["p"], row)),
-            Stage("ERR", lambda row: inverter("qb", "ERR", z["n"], z["p"], row))]
-
-
-def plan(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Plan:
-    def make(c, where, wide):
-        islands, n_sd = c.result()
-        row, e = where["ERR"]
-        outputs = [OutputPin("ERR", e + 1, row)]
-        n_sd = max(n_sd, e + 3)
-        return Plan(cell_name(drive), n_sd, islands, {}, ["CLR_B", "E"], outputs, pfet, nfet,
-                    wide=wide)
-
-    return realise_first(stages(drive, r, pfet, nfet), make)[0]
-
-
 def layout(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8"):
     """The dense layout: four gate columns (qb, CLR_B, q, E) through both rows.
 
@@ -99,7 +71,6 @@ def layout(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8"):
         NB: q [qb] VGND [CLR_B] x  [q] qb   [E] x         INVQ n, MNC, MNQ, MNE
         NT: ERR [qb] VGND                                   INVERR n
     """
-    from kanaryflop.layout.dense import Layout, g, s
     z = sizes(r, pfet, nfet)
     L = Layout(cell_name(drive), pfet, nfet)
     L.strip("NB", 0, "q qb VGND CLR_B x q qb E x", [z["n"], z["n_oai"], z["n_oai"], z["n_oai"]])

@@ -14,7 +14,7 @@ one inverter finger, X2 two. With ``--naive-stack`` sizing k4 is 4 (the textbook
 """
 from __future__ import annotations
 
-from kanaryflop.layout.stick import Island, OutputPin, Plan
+from kanaryflop.layout.dense import Layout
 from kanaryflop.schematic.topology import Device, Topology
 from kanaryflop.tech import template as T
 from kanaryflop.tech import sky130 as tech
@@ -84,33 +84,6 @@ def topology(drive: str, r: float, k4: float, pfet="pfet_01v8", nfet="nfet_01v8"
     return t
 
 
-def plan(drive: str, r: float, k4: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Plan:
-    """Stick layout, columns left to right: inverter fingers (pfets in P, nfets in both nfet
-    rows), then the two pull-up chains in P with the NOR nfets under the second chain in NB.
-
-        P : [X|VPWR] .. VPWR D . C . B . A Y D . C . B . A VPWR
-        NB: [X|VGND] .. VGND                  VGND D Y C VGND B Y A VGND
-        NT: [X|VGND] .. VGND
-    """
-    z = sizes(r, k4)
-    m = DRIVES[drive]
-    p_inv = [("VPWR" if (m - i) % 2 == 0 else "X") for i in range(m + 1)]
-    n_inv = ["VGND" if t == "VPWR" else t for t in p_inv]
-    chain1 = list(reversed(CHAINS[0]))          # VPWR side first
-    chain2 = CHAINS[1]                          # Y side first
-    p_terms = p_inv + [".p03", ".p02", ".p01", "Y", ".p11", ".p12", ".p13", "VPWR"]
-    islands = [
-        Island("P", 0, p_terms, ["Y"] * m + chain1 + chain2, z["p"]),
-        Island("NB", 0, n_inv, ["Y"] * m, z["n_inv_half"]),
-        Island("NT", 0, n_inv, ["Y"] * m, z["n_inv_half"]),
-        Island("NB", m + 4, ["VGND", "Y", "VGND", "Y", "VGND"], chain2, z["n_nor"]),
-    ]
-    bands = {j: "BT"[j % 2] for j in range(m + 8)}   # spread the pads over both bands
-    outputs = [OutputPin("X", 0, "T")]
-    pin_column = {a: m + 4 + chain2.index(a) for a in INPUTS}
-    return Plan(cell_name(drive), m + 9, islands, bands, INPUTS, outputs, pfet, nfet, pin_column)
-
-
 def layout(drive: str, r: float, k4: float, pfet="pfet_01v8", nfet="nfet_01v8"):
     """The dense layout. Gate columns 0-7 run through both rows, each holding one finger of
     each chain (A B C D A B C D): the bottom pfet row carries chain 0's first finger and chain
@@ -123,7 +96,6 @@ def layout(drive: str, r: float, k4: float, pfet="pfet_01v8", nfet="nfet_01v8"):
         NB:                            VGND [A] Y [B] VGND [C] Y [D] VGND
         NT:                                                      VGND [Y] X [Y] VGND ...
     """
-    from kanaryflop.layout.dense import Layout
     z = sizes(r, k4)
     m = DRIVES[drive]
     hp = z["p"] // FOLD

@@ -4,11 +4,11 @@ Written by `kanaryflop layout-metrics` from the GDS (library: build/cells; kit: 
 
 | cell | sites | devices | per um2 | li1 | met1 outside rails | met2 | met2 shapes | via1 cuts | wiring style |
 |---|---|---|---|---|---|---|---|---|---|
-| kanaryflop__or4_1 | 11 | 15 | 0.54 | 13 % | 20.1 % | 0.0 % | 0 | 0 | NOT kept: met1 outside the rails |
-| kanaryflop__or4_2 | 13 | 18 | 0.55 | 13 % | 21.6 % | 0.0 % | 0 | 0 | NOT kept: met1 outside the rails |
+| kanaryflop__or4_1 | 11 | 24 | 0.87 | 20 % | 3.2 % | 0.0 % | 0 | 0 | kept |
+| kanaryflop__or4_2 | 13 | 28 | 0.86 | 20 % | 2.7 % | 0.0 % | 0 | 0 | kept |
 | kanaryflop__razor_1 | 31 | 46 | 0.59 | 17 % | 20.3 % | 16.8 % | 13 | 33 | NOT kept: met2 in the cell, via1 in the cell, met1 outside the rails |
 | kanaryflop__razor_2 | 32 | 50 | 0.62 | 17 % | 21.0 % | 19.0 % | 12 | 35 | NOT kept: met2 in the cell, via1 in the cell, met1 outside the rails |
-| kanaryflop__errlatch_1 | 9 | 12 | 0.53 | 16 % | 12.7 % | 7.1 % | 4 | 8 | NOT kept: met2 in the cell, via1 in the cell, met1 outside the rails |
+| kanaryflop__errlatch_1 | 6 | 12 | 0.80 | 20 % | 3.4 % | 0.0 % | 0 | 0 | kept |
 | sky130_fd_sc_hd__dfxtp_1 | 16 | 24 | 1.20 | 48 % | 6.3 % | 0.0 % | 0 | 0 | kept |
 | sky130_fd_sc_hd__dfrtp_1 | 20 | 28 | 1.12 | 49 % | 9.7 % | 0.0 % | 0 | 0 | kept |
 | sky130_fd_sc_hd__dlxtn_1 | 12 | 18 | 1.20 | 47 % | 4.7 % | 0.0 % | 0 | 0 | kept |
