@@ -28,10 +28,13 @@ def test_moved_pin_is_caught():
     cell = CELLS[0]
     text = LEF.read_text()
     start = text.index(f"MACRO {cell}")
-    m = re.compile(r"PIN A\b.*?RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", re.S).search(text, start)
-    x0, y0, x1, y1 = (float(v) for v in m.groups())
-    shifted = f"{x0 + 0.5:.3f} {y0:.3f} {x1 + 0.5:.3f} {y1:.3f}"
-    moved = text[:m.start(1)] + shifted + text[m.end(4):]
+    pin = text.index("PIN A\n", start)
+    end = text.index("END A\n", pin)
+    # the pin's first shape (a RECT or a POLYGON), every x moved 0.5 um right
+    m = re.compile(r"(RECT|POLYGON) ([\d. ]+) ;").search(text, pin, end)
+    vals = [float(v) for v in m.group(2).split()]
+    shifted = " ".join(f"{v + 0.5 if i % 2 == 0 else v:.3f}" for i, v in enumerate(vals))
+    moved = text[:m.start(2)] + shifted + text[m.end(2):]
     errors = lef_check.check_against_gds(moved, _gds(cell), cell)
     assert any("pin A" in e for e in errors), errors
 

@@ -312,7 +312,8 @@ class Layout:
             shapes.add(layer, r)
         self._check(netted)
         for net, (x, y) in sorted(pin_at.items()):
-            # the pin shape: the net's li1 around the track point, within 85 nm of it
+            # the pin shape: the net's li1 around the track point, within 85 nm of it (the LEF
+            # lists the whole li1 the pin shape touches: kanaryflop.views.lef)
             r = max((r for ly, r, n in netted if ly == "li1" and n == net
                      and r.x0 <= x <= r.x1 and r.y0 <= y <= r.y1),
                     key=lambda r: (r.x1 - r.x0) * (r.y1 - r.y0))
@@ -355,11 +356,23 @@ class Layout:
                 raise PlanError(f"{self.cell}: li1 of {net} at {r} reaches no grid node")
             groups.setdefault(net, []).append(grp)
         pin_nets = set(self.pin_nets)
-        pin_nodes = {net: {n for n in lat.nodes() if n[2] == 0 and lat.xy(n)[0] in track_x}
+        # a pin lands on a track point where a block's router can drop its access via (an mcon
+        # and its met1 pad clear of the rails); once the pins are found, their access pads are
+        # reserved for their own nets and every net is routed again around them
+        pin_nodes = {net: {n for n in lat.nodes() if n[2] == 0 and lat.xy(n)[0] in track_x
+                           and n[1] in lat.m1_rows and lat.usable((n[0], n[1], 1), net)}
                      for net in pin_nets}
         groups = {n: gs for n, gs in groups.items() if len(gs) > 1 or n in pin_nets}
         try:
             paths = LR.route(lat, groups, pin_nodes)
+            chosen = {}
+            for net in pin_nets:
+                tree = {n for p in paths[net] for n in p} | {n for gr in groups[net] for n in gr}
+                chosen[net] = min(tree & pin_nodes[net])
+            fixed += [LR.Fixed("met1", LR._square(*lat.xy(n), 1), net)
+                      for net, n in chosen.items()]
+            lat = LR.Lattice(lib.column_x, ys, m1_ys, fixed)
+            paths = LR.route(lat, groups, {net: {n} for net, n in chosen.items()})
         except LR.RoutingError as e:
             if not (os.environ.get("KANARYFLOP_DRAW_UNROUTED") and getattr(e, "partial", None)):
                 raise PlanError(f"{self.cell}: {e}") from None
@@ -380,11 +393,7 @@ class Layout:
                         for e in getattr(o, "native_elements", {}).values():
                             e.netname = net
             if net in pin_nets:
-                tree = {n for p in ps for n in p} | {n for gr in groups[net] for n in gr}
-                on = [n for n in tree if n[2] == 0 and lat.xy(n)[0] in track_x]
-                if not on:
-                    raise PlanError(f"{self.cell}: pin {net} reached no li1 track")
-                pin_at[net] = lat.xy(sorted(on)[0])
+                pin_at[net] = lat.xy(chosen[net])
         return pin_at
 
     def _contact_span(self, st: Strip, i: int, rel: bool = False) -> tuple[int, int]:

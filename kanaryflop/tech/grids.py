@@ -11,8 +11,8 @@ rules in kanaryflop.tech.template), then places and wires on them through a layg
   contact (poly pad, licon, li1 pad): gates are drawn and contacted on it.
 - ``li1``: RoutingGrid, li1 both ways: x on every column, y on the li1 tracks
   (LI_OFFSET_Y + k LI_PITCH_Y) and on the rails; no via.
-- ``m1``: RoutingGrid, li1 vertical, met1 horizontal, via map = mcon with its li1 and met1
-  enclosures: the short met1 jumpers.
+- ``m1``: RoutingGrid, met1 both ways, via map = mcon with its li1 and met1 enclosures (placed
+  where a jumper meets li1): the short met1 jumpers.
 - ``nmos``/``pmos``: laygo2 UserDefinedTemplates of a diffusion strip (any W per device, any
   finger count, the kit's device names): diffusion, gate poly over it, S/D contacts and their
   li1, each shape carrying its net.
@@ -195,8 +195,8 @@ class Library:
                                   R["li.width"], GATE_CONTACT)
         self.li1 = _routing_grid("li1", self.column_x, ys, "li1", "li1", R["li.width"],
                                  R["li.width"], NO_VIA)
-        self.m1 = _routing_grid("m1", self.column_x, ys, "li1", "met1", R["li.width"],
-                                R["mcon.size"] + 2 * R["m1.mcon_enc"], MCON)
+        m1w = R["mcon.size"] + 2 * R["m1.mcon_enc"]
+        self.m1 = _routing_grid("m1", self.column_x, ys, "met1", "met1", m1w, m1w, MCON)
         self.templates = {"nmos": NMOS, "pmos": PMOS}
 
     def col(self, x: int) -> int:

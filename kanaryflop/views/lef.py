@@ -1,7 +1,7 @@
 """LEF view, read from the generated GDS: the library's SITE, and per cell its size, pins and OBS.
 
-Pin shapes are the li1 pin shapes (67/16) under each li1 label, plus the met1 and met2 the pin's
-net reaches inside the cell through mcon and via1 (a placer-router may land on those: leaving
+Pin shapes are the li1 joined to the li1 pin shape (67/16) under each li1 label, plus the met1
+and met2 the pin's net reaches inside the cell through mcon and via1 (a placer-router may land on those: leaving
 them out, or listing them as OBS, left OpenROAD no access point on pins whose net the cell routes
 on metal). The rails are the met1 pin shapes (68/16) under the VGND/VPWR labels, and the body pins
 VPB/VNB sit on nwell/pwell as in the kit's LEF. Every other li1, met1, met2 shape and every mcon
@@ -87,7 +87,10 @@ def cell_lef(gds: Path, cell: str, inputs: list[str], outputs: list[str],
         shapes = db.Region([p for p in li_pin.each() if p.inside(pt) or p.bbox().contains(pt)])
         if shapes.is_empty():
             raise ValueError(f"{cell}: label {name} has no li1 pin shape under it")
-        used_li += shapes
+        # the PORT holds the whole li1 the pin shape belongs to (the kit's LEF does the same):
+        # a router may land anywhere on it, and none of it is OBS
+        port_li = _region(ly, top, "li1").merged().interacting(shapes)
+        used_li += port_li
         own1, own2 = _net_metal(ly, top, shapes)
         used_m1 += own1
         used_m2 += own2
@@ -97,7 +100,7 @@ def cell_lef(gds: Path, cell: str, inputs: list[str], outputs: list[str],
             kind, area = antenna[name]
             key = "ANTENNAGATEAREA" if kind == "gate" else "ANTENNADIFFAREA"
             out.append(f"    {key} {area:.6f} ;")
-        port = _shapes(shapes, "li1", "      ")
+        port = _shapes(port_li, "li1", "      ")
         if not own1.is_empty():
             port += _shapes(own1, "met1", "      ")
         if not own2.is_empty():

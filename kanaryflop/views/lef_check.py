@@ -1,4 +1,4 @@
-"""Checks of the LEF view: every pin shape lies on the li1 pin shapes of the cell's GDS, the
+"""Checks of the LEF view: every pin shape lies on the li1 of the cell's GDS pin shapes, the
 rails on its met1 pins, the macro size on its boundary; OpenROAD and Magic read the LEF beside the
 kit's tech LEF."""
 from __future__ import annotations
@@ -14,7 +14,8 @@ from kanaryflop.tech import sky130 as tech
 
 
 def parse(lef_text: str) -> dict[str, dict]:
-    """{macro: {"size": (w, h), "pins": {pin: [(layer, (x0, y0, x1, y1))...]}}} in nm."""
+    """{macro: {"size": (w, h), "pins": {pin: [(layer, shape)...]}}} in nm; a shape is a RECT
+    (x0, y0, x1, y1) or a POLYGON ((x, y), ...)."""
     out: dict[str, dict] = {}
     macro = pin = layer = None
     for raw in lef_text.splitlines():
@@ -36,6 +37,9 @@ def parse(lef_text: str) -> dict[str, dict]:
         elif t[0] == "RECT" and pin and pin != "__obs__":
             x0, y0, x1, y1 = (round(float(v) * 1000) for v in t[1:5])
             out[macro]["pins"][pin].append((layer, (x0, y0, x1, y1)))
+        elif t[0] == "POLYGON" and pin and pin != "__obs__":
+            v = [round(float(a) * 1000) for a in t[1:] if a != ";"]
+            out[macro]["pins"][pin].append((layer, tuple(zip(v[0::2], v[1::2]))))
         elif t[0] == "END" and len(t) > 1 and t[1] == pin:
             pin = None
     return out
@@ -60,15 +64,20 @@ def check_against_gds(lef_text: str, gds: Path, cell: str) -> list[str]:
     # rails: the met1 pin shapes; signal pins: the li1 pin shapes, and the drawn met1/met2 of
     # the pin's net (lef.py lists the metal a pin's net reaches inside the cell)
     rails = {"met1": region("met1_pin")}
-    signal = {"li1": region("li1_pin"), "met1": region("met1"), "met2": region("met2")}
+    # a pin's li1 PORT is the li1 joined to its li1 pin shape
+    signal = {"li1": region("li1").merged().interacting(region("li1_pin")),
+              "met1": region("met1"), "met2": region("met2")}
     for pin, rects in m["pins"].items():
         shapes = rails if pin in ("VGND", "VPWR") else signal
-        for layer, (x0, y0, x1, y1) in rects:
+        for layer, shape in rects:
             if layer not in shapes:
                 continue
-            r = db.Region(db.Box(x0, y0, x1, y1))
+            if isinstance(shape[0], tuple):
+                r = db.Region(db.Polygon([db.Point(x, y) for x, y in shape]))
+            else:
+                r = db.Region(db.Box(*shape))
             if not (r - shapes[layer]).is_empty():
-                errors.append(f"{cell}: LEF pin {pin} rect {(x0, y0, x1, y1)} on {layer} is not on "
+                errors.append(f"{cell}: LEF pin {pin} shape {shape} on {layer} is not on "
                               f"the GDS pin shapes")
     return errors
 

@@ -1,0 +1,243 @@
+"""The dense template (kanaryflop.layout.dense): what a small layout realises, what it refuses,
+the column pitch rules, and the three cells generated on it (device sizes against their
+schematics, wiring style and width of the built GDS)."""
+from collections import Counter
+
+import pytest
+
+from kanaryflop import library
+from kanaryflop.layout.dense import Layout, g, s
+from kanaryflop.layout.stick import PlanError
+from kanaryflop.tech import sky130 as tech
+from kanaryflop.tech import template as T
+from kanaryflop.verify import layout_metrics as lm
+
+NFET_MIN = tech.MIN_DRAWN_NFET_W
+PFET_MAX = T.D_PB_MAX_W
+
+
+def inverter(w_n=NFET_MIN, w_p=640, name="t_inv") -> Layout:
+    L = Layout(name)
+    L.strip("NB", 0, "VGND A X", w_n)
+    L.strip("PB", 0, "VPWR A X", w_p)
+    L.pins("A", "X")
+    return L
+
+
+def on_li1_track(x: int, y: int) -> bool:
+    return (x - tech.LI_OFFSET_X) % tech.LI_PITCH_X == 0 and \
+        (y - tech.LI_OFFSET_Y) % tech.LI_PITCH_Y == 0
+
+
+# --- a small inverter ---------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def inv_shapes():
+    return inverter().realise()
+
+
+def test_inverter_frame(inv_shapes):
+    s = inv_shapes
+    (box,) = s.rects["prbndry"]
+    assert (box.x0, box.y0, box.y1) == (0, 0, tech.CELL_H)
+    assert box.x1 > 0 and box.x1 % tech.SITE_W == 0
+    assert s.rects["areaid_sc"] == [box]
+
+
+def test_inverter_labels_and_pins_on_li1_tracks(inv_shapes):
+    s = inv_shapes
+    assert {"A", "X", "VGND", "VPWR", "VPB", "VNB"} <= {t for _, t, _, _ in s.labels}
+    li1 = [(t, x, y) for layer, t, x, y in s.labels if layer == "li1_label"]
+    assert sorted(t for t, _, _ in li1) == ["A", "X"]
+    for t, x, y in li1:
+        assert on_li1_track(x, y), (t, x, y)
+        # the pin shape holds its label point
+        assert any(r.x0 <= x <= r.x1 and r.y0 <= y <= r.y1 for r in s.rects["li1_pin"]), t
+    assert len(s.rects["li1_pin"]) == 2
+
+
+def test_inverter_has_no_met2_or_via(inv_shapes):
+    assert not inv_shapes.rects.get("met2") and not inv_shapes.rects.get("via")
+    assert "met2" in tech.LAYERS and "via" in tech.LAYERS
+
+
+# --- refusals -----------------------------------------------------------------------------------
+def test_two_gate_nets_in_one_row_of_a_column_are_refused():
+    L = Layout("t")
+    L.strip("NB", 0, "VGND A X", NFET_MIN)
+    L.strip("PB", 0, "VPWR B X", 640)
+    with pytest.raises(PlanError, match="gate column 0 carries A and B in one row"):
+        L.solve_columns()
+    with pytest.raises(PlanError, match="carries A and B in one row"):
+        L.realise()
+
+
+def test_nfet_width_edge():
+    with pytest.raises(PlanError, match=rf"NB device width {NFET_MIN - 10} nm outside "
+                                        rf"\[{NFET_MIN}, {T.D_NB_MAX_W}\]"):
+        Layout("t").strip("NB", 0, "VGND A X", NFET_MIN - 10)
+    st = Layout("t").strip("NB", 0, "VGND A X", NFET_MIN)
+    assert st.ws == [NFET_MIN]
+    inverter(w_n=NFET_MIN).realise()
+
+
+def test_pfet_width_edge():
+    p_min = tech.DEVICES["pfet_01v8"][2]
+    with pytest.raises(PlanError, match=rf"PB device width {PFET_MAX + 10} nm outside "
+                                        rf"\[{p_min}, {PFET_MAX}\]"):
+        Layout("t").strip("PB", 0, "VPWR A X", PFET_MAX + 10)
+    st = Layout("t").strip("PB", 0, "VPWR A X", PFET_MAX)
+    assert st.ws == [PFET_MAX]
+    s = inverter(w_p=PFET_MAX).realise()
+    # the drawn pfet diffusion is exactly that high
+    assert any(r.y1 - r.y0 == PFET_MAX for r in s.rects["diff"])
+
+
+def test_width_off_the_10nm_step_is_refused():
+    with pytest.raises(PlanError, match=r"NB device width 425 nm .* off the 10 nm step"):
+        Layout("t").strip("NB", 0, "VGND A X", 425)
+    with pytest.raises(PlanError, match=r"PB device width 645 nm .* off the 10 nm step"):
+        Layout("t").strip("PB", 0, "VPWR A X", 645)
+
+
+def test_vgnd_on_a_pfet_strip_is_refused():
+    with pytest.raises(PlanError, match="VGND on a pfet strip"):
+        Layout("t").strip("PB", 0, "VGND A X", 640)
+    with pytest.raises(PlanError, match="VPWR on a nfet strip"):
+        Layout("t").strip("NT", 0, "VPWR A X", NFET_MIN)
+
+
+def test_overlapping_strips_of_one_region_are_refused():
+    L = Layout("t")
+    L.strip("NB", 0, "VGND A X B Y", NFET_MIN)
+    L.strip("NB", 1, "X B Y", NFET_MIN)          # same gate net: only the overlap is wrong
+    with pytest.raises(PlanError, match="NB strips at 0 and 1 overlap"):
+        L.solve_columns()
+
+
+def test_column_through_both_rows_needs_a_pad_band():
+    L = Layout("t")
+    L.strip("PB", 0, "VPWR A X", 640)
+    L.strip("PT", 0, "VPWR A Y", 640)
+    with pytest.raises(PlanError, match=r"column 0 \(A\) runs through both rows: say in which "
+                                        r"band"):
+        L.solve_columns()
+    L.pads({0: "T"})
+    assert L.poly_segments() == [(0, "A", "T", ["B", "T"])]
+
+
+# --- column pitch rules -------------------------------------------------------------------------
+def sd(xs, i):
+    return xs[2 * i]
+
+
+def gate(xs, j):
+    return xs[2 * j + 1]
+
+
+def test_contact_beside_a_gate_and_the_cell_edge():
+    xs = inverter().solve_columns()
+    assert sd(xs, 0) == T.D_EDGE
+    assert gate(xs, 0) - sd(xs, 0) == T.D_SD_GATE
+    assert sd(xs, 1) - gate(xs, 0) == T.D_SD_GATE
+
+
+def test_two_gates_pads_in_one_band_no_contact_between():
+    L = Layout("t")
+    L.strip("NB", 0, "VGND A .n B X", NFET_MIN)
+    xs = L.solve_columns()
+    assert gate(xs, 1) - gate(xs, 0) == T.D_PAD_PAD
+    assert T.D_PAD_PAD > T.D_GATE_GATE
+
+
+def test_two_gates_pads_in_different_bands_no_contact_between():
+    L = Layout("t")
+    L.strip("NB", 0, "VGND A .n B X", NFET_MIN)
+    L.pads({1: "T"})                  # B's contact across the pfet rows, in band T
+    assert [(j, band) for j, _, band, _ in L.poly_segments()] == [(0, "B"), (1, "T")]
+    xs = L.solve_columns()
+    assert gate(xs, 1) - gate(xs, 0) == T.D_GATE_GATE
+
+
+def test_two_gates_with_a_contact_between():
+    same = Layout("t")
+    same.strip("NB", 0, "VGND A X B VGND", NFET_MIN)
+    xs = same.solve_columns()
+    assert gate(xs, 1) - gate(xs, 0) == max(2 * T.D_SD_GATE, T.D_PAD_PAD) == T.D_PAD_PAD
+    other = Layout("t")
+    other.strip("NB", 0, "VGND A X B VGND", NFET_MIN)
+    other.pads({1: "T"})
+    xs = other.solve_columns()
+    assert gate(xs, 1) - gate(xs, 0) == 2 * T.D_SD_GATE
+    assert sd(xs, 1) - gate(xs, 0) == gate(xs, 1) - sd(xs, 1) == T.D_SD_GATE
+
+
+def test_diffusion_break_between_two_strips():
+    L = Layout("t")
+    L.strip("NB", 0, "VGND A X", NFET_MIN)
+    L.strip("NB", 2, "Y B VGND", NFET_MIN)
+    xs = L.solve_columns()
+    assert sd(xs, 2) - sd(xs, 1) == T.D_BREAK
+    assert gate(xs, 2) - sd(xs, 2) == T.D_SD_GATE
+
+
+def test_min_gap_is_kept():
+    L = inverter()
+    base = L.solve_columns()
+    L.min_gap(s(0), g(0), 340)
+    xs = L.solve_columns()
+    assert gate(xs, 0) - sd(xs, 0) == 340 > gate(base, 0) - sd(base, 0)
+
+
+# --- the cells on the template ------------------------------------------------------------------
+DENSE_CELLS = ["kanaryflop__or4_1", "kanaryflop__or4_2", "kanaryflop__errlatch_1"]
+# Issue 12's targets: the widest each cell may be, in sites.
+TARGET_SITES = {"kanaryflop__errlatch_1": 6, "kanaryflop__or4_1": 11, "kanaryflop__or4_2": 13}
+
+
+def dense_layout(cell: str) -> Layout:
+    ref = library.find(cell)
+    fam = library._family(ref.function)
+    return library._call(fam.layout, ref.drive, library._sizing_args(ref, False))
+
+
+def drawn_devices(L: Layout) -> Counter:
+    """(device, polarity, width) of every gate of every strip."""
+    out = Counter()
+    for st in L.strips:
+        dev = L.nfet if st.region in ("NB", "NT") else L.pfet
+        for w in st.ws:
+            out[(dev, tech.DEVICES[dev][0], w)] += 1
+    return out
+
+
+def schematic_devices(cell: str) -> Counter:
+    out = Counter()
+    for d in library.topology(cell).devices:
+        out[(d.device, d.polarity, d.w)] += d.nf
+    return out
+
+
+@pytest.mark.parametrize("cell", DENSE_CELLS)
+def test_drawn_devices_equal_the_schematic(cell):
+    """The layout and the schematic are written separately; LVS compares them on the extracted
+    layout, this compares the devices before any tool runs."""
+    drawn, schematic = drawn_devices(dense_layout(cell)), schematic_devices(cell)
+    assert sum(schematic.values()) > 0
+    assert drawn == schematic
+
+
+def test_every_dense_cell_is_in_the_library():
+    names = {c.name for c in library.cells()}
+    assert set(DENSE_CELLS) <= names and set(TARGET_SITES) == set(DENSE_CELLS)
+
+
+@pytest.mark.parametrize("cell", DENSE_CELLS)
+def test_built_cell_keeps_the_wiring_style_and_its_width(cell, tmp_path):
+    out = library.build_cell(cell, tmp_path / cell)
+    gds = out / f"{cell}.gds"
+    m = lm.measure(gds, cell)
+    assert m.met2_shapes == 0 and m.via1_cuts == 0, m
+    assert m.met1_cover_outside_rails <= tech.WIRING_MET1_MAX_COVER, m
+    assert lm.wiring_style_violations(gds, cell) == []
+    assert m.height_nm == tech.CELL_H and m.width_nm % tech.SITE_W == 0
+    assert m.sites <= TARGET_SITES[cell], (cell, m.sites)
