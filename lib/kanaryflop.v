@@ -108,11 +108,11 @@ module kanaryflop__errlatch_1 (ERR, CLR_B, E);
     assign ERR = e;
 
     specify
-        (posedge E => (ERR +: E)) = (0.2128);
-        (negedge CLR_B => (ERR +: CLR_B)) = (0.193);
+        (posedge E => (ERR +: E)) = (0.2133);
+        (negedge CLR_B => (ERR +: CLR_B)) = (0.1936);
         $width(negedge CLR_B, 0.8333);
-        $recovery(posedge CLR_B, negedge E, 0.417);
-        // removal_falling (posedge CLR_B, negedge E): -0.2824 ns, negative: no $removal limit (the interval is inside its pair's check)
+        $recovery(posedge CLR_B, negedge E, 0.4176);
+        // removal_falling (posedge CLR_B, negedge E): -0.2827 ns, negative: no $removal limit (the interval is inside its pair's check)
         $width(posedge E, 0.8333);
     endspecify
 endmodule

@@ -31,9 +31,9 @@ The command line: `.venv/bin/kanaryflop --help` (`validate`, `characterise`,
 
 | family | cells | state |
 |---|---|---|
-| error_or4 | kanaryflop__or4_1, kanaryflop__or4_2 | generated, signed off (reports/signoff/summary.md), all views in lib/ |
-| sticky_error_latch | kanaryflop__errlatch_1 | generated, signed off, all views in lib/ (Liberty: a latch with preset E and clear !CLR_B) |
-| razor_ff | kanaryflop__razor_1, kanaryflop__razor_2 | generated (14.26 / 14.72 um), signed off 6/6, balanced within 10 % at tt (Q, ERR, CLK->Q across drives), all views in lib/, placed and routed clean in the block; X4 not yet (15.64 um, see below) |
+| error_or4 | kanaryflop__or4_1, kanaryflop__or4_2 | dense li1-wired template (11 / 13 sites, no met2), signed off (reports/signoff/summary.md), all views in lib/ |
+| sticky_error_latch | kanaryflop__errlatch_1 | dense li1-wired template (6 sites, no met2), signed off, all views in lib/ (Liberty: a latch with preset E and clear !CLR_B) |
+| razor_ff | kanaryflop__razor_1, kanaryflop__razor_2 | old stick template (14.26 / 14.72 um, met1/met2 wiring: rows of reports/not_met.md until issue 14), signed off 6/6, balanced within 10 % at tt (Q, ERR, CLK->Q across drives), all views in lib/, placed and routed clean in the block; X4 not yet (15.64 um, see below) |
 | razor_ff_reset, transition_detector_ff, double_sampling_ff, canary_ff | specs, reference models and Verilog models only | no generator yet; the Razor's stages and router changes are what they will be built from |
 
 `kanaryflop build` builds the library's cells; `kanaryflop build kanaryflop__razor_4` builds a
@@ -48,7 +48,7 @@ Measured on the committed build (8-core machine; one core per check):
 | KLayout sky130A_mr.drc (feol, beol, offgrid), tapped / array | 0 / 0 | 0 / 0 | 0 / 0 |
 | netgen LVS | match uniquely | match uniquely | match uniquely |
 | PEX (C and R+C) tt and ss | 32/32, 32/32 full swing | 32/32, 32/32 | 24/24, 24/24 (sequence from the reference model) |
-| area | 27.53 um2 (kit or4_1: 7.51) | 32.53 um2 (kit or4_2: 8.76) | 22.52 um2 (kit o21ai_1 + 2 inv_1: 12.51) |
+| area | 27.53 um2 (kit or4_1: 7.51) | 32.53 um2 (kit or4_2: 8.76) | 15.01 um2 (was 22.52; kit o21ai_1 + 2 inv_1: 12.51) |
 | rise/fall mismatch at X, worst pin (tolerance 10 %) | 7.9 % (kit or4_1: 127 %) | 3.5 % (kit or4_2: 136 %) | ERR rise (E) vs fall (CLR_B): 5.0 % at tt from the Liberty middle point (ss 15.5 %, ff 3.9 %); not yet on the OR4's balance bench |
 | delay, tt middle table point | 161 ps worst A..D to X, 4 fF (kit: 499 ps) | 185 ps at 8 fF (kit: 663 ps) | E to ERR 215 ps, CLR_B to ERR 208 ps (8 fF, 0.12 ns slew) |
 | input capacitance | 6.2 fF (kit: 2.3 fF) | 6.3 fF (kit: 2.3 fF) | E 3.9 fF, CLR_B 2.1 fF |
@@ -56,7 +56,7 @@ Measured on the committed build (8-core machine; one core per check):
 
 The balanced, double-height OR4 is 3.7 times the kit's area and three times its input
 capacitance; in return it is three times faster in its slow (falling) direction and balanced.
-The error latch (OAI21 with its pull-up chain in two fingers, plus two inverters: 12 devices, 4.14 um wide) is 1.8 times the area of the
+The error latch (OAI21 with its pull-up chain in two fingers, plus two inverters: 12 devices, 2.76 um wide on the dense template) is 1.2 times the area of the
 same circuit built from kit cells; minimum pulses: E high 99 ps sets it, CLR_B low 104 ps clears
 it (tt, fastest slew); leakage 0.9 to 2.7 nW by state.
 
@@ -254,41 +254,77 @@ compared with the kit's cells, so it uses the models that agree with the kit.
 
 ## Layout generator
 
-- `kanaryflop/tech/sky130.py`: every process fact (layers, rules, frame, tool paths).
-- `kanaryflop/tech/template.py`: the double-height template derived from those rules: device
-  regions NB (bottom-row nfets), P (one pfet region across the shared VPWR rail), NT (top-row
-  nfets), gate-contact bands B and T, met1 routing rows, with assertions on every derivation.
-- `kanaryflop/layout/stick.py`: a family describes its layout as a stick plan (diffusion islands
-  on source/drain columns, a contact band per gate column, pins); `realise` draws devices,
-  contacts, li1 strips and the frame, and routes signal nets on met1 with
-  `kanaryflop/layout/router.py` (a maze router that never crosses the VPWR rail).
-- `kanaryflop/cells/<family>.py`: one generator per family, parameterised by drive, with the
-  family's schematic (topology) written separately from its stick plan, so LVS compares two
-  independent descriptions.
-- `kanaryflop/layout/compose.py`: stages (a clocked inverter, an inverter, an AOI) placed left to
-  right in the two rows; rails merge where two stages meet on the same supply; the search tries
-  every orientation and row assignment and, when routing fails, widens the through nearest the
-  congestion and tries other net orders. The winning net order is kept in the plan
-  (`route_seed`), so the build reproduces the searched layout exactly.
-- Throughs (`stick.geo_throughs`): where a row's nfet and pfet strips carry the same net at one
-  S/D column, a li1 strip joins them across the gate band; the gate pads beside it move 120 nm
-  away (li1 spacing), so x is no longer a uniform grid and the router works on a lattice of the
-  actual S/D and gate positions (`stick.Columns`).
-- The router records where a path changes layer (vias are never inferred from a met1 and a met2
-  node of one net meeting), keeps other nets out of a via's reach measured in nm on the lattice,
-  fills same-net notches next to via pads, and never puts a via on the outermost rows (its pad
-  would come within 140 nm of a VGND rail). The OR4s' GDS are identical before and after.
+Two templates live side by side until the Razor moves (issue 14): the **dense template**, on
+which the error latch and the OR4s are built, and the older met1/met2 stick template the Razor
+still uses (its rows in reports/not_met.md).
+
+### The dense template (laygo2 objects; errlatch_1, or4_1, or4_2)
+
+Each row of the double-height cell is drawn as a kit row: nfets next to VGND, one gate band,
+pfets next to the shared VPWR rail; the top row is the mirror image. Internal wiring is li1 and
+poly; met1 appears only as short jumpers where li1 has no way through; there is no met2 and no
+via1 in any of the three cells (`kanaryflop layout-metrics`, reports/layout_metrics.md).
+
+- `kanaryflop/tech/template.py` (section "the dense template"): the y of the gate contacts (on the
+  li1 track y = 1.19 um, mirrored 4.25 um), the largest nfet (0.655 um) and pfet (0.97 um) per
+  row, and the pitch rules every column position follows: a contact beside a gate 215 nm, a gate
+  beside a gate 420 nm (a gate contact beside a poly line), two gate contacts in one band 480 nm,
+  a diffusion break 520 nm between contacts; each derived from the rule table and asserted.
+- `kanaryflop/tech/grids.py`, the laygo2 objects the generator uses: a `PlacementGrid` whose x
+  elements are the cell's S/D and gate columns (device instances are placed on it); three
+  `RoutingGrid`s on the same columns and the li1 tracks: `poly` (poly vertical, li1 horizontal,
+  via map = the gate contact: poly pad, licon, li1 pad), `li1` (li1 both ways, no via) and `m1`
+  (met1 both ways, via map = mcon with its li1 and met1 enclosures); and the device templates
+  `nmos` / `pmos` (laygo2 `UserDefinedTemplate`s of a diffusion strip: any width per device, any
+  number of fingers, the kit's device names; diffusion, gate poly, S/D licons and their li1,
+  each shape carrying its net). laygo2's own GDS exporters do not work here: the generator walks
+  the laygo2 `Design` and writes through gdstk.
+- `kanaryflop/layout/dense.py`: a family's generator declares diffusion strips in stick text
+  (`L.strip("NB", 0, "q qb VGND CLR_B x q qb E x", widths)`: nodes and gate nets alternate, an
+  internal node of a series stack is written `.n` and gets no contact), in which band each gate
+  column that runs through both rows is contacted (`L.pads`), and its pins (`L.pins`). Columns
+  take the tightest positions the pitch rules allow from the strips alone (a generator may ask
+  for a wider gap where a li1 path must pass: `L.min_gap`). Devices of one net share diffusion
+  (each stage's strips are written as Euler paths and abut on shared rails), gates of series
+  stacks stand 420 nm apart with their contacts alternating between the two bands, and a device
+  wider than its row folds into fingers (the OR4's 1.5 um pull-up chains as two parallel chains
+  of 0.75 um, one finger in each pfet row; the schematic states the folds).
+- `kanaryflop/layout/li_router.py`: the wiring, found by a deterministic negotiated-congestion
+  router on the laygo2 li1 grid: li1 everywhere (it passes under the VPWR rail, so nets change
+  rows on li1), met1 (4x the cost per nm, each mcon 3000) only where li1 has no way through;
+  every net in a fixed order, a fixed number of passes, nothing kept from one build to the next.
+  Each pin lands on a li1 track point where a block's router can drop its access mcon and met1
+  pad; those pads are reserved and every net is routed again around them.
+- The generator refuses a layout with two nets closer than their layer's spacing before any tool
+  runs; the sign-off harness is the judge.
+
+Measured from GDS by `kanaryflop layout-metrics` (the same code for the kit's cells):
+
+| cell | sites | devices | devices per um2 | li1 cover | met1 outside rails | met2 |
+|---|---|---|---|---|---|---|
+| kanaryflop__errlatch_1 | 6 (was 9) | 12 | 0.80 (12 / 15.01 um2 = 0.799) | 21 % | 4.3 % | none |
+| kanaryflop__or4_1 | 11 | 24 | 0.87 (was 0.55) | 20 % | 3.2 % | none |
+| kanaryflop__or4_2 | 13 | 28 | 0.86 (was 0.55) | 20 % | 2.7 % | none |
+| kit o21ai_1 + 2 inv_1 (the latch's circuit) | 10 | 10 | 0.96 | | | |
+| kit dfxtp_1 / or4_1 | 16 / 6 | 24 / 10 | 1.20 / 1.33 | 48 % / 52 % | 6 % / 0 | none |
+
+Build time: `kanaryflop build` of the three dense cells takes about 1 s each (routing included).
+
+### The stick template (the Razor, until issue 14)
+
+- `kanaryflop/tech/template.py` (first part): device regions NB, P (one pfet region across the
+  shared VPWR rail), PB/PT, NT, gate-contact bands B and T, met1 routing rows.
+- `kanaryflop/layout/stick.py`: a stick plan (diffusion islands on source/drain columns, a
+  contact band per gate column, pins); `realise` draws devices, contacts, li1 strips and the
+  frame, and routes signal nets on met1/met2 with `kanaryflop/layout/router.py`.
+- `kanaryflop/layout/compose.py`: stages placed left to right in the two rows, with a search
+  over orientations and row assignments; the Razor keeps the winning net order in its plan
+  (`razor.ROUTE_HINT`), which issue 14 removes.
 - GDS is written with gdstk; `.mag` is read back from the GDS by Magic.
 
-All families use pfet_01v8 (P:N 1.82): a balanced pfet_01v8_hvt (P:N 4.46) does not fit the
-split pfet rows of the double-height template (990 nm). The characteriser still measures the
-kit's pair (pfet_01v8_hvt/nfet_01v8) beside the specs' own, for comparison.
-
-laygo2 is a declared dependency, but its grid objects are not used: the template's grids are
-plain integer nanometre grids in `tech/template.py` (placement columns, routing rows, met1/met2
-router), and laygo2's GDS exporter writes wrong output on these machines (shared notes), so all
-layout goes through gdstk. Gates sit on a 0.48 um pitch (a poly pad of 0.27 um plus the 0.21 um
-poly spacing), not the 0.46 um site: cells are still whole sites wide.
+All families use pfet_01v8 (P:N 1.82); a balanced pfet_01v8_hvt (P:N 4.46) would need folds in
+every stage. The characteriser still measures the kit's pair (pfet_01v8_hvt/nfet_01v8) beside
+the specs' own, for comparison.
 
 The smallest logic nfet drawn is 0.42 um (`MIN_DRAWN_NFET_W`): Magic extracts a 0.36 um nfet as
 `sky130_fd_pr__special_nfet_01v8`, and 0.36 um has no model bin at L = 0.15 in the combined models.

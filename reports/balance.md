@@ -16,7 +16,7 @@ Written by `kanaryflop balance` from the Liberty files in lib/ (R+C extracted ne
 | kanaryflop__razor_1 | Q | CLK (rising_edge) | CLK (rising_edge) | 485 / 447 (8.1 %) | 887 / 807 (9.4 %) | 319 / 293 (8.7 %) |
 | kanaryflop__razor_2 | ERR | D (combinational) | D (combinational) | 478 / 524 (9.1 %) | 928 / 941 (1.4 %) | 305 / 346 (12.4 %) |
 | kanaryflop__razor_2 | Q | CLK (rising_edge) | CLK (rising_edge) | 518 / 498 (3.9 %) | 952 / 902 (5.3 %) | 341 / 325 (4.7 %) |
-| kanaryflop__errlatch_1 | ERR | E (preset) | CLR_B (clear) | 213 / 193 (9.8 %) | 377 / 313 (18.5 %) | 142 / 140 (1.8 %) |
+| kanaryflop__errlatch_1 | ERR | E (preset) | CLR_B (clear) | 213 / 194 (9.7 %) | 378 / 314 (18.5 %) | 143 / 140 (1.8 %) |
 
 | family | tt CLK->Q per drive ps (skew) | ss CLK->Q per drive ps (skew) | ff CLK->Q per drive ps (skew) |
 |---|---|---|---|

@@ -8,7 +8,7 @@ Written by `kanaryflop layout-metrics` from the GDS (library: build/cells; kit: 
 | kanaryflop__or4_2 | 13 | 28 | 0.86 | 20 % | 2.7 % | 0.0 % | 0 | 0 | kept |
 | kanaryflop__razor_1 | 31 | 46 | 0.59 | 17 % | 20.3 % | 16.8 % | 13 | 33 | NOT kept: met2 in the cell, via1 in the cell, met1 outside the rails |
 | kanaryflop__razor_2 | 32 | 50 | 0.62 | 17 % | 21.0 % | 19.0 % | 12 | 35 | NOT kept: met2 in the cell, via1 in the cell, met1 outside the rails |
-| kanaryflop__errlatch_1 | 6 | 12 | 0.80 | 20 % | 3.4 % | 0.0 % | 0 | 0 | kept |
+| kanaryflop__errlatch_1 | 6 | 12 | 0.80 | 21 % | 4.3 % | 0.0 % | 0 | 0 | kept |
 | sky130_fd_sc_hd__dfxtp_1 | 16 | 24 | 1.20 | 48 % | 6.3 % | 0.0 % | 0 | 0 | kept |
 | sky130_fd_sc_hd__dfrtp_1 | 20 | 28 | 1.12 | 49 % | 9.7 % | 0.0 % | 0 | 0 | kept |
 | sky130_fd_sc_hd__dlxtn_1 | 12 | 18 | 1.20 | 47 % | 4.7 % | 0.0 % | 0 | 0 | kept |

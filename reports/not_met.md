@@ -2,7 +2,7 @@
 
 Written by `kanaryflop not-met` (kanaryflop/verify/not_met.py) from the specs, the library and the built GDS (build/cells); not edited by hand. Layout figures as in reports/layout_metrics.md.
 
-18 rows.
+13 rows.
 
 | what | cell/family | measured | target | why |
 |---|---|---|---|---|
@@ -13,14 +13,9 @@ Written by `kanaryflop not-met` (kanaryflop/verify/not_met.py) from the specs, t
 | family without a generator | family transition_detector_ff, drives X1/X2 | no generator | every spec drive in the library | no generator module in library.FAMILIES yet |
 | cell width | kanaryflop__razor_1 | 31 sites (14.26 um) | at most 29 sites | ORFS sky130hd's tap checkerboard leaves 29 sites between the taps a double-height cell spans; wider cells stay unplaced (tech.MAX_CELL_SITES) |
 | cell width | kanaryflop__razor_2 | 32 sites (14.72 um) | at most 29 sites | ORFS sky130hd's tap checkerboard leaves 29 sites between the taps a double-height cell spans; wider cells stay unplaced (tech.MAX_CELL_SITES) |
-| wiring style: met1 outside the rails | kanaryflop__or4_1 | 20.1 % of the area | at most 10 % | met1 only where li1 cannot cross (the kit's cells: 0-10 %) |
-| wiring style: met1 outside the rails | kanaryflop__or4_2 | 21.6 % of the area | at most 10 % | met1 only where li1 cannot cross (the kit's cells: 0-10 %) |
 | wiring style: met2 in the cell | kanaryflop__razor_1 | 13 shapes, 16.8 % of the area | none | a cell wires on li1 and met1; met2 is the block router's |
 | wiring style: via1 in the cell | kanaryflop__razor_1 | 33 cuts | none | a cell wires on li1 and met1; via1 is the block router's |
 | wiring style: met1 outside the rails | kanaryflop__razor_1 | 20.3 % of the area | at most 10 % | met1 only where li1 cannot cross (the kit's cells: 0-10 %) |
 | wiring style: met2 in the cell | kanaryflop__razor_2 | 12 shapes, 19.0 % of the area | none | a cell wires on li1 and met1; met2 is the block router's |
 | wiring style: via1 in the cell | kanaryflop__razor_2 | 35 cuts | none | a cell wires on li1 and met1; via1 is the block router's |
 | wiring style: met1 outside the rails | kanaryflop__razor_2 | 21.0 % of the area | at most 10 % | met1 only where li1 cannot cross (the kit's cells: 0-10 %) |
-| wiring style: met2 in the cell | kanaryflop__errlatch_1 | 4 shapes, 7.1 % of the area | none | a cell wires on li1 and met1; met2 is the block router's |
-| wiring style: via1 in the cell | kanaryflop__errlatch_1 | 8 cuts | none | a cell wires on li1 and met1; via1 is the block router's |
-| wiring style: met1 outside the rails | kanaryflop__errlatch_1 | 12.7 % of the area | at most 10 % | met1 only where li1 cannot cross (the kit's cells: 0-10 %) |
