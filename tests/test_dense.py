@@ -16,10 +16,10 @@ NFET_MIN = tech.MIN_DRAWN_NFET_W
 PFET_MAX = T.D_PB_MAX_W
 
 
-def inverter(w_n=NFET_MIN, w_p=640, name="t_inv") -> Layout:
+def inverter(w_n=NFET_MIN, w_p=640, name="t_inv", p_contacts=None) -> Layout:
     L = Layout(name)
     L.strip("NB", 0, "VGND A X", w_n)
-    L.strip("PB", 0, "VPWR A X", w_p)
+    L.strip("PB", 0, "VPWR A X", w_p, p_contacts)
     L.pins("A", "X")
     return L
 
@@ -36,23 +36,26 @@ def inv_shapes():
 
 
 def test_inverter_frame(inv_shapes):
-    s = inv_shapes
-    (box,) = s.rects["prbndry"]
+    (box,) = inv_shapes.rects["prbndry"]
     assert (box.x0, box.y0, box.y1) == (0, 0, tech.CELL_H)
     assert box.x1 > 0 and box.x1 % tech.SITE_W == 0
-    assert s.rects["areaid_sc"] == [box]
+    assert inv_shapes.rects["areaid_sc"] == [box]
 
 
 def test_inverter_labels_and_pins_on_li1_tracks(inv_shapes):
-    s = inv_shapes
-    assert {"A", "X", "VGND", "VPWR", "VPB", "VNB"} <= {t for _, t, _, _ in s.labels}
-    li1 = [(t, x, y) for layer, t, x, y in s.labels if layer == "li1_label"]
+    sh = inv_shapes
+    assert {"A", "X", "VGND", "VPWR", "VPB", "VNB"} <= {t for _, t, _, _ in sh.labels}
+    li1 = [(t, x, y) for layer, t, x, y in sh.labels if layer == "li1_label"]
     assert sorted(t for t, _, _ in li1) == ["A", "X"]
+    pins = sh.rects["li1_pin"]
+    assert len(pins) == 2
+    held = set()
     for t, x, y in li1:
         assert on_li1_track(x, y), (t, x, y)
-        # the pin shape holds its label point
-        assert any(r.x0 <= x <= r.x1 and r.y0 <= y <= r.y1 for r in s.rects["li1_pin"]), t
-    assert len(s.rects["li1_pin"]) == 2
+        # its own pin shape, and only that one, holds the label point
+        (k,) = [k for k, r in enumerate(pins) if r.x0 <= x <= r.x1 and r.y0 <= y <= r.y1]
+        held.add(k)
+    assert held == {0, 1}
 
 
 def test_inverter_has_no_met2_or_via(inv_shapes):
@@ -87,9 +90,11 @@ def test_pfet_width_edge():
         Layout("t").strip("PB", 0, "VPWR A X", PFET_MAX + 10)
     st = Layout("t").strip("PB", 0, "VPWR A X", PFET_MAX)
     assert st.ws == [PFET_MAX]
-    s = inverter(w_p=PFET_MAX).realise()
+    # X's contact: two licons from the rail side (a full-height contact column of three licons
+    # at this width brings X's li1 within 142 nm of A's gate pad, which realise() refuses)
+    sh = inverter(w_p=PFET_MAX, p_contacts={1: 2}).realise()
     # the drawn pfet diffusion is exactly that high
-    assert any(r.y1 - r.y0 == PFET_MAX for r in s.rects["diff"])
+    assert any(r.y1 - r.y0 == PFET_MAX for r in sh.rects["diff"])
 
 
 def test_width_off_the_10nm_step_is_refused():

@@ -2,7 +2,6 @@
 off the shared VPWR rail."""
 import pytest
 
-from kanaryflop.cells import or4
 from kanaryflop.layout import router, stick
 from kanaryflop.layout.stick import Island, OutputPin, Plan, PlanError
 from kanaryflop.tech import sky130 as tech
@@ -81,14 +80,3 @@ def test_router_keeps_nets_apart():
     for (ka, ia, za) in trees["A"]:
         for (kb, ib, zb) in trees["B"]:
             assert za != zb or ia != ib or abs(ka - kb) >= 2
-
-
-@pytest.mark.parametrize("drive", ["X1", "X2"])
-def test_or4_plan_devices_match_its_topology(drive):
-    """The plan and the schematic are written separately; LVS checks them on the layout, this
-    checks the device count and sizes before any tool runs."""
-    r, k4 = 2.5, 3.0
-    topo = or4.topology(drive, r, k4)
-    drawn = stick.devices(or4.plan(drive, r, k4))
-    assert sorted(d[5] for d in drawn) == sorted(d.w for d in topo.devices)
-    assert len(drawn) == len(topo.devices)

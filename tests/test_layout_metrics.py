@@ -174,3 +174,91 @@ def test_met2_added_to_a_copy_of_the_kit_inv_1_fails(tmp_path):
     rect(cell, "met2", 200, 1000, 340, 1500)
     found = lm.wiring_style_violations(write(tmp_path, cell, "inv_met2.gds"), name)
     assert len(found) == 1 and found[0].startswith("met2 in the cell"), found
+
+
+# --- a built cell of the library, edited ----------------------------------------------------------
+ERRLATCH = "kanaryflop__errlatch_1"
+GAP = 200          # added met1 keeps this far from the rails and from the cell's own met1
+
+
+@pytest.fixture(scope="module")
+def errlatch_gds(tmp_path_factory):
+    out = library.build_cell(ERRLATCH, tmp_path_factory.mktemp("errlatch") / ERRLATCH)
+    return out / f"{ERRLATCH}.gds"
+
+
+def layer_region(ly, top, name):
+    import klayout.db as db
+    idx = ly.find_layer(*tech.LAYERS[name])
+    return db.Region() if idx is None else db.Region(top.begin_shapes_rec(idx))
+
+
+def copy_with(src, dst, name, region):
+    """A copy of the cell's GDS with ``region`` added on layer ``name`` (klayout.db)."""
+    ly = lm.read_layout(src)
+    ly.cell(ERRLATCH).shapes(ly.layer(*tech.LAYERS[name])).insert(region)
+    ly.write(str(dst))
+    return dst
+
+
+def test_built_errlatch_keeps_the_wiring_style(errlatch_gds):
+    m = lm.measure(errlatch_gds, ERRLATCH)
+    assert m.met2_shapes == m.via1_cuts == 0
+    assert 0 < m.met1_cover_outside_rails < tech.WIRING_MET1_MAX_COVER - 0.002
+    assert lm.wiring_style_violations(errlatch_gds, ERRLATCH) == []
+
+
+def test_met2_added_to_a_copy_of_the_built_errlatch_fails(errlatch_gds, tmp_path):
+    import klayout.db as db
+    gds = copy_with(errlatch_gds, tmp_path / "met2.gds", "met2",
+                    db.Region(db.Box(1000, 1500, 1140, 2000)))
+    found = lm.wiring_style_violations(gds, ERRLATCH)
+    assert len(found) == 1 and found[0].startswith("met2 in the cell: 1 shapes"), found
+
+
+def met1_added_near(gds, over: bool):
+    """met1 to add to the cell so that its met1 outside the rails lands just over (or under) the
+    limit: the part of a band, growing up from the bottom rail, that keeps GAP from the rails
+    and from the cell's met1, as high as needed (on the 5 nm grid) to end 0.05 to 0.15
+    percentage points past the limit. Returns (region, cover before, frame area)."""
+    import klayout.db as db
+    ly = lm.read_layout(gds)
+    top = ly.cell(ERRLATCH)
+    box = lm.frame(ly, top)
+    rails = lm.rail_bands(box)
+    metal = (layer_region(ly, top, "met1") + layer_region(ly, top, "met1_pin")).merged()
+    free = db.Region(box) - (metal + rails).sized(GAP)
+    before = lm.measure_cell(ly, ERRLATCH).met1_cover_outside_rails
+    limit = tech.WIRING_MET1_MAX_COVER
+    need = ((limit + 0.0005 if over else limit - 0.0005) - before) * box.area()
+    y0 = box.bottom + tech.RAIL_W // 2 + GAP
+
+    def band(h):
+        return free & db.Region(db.Box(box.left, y0, box.right, y0 + h))
+
+    steps = range(0, box.top - y0, tech.GRID)
+    if over:        # the lowest band with at least the area needed
+        h = next(h for h in steps if band(h).area() >= need)
+    else:           # the highest band with at most the area needed
+        h = max(h for h in steps if band(h).area() <= need)
+    added = band(h)
+    assert (added & (metal + rails).sized(GAP - tech.GRID)).is_empty()   # touches nothing
+    return added, before, box.area()
+
+
+@pytest.mark.parametrize("over", [True, False])
+def test_met1_added_to_a_copy_of_the_built_errlatch(errlatch_gds, tmp_path, over):
+    added, before, area = met1_added_near(errlatch_gds, over)
+    assert not added.is_empty()
+    gds = copy_with(errlatch_gds, tmp_path / f"met1_{over}.gds", "met1", added)
+    m = lm.measure(gds, ERRLATCH)
+    cover = m.met1_cover_outside_rails
+    assert cover == pytest.approx(before + added.area() / area, rel=1e-9)
+    assert abs(cover - tech.WIRING_MET1_MAX_COVER) < 0.002          # within 0.2 points
+    assert m.met2_shapes == m.via1_cuts == 0
+    found = lm.wiring_style_violations(gds, ERRLATCH)
+    if over:
+        assert cover > tech.WIRING_MET1_MAX_COVER
+        assert len(found) == 1 and found[0].startswith("met1 outside the rails"), found
+    else:
+        assert cover < tech.WIRING_MET1_MAX_COVER and found == []

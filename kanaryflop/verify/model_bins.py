@@ -16,10 +16,14 @@ from the same place they load them:
   (those inside the subcircuit; top-level ones only if it has none, as ngspice scopes them).
 
 The rule is ngspice's: a card holds (L, W) when ``lmin <= L < lmax`` and ``wmin <= W < wmax``
-(lower edge in, upper edge out). ngspice-45 on these models agrees
-(tests/test_model_bins.py runs it): nfet_01v8 at L = 0.15 um runs at W = 0.36 um (its smallest
-wmin) and stops at W = 0.3595 um, and stops at W = 100 um (the top bin's wmax). Comparisons
-allow a relative 1e-9 for the decimal-to-binary error of ``0.42`` um against ``4.2e-07`` m.
+(lower edge in, upper edge out). ngspice-45 with the per-corner tt models, nfet_01v8 at
+L = 0.15 um: W = 0.36 um (the smallest wmin) runs; W = 0.355 um and W = 0.3595 um stop; W = 100 um
+(the widest bin's wmax) stops (tests/test_model_bins.py runs the 0.36 / 0.355 pair; the others
+were run by hand). Comparisons allow a relative 1e-9 for the decimal-to-binary error of ``0.42``
+um against ``4.2e-07`` m.
+
+The two model libraries of the kit differ: the per-corner cards bin nfet_01v8 from W = 0.36 um
+at L = 0.15 um, the combined (continuous) ones only from 0.42 um.
 
 Sizes are given in um, as the netlists write them under the kit's ``.option scale=1.0u``; the
 cards' limits are in metres.
@@ -150,7 +154,3 @@ def has_bin(device: str, w_um: float, l_um: float, corner: str = "tt",
             lib: str | Path = tech.NGSPICE_LIB) -> bool:
     return find_bin(device, w_um, l_um, corner, lib) is not None
 
-
-def unbinned(devices, corner: str = "tt", lib: str | Path = tech.NGSPICE_LIB) -> list:
-    """The devices (kanaryflop.schematic.topology.Device: nm sizes) no bin holds."""
-    return [d for d in devices if not has_bin(d.device, d.w / 1000, d.l / 1000, corner, lib)]

@@ -49,15 +49,15 @@ Measured on the committed build (8-core machine; one core per check):
 | netgen LVS | match uniquely | match uniquely | match uniquely |
 | PEX (C and R+C) tt and ss | 32/32, 32/32 full swing | 32/32, 32/32 | 24/24, 24/24 (sequence from the reference model) |
 | area | 27.53 um2 (kit or4_1: 7.51) | 32.53 um2 (kit or4_2: 8.76) | 15.01 um2 (was 22.52; kit o21ai_1 + 2 inv_1: 12.51) |
-| rise/fall mismatch at X, worst pin (tolerance 10 %) | 7.9 % (kit or4_1: 127 %) | 3.5 % (kit or4_2: 136 %) | ERR rise (E) vs fall (CLR_B): 5.0 % at tt from the Liberty middle point (ss 15.5 %, ff 3.9 %); not yet on the OR4's balance bench |
-| delay, tt middle table point | 161 ps worst A..D to X, 4 fF (kit: 499 ps) | 185 ps at 8 fF (kit: 663 ps) | E to ERR 215 ps, CLR_B to ERR 208 ps (8 fF, 0.12 ns slew) |
-| input capacitance | 6.2 fF (kit: 2.3 fF) | 6.3 fF (kit: 2.3 fF) | E 3.9 fF, CLR_B 2.1 fF |
-| one cell through the whole harness (one core) | 67 s | 67 s | 69 s |
+| rise/fall mismatch at X, worst pin (tolerance 10 %; R+C, 50 ps, `kanaryflop measure`) | 6.5 % (kit or4_1: 127 %) | 2.5 % (kit or4_2: 136 %) | ERR rise (E) vs fall (CLR_B): 9.7 % at tt from the Liberty middle point (ss 18.5 %, ff 1.8 %); not yet on the OR4's balance bench |
+| delay, tt middle table point | 161 ps worst A..D to X, 4 fF (kit: 499 ps) | 185 ps at 8 fF (kit: 663 ps) | E to ERR 213 ps, CLR_B to ERR 194 ps (8 fF, 0.12 ns slew) |
+| input capacitance | 6.2 fF (kit: 2.3 fF) | 6.3 fF (kit: 2.3 fF) | E 3.1 fF, CLR_B 2.4 fF |
+| one cell through the whole harness (one core) | 24 s | 24 s | 23 s |
 
 The balanced, double-height OR4 is 3.7 times the kit's area and three times its input
 capacitance; in return it is three times faster in its slow (falling) direction and balanced.
 The error latch (OAI21 with its pull-up chain in two fingers, plus two inverters: 12 devices, 2.76 um wide on the dense template) is 1.2 times the area of the
-same circuit built from kit cells; minimum pulses: E high 99 ps sets it, CLR_B low 104 ps clears
+same circuit built from kit cells; minimum pulses: E high 92 ps sets it, CLR_B low 95 ps clears
 it (tt, fastest slew); leakage 0.9 to 2.7 nW by state.
 
 ### Balance and the stack factor
@@ -353,10 +353,10 @@ datasheet, and tests/test_balance_liberty.py, which holds every library cell to 
 
 | cell | output (arc) | mismatch |
 |---|---|---|
-| or4_1 / or4_2 | X (worst input) | 8.0 % / 4.3 % |
+| or4_1 / or4_2 | X (worst input) | 8.0 % / 4.9 % |
 | razor_1 | Q (CLK), ERR (D) | 8.1 %, 8.2 % |
 | razor_2 | Q (CLK), ERR (D) | 3.9 %, 9.1 % |
-| errlatch_1 | ERR (E rise vs CLR_B fall) | 3.4 % |
+| errlatch_1 | ERR (E rise vs CLR_B fall) | 9.7 % |
 | Razor CLK->Q across drives | X1 466 ps, X2 508 ps | 8.7 % |
 
 The Razor needed more than the measured P:N: with every stage at P:N 1.82 its schematic
