@@ -21,7 +21,6 @@ sign-off harness is the judge).
 """
 from __future__ import annotations
 
-import os
 from dataclasses import dataclass, field
 
 from laygo2.object.database import Design
@@ -374,9 +373,7 @@ class Layout:
             lat = LR.Lattice(lib.column_x, ys, m1_ys, fixed)
             paths = LR.route(lat, groups, {net: {n} for net, n in chosen.items()})
         except LR.RoutingError as e:
-            if not (os.environ.get("KANARYFLOP_DRAW_UNROUTED") and getattr(e, "partial", None)):
-                raise PlanError(f"{self.cell}: {e}") from None
-            paths = e.partial       # debugging aid: draw the last pass, collisions and all
+            raise PlanError(f"{self.cell}: {e}") from None
         pin_at = {}
         for net, ps in paths.items():
             for path in ps:
@@ -452,9 +449,6 @@ class Layout:
                 for b in range(a + 1, len(rs)):
                     rb, nb = rs[b]
                     if na != nb and ra.spacing(rb) < rule:
-                        if os.environ.get("KANARYFLOP_DRAW_UNROUTED"):
-                            print(f"spacing: {layer} {na} {ra} / {nb} {rb}")
-                            continue
                         raise PlanError(f"{self.cell}: {layer} of {na} {ra} and {nb} {rb} "
                                         f"closer than {rule} nm")
 

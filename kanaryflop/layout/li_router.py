@@ -171,10 +171,8 @@ def route(lat: Lattice, terminals: dict[str, list[set[Node]]],
             return result
         for n in over:
             history[n] = history.get(n, 0.0) + 1.0
-    err = RoutingError(f"no legal routing after {PASSES} passes; congested at "
+    raise RoutingError(f"no legal routing after {PASSES} passes; congested at "
                        f"{sorted({lat.xy(n) for n in over})[:12]}")
-    err.partial = result
-    raise err
 
 
 def _overused(result, used, conf) -> set[Node]:
