@@ -467,23 +467,23 @@ def notch_fills(netted) -> list[tuple[str, Rect, str]]:
             if na != nb or ra.overlaps(rb) or not 0 < ra.spacing(rb) < rule:
                 continue
             if min(ra.y1, rb.y1) > max(ra.y0, rb.y0):          # side by side in x
-                lo, hi = max(ra.y0, rb.y0), min(ra.y1, rb.y1)
-                if hi - lo < wmin:
-                    lo, hi = (lo, lo + wmin) if hi + wmin - (hi - lo) <= max(ra.y1, rb.y1) \
-                        else (hi - wmin, hi)
-                x0, x1 = min(ra.x1, rb.x1), max(ra.x0, rb.x0)
-                out.append(("li1", Rect(x0, lo, x1, hi), na))
+                lo, hi = _facing(ra.y0, ra.y1, rb.y0, rb.y1, wmin)
+                out.append(("li1", Rect(min(ra.x1, rb.x1), lo, max(ra.x0, rb.x0), hi), na))
             elif min(ra.x1, rb.x1) > max(ra.x0, rb.x0):        # one above the other
-                lo, hi = max(ra.x0, rb.x0), min(ra.x1, rb.x1)
-                if hi - lo < wmin:
-                    lo, hi = (lo, lo + wmin) if hi + wmin - (hi - lo) <= max(ra.x1, rb.x1) \
-                        else (hi - wmin, hi)
-                y0, y1 = min(ra.y1, rb.y1), max(ra.y0, rb.y0)
-                out.append(("li1", Rect(lo, y0, hi, y1), na))
+                lo, hi = _facing(ra.x0, ra.x1, rb.x0, rb.x1, wmin)
+                out.append(("li1", Rect(lo, min(ra.y1, rb.y1), hi, max(ra.y0, rb.y0)), na))
             else:                                              # corner to corner
                 out.append(("li1", Rect(min(ra.x1, rb.x1) - wmin, min(ra.y1, rb.y1) - wmin,
                                         max(ra.x0, rb.x0) + wmin, max(ra.y0, rb.y0) + wmin), na))
     return out
+
+
+def _facing(a0: int, a1: int, b0: int, b1: int, wmin: int) -> tuple[int, int]:
+    """The span two shapes face each other over, widened to ``wmin`` inside their extent."""
+    lo, hi = max(a0, b0), min(a1, b1)
+    if hi - lo < wmin:
+        lo, hi = (lo, lo + wmin) if lo + wmin <= max(a1, b1) else (hi - wmin, hi)
+    return lo, hi
 
 
 def route_ys(ys: list[int]) -> list[int]:
