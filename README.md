@@ -25,7 +25,13 @@ and simulation files go to the git-ignored `build/`; small views go to `lib/`, s
 `reports/`.
 
 The command line: `.venv/bin/kanaryflop --help` (`validate`, `characterise`,
-`bench-characterise`, `build`, `views`, `signoff`, `measure`, `check-tools`).
+`bench-characterise`, `build`, `views`, `signoff`, `measure`, `layout-metrics`, `not-met`,
+`check-tools`, ...).
+
+What the library does not meet yet is one list, written from the code by `kanaryflop not-met`
+(part of `make`; `.ci/run` prints it at its end): reports/not_met.md. Today it holds the
+missing cells (the Razor X4, four families without a generator) and the Razor's old layout
+(31/32 sites against 29; met2, via1 and met1 over 10 % inside the cell).
 
 ## Status
 
@@ -197,12 +203,13 @@ not know about; without the mcon cuts it dropped its access mcon 35-45 nm beside
 `make block` (block/, details in block/README.md) generates an 8-bit, 2-stage Razor pipeline
 register with the ERR outputs OR-collected by the library's OR4s into the sticky error latch,
 places and routes it with OpenROAD next to sky130_fd_sc_hd cells and taps, and checks the result:
-reports/block.md. Last run (242 s on the 8-core machine while three other benches ran; 106 s
-alone): 22 double-height library instances,
-OpenROAD router DRC 0, Magic DRC (full) 0 and KLayout sky130A_mr.drc 0 on the merged GDS, netgen
-LVS match uniquely (82 devices), rail polarity 0 wrong of 1092 rail pins, OpenSTA met at tt/ss/ff
-(hold worst 0.24 ns at ff, with 4 delay cells per stage path and one per input), Icarus with the
-tt SDF 97/97 checks including a late arrival flagged at bit 3.
+reports/block.md. Last run, with the dense error latch and OR4s (58 s on the 8-core machine):
+22 double-height library instances, OpenROAD router DRC 0 (it reaches the li1-only pins of the
+dense cells through their whole-li1 LEF ports and the access pads kept clear for them), Magic
+DRC (full) 0 and KLayout sky130A_mr.drc 0 on the merged GDS, netgen LVS match uniquely (82
+devices), rail polarity 0 wrong of 1068 rail pins, OpenSTA met at tt/ss/ff (hold worst 0.23 ns
+at ff, with 4 delay cells per stage path and one per input), Icarus with the tt SDF 97/97 checks
+including a late arrival flagged at bit 3.
 
 ## The CI gate (issue 6)
 
@@ -212,11 +219,13 @@ lib/ digit for digit, one off-grid arc per cell re-simulated, OpenSTA on every L
 Verilog models in Icarus, the balance check, the detection bench and ERR valid time, the
 routed block (DRC, LVS, rail polarity, STA, gate-level simulation), and the damaged copies
 (spacing cut, contact removed, inputs swapped, inner node and shadow node cut, LEF pin moved,
-Liberty delay halved, naive stack). Measured on clean clones: with `taskset -c 0,1` (2 cores)
-at 6879e03, 234 passed: venv 31 s, tools 2 s, cells 17 s, tests 2149 s, 2199 s (37 min) in all;
-at 13849d6 on 6 cores (`taskset -c 2-7`, beside the 2-core run), 235 passed in 1190 s. An
-earlier 2-core run (929c7b3, 42 min) failed only the two Liberty-equality tests, on the
-extraction order described under *Timing views in detail* (fixed since).
+Liberty delay halved, naive stack, a met2 shape or too much met1 added to a copy of a cell), and
+finally `make not-met`, whose list it prints. Measured on clean clones with an empty HOME
+(`env -i HOME=<empty> PATH=... PDK_ROOT=... bash .ci/run`): with `taskset -c 0,1` (2 cores) at
+9c6d46c, 281 passed: venv 15 s, tools 1 s, cells 8 s, tests 1029 s, not-met 1 s, 1054 s
+(18 min) in all; at f5ca102 on 6 cores (`taskset -c 2-7`, beside the 2-core run), 281 passed
+in 633 s. (Before the dense template, at 6879e03: 234 passed in 2199 s on 2 cores.)
+`kanaryflop build` of one dense cell: 0.3-0.6 s, 76 MB peak (`/usr/bin/time`, one core).
 
 ## Cell specs
 
