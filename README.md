@@ -224,7 +224,7 @@ finally `make not-met`, whose list it prints. Measured on clean clones with an e
 (`env -i HOME=<empty> PATH=... PDK_ROOT=... bash .ci/run`): with `taskset -c 0,1` (2 cores) at
 9c6d46c, 281 passed: venv 15 s, tools 1 s, cells 8 s, tests 1029 s, not-met 1 s, 1054 s
 (18 min) in all; at f5ca102 on 6 cores (`taskset -c 2-7`, beside the 2-core run), 281 passed
-in 633 s. (Before the dense template, at 6879e03: 234 passed in 2199 s on 2 cores.)
+in 633 s, and at c108095 (the final code) in 593 s. (Before the dense template, at 6879e03: 234 passed in 2199 s on 2 cores.)
 `kanaryflop build` of one dense cell: 0.3-0.6 s, 76 MB peak (`/usr/bin/time`, one core).
 
 ## Cell specs
