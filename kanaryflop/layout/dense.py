@@ -7,8 +7,8 @@ A family's generator declares:
   written ".n" is internal to a series stack and gets no contact), each device's width;
 - where each gate column that runs through both rows has its contact (:meth:`Layout.pads`);
   a column with one net per row (split poly) has one in each row's band;
-- the wiring, as paths on the grids: li1 (:meth:`Layout.li`), met1 jumpers with their mcons
-  (:meth:`Layout.m1`), and the pins on li1 track points (:meth:`Layout.pin`).
+- its pins (:meth:`Layout.pins`); the wiring is found by kanaryflop.layout.li_router on the
+  laygo2 li1 and m1 grids (li1 first, met1 jumpers where li1 has no way through).
 
 Column x positions follow from the strips alone (:func:`solve_columns`): every S/D column and
 gate column is as close to its left neighbour as the rules allow (a contact beside a gate 215 nm,
@@ -26,15 +26,16 @@ from dataclasses import dataclass, field
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect as LRect
 
+from kanaryflop.layout import li_router as LR
 from kanaryflop.layout.shapes import Rect, Shapes
-from kanaryflop.layout.stick import PlanError, draw_frame
+from kanaryflop.layout.stick import RAILS, PlanError, draw_frame
 from kanaryflop.tech import grids
 from kanaryflop.tech import sky130 as tech
 from kanaryflop.tech import template as T
 
 R = tech.R
 H = tech.CELL_H
-RAILS = {"VGND", "VPWR"}
+mirror = T.mirror
 ROW_OF = {"NB": "B", "PB": "B", "PT": "T", "NT": "T"}
 # diffusion reference line and growth direction of each region (the rail side first)
 REGION_Y = {"NB": (T.D_NB_Y0, +1), "PB": (T.D_PB_Y1, -1), "PT": (H - T.D_PB_Y1, +1),
@@ -51,15 +52,6 @@ def s(i: int) -> tuple[str, int]:
 def g(j: int) -> tuple[str, int]:
     """Gate column j."""
     return ("g", j)
-
-
-def t(k: int) -> tuple[str, int]:
-    """li1 pin track k: x = LI_OFFSET_X + k LI_PITCH_X."""
-    return ("t", k)
-
-
-def mirror(y: int) -> int:
-    return H - y
 
 
 @dataclass
@@ -90,7 +82,6 @@ class Layout:
     pad_band: dict[int, str] = field(default_factory=dict)
     pin_nets: list[str] = field(default_factory=list)
     gaps: list[tuple[tuple, tuple, int]] = field(default_factory=list)
-    width_sites: int | None = None
 
     # --- declaration ------------------------------------------------------------------------
     def strip(self, region: str, start: int, text: str, w, contacts=None) -> Strip:
@@ -231,12 +222,7 @@ class Layout:
 
     def width(self, xs: list[int]) -> int:
         need = xs[-1] + T.D_EDGE
-        w = -(-need // tech.SITE_W) * tech.SITE_W
-        if self.width_sites is not None:
-            if self.width_sites * tech.SITE_W < need:
-                raise PlanError(f"{self.cell}: needs {need} nm, more than {self.width_sites} sites")
-            w = self.width_sites * tech.SITE_W
-        return w
+        return -(-need // tech.SITE_W) * tech.SITE_W
 
     # --- realisation ----------------------------------------------------------------------------
     def realise(self) -> Shapes:
@@ -274,9 +260,7 @@ class Layout:
             for o in via.native_elements.values():
                 o.netname = net
             dsn.append(via)
-            dsn.append(LRect(xy=[[gx - R["poly.width"] // 2, min(ys)],
-                                 [gx + R["poly.width"] // 2, max(ys)]],
-                             layer=["poly", "drawing"], netname=net))
+            self._poly_line(dsn, gx, min(ys), max(ys), net)
         netted = self._walk(dsn)
         netted = self._reach_tracks(netted, route_ys(lib.ys))
         # power: VGND/VPWR contacts joined to their rails
@@ -338,7 +322,6 @@ class Layout:
     def _wire(self, dsn, lib, netted, track_x) -> dict[str, tuple[int, int]]:
         """Route every signal net with li_router and draw the paths on the laygo2 li1 and m1
         grids; returns each pin's track point."""
-        from kanaryflop.layout import li_router as LR
         ys = route_ys(lib.ys)
         lo = tech.RAIL_W // 2 + R["m1.space"] + LR.M1_HALF_Y
         m1_ys = [y for y in ys if lo <= y <= tech.ROW_H - lo or tech.ROW_H + lo <= y <= H - lo]
@@ -368,7 +351,7 @@ class Layout:
             for net in pin_nets:
                 tree = {n for p in paths[net] for n in p} | {n for gr in groups[net] for n in gr}
                 chosen[net] = min(tree & pin_nodes[net])
-            fixed += [LR.Fixed("met1", LR._square(*lat.xy(n), 1), net)
+            fixed += [LR.Fixed("met1", lat.square((n[0], n[1], 1)), net)
                       for net, n in chosen.items()]
             lat = LR.Lattice(lib.column_x, ys, m1_ys, fixed)
             paths = LR.route(lat, groups, {net: {n} for net, n in chosen.items()})

@@ -182,9 +182,9 @@ def _routing_grid(name, xs, ys, vlayer, hlayer, vwidth, hwidth, via) -> RoutingG
 class Library:
     """The laygo2 objects of one cell: grids on its columns, and the templates."""
 
-    def __init__(self, column_x: list[int], extra_ys: list[int] = ()):
+    def __init__(self, column_x: list[int]):
         self.column_x = list(column_x)
-        ys = sorted(set(li_tracks()) | set(extra_ys))
+        ys = li_tracks()
         self.ys = ys
         regions = [T.D_NB_Y0, T.D_PB_Y1, H - T.D_PB_Y1, H - T.D_NB_Y0]
         self.placement = PlacementGrid(
