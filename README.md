@@ -221,10 +221,10 @@ routed block (DRC, LVS, rail polarity, STA, gate-level simulation), and the dama
 (spacing cut, contact removed, inputs swapped, inner node and shadow node cut, LEF pin moved,
 Liberty delay halved, naive stack, a met2 shape or too much met1 added to a copy of a cell), and
 finally `make not-met`, whose list it prints. Measured on clean clones with an empty HOME
-(`env -i HOME=<empty> PATH=... PDK_ROOT=... bash .ci/run`): with `taskset -c 0,1` (2 cores) at
-9c6d46c, 281 passed: venv 15 s, tools 1 s, cells 8 s, tests 1029 s, not-met 1 s, 1054 s
-(18 min) in all; at f5ca102 on 6 cores (`taskset -c 2-7`, beside the 2-core run), 281 passed
-in 633 s, and at c108095 (the final code) in 593 s. (Before the dense template, at 6879e03: 234 passed in 2199 s on 2 cores.)
+(`env -i HOME=<empty> PATH=... PDK_ROOT=... bash .ci/run`), at 8aab912: with `taskset -c 0,1`
+(2 cores), 281 passed: venv 14 s, tools 1 s, cells 6 s, tests 1087 s, not-met 1 s, 1109 s
+(18.5 min) in all; on 6 cores (`taskset -c 2-7`, beside the 2-core run), 281 passed in 380 s.
+(Before the dense template, at 6879e03: 234 passed in 2199 s on 2 cores.)
 `kanaryflop build` of one dense cell: 0.3-0.6 s, 76 MB peak (`/usr/bin/time`, one core).
 
 ## Cell specs
