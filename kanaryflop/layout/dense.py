@@ -41,6 +41,10 @@ ROW_OF = {"NB": "B", "PB": "B", "PT": "T", "NT": "T"}
 REGION_Y = {"NB": (T.D_NB_Y0, +1), "PB": (T.D_PB_Y1, -1), "PT": (H - T.D_PB_Y1, +1),
             "NT": (H - T.D_NB_Y0, -1)}
 PAD_Y = {"B": T.D_PAD_Y, "T": H - T.D_PAD_Y}
+RAIL_Y = {"NB": 0, "PB": tech.ROW_H, "PT": tech.ROW_H, "NT": H}
+# licon edge to the rail line: li1 rail (85) or the rail mcon's li1 (85), a li1 space, and the
+# li1 enclosure of the licon
+RAIL_CLEAR = tech.LI_RAIL_W // 2 + R["li.space"] + R["li.licon_enc2"]
 SPACE = {"li1": R["li.space"], "met1": R["m1.space"], "poly": R["poly.space"]}
 
 
@@ -82,6 +86,11 @@ class Layout:
     pad_band: dict[int, str] = field(default_factory=dict)
     pin_nets: list[str] = field(default_factory=list)
     gaps: list[tuple[tuple, tuple, int]] = field(default_factory=list)
+    # signal contacts pushed to the rail side of their device, and gate pads whose li1 lies
+    # along the band where no neighbouring pad of the band is flat: both keep the li1 tracks
+    # beside the gate band (850 / 1530 nm, mirrored) free for wiring; met1 jumpers at the
+    # minimum met1 width between their mcon pads
+    band_tracks: bool = False
 
     # --- declaration ------------------------------------------------------------------------
     def strip(self, region: str, start: int, text: str, w, contacts=None) -> Strip:
@@ -157,6 +166,18 @@ class Layout:
                 for row, net in rows.items():
                     segs.append((j, net, row, [row]))
         return segs
+
+    def flat_pads(self) -> set[tuple[int, str]]:
+        """(column, band) of the pads drawn flat (li1 along the band): with band_tracks, every
+        pad whose left neighbour in the same band is not flat (two flat pads 480 nm apart
+        would be 150 nm apart on li1)."""
+        if not self.band_tracks:
+            return set()
+        out = set()
+        for j, net, band, rows in sorted(self.poly_segments()):
+            if (j - 1, band) not in out:
+                out.add((j, band))
+        return out
 
     def contacted(self, i: int) -> bool:
         return any(st.start <= i <= st.end and not st.terms[i - st.start].startswith(".")
@@ -246,6 +267,7 @@ class Layout:
                 name=f"M{n}_{st.region}", params=params)
             dsn.place(inst, lib.placement, lib.placement.mn[[cols[0], y]])
         # gate columns: poly from the devices to the contact, the contact on the poly grid
+        flat = self.flat_pads()
         for j, net, band, rows in self.poly_segments():
             gx = xs[2 * j + 1]
             ys = [T.D_PAD_POLY[0] if band == "B" else mirror(T.D_PAD_POLY[1]),
@@ -257,6 +279,11 @@ class Layout:
                     ys += [y - up * R["poly.diff_ext"], y + up * (w + R["poly.diff_ext"])]
             via = lib.poly.via(mn=[lib.col(gx), lib.row(PAD_Y[band])])
             via.netname = net
+            if (j, band) in flat:
+                # li.5 holds with the 80 nm enclosure along the band instead of across it
+                h, e = grids.LICON // 2, R["li.licon_enc2"]
+                via.native_elements["li"] = LRect(xy=[[-h - e, -h], [h + e, h]],
+                                                  layer=["li1", "drawing"])
             for o in via.native_elements.values():
                 o.netname = net
             dsn.append(via)
@@ -360,14 +387,19 @@ class Layout:
         pin_at = {}
         for net, ps in paths.items():
             for path in ps:
-                for seg_layer, seg in _segments(path):
+                segs = _segments(path)
+                for k, (seg_layer, seg) in enumerate(segs):
                     pts = [[lib.col(lat.xs[n[0]]), lib.row(lat.ys[n[1]])] for n in _corners(seg)]
+                    if len(pts) == 1:
+                        pts = pts * 2
                     if seg_layer == 0:
-                        if len(pts) == 1:
-                            pts = pts * 2
                         objs = dsn.route(grid=lib.li1, mn=pts)
                     else:
-                        objs = dsn.route(grid=lib.m1, mn=pts, via_tag=[True] + [False] * (len(pts) - 2) + [True])
+                        # an mcon where the run meets li1: not where it leaves the net's met1
+                        # tree (a path may start on met1 already routed)
+                        tags = [k > 0] + [False] * (len(pts) - 2) + [k < len(segs) - 1]
+                        objs = dsn.route(grid=lib.m1_narrow if self.band_tracks else lib.m1,
+                                         mn=pts, via_tag=tags)
                     for o in (objs if isinstance(objs, list) else [objs]):
                         o.netname = net
                         for e in getattr(o, "native_elements", {}).values():
@@ -385,7 +417,20 @@ class Layout:
         a, b = y + up * enc, y + up * (w - enc)
         # a rail contact sits at the rail side, one licon high (its li1 runs to the rail anyway)
         spec = st.contacts.get(i, 1 if st.terms[i] in RAILS else "full")
-        if spec != "full":
+        if spec == "full" and self.band_tracks and st.terms[i] not in RAILS:
+            # as many licons as the device takes, from the rail side; on an nfet the li1 keeps
+            # a li1 space from the VGND li1 rail
+            # li1 of a contact keeps a li1 space from the VGND li1 rail (nfets) or from the
+            # VPWR strips that reach the rail's mcons from the other row (pfets)
+            rail = RAIL_Y[st.region]
+            a = rail + up * max(up * (a - rail), RAIL_CLEAR)
+            pitch = grids.LICON + R["licon.space"]
+            n = (abs(b - a) - grids.LICON) // pitch + 1
+            if n < 1:
+                raise PlanError(f"{self.cell}: no licon fits a {w} nm device beside its rail")
+            used = (n - 1) * pitch + grids.LICON
+            b = a + up * used
+        elif spec != "full":
             n = abs(int(spec))
             used = n * (grids.LICON + R["licon.space"]) - R["licon.space"]
             if used > w - 2 * enc:
@@ -437,12 +482,18 @@ class Layout:
 
 
 def notch_fills(netted) -> list[tuple[str, Rect, str]]:
-    """li1 of one net closer than li1 spacing but not touching (a contact strip beside a wire
-    of its own net): filled, as a notch must be (li.3 holds within a net too). The fill spans
-    the gap and is at least a li1 width across."""
+    """li1 (or met1) of one net closer than the layer's spacing but not touching (a contact
+    strip beside a wire of its own net, two met1 branches of a net on neighbouring rows):
+    filled, as a notch must be (li.3 and m1.2 hold within a net too). The fill spans the gap
+    and is at least the layer's width across."""
+    return [f for layer, rule, wmin in (("li1", R["li.space"], R["li.width"]),
+                                        ("met1", R["m1.space"], R["m1.width"]))
+            for f in _notch_fills(netted, layer, rule, wmin)]
+
+
+def _notch_fills(netted, layer, rule, wmin) -> list[tuple[str, Rect, str]]:
     out = []
-    rule, wmin = R["li.space"], R["li.width"]
-    rs = [(r, n) for ly, r, n in netted if ly == "li1" and n]
+    rs = [(r, n) for ly, r, n in netted if ly == layer and n and (layer == "li1" or n not in RAILS)]
     for a in range(len(rs)):
         ra, na = rs[a]
         for b in range(a + 1, len(rs)):
@@ -451,12 +502,12 @@ def notch_fills(netted) -> list[tuple[str, Rect, str]]:
                 continue
             if min(ra.y1, rb.y1) > max(ra.y0, rb.y0):          # side by side in x
                 lo, hi = _facing(ra.y0, ra.y1, rb.y0, rb.y1, wmin)
-                out.append(("li1", Rect(min(ra.x1, rb.x1), lo, max(ra.x0, rb.x0), hi), na))
+                out.append((layer, Rect(min(ra.x1, rb.x1), lo, max(ra.x0, rb.x0), hi), na))
             elif min(ra.x1, rb.x1) > max(ra.x0, rb.x0):        # one above the other
                 lo, hi = _facing(ra.x0, ra.x1, rb.x0, rb.x1, wmin)
-                out.append(("li1", Rect(lo, min(ra.y1, rb.y1), hi, max(ra.y0, rb.y0)), na))
+                out.append((layer, Rect(lo, min(ra.y1, rb.y1), hi, max(ra.y0, rb.y0)), na))
             else:                                              # corner to corner
-                out.append(("li1", Rect(min(ra.x1, rb.x1) - wmin, min(ra.y1, rb.y1) - wmin,
+                out.append((layer, Rect(min(ra.x1, rb.x1) - wmin, min(ra.y1, rb.y1) - wmin,
                                         max(ra.x0, rb.x0) + wmin, max(ra.y0, rb.y0) + wmin), na))
     return out
 

@@ -197,6 +197,9 @@ class Library:
                                  R["li.width"], NO_VIA)
         m1w = R["mcon.size"] + 2 * R["m1.mcon_enc"]
         self.m1 = _routing_grid("m1", self.column_x, ys, "met1", "met1", m1w, m1w, MCON)
+        # the same grid with met1 wires at the minimum width (the mcon keeps its own pad)
+        w = R["m1.width"]
+        self.m1_narrow = _routing_grid("m1n", self.column_x, ys, "met1", "met1", w, w, MCON)
         self.templates = {"nmos": NMOS, "pmos": PMOS}
 
     def col(self, x: int) -> int:
