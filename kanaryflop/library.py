@@ -1,7 +1,7 @@
 """The library: which cells exist (from the specs), and building each one's schematic and layout.
 
 ``kanaryflop build`` writes, per cell, into build/cells/<cell>/: <cell>.spice (the schematic from
-the family's topology, used by LVS and the CDL), <cell>.gds (from the family's stick plan) and
+the family's topology, used by LVS and the CDL), <cell>.gds (from the family's layout on the dense template) and
 <cell>.mag (read back from the GDS by Magic).
 """
 from __future__ import annotations
@@ -19,7 +19,6 @@ from kanaryflop import sizing, spec
 import inspect
 
 from kanaryflop.cells import errlatch, or4, razor
-from kanaryflop.layout.stick import realise
 from kanaryflop.tech import sky130 as tech
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -113,6 +112,12 @@ def topology(cell: str, naive: bool = False):
     return _call(fam.topology, ref.drive, _sizing_args(ref, naive))
 
 
+def layout(cell: str, naive: bool = False):
+    """The cell's layout on the dense template (its family's ``layout``), not yet drawn."""
+    ref = find(cell)
+    return _call(_family(ref.function).layout, ref.drive, _sizing_args(ref, naive))
+
+
 def build_cell(cell: str, outdir: Path | None = None, naive: bool = False) -> Path:
     """Write the cell's schematic, GDS and .mag into outdir (default build/cells/<cell>)."""
     ref = find(cell)
@@ -123,10 +128,7 @@ def build_cell(cell: str, outdir: Path | None = None, naive: bool = False) -> Pa
     shutil.rmtree(tmp, ignore_errors=True)
     tmp.mkdir(parents=True)
     (tmp / f"{cell}.spice").write_text(_call(fam.topology, ref.drive, args).spice())
-    if hasattr(fam, "layout"):        # the dense, li1-wired template
-        shapes = _call(fam.layout, ref.drive, args).realise()
-    else:
-        shapes = realise(_call(fam.plan, ref.drive, args))
+    shapes = _call(fam.layout, ref.drive, args).realise()
     shapes.write_gds(tmp / f"{cell}.gds", cell)
     write_mag(tmp / f"{cell}.gds", cell, tmp)
     shutil.rmtree(outdir, ignore_errors=True)

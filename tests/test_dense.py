@@ -7,7 +7,7 @@ import pytest
 
 from kanaryflop import library
 from kanaryflop.layout.dense import Layout, g, s
-from kanaryflop.layout.stick import PlanError
+from kanaryflop.layout.frame import PlanError
 from kanaryflop.tech import sky130 as tech
 from kanaryflop.tech import template as T
 from kanaryflop.verify import layout_metrics as lm
@@ -119,6 +119,17 @@ def test_overlapping_strips_of_one_region_are_refused():
         L.solve_columns()
 
 
+def test_strips_sharing_an_sd_column_are_refused():
+    """Two strips of one region that share their end S/D column would join their diffusions
+    with no break: refused (one column apart they get a diffusion break, see
+    test_diffusion_break_between_two_strips)."""
+    L = Layout("t")
+    L.strip("NB", 0, "VGND A X", NFET_MIN)
+    L.strip("NB", 1, "X B Y", NFET_MIN)
+    with pytest.raises(PlanError, match="NB strips at 0 and 1 overlap"):
+        L.solve_columns()
+
+
 def test_column_through_both_rows_needs_a_pad_band():
     L = Layout("t")
     L.strip("PB", 0, "VPWR A X", 640)
@@ -128,6 +139,38 @@ def test_column_through_both_rows_needs_a_pad_band():
         L.solve_columns()
     L.pads({0: "T"})
     assert L.poly_segments() == [(0, "A", "T", ["B", "T"])]
+
+
+def poly_pieces(rects):
+    """The poly rectangles grouped into connected pieces (touching or overlapping)."""
+    pieces: list[list] = []
+    for r in rects:
+        joined = [pc for pc in pieces if any(r.spacing(q) == 0 for q in pc)]
+        merged = [r] + [q for pc in joined for q in pc]
+        pieces = [pc for pc in pieces if pc not in joined] + [merged]
+    return pieces
+
+
+def test_split_poly_column_carries_a_net_per_row():
+    """Bottom row gated by A, top row by B, in the same column: two poly pieces a poly space
+    apart, each with its own gate pad in its own row's band."""
+    L = Layout("t")
+    L.strip("NB", 0, "VGND A X", NFET_MIN)
+    L.strip("PB", 0, "VPWR A X", 640)
+    L.strip("PT", 0, "VPWR B Y", 640)
+    L.strip("NT", 0, "VGND B Y", NFET_MIN)
+    L.pins("A", "B", "X", "Y")
+    assert L.poly_segments() == [(0, "A", "B", ["B"]), (0, "B", "T", ["T"])]
+    sh = L.realise()
+    pieces = poly_pieces(sh.rects["poly"])
+    assert len(pieces) == 2
+    low, high = sorted(pieces, key=lambda pc: min(r.y0 for r in pc))
+    assert min(a.spacing(b) for a in low for b in high) >= tech.R["poly.space"]
+    assert max(r.y1 for r in low) < tech.ROW_H < min(r.y0 for r in high)
+    pad_w = 2 * T.POLY_PAD_HALF_W
+    pads = [[(r.y0, r.y1) for r in pc if r.x1 - r.x0 == pad_w] for pc in (low, high)]
+    assert pads == [[T.D_PAD_POLY], [(tech.CELL_H - T.D_PAD_POLY[1], tech.CELL_H - T.D_PAD_POLY[0])]]
+    assert sorted(t for layer, t, _, _ in sh.labels if layer == "li1_label") == ["A", "B", "X", "Y"]
 
 
 # --- column pitch rules -------------------------------------------------------------------------

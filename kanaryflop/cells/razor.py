@@ -8,17 +8,22 @@ Circuit (static CMOS, clocked-inverter latches; ckb = ~CLK, ck = ~ckb):
   shadow  h  = ~D  while CLK = 1 (CI5), held by CI6 from hb = ~h while CLK = 0
   compare xn = ~(s hb + sb h) (AOI22, = XNOR(s, h)),  ERR = ~xn = Q xor S
 
-Sizing: every nfet is the narrowest logic nfet; every pfet is r times it, r the measured
-balanced P:N ratio, except the stages in :data:`BOOST` (the Q inverter's and the AOI22's
-pfets, widened so the extracted cell's CLK->Q and D->ERR balance). Drives scale the Q and
-ERR inverters by fingers: X1 one, X2 two, X4 four.
+A clocked inverter is a two-high pfet stack and a two-high nfet stack. Those clocked by ck on
+their pfets (CI1, CI4, CI6: "A") have the pfet clock next to VPWR and the nfet clock (ckb) next
+to the output; those clocked by ckb on their pfets (CI2, CI3, CI5: "B") the other way round.
+So an A and a B inverter that drive the same node share their output diffusion in both rows,
+and a B beside an A of another latch shares the rails: a latch pair is four gate columns
+(ck, data, ckb, data), each carrying an nfet and a pfet of one gate net (layout, below).
 
-Layout: two rows on shared columns (split poly); see :func:`plan`.
+Sizing: every nfet is the narrowest logic nfet and every pfet r times it, r the measured
+balanced P:N ratio (reports/characterise.json), times the stage's factor in :data:`BOOST`.
+
+Layout: on the dense template (kanaryflop.layout.dense, with its band tracks), written below as
+stick text per row, like a schematic placed on the grid; see :func:`layout`.
 """
 from __future__ import annotations
 
-from kanaryflop.layout.compose import Part, Stage, clocked_inverter, inverter, realise_narrowest
-from kanaryflop.layout.stick import OutputPin, Plan, pin_beside_through
+from kanaryflop.layout.dense import Layout, g, s
 from kanaryflop.schematic.topology import Device, Topology
 from kanaryflop.tech import sky130 as tech
 from kanaryflop.tech import template as T
@@ -31,18 +36,16 @@ def _snap(w: float) -> int:
     return int(round(w / 10.0)) * 10
 
 
-# Stages drawn wider than the balanced inverter, as (nfet, pfet) factors on its widths. With
-# every stage at the measured P:N the R+C extracted cell missed the balance tolerance although
-# its schematic balanced within 3 %: CLK->Q rose 12.6 % (X1) later than it fell, because the
-# wiring loads the clock nets and Q rises only once ck (two inverters after CLK) opens the
-# slave's nfets, while it falls as soon as ckb (one inverter) opens its pfets; ERR fell 14.8 %
-# (X1) to 16.6 % (X2) later than it rose, because its falling path pulls up through two pfet
-# stacks (CI5, the AOI22) where its rising path pulls down through two nfet stacks. The Q
-# inverter's and the AOI22's pfets are drawn at the split pfet row's width (1.28 x 770 nm =
-# 980 nm), which the route hints still route: tt middle table point (reports/balance.md).
-# Widening the clocked inverters or the ERR inverter instead moves the arrangement off its
-# route hint (a new route search per drive) and was not needed.
-BOOST: dict[str, tuple[float, float]] = {"Q": (1.0, 1.28), "AOI": (1.0, 1.28)}
+# Stages drawn wider than the balanced inverter, as (nfet, pfet) factors on its widths, measured
+# on the R+C extracted X1 at the tt middle table point (tools: the Liberty's middle point,
+# reports/balance.md). With every stage at the measured P:N, CLK->Q rose 17 % later than it
+# fell: Q rises only once ck (two inverters after CLK) has opened the slave's nfets, where it
+# falls as soon as ckb (one inverter) opens its pfets. The clock inverter CK's pfet (ck rises
+# sooner), the slave's input nfets (CI3: s falls sooner) and the Q inverter's pfet are widened;
+# the AOI22's pfets too, since ERR falls through two pfet stacks (CI5, the AOI22) where it rises
+# through two nfet stacks. Q then balances within 1 % and ERR within 2 % (X1, tt).
+BOOST: dict[str, tuple[float, float]] = {
+    "CK": (1.0, 1.26), "CI3": (1.24, 1.0), "Q": (1.0, 1.26), "AOI": (1.0, 1.26)}
 
 
 def sizes(r: float, boost: tuple[float, float] = (1.0, 1.0)) -> dict[str, int]:
@@ -51,9 +54,10 @@ def sizes(r: float, boost: tuple[float, float] = (1.0, 1.0)) -> dict[str, int]:
     bn, bp = boost
     wn = _snap(tech.MIN_DRAWN_NFET_W * bn)
     wp = _snap(r * tech.MIN_DRAWN_NFET_W * bp)
-    if wp > T.PB_MAX_W // 10 * 10:
-        raise ValueError(f"razor: pfet {wp} nm (r = {r:.3f}) exceeds the split pfet row "
-                         f"({T.PB_MAX_W} nm); use a stronger pull-up device")
+    if wp > T.D_PB_MAX_W or wn > T.D_NB_MAX_W:
+        raise ValueError(f"razor: pfet {wp} nm / nfet {wn} nm (r = {r:.3f}, boost {boost}) "
+                         f"exceed the template's rows (pfet <= {T.D_PB_MAX_W}, nfet <= "
+                         f"{T.D_NB_MAX_W}); use a stronger pull-up device")
     return {"n": wn, "p": wp}
 
 
@@ -65,15 +69,27 @@ def cell_name(drive: str) -> str:
     return f"{tech.LIBRARY}__razor_{DRIVES[drive]}"
 
 
-def _clocked_inverter(t: Topology, name: str, data: str, out: str, p_clk: str, n_clk: str,
-                      z, pfet: str, nfet: str, p_clk_at_rail: bool, n_clk_at_rail: bool):
-    """A clocked inverter: pfet pair from VPWR to out, nfet pair from out to VGND."""
-    p_order = [p_clk, data] if p_clk_at_rail else [data, p_clk]
-    n_order = [n_clk, data] if n_clk_at_rail else [data, n_clk]
-    t.add(Device(f"MP{name}a", pfet, f"{name}_p", p_order[0], "VPWR", "VPB", z["p"]))
-    t.add(Device(f"MP{name}b", pfet, out, p_order[1], f"{name}_p", "VPB", z["p"]))
-    t.add(Device(f"MN{name}a", nfet, f"{name}_n", n_order[0], "VGND", "VNB", z["n"]))
-    t.add(Device(f"MN{name}b", nfet, out, n_order[1], f"{name}_n", "VNB", z["n"]))
+# A clocked inverter of kind A has its pfet clocked by ck, B by ckb (module docstring)
+CLOCKED = {  # name: (data, output, kind)
+    "CI1": ("D", "m", "A"), "CI2": ("mb", "m", "B"),
+    "CI3": ("mb", "s", "B"), "CI4": ("sb", "s", "A"),
+    "CI5": ("D", "h", "B"), "CI6": ("hb", "h", "A")}
+
+
+def _clocked_inverter(t: Topology, name: str, z, pfet: str, nfet: str):
+    """Kind A: VPWR -ck- .p -data- out, out -ckb- .n -data- VGND; kind B: VPWR -data- .p -ckb-
+    out, out -data- .n -ck- VGND."""
+    data, out, kind = CLOCKED[name]
+    if kind == "A":
+        t.add(Device(f"MP{name}a", pfet, f"{name}_p", "ck", "VPWR", "VPB", z["p"]))
+        t.add(Device(f"MP{name}b", pfet, out, data, f"{name}_p", "VPB", z["p"]))
+        t.add(Device(f"MN{name}a", nfet, f"{name}_n", data, "VGND", "VNB", z["n"]))
+        t.add(Device(f"MN{name}b", nfet, out, "ckb", f"{name}_n", "VNB", z["n"]))
+    else:
+        t.add(Device(f"MP{name}a", pfet, f"{name}_p", data, "VPWR", "VPB", z["p"]))
+        t.add(Device(f"MP{name}b", pfet, out, "ckb", f"{name}_p", "VPB", z["p"]))
+        t.add(Device(f"MN{name}a", nfet, f"{name}_n", "ck", "VGND", "VNB", z["n"]))
+        t.add(Device(f"MN{name}b", nfet, out, data, f"{name}_n", "VNB", z["n"]))
 
 
 def _inverter(t, name, a, y, z, pfet, nfet, fingers=1):
@@ -88,19 +104,16 @@ def topology(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topolo
     t = Topology(cell_name(drive), ["CLK", "D"], ["ERR", "Q"], sequential="razor_ff")
     _inverter(t, "CKB", "CLK", "ckb", _z("CKB", r), pfet, nfet)
     _inverter(t, "CK", "ckb", "ck", _z("CK", r), pfet, nfet)
-    # master: CI1 passes D while CLK = 0, CI2 holds while CLK = 1
-    _clocked_inverter(t, "CI1", "D", "m", "ck", "ckb", _z("CI1", r), pfet, nfet, True, True)
+    for name in ("CI1", "CI2"):                       # master: CI1 passes D while CLK = 0
+        _clocked_inverter(t, name, _z(name, r), pfet, nfet)
     _inverter(t, "M", "m", "mb", _z("M", r), pfet, nfet)
-    _clocked_inverter(t, "CI2", "mb", "m", "ckb", "ck", _z("CI2", r), pfet, nfet, True, True)
-    # slave: CI3 passes mb while CLK = 1, CI4 holds while CLK = 0
-    _clocked_inverter(t, "CI3", "mb", "s", "ckb", "ck", _z("CI3", r), pfet, nfet, True, True)
+    for name in ("CI3", "CI4"):                       # slave: CI3 passes mb while CLK = 1
+        _clocked_inverter(t, name, _z(name, r), pfet, nfet)
     _inverter(t, "S", "s", "sb", _z("S", r), pfet, nfet)
-    _clocked_inverter(t, "CI4", "sb", "s", "ck", "ckb", _z("CI4", r), pfet, nfet, True, True)
     _inverter(t, "Q", "s", "Q", _z("Q", r), pfet, nfet, m)
-    # shadow: CI5 passes D while CLK = 1, CI6 holds while CLK = 0
-    _clocked_inverter(t, "CI5", "D", "h", "ckb", "ck", _z("CI5", r), pfet, nfet, True, True)
+    for name in ("CI5", "CI6"):                       # shadow: CI5 passes D while CLK = 1
+        _clocked_inverter(t, name, _z(name, r), pfet, nfet)
     _inverter(t, "H", "h", "hb", _z("H", r), pfet, nfet)
-    _clocked_inverter(t, "CI6", "hb", "h", "ck", "ckb", _z("CI6", r), pfet, nfet, True, True)
     # compare: xn = ~(s hb + sb h); ERR = ~xn
     z = _z("AOI", r)
     t.add(Device("MNX1", nfet, "xn", "s", "c1", "VNB", z["n"]))
@@ -115,77 +128,78 @@ def topology(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topolo
     return t
 
 
-def stages(drive: str, r: float) -> list[Stage]:
-    """The flip-flop as layout stages, in the order each row takes them. The bottom row holds
-    the slave latch, Q and the compare; the top row the master and the shadow latch, so D
-    stays in the top row and only mb, h and hb cross to the bottom. The clock inverters
-    lead a row each (the search picks which), so the clock starts at the cell's left and
-    its poly-sharing columns line up with the first clocked inverters."""
+GAPS = {1: [(g(11), s(12), 335), (s(12), g(12), 575)]}
+
+
+def layout(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Layout:
+    """The dense layout. Both rows share the gate columns; a column whose net is the same in
+    both rows carries one poly line through both, contacted in one band (the band of the row
+    that drives the net), so the clocks, D, mb and h cross between the rows on poly and no
+    signal needs a li1 path under the VPWR rail.
+
+    Top row (master and shadow latch pairs, M, H, CKB, ERR), columns 0..15:
+
+        PT: VPWR [m] mb  .  .  VPWR [mb] . [ckb] m [D] . [ck] VPWR [D] . [ckb] h [hb] . [ck] VPWR [h] hb . [CLK] ... ERR [xn] VPWR
+        NT: VGND [m] mb  .  VGND [ck] . [mb] m [ckb] . [D] VGND [ck] . [D] h [ckb] . [hb] VGND  .  VGND [h] hb ...
+
+    Bottom row (slave latch pair under the master's columns, Q, CK, S, the AOI22):
+
+        PB: VPWR [s] Q  .  .  VPWR [mb] . [ckb] s [sb] . [ck] VPWR  .  ck [ckb] VPWR [s] sb  .  e [h] xn [sb] e [s] VPWR [hb] e
+        NB: VGND [s] Q  .  VGND [ck] . [mb] s [ckb] . [sb] VGND  .  .  ck [ckb] VGND [s] sb  .  VGND [h] . [sb] xn [s] . [hb] VGND
+
+    Columns 2 (ck), 3 (mb), 4 (ckb), 6 (ck), 8 (ckb) and 11 (h) run through both rows; the
+    top row's D (5, 7), the slave's ck (10) and the ERR inverter's xn (15) are single-row
+    columns contacted in the band of the row that drives them, their poly crossing the other
+    row where it has no device.
+    """
     m = DRIVES[drive]
-
-    def inv(name, a, y, fingers=1, rows="BT"):
-        z = _z(name, r)
-        return Stage(name, lambda row: inverter(a, y, z["n"], z["p"], row, fingers=fingers),
-                     rows)
-
-    def ci(name, d, o, pc, nc, tag, row):
-        z = _z(name, r)
-        return Stage(name, lambda rw: clocked_inverter(d, o, pc, nc, z["n"], z["p"], tag, rw),
-                     row)
-
-    za = _z("AOI", r)
-
-    def aoi(row):
-        pr, nr = ("PB", "NB") if row == "B" else ("PT", "NT")
-        return [Part(pr, 0, "e s VPWR hb e h xn sb e", za["p"]),
-                Part(nr, 0, "xn s .c1 hb VGND h .c2 sb xn", za["n"])]
-
-    return [inv("CKB", "CLK", "ckb"), inv("CK", "ckb", "ck"),
-            ci("CI3", "mb", "s", "ckb", "ck", "a3", "B"), inv("S", "s", "sb", rows="B"),
-            ci("CI4", "sb", "s", "ck", "ckb", "a4", "B"),
-            inv("Q", "s", "Q", m, rows="B"),
-            Stage("AOI", aoi, "B"), inv("ERR", "xn", "ERR", m, rows="B"),
-            ci("CI1", "D", "m", "ck", "ckb", "a1", "T"), inv("M", "m", "mb", rows="T"),
-            ci("CI2", "mb", "m", "ckb", "ck", "a2", "T"),
-            ci("CI5", "D", "h", "ckb", "ck", "a5", "T"), inv("H", "h", "hb", rows="T"),
-            ci("CI6", "hb", "h", "ck", "ckb", "a6", "T")]
-
-
-# Drives the spec asks for that the generator cannot fit yet (library.missing_drives): X4's
-# four-finger Q and ERR inverters make the narrowest arrangement 15.64 um (ERR in either row)
-# to 17.48 um; two copies side by side must stay within 15.18 um of the taps (latch-up, LU.2/3).
-NOT_YET = {"X4": "narrowest arrangement 15.64 um > 15.18 um (latch-up tap distance in the "
-                 "abutment array)"}
-
-# (arrangement rank, net order) that routed each drive last time: the build tries it first
-# and searches only if it no longer routes (compose.realise_narrowest)
-ROUTE_HINT = {"X1": (24, 0), "X2": (12, 0)}
-
-
-def plan(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Plan:
-    """Stick layout from stages (kanaryflop.layout.compose): the narrowest arrangement that
-    routes. Every stage output is a li1 through between its row's nfet and pfet strips; the
-    outputs' pins sit beside their throughs; the remaining nets are routed on met1/met2."""
-    m = DRIVES[drive]
-
-    def make(c, where, wide):
-        islands, n_sd = c.result()
-        outputs = []
-        for net in ("Q", "ERR"):
-            row, origin = where[net]
-            pin = pin_beside_through(islands, n_sd, net, row)
-            if pin is None:
-                pin = OutputPin(net, origin + m, row)
-                n_sd = max(n_sd, origin + m + 2)
-            outputs.append(pin)
-        return Plan(cell_name(drive), n_sd, islands, {}, ["CLK", "D"], outputs, pfet, nfet,
-                    wide=wide)
-
-    hint = ROUTE_HINT.get(drive)
-    plan_, _, won = realise_narrowest(stages(drive, r), make, limit=60, tries=80, seeds=3,
-                                      hint=hint)
-    if won != hint:
-        import sys
-        print(f"razor {drive}: routed at (arrangement rank, net order) {won}; the hint "
-              f"{hint} did not route: update ROUTE_HINT", file=sys.stderr)
-    return plan_
+    z = {st: _z(st, r) for st in ("CKB", "CK", "M", "S", "Q", "H", "AOI", "ERR",
+                                  *CLOCKED)}
+    n, p = z["M"]["n"], z["M"]["p"]           # the unboosted stages
+    L = Layout(cell_name(drive), pfet, nfet, band_tracks=True)
+    zq, ze = z["Q"], z["ERR"]
+    # top row
+    L.strip("PT", 0, "VPWR m mb", z["M"]["p"])
+    L.strip("PT", 3, "VPWR mb .a2p ckb m D .a1p ck VPWR D .a5p ckb h hb .a6p ck VPWR h hb",
+            [z["CI2"]["p"], z["CI2"]["p"], z["CI1"]["p"], z["CI1"]["p"],
+             z["CI5"]["p"], z["CI5"]["p"], z["CI6"]["p"], z["CI6"]["p"], z["H"]["p"]])
+    L.strip("PT", 13, "ckb CLK VPWR", z["CKB"]["p"])
+    L.strip("NT", 0, "VGND m mb", z["M"]["n"])
+    L.strip("NT", 2, "VGND ck .a2n mb m ckb .a1n D VGND ck .a5n D h ckb .a6n hb VGND",
+            [z["CI2"]["n"], z["CI2"]["n"], z["CI1"]["n"], z["CI1"]["n"],
+             z["CI5"]["n"], z["CI5"]["n"], z["CI6"]["n"], z["CI6"]["n"]])
+    L.strip("NT", 11, "VGND h hb", z["H"]["n"])
+    L.strip("NT", 13, "ckb CLK VGND", z["CKB"]["n"])
+    # the ERR inverter's fingers at the right of the top row, its xn gates contacted in the
+    # bottom band (the AOI22 drives xn there)
+    if m == 1:
+        L.strip("PT", 15, "ERR xn VPWR", ze["p"])
+        L.strip("NT", 15, "ERR xn VGND", ze["n"])
+    else:
+        L.strip("PT", 15, "VPWR xn ERR xn VPWR", ze["p"])
+        L.strip("NT", 15, "VGND xn ERR xn VGND", ze["n"])
+    # bottom row
+    if m == 1:
+        L.strip("NB", 0, "VGND s Q", zq["n"])
+        L.strip("NB", 2, "VGND ck .a3n mb s ckb .a4n sb VGND",
+                [z["CI3"]["n"], z["CI3"]["n"], z["CI4"]["n"], z["CI4"]["n"]])
+        L.strip("PB", 0, "VPWR s Q", zq["p"])
+    else:
+        L.strip("NB", 0, "VGND s Q s VGND ck .a3n mb s ckb .a4n sb VGND",
+                [zq["n"], zq["n"], z["CI3"]["n"], z["CI3"]["n"], z["CI4"]["n"], z["CI4"]["n"]])
+        L.strip("PB", 0, "VPWR s Q s VPWR", zq["p"])
+    L.strip("NB", 8, "ck ckb VGND s sb", [z["CK"]["n"], z["S"]["n"]])
+    L.strip("NB", 11, "VGND h .c2 sb xn s .c1 hb VGND", z["AOI"]["n"])
+    L.strip("PB", 3, "VPWR mb .a3p ckb s sb .a4p ck VPWR",
+            [z["CI3"]["p"], z["CI3"]["p"], z["CI4"]["p"], z["CI4"]["p"]])
+    L.strip("PB", 8, "ck ckb VPWR s sb", [z["CK"]["p"], z["S"]["p"]])
+    L.strip("PB", 11, "e h xn sb e s VPWR hb e", z["AOI"]["p"])
+    # through columns in the band of the row that drives their net; single-row columns whose
+    # net comes from the other row contacted in that row's band
+    L.pads({2: "B", 3: "T", 4: "T", 6: "B", 8: "T", 11: "T", 10: "B", 14: "T",
+            **{15 + f: "B" for f in range(min(m, 2))}})
+    # room for two li1 paths between the AOI22's xn contact and its s gate
+    for a, b, d in GAPS.get(m, ()):
+        L.min_gap(a, b, d)
+    L.pins("CLK", "D", "Q", "ERR")
+    return L

@@ -28,7 +28,7 @@ from laygo2.object.physical import Rect as LRect
 
 from kanaryflop.layout import li_router as LR
 from kanaryflop.layout.shapes import Rect, Shapes
-from kanaryflop.layout.stick import RAILS, PlanError, draw_frame
+from kanaryflop.layout.frame import RAILS, PlanError, draw_frame
 from kanaryflop.tech import grids
 from kanaryflop.tech import sky130 as tech
 from kanaryflop.tech import template as T

@@ -256,28 +256,27 @@ def detecting_cells() -> list[str]:
 def cut_shadow_node(cell: str, out_dir: Path, cells_dir: Path | None = None) -> Path:
     """A damaged copy of a Razor cell's GDS: the shadow latch's storage node h is cut from the
     clocked inverter that writes it (the one gated by D): the contacts of that inverter's
-    output strips are removed, so D can no longer reach the node its keeper, its inverter and
-    the compare read. Written as <out_dir>/<cell>.gds with the true schematic beside it."""
+    output diffusion are removed, so D can no longer reach the node its keeper, its inverter
+    and the compare read. Written as <out_dir>/<cell>.gds with the true schematic beside it."""
     import klayout.db as kdb
-    from kanaryflop import library, sizing
-    from kanaryflop.cells import razor
+    from kanaryflop import library
     cells_dir = Path(cells_dir or library.CELLS_DIR)
-    ref = library.find(cell)
-    r = sizing.pn_ratio(corner="tt", supply=1.8, pair="pfet_01v8/nfet_01v8")
-    plan = razor.plan(ref.drive, r)
-    geo = plan.geometry
-    cols = {(isl.region, isl.start + j) for isl in plan.islands for i, g in enumerate(isl.gates)
-            if g == "D" for j in (i, i + 1) if isl.terms[j] == "h"}
-    if not cols:
+    lay = library.layout(cell)
+    xs = lay.solve_columns()
+    spans = []      # (x, y0, y1) of the licon columns of h beside a D gate
+    for st in lay.strips:
+        for k, gate in enumerate(st.gates):
+            if gate != "D":
+                continue
+            for i in (k, k + 1):
+                if st.terms[i] == "h":
+                    spans.append((xs[2 * (st.start + i)], *lay._contact_span(st, i)))
+    if not spans:
         raise ValueError(f"{cell}: no strip of h beside a D gate")
     ly = kdb.Layout()
     ly.read(str(cells_dir / cell / f"{cell}.gds"))
     top = ly.cell(cell)
     layer = ly.layer(*tech.LAYERS["licon1"])
-    spans = []
-    for region, i in cols:
-        isl = next(x for x in plan.islands if x.region == region and x.start <= i <= x.end)
-        spans.append((geo.sd_x(i), *isl.y_range()))
     removed = 0
     for sh in list(top.shapes(layer).each()):
         c = sh.bbox().center()
