@@ -43,9 +43,12 @@ def _snap(w: float) -> int:
 # falls as soon as ckb (one inverter) opens its pfets. The clock inverter CK's pfet (ck rises
 # sooner), the slave's input nfets (CI3: s falls sooner) and the Q inverter's pfet are widened;
 # the AOI22's pfets too, since ERR falls through two pfet stacks (CI5, the AOI22) where it rises
-# through two nfet stacks. Q then balances within 1 % and ERR within 2 % (X1, tt).
+# through two nfet stacks. Q then balances within 1 % and ERR within 2 % (X1, tt). M's pfet
+# (off the clock-to-output paths) is drawn as wide as Q's: they share a diffusion strip in the
+# X2 and X4, and a width step costs a wider gate pitch there (template.D_WIDTH_STEP).
 BOOST: dict[str, tuple[float, float]] = {
-    "CK": (1.0, 1.26), "CI3": (1.24, 1.0), "Q": (1.0, 1.26), "AOI": (1.0, 1.26)}
+    "CK": (1.0, 1.26), "CI3": (1.24, 1.0), "Q": (1.0, 1.26), "AOI": (1.0, 1.26),
+    "M": (1.0, 1.26)}
 
 
 def sizes(r: float, boost: tuple[float, float] = (1.0, 1.0)) -> dict[str, int]:
@@ -128,7 +131,31 @@ def topology(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topolo
     return t
 
 
-GAPS = {1: [(g(11), s(12), 335), (s(12), g(12), 575)]}
+PADS = {2: "B", 3: "T", 4: "T", 6: "B", 8: "T", 10: "B", 11: "T", 14: "T", 15: "B"}
+
+
+def core(L: Layout, z: dict, o: int, nt=("", []), nb=("", [])) -> None:
+    """The latches, clock inverters, S, H and the AOI22's pull-up: every drive's layout from
+    column ``o`` + 2 on (see :func:`layout`). ``nt`` / ``nb``: stick text and widths of devices
+    that continue the latch pairs' nfet strips to their left (they share the VGND end)."""
+    L.strip("PT", o + 3, "VPWR mb .a2p ckb m D .a1p ck VPWR D .a5p ckb h hb .a6p ck VPWR h hb",
+            [z["CI2"]["p"], z["CI2"]["p"], z["CI1"]["p"], z["CI1"]["p"],
+             z["CI5"]["p"], z["CI5"]["p"], z["CI6"]["p"], z["CI6"]["p"], z["H"]["p"]])
+    L.strip("PT", o + 13, "ckb CLK VPWR", z["CKB"]["p"])
+    k = len(nt[1])
+    L.strip("NT", o + 2 - k, nt[0] + "VGND ck .a2n mb m ckb .a1n D VGND ck .a5n D h ckb .a6n hb "
+            "VGND", nt[1] + [z["CI2"]["n"], z["CI2"]["n"], z["CI1"]["n"], z["CI1"]["n"],
+                             z["CI5"]["n"], z["CI5"]["n"], z["CI6"]["n"], z["CI6"]["n"]])
+    L.strip("NT", o + 11, "VGND h hb", z["H"]["n"])
+    L.strip("NT", o + 13, "ckb CLK VGND", z["CKB"]["n"])
+    k = len(nb[1])
+    L.strip("NB", o + 2 - k, nb[0] + "VGND ck .a3n mb s ckb .a4n sb VGND",
+            nb[1] + [z["CI3"]["n"], z["CI3"]["n"], z["CI4"]["n"], z["CI4"]["n"]])
+    L.strip("PB", o + 3, "VPWR mb .a3p ckb s sb .a4p ck VPWR",
+            [z["CI3"]["p"], z["CI3"]["p"], z["CI4"]["p"], z["CI4"]["p"]])
+    L.strip("NB", o + 8, "ck ckb VGND s sb", [z["CK"]["n"], z["S"]["n"]])
+    L.strip("PB", o + 8, "ck ckb VPWR s sb", [z["CK"]["p"], z["S"]["p"]])
+    L.strip("PB", o + 11, "e h xn sb e s VPWR hb e", z["AOI"]["p"])
 
 
 def layout(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Layout:
@@ -158,48 +185,50 @@ def layout(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Layout:
     n, p = z["M"]["n"], z["M"]["p"]           # the unboosted stages
     L = Layout(cell_name(drive), pfet, nfet, band_tracks=True)
     zq, ze = z["Q"], z["ERR"]
-    # top row
-    L.strip("PT", 0, "VPWR m mb", z["M"]["p"])
-    L.strip("PT", 3, "VPWR mb .a2p ckb m D .a1p ck VPWR D .a5p ckb h hb .a6p ck VPWR h hb",
-            [z["CI2"]["p"], z["CI2"]["p"], z["CI1"]["p"], z["CI1"]["p"],
-             z["CI5"]["p"], z["CI5"]["p"], z["CI6"]["p"], z["CI6"]["p"], z["H"]["p"]])
-    L.strip("PT", 13, "ckb CLK VPWR", z["CKB"]["p"])
-    L.strip("NT", 0, "VGND m mb", z["M"]["n"])
-    L.strip("NT", 2, "VGND ck .a2n mb m ckb .a1n D VGND ck .a5n D h ckb .a6n hb VGND",
-            [z["CI2"]["n"], z["CI2"]["n"], z["CI1"]["n"], z["CI1"]["n"],
-             z["CI5"]["n"], z["CI5"]["n"], z["CI6"]["n"], z["CI6"]["n"]])
-    L.strip("NT", 11, "VGND h hb", z["H"]["n"])
-    L.strip("NT", 13, "ckb CLK VGND", z["CKB"]["n"])
-    # the ERR inverter's fingers at the right of the top row, its xn gates contacted in the
-    # bottom band (the AOI22 drives xn there)
+    o = 0 if m != 4 else 1       # X4: M moves one column left of the Q inverter's block
     if m == 1:
+        core(L, z, o)
+        L.strip("PT", 0, "VPWR m mb", z["M"]["p"])
+        L.strip("NT", 0, "VGND m mb", z["M"]["n"])
+        L.strip("NB", 0, "VGND s Q", zq["n"])
+        L.strip("PB", 0, "VPWR s Q", zq["p"])
         L.strip("PT", 15, "ERR xn VPWR", ze["p"])
         L.strip("NT", 15, "ERR xn VGND", ze["n"])
-    else:
-        L.strip("PT", 15, "VPWR xn ERR xn VPWR", ze["p"])
-        L.strip("NT", 15, "VGND xn ERR xn VGND", ze["n"])
-    # bottom row
-    if m == 1:
-        L.strip("NB", 0, "VGND s Q", zq["n"])
-        L.strip("NB", 2, "VGND ck .a3n mb s ckb .a4n sb VGND",
-                [z["CI3"]["n"], z["CI3"]["n"], z["CI4"]["n"], z["CI4"]["n"]])
+        L.strip("NB", 11, "VGND h .c2 sb xn s .c1 hb VGND", z["AOI"]["n"])
+    elif m == 2:
+        # Q's second nfet beside its first, its second pfet beside M in the top row (Q joins
+        # the rows on li1 through the empty column 2); ERR's second finger under its first,
+        # its pfet one column on (the AOI22's pull-up ends on e)
+        core(L, z, o, nb=("VGND s Q s ", [zq["n"], zq["n"]]))
+        L.strip("PT", 0, "mb m VPWR s Q", [z["M"]["p"], zq["p"]])
+        L.strip("NT", 0, "mb m VGND", z["M"]["n"])
         L.strip("PB", 0, "VPWR s Q", zq["p"])
+        L.strip("PT", 15, "VPWR xn ERR", ze["p"])
+        L.strip("NT", 15, "VGND xn ERR", ze["n"])
+        L.strip("NB", 11, "VGND h .c2 sb xn s .c1 hb VGND xn ERR", [z["AOI"]["n"]] * 4 + [ze["n"]])
+        L.strip("PB", 16, "ERR xn VPWR", ze["p"])
     else:
-        L.strip("NB", 0, "VGND s Q s VGND ck .a3n mb s ckb .a4n sb VGND",
-                [zq["n"], zq["n"], z["CI3"]["n"], z["CI3"]["n"], z["CI4"]["n"], z["CI4"]["n"]])
-        L.strip("PB", 0, "VPWR s Q s VPWR", zq["p"])
-    L.strip("NB", 8, "ck ckb VGND s sb", [z["CK"]["n"], z["S"]["n"]])
-    L.strip("NB", 11, "VGND h .c2 sb xn s .c1 hb VGND", z["AOI"]["n"])
-    L.strip("PB", 3, "VPWR mb .a3p ckb s sb .a4p ck VPWR",
-            [z["CI3"]["p"], z["CI3"]["p"], z["CI4"]["p"], z["CI4"]["p"]])
-    L.strip("PB", 8, "ck ckb VPWR s sb", [z["CK"]["p"], z["S"]["p"]])
-    L.strip("PB", 11, "e h xn sb e s VPWR hb e", z["AOI"]["p"])
+        # two fingers of Q beside M and two of ERR at the right in the top row, and two more of
+        # each under them in the bottom row: Q and ERR each join the rows through their own
+        # contacts, one above the other under the VPWR rail
+        core(L, z, o, nt=("mb m VGND s Q s ", [z["M"]["n"], zq["n"], zq["n"]]),
+             nb=("VGND s Q s ", [zq["n"], zq["n"]]))
+        L.strip("PT", 0, "mb m VPWR s Q s VPWR", [z["M"]["p"], zq["p"], zq["p"]])
+        L.strip("PB", 1, "VPWR s Q s VPWR", zq["p"])
+        L.strip("PT", 16, "VPWR xn ERR xn VPWR", ze["p"])
+        L.strip("NT", 16, "VGND xn ERR xn VGND", ze["n"])
+        L.strip("NB", 12, "VGND h .c2 sb xn s .c1 hb VGND xn ERR xn VGND",
+                [z["AOI"]["n"]] * 4 + [ze["n"]] * 2)
+        L.strip("PB", 17, "ERR xn VPWR xn ERR", ze["p"])
     # through columns in the band of the row that drives their net; single-row columns whose
     # net comes from the other row contacted in that row's band
-    L.pads({2: "B", 3: "T", 4: "T", 6: "B", 8: "T", 11: "T", 10: "B", 14: "T",
-            **{15 + f: "B" for f in range(min(m, 2))}})
-    # room for two li1 paths between the AOI22's xn contact and its s gate
-    for a, b, d in GAPS.get(m, ()):
-        L.min_gap(a, b, d)
+    L.pads({o + j: band for j, band in PADS.items()})
+    if m == 2:
+        L.pads({1: "B", 16: "B"})
+    if m == 4:
+        L.pads({1: "B", 2: "B", 16: "B", 17: "B", 18: "B"})
+    # room for li1 paths between the AOI22's xn contact and its s gate
+    L.min_gap(g(o + 11), s(o + 12), 335)
+    L.min_gap(s(o + 12), g(o + 12), 575)
     L.pins("CLK", "D", "Q", "ERR")
     return L

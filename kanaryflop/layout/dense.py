@@ -46,6 +46,7 @@ RAIL_Y = {"NB": 0, "PB": tech.ROW_H, "PT": tech.ROW_H, "NT": H}
 # li1 enclosure of the licon
 RAIL_CLEAR = tech.LI_RAIL_W // 2 + R["li.space"] + R["li.licon_enc2"]
 SPACE = {"li1": R["li.space"], "met1": R["m1.space"], "poly": R["poly.space"]}
+EDGE = "<cell edge>"         # the owner of the lattice's guards beyond the cell's sides
 
 
 def s(i: int) -> tuple[str, int]:
@@ -207,6 +208,11 @@ class Layout:
             at_least(2 * j + 1, 2 * j + 3, T.D_GATE_GATE)
             if pads.get(j, set()) & pads.get(j + 1, set()):
                 at_least(2 * j + 1, 2 * j + 3, T.D_PAD_PAD)
+        for st in self.strips:
+            for k in range(len(st.ws) - 1):
+                if st.ws[k] != st.ws[k + 1]:
+                    j = st.start + k
+                    at_least(2 * j + 1, 2 * j + 3, T.D_WIDTH_STEP)
         # diffusion breaks and poly passing beside a diffusion end
         by_region: dict[str, list[Strip]] = {}
         for st in self.strips:
@@ -310,7 +316,13 @@ class Layout:
         # signal wiring: li1 first, met1 jumpers where li1 has no way
         pin_at = self._wire(dsn, lib, netted, track_x)
         netted += [x for x in self._walk(dsn) if x not in netted]
-        netted += notch_fills(netted)
+        have = set(netted)
+        for _ in range(4):          # a fill can leave a notch of its own against another shape
+            fills = [f for f in dict.fromkeys(notch_fills(netted)) if f not in have]
+            if not fills:
+                break
+            netted += fills
+            have.update(fills)
         shapes = Shapes()
         draw_frame(shapes, W, hvt=self.pfet.endswith("hvt"))
         for band in sorted({band for _, _, band, _ in self.poly_segments()}):
@@ -354,6 +366,16 @@ class Layout:
         m1_ys = [y for y in ys if lo <= y <= tech.ROW_H - lo or tech.ROW_H + lo <= y <= H - lo]
         fixed = [LR.Fixed(layer, r, net) for layer, r, net in netted
                  if layer in ("li1", "met1") and net]
+        # wiring keeps half a spacing from the cell's sides, so abutting cells keep a spacing
+        W = len(track_x) * tech.SITE_W
+        far = 10 * H
+        for layer, rule in (("li1", R["li.space"]), ("met1", R["m1.space"])):
+            fixed += [LR.Fixed(layer, Rect(-far, -far, -rule // 2, far), EDGE),
+                      LR.Fixed(layer, Rect(W + rule // 2, -far, W + far, far), EDGE)]
+        # an abutting kit cell's li1 rail reaches the shared side along the VPWR rail
+        half = tech.LI_RAIL_W // 2
+        fixed += [LR.Fixed("li1", Rect(-far, tech.ROW_H - half, 0, tech.ROW_H + half), EDGE),
+                  LR.Fixed("li1", Rect(W, tech.ROW_H - half, W + far, tech.ROW_H + half), EDGE)]
         lat = LR.Lattice(lib.column_x, ys, m1_ys, fixed)
         groups: dict[str, list[set]] = {}
         for layer, r, net in netted:
@@ -470,6 +492,12 @@ class Layout:
         return netted
 
     def _check(self, netted) -> None:
+        cuts = [r for ly, r, n in netted if ly == "mcon"]
+        for a in range(len(cuts)):
+            for b in range(a + 1, len(cuts)):
+                if 0 < cuts[a].spacing(cuts[b]) < R["mcon.space"]:
+                    raise PlanError(f"{self.cell}: mcons {cuts[a]} and {cuts[b]} closer than "
+                                    f"{R['mcon.space']} nm")
         for layer, rule in SPACE.items():
             rs = [(r, n) for ly, r, n in netted if ly == layer and n is not None]
             for a in range(len(rs)):

@@ -166,13 +166,29 @@ def route(lat: Lattice, terminals: dict[str, list[set[Node]]],
                     used.setdefault(n, set()).add(net)
                     for m in conf(n):
                         used.setdefault(m, set()).add(net)
-        over = _overused(result, used, conf)
+        # a pass free of congestion may still hop one net's mcons too close: penalise those
+        over = _overused(result, used, conf) or _close_vias(lat, result)
         if not over:
             return result
         for n in over:
             history[n] = history.get(n, 0.0) + 1.0
-    raise RoutingError(f"no legal routing after {PASSES} passes; congested at "
+    err = RoutingError(f"no legal routing after {PASSES} passes; congested at "
                        f"{sorted({lat.xy(n) for n in over})[:12]}")
+    err.congested = sorted(lat.xy(n) for n in over)     # for a caller that widens the cell
+    raise err
+
+
+def _close_vias(lat: Lattice, result) -> set[Node]:
+    """Nodes of mcons of one net closer than ct.2 allows (a path that hops onto met1 and
+    straight back, or two branches): counted as overuse, so later passes avoid them."""
+    out = set()
+    for net, paths in result.items():
+        cuts = [(a, b) for path in paths for a, b in zip(path, path[1:]) if a[2] != b[2]]
+        for k, (a, b) in enumerate(cuts):
+            for c, d in cuts[k + 1:]:
+                if not _via_clear(lat.xy(a), [lat.xy(c)]):
+                    out |= {a, b, c, d}
+    return out
 
 
 def _overused(result, used, conf) -> set[Node]:
@@ -190,6 +206,7 @@ def _route_net(lat: Lattice, net: str, groups: list[set[Node]], used, history, p
     tree = set(groups[0])
     left = [g for g in groups[1:]]
     paths = []
+    vias: list[tuple[int, int]] = []        # the net's mcons so far: others keep ct.2 from them
     while left or (pin and not tree & pin):
         if not left:
             left = [set(n for n in pin if lat.usable(n, net))]
@@ -210,6 +227,8 @@ def _route_net(lat: Lattice, net: str, groups: list[set[Node]], used, history, p
             for m in lat.neighbours(n):
                 if not lat.usable(m, net):
                     continue
+                if m[2] != n[2] and not _via_clear(lat.xy(m), vias):
+                    continue
                 step = _step_cost(lat, n, m)
                 others = len([o for o in used.get(m, ()) if o != net])
                 c = step * (1.0 + history.get(m, 0.0)) + others * pres * step
@@ -226,10 +245,22 @@ def _route_net(lat: Lattice, net: str, groups: list[set[Node]], used, history, p
             path.append(prev[path[-1]])
         path.reverse()
         paths.append(path)
+        vias += [lat.xy(a) for a, b in zip(path, path[1:]) if a[2] != b[2]]
         k = targets[hit]
         tree |= set(path) | left[k]
         left.pop(k)
     return paths
+
+
+def _via_clear(xy: tuple[int, int], vias: list[tuple[int, int]]) -> bool:
+    """An mcon at xy keeps ct.2's spacing from the net's other mcons (same-net cuts too)."""
+    size, space = R["mcon.size"], R["mcon.space"]
+    for x, y in vias:
+        dx = max(abs(xy[0] - x) - size, 0)
+        dy = max(abs(xy[1] - y) - size, 0)
+        if (dx or dy) and dx * dx + dy * dy < space * space:
+            return False
+    return True
 
 
 def _step_cost(lat: Lattice, a: Node, b: Node) -> float:

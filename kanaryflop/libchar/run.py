@@ -107,8 +107,8 @@ def pending_module(cell: str):
 
 
 def schematic_input(cell: str) -> dict:
-    """topology, netlist (the schematic, written to build/libchar/schematic/), area (the stick
-    plan's frame) for a cell of a family without layout yet."""
+    """topology, netlist (the schematic, written to build/libchar/schematic/), area (the frame
+    its layout would take) for a cell of a family without layout yet."""
     from kanaryflop import sizing
     mod = pending_module(cell)
     if mod is None:
@@ -126,8 +126,9 @@ def schematic_input(cell: str) -> dict:
     gds = library.CELLS_DIR / cell / f"{cell}.gds"
     if gds.exists():
         area = cell_area(gds, cell)
-    else:   # no layout yet: the stick plan's frame
-        area = round(mod.plan(drive, r, pfet=pfet, nfet=nfet).width * tech.CELL_H / 1e6, 4)
+    else:   # not built yet: the frame its layout takes
+        lay = mod.layout(drive, r, pfet=pfet, nfet=nfet)
+        area = round(lay.width(lay.solve_columns()) * tech.CELL_H / 1e6, 4)
     return {"topology": topo, "netlist": net, "area": area, "netlist_kind": "schematic"}
 
 

@@ -65,4 +65,7 @@ D_SD_EDGE = R["licon.size"] // 2 + R["licon.diff_enc"]                          
 D_EDGE = D_SD_EDGE + R["diff.edge"]                                               # 260: contact centre to cell edge
 D_BREAK = 2 * D_SD_EDGE + R["diff.space"]                                         # 520: contacts across a diff break
 D_GATE_DIFF_END = R["poly.width"] // 2 + R["poly.diff_space"]                     # 150: gate centre to another diff's end
+# two gates of one strip whose devices differ in width: the wider diffusion stands back a poly
+# spacing from the narrower device's gate and still reaches poly.7's 250 nm past its own
+D_WIDTH_STEP = R["poly.width"] + R["poly.diff_space"] + R["diff.poly_ext"]            # 475
 assert 2 * D_SD_GATE >= R["licon.size"] + 2 * R["licon.gate_space"] + R["poly.width"]
