@@ -64,8 +64,19 @@ def sizes(r: float, boost: tuple[float, float] = (1.0, 1.0)) -> dict[str, int]:
     return {"n": wn, "p": wp}
 
 
-def _z(stage: str, r: float) -> dict[str, int]:
-    return sizes(r, BOOST.get(stage, (1.0, 1.0)))
+# Stages of a drive drawn wider still, measured on the extracted X2 and X4 at the same point,
+# where the load scales with the drive. The Q inverter's fingers load s, so the X4's s rose and
+# fell slowest: CLK->Q came out 22 % later than the X1's and fell 13 % later than it rose. Its
+# slave input CI3 and the clock inverters are widened to the rows' widest devices, and the Q
+# inverter's nfets (and M's, which share their strip: no width step) by a quarter, as the X2's.
+BOOST_DRIVE: dict[int, dict[str, tuple[float, float]]] = {
+    2: {"Q": (1.24, 1.26)},
+    4: {"CI3": (1.55, 1.26), "CK": (1.55, 1.26), "CKB": (1.55, 1.26), "Q": (1.24, 1.26),
+        "M": (1.24, 1.26)}}
+
+
+def _z(stage: str, r: float, m: int = 1) -> dict[str, int]:
+    return sizes(r, BOOST_DRIVE.get(m, {}).get(stage) or BOOST.get(stage, (1.0, 1.0)))
 
 
 def cell_name(drive: str) -> str:
@@ -105,20 +116,20 @@ def _inverter(t, name, a, y, z, pfet, nfet, fingers=1):
 def topology(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topology:
     m = DRIVES[drive]
     t = Topology(cell_name(drive), ["CLK", "D"], ["ERR", "Q"], sequential="razor_ff")
-    _inverter(t, "CKB", "CLK", "ckb", _z("CKB", r), pfet, nfet)
-    _inverter(t, "CK", "ckb", "ck", _z("CK", r), pfet, nfet)
+    _inverter(t, "CKB", "CLK", "ckb", _z("CKB", r, m), pfet, nfet)
+    _inverter(t, "CK", "ckb", "ck", _z("CK", r, m), pfet, nfet)
     for name in ("CI1", "CI2"):                       # master: CI1 passes D while CLK = 0
-        _clocked_inverter(t, name, _z(name, r), pfet, nfet)
-    _inverter(t, "M", "m", "mb", _z("M", r), pfet, nfet)
+        _clocked_inverter(t, name, _z(name, r, m), pfet, nfet)
+    _inverter(t, "M", "m", "mb", _z("M", r, m), pfet, nfet)
     for name in ("CI3", "CI4"):                       # slave: CI3 passes mb while CLK = 1
-        _clocked_inverter(t, name, _z(name, r), pfet, nfet)
-    _inverter(t, "S", "s", "sb", _z("S", r), pfet, nfet)
-    _inverter(t, "Q", "s", "Q", _z("Q", r), pfet, nfet, m)
+        _clocked_inverter(t, name, _z(name, r, m), pfet, nfet)
+    _inverter(t, "S", "s", "sb", _z("S", r, m), pfet, nfet)
+    _inverter(t, "Q", "s", "Q", _z("Q", r, m), pfet, nfet, m)
     for name in ("CI5", "CI6"):                       # shadow: CI5 passes D while CLK = 1
-        _clocked_inverter(t, name, _z(name, r), pfet, nfet)
-    _inverter(t, "H", "h", "hb", _z("H", r), pfet, nfet)
+        _clocked_inverter(t, name, _z(name, r, m), pfet, nfet)
+    _inverter(t, "H", "h", "hb", _z("H", r, m), pfet, nfet)
     # compare: xn = ~(s hb + sb h); ERR = ~xn
-    z = _z("AOI", r)
+    z = _z("AOI", r, m)
     t.add(Device("MNX1", nfet, "xn", "s", "c1", "VNB", z["n"]))
     t.add(Device("MNX2", nfet, "c1", "hb", "VGND", "VNB", z["n"]))
     t.add(Device("MNX3", nfet, "xn", "sb", "c2", "VNB", z["n"]))
@@ -127,7 +138,7 @@ def topology(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topolo
     t.add(Device("MPX2", pfet, "e", "hb", "VPWR", "VPB", z["p"]))
     t.add(Device("MPX3", pfet, "xn", "sb", "e", "VPB", z["p"]))
     t.add(Device("MPX4", pfet, "xn", "h", "e", "VPB", z["p"]))
-    _inverter(t, "ERR", "xn", "ERR", _z("ERR", r), pfet, nfet, m)
+    _inverter(t, "ERR", "xn", "ERR", _z("ERR", r, m), pfet, nfet, m)
     return t
 
 
@@ -180,7 +191,7 @@ def layout(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Layout:
     row where it has no device.
     """
     m = DRIVES[drive]
-    z = {st: _z(st, r) for st in ("CKB", "CK", "M", "S", "Q", "H", "AOI", "ERR",
+    z = {st: _z(st, r, m) for st in ("CKB", "CK", "M", "S", "Q", "H", "AOI", "ERR",
                                   *CLOCKED)}
     n, p = z["M"]["n"], z["M"]["p"]           # the unboosted stages
     L = Layout(cell_name(drive), pfet, nfet, band_tracks=True)
