@@ -77,6 +77,12 @@ def unbuilt_families(spec_paths=None) -> list[str]:
     return sorted({sp.function for sp in spec.load_specs(spec_paths)} - set(FAMILIES))
 
 
+def target_sites(cell: str) -> int | None:
+    """The widest the cell's family means it to be, in sites (its TARGET_SITES), if it says."""
+    ref = find(cell)
+    return getattr(_family(ref.function), "TARGET_SITES", {}).get(ref.drive)
+
+
 def find(cell: str) -> CellRef:
     known = cells(candidates=True)
     for c in known:

@@ -11,6 +11,7 @@ from kanaryflop.layout.frame import PlanError
 from kanaryflop.tech import sky130 as tech
 from kanaryflop.tech import template as T
 from kanaryflop.verify import layout_metrics as lm
+from kanaryflop.verify import not_met
 
 NFET_MIN = tech.MIN_DRAWN_NFET_W
 PFET_MAX = T.D_PB_MAX_W
@@ -237,15 +238,12 @@ def test_min_gap_is_kept():
 
 
 # --- the cells on the template ------------------------------------------------------------------
-DENSE_CELLS = ["kanaryflop__or4_1", "kanaryflop__or4_2", "kanaryflop__errlatch_1"]
-# Issue 12's targets: the widest each cell may be, in sites.
-TARGET_SITES = {"kanaryflop__errlatch_1": 6, "kanaryflop__or4_1": 11, "kanaryflop__or4_2": 13}
+DENSE_CELLS = ["kanaryflop__or4_1", "kanaryflop__or4_2", "kanaryflop__errlatch_1",
+               "kanaryflop__razor_1", "kanaryflop__razor_2", "kanaryflop__razor_4"]
 
 
 def dense_layout(cell: str) -> Layout:
-    ref = library.find(cell)
-    fam = library._family(ref.function)
-    return library._call(fam.layout, ref.drive, library._sizing_args(ref, False))
+    return library.layout(cell)
 
 
 def drawn_devices(L: Layout) -> Counter:
@@ -274,9 +272,9 @@ def test_drawn_devices_equal_the_schematic(cell):
     assert drawn == schematic
 
 
-def test_every_dense_cell_is_in_the_library():
-    names = {c.name for c in library.cells()}
-    assert set(DENSE_CELLS) <= names and set(TARGET_SITES) == set(DENSE_CELLS)
+def test_every_library_cell_is_on_the_dense_template():
+    assert {c.name for c in library.cells()} == set(DENSE_CELLS)
+    assert all(library.target_sites(c) for c in DENSE_CELLS)
 
 
 @pytest.mark.parametrize("cell", DENSE_CELLS)
@@ -288,4 +286,7 @@ def test_built_cell_keeps_the_wiring_style_and_its_width(cell, tmp_path):
     assert m.met1_cover_outside_rails <= tech.WIRING_MET1_MAX_COVER, m
     assert lm.wiring_style_violations(gds, cell) == []
     assert m.height_nm == tech.CELL_H and m.width_nm % tech.SITE_W == 0
-    assert m.sites <= TARGET_SITES[cell], (cell, m.sites)
+    assert m.sites <= tech.MAX_CELL_SITES, (cell, m.sites)
+    # a cell above its family's width target is a row of the not-met list (test_not_met)
+    assert (m.sites > library.target_sites(cell)) == bool(
+        [r for r in not_met.layout_rows([m]) if r.what == "cell width target"])

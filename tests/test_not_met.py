@@ -76,3 +76,33 @@ def test_same_output_twice_and_equal_to_the_committed_report(tmp_path):
     a, b = written(tmp_path, "a.md").read_text(), written(tmp_path, "b.md").read_text()
     assert a == b
     assert not_met.OUT.read_text() == a, "reports/not_met.md is stale: run kanaryflop not-met"
+
+
+def test_width_target_rows_are_the_cells_above_their_family_target(tmp_path):
+    rows = table(written(tmp_path))
+    got = {r[1]: r[2] for r in rows if r[0] == "cell width target"}
+    over = {}
+    for c in library.cells():
+        top = gdstk.read_gds(gds(c.name)).top_level()[0]
+        pb = top.get_polygons(layer=tech.LAYERS["prbndry"][0], datatype=tech.LAYERS["prbndry"][1])
+        (x0, _), (x1, _) = pb[0].bounding_box()
+        sites = round((x1 - x0) * 1000) / tech.SITE_W
+        target = library.target_sites(c.name)
+        assert target is not None, f"{c.name}: its family states no width target"
+        if sites > target:
+            over[c.name] = f"{sites:g} sites ({(x1 - x0):.2f} um)"
+    assert got == over
+
+
+def test_width_target_row_edges():
+    """A cell one site above its family's target is a row; at the target it is not."""
+    from kanaryflop.verify.layout_metrics import LayoutMetrics
+    cell = "kanaryflop__razor_1"
+    target = library.target_sites(cell)
+
+    def metrics(sites):
+        return LayoutMetrics(cell, sites * tech.SITE_W, tech.CELL_H, sites, 46, 1.0, 0.3, 0.05,
+                             0.0, 0, 0)
+
+    assert [r.what for r in not_met.layout_rows([metrics(target + 1)])] == ["cell width target"]
+    assert not_met.layout_rows([metrics(target)]) == []

@@ -24,6 +24,7 @@ from kanaryflop.tech import template as T
 
 FUNCTION = "sticky_error_latch"
 DRIVES = {"X1": 1}
+TARGET_SITES = {"X1": 6}                 # issue 12: the widest it may be, in sites
 
 
 def _snap(w: float) -> int:

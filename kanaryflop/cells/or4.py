@@ -21,6 +21,7 @@ from kanaryflop.tech import sky130 as tech
 
 FUNCTION = "error_or4"
 DRIVES = {"X1": 1, "X2": 2}
+TARGET_SITES = {"X1": 11, "X2": 13}      # issue 12: the widest each drive may be, in sites
 INPUTS = ["A", "B", "C", "D"]
 
 

@@ -30,6 +30,9 @@ from kanaryflop.tech import template as T
 
 FUNCTION = "razor_ff"
 DRIVES = {"X1": 1, "X2": 2, "X4": 4}
+# The widest each drive may be, in sites (issue 14: X1 about the area of the kit's
+# dfxtp_1 + dlxtn_1 + xor2_1); a drive above it is a row of reports/not_met.md
+TARGET_SITES = {"X1": 19, "X2": 20, "X4": 22}
 
 
 def _snap(w: float) -> int:
@@ -145,6 +148,13 @@ def topology(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topolo
 PADS = {2: "B", 3: "T", 4: "T", 6: "B", 8: "T", 10: "B", 11: "T", 14: "T", 15: "B"}
 
 
+# Room for li1 paths, per drive: (column, column, nm) as in Layout.min_gap, counted from the
+# core's first column; they widen the pitch beside the AOI22's s gate, where xn, sb, s and e
+# cross the bottom row (X2: and beside the top row's D gate, where ck and mb meet)
+ROUTING_ROOM = {1: [(g(11), s(12), 335), (s(12), g(12), 575)],
+                2: [(g(12), s(13), 335), (s(12), g(12), 365), (s(7), g(7), 275)]}
+
+
 def core(L: Layout, z: dict, o: int, nt=("", []), nb=("", [])) -> None:
     """The latches, clock inverters, S, H and the AOI22's pull-up: every drive's layout from
     column ``o`` + 2 on (see :func:`layout`). ``nt`` / ``nb``: stick text and widths of devices
@@ -239,7 +249,7 @@ def layout(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Layout:
     if m == 4:
         L.pads({1: "B", 2: "B", 16: "B", 17: "B", 18: "B"})
     # room for li1 paths between the AOI22's xn contact and its s gate
-    L.min_gap(g(o + 11), s(o + 12), 335)
-    L.min_gap(s(o + 12), g(o + 12), 575)
+    for a, b, d in ROUTING_ROOM.get(m, ROUTING_ROOM[1]):
+        L.min_gap((a[0], a[1] + o), (b[0], b[1] + o), d)
     L.pins("CLK", "D", "Q", "ERR")
     return L

@@ -5,7 +5,8 @@ Rows, in this order:
 - every cell the specs ask for that the library lacks: a drive a family's generator does not
   build yet (library.missing_drives(), with its reason), and every family with no generator
   (library.unbuilt_families(), with the drives its specs ask for);
-- every library cell wider than tech.MAX_CELL_SITES;
+- every library cell wider than tech.MAX_CELL_SITES, and every one wider than its family's
+  target for its drive (library.target_sites);
 - every breach of the wiring style by a library cell (layout_metrics.wiring_style_findings).
 """
 from __future__ import annotations
@@ -21,6 +22,7 @@ OUT = layout_metrics.REPORTS / "not_met.md"
 WIRING = "wiring style: "      # prefix of the wiring-style rows' "what"
 WHY_WIDTH = ("ORFS sky130hd's tap checkerboard leaves 29 sites between the taps a double-height "
              "cell spans; wider cells stay unplaced (tech.MAX_CELL_SITES)")
+WHY_TARGET = "the family's width target for this drive (its TARGET_SITES)"
 WHY_WIRING = {
     "met2 in the cell": "a cell wires on li1 and met1; met2 is the block router's",
     "via1 in the cell": "a cell wires on li1 and met1; via1 is the block router's",
@@ -54,9 +56,16 @@ def missing_cell_rows(spec_paths=None) -> list[Row]:
 
 
 def layout_rows(metrics: list[layout_metrics.LayoutMetrics]) -> list[Row]:
+    from kanaryflop import library
     wide = [Row("cell width", m.cell, f"{m.sites:g} sites ({m.width_nm / 1000:.2f} um)",
                 f"at most {tech.MAX_CELL_SITES} sites", WHY_WIDTH)
             for m in metrics if m.sites > tech.MAX_CELL_SITES]
+    for m in metrics:
+        target = library.target_sites(m.cell)
+        if target is not None and m.sites > target:
+            wide.append(Row("cell width target", m.cell,
+                            f"{m.sites:g} sites ({m.width_nm / 1000:.2f} um)",
+                            f"at most {target} sites", WHY_TARGET))
     wiring = [Row(WIRING + f.what, m.cell, f.measured, f.limit, WHY_WIRING[f.what])
               for m in metrics for f in layout_metrics.wiring_style_findings(m)]
     return wide + wiring
