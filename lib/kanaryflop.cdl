@@ -61,48 +61,48 @@ XMNX1t X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .subckt kanaryflop__razor_1 CLK D VGND VNB VPB VPWR ERR Q
 XMPCKB ckb CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMNCKB ckb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPCK ck ckb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPCK ck ckb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
 XMNCK ck ckb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPCI1a CI1_p ck VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMPCI1b m D CI1_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMNCI1a CI1_n ckb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNCI1b m D CI1_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPM mb m VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMNM mb m VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPCI2a CI2_p ckb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMPCI2b m mb CI2_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNCI1a CI1_n D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNCI1b m ckb CI1_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPCI2a CI2_p mb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPCI2b m ckb CI2_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMNCI2a CI2_n ck VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNCI2b m mb CI2_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPCI3a CI3_p ckb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMPCI3b s mb CI3_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMNCI3a CI3_n ck VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNCI3b s mb CI3_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPS sb s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMNS sb s VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPM mb m VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMNM mb m VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPCI3a CI3_p mb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPCI3b s ckb CI3_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNCI3a CI3_n ck VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMNCI3b s mb CI3_n VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 XMPCI4a CI4_p ck VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMPCI4b s sb CI4_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMNCI4a CI4_n ckb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNCI4b s sb CI4_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPQ Q s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
+XMNCI4a CI4_n sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNCI4b s ckb CI4_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPS sb s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNS sb s VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPQ Q s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
 XMNQ Q s VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPCI5a CI5_p ckb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMPCI5b h D CI5_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPCI5a CI5_p D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPCI5b h ckb CI5_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMNCI5a CI5_n ck VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNCI5b h D CI5_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPH hb h VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMNH hb h VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPCI6a CI6_p ck VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMPCI6b h hb CI6_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMNCI6a CI6_n ckb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNCI6b h hb CI6_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNCI6a CI6_n hb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNCI6b h ckb CI6_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPH hb h VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNH hb h VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNX1 xn s c1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNX2 c1 hb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNX3 xn sb c2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNX4 c2 h VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPX1 e s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
-XMPX2 e hb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
-XMPX3 xn sb e VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
-XMPX4 xn h e VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
+XMPX1 e s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMPX2 e hb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMPX3 xn sb e VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMPX4 xn h e VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
 XMPERR ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMNERR ERR xn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends kanaryflop__razor_1
@@ -110,55 +110,116 @@ XMNERR ERR xn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .subckt kanaryflop__razor_2 CLK D VGND VNB VPB VPWR ERR Q
 XMPCKB ckb CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMNCKB ckb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPCK ck ckb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPCK ck ckb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
 XMNCK ck ckb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPCI1a CI1_p ck VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMPCI1b m D CI1_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMNCI1a CI1_n ckb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNCI1b m D CI1_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPM mb m VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMNM mb m VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPCI2a CI2_p ckb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMPCI2b m mb CI2_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNCI1a CI1_n D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNCI1b m ckb CI1_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPCI2a CI2_p mb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPCI2b m ckb CI2_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMNCI2a CI2_n ck VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNCI2b m mb CI2_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPCI3a CI3_p ckb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMPCI3b s mb CI3_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMNCI3a CI3_n ck VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNCI3b s mb CI3_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPS sb s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMNS sb s VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPM mb m VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMNM mb m VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPCI3a CI3_p mb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPCI3b s ckb CI3_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNCI3a CI3_n ck VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMNCI3b s mb CI3_n VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 XMPCI4a CI4_p ck VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMPCI4b s sb CI4_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMNCI4a CI4_n ckb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNCI4b s sb CI4_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPQ_0 Q s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
-XMNQ_0 Q s VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPQ_1 Q s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
-XMNQ_1 Q s VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPCI5a CI5_p ckb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMPCI5b h D CI5_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNCI4a CI4_n sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNCI4b s ckb CI4_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPS sb s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNS sb s VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPQ_0 Q s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMNQ_0 Q s VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMPQ_1 Q s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMNQ_1 Q s VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMPCI5a CI5_p D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPCI5b h ckb CI5_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMNCI5a CI5_n ck VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNCI5b h D CI5_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPH hb h VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMNH hb h VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPCI6a CI6_p ck VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMPCI6b h hb CI6_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMNCI6a CI6_n ckb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNCI6b h hb CI6_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNCI6a CI6_n hb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNCI6b h ckb CI6_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPH hb h VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNH hb h VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNX1 xn s c1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNX2 c1 hb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNX3 xn sb c2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNX4 c2 h VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPX1 e s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
-XMPX2 e hb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
-XMPX3 xn sb e VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
-XMPX4 xn h e VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
+XMPX1 e s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMPX2 e hb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMPX3 xn sb e VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMPX4 xn h e VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
 XMPERR_0 ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMNERR_0 ERR xn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPERR_1 ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMNERR_1 ERR xn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends kanaryflop__razor_2
+
+.subckt kanaryflop__razor_4 CLK D VGND VNB VPB VPWR ERR Q
+XMPCKB ckb CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMNCKB ckb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPCK ck ckb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMNCK ck ckb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPCI1a CI1_p ck VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPCI1b m D CI1_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNCI1a CI1_n D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNCI1b m ckb CI1_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPCI2a CI2_p mb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPCI2b m ckb CI2_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNCI2a CI2_n ck VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNCI2b m mb CI2_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPM mb m VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMNM mb m VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMPCI3a CI3_p mb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMPCI3b s ckb CI3_p VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMNCI3a CI3_n ck VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNCI3b s mb CI3_n VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPCI4a CI4_p ck VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPCI4b s sb CI4_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNCI4a CI4_n sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNCI4b s ckb CI4_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPS sb s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNS sb s VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPQ_0 Q s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMNQ_0 Q s VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMPQ_1 Q s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMNQ_1 Q s VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMPQ_2 Q s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMNQ_2 Q s VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMPQ_3 Q s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMNQ_3 Q s VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMPCI5a CI5_p D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPCI5b h ckb CI5_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNCI5a CI5_n ck VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNCI5b h D CI5_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPCI6a CI6_p ck VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPCI6b h hb CI6_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNCI6a CI6_n hb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNCI6b h ckb CI6_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPH hb h VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNH hb h VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNX1 xn s c1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNX2 c1 hb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNX3 xn sb c2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNX4 c2 h VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPX1 e s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMPX2 e hb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMPX3 xn sb e VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMPX4 xn h e VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMPERR_0 ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNERR_0 ERR xn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPERR_1 ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNERR_1 ERR xn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPERR_2 ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNERR_2 ERR xn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPERR_3 ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNERR_3 ERR xn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends kanaryflop__razor_4
 
 .subckt kanaryflop__errlatch_1 CLR_B E VGND VNB VPB VPWR ERR
 XMNE x E qb VNB sky130_fd_pr__nfet_01v8 w=0.57 l=0.15

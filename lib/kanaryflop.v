@@ -50,19 +50,19 @@ module kanaryflop__razor_1 (ERR, Q, CLK, D);
     assign ERR = q ^ s;
 
     specify
-        (posedge CLK => (ERR : D)) = (0.6139);
-        (D => ERR) = (0.4317, 0.4686);
-        (posedge CLK => (Q +: D)) = (0.4846, 0.4468);
+        (posedge CLK => (ERR : D)) = (0.5034);
+        (D => ERR) = (0.4033, 0.4095);
+        (posedge CLK => (Q +: D)) = (0.3696, 0.3665);
         $width(posedge CLK, 0.8333);
         $width(negedge CLK, 0.8333);
-        $setup(posedge D, posedge CLK, 0.04248);
-        $setup(negedge D, posedge CLK, 0.05563);
-        $hold(posedge CLK, posedge D, 0.06543);
-        // hold_rising (posedge CLK, negedge D): -0.0239 ns, negative: no $hold limit (the interval is inside its pair's check)
-        // setup_falling (posedge D, negedge CLK): -0.09084 ns, negative: no $setup limit (the interval is inside its pair's check)
-        $setup(negedge D, negedge CLK, 0.1484);
-        $hold(negedge CLK, posedge D, 0.1116);
-        // hold_falling (negedge CLK, negedge D): -0.1129 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $setup(posedge D, posedge CLK, 0.04688);
+        $setup(negedge D, posedge CLK, 0.1178);
+        $hold(posedge CLK, posedge D, 0.02637);
+        // hold_rising (posedge CLK, negedge D): -0.02244 ns, negative: no $hold limit (the interval is inside its pair's check)
+        // setup_falling (posedge D, negedge CLK): -0.06899 ns, negative: no $setup limit (the interval is inside its pair's check)
+        $setup(negedge D, negedge CLK, 0.1576);
+        $hold(negedge CLK, posedge D, 0.08807);
+        // hold_falling (negedge CLK, negedge D): -0.1312 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 
@@ -80,19 +80,49 @@ module kanaryflop__razor_2 (ERR, Q, CLK, D);
     assign ERR = q ^ s;
 
     specify
-        (posedge CLK => (ERR : D)) = (0.697);
-        (D => ERR) = (0.4784, 0.5238);
-        (posedge CLK => (Q +: D)) = (0.5177, 0.498);
+        (posedge CLK => (ERR : D)) = (0.5799);
+        (D => ERR) = (0.4251, 0.4431);
+        (posedge CLK => (Q +: D)) = (0.3895, 0.3889);
         $width(posedge CLK, 0.8333);
         $width(negedge CLK, 0.8333);
-        $setup(posedge D, posedge CLK, 0.04248);
-        $setup(negedge D, posedge CLK, 0.05063);
-        $hold(posedge CLK, posedge D, 0.07043);
-        // hold_rising (posedge CLK, negedge D): -0.0189 ns, negative: no $hold limit (the interval is inside its pair's check)
-        // setup_falling (posedge D, negedge CLK): -0.08584 ns, negative: no $setup limit (the interval is inside its pair's check)
-        $setup(negedge D, negedge CLK, 0.1609);
-        $hold(negedge CLK, posedge D, 0.1066);
-        // hold_falling (negedge CLK, negedge D): -0.1229 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $setup(posedge D, posedge CLK, 0.04688);
+        $setup(negedge D, posedge CLK, 0.1128);
+        $hold(posedge CLK, posedge D, 0.02387);
+        // hold_rising (posedge CLK, negedge D): -0.02254 ns, negative: no $hold limit (the interval is inside its pair's check)
+        // setup_falling (posedge D, negedge CLK): -0.06909 ns, negative: no $setup limit (the interval is inside its pair's check)
+        $setup(negedge D, negedge CLK, 0.1651);
+        $hold(negedge CLK, posedge D, 0.08817);
+        // hold_falling (negedge CLK, negedge D): -0.1311 ns, negative: no $hold limit (the interval is inside its pair's check)
+    endspecify
+endmodule
+
+// razor_ff (reference: kanaryflop.schematic.behaviour)
+module kanaryflop__razor_4 (ERR, Q, CLK, D);
+    output ERR;
+    output Q;
+    input CLK;
+    input D;
+
+    reg q, s;                            // main flip-flop, shadow latch
+    always @(posedge CLK) q <= D;
+    always @(CLK or D) if (CLK) s <= D;
+    assign Q = q;
+    assign ERR = q ^ s;
+
+    specify
+        (posedge CLK => (ERR : D)) = (0.6486);
+        (D => ERR) = (0.4706, 0.5057);
+        (posedge CLK => (Q +: D)) = (0.3763, 0.3933);
+        $width(posedge CLK, 0.8333);
+        $width(negedge CLK, 0.8333);
+        $setup(posedge D, posedge CLK, 0.09265);
+        $setup(negedge D, posedge CLK, 0.1678);
+        // hold_rising (posedge CLK, posedge D): -0.02498 ns, negative: no $hold limit (the interval is inside its pair's check)
+        // hold_rising (posedge CLK, negedge D): -0.07303 ns, negative: no $hold limit (the interval is inside its pair's check)
+        // setup_falling (posedge D, negedge CLK): -0.04355 ns, negative: no $setup limit (the interval is inside its pair's check)
+        $setup(negedge D, negedge CLK, 0.1701);
+        $hold(negedge CLK, posedge D, 0.0601);
+        // hold_falling (negedge CLK, negedge D): -0.1262 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 

@@ -145,6 +145,10 @@ def topology(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topolo
     return t
 
 
+# The band of each core column's gate contact that the strips do not decide (a column through
+# both rows, or a single-row column contacted across the other row): B for the nets the
+# bottom row drives (ck, s, sb, xn), T for the top row's (mb, ckb, h, hb); from the core's
+# first column, as drawn for the X1
 PADS = {2: "B", 3: "T", 4: "T", 6: "B", 8: "T", 10: "B", 11: "T", 14: "T", 15: "B"}
 
 
@@ -152,7 +156,8 @@ PADS = {2: "B", 3: "T", 4: "T", 6: "B", 8: "T", 10: "B", 11: "T", 14: "T", 15: "
 # core's first column; they widen the pitch beside the AOI22's s gate, where xn, sb, s and e
 # cross the bottom row (X2: and beside the top row's D gate, where ck and mb meet)
 ROUTING_ROOM = {1: [(g(11), s(12), 335), (s(12), g(12), 575)],
-                2: [(g(12), s(13), 335), (s(12), g(12), 365), (s(7), g(7), 275)]}
+                2: [(g(12), s(13), 335), (s(12), g(12), 365), (s(7), g(7), 275)],
+                4: [(g(11), s(12), 335), (s(12), g(12), 575)]}
 
 
 def core(L: Layout, z: dict, o: int, nt=("", []), nb=("", [])) -> None:
@@ -180,30 +185,34 @@ def core(L: Layout, z: dict, o: int, nt=("", []), nb=("", [])) -> None:
 
 
 def layout(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Layout:
-    """The dense layout. Both rows share the gate columns; a column whose net is the same in
-    both rows carries one poly line through both, contacted in one band (the band of the row
-    that drives the net), so the clocks, D, mb and h cross between the rows on poly and no
-    signal needs a li1 path under the VPWR rail.
+    """The dense layout (X1: 19 sites, X2: 20, X4: 22). Both rows share the gate columns; a
+    column whose net is the same in both rows carries one poly line through both, contacted in
+    the band of the row that drives the net (:data:`PADS`), so the clocks, D, mb and h reach
+    the other row on poly, and a single-row column whose net the other row drives is contacted
+    there, its poly crossing that row where it has no device.
 
-    Top row (master and shadow latch pairs, M, H, CKB, ERR), columns 0..15:
+    The top row holds the master and the shadow latch pairs (B then A inverter, sharing m or h;
+    the master's A and the shadow's B share a ck column and the rails), M, H, CKB and ERR; the
+    bottom row the slave pair under the master's columns (mb, ck, ckb run through), Q, CK, S
+    and the AOI22. The X1, as :meth:`Layout.stick_rows` prints it (gate columns 0-7, 8-15):
 
-        PT: VPWR [m] mb  .  .  VPWR [mb] . [ckb] m [D] . [ck] VPWR [D] . [ckb] h [hb] . [ck] VPWR [h] hb . [CLK] ... ERR [xn] VPWR
-        NT: VGND [m] mb  .  VGND [ck] . [mb] m [ckb] . [D] VGND [ck] . [D] h [ckb] . [hb] VGND  .  VGND [h] hb ...
+        PT: VPWR  [m]   mb                      VPWR  [mb]  .     [ckb] m     [D]   .     [ck]  VPWR  [D]   .
+        NT: VGND  [m]   mb          VGND  [ck]  .     [mb]  m     [ckb] .     [D]   VGND  [ck]  .     [D]   h
+        PB: VPWR  [s]   Q                       VPWR  [mb]  .     [ckb] s     [sb]  .     [ck]  VPWR        ck
+        NB: VGND  [s]   Q           VGND  [ck]  .     [mb]  s     [ckb] .     [sb]  VGND                    ck
 
-    Bottom row (slave latch pair under the master's columns, Q, CK, S, the AOI22):
+        PT: .     [ckb] h     [hb]  .     [ck]  VPWR  [h]   hb          ckb   [CLK] VPWR        ERR   [xn]  VPWR
+        NT: h     [ckb] .     [hb]  VGND        VGND  [h]   hb          ckb   [CLK] VGND        ERR   [xn]  VGND
+        PB: ck    [ckb] VPWR  [s]   sb          e     [h]   xn    [sb]  e     [s]   VPWR  [hb]  e
+        NB: ck    [ckb] VGND  [s]   sb          VGND  [h]   .     [sb]  xn    [s]   .     [hb]  VGND
 
-        PB: VPWR [s] Q  .  .  VPWR [mb] . [ckb] s [sb] . [ck] VPWR  .  ck [ckb] VPWR [s] sb  .  e [h] xn [sb] e [s] VPWR [hb] e
-        NB: VGND [s] Q  .  VGND [ck] . [mb] s [ckb] . [sb] VGND  .  .  ck [ckb] VGND [s] sb  .  VGND [h] . [sb] xn [s] . [hb] VGND
-
-    Columns 2 (ck), 3 (mb), 4 (ckb), 6 (ck), 8 (ckb) and 11 (h) run through both rows; the
-    top row's D (5, 7), the slave's ck (10) and the ERR inverter's xn (15) are single-row
-    columns contacted in the band of the row that drives them, their poly crossing the other
-    row where it has no device.
+    The X2 adds Q's second nfet beside its first and its pfet beside M, and ERR's second finger
+    under its first; the X4 (everything one column right) draws Q and ERR as blocks of two
+    fingers in each row, each joining the rows through its own contacts under the VPWR rail.
     """
     m = DRIVES[drive]
     z = {st: _z(st, r, m) for st in ("CKB", "CK", "M", "S", "Q", "H", "AOI", "ERR",
                                   *CLOCKED)}
-    n, p = z["M"]["n"], z["M"]["p"]           # the unboosted stages
     L = Layout(cell_name(drive), pfet, nfet, band_tracks=True)
     zq, ze = z["Q"], z["ERR"]
     o = 0 if m != 4 else 1       # X4: M moves one column left of the Q inverter's block
@@ -248,8 +257,7 @@ def layout(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Layout:
         L.pads({1: "B", 16: "B"})
     if m == 4:
         L.pads({1: "B", 2: "B", 16: "B", 17: "B", 18: "B"})
-    # room for li1 paths between the AOI22's xn contact and its s gate
-    for a, b, d in ROUTING_ROOM.get(m, ROUTING_ROOM[1]):
+    for a, b, d in ROUTING_ROOM[m]:
         L.min_gap((a[0], a[1] + o), (b[0], b[1] + o), d)
     L.pins("CLK", "D", "Q", "ERR")
     return L

@@ -180,6 +180,23 @@ class Layout:
                 out.add((j, band))
         return out
 
+    def stick_rows(self, first: int = 0, last: int | None = None) -> list[str]:
+        """The strips as text, one line per region (top row first), gate columns first..last:
+        nodes and [gate nets] in their columns, '.' for a node with no contact."""
+        last = self.n_sd - 2 if last is None else last
+        out = []
+        for region in ("PT", "NT", "PB", "NB"):
+            cells = [""] * (2 * self.n_sd - 1)
+            for st in self.strips:
+                if st.region == region:
+                    for i, t in enumerate(st.terms):
+                        cells[2 * (st.start + i)] = "." if t.startswith(".") else t
+                    for k, net in enumerate(st.gates):
+                        cells[2 * (st.start + k) + 1] = f"[{net}]"
+            text = " ".join(c.ljust(5) for c in cells[2 * first: 2 * last + 3])
+            out.append(f"{region}: {text}".rstrip())
+        return out
+
     def contacted(self, i: int) -> bool:
         return any(st.start <= i <= st.end and not st.terms[i - st.start].startswith(".")
                    for st in self.strips)

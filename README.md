@@ -29,9 +29,9 @@ The command line: `.venv/bin/kanaryflop --help` (`validate`, `characterise`,
 `check-tools`, ...).
 
 What the library does not meet yet is one list, written from the code by `kanaryflop not-met`
-(part of `make`; `.ci/run` prints it at its end): reports/not_met.md. Today it holds the
-missing cells (the Razor X4, four families without a generator) and the Razor's old layout
-(31/32 sites against 29; met2, via1 and met1 over 10 % inside the cell).
+(part of `make`; `.ci/run` prints it at its end): reports/not_met.md. Today it holds the four
+families without a generator; every library cell meets its width target (each family's
+`TARGET_SITES`), the 29-site room and the wiring style.
 
 ## Status
 
@@ -39,11 +39,11 @@ missing cells (the Razor X4, four families without a generator) and the Razor's 
 |---|---|---|
 | error_or4 | kanaryflop__or4_1, kanaryflop__or4_2 | dense li1-wired template (11 / 13 sites, no met2), signed off (reports/signoff/summary.md), all views in lib/ |
 | sticky_error_latch | kanaryflop__errlatch_1 | dense li1-wired template (6 sites, no met2), signed off, all views in lib/ (Liberty: a latch with preset E and clear !CLR_B) |
-| razor_ff | kanaryflop__razor_1, kanaryflop__razor_2 | old stick template (14.26 / 14.72 um, met1/met2 wiring: rows of reports/not_met.md until issue 14), signed off 6/6, balanced within 10 % at tt (Q, ERR, CLK->Q across drives), all views in lib/, placed and routed clean in the block; X4 not yet (15.64 um, see below) |
-| razor_ff_reset, transition_detector_ff, double_sampling_ff, canary_ff | specs, reference models and Verilog models only | no generator yet; the Razor's stages and router changes are what they will be built from |
+| razor_ff | kanaryflop__razor_1, kanaryflop__razor_2, kanaryflop__razor_4 | dense li1-wired template (19 / 20 / 22 sites, no met2), signed off 6/6, balanced within 10 % at tt (Q, ERR, CLK->Q across drives), all views in lib/, placed and routed in the block |
+| razor_ff_reset, transition_detector_ff, double_sampling_ff, canary_ff | specs, reference models and Verilog models only | no generator yet; the Razor's latch pairs on the dense template are what they will be built from |
 
-`kanaryflop build` builds the library's cells; `kanaryflop build kanaryflop__razor_4` builds a
-drive the library does not hold yet (`library.missing_drives()` lists them with the reason;
+`kanaryflop build` builds the library's cells; a drive the specs ask for that a family cannot
+build yet would be listed by `library.missing_drives()` with its reason (none today;
 tests/test_library_cells.py checks that every cell the specs ask for is built or listed).
 
 Measured on the committed build (8-core machine; one core per check):
@@ -85,46 +85,43 @@ a tolerance to make it fail; reports/compare.md has all figures.
 pfet_01v8_hvt (the kit's choice) needs P:N 4.46 at tt for balance; a balanced OR4 with it does
 not fit the 5.44 um template, so the OR4 spec uses pfet_01v8 (P:N 1.82).
 
-### The Razor flip-flop layout
+### The Razor flip-flop layout (issue 14)
 
-The Razor-style flip-flop (46 devices: six clocked inverters, five inverters, an AOI22 XOR) is
-generated from stages (`kanaryflop/cells/razor.py`). The top row holds the master and the shadow
-latch (both take D), the bottom row the slave, Q, the compare and ERR; the two clock inverters
-lead the rows. Every stage output is a li1 *through* across its row's gate band; the composer
-searches orientations and row assignments, the arrangements are ranked by their real width and
-routed in that order with three net orders each. The winner (arrangement rank, net order) is
-recorded per drive (`razor.ROUTE_HINT`), so a rebuild routes once (about 5 s); if the hint no
-longer routes, the search runs again (about 100 s for X1, 540 s for X2).
+The Razor-style flip-flop (46 devices in the X1: six clocked inverters, five inverters, an
+AOI22 XNOR and the ERR inverter) is drawn on the dense template as stick text, row by row
+(`kanaryflop/cells/razor.py`, `layout`); nothing is searched when it is built, and each drive
+builds and routes in about 1.5 s on one core (`kanaryflop build`, routing included).
 
-| drive | width | area | state |
-|---|---|---|---|
-| X1 | 14.26 um (31 sites) | 77.57 um2 | library, sign-off 6/6 |
-| X2 | 14.72 um (32 sites) | 80.08 um2 | library, sign-off 6/6 |
-| X4 | narrowest arrangement 15.64 um | - | **not yet** (`library.missing_drives()`): above 15.18 um two copies side by side leave diffusion more than 15 um from a tap (LU.2/LU.3) |
+- **Latch pairs.** A clocked inverter needs ck on one stack and ckb on the other, which a
+  column (one gate net per row) cannot carry. So the two inverters of a latch are drawn with
+  opposite stack orders (kind A: pfet clock next to VPWR, nfet clock next to the output; kind
+  B the other way round): the B and the A inverter then share their output diffusion in both
+  rows, the ckb gates of both stand in one column, and the pair takes four gate columns
+  (ck, data, ckb, data), each with an nfet and a pfet of one net. A B of one latch beside an A
+  of another shares a ck column and the rails, so the master and the shadow pair sit end to end
+  in the top row. The schematic (`topology`) states these stack orders; LVS matches uniquely.
+- **Rows that share their columns.** The slave pair stands in the bottom row under the master's
+  columns, so ck, ckb and mb run through both rows on one poly line; D, the other clock columns,
+  h, sb, s and xn reach the other row on poly too (a single-row column contacted in the band of
+  the row that drives its net, its poly crossing the other row where that has no device). No
+  signal needs a li1 path under the VPWR rail except Q and ERR, which in the X2 and X4 join
+  the rows through their own contacts, one above the other.
+- **Band tracks** (`Layout(band_tracks=True)`, new in the template): signal contacts sit at the
+  rail side of their device and a gate pad's li1 lies along the band wherever its neighbour's
+  does not, so the li1 tracks beside each gate band (y 0.85 and 1.53 um, mirrored) are free for
+  wiring; met1 jumpers are drawn at the minimum width between their mcon pads.
+- **Sizes** from the characteriser's P:N (1.82) with the boosts measured on the extracted
+  cells (`BOOST`, `BOOST_DRIVE`: the CK inverter's pfet, the slave's input CI3, Q's and the
+  AOI22's pfets; in the X4 also the clock inverters' nfets and CI3 at the rows' widest devices).
 
-The kit composite of the same function (dfxtp_1 + dlxtn_1 + xor2_1) is 43.8 um2: the X1 is 1.8
-times that. (The X1 was 13.80 um before the pin-access keep-outs below; with them its narrowest
-routable arrangement is 14.26 um.) What made the flip-flop routable (last session's best was 16.1 um, which failed the
-latch-up distance in the abutment array):
+| drive | width | area | devices / um2 | li1 cover | met1 outside rails | state |
+|---|---|---|---|---|---|---|
+| X1 | 8.74 um (19 sites; was 31) | 47.55 um2 | 0.97 | 27 % | 8.1 % | library, sign-off 6/6 |
+| X2 | 9.20 um (20 sites; was 32) | 50.05 um2 | 1.00 | 29 % | 7.7 % | library, sign-off 6/6 |
+| X4 | 10.12 um (22 sites) | 55.05 um2 | 1.05 | 27 % | 8.7 % | library, sign-off 6/6 |
 
-- gate pads of 0.17 x 0.33 um (li.6's minimum area exactly) instead of 0.19 um, and throughs
-  115 nm from their pads on each side, which is just enough for a minimum-width met1 wire to
-  cross the band over every through (a *pass*);
-- *band joins*: along a gate band, a pad, an output pin or a through followed by another of the
-  same net with nothing between them are joined on li1 and become one routing terminal;
-- the first pfet routing row moved to 400 nm from the band row, so a via fits beside the gate
-  pads' met1 (at 370 nm its pad came 15 nm too close); the router keeps a via's keep-out only on
-  rows closer than that;
-- output pins in a free band slot beside their own through (no extra column);
-- same-net notches on met1/met2 closed by a morphological closing per net; a fill is kept only
-  where it keeps the metal spacing to every other net (a concave-corner fill once moved a via
-  pad's corner 136 nm from another net);
-- *pin access* for the block's router: each pin's access node on its pad is kept by the cell's
-  router for the pin's net on met1 and met2, with both neighbours in its row and every node
-  within a via's reach on the rows beside it (OpenROAD puts the mcon on its own 0.34 um track,
-  45 nm off the cell's row: a met2 wire on the next row left its via1 pad 125 nm away). Without
-  it detailed routing stopped with DRT-0073 (no access point) on the Razor's Q and the latch's
-  CLR_B.
+None has met2 or via1. The kit composite of the same function (dfxtp_1 + dlxtn_1 + xor2_1) is
+43.8 um2: the X1 is 1.09 times that (it was 1.8 times on the stick template).
 
 ## Detection bench and when ERR is valid (issues 5, 6)
 
@@ -263,16 +260,15 @@ compared with the kit's cells, so it uses the models that agree with the kit.
 
 ## Layout generator
 
-Two templates live side by side until the Razor moves (issue 14): the **dense template**, on
-which the error latch and the OR4s are built, and the older met1/met2 stick template the Razor
-still uses (its rows in reports/not_met.md).
+Every cell is drawn on one template, the **dense template** (the met1/met2 stick template, its
+maze router and its arrangement search are retired with issue 14).
 
-### The dense template (laygo2 objects; errlatch_1, or4_1, or4_2)
+### The dense template (laygo2 objects)
 
 Each row of the double-height cell is drawn as a kit row: nfets next to VGND, one gate band,
 pfets next to the shared VPWR rail; the top row is the mirror image. Internal wiring is li1 and
 poly; met1 appears only as short jumpers where li1 has no way through; there is no met2 and no
-via1 in any of the three cells (`kanaryflop layout-metrics`, reports/layout_metrics.md).
+via1 in any cell (`kanaryflop layout-metrics`, reports/layout_metrics.md).
 
 - `kanaryflop/tech/template.py` (section "the dense template"): the y of the gate contacts (on the
   li1 track y = 1.19 um, mirrored 4.25 um), the largest nfet (0.655 um) and pfet (0.97 um) per
@@ -303,9 +299,15 @@ via1 in any of the three cells (`kanaryflop layout-metrics`, reports/layout_metr
   rows on li1), met1 (4x the cost per nm, each mcon 3000) only where li1 has no way through;
   every net in a fixed order, a fixed number of passes, nothing kept from one build to the next.
   Each pin lands on a li1 track point where a block's router can drop its access mcon and met1
-  pad; those pads are reserved and every net is routed again around them.
-- The generator refuses a layout with two nets closer than their layer's spacing before any tool
-  runs; the sign-off harness is the judge.
+  pad; those pads are reserved and every net is routed again around them. Wiring keeps half a
+  spacing from the cell's sides and a li1 spacing from an abutting kit cell's li1 rail along
+  VPWR; a pass free of congestion that left two mcons of one net closer than ct.2 allows is
+  negotiated again; notches within a net (li1 and met1) are filled until none is left.
+- Two gates of one strip whose devices differ in width stand 475 nm apart (the wider diffusion
+  stands a poly spacing back from the narrower gate and still reaches poly.7's 250 nm past its
+  own: `template.D_WIDTH_STEP`).
+- The generator refuses a layout with two nets closer than their layer's spacing, or two mcons
+  closer than ct.2, before any tool runs; the sign-off harness is the judge.
 
 Measured from GDS by `kanaryflop layout-metrics` (the same code for the kit's cells):
 
@@ -314,22 +316,14 @@ Measured from GDS by `kanaryflop layout-metrics` (the same code for the kit's ce
 | kanaryflop__errlatch_1 | 6 (was 9) | 12 | 0.80 (12 / 15.01 um2 = 0.799) | 21 % | 4.3 % | none |
 | kanaryflop__or4_1 | 11 | 24 | 0.87 (was 0.55) | 20 % | 3.2 % | none |
 | kanaryflop__or4_2 | 13 | 28 | 0.86 (was 0.55) | 20 % | 2.7 % | none |
+| kanaryflop__razor_1 / _2 / _4 | 19 / 20 / 22 | 46 / 50 / 58 | 0.97 / 1.00 / 1.05 | 27-29 % | 7.7-8.7 % | none |
 | kit o21ai_1 + 2 inv_1 (the latch's circuit) | 10 | 10 | 0.96 | | | |
 | kit dfxtp_1 / or4_1 | 16 / 6 | 24 / 10 | 1.20 / 1.33 | 48 % / 52 % | 6 % / 0 | none |
 
-Build time: `kanaryflop build` of the three dense cells takes about 1 s each (routing included).
+Build time: `kanaryflop build` takes 0.3-0.6 s for the latch and the OR4s and about 1.5 s for a
+Razor, routing and Magic's .mag included (one core each).
 
-### The stick template (the Razor, until issue 14)
-
-- `kanaryflop/tech/template.py` (first part): device regions NB, P (one pfet region across the
-  shared VPWR rail), PB/PT, NT, gate-contact bands B and T, met1 routing rows.
-- `kanaryflop/layout/stick.py`: a stick plan (diffusion islands on source/drain columns, a
-  contact band per gate column, pins); `realise` draws devices, contacts, li1 strips and the
-  frame, and routes signal nets on met1/met2 with `kanaryflop/layout/router.py`.
-- `kanaryflop/layout/compose.py`: stages placed left to right in the two rows, with a search
-  over orientations and row assignments; the Razor keeps the winning net order in its plan
-  (`razor.ROUTE_HINT`), which issue 14 removes.
-- GDS is written with gdstk; `.mag` is read back from the GDS by Magic.
+GDS is written with gdstk; `.mag` is read back from the GDS by Magic.
 
 All families use pfet_01v8 (P:N 1.82); a balanced pfet_01v8_hvt (P:N 4.46) would need folds in
 every stage. The characteriser still measures the kit's pair (pfet_01v8_hvt/nfet_01v8) beside
