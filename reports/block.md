@@ -6,23 +6,23 @@ Written by `make block` (block/flow.py); every figure below is from that run. Ou
 
 | | |
 |---|---|
-| die / core | 75.44 x 92.48 um / 57.04 x 70.72 um (4034 um2) |
-| cell area (logic + taps, no fill) | 2067.0 um2 |
-| utilisation (netlist cells / core) | 48.8 % |
-| library cells | kanaryflop__errlatch_1 x1, kanaryflop__or4_1 x2, kanaryflop__or4_2 x3, kanaryflop__razor_1 x8, kanaryflop__razor_2 x8 |
+| die / core | 75.44 x 76.16 um / 57.04 x 54.40 um (3103 um2) |
+| cell area (logic + taps, no fill) | 1594.0 um2 |
+| utilisation (netlist cells / core) | 49.0 % |
+| library cells | kanaryflop__errlatch_1 x1, kanaryflop__or4_1 x2, kanaryflop__or4_2 x3, kanaryflop__razor_1 x6, kanaryflop__razor_2 x5, kanaryflop__razor_4 x5 |
 | kit logic cells | and2b_1 x1, buf_1 x1, buf_2 x9, clkbuf_8 x1, dlygate4sd3_1 x40, xor2_1 x8 |
-| taps / fill | 78 / 363 |
+| taps / fill | 60 / 305 |
 | router DRC (OpenROAD) | 0 |
-| rail polarity | 0 wrong of 1068 rail pins; double-height instances 22, wrong 0 |
-| STA tt worst slack setup / hold | 2.4717 / 0.6911 ns; 0 violators; Razor CLK pulse-width margin 1.1095 ns |
-| STA ss worst slack setup / hold | 1.9705 / 1.0554 ns; 0 violators; Razor CLK pulse-width margin 0.8858 ns |
-| STA ff worst slack setup / hold | 2.6193 / 0.2301 ns; 0 violators; Razor CLK pulse-width margin 1.2132 ns |
+| rail polarity | 0 wrong of 916 rail pins; double-height instances 22, wrong 0 |
+| STA tt worst slack setup / hold | 2.3902 / 0.7018 ns; 0 violators; Razor CLK pulse-width margin 1.2197 ns |
+| STA ss worst slack setup / hold | 1.8481 / 1.0775 ns; 0 violators; Razor CLK pulse-width margin 1.0326 ns |
+| STA ff worst slack setup / hold | 2.5607 / 0.1205 ns; 0 violators; Razor CLK pulse-width margin 1.3018 ns |
 | Magic DRC (full, flat) | 0  |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0  |
 | netgen LVS | match uniquely (devices [82, 82], nets [110, 110]) |
 | simulation (Icarus, SDF tt) | 97 checks passed, 0 failed; late arrival at bit 3 |
 | library LEF vs built GDS | same |
-| run time | 58 s (cells 8, netlist 0, pnr 32, rails 0, sta 1, gds 0, png 0, drc_magic 2, drc_klayout 4, sim 0, lvs 13, signoff 17) |
+| run time | 46 s (cells 7, netlist 0, pnr 15, rails 0, sta 2, gds 0, png 0, drc_magic 2, drc_klayout 6, sim 0, lvs 15, signoff 21) |
 
 Checks: route_drc_zero yes, rails_ok yes, drc_magic_zero yes, drc_klayout_zero yes, lvs_match yes, sim_ok yes, sta_tt_ss_met yes, clock_phases_cover_min_pulse yes, lef_matches_gds yes
 
