@@ -53,16 +53,16 @@ module kanaryflop__razor_1 (ERR, Q, CLK, D);
         (posedge CLK => (ERR : D)) = (0.5034);
         (D => ERR) = (0.4033, 0.4095);
         (posedge CLK => (Q +: D)) = (0.3696, 0.3665);
-        $width(posedge CLK, 0.8333);
-        $width(negedge CLK, 0.8333);
-        $setup(posedge D, posedge CLK, 0.04688);
-        $setup(negedge D, posedge CLK, 0.1178);
-        $hold(posedge CLK, posedge D, 0.02637);
-        // hold_rising (posedge CLK, negedge D): -0.02244 ns, negative: no $hold limit (the interval is inside its pair's check)
-        // setup_falling (posedge D, negedge CLK): -0.06899 ns, negative: no $setup limit (the interval is inside its pair's check)
-        $setup(negedge D, negedge CLK, 0.1576);
-        $hold(negedge CLK, posedge D, 0.08807);
-        // hold_falling (negedge CLK, negedge D): -0.1312 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $width(posedge CLK, 0.8335);
+        $width(negedge CLK, 0.8335);
+        $setup(posedge D, posedge CLK, 0.04698);
+        $setup(negedge D, posedge CLK, 0.118);
+        $hold(posedge CLK, posedge D, 0.02647);
+        // hold_rising (posedge CLK, negedge D): -0.02234 ns, negative: no $hold limit (the interval is inside its pair's check)
+        // setup_falling (posedge D, negedge CLK): -0.06888 ns, negative: no $setup limit (the interval is inside its pair's check)
+        $setup(negedge D, negedge CLK, 0.1577);
+        $hold(negedge CLK, posedge D, 0.08817);
+        // hold_falling (negedge CLK, negedge D): -0.131 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 
@@ -83,16 +83,16 @@ module kanaryflop__razor_2 (ERR, Q, CLK, D);
         (posedge CLK => (ERR : D)) = (0.5799);
         (D => ERR) = (0.4251, 0.4431);
         (posedge CLK => (Q +: D)) = (0.3895, 0.3889);
-        $width(posedge CLK, 0.8333);
-        $width(negedge CLK, 0.8333);
-        $setup(posedge D, posedge CLK, 0.04688);
-        $setup(negedge D, posedge CLK, 0.1128);
-        $hold(posedge CLK, posedge D, 0.02387);
-        // hold_rising (posedge CLK, negedge D): -0.02254 ns, negative: no $hold limit (the interval is inside its pair's check)
-        // setup_falling (posedge D, negedge CLK): -0.06909 ns, negative: no $setup limit (the interval is inside its pair's check)
-        $setup(negedge D, negedge CLK, 0.1651);
-        $hold(negedge CLK, posedge D, 0.08817);
-        // hold_falling (negedge CLK, negedge D): -0.1311 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $width(posedge CLK, 0.8335);
+        $width(negedge CLK, 0.8335);
+        $setup(posedge D, posedge CLK, 0.04698);
+        $setup(negedge D, posedge CLK, 0.113);
+        $hold(posedge CLK, posedge D, 0.02397);
+        // hold_rising (posedge CLK, negedge D): -0.02244 ns, negative: no $hold limit (the interval is inside its pair's check)
+        // setup_falling (posedge D, negedge CLK): -0.06898 ns, negative: no $setup limit (the interval is inside its pair's check)
+        $setup(negedge D, negedge CLK, 0.1652);
+        $hold(negedge CLK, posedge D, 0.08827);
+        // hold_falling (negedge CLK, negedge D): -0.1309 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 
@@ -113,16 +113,16 @@ module kanaryflop__razor_4 (ERR, Q, CLK, D);
         (posedge CLK => (ERR : D)) = (0.6486);
         (D => ERR) = (0.4706, 0.5057);
         (posedge CLK => (Q +: D)) = (0.3763, 0.3933);
-        $width(posedge CLK, 0.8333);
-        $width(negedge CLK, 0.8333);
-        $setup(posedge D, posedge CLK, 0.09265);
-        $setup(negedge D, posedge CLK, 0.1678);
-        // hold_rising (posedge CLK, posedge D): -0.02498 ns, negative: no $hold limit (the interval is inside its pair's check)
-        // hold_rising (posedge CLK, negedge D): -0.07303 ns, negative: no $hold limit (the interval is inside its pair's check)
-        // setup_falling (posedge D, negedge CLK): -0.04355 ns, negative: no $setup limit (the interval is inside its pair's check)
-        $setup(negedge D, negedge CLK, 0.1701);
-        $hold(negedge CLK, posedge D, 0.0601);
-        // hold_falling (negedge CLK, negedge D): -0.1262 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $width(posedge CLK, 0.8335);
+        $width(negedge CLK, 0.8335);
+        $setup(posedge D, posedge CLK, 0.09276);
+        $setup(negedge D, posedge CLK, 0.168);
+        // hold_rising (posedge CLK, posedge D): -0.02488 ns, negative: no $hold limit (the interval is inside its pair's check)
+        // hold_rising (posedge CLK, negedge D): -0.07293 ns, negative: no $hold limit (the interval is inside its pair's check)
+        // setup_falling (posedge D, negedge CLK): -0.04345 ns, negative: no $setup limit (the interval is inside its pair's check)
+        $setup(negedge D, negedge CLK, 0.1702);
+        $hold(negedge CLK, posedge D, 0.0602);
+        // hold_falling (negedge CLK, negedge D): -0.126 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 
@@ -140,9 +140,9 @@ module kanaryflop__errlatch_1 (ERR, CLR_B, E);
     specify
         (posedge E => (ERR +: E)) = (0.2133);
         (negedge CLR_B => (ERR +: CLR_B)) = (0.1936);
-        $width(negedge CLR_B, 0.8333);
-        $recovery(posedge CLR_B, negedge E, 0.4176);
-        // removal_falling (posedge CLR_B, negedge E): -0.2827 ns, negative: no $removal limit (the interval is inside its pair's check)
-        $width(posedge E, 0.8333);
+        $width(negedge CLR_B, 0.8335);
+        $recovery(posedge CLR_B, negedge E, 0.4177);
+        // removal_falling (posedge CLR_B, negedge E): -0.2825 ns, negative: no $removal limit (the interval is inside its pair's check)
+        $width(posedge E, 0.8335);
     endspecify
 endmodule

@@ -113,3 +113,21 @@ def test_predict_from_solved_neighbours():
     value, u0 = constraint.predict((2, 1), {(1, 1): 0.1}, centre)
     assert value == pytest.approx(0.1) and u0 == constraint.PRIOR_U_NEAREST
     assert constraint.predict((1, 1), {}, centre)[0] is None
+
+
+def test_table_value_is_never_optimistic_and_one_digit_at_most_beyond_the_guard():
+    """The Liberty states a constraint GUARD beyond the search's passing end, rounded up at its
+    4th significant digit (views.liberty.num prints it unchanged)."""
+    from kanaryflop.libchar.constraint import GUARD, table_value
+    from kanaryflop.views.liberty import num
+    # the X2's hold after CLK falls at tt: 58.4792 ps passed; the bench's decision, 58.4822 ps
+    assert table_value(0.05847921710516491) > 0.05848218
+    for hi in (0.05847921710516491, -0.04001, -0.0400123, 0.0005606, 0.1, 0.0999999, 1.2345,
+               -GUARD, -0.00015, 3e-5):
+        v = table_value(hi)
+        assert v >= hi + GUARD - 1e-15, hi
+        x = hi + GUARD
+        step = 10.0 ** (math.floor(math.log10(abs(x))) - 3) if x else 0.0
+        assert v - (hi + GUARD) < step + 1e-15, (hi, v)       # one step of the 4th digit at most
+        assert float(num(v)) == v                             # the Liberty prints it as is
+    assert table_value(0.0) == GUARD

@@ -8,8 +8,9 @@ cores). A pushout criterion's first evaluation is the search's passing end (``hi
 the reference delay and checks the search is sound; a glitch or pulse-width search simulates
 its passing end only if nothing else passes (and then must pass there). The search narrows its
 bracket [lo (failing), hi (passing)] until hi - lo <= ``RESOLUTION`` and returns hi, a point
-that passed: the constraint is never optimistic and at most RESOLUTION pessimistic (a pulse
-width that works at its own ramp, the lowest possible, returns the ramp itself).
+that passed; the Liberty states it :data:`GUARD` beyond, rounded up (:func:`table_value`): the
+constraint is never optimistic and at most RESOLUTION + GUARD pessimistic (a pulse width that
+works at its own ramp, the lowest possible, returns the ramp itself).
 
 How it narrows (:meth:`Search.propose`): with a guess of the result (from the table's points
 already solved, or from another drive of the cell, :func:`search`), it first tries just above
@@ -52,6 +53,7 @@ TF (falling-edge checks only), and the run's end.
 """
 from __future__ import annotations
 
+import math
 import re
 from concurrent.futures import FIRST_COMPLETED, wait
 from dataclasses import dataclass, field
@@ -618,6 +620,26 @@ def _search(deck, searches, work, pool, resolution, axis):
     return runs, secs
 
 
+# The Liberty states a constraint this far beyond the search's passing end (ns). Two benches
+# put a latch's decision point a few fs apart (their own time steps and measured 50 % points):
+# the Razor X2's hold after CLK falls at tt passed its search at 58.4792 ps, and the ERR-valid
+# bench (verify/err_valid.py, reltol 1e-6) resolved the shadow latch's decision at 58.4822 ps,
+# just outside the window the Liberty stated. A tenth of a picosecond covers that with room, and
+# is 2 % of the search's own resolution.
+GUARD = 1e-4
+
+
+def table_value(hi: float) -> float:
+    """A search's passing end as the Liberty states it: GUARD beyond it, at 4 significant digits
+    (views.liberty.num) rounded towards the pessimistic side (a larger setup, hold or pulse
+    width), so the stated value is never on the optimistic side of what any bench resolves."""
+    x = hi + GUARD
+    if x == 0:
+        return 0.0
+    q = 10.0 ** (math.floor(math.log10(abs(x))) - 3)
+    return float(f"{math.ceil(round(x / q, 6)) * q:.4g}")
+
+
 def collect(searches: list[Search], cell: str, fam, axis=None) -> list[dict]:
     """Constraint arcs of one cell: {"kind", "pin", "related", "timing_type", "index_1" (related
     = CLK slews), "index_2" (constrained = D slews), "tables": {"rise_constraint",
@@ -629,13 +651,13 @@ def collect(searches: list[Search], cell: str, fam, axis=None) -> list[dict]:
     for kind in kinds:
         tables = {}
         for new, q in ((1, "rise_constraint"), (0, "fall_constraint")):
-            tables[q] = [[next(s.hi for s in mine if s.kind == kind and s.new == new
-                               and s.clk_slew == cs and s.d_slew == ds) for ds in axis]
-                         for cs in axis]
+            tables[q] = [[table_value(next(s.hi for s in mine if s.kind == kind and s.new == new
+                                           and s.clk_slew == cs and s.d_slew == ds))
+                          for ds in axis] for cs in axis]
         out.append({"kind": "constraint", "timing_type": KINDS[kind][0], "pin": fam.data,
                     "related": fam.clock, "index_1": axis, "index_2": axis, "tables": tables})
-    mpw = {k: [next(s.hi for s in mine if s.kind == k and s.clk_slew == cs) for cs in axis]
-           for k in ("mpw_high", "mpw_low")}
+    mpw = {k: [table_value(next(s.hi for s in mine if s.kind == k and s.clk_slew == cs))
+               for cs in axis] for k in ("mpw_high", "mpw_low")}
     out.append({"kind": "constraint", "timing_type": "min_pulse_width", "pin": fam.clock,
                 "related": fam.clock, "index_1": axis,
                 "tables": {"rise_constraint": mpw["mpw_high"],

@@ -357,20 +357,20 @@ datasheet, and tests/test_balance_liberty.py, which holds every library cell to 
 | cell | output (arc) | mismatch |
 |---|---|---|
 | or4_1 / or4_2 | X (worst input) | 8.0 % / 4.9 % |
-| razor_1 | Q (CLK), ERR (D) | 8.1 %, 8.2 % |
-| razor_2 | Q (CLK), ERR (D) | 3.9 %, 9.1 % |
+| razor_1 / razor_2 / razor_4 | Q (CLK) | 0.8 % / 0.1 % / 4.4 % |
+| razor_1 / razor_2 / razor_4 | ERR (D) | 1.5 % / 4.2 % / 7.2 % |
 | errlatch_1 | ERR (E rise vs CLR_B fall) | 9.7 % |
-| Razor CLK->Q across drives | X1 466 ps, X2 508 ps | 8.7 % |
+| Razor CLK->Q across drives | X1 368 ps, X2 389 ps, X4 385 ps | 5.6 % (ss 6.9 %, ff 4.3 %) |
 
-The Razor needed more than the measured P:N: with every stage at P:N 1.82 its schematic
-balanced within 3 %, but the extracted cell's CLK->Q rose 12.6 % (X1) later than it fell and
-its ERR fell 14.8 % (X1) and 16.6 % (X2) later than it rose. Q rises only after ck (two
-inverters after CLK, on a heavily wired net) opens the slave's nfets, and ERR falls through two
-pfet stacks (the shadow's clocked inverter and the AOI22) where it rises through two nfet
-stacks. The Q inverter's and the AOI22's pfets are drawn at the split pfet row's width (980 nm
-instead of 770 nm, `razor.BOOST`); the cells keep their widths and route hints. (Widening the
-clocked inverters or the ERR inverter moved the arrangement off its route hint and was not
-needed.) ss and ff are reported beside tt; the cells are sized at tt, and ff's ERR is at 12 %.
+The Razor needed more than the measured P:N. On its dense layout with every stage at P:N 1.82,
+the extracted X1's CLK->Q rose 17 % later than it fell: Q rises only after ck (two inverters
+after CLK) opens the slave's nfets, where it falls as soon as ckb (one inverter) opens its
+pfets. The CK inverter's pfet, the Q inverter's and the AOI22's pfets (1.26x: 970 nm, the pfet
+row's widest) and the slave input CI3's nfets (1.24x) are widened (`razor.BOOST`). In the X2 and
+X4 the Q inverter's fingers load s: the X4's CLK->Q came out 22 % later than the X1's, so the
+X4 also draws CI3 and the clock inverters at the rows' widest devices and the Q inverter's
+nfets 1.24x, as the X2 does (`razor.BOOST_DRIVE`). ss and ff are reported beside tt (every
+Razor output within 10 % at all three corners); the cells are sized at tt.
 
 `kanaryflop measure` measures rise/fall delays on the R+C extracted netlist and compares with the
 kit's cells extracted the same way: `reports/compare.md`. `kanaryflop build --naive-stack` builds
@@ -424,8 +424,11 @@ CLK->ERR tables, D->ERR while the shadow latch is open, setup/hold against both 
 CLK's pulse widths; written as an `ff` group plus a `latch` group (the shadow latch), Q = IQ,
 ERR = IQ ^ IS, which OpenSTA accepts without warning. Every constraint point is a search (10 %
 pushout to the 50 % point and to full swing; regula falsi/bisection to 5 ps, guided by the
-table's inner points and by the X1 for the X2), each in its own interactive ngspice session.
-`kanaryflop views -j 8`: all five cells at three corners in 5.2 min on the 8-core machine.
+table's inner points and by the X1 for the X2 and X4), each in its own interactive ngspice
+session; the Liberty states the passing end 0.1 ps beyond, rounded up at its 4th digit
+(`constraint.table_value`): the ERR-valid bench once resolved the X2's shadow-latch decision
+3 fs outside the window the search's passing end (rounded to the nearest) had stated.
+`kanaryflop views -j 8`: all six cells at three corners in about 4 min on the 8-core machine.
 
 Detection window (the Razor cells): D keeps the main
 flip-flop's `setup_rising`/`hold_rising` against CLK; the window is a second pair against the
