@@ -89,8 +89,10 @@ not fit the 5.44 um template, so the OR4 spec uses pfet_01v8 (P:N 1.82).
 
 The Razor-style flip-flop (46 devices in the X1: six clocked inverters, five inverters, an
 AOI22 XNOR and the ERR inverter) is drawn on the dense template as stick text, row by row
-(`kanaryflop/cells/razor.py`, `layout`); nothing is searched when it is built, and each drive
-builds and routes in about 1.5 s on one core (`kanaryflop build`, routing included).
+(`kanaryflop/cells/razor.py`, `layout`); nothing is searched when it is built. A rebuild of
+each drive takes 1.9-3.1 s on one core, routing, GDS and Magic's .mag included, in 136 MB
+(benchmark: `taskset -c 7 /usr/bin/time -f "%e s %M KB" .venv/bin/kanaryflop build -j 1
+kanaryflop__razor_1`, likewise _2 and _4).
 
 - **Latch pairs.** A clocked inverter needs ck on one stack and ckb on the other, which a
   column (one gate net per row) cannot carry. So the two inverters of a latch are drawn with
@@ -133,15 +135,18 @@ it. Inside the window-end aperture (where the shadow latch closes on a changing 
 gives the worst settling seen, and the latch's decision point is bisected to 0.1 fs and settling
 measured 1e-12 to 1e-15 s from it (reports/err_valid.md):
 
-| | tt X1 / X2 | ss X1 / X2 | ff X1 / X2 |
+| | tt X1 / X2 / X4 | ss X1 / X2 / X4 | ff X1 / X2 / X4 |
 |---|---|---|---|
-| ERR valid after CLK falls, D outside the apertures (ps) | 510 / 510 | 940 / 980 | 330 / 330 |
-| worst in the window-end aperture, 1 ps grid (ps) | 750 / 708 | 1631 / 1712 | 463 / 425 |
-| shadow latch regeneration tau (ps) | 58 / 63 | 146 / 149 | 31 / 34 |
+| ERR valid after CLK falls, D outside the apertures (ps) | 460 / 450 / 440 | 840 / 830 / 840 | 310 / 290 / 290 |
+| worst in the window-end aperture, 1 ps grid (ps) | 607 / 619 / 599 | 1536 / 1276 / 1434 | 376 / 352 / 373 |
+| shadow latch regeneration tau (ps) | 46 / 46 / 47 | 115 / 113 / 118 | 25 / 26 / 26 |
+
+(On the stick layout the X1 and X2 needed 510 ps at tt and 940 / 980 ps at ss; the dense
+layout's shorter wiring makes the shadow latch regenerate faster: tau 46 ps at tt, was 58 / 63.)
 
 The valid time is set by D arriving at the window's end: D -> ERR itself is 0.7-0.8 ns at ss.
 Settling grows by tau ln 10 per decade of distance from the decision point (R^2 >= 0.998 at
-every corner and drive; these runs use ngspice reltol 1e-6, because at the characterisation
+every corner and drive: R^2 1.000 on the dense layouts; these runs use ngspice reltol 1e-6, because at the characterisation
 decks' 1e-4 the solver's own error near the decision point stood in for the offset: the X2 at
 ss settled 1567/2040/2218 ps at 1e-12/1e-13/1e-14 s, no exponential fit): a
 design reading ERR must allow the stated time plus tau ln(T_w / delta) for the metastable case,
@@ -154,8 +159,8 @@ valid time (the bench refuses a missing or stale figure). The window comes from 
 Liberty (first table point of the D rise constraints): Q = 1 and ERR = 0 before `setup_rising`,
 Q = 0 and ERR = 1 from `hold_rising` to the falling edge less `setup_falling`, Q = 0 and ERR = 0
 after the falling edge plus `hold_falling`, full swing everywhere outside the apertures, and ERR
-never set while Q took D. reports/detection.md: 0 disagreements on 101 arrivals for both drives
-at tt and ss (about 30 s per cell). Reading 100 ps before the stated time at ss fails, exactly
+never set while Q took D. reports/detection.md: 0 disagreements on 101 arrivals for every drive
+(X1, X2, X4) at tt and ss (26 s for the three cells on 8 cores). Reading 100 ps before the stated time at ss fails, exactly
 at the window's end (arrivals 1.02/1.04 ns; tested). Planted fault (tests/test_detection.py): a
 Razor copy whose shadow storage node is cut from the clocked inverter that writes it fails LVS
 and the bench.
@@ -179,13 +184,17 @@ drive, on the balanced layouts:
 
 | | area um2 | CLK->Q rise / fall ps | setup / hold ps | energy per cycle at 10 % D activity | leakage |
 |---|---|---|---|---|---|
-| razor_1 | 77.57 (x1.77) | 418 / 378 (x1.26) | 40 / 40 | 0.083 pJ (x1.20) | 26.1 nW (x1.43) |
-| razor_2 | 80.08 (x1.83) | 449 / 426 (x1.36) | 40 / 40 | 0.087 pJ (x1.26) | 25.1 nW (x1.37) |
-| kit dfxtp_1 + dlxtp_1 + xor2_1 | 43.79 | 331 / 300 | 80 / -60 | 0.069 pJ | 18.3 nW |
+| razor_1 | 47.55 (x1.09) | 304 / 302 (x0.92) | 40 / 20 | 0.060 pJ (x0.86) | 8.1 nW (x0.44) |
+| razor_2 | 50.05 (x1.14) | 324 / 326 (x0.99) | 40 / 20 | 0.062 pJ (x0.89) | 9.3 nW (x0.51) |
+| razor_4 | 55.05 (x1.26) | 311 / 330 (x1.00) | 60 / 0 | 0.070 pJ (x1.02) | 14.2 nW (x0.78) |
+| kit dfxtp_1 + dlxtp_1 + xor2_1 | 43.79 | 331 / 300 | 80 / -60 | 0.069 pJ | 18.4 nW |
 
-The overheads are stated against the composite: the double-height balanced cell is 1.8 times
-its area and about 30 % slower from CLK to Q; the library's pfet_01v8 leaks more than the kit's
-hvt pfets.
+On the stick template the X1 was 1.8 times the composite's area and 26 % slower from CLK to Q
+(77.57 um2, 418 / 378 ps, 0.083 pJ, 26.1 nW); on the dense template it is 1.09 times the
+area and as fast, with less energy per cycle: the li1 wiring carries a fraction of the stick
+layout's met1/met2 capacitance. The leakage column is compare-seq's static supply power with
+CLK low after one edge, within its two-period run (the same code for both); held 2-3 us after the last edge the kit composite draws
+about 0.1 nW (shared/notes/kit-layout-style.md), so it is not a settled figure for either.
 
 ## LEF pins
 

@@ -14,15 +14,15 @@ Written by `make block` (block/flow.py); every figure below is from that run. Ou
 | taps / fill | 60 / 305 |
 | router DRC (OpenROAD) | 0 |
 | rail polarity | 0 wrong of 916 rail pins; double-height instances 22, wrong 0 |
-| STA tt worst slack setup / hold | 2.3902 / 0.7018 ns; 0 violators; Razor CLK pulse-width margin 1.2197 ns |
-| STA ss worst slack setup / hold | 1.8481 / 1.0775 ns; 0 violators; Razor CLK pulse-width margin 1.0326 ns |
-| STA ff worst slack setup / hold | 2.5607 / 0.1205 ns; 0 violators; Razor CLK pulse-width margin 1.3018 ns |
+| STA tt worst slack setup / hold | 2.3901 / 0.7017 ns; 0 violators; Razor CLK pulse-width margin 1.2195 ns |
+| STA ss worst slack setup / hold | 1.848 / 1.0774 ns; 0 violators; Razor CLK pulse-width margin 1.0325 ns |
+| STA ff worst slack setup / hold | 2.5606 / 0.1204 ns; 0 violators; Razor CLK pulse-width margin 1.3017 ns |
 | Magic DRC (full, flat) | 0  |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0  |
 | netgen LVS | match uniquely (devices [82, 82], nets [110, 110]) |
 | simulation (Icarus, SDF tt) | 97 checks passed, 0 failed; late arrival at bit 3 |
 | library LEF vs built GDS | same |
-| run time | 46 s (cells 7, netlist 0, pnr 15, rails 0, sta 2, gds 0, png 0, drc_magic 2, drc_klayout 6, sim 0, lvs 15, signoff 21) |
+| run time | 36 s (cells 4, netlist 0, pnr 13, rails 0, sta 1, gds 0, png 0, drc_magic 2, drc_klayout 4, sim 0, lvs 12, signoff 16) |
 
 Checks: route_drc_zero yes, rails_ok yes, drc_magic_zero yes, drc_klayout_zero yes, lvs_match yes, sim_ok yes, sta_tt_ss_met yes, clock_phases_cover_min_pulse yes, lef_matches_gds yes
 

@@ -26,15 +26,17 @@ Summary (worst pin):
 
 ## Razor flip-flops next to the kit
 
-Produced by `kanaryflop compare-seq` (kanaryflop.verify.compare_seq): two ngspice runs, 261 instances, every cell on its own R+C extracted layout; tt, 1.8 V, CLK/D ramps 50 ps, 4 fF per unit of drive on Q and ERR, period 4 ns; setup/hold swept in 20 ps steps (10 % CLK->Q push-out). The kit composite is dfxtp_1 + dlxtp_1 + xor2_1 (module docstring).
+Produced by `kanaryflop compare-seq` (kanaryflop.verify.compare_seq): two ngspice runs, 348 instances, every cell on its own R+C extracted layout; tt, 1.8 V, CLK/D ramps 50 ps, 4 fF per unit of drive on Q and ERR, period 4 ns; setup/hold swept in 20 ps steps (10 % CLK->Q push-out). The kit composite is dfxtp_1 + dlxtp_1 + xor2_1 (module docstring).
 
 | cell | area um2 | CLK->Q rise / fall ps | setup ps | hold ps | energy/cycle pJ at 0 % / 10 % / 100 % D activity | leakage nW |
 |---|---|---|---|---|---|---|
-| kanaryflop__razor_1 | 77.57 | 418 / 378 | 40.0 | 40.0 | 0.0736 / 0.0834 / 0.1763 | 26.08 |
-| kanaryflop__razor_2 | 80.08 | 449 / 426 | 40.0 | 40.0 | 0.0752 / 0.0873 / 0.1958 | 25.12 |
-| razor_kit | 43.79 | 331 / 300 | 80.0 | -60.0 | 0.0600 / 0.0693 / 0.1548 | 18.28 |
+| kanaryflop__razor_1 | 47.55 | 304 / 302 | 40.0 | 20.0 | 0.0529 / 0.0598 / 0.1365 | 8.14 |
+| kanaryflop__razor_2 | 50.05 | 324 / 326 | 40.0 | 20.0 | 0.0530 / 0.0617 / 0.1598 | 9.33 |
+| kanaryflop__razor_4 | 55.05 | 311 / 330 | 60.0 | -0.0 | 0.0577 / 0.0704 / 0.1958 | 14.24 |
+| razor_kit | 43.79 | 331 / 300 | 80.0 | -60.0 | 0.0600 / 0.0693 / 0.1547 | 18.36 |
 
 Overheads against the kit composite:
 
-- kanaryflop__razor_1: area x1.77, CLK->Q x1.26 (worst edge), energy at 10 % activity x1.20, leakage x1.43
-- kanaryflop__razor_2: area x1.83, CLK->Q x1.36 (worst edge), energy at 10 % activity x1.26, leakage x1.37
+- kanaryflop__razor_1: area x1.09, CLK->Q x0.92 (worst edge), energy at 10 % activity x0.86, leakage x0.44
+- kanaryflop__razor_2: area x1.14, CLK->Q x0.99 (worst edge), energy at 10 % activity x0.89, leakage x0.51
+- kanaryflop__razor_4: area x1.26, CLK->Q x1.00 (worst edge), energy at 10 % activity x1.02, leakage x0.78
