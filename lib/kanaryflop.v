@@ -53,8 +53,8 @@ module kanaryflop__razor_1 (ERR, Q, CLK, D);
         (posedge CLK => (ERR : D)) = (0.5034);
         (D => ERR) = (0.4033, 0.4095);
         (posedge CLK => (Q +: D)) = (0.3696, 0.3665);
-        $width(posedge CLK, 0.8335);
-        $width(negedge CLK, 0.8335);
+        $width(posedge CLK, 0.8334);
+        $width(negedge CLK, 0.8334);
         $setup(posedge D, posedge CLK, 0.04698);
         $setup(negedge D, posedge CLK, 0.118);
         $hold(posedge CLK, posedge D, 0.02647);
@@ -83,8 +83,8 @@ module kanaryflop__razor_2 (ERR, Q, CLK, D);
         (posedge CLK => (ERR : D)) = (0.5799);
         (D => ERR) = (0.4251, 0.4431);
         (posedge CLK => (Q +: D)) = (0.3895, 0.3889);
-        $width(posedge CLK, 0.8335);
-        $width(negedge CLK, 0.8335);
+        $width(posedge CLK, 0.8334);
+        $width(negedge CLK, 0.8334);
         $setup(posedge D, posedge CLK, 0.04698);
         $setup(negedge D, posedge CLK, 0.113);
         $hold(posedge CLK, posedge D, 0.02397);
@@ -113,8 +113,8 @@ module kanaryflop__razor_4 (ERR, Q, CLK, D);
         (posedge CLK => (ERR : D)) = (0.6486);
         (D => ERR) = (0.4706, 0.5057);
         (posedge CLK => (Q +: D)) = (0.3763, 0.3933);
-        $width(posedge CLK, 0.8335);
-        $width(negedge CLK, 0.8335);
+        $width(posedge CLK, 0.8334);
+        $width(negedge CLK, 0.8334);
         $setup(posedge D, posedge CLK, 0.09276);
         $setup(negedge D, posedge CLK, 0.168);
         // hold_rising (posedge CLK, posedge D): -0.02488 ns, negative: no $hold limit (the interval is inside its pair's check)
@@ -140,9 +140,9 @@ module kanaryflop__errlatch_1 (ERR, CLR_B, E);
     specify
         (posedge E => (ERR +: E)) = (0.2133);
         (negedge CLR_B => (ERR +: CLR_B)) = (0.1936);
-        $width(negedge CLR_B, 0.8335);
+        $width(negedge CLR_B, 0.8334);
         $recovery(posedge CLR_B, negedge E, 0.4177);
         // removal_falling (posedge CLR_B, negedge E): -0.2825 ns, negative: no $removal limit (the interval is inside its pair's check)
-        $width(posedge E, 0.8335);
+        $width(posedge E, 0.8334);
     endspecify
 endmodule

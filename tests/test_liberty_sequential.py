@@ -99,7 +99,7 @@ def test_constraints_found_are_consistent(razor, inputs, tmp_path):
     """Re-simulate every constraint point (each kind, D rising and falling, and the pulse
     widths): the value in the table passes (the passing end, never optimistic) and MARGIN below
     it fails (the search closed on a failure within its resolution); a pulse width that works
-    down to its own ramp reports the ramp."""
+    down to its own ramp reports the ramp (rounded up at its 4th digit)."""
     res, _ = razor
     arcs = {a.get("timing_type"): a for a in res["cells"][CELL]["arcs"]
             if a["kind"] == "constraint"}
@@ -118,7 +118,7 @@ def test_constraints_found_are_consistent(razor, inputs, tmp_path):
             t = tables["rise_constraint" if s.new else "fall_constraint"][0][0]
         for tau, ok in ((t, True), (t - MARGIN, False)):
             if tau < s.lo - 1e-12:
-                assert s.kind.startswith("mpw") and t == pytest.approx(s.lo)
+                assert s.kind.startswith("mpw") and t == constraint.table_value(s.lo, 0.0)
                 continue
             searches.append(s)
             taus.append(tau)

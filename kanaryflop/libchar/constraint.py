@@ -629,15 +629,23 @@ def _search(deck, searches, work, pool, resolution, axis):
 GUARD = 1e-4
 
 
-def table_value(hi: float) -> float:
-    """A search's passing end as the Liberty states it: GUARD beyond it, at 4 significant digits
-    (views.liberty.num) rounded towards the pessimistic side (a larger setup, hold or pulse
-    width), so the stated value is never on the optimistic side of what any bench resolves."""
-    x = hi + GUARD
+def table_value(hi: float, guard: float = GUARD) -> float:
+    """A search's passing end as the Liberty states it: ``guard`` beyond it, at 4 significant
+    digits (views.liberty.num) rounded towards the pessimistic side (a larger setup, hold or
+    pulse width), so the stated value is never on the optimistic side of what any bench
+    resolves. A pulse width that works down to its own ramp has no decision to guard: it is
+    stated as the ramp (guard 0), rounded up."""
+    x = hi + guard
     if x == 0:
         return 0.0
     q = 10.0 ** (math.floor(math.log10(abs(x))) - 3)
     return float(f"{math.ceil(round(x / q, 6)) * q:.4g}")
+
+
+def stated(s: "Search") -> float:
+    """The Liberty's value of a finished search (:func:`table_value`; a pulse width at its own
+    ramp unguarded)."""
+    return table_value(s.hi, 0.0 if s.lo_allowed and s.hi == s.lo else GUARD)
 
 
 def collect(searches: list[Search], cell: str, fam, axis=None) -> list[dict]:
@@ -651,13 +659,13 @@ def collect(searches: list[Search], cell: str, fam, axis=None) -> list[dict]:
     for kind in kinds:
         tables = {}
         for new, q in ((1, "rise_constraint"), (0, "fall_constraint")):
-            tables[q] = [[table_value(next(s.hi for s in mine if s.kind == kind and s.new == new
-                                           and s.clk_slew == cs and s.d_slew == ds))
+            tables[q] = [[stated(next(s for s in mine if s.kind == kind and s.new == new
+                                      and s.clk_slew == cs and s.d_slew == ds))
                           for ds in axis] for cs in axis]
         out.append({"kind": "constraint", "timing_type": KINDS[kind][0], "pin": fam.data,
                     "related": fam.clock, "index_1": axis, "index_2": axis, "tables": tables})
-    mpw = {k: [table_value(next(s.hi for s in mine if s.kind == k and s.clk_slew == cs))
-               for cs in axis] for k in ("mpw_high", "mpw_low")}
+    mpw = {k: [stated(next(s for s in mine if s.kind == k and s.clk_slew == cs)) for cs in axis]
+           for k in ("mpw_high", "mpw_low")}
     out.append({"kind": "constraint", "timing_type": "min_pulse_width", "pin": fam.clock,
                 "related": fam.clock, "index_1": axis,
                 "tables": {"rise_constraint": mpw["mpw_high"],

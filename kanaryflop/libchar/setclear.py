@@ -344,7 +344,7 @@ def collect_constraints(searches: list[Search], r: dict, axis) -> list[dict]:
     def one(kind, rs, cs=None):
         (s,) = [s for s in searches if s.kind == kind and s.clk_slew == rs
                 and (cs is None or s.d_slew == cs)]
-        return constraint.table_value(s.hi)
+        return constraint.stated(s)
 
     out = [{"kind": "constraint", "timing_type": "min_pulse_width", "pin": r["set"],
             "related": r["set"], "index_1": list(axis),

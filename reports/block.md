@@ -22,7 +22,7 @@ Written by `make block` (block/flow.py); every figure below is from that run. Ou
 | netgen LVS | match uniquely (devices [82, 82], nets [110, 110]) |
 | simulation (Icarus, SDF tt) | 97 checks passed, 0 failed; late arrival at bit 3 |
 | library LEF vs built GDS | same |
-| run time | 36 s (cells 4, netlist 0, pnr 13, rails 0, sta 1, gds 0, png 0, drc_magic 2, drc_klayout 4, sim 0, lvs 12, signoff 16) |
+| run time | 35 s (cells 4, netlist 0, pnr 13, rails 0, sta 1, gds 0, png 0, drc_magic 1, drc_klayout 4, sim 0, lvs 13, signoff 16) |
 
 Checks: route_drc_zero yes, rails_ok yes, drc_magic_zero yes, drc_klayout_zero yes, lvs_match yes, sim_ok yes, sta_tt_ss_met yes, clock_phases_cover_min_pulse yes, lef_matches_gds yes
 
