@@ -106,15 +106,16 @@ kanaryflop__razor_1`, likewise _2 and _4).
   columns, so ck, ckb and mb run through both rows on one poly line; D, the other clock columns,
   h, sb, s and xn reach the other row on poly too (a single-row column contacted in the band of
   the row that drives its net, its poly crossing the other row where that has no device). No
-  signal needs a li1 path under the VPWR rail except Q and ERR, which in the X2 and X4 join
-  the rows through their own contacts, one above the other.
+  signal needs a li1 path under the VPWR rail except Q and ERR in the X2 and X4, which join the
+  rows through their own contacts, one above the other (the X2's Q through an empty column).
 - **Band tracks** (`Layout(band_tracks=True)`, new in the template): signal contacts sit at the
   rail side of their device and a gate pad's li1 lies along the band wherever its neighbour's
   does not, so the li1 tracks beside each gate band (y 0.85 and 1.53 um, mirrored) are free for
   wiring; met1 jumpers are drawn at the minimum width between their mcon pads.
 - **Sizes** from the characteriser's P:N (1.82) with the boosts measured on the extracted
-  cells (`BOOST`, `BOOST_DRIVE`: the CK inverter's pfet, the slave's input CI3, Q's and the
-  AOI22's pfets; in the X4 also the clock inverters' nfets and CI3 at the rows' widest devices).
+  cells (`BOOST`: the CK inverter's pfet, the slave's input CI3's nfets, Q's, M's and the
+  AOI22's pfets; `BOOST_DRIVE`: the X2's and X4's Q nfets 1.24x, and in the X4 CI3 and both
+  clock inverters at the rows' widest devices, 650 / 970 nm).
 
 | drive | width | area | devices / um2 | li1 cover | met1 outside rails | state |
 |---|---|---|---|---|---|---|
@@ -227,11 +228,14 @@ routed block (DRC, LVS, rail polarity, STA, gate-level simulation), and the dama
 (spacing cut, contact removed, inputs swapped, inner node and shadow node cut, LEF pin moved,
 Liberty delay halved, naive stack, a met2 shape or too much met1 added to a copy of a cell), and
 finally `make not-met`, whose list it prints. Measured on clean clones with an empty HOME
-(`env -i HOME=<empty> PATH=... PDK_ROOT=... bash .ci/run`), at 8aab912: with `taskset -c 0,1`
-(2 cores), 281 passed: venv 14 s, tools 1 s, cells 6 s, tests 1087 s, not-met 1 s, 1109 s
-(18.5 min) in all; on 6 cores (`taskset -c 2-7`, beside the 2-core run), 281 passed in 380 s.
-(Before the dense template, at 6879e03: 234 passed in 2199 s on 2 cores.)
-`kanaryflop build` of one dense cell: 0.3-0.6 s, 76 MB peak (`/usr/bin/time`, one core).
+(`env -i HOME=<empty> PATH=... PDK_ROOT=... bash .ci/run`), at 1b460c3 (the three dense Razor
+drives, six cells): with `taskset -c 0,1` (2 cores), 290 passed: venv 12 s, tools 1 s, cells
+4 s, tests 2164 s, not-met 2 s, 2183 s (36.4 min) in all; on 6 cores (`taskset -c 2-7`, beside
+the 2-core run), 290 passed in 697 s. (At 8aab912, with five cells and the Razor on the stick
+template: 281 passed in 1109 s on 2 cores, 380 s on 6. The Razor's constraint searches are most
+of the time, and there are three Razor cells now.)
+`kanaryflop build` of one cell: 0.3-0.6 s for the latch and the OR4s, 1.9-3.1 s for a Razor,
+76-136 MB peak (`/usr/bin/time`, one core).
 
 ## Cell specs
 
