@@ -290,3 +290,12 @@ def test_built_cell_keeps_the_wiring_style_and_its_width(cell, tmp_path):
     # a cell above its family's width target is a row of the not-met list (test_not_met)
     assert (m.sites > library.target_sites(cell)) == bool(
         [r for r in not_met.layout_rows([m]) if r.what == "cell width target"])
+
+
+def test_a_rebuild_writes_the_same_bytes(tmp_path):
+    """The build is deterministic down to the GDS bytes (no timestamp of the day in the header):
+    extraction, and so the Liberty, is cached on them."""
+    cell = "kanaryflop__errlatch_1"
+    a = library.build_cell(cell, tmp_path / "a" / cell) / f"{cell}.gds"
+    b = library.build_cell(cell, tmp_path / "b" / cell) / f"{cell}.gds"
+    assert a.read_bytes() == b.read_bytes()

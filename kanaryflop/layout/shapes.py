@@ -5,9 +5,13 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import datetime
+
 import gdstk
 
 from kanaryflop.tech import sky130 as tech
+
+GDS_TIMESTAMP = datetime.datetime(2026, 1, 1)
 
 
 @dataclass(frozen=True)
@@ -70,4 +74,5 @@ class Shapes:
         cell.remove(*cell.polygons)
         cell.add(*merged)
         path.parent.mkdir(parents=True, exist_ok=True)
-        lib.write_gds(str(path))
+        # a fixed timestamp: the same layout gives the same bytes (extraction is cached on them)
+        lib.write_gds(str(path), timestamp=GDS_TIMESTAMP)

@@ -122,9 +122,8 @@ def _simulate(corner: str, picks: list[dict], work: Path,
               schematic: bool = False) -> list[dict[str, float]]:
     inputs = {p["cell"]: pending_input(p["cell"], schematic) for p in picks}
     inputs = {k: v for k, v in inputs.items() if v is not None}
-    with locked(WORK / "extract.lock"):
-        nets = {p["cell"]: (inputs[p["cell"]]["netlist"] if p["cell"] in inputs
-                            else extracted(p["cell"])) for p in picks}
+    nets = {p["cell"]: (inputs[p["cell"]]["netlist"] if p["cell"] in inputs
+                        else extracted(p["cell"])) for p in picks}
     cache = json.loads(CACHE.read_text()) if CACHE.exists() else {}
     keys = [_key(corner, p, nets[p["cell"]]) for p in picks]
     todo = [i for i, k in enumerate(keys) if k not in cache]

@@ -71,7 +71,13 @@ def cell_gds(cell: str, cells_dir: Path = library.CELLS_DIR) -> Path:
 
 def extracted(cell: str, cells_dir: Path = library.CELLS_DIR) -> Path:
     """The cell's R+C netlist (pex_sim.extract on the GDS with body labels), re-extracted only
-    when the GDS changed."""
+    when the GDS changed. Test workers and benches share build/libchar/extract/: one of them at
+    a time checks and (re)writes it."""
+    with locked(WORK / "extract.lock"):
+        return _extracted(cell, cells_dir)
+
+
+def _extracted(cell: str, cells_dir: Path) -> Path:
     from kanaryflop.verify.lvs import add_body_labels
     from kanaryflop.verify.pex_sim import extract
     gds = cell_gds(cell, cells_dir)
@@ -356,8 +362,7 @@ def _characterise(names, corners, jobs, use_cache, work, axes=None,
                   schematic=False) -> dict[str, dict]:
     use_cache = use_cache and not os.environ.get("KANARYFLOP_LIBCHAR_NOCACHE")
     work.mkdir(parents=True, exist_ok=True)
-    with locked(WORK / "extract.lock"):
-        cells = cell_inputs(names, schematic=schematic)
+    cells = cell_inputs(names, schematic=schematic)
     results, todo = {}, []
     for c in corners:
         key = cache_key(c, cells, axes)
