@@ -16,7 +16,8 @@ and a B beside an A of another latch shares the rails: a latch pair is four gate
 (ck, data, ckb, data), each carrying an nfet and a pfet of one gate net (layout, below).
 
 Sizing: every nfet is the narrowest logic nfet and every pfet r times it, r the measured
-balanced P:N ratio (reports/characterise.json), times the stage's factor in :data:`BOOST`.
+balanced P:N ratio (reports/characterise.json), times the stage's factor in :data:`BOOST`
+(or, for the X2 and X4, :data:`BOOST_DRIVE`), measured on the extracted cells.
 
 Layout: on the dense template (kanaryflop.layout.dense, with its band tracks), written below as
 stick text per row, like a schematic placed on the grid; see :func:`layout`.
@@ -40,8 +41,8 @@ def _snap(w: float) -> int:
 
 
 # Stages drawn wider than the balanced inverter, as (nfet, pfet) factors on its widths, measured
-# on the R+C extracted X1 at the tt middle table point (tools: the Liberty's middle point,
-# reports/balance.md). With every stage at the measured P:N, CLK->Q rose 17 % later than it
+# on the R+C extracted X1 at the tt middle table point (as reports/balance.md reads the
+# Liberty). With every stage at the measured P:N, CLK->Q rose 17 % later than it
 # fell: Q rises only once ck (two inverters after CLK) has opened the slave's nfets, where it
 # falls as soon as ckb (one inverter) opens its pfets. The clock inverter CK's pfet (ck rises
 # sooner), the slave's input nfets (CI3: s falls sooner) and the Q inverter's pfet are widened;
