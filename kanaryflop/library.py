@@ -1,8 +1,8 @@
 """The library: which cells exist (from the specs), and building each one's schematic and layout.
 
 ``kanaryflop build`` writes, per cell, into build/cells/<cell>/: <cell>.spice (the schematic from
-the family's topology, used by LVS and the CDL), <cell>.gds (from the family's layout on the dense template) and
-<cell>.mag (read back from the GDS by Magic).
+the family's topology, used by LVS and the CDL), <cell>.gds (from the family's layout on the
+dense template) and <cell>.mag (read back from the GDS by Magic).
 """
 from __future__ import annotations
 
@@ -107,7 +107,7 @@ def _sizing_args(ref: CellRef, naive: bool) -> dict:
 
 
 def _call(fn, drive: str, args: dict):
-    """Call a family's topology/plan with the sizing arguments it takes."""
+    """Call a family's topology/layout with the sizing arguments it takes."""
     params = inspect.signature(fn).parameters
     return fn(drive, **{k: v for k, v in args.items() if k in params})
 
@@ -134,7 +134,7 @@ def build_cell(cell: str, outdir: Path | None = None, naive: bool = False) -> Pa
     shutil.rmtree(tmp, ignore_errors=True)
     tmp.mkdir(parents=True)
     (tmp / f"{cell}.spice").write_text(_call(fam.topology, ref.drive, args).spice())
-    shapes = _call(fam.layout, ref.drive, args).realise()
+    shapes = layout(cell, naive).realise()
     shapes.write_gds(tmp / f"{cell}.gds", cell)
     write_mag(tmp / f"{cell}.gds", cell, tmp)
     shutil.rmtree(outdir, ignore_errors=True)

@@ -242,10 +242,6 @@ DENSE_CELLS = ["kanaryflop__or4_1", "kanaryflop__or4_2", "kanaryflop__errlatch_1
                "kanaryflop__razor_1", "kanaryflop__razor_2", "kanaryflop__razor_4"]
 
 
-def dense_layout(cell: str) -> Layout:
-    return library.layout(cell)
-
-
 def drawn_devices(L: Layout) -> Counter:
     """(device, polarity, width) of every gate of every strip."""
     out = Counter()
@@ -267,7 +263,7 @@ def schematic_devices(cell: str) -> Counter:
 def test_drawn_devices_equal_the_schematic(cell):
     """The layout and the schematic are written separately; LVS compares them on the extracted
     layout, this compares the devices before any tool runs."""
-    drawn, schematic = drawn_devices(dense_layout(cell)), schematic_devices(cell)
+    drawn, schematic = drawn_devices(library.layout(cell)), schematic_devices(cell)
     assert sum(schematic.values()) > 0
     assert drawn == schematic
 

@@ -45,7 +45,8 @@ RAIL_Y = {"NB": 0, "PB": tech.ROW_H, "PT": tech.ROW_H, "NT": H}
 # licon edge to the rail line: li1 rail (85) or the rail mcon's li1 (85), a li1 space, and the
 # li1 enclosure of the licon
 RAIL_CLEAR = tech.LI_RAIL_W // 2 + R["li.space"] + R["li.licon_enc2"]
-SPACE = {"li1": R["li.space"], "met1": R["m1.space"], "poly": R["poly.space"]}
+SPACE = {"li1": R["li.space"], "met1": R["m1.space"], "poly": R["poly.space"],
+         "mcon": R["mcon.space"]}
 EDGE = "<cell edge>"         # the owner of the lattice's guards beyond the cell's sides
 
 
@@ -457,10 +458,9 @@ class Layout:
         # a rail contact sits at the rail side, one licon high (its li1 runs to the rail anyway)
         spec = st.contacts.get(i, 1 if st.terms[i] in RAILS else "full")
         if spec == "full" and self.band_tracks and st.terms[i] not in RAILS:
-            # as many licons as the device takes, from the rail side; on an nfet the li1 keeps
-            # a li1 space from the VGND li1 rail
-            # li1 of a contact keeps a li1 space from the VGND li1 rail (nfets) or from the
-            # VPWR strips that reach the rail's mcons from the other row (pfets)
+            # as many licons as the device takes, from the rail side; their li1 keeps a li1
+            # space from the VGND li1 rail (nfets) or from the VPWR strips that reach the
+            # rail's mcons from the other row (pfets)
             rail = RAIL_Y[st.region]
             a = rail + up * max(up * (a - rail), RAIL_CLEAR)
             pitch = grids.LICON + R["licon.space"]
@@ -509,19 +509,17 @@ class Layout:
         return netted
 
     def _check(self, netted) -> None:
-        cuts = [r for ly, r, n in netted if ly == "mcon"]
-        for a in range(len(cuts)):
-            for b in range(a + 1, len(cuts)):
-                if 0 < cuts[a].spacing(cuts[b]) < R["mcon.space"]:
-                    raise PlanError(f"{self.cell}: mcons {cuts[a]} and {cuts[b]} closer than "
-                                    f"{R['mcon.space']} nm")
+        """Two nets closer than their layer's spacing, or two mcons closer than ct.2 whatever
+        their nets (a cut's spacing holds within a net too), are refused."""
         for layer, rule in SPACE.items():
-            rs = [(r, n) for ly, r, n in netted if ly == layer and n is not None]
+            cut = layer == "mcon"
+            rs = [(r, n) for ly, r, n in netted if ly == layer and (cut or n is not None)]
             for a in range(len(rs)):
                 ra, na = rs[a]
                 for b in range(a + 1, len(rs)):
                     rb, nb = rs[b]
-                    if na != nb and ra.spacing(rb) < rule:
+                    d = ra.spacing(rb)
+                    if (na != nb and d < rule) or (cut and 0 < d < rule):
                         raise PlanError(f"{self.cell}: {layer} of {na} {ra} and {nb} {rb} "
                                         f"closer than {rule} nm")
 

@@ -1,11 +1,10 @@
 """A flat bag of rectangles and labels per layer, written to GDS with gdstk."""
 from __future__ import annotations
 
+import datetime
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
-
-import datetime
 
 import gdstk
 

@@ -57,15 +57,17 @@ def missing_cell_rows(spec_paths=None) -> list[Row]:
 
 def layout_rows(metrics: list[layout_metrics.LayoutMetrics]) -> list[Row]:
     from kanaryflop import library
-    wide = [Row("cell width", m.cell, f"{m.sites:g} sites ({m.width_nm / 1000:.2f} um)",
-                f"at most {tech.MAX_CELL_SITES} sites", WHY_WIDTH)
+
+    def width(m, what, limit, why):
+        return Row(what, m.cell, f"{m.sites:g} sites ({m.width_nm / 1000:.2f} um)",
+                   f"at most {limit} sites", why)
+
+    wide = [width(m, "cell width", tech.MAX_CELL_SITES, WHY_WIDTH)
             for m in metrics if m.sites > tech.MAX_CELL_SITES]
     for m in metrics:
         target = library.target_sites(m.cell)
         if target is not None and m.sites > target:
-            wide.append(Row("cell width target", m.cell,
-                            f"{m.sites:g} sites ({m.width_nm / 1000:.2f} um)",
-                            f"at most {target} sites", WHY_TARGET))
+            wide.append(width(m, "cell width target", target, WHY_TARGET))
     wiring = [Row(WIRING + f.what, m.cell, f.measured, f.limit, WHY_WIRING[f.what])
               for m in metrics for f in layout_metrics.wiring_style_findings(m)]
     return wide + wiring
