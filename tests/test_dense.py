@@ -283,7 +283,8 @@ def test_built_cell_keeps_the_wiring_style_and_its_width(cell, tmp_path):
     assert lm.wiring_style_violations(gds, cell) == []
     assert m.height_nm == tech.CELL_H and m.width_nm % tech.SITE_W == 0
     assert m.sites <= tech.MAX_CELL_SITES, (cell, m.sites)
-    # a cell above its family's width target is a row of the not-met list (test_not_met)
+    assert m.sites <= library.target_sites(cell), (cell, m.sites)
+    # a cell above its family's width target would be a row of the not-met list (test_not_met)
     assert (m.sites > library.target_sites(cell)) == bool(
         [r for r in not_met.layout_rows([m]) if r.what == "cell width target"])
 
