@@ -231,7 +231,8 @@ finally `make not-met`, whose list it prints. Measured on clean clones with an e
 (`env -i HOME=<empty> PATH=... PDK_ROOT=... bash .ci/run`), at 6832558 (the three dense Razor
 drives, six cells): with `taskset -c 0,1` (2 cores), 291 passed: venv 13 s, tools 1 s, cells
 4 s, tests 2156 s, not-met 0 s, 2174 s (36.2 min) in all; on 6 cores (`taskset -c 2-7`, beside
-the 2-core run), 291 passed in 698 s. (At 1b460c3: 290 passed in 2183 s and 697 s.) (At 8aab912, with five cells and the Razor on the stick
+the 2-core run), 291 passed in 698 s; at 8001b78 (a refactor with identical GDS) 291 passed in
+631 s on 6 cores. (At 1b460c3: 290 passed in 2183 s and 697 s.) (At 8aab912, with five cells and the Razor on the stick
 template: 281 passed in 1109 s on 2 cores, 380 s on 6. The Razor's constraint searches are most
 of the time, and there are three Razor cells now.)
 `kanaryflop build` of one cell: 0.3-0.6 s for the latch and the OR4s, 1.9-3.1 s for a Razor,
