@@ -51,8 +51,8 @@ def _snap(w: float) -> int:
 # (off the clock-to-output paths) is drawn as wide as Q's: they share a diffusion strip in the
 # X2 and X4, and a width step costs a wider gate pitch there (template.D_WIDTH_STEP).
 BOOST: dict[str, tuple[float, float]] = {
-    "CK": (1.0, 1.26), "CI3": (1.24, 1.0), "Q": (1.0, 1.26), "AOI": (1.0, 1.26),
-    "M": (1.0, 1.26)}
+    "CK": (1.0, 1.26), "CI3": (1.24, 1.0), "Q": (1.0, 1.26), "AOI": (1.31, 1.26),
+    "G": (1.55, 0.55), "M": (1.0, 1.26)}
 
 
 def sizes(r: float, boost: tuple[float, float] = (1.0, 1.0)) -> dict[str, int]:
@@ -117,6 +117,29 @@ def _inverter(t, name, a, y, z, pfet, nfet, fingers=1):
         t.add(Device(f"MN{name}{sfx}", nfet, y, a, "VGND", "VNB", z["n"]))
 
 
+# The compare, gated by the clock: xn = ~(ckb (s hb + sb h)), ERR = ~xn. Each branch of the
+# pull-down is a three-high stack from xn to VGND, its gates in the order written (the layout's
+# order: LVS does not permute series devices); a pfet gated by ckb holds xn high while CLK is
+# high. So ERR = ~CLK & (Q xor S): 0 while CLK is high, the compare evaluated only while both
+# latches are closed (module docstring).
+COMPARE = {"A": ("s", "hb", "ckb"), "B": ("sb", "h", "ckb")}
+
+
+def _compare(t, z, zg, pfet, nfet):
+    """xn = ~(ckb (s hb + sb h)): pull-down :data:`COMPARE` (ckb nfets ``zg`` wide, the
+    others ``z``); pull-up (s | hb) to e, (sb | h) from e to xn, and ckb from VPWR to xn."""
+    for br, gates in COMPARE.items():
+        nodes = ["xn"] + [f"x{br.lower()}{k}" for k in range(1, len(gates))] + ["VGND"]
+        for k, gate in enumerate(gates):
+            w = zg["n"] if gate == "ckb" else z["n"]
+            t.add(Device(f"MNX{br}{k + 1}", nfet, nodes[k], gate, nodes[k + 1], "VNB", w))
+    t.add(Device("MPX1", pfet, "e", "s", "VPWR", "VPB", z["p"]))
+    t.add(Device("MPX2", pfet, "e", "hb", "VPWR", "VPB", z["p"]))
+    t.add(Device("MPX3", pfet, "xn", "sb", "e", "VPB", z["p"]))
+    t.add(Device("MPX4", pfet, "xn", "h", "e", "VPB", z["p"]))
+    t.add(Device("MPXG", pfet, "xn", "ckb", "VPWR", "VPB", zg["p"]))
+
+
 def topology(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topology:
     m = DRIVES[drive]
     t = Topology(cell_name(drive), ["CLK", "D"], ["ERR", "Q"], sequential="razor_ff")
@@ -132,16 +155,7 @@ def topology(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topolo
     for name in ("CI5", "CI6"):                       # shadow: CI5 passes D while CLK = 1
         _clocked_inverter(t, name, _z(name, r, m), pfet, nfet)
     _inverter(t, "H", "h", "hb", _z("H", r, m), pfet, nfet)
-    # compare: xn = ~(s hb + sb h); ERR = ~xn
-    z = _z("AOI", r, m)
-    t.add(Device("MNX1", nfet, "xn", "s", "c1", "VNB", z["n"]))
-    t.add(Device("MNX2", nfet, "c1", "hb", "VGND", "VNB", z["n"]))
-    t.add(Device("MNX3", nfet, "xn", "sb", "c2", "VNB", z["n"]))
-    t.add(Device("MNX4", nfet, "c2", "h", "VGND", "VNB", z["n"]))
-    t.add(Device("MPX1", pfet, "e", "s", "VPWR", "VPB", z["p"]))
-    t.add(Device("MPX2", pfet, "e", "hb", "VPWR", "VPB", z["p"]))
-    t.add(Device("MPX3", pfet, "xn", "sb", "e", "VPB", z["p"]))
-    t.add(Device("MPX4", pfet, "xn", "h", "e", "VPB", z["p"]))
+    _compare(t, _z("AOI", r, m), _z("G", r, m), pfet, nfet)
     _inverter(t, "ERR", "xn", "ERR", _z("ERR", r, m), pfet, nfet, m)
     return t
 
