@@ -50,14 +50,29 @@ def test_razor_arrival_after_the_window_is_not_flagged():
     assert out == {"Q": 0, "ERR": 0}
 
 
-def test_razor_err_is_undefined_while_clk_is_high_and_holds_after_the_fall():
+def test_razor_err_is_held_low_while_clk_is_high_and_holds_after_the_fall():
+    """ERR = !CLK & (Q ^ S): 0 while CLK = 1 (defined, whatever Q and S are: D's change at 3 ns
+    makes S 1 and Q is 0), set when CLK falls, held while CLK = 0, cleared when CLK rises."""
     ev = [(0, {"CLK": 0, "D": 0}), (2, {"CLK": 1}), (3, {"D": 1}), (5, {"CLK": 0}),
-          (6, {"D": 0}), (7, {"D": 1})]
-    before, high, low1, low2 = sim("razor_ff", ev, [1, 4, 5.5, 7.5])
-    assert before == {"Q": None, "ERR": None}      # nothing captured yet
-    assert high == {"Q": 0, "ERR": None}
-    assert low1 == {"Q": 0, "ERR": 1}
+          (6, {"D": 0}), (7, {"D": 1}), (8, {"D": 0}), (9, {"CLK": 1}), (10, {"D": 1})]
+    before, high0, high, low1, low2, cleared, high2 = sim("razor_ff", ev,
+                                                          [1, 2.5, 4, 5.5, 7.5, 9.5, 10.5])
+    assert before == {"Q": None, "ERR": None}      # nothing captured yet (CLK = 0)
+    assert high0 == {"Q": 0, "ERR": 0}
+    assert high == {"Q": 0, "ERR": 0}              # S = 1, Q = 0, CLK = 1: held low
+    assert low1 == {"Q": 0, "ERR": 1}              # flagged at the falling edge
     assert low2 == low1                              # D moves while CLK = 0: ERR holds
+    assert cleared == {"Q": 0, "ERR": 0}           # the rising edge clears it
+    assert high2 == {"Q": 0, "ERR": 0}             # D != Q again in the high phase: still 0
+
+
+def test_razor_err_is_0_while_clk_is_high_even_before_any_capture():
+    """While CLK = 1 the gated compare drives ERR low whatever is stored: defined at once, not
+    only once Q is known (Q itself is unknown until the first rising edge)."""
+    (out,) = sim("razor_ff", [(0, {"CLK": 1, "D": 1})], [1])
+    assert out == {"Q": None, "ERR": 0}
+    (out,) = sim("razor_ff_reset", [(0, {"CLK": 1, "D": 1, "RESET_B": 1})], [1])
+    assert out == {"Q": None, "ERR": 0}
 
 
 # --- razor_ff_reset --------------------------------------------------------------------------
@@ -69,6 +84,7 @@ def test_razor_reset_forces_q_and_err_low_and_ignores_clock_edges():
           (7, {"RESET_B": 1}), (9, {"CLK": 1}), (10, {"CLK": 0})]
     err1, in_reset_high, in_reset_low, released, captured = sim(
         "razor_ff_reset", ev, [3.5, 5.5, 6.5, 8, 11])
+    assert sim("razor_ff_reset", ev, [2.5]) == [{"Q": 0, "ERR": 0}]   # S 1, Q 0, CLK 1: low
     assert err1 == {"Q": 0, "ERR": 1}
     assert in_reset_high == {"Q": 0, "ERR": 0}       # D = 1 and CLK = 1: still 0
     assert in_reset_low == {"Q": 0, "ERR": 0}
@@ -175,14 +191,20 @@ def test_sequence_expectations_are_the_models_settled_outputs(function):
             assert got[0][o] == got[1][o] == e
 
 
-def test_razor_sequence_expects_err_only_in_the_low_phase_and_flags_the_late_arrival():
+def test_razor_sequence_expects_err_low_in_the_high_phase_and_flags_the_late_arrival():
     vecs = B.test_vectors("razor_ff")
-    assert all(v.inputs["CLK"] == 0 for v in vecs if "ERR" in v.expect)
-    # a late arrival: D changes while CLK stays high, and the next (low-phase) vector has ERR=1
+    # ERR is checked in every settled vector, 0 in each with CLK = 1, 1 only with CLK = 0
+    assert all("ERR" in v.expect for v in vecs if "Q" in v.expect)
+    assert [v.expect["ERR"] for v in vecs if v.inputs["CLK"] == 1 and "ERR" in v.expect] \
+        == [0] * sum(1 for v in vecs if v.inputs["CLK"] == 1 and "ERR" in v.expect)
+    assert all(v.inputs["CLK"] == 0 for v in vecs if v.expect.get("ERR") == 1)
+    # a late arrival: D changes while CLK stays high (ERR held low there), and the next
+    # (low-phase) vector has ERR = 1
     late = [k for k in range(1, len(vecs) - 1)
             if vecs[k].inputs["CLK"] == vecs[k - 1].inputs["CLK"] == 1
             and vecs[k].inputs["D"] != vecs[k - 1].inputs["D"]]
-    assert late and all(vecs[k + 1].expect.get("ERR") == 1 for k in late)
+    assert late and all(vecs[k].expect.get("ERR") == 0 for k in late)
+    assert all(vecs[k + 1].expect.get("ERR") == 1 for k in late)
     # an early arrival: D changes in the low phase before a capture, and ERR is 0 afterwards
     early = [k for k in range(1, len(vecs) - 2)
              if vecs[k].inputs["CLK"] == 0 and vecs[k].inputs["D"] != vecs[k - 1].inputs["D"]]

@@ -182,7 +182,7 @@ def test_random_sequence_is_seeded():
 
 
 WRONG = {  # family -> (what is changed in the model, the statement and its wrong form)
-    "razor_ff": ("ERR = Q", "assign ERR = q ^ s;", "assign ERR = q;"),
+    "razor_ff": ("ERR = Q", "assign ERR = ~CLK & (q ^ s);", "assign ERR = ~CLK & q;"),
     "razor_ff_reset": ("reset ignored by the shadow latch",
                        "if (!RESET_B) s <= 1'b0; else if (CLK) s <= D;", "if (CLK) s <= D;"),
     "transition_detector_ff": ("shadow latch open the whole high phase",
@@ -208,6 +208,48 @@ def test_a_wrong_sequential_model_is_caught(tmp_path, family):
     assert r["n_mismatches"] > 0
 
 
+# the Razor's ERR gated by the clock (ERR = !CLK & (Q ^ S)): the ungated compare, a compare
+# gated on the wrong phase, and a clock gate alone are each caught by the reference model
+RAZOR_ERR = "assign ERR = ~CLK & (q ^ s);"
+WRONG_ERR = ["assign ERR = q ^ s;", "assign ERR = CLK & (q ^ s);", "assign ERR = ~CLK;"]
+
+
+@pytest.mark.parametrize("family", ["razor_ff", "razor_ff_reset"])
+@pytest.mark.parametrize("wrong", WRONG_ERR)
+def test_a_wrongly_gated_razor_err_is_caught(tmp_path, family, wrong):
+    cell = next(c for c, f in SEQ_CELLS if f == family)
+    text = _seq_models(tmp_path / "seq.v", [(cell, family)]).read_text()
+    assert text.count(RAZOR_ERR) == 1
+    bad = tmp_path / "bad.v"
+    bad.write_text(text.replace(RAZOR_ERR, wrong))
+    r = verilog.check_sequential(bad, cell, family, None, tmp_path / "w", seed=7)
+    assert not r["ok"] and r["n_mismatches"] > 0
+    assert {m["output"] for m in r["mismatches"]} == {"ERR"}
+
+
+def test_razor_model_holds_err_low_while_clk_is_high(tmp_path):
+    """The random sequence samples ERR while CLK is high with the shadow and the flip-flop
+    disagreeing (a D change in the high phase), where the ungated Q ^ S would be 1: the model
+    agrees with the reference there."""
+    events, samples = behaviour.random_events("razor_ff", 7, verilog.SEQ_EVENTS, None,
+                                              verilog.SEQ_SETTLE_PS)
+    ref = behaviour.reference_samples("razor_ff", events, samples)
+    ev = [(t * behaviour.PS, ch) for t, ch in events]
+    w = behaviour.waves(ev, ("CLK", "D"))
+    held = []
+    for t, r in zip(samples, ref):
+        tq = (t - 0.5) * behaviour.PS
+        q = behaviour.flop(w["D"], w["CLK"], tq)
+        s = behaviour.latch(w["D"], w["CLK"], tq)
+        if w["CLK"].at(tq) == 1 and q is not None and s is not None and q != s:
+            held.append(r["ERR"])
+    assert len(held) >= 3 and set(held) == {0}
+    v = _seq_models(tmp_path / "seq.v", [("kanaryflop__razor_1", "razor_ff")])
+    r = verilog.check_sequential(v, "kanaryflop__razor_1", "razor_ff", None, tmp_path / "w",
+                                 seed=7)
+    assert r["ok"], r
+
+
 def test_a_wrong_window_parameter_is_caught(tmp_path):
     """The check is of the timing parameters too: a model whose window is twice the cell's."""
     cell = "kanaryflop__tdff_1"
@@ -229,10 +271,11 @@ def test_sequential_specify_from_the_liberty_groups():
     lc = _lib_cell(SEQ_CASE.read_text(), "kanaryflop__razorr_1")
     lines = [ln.strip() for ln in verilog.sequential_specify("kanaryflop__razorr_1",
                                                               "razor_ff_reset", lc)]
-    assert lines[:3] == ["(posedge CLK => (Q +: D)) = (0.31, 0.29);",
+    assert lines[:4] == ["(posedge CLK => (Q +: D)) = (0.31, 0.29);",
                          "(negedge RESET_B => (Q +: RESET_B)) = (0.27);",
-                         "(posedge CLK => (ERR : D)) = (0.44, 0.42);"]
-    assert set(lines[3:]) == {
+                         "(posedge CLK => (ERR : D)) = (0.42);",      # the clear: ERR falls
+                         "(negedge CLK => (ERR : D)) = (0.44);"]      # the flag: ERR rises
+    assert set(lines[4:]) == {
         "$width(posedge CLK, 0.41);", "$width(negedge CLK, 0.37);",
         "$setup(posedge D, posedge CLK, 0.12);", "$setup(negedge D, posedge CLK, 0.15);",
         "$hold(posedge CLK, posedge D, 0.021);",
@@ -281,7 +324,8 @@ def test_check_models_tests_sequential_cells_of_the_liberty(tmp_path):
     c = r["cells"]["kanaryflop__razorr_1"]
     assert c["family"] == "razor_ff_reset" and c["n_mismatches"] == 0
     bad = tmp_path / "bad.v"
-    bad.write_text(v.read_text().replace("assign ERR = q ^ s;", "assign ERR = q;"))
+    assert v.read_text().count(RAZOR_ERR) == 1
+    bad.write_text(v.read_text().replace(RAZOR_ERR, "assign ERR = q ^ s;"))
     r = verilog.check_models(bad, lib, tmp_path / "w2")
     assert not r["ok"] and r["cells"]["kanaryflop__razorr_1"]["n_mismatches"] > 0
 
@@ -309,3 +353,37 @@ endmodule
                     str(tb)], check=True, capture_output=True)
     out = subprocess.run(["vvp", "-n", str(tmp_path / "t")], capture_output=True, text=True).stdout
     assert int(re.search(r"RISE (\d+)", out).group(1)) == 4000 + 310
+
+
+def test_err_specify_paths_take_effect(tmp_path):
+    """Icarus applies ERR's two edge paths: with a D change while CLK is high, ERR stays 0 until
+    CLK falls, rises the Liberty's falling_edge 0.44 ns after it, and falls the rising_edge
+    0.42 ns after CLK rises again."""
+    lib = SEQ_CASE.read_text()
+    v = _seq_models(tmp_path / "seq.v", [("kanaryflop__razorr_1", "razor_ff_reset")], lib)
+    tb = tmp_path / "tb.v"
+    tb.write_text("""`timescale 1ps / 1ps
+module tb;
+    reg CLK, D, RESET_B;
+    wire ERR, Q;
+    kanaryflop__razorr_1 dut (.ERR(ERR), .Q(Q), .CLK(CLK), .D(D), .RESET_B(RESET_B));
+    always @(ERR) $display("ERR %b %0d", ERR, $time);
+    initial begin
+        CLK = 0; D = 1; RESET_B = 0;
+        #2000 RESET_B = 1;
+        #2000 CLK = 1;
+        #1000 D = 0;
+        #1000 CLK = 0;
+        #2000 CLK = 1;
+        #2000 $finish;
+    end
+endmodule
+""")
+    subprocess.run(["iverilog", "-g2001", "-gspecify", "-o", str(tmp_path / "t"), str(v),
+                    str(tb)], check=True, capture_output=True)
+    out = subprocess.run(["vvp", "-n", str(tmp_path / "t")], capture_output=True, text=True).stdout
+    changes = [(b, int(t)) for b, t in re.findall(r"^ERR ([01x]) (\d+)", out, re.M)]
+    # ERR 0 out of reset, and no change while CLK is high with D != Q (4000..6000 ps)
+    assert changes[-2:] == [("1", 6000 + 440), ("0", 8000 + 420)]
+    assert [b for b, t in changes if 4000 <= t < 6000] == []
+    assert changes[-3][0] == "0" and changes[-3][1] < 4000

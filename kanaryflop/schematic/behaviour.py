@@ -3,16 +3,20 @@ sign-off harness simulates on their extracted netlists.
 
 A model reads piecewise-constant input waveforms (:class:`Wave`, built from timed input changes)
 and answers, for any time, each output's value: 0, 1, or ``None`` where the output is not
-defined (never initialised, or not settled by the family's definition, e.g. a Razor ERR while
-CLK is high). Edges are ideal (zero delay, zero setup): a flip-flop samples D's value just
+defined (never initialised, or not settled by the family's definition, e.g. a transition
+detector's ERR inside its window). Edges are ideal (zero delay, zero setup): a flip-flop samples D's value just
 before its clock edge; a latch holds D's value just before its enable falls.
 
 Families (pins in the kit's order; the ``sequential`` value a Topology carries):
 
 razor_ff               CLK, D -> ERR, Q.  Q <= D at CLK rise; shadow latch S transparent while
-                       CLK = 1; ERR = Q ^ S, defined while CLK = 0 (from the falling edge).
-razor_ff_reset         CLK, D, RESET_B -> ERR, Q.  As razor_ff; while RESET_B = 0: Q = S = 0,
-                       ERR = 0 (CLK edges ignored).
+                       CLK = 1; the compare is gated by the clock: ERR = !CLK & (Q ^ S), i.e.
+                       ERR = 0 while CLK = 1 (held low, whatever Q, S and D do; cleared by the
+                       rising edge) and ERR = Q ^ S while CLK = 0 (set at the falling edge if
+                       the shadow caught a D the flip-flop missed).
+razor_ff_reset         CLK, D, RESET_B -> ERR, Q.  As razor_ff (the same gated compare: ERR = 0
+                       while CLK = 1); while RESET_B = 0: Q = S = 0, ERR = 0 (CLK edges
+                       ignored).
 transition_detector_ff CLK, D -> ERR, Q.  Q <= D at CLK rise; S transparent while the window
                        WIN(t) = CLK(t) & ~CLK(t - window) is 1 (a pulse of width ``window``
                        after each rising edge, cut short by an earlier falling edge, as the
@@ -132,11 +136,19 @@ class Family:
     outputs_at: Callable           # (waves, timing, t) -> {output: 0/1/None}
 
 
+def _gated_err(clk, q, s):
+    """ERR = !CLK & (Q ^ S): 0 while CLK = 1 (defined whatever Q and S are), Q ^ S while
+    CLK = 0, unknown while CLK is."""
+    if clk == 1:
+        return 0
+    return _xor(q, s) if clk == 0 else None
+
+
 def _razor(w, timing, t):
     clk = w["CLK"]
     q = flop(w["D"], clk, t)
     s = latch(w["D"], clk, t)
-    return {"ERR": _xor(q, s) if clk.at(t) == 0 else None, "Q": q}
+    return {"ERR": _gated_err(clk.at(t), q, s), "Q": q}
 
 
 def _razor_reset(w, timing, t):
@@ -146,9 +158,10 @@ def _razor_reset(w, timing, t):
         return {"ERR": None, "Q": None}
     if r == 0:
         return {"ERR": 0, "Q": 0}
+    c = clk.at(t)
     trel, known = rb.last_edge(1, t)        # the reset release (None: never reset)
     if trel is not None and not known:
-        return {"ERR": None, "Q": None}
+        return {"ERR": _gated_err(c, None, None), "Q": None}
 
     def after_release(edge_t, edge_known, value):
         if edge_t is not None and edge_known and (trel is None or edge_t > trel):
@@ -157,7 +170,6 @@ def _razor_reset(w, timing, t):
 
     te, k = clk.last_edge(1, t)
     q = after_release(te, k, d.before)
-    c = clk.at(t)
     if c == 1:
         s = d.at(t)
     elif c == 0:
@@ -165,7 +177,7 @@ def _razor_reset(w, timing, t):
         s = after_release(tf, k, d.before)
     else:
         s = None
-    return {"ERR": _xor(q, s) if c == 0 else None, "Q": q}
+    return {"ERR": _gated_err(c, q, s), "Q": q}
 
 
 def tdff_window(clk: Wave, window: float) -> Wave:
@@ -318,12 +330,12 @@ def _steps_razor(timing):
         (P, {"CLK": 1}),                  # hold 1 across cycles
         (P, {"CLK": 0}),
         (late, {"CLK": 1}),
-        (P, {"D": 0}),                    # late arrival inside the high phase
-        (P, {"CLK": 0}),                  # ERR = 1, Q still 1
-        (P, {"CLK": 1}),                  # capture 0
-        (P, {"CLK": 0}),                  # error cleared
+        (P, {"D": 0}),                    # late arrival inside the high phase: ERR held low
+        (P, {"CLK": 0}),                  # ERR = 1 from the falling edge, Q still 1
+        (P, {"CLK": 1}),                  # capture 0; the rising edge clears ERR
+        (P, {"CLK": 0}),                  # ERR stays 0
         (late, {"CLK": 1}),
-        (P, {"D": 1}),                    # late rising arrival
+        (P, {"D": 1}),                    # late rising arrival: ERR held low
         (P, {"CLK": 0}),                  # ERR = 1, Q = 0
         (P, {"CLK": 1}),
         (P, {"CLK": 0}),

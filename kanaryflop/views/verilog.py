@@ -126,7 +126,7 @@ SEQ_BODIES = {
     always @(posedge CLK) q <= D;
     always @(CLK or D) if (CLK) s <= D;
     assign Q = q;
-    assign ERR = q ^ s;"""),
+    assign ERR = ~CLK & (q ^ s);         // held low while CLK = 1 (compare gated by the clock)"""),
     "razor_ff_reset": ((), """\
     reg q, s;
     always @(posedge CLK or negedge RESET_B)
@@ -134,7 +134,7 @@ SEQ_BODIES = {
     always @(CLK or D or RESET_B)
         if (!RESET_B) s <= 1'b0; else if (CLK) s <= D;
     assign Q = q;
-    assign ERR = q ^ s;"""),
+    assign ERR = ~CLK & (q ^ s);"""),
     "transition_detector_ff": ((("WINDOW", "window"),), """\
     reg q, s, ckd;                       // ckd: CLK through the window delay chain
     wire win = CLK & ~ckd;               // detection window after each rising edge

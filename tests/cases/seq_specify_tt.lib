@@ -9,6 +9,11 @@ library ("seq_specify_case") {
             clocked_on : "CLK";
             clear : "!RESET_B";
         }
+        latch ("IS", "ISN") {
+            enable : "CLK";
+            data_in : "D";
+            clear : "!RESET_B";
+        }
         pin ("CLK") {
             direction : "input";
             clock : true;
@@ -105,14 +110,19 @@ library ("seq_specify_case") {
         }
         pin ("ERR") {
             direction : "output";
+            function : "(IQ ^ IS) & !CLK";
             timing () {
                 related_pin : "CLK";
                 timing_type : "rising_edge";
-                cell_rise ("scalar") {
-                    values ("0.44");
-                }
                 cell_fall ("scalar") {
                     values ("0.42");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "falling_edge";
+                cell_rise ("scalar") {
+                    values ("0.44");
                 }
             }
         }
