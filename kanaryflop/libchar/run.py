@@ -100,6 +100,8 @@ def _extracted(cell: str, cells_dir: Path) -> Path:
 # Families whose layout does not exist yet: characterised on their schematic netlist (no
 # parasitics) until the cell is registered in the library and has a GDS; then cell_inputs()
 # takes the R+C extracted netlist like every other cell. The Liberty says which it was.
+# A library cell is characterised on its schematic only when asked (``schematic``: a topology
+# whose layout is still being redrawn, so that its GDS and extraction do not match it).
 PENDING = {"razor_": "kanaryflop.cells.razor"}
 
 
@@ -112,9 +114,25 @@ def pending_module(cell: str):
     return None
 
 
+def _library_names() -> set[str]:
+    return {c.name for c in library.cells()}
+
+
 def schematic_input(cell: str) -> dict:
-    """topology, netlist (the schematic, written to build/libchar/schematic/), area (the frame
-    its layout would take) for a cell of a family without layout yet."""
+    """topology, netlist (the schematic, written to build/libchar/schematic/), area for a cell
+    on its schematic netlist: a library cell's own topology (:func:`library.topology`, the
+    netlist LVS compares against) and the area of its built GDS; a cell of a family without
+    layout yet, its generator's topology and the frame its layout would take."""
+    if cell in _library_names():
+        topo = library.topology(cell)
+        gds = library.CELLS_DIR / cell / f"{cell}.gds"
+        if gds.exists():
+            area = cell_area(gds, cell)
+        else:
+            lay = library.layout(cell)
+            area = round(lay.width(lay.solve_columns()) * tech.CELL_H / 1e6, 4)
+        return {"topology": topo, "netlist": _write_schematic(cell, topo.spice()), "area": area,
+                "netlist_kind": "schematic"}
     from kanaryflop import sizing
     mod = pending_module(cell)
     if mod is None:
@@ -123,12 +141,7 @@ def schematic_input(cell: str) -> dict:
     pfet, nfet = "pfet_01v8", "nfet_01v8"
     r = sizing.pn_ratio(corner="tt", supply=1.8, pair=f"{pfet}/{nfet}")
     topo = mod.topology(drive, r, pfet=pfet, nfet=nfet)
-    d = (WORK / "schematic").resolve()
-    d.mkdir(parents=True, exist_ok=True)
-    net = d / f"{cell}.spice"
-    text = topo.spice()
-    if not net.exists() or net.read_text() != text:
-        net.write_text(text)
+    net = _write_schematic(cell, topo.spice())
     gds = library.CELLS_DIR / cell / f"{cell}.gds"
     if gds.exists():
         area = cell_area(gds, cell)
@@ -136,6 +149,16 @@ def schematic_input(cell: str) -> dict:
         lay = mod.layout(drive, r, pfet=pfet, nfet=nfet)
         area = round(lay.width(lay.solve_columns()) * tech.CELL_H / 1e6, 4)
     return {"topology": topo, "netlist": net, "area": area, "netlist_kind": "schematic"}
+
+
+def _write_schematic(cell: str, text: str) -> Path:
+    """build/libchar/schematic/<cell>.spice, rewritten only when the text changed."""
+    d = (WORK / "schematic").resolve()
+    d.mkdir(parents=True, exist_ok=True)
+    net = d / f"{cell}.spice"
+    if not net.exists() or net.read_text() != text:
+        net.write_text(text)
+    return net
 
 
 def cell_area(gds: Path, cell: str) -> float:
@@ -268,13 +291,13 @@ def _run_deck(corner: str, cells: dict[str, dict], work: Path, axes: dict,
         out["cells"][cell] = {
             "area": info["area"], "footprint": footprint(cell), "drive": grid.drive_of(cell),
             "inputs": topo.inputs, "outputs": topo.outputs, "function": topo.function,
+            "netlist_kind": info.get("netlist_kind", "rc_extracted"),
             **collect_cell(plans[cell], got, deck)}
         if topo.sequential:
             fam = sequential.family(topo)
             out["cells"][cell].update({
                 "sequential": fam.name, "clock": fam.clock, "data": fam.data, "q": fam.q,
-                "err": fam.err, "shadow": fam.shadow,
-                "netlist_kind": info.get("netlist_kind", "rc_extracted")})
+                "err": fam.err, "shadow": fam.shadow})
             out["cells"][cell]["arcs"] += constraint.collect(searches, cell, fam, caxis)
     return out
 
@@ -299,9 +322,12 @@ def _searches(corner, cells, seq, plans, work, caxis, pool, searches) -> tuple[i
 def pending_input(cell: str, schematic: bool = False,
                   cells_dir: Path = library.CELLS_DIR) -> dict | None:
     """For a cell of a family not yet in the library: its schematic netlist while it has no GDS
-    (or when ``schematic`` is asked for), else its R+C extraction like every other cell. None
-    for library cells."""
-    if cell in {c.name for c in library.cells()} or pending_module(cell) is None:
+    (or when ``schematic`` is asked for), else its R+C extraction like every other cell. For a
+    library cell: its schematic netlist when ``schematic`` is asked for, else None (its R+C
+    extraction, :func:`cell_inputs`)."""
+    if cell in _library_names():
+        return schematic_input(cell) if schematic else None
+    if pending_module(cell) is None:
         return None
     info = schematic_input(cell)
     gds = Path(cells_dir) / cell / f"{cell}.gds"
@@ -399,16 +425,34 @@ def add_arguments(parser) -> None:
                              "cores this process may run on)")
     parser.add_argument("--corners", nargs="+", default=list(LIBERTY_CORNERS))
     parser.add_argument("--schematic", action="store_true",
-                        help="cells of families without a library entry yet: use the schematic "
-                             "netlist even if a GDS exists")
+                        help="characterise on each cell's schematic netlist (no parasitics) "
+                             "instead of its R+C extraction, library cells included (a topology "
+                             "whose layout is not redrawn yet)")
+    parser.add_argument("--liberty", type=Path, default=None, metavar="DIR",
+                        help="also write each corner's Liberty into DIR (never lib/ for a "
+                             "schematic run: lib/ holds the views of the extracted layouts)")
 
 
 def run(args) -> int:
     t0 = time.time()
     jobs = args.jobs or runner.default_jobs()
+    schematic = getattr(args, "schematic", False)
+    out_dir = getattr(args, "liberty", None)
+    if out_dir is not None and schematic and \
+            Path(out_dir).resolve() == (library.ROOT / "lib").resolve():
+        raise SystemExit(f"bench-liberty: --liberty {out_dir}: a Liberty characterised on "
+                         f"schematic netlists is not written into lib/ (the committed views of the "
+                         f"extracted layouts); give another directory")
     res = characterise(args.cells or None, tuple(args.corners), jobs, use_cache=False,
-                       work=WORK / "bench", schematic=getattr(args, "schematic", False))
+                       work=WORK / "bench", schematic=schematic)
     wall = time.time() - t0
+    if out_dir is not None:
+        from kanaryflop.views import liberty
+        Path(out_dir).mkdir(parents=True, exist_ok=True)
+        for c, r in res.items():
+            path = Path(out_dir) / liberty.file_name(c)
+            path.write_text(liberty.render(r))
+            print(f"wrote {path}")
     n_cells = len(next(iter(res.values()))["cells"])
     n = n_cells * len(res)
     sims = sum(r["instances"] for r in res.values())
