@@ -94,6 +94,9 @@ DELAY_QS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # a static set/clear latch's one-edge arcs (libchar.setclear): the quantities each carries
 SET_CLEAR_QS = {"preset": ("cell_rise", "rise_transition"),
                 "clear": ("cell_fall", "fall_transition")}
+# the Razor's ERR: flagged at CLK's falling edge, cleared at its rising edge
+RAZOR_ERR_QS = {"falling_edge": ("cell_rise", "rise_transition"),
+                "rising_edge": ("cell_fall", "fall_transition")}
 
 
 def _delay_arcs(c):
@@ -109,12 +112,14 @@ def test_tables_are_physical(characterised):
             topo = library.topology(cell)
             razor = topo.sequential == "razor_ff"
             if razor:
-                # CLK -> Q both edges, CLK -> ERR falling (the rising edge clears a flag),
-                # D -> ERR both edges (the shadow latch is transparent while CLK is high); D's
-                # setup/hold against both clock edges, CLK's pulse widths
+                # CLK -> Q both edges; ERR (= !CLK & (Q ^ S)) rises only at CLK's falling edge
+                # (an error flagged) and falls only at its rising edge (cleared), and D has no
+                # arc to it; D's setup/hold against both clock edges, CLK's pulse widths
                 assert sorted((a["kind"], a["pin"], a["related"]) for a in _delay_arcs(c)) == [
-                    ("combinational", "ERR", "D"), ("rising_edge", "ERR", "CLK"),
+                    ("falling_edge", "ERR", "CLK"), ("rising_edge", "ERR", "CLK"),
                     ("rising_edge", "Q", "CLK")]
+                edges = {a["kind"]: a.get("edges") for a in _delay_arcs(c) if a["pin"] == "ERR"}
+                assert edges == {"falling_edge": ["rise"], "rising_edge": ["fall"]}
                 assert sorted(a["timing_type"] for a in c["arcs"] if a["kind"] == "constraint") \
                     == ["hold_falling", "hold_rising", "min_pulse_width", "setup_falling",
                         "setup_rising"]
@@ -131,9 +136,11 @@ def test_tables_are_physical(characterised):
             for a in _delay_arcs(c):
                 t = a["tables"]
                 qs = (SET_CLEAR_QS[a["kind"]] if a["kind"] in SET_CLEAR_QS
-                      else ("cell_fall", "fall_transition") if a["pin"] == "ERR"
-                      and a["related"] == "CLK" else DELAY_QS)
+                      else RAZOR_ERR_QS[a["kind"]] if razor and a["pin"] == "ERR"
+                      else DELAY_QS)
                 assert set(qs) <= set(t)
+                # a one-edge arc has none of the other edge's delay tables
+                assert set(t) & set(DELAY_QS) == set(qs), (corner, cell, a["kind"], sorted(t))
                 for q in qs:
                     for row in t[q]:
                         assert all(v > 0 for v in row), (corner, cell, q)

@@ -7,7 +7,8 @@ negative unate. One sensitising vector per sense is simulated (the first in bina
 with both senses (XOR-like) is ``non_unate`` and its tables are the worst (largest) of the two.
 
 Sequential cells (``topo.sequential`` set) take their arcs from their family's description in
-:mod:`.sequential` (kinds ``rising_edge`` and ``combinational``); their constraints (setup/hold,
+:mod:`.sequential` (kinds ``rising_edge`` and ``falling_edge``; an arc that moves its output one
+way only says which in ``edges``); their constraints (setup/hold,
 min_pulse_width, later recovery/removal) are searches in :mod:`.constraint`. Liberty and Verilog
 writers dispatch on the kind.
 """
@@ -29,10 +30,11 @@ class Sensitisation:
 
 @dataclass(frozen=True)
 class Arc:
-    kind: str                       # "combinational" or "rising_edge"
+    kind: str                       # "combinational", "rising_edge" or "falling_edge"
     pin: str                        # the output (or constrained pin)
     related: str                    # the related input pin
     cases: tuple[Sensitisation, ...] = field(default_factory=tuple)
+    edges: tuple[str, ...] = ("rise", "fall")   # the output edges the arc carries
 
     @property
     def sense(self) -> str:
@@ -71,7 +73,8 @@ def combinational_arcs(topo) -> list[Arc]:
 def arcs(topo) -> list[Arc]:
     """Delay arcs of a cell: combinational ones from its functions; a sequential cell's
     (``topo.sequential`` names its family) from the family's description
-    (:func:`sequential.arcs`: ``rising_edge`` clock-to-output and the error flag's arcs)."""
+    (:func:`sequential.arcs`: ``rising_edge`` clock-to-output, and the error flag's
+    ``falling_edge`` set and ``rising_edge`` clear)."""
     if topo.sequential:
         from . import sequential
         return sequential.arcs(topo)

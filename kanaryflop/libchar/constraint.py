@@ -29,17 +29,17 @@ Criteria (the kit's: ``violation_delay_degrade_pct : 10``):
 * setup_rising / hold_rising (D vs CLK rising, observed at Q): Q ends at the new value (within
   10 % of VDD) and CLK->Q is at most 10 % longer than with D far from the edge;
 * setup_falling (D vs CLK falling, observed at ERR: the latest D change the shadow latch still
-  catches, the detection window's end): ERR ends high and D->ERR is at most 10 % longer than
-  with D early in the high phase;
+  catches, the detection window's end): ERR ends high and CLK->ERR (from CLK's falling 50 %
+  point: the compare is gated by the clock, ERR = !CLK & (Q ^ S), so a caught D flags ERR only
+  when CLK falls) is at most 10 % longer than with D early in the high phase;
 * each pushout is checked twice: to the output's 50 % point (the kit's delay) and to the last
   time it crosses into full swing (within 10 % of VDD of the new value). A storage node left
   near its metastable point can pass its output's 50 % point on time and then crawl; the last
   full-swing crossing grows with the resolution time (and with a droop back from full swing), so
   it keeps the boundary where the output settles as promptly as far from the edge. On the Razor
-  the 50 % pushout is the one that binds (ss X1: 8.2 % to 50 %, 7.6 % to full swing with D 50 ps
-  after CLK falls). That ERR is still rising 0.9 ns after CLK falls there is not a crawl: D->ERR
-  itself is 0.7-0.8 ns at ss, so ERR follows a D at the window's end about that much later
-  (when ERR is valid after CLK falls is measured by verify/err_valid.py);
+  with its earlier, ungated compare the 50 % pushout was the one that bound (ss X1: 8.2 % to
+  50 %, 7.6 % to full swing with D 50 ps after CLK falls). When ERR is valid after CLK falls is
+  measured by verify/err_valid.py;
 * hold_falling (the next cycle's D after CLK falling, observed at ERR): ERR never rises above
   10 % of VDD (no false error);
 * min_pulse_width high / low (CLK pulse width, 50 %-50 %): Q ends at the new value and ERR low.
@@ -165,11 +165,12 @@ class Search:
         return [x * (NS if k >= 2 else 1) for k, x in enumerate(p)]
 
     def event(self, tau: float) -> float:
-        """The 50 % time (ns) the observed delay is measured from."""
+        """The 50 % time (ns) the observed delay is measured from: CLK's rising edge for Q,
+        its falling edge for ERR (setup_falling: ERR rises only once CLK has fallen)."""
         TR, TF, _ = TIMES[self.kind]
         if self.kind in ("setup_rising", "hold_rising"):
             return TR
-        return TF - tau          # setup_falling: D's own 50 % point
+        return TF
 
     @property
     def t_end(self) -> float:
@@ -446,8 +447,10 @@ def _measure(deck: Deck, s: Search, inst, fam) -> None:
                      [f"v({node})"])
         return
     edge = ("rise" if s.new else "fall") if s.role == "q" else "rise"
-    t0 = (TR - ramp(s.clk_slew) / 2) if s.kind == "setup_rising" or s.kind == "hold_rising" \
-        else TR + 3.0
+    # from the ramp start of the edge the delay is measured from (setup_falling: CLK's falling
+    # ramp; an ERR that rose while CLK was high has no rising crossing after it and fails)
+    TF = TIMES[s.kind][1]
+    t0 = (TR if s.role == "q" else TF) - ramp(s.clk_slew) / 2
     deck.measure(f"{k}_o50", f"when v({node})={0.5 * v:.6g} {edge}=1 td={t0 * NS:.6g}",
                  [f"v({node})"])
     full = (1 - FINAL) * v if edge == "rise" else FINAL * v

@@ -97,6 +97,10 @@ class Deck:
     cells: dict[str, str] = field(default_factory=dict)               # instance -> cell
     meas_saves: dict[str, list[str]] = field(default_factory=dict)    # measurement -> vectors
     ends: dict[str, float] = field(default_factory=dict)     # instance -> a longer run (s)
+    netlists: dict[str, Path] = field(default_factory=dict)  # cell -> its netlist file
+    # measurements that may be missing (an output that never crossed): the probe that planned
+    # them reports a missing one itself, naming the cell and the point
+    optional: set[str] = field(default_factory=set)
 
     @property
     def vdd(self) -> float:
@@ -110,6 +114,7 @@ class Deck:
         if absent:
             raise ValueError(f"{cell}: pins {absent} are not ports of the extracted netlist")
         self.subckts[cell] = (text, ports, list(inputs), list(outputs))
+        self.netlists[cell] = Path(netlist)
 
     def instance(self, cell: str, drive: dict[str, object], loads: dict[str, float]) -> Instance:
         """An instance of ``cell``. ``drive`` maps each input to a level (0/1) or an edge list
@@ -172,10 +177,12 @@ class Deck:
             pts += [(t, prev), (t + slew * RAMP_PER_SLEW, lvl * self.vdd)]
         return " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
 
-    def measure(self, name: str, spec: str, save: list[str] = ()) -> str:
+    def measure(self, name: str, spec: str, save: list[str] = (), optional: bool = False) -> str:
         self.meas.append(f".meas tran {name} {spec}")
         self.saves.extend(save)
         self.meas_saves[name] = list(save)
+        if optional:
+            self.optional.add(name.lower())
         return name
 
     def model_lib(self) -> Path:
@@ -261,12 +268,12 @@ class Deck:
             secs += dt
         self.op = "transient" if "transient" in ops else "dc"
         names = [m.split()[2].lower() for m in self.meas]
-        missing = [n for n in names if n not in got]
+        missing = [n for n in names if n not in got and n not in self.optional]
         if missing:
             raise SimulationError(
                 f"ngspice ({self.corner}): {len(missing)} of {len(names)} measurements missing "
                 f"(first: {missing[:5]}); decks under {cwd}")
-        return {n: got[n] for n in names}, secs
+        return {n: got[n] for n in names if n in got}, secs
 
     def run(self, work: Path, timeout: float = 3000) -> tuple[dict[str, float], float]:
         """Run ngspice once; returns (measurement name -> value, seconds)."""
@@ -284,14 +291,14 @@ class Deck:
         got = {m.group(1).lower(): float(m.group(2))
                for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)}
         names = [m.split()[2].lower() for m in self.meas]
-        missing = [n for n in names if n not in got]
+        missing = [n for n in names if n not in got and n not in self.optional]
         if p.returncode != 0 or missing:
             errs = [ln for ln in p.stdout.splitlines() if "rror" in ln][:10]
             raise SimulationError(
                 f"ngspice ({self.corner}) exit {p.returncode}, {len(missing)} of {len(names)} "
                 f"measurements missing (first: {missing[:5]}); errors: {errs}; "
                 f"log {work / 'ngspice.log'}")
-        return {n: got[n] for n in names}, dt
+        return {n: got[n] for n in names if n in got}, dt
 
 
 _INST = r"(?<![A-Za-z0-9_])(VP|VI|CL|X|p)?{k}(?![0-9])"

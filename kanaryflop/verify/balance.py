@@ -9,12 +9,13 @@ drive-scaled loads. Both are held to :data:`kanaryflop.tech.sky130.BALANCE_TOL` 
 ff are reported beside it.
 
 Which delays pair up for an output:
-* an arc with both cell_rise and cell_fall (combinational A -> X, CLK -> Q, D -> ERR): its
-  two tables;
-* an output with no such arc (the sticky latch's ERR: set by E, cleared by CLR_B): the rise of
-  the arc that only rises against the fall of the arc that only falls.
-An arc that only ever moves one way beside an arc with both (the Razor's CLK -> ERR, which only
-clears an error) has no partner and is not a balance figure.
+* an arc with both cell_rise and cell_fall (combinational A -> X, CLK -> Q): its two tables;
+* an output with no such arc: the rise of the arc that only rises against the fall of the arc
+  that only falls -- the sticky latch's ERR (set by E, cleared by CLR_B), and the Razor's ERR
+  (flagged at CLK's falling edge, ``falling_edge`` CLK -> ERR, cell_rise only; cleared at its
+  rising edge, ``rising_edge`` CLK -> ERR, cell_fall only).
+An arc that only ever moves one way beside an arc with both has no partner and is not a
+balance figure.
 """
 from __future__ import annotations
 

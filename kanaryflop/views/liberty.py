@@ -142,9 +142,11 @@ def render(res: dict) -> str:
     name = corner_name(corner)
     vdd = res["vdd"]
     shapes = {(len(c["index_1"]), len(c["index_2"])) for c in res["cells"].values()}
+    kinds = {c.get("netlist_kind", "rc_extracted") for c in res["cells"].values()}
+    on = ("cell\'s R+C extracted layout, " if kinds == {"rc_extracted"}
+          else "cell\'s netlist as its cell group states, ")
     L = [f'library ("{tech.LIBRARY}__{name}") {{',
-         '    /* kanaryflop: characterised by kanaryflop.libchar from ngspice runs on each '
-         'cell\'s R+C extracted layout, ',
+         '    /* kanaryflop: characterised by kanaryflop.libchar from ngspice runs on each ' + on,
          f'       {tech.NGSPICE_LIB.name} corner {corner}, {res["temp"]:g} C, {vdd:g} V. */',
          '    technology ("cmos");',
          '    delay_model : "table_lookup";',
@@ -268,9 +270,13 @@ def _cell(cell: str, c: dict) -> list[str]:
 
 # The storage of a sequential family as Liberty sees it: the flip-flop (IQ, clocked on the
 # rising clock) and, where the family has one, the shadow latch (IS, transparent while CLK = 1);
-# the error flag's function in terms of both.
+# the error flag's function in terms of both and of the clock ({clock}: the cell's clock pin).
+# The Razor's compare is gated by the clock: ERR is held low while CLK is high (the shadow is
+# transparent) and is Q xor S while CLK is low. Its arcs: falling_edge CLK -> ERR (rise only:
+# the flag) and rising_edge CLK -> ERR (fall only: the clear).
 SEQ_STORAGE = {
-    "razor_ff": {"ff": ("IQ", "IQN"), "latch": ("IS", "ISN"), "q": "IQ", "err": "IQ ^ IS"},
+    "razor_ff": {"ff": ("IQ", "IQN"), "latch": ("IS", "ISN"), "q": "IQ",
+                 "err": "(IQ ^ IS) & !{clock}"},
 }
 
 
@@ -360,7 +366,8 @@ def _seq_cell(cell: str, c: dict) -> list[str]:
                                 a["tables"][qn], ind)
             L.append("            }")
         L.append("        }")
-    funcs = {q: st["q"], err: st["err"] if st.get("latch") and c.get("shadow") else None}
+    funcs = {q: st["q"], err: st["err"].format(clock=clk) if st.get("latch") and c.get("shadow")
+             else None}
     for out in c["outputs"]:
         L += [f'        pin ("{out}") {{', '            direction : "output";']
         if funcs.get(out):
@@ -374,6 +381,7 @@ def _seq_cell(cell: str, c: dict) -> list[str]:
             if a["pin"] != out or a["kind"] == "constraint":
                 continue
             t = a["tables"]
+            _check_edges(cell, a)
             L += ["            timing () {", f'                related_pin : "{a["related"]}";']
             if a["kind"] == "combinational":
                 L += [f'                timing_sense : "{a["sense"]}";',
@@ -387,17 +395,41 @@ def _seq_cell(cell: str, c: dict) -> list[str]:
                 if qn in t:
                     L += _table(qn, f"kf_delay_{shape}", i1, i2, t[qn], ind)
             L.append("            }")
-            if "rise_power" in t:
+            if "rise_power" in t or "fall_power" in t:
                 power.append(a)
         for a in power:
+            # an arc that moves its output one way only (ERR's falling_edge set) has that
+            # edge's energy only
             L += ["            internal_power () {",
                   f'                related_pin : "{a["related"]}";']
             for qn in ("rise_power", "fall_power"):
-                L += _table(qn, f"kf_power_{shape}", i1, i2, a["tables"][qn], ind)
+                if qn in a["tables"]:
+                    L += _table(qn, f"kf_power_{shape}", i1, i2, a["tables"][qn], ind)
             L.append("            }")
         L.append("        }")
     L.append("    }")
     return L
+
+
+EDGE_TABLES = {"rise": ("cell_rise", "rise_transition", "rise_power"),
+               "fall": ("cell_fall", "fall_transition", "fall_power")}
+
+
+def _check_edges(cell: str, a: dict) -> None:
+    """An arc that says which output edges it carries (``edges``: the Razor's ERR arcs) has
+    those edges' delay and transition tables and no table of the other edge."""
+    edges = a.get("edges", ["rise", "fall"])
+    unknown = [e for e in edges if e not in EDGE_TABLES]
+    if unknown or not edges:
+        raise ValueError(f"{cell}: {a['related']} -> {a['pin']} ({a['kind']}): edges {edges}: "
+                         f"each must be one of {sorted(EDGE_TABLES)}")
+    want = {q for e in edges for q in EDGE_TABLES[e][:2]}
+    have = set(a["tables"])
+    other = {q for e in EDGE_TABLES if e not in edges for q in EDGE_TABLES[e]} & have
+    if not want <= have or other:
+        raise ValueError(f"{cell}: {a['related']} -> {a['pin']} ({a['kind']}), edges {edges}: "
+                         f"tables {sorted(have)} (needs {sorted(want)}, none of "
+                         f"{sorted(other) or 'the other edge'})")
 
 
 # --- static set/clear latches ----------------------------------------------------------------------

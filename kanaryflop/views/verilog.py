@@ -12,7 +12,8 @@ module of registers and latches with the same semantics as the reference model, 
 block written from whatever sequential groups the tt Liberty has for the cell (standard
 Liberty ``timing()`` groups):
 
-  output pin, timing_type rising_edge / falling_edge   (posedge|negedge REL => (OUT +: D))
+  output pin, timing_type rising_edge / falling_edge   (posedge|negedge REL => (OUT +: D));
+                                                       ERR, neither D nor its inverse, (... => (ERR : D))
   output pin, timing_type clear / preset               (negedge|posedge REL => (OUT +: REL))
   output pin, combinational (or no timing_type)        (REL +=> OUT), as for combinational cells
   input pin, setup_rising / setup_falling              $setup(posedge|negedge PIN, posedge|negedge REL, v)
@@ -20,6 +21,10 @@ Liberty ``timing()`` groups):
   input pin, recovery_rising / _falling                $recovery(posedge|negedge PIN, edge REL, v)
   input pin, removal_rising / _falling                 $removal(posedge|negedge PIN, edge REL, v)
   clock pin, min_pulse_width (or min_pulse_width_high / _low attributes)  $width(posedge|negedge PIN, v)
+
+A one-edge arc (the Razor's ERR: falling_edge with cell_rise only, the flag; rising_edge with
+cell_fall only, the clear) gets its one delay, which Verilog applies to every transition of the
+path; the model's ERR only rises after CLK falls and only falls after it rises.
 
 A constraint's rise_constraint gives the check on the constrained pin's rising edge, its
 fall_constraint the falling one (min_pulse_width: rise = high pulse, fall = low pulse); values
