@@ -106,3 +106,87 @@ def test_razor_page_stands_beside_the_kit_composite():
     lib_cell = liberty.parse((library.ROOT / "lib" / "kanaryflop__tt_025C_1v80.lib")
                              .read_text()).find("cell", cell)[0]
     assert abs(float(lib_cell.attrs["area"]) - c["area_um2"]) < 0.01
+
+
+# --- ERR by clock phase (issue 16) -------------------------------------------------------------
+
+RAZOR = "kanaryflop__razor_1"
+
+
+def _razor_lib(func: str, flag: str = "falling_edge", clear: str = "rising_edge") -> str:
+    """A minimal tt Liberty of the Razor (a test input: the numbers are distinguishable, not
+    characterised) with ERR's function and its two CLK -> ERR groups."""
+    return f"""library ("t") {{
+    cell ("{RAZOR}") {{
+        ff ("IQ", "IQN") {{ clocked_on : "CLK"; next_state : "D"; }}
+        latch ("IS", "ISN") {{ enable : "CLK"; data_in : "D"; }}
+        pin ("CLK") {{ direction : "input"; clock : "true"; }}
+        pin ("D") {{ direction : "input"; }}
+        pin ("ERR") {{
+            direction : "output";
+            function : "{func}";
+            timing () {{
+                related_pin : "CLK";
+                timing_type : "{clear}";
+                cell_fall ("scalar") {{ values ("0.2496"); }}
+            }}
+            timing () {{
+                related_pin : "CLK";
+                timing_type : "{flag}";
+                cell_rise ("scalar") {{ values ("0.2559"); }}
+            }}
+        }}
+    }}
+}}
+"""
+
+
+def _phases(tmp_path, text):
+    (tmp_path / datasheet.LIB_FILES["tt"]).write_text(text)
+    return datasheet.err_phases(RAZOR, tmp_path)
+
+
+def test_err_phases_state_each_clock_phase(tmp_path):
+    lines = _phases(tmp_path, _razor_lib("(IQ ^ IS) & !CLK"))
+    assert lines[1:] == [
+        "  CLK high: held low (0), whatever D does (the shadow latch is transparent);",
+        "  CLK falls: ERR = Q xor S (S: D as the shadow latch closed), rises 255.9 ps after CLK "
+        "falls; valid time not measured;",
+        "  CLK rises: cleared, falls 249.6 ps after CLK rises."]
+
+
+@pytest.mark.parametrize("func, high, low", [
+    ("IQ ^ IS", "ERR = IQ ^ IS with CLK = 1: NOT held low", "ERR = Q xor S"),
+    ("(IQ ^ IS) & CLK", "ERR = (IQ ^ IS) & CLK with CLK = 1: NOT held low",
+     "ERR = (IQ ^ IS) & CLK with CLK = 0: NOT Q xor S"),
+    ("IQ & !CLK", "held low (0)", "ERR = IQ & !CLK with CLK = 0: NOT Q xor S")])
+def test_err_phases_read_a_wrong_function_as_it_is(tmp_path, func, high, low):
+    """The phases come from the Liberty's function, not from a fixed text: the ungated compare
+    is not held low, a compare gated on the wrong phase neither, a wrong compare is named."""
+    lines = _phases(tmp_path, _razor_lib(func))
+    assert lines[1].startswith(f"  CLK high: {high}")
+    assert lines[2].startswith(f"  CLK falls: {low}")
+    assert lines[3].startswith("  CLK rises: " + ("cleared" if high.startswith("held")
+                                                   else "NOT cleared"))
+
+
+def test_err_phases_say_which_arc_the_liberty_lacks(tmp_path):
+    """ERR rising at CLK's rising edge (the flag's group with the wrong timing_type) is not
+    read as the flag."""
+    lines = _phases(tmp_path, _razor_lib("(IQ ^ IS) & !CLK", flag="rising_edge",
+                                         clear="rising_edge"))
+    assert "no falling_edge CLK -> ERR cell_rise in the Liberty" in lines[2]
+
+
+def test_razor_page_states_err_by_clock_phase():
+    if not (library.CELLS_DIR / RAZOR / f"{RAZOR}.gds").exists():
+        library.build_cell(RAZOR)
+    fig = datasheet.figure(RAZOR)
+    try:
+        text = datasheet.page_text(fig)
+    finally:
+        plt.close(fig)
+    for line in datasheet.err_phases(RAZOR):
+        assert line in text
+    assert "ERR by clock phase" in text and "CLK high:" in text and "CLK falls:" in text \
+        and "CLK rises:" in text
