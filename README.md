@@ -433,10 +433,15 @@ OR4 decks and their numbers stay as they were. OpenSTA reads it with no warning 
 preset/clear arcs with `set sta_preset_clear_arcs_enabled 1` (tests/cases/sta_errlatch.sdc):
 a design using the latch needs that line.
 
-Sequential characterisation (kanaryflop/libchar/sequential.py, constraint.py): CLK->Q and
-CLK->ERR tables, D->ERR while the shadow latch is open, setup/hold against both clock edges and
-CLK's pulse widths; written as an `ff` group plus a `latch` group (the shadow latch), Q = IQ,
-ERR = IQ ^ IS, which OpenSTA accepts without warning. Every constraint point is a search (10 %
+Sequential characterisation (kanaryflop/libchar/sequential.py, constraint.py): CLK->Q tables;
+the Razor's ERR, whose compare is gated by the clock (issue 16: ERR = !CLK & (Q ^ S), held low
+while CLK is high), as `falling_edge` CLK->ERR (rise only: the flag, with its internal energy)
+and `rising_edge` CLK->ERR (fall only: the clear), no D->ERR arc (the probe refuses a cell whose
+ERR rises above 10 % of VDD while CLK is high); setup/hold against both clock edges (the
+window's end as a CLK->ERR pushout) and CLK's pulse widths; written as an `ff` group plus a
+`latch` group (the shadow latch), Q = IQ, ERR = `(IQ ^ IS) & !CLK`, which OpenSTA and yosys
+(`read_liberty -lib`) accept without warning. `kanaryflop bench-liberty --schematic --liberty
+DIR` characterises on the schematic netlists (never into lib/). Every constraint point is a search (10 %
 pushout to the 50 % point and to full swing; regula falsi/bisection to 5 ps, guided by the
 table's inner points and by the X1 for the X2 and X4), each in its own interactive ngspice
 session; the Liberty states the passing end 0.1 ps beyond, rounded up at its 4th digit
