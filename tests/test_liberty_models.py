@@ -41,7 +41,9 @@ def test_subset_equals_full_library(inputs, tmp_path):
     a, _, t_sub = runner.simulate(text, cwd, "subset")
     b, _, t_full = runner.simulate(full, cwd, "full")
     names = [m.split()[2].lower() for m in sub.meas]
-    assert len(names) == 30 and all(n in a for n in names)
+    # 6 events x (50 %, 20/80 % crossings, settled value, energy), and ERR's peak in each of
+    # the two high phases
+    assert len(names) == 32 and all(n in a for n in names)
     assert {n: a[n] for n in names} == {n: b[n] for n in names}
     assert t_sub < t_full / 3
     kept = subset.read_text()
