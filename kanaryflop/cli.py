@@ -36,6 +36,10 @@ COMMANDS = {
     "detection": ("kanaryflop.verify.detection",
                   "sweep D across the clock edge on extracted error-detecting cells and compare "
                   "ERR and Q with the Liberty's window"),
+    "sticky": ("kanaryflop.verify.sticky",
+               "the sticky error latch fed directly by each Razor's ERR (no gate): seeded random "
+               "D that meets the Liberty's constraints must leave it clear, a late D must set it "
+               "until CLR_B -> reports/sticky.md"),
     "layout-metrics": ("kanaryflop.verify.layout_metrics",
                        "width, device density, li1/met1/met2 cover, met2 shapes and via1 cuts of "
                        "the library's cells and kit cells -> reports/layout_metrics.{md,json}"),

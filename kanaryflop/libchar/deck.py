@@ -71,6 +71,14 @@ class Series:
 
 
 @dataclass
+class Wire:
+    """An input driven by a node already in the deck: another instance's output
+    (``Instance.nodes[pin]``), so two cells are wired together. A deck with wired instances
+    runs whole (:meth:`Deck.run`); :meth:`Deck.split` refuses it."""
+    node: str
+
+
+@dataclass
 class Instance:
     name: str                 # k<n>
     cell: str
@@ -97,6 +105,8 @@ class Deck:
     cells: dict[str, str] = field(default_factory=dict)               # instance -> cell
     meas_saves: dict[str, list[str]] = field(default_factory=dict)    # measurement -> vectors
     ends: dict[str, float] = field(default_factory=dict)     # instance -> a longer run (s)
+    wired: dict[str, str] = field(default_factory=dict)      # instance -> an input's Wire node
+    known_nodes: set[str] = field(default_factory=set)       # every instance's pin nodes
 
     @property
     def vdd(self) -> float:
@@ -114,7 +124,8 @@ class Deck:
     def instance(self, cell: str, drive: dict[str, object], loads: dict[str, float]) -> Instance:
         """An instance of ``cell``. ``drive`` maps each input to a level (0/1) or an edge list
         [(t, level, slew_seconds), ...] starting from ``level0`` given as the first item
-        ``(0, level0, 0)``; ``loads`` maps outputs to a capacitance in pF."""
+        ``(0, level0, 0)``, a :class:`Series` of sources, or a :class:`Wire` to a node of an
+        instance added before; ``loads`` maps outputs to a capacitance in pF."""
         text, ports, inputs, outputs = self.subckts[cell]
         k = f"k{self.n}"
         self.n += 1
@@ -127,6 +138,13 @@ class Deck:
             w = drive[pin]
             if isinstance(w, int):
                 nodes[pin] = pwr if w else "0"
+                continue
+            if isinstance(w, Wire):
+                if w.node not in self.known_nodes:
+                    raise ValueError(f"{cell} {pin}: {w.node!r} is no pin node of an instance "
+                                     f"already in the deck ({sorted(self.known_nodes)})")
+                nodes[pin] = w.node
+                self.wired[k] = w.node
                 continue
             if isinstance(w, Series):
                 # sources in series from ground: their voltages add (a fixed preparation
@@ -160,6 +178,7 @@ class Deck:
             else:
                 conn.append(f"{k}_nc_{p}")
         self.lines.append(f"X{k} {' '.join(conn)} {cell}__rc")
+        self.known_nodes.update(nodes.values())
         self.spans[k] = (start, len(self.lines))
         self.cells[k] = cell
         return Instance(k, cell, vp, sources, nodes)
@@ -215,7 +234,11 @@ class Deck:
 
     def split(self) -> dict[str, "Deck"]:
         """One deck per instance (its lines, its cell, its measurements: those named
-        ``<instance>_...``), on the same model file and time axis."""
+        ``<instance>_...``), on the same model file and time axis. Instances wired to each
+        other (:class:`Wire`) cannot run apart: a deck with one is refused."""
+        if self.wired:
+            raise ValueError(f"instances {sorted(self.wired)} are wired to other instances' "
+                             "nodes; run the deck whole (Deck.run)")
         self.model_lib()
         mine: dict[str, list[str]] = {k: [] for k in self.spans}
         for m in self.meas:

@@ -1,0 +1,147 @@
+"""The sticky error latch fed directly by a Razor's ERR, no gate between them (issue 16):
+kanaryflop.verify.sticky. With the clock-gated compare, 200 cycles of seeded random D that meet
+the Razor's Liberty constraints leave both ERRs below 10 % of VDD at tt and ss on every drive,
+and a D arriving late inside the detection window at a seeded cycle sets the latch until CLR_B.
+The compare without its clock gate (ERR = Q xor S, the old circuit) fails the clean run: the
+planted fault that shows the bench can fail; while the built GDS is still the old layout, its
+R+C extraction fails it too.
+
+The new circuit runs on its R+C extraction once the built layout is its topology (netgen LVS);
+until then on the topology's schematic netlist."""
+import pytest
+
+from kanaryflop import library
+from kanaryflop.libchar.deck import Deck, Wire
+from kanaryflop.verify import sticky
+from kanaryflop.verify.common import CELLS_DIR
+from kanaryflop.views.liberty import file_name
+
+LIB = library.ROOT / "lib"
+RAZORS = [c.name for c in library.cells() if c.function == "razor_ff"]
+
+
+def _built(cell):
+    if not (CELLS_DIR / cell / f"{cell}.gds").exists():
+        library.build_cell(cell)
+
+
+def _limits(cell, corner):
+    return sticky.liberty_limits((LIB / file_name(corner)).read_text(), cell)
+
+
+# --- the stimulus and the deck (no simulation) --------------------------------------------------
+
+@pytest.mark.parametrize("corner", sticky.CORNERS)
+def test_stimulus_meets_the_liberty_and_is_seeded(corner):
+    cell = RAZORS[0]
+    lim = _limits(cell, corner)
+    P, m = sticky.PERIOD, sticky.MARGIN
+    clean = sticky.stimulus(lim)
+    fault = sticky.stimulus(lim, fault=True)
+    assert clean.edges == sticky.RESET + sticky.CYCLES >= 200
+    assert clean.values == fault.values and clean == sticky.stimulus(lim)
+    assert sticky.stimulus(lim, seed=sticky.SEED + 1).values != clean.values
+    changes = 0
+    for i in range(1, clean.edges):
+        t = clean.change[i]
+        assert (t is None) == (clean.values[i] == clean.values[i - 1])
+        if t is None:
+            continue
+        changes += 1
+        # inside the low phase before rise(i), the margin clear of the stated constraints
+        assert sticky.fall(i - 1) + lim.hold_falling * 1e-9 + m <= t + 1e-15
+        assert t <= sticky.rise(i) - lim.setup_rising * 1e-9 - m + 1e-15
+    assert changes >= clean.edges // 4
+    k = fault.late
+    assert [i for i in range(clean.edges) if clean.change[i] != fault.change[i]] == [k]
+    assert fault.values[k] != fault.values[k - 1] and fault.expected_q(k) == fault.values[k - 1]
+    # late: inside the detection window the Liberty states
+    assert sticky.rise(k) + lim.hold_rising * 1e-9 + m <= fault.late_at
+    assert fault.late_at <= sticky.fall(k) - lim.setup_falling * 1e-9 - m
+    assert fault.late_at < fault.clear[0] < fault.clear[1] < fault.t_end - 10 * P
+
+
+def test_stimulus_refuses_what_it_cannot_do():
+    lim = _limits(RAZORS[0], "tt")
+    with pytest.raises(ValueError, match="cycles"):
+        sticky.stimulus(lim, cycles=10)
+    with pytest.raises(ValueError, match="no low phase"):
+        sticky.stimulus(lim, period=0.4e-9)
+
+
+def test_wired_deck_runs_whole(tmp_path):
+    from kanaryflop.libchar.run import extracted
+    d = Deck("tt")
+    d.add_cell(sticky.LATCH, extracted(sticky.LATCH), ["CLR_B", "E"], ["ERR"])
+    a = d.instance(sticky.LATCH, {"E": 0, "CLR_B": 1}, {})
+    with pytest.raises(ValueError, match="no pin node"):
+        d.instance(sticky.LATCH, {"E": Wire("nowhere"), "CLR_B": 1}, {})
+    b = d.instance(sticky.LATCH, {"E": Wire(a.nodes["ERR"]), "CLR_B": 1}, {})
+    assert b.nodes["E"] == a.nodes["ERR"]
+    assert f" {a.nodes['ERR']} " in next(ln for ln in d.lines if ln.startswith(f"X{b.name} "))
+    with pytest.raises(ValueError, match="run the deck whole"):
+        d.split()
+
+
+def test_ungated_is_the_old_compare():
+    topo = library.topology(RAZORS[0])
+    old = sticky.ungated(topo)
+    gated = {dv.name for dv in topo.devices if dv.name.startswith(("MNX", "MPX")) and dv.g == "ckb"}
+    assert len(gated) == 3
+    assert all(dv.g == "VPWR" for dv in old.devices if dv.name in gated)
+    assert [dv for dv in old.devices if dv.name not in gated] == \
+        [dv for dv in topo.devices if dv.name not in gated]
+    with pytest.raises(ValueError, match="no clock-gated compare"):
+        sticky.ungated(old)
+
+
+# --- the runs ------------------------------------------------------------------------------------
+
+def _check_new(r):
+    vdd = 1.8 if r["corner"] == "tt" else 1.6
+    assert r["ok"], (r["corner"], r["kind"], r["problems"])
+    assert r["cycles"] == sticky.CYCLES and r["q_toggles"] >= sticky.CYCLES // 4
+    if r["kind"] == "clean":
+        assert r["err_max_V"] < 0.1 * vdd and r["latch_max_V"] < 0.1 * vdd
+        assert r["err_first_cycle"] is None and r["latch_set_cycle"] is None
+    else:
+        assert r["latch_first_cycle"] == r["late_cycle"] and r["latch_set_cycle"] is not None
+        assert r["err_k_max_V"] > 0.9 * vdd and r["latch_max_V"] > 0.9 * vdd
+        assert 0 < r["latch_clr_after_clr_b_ps"] < 0.25 * sticky.PERIOD * 1e12
+
+
+@pytest.mark.parametrize("cell", RAZORS)
+def test_clock_gated_compare_keeps_the_latch_clear(cell, tmp_path):
+    _built(cell)
+    kind = "rc" if sticky.layout_is_topology(cell, tmp_path / "lvs") else "schematic"
+    res = sticky.bench([cell], kind=kind, work=tmp_path, jobs=2)
+    assert sorted((r["corner"], r["kind"]) for r in res) == \
+        sorted((c, k) for c in sticky.CORNERS for k in ("clean", "fault"))
+    for r in res:
+        _check_new(r)
+
+
+def test_old_compare_fails_the_clean_run(tmp_path):
+    """The ungated compare's schematic (planted fault) and, while the built GDS is still the old
+    layout, its R+C extraction: the clean run at tt fails on the Razor's ERR pulse at rising
+    edges where Q moves. Once the new layout is built, its R+C extraction must pass instead."""
+    from kanaryflop.libchar import runner
+    cell = RAZORS[0]
+    _built(cell)
+    net = sticky.write_netlist(sticky.ungated(library.topology(cell)), tmp_path, "ungated")
+    old_layout = not sticky.layout_is_topology(cell, tmp_path / "lvs")
+    with runner.Pool(2) as pool:
+        futs = sticky.run_cases(cell, net, ("tt",), LIB, tmp_path / "ungated", pool,
+                                kinds=("clean",))
+        futs += sticky.run_cases(cell, sticky.razor_netlist(cell, "rc", tmp_path), ("tt",), LIB,
+                                 tmp_path / "rc", pool, kinds=("clean",))
+        ungated, rc = [f.result() for f in futs]
+    assert ungated["q_toggles"] >= sticky.CYCLES // 4
+    assert not ungated["ok"] and ungated["err_max_V"] > 0.1 * 1.8
+    assert ungated["err_first_cycle"] is not None and ungated["err_first_after_rise_ps"] > 0
+    assert any(p.startswith("Razor ERR reached") for p in ungated["problems"])
+    if old_layout:
+        assert not rc["ok"] and rc["err_max_V"] > 0.1 * 1.8, rc
+        assert any(p.startswith("Razor ERR reached") for p in rc["problems"])
+    else:
+        _check_new(rc)
