@@ -4,9 +4,10 @@ kf_block: a BITS-bit, STAGES-stage pipeline register of the library's Razor flip
 
     d<i> --> R[0][i] -- xor2(q[0][i], q[0][i+1]) -- PAD x dlygate --> R[1][i] -- ... --> buf --> q<i>
 
-Every Razor ERR is OR-collected through a tree of the library's OR4 cells; the tree's output is
-gated with CLK low (kit and2b: ERR is defined only from the falling edge on) and sets the
-library's sticky error latch, cleared by clr_b; its output, buffered, is the port err.
+Every Razor ERR is OR-collected through a tree of the library's OR4 cells; the tree's output
+drives the library's sticky error latch's E directly (no gate: a Razor's ERR is 0 while CLK is
+high, its compare gated by the clock, issue 16), cleared by clr_b; its output, buffered, is the
+port err.
 Flip-flops and OR4s take the drives of their family in turn, so every cell and drive in lib/ is
 used at least once; a family the generator has no wiring rule for stops it (no library cell is
 left out silently).
@@ -35,8 +36,7 @@ PERIOD_NS = 10.0
 HIGH_NS = 1.5               # clock high phase: the Razor's detection window
 KIT = "sky130_fd_sc_hd__"
 K = {"clkbuf": KIT + "clkbuf_8", "buf": KIT + "buf_1", "obuf": KIT + "buf_2",
-     "xor": KIT + "xor2_1", "pad": KIT + "dlygate4sd3_1", "gate": KIT + "and2b_1",
-     "tie": KIT + "conb_1"}
+     "xor": KIT + "xor2_1", "pad": KIT + "dlygate4sd3_1", "tie": KIT + "conb_1"}
 HANDLED = {"razor_ff", "error_or4", "sticky_error_latch"}
 
 
@@ -129,13 +129,12 @@ def build(cells: list[views.LibCell], bits: int = BITS, stages: int = STAGES, pa
                   role=f"or4 {lvl} {g}")
             nxt.append(x)
         level, lvl = nxt, lvl + 1
+    # the tree's root sets the sticky latch directly: a Razor's ERR is 0 while CLK is high
     err_any = level[0]
-    err_set = n.wire("err_set")
-    n.add(K["gate"], "u_errgate", {"A_N": clk, "B": err_any, "X": err_set})
     sticky = n.wire("err_sticky")
-    n.add(latches[0].name, "u_errlatch", {"E": err_set, "CLR_B": clr, "ERR": sticky}, role="latch")
+    n.add(latches[0].name, "u_errlatch", {"E": err_any, "CLR_B": clr, "ERR": sticky}, role="latch")
     for m, c in enumerate(latches[1:], 1):      # further latch drives watch the same error
-        n.add(c.name, f"u_errlatch{m}", {"E": err_set, "CLR_B": clr, "ERR": n.wire(f"err_sticky{m}")},
+        n.add(c.name, f"u_errlatch{m}", {"E": err_any, "CLR_B": clr, "ERR": n.wire(f"err_sticky{m}")},
               role="latch")
     n.add(K["obuf"], "u_obuf_err", {"A": sticky, "X": "err"})
 

@@ -46,12 +46,19 @@ def test_netlist_uses_every_library_cell():
     assert len(ff) == netlist.BITS * netlist.STAGES and netlist.STAGES >= 2
     assert all(next(c for c, name, _ in n.insts if name == inst).startswith("kanaryflop__razor")
                for inst in ff.values())
-    # every Razor ERR reaches the OR4 tree, and the tree's root the latch through the CLK-low gate
+    # every Razor ERR reaches the OR4 tree, and the tree's root the latch's E directly: no gate
+    # (a Razor's ERR is 0 while CLK is high, issue 16), and nothing else reads the root
     pins = {name: p for _, name, p in n.insts}
+    cell_of = {name: c for c, name, _ in n.insts}
     or_inputs = {net for name, p in pins.items() if name.startswith("u_or_") for k, net in p.items()
                  if k in "ABCD"}
     assert {p["ERR"] for name, p in pins.items() if name in ff.values()} <= or_inputs
-    assert pins["u_errgate"]["B"] == "err_any" and pins["u_errlatch"]["E"] == pins["u_errgate"]["X"]
+    (root,) = [name for name, p in pins.items() if p.get("X") == "err_any"]
+    assert cell_of[root].startswith("kanaryflop__or4")
+    latches = {name for name in pins if name.startswith("u_errlatch")}
+    assert latches and all(pins[name]["E"] == "err_any" for name in latches)
+    assert {name for name, p in pins.items() if "err_any" in p.values()} == latches | {root}
+    assert not any(c.endswith("and2b_1") for c in cell_of.values())
 
 
 def test_netlist_refuses_unknown_family():

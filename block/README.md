@@ -21,9 +21,12 @@ the flow when the report is older than its sources).
 `kf_block`: 8 bits, 2 stages of Razor flip-flops (drives taken in turn: every drive in lib/ is
 used). Stage 0 samples the inputs `d0..d7` through one kit delay cell each; stage 1 samples
 `d[i] ^ d[i+1]` of stage 0 through 4 kit delay cells (`dlygate4sd3_1`); `q0..q7` are stage 1 through `buf_2`. The 16 ERR outputs go
-through a tree of the library's OR4 cells (first level drives in turn, the root the strongest),
-are gated with CLK low (`and2b_1`: a Razor ERR is defined from the falling edge on) and set the
-sticky error latch, cleared by `clr_b`; its output is `err`. A library family the generator has no
+through a tree of the library's OR4 cells (first level drives in turn, the root the strongest)
+whose root drives the sticky error latch's E directly, cleared by `clr_b`; its output is `err`.
+No gate stands between them: a Razor's ERR is 0 while CLK is high (its compare is gated by the
+clock, issue 16; `kanaryflop sticky` wires a Razor's ERR straight to the latch over 200 random
+cycles). The kit `and2b_1` gate with CLK low that stood there hid the old compare's glitch at the
+rising edge. A library family the generator has no
 wiring rule for stops it, so no library cell is left out silently.
 
 Clock 10 ns, high 1.5 ns. The Razor's shadow latch is open while CLK is high: data launched at a
