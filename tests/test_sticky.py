@@ -83,6 +83,54 @@ def test_wired_deck_runs_whole(tmp_path):
         d.split()
 
 
+def _synthetic(st, names, vdd, **over):
+    """Measurements as a run that behaves would give them (then ``over`` replaces some)."""
+    got = {"err_max": 0.01, "latch_max": 0.01}
+    for i, c in names["cycles"].items():
+        got |= {c["q"]: vdd * st.expected_q(i), c["err"]: 0.01, c["latch"]: 0.01}
+    if st.late is not None:
+        k, (c0, c1) = st.late, st.clear
+        got |= {"err_max": vdd, "latch_max": vdd, "err_before": 0.01, "latch_before": 0.01,
+                "err_k": vdd, "err_fall": sticky.rise(k + 1) + 0.2e-9,
+                "err_after": 0.01, "latch_first": sticky.fall(k) + 0.2e-9,
+                "latch_set": sticky.fall(k) + 0.4e-9, "latch_drop": c0 + 0.1e-9,
+                "latch_clr": c0 + 0.2e-9, "latch_after": 0.01}
+    got |= over
+    return {k.lower(): v for k, v in got.items() if v is not None}
+
+
+def test_judge_fails_each_broken_promise(tmp_path):
+    """The verdict on measurements made up as a good run gives them, and as each way of failing
+    gives them: every one is caught."""
+    from kanaryflop.libchar.run import extracted
+    cell, vdd = RAZORS[0], 1.8
+    lim = _limits(cell, "tt")
+    net = sticky.razor_netlist(cell, "schematic", tmp_path)
+    latch = extracted(sticky.LATCH)
+    st = sticky.stimulus(lim, cycles=48)
+    _, names = sticky.deck(cell, net, "tt", lim, st, latch)
+    assert sticky.judge(st, names, _synthetic(st, names, vdd), vdd)["ok"]
+    for over in ({"err_max": 0.3, "e20": 0.3, "err_first": sticky.rise(20) + 0.25e-9},
+                 {"latch_max": 0.3}, {"q20": 0.9}):
+        r = sticky.judge(st, names, _synthetic(st, names, vdd, **over), vdd)
+        assert not r["ok"] and len(r["problems"]) == 1, (over, r["problems"])
+    bad = sticky.judge(st, names, _synthetic(st, names, vdd, **{"err_max": 0.3, "e20": 0.3,
+                       "err_first": sticky.rise(20) + 0.25e-9}), vdd)
+    assert bad["err_first_cycle"] == 20 and round(bad["err_first_after_rise_ps"]) == 250
+    with pytest.raises(Exception, match="missing"):
+        sticky.judge(st, names, _synthetic(st, names, vdd, q20=None), vdd)
+    st = sticky.stimulus(lim, cycles=48, fault=True)
+    _, names = sticky.deck(cell, net, "tt", lim, st, latch)
+    assert sticky.judge(st, names, _synthetic(st, names, vdd), vdd)["ok"]
+    k, (c0, c1) = st.late, st.clear
+    for over in ({"err_before": 0.3}, {"latch_before": 0.3}, {"err_k": 1.0}, {"err_after": 0.3},
+                 {"latch_set": None}, {"latch_set": sticky.fall(k + 1) + 1e-12},
+                 {"latch_drop": c0 - 1e-12}, {"latch_clr": None}, {"latch_clr": c1 + 1e-12},
+                 {"latch_after": 0.3}, {f"q{k}": vdd * st.values[k]}):
+        r = sticky.judge(st, names, _synthetic(st, names, vdd, **over), vdd)
+        assert not r["ok"] and len(r["problems"]) == 1, (over, r["problems"])
+
+
 def test_ungated_is_the_old_compare():
     topo = library.topology(RAZORS[0])
     old = sticky.ungated(topo)

@@ -173,6 +173,27 @@ the output's last crossing into full swing, and a search's first guess uses only
 nearer the centre, so the Liberty no longer depends on how many workers ran it (a 1-job and a
 6-job run had differed in a 4th digit).
 
+## The error latch on a Razor's ERR, no gate (issue 16)
+
+`kanaryflop sticky [cells] [--netlist rc schematic]` wires a Razor's ERR straight to
+`kanaryflop__errlatch_1`'s E in one deck (both cells' netlists; the Razor's R+C extraction by
+default, `schematic` for its topology's netlist) and runs 200 cycles of seeded random D (seed
+16) that keep 50 ps clear of every D constraint in the Razor's Liberty, at tt and ss, each run
+one ngspice process: both ERRs must stay below 10 % of VDD, and Q must take every D. A planted
+fault, the same run with D arriving late inside the detection window at a seeded cycle, must
+set the latch by the next falling edge and hold it until CLR_B (reports/sticky.md).
+
+With the old compare (ERR = Q xor S; the GDS until the new layout is drawn) the clean run
+fails on every drive: ERR pulses to 1.51 / 1.84 / 1.83 V (X1 / X2 / X4, tt; 1.36 / 1.65 /
+1.62 V at ss) in 50 of 200 cycles, 260-280 ps after a rising edge where Q moves, and sets the
+latch in the X2 and X4 (at the first such edge, cycle 14); the X1's pulse leaves it at 42 mV.
+The clock-gated compare (ERR = !CLK & (Q ^ S)), on its schematic netlist: ERR at most 3-13 mV
+and the latch 3-4 mV over all 200 cycles; the late D sets the latch (390-400 ps after CLK
+falls at tt, 750-780 ps at ss), ERR falls 200 ps (tt) / 380-390 ps (ss) after the next rising
+edge, and CLR_B clears the latch in 161 / 289 ps. The block's CLK-low gate in front of the latch
+is gone (block/README.md). tests/test_sticky.py (3.5 min on 2 cores) also runs the compare with
+its clock gate tied off (the old function): it must fail the clean run (ERR 0.75 V at tt).
+
 ## The flip-flops next to the kit
 
 `kanaryflop compare-seq` (part of `make measure`) runs the Razor cells and the kit composite
