@@ -119,15 +119,16 @@ def _inverter(t, name, a, y, z, pfet, nfet, fingers=1):
 
 # The compare, gated by the clock: xn = ~(ckb (s hb + sb h)), ERR = ~xn. Each branch of the
 # pull-down is a three-high stack from xn to VGND, its gates in the order written (the layout's
-# order: LVS does not permute series devices); a pfet gated by ckb holds xn high while CLK is
+# order: LVS does not permute series devices); pfets gated by ckb hold xn high while CLK is
 # high. So ERR = ~CLK & (Q xor S): 0 while CLK is high, the compare evaluated only while both
 # latches are closed (module docstring).
-COMPARE = {"A": ("s", "hb", "ckb"), "B": ("sb", "h", "ckb")}
+COMPARE = {"A": ("ckb", "hb", "s"), "B": ("sb", "h", "ckb")}
 
 
 def _compare(t, z, zg, pfet, nfet):
     """xn = ~(ckb (s hb + sb h)): pull-down :data:`COMPARE` (ckb nfets ``zg`` wide, the
-    others ``z``); pull-up (s | hb) to e, (sb | h) from e to xn, and ckb from VPWR to xn."""
+    others ``z``); pull-up (s | hb) to e, (sb | h) from e to xn, and two pfets on ckb from
+    VPWR to xn."""
     for br, gates in COMPARE.items():
         nodes = ["xn"] + [f"x{br.lower()}{k}" for k in range(1, len(gates))] + ["VGND"]
         for k, gate in enumerate(gates):
@@ -137,7 +138,8 @@ def _compare(t, z, zg, pfet, nfet):
     t.add(Device("MPX2", pfet, "e", "hb", "VPWR", "VPB", z["p"]))
     t.add(Device("MPX3", pfet, "xn", "sb", "e", "VPB", z["p"]))
     t.add(Device("MPX4", pfet, "xn", "h", "e", "VPB", z["p"]))
-    t.add(Device("MPXG", pfet, "xn", "ckb", "VPWR", "VPB", zg["p"]))
+    for k in "ab":                        # two, one on each side of the pull-up (layout)
+        t.add(Device(f"MPXG{k}", pfet, "xn", "ckb", "VPWR", "VPB", zg["p"]))
 
 
 def topology(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topology:
@@ -164,31 +166,38 @@ def topology(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topolo
 # both rows, or a single-row column contacted across the other row): B for the nets the
 # bottom row drives (ck, s, sb, xn), T for the top row's (mb, ckb, h, hb); from the core's
 # first column, as drawn for the X1
-PADS = {2: "B", 3: "T", 4: "T", 6: "B", 8: "T", 10: "B", 11: "T", 14: "T", 15: "B"}
+PADS = {2: "B", 3: "T", 4: "T", 6: "B", 8: "T", 10: "B", 12: "T", 13: "T", 15: "T", 16: "T"}
 
 
 # Room for li1 paths, per drive: (column, column, nm) as in Layout.min_gap, counted from the
-# core's first column; they widen the pitch beside the AOI22's s gate, where xn, sb, s and e
-# cross the bottom row (X2: and beside the top row's D gate, where ck and mb meet)
-ROUTING_ROOM = {1: [(g(11), s(12), 335), (s(12), g(12), 575)],
-                2: [(g(12), s(13), 335), (s(12), g(12), 365), (s(7), g(7), 275)],
-                4: [(g(11), s(12), 335), (s(12), g(12), 575)]}
+# core's first column (X2: beside the shadow's ckb gate, where ckb and hb meet s's pad)
+ROUTING_ROOM: dict[int, list] = {1: [], 2: [(s(10), g(10), 335)], 4: []}
+
+# The compare's pull-down and pull-up as one pair of strips (columns 11-16 of the core): the
+# gate order s hb ckb sb h ckb puts VPWR / VGND at both ends and lets each pull-up gate share
+# its column with its pull-down gate: branch A (s, hb) with its ckb nfet next to xn, branch B
+# (sb, h) with its ckb nfet next to VGND (:data:`COMPARE` states the same orders), and two
+# pfets on ckb from VPWR to xn
+COMPARE_NB = "VGND s .xa2 hb .xa1 ckb xn sb .xb1 h .xb2 ckb VGND"
+COMPARE_PB = "VPWR s e hb VPWR ckb xn sb e h xn ckb VPWR"
 
 
-def core(L: Layout, z: dict, o: int, nt=("", []), nb=("", [])) -> None:
-    """The latches, clock inverters, S, H and the AOI22's pull-up: every drive's layout from
-    column ``o`` + 2 on (see :func:`layout`). ``nt`` / ``nb``: stick text and widths of devices
-    that continue the latch pairs' nfet strips to their left (they share the VGND end)."""
+def core(L: Layout, z: dict, o: int, nt=("", []), nb=("", []), err=("", [])) -> None:
+    """The latches, clock inverters, S, H and the compare: every drive's layout from column
+    ``o`` + 2 on (see :func:`layout`). ``nt`` / ``nb``: stick text and widths of devices that
+    continue the latch pairs' nfet strips to their left (they share the VGND end); ``err``:
+    those that continue the compare's strips to the right (rail first, as for the nfets; the
+    pfets take the same text with VPWR)."""
     L.strip("PT", o + 3, "VPWR mb .a2p ckb m D .a1p ck VPWR D .a5p ckb h hb .a6p ck VPWR h hb",
             [z["CI2"]["p"], z["CI2"]["p"], z["CI1"]["p"], z["CI1"]["p"],
              z["CI5"]["p"], z["CI5"]["p"], z["CI6"]["p"], z["CI6"]["p"], z["H"]["p"]])
-    L.strip("PT", o + 13, "ckb CLK VPWR", z["CKB"]["p"])
+    L.strip("PT", o + 14, "ckb CLK VPWR", z["CKB"]["p"])
     k = len(nt[1])
     L.strip("NT", o + 2 - k, nt[0] + "VGND ck .a2n mb m ckb .a1n D VGND ck .a5n D h ckb .a6n hb "
             "VGND", nt[1] + [z["CI2"]["n"], z["CI2"]["n"], z["CI1"]["n"], z["CI1"]["n"],
                              z["CI5"]["n"], z["CI5"]["n"], z["CI6"]["n"], z["CI6"]["n"]])
     L.strip("NT", o + 11, "VGND h hb", z["H"]["n"])
-    L.strip("NT", o + 13, "ckb CLK VGND", z["CKB"]["n"])
+    L.strip("NT", o + 14, "ckb CLK VGND", z["CKB"]["n"])
     k = len(nb[1])
     L.strip("NB", o + 2 - k, nb[0] + "VGND ck .a3n mb s ckb .a4n sb VGND",
             nb[1] + [z["CI3"]["n"], z["CI3"]["n"], z["CI4"]["n"], z["CI4"]["n"]])
@@ -196,82 +205,80 @@ def core(L: Layout, z: dict, o: int, nt=("", []), nb=("", [])) -> None:
             [z["CI3"]["p"], z["CI3"]["p"], z["CI4"]["p"], z["CI4"]["p"]])
     L.strip("NB", o + 8, "ck ckb VGND s sb", [z["CK"]["n"], z["S"]["n"]])
     L.strip("PB", o + 8, "ck ckb VPWR s sb", [z["CK"]["p"], z["S"]["p"]])
-    L.strip("PB", o + 11, "e h xn sb e s VPWR hb e", z["AOI"]["p"])
+    a, gz = z["AOI"], z["G"]
+    gates = COMPARE_NB.split()[1::2]
+    L.strip("NB", o + 11, COMPARE_NB + err[0].replace("VPWR", "VGND"),
+            [gz["n"] if gt == "ckb" else a["n"] for gt in gates] + [w["n"] for w in err[1]])
+    L.strip("PB", o + 11, COMPARE_PB + err[0].replace("VGND", "VPWR"),
+            [gz["p"] if gt == "ckb" else a["p"] for gt in gates] + [w["p"] for w in err[1]])
 
 
 def layout(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Layout:
-    """The dense layout (X1: 19 sites, X2: 20, X4: 22). Both rows share the gate columns; a
+    """The dense layout (X1: 20 sites, X2: 21, X4: 23). Both rows share the gate columns; a
     column whose net is the same in both rows carries one poly line through both, contacted in
     the band of the row that drives the net (:data:`PADS`), so the clocks, D, mb and h reach
     the other row on poly, and a single-row column whose net the other row drives is contacted
     there, its poly crossing that row where it has no device.
 
     The top row holds the master and the shadow latch pairs (B then A inverter, sharing m or h;
-    the master's A and the shadow's B share a ck column and the rails), M, H, CKB and ERR; the
-    bottom row the slave pair under the master's columns (mb, ck, ckb run through), Q, CK, S
-    and the AOI22. The X1, as :meth:`Layout.stick_rows` prints it (gate columns 0-7, 8-15):
+    the master's A and the shadow's B share a ck column and the rails), M, H and CKB; the
+    bottom row the slave pair under the master's columns (mb, ck, ckb run through), Q, CK, S,
+    the clock-gated compare and ERR (columns 12, 13, 15 and 16 reach up to the top row's
+    hb, ckb, h and ckb; the top row leaves them free). The X1, as :meth:`Layout.stick_rows`
+    prints it (gate columns 0-8, 9-17):
 
-        PT: VPWR  [m]   mb                      VPWR  [mb]  .     [ckb] m     [D]   .     [ck]  VPWR  [D]   .
-        NT: VGND  [m]   mb          VGND  [ck]  .     [mb]  m     [ckb] .     [D]   VGND  [ck]  .     [D]   h
-        PB: VPWR  [s]   Q                       VPWR  [mb]  .     [ckb] s     [sb]  .     [ck]  VPWR        ck
-        NB: VGND  [s]   Q           VGND  [ck]  .     [mb]  s     [ckb] .     [sb]  VGND                    ck
+        PT: VPWR  [m]   mb                      VPWR  [mb]  .     [ckb] m     [D]   .     [ck]  VPWR  [D]   .     [ckb] h
+        NT: VGND  [m]   mb          VGND  [ck]  .     [mb]  m     [ckb] .     [D]   VGND  [ck]  .     [D]   h     [ckb] .
+        PB: VPWR  [s]   Q                       VPWR  [mb]  .     [ckb] s     [sb]  .     [ck]  VPWR        ck    [ckb] VPWR
+        NB: VGND  [s]   Q           VGND  [ck]  .     [mb]  s     [ckb] .     [sb]  VGND                    ck    [ckb] VGND
 
-        PT: .     [ckb] h     [hb]  .     [ck]  VPWR  [h]   hb          ckb   [CLK] VPWR        ERR   [xn]  VPWR
-        NT: h     [ckb] .     [hb]  VGND        VGND  [h]   hb          ckb   [CLK] VGND        ERR   [xn]  VGND
-        PB: ck    [ckb] VPWR  [s]   sb          e     [h]   xn    [sb]  e     [s]   VPWR  [hb]  e
-        NB: ck    [ckb] VGND  [s]   sb          VGND  [h]   .     [sb]  xn    [s]   .     [hb]  VGND
+        PT: h     [hb]  .     [ck]  VPWR  [h]   hb                      ckb   [CLK] VPWR
+        NT: .     [hb]  VGND        VGND  [h]   hb                      ckb   [CLK] VGND
+        PB: VPWR  [s]   sb          VPWR  [s]   e     [hb]  VPWR  [ckb] xn    [sb]  e     [h]   xn    [ckb] VPWR  [xn]  ERR
+        NB: VGND  [s]   sb          VGND  [s]   .     [hb]  .     [ckb] xn    [sb]  .     [h]   .     [ckb] VGND  [xn]  ERR
 
     The X2 adds Q's second nfet beside its first and its pfet beside M, and ERR's second finger
-    under its first; the X4 (everything one column right) draws Q and ERR as blocks of two
+    above its first; the X4 (everything one column right) draws Q and ERR as blocks of two
     fingers in each row, each joining the rows through its own contacts under the VPWR rail.
     """
     m = DRIVES[drive]
-    z = {st: _z(st, r, m) for st in ("CKB", "CK", "M", "S", "Q", "H", "AOI", "ERR",
+    z = {st: _z(st, r, m) for st in ("CKB", "CK", "M", "S", "Q", "H", "AOI", "G", "ERR",
                                   *CLOCKED)}
     L = Layout(cell_name(drive), pfet, nfet, band_tracks=True)
     zq, ze = z["Q"], z["ERR"]
     o = 0 if m != 4 else 1       # X4: M moves one column left of the Q inverter's block
     if m == 1:
-        core(L, z, o)
+        core(L, z, o, err=(" xn ERR", [ze]))
         L.strip("PT", 0, "VPWR m mb", z["M"]["p"])
         L.strip("NT", 0, "VGND m mb", z["M"]["n"])
         L.strip("NB", 0, "VGND s Q", zq["n"])
         L.strip("PB", 0, "VPWR s Q", zq["p"])
-        L.strip("PT", 15, "ERR xn VPWR", ze["p"])
-        L.strip("NT", 15, "ERR xn VGND", ze["n"])
-        L.strip("NB", 11, "VGND h .c2 sb xn s .c1 hb VGND", z["AOI"]["n"])
     elif m == 2:
         # Q's second nfet beside its first, its second pfet beside M in the top row (Q joins
-        # the rows on li1 through the empty column 2); ERR's second finger under its first,
-        # its pfet one column on (the AOI22's pull-up ends on e)
-        core(L, z, o, nb=("VGND s Q s ", [zq["n"], zq["n"]]))
+        # the rows on li1 through the empty column 2); ERR's second finger above its first
+        core(L, z, o, nb=("VGND s Q s ", [zq["n"], zq["n"]]), err=(" xn ERR", [ze]))
         L.strip("PT", 0, "mb m VPWR s Q", [z["M"]["p"], zq["p"]])
         L.strip("NT", 0, "mb m VGND", z["M"]["n"])
         L.strip("PB", 0, "VPWR s Q", zq["p"])
-        L.strip("PT", 15, "VPWR xn ERR", ze["p"])
-        L.strip("NT", 15, "VGND xn ERR", ze["n"])
-        L.strip("NB", 11, "VGND h .c2 sb xn s .c1 hb VGND xn ERR", [z["AOI"]["n"]] * 4 + [ze["n"]])
-        L.strip("PB", 16, "ERR xn VPWR", ze["p"])
+        L.strip("PT", 17, "VPWR xn ERR", ze["p"])
+        L.strip("NT", 17, "VGND xn ERR", ze["n"])
     else:
         # two fingers of Q beside M and two of ERR at the right in the top row, and two more of
         # each under them in the bottom row: Q and ERR each join the rows through their own
         # contacts, one above the other under the VPWR rail
         core(L, z, o, nt=("mb m VGND s Q s ", [z["M"]["n"], zq["n"], zq["n"]]),
-             nb=("VGND s Q s ", [zq["n"], zq["n"]]))
+             nb=("VGND s Q s ", [zq["n"], zq["n"]]), err=(" xn ERR xn VGND", [ze, ze]))
         L.strip("PT", 0, "mb m VPWR s Q s VPWR", [z["M"]["p"], zq["p"], zq["p"]])
         L.strip("PB", 1, "VPWR s Q s VPWR", zq["p"])
-        L.strip("PT", 16, "VPWR xn ERR xn VPWR", ze["p"])
-        L.strip("NT", 16, "VGND xn ERR xn VGND", ze["n"])
-        L.strip("NB", 12, "VGND h .c2 sb xn s .c1 hb VGND xn ERR xn VGND",
-                [z["AOI"]["n"]] * 4 + [ze["n"]] * 2)
-        L.strip("PB", 17, "ERR xn VPWR xn ERR", ze["p"])
+        L.strip("PT", o + 17, "VPWR xn ERR xn VPWR", ze["p"])
+        L.strip("NT", o + 17, "VGND xn ERR xn VGND", ze["n"])
     # through columns in the band of the row that drives their net; single-row columns whose
     # net comes from the other row contacted in that row's band
     L.pads({o + j: band for j, band in PADS.items()})
     if m == 2:
-        L.pads({1: "B", 16: "B"})
+        L.pads({1: "B", 17: "B"})
     if m == 4:
-        L.pads({1: "B", 2: "B", 16: "B", 17: "B", 18: "B"})
+        L.pads({1: "B", 2: "B", o + 17: "B", o + 18: "B"})
     for a, b, d in ROUTING_ROOM[m]:
         L.min_gap((a[0], a[1] + o), (b[0], b[1] + o), d)
     L.pins("CLK", "D", "Q", "ERR")
