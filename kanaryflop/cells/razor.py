@@ -45,14 +45,17 @@ def _snap(w: float) -> int:
 # Liberty). With every stage at the measured P:N, CLK->Q rose 17 % later than it
 # fell: Q rises only once ck (two inverters after CLK) has opened the slave's nfets, where it
 # falls as soon as ckb (one inverter) opens its pfets. The clock inverter CK's pfet (ck rises
-# sooner), the slave's input nfets (CI3: s falls sooner) and the Q inverter's pfet are widened;
-# the AOI22's pfets too, since ERR falls through two pfet stacks (CI5, the AOI22) where it rises
-# through two nfet stacks. Q then balances within 1 % and ERR within 2 % (X1, tt). M's pfet
-# (off the clock-to-output paths) is drawn as wide as Q's: they share a diffusion strip in the
-# X2 and X4, and a width step costs a wider gate pitch there (template.D_WIDTH_STEP).
+# sooner), the slave's input nfets (CI3: s falls sooner) and the Q inverter's pfet are widened.
+# M's pfet (off the clock-to-output paths) is drawn as wide as Q's: they share a diffusion
+# strip in the X2 and X4, and a width step costs a wider gate pitch there (template.D_WIDTH_STEP).
+# ERR rises when CLK falls through CKB's pfet, a three-high nfet stack of the compare and ERR's
+# pfet, and falls when CLK rises through CKB's nfet, a ckb pfet and ERR's nfet: the stack's
+# nfets are the row's widest (the compare's pull-up, off on both arcs, the narrowest), CKB's
+# and ERR's pfets are widened; with the compare's ckb pfets as in :func:`_compare`, ERR
+# balances within 6 % (X1-X4, tt: 314/324, 336/355, 380/371 ps worst rise/fall).
 BOOST: dict[str, tuple[float, float]] = {
-    "CK": (1.0, 1.26), "CI3": (1.24, 1.0), "Q": (1.0, 1.26), "AOI": (1.31, 1.26),
-    "G": (1.55, 0.55), "M": (1.0, 1.26)}
+    "CK": (1.0, 1.26), "CI3": (1.24, 1.0), "Q": (1.0, 1.26), "AOI": (1.55, 0.55),
+    "G": (1.55, 0.55), "M": (1.0, 1.26), "CKB": (1.0, 1.26), "ERR": (1.0, 1.26)}
 
 
 def sizes(r: float, boost: tuple[float, float] = (1.0, 1.0)) -> dict[str, int]:
@@ -127,8 +130,8 @@ COMPARE = {"A": ("ckb", "hb", "s"), "B": ("sb", "h", "ckb")}
 
 def _compare(t, z, zg, pfet, nfet):
     """xn = ~(ckb (s hb + sb h)): pull-down :data:`COMPARE` (ckb nfets ``zg`` wide, the
-    others ``z``); pull-up (s | hb) to e, (sb | h) from e to xn, and two pfets on ckb from
-    VPWR to xn."""
+    others ``z``); pull-up (s | hb) to e, (sb | h) from e to xn, and two pfets on ckb to xn,
+    one from VPWR and one from e."""
     for br, gates in COMPARE.items():
         nodes = ["xn"] + [f"x{br.lower()}{k}" for k in range(1, len(gates))] + ["VGND"]
         for k, gate in enumerate(gates):
@@ -138,8 +141,10 @@ def _compare(t, z, zg, pfet, nfet):
     t.add(Device("MPX2", pfet, "e", "hb", "VPWR", "VPB", z["p"]))
     t.add(Device("MPX3", pfet, "xn", "sb", "e", "VPB", z["p"]))
     t.add(Device("MPX4", pfet, "xn", "h", "e", "VPB", z["p"]))
-    for k in "ab":                        # two, one on each side of the pull-up (layout)
-        t.add(Device(f"MPXG{k}", pfet, "xn", "ckb", "VPWR", "VPB", zg["p"]))
+    # ckb pfets: one from VPWR, one from e (it pulls xn up only where (s | hb) holds e at
+    # VPWR; the error A clears through one, B through both: each clear as fast as its flag)
+    t.add(Device("MPXGa", pfet, "xn", "ckb", "e", "VPB", zg["p"]))
+    t.add(Device("MPXGb", pfet, "xn", "ckb", "VPWR", "VPB", zg["p"]))
 
 
 def topology(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topology:
@@ -179,7 +184,7 @@ ROUTING_ROOM: dict[int, list] = {1: [], 2: [(s(10), g(10), 335)], 4: []}
 # (sb, h) with its ckb nfet next to VGND (:data:`COMPARE` states the same orders), and two
 # pfets on ckb from VPWR to xn
 COMPARE_NB = "VGND s .xa2 hb .xa1 ckb xn sb .xb1 h .xb2 ckb VGND"
-COMPARE_PB = "VPWR s e hb VPWR ckb xn sb e h xn ckb VPWR"
+COMPARE_PB = "e s VPWR hb e ckb xn sb e h xn ckb VPWR"
 
 
 def core(L: Layout, z: dict, o: int, nt=("", []), nb=("", []), err=("", [])) -> None:
