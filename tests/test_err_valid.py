@@ -28,7 +28,7 @@ def _built(cell):
 
 
 def _window(cell, corner):
-    return detection.liberty_window((LIB / file_name(corner)).read_text(), cell)
+    return err_valid.window((LIB / file_name(corner)).read_text(), cell)
 
 
 @pytest.mark.parametrize("corner", err_valid.CORNERS)

@@ -1,256 +1,631 @@
-"""Proof of detection: sweep D's arrival across the clock edge on the extracted (R+C) netlist
-and compare ERR and Q with the window the cell's own Liberty file states.
+"""Proof of detection: sweep D's arrival across the clock edge on the extracted (R+C) netlist,
+both directions of D, and watch ERR and Q over the whole run against the window the cell's own
+Liberty states and the reference model's values.
 
-One instance per arrival time, each its own ngspice run (:meth:`Deck.run_each`). Each sees:
+One instance per arrival and direction, each its own ngspice run (:meth:`Deck.run_each`). Each
+sees (:func:`.sweep.add_point` with the next window):
 
-    CLK rises at T0 with D = 0                       Q = 0, shadow = 0
-    CLK falls at T0 + P/2                            ERR = 0
-    CLK rises at TR = T0 + P                         the edge under test
-    D rises at TR + a                                a: the arrival, swept
-    CLK falls at TF = TR + P/2                       end of the shadow's transparency
-    Q and ERR are read at TF + t_valid               (ERR is defined while CLK is low)
+    CLK rises at T0 with D at its old value         Q = old, shadow = old     (the reset edge)
+    CLK falls at T0 + P/2                           ERR = 0, valid from TS = T0 + P/2 + t_valid:
+                                                    watched from here on
+    CLK rises at TR = T0 + P                        the edge under test
+    D moves to its new value at TR + a              a: the arrival, swept; D rising (Q 0 -> 1)
+                                                    or falling (Q 1 -> 0, where the old,
+                                                    ungated compare glitched)
+    CLK falls at TF = TR + P/2                      end of the shadow's transparency
+    ERR valid at TV = TF + t_valid                  t_valid: the stated ERR valid time
+    CLK rises at TR2 = TR + P                       the next window: Q and the shadow take D
+    ERR cleared by TC = TR2 + t_valid
+    CLK falls at TF2 = TF + P; the run ends at TE = TR2 + P
 
 t_valid is the cell's stated ERR valid time at the corner: measured by :mod:`.err_valid` against
-the same Liberty and printed in the datasheet. ERR follows D through the shadow latch and the
-compare, so for D arriving at the window's end ERR settles one D->ERR delay (plus the 10 %
-pushout the setup_falling search allows) after D: at ss that is later than half a 2 ns period
-after CLK falls, and a read at a fixed time before the next rising edge would call an ERR that
-behaves as the Liberty says "not at full swing".
+the same Liberty and printed in the datasheet.
+
+ERR and Q are watched, not sampled: ngspice ``.meas`` max and min of v(ERR) over [TS, TR],
+[TR, TV], [TV, TR2], [TR2, TC] and [TC, TE], and of v(Q) over [TV, TR2] and [TF2, TE]
+(:data:`MEASURES`). Judged per arrival (:func:`judge`; full swing: 10 % of VDD):
+
+* every arrival: ERR below 10 % of VDD before the edge under test ([TS, TR]) and from TC to the
+  run's end (cleared after the next rising edge, and staying so), and Q at full swing at its new
+  value after TF2;
+* outside the window (captured before setup, or the next cycle's data after the window's end
+  aperture): ERR below 10 % of VDD over the whole run, TS to TE;
+* inside the window (detected): ERR at or above 90 % of VDD from TV until TR2, its minimum
+  over that span;
+* where read ([TV, TR2]), Q at full swing at the value the reference model gives
+  (:func:`reference`);
+* inside an aperture the cell may take either outcome, but ERR may rise to 10 % of VDD during
+  the cycle ([TR, TC]) only if Q clearly missed D: at full swing at its old value over
+  [TV, TR2]. Inside the window-end aperture Q is the old value either way.
 
 The arrival a runs from ``-LEAD`` (well before setup) to P/2 + ``TAIL`` (well past the window),
-in steps of STEP_FRACTION of the period P (1 %). From the Liberty (first table point: the
-fastest CLK and D slews, which the bench uses) the window reads, with S_r, H_r the D rise
-constraints against CLK rising and S_f, H_f against CLK falling:
-
-    a <= -S_r              the flip-flop takes D: Q = 1, and ERR = 0
-    H_r <= a <= P/2 - S_f  the flip-flop missed D, the shadow caught it: Q = 0, ERR = 1
-    a >= P/2 + H_f         both missed it (it is the next cycle's data): Q = 0, ERR = 0
-
-Outside the apertures every output must be at full swing (10 % of VDD) where read, and Q is the
-reference model's value for that arrival. Inside the apertures between them the cell may go
-either way and an output may still be settling (the levels are recorded, the settling is
-:mod:`.err_valid`'s), but ERR may be set only if Q clearly missed D: ERR above 10 % of VDD with
-Q not at full swing low is a disagreement. So ERR asserts only inside the stated window
-(-S_r, P/2 + H_f).
+in steps of STEP_FRACTION of the period P (1 %). The window, per direction of D, is the
+Liberty's (:func:`.sweep.liberty_window`, each direction its own constraints).
 """
 from __future__ import annotations
 
 import json
+import re
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from kanaryflop.libchar import runner
-from kanaryflop.libchar.deck import RAMP_PER_SLEW, Deck
+from kanaryflop.libchar.deck import Deck
 from kanaryflop.tech import sky130 as tech
+from kanaryflop.verify import err_valid
+from kanaryflop.verify.sweep import (  # noqa: F401  (the bench's names, used by its callers)
+    DIRECTIONS, FULL, LEAD, LOAD_PF, PERIOD, STEP_FRACTION, T0, TAIL, Window, add_bench_arguments,
+    add_point, arrivals, detecting_cells, edge_times, expected, lib_dir_of, liberty_window,
+    region)
 
-PERIOD = 2e-9             # s
-STEP_FRACTION = 0.01      # the arrival step, a fraction of the period
-LEAD = 0.5e-9             # first arrival: this long before the edge (setup is ~0.1 ns)
-TAIL = 0.5e-9             # last arrival: this long after the falling edge
-T0 = 0.5e-9               # the first (reset) rising edge
-FULL = 0.1                # full swing: within 10 % of VDD
-LOAD_PF = 0.004           # on Q and ERR
-CORNERS = ("tt", "ss")
-
-
-@dataclass
-class Window:
-    """The Liberty's D rise constraints (ns): setup/hold against CLK rising and falling."""
-    setup_rising: float
-    hold_rising: float
-    setup_falling: float
-    hold_falling: float
-    slew: float               # the table point's slews (ns), used for CLK and D edges
+CORNERS = ("tt", "ss", "ff")
+REPORT_MD = "detection.md"
 
 
-def liberty_window(lib_text: str, cell: str) -> Window:
-    """The first table point (fastest slews) of each D rise constraint of ``cell``."""
-    from kanaryflop.views import liberty
-    top = liberty.parse(lib_text)
-    (lc,) = top.find("cell", cell)
-    (d,) = lc.find("pin", "D")
-    vals, slew = {}, None
-    for t in d.find("timing"):
-        kind = t.attrs["timing_type"].strip('"')
-        (rc,) = t.find("rise_constraint")
-        i1, i2, v = rc.table()
-        vals[kind] = v[0][0]
-        slew = i1[0]
-    missing = {"setup_rising", "hold_rising", "setup_falling", "hold_falling"} - set(vals)
-    if missing:
-        raise ValueError(f"{cell}: the Liberty states no {sorted(missing)} on D")
-    return Window(vals["setup_rising"], vals["hold_rising"], vals["setup_falling"],
-                  vals["hold_falling"], slew)
+# --- the time axis and the measurements ------------------------------------------------------
+
+@dataclass(frozen=True)
+class Times:
+    """The bench's instants (s) for a period and a stated ERR valid time (module docstring);
+    ``clear``: how long after the next rising edge ERR must be clear (default: the valid time,
+    a separate figure only for the bench's own tests)."""
+    period: float
+    valid: float
+    clear: float | None = None
+
+    @property
+    def ts(self):
+        return T0 + self.period / 2 + self.valid
+
+    @property
+    def tr(self):
+        return edge_times(self.period)[0]
+
+    @property
+    def tf(self):
+        return edge_times(self.period)[1]
+
+    @property
+    def tv(self):
+        return self.tf + self.valid
+
+    @property
+    def tr2(self):
+        return self.tr + self.period
+
+    @property
+    def tc(self):
+        return self.tr2 + (self.valid if self.clear is None else self.clear)
+
+    @property
+    def tf2(self):
+        return self.tf + self.period
+
+    @property
+    def te(self):
+        return self.tr2 + self.period
 
 
-def arrivals(period: float = PERIOD) -> list[float]:
-    step = STEP_FRACTION * period
-    n = int(round((period / 2 + TAIL + LEAD) / step))
-    return [-LEAD + i * step for i in range(n + 1)]
+# name -> (max|min, output, from, to) as attributes of Times
+MEASURES = {
+    "e_pre": ("max", "ERR", "ts", "tr"),          # before the edge under test
+    "e_win": ("max", "ERR", "tr", "tv"),          # the window, until ERR is valid
+    "e_hold_min": ("min", "ERR", "tv", "tr2"),    # where ERR is read: held ...
+    "e_hold_max": ("max", "ERR", "tv", "tr2"),    # ... or clear
+    "e_clr": ("max", "ERR", "tr2", "tc"),         # the next window, while ERR clears
+    "e_post": ("max", "ERR", "tc", "te"),         # cleared, and staying so
+    "q_min": ("min", "Q", "tv", "tr2"),           # Q where ERR is read
+    "q_max": ("max", "Q", "tv", "tr2"),
+    "q_next_min": ("min", "Q", "tf2", "te"),      # Q after the next edge
+    "q_next_max": ("max", "Q", "tf2", "te"),
+}
+# the maxima whose largest is ERR's maximum over the whole run, TS to TE
+WHOLE = ("e_pre", "e_win", "e_hold_max", "e_clr", "e_post")
+# the maxima over the cycle under test, TR to TC: "ERR was set"
+CYCLE = ("e_win", "e_hold_max", "e_clr")
 
 
-def expected(a_ns: float, w: Window, period_ns: float) -> dict:
-    """What the Liberty window says for an arrival a (ns): Q and ERR (None: either)."""
-    if a_ns <= -w.setup_rising:
-        return {"Q": 1, "ERR": 0, "region": "captured"}
-    if a_ns < w.hold_rising:
-        return {"Q": None, "ERR": None, "region": "setup/hold aperture"}
-    if a_ns <= period_ns / 2 - w.setup_falling:
-        return {"Q": 0, "ERR": 1, "region": "detected"}
-    if a_ns < period_ns / 2 + w.hold_falling:
-        return {"Q": 0, "ERR": None, "region": "window-end aperture"}
-    return {"Q": 0, "ERR": 0, "region": "next cycle"}
+def add_measures(deck: Deck, inst, t: Times) -> None:
+    for name, (kind, pin, a, b) in MEASURES.items():
+        node = inst.nodes[pin]
+        deck.measure(f"{inst.name}_{name.replace('_', '')}",
+                     f"{kind} v({node}) from={getattr(t, a):.6g} to={getattr(t, b):.6g}",
+                     [f"v({node})"])
 
 
-def edge_times(period: float = PERIOD) -> tuple[float, float]:
-    """(TR, TF): the 50 % points (s) of the edge under test and of the falling edge after it."""
-    return T0 + period, T0 + 1.5 * period
+def read(got: dict[str, float], k: str) -> dict[str, float]:
+    return {name: got[f"{k}_{name.replace('_', '')}".lower()] for name in MEASURES}
 
 
-def add_point(deck: Deck, cell: str, w: Window, a: float, period: float = PERIOD,
-              load: float = LOAD_PF):
-    """One instance of the sweep: the clock of the module docstring, D rising at TR + a (s),
-    both with the Liberty's first table slew, ``load`` pF on Q and ERR."""
-    slew = w.slew * 1e-9
-    ramp = slew * RAMP_PER_SLEW
-    tr, tf = edge_times(period)
-    clk = [(0, 0, 0), (T0 - ramp / 2, 1, slew), (T0 + period / 2 - ramp / 2, 0, slew),
-           (tr - ramp / 2, 1, slew), (tf - ramp / 2, 0, slew)]
-    d = [(0, 0, 0), (tr + a - ramp / 2, 1, slew)]
-    return deck.instance(cell, {"CLK": clk, "D": d}, {"Q": load, "ERR": load})
+# --- what the cell must do: the Liberty's window and the reference model -----------------------
+
+def reference(a_ns: float, w: Window, direction: str, period_ns: float = PERIOD * 1e9) -> dict:
+    """For an arrival a (ns) of D in ``direction``: the Liberty's region and the reference
+    model's values (schematic.behaviour, razor_ff): Q and ERR where ERR is read (``Q``, ``ERR``:
+    from TV to TR2), ERR before the edge under test (``ERR_before``), Q after the next edge
+    (``Q_next``); ``old`` and ``new``, D's values.
+
+    The model samples D at the ideal clock edges; the cell samples somewhere inside the
+    Liberty's apertures. An arrival is given to the model relative to the middle of the aperture
+    at the nearer edge (so an arrival outside the apertures lands on the same side of the ideal
+    edge as of the cell's aperture); inside an aperture, the model is asked at both of its ends
+    and a value is stated only where the two agree (None: either)."""
+    from kanaryflop.schematic import behaviour
+    P = period_ns
+    new = 1 if direction == "rise" else 0
+    rise_mid = (w.hold_rising - w.setup_rising) / 2            # after CLK rises
+    fall_mid = (w.hold_falling - w.setup_falling) / 2          # after CLK falls
+    split = (w.hold_rising + P / 2 - w.setup_falling) / 2      # between the two apertures
+
+    def model(a):
+        shift = rise_mid if a < split else fall_mid
+        ns = 1e-9
+        tr, tf = (x / ns for x in edge_times(P * ns))
+        events = [(0.0, {"CLK": 0, "D": 1 - new}), (T0 / ns, {"CLK": 1}),
+                  (T0 / ns + P / 2, {"CLK": 0}), (tr, {"CLK": 1}), (tf, {"CLK": 0}),
+                  (tr + P, {"CLK": 1}), (tf + P, {"CLK": 0}), (tr + a - shift, {"D": new})]
+        before, cycle, nxt = behaviour.simulate(
+            "razor_ff", events, [tr - 1e-3, tr + P - 1e-3, tf + P + P / 4])
+        return {"Q": cycle["Q"], "ERR": cycle["ERR"], "ERR_before": before["ERR"],
+                "Q_next": nxt["Q"]}
+
+    r = region(a_ns, w, P)
+    if r == "setup/hold aperture":
+        lo, hi = model(-w.setup_rising), model(w.hold_rising)
+    elif r == "window-end aperture":
+        lo, hi = model(P / 2 - w.setup_falling), model(P / 2 + w.hold_falling)
+    else:
+        lo = hi = model(a_ns)
+    out = {k: (v if hi[k] == v else None) for k, v in lo.items()}
+    return out | {"region": r, "old": 1 - new, "new": new}
 
 
-def bench(cell: str, netlist: Path, corner: str, w: Window, work: Path, valid_ns: float,
-          period: float = PERIOD, jobs: int = 2) -> dict:
-    """Run the sweep at one corner, reading Q and ERR ``valid_ns`` after CLK falls (the stated
-    ERR valid time); returns the per-point results and the disagreements."""
-    tr, tf = edge_times(period)
-    t_read = tf + valid_ns * 1e-9
-    deck = Deck(corner, t_end=max(T0 + 2 * period, t_read + 0.1e-9),
-                title=f"{cell} detection bench")
+def judge(m: dict[str, float], exp: dict, vdd: float) -> list[str]:
+    """The disagreements of one arrival's measurements ``m`` (V, :data:`MEASURES`) with what
+    ``exp`` (:func:`reference`) says; empty if it agrees. Low: below 10 % of VDD; high: at or
+    above 90 % of VDD (module docstring)."""
+    lo, hi = FULL * vdd, (1 - FULL) * vdd
+
+    def mv(x):
+        return f"{1000 * x:.1f} mV"
+
+    def level(vmin, vmax, want):
+        return vmin >= hi if want == 1 else vmax < lo
+
+    out = []
+    whole = max(m[k] for k in WHOLE)
+    if exp["ERR_before"] == 0 and not m["e_pre"] < lo:
+        out.append(f"ERR reached {mv(m['e_pre'])} before the edge under test")
+    if exp["region"] in ("captured", "next cycle") and not whole < lo:
+        worst = max(WHOLE, key=lambda k: m[k])
+        out.append(f"ERR reached {mv(whole)} ({worst}) with D outside the window")
+    if exp["ERR"] == 1 and not m["e_hold_min"] >= hi:
+        out.append(f"ERR down to {mv(m['e_hold_min'])} between its valid time and the next "
+                   "rising edge (detected)")
+    if exp["ERR"] == 0 and not m["e_hold_max"] < lo:
+        out.append(f"ERR reached {mv(m['e_hold_max'])} where it is read (no error)")
+    if not m["e_post"] < lo:
+        out.append(f"ERR at {mv(m['e_post'])} after the next window's valid time (not cleared)")
+    if exp["Q"] is not None and not level(m["q_min"], m["q_max"], exp["Q"]):
+        out.append(f"Q not at full swing {exp['Q']} where read ({mv(m['q_min'])} .. "
+                   f"{mv(m['q_max'])})")
+    if exp["Q_next"] is not None and not level(m["q_next_min"], m["q_next_max"], exp["Q_next"]):
+        out.append(f"Q not at full swing {exp['Q_next']} after the next edge "
+                   f"({mv(m['q_next_min'])} .. {mv(m['q_next_max'])})")
+    if exp["ERR"] is None:
+        cycle = max(m[k] for k in CYCLE)
+        if not cycle < lo and not level(m["q_min"], m["q_max"], exp["old"]):
+            out.append(f"ERR set ({mv(cycle)}) although Q did not clearly miss D "
+                       f"({mv(m['q_min'])} .. {mv(m['q_max'])})")
+    return out
+
+
+# --- the bench -----------------------------------------------------------------------------------
+
+def bench(cell: str, netlist: Path, corner: str, windows: dict[str, Window], work: Path,
+          valid_ns: float, period: float = PERIOD, jobs: int = 2, points=None,
+          directions=DIRECTIONS, clear_ns: float | None = None) -> dict:
+    """Run the sweep at one corner: every arrival of ``points`` (s; default :func:`arrivals`)
+    in each of ``directions``, against ``windows`` (direction -> the Liberty's window), ERR
+    read from ``valid_ns`` after CLK falls (the stated ERR valid time) and clear from
+    ``clear_ns`` (default: the same) after the next rising edge. Returns, per direction, the
+    rows, the disagreements and the summary figures."""
+    t = Times(period, valid_ns * 1e-9, None if clear_ns is None else clear_ns * 1e-9)
+    deck = Deck(corner, t_end=t.te, title=f"{cell} detection bench")
     deck.add_cell(cell, netlist, ["CLK", "D"], ["ERR", "Q"])
-    points = []
-    for a in arrivals(period):
-        inst = add_point(deck, cell, w, a, period)
-        for o in ("Q", "ERR"):
-            deck.measure(f"{inst.name}_{o.lower()}", f"find v({inst.nodes[o]}) at={t_read:.6g}",
-                         [f"v({inst.nodes[o]})"])
-        points.append((a, inst.name))
+    pts = list(arrivals(period) if points is None else points)
+    plan = []
+    for direction in directions:
+        for a in pts:
+            inst = add_point(deck, cell, windows[direction], a, period, direction=direction,
+                             next_cycle=True)
+            add_measures(deck, inst, t)
+            plan.append((direction, a, inst.name))
     with runner.Pool(jobs) as pool:
         got, dt = deck.run_each(pool, Path(work) / corner)
     vdd = deck.vdd
-    rows, bad = [], []
-    for a, k in points:
-        a_ns = a * 1e9
-        v = {o: got[f"{k}_{o.lower()}"] for o in ("Q", "ERR")}
-        lvl = {o: (1 if x >= (1 - FULL) * vdd else 0 if x <= FULL * vdd else None)
-               for o, x in v.items()}
-        exp = expected(a_ns, w, period * 1e9)
-        problems = []
-        for o in ("Q", "ERR"):
-            if exp[o] is None:
-                continue        # an aperture: the level is recorded, either value allowed
-            if lvl[o] is None:
-                problems.append(f"{o} not at full swing ({v[o]:.3f} V) {valid_ns * 1e3:.0f} ps "
-                                "after CLK falls")
-            elif lvl[o] != exp[o]:
-                problems.append(f"{o} = {lvl[o]}, the Liberty window says {exp[o]}")
-        # inside the apertures ERR must still be consistent: set only if Q clearly missed D
-        if exp["ERR"] is None and v["ERR"] > FULL * vdd and lvl["Q"] != 0:
-            problems.append(f"ERR set ({v['ERR']:.3f} V) although Q did not clearly miss D "
-                            f"({v['Q']:.3f} V)")
-        rows.append({"arrival_ns": round(a_ns, 4), "Q_V": round(v["Q"], 4),
-                     "ERR_V": round(v["ERR"], 4), "region": exp["region"]})
-        if problems:
-            bad.append({"arrival_ns": round(a_ns, 4), "problems": problems})
-    err_at = [r["arrival_ns"] for r in rows if r["ERR_V"] >= (1 - FULL) * vdd]
-    return {"corner": corner, "period_ns": period * 1e9, "step_ns": STEP_FRACTION * period * 1e9,
-            "points": len(rows), "ngspice_seconds": round(dt, 1),
-            "read_after_fall_ns": valid_ns,
-            "measured_window_ns": [min(err_at), max(err_at)] if err_at else None,
-            "stated_window_ns": {"detected_from": w.hold_rising,
-                                 "detected_to": round(period * 1e9 / 2 - w.setup_falling, 4),
-                                 "err_possible_from": -w.setup_rising,
-                                 "err_possible_to": round(period * 1e9 / 2 + w.hold_falling, 4)},
+    out = {"corner": corner, "vdd": vdd, "period_ns": period * 1e9,
+           "step_ns": STEP_FRACTION * period * 1e9, "read_after_fall_ns": valid_ns,
+           "clear_after_rise_ns": valid_ns if clear_ns is None else clear_ns,
+           "ngspice_seconds": round(dt, 1), "directions": {}}
+    for direction in directions:
+        w = windows[direction]
+        rows, bad = [], []
+        for d, a, k in plan:
+            if d != direction:
+                continue
+            a_ns = round(a * 1e9, 4)
+            m = read(got, k)
+            exp = reference(a_ns, w, direction, period * 1e9)
+            problems = judge(m, exp, vdd)
+            rows.append({"arrival_ns": a_ns, "region": exp["region"],
+                         "err_max_V": round(max(m[x] for x in WHOLE), 5),
+                         **{x: round(v, 5) for x, v in m.items()}})
+            if problems:
+                bad.append({"arrival_ns": a_ns, "region": exp["region"], "problems": problems})
+        out["directions"][direction] = summary(rows, w, vdd, period) | {
             "disagreements": bad, "rows": rows}
+    return out
 
 
-def plot(result: dict, cell: str, path: Path) -> None:
+def summary(rows: list[dict], w: Window, vdd: float, period: float = PERIOD) -> dict:
+    """The figures of one direction's rows: the worst ERR outside the window (its maximum over
+    the whole run), the lowest ERR where a detected error must hold, and the arrivals whose ERR
+    held at full swing from its valid time to the next rising edge (the measured window)."""
+    outside = [r for r in rows if r["region"] in ("captured", "next cycle")]
+    inside = [r for r in rows if r["region"] == "detected"]
+    held = [r["arrival_ns"] for r in rows if r["e_hold_min"] >= (1 - FULL) * vdd]
+    worst = max(outside, key=lambda r: r["err_max_V"]) if outside else None
+    low = min(inside, key=lambda r: r["e_hold_min"]) if inside else None
+    half = period * 1e9 / 2
+    return {"points": len(rows), "outside_points": len(outside), "inside_points": len(inside),
+            "outside_err_max_V": worst and worst["err_max_V"],
+            "outside_err_max_at_ns": worst and worst["arrival_ns"],
+            "inside_err_hold_min_V": low and low["e_hold_min"],
+            "inside_err_hold_min_at_ns": low and low["arrival_ns"],
+            "measured_window_ns": [min(held), max(held)] if held else None,
+            "stated_window_ns": {"detected_from": w.hold_rising,
+                                 "detected_to": round(half - w.setup_falling, 4),
+                                 "err_possible_from": -w.setup_rising,
+                                 "err_possible_to": round(half + w.hold_falling, 4)}}
+
+
+# --- a few waveforms, and the plot ---------------------------------------------------------------
+
+def wave_points(result: dict) -> dict[str, list[tuple[str, float]]]:
+    """Per direction, the arrivals (label, ns) whose waveforms the plot shows: the worst ERR
+    outside the window, the middle and the end of the detected region."""
+    out = {}
+    for direction, c in result["directions"].items():
+        rows = c["rows"]
+        det = [r["arrival_ns"] for r in rows if r["region"] == "detected"]
+        pick = []
+        if c["outside_err_max_at_ns"] is not None:
+            pick.append(("worst outside", c["outside_err_max_at_ns"]))
+        if det:
+            pick += [("detected", det[len(det) // 2]), ("window end", det[-1])]
+        out[direction] = pick
+    return out
+
+
+def waveforms(cell: str, netlist: Path, corner: str, windows: dict[str, Window], work: Path,
+              valid_ns: float, picks: dict[str, list[tuple[str, float]]],
+              period: float = PERIOD, jobs: int = 2) -> dict:
+    """CLK, D, Q and ERR over the run for the arrivals ``picks`` (direction -> [(label, ns)]),
+    each its own ngspice run with the bench's stimulus (``wrdata``)."""
+    t = Times(period, valid_ns * 1e-9)
+    deck = Deck(corner, t_end=t.te, title=f"{cell} detection waveforms")
+    deck.add_cell(cell, netlist, ["CLK", "D"], ["ERR", "Q"])
+    todo = []
+    for direction, items in picks.items():
+        for label, a_ns in items:
+            inst = add_point(deck, cell, windows[direction], a_ns * 1e-9, period,
+                             direction=direction, next_cycle=True)
+            vecs = [f"v({inst.nodes[p]})" for p in ("CLK", "D", "Q", "ERR")]
+            deck.measure(f"{inst.name}_qend", f"find v({inst.nodes['Q']}) at={t.te:.6g}", vecs)
+            todo.append((direction, label, a_ns, inst.name, vecs))
+    cwd = runner.prepare(Path(work) / corner / "waves")
+    decks = deck.split()
+    out = {d: [] for d in picks}
+    with runner.Pool(jobs) as pool:
+        futs = []
+        for direction, label, a_ns, k, vecs in todo:
+            text = decks[k].text().replace(
+                "\n.end\n", f"\n.control\nrun\nwrdata {k}.txt {' '.join(vecs)}\n.endc\n.end\n")
+            futs.append((direction, label, a_ns, k, pool.submit(text, cwd, f"wave_{k}")))
+        for direction, label, a_ns, k, f in futs:
+            f.result()
+            cols = [ln.split() for ln in (cwd / f"{k}.txt").read_text().splitlines() if ln.strip()]
+            wave = {"t_ns": [float(c[0]) * 1e9 for c in cols]}
+            for j, p in enumerate(("CLK", "D", "Q", "ERR")):
+                wave[p] = [float(c[2 * j + 1]) for c in cols]
+            out[direction].append({"label": label, "arrival_ns": a_ns, **wave})
+    return out
+
+
+def plot(result: dict, cell: str, path: Path, waves: dict | None = None) -> None:
+    """Per direction of D: ERR's maximum over the run and its minimum where a detected error
+    must hold, per arrival, over the Liberty's regions; below, the waveforms of a few
+    arrivals (:func:`wave_points`)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    rows = result["rows"]
-    a = [r["arrival_ns"] for r in rows]
-    fig, ax = plt.subplots(figsize=(7, 3))
-    ax.plot(a, [r["Q_V"] for r in rows], ".-", label="Q")
-    ax.plot(a, [r["ERR_V"] for r in rows], ".-", label="ERR")
-    s = result["stated_window_ns"]
-    ax.axvspan(s["detected_from"], s["detected_to"], color="tab:green", alpha=0.15,
-               label="Liberty: detected")
-    ax.axvspan(s["err_possible_from"], s["detected_from"], color="grey", alpha=0.15)
-    ax.axvspan(s["detected_to"], s["err_possible_to"], color="grey", alpha=0.15,
-               label="apertures")
-    ax.set_xlabel("D arrival after CLK rising edge (ns)")
-    ax.set_ylabel("V at end of cycle")
-    ax.set_title(f"{cell} detection sweep, {result['corner']}")
-    ax.legend(fontsize=7)
+    dirs = list(result["directions"])
+    vdd = result["vdd"]
+    fig, axes = plt.subplots(2, len(dirs), figsize=(6.5 * len(dirs), 6.5), squeeze=False)
+    t = Times(result["period_ns"] * 1e-9, result["read_after_fall_ns"] * 1e-9,
+              result["clear_after_rise_ns"] * 1e-9)
+    for j, direction in enumerate(dirs):
+        c = result["directions"][direction]
+        ax = axes[0][j]
+        a = [r["arrival_ns"] for r in c["rows"]]
+        ax.plot(a, [r["err_max_V"] for r in c["rows"]], ".-", label="ERR max, TS .. TE")
+        ax.plot(a, [r["e_hold_min"] for r in c["rows"]], ".-",
+                label="ERR min, valid time .. next rise")
+        ax.plot(a, [r["q_min"] for r in c["rows"]], ":", color="grey", label="Q min where read")
+        s = c["stated_window_ns"]
+        ax.axvspan(s["detected_from"], s["detected_to"], color="tab:green", alpha=0.15,
+                   label="Liberty: detected")
+        for lo, hi in ((s["err_possible_from"], s["detected_from"]),
+                       (s["detected_to"], s["err_possible_to"])):
+            ax.axvspan(lo, hi, color="grey", alpha=0.3)
+        for y in (FULL * vdd, (1 - FULL) * vdd):
+            ax.axhline(y, color="k", lw=0.5, ls="--")
+        ax.set_xlabel("D arrival after CLK rising edge (ns)")
+        ax.set_ylabel("V")
+        ax.set_title(f"{cell} {result['corner']}, D {direction}: "
+                     f"{len(c['disagreements'])} disagreements", fontsize=9)
+        ax.legend(fontsize=6)
+        ax = axes[1][j]
+        for wv in (waves or {}).get(direction, []):
+            ax.plot(wv["t_ns"], wv["ERR"], label=f"ERR, {wv['label']} a={wv['arrival_ns']:g}")
+        if (waves or {}).get(direction):
+            wv = waves[direction][0]
+            ax.plot(wv["t_ns"], wv["CLK"], color="k", lw=0.6, ls="--", label="CLK")
+        for x in (t.tv, t.tc):
+            ax.axvline(x * 1e9, color="tab:red", lw=0.5)
+        ax.axhline(FULL * vdd, color="k", lw=0.5, ls=":")
+        ax.set_xlabel("time (ns); red: ERR valid after CLK falls, cleared after it rises")
+        ax.set_ylabel("V")
+        if ax.get_legend_handles_labels()[0]:
+            ax.legend(fontsize=6)
     fig.tight_layout()
-    fig.savefig(path, dpi=100)
+    fig.savefig(path, dpi=90)
     plt.close(fig)
 
 
+def windows_of(lib_text: str, cell: str) -> dict[str, Window]:
+    return {d: liberty_window(lib_text, cell, d) for d in DIRECTIONS}
+
+
 def bench_cell(cell: str, lib_dir: Path, work: Path, corners=CORNERS, netlist=None,
-               jobs: int = 2, valid: Path | None = None) -> dict:
-    """The bench at each corner against lib/<library>__<corner>.lib, read at the ERR valid time
-    stated for that Liberty (:func:`.err_valid.valid_ns`, from ``valid``: reports/err_valid.json
-    by default); writes a JSON and a plot per corner into ``work``."""
+               jobs: int = 2, valid: Path | None = None, points=None, directions=DIRECTIONS,
+               waves: bool = True) -> dict:
+    """The bench at each corner against lib/<library>__<corner>.lib, ERR read from the valid
+    time stated for that Liberty (:func:`.err_valid.valid_ns`, from ``valid``:
+    reports/err_valid.json by default); the R+C extracted netlist unless ``netlist``; writes a
+    JSON and a plot per corner into ``work``/<cell>."""
     from kanaryflop.libchar.run import extracted
-    from kanaryflop.verify import err_valid
     from kanaryflop.views.liberty import file_name
-    work = Path(work)
+    work = Path(work) / cell
     net = Path(netlist) if netlist else extracted(cell)
-    out = {"cell": cell, "corners": {}}
+    out = {"cell": cell, "netlist": str(net), "corners": {}}
     for corner in corners:
-        w = liberty_window((Path(lib_dir) / file_name(corner)).read_text(), cell)
-        t_valid = err_valid.valid_ns(cell, corner, w, valid or err_valid.REPORT)
+        lib_text = (Path(lib_dir) / file_name(corner)).read_text()
+        ws = windows_of(lib_text, cell)
+        t_valid = err_valid.valid_ns(cell, corner, err_valid.window(lib_text, cell),
+                                     valid or err_valid.REPORT)
         t = time.time()
-        res = bench(cell, net, corner, w, work / cell, t_valid, jobs=jobs)
+        res = bench(cell, net, corner, ws, work, t_valid, jobs=jobs, points=points,
+                    directions=directions)
+        wv = waveforms(cell, net, corner, ws, work, t_valid, wave_points(res), jobs=jobs) \
+            if waves else None
         res["seconds"] = round(time.time() - t, 1)
-        plot(res, cell, work / cell / f"{corner}.png")
-        (work / cell / f"{corner}.json").write_text(json.dumps(res, indent=1))
-        out["corners"][corner] = {k: v for k, v in res.items() if k != "rows"}
-    out["ok"] = all(not c["disagreements"] for c in out["corners"].values())
+        work.mkdir(parents=True, exist_ok=True)
+        plot(res, cell, work / f"{corner}.png", wv)
+        (work / f"{corner}.json").write_text(json.dumps(res, indent=1))
+        out["corners"][corner] = {
+            **{k: v for k, v in res.items() if k != "directions"},
+            "directions": {d: {k: v for k, v in c.items() if k != "rows"}
+                           for d, c in res["directions"].items()}}
+    out["ok"] = all(not c["disagreements"] for r in out["corners"].values()
+                    for c in r["directions"].values())
     return out
 
 
 def report_md(results: list[dict]) -> str:
     lines = ["# Detection bench", "",
-             f"D arrival swept across the clock edge in steps of {STEP_FRACTION:.0%} of a "
-             f"{PERIOD * 1e9:g} ns period, one instance per arrival, on the R+C extracted "
-             "netlist; the window is the cell's Liberty; Q and ERR are read at the stated ERR "
-             "valid time after CLK falls (reports/err_valid.md) (`kanaryflop detection`).", "",
-             "| cell | corner | points | read after CLK falls (ps) | Liberty: ERR certain (ns) "
-             "| Liberty: ERR possible (ns) | measured ERR (ns) | disagreements |",
-             "|---|---|---|---|---|---|---|---|"]
+             f"D's arrival swept across the clock edge in steps of {STEP_FRACTION:.0%} of a "
+             f"{PERIOD * 1e9:g} ns period, D rising (Q 0 -> 1) and falling (Q 1 -> 0), one "
+             "ngspice run per arrival on the netlist named below; the window per direction is "
+             "the cell's Liberty (each direction's own constraints), the values the reference "
+             "model's. ERR and Q are watched, not sampled (`.meas` max and min over intervals): "
+             "outside the window ERR stays below 10 % of VDD over the whole run (from the "
+             "stated ERR valid time after the first falling edge to the end); a detected error "
+             "holds ERR at or above 90 % of VDD from the stated valid time after CLK falls "
+             "(reports/err_valid.md) until the next rising edge, and ERR is below 10 % from "
+             "the same time after that edge to the end (`kanaryflop detection`; "
+             "kanaryflop/verify/detection.py).", "",
+             "| cell | corner | D | points | ERR valid after fall (ps) | max ERR outside the "
+             "window, mV (at a, ns) | min ERR while it must hold, mV (at a, ns) | Liberty: "
+             "detected (ns) | measured: ERR held (ns) | disagreements |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    notes = []
     for r in results:
         for corner, c in r["corners"].items():
-            s = c["stated_window_ns"]
-            m = c["measured_window_ns"]
-            lines.append(
-                f"| {r['cell']} | {corner} | {c['points']} | "
-                f"{1000 * c['read_after_fall_ns']:.0f} | {s['detected_from']:.3f} .. "
-                f"{s['detected_to']:.3f} | {s['err_possible_from']:.3f} .. "
-                f"{s['err_possible_to']:.3f} | "
-                f"{'none' if m is None else f'{m[0]:.2f} .. {m[1]:.2f}'} | "
-                f"{len(c['disagreements'])} |")
+            for d, x in c["directions"].items():
+                s, m = x["stated_window_ns"], x["measured_window_ns"]
+                mx, mn = x["outside_err_max_V"], x["inside_err_hold_min_V"]
+                mx_s = "-" if mx is None else f"{1000 * mx:.1f} ({x['outside_err_max_at_ns']:g})"
+                mn_s = "-" if mn is None else \
+                    f"{1000 * mn:.0f} ({x['inside_err_hold_min_at_ns']:g})"
+                lines.append(
+                    f"| {r['cell']} | {corner} | {d} | {x['points']} | "
+                    f"{1000 * c['read_after_fall_ns']:.0f} | {mx_s} | {mn_s} | "
+                    f"{s['detected_from']:.3f} .. {s['detected_to']:.3f} | "
+                    + ("none" if m is None else f"{m[0]:.2f} .. {m[1]:.2f}")
+                    + f" | {len(x['disagreements'])} |")
+                kinds: dict[str, list[float]] = {}
+                for b in x["disagreements"]:
+                    for p in b["problems"]:
+                        kinds.setdefault(_kind(p), []).append(b["arrival_ns"])
+                for k, arr in kinds.items():
+                    notes.append(f"- {r['cell']} {corner} D {d}: {k} at {len(arr)} arrivals "
+                                 f"({min(arr):g} .. {max(arr):g} ns)")
+    nets = sorted({_short(r["netlist"]) for r in results})
+    return "\n".join(lines + ["", "Netlists: " + ", ".join(f"`{n}`" for n in nets), ""]
+                     + (["Disagreements by kind:", ""] + notes if notes else [])) + "\n"
+
+
+# a disagreement's kind, by the phrase :func:`judge` writes it with
+PROBLEM_KINDS = {
+    "before the edge under test": "ERR >= 10 % of VDD before the edge under test",
+    "with D outside the window": "ERR >= 10 % of VDD with D outside the window",
+    "between its valid time": "detected ERR below 90 % of VDD before the next rising edge",
+    "where it is read (no error)": "ERR >= 10 % of VDD where read (no error)",
+    "not cleared": "ERR >= 10 % of VDD after the next window's valid time (not cleared)",
+    "where read (": "Q not at full swing where read",
+    "after the next edge": "Q not at full swing after the next edge",
+    "did not clearly miss": "ERR set although Q did not clearly miss D"}
+
+
+def _kind(problem: str) -> str:
+    return next((k for phrase, k in PROBLEM_KINDS.items() if phrase in problem), problem)
+
+
+def _short(path: str) -> str:
+    from kanaryflop import library
+    try:
+        return str(Path(path).resolve().relative_to(library.ROOT))
+    except ValueError:
+        return path
+
+
+# --- planted faults ------------------------------------------------------------------------------
+
+_DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$")
+
+
+@dataclass
+class _Dev:
+    line: int
+    name: str
+    d: str
+    g: str
+    s: str
+    b: str
+    model: str
+    rest: str
+
+    @property
+    def kind(self) -> str:
+        return "pfet" if "pfet" in self.model else "nfet" if "nfet" in self.model else ""
+
+    def nets(self) -> tuple[str, str, str]:
+        return _net(self.d), _net(self.g), _net(self.s)
+
+
+def _net(node: str) -> str:
+    """The net of a node: an R+C extraction names a net's nodes <net>.t<k> / <net>.n<k>."""
+    return node.split(".", 1)[0]
+
+
+def _devices(lines: list[str]) -> list[_Dev]:
+    if any(ln.startswith("+") for ln in lines):
+        raise ValueError("the netlist continues lines with '+': not read by device")
+    out = []
+    for i, ln in enumerate(lines):
+        m = _DEVICE.match(ln)
+        if m and ("nfet" in m.group(6) or "pfet" in m.group(6)):
+            out.append(_Dev(i, *m.groups()))
+    return out
+
+
+def _compare_nets(devs: list[_Dev]) -> tuple[str, str]:
+    """(ckb, xn): the net the inverter on CLK drives, and the gate net of ERR's inverter."""
+    rails = {"VPWR", "VGND"}
+    ckb = {n for x in devs if x.nets()[1] == "CLK" for n in (x.nets()[0], x.nets()[2])} - rails
+    xn = {x.nets()[1] for x in devs if "ERR" in (x.nets()[0], x.nets()[2])}
+    if len(ckb) != 1:
+        raise ValueError(f"cannot find ckb: the devices gated by CLK drive {sorted(ckb)}")
+    if len(xn) != 1:
+        raise ValueError(f"cannot find the ERR inverter's input: ERR's devices are gated by "
+                         f"{sorted(xn)}")
+    return ckb.pop(), xn.pop()
+
+
+def ungate_compare(netlist: str) -> str:
+    """The Razor's compare without its clock gating: the old compare, ERR = Q xor S always
+    evaluated. Edits the netlist (extracted or schematic) by device: the pfet gated by ckb from
+    VPWR to xn gets its gate tied to VPWR (off), and each nfet gated by ckb in the compare's
+    pull-down (the nfet stacks below xn) is replaced by a short (1 mOhm). ckb is found as the
+    output of the inverter on CLK, xn as the input of ERR's inverter. Raises ValueError naming
+    what it could not find (a netlist with the ungated compare has neither)."""
+    lines = netlist.splitlines()
+    devs = _devices(lines)
+    ckb, xn = _compare_nets(devs)
+    pull_up = [x for x in devs if x.kind == "pfet" and x.nets()[1] == ckb
+               and {x.nets()[0], x.nets()[2]} == {xn, "VPWR"}]
+    reached, stack, todo = {xn}, [], [xn]
+    while todo:
+        n = todo.pop()
+        for x in devs:
+            if x.kind == "nfet" and n in (x.nets()[0], x.nets()[2]) and x not in stack:
+                stack.append(x)
+                other = x.nets()[2] if x.nets()[0] == n else x.nets()[0]
+                if other != "VGND" and other not in reached:
+                    reached.add(other)
+                    todo.append(other)
+    pull_down = [x for x in stack if x.nets()[1] == ckb]
+    if not pull_up:
+        raise ValueError(f"no pfet gated by ckb ({ckb}) between VPWR and xn ({xn}): the compare "
+                         "is not clock-gated")
+    if not pull_down:
+        raise ValueError(f"no nfet gated by ckb ({ckb}) in the pull-down of xn ({xn}): the "
+                         "compare is not clock-gated")
+    for x in pull_up:
+        lines[x.line] = " ".join([x.name, x.d, "VPWR", x.s, x.b, x.model]) + x.rest
+    for x in pull_down:
+        lines[x.line] = (f"* ungate_compare: {x.name} (gate ckb) shorted\n"
+                         f"R{x.name}_short {x.d} {x.s} 1m")
     return "\n".join(lines) + "\n"
 
 
-def detecting_cells() -> list[str]:
-    """The library's error-detecting flip-flops (their Liberty states a detection window)."""
-    from kanaryflop import library
-    return [c.name for c in library.cells() if c.function.endswith("_ff")]
+def weaken_err_pullup(netlist: str, factor: float) -> str:
+    """ERR's inverter with its pfet(s) ``factor`` (< 1) times as strong, W/L scaled: the width
+    narrowed first (w, ad and as scaled), down to the narrowest width the pfet's model bins
+    hold at its length, and the rest by a longer channel. Raises ValueError if it finds no
+    such pfet or the result has no model bin."""
+    from kanaryflop.verify import model_bins
+    if not 0 < factor <= 1:
+        raise ValueError(f"factor {factor}: a weaker pull-up is 0 < factor <= 1")
+    lines = netlist.splitlines()
+    devs = _devices(lines)
+    _, xn = _compare_nets(devs)
+    pf = [x for x in devs if x.kind == "pfet" and x.nets()[1] == xn
+          and "ERR" in (x.nets()[0], x.nets()[2])]
+    if not pf:
+        raise ValueError("no pfet of ERR's inverter")
+
+    def num(key, text):
+        return float(re.search(rf"\b{key}=([-+0-9.eE]+)", text).group(1))
+
+    for x in pf:
+        device = x.model.removeprefix("sky130_fd_pr__")
+        w, l_ = num("w", x.rest), num("l", x.rest)
+        w_min = min(b.wmin for b in model_bins.bins(device) if b.holds(b.wmin / 1e-6, l_)) / 1e-6
+        w_new = max(factor * w, w_min)
+        l_new = l_ * w_new / (factor * w)
+        k = w_new / w
+        rest = re.sub(r"\b(ad|as)=([-+0-9.eE]+)",
+                      lambda m: f"{m.group(1)}={float(m.group(2)) * k:.6g}", x.rest)
+        rest = re.sub(r"\bw=[-+0-9.eE]+", f"w={w_new:.6g}", rest)
+        rest = re.sub(r"\bl=[-+0-9.eE]+", f"l={round(l_new, 3):.6g}", rest)
+        if not model_bins.has_bin(device, round(w_new, 6), round(l_new, 3)):
+            raise ValueError(f"{x.name}: w={w_new:g} l={l_new:g} has no model bin of {device}")
+        lines[x.line] = " ".join([x.name, x.d, x.g, x.s, x.b, x.model]) + rest
+    return "\n".join(lines) + "\n"
 
 
 def cut_shadow_node(cell: str, out_dir: Path, cells_dir: Path | None = None) -> Path:
@@ -293,21 +668,8 @@ def cut_shadow_node(cell: str, out_dir: Path, cells_dir: Path | None = None) -> 
     return gds
 
 
-def add_bench_arguments(parser, corners=CORNERS) -> None:
-    """The command line of the benches on the error-detecting cells (detection, err-valid)."""
-    parser.add_argument("cells", nargs="*", help="cells (default: every error-detecting cell)")
-    parser.add_argument("--lib", default=None, help="directory of the Liberty files (lib/)")
-    parser.add_argument("--corners", nargs="+", default=list(corners))
-    parser.add_argument("-j", "--jobs", type=int, default=2)
-
-
-def lib_dir_of(args) -> Path:
-    from kanaryflop import library
-    return Path(args.lib) if args.lib else library.ROOT / "lib"
-
-
 def add_arguments(parser) -> None:
-    add_bench_arguments(parser)
+    add_bench_arguments(parser, CORNERS)
 
 
 def run(args) -> int:
@@ -317,9 +679,14 @@ def run(args) -> int:
     cells = args.cells or detecting_cells()
     results = [bench_cell(c, lib_dir, work, tuple(args.corners), jobs=args.jobs) for c in cells]
     reports = library.ROOT / "reports"
-    (reports / "detection.md").write_text(report_md(results))
+    (reports / REPORT_MD).write_text(report_md(results))
     for r in results:
         for corner, c in r["corners"].items():
-            print(f"{r['cell']} {corner}: {c['points']} points, measured ERR "
-                  f"{c['measured_window_ns']} ns, {len(c['disagreements'])} disagreements")
+            for d, x in c["directions"].items():
+                mx = x["outside_err_max_V"]
+                mn = x["inside_err_hold_min_V"]
+                print(f"{r['cell']} {corner} D {d}: {x['points']} points, max ERR outside "
+                      f"{'-' if mx is None else f'{1000 * mx:.1f} mV'}, min ERR held "
+                      f"{'-' if mn is None else f'{1000 * mn:.0f} mV'}, "
+                      f"{len(x['disagreements'])} disagreements ({c['seconds']} s)")
     return 0 if all(r["ok"] for r in results) else 1

@@ -2,7 +2,7 @@
 of its final value, for every D arrival outside the Liberty's apertures, and how long it takes
 inside the window-end aperture (where the shadow latch closes on a changing D).
 
-The stimulus is the detection bench's (:func:`.detection.add_point`: the R+C extracted cell, D
+The stimulus is the detection bench's (:func:`.sweep.add_point`: the R+C extracted cell, D
 rising at TR + a, the Liberty's first table slew on CLK and D, 4 fF on Q and ERR), each arrival
 its own ngspice run, run on to TF + ``SPAN``. Per arrival: ERR's final value (a rail, else
 "unresolved") and its settling time, the last time it crosses into 10 % of VDD of that value,
@@ -37,8 +37,8 @@ from pathlib import Path
 from kanaryflop import library
 from kanaryflop.libchar import runner
 from kanaryflop.libchar.deck import GROUP_SIZE, Deck, _run_group
-from kanaryflop.verify import detection
-from kanaryflop.verify.detection import FULL, LOAD_PF, PERIOD, Window
+from kanaryflop.verify import sweep
+from kanaryflop.verify.sweep import FULL, LOAD_PF, PERIOD, Window
 
 CORNERS = ("tt", "ss", "ff")
 REPORT = library.ROOT / "reports" / "err_valid.json"
@@ -70,8 +70,18 @@ class _Deck(Deck):
         pts = [(0.0, level0 * self.vdd)]
         for t, lvl, slew in rest:
             prev = pts[-1][1]
-            pts += [(t, prev), (t + slew * detection.RAMP_PER_SLEW, lvl * self.vdd)]
+            pts += [(t, prev), (t + slew * sweep.RAMP_PER_SLEW, lvl * self.vdd)]
         return " ".join(f"{t:.15g} {v:.6g}" for t, v in pts)
+
+
+def window(lib_text: str, cell: str) -> Window:
+    """The window this bench measures against: D rising, every constraint read from its
+    Liberty ``rise_constraint`` table as labelled. (Its hold_rising is D *falling* at the edge,
+    issue 15, :mod:`.sweep`: 18.6 ps where D rising has -21.2 ps on the X1 at tt; it only bounds
+    the setup/hold aperture this bench leaves out, so the arrivals between the two are left out
+    too. The committed report is keyed on this window; reading D rising's own hold changes the
+    key, and the report must be measured again.)"""
+    return sweep.liberty_window(lib_text, cell, "rise", as_labelled=True)
 
 
 def window_dict(w: Window) -> dict:
@@ -91,7 +101,7 @@ def settle(cell: str, netlist: Path, corner: str, w: Window, arrivals: list[floa
     """Per arrival (s): {"a_ns", "err" (final 0/1, None: not at a rail by the run's end),
     "q" (likewise), "settle_ns" (ERR's last crossing into its final band less TF; None: it
     never left that band, or it did not resolve)}."""
-    tr, tf = detection.edge_times(period)
+    tr, tf = sweep.edge_times(period)
     deck = _Deck(corner, t_end=tf + SPAN, title=f"{cell} ERR valid", reltol=RELTOL)
     deck.add_cell(cell, netlist, ["CLK", "D"], ["ERR", "Q"])
     v = deck.vdd
@@ -99,7 +109,7 @@ def settle(cell: str, netlist: Path, corner: str, w: Window, arrivals: list[floa
     td = tr - 0.5e-9
     names = []
     for a in arrivals:
-        inst = detection.add_point(deck, cell, w, a, period)
+        inst = sweep.add_point(deck, cell, w, a, period)
         e, q = inst.nodes["ERR"], inst.nodes["Q"]
         k = inst.name
         deck.measure(f"{k}_eend", f"find v({e}) at={end:.6g}", [f"v({e})"])
@@ -151,7 +161,7 @@ def measure(cell: str, corner: str, lib_dir: Path, pool, work: Path = WORK,
     from kanaryflop.libchar.run import extracted
     from kanaryflop.views.liberty import file_name
     t0 = time.time()
-    w = detection.liberty_window((Path(lib_dir) / file_name(corner)).read_text(), cell)
+    w = window((Path(lib_dir) / file_name(corner)).read_text(), cell)
     net = Path(netlist) if netlist else extracted(cell)
     b = bounds(w, period)
     work = Path(work) / cell / corner
@@ -159,8 +169,8 @@ def measure(cell: str, corner: str, lib_dir: Path, pool, work: Path = WORK,
 
     # outside arrivals -> their region: the 1 % grid's from the window, the aperture ends and
     # the arrivals beside them by construction (an end recomputed in ns may round inside)
-    outside = {a: r for a in detection.arrivals(period)
-               if "aperture" not in (r := detection.expected(a * 1e9, w, period_ns)["region"])}
+    outside = {a: r for a in sweep.arrivals(period)
+               if "aperture" not in (r := sweep.region(a * 1e9, w, period_ns))}
     for name, sign, r in (("setup", -1, "captured"), ("hold", 1, "detected"),
                           ("window_end", -1, "detected"), ("next", 1, "next cycle")):
         outside.update({b[name] + sign * k * NEAR: r for k in range(N_NEAR + 1)})
@@ -340,7 +350,7 @@ def datasheet_lines(cell: str, lib_dir: Path, path: Path = REPORT) -> list[str]:
         got = None
         if lib.exists():
             try:
-                got = stated(cell, corner, detection.liberty_window(lib.read_text(), cell), path)
+                got = stated(cell, corner, window(lib.read_text(), cell), path)
             except ValueError:
                 got = None
         if got is None:
@@ -357,12 +367,12 @@ def datasheet_lines(cell: str, lib_dir: Path, path: Path = REPORT) -> list[str]:
 
 
 def add_arguments(parser) -> None:
-    detection.add_bench_arguments(parser, CORNERS)
+    sweep.add_bench_arguments(parser, CORNERS)
 
 
 def run(args) -> int:
-    lib_dir = detection.lib_dir_of(args)
-    cells = args.cells or detection.detecting_cells()
+    lib_dir = sweep.lib_dir_of(args)
+    cells = args.cells or sweep.detecting_cells()
     todo = [(c, k) for c in cells for k in args.corners]
     with runner.Pool(args.jobs) as pool, ThreadPoolExecutor(max_workers=len(todo)) as ex:
         results = list(ex.map(lambda ck: measure(*ck, lib_dir, pool), todo))
