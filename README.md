@@ -153,18 +153,45 @@ ss settled 1567/2040/2218 ps at 1e-12/1e-13/1e-14 s, no exponential fit): a
 design reading ERR must allow the stated time plus tau ln(T_w / delta) for the metastable case,
 or synchronise ERR.
 
-`kanaryflop detection [cells] [--corners tt ss]` (also `make detection`) sweeps D's arrival
-across the clock edge: 101 arrivals from 0.5 ns before the rising edge to 0.5 ns past the falling
-edge in 20 ps steps (1 % of the 2 ns period), each its own run, Q and ERR read at the stated ERR
-valid time (the bench refuses a missing or stale figure). The window comes from the committed
-Liberty (first table point of the D rise constraints): Q = 1 and ERR = 0 before `setup_rising`,
-Q = 0 and ERR = 1 from `hold_rising` to the falling edge less `setup_falling`, Q = 0 and ERR = 0
-after the falling edge plus `hold_falling`, full swing everywhere outside the apertures, and ERR
-never set while Q took D. reports/detection.md: 0 disagreements on 101 arrivals for every drive
-(X1, X2, X4) at tt and ss (26 s for the three cells on 8 cores). Reading 100 ps before the stated time at ss fails, exactly
-at the window's end (arrivals 1.02/1.04 ns; tested). Planted fault (tests/test_detection.py): a
-Razor copy whose shadow storage node is cut from the clocked inverter that writes it fails LVS
-and the bench.
+`kanaryflop detection [cells] [--corners tt ss ff]` (also `make detection`; issue 16) sweeps D's
+arrival across the clock edge, D rising (Q 0 -> 1) and falling (Q 1 -> 0): 101 arrivals from
+0.5 ns before the rising edge to 0.5 ns past the falling edge in 20 ps steps (1 % of the 2 ns
+period), each its own ngspice run on the R+C extraction, at tt, ss and ff. ERR and Q are watched
+over the whole run, not sampled: `.meas` max and min of v(ERR) over five intervals (before the
+edge under test, the window until ERR is valid, from the stated ERR valid time after CLK falls to
+the next rising edge, that edge's clearing, and from the valid time after it to the end) and of
+v(Q) where read and after the next edge (kanaryflop/verify/detection.py, `MEASURES`). Judged
+per arrival (`judge`, 10 % of VDD either side): outside the window (captured, or the next cycle's
+data) ERR stays below 10 % from the valid time after the first falling edge to the end; a
+detected error is at or above 90 % from the valid time after CLK falls until the next rising
+edge, and below 10 % from the valid time after that edge on; in the apertures either outcome,
+but ERR may rise only if Q clearly missed D; Q at full swing at the reference model's value
+(schematic/behaviour.py, its sampling moved into the Liberty's apertures). The window per
+direction is the committed Liberty's first table point, each direction's own constraints:
+`hold_rising`'s rise_constraint table holds D *falling* at the edge and its fall_constraint D
+rising (issue 15; verify/sweep.py `TABLE`, checked against the constraint searches' stimulus).
+The valid time is reports/err_valid.json's (refused if missing or stale; it is still keyed on
+the rise tables as labelled, `err_valid.window`). A plot per cell and corner (ERR's max and min
+per arrival, three waveforms per direction) goes to build/detection/.
+
+reports/detection.md: the built cells (their GDS still has the old, ungated compare) fail, as
+they must: with D falling, ERR glitches to 1.1-1.6 V (X1) and full swing (X2, X4) outside the
+window at every corner, and the old compare clears ERR only once Q has changed, later than the
+valid time after the next rising edge (X2, X4 everywhere, X1 at ss). D rising on the X1 at tt and
+ff: 0 disagreements. 18 min for the three cells at three corners on 2 cores (2 x 101 runs per
+cell and corner) on a loaded machine, 9 min unloaded. The new (gated) compare, as its schematic
+netlist until its layout lands: no glitch (max ERR 1-4 mV where the netlist itself reads no
+error); against the old cell's Liberty it disagrees only at the window's edges, where its own
+window differs (the schematic's shadow takes a falling D up to ~50 ps later than the R+C cell's).
+
+Planted faults (tests/test_detection.py): `detection.ungate_compare` removes the clock gating
+from a netlist by device (the ckb pfet on xn gets its gate on VPWR, the ckb nfets of xn's
+pull-down are shorted; ValueError if it finds none): it fails the bench with ERR outside the
+window at every corner; `weaken_err_pullup` then leaves ERR's pull-up at 0.24 of its W/L, so the
+glitch peaks at 11.5 % of VDD at tt (206 mV; 187 mV far from the aperture): it fails too, on the
+same criterion. A Razor copy whose shadow storage node is cut from the clocked inverter that
+writes it fails LVS and the bench. The judgement's limits are tested on synthetic values 1 mV
+either side. Reading 100 ps before the stated time at ss fails only at the window's end.
 
 The last session's ss "metastability" disagreements were this: the bench read at a fixed 0.9 ns
 after the falling edge, before ERR for a D at the window's end had finished rising (a normal
