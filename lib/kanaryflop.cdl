@@ -59,7 +59,7 @@ XMNX1t X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends kanaryflop__or4_2
 
 .subckt kanaryflop__razor_1 CLK D VGND VNB VPB VPWR ERR Q
-XMPCKB ckb CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPCKB ckb CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
 XMNCKB ckb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPCK ck ckb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
 XMNCK ck ckb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -95,20 +95,24 @@ XMNCI6a CI6_n hb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNCI6b h ckb CI6_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPH hb h VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMNH hb h VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNX1 xn s c1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNX2 c1 hb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNX3 xn sb c2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNX4 c2 h VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPX1 e s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
-XMPX2 e hb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
-XMPX3 xn sb e VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
-XMPX4 xn h e VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
-XMPERR ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNXA1 xn ckb xa1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNXA2 xa1 hb xa2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNXA3 xa2 s VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNXB1 xn sb xb1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNXB2 xb1 h xb2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNXB3 xb2 ckb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPX1 e s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPX2 e hb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPX3 xn sb e VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPX4 xn h e VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPXGa xn ckb e VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPXGb xn ckb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPERR ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
 XMNERR ERR xn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends kanaryflop__razor_1
 
 .subckt kanaryflop__razor_2 CLK D VGND VNB VPB VPWR ERR Q
-XMPCKB ckb CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPCKB ckb CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
 XMNCKB ckb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPCK ck ckb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
 XMNCK ck ckb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -146,17 +150,21 @@ XMNCI6a CI6_n hb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNCI6b h ckb CI6_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPH hb h VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMNH hb h VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNX1 xn s c1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNX2 c1 hb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNX3 xn sb c2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNX4 c2 h VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPX1 e s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
-XMPX2 e hb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
-XMPX3 xn sb e VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
-XMPX4 xn h e VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
-XMPERR_0 ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNXA1 xn ckb xa1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNXA2 xa1 hb xa2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNXA3 xa2 s VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNXB1 xn sb xb1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNXB2 xb1 h xb2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNXB3 xb2 ckb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPX1 e s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPX2 e hb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPX3 xn sb e VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPX4 xn h e VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPXGa xn ckb e VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPXGb xn ckb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPERR_0 ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
 XMNERR_0 ERR xn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPERR_1 ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPERR_1 ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
 XMNERR_1 ERR xn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends kanaryflop__razor_2
 
@@ -203,21 +211,25 @@ XMNCI6a CI6_n hb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNCI6b h ckb CI6_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPH hb h VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMNH hb h VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNX1 xn s c1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNX2 c1 hb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNX3 xn sb c2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNX4 c2 h VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPX1 e s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
-XMPX2 e hb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
-XMPX3 xn sb e VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
-XMPX4 xn h e VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
-XMPERR_0 ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMNXA1 xn ckb xa1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNXA2 xa1 hb xa2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNXA3 xa2 s VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNXB1 xn sb xb1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNXB2 xb1 h xb2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNXB3 xb2 ckb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPX1 e s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPX2 e hb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPX3 xn sb e VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPX4 xn h e VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPXGa xn ckb e VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPXGb xn ckb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPERR_0 ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
 XMNERR_0 ERR xn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPERR_1 ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPERR_1 ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
 XMNERR_1 ERR xn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPERR_2 ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPERR_2 ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
 XMNERR_2 ERR xn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPERR_3 ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
+XMPERR_3 ERR xn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
 XMNERR_3 ERR xn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends kanaryflop__razor_4
 

@@ -47,22 +47,22 @@ module kanaryflop__razor_1 (ERR, Q, CLK, D);
     always @(posedge CLK) q <= D;
     always @(CLK or D) if (CLK) s <= D;
     assign Q = q;
-    assign ERR = q ^ s;
+    assign ERR = ~CLK & (q ^ s);         // held low while CLK = 1 (compare gated by the clock)
 
     specify
-        (posedge CLK => (ERR : D)) = (0.5034);
-        (D => ERR) = (0.4033, 0.4095);
-        (posedge CLK => (Q +: D)) = (0.3696, 0.3665);
+        (posedge CLK => (ERR : D)) = (0.3249);
+        (negedge CLK => (ERR : D)) = (0.3162);
+        (posedge CLK => (Q +: D)) = (0.3966, 0.3873);
         $width(posedge CLK, 0.8334);
         $width(negedge CLK, 0.8334);
-        $setup(posedge D, posedge CLK, 0.04698);
-        $setup(negedge D, posedge CLK, 0.118);
-        $hold(posedge CLK, posedge D, 0.02647);
-        // hold_rising (posedge CLK, negedge D): -0.02234 ns, negative: no $hold limit (the interval is inside its pair's check)
-        // setup_falling (posedge D, negedge CLK): -0.06888 ns, negative: no $setup limit (the interval is inside its pair's check)
-        $setup(negedge D, negedge CLK, 0.1577);
-        $hold(negedge CLK, posedge D, 0.08817);
-        // hold_falling (negedge CLK, negedge D): -0.131 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $setup(posedge D, posedge CLK, 0.01182);
+        $setup(negedge D, posedge CLK, 0.06914);
+        $hold(posedge CLK, posedge D, 0.07042);
+        $hold(posedge CLK, negedge D, 0.006936);
+        $setup(posedge D, negedge CLK, 0.02194);
+        $setup(negedge D, negedge CLK, 0.1535);
+        $hold(negedge CLK, posedge D, 0.1046);
+        // hold_falling (negedge CLK, negedge D): -0.1122 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 
@@ -77,22 +77,22 @@ module kanaryflop__razor_2 (ERR, Q, CLK, D);
     always @(posedge CLK) q <= D;
     always @(CLK or D) if (CLK) s <= D;
     assign Q = q;
-    assign ERR = q ^ s;
+    assign ERR = ~CLK & (q ^ s);         // held low while CLK = 1 (compare gated by the clock)
 
     specify
-        (posedge CLK => (ERR : D)) = (0.5799);
-        (D => ERR) = (0.4251, 0.4431);
-        (posedge CLK => (Q +: D)) = (0.3895, 0.3889);
+        (posedge CLK => (ERR : D)) = (0.3563);
+        (negedge CLK => (ERR : D)) = (0.3382);
+        (posedge CLK => (Q +: D)) = (0.4173, 0.41);
         $width(posedge CLK, 0.8334);
         $width(negedge CLK, 0.8334);
-        $setup(posedge D, posedge CLK, 0.04698);
-        $setup(negedge D, posedge CLK, 0.113);
-        $hold(posedge CLK, posedge D, 0.02397);
-        // hold_rising (posedge CLK, negedge D): -0.02244 ns, negative: no $hold limit (the interval is inside its pair's check)
-        // setup_falling (posedge D, negedge CLK): -0.06898 ns, negative: no $setup limit (the interval is inside its pair's check)
-        $setup(negedge D, negedge CLK, 0.1652);
-        $hold(negedge CLK, posedge D, 0.08827);
-        // hold_falling (negedge CLK, negedge D): -0.1309 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $setup(posedge D, posedge CLK, 0.006819);
+        $setup(negedge D, posedge CLK, 0.06414);
+        $hold(posedge CLK, posedge D, 0.07542);
+        $hold(posedge CLK, negedge D, 0.009436);
+        $setup(posedge D, negedge CLK, 0.01194);
+        $setup(negedge D, negedge CLK, 0.1534);
+        $hold(negedge CLK, posedge D, 0.1096);
+        // hold_falling (negedge CLK, negedge D): -0.1072 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 
@@ -107,22 +107,22 @@ module kanaryflop__razor_4 (ERR, Q, CLK, D);
     always @(posedge CLK) q <= D;
     always @(CLK or D) if (CLK) s <= D;
     assign Q = q;
-    assign ERR = q ^ s;
+    assign ERR = ~CLK & (q ^ s);         // held low while CLK = 1 (compare gated by the clock)
 
     specify
-        (posedge CLK => (ERR : D)) = (0.6486);
-        (D => ERR) = (0.4706, 0.5057);
-        (posedge CLK => (Q +: D)) = (0.3763, 0.3933);
+        (posedge CLK => (ERR : D)) = (0.3718);
+        (negedge CLK => (ERR : D)) = (0.3825);
+        (posedge CLK => (Q +: D)) = (0.3923, 0.4018);
         $width(posedge CLK, 0.8334);
         $width(negedge CLK, 0.8334);
-        $setup(posedge D, posedge CLK, 0.09276);
-        $setup(negedge D, posedge CLK, 0.168);
-        // hold_rising (posedge CLK, posedge D): -0.02488 ns, negative: no $hold limit (the interval is inside its pair's check)
-        // hold_rising (posedge CLK, negedge D): -0.07293 ns, negative: no $hold limit (the interval is inside its pair's check)
-        // setup_falling (posedge D, negedge CLK): -0.04345 ns, negative: no $setup limit (the interval is inside its pair's check)
-        $setup(negedge D, negedge CLK, 0.1702);
-        $hold(negedge CLK, posedge D, 0.0602);
-        // hold_falling (negedge CLK, negedge D): -0.126 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $setup(posedge D, posedge CLK, 0.07151);
+        $setup(negedge D, posedge CLK, 0.1342);
+        $hold(posedge CLK, posedge D, 0.01083);
+        // hold_rising (posedge CLK, negedge D): -0.049 ns, negative: no $hold limit (the interval is inside its pair's check)
+        // setup_falling (posedge D, negedge CLK): -0.004564 ns, negative: no $setup limit (the interval is inside its pair's check)
+        $setup(negedge D, negedge CLK, 0.1335);
+        $hold(negedge CLK, posedge D, 0.0946);
+        // hold_falling (negedge CLK, negedge D): -0.09971 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 

@@ -3,11 +3,7 @@ kanaryflop.verify.sticky. With the clock-gated compare, 200 cycles of seeded ran
 the Razor's Liberty constraints leave both ERRs below 10 % of VDD at tt and ss on every drive,
 and a D arriving late inside the detection window at a seeded cycle sets the latch until CLR_B.
 The compare without its clock gate (ERR = Q xor S, the old circuit) fails the clean run: the
-planted fault that shows the bench can fail; while the built GDS is still the old layout, its
-R+C extraction fails it too.
-
-The new circuit runs on its R+C extraction once the built layout is its topology (netgen LVS);
-until then on the topology's schematic netlist."""
+planted fault that shows the bench can fail. The cells run on their R+C extraction."""
 import pytest
 
 from kanaryflop import library
@@ -161,8 +157,7 @@ def _check_new(r):
 @pytest.mark.parametrize("cell", RAZORS)
 def test_clock_gated_compare_keeps_the_latch_clear(cell, tmp_path):
     _built(cell)
-    kind = "rc" if sticky.layout_is_topology(cell, tmp_path / "lvs") else "schematic"
-    res = sticky.bench([cell], kind=kind, work=tmp_path, jobs=2)
+    res = sticky.bench([cell], kind="rc", work=tmp_path, jobs=2)
     assert sorted((r["corner"], r["kind"]) for r in res) == \
         sorted((c, k) for c in sticky.CORNERS for k in ("clean", "fault"))
     for r in res:
@@ -170,14 +165,12 @@ def test_clock_gated_compare_keeps_the_latch_clear(cell, tmp_path):
 
 
 def test_old_compare_fails_the_clean_run(tmp_path):
-    """The ungated compare's schematic (planted fault) and, while the built GDS is still the old
-    layout, its R+C extraction: the clean run at tt fails on the Razor's ERR pulse at rising
-    edges where Q moves. Once the new layout is built, its R+C extraction must pass instead."""
+    """The ungated compare's schematic (planted fault) fails the clean run at tt on the Razor's
+    ERR pulse at rising edges where Q moves; the same run on the cell's R+C extraction passes."""
     from kanaryflop.libchar import runner
     cell = RAZORS[0]
     _built(cell)
     net = sticky.write_netlist(sticky.ungated(library.topology(cell)), tmp_path, "ungated")
-    old_layout = not sticky.layout_is_topology(cell, tmp_path / "lvs")
     with runner.Pool(2) as pool:
         futs = sticky.run_cases(cell, net, ("tt",), LIB, tmp_path / "ungated", pool,
                                 kinds=("clean",))
@@ -188,8 +181,4 @@ def test_old_compare_fails_the_clean_run(tmp_path):
     assert not ungated["ok"] and ungated["err_max_V"] > 0.1 * 1.8
     assert ungated["err_first_cycle"] is not None and ungated["err_first_after_rise_ps"] > 0
     assert any(p.startswith("Razor ERR reached") for p in ungated["problems"])
-    if old_layout:
-        assert not rc["ok"] and rc["err_max_V"] > 0.1 * 1.8, rc
-        assert any(p.startswith("Razor ERR reached") for p in rc["problems"])
-    else:
-        _check_new(rc)
+    _check_new(rc)

@@ -1,12 +1,21 @@
 """Razor-style flip-flop: a master-slave flip-flop on CLK, a shadow latch that keeps sampling D
 while CLK is high (the detection window: from the rising edge to the falling edge), and
-ERR = Q xor shadow, valid from the falling edge of CLK to the next falling edge.
+ERR = ~CLK & (Q xor shadow): held low while CLK is high, flagged when CLK falls, valid from the
+stated valid time after the falling edge until the next rising edge clears it.
 
 Circuit (static CMOS, clocked-inverter latches; ckb = ~CLK, ck = ~ckb):
   master  m  = ~D  while CLK = 0 (CI1), held by CI2 from mb = ~m while CLK = 1
   slave   s  = ~mb while CLK = 1 (CI3), held by CI4 from sb = ~s while CLK = 0;  Q = ~s
   shadow  h  = ~D  while CLK = 1 (CI5), held by CI6 from hb = ~h while CLK = 0
-  compare xn = ~(s hb + sb h) (AOI22, = XNOR(s, h)),  ERR = ~xn = Q xor S
+  compare xn = ~(ckb (s hb + sb h)) (an AOI22 gated by ckb),  ERR = ~xn = ~CLK & (Q xor S)
+
+The compare cannot glitch: it evaluates only while ckb is high, when both latches it reads are
+closed. At the rising edge the same ckb edge that opens the slave and the shadow cuts the
+compare's pull-down (a ckb nfet in each branch) and pulls xn high (ckb pfets) at once, while a
+changing s or h reaches xn only through its clocked inverter and the compare's stack; at the
+falling edge the latches close as the compare opens. (The ungated AOI22 raised ERR to about
+1 V at tt whenever a D that met setup moved Q: the compare saw the new Q before the shadow's
+old value was gone.)
 
 A clocked inverter is a two-high pfet stack and a two-high nfet stack. Those clocked by ck on
 their pfets (CI1, CI4, CI6: "A") have the pfet clock next to VPWR and the nfet clock (ckb) next

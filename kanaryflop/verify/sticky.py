@@ -327,16 +327,6 @@ def razor_netlist(cell: str, kind: str, work: Path) -> Path:
     raise ValueError(f"netlist kind {kind!r}: one of {KINDS}")
 
 
-def layout_is_topology(cell: str, work: Path) -> bool:
-    """netgen LVS of the built GDS against the cell's topology as the code states it now: False
-    while a changed circuit's layout is not drawn yet (its R+C extraction is the old circuit)."""
-    from kanaryflop.libchar.run import cell_gds
-    from kanaryflop.verify import lvs
-    work = Path(work)
-    net = write_netlist(library.topology(cell), work)
-    return bool(lvs.run_lvs(cell_gds(cell), net, cell, work / f"lvs_{cell}")["ok"])
-
-
 def write_netlist(topo, work: Path, tag: str = "schematic") -> Path:
     work.mkdir(parents=True, exist_ok=True)
     p = work / f"{topo.cell}.{tag}.spice"
@@ -392,17 +382,14 @@ def bench(cells, corners=CORNERS, kind: str = "rc", lib_dir: Path | None = None,
     """Every cell at every corner, clean and fault runs, ``jobs`` ngspice runs at a time."""
     lib_dir = Path(lib_dir or library.ROOT / "lib")
     work = Path(work)
-    same = {}
     with runner.Pool(jobs) as pool:
         futs = []
         for cell in cells:
             net = razor_netlist(cell, kind, work / "netlists")
-            same[cell] = layout_is_topology(cell, work / "netlists") if kind == "rc" else None
             futs += run_cases(cell, net, corners, lib_dir, work, pool, cycles, seed, kinds)
         out = [f.result() for f in futs]
     for r in out:
         r["netlist_kind"] = kind
-        r["layout_is_topology"] = same[r["cell"]]
     return out
 
 
@@ -413,16 +400,13 @@ def report_md(results: list[dict], seed: int = SEED, cycles: int = CYCLES) -> st
          f"{PERIOD * 1e9:g} ns "
          "clock; clean: both ERRs below 10 % VDD throughout; fault: D late inside the window at "
          "a seeded cycle sets the latch, which holds until CLR_B (`kanaryflop sticky`).", "",
-         "The netlist column: `rc` is the R+C extraction of the built GDS (LVS against the "
-         "topology the code states: `= topology` or `old layout`), `schematic` the topology's "
-         "netlist (no parasitics).", "",
+         "The netlist column: `rc` is the R+C extraction of the built GDS, `schematic` the "
+         "topology's netlist (no parasitics).", "",
          "| cell | netlist | corner | run | cycles | Q toggles | Razor ERR max (V) | latch max (V) "
          "| first ERR > 10 % (cycle) | latch set (cycle) | ngspice s | result |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in results:
         net = r["netlist_kind"]
-        if r.get("layout_is_topology") is not None:
-            net += " (= topology)" if r["layout_is_topology"] else " (old layout)"
         L.append(f"| {r['cell']} | {net} | {r['corner']} | {r['kind']} | "
                  f"{r['cycles']} | {r['q_toggles']} | {r['err_max_V']:.3f} | "
                  f"{r['latch_max_V']:.3f} | {r['err_first_cycle']} | {r['latch_set_cycle']} | "

@@ -12,16 +12,16 @@ Written by `kanaryflop balance` from the Liberty files in lib/ (R+C extracted ne
 | kanaryflop__or4_2 | X | B (combinational) | B (combinational) | 236 / 233 (1.4 %) | 399 / 420 (4.9 %) | 166 / 153 (8.2 %) |
 | kanaryflop__or4_2 | X | C (combinational) | C (combinational) | 234 / 232 (0.6 %) | 397 / 419 (5.4 %) | 164 / 152 (7.2 %) |
 | kanaryflop__or4_2 | X | D (combinational) | D (combinational) | 228 / 217 (4.9 %) | 383 / 391 (2.1 %) | 161 / 144 (11.4 %) |
-| kanaryflop__razor_1 | ERR | D (combinational) | D (combinational) | 403 / 410 (1.5 %) | 765 / 726 (5.3 %) | 260 / 272 (4.2 %) |
-| kanaryflop__razor_1 | Q | CLK (rising_edge) | CLK (rising_edge) | 370 / 366 (0.8 %) | 670 / 658 (1.8 %) | 244 / 238 (2.3 %) |
-| kanaryflop__razor_2 | ERR | D (combinational) | D (combinational) | 425 / 443 (4.2 %) | 810 / 784 (3.2 %) | 274 / 294 (7.0 %) |
-| kanaryflop__razor_2 | Q | CLK (rising_edge) | CLK (rising_edge) | 390 / 389 (0.1 %) | 715 / 708 (1.0 %) | 255 / 248 (2.6 %) |
-| kanaryflop__razor_4 | ERR | D (combinational) | D (combinational) | 471 / 506 (7.2 %) | 903 / 896 (0.8 %) | 302 / 334 (9.9 %) |
-| kanaryflop__razor_4 | Q | CLK (rising_edge) | CLK (rising_edge) | 376 / 393 (4.4 %) | 691 / 709 (2.5 %) | 244 / 246 (0.8 %) |
+| kanaryflop__razor_1 | Q | CLK (rising_edge) | CLK (rising_edge) | 397 / 387 (2.4 %) | 717 / 693 (3.4 %) | 264 / 256 (3.3 %) |
+| kanaryflop__razor_1 | ERR | CLK (falling_edge) | CLK (rising_edge) | 316 / 325 (2.7 %) | 544 / 607 (10.9 %) | 217 / 218 (0.6 %) |
+| kanaryflop__razor_2 | Q | CLK (rising_edge) | CLK (rising_edge) | 417 / 410 (1.8 %) | 765 / 745 (2.7 %) | 276 / 266 (3.7 %) |
+| kanaryflop__razor_2 | ERR | CLK (falling_edge) | CLK (rising_edge) | 338 / 356 (5.2 %) | 590 / 668 (12.5 %) | 230 / 238 (3.2 %) |
+| kanaryflop__razor_4 | Q | CLK (rising_edge) | CLK (rising_edge) | 392 / 402 (2.4 %) | 717 / 721 (0.6 %) | 258 / 256 (0.9 %) |
+| kanaryflop__razor_4 | ERR | CLK (falling_edge) | CLK (rising_edge) | 382 / 372 (2.8 %) | 684 / 704 (2.9 %) | 258 / 244 (5.7 %) |
 | kanaryflop__errlatch_1 | ERR | E (preset) | CLR_B (clear) | 213 / 194 (9.7 %) | 378 / 314 (18.5 %) | 143 / 140 (1.8 %) |
 
 | family | tt CLK->Q per drive ps (skew) | ss CLK->Q per drive ps (skew) | ff CLK->Q per drive ps (skew) |
 |---|---|---|---|
-| kanaryflop__razor | 1: 368, 2: 389, 4: 385 (5.6 %) | 1: 664, 2: 712, 4: 700 (6.9 %) | 1: 241, 2: 252, 4: 245 (4.3 %) |
+| kanaryflop__razor | 1: 392, 2: 414, 4: 397 (5.4 %) | 1: 705, 2: 755, 4: 719 (6.8 %) | 1: 260, 2: 271, 4: 257 (5.3 %) |
 
 tt: every output and family within the tolerance
