@@ -52,7 +52,7 @@ def _snap(w: float) -> int:
 # pfet, and falls when CLK rises through CKB's nfet, a ckb pfet and ERR's nfet: the stack's
 # nfets are the row's widest (the compare's pull-up, off on both arcs, the narrowest), CKB's
 # and ERR's pfets are widened; with the compare's ckb pfets as in :func:`_compare`, ERR
-# balances within 6 % (X1-X4, tt: 314/324, 336/355, 380/371 ps worst rise/fall).
+# balances within 10 % (X1-X4, tt: 308/327, 331/362, 380/371 ps worst rise/fall).
 BOOST: dict[str, tuple[float, float]] = {
     "CK": (1.0, 1.26), "CI3": (1.24, 1.0), "Q": (1.0, 1.26), "AOI": (1.55, 0.55),
     "G": (1.55, 0.55), "M": (1.0, 1.26), "CKB": (1.0, 1.26), "ERR": (1.0, 1.26)}
@@ -167,124 +167,157 @@ def topology(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Topolo
     return t
 
 
-# The band of each core column's gate contact that the strips do not decide (a column through
-# both rows, or a single-row column contacted across the other row): B for the nets the
-# bottom row drives (ck, s, sb, xn), T for the top row's (mb, ckb, h, hb); from the core's
-# first column, as drawn for the X1
+# X4 (the wider arrangement, :func:`core`): the band of each core column's gate contact that the
+# strips do not decide (a column through both rows, or a single-row column contacted across the
+# other row): B for the nets the bottom row drives (ck, s, sb, xn), T for the top row's (mb,
+# ckb, h, hb); from the core's first column
 PADS = {2: "B", 3: "T", 4: "T", 6: "B", 8: "T", 10: "B", 12: "T", 13: "T", 15: "T", 16: "T"}
 
-
-# Room for li1 paths, per drive: (column, column, nm) as in Layout.min_gap, counted from the
-# core's first column (X2: beside the shadow's ckb gate, where ckb and hb meet s's pad)
-ROUTING_ROOM: dict[int, list] = {1: [], 2: [(s(10), g(10), 335)], 4: []}
-
-# The compare's pull-down and pull-up as one pair of strips (columns 11-16 of the core): the
+# The compare's pull-down and pull-up as one pair of strips (columns 11-16 of the X4's core): the
 # gate order s hb ckb sb h ckb puts VPWR / VGND at both ends and lets each pull-up gate share
 # its column with its pull-down gate: branch A (s, hb) with its ckb nfet next to xn, branch B
 # (sb, h) with its ckb nfet next to VGND (:data:`COMPARE` states the same orders), and two
 # pfets on ckb from VPWR to xn
 COMPARE_NB = "VGND s .xa2 hb .xa1 ckb xn sb .xb1 h .xb2 ckb VGND"
 COMPARE_PB = "e s VPWR hb e ckb xn sb e h xn ckb VPWR"
+# The same stacks mirrored, for the X1 and X2 (columns 10-15): ckb h sb | ckb hb s. The
+# pull-up's chain then runs e, xn, e, xn, VPWR, e, VPWR, so it still ends on VPWR beside ERR;
+# s comes last, under the Q inverter of the top row (one poly line through both rows), and h
+# second, under H's gate
+COMPARE_NB_M = "VGND ckb .xb2 h .xb1 sb xn ckb .xa1 hb .xa2 s VGND"
+COMPARE_PB_M = "e ckb xn h e sb xn ckb VPWR hb e s VPWR"
+
+# The latch pairs' strips in the top row (nfets from the VGND at their left, pfets one column
+# right of them) and the slave pair in the bottom row, under the master
+LATCH_NT = "VGND ck .a2n mb m ckb .a1n D VGND ck .a5n D h ckb .a6n hb VGND"
+LATCH_PT = "VPWR mb .a2p ckb m D .a1p ck VPWR D .a5p ckb h hb .a6p ck VPWR"
+SLAVE_NB = "VGND ck .a3n mb s ckb .a4n sb VGND"
+SLAVE_PB = "VPWR mb .a3p ckb s sb .a4p ck VPWR"
+# X1 / X2 gate contacts (the columns the strips do not decide): ck, s and sb in the bottom band,
+# mb, ckb, h and hb in the top one
+# Room for li1 paths (column, column, nm, as in Layout.min_gap): between Q's output and its
+# gate in the top row, where the X1's router otherwise climbs onto met1 past the 10 % cap
+ROUTING_ROOM: dict[int, list] = {1: [(s(15), g(15), 300)], 2: []}
+PADS_12 = {1: "B", 2: "T", 3: "T", 5: "B", 7: "T", 9: "B", 10: "T", 11: "T", 13: "T", 14: "T",
+           15: "B"}
 
 
-def core(L: Layout, z: dict, o: int, nt=("", []), nb=("", []), err=("", [])) -> None:
-    """The latches, clock inverters, S, H and the compare: every drive's layout from column
-    ``o`` + 2 on (see :func:`layout`). ``nt`` / ``nb``: stick text and widths of devices that
-    continue the latch pairs' nfet strips to their left (they share the VGND end); ``err``:
-    those that continue the compare's strips to the right (rail first, as for the nfets; the
-    pfets take the same text with VPWR)."""
-    L.strip("PT", o + 3, "VPWR mb .a2p ckb m D .a1p ck VPWR D .a5p ckb h hb .a6p ck VPWR h hb",
-            [z["CI2"]["p"], z["CI2"]["p"], z["CI1"]["p"], z["CI1"]["p"],
-             z["CI5"]["p"], z["CI5"]["p"], z["CI6"]["p"], z["CI6"]["p"], z["H"]["p"]])
+def _w(z: dict, stages, k: str) -> list[int]:
+    """Widths ("n" or "p") of the stages' devices, in order."""
+    return [z[st][k] for st in stages]
+
+
+def compact(L: Layout, z: dict, m: int) -> None:
+    """The X1 and X2 (17 gate columns, and one more for the X2's second ERR finger): M beside the
+    master's nfets at column 0 of the top row, the latch pairs from column 1 on, H (column 11)
+    over the compare's h, and the Q inverter over its s (column 15: one poly line, contacted in
+    the bottom band) beside CKB (X1) or the X2's second ERR finger; the slave pair from column 1
+    of the bottom row, CK and S (7, 8), the mirrored compare (10-15) and ERR. Column 9 of the
+    bottom row stays free for ck's poly up to the shadow's ck pfet, as column 6 (the top row's
+    D) does between the slave pair and CK. The X2's second Q finger starts the bottom row at
+    column 0, beside the slave's nfets."""
+    lat = ["CI2"] * 2 + ["CI1"] * 2 + ["CI5"] * 2 + ["CI6"] * 2
+    sl = ["CI3"] * 2 + ["CI4"] * 2
+    L.strip("NT", 0, "mb m " + LATCH_NT, _w(z, ["M"] + lat, "n"))
+    L.strip("PT", 0, "mb m VPWR", z["M"]["p"])
+    L.strip("PT", 2, LATCH_PT, _w(z, lat, "p"))
+    L.strip("PT", 11, "VPWR h hb", z["H"]["p"])
+    L.strip("NT", 11, "VGND h hb", z["H"]["n"])
+    L.strip("PT", 15, "Q s VPWR CLK ckb", _w(z, ["Q", "CKB"], "p"))
+    L.strip("NT", 15, "Q s VGND CLK ckb", _w(z, ["Q", "CKB"], "n"))
+    if m == 1:
+        L.strip("NB", 1, SLAVE_NB, _w(z, sl, "n"))
+    else:
+        L.strip("NB", 0, "Q s " + SLAVE_NB, _w(z, ["Q"] + sl, "n"))
+        L.strip("PB", 0, "Q s VPWR", z["Q"]["p"])
+    L.strip("PB", 2, SLAVE_PB, _w(z, sl, "p"))
+    L.strip("NB", 7, "ck ckb VGND s sb", _w(z, ["CK", "S"], "n"))
+    L.strip("PB", 7, "ck ckb VPWR s sb", _w(z, ["CK", "S"], "p"))
+    err = " xn ERR" + (" xn VGND" if m == 2 else "")
+    cmp = ["G" if gt == "ckb" else "AOI" for gt in COMPARE_NB_M.split()[1::2]]
+    est = cmp + ["ERR"] * m
+    L.strip("NB", 10, COMPARE_NB_M + err, _w(z, est, "n"))
+    L.strip("PB", 10, COMPARE_PB_M + err.replace("VGND", "VPWR"), _w(z, est, "p"))
+    L.pads(PADS_12)
+    for a, b, d in ROUTING_ROOM[m]:
+        L.min_gap(a, b, d)
+
+
+def core(L: Layout, z: dict, nt=("", []), nb=("", []), err=("", [])) -> None:
+    """The X4's latches, clock inverters, S, H and the compare, from column 3 on (see
+    :func:`layout`). ``nt`` / ``nb``: stick text and widths of devices that continue the latch
+    pairs' nfet strips to their left (they share the VGND end); ``err``: those that continue the
+    compare's strips to the right (rail first, as for the nfets; the pfets take the same text
+    with VPWR)."""
+    o = 1
+    lat = ["CI2"] * 2 + ["CI1"] * 2 + ["CI5"] * 2 + ["CI6"] * 2
+    sl = ["CI3"] * 2 + ["CI4"] * 2
+    L.strip("PT", o + 3, LATCH_PT + " h hb", _w(z, lat + ["H"], "p"))
     L.strip("PT", o + 14, "ckb CLK VPWR", z["CKB"]["p"])
     k = len(nt[1])
-    L.strip("NT", o + 2 - k, nt[0] + "VGND ck .a2n mb m ckb .a1n D VGND ck .a5n D h ckb .a6n hb "
-            "VGND", nt[1] + [z["CI2"]["n"], z["CI2"]["n"], z["CI1"]["n"], z["CI1"]["n"],
-                             z["CI5"]["n"], z["CI5"]["n"], z["CI6"]["n"], z["CI6"]["n"]])
+    L.strip("NT", o + 2 - k, nt[0] + LATCH_NT, nt[1] + _w(z, lat, "n"))
     L.strip("NT", o + 11, "VGND h hb", z["H"]["n"])
     L.strip("NT", o + 14, "ckb CLK VGND", z["CKB"]["n"])
     k = len(nb[1])
-    L.strip("NB", o + 2 - k, nb[0] + "VGND ck .a3n mb s ckb .a4n sb VGND",
-            nb[1] + [z["CI3"]["n"], z["CI3"]["n"], z["CI4"]["n"], z["CI4"]["n"]])
-    L.strip("PB", o + 3, "VPWR mb .a3p ckb s sb .a4p ck VPWR",
-            [z["CI3"]["p"], z["CI3"]["p"], z["CI4"]["p"], z["CI4"]["p"]])
-    L.strip("NB", o + 8, "ck ckb VGND s sb", [z["CK"]["n"], z["S"]["n"]])
-    L.strip("PB", o + 8, "ck ckb VPWR s sb", [z["CK"]["p"], z["S"]["p"]])
-    a, gz = z["AOI"], z["G"]
-    gates = COMPARE_NB.split()[1::2]
+    L.strip("NB", o + 2 - k, nb[0] + SLAVE_NB, nb[1] + _w(z, sl, "n"))
+    L.strip("PB", o + 3, SLAVE_PB, _w(z, sl, "p"))
+    L.strip("NB", o + 8, "ck ckb VGND s sb", _w(z, ["CK", "S"], "n"))
+    L.strip("PB", o + 8, "ck ckb VPWR s sb", _w(z, ["CK", "S"], "p"))
+    cmp = ["G" if gt == "ckb" else "AOI" for gt in COMPARE_NB.split()[1::2]]
     L.strip("NB", o + 11, COMPARE_NB + err[0].replace("VPWR", "VGND"),
-            [gz["n"] if gt == "ckb" else a["n"] for gt in gates] + [w["n"] for w in err[1]])
+            _w(z, cmp, "n") + [w["n"] for w in err[1]])
     L.strip("PB", o + 11, COMPARE_PB + err[0].replace("VGND", "VPWR"),
-            [gz["p"] if gt == "ckb" else a["p"] for gt in gates] + [w["p"] for w in err[1]])
+            _w(z, cmp, "p") + [w["p"] for w in err[1]])
+    L.pads({o + j: band for j, band in PADS.items()})
+    L.pads({1: "B", 2: "B", o + 17: "B", o + 18: "B"})
 
 
 def layout(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Layout:
-    """The dense layout (X1: 20 sites, X2: 21, X4: 23). Both rows share the gate columns; a
+    """The dense layout (X1: 19 sites, X2: 20, X4: 22). Both rows share the gate columns; a
     column whose net is the same in both rows carries one poly line through both, contacted in
-    the band of the row that drives the net (:data:`PADS`), so the clocks, D, mb and h reach
-    the other row on poly, and a single-row column whose net the other row drives is contacted
-    there, its poly crossing that row where it has no device.
+    the band of the row that drives the net (:data:`PADS_12`, :data:`PADS`), so the clocks, D,
+    mb, h and s reach the other row on poly, and a single-row column whose net the other row
+    drives is contacted there, its poly crossing that row where it has no device.
 
     The top row holds the master and the shadow latch pairs (B then A inverter, sharing m or h;
     the master's A and the shadow's B share a ck column and the rails), M, H and CKB; the
-    bottom row the slave pair under the master's columns (mb, ck, ckb run through), Q, CK, S,
-    the clock-gated compare and ERR (columns 12, 13, 15 and 16 reach up to the top row's
-    hb, ckb, h and ckb; the top row leaves them free). The X1, as :meth:`Layout.stick_rows`
-    prints it (gate columns 0-8, 9-17):
+    bottom row the slave pair under the master's columns (mb, ck, ckb run through), CK, S,
+    the clock-gated compare and ERR. The X1 and X2 (:func:`compact`) draw the compare mirrored
+    and put the Q inverter in the top row over its s gate; its columns 10, 13 and 14 reach up
+    to the top row's ckb, ckb and hb, which the top row leaves free, and H sits over its h.
+    The X1, as :meth:`Layout.stick_rows` prints it (gate columns 0-8, 9-16):
 
-        PT: VPWR  [m]   mb                      VPWR  [mb]  .     [ckb] m     [D]   .     [ck]  VPWR  [D]   .     [ckb] h
-        NT: VGND  [m]   mb          VGND  [ck]  .     [mb]  m     [ckb] .     [D]   VGND  [ck]  .     [D]   h     [ckb] .
-        PB: VPWR  [s]   Q                       VPWR  [mb]  .     [ckb] s     [sb]  .     [ck]  VPWR        ck    [ckb] VPWR
-        NB: VGND  [s]   Q           VGND  [ck]  .     [mb]  s     [ckb] .     [sb]  VGND                    ck    [ckb] VGND
+        PT: mb    [m]   VPWR        VPWR  [mb]  .     [ckb] m     [D]   .     [ck]  VPWR  [D]   .     [ckb] h     [hb]  .
+        NT: mb    [m]   VGND  [ck]  .     [mb]  m     [ckb] .     [D]   VGND  [ck]  .     [D]   h     [ckb] .     [hb]  VGND
+        PB:                         VPWR  [mb]  .     [ckb] s     [sb]  .     [ck]  VPWR        ck    [ckb] VPWR  [s]   sb
+        NB:             VGND  [ck]  .     [mb]  s     [ckb] .     [sb]  VGND                    ck    [ckb] VGND  [s]   sb
 
-        PT: h     [hb]  .     [ck]  VPWR  [h]   hb                      ckb   [CLK] VPWR
-        NT: .     [hb]  VGND        VGND  [h]   hb                      ckb   [CLK] VGND
-        PB: VPWR  [s]   sb          VPWR  [s]   e     [hb]  VPWR  [ckb] xn    [sb]  e     [h]   xn    [ckb] VPWR  [xn]  ERR
-        NB: VGND  [s]   sb          VGND  [s]   .     [hb]  .     [ckb] xn    [sb]  .     [h]   .     [ckb] VGND  [xn]  ERR
+        PT: .     [ck]  VPWR        VPWR  [h]   hb                                  Q     [s]   VPWR  [CLK] ckb
+        NT: VGND                    VGND  [h]   hb                                  Q     [s]   VGND  [CLK] ckb
+        PB: sb          e     [ckb] xn    [h]   e     [sb]  xn    [ckb] VPWR  [hb]  e     [s]   VPWR  [xn]  ERR
+        NB: sb          VGND  [ckb] .     [h]   .     [sb]  xn    [ckb] .     [hb]  .     [s]   VGND  [xn]  ERR
 
-    The X2 adds Q's second nfet beside its first and its pfet beside M, and ERR's second finger
-    above its first; the X4 (everything one column right) draws Q and ERR as blocks of two
-    fingers in each row, each joining the rows through its own contacts under the VPWR rail.
+    The X2 adds Q's second finger at column 0 of the bottom row (its nfet beside the slave's)
+    and ERR's second finger after its first; the X4 (:func:`core`: the compare in its first
+    order, everything from column 3) draws Q and ERR as blocks of two fingers in each row, each
+    joining the rows through its own contacts under the VPWR rail.
     """
     m = DRIVES[drive]
     z = {st: _z(st, r, m) for st in ("CKB", "CK", "M", "S", "Q", "H", "AOI", "G", "ERR",
                                   *CLOCKED)}
     L = Layout(cell_name(drive), pfet, nfet, band_tracks=True)
     zq, ze = z["Q"], z["ERR"]
-    o = 0 if m != 4 else 1       # X4: M moves one column left of the Q inverter's block
-    if m == 1:
-        core(L, z, o, err=(" xn ERR", [ze]))
-        L.strip("PT", 0, "VPWR m mb", z["M"]["p"])
-        L.strip("NT", 0, "VGND m mb", z["M"]["n"])
-        L.strip("NB", 0, "VGND s Q", zq["n"])
-        L.strip("PB", 0, "VPWR s Q", zq["p"])
-    elif m == 2:
-        # Q's second nfet beside its first, its second pfet beside M in the top row (Q joins
-        # the rows on li1 through the empty column 2); ERR's second finger above its first
-        core(L, z, o, nb=("VGND s Q s ", [zq["n"], zq["n"]]), err=(" xn ERR", [ze]))
-        L.strip("PT", 0, "mb m VPWR s Q", [z["M"]["p"], zq["p"]])
-        L.strip("NT", 0, "mb m VGND", z["M"]["n"])
-        L.strip("PB", 0, "VPWR s Q", zq["p"])
-        L.strip("PT", 17, "VPWR xn ERR", ze["p"])
-        L.strip("NT", 17, "VGND xn ERR", ze["n"])
+    if m in (1, 2):
+        compact(L, z, m)
     else:
         # two fingers of Q beside M and two of ERR at the right in the top row, and two more of
         # each under them in the bottom row: Q and ERR each join the rows through their own
         # contacts, one above the other under the VPWR rail
-        core(L, z, o, nt=("mb m VGND s Q s ", [z["M"]["n"], zq["n"], zq["n"]]),
+        core(L, z, nt=("mb m VGND s Q s ", [z["M"]["n"], zq["n"], zq["n"]]),
              nb=("VGND s Q s ", [zq["n"], zq["n"]]), err=(" xn ERR xn VGND", [ze, ze]))
         L.strip("PT", 0, "mb m VPWR s Q s VPWR", [z["M"]["p"], zq["p"], zq["p"]])
         L.strip("PB", 1, "VPWR s Q s VPWR", zq["p"])
-        L.strip("PT", o + 17, "VPWR xn ERR xn VPWR", ze["p"])
-        L.strip("NT", o + 17, "VGND xn ERR xn VGND", ze["n"])
-    # through columns in the band of the row that drives their net; single-row columns whose
-    # net comes from the other row contacted in that row's band
-    L.pads({o + j: band for j, band in PADS.items()})
-    if m == 2:
-        L.pads({1: "B", 17: "B"})
-    if m == 4:
-        L.pads({1: "B", 2: "B", o + 17: "B", o + 18: "B"})
-    for a, b, d in ROUTING_ROOM[m]:
-        L.min_gap((a[0], a[1] + o), (b[0], b[1] + o), d)
+        L.strip("PT", 18, "VPWR xn ERR xn VPWR", ze["p"])
+        L.strip("NT", 18, "VGND xn ERR xn VGND", ze["n"])
     L.pins("CLK", "D", "Q", "ERR")
     return L
