@@ -186,7 +186,7 @@ PADS = {2: "B", 3: "T", 4: "T", 6: "B", 8: "T", 10: "B", 12: "T", 13: "T", 15: "
 # gate order s hb ckb sb h ckb puts VPWR / VGND at both ends and lets each pull-up gate share
 # its column with its pull-down gate: branch A (s, hb) with its ckb nfet next to xn, branch B
 # (sb, h) with its ckb nfet next to VGND (:data:`COMPARE` states the same orders), and two
-# pfets on ckb from VPWR to xn
+# pfets on ckb to xn, one from e and one from VPWR (:func:`_compare`)
 COMPARE_NB = "VGND s .xa2 hb .xa1 ckb xn sb .xb1 h .xb2 ckb VGND"
 COMPARE_PB = "e s VPWR hb e ckb xn sb e h xn ckb VPWR"
 # The same stacks mirrored, for the X1 and X2 (columns 10-15): ckb h sb | ckb hb s. The
