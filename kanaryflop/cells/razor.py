@@ -220,11 +220,12 @@ def compact(L: Layout, z: dict, m: int) -> None:
     """The X1 and X2 (17 gate columns, and one more for the X2's second ERR finger): M beside the
     master's nfets at column 0 of the top row, the latch pairs from column 1 on, H (column 11)
     over the compare's h, and the Q inverter over its s (column 15: one poly line, contacted in
-    the bottom band) beside CKB (X1) or the X2's second ERR finger; the slave pair from column 1
-    of the bottom row, CK and S (7, 8), the mirrored compare (10-15) and ERR. Column 9 of the
-    bottom row stays free for ck's poly up to the shadow's ck pfet, as column 6 (the top row's
-    D) does between the slave pair and CK. The X2's second Q finger starts the bottom row at
-    column 0, beside the slave's nfets."""
+    the bottom band) beside CKB; the slave pair from column 1 of the bottom row, CK and S (7, 8),
+    the mirrored compare (10-15) and ERR. Column 9 of the bottom row stays free for ck's poly up
+    to the shadow's ck pfet, as column 6 (the top row's D) does between the slave pair and CK.
+    The X2's second Q finger is column 16 of the top row (over the second ERR finger's xn, split
+    poly), sharing Q's output with the first, and CKB moves one column right. (With the second
+    Q finger at column 0 of the bottom row, its Q and s ran on met1 across the cell: 12 %.)"""
     lat = ["CI2"] * 2 + ["CI1"] * 2 + ["CI5"] * 2 + ["CI6"] * 2
     sl = ["CI3"] * 2 + ["CI4"] * 2
     L.strip("NT", 0, "mb m " + LATCH_NT, _w(z, ["M"] + lat, "n"))
@@ -232,13 +233,14 @@ def compact(L: Layout, z: dict, m: int) -> None:
     L.strip("PT", 2, LATCH_PT, _w(z, lat, "p"))
     L.strip("PT", 11, "VPWR h hb", z["H"]["p"])
     L.strip("NT", 11, "VGND h hb", z["H"]["n"])
-    L.strip("PT", 15, "Q s VPWR CLK ckb", _w(z, ["Q", "CKB"], "p"))
-    L.strip("NT", 15, "Q s VGND CLK ckb", _w(z, ["Q", "CKB"], "n"))
     if m == 1:
-        L.strip("NB", 1, SLAVE_NB, _w(z, sl, "n"))
+        L.strip("PT", 15, "Q s VPWR CLK ckb", _w(z, ["Q", "CKB"], "p"))
+        L.strip("NT", 15, "Q s VGND CLK ckb", _w(z, ["Q", "CKB"], "n"))
     else:
-        L.strip("NB", 0, "Q s " + SLAVE_NB, _w(z, ["Q"] + sl, "n"))
-        L.strip("PB", 0, "Q s VPWR", z["Q"]["p"])
+        # Q's two fingers share their output, a rail each side, the first rail with CKB
+        L.strip("PT", 15, "VPWR s Q s VPWR CLK ckb", _w(z, ["Q", "Q", "CKB"], "p"))
+        L.strip("NT", 15, "VGND s Q s VGND CLK ckb", _w(z, ["Q", "Q", "CKB"], "n"))
+    L.strip("NB", 1, SLAVE_NB, _w(z, sl, "n"))
     L.strip("PB", 2, SLAVE_PB, _w(z, sl, "p"))
     L.strip("NB", 7, "ck ckb VGND s sb", _w(z, ["CK", "S"], "n"))
     L.strip("PB", 7, "ck ckb VPWR s sb", _w(z, ["CK", "S"], "p"))
@@ -306,8 +308,8 @@ def layout(drive: str, r: float, pfet="pfet_01v8", nfet="nfet_01v8") -> Layout:
         PB: sb          e     [ckb] xn    [h]   e     [sb]  xn    [ckb] VPWR  [hb]  e     [s]   VPWR  [xn]  ERR
         NB: sb          VGND  [ckb] .     [h]   .     [sb]  xn    [ckb] .     [hb]  .     [s]   VGND  [xn]  ERR
 
-    The X2 adds Q's second finger at column 0 of the bottom row (its nfet beside the slave's)
-    and ERR's second finger after its first; the X4 (:func:`core`: the compare in its first
+    The X2 adds Q's second finger beside its first in the top row (VPWR s Q s VPWR, then CKB)
+    and ERR's second finger after its first in the bottom row; the X4 (:func:`core`: the compare in its first
     order, everything from column 3) draws Q and ERR as blocks of two fingers in each row, each
     joining the rows through its own contacts under the VPWR rail.
     """

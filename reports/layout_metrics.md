@@ -7,7 +7,7 @@ Written by `kanaryflop layout-metrics` from the GDS (library: build/cells; kit: 
 | kanaryflop__or4_1 | 11 | 24 | 0.87 | 20 % | 3.2 % | 0.0 % | 0 | 0 | kept |
 | kanaryflop__or4_2 | 13 | 28 | 0.86 | 20 % | 2.7 % | 0.0 % | 0 | 0 | kept |
 | kanaryflop__razor_1 | 19 | 50 | 1.05 | 28 % | 7.8 % | 0.0 % | 0 | 0 | kept |
-| kanaryflop__razor_2 | 20 | 54 | 1.08 | 30 % | 12.0 % | 0.0 % | 0 | 0 | NOT kept: met1 outside the rails |
+| kanaryflop__razor_2 | 20 | 54 | 1.08 | 30 % | 9.9 % | 0.0 % | 0 | 0 | kept |
 | kanaryflop__razor_4 | 22 | 62 | 1.13 | 28 % | 8.5 % | 0.0 % | 0 | 0 | kept |
 | kanaryflop__errlatch_1 | 6 | 12 | 0.80 | 21 % | 4.3 % | 0.0 % | 0 | 0 | kept |
 | sky130_fd_sc_hd__dfxtp_1 | 16 | 24 | 1.20 | 48 % | 6.3 % | 0.0 % | 0 | 0 | kept |
