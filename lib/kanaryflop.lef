@@ -292,6 +292,198 @@ MACRO kanaryflop__razor_1
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN kanaryflop__razor_1 ;
+  SIZE 8.740 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE kanaryflop_dh ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 8.095 4.165 8.595 4.335 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        POLYGON 2.445 3.485 2.445 4.165 2.250 4.165 2.250 4.335 2.615 4.335 2.615 3.995 3.250 3.995 3.250 4.165 3.170 4.165 3.170 4.335 3.500 4.335 3.500 4.165 3.420 4.165 3.420 3.825 2.615 3.825 2.615 3.485 ;
+    END
+  END D
+  PIN ERR
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 8.390 0.255 8.560 0.595 ;
+      LAYER met1 ;
+        POLYGON 8.330 0.395 8.330 0.625 8.405 0.625 8.405 1.755 8.330 1.755 8.330 1.985 8.620 1.985 8.620 1.755 8.545 1.755 8.545 0.625 8.620 0.625 8.620 0.395 ;
+    END
+  END ERR
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        POLYGON 7.395 2.975 7.395 3.655 7.505 3.655 7.505 4.845 7.395 4.845 7.395 5.185 7.565 5.185 7.565 5.015 7.675 5.015 7.675 3.485 7.565 3.485 7.565 2.975 ;
+    END
+  END Q
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 8.740 0.240 ;
+        RECT 0.000 5.200 8.740 5.680 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 8.740 2.960 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.145 2.635 0.315 2.805 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  OBS
+    LAYER li1 ;
+      POLYGON 0.000 -0.085 0.000 0.085 0.605 0.085 0.605 0.545 0.775 0.545 0.775 0.085 2.545 0.085 2.545 0.545 2.715 0.545 2.715 0.085 3.985 0.085 3.985 0.545 4.155 0.545 4.155 0.085 5.015 0.085 5.015 0.545 5.185 0.545 5.185 0.085 7.910 0.085 7.910 0.545 8.080 0.545 8.080 0.085 8.740 0.085 8.740 -0.085 ;
+      RECT 4.465 0.255 4.635 0.595 ;
+      RECT 2.250 1.105 2.615 1.275 ;
+      RECT 3.985 1.105 4.500 1.275 ;
+      RECT 6.640 1.105 7.945 1.275 ;
+      POLYGON 1.585 0.255 1.585 0.425 1.065 0.425 1.065 0.765 0.390 0.765 0.390 1.955 2.065 1.955 2.065 2.465 2.235 2.465 2.235 1.955 3.205 1.955 3.205 1.785 0.560 1.785 0.560 0.935 1.235 0.935 1.235 0.595 1.695 0.595 1.695 0.585 1.755 0.585 1.755 0.255 ;
+      POLYGON 3.555 0.255 3.555 0.425 2.905 0.425 2.905 1.025 2.820 1.025 2.820 1.445 1.050 1.445 1.050 1.275 1.130 1.275 1.130 1.105 0.800 1.105 0.800 1.275 0.880 1.275 0.880 1.615 2.990 1.615 2.990 1.445 3.075 1.445 3.075 0.595 3.555 0.595 3.555 2.465 3.725 2.465 3.725 0.935 4.740 0.935 4.740 1.355 4.910 1.355 4.910 0.765 3.725 0.765 3.725 0.255 ;
+      POLYGON 5.565 0.425 5.565 1.105 5.205 1.105 5.205 1.785 4.465 1.785 4.465 2.465 4.635 2.465 4.635 1.955 5.375 1.955 5.375 1.275 6.460 1.275 6.460 1.105 5.735 1.105 5.735 0.425 ;
+      POLYGON 5.015 2.125 5.015 2.465 5.185 2.465 5.185 2.305 5.205 2.305 5.205 2.295 5.375 2.295 5.375 2.125 ;
+      RECT 5.995 2.125 6.165 2.465 ;
+      POLYGON 6.425 0.255 6.425 0.595 7.505 0.595 7.505 0.935 8.175 0.935 8.175 1.445 5.565 1.445 5.565 2.465 5.735 2.465 5.735 1.615 6.425 1.615 6.425 2.465 6.595 2.465 6.595 1.615 8.345 1.615 8.345 0.765 7.675 0.765 7.675 0.425 6.595 0.425 6.595 0.255 ;
+      RECT 7.395 2.125 7.565 2.465 ;
+      RECT 8.390 1.785 8.560 2.465 ;
+      RECT 3.985 2.170 4.155 2.805 ;
+      RECT 6.855 2.170 7.025 2.805 ;
+      RECT 0.605 2.635 0.775 3.270 ;
+      RECT 1.155 2.170 1.325 3.270 ;
+      RECT 3.035 2.170 3.205 3.270 ;
+      RECT 5.015 2.635 5.185 3.270 ;
+      RECT 5.565 2.635 5.735 3.270 ;
+      RECT 7.910 2.170 8.080 3.270 ;
+      POLYGON 0.175 2.975 0.175 3.485 0.145 3.485 0.145 3.995 0.315 3.995 0.315 3.645 0.345 3.645 0.345 2.975 ;
+      POLYGON 8.390 2.975 8.390 3.485 7.965 3.485 7.965 3.995 8.135 3.995 8.135 3.655 8.560 3.655 8.560 2.975 ;
+      RECT 1.290 4.165 1.620 4.335 ;
+      RECT 4.170 4.165 4.915 4.335 ;
+      RECT 6.560 4.165 6.890 4.335 ;
+      POLYGON 3.985 2.975 3.985 3.655 5.205 3.655 5.205 3.995 5.780 3.995 5.780 4.415 5.950 4.415 5.950 3.825 5.375 3.825 5.375 3.485 4.155 3.485 4.155 2.975 ;
+      POLYGON 1.850 4.085 1.850 4.675 5.375 4.675 5.375 4.335 5.540 4.335 5.540 4.165 5.205 4.165 5.205 4.505 3.995 4.505 3.995 4.165 3.940 4.165 3.940 4.085 3.770 4.085 3.770 4.505 2.020 4.505 2.020 4.085 ;
+      POLYGON 0.145 4.505 0.145 5.015 0.175 5.015 0.175 5.185 0.345 5.185 0.345 4.855 0.315 4.855 0.315 4.505 ;
+      POLYGON 2.065 2.975 2.065 3.485 0.605 3.485 0.605 4.165 0.310 4.165 0.310 4.335 0.880 4.335 0.880 4.675 1.155 4.675 1.155 5.015 1.585 5.015 1.585 5.185 1.755 5.185 1.755 4.855 1.695 4.855 1.695 4.845 1.325 4.845 1.325 4.505 1.050 4.505 1.050 4.165 0.775 4.165 0.775 3.655 2.155 3.655 2.155 3.645 2.235 3.645 2.235 2.975 ;
+      POLYGON 3.555 4.845 3.555 5.185 3.725 5.185 3.725 5.015 4.155 5.015 4.155 4.845 ;
+      POLYGON 5.995 2.975 5.995 3.485 5.565 3.485 5.565 3.655 6.125 3.655 6.125 4.845 5.995 4.845 5.995 5.185 6.165 5.185 6.165 5.015 6.295 5.015 6.295 3.995 7.120 3.995 7.120 4.415 7.290 4.415 7.290 3.825 6.295 3.825 6.295 3.485 6.165 3.485 6.165 2.975 ;
+      POLYGON 7.965 4.505 7.965 4.675 8.390 4.675 8.390 5.185 8.560 5.185 8.560 4.505 ;
+      POLYGON 0.605 4.895 0.605 5.355 0.000 5.355 0.000 5.525 8.740 5.525 8.740 5.355 8.080 5.355 8.080 4.895 7.910 4.895 7.910 5.355 5.735 5.355 5.735 4.895 5.565 4.895 5.565 5.355 4.635 5.355 4.635 4.895 4.465 4.895 4.465 5.355 2.715 5.355 2.715 4.895 2.545 4.895 2.545 5.355 0.775 5.355 0.775 4.895 ;
+    LAYER met1 ;
+      POLYGON 4.405 0.395 4.405 0.440 2.460 0.440 2.460 1.075 2.385 1.075 2.385 1.305 2.675 1.305 2.675 1.075 2.600 1.075 2.600 0.580 4.405 0.580 4.405 0.625 4.695 0.625 4.695 0.580 5.505 0.580 5.505 0.625 5.795 0.625 5.795 0.395 5.505 0.395 5.505 0.440 4.695 0.440 4.695 0.395 ;
+      POLYGON 3.925 1.075 3.925 1.305 4.000 1.305 4.000 1.800 3.265 1.800 3.265 1.755 2.975 1.755 2.975 1.985 3.265 1.985 3.265 1.940 4.140 1.940 4.140 1.305 4.215 1.305 4.215 1.260 6.580 1.260 6.580 1.305 6.870 1.305 6.870 1.075 6.580 1.075 6.580 1.120 4.215 1.120 4.215 1.075 ;
+      POLYGON 5.145 2.095 5.145 2.325 5.435 2.325 5.435 2.280 5.935 2.280 5.935 2.325 6.225 2.325 6.225 2.280 7.335 2.280 7.335 2.325 7.625 2.325 7.625 2.095 7.335 2.095 7.335 2.140 6.225 2.140 6.225 2.095 5.935 2.095 5.935 2.140 5.435 2.140 5.435 2.095 ;
+      POLYGON 5.505 3.455 5.505 3.500 4.760 3.500 4.760 4.135 4.685 4.135 4.685 4.365 4.975 4.365 4.975 4.135 4.900 4.135 4.900 3.640 5.505 3.640 5.505 3.685 5.795 3.685 5.795 3.455 ;
+      POLYGON 0.085 3.795 0.085 4.025 0.160 4.025 0.160 4.475 0.085 4.475 0.085 4.705 0.375 4.705 0.375 4.475 0.300 4.475 0.300 4.320 1.310 4.320 1.310 4.365 1.600 4.365 1.600 4.135 1.310 4.135 1.310 4.180 0.300 4.180 0.300 4.025 0.375 4.025 0.375 3.795 ;
+      POLYGON 7.905 3.795 7.905 4.025 7.980 4.025 7.980 4.180 6.870 4.180 6.870 4.135 6.580 4.135 6.580 4.180 5.520 4.180 5.520 4.135 5.230 4.135 5.230 4.365 5.520 4.365 5.520 4.320 6.580 4.320 6.580 4.365 6.870 4.365 6.870 4.320 7.980 4.320 7.980 4.475 7.905 4.475 7.905 4.705 8.195 4.705 8.195 4.475 8.120 4.475 8.120 4.025 8.195 4.025 8.195 3.795 ;
+      POLYGON 3.925 3.455 3.925 3.685 4.000 3.685 4.000 4.815 3.925 4.815 3.925 5.045 4.215 5.045 4.215 4.815 4.140 4.815 4.140 3.685 4.215 3.685 4.215 3.455 ;
+    LAYER mcon ;
+      RECT 0.145 -0.085 0.315 0.085 ;
+      RECT 0.605 -0.085 0.775 0.085 ;
+      RECT 1.065 -0.085 1.235 0.085 ;
+      RECT 1.525 -0.085 1.695 0.085 ;
+      RECT 1.985 -0.085 2.155 0.085 ;
+      RECT 2.445 -0.085 2.615 0.085 ;
+      RECT 2.905 -0.085 3.075 0.085 ;
+      RECT 3.365 -0.085 3.535 0.085 ;
+      RECT 3.825 -0.085 3.995 0.085 ;
+      RECT 4.285 -0.085 4.455 0.085 ;
+      RECT 4.745 -0.085 4.915 0.085 ;
+      RECT 5.205 -0.085 5.375 0.085 ;
+      RECT 5.665 -0.085 5.835 0.085 ;
+      RECT 6.125 -0.085 6.295 0.085 ;
+      RECT 6.585 -0.085 6.755 0.085 ;
+      RECT 7.045 -0.085 7.215 0.085 ;
+      RECT 7.505 -0.085 7.675 0.085 ;
+      RECT 7.965 -0.085 8.135 0.085 ;
+      RECT 8.425 -0.085 8.595 0.085 ;
+      RECT 4.465 0.425 4.635 0.595 ;
+      RECT 5.565 0.425 5.735 0.595 ;
+      RECT 8.390 0.425 8.560 0.595 ;
+      RECT 2.445 1.105 2.615 1.275 ;
+      RECT 3.985 1.105 4.155 1.275 ;
+      RECT 6.640 1.105 6.810 1.275 ;
+      RECT 3.035 1.785 3.205 1.955 ;
+      RECT 8.390 1.785 8.560 1.955 ;
+      RECT 5.205 2.125 5.375 2.295 ;
+      RECT 5.995 2.125 6.165 2.295 ;
+      RECT 7.395 2.125 7.565 2.295 ;
+      RECT 0.605 2.635 0.775 2.805 ;
+      RECT 1.155 2.635 1.325 2.805 ;
+      RECT 3.035 2.635 3.205 2.805 ;
+      RECT 3.985 2.635 4.155 2.805 ;
+      RECT 5.015 2.635 5.185 2.805 ;
+      RECT 5.565 2.635 5.735 2.805 ;
+      RECT 6.855 2.635 7.025 2.805 ;
+      RECT 7.910 2.635 8.080 2.805 ;
+      RECT 3.985 3.485 4.155 3.655 ;
+      RECT 5.565 3.485 5.735 3.655 ;
+      RECT 0.145 3.825 0.315 3.995 ;
+      RECT 7.965 3.825 8.135 3.995 ;
+      RECT 1.370 4.165 1.540 4.335 ;
+      RECT 4.745 4.165 4.915 4.335 ;
+      RECT 5.290 4.165 5.460 4.335 ;
+      RECT 6.640 4.165 6.810 4.335 ;
+      RECT 0.145 4.505 0.315 4.675 ;
+      RECT 7.965 4.505 8.135 4.675 ;
+      RECT 3.985 4.845 4.155 5.015 ;
+      RECT 0.145 5.355 0.315 5.525 ;
+      RECT 0.605 5.355 0.775 5.525 ;
+      RECT 1.065 5.355 1.235 5.525 ;
+      RECT 1.525 5.355 1.695 5.525 ;
+      RECT 1.985 5.355 2.155 5.525 ;
+      RECT 2.445 5.355 2.615 5.525 ;
+      RECT 2.905 5.355 3.075 5.525 ;
+      RECT 3.365 5.355 3.535 5.525 ;
+      RECT 3.825 5.355 3.995 5.525 ;
+      RECT 4.285 5.355 4.455 5.525 ;
+      RECT 4.745 5.355 4.915 5.525 ;
+      RECT 5.205 5.355 5.375 5.525 ;
+      RECT 5.665 5.355 5.835 5.525 ;
+      RECT 6.125 5.355 6.295 5.525 ;
+      RECT 6.585 5.355 6.755 5.525 ;
+      RECT 7.045 5.355 7.215 5.525 ;
+      RECT 7.505 5.355 7.675 5.525 ;
+      RECT 7.965 5.355 8.135 5.525 ;
+      RECT 8.425 5.355 8.595 5.525 ;
+  END
+END kanaryflop__razor_1
+
+MACRO kanaryflop__razor_2
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN kanaryflop__razor_2 ;
   SIZE 9.200 BY 5.440 ;
   SYMMETRY X Y ;
   SITE kanaryflop_dh ;
@@ -300,7 +492,7 @@ MACRO kanaryflop__razor_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 7.045 3.825 7.045 3.995 7.150 3.995 7.150 4.415 7.320 4.415 7.320 3.825 ;
+        POLYGON 8.570 4.085 8.570 4.415 8.740 4.415 8.740 4.335 9.055 4.335 9.055 4.165 8.740 4.165 8.740 4.085 ;
     END
   END CLK
   PIN D
@@ -308,7 +500,7 @@ MACRO kanaryflop__razor_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 2.905 3.485 2.905 4.165 2.710 4.165 2.710 4.335 3.075 4.335 3.075 3.995 3.710 3.995 3.710 4.165 3.630 4.165 3.630 4.335 3.960 4.335 3.960 4.165 3.880 4.165 3.880 3.825 3.075 3.825 3.075 3.485 ;
+        POLYGON 2.445 3.825 2.445 4.165 2.250 4.165 2.250 4.335 2.615 4.335 2.615 3.995 3.250 3.995 3.250 4.165 3.170 4.165 3.170 4.335 3.500 4.335 3.500 4.165 3.420 4.165 3.420 3.825 ;
     END
   END D
   PIN ERR
@@ -316,7 +508,9 @@ MACRO kanaryflop__razor_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 8.810 0.255 8.810 0.585 8.885 0.585 8.885 0.765 8.120 0.765 8.120 1.615 8.335 1.615 8.335 1.955 8.810 1.955 8.810 2.465 8.980 2.465 8.980 1.785 8.505 1.785 8.505 1.445 8.290 1.445 8.290 0.935 9.055 0.935 9.055 0.425 8.980 0.425 8.980 0.255 ;
+        POLYGON 8.305 0.255 8.305 0.595 8.595 0.595 8.595 0.425 8.475 0.425 8.475 0.255 ;
+      LAYER met1 ;
+        POLYGON 8.365 0.395 8.365 0.625 8.585 0.625 8.585 1.415 8.510 1.415 8.510 1.645 8.800 1.645 8.800 1.415 8.725 1.415 8.725 0.440 8.655 0.440 8.655 0.395 ;
     END
   END ERR
   PIN Q
@@ -324,7 +518,7 @@ MACRO kanaryflop__razor_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 0.605 0.255 0.605 0.935 0.820 0.935 0.820 1.785 0.605 1.785 0.605 2.465 0.775 2.465 0.775 1.965 0.820 1.965 0.820 1.955 0.990 1.955 0.990 0.765 0.775 0.765 0.775 0.255 ;
+        POLYGON 7.825 2.975 7.825 3.485 7.505 3.485 7.505 3.655 7.610 3.655 7.610 4.675 7.825 4.675 7.825 5.185 7.995 5.185 7.995 4.505 7.780 4.505 7.780 3.655 7.995 3.655 7.995 2.975 ;
     END
   END Q
   PIN VGND
@@ -364,251 +558,55 @@ MACRO kanaryflop__razor_1
   END VNB
   OBS
     LAYER li1 ;
-      POLYGON 0.000 -0.085 0.000 0.085 0.175 0.085 0.175 0.545 0.345 0.545 0.345 0.085 1.125 0.085 1.125 0.545 1.295 0.545 1.295 0.085 3.005 0.085 3.005 0.545 3.175 0.545 3.175 0.085 4.445 0.085 4.445 0.545 4.615 0.545 4.615 0.085 5.475 0.085 5.475 0.545 5.645 0.545 5.645 0.085 8.335 0.085 8.335 0.545 8.505 0.545 8.505 0.085 9.200 0.085 9.200 -0.085 ;
-      RECT 4.925 0.255 5.095 0.595 ;
-      POLYGON 6.935 0.255 6.935 0.595 7.045 0.595 7.045 0.765 6.935 0.765 6.935 0.935 7.215 0.935 7.215 0.425 7.105 0.425 7.105 0.255 ;
-      RECT 0.310 1.105 0.640 1.275 ;
-      POLYGON 2.045 0.255 2.045 0.595 2.310 0.595 2.310 1.275 2.480 1.275 2.480 0.425 2.215 0.425 2.215 0.255 ;
-      RECT 2.710 1.105 3.075 1.275 ;
-      RECT 5.610 1.105 5.940 1.275 ;
-      POLYGON 5.905 0.425 5.905 0.595 6.180 0.595 6.180 0.935 6.395 0.935 6.395 1.105 6.125 1.105 6.125 1.275 7.400 1.275 7.400 1.105 6.565 1.105 6.565 0.765 6.350 0.765 6.350 0.425 ;
-      POLYGON 8.515 1.105 8.515 1.275 8.885 1.275 8.885 1.615 9.055 1.615 9.055 1.105 ;
-      POLYGON 4.630 1.105 4.630 1.275 4.710 1.275 4.710 1.445 4.445 1.445 4.445 1.955 4.615 1.955 4.615 1.615 4.880 1.615 4.880 1.275 4.960 1.275 4.960 1.105 ;
-      POLYGON 2.310 1.785 2.310 1.955 2.480 1.955 2.480 1.965 2.525 1.965 2.525 2.465 2.695 2.465 2.695 1.955 3.665 1.955 3.665 1.785 ;
-      POLYGON 4.015 0.255 4.015 0.425 3.365 0.425 3.365 1.025 3.280 1.025 3.280 1.445 1.510 1.445 1.510 1.275 1.590 1.275 1.590 1.105 1.260 1.105 1.260 1.275 1.340 1.275 1.340 1.615 3.450 1.615 3.450 1.445 3.535 1.445 3.535 1.275 4.015 1.275 4.015 2.465 4.185 2.465 4.185 1.275 4.455 1.275 4.455 0.935 5.200 0.935 5.200 1.355 5.370 1.355 5.370 0.765 4.285 0.765 4.285 1.105 3.535 1.105 3.535 0.595 4.185 0.595 4.185 0.255 ;
-      RECT 4.925 1.785 5.095 2.465 ;
-      RECT 6.935 2.125 7.105 2.465 ;
-      POLYGON 5.665 1.445 5.665 1.785 5.475 1.785 5.475 2.465 5.645 2.465 5.645 1.955 5.835 1.955 5.835 1.615 6.395 1.615 6.395 2.465 6.565 2.465 6.565 1.615 7.365 1.615 7.365 2.465 7.535 2.465 7.535 1.445 ;
-      RECT 7.855 2.125 8.025 2.465 ;
-      RECT 4.445 2.170 4.615 2.805 ;
-      RECT 5.905 2.170 6.075 2.805 ;
-      RECT 8.335 2.170 8.505 2.805 ;
-      RECT 0.175 2.170 0.345 3.270 ;
-      RECT 1.615 2.170 1.785 3.270 ;
-      RECT 3.495 2.170 3.665 3.270 ;
-      RECT 5.475 2.635 5.645 3.270 ;
-      RECT 7.365 2.635 7.535 3.270 ;
-      RECT 0.605 2.975 0.775 3.655 ;
-      RECT 1.750 4.165 2.080 4.335 ;
-      RECT 4.630 4.165 4.960 4.335 ;
-      POLYGON 4.445 2.975 4.445 3.485 4.230 3.485 4.230 3.655 5.475 3.655 5.475 3.995 5.665 3.995 5.665 4.165 5.610 4.165 5.610 4.335 5.940 4.335 5.940 4.165 5.835 4.165 5.835 3.825 5.645 3.825 5.645 3.485 4.615 3.485 4.615 2.975 ;
-      POLYGON 2.310 4.085 2.310 4.675 5.370 4.675 5.370 4.335 5.375 4.335 5.375 4.165 5.200 4.165 5.200 4.505 4.455 4.505 4.455 4.165 4.400 4.165 4.400 4.085 4.230 4.085 4.230 4.505 2.480 4.505 2.480 4.085 ;
-      POLYGON 7.505 4.165 7.505 4.675 7.675 4.675 7.675 4.335 7.890 4.335 7.890 4.165 ;
-      RECT 0.605 4.845 0.775 5.185 ;
-      POLYGON 2.525 2.975 2.525 3.485 1.340 3.485 1.340 3.825 0.390 3.825 0.390 4.165 0.310 4.165 0.310 4.335 0.640 4.335 0.640 4.165 0.560 4.165 0.560 3.995 1.340 3.995 1.340 4.675 1.830 4.675 1.830 5.015 2.000 5.015 2.000 5.025 2.045 5.025 2.045 5.185 2.215 5.185 2.215 4.855 2.155 4.855 2.155 4.845 2.000 4.845 2.000 4.505 1.510 4.505 1.510 3.655 2.615 3.655 2.615 3.645 2.695 3.645 2.695 2.975 ;
-      POLYGON 4.015 4.845 4.015 5.185 4.185 5.185 4.185 5.025 4.230 5.025 4.230 5.015 4.400 5.015 4.400 4.845 ;
-      POLYGON 5.905 2.975 5.905 3.655 6.125 3.655 6.125 4.845 5.905 4.845 5.905 5.185 6.075 5.185 6.075 5.025 6.125 5.025 6.125 5.015 6.295 5.015 6.295 4.415 6.350 4.415 6.350 4.085 6.295 4.085 6.295 3.485 6.075 3.485 6.075 2.975 ;
-      POLYGON 6.935 2.975 6.935 3.485 6.660 3.485 6.660 4.165 6.580 4.165 6.580 4.335 6.660 4.335 6.660 5.015 6.830 5.015 6.830 5.025 6.935 5.025 6.935 5.185 7.105 5.185 7.105 4.845 6.830 4.845 6.830 4.335 6.910 4.335 6.910 4.165 6.830 4.165 6.830 3.655 8.120 3.655 8.120 4.415 8.290 4.415 8.290 3.485 7.105 3.485 7.105 2.975 ;
-      POLYGON 0.175 4.895 0.175 5.355 0.000 5.355 0.000 5.525 9.200 5.525 9.200 5.355 7.535 5.355 7.535 4.895 7.365 4.895 7.365 5.355 5.645 5.355 5.645 4.895 5.475 4.895 5.475 5.355 5.095 5.355 5.095 4.895 4.925 4.895 4.925 5.355 3.175 5.355 3.175 4.895 3.005 4.895 3.005 5.355 1.295 5.355 1.295 4.895 1.125 4.895 1.125 5.355 0.345 5.355 0.345 4.895 ;
-    LAYER met1 ;
-      POLYGON 4.865 0.395 4.865 0.440 2.920 0.440 2.920 1.075 2.845 1.075 2.845 1.305 3.135 1.305 3.135 1.075 3.060 1.075 3.060 0.580 4.865 0.580 4.865 0.625 5.155 0.625 5.155 0.580 5.845 0.580 5.845 0.625 6.135 0.625 6.135 0.395 5.845 0.395 5.845 0.440 5.155 0.440 5.155 0.395 ;
-      POLYGON 4.685 1.075 4.685 1.305 4.975 1.305 4.975 1.260 5.605 1.260 5.605 1.305 5.895 1.305 5.895 1.075 5.605 1.075 5.605 1.120 4.975 1.120 4.975 1.075 ;
-      POLYGON 0.330 1.075 0.330 1.305 0.620 1.305 0.620 1.260 2.250 1.260 2.250 1.305 2.325 1.305 2.325 1.755 2.250 1.755 2.250 1.985 2.540 1.985 2.540 1.755 2.465 1.755 2.465 1.305 2.540 1.305 2.540 1.075 2.250 1.075 2.250 1.120 0.620 1.120 0.620 1.075 ;
-      POLYGON 3.435 1.755 3.435 1.985 3.725 1.985 3.725 1.940 4.385 1.940 4.385 1.985 4.675 1.985 4.675 1.755 4.385 1.755 4.385 1.800 3.725 1.800 3.725 1.755 ;
-      POLYGON 6.065 1.075 6.065 1.305 6.140 1.305 6.140 1.800 5.155 1.800 5.155 1.755 4.865 1.755 4.865 1.985 5.155 1.985 5.155 1.940 6.280 1.940 6.280 1.305 6.355 1.305 6.355 1.075 ;
-      POLYGON 6.875 0.735 6.875 0.965 6.950 0.965 6.950 2.095 6.875 2.095 6.875 2.325 7.165 2.325 7.165 2.280 7.795 2.280 7.795 2.325 8.085 2.325 8.085 2.280 9.040 2.280 9.040 1.645 9.115 1.645 9.115 1.415 8.825 1.415 8.825 1.645 8.900 1.645 8.900 2.140 8.085 2.140 8.085 2.095 7.795 2.095 7.795 2.140 7.165 2.140 7.165 2.095 7.090 2.095 7.090 0.965 7.165 0.965 7.165 0.735 ;
-      POLYGON 5.845 3.455 5.845 3.500 4.760 3.500 4.760 4.135 4.685 4.135 4.685 4.365 4.975 4.365 4.975 4.135 4.900 4.135 4.900 3.640 5.845 3.640 5.845 3.685 6.135 3.685 6.135 3.455 ;
-      POLYGON 5.145 4.135 5.145 4.365 5.435 4.365 5.435 4.320 6.525 4.320 6.525 4.365 6.815 4.365 6.815 4.135 6.525 4.135 6.525 4.180 5.435 4.180 5.435 4.135 ;
-      POLYGON 0.545 3.455 0.545 3.685 0.620 3.685 0.620 4.815 0.545 4.815 0.545 5.045 0.835 5.045 0.835 4.815 0.760 4.815 0.760 4.320 1.770 4.320 1.770 4.365 2.060 4.365 2.060 4.135 1.770 4.135 1.770 4.180 0.760 4.180 0.760 3.685 0.835 3.685 0.835 3.455 ;
-      POLYGON 4.170 3.455 4.170 3.685 4.245 3.685 4.245 4.815 4.170 4.815 4.170 5.045 4.460 5.045 4.460 5.000 7.660 5.000 7.660 4.705 7.735 4.705 7.735 4.475 7.445 4.475 7.445 4.705 7.520 4.705 7.520 4.860 4.460 4.860 4.460 4.815 4.385 4.815 4.385 3.685 4.460 3.685 4.460 3.455 ;
-    LAYER mcon ;
-      RECT 0.145 -0.085 0.315 0.085 ;
-      RECT 0.605 -0.085 0.775 0.085 ;
-      RECT 1.065 -0.085 1.235 0.085 ;
-      RECT 1.525 -0.085 1.695 0.085 ;
-      RECT 1.985 -0.085 2.155 0.085 ;
-      RECT 2.445 -0.085 2.615 0.085 ;
-      RECT 2.905 -0.085 3.075 0.085 ;
-      RECT 3.365 -0.085 3.535 0.085 ;
-      RECT 3.825 -0.085 3.995 0.085 ;
-      RECT 4.285 -0.085 4.455 0.085 ;
-      RECT 4.745 -0.085 4.915 0.085 ;
-      RECT 5.205 -0.085 5.375 0.085 ;
-      RECT 5.665 -0.085 5.835 0.085 ;
-      RECT 6.125 -0.085 6.295 0.085 ;
-      RECT 6.585 -0.085 6.755 0.085 ;
-      RECT 7.045 -0.085 7.215 0.085 ;
-      RECT 7.505 -0.085 7.675 0.085 ;
-      RECT 7.965 -0.085 8.135 0.085 ;
-      RECT 8.425 -0.085 8.595 0.085 ;
-      RECT 8.885 -0.085 9.055 0.085 ;
-      RECT 4.925 0.425 5.095 0.595 ;
-      RECT 5.905 0.425 6.075 0.595 ;
-      RECT 6.935 0.765 7.105 0.935 ;
-      RECT 0.390 1.105 0.560 1.275 ;
-      RECT 2.310 1.105 2.480 1.275 ;
-      RECT 2.905 1.105 3.075 1.275 ;
-      RECT 4.745 1.105 4.915 1.275 ;
-      RECT 5.665 1.105 5.835 1.275 ;
-      RECT 6.125 1.105 6.295 1.275 ;
-      RECT 8.885 1.445 9.055 1.615 ;
-      RECT 2.310 1.785 2.480 1.955 ;
-      RECT 3.495 1.785 3.665 1.955 ;
-      RECT 4.445 1.785 4.615 1.955 ;
-      RECT 4.925 1.785 5.095 1.955 ;
-      RECT 6.935 2.125 7.105 2.295 ;
-      RECT 7.855 2.125 8.025 2.295 ;
-      RECT 0.175 2.635 0.345 2.805 ;
-      RECT 1.615 2.635 1.785 2.805 ;
-      RECT 3.495 2.635 3.665 2.805 ;
-      RECT 4.445 2.635 4.615 2.805 ;
-      RECT 5.475 2.635 5.645 2.805 ;
-      RECT 5.905 2.635 6.075 2.805 ;
-      RECT 7.365 2.635 7.535 2.805 ;
-      RECT 8.335 2.635 8.505 2.805 ;
-      RECT 0.605 3.485 0.775 3.655 ;
-      RECT 4.230 3.485 4.400 3.655 ;
-      RECT 5.905 3.485 6.075 3.655 ;
-      RECT 1.830 4.165 2.000 4.335 ;
-      RECT 4.745 4.165 4.915 4.335 ;
-      RECT 5.205 4.165 5.375 4.335 ;
-      RECT 6.585 4.165 6.755 4.335 ;
-      RECT 7.505 4.505 7.675 4.675 ;
-      RECT 0.605 4.845 0.775 5.015 ;
-      RECT 4.230 4.845 4.400 5.015 ;
-      RECT 0.145 5.355 0.315 5.525 ;
-      RECT 0.605 5.355 0.775 5.525 ;
-      RECT 1.065 5.355 1.235 5.525 ;
-      RECT 1.525 5.355 1.695 5.525 ;
-      RECT 1.985 5.355 2.155 5.525 ;
-      RECT 2.445 5.355 2.615 5.525 ;
-      RECT 2.905 5.355 3.075 5.525 ;
-      RECT 3.365 5.355 3.535 5.525 ;
-      RECT 3.825 5.355 3.995 5.525 ;
-      RECT 4.285 5.355 4.455 5.525 ;
-      RECT 4.745 5.355 4.915 5.525 ;
-      RECT 5.205 5.355 5.375 5.525 ;
-      RECT 5.665 5.355 5.835 5.525 ;
-      RECT 6.125 5.355 6.295 5.525 ;
-      RECT 6.585 5.355 6.755 5.525 ;
-      RECT 7.045 5.355 7.215 5.525 ;
-      RECT 7.505 5.355 7.675 5.525 ;
-      RECT 7.965 5.355 8.135 5.525 ;
-      RECT 8.425 5.355 8.595 5.525 ;
-      RECT 8.885 5.355 9.055 5.525 ;
-  END
-END kanaryflop__razor_1
-
-MACRO kanaryflop__razor_2
-  CLASS CORE ;
-  ORIGIN 0.000 0.000 ;
-  FOREIGN kanaryflop__razor_2 ;
-  SIZE 9.660 BY 5.440 ;
-  SYMMETRY X Y ;
-  SITE kanaryflop_dh ;
-  PIN CLK
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER li1 ;
-        POLYGON 7.300 3.825 7.300 4.415 7.470 4.415 7.470 3.995 7.675 3.995 7.675 3.825 ;
-    END
-  END CLK
-  PIN D
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER li1 ;
-        POLYGON 2.905 3.825 2.905 4.165 2.800 4.165 2.800 4.335 3.130 4.335 3.130 4.165 3.075 4.165 3.075 3.995 3.800 3.995 3.800 4.165 3.720 4.165 3.720 4.335 4.050 4.335 4.050 4.165 3.970 4.165 3.970 3.825 ;
-    END
-  END D
-  PIN ERR
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER li1 ;
-        POLYGON 8.975 0.255 8.975 0.935 9.345 0.935 9.345 1.785 8.975 1.785 8.975 5.185 9.145 5.185 9.145 1.955 9.515 1.955 9.515 0.765 9.145 0.765 9.145 0.255 ;
-    END
-  END ERR
-  PIN Q
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER li1 ;
-        RECT 0.605 0.255 0.775 0.595 ;
-      LAYER met1 ;
-        POLYGON 0.545 0.395 0.545 0.625 0.620 0.625 0.620 1.755 0.545 1.755 0.545 1.985 0.835 1.985 0.835 1.755 0.760 1.755 0.760 0.625 0.835 0.625 0.835 0.395 ;
-    END
-  END Q
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 9.660 0.240 ;
-        RECT 0.000 5.200 9.660 5.680 ;
-    END
-  END VGND
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 2.480 9.660 2.960 ;
-    END
-  END VPWR
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT 0.145 2.635 0.315 2.805 ;
-    END
-  END VPB
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.145 -0.085 0.315 0.085 ;
-    END
-  END VNB
-  OBS
-    LAYER li1 ;
-      POLYGON 0.000 -0.085 0.000 0.085 0.175 0.085 0.175 0.545 0.345 0.545 0.345 0.085 1.155 0.085 1.155 0.545 1.325 0.545 1.325 0.085 3.095 0.085 3.095 0.545 3.265 0.545 3.265 0.085 4.535 0.085 4.535 0.545 4.705 0.545 4.705 0.085 5.625 0.085 5.625 0.545 5.795 0.545 5.795 0.085 8.545 0.085 8.545 0.545 8.715 0.545 8.715 0.085 9.660 0.085 9.660 -0.085 ;
-      POLYGON 5.015 0.255 5.015 0.595 5.375 0.595 5.375 0.425 5.185 0.425 5.185 0.255 ;
-      RECT 2.800 1.105 3.130 1.275 ;
-      RECT 4.720 1.105 5.050 1.275 ;
-      RECT 5.760 1.105 6.090 1.275 ;
-      POLYGON 6.055 0.425 6.055 0.595 6.585 0.595 6.585 0.765 6.330 0.765 6.330 1.275 6.500 1.275 6.500 0.935 7.300 0.935 7.300 1.105 7.220 1.105 7.220 1.275 7.550 1.275 7.550 1.105 7.470 1.105 7.470 0.765 6.755 0.765 6.755 0.425 ;
-      POLYGON 2.135 0.255 2.135 0.425 1.525 0.425 1.525 0.765 0.880 0.765 0.880 1.105 0.310 1.105 0.310 1.275 0.880 1.275 0.880 1.615 1.985 1.615 1.985 1.955 2.615 1.955 2.615 2.465 2.785 2.465 2.785 1.955 3.540 1.955 3.540 1.785 2.155 1.785 2.155 1.445 1.050 1.445 1.050 0.935 1.695 0.935 1.695 0.595 2.305 0.595 2.305 0.255 ;
-      POLYGON 4.105 0.255 4.105 0.425 3.585 0.425 3.585 0.765 2.445 0.765 2.445 1.105 1.350 1.105 1.350 1.275 2.615 1.275 2.615 0.935 3.370 0.935 3.370 1.615 3.800 1.615 3.800 1.955 3.970 1.955 3.970 1.965 4.105 1.965 4.105 2.465 4.275 2.465 4.275 1.955 4.705 1.955 4.705 1.615 5.520 1.615 5.520 1.025 5.350 1.025 5.350 1.445 4.535 1.445 4.535 1.785 3.970 1.785 3.970 1.445 3.540 1.445 3.540 1.195 3.755 1.195 3.755 0.595 4.275 0.595 4.275 0.255 ;
-      POLYGON 5.015 1.785 5.015 2.465 5.185 2.465 5.185 1.965 5.205 1.965 5.205 1.955 5.375 1.955 5.375 1.785 ;
-      RECT 7.085 2.125 7.255 2.465 ;
-      POLYGON 6.545 1.445 6.545 1.785 5.665 1.785 5.665 2.135 5.625 2.135 5.625 2.465 5.795 2.465 5.795 2.295 5.835 2.295 5.835 1.955 6.545 1.955 6.545 2.465 6.715 2.465 6.715 1.615 7.505 1.615 7.505 2.295 7.515 2.295 7.515 2.465 7.685 2.465 7.685 2.135 7.675 2.135 7.675 1.445 ;
-      POLYGON 7.085 0.255 7.085 0.595 8.005 0.595 8.005 2.125 7.965 2.125 7.965 2.295 8.005 2.295 8.005 2.465 8.175 2.465 8.175 0.935 8.545 0.935 8.545 1.275 9.010 1.275 9.010 1.105 8.715 1.105 8.715 0.765 8.175 0.765 8.175 0.425 7.255 0.425 7.255 0.255 ;
-      RECT 0.175 2.170 0.345 2.805 ;
-      RECT 4.535 2.170 4.705 2.805 ;
-      RECT 6.055 2.170 6.225 2.805 ;
+      POLYGON 0.000 -0.085 0.000 0.085 0.605 0.085 0.605 0.545 0.775 0.545 0.775 0.085 2.545 0.085 2.545 0.545 2.715 0.545 2.715 0.085 3.985 0.085 3.985 0.545 4.155 0.545 4.155 0.085 5.015 0.085 5.015 0.545 5.185 0.545 5.185 0.085 7.825 0.085 7.825 0.545 7.995 0.545 7.995 0.085 8.785 0.085 8.785 0.545 8.955 0.545 8.955 0.085 9.200 0.085 9.200 -0.085 ;
+      RECT 4.465 0.255 4.635 0.595 ;
+      POLYGON 6.425 0.255 6.425 0.595 7.565 0.595 7.565 0.425 6.595 0.425 6.595 0.255 ;
+      RECT 2.250 1.105 2.615 1.275 ;
+      RECT 3.985 1.105 4.500 1.275 ;
+      POLYGON 5.565 0.425 5.565 0.765 5.205 0.765 5.205 1.275 5.375 1.275 5.375 0.935 5.735 0.935 5.735 0.595 5.995 0.595 5.995 0.935 7.395 0.935 7.395 1.275 7.860 1.275 7.860 1.105 7.565 1.105 7.565 0.765 6.165 0.765 6.165 0.425 ;
+      POLYGON 3.555 0.255 3.555 0.425 2.905 0.425 2.905 1.025 2.820 1.025 2.820 1.445 1.050 1.445 1.050 1.275 1.130 1.275 1.130 1.105 0.800 1.105 0.800 1.275 0.880 1.275 0.880 1.615 2.990 1.615 2.990 1.445 3.075 1.445 3.075 0.595 3.555 0.595 3.555 2.465 3.725 2.465 3.725 0.935 4.740 0.935 4.740 1.355 4.910 1.355 4.910 0.765 3.725 0.765 3.725 0.255 ;
+      POLYGON 5.995 1.105 5.995 1.445 5.205 1.445 5.205 1.785 4.465 1.785 4.465 2.465 4.635 2.465 4.635 1.955 5.375 1.955 5.375 1.615 6.165 1.615 6.165 1.275 6.460 1.275 6.460 1.105 ;
+      POLYGON 5.015 2.125 5.015 2.465 5.185 2.465 5.185 2.305 5.205 2.305 5.205 2.295 5.375 2.295 5.375 2.125 ;
+      RECT 5.995 2.125 6.165 2.465 ;
+      POLYGON 7.965 0.765 7.965 0.935 8.090 0.935 8.090 1.445 7.505 1.445 7.505 1.785 5.565 1.785 5.565 2.465 5.735 2.465 5.735 1.955 6.425 1.955 6.425 2.465 6.595 2.465 6.595 1.955 7.675 1.955 7.675 1.615 8.260 1.615 8.260 1.275 8.820 1.275 8.820 1.105 8.260 1.105 8.260 0.765 ;
+      RECT 7.395 2.125 7.565 2.465 ;
+      POLYGON 8.570 1.445 8.570 1.785 8.305 1.785 8.305 2.465 8.475 2.465 8.475 1.965 8.570 1.965 8.570 1.955 8.740 1.955 8.740 1.445 ;
+      RECT 3.985 2.170 4.155 2.805 ;
+      RECT 6.855 2.170 7.025 2.805 ;
+      RECT 7.825 2.170 7.995 2.805 ;
+      RECT 8.785 2.170 8.955 2.805 ;
       RECT 0.605 2.635 0.775 3.270 ;
-      RECT 1.705 2.170 1.875 3.270 ;
-      RECT 3.585 2.170 3.755 3.270 ;
-      RECT 5.625 2.635 5.795 3.270 ;
-      RECT 7.515 2.635 7.685 3.270 ;
-      RECT 8.545 2.170 8.715 3.270 ;
-      POLYGON 0.605 1.785 0.605 2.465 0.775 2.465 0.775 2.295 1.155 2.295 1.155 3.645 1.325 3.645 1.325 2.125 0.775 2.125 0.775 1.785 ;
+      RECT 1.155 2.170 1.325 3.270 ;
+      RECT 3.035 2.170 3.205 3.270 ;
+      RECT 5.015 2.635 5.185 3.270 ;
+      RECT 5.565 2.635 5.735 3.270 ;
+      RECT 7.395 2.635 7.565 3.270 ;
+      RECT 8.305 2.635 8.475 3.270 ;
+      POLYGON 1.585 0.255 1.585 0.425 1.065 0.425 1.065 0.765 0.390 0.765 0.390 1.955 2.065 1.955 2.065 2.465 2.235 2.465 2.235 1.955 2.445 1.955 2.445 3.655 3.725 3.655 3.725 3.145 3.555 3.145 3.555 3.485 2.615 3.485 2.615 1.955 3.205 1.955 3.205 1.785 0.560 1.785 0.560 0.935 1.235 0.935 1.235 0.595 1.695 0.595 1.695 0.585 1.755 0.585 1.755 0.255 ;
+      POLYGON 8.785 2.975 8.785 3.485 8.425 3.485 8.425 3.655 8.955 3.655 8.955 2.975 ;
       POLYGON 0.175 2.975 0.175 3.485 0.145 3.485 0.145 3.995 0.315 3.995 0.315 3.645 0.345 3.645 0.345 2.975 ;
-      RECT 1.840 4.165 2.170 4.335 ;
-      POLYGON 4.535 2.975 4.535 3.485 4.285 3.485 4.285 3.655 4.705 3.655 4.705 3.315 5.205 3.315 5.205 3.655 5.625 3.655 5.625 4.335 6.090 4.335 6.090 4.165 5.795 4.165 5.795 3.655 5.835 3.655 5.835 3.485 5.375 3.485 5.375 3.145 4.705 3.145 4.705 2.975 ;
-      POLYGON 2.400 4.085 2.400 4.415 2.445 4.415 2.445 4.675 4.970 4.675 4.970 4.505 4.490 4.505 4.490 4.085 4.320 4.085 4.320 4.505 2.615 4.505 2.615 4.165 2.570 4.165 2.570 4.085 ;
-      POLYGON 7.710 4.165 7.710 4.335 7.790 4.335 7.790 4.675 7.960 4.675 7.960 4.335 8.040 4.335 8.040 4.165 ;
+      RECT 1.290 4.165 1.620 4.335 ;
+      RECT 4.170 4.165 4.915 4.335 ;
+      RECT 7.965 4.165 8.340 4.335 ;
+      POLYGON 3.985 2.975 3.985 3.655 4.250 3.655 4.250 3.995 4.420 3.995 4.420 3.655 5.205 3.655 5.205 3.995 5.780 3.995 5.780 4.415 5.950 4.415 5.950 3.825 5.375 3.825 5.375 3.485 4.155 3.485 4.155 2.975 ;
+      POLYGON 1.850 4.085 1.850 4.675 5.205 4.675 5.205 5.015 5.375 5.015 5.375 4.335 5.540 4.335 5.540 4.165 5.205 4.165 5.205 4.505 3.995 4.505 3.995 4.165 3.940 4.165 3.940 4.085 3.770 4.085 3.770 4.505 2.020 4.505 2.020 4.085 ;
+      POLYGON 6.560 4.165 6.560 4.335 6.640 4.335 6.640 5.015 7.215 5.015 7.215 4.845 6.810 4.845 6.810 4.335 6.890 4.335 6.890 4.165 ;
       POLYGON 0.145 4.505 0.145 5.015 0.175 5.015 0.175 5.185 0.345 5.185 0.345 4.855 0.315 4.855 0.315 4.505 ;
-      POLYGON 2.615 2.975 2.615 3.485 1.525 3.485 1.525 3.825 1.430 3.825 1.430 4.165 0.310 4.165 0.310 4.335 1.430 4.335 1.430 4.675 1.525 4.675 1.525 5.015 2.135 5.015 2.135 5.185 2.305 5.185 2.305 4.845 1.695 4.845 1.695 4.505 1.600 4.505 1.600 3.995 1.695 3.995 1.695 3.655 2.785 3.655 2.785 2.975 ;
-      POLYGON 4.105 4.845 4.105 5.185 4.275 5.185 4.275 5.025 4.285 5.025 4.285 5.015 4.455 5.015 4.455 4.845 ;
-      POLYGON 6.055 2.975 6.055 3.645 6.125 3.645 6.125 3.655 6.330 3.655 6.330 4.505 5.375 4.505 5.375 4.165 4.720 4.165 4.720 4.335 5.205 4.335 5.205 4.675 6.330 4.675 6.330 4.845 6.125 4.845 6.125 4.855 6.055 4.855 6.055 5.185 6.225 5.185 6.225 5.025 6.330 5.025 6.330 5.015 6.500 5.015 6.500 3.485 6.225 3.485 6.225 2.975 ;
-      POLYGON 7.085 2.975 7.085 3.485 6.810 3.485 6.810 4.165 6.730 4.165 6.730 4.335 6.810 4.335 6.810 5.015 6.980 5.015 6.980 5.025 7.085 5.025 7.085 5.185 7.255 5.185 7.255 4.855 7.215 4.855 7.215 4.845 6.980 4.845 6.980 4.335 7.060 4.335 7.060 4.165 6.980 4.165 6.980 3.655 8.270 3.655 8.270 4.415 8.440 4.415 8.440 3.485 7.255 3.485 7.255 2.975 ;
-      POLYGON 0.605 4.895 0.605 5.355 0.000 5.355 0.000 5.525 9.660 5.525 9.660 5.355 8.715 5.355 8.715 4.895 8.545 4.895 8.545 5.355 7.685 5.355 7.685 4.895 7.515 4.895 7.515 5.355 5.795 5.355 5.795 4.895 5.625 4.895 5.625 5.355 5.185 5.355 5.185 4.895 5.015 4.895 5.015 5.355 3.265 5.355 3.265 4.895 3.095 4.895 3.095 5.355 1.325 5.355 1.325 4.895 1.155 4.895 1.155 5.355 0.775 5.355 0.775 4.895 ;
+      POLYGON 2.065 2.975 2.065 3.485 0.605 3.485 0.605 4.165 0.310 4.165 0.310 4.335 0.880 4.335 0.880 4.675 1.155 4.675 1.155 5.015 1.585 5.015 1.585 5.185 1.755 5.185 1.755 4.855 1.695 4.855 1.695 4.845 1.325 4.845 1.325 4.505 1.050 4.505 1.050 4.165 0.775 4.165 0.775 3.655 2.155 3.655 2.155 3.645 2.235 3.645 2.235 2.975 ;
+      POLYGON 3.555 4.845 3.555 5.185 3.725 5.185 3.725 5.015 4.155 5.015 4.155 4.845 ;
+      POLYGON 5.995 2.975 5.995 3.655 6.125 3.655 6.125 4.845 5.995 4.845 5.995 5.185 6.165 5.185 6.165 5.015 6.295 5.015 6.295 3.655 7.120 3.655 7.120 4.415 7.290 4.415 7.290 3.485 6.165 3.485 6.165 2.975 ;
+      RECT 8.785 4.845 8.955 5.185 ;
+      POLYGON 0.605 4.895 0.605 5.355 0.000 5.355 0.000 5.525 9.200 5.525 9.200 5.355 8.475 5.355 8.475 4.895 8.305 4.895 8.305 5.355 7.565 5.355 7.565 4.895 7.395 4.895 7.395 5.355 5.735 5.355 5.735 4.895 5.565 4.895 5.565 5.355 4.635 5.355 4.635 4.895 4.465 4.895 4.465 5.355 2.715 5.355 2.715 4.895 2.545 4.895 2.545 5.355 0.775 5.355 0.775 4.895 ;
     LAYER met1 ;
-      POLYGON 5.145 0.395 5.145 0.440 2.920 0.440 2.920 1.075 2.845 1.075 2.845 1.305 3.135 1.305 3.135 1.075 3.060 1.075 3.060 0.580 5.145 0.580 5.145 0.625 5.435 0.625 5.435 0.580 5.995 0.580 5.995 0.625 6.285 0.625 6.285 0.395 5.995 0.395 5.995 0.440 5.435 0.440 5.435 0.395 ;
-      POLYGON 4.685 1.075 4.685 1.305 4.760 1.305 4.760 1.800 3.600 1.800 3.600 1.755 3.310 1.755 3.310 1.985 3.600 1.985 3.600 1.940 4.900 1.940 4.900 1.305 4.975 1.305 4.975 1.260 5.780 1.260 5.780 1.305 6.070 1.305 6.070 1.075 5.780 1.075 5.780 1.120 4.975 1.120 4.975 1.075 ;
-      POLYGON 6.270 1.075 6.270 1.305 6.345 1.305 6.345 1.800 5.435 1.800 5.435 1.755 5.145 1.755 5.145 1.985 5.435 1.985 5.435 1.940 6.485 1.940 6.485 1.305 6.560 1.305 6.560 1.075 ;
-      POLYGON 7.025 2.095 7.025 2.325 7.315 2.325 7.315 2.280 7.905 2.280 7.905 2.325 8.195 2.325 8.195 2.095 7.905 2.095 7.905 2.140 7.315 2.140 7.315 2.095 ;
-      POLYGON 0.085 3.795 0.085 4.025 0.160 4.025 0.160 4.475 0.085 4.475 0.085 4.705 0.375 4.705 0.375 4.475 0.300 4.475 0.300 4.320 1.860 4.320 1.860 4.365 2.150 4.365 2.150 4.135 1.860 4.135 1.860 4.180 0.300 4.180 0.300 4.025 0.375 4.025 0.375 3.795 ;
-      POLYGON 4.740 4.475 4.740 4.705 5.030 4.705 5.030 4.660 6.750 4.660 6.750 4.705 7.040 4.705 7.040 4.475 6.750 4.475 6.750 4.520 5.030 4.520 5.030 4.475 ;
-      POLYGON 7.100 3.160 7.100 3.500 5.895 3.500 5.895 3.455 5.605 3.455 5.605 3.685 5.895 3.685 5.895 3.640 7.240 3.640 7.240 3.300 7.980 3.300 7.980 4.475 7.730 4.475 7.730 4.705 8.020 4.705 8.020 4.660 8.120 4.660 8.120 3.160 ;
-      POLYGON 4.225 3.455 4.225 3.685 4.300 3.685 4.300 4.815 4.225 4.815 4.225 5.045 4.515 5.045 4.515 4.815 4.440 4.815 4.440 3.685 4.515 3.685 4.515 3.455 ;
+      POLYGON 7.335 0.395 7.335 0.625 7.625 0.625 7.625 0.580 7.980 0.580 7.980 0.735 7.905 0.735 7.905 0.965 8.195 0.965 8.195 0.735 8.120 0.735 8.120 0.440 7.625 0.440 7.625 0.395 ;
+      POLYGON 4.405 0.395 4.405 0.440 2.460 0.440 2.460 1.075 2.385 1.075 2.385 1.305 2.675 1.305 2.675 1.075 2.600 1.075 2.600 0.580 4.405 0.580 4.405 0.625 4.695 0.625 4.695 0.580 6.140 0.580 6.140 1.075 6.065 1.075 6.065 1.305 6.355 1.305 6.355 1.075 6.280 1.075 6.280 0.440 4.695 0.440 4.695 0.395 ;
+      POLYGON 3.925 1.075 3.925 1.305 4.000 1.305 4.000 1.800 3.265 1.800 3.265 1.755 2.975 1.755 2.975 1.985 3.265 1.985 3.265 1.940 4.140 1.940 4.140 1.305 4.215 1.305 4.215 1.260 5.145 1.260 5.145 1.305 5.435 1.305 5.435 1.075 5.145 1.075 5.145 1.120 4.215 1.120 4.215 1.075 ;
+      POLYGON 5.145 2.095 5.145 2.325 5.435 2.325 5.435 2.280 5.935 2.280 5.935 2.325 6.225 2.325 6.225 2.280 7.335 2.280 7.335 2.325 7.625 2.325 7.625 2.095 7.335 2.095 7.335 2.140 6.225 2.140 6.225 2.095 5.935 2.095 5.935 2.140 5.435 2.140 5.435 2.095 ;
+      POLYGON 4.685 4.135 4.685 4.365 4.975 4.365 4.975 4.320 6.065 4.320 6.065 4.365 6.355 4.365 6.355 4.135 6.065 4.135 6.065 4.180 4.975 4.180 4.975 4.135 ;
+      POLYGON 3.495 3.115 3.495 3.345 3.785 3.345 3.785 3.300 7.060 3.300 7.060 3.980 7.135 3.980 7.135 4.320 7.905 4.320 7.905 4.365 8.195 4.365 8.195 4.135 7.905 4.135 7.905 4.180 7.275 4.180 7.275 3.840 7.200 3.840 7.200 3.160 3.785 3.160 3.785 3.115 ;
+      POLYGON 0.085 3.795 0.085 4.025 0.160 4.025 0.160 4.475 0.085 4.475 0.085 4.705 0.375 4.705 0.375 4.475 0.300 4.475 0.300 4.320 1.310 4.320 1.310 4.365 1.600 4.365 1.600 4.135 1.310 4.135 1.310 4.180 0.300 4.180 0.300 4.025 0.375 4.025 0.375 3.795 ;
+      POLYGON 4.190 3.795 4.190 4.025 4.265 4.025 4.265 4.815 3.925 4.815 3.925 5.045 4.215 5.045 4.215 5.000 4.405 5.000 4.405 4.025 4.480 4.025 4.480 3.795 ;
+      POLYGON 8.365 3.455 8.365 3.685 8.440 3.685 8.440 4.860 7.275 4.860 7.275 4.815 6.985 4.815 6.985 4.860 5.435 4.860 5.435 4.815 5.145 4.815 5.145 5.045 5.435 5.045 5.435 5.000 6.985 5.000 6.985 5.045 7.275 5.045 7.275 5.000 8.725 5.000 8.725 5.045 9.015 5.045 9.015 4.815 8.725 4.815 8.725 4.860 8.580 4.860 8.580 3.685 8.655 3.685 8.655 3.455 ;
     LAYER mcon ;
       RECT 0.145 -0.085 0.315 0.085 ;
       RECT 0.605 -0.085 0.775 0.085 ;
@@ -630,37 +628,43 @@ MACRO kanaryflop__razor_2
       RECT 7.965 -0.085 8.135 0.085 ;
       RECT 8.425 -0.085 8.595 0.085 ;
       RECT 8.885 -0.085 9.055 0.085 ;
-      RECT 9.345 -0.085 9.515 0.085 ;
-      RECT 0.605 0.425 0.775 0.595 ;
-      RECT 5.205 0.425 5.375 0.595 ;
-      RECT 6.055 0.425 6.225 0.595 ;
-      RECT 2.905 1.105 3.075 1.275 ;
-      RECT 4.745 1.105 4.915 1.275 ;
-      RECT 5.840 1.105 6.010 1.275 ;
-      RECT 6.330 1.105 6.500 1.275 ;
-      RECT 0.605 1.785 0.775 1.955 ;
-      RECT 3.370 1.785 3.540 1.955 ;
-      RECT 5.205 1.785 5.375 1.955 ;
-      RECT 7.085 2.125 7.255 2.295 ;
-      RECT 7.965 2.125 8.135 2.295 ;
-      RECT 0.175 2.635 0.345 2.805 ;
+      RECT 4.465 0.425 4.635 0.595 ;
+      RECT 7.395 0.425 7.565 0.595 ;
+      RECT 8.425 0.425 8.595 0.595 ;
+      RECT 7.965 0.765 8.135 0.935 ;
+      RECT 2.445 1.105 2.615 1.275 ;
+      RECT 3.985 1.105 4.155 1.275 ;
+      RECT 5.205 1.105 5.375 1.275 ;
+      RECT 6.125 1.105 6.295 1.275 ;
+      RECT 8.570 1.445 8.740 1.615 ;
+      RECT 3.035 1.785 3.205 1.955 ;
+      RECT 5.205 2.125 5.375 2.295 ;
+      RECT 5.995 2.125 6.165 2.295 ;
+      RECT 7.395 2.125 7.565 2.295 ;
       RECT 0.605 2.635 0.775 2.805 ;
-      RECT 1.705 2.635 1.875 2.805 ;
-      RECT 3.585 2.635 3.755 2.805 ;
-      RECT 4.535 2.635 4.705 2.805 ;
-      RECT 5.625 2.635 5.795 2.805 ;
-      RECT 6.055 2.635 6.225 2.805 ;
-      RECT 7.515 2.635 7.685 2.805 ;
-      RECT 8.545 2.635 8.715 2.805 ;
-      RECT 4.285 3.485 4.455 3.655 ;
-      RECT 5.665 3.485 5.835 3.655 ;
+      RECT 1.155 2.635 1.325 2.805 ;
+      RECT 3.035 2.635 3.205 2.805 ;
+      RECT 3.985 2.635 4.155 2.805 ;
+      RECT 5.015 2.635 5.185 2.805 ;
+      RECT 5.565 2.635 5.735 2.805 ;
+      RECT 6.855 2.635 7.025 2.805 ;
+      RECT 7.395 2.635 7.565 2.805 ;
+      RECT 7.825 2.635 7.995 2.805 ;
+      RECT 8.305 2.635 8.475 2.805 ;
+      RECT 8.785 2.635 8.955 2.805 ;
+      RECT 3.555 3.145 3.725 3.315 ;
+      RECT 8.425 3.485 8.595 3.655 ;
       RECT 0.145 3.825 0.315 3.995 ;
-      RECT 1.920 4.165 2.090 4.335 ;
+      RECT 4.250 3.825 4.420 3.995 ;
+      RECT 1.370 4.165 1.540 4.335 ;
+      RECT 4.745 4.165 4.915 4.335 ;
+      RECT 6.125 4.165 6.295 4.335 ;
+      RECT 7.965 4.165 8.135 4.335 ;
       RECT 0.145 4.505 0.315 4.675 ;
-      RECT 4.800 4.505 4.970 4.675 ;
-      RECT 6.810 4.505 6.980 4.675 ;
-      RECT 7.790 4.505 7.960 4.675 ;
-      RECT 4.285 4.845 4.455 5.015 ;
+      RECT 3.985 4.845 4.155 5.015 ;
+      RECT 5.205 4.845 5.375 5.015 ;
+      RECT 7.045 4.845 7.215 5.015 ;
+      RECT 8.785 4.845 8.955 5.015 ;
       RECT 0.145 5.355 0.315 5.525 ;
       RECT 0.605 5.355 0.775 5.525 ;
       RECT 1.065 5.355 1.235 5.525 ;
@@ -681,7 +685,6 @@ MACRO kanaryflop__razor_2
       RECT 7.965 5.355 8.135 5.525 ;
       RECT 8.425 5.355 8.595 5.525 ;
       RECT 8.885 5.355 9.055 5.525 ;
-      RECT 9.345 5.355 9.515 5.525 ;
   END
 END kanaryflop__razor_2
 

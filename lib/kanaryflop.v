@@ -50,19 +50,19 @@ module kanaryflop__razor_1 (ERR, Q, CLK, D);
     assign ERR = ~CLK & (q ^ s);         // held low while CLK = 1 (compare gated by the clock)
 
     specify
-        (posedge CLK => (ERR : D)) = (0.3249);
-        (negedge CLK => (ERR : D)) = (0.3162);
-        (posedge CLK => (Q +: D)) = (0.3966, 0.3873);
+        (posedge CLK => (ERR : D)) = (0.3285);
+        (negedge CLK => (ERR : D)) = (0.31);
+        (posedge CLK => (Q +: D)) = (0.4014, 0.3929);
         $width(posedge CLK, 0.8334);
         $width(negedge CLK, 0.8334);
-        $setup(posedge D, posedge CLK, 0.01182);
-        $setup(negedge D, posedge CLK, 0.06914);
-        $hold(posedge CLK, posedge D, 0.07042);
-        $hold(posedge CLK, negedge D, 0.006936);
-        $setup(posedge D, negedge CLK, 0.02194);
-        $setup(negedge D, negedge CLK, 0.1535);
-        $hold(negedge CLK, posedge D, 0.1046);
-        // hold_falling (negedge CLK, negedge D): -0.1122 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $setup(posedge D, posedge CLK, 0.007425);
+        $setup(negedge D, posedge CLK, 0.06322);
+        $hold(posedge CLK, posedge D, 0.07458);
+        $hold(posedge CLK, negedge D, 0.01182);
+        $setup(posedge D, negedge CLK, 0.01195);
+        $setup(negedge D, negedge CLK, 0.1258);
+        $hold(negedge CLK, posedge D, 0.1121);
+        // hold_falling (negedge CLK, negedge D): -0.09325 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 
@@ -80,19 +80,19 @@ module kanaryflop__razor_2 (ERR, Q, CLK, D);
     assign ERR = ~CLK & (q ^ s);         // held low while CLK = 1 (compare gated by the clock)
 
     specify
-        (posedge CLK => (ERR : D)) = (0.3563);
-        (negedge CLK => (ERR : D)) = (0.3382);
-        (posedge CLK => (Q +: D)) = (0.4173, 0.41);
+        (posedge CLK => (ERR : D)) = (0.3653);
+        (negedge CLK => (ERR : D)) = (0.3359);
+        (posedge CLK => (Q +: D)) = (0.439, 0.4399);
         $width(posedge CLK, 0.8334);
         $width(negedge CLK, 0.8334);
-        $setup(posedge D, posedge CLK, 0.006819);
-        $setup(negedge D, posedge CLK, 0.06414);
-        $hold(posedge CLK, posedge D, 0.07542);
-        $hold(posedge CLK, negedge D, 0.009436);
-        $setup(posedge D, negedge CLK, 0.01194);
-        $setup(negedge D, negedge CLK, 0.1534);
-        $hold(negedge CLK, posedge D, 0.1096);
-        // hold_falling (negedge CLK, negedge D): -0.1072 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $setup(posedge D, posedge CLK, 0.007325);
+        $setup(negedge D, posedge CLK, 0.05322);
+        $hold(posedge CLK, posedge D, 0.07708);
+        $hold(posedge CLK, negedge D, 0.01192);
+        $setup(posedge D, negedge CLK, 0.001946);
+        $setup(negedge D, negedge CLK, 0.1308);
+        $hold(negedge CLK, posedge D, 0.1171);
+        // hold_falling (negedge CLK, negedge D): -0.09315 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 
@@ -115,14 +115,14 @@ module kanaryflop__razor_4 (ERR, Q, CLK, D);
         (posedge CLK => (Q +: D)) = (0.3923, 0.4018);
         $width(posedge CLK, 0.8334);
         $width(negedge CLK, 0.8334);
-        $setup(posedge D, posedge CLK, 0.07151);
-        $setup(negedge D, posedge CLK, 0.1342);
-        $hold(posedge CLK, posedge D, 0.01083);
-        // hold_rising (posedge CLK, negedge D): -0.049 ns, negative: no $hold limit (the interval is inside its pair's check)
-        // setup_falling (posedge D, negedge CLK): -0.004564 ns, negative: no $setup limit (the interval is inside its pair's check)
-        $setup(negedge D, negedge CLK, 0.1335);
-        $hold(negedge CLK, posedge D, 0.0946);
-        // hold_falling (negedge CLK, negedge D): -0.09971 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $setup(posedge D, posedge CLK, 0.06807);
+        $setup(negedge D, posedge CLK, 0.1346);
+        $hold(posedge CLK, posedge D, 0.01133);
+        // hold_rising (posedge CLK, negedge D): -0.04996 ns, negative: no $hold limit (the interval is inside its pair's check)
+        // setup_falling (posedge D, negedge CLK): -0.008054 ns, negative: no $setup limit (the interval is inside its pair's check)
+        $setup(negedge D, negedge CLK, 0.1333);
+        $hold(negedge CLK, posedge D, 0.09461);
+        // hold_falling (negedge CLK, negedge D): -0.09825 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 

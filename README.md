@@ -39,7 +39,7 @@ families without a generator; every library cell meets its width target (each fa
 |---|---|---|
 | error_or4 | kanaryflop__or4_1, kanaryflop__or4_2 | dense li1-wired template (11 / 13 sites, no met2), signed off (reports/signoff/summary.md), all views in lib/ |
 | sticky_error_latch | kanaryflop__errlatch_1 | dense li1-wired template (6 sites, no met2), signed off, all views in lib/ (Liberty: a latch with preset E and clear !CLR_B) |
-| razor_ff | kanaryflop__razor_1, kanaryflop__razor_2, kanaryflop__razor_4 | dense li1-wired template (19 / 20 / 22 sites, no met2), signed off 6/6, balanced within 10 % at tt (Q, ERR, CLK->Q across drives), all views in lib/, placed and routed in the block |
+| razor_ff | kanaryflop__razor_1, kanaryflop__razor_2, kanaryflop__razor_4 | dense li1-wired template (19 / 20 / 22 sites, no met2), clock-gated compare (ERR = !CLK & (Q ^ S), no glitch: issue 16), signed off 6/6, balanced within 10 % at tt (Q, ERR, CLK->Q across drives), all views in lib/, placed and routed in the block |
 | razor_ff_reset, transition_detector_ff, double_sampling_ff, canary_ff | specs, reference models and Verilog models only | no generator yet; the Razor's latch pairs on the dense template are what they will be built from |
 
 `kanaryflop build` builds the library's cells; a drive the specs ask for that a family cannot
@@ -85,15 +85,23 @@ a tolerance to make it fail; reports/compare.md has all figures.
 pfet_01v8_hvt (the kit's choice) needs P:N 4.46 at tt for balance; a balanced OR4 with it does
 not fit the 5.44 um template, so the OR4 spec uses pfet_01v8 (P:N 1.82).
 
-### The Razor flip-flop layout (issue 14)
+### The Razor flip-flop layout (issues 14, 16)
 
-The Razor-style flip-flop (46 devices in the X1: six clocked inverters, five inverters, an
-AOI22 XNOR and the ERR inverter) is drawn on the dense template as stick text, row by row
-(`kanaryflop/cells/razor.py`, `layout`); nothing is searched when it is built. A rebuild of
-each drive takes 1.9-3.1 s on one core, routing, GDS and Magic's .mag included, in 136 MB
-(benchmark: `taskset -c 7 /usr/bin/time -f "%e s %M KB" .venv/bin/kanaryflop build -j 1
-kanaryflop__razor_1`, likewise _2 and _4).
+The Razor-style flip-flop (50 devices in the X1: six clocked inverters, five inverters, the
+clock-gated compare and the ERR inverter) is drawn on the dense template as stick text, row by
+row (`kanaryflop/cells/razor.py`, `layout`, `compact`); nothing is searched when it is built.
+(benchmark of a rebuild: `taskset -c 7 /usr/bin/time -f "%e s %M KB" .venv/bin/kanaryflop
+build -j 1 kanaryflop__razor_1`, likewise _2 and _4; 1.9-3.1 s on one core at issue 14.)
 
+- **The compare (issue 16).** xn = ~(ckb (s hb + sb h)), ERR = ~xn = !CLK & (Q ^ S): each branch
+  of the AOI22's pull-down is a three-high stack with a ckb nfet, and two ckb pfets pull xn up
+  (one from VPWR, one from the pull-up's middle node e). The compare evaluates only while both
+  latches it reads are closed: the ckb edge that opens the slave and the shadow at the rising
+  edge cuts its pull-down and pulls xn up at once, while a changing s or h reaches xn only
+  through its clocked inverter and the stack. The ungated AOI22 raised ERR to about 1 V at tt
+  (R+C) whenever a D that met setup moved Q. The pfet from e pulls xn up only where (s | hb)
+  holds e at VPWR: the error the slower branch flags (s hb, its ckb nfet next to xn) clears
+  through one pfet, the other through two, so each clear is as fast as its flag.
 - **Latch pairs.** A clocked inverter needs ck on one stack and ckb on the other, which a
   column (one gate net per row) cannot carry. So the two inverters of a latch are drawn with
   opposite stack orders (kind A: pfet clock next to VPWR, nfet clock next to the output; kind
@@ -104,27 +112,30 @@ kanaryflop__razor_1`, likewise _2 and _4).
   in the top row. The schematic (`topology`) states these stack orders; LVS matches uniquely.
 - **Rows that share their columns.** The slave pair stands in the bottom row under the master's
   columns, so ck, ckb and mb run through both rows on one poly line; D, the other clock columns,
-  h, sb, s and xn reach the other row on poly too (a single-row column contacted in the band of
-  the row that drives its net, its poly crossing the other row where that has no device). No
-  signal needs a li1 path under the VPWR rail except Q and ERR in the X2 and X4, which join the
-  rows through their own contacts, one above the other (the X2's Q through an empty column).
-- **Band tracks** (`Layout(band_tracks=True)`, new in the template): signal contacts sit at the
-  rail side of their device and a gate pad's li1 lies along the band wherever its neighbour's
-  does not, so the li1 tracks beside each gate band (y 0.85 and 1.53 um, mirrored) are free for
-  wiring; met1 jumpers are drawn at the minimum width between their mcon pads.
+  h, hb, s and the compare's ckb gates reach the other row on poly too (a single-row column
+  contacted in the band of the row that drives its net, its poly crossing the other row where
+  that has no device). In the X1 and X2 (`compact`) M shares the master's VGND at column 0,
+  the Q inverter stands in the top row over the compare's s gate (one poly line), H over its
+  h gate, and the compare is drawn mirrored; the X4 keeps the issue-14 order with the compare
+  in its first order. Only Q (X2, X4) and ERR (X4) join the rows on li1.
+- **Band tracks** (`Layout(band_tracks=True)`): signal contacts sit at the rail side of their
+  device and a gate pad's li1 lies along the band wherever its neighbour's does not, so the li1
+  tracks beside each gate band (y 0.85 and 1.53 um, mirrored) are free for wiring; met1 jumpers
+  are drawn at the minimum width between their mcon pads.
 - **Sizes** from the characteriser's P:N (1.82) with the boosts measured on the extracted
-  cells (`BOOST`: the CK inverter's pfet, the slave's input CI3's nfets, Q's, M's and the
-  AOI22's pfets; `BOOST_DRIVE`: the X2's and X4's Q nfets 1.24x, and in the X4 CI3 and both
-  clock inverters at the rows' widest devices, 650 / 970 nm).
+  cells (`BOOST`: the CK and CKB inverters' pfets, the slave's input CI3's nfets, Q's, M's and
+  ERR's pfets; the compare's stack nfets at the row's widest, 650 nm, its pull-up and ckb pfets
+  at the narrowest, 420 nm; `BOOST_DRIVE`: the X2's and X4's Q nfets 1.24x, and in the X4 CI3
+  and both clock inverters at the rows' widest devices, 650 / 970 nm).
 
 | drive | width | area | devices / um2 | li1 cover | met1 outside rails | state |
 |---|---|---|---|---|---|---|
-| X1 | 8.74 um (19 sites; was 31) | 47.55 um2 | 0.97 | 27 % | 8.1 % | library, sign-off 6/6 |
-| X2 | 9.20 um (20 sites; was 32) | 50.05 um2 | 1.00 | 29 % | 7.7 % | library, sign-off 6/6 |
-| X4 | 10.12 um (22 sites) | 55.05 um2 | 1.05 | 27 % | 8.7 % | library, sign-off 6/6 |
+| X1 | 8.74 um (19 sites) | 47.55 um2 | 1.05 | 28 % | 7.8 % | library, sign-off 6/6 |
+| X2 | 9.20 um (20 sites) | 50.05 um2 | 1.08 | 30 % | 9.9 % | library, sign-off 6/6 |
+| X4 | 10.12 um (22 sites) | 55.05 um2 | 1.13 | 28 % | 8.5 % | library, sign-off 6/6 |
 
 None has met2 or via1. The kit composite of the same function (dfxtp_1 + dlxtn_1 + xor2_1) is
-43.8 um2: the X1 is 1.09 times that (it was 1.8 times on the stick template).
+43.8 um2: the X1 is 1.09 times that (and that composite's XOR is not gated: it glitches too).
 
 ## Detection bench and when ERR is valid (issues 5, 6)
 
