@@ -126,10 +126,10 @@ XMNCI2a CI2_n ck VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNCI2b m mb CI2_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPM mb m VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
 XMNM mb m VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPCI3a CI3_p mb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMPCI3b s ckb CI3_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
-XMNCI3a CI3_n ck VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-XMNCI3b s mb CI3_n VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMPCI3a CI3_p mb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMPCI3b s ckb CI3_p VPB sky130_fd_pr__pfet_01v8 w=0.97 l=0.15
+XMNCI3a CI3_n ck VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNCI3b s mb CI3_n VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMPCI4a CI4_p ck VPWR VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMPCI4b s sb CI4_p VPB sky130_fd_pr__pfet_01v8 w=0.77 l=0.15
 XMNCI4a CI4_n sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -80,19 +80,19 @@ module kanaryflop__razor_2 (ERR, Q, CLK, D);
     assign ERR = ~CLK & (q ^ s);         // held low while CLK = 1 (compare gated by the clock)
 
     specify
-        (posedge CLK => (ERR : D)) = (0.3653);
-        (negedge CLK => (ERR : D)) = (0.3359);
-        (posedge CLK => (Q +: D)) = (0.439, 0.4399);
+        (posedge CLK => (ERR : D)) = (0.3651);
+        (negedge CLK => (ERR : D)) = (0.3376);
+        (posedge CLK => (Q +: D)) = (0.4159, 0.4077);
         $width(posedge CLK, 0.8334);
         $width(negedge CLK, 0.8334);
         $setup(posedge D, posedge CLK, 0.007325);
-        $setup(negedge D, posedge CLK, 0.05322);
-        $hold(posedge CLK, posedge D, 0.07708);
+        $setup(negedge D, posedge CLK, 0.06312);
+        $hold(posedge CLK, posedge D, 0.07958);
         $hold(posedge CLK, negedge D, 0.01192);
         $setup(posedge D, negedge CLK, 0.001946);
         $setup(negedge D, negedge CLK, 0.1308);
-        $hold(negedge CLK, posedge D, 0.1171);
-        // hold_falling (negedge CLK, negedge D): -0.09315 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $hold(negedge CLK, posedge D, 0.1221);
+        // hold_falling (negedge CLK, negedge D): -0.08825 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 

@@ -85,8 +85,10 @@ def sizes(r: float, boost: tuple[float, float] = (1.0, 1.0)) -> dict[str, int]:
 # fell slowest: CLK->Q came out 22 % later than the X1's and fell 13 % later than it rose. Its
 # slave input CI3 and the clock inverters are widened to the rows' widest devices, and the Q
 # inverter's nfets (and M's, which share their strip: no width step) by a quarter, as the X2's.
+# The X2's Q inverter stands in the top row at the far end of s (compact): its CLK->Q came out
+# 440 ps against the X1's and X4's 397 (skew 10.3 %); its CI3 at the X4's widths makes it 412.
 BOOST_DRIVE: dict[int, dict[str, tuple[float, float]]] = {
-    2: {"Q": (1.24, 1.26)},
+    2: {"Q": (1.24, 1.26), "CI3": (1.55, 1.26)},
     4: {"CI3": (1.55, 1.26), "CK": (1.55, 1.26), "CKB": (1.55, 1.26), "Q": (1.24, 1.26),
         "M": (1.24, 1.26)}}
 

@@ -14,14 +14,14 @@ Written by `kanaryflop balance` from the Liberty files in lib/ (R+C extracted ne
 | kanaryflop__or4_2 | X | D (combinational) | D (combinational) | 228 / 217 (4.9 %) | 383 / 391 (2.1 %) | 161 / 144 (11.4 %) |
 | kanaryflop__razor_1 | Q | CLK (rising_edge) | CLK (rising_edge) | 401 / 393 (2.1 %) | 727 / 705 (3.0 %) | 268 / 259 (3.3 %) |
 | kanaryflop__razor_1 | ERR | CLK (falling_edge) | CLK (rising_edge) | 310 / 328 (5.8 %) | 537 / 612 (13.1 %) | 212 / 221 (4.3 %) |
-| kanaryflop__razor_2 | Q | CLK (rising_edge) | CLK (rising_edge) | 439 / 440 (0.2 %) | 806 / 804 (0.3 %) | 291 / 284 (2.7 %) |
-| kanaryflop__razor_2 | ERR | CLK (falling_edge) | CLK (rising_edge) | 336 / 365 (8.4 %) | 590 / 684 (14.8 %) | 228 / 245 (7.1 %) |
+| kanaryflop__razor_2 | Q | CLK (rising_edge) | CLK (rising_edge) | 416 / 408 (2.0 %) | 751 / 729 (2.9 %) | 279 / 266 (5.1 %) |
+| kanaryflop__razor_2 | ERR | CLK (falling_edge) | CLK (rising_edge) | 338 / 365 (7.8 %) | 593 / 682 (13.9 %) | 229 / 245 (6.7 %) |
 | kanaryflop__razor_4 | Q | CLK (rising_edge) | CLK (rising_edge) | 392 / 402 (2.4 %) | 717 / 721 (0.6 %) | 258 / 256 (0.9 %) |
 | kanaryflop__razor_4 | ERR | CLK (falling_edge) | CLK (rising_edge) | 382 / 372 (2.8 %) | 684 / 704 (2.9 %) | 258 / 244 (5.7 %) |
 | kanaryflop__errlatch_1 | ERR | E (preset) | CLR_B (clear) | 213 / 194 (9.7 %) | 378 / 314 (18.5 %) | 143 / 140 (1.8 %) |
 
 | family | tt CLK->Q per drive ps (skew) | ss CLK->Q per drive ps (skew) | ff CLK->Q per drive ps (skew) |
 |---|---|---|---|
-| kanaryflop__razor | 1: 397, 2: 439, 4: 397 (10.3 %) | 1: 716, 2: 805, 4: 719 (11.9 %) | 1: 263, 2: 287, 4: 257 (11.3 %) |
+| kanaryflop__razor | 1: 397, 2: 412, 4: 397 (3.7 %) | 1: 716, 2: 740, 4: 719 (3.3 %) | 1: 263, 2: 272, 4: 257 (5.8 %) |
 
-tt: NOT met: kanaryflop__razor: CLK->Q across drives 397..439 ps: skew 10.3 % > 10 %
+tt: every output and family within the tolerance
