@@ -221,16 +221,15 @@ one ngspice process: both ERRs must stay below 10 % of VDD, and Q must take ever
 fault, the same run with D arriving late inside the detection window at a seeded cycle, must
 set the latch by the next falling edge and hold it until CLR_B (reports/sticky.md).
 
-With the old compare (ERR = Q xor S; the GDS until the new layout is drawn) the clean run
-fails on every drive: ERR pulses to 1.51 / 1.84 / 1.83 V (X1 / X2 / X4, tt; 1.36 / 1.65 /
-1.62 V at ss) in 50 of 200 cycles, 260-280 ps after a rising edge where Q moves, and sets the
-latch in the X2 and X4 (at the first such edge, cycle 14); the X1's pulse leaves it at 42 mV.
-The clock-gated compare (ERR = !CLK & (Q ^ S)), on its schematic netlist: ERR at most 3-13 mV
-and the latch 3-4 mV over all 200 cycles; the late D sets the latch (390-400 ps after CLK
-falls at tt, 750-780 ps at ss), ERR falls 200 ps (tt) / 380-390 ps (ss) after the next rising
-edge, and CLR_B clears the latch in 161 / 289 ps. The block's CLK-low gate in front of the latch
-is gone (block/README.md). tests/test_sticky.py (3.5 min on 2 cores) also runs the compare with
-its clock gate tied off (the old function): it must fail the clean run (ERR 0.75 V at tt).
+On the R+C extractions of the clock-gated cells (reports/sticky.md): over 200 cycles the Razor's
+ERR stays at 4-10 mV (tt) / 5-12 mV (ss) and the latch at 3-4 mV on every drive; the late D at
+cycle 78 sets the latch, which holds to CLR_B. 12 runs in 417 s on 2 cores. With the old
+compare (ERR = Q xor S; the layout before issue 16) the clean run failed on every drive: ERR
+pulsed to 1.51 / 1.84 / 1.83 V (X1 / X2 / X4, tt; 1.36 / 1.65 / 1.62 V at ss) in 50 of 200
+cycles, 260-280 ps after a rising edge where Q moved, and set the latch in the X2 and X4 (at
+the first such edge, cycle 14). The block's CLK-low gate in front of the latch is gone
+(block/README.md). tests/test_sticky.py also runs the compare with its clock gate tied off (the
+old function, a planted fault): it must fail the clean run (ERR 0.75 V at tt).
 
 ## The flip-flops next to the kit
 

@@ -30,13 +30,13 @@ Produced by `kanaryflop compare-seq` (kanaryflop.verify.compare_seq): two ngspic
 
 | cell | area um2 | CLK->Q rise / fall ps | setup ps | hold ps | energy/cycle pJ at 0 % / 10 % / 100 % D activity | leakage nW |
 |---|---|---|---|---|---|---|
-| kanaryflop__razor_1 | 47.55 | 304 / 302 | 40.0 | 20.0 | 0.0529 / 0.0598 / 0.1365 | 8.14 |
-| kanaryflop__razor_2 | 50.05 | 324 / 326 | 40.0 | 20.0 | 0.0530 / 0.0617 / 0.1598 | 9.33 |
-| kanaryflop__razor_4 | 55.05 | 311 / 330 | 60.0 | -0.0 | 0.0577 / 0.0704 / 0.1958 | 14.24 |
-| razor_kit | 43.79 | 331 / 300 | 80.0 | -60.0 | 0.0600 / 0.0693 / 0.1547 | 18.36 |
+| kanaryflop__razor_1 | 47.55 | 336 / 326 | 40.0 | 60.0 | 0.0653 / 0.0720 / 0.1385 | 20.32 |
+| kanaryflop__razor_2 | 50.05 | 349 / 343 | 40.0 | 60.0 | 0.0676 / 0.0761 / 0.1563 | 19.11 |
+| kanaryflop__razor_4 | 55.05 | 325 / 336 | 60.0 | 20.0 | 0.0691 / 0.0814 / 0.1821 | 21.37 |
+| razor_kit | 43.79 | 331 / 300 | 80.0 | -60.0 | 0.0600 / 0.0693 / 0.1547 | 18.29 |
 
 Overheads against the kit composite:
 
-- kanaryflop__razor_1: area x1.09, CLK->Q x0.92 (worst edge), energy at 10 % activity x0.86, leakage x0.44
-- kanaryflop__razor_2: area x1.14, CLK->Q x0.99 (worst edge), energy at 10 % activity x0.89, leakage x0.51
-- kanaryflop__razor_4: area x1.26, CLK->Q x1.00 (worst edge), energy at 10 % activity x1.02, leakage x0.78
+- kanaryflop__razor_1: area x1.09, CLK->Q x1.02 (worst edge), energy at 10 % activity x1.04, leakage x1.11
+- kanaryflop__razor_2: area x1.14, CLK->Q x1.06 (worst edge), energy at 10 % activity x1.10, leakage x1.04
+- kanaryflop__razor_4: area x1.26, CLK->Q x1.02 (worst edge), energy at 10 % activity x1.17, leakage x1.17
