@@ -39,10 +39,9 @@ VDD = {"tt": 1.8, "ss": 1.6, "ff": 1.95}
 # (D falling: Q 1 -> 0) is there wherever D arrived before the edge that moves Q.
 FAULT_POINTS = [-0.5e-9, -0.3e-9, 0.3e-9, 0.6e-9, 1.3e-9, 1.5e-9]
 # ERR's pull-up of the ungated X1 at this fraction of its strength (W/L): its glitch peaks
-# between 10 % and 13 % of VDD at tt over the sweep's arrivals outside the window (on the
-# schematic netlist: 206 mV at
-# a = -0.12 ns, 187 mV at 1.3 ns; 0.23 gives 189 / 171 mV, 0.25 224 / 205 mV)
-MARGINAL = 0.24
+# between 10 % and 13 % of VDD at tt over the sweep's arrivals outside the window (on the R+C
+# extraction of the X1: 204 mV; 0.10 gives 405 mV, 0.24 1.03 V, the whole pull-up 1.83 V)
+MARGINAL = 0.06
 
 
 def _built(cell):
@@ -59,15 +58,11 @@ def _gated(text: str) -> bool:
 
 
 def design_netlist(cell: str, tmp_path: Path) -> Path:
-    """The gated design: the built cell's R+C netlist if its compare is gated, else the
-    schematic netlist of the new topology."""
+    """The built cell's R+C netlist (its compare is clock-gated)."""
     _built(cell)
     net = extracted(cell)
-    if _gated(net.read_text()):
-        return net
-    sch = tmp_path / f"{cell}.schematic.spice"
-    sch.write_text(library.topology(cell).spice())
-    return sch
+    assert _gated(net.read_text()), f"{cell}: the built layout's compare is not clock-gated"
+    return net
 
 
 def _fault(tmp_path, name, text) -> Path:
@@ -197,16 +192,14 @@ def test_ungate_compare_edits_by_device(tmp_path):
     out = detection.ungate_compare(text)
     old, new = text.splitlines(), out.splitlines()
     changed = [ln for ln in old if ln not in new]
-    assert sorted(ln.split()[0] for ln in changed) == ["XMNXA3", "XMNXB3", "XMPXG"]
-    assert "XMPXG xn VPWR VPWR VPB" in out
-    assert "RXMNXA3_short xa2 VGND" in out and "RXMNXB3_short xb2 VGND" in out
+    assert sorted(ln.split()[0] for ln in changed) == ["XMNXA1", "XMNXB3", "XMPXGa", "XMPXGb"]
+    assert "XMPXGa xn VPWR e VPB" in out and "XMPXGb xn VPWR VPWR VPB" in out
+    assert "RXMNXA1_short xn xa1" in out and "RXMNXB3_short xb2 VGND" in out
     # no longer gated, and the old layout's netlist never was: each says what it missed
     with pytest.raises(ValueError, match="not clock-gated"):
         detection.ungate_compare(out)
     _built(X1)
-    if not _gated(extracted(X1).read_text()):
-        with pytest.raises(ValueError, match="not clock-gated"):
-            detection.ungate_compare(extracted(X1).read_text())
+    assert _gated(extracted(X1).read_text())
     with pytest.raises(ValueError, match="ckb"):
         detection.ungate_compare(text.replace(" CLK ", " CLKX "))
     weak = detection.weaken_err_pullup(out, MARGINAL)
@@ -303,9 +296,7 @@ def test_built_cell_against_liberty(cell, tmp_path):
     """The built cell's R+C netlist at tt, both directions: the full sweep on the X1, the
     reduced one on the others (`kanaryflop detection` sweeps every drive at tt, ss and ff).
     With the gated compare: no disagreement, and on the full sweep ERR held only where the
-    Liberty allows it and across all of the window where it promises it. While the layout
-    still has the old compare (the GDS of issue 14), the bench fails it on the glitch of D
-    falling."""
+    Liberty allows it and across all of the window where it promises it."""
     _built(cell)
     full = cell == X1
     res = detection.bench_cell(cell, LIB, tmp_path, corners=("tt",), waves=full,
@@ -318,30 +309,20 @@ def test_built_cell_against_liberty(cell, tmp_path):
     if full:
         assert all(x["points"] >= 100 for x in c["directions"].values())
         assert c["step_ns"] <= 0.01 * c["period_ns"] + 1e-9
-    if _gated(extracted(cell).read_text()):
-        assert res["ok"], [x["disagreements"][:5] for x in c["directions"].values()]
-        for x in c["directions"].values() if full else ():
-            lo, hi = x["measured_window_ns"]
-            s = x["stated_window_ns"]
-            assert s["err_possible_from"] < lo <= s["detected_from"] + c["step_ns"]
-            assert s["detected_to"] - c["step_ns"] <= hi < s["err_possible_to"]
-    else:
-        assert not res["ok"]
-        fall = _problems(res, "tt", "fall")
-        assert any(r in ("captured", "next cycle") and "outside the window" in p
-                   for r, p in fall)
-        assert c["directions"]["fall"]["outside_err_max_V"] >= 0.1 * VDD["tt"]
-        # D rising raises no glitch (Q 0 -> 1); what the old compare fails there, if anything,
-        # is the clear after the next rising edge (it waits for Q)
-        assert c["directions"]["rise"]["outside_err_max_V"] < 0.1 * VDD["tt"]
-        assert all("not cleared" in p for _, p in _problems(res, "tt", "rise"))
+    assert _gated(extracted(cell).read_text())
+    assert res["ok"], [x["disagreements"][:5] for x in c["directions"].values()]
+    for x in c["directions"].values() if full else ():
+        lo, hi = x["measured_window_ns"]
+        s = x["stated_window_ns"]
+        assert s["err_possible_from"] < lo <= s["detected_from"] + c["step_ns"]
+        assert s["detected_to"] - c["step_ns"] <= hi < s["err_possible_to"]
 
 
 def test_bench_reads_at_the_stated_time(tmp_path):
     """Read 100 ps before the stated ERR valid time at ss, the bench finds ERR still rising for
     D (rising) at the end of the detection window, and only there; read at the stated time it
     finds none, and nothing else changes (ERR's clear after the next rising edge is judged at
-    the stated time in both runs): the stated time is what makes those arrivals agree, and the
+    the Liberty's clear in both runs): the stated time is what makes those arrivals agree, and the
     bench checks full swing from there on. (Arrivals: every fifth of the grid, and every one
     over the window's last 0.3 ns and its end aperture.)"""
     cell = X1
@@ -356,7 +337,8 @@ def test_bench_reads_at_the_stated_time(tmp_path):
     got = {}
     for k, read in (("early", valid - 0.1), ("stated", valid)):
         res = detection.bench(cell, extracted(cell), "ss", ws, tmp_path / k, read,
-                              points=points, directions=("rise",), clear_ns=valid)
+                              points=points, directions=("rise",),
+                              clear_ns=detection.clear_ns(text, cell, ws["rise"].slew))
         got[k] = {(b["arrival_ns"], p) for b in res["directions"]["rise"]["disagreements"]
                   for p in b["problems"]}
     late = {(a, p) for a, p in got["early"] if p.startswith("ERR down to")}

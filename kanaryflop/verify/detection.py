@@ -15,7 +15,7 @@ sees (:func:`.sweep.add_point` with the next window):
     CLK falls at TF = TR + P/2                      end of the shadow's transparency
     ERR valid at TV = TF + t_valid                  t_valid: the stated ERR valid time
     CLK rises at TR2 = TR + P                       the next window: Q and the shadow take D
-    ERR cleared by TC = TR2 + t_valid
+    ERR cleared by TC = TR2 + t_clear                t_clear: the Liberty's clear (:func:`clear_ns`)
     CLK falls at TF2 = TF + P; the run ends at TE = TR2 + P
 
 t_valid is the cell's stated ERR valid time at the corner: measured by :mod:`.err_valid` against
@@ -399,6 +399,24 @@ def windows_of(lib_text: str, cell: str) -> dict[str, Window]:
     return {d: liberty_window(lib_text, cell, d) for d in DIRECTIONS}
 
 
+def clear_ns(lib_text: str, cell: str, slew_ns: float, load_pf: float = LOAD_PF) -> float:
+    """How long after a rising edge ERR must be clear: the Liberty's rising_edge CLK->ERR
+    cell_fall plus its fall_transition at the bench's slew and load, rounded up to 10 ps (the
+    clear the cell states, with a transition's time for the output to reach 10 % of VDD)."""
+    import math
+    from kanaryflop.libchar import grid
+    from kanaryflop.views import liberty
+    (lc,) = liberty.parse(lib_text).find("cell", cell)
+    (pin,) = lc.find("pin", "ERR")
+    ts = [t for t in pin.find("timing") if t.attrs["related_pin"].strip('"') == "CLK"
+          and t.attrs.get("timing_type", "").strip('"') == "rising_edge"]
+    if len(ts) != 1 or not ts[0].find("cell_fall") or not ts[0].find("fall_transition"):
+        raise ValueError(f"{cell}: the Liberty states no rising_edge CLK->ERR fall (the clear)")
+    v = sum(grid.bilinear(*ts[0].find(q)[0].table(), slew_ns, load_pf)
+            for q in ("cell_fall", "fall_transition"))
+    return math.ceil(round(v * 100, 6)) / 100
+
+
 def bench_cell(cell: str, lib_dir: Path, work: Path, corners=CORNERS, netlist=None,
                jobs: int = 2, valid: Path | None = None, points=None, directions=DIRECTIONS,
                waves: bool = True) -> dict:
@@ -416,9 +434,10 @@ def bench_cell(cell: str, lib_dir: Path, work: Path, corners=CORNERS, netlist=No
         ws = windows_of(lib_text, cell)
         t_valid = err_valid.valid_ns(cell, corner, err_valid.window(lib_text, cell),
                                      valid or err_valid.REPORT)
+        t_clear = clear_ns(lib_text, cell, ws[DIRECTIONS[0]].slew)
         t = time.time()
         res = bench(cell, net, corner, ws, work, t_valid, jobs=jobs, points=points,
-                    directions=directions)
+                    directions=directions, clear_ns=t_clear)
         wv = waveforms(cell, net, corner, ws, work, t_valid, wave_points(res), jobs=jobs) \
             if waves else None
         res["seconds"] = round(time.time() - t, 1)
@@ -557,8 +576,9 @@ def _compare_nets(devs: list[_Dev]) -> tuple[str, str]:
 
 def ungate_compare(netlist: str) -> str:
     """The Razor's compare without its clock gating: the old compare, ERR = Q xor S always
-    evaluated. Edits the netlist (extracted or schematic) by device: the pfet gated by ckb from
-    VPWR to xn gets its gate tied to VPWR (off), and each nfet gated by ckb in the compare's
+    evaluated. Edits the netlist (extracted or schematic) by device: the pfets gated by ckb onto
+    xn (from VPWR, and from the pull-up's middle node) get their gate tied to VPWR (off), and
+    each nfet gated by ckb in the compare's
     pull-down (the nfet stacks below xn) is replaced by a short (1 mOhm). ckb is found as the
     output of the inverter on CLK, xn as the input of ERR's inverter. Raises ValueError naming
     what it could not find (a netlist with the ungated compare has neither)."""
@@ -566,7 +586,7 @@ def ungate_compare(netlist: str) -> str:
     devs = _devices(lines)
     ckb, xn = _compare_nets(devs)
     pull_up = [x for x in devs if x.kind == "pfet" and x.nets()[1] == ckb
-               and {x.nets()[0], x.nets()[2]} == {xn, "VPWR"}]
+               and xn in (x.nets()[0], x.nets()[2])]
     reached, stack, todo = {xn}, [], [xn]
     while todo:
         n = todo.pop()
@@ -579,7 +599,7 @@ def ungate_compare(netlist: str) -> str:
                     todo.append(other)
     pull_down = [x for x in stack if x.nets()[1] == ckb]
     if not pull_up:
-        raise ValueError(f"no pfet gated by ckb ({ckb}) between VPWR and xn ({xn}): the compare "
+        raise ValueError(f"no pfet gated by ckb ({ckb}) onto xn ({xn}): the compare "
                          "is not clock-gated")
     if not pull_down:
         raise ValueError(f"no nfet gated by ckb ({ckb}) in the pull-down of xn ({xn}): the "

@@ -149,14 +149,16 @@ measured 1e-12 to 1e-15 s from it (reports/err_valid.md):
 
 | | tt X1 / X2 / X4 | ss X1 / X2 / X4 | ff X1 / X2 / X4 |
 |---|---|---|---|
-| ERR valid after CLK falls, D outside the apertures (ps) | 460 / 450 / 440 | 840 / 830 / 840 | 310 / 290 / 290 |
-| worst in the window-end aperture, 1 ps grid (ps) | 607 / 619 / 599 | 1536 / 1276 / 1434 | 376 / 352 / 373 |
-| shadow latch regeneration tau (ps) | 46 / 46 / 47 | 115 / 113 / 118 | 25 / 26 / 26 |
+| ERR valid after CLK falls, D outside the apertures (ps) | 320 / 310 / 340 | 570 / 570 / 630 | 210 / 200 / 220 |
+| worst in the window-end aperture, 1 ps grid (ps) | 555 / 558 / 576 | 1243 / 1225 / 1230 | 332 / 351 / 326 |
+| shadow latch regeneration tau (ps) | 40 / 42 / 45 | 107 / 104 / 109 | 22 / 22 / 24 |
 
-(On the stick layout the X1 and X2 needed 510 ps at tt and 940 / 980 ps at ss; the dense
-layout's shorter wiring makes the shadow latch regenerate faster: tau 46 ps at tt, was 58 / 63.)
+(With the ungated compare of issue 14 the stated times were 460 / 450 / 440 ps at tt and
+840 / 830 / 840 at ss: the gated compare flags an error from CLK's falling edge through CKB and
+the compare's stack, where the old one followed D through the shadow latch.)
 
-The valid time is set by D arriving at the window's end: D -> ERR itself is 0.7-0.8 ns at ss.
+The valid time is set by D arriving at the window's end (the shadow still takes it after CLK
+falls).
 Settling grows by tau ln 10 per decade of distance from the decision point (R^2 >= 0.998 at
 every corner and drive: R^2 1.000 on the dense layouts; these runs use ngspice reltol 1e-6, because at the characterisation
 decks' 1e-4 the solver's own error near the decision point stood in for the offset: the X2 at
@@ -185,22 +187,21 @@ The valid time is reports/err_valid.json's (refused if missing or stale; it is s
 the rise tables as labelled, `err_valid.window`). A plot per cell and corner (ERR's max and min
 per arrival, three waveforms per direction) goes to build/detection/.
 
-reports/detection.md: the built cells (their GDS still has the old, ungated compare) fail, as
-they must: with D falling, ERR glitches to 1.1-1.6 V (X1) and full swing (X2, X4) outside the
-window at every corner, and the old compare clears ERR only once Q has changed, later than the
-valid time after the next rising edge (X2, X4 everywhere, X1 at ss). D rising on the X1 at tt and
-ff: 0 disagreements. 18 min for the three cells at three corners on 2 cores (2 x 101 runs per
-cell and corner) on a loaded machine, 9 min unloaded. The new (gated) compare, as its schematic
-netlist until its layout lands: no glitch (max ERR 1-4 mV where the netlist itself reads no
-error); against the old cell's Liberty it disagrees only at the window's edges, where its own
-window differs (the schematic's shadow takes a falling D up to ~50 ps later than the R+C cell's).
+reports/detection.md, the clock-gated cells on their R+C extraction: 0 disagreements at tt, ss
+and ff on every drive, both directions; ERR outside the window at most 3.1-6.6 mV over every run;
+a detected error held at 1.50-1.91 V from the valid time to the next rising edge. A detected
+error must be clear from the Liberty's own clear after the next rising edge on (its
+rising_edge CLK->ERR cell_fall plus fall_transition at the bench's slew and load: 320-330 ps
+at tt, 620-640 ps at ss, 210-220 ps at ff; `detection.clear_ns`). 6 min for the three cells at
+three corners on 7 cores. With the old compare (issue 14's layout) the bench failed every drive:
+with D falling, ERR glitched to 1.3-1.96 V outside the window at every corner.
 
 Planted faults (tests/test_detection.py): `detection.ungate_compare` removes the clock gating
-from a netlist by device (the ckb pfet on xn gets its gate on VPWR, the ckb nfets of xn's
+from a netlist by device (the ckb pfets onto xn get their gate on VPWR, the ckb nfets of xn's
 pull-down are shorted; ValueError if it finds none): it fails the bench with ERR outside the
-window at every corner; `weaken_err_pullup` then leaves ERR's pull-up at 0.24 of its W/L, so the
-glitch peaks at 11.5 % of VDD at tt (206 mV; 187 mV far from the aperture): it fails too, on the
-same criterion. A Razor copy whose shadow storage node is cut from the clocked inverter that
+window at every corner (1.83 V on the X1 at tt); `weaken_err_pullup` then leaves ERR's pull-up at
+0.06 of its W/L, so the glitch peaks at 11.3 % of VDD at tt (204 mV): it fails too, on the same
+criterion. A Razor copy whose shadow storage node is cut from the clocked inverter that
 writes it fails LVS and the bench. The judgement's limits are tested on synthetic values 1 mV
 either side. Reading 100 ps before the stated time at ss fails only at the window's end.
 
