@@ -14,7 +14,6 @@ searches one slew (0.5 ns) instead of the production 3x3.
 """
 from __future__ import annotations
 
-import dataclasses
 import itertools
 import re
 
@@ -24,6 +23,7 @@ from kanaryflop import library
 from kanaryflop.libchar import constraint, interp, run, runner, sequential, sta
 from kanaryflop.libchar.deck import RAMP_PER_SLEW, Deck
 from kanaryflop.verify import balance
+from kanaryflop.verify.detection import ungate_compare
 from kanaryflop.views import liberty
 
 CELL = "kanaryflop__razor_1"
@@ -168,15 +168,6 @@ def test_a_missing_err_crossing_is_named():
         sequential.collect_main(pt, sequential.FAMILIES["razor_ff"], got)
 
 
-def _ungated(topo):
-    """The Razor with its compare ungated (the earlier ERR = Q ^ S): the clock's nfets in the
-    compare's pull-down always on, its pull-up pfet always off."""
-    devs = [dataclasses.replace(d, g="VPWR") if d.g == "ckb" and d.name.startswith(("MNX", "MPXG"))
-            else d for d in topo.devices]
-    assert sum(d.g == "VPWR" for d in devs) == len(razor_compare_gates(topo))
-    return dataclasses.replace(topo, devices=devs)
-
-
 def razor_compare_gates(topo):
     return [d.name for d in topo.devices if d.g == "ckb" and d.name.startswith(("MNX", "MPXG"))]
 
@@ -186,12 +177,12 @@ def test_an_ungated_compare_is_refused(tmp_path):
     (at the capture and when D changes in the high phase), and the main probe refuses it; the
     true schematic passes the same probe."""
     topo = library.topology(CELL)
-    assert len(razor_compare_gates(topo)) == 3
+    assert len(razor_compare_gates(topo)) == 4     # two ckb nfets, two ckb pfets
     fam = sequential.family(topo)
     results = {}
-    for name, t in (("true", topo), ("ungated", _ungated(topo))):
+    for name, text in (("true", topo.spice()), ("ungated", ungate_compare(topo.spice()))):
         net = tmp_path / f"{name}.spice"
-        net.write_text(t.spice())
+        net.write_text(text)
         deck = Deck("tt", t_end=sequential.T_END * sequential.NS)
         deck.add_cell(CELL, net, topo.inputs, topo.outputs)
         pt = sequential.plan_main(deck, CELL, fam, topo.inputs, 0.5, 0.004)

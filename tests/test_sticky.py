@@ -127,18 +127,6 @@ def test_judge_fails_each_broken_promise(tmp_path):
         assert not r["ok"] and len(r["problems"]) == 1, (over, r["problems"])
 
 
-def test_ungated_is_the_old_compare():
-    topo = library.topology(RAZORS[0])
-    old = sticky.ungated(topo)
-    gated = {dv.name for dv in topo.devices if dv.name.startswith(("MNX", "MPX")) and dv.g == "ckb"}
-    assert len(gated) == 3
-    assert all(dv.g == "VPWR" for dv in old.devices if dv.name in gated)
-    assert [dv for dv in old.devices if dv.name not in gated] == \
-        [dv for dv in topo.devices if dv.name not in gated]
-    with pytest.raises(ValueError, match="no clock-gated compare"):
-        sticky.ungated(old)
-
-
 # --- the runs ------------------------------------------------------------------------------------
 
 def _check_new(r):
@@ -170,7 +158,7 @@ def test_old_compare_fails_the_clean_run(tmp_path):
     from kanaryflop.libchar import runner
     cell = RAZORS[0]
     _built(cell)
-    net = sticky.write_netlist(sticky.ungated(library.topology(cell)), tmp_path, "ungated")
+    net = sticky.ungated_netlist(cell, tmp_path)
     with runner.Pool(2) as pool:
         futs = sticky.run_cases(cell, net, ("tt",), LIB, tmp_path / "ungated", pool,
                                 kinds=("clean",))

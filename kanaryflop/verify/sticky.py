@@ -36,7 +36,7 @@ from __future__ import annotations
 import json
 import random
 import time
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 from kanaryflop import library
@@ -71,27 +71,16 @@ class Limits:
 
 
 def liberty_limits(lib_text: str, cell: str) -> Limits:
-    from kanaryflop.views import liberty
-    top = liberty.parse(lib_text)
-    found = top.find("cell", cell)
-    if len(found) != 1:
-        raise ValueError(f"the Liberty has {len(found)} cells named {cell}")
-    (d,) = found[0].find("pin", "D")
-    vals, slews = {}, set()
-    for t in d.find("timing"):
-        kind = t.attrs["timing_type"].strip('"')
-        for group in ("rise_constraint", "fall_constraint"):
-            (rc,) = t.find(group)
-            i1, i2, v = rc.table()
-            vals[kind] = max(vals.get(kind, float("-inf")), v[0][0])
-            slews |= {i1[0], i2[0]}
-    missing = {"setup_rising", "hold_rising", "setup_falling", "hold_falling"} - set(vals)
-    if missing:
-        raise ValueError(f"{cell}: the Liberty states no {sorted(missing)} on D")
-    if len(slews) != 1:
-        raise ValueError(f"{cell}: the first table point's slews differ ({sorted(slews)})")
-    return Limits(vals["setup_rising"], vals["hold_rising"], vals["setup_falling"],
-                  vals["hold_falling"], slews.pop())
+    """The larger of each constraint over both directions of D (:func:`.sweep.liberty_window`,
+    each direction read from its own table)."""
+    from kanaryflop.verify.sweep import DIRECTIONS, liberty_window
+    ws = [liberty_window(lib_text, cell, d) for d in DIRECTIONS]
+    if len({w.slew for w in ws}) != 1:
+        raise ValueError(f"{cell}: the first table point's slews differ "
+                         f"({sorted({w.slew for w in ws})})")
+    return Limits(*(max(getattr(w, f) for w in ws) for f in
+                    ("setup_rising", "hold_rising", "setup_falling", "hold_falling")),
+                  ws[0].slew)
 
 
 def rise(i: int, period: float = PERIOD) -> float:
@@ -334,20 +323,16 @@ def write_netlist(topo, work: Path, tag: str = "schematic") -> Path:
     return p
 
 
-def ungated(topo):
-    """A planted fault in a Razor's schematic: the compare's clock gate tied off (its ckb
-    nfets' gates to VPWR: always on; its ckb pfet's to VPWR: always off), so ERR = Q xor S
-    at every phase of CLK, the compare before issue 16."""
-    from kanaryflop.cells import razor
-    gate = {f"MNX{br}{k + 1}" for br, gates in razor.COMPARE.items()
-            for k, g in enumerate(gates) if g == "ckb"} | {"MPXG"}
-    found = {dv.name for dv in topo.devices if dv.name in gate and dv.g == "ckb"}
-    if found != gate:
-        raise ValueError(f"{topo.cell}: no clock-gated compare (devices {sorted(gate - found)} "
-                         "missing or not gated by ckb)")
-    out = replace(topo, devices=[replace(dv, g="VPWR") if dv.name in gate else dv
-                                 for dv in topo.devices])
-    return out
+def ungated_netlist(cell: str, work: Path) -> Path:
+    """A planted fault: the Razor's schematic with its compare's clock gate removed
+    (:func:`.detection.ungate_compare`), ERR = Q xor S at every phase of CLK, the compare
+    before issue 16."""
+    from kanaryflop.verify.detection import ungate_compare
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    p = work / f"{cell}.ungated.spice"
+    p.write_text(ungate_compare(library.topology(cell).spice()))
+    return p
 
 
 def run_cases(cell: str, netlist: Path, corners, lib_dir: Path, work: Path, pool,
