@@ -6,15 +6,13 @@ them against the window the committed Liberty states for each direction and the 
 * The window's tables: which Liberty table holds which direction of D is checked against the
   constraint searches' own stimulus (issue 15: hold_rising's rise/fall tables are swapped).
 * Planted faults, each failing the bench on the criterion it breaks: (a) the old compare, the
-  clock gating removed from the design's netlist by device (:func:`detection.ungate_compare`),
-  and the built cell while its layout still carries the old compare; (b) that netlist with
-  ERR's pull-up weakened until its glitch only just crosses 10 % of VDD at tt; the shadow
-  latch's storage node cut in the layout (fails LVS and the bench).
-* The built cells over the full sweep; ERR read 100 ps before the stated valid time fails at the
-  window's end.
+  clock gating removed from the design's netlist by device (:func:`detection.ungate_compare`);
+  (b) that netlist with ERR's pull-up weakened until its glitch only just crosses 10 % of VDD
+  at tt; the shadow latch's storage node cut in the layout (fails LVS and the bench).
+* The built cells over the full sweep; ERR read 100 ps before the stated valid time fails for
+  every detected arrival (the falling edge sets ERR's time), slowest at the window's end.
 
-The design's netlist: the R+C extraction of the built cell when its layout has the gated
-compare, else (until the new layout lands) the schematic netlist of the new topology.
+The design's netlist: the R+C extraction of the built cell (its compare is clock-gated).
 """
 from pathlib import Path
 
@@ -320,28 +318,35 @@ def test_built_cell_against_liberty(cell, tmp_path):
 
 def test_bench_reads_at_the_stated_time(tmp_path):
     """Read 100 ps before the stated ERR valid time at ss, the bench finds ERR still rising for
-    D (rising) at the end of the detection window, and only there; read at the stated time it
-    finds none, and nothing else changes (ERR's clear after the next rising edge is judged at
-    the Liberty's clear in both runs): the stated time is what makes those arrivals agree, and the
-    bench checks full swing from there on. (Arrivals: every fifth of the grid, and every one
-    over the window's last 0.3 ns and its end aperture.)"""
+    every D (rising) the window detects and for nothing else: the gated compare raises ERR only
+    after CLK falls, so the falling edge sets ERR's time for every detected arrival, and the
+    latest ones (the window's end: S still settling when CLK falls) are the slowest. Read at
+    the stated time it finds none of those, and nothing else changes (ERR's clear after the next
+    rising edge is judged at the Liberty's clear in both runs): the stated time is what makes
+    those arrivals agree, and the bench checks full swing from there on. (Arrivals: every fifth
+    of the grid, and every one over the window's last 0.3 ns and its end aperture.)"""
     cell = X1
     _built(cell)
     text = (LIB / file_name("ss")).read_text()
     ws = detection.windows_of(text, cell)
+    w = ws["rise"]
     valid = err_valid.valid_ns(cell, "ss", err_valid.window(text, cell))
-    end = 1 - ws["rise"].setup_falling
+    end = detection.PERIOD * 1e9 / 2 - w.setup_falling
     grid = detection.arrivals()
     points = [a for k, a in enumerate(grid)
-              if k % 5 == 0 or end - 0.3 <= a * 1e9 <= 1 + ws["rise"].hold_falling]
-    got = {}
+              if k % 5 == 0 or end - 0.3 <= a * 1e9 <= 1 + w.hold_falling]
+    detected = {round(a * 1e9, 6) for a in points
+                if detection.region(a * 1e9, w, detection.PERIOD * 1e9) == "detected"}
+    got, low = {}, {}
     for k, read in (("early", valid - 0.1), ("stated", valid)):
         res = detection.bench(cell, extracted(cell), "ss", ws, tmp_path / k, read,
                               points=points, directions=("rise",),
-                              clear_ns=detection.clear_ns(text, cell, ws["rise"].slew))
+                              clear_ns=detection.clear_ns(text, cell, w.slew))
         got[k] = {(b["arrival_ns"], p) for b in res["directions"]["rise"]["disagreements"]
                   for p in b["problems"]}
     late = {(a, p) for a, p in got["early"] if p.startswith("ERR down to")}
-    assert late and all(end - 0.2 < a <= end for a, _ in late)
+    assert len(detected) > 20 and {round(a, 6) for a, _ in late} == detected
+    mv = {a: float(p.split()[3]) for a, p in late}
+    assert min(mv, key=mv.get) > end - 0.1
     assert got["early"] - late == got["stated"]
     assert not any(p.startswith("ERR down to") for _, p in got["stated"])
