@@ -1,16 +1,26 @@
-"""`make block`: the routed block of issue 7, from source, into build/block/.
+"""`make block`: the routed block, from source, into build/block/, on OpenROAD-flow-scripts.
 
-Steps (each timed; build/block/report.json holds every figure, reports/block.md the summary):
+The block goes through the sky130hd platform's own flow ($FLOW_HOME/Makefile: Yosys, floorplan
+with the platform's tapcell.tcl and pdn.tcl, placement, CTS, the resizer, routing, the merged
+GDS), the library added by its shipped fragment lib/orfs/config.mk and nothing else changed
+(block/config.mk). Its constraints are block/spec.yaml's (block/kf_block.sdc). Then sign-off,
+each step timed (build/block/report.json holds every figure, reports/block.md the summary):
   cells     build the GDS of every cell in lib/ (kanaryflop build), and check that the LEF in lib/
             is the one the built GDS gives (a stale view would make DRC/LVS meaningless)
-  netlist   block/netlist.py: the gate-level netlist from the library's cell list
-  pnr       block/pnr.tcl in OpenROAD: floorplan with the library's site, taps, power grid,
-            placement, global and detailed routing, DEF/ODB/Verilog/SPEF
+  rtl       block/netlist.py: the block's RTL (library cells instantiated, logic behavioural)
+  orfs      make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk, into build/block/orfs
+  instances every library instance of the RTL in the routed netlist, same master; none added
+  clock     the final SDC's clock is the spec's (period and waveform)
+  routed    block/routed.tcl: routed netlists, one SPEF per corner (the kit's OpenRCX rules the
+            spec pairs with it), area figures
   rails     block/rails.tcl: rail polarity of every instance, from the routed database
-  sta       block/sta.tcl in OpenSTA at tt, ss and ff (kit + library Liberty of the corner, the
-            routed parasitics); the tt run writes the SDF for simulation
-  gds       block/gds.py: merged GDS (kit GDS + build/cells GDS + routing)
-  drc       Magic (full style, flattened) and the kit's KLayout deck: kanaryflop.verify's runners
+  sta       block/sta.tcl in OpenSTA at tt, ss and ff (kit + library Liberty of the corner, that
+            corner's SPEF); the tt run writes the SDF for simulation
+  gds       block/gds.py: the merged GDS, from the flow's DEF with every cell from its own GDS:
+            the kit's from $PDK_ROOT, the library's from build/cells (the platform's copy of the
+            kit GDS is older: its clkdlybuf4s15_1 fails Magic's licon.8a; the report lists the
+            used kit cells whose copy differs)
+  drc       Magic (full style, flattened) and the kit's KLayout deck on that GDS
   lvs       block/lvs.py: Magic extraction, netgen against the routed netlist
   sim       block/sim.py: Icarus with the SDF
   png       a picture of the routed block
@@ -44,10 +54,32 @@ ROOT = library.ROOT
 OUT = ROOT / "build" / "block"
 REPORT_MD = ROOT / "reports" / "block.md"
 TOP = block_netlist.TOP
-UTIL = 0.5
-TAP_PITCH = 27.6          # 60 sites: every point of a row within 13.8 um of a tap (LU.2/LU.3: 15 um)
-DRT_ITERS = 10
-RCX = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "sky130hd" / "rcx_patterns.rules"
+SPEC = block_netlist.SPEC
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+PLATFORM = SPEC["flow"]["platform"]
+
+
+def rc_rules(rc: str) -> Path:
+    """The kit's OpenRCX rules of one RC corner (nom, min, max)."""
+    return tech.KIT / "libs.tech" / "openlane" / f"rules.openrcx.{tech.PDK}.{rc}.calibre"
+
+
+def orfs_dirs(work: Path) -> dict[str, Path]:
+    tail = Path(PLATFORM) / TOP / "base"
+    return {k: work / k / tail for k in ("results", "logs", "reports", "objects")}
+
+
+def run_orfs(rtl: Path, work: Path, target: str = "finish", hooks: bool = True,
+             log: Path | None = None) -> str:
+    """OpenROAD-flow-scripts on the block's RTL, up to ``target``, in ``work``. ``hooks``=False
+    drops the shipped fragment's pdngen hooks (only to show that the rail check sees the trap)."""
+    cmd = ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={HERE / 'config.mk'}",
+           f"KANARYFLOP_HOME={ROOT}", f"BLOCK_RTL={rtl}", f"WORK_HOME={work}",
+           f"FLOW_HOME={FLOW_HOME}", target]
+    if not hooks:
+        cmd += ["PRE_PDN_TCL=", "POST_PDN_TCL="]
+    env = {"KANARYFLOP_HOME": str(ROOT)}
+    return _run(cmd, env, log or work / "orfs.log", cwd=work)
 
 
 class Flow:
@@ -58,6 +90,8 @@ class Flow:
         self.times: dict[str, float] = {}
         self.res: dict = {"views": str(views_dir)}
         self.t0 = time.perf_counter()
+        self.work = out / "orfs"
+        self.dirs = orfs_dirs(self.work)
 
     def step(self, name, fn, *a, **kw):
         t = time.perf_counter()
@@ -93,34 +127,74 @@ class Flow:
         self.res["cells"] = {"library": names, "lef_differs_from_built_gds": stale}
         return cells
 
-    def netlist(self):
+    def rtl(self):
         info = block_netlist.write(self.out, self.views)
-        self.res["netlist"] = {k: info[k] for k in ("bits", "stages", "pad", "period_ns", "high_ns",
-                                                    "cell_counts")}
+        self.res["netlist"] = {k: info[k] for k in ("bits", "stages", "period_ns", "high_ns",
+                                                    "cell_counts", "library_instances")}
         return info
 
-    def pnr(self):
-        env = pnr_env(self.views, self.out, self.out / f"{TOP}.v")
-        log = _openroad(HERE / "pnr.tcl", env, self.out / "pnr.log")
-        pnr = json.loads((self.out / "pnr.json").read_text())
-        pnr["steps_s"] = {m.group(1): float(m.group(2))
-                          for m in re.finditer(r"^KF_STEP (\S+)\s+([\d.]+) s", log, re.M)}
-        self.res["pnr"] = pnr
+    def orfs(self):
+        if self.views.resolve() != views.LIB.resolve():
+            raise ValueError("the ORFS fragment reads the library's own lib/: --views must be lib/")
+        self.work.mkdir(parents=True, exist_ok=True)
+        run_orfs(self.out / f"{TOP}.v", self.work)
+        steps = {}
+        for f in sorted(self.dirs["logs"].glob("*.log")):
+            m = re.search(r"Elapsed time: (?:(\d+):)?(\d+):([\d.]+)", f.read_text())
+            if m:
+                steps[f.stem] = round(int(m.group(1) or 0) * 3600 + int(m.group(2)) * 60
+                                      + float(m.group(3)), 1)
+        drc = self.dirs["reports"] / "5_route_drc.rpt"
+        n_drc = sum(1 for l in drc.read_text().splitlines() if l.startswith("violation type")) \
+            if drc.exists() else None
+        hold = re.findall(r"Inserted (\d+) hold buffers", (self.dirs["logs"] / "4_1_cts.log").read_text())
+        self.res["orfs"] = {"steps_s": steps, "route_drc": n_drc,
+                            "hold_buffers": sum(map(int, hold)),
+                            "final_gds": str(self.dirs["results"] / "6_final.gds")}
+
+    def instances(self):
+        """Every library instance of the RTL is in the routed netlist with the same master, and
+        the tools added none: nothing swapped, resized or inserted."""
+        text = (self.dirs["results"] / "6_final.v").read_text()
+        got = {name: cell for cell, name in
+               re.findall(r"^\s*(kanaryflop__\w+)\s+\\?([\w\[\].$]+)\s*\(", text, re.M)}
+        want = self.res["netlist"]["library_instances"]
+        self.res["instances"] = {
+            "missing": sorted(set(want) - set(got)),
+            "swapped": sorted(f"{n}: {want[n]} -> {got[n]}" for n in set(want) & set(got)
+                              if want[n] != got[n]),
+            "inserted": sorted(f"{n}: {c}" for n, c in got.items() if n not in want),
+            "count": len(got)}
+
+    def clock(self):
+        """The clock of the flow's final SDC is the spec's: period and waveform."""
+        text = (self.dirs["results"] / "6_final.sdc").read_text()
+        self.res["clock"] = {"final_sdc": sdc_clock(text), "spec": spec_clock()}
+
+    def routed(self):
+        odb = self.dirs["results"] / "6_final.odb"
+        base = {"KF_ODB": str(odb), "KF_OUT": str(self.out), "KF_TOP": TOP}
+        _openroad(HERE / "routed.tcl", base | {"KF_CORNER": "", "KF_RULES": ""},
+                  self.out / "routed.log")
+        for corner, c in SPEC["corners"].items():
+            _openroad(HERE / "routed.tcl", base | {"KF_CORNER": corner,
+                                                   "KF_RULES": str(rc_rules(c["rc"]))},
+                      self.out / f"rcx_{corner}.log")
+        self.res["pnr"] = json.loads((self.out / "routed.json").read_text())
+        self.res["pnr"]["route_drc"] = self.res["orfs"]["route_drc"]
 
     def rails(self):
-        self.res["rails"] = rail_check(self.out / f"{TOP}.odb", self.out)
+        self.res["rails"] = rail_check(self.dirs["results"] / "6_final.odb", self.out)
 
     def sta(self):
         out = {}
-        spef = self.out / f"{TOP}.spef"
         d = self.out / "sta"
         d.mkdir(exist_ok=True)
-        for corner in ("tt", "ss", "ff"):
+        for corner in SPEC["corners"]:
             env = {"KF_LIBS": f"{views.KIT_LIBERTY[corner]} {views.liberty_path(corner, self.views).resolve()}",
                    "KF_NETLIST": str(self.out / f"{TOP}.routed.v"), "KF_TOP": TOP,
-                   "KF_SPEF": str(spef) if spef.exists() else "", "KF_SDC": str(HERE / f"{TOP}.sdc"),
-                   "KF_PERIOD": str(self.res["netlist"]["period_ns"]),
-                   "KF_HIGH": str(self.res["netlist"]["high_ns"]),
+                   "KF_SPEF": str(self.out / f"{TOP}.{corner}.spef"),
+                   "KF_SDC": str(HERE / f"{TOP}.sdc"), "KANARYFLOP_HOME": str(ROOT),
                    "KF_OUT": str(d / corner),
                    "KF_SDF": str(self.out / f"{TOP}.{corner}.sdf") if corner == "tt" else ""}
             log = _run(["sta", "-no_init", "-no_splash", "-exit", str(HERE / "sta.tcl")], env,
@@ -140,8 +214,11 @@ class Flow:
         kit = views.KIT_DIR
         lefs = [tech.KIT_TECHLEF, kit / "lef" / f"{tech.KIT_LIB}.lef", views.lef_path(self.views)]
         gdss = [tech.KIT_GDS] + [library.CELLS_DIR / n / f"{n}.gds" for n in self.res["cells"]["library"]]
-        r = gds_merge.merge(self.out / f"{TOP}.def", lefs, gdss, TOP, self.out / f"{TOP}.gds")
-        self.res["gds"] = {"top_labels": r["top_labels"], "bbox_um": r["bbox_um"]}
+        r = gds_merge.merge(self.dirs["results"] / "6_final.def", lefs, gdss, TOP, self.out / f"{TOP}.gds")
+        used = sorted(k for k in self.res["pnr"]["masters"] if k.startswith(tech.KIT_LIB))
+        platform = FLOW_HOME / "platforms" / PLATFORM / "gds" / f"{tech.KIT_LIB}.gds"
+        self.res["gds"] = {"top_labels": r["top_labels"], "bbox_um": r["bbox_um"],
+                           "platform_copy_differs": gds_merge.differing_cells(platform, tech.KIT_GDS, used)}
 
     def signoff(self):
         g = self.out / f"{TOP}.gds"
@@ -180,20 +257,6 @@ class Flow:
         v.zoom_fit()
         v.save_image(str(self.out / f"{TOP}.png"), 1600, 1600)
         self.res["png"] = str((self.out / f"{TOP}.png").relative_to(ROOT))
-
-
-def pnr_env(views_dir: Path, out: Path, netlist: Path, **extra) -> dict:
-    """The environment block/pnr.tcl reads."""
-    kit = views.KIT_DIR
-    env = {"KF_TLEF": str(tech.KIT_TECHLEF), "KF_KITLEF": str(kit / "lef" / f"{tech.KIT_LIB}.lef"),
-           "KF_LEF": str(views.lef_path(views_dir).resolve()),
-           "KF_LIBS": " ".join(str(p) for p in (views.KIT_LIBERTY["tt"],
-                                                views.liberty_path("tt", views_dir).resolve())),
-           "KF_NETLIST": str(netlist), "KF_TOP": TOP, "KF_OUT": str(out),
-           "KF_UTIL": str(UTIL), "KF_TAP_PITCH": str(TAP_PITCH),
-           "KF_RCX": str(RCX) if RCX.exists() else "", "KF_DRT_ITERS": str(DRT_ITERS)}
-    env.update({k: str(v) for k, v in extra.items()})
-    return env
 
 
 def rail_check(odb: Path, out: Path) -> dict:
@@ -263,12 +326,12 @@ def _geometry(macro: str) -> list[str]:
     return [" ".join(l.split()) for l in macro.splitlines() if l.strip()]
 
 
-def _run(cmd, env, log: Path) -> str:
+def _run(cmd, env, log: Path, cwd: Path | None = None) -> str:
     e = dict(os.environ)
     e.update(env)
     e["OMP_NUM_THREADS"] = "1"
     p = subprocess.run(cmd, env=e, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                       stdin=subprocess.DEVNULL, timeout=1200)
+                       stdin=subprocess.DEVNULL, cwd=cwd)
     log.write_text(p.stdout)
     if p.returncode != 0:
         raise RuntimeError(f"{cmd[0]} failed (exit {p.returncode}), see {log}:\n"
@@ -280,21 +343,46 @@ def _openroad(script: Path, env: dict, log: Path) -> str:
     return _run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], env, log)
 
 
+def sdc_clock(text: str) -> dict:
+    """The clock an SDC creates (the last create_clock): name, period and waveform (ns)."""
+    found = re.findall(r"^create_clock\s+(.*)$", text, re.M)
+    if not found:
+        raise ValueError("no create_clock in the SDC")
+    args = found[-1]
+    period = re.search(r"-period\s+([\d.]+)", args)
+    wave = re.search(r"-waveform\s+\{([^}]*)\}", args)
+    name = re.search(r"-name\s+(\S+)", args)
+    p = float(period.group(1))
+    return {"name": name.group(1) if name else None, "period_ns": p,
+            "waveform_ns": [float(x) for x in wave.group(1).split()] if wave else [0.0, p / 2]}
+
+
+def spec_clock(spec: dict = SPEC) -> dict:
+    c = spec["clock"]
+    return {"name": c["port"], "period_ns": float(c["period_ns"]),
+            "waveform_ns": [0.0, float(c["high_ns"])]}
+
+
 def verdict(res: dict) -> dict:
+    inst = res.get("instances", {})
     v = {
         "route_drc_zero": res.get("pnr", {}).get("route_drc") == 0,
+        "library_instances_kept": bool(inst.get("count")) and not (
+            inst.get("missing") or inst.get("swapped") or inst.get("inserted")),
+        "final_sdc_clock_is_spec": bool(res.get("clock")) and
+        res["clock"]["final_sdc"] == res["clock"]["spec"],
         "rails_ok": res.get("rails", {}).get("ok") is True,
         "drc_magic_zero": res.get("drc_magic", {}).get("errors") == 0 and res["drc_magic"].get("ok"),
         "drc_klayout_zero": res.get("drc_klayout", {}).get("violations") == 0 and res["drc_klayout"].get("ok"),
         "lvs_match": res.get("lvs", {}).get("match") is True,
         "sim_ok": res.get("sim", {}).get("ok") is True,
-        "sta_tt_ss_met": all(res.get("sta", {}).get(c, {}).get(k, -1) >= 0
-                             for c in ("tt", "ss") for k in ("wns_max", "wns_min"))
-        and all(res["sta"][c].get("violators") == 0 for c in ("tt", "ss")),
+        "sta_tt_ss_ff_met": all(res.get("sta", {}).get(c, {}).get(k, -1) >= 0
+                                for c in SPEC["corners"] for k in ("wns_max", "wns_min"))
+        and all(res["sta"][c].get("violators") == 0 for c in SPEC["corners"]),
         "clock_phases_cover_min_pulse": bool(res.get("sta")) and all(
-            w["margin_ns"] >= 0 for c in ("tt", "ss")
+            w["margin_ns"] >= 0 for c in SPEC["corners"]
             for w in res["sta"].get(c, {}).get("clk_pulse", {}).values())
-        and all(res["sta"].get(c, {}).get("clk_pulse") for c in ("tt", "ss")),
+        and all(res["sta"].get(c, {}).get("clk_pulse") for c in SPEC["corners"]),
         "lef_matches_gds": not res.get("cells", {}).get("lef_differs_from_built_gds", ["?"]),
     }
     return v
@@ -307,32 +395,42 @@ def write_report(res: dict, path: Path = REPORT_MD):
     lib_counts = {k: n for k, n in counts.items() if k.startswith(tech.LIBRARY)}
     kit_logic = {k: n for k, n in counts.items() if k.startswith(tech.KIT_LIB) and "fill" not in k
                  and "tapvpwrvgnd" not in k}
-    fills = sum(n for k, n in counts.items() if "fill" in k)
+    kit_logic = {k: n for k, n in kit_logic.items() if "decap" not in k}
+    fills = sum(n for k, n in counts.items() if "fill" in k or "decap" in k)
     taps = sum(n for k, n in counts.items() if "tapvpwrvgnd" in k)
     core = p.get("core_um", [0, 0])
     core_area = core[0] * core[1]
-    util = p.get("netlist_cell_area_um2", 0) / core_area if core_area else 0
-    L = [f"# {TOP}: the routed block (issue 7)", "",
-         "Written by `make block` (block/flow.py); every figure below is from that run. Outputs "
-         "(GDS, DEF, ODB, SPEF, SDF, reports, PNG) are in build/block/.", ""]
+    util = p.get("cell_area_um2", 0) / core_area if core_area else 0
+    o = res.get("orfs", {})
+    L = [f"# {TOP}: the routed block (issues 7, 17)", "",
+         "Written by `make block` (block/flow.py); every figure below is from that run. The block "
+         f"goes through OpenROAD-flow-scripts' {PLATFORM} platform (its own tapcell.tcl, pdn.tcl, "
+         "CTS and resizer) with the library added by lib/orfs/config.mk and nothing else "
+         "changed (block/config.mk); constraints from block/spec.yaml. Outputs are in "
+         "build/block/ (the flow's own in build/block/orfs).", ""]
     if res.get("error"):
         L += [f"**The flow stopped**: {res['error']}", ""]
     n = res.get("netlist", {})
     L += [] if not n else [f"{n.get('bits')}-bit, {n.get('stages')}-stage pipeline register of the library's Razor "
           f"flip-flops; ERR outputs OR-collected through the library's OR4 cells into the sticky "
-          f"error latch; kit cells around them. Clock {n.get('period_ns')} ns, high "
-          f"{n.get('high_ns')} ns (the Razor's detection window); {n.get('pad')} kit delay cells "
-          f"per stage-to-stage path.", ""]
+          f"error latch; kit cells around them, synthesised from RTL. Clock {n.get('period_ns')} "
+          f"ns, high {n.get('high_ns')} ns (the Razor's detection window); the flow's hold repair "
+          f"padded the paths into the Razors to the falling edge ({o.get('hold_buffers')} hold "
+          f"buffers).", ""]
     if not n:
         L += ["No netlist was generated.", ""]
     L += ["| | |", "|---|---|",
           f"| die / core | {p.get('die_um', [0, 0])[0]:.2f} x {p.get('die_um', [0, 0])[1]:.2f} um / "
           f"{core[0]:.2f} x {core[1]:.2f} um ({core_area:.0f} um2) |",
           f"| cell area (logic + taps, no fill) | {p.get('cell_area_um2', 0):.1f} um2 |",
-          f"| utilisation (netlist cells / core) | {util * 100:.1f} % |",
+          f"| utilisation (cells and taps / core) | {util * 100:.1f} % |",
           f"| library cells | {', '.join(f'{k} x{n}' for k, n in sorted(lib_counts.items()))} |",
           f"| kit logic cells | {', '.join(f'{_short(k)} x{n}' for k, n in sorted(kit_logic.items()))} |",
-          f"| taps / fill | {taps} / {fills} |",
+          f"| taps / fill and decap | {taps} / {fills} |",
+          f"| library instances after the flow | {res.get('instances', {}).get('count')}; missing "
+          f"{res.get('instances', {}).get('missing')}, swapped {res.get('instances', {}).get('swapped')}, "
+          f"inserted {res.get('instances', {}).get('inserted')} |",
+          f"| final SDC clock | {res.get('clock', {}).get('final_sdc')} (spec {res.get('clock', {}).get('spec')}) |",
           f"| router DRC (OpenROAD) | {p.get('route_drc')} |",
           f"| rail polarity | {res.get('rails', {}).get('bad', '?')} wrong of "
           f"{res.get('rails', {}).get('rail_pins', '?')} rail pins; double-height instances "
@@ -351,7 +449,9 @@ def write_report(res: dict, path: Path = REPORT_MD):
           f"(devices {lv.get('devices')}, nets {lv.get('nets')}) |",
           f"| simulation (Icarus, SDF tt) | {_sim(sm)} |",
           f"| library LEF vs built GDS | {'same' if v.get('lef_matches_gds') else 'DIFFERS: ' + ', '.join(res.get('cells', {}).get('lef_differs_from_built_gds', []))} |",
-          f"| run time | {res.get('total_s', 0):.0f} s ({', '.join(f'{k} {t:.0f}' for k, t in res.get('times_s', {}).items())}) |",
+          f"| run time | {res.get('total_s', 0):.0f} s on {len(os.sched_getaffinity(0))} cores "
+          f"({', '.join(f'{k} {t:.0f}' for k, t in res.get('times_s', {}).items())}); the flow's "
+          f"stages: {', '.join(f'{k} {t:.0f}' for k, t in o.get('steps_s', {}).items())} |",
           ""]
     L += ["Checks: " + ", ".join(f"{k} {'yes' if ok else 'NO'}" for k, ok in v.items()), ""]
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -394,8 +494,11 @@ def main(argv=None) -> int:
     err = None
     try:
         f.step("cells", f.cells)
-        f.step("netlist", f.netlist)
-        f.step("pnr", f.pnr)
+        f.step("rtl", f.rtl)
+        f.step("orfs", f.orfs)
+        f.step("instances", f.instances)
+        f.step("clock", f.clock)
+        f.step("routed", f.routed)
         f.step("rails", f.rails)
         f.step("sta", f.sta)
         f.step("gds", f.gds)

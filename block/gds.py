@@ -44,6 +44,25 @@ def merge(def_path: Path, lefs: list[Path], gds_files: list[Path], top: str, out
             "bbox_um": [ly.cell(top).dbbox().width(), ly.cell(top).dbbox().height()]}
 
 
+def differing_cells(a: Path, b: Path, names: list[str]) -> list[str]:
+    """The cells of ``names`` whose shapes differ between GDS files ``a`` and ``b`` (or that one
+    of them lacks)."""
+    def shapes(ly, name):
+        c = ly.cell(name)
+        if c is None:
+            return None
+        out = set()
+        for li in ly.layer_indexes():
+            inf = ly.get_info(li)
+            for s in c.shapes(li).each():
+                out.add((inf.layer, inf.datatype, str(s.polygon) if not s.is_text() else str(s.text)))
+        return out
+    la, lb = db.Layout(), db.Layout()
+    la.read(str(a))
+    lb.read(str(b))
+    return [n for n in names if shapes(la, n) is None or shapes(la, n) != shapes(lb, n)]
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--def", dest="def_path", type=Path, required=True)

@@ -1,21 +1,23 @@
-"""Generate the block's gate-level netlist from the library's cell list (block/views.py).
+"""Write the block's RTL from the library's cell list (block/views.py) and block/spec.yaml.
 
 kf_block: a BITS-bit, STAGES-stage pipeline register of the library's Razor flip-flops.
 
-    d<i> --> R[0][i] -- xor2(q[0][i], q[0][i+1]) -- PAD x dlygate --> R[1][i] -- ... --> buf --> q<i>
+    d<i> --> R[0][i] --> (q[0][i] ^ q[0][i+1]) --> R[1][i] --> ... --> q<i>
 
-Every Razor ERR is OR-collected through a tree of the library's OR4 cells; the tree's output
-drives the library's sticky error latch's E directly (no gate: a Razor's ERR is 0 while CLK is
-high, its compare gated by the clock, issue 16), cleared by clr_b; its output, buffered, is the
-port err.
+The library's cells are instantiated by name (synthesis keeps them: every library cell is
+dont_use in its Liberty, so nothing else maps onto them and the resizer leaves them as they are);
+the logic around them is behavioural RTL that synthesis maps onto the kit's cells. Every Razor
+ERR is OR-collected through a tree of the library's OR4 cells; the tree's output drives the
+library's sticky error latch's E directly (no gate: a Razor's ERR is 0 while CLK is high, its
+compare gated by the clock, issue 16), cleared by clr_b; its output is the port err.
 Flip-flops and OR4s take the drives of their family in turn, so every cell and drive in lib/ is
 used at least once; a family the generator has no wiring rule for stops it (no library cell is
 left out silently).
 
-The delay cells between stages keep the shortest stage-to-stage path longer than the clock's
-high phase plus the Razor's hold against the falling edge (the shadow latch is open while CLK is
-high): without them a stage would flag the previous stage's fresh data as an error. OpenSTA checks
-it (hold_falling in the Razor's Liberty).
+No delay cells: the SDC's multicycle on the Razors' falling-edge checks (lib/orfs/kanaryflop.sdc)
+leaves their hold at the launch cycle's falling edge, and the flow's hold repair pads the
+stage-to-stage paths to it (the shadow latch is open while CLK is high: data arriving earlier
+would be flagged as an error of the previous cycle).
 """
 from __future__ import annotations
 
@@ -23,20 +25,17 @@ import argparse
 import json
 from pathlib import Path
 
+import yaml
+
 from . import views
 
-TOP = "kf_block"
+HERE = Path(__file__).resolve().parent
+SPEC = yaml.safe_load((HERE / "spec.yaml").read_text())
+TOP = SPEC["design"]
 BITS = 8
 STAGES = 2
-PAD = 4                     # kit delay cells per stage-to-stage path (3 left the ff corner's
-                            # shortest path 0.13 ns short of the shadow latch's hold)
-IN_PAD = 1                  # kit delay cells on each data input (at ss the inputs' 0.5 ns of
-                            # hold after the falling edge fell 0.06 ns short without one)
-PERIOD_NS = 10.0
-HIGH_NS = 1.5               # clock high phase: the Razor's detection window
-KIT = "sky130_fd_sc_hd__"
-K = {"clkbuf": KIT + "clkbuf_8", "buf": KIT + "buf_1", "obuf": KIT + "buf_2",
-     "xor": KIT + "xor2_1", "pad": KIT + "dlygate4sd3_1", "tie": KIT + "conb_1"}
+PERIOD_NS = SPEC["clock"]["period_ns"]
+HIGH_NS = SPEC["clock"]["high_ns"]
 HANDLED = {"razor_ff", "error_or4", "sticky_error_latch"}
 
 
@@ -45,6 +44,7 @@ class Netlist:
         self.insts: list[tuple[str, str, dict[str, str]]] = []
         self.wires: list[str] = []
         self.role: dict[str, str] = {}
+        self.assigns: list[tuple[str, str]] = []
 
     def add(self, cell: str, name: str, pins: dict[str, str], role: str = ""):
         self.insts.append((cell, name, pins))
@@ -56,8 +56,11 @@ class Netlist:
         self.wires.append(name)
         return name
 
+    def assign(self, lhs: str, expr: str):
+        self.assigns.append((lhs, expr))
 
-def build(cells: list[views.LibCell], bits: int = BITS, stages: int = STAGES, pad: int = PAD):
+
+def build(cells: list[views.LibCell], bits: int = BITS, stages: int = STAGES):
     if stages < 2:
         raise ValueError("the pipeline needs two stages or more")
     fams = views.by_function(cells)
@@ -72,10 +75,6 @@ def build(cells: list[views.LibCell], bits: int = BITS, stages: int = STAGES, pa
     n = Netlist()
     ins = ["clk", "clr_b"] + [f"d{i}" for i in range(bits)]
     outs = [f"q{i}" for i in range(bits)] + ["err"]
-    clk = n.wire("clk_buf")
-    n.add(K["clkbuf"], "u_clkbuf", {"A": "clk", "X": clk})
-    clr = n.wire("clr_b_buf")
-    n.add(K["buf"], "u_clrbuf", {"A": "clr_b", "X": clr})
 
     ff: dict[tuple[int, int], str] = {}
     errs: list[str] = []
@@ -86,41 +85,27 @@ def build(cells: list[views.LibCell], bits: int = BITS, stages: int = STAGES, pa
         for i in range(bits):
             if s == 0:
                 d = q_prev[i]
-                for p in range(IN_PAD):
-                    y = n.wire(f"d{i}_p{p}")
-                    n.add(K["pad"], f"u_in_pad{i}_{p}", {"A": d, "X": y})
-                    d = y
             else:
-                x = n.wire(f"s{s}_x{i}")
-                n.add(K["xor"], f"u_s{s}_xor{i}", {"A": q_prev[i], "B": q_prev[(i + 1) % bits], "X": x})
-                for p in range(pad):
-                    y = n.wire(f"s{s}_p{i}_{p}")
-                    n.add(K["pad"], f"u_s{s}_pad{i}_{p}", {"A": x, "X": y})
-                    x = y
-                d = x
+                d = n.wire(f"s{s}_x{i}")
+                n.assign(d, f"{q_prev[i]} ^ {q_prev[(i + 1) % bits]}")
             c = razors[k % len(razors)]
             k += 1
-            q, e = n.wire(f"s{s}_q{i}"), n.wire(f"s{s}_err{i}")
-            name = n.add(c.name, f"u_s{s}_ff{i}", {"CLK": clk, "D": d, "Q": q, "ERR": e},
+            last = s == stages - 1
+            q, e = (f"q{i}" if last else n.wire(f"s{s}_q{i}")), n.wire(f"s{s}_err{i}")
+            name = n.add(c.name, f"u_s{s}_ff{i}", {"CLK": "clk", "D": d, "Q": q, "ERR": e},
                          role=f"ff {s} {i}")
             ff[(s, i)] = name
             errs.append(e)
             q_now.append(q)
         q_prev = q_now
-    for i in range(bits):
-        n.add(K["obuf"], f"u_obuf{i}", {"A": q_prev[i], "X": f"q{i}"})
 
-    # OR4 tree; drives in turn; the root gets the strongest drive
+    # OR4 tree; drives in turn; the root gets the strongest drive; spare inputs at 0
     level, j, lvl = errs, 0, 0
-    tie = None
     while len(level) > 1:
         nxt = []
         groups = [level[g:g + 4] for g in range(0, len(level), 4)]
         for g, grp in enumerate(groups):
-            if len(grp) < 4 and tie is None:
-                tie = n.wire("tie_lo")
-                n.add(K["tie"], "u_tie", {"LO": tie, "HI": n.wire("tie_hi_unused")})
-            grp = grp + [tie] * (4 - len(grp))
+            grp = grp + ["1'b0"] * (4 - len(grp))
             root = len(groups) == 1
             c = or4s[-1] if root else or4s[j % len(or4s)]
             j += 0 if root else 1
@@ -131,12 +116,11 @@ def build(cells: list[views.LibCell], bits: int = BITS, stages: int = STAGES, pa
         level, lvl = nxt, lvl + 1
     # the tree's root sets the sticky latch directly: a Razor's ERR is 0 while CLK is high
     err_any = level[0]
-    sticky = n.wire("err_sticky")
-    n.add(latches[0].name, "u_errlatch", {"E": err_any, "CLR_B": clr, "ERR": sticky}, role="latch")
+    n.add(latches[0].name, "u_errlatch", {"E": err_any, "CLR_B": "clr_b", "ERR": "err"},
+          role="latch")
     for m, c in enumerate(latches[1:], 1):      # further latch drives watch the same error
-        n.add(c.name, f"u_errlatch{m}", {"E": err_any, "CLR_B": clr, "ERR": n.wire(f"err_sticky{m}")},
-              role="latch")
-    n.add(K["obuf"], "u_obuf_err", {"A": sticky, "X": "err"})
+        n.add(c.name, f"u_errlatch{m}", {"E": err_any, "CLR_B": "clr_b",
+                                         "ERR": n.wire(f"err_sticky{m}")}, role="latch")
 
     used = {c for c, _, _ in n.insts}
     missing = [c.name for c in cells if c.name not in used]
@@ -150,6 +134,7 @@ def verilog(n: Netlist, ins, outs) -> str:
          f"module {TOP} ({', '.join(ins + outs)});"]
     L += [f"  input {p};" for p in ins] + [f"  output {p};" for p in outs]
     L += [f"  wire {w};" for w in n.wires]
+    L += [f"  assign {lhs} = {expr};" for lhs, expr in n.assigns]
     for cell, name, pins in n.insts:
         conns = ", ".join(f".{p}({net})" for p, net in pins.items())
         L.append(f"  {cell} {name} ({conns});")
@@ -166,11 +151,11 @@ def write(out: Path, views_dir: Path = views.LIB, liberty: bool = True, **kw) ->
     for c, _, _ in n.insts:
         counts[c] = counts.get(c, 0) + 1
     info = {"top": TOP, "bits": kw.get("bits", BITS), "stages": kw.get("stages", STAGES),
-            "pad": kw.get("pad", PAD), "period_ns": PERIOD_NS, "high_ns": HIGH_NS,
+            "period_ns": PERIOD_NS, "high_ns": HIGH_NS,
             "inputs": ins, "outputs": outs, "ff": {f"{s},{i}": v for (s, i), v in ff.items()},
             "library_cells": [c.name for c in cells],
             "cell_counts": counts,
-            "library_instances": {name: c for c, name, _ in n.insts if c.startswith("kanaryflop__")}}
+            "library_instances": {name: c for c, name, _ in n.insts}}
     (out / f"{TOP}.json").write_text(json.dumps(info, indent=1))
     return info
 

@@ -1,6 +1,8 @@
 # Rail polarity of every placed instance, read from the routed database (KF_ODB).
-# Each met1 shape of an instance's VPWR / VGND pin must overlap met1 followpin rails of its own net,
-# and of no other net. Writes KF_OUT/rails.txt (one line per instance) and prints KF_RAILS.
+# Each met1 shape of an instance's VPWR / VGND pin must overlap met1 followpin rails of the net the
+# pin is connected to, and of no other net; that net must be a power net for VPWR and a ground net
+# for VGND (whatever the flow calls them: VPWR/VGND here, VDD/VSS in OpenROAD-flow-scripts).
+# Writes KF_OUT/rails.txt (one line per instance) and prints KF_RAILS.
 read_db $::env(KF_ODB)
 set out $::env(KF_OUT)
 set block [ord::get_db_block]
@@ -8,8 +10,9 @@ set dbu [$block getDefUnits]
 set dh_site kanaryflop_dh
 
 set rails {}
-foreach netname {VPWR VGND} {
-  set net [$block findNet $netname]
+foreach net [$block getNets] {
+  if {[lsearch {POWER GROUND} [$net getSigType]] < 0} { continue }
+  set netname [$net getName]
   foreach sw [$net getSWires] {
     foreach w [$sw getWires] {
       if {[$w isVia]} { continue }
@@ -50,6 +53,15 @@ foreach inst [$block getInsts] {
   foreach mt [$m getMTerms] {
     set pn [$mt getName]
     if {$pn ne "VPWR" && $pn ne "VGND"} { continue }
+    set it [$inst findITerm $pn]
+    set pnet [expr {$it eq "NULL" ? "NULL" : [$it getNet]}]
+    if {$pnet eq "NULL"} {
+      set want "(unconnected)"
+    } elseif {[$pnet getSigType] ne [expr {$pn eq "VPWR" ? "POWER" : "GROUND"}]} {
+      set want "([$pnet getName]:[$pnet getSigType])"
+    } else {
+      set want [$pnet getName]
+    }
     foreach mp [$mt getMPins] {
       foreach g [$mp getGeometry] {
         if {[$g getTechLayer] eq "NULL" || [[$g getTechLayer] getName] ne "met1"} { continue }
@@ -61,7 +73,7 @@ foreach inst [$block getInsts] {
         }
         set hit [lsort -unique $hit]
         incr npins
-        set ok [expr {$hit eq $pn}]
+        set ok [expr {$hit eq $want}]
         if {!$ok} {
           incr bad
           if {$is_dh} { incr bad_dh }

@@ -36,7 +36,7 @@ def testbench(info: dict, sdf: Path | None, late_bit: int, seed: int = 7) -> str
     rnd = random.Random(seed)
     ins = ", ".join(f".d{i}(d[{i}])" for i in range(B))
     outs = ", ".join(f".q{i}(q[{i}])" for i in range(B))
-    errs = [f"dut.s{s}_err{i}" for s in range(S) for i in range(B)]
+    errs = [f"dut.u_s{s}_ff{i}.ERR" for s in range(S) for i in range(B)]
     L = ["`timescale 1ns / 1ps", "module tb;",
          f"  reg clk = 0, clr_b = 0; reg [{B-1}:0] d = 0; wire [{B-1}:0] q; wire err;",
          f"  kf_block dut (.clk(clk), .clr_b(clr_b), {ins}, {outs}, .err(err));",

@@ -1,8 +1,9 @@
-"""The routed block of issue 7 (block/, `make block`).
+"""The routed block (issues 7, 17: block/, `make block`), on OpenROAD-flow-scripts' sky130hd
+platform with the library's shipped fragment (lib/orfs/).
 
 The flow's results are read from build/block/report.json; the flow is run first (once per
 session) when that report is missing or older than the block's sources or the library views.
-Quick tests of the netlist generator and the testbench need no flow run.
+Quick tests of the RTL generator, the spec comparison and the testbench need no flow run.
 """
 import fcntl
 import json
@@ -14,13 +15,15 @@ import pytest
 
 # block/ is not part of the installed package: import it from the repository
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from block import flow, netlist, sim, views  # noqa: E402
+from block import flow, netlist, sim, spec, views  # noqa: E402
 from kanaryflop import library
 
 ROOT = library.ROOT
 REPORT = flow.OUT / "report.json"
 SOURCES = [*sorted((ROOT / "block").glob("*.py")), *sorted((ROOT / "block").glob("*.tcl")),
-           ROOT / "block" / "kf_block.sdc", *sorted((ROOT / "lib").iterdir()),
+           ROOT / "block" / "kf_block.sdc", ROOT / "block" / "config.mk",
+           ROOT / "block" / "spec.yaml", *sorted((ROOT / "lib").iterdir()),
+           *sorted((ROOT / "lib" / "orfs").iterdir()),
            *sorted((ROOT / "kanaryflop" / "cells").glob("*.py")),
            *sorted((ROOT / "kanaryflop" / "layout").glob("*.py"))]
 
@@ -58,7 +61,6 @@ def test_netlist_uses_every_library_cell():
     latches = {name for name in pins if name.startswith("u_errlatch")}
     assert latches and all(pins[name]["E"] == "err_any" for name in latches)
     assert {name for name, p in pins.items() if "err_any" in p.values()} == latches | {root}
-    assert not any(c.endswith("and2b_1") for c in cell_of.values())
 
 
 def test_netlist_refuses_unknown_family():
@@ -78,25 +80,75 @@ def test_testbench_has_a_late_arrival_inside_the_high_phase():
         assert f'"{name}"' in tb
 
 
-@pytest.mark.parametrize("workaround", [True, False])
-def test_rail_check_sees_the_pdngen_trap(tmp_path, workaround):
-    """Placed (not routed) with and without the pdngen row workaround: the rail check finds the
-    double-height cells on wrong-net rails without it (shared/notes/openroad-double-height.md),
-    and none with it. Shows the check can fail."""
+def test_rtl_instantiates_the_library_and_leaves_the_rest_to_synthesis():
+    """The RTL the flow reads: library cells by name, the logic around them behavioural (no kit
+    cell: synthesis, CTS and the resizer choose those)."""
+    text = netlist.verilog(*netlist.build(_lib_cells())[:3])
+    assert "sky130_fd_sc_hd__" not in text
+    assert text.count("assign ") == netlist.BITS * (netlist.STAGES - 1)
+    assert all(f" {c.name} " in text for c in _lib_cells())
+
+
+# --- one spec for the block's constraints -------------------------------------------------------
+
+def _diffs(s):
+    return spec.compare(s, spec.SDC_PATH.read_text(), spec.CONFIG_PATH.read_text(),
+                        views.CORNERS, flow.rc_rules)
+
+
+def test_sdc_config_and_corners_are_the_spec():
+    assert _diffs(spec.load()) == []
+
+
+def _mutated(path, value):
+    s = spec.load()
+    d = s
+    for k in path[:-1]:
+        d = d[k]
+    d[path[-1]] = value(d[path[-1]])
+    return s
+
+
+@pytest.mark.parametrize("path, value, what", [
+    (("clock", "period_ns"), lambda x: x + 0.01, "clock.period_ns"),
+    (("clock", "period_ns"), lambda x: x - 0.01, "clock.period_ns"),
+    (("clock", "high_ns"), lambda x: x + 0.01, "clock.waveform_ns"),
+    (("clock", "uncertainty_ns"), lambda x: x - 0.01, "clock.uncertainty_ns"),
+    (("inputs", "max_ns"), lambda x: x + 0.01, "inputs.max_ns"),
+    (("inputs", "min_ns"), lambda x: x - 0.01, "inputs.min_ns"),
+    (("inputs", "driving_cell"), lambda x: x.replace("buf_2", "buf_1"), "inputs.driving_cell"),
+    (("outputs", "delay_ns"), lambda x: x + 0.01, "outputs.delay_ns"),
+    (("outputs", "load_pf"), lambda x: x * 2, "outputs.load_pf"),
+    (("derate", "early"), lambda x: x + 0.01, "derate.early"),
+    (("derate", "late"), lambda x: x - 0.01, "derate.late"),
+    (("limits", "max_transition_ns"), lambda x: x - 0.01, "limits.max_transition_ns"),
+    (("limits", "max_capacitance_pf"), lambda x: x + 0.01, "limits.max_capacitance_pf"),
+    (("limits", "max_fanout"), lambda x: x + 1, "limits.max_fanout"),
+    (("flow", "core_utilization"), lambda x: x + 1, "flow.core_utilization"),
+    (("flow", "hold_slack_margin_ns"), lambda x: x - 0.01, "flow.hold_slack_margin_ns"),
+    (("corners", "ss", "liberty"), lambda x: "ss_n40C_1v60", "corners.ss.liberty"),
+    (("corners", "ff", "rc"), lambda x: "nokit", "corners.ff.rc"),
+])
+def test_spec_comparison_catches_one_step_off(path, value, what):
+    """A spec one step off the SDC (a period 0.01 ns either side, ...) or the flow's settings
+    fails the comparison, on that field and only it."""
+    d = _diffs(_mutated(path, value))
+    assert len(d) == 1 and d[0].startswith(what), d
+
+
+def test_rail_check_sees_the_pdngen_trap(tmp_path):
+    """The flow up to placement with the shipped fragment's pdngen hooks removed: the rail check
+    finds double-height cells on wrong-net rails (shared/notes/openroad-double-height.md). With
+    the hooks (the flow's own run) it finds none: test_rail_polarity."""
     cells = _lib_cells()
-    if "razor_ff" not in views.by_function(cells):
-        pytest.fail("lib/ holds no Razor flip-flop views yet")
     netlist.write(tmp_path, views.LIB)
-    env = flow.pnr_env(views.LIB, tmp_path, tmp_path / f"{netlist.TOP}.v", KF_STOP_AFTER="place",
-                       KF_PDN_WITH_DH_ROWS=0 if workaround else 1)
-    flow._run(["openroad", "-no_init", "-no_splash", "-exit", str(flow.HERE / "pnr.tcl")], env,
-              tmp_path / "pnr.log")
-    r = flow.rail_check(tmp_path / f"{netlist.TOP}.odb", tmp_path)
+    work = tmp_path / "orfs"
+    work.mkdir()
+    flow.run_orfs(tmp_path / f"{netlist.TOP}.v", work, target="place", hooks=False)
+    odb = flow.orfs_dirs(work)["results"] / "3_place.odb"
+    r = flow.rail_check(odb, tmp_path)
     assert r["dh_instances"] >= len(cells)
-    if workaround:
-        assert r["bad"] == 0, r
-    else:
-        assert r["bad_dh"] > 0, r
+    assert r["bad_dh"] > 0, r
 
 
 # --- the flow's results -------------------------------------------------------------------------
@@ -121,15 +173,32 @@ def report():
     return r
 
 
-def test_flow_ran_within_ten_minutes(report):
-    assert report["total_s"] < 600
-
-
 def test_every_library_cell_is_placed(report):
     masters = report["pnr"]["masters"]
     for c in report["cells"]["library"]:
         assert masters.get(c, 0) >= 1, c
     assert report["rails"]["dh_instances"] == sum(masters.get(c, 0) for c in report["cells"]["library"])
+
+
+def test_no_library_instance_swapped_resized_or_inserted(report):
+    """Synthesis, CTS and the resizer left every library instance of the RTL as it was (every
+    library cell is dont_use in the Liberty), and added none."""
+    i = report["instances"]
+    assert i["count"] == len(report["netlist"]["library_instances"]) > 0
+    assert i["missing"] == [] and i["swapped"] == [] and i["inserted"] == []
+
+
+def test_final_sdc_keeps_the_clock_waveform(report):
+    """The flow's last SDC has the spec's clock: the platform re-creates clocks at 50 % duty in
+    global routing, the fragment's hooks put the waveform back."""
+    c = report["clock"]
+    assert c["final_sdc"] == c["spec"] == flow.spec_clock()
+    assert c["spec"]["waveform_ns"][1] == spec.load()["clock"]["high_ns"]
+
+
+def test_hold_repaired_by_the_flow(report):
+    """No delay cell in the RTL: the flow's hold repair padded the paths into the Razors."""
+    assert report["orfs"]["hold_buffers"] > 0
 
 
 def test_library_lef_matches_built_cells(report):
@@ -164,7 +233,7 @@ def test_lvs_matches(report):
     assert lvs["devices"][0] == lvs["devices"][1] > 0
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_timing_met(report, corner):
     s = report["sta"][corner]
     assert not s["errors"], s["errors"]

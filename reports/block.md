@@ -1,28 +1,30 @@
-# kf_block: the routed block (issue 7)
+# kf_block: the routed block (issues 7, 17)
 
-Written by `make block` (block/flow.py); every figure below is from that run. Outputs (GDS, DEF, ODB, SPEF, SDF, reports, PNG) are in build/block/.
+Written by `make block` (block/flow.py); every figure below is from that run. The block goes through OpenROAD-flow-scripts' sky130hd platform (its own tapcell.tcl, pdn.tcl, CTS and resizer) with the library added by lib/orfs/config.mk and nothing else changed (block/config.mk); constraints from block/spec.yaml. Outputs are in build/block/ (the flow's own in build/block/orfs).
 
-8-bit, 2-stage pipeline register of the library's Razor flip-flops; ERR outputs OR-collected through the library's OR4 cells into the sticky error latch; kit cells around them. Clock 10.0 ns, high 1.5 ns (the Razor's detection window); 4 kit delay cells per stage-to-stage path.
+8-bit, 2-stage pipeline register of the library's Razor flip-flops; ERR outputs OR-collected through the library's OR4 cells into the sticky error latch; kit cells around them, synthesised from RTL. Clock 10.0 ns, high 1.5 ns (the Razor's detection window); the flow's hold repair padded the paths into the Razors to the falling edge (44 hold buffers).
 
 | | |
 |---|---|
-| die / core | 75.44 x 76.16 um / 57.04 x 54.40 um (3103 um2) |
-| cell area (logic + taps, no fill) | 1586.5 um2 |
-| utilisation (netlist cells / core) | 48.7 % |
+| die / core | 53.20 x 53.20 um / 50.60 x 48.96 um (2477 um2) |
+| cell area (logic + taps, no fill) | 1732.9 um2 |
+| utilisation (cells and taps / core) | 69.9 % |
 | library cells | kanaryflop__errlatch_1 x1, kanaryflop__or4_1 x2, kanaryflop__or4_2 x3, kanaryflop__razor_1 x6, kanaryflop__razor_2 x5, kanaryflop__razor_4 x5 |
-| kit logic cells | buf_1 x1, buf_2 x9, clkbuf_8 x1, dlygate4sd3_1 x40, xor2_1 x8 |
-| taps / fill | 60 / 315 |
+| kit logic cells | clkbuf_1 x1, clkbuf_4 x3, clkdlybuf4s15_1 x1, clkdlybuf4s50_1 x17, dlygate4sd3_1 x44, xor2_1 x8 |
+| taps / fill and decap | 30 / 157 |
+| library instances after the flow | 22; missing [], swapped [], inserted [] |
+| final SDC clock | {'name': 'clk', 'period_ns': 10.0, 'waveform_ns': [0.0, 1.5]} (spec {'name': 'clk', 'period_ns': 10.0, 'waveform_ns': [0.0, 1.5]}) |
 | router DRC (OpenROAD) | 0 |
-| rail polarity | 0 wrong of 934 rail pins; double-height instances 22, wrong 0 |
-| STA tt worst slack setup / hold | 2.4082 / 0.6823 ns; 0 violators; Razor CLK pulse-width margin 1.1957 ns |
-| STA ss worst slack setup / hold | 1.8874 / 1.0441 ns; 0 violators; Razor CLK pulse-width margin 1.0083 ns |
-| STA ff worst slack setup / hold | 2.5728 / 0.123 ns; 0 violators; Razor CLK pulse-width margin 1.2847 ns |
+| rail polarity | 0 wrong of 588 rail pins; double-height instances 22, wrong 0 |
+| STA tt worst slack setup / hold | 1.688 / 0.9157 ns; 0 violators; Razor CLK pulse-width margin 1.2131 ns |
+| STA ss worst slack setup / hold | 0.5929 / 2.1284 ns; 0 violators; Razor CLK pulse-width margin 1.0201 ns |
+| STA ff worst slack setup / hold | 2.1086 / 0.0681 ns; 0 violators; Razor CLK pulse-width margin 1.3031 ns |
 | Magic DRC (full, flat) | 0  |
 | KLayout sky130A_mr.drc (feol, beol, offgrid) | 0  |
-| netgen LVS | match uniquely (devices [81, 81], nets [109, 109]) |
+| netgen LVS | match uniquely (devices [96, 96], nets [124, 124]) |
 | simulation (Icarus, SDF tt) | 97 checks passed, 0 failed; late arrival at bit 3 |
 | library LEF vs built GDS | same |
-| run time | 107 s (cells 25, netlist 0, pnr 41, rails 0, sta 3, gds 0, png 1, drc_magic 7, drc_klayout 11, sim 0, lvs 25, signoff 36) |
+| run time | 163 s on 8 cores (cells 8, rtl 0, orfs 112, instances 0, clock 0, routed 1, rails 0, sta 2, gds 0, png 1, drc_magic 3, drc_klayout 7, sim 0, lvs 30, signoff 37); the flow's stages: 1_1_yosys_canonicalize 0, 1_2_yosys 2, 1_synth 1, 2_1_floorplan 1, 2_2_floorplan_macro 1, 2_3_floorplan_tapcell 1, 2_4_floorplan_pdn 1, 3_1_place_gp_skip_io 1, 3_2_place_iop 1, 3_3_place_gp 1, 3_4_place_resized 1, 3_5_place_dp 1, 4_1_cts 5, 5_1_grt 23, 5_2_route 33, 5_3_fillcell 1, 6_1_fill 1, 6_1_merge 3, 6_report 5 |
 
-Checks: route_drc_zero yes, rails_ok yes, drc_magic_zero yes, drc_klayout_zero yes, lvs_match yes, sim_ok yes, sta_tt_ss_met yes, clock_phases_cover_min_pulse yes, lef_matches_gds yes
+Checks: route_drc_zero yes, library_instances_kept yes, final_sdc_clock_is_spec yes, rails_ok yes, drc_magic_zero yes, drc_klayout_zero yes, lvs_match yes, sim_ok yes, sta_tt_ss_ff_met yes, clock_phases_cover_min_pulse yes, lef_matches_gds yes
 
