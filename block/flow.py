@@ -203,6 +203,8 @@ class Flow:
                     re.findall(r"^KF_(WNS_MAX|WNS_MIN|TNS_MAX|TNS_MIN|VIOLATORS) (\S+)", log, re.M)}
             cs = d / f"{corner}.check_setup.rpt"
             vals["check_setup"] = cs.read_text().strip().splitlines()[:10] if cs.exists() else None
+            vals["err_max_slack"] = _slack(d / f"{corner}.err_max.rpt")
+            vals["err_min_slack"] = _slack(d / f"{corner}.err_min.rpt")
             vals["errors"] = re.findall(r"^(?:Error|\[ERROR).*$", log, re.M)[:5]
             n = self.res["netlist"]
             vals["clk_pulse"] = pulse_checks(log, views.liberty_path(corner, self.views),
@@ -321,6 +323,11 @@ def pulse_checks(log: str, lib_path: Path, high: float, low: float) -> dict:
     return worst
 
 
+def _slack(rpt: Path) -> float | None:
+    m = re.findall(r"^\s*(-?[\d.]+)\s+slack", rpt.read_text(), re.M) if rpt.exists() else []
+    return float(m[0]) if m else None
+
+
 def _geometry(macro: str) -> list[str]:
     """The lines of a MACRO that carry geometry or pins (whitespace-normalised)."""
     return [" ".join(l.split()) for l in macro.splitlines() if l.strip()]
@@ -379,6 +386,8 @@ def verdict(res: dict) -> dict:
         "sta_tt_ss_ff_met": all(res.get("sta", {}).get(c, {}).get(k, -1) >= 0
                                 for c in SPEC["corners"] for k in ("wns_max", "wns_min"))
         and all(res["sta"][c].get("violators") == 0 for c in SPEC["corners"]),
+        "sta_nothing_unconstrained": bool(res.get("sta")) and all(
+            res["sta"].get(c, {}).get("check_setup") == [] for c in SPEC["corners"]),
         "clock_phases_cover_min_pulse": bool(res.get("sta")) and all(
             w["margin_ns"] >= 0 for c in SPEC["corners"]
             for w in res["sta"].get(c, {}).get("clk_pulse", {}).values())
@@ -441,7 +450,8 @@ def write_report(res: dict, path: Path = REPORT_MD):
             pm = min((w["margin_ns"] for w in pulse.values()), default=None)
             L.append(f"| STA {c} worst slack setup / hold | {s[c].get('wns_max', '?')} / "
                      f"{s[c].get('wns_min', '?')} ns; {int(s[c].get('violators', -1))} violators; "
-                     f"Razor CLK pulse-width margin {pm} ns |")
+                     f"Razor CLK pulse-width margin {pm} ns; to err (ERR network, clr_b) "
+                     f"{s[c].get('err_max_slack')} / {s[c].get('err_min_slack')} ns |")
     dm, dk, lv, sm = (res.get(k, {}) for k in ("drc_magic", "drc_klayout", "lvs", "sim"))
     L += [f"| Magic DRC (full, flat) | {dm.get('errors')} {_rules(dm.get('rules'))} |",
           f"| KLayout sky130A_mr.drc (feol, beol, offgrid) | {dk.get('violations')} {_rules(dk.get('rules'))} |",

@@ -11,12 +11,16 @@ set_clock_uncertainty 0.1 [all_clocks]
 # cycle's falling edge (lib/orfs/kanaryflop.sdc says why)
 source [file join $::env(KANARYFLOP_HOME) lib orfs kanaryflop.sdc]
 
-# inputs settle by 7 ns after the rising edge at the latest (max: the testbench changes them
+# data inputs settle by 7 ns after the rising edge at the latest (max: the testbench changes them
 # 6.5 ns after it, block/sim.py) and, like the pipeline's own stages, hold until 0.5 ns after the
-# falling edge (min)
-set data_in [get_ports {d* clr_b}]
+# falling edge (min); clr_b reaches err through the sticky latch's clear (a timed arc): it
+# settles by 4 ns, in time for err's output delay
+set data_in [get_ports {d*}]
 set_input_delay -clock clk -max 7.0 $data_in
 set_input_delay -clock clk -clock_fall -min 0.5 -add_delay $data_in
+set clear_in [get_ports {clr_b}]
+set_input_delay -clock clk -max 4.0 $clear_in
+set_input_delay -clock clk -clock_fall -min 0.5 -add_delay $clear_in
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_output_delay -clock clk 2.0 [all_outputs]
 set_load 0.01 [all_outputs]

@@ -28,6 +28,7 @@ from pathlib import Path
 from . import views
 
 LATE_NS = 0.5
+CLR_AFTER_FALL_NS = 2.0
 CLEAN, AFTER, CLEAN2 = 20, 6, 5
 
 
@@ -64,19 +65,24 @@ def testbench(info: dict, sdf: Path | None, late_bit: int, seed: int = 7) -> str
           f"  // the testbench acts at fixed points of cycle n (rising edge at 10 + n*{T}):",
           f"  //   check at fall + 4.0 ns (outputs settled), new data at fall + 5.0 ns (the low phase)",
           "  task wait_cycle_point(input integer n, input real off);",
-          f"    begin #(10 + n * {T} + off - $realtime); end",
+          f"    if (10 + n * {T} + off < $realtime) begin",
+          '      $display("KF_CHECK schedule FAIL t=%0.3f a point in the past: cycle %0d + %0.3f", $realtime, n, off);',
+          "      fails = fails + 1; end",
+          f"    else #(10 + n * {T} + off - $realtime);",
           "  endtask",
           "  integer n;",
           "  initial begin",
           "    d = 0; clr_b = 0;"]
-    chk_at, new_at = H + 4.0, H + 5.0
+    # new data 5 ns after the falling edge, clr_b 2 ns after it: inside the SDC's input delays
+    # (block/spec.yaml: d* by 7 ns after the rising edge, clr_b by 4 ns)
+    chk_at, new_at, clr_at = H + 4.0, H + 5.0, H + CLR_AFTER_FALL_NS
     def data(n):
         return f"{rnd.getrandbits(B)}"
     n = 0
     # reset, pipeline filled with known data
     for n in range(0, 3):
         L.append(f"    wait_cycle_point({n}, {new_at}); d = {B}'d{data(n)};")
-    L.append(f"    wait_cycle_point(2, {new_at + 0.5}); clr_b = 1;")
+    L.append(f"    wait_cycle_point(3, {clr_at}); clr_b = 1;")
     first = 3 + S
     def clean(n, err_expect, tag):
         L.append(f"    wait_cycle_point({n}, {chk_at});")
@@ -101,9 +107,11 @@ def testbench(info: dict, sdf: Path | None, late_bit: int, seed: int = 7) -> str
     for n in range(late + 1, late + 1 + AFTER):
         clean(n, 1, "after")
     n = late + 1 + AFTER
-    L.append(f"    wait_cycle_point({n}, {new_at}); clr_b = 0;")
-    L.append(f"    wait_cycle_point({n + 1}, {new_at}); clr_b = 1; d = {B}'d{data(n)};")
-    for m in range(n + 2, n + 2 + CLEAN2):
+    L.append(f"    wait_cycle_point({n}, {new_at}); d = {B}'d{data(n)};")
+    L.append(f"    wait_cycle_point({n + 1}, {clr_at}); clr_b = 0;")
+    L.append(f"    wait_cycle_point({n + 2}, {clr_at}); clr_b = 1;")
+    L.append(f"    wait_cycle_point({n + 2}, {new_at}); d = {B}'d{data(n + 1)};")
+    for m in range(n + 3, n + 3 + CLEAN2):
         clean(m, 0, "cleared")
     L += ['    $display("KF_DONE fails=%0d", fails);', "    $finish;", "  end", "endmodule"]
     return "\n".join(L) + "\n"

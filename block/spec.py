@@ -75,6 +75,7 @@ def _num(x) -> float | None:
 def sdc_values(text: str) -> dict:
     """What the SDC sets, in the spec's terms."""
     v: dict = {}
+    groups: dict[str, str] = {}            # SDC variable -> the spec's input group
     for w in sdc_commands(text):
         cmd = w[0]
         if cmd == "create_clock":
@@ -87,10 +88,14 @@ def sdc_values(text: str) -> dict:
         elif cmd == "set_input_delay":
             kind = "max" if "-max" in w else "min" if "-min" in w else "both"
             value = next(_num(x) for x in w[1:] if _num(x) is not None)
-            v[f"inputs.{kind}_ns"] = value
-            v[f"inputs.{kind}_edge"] = "fall" if "-clock_fall" in w else "rise"
-        elif cmd == "set" and len(w) > 2 and w[1] == "data_in":
-            v["inputs.ports"] = w[w.index("get_ports") + 1].split()
+            var = next((x[1:] for x in w if x.startswith("$")), None)
+            g = groups.get(var, f"?{var}")
+            v[f"inputs.{g}.{kind}_ns"] = value
+            v[f"inputs.{g}.{kind}_edge"] = "fall" if "-clock_fall" in w else "rise"
+        elif cmd == "set" and len(w) > 2 and w[1].endswith("_in") and "get_ports" in w:
+            g = w[1][:-len("_in")]
+            groups[w[1]] = g
+            v[f"inputs.{g}.ports"] = w[w.index("get_ports") + 1].split()
         elif cmd == "set_driving_cell":
             v["inputs.driving_cell"] = _opt(w, "-lib_cell")
         elif cmd == "set_output_delay":
@@ -135,11 +140,15 @@ def compare(spec: dict, sdc_text: str, config_text: str, lib_corners: dict[str, 
     want("clock.period_ns", float(c["period_ns"]), s.get("clock.period_ns"))
     want("clock.waveform_ns", [0.0, float(c["high_ns"])], s.get("clock.waveform_ns"))
     want("clock.uncertainty_ns", float(c["uncertainty_ns"]), s.get("clock.uncertainty_ns"))
-    want("inputs.ports", i["ports"], s.get("inputs.ports"))
-    want("inputs.max_ns", float(i["max_ns"]), s.get("inputs.max_ns"))
-    want("inputs.max_edge", "rise", s.get("inputs.max_edge"))
-    want("inputs.min_ns", float(i["min_ns"]), s.get("inputs.min_ns"))
-    want("inputs.min_edge", "fall", s.get("inputs.min_edge"))
+    groups = {k: x for k, x in i.items() if isinstance(x, dict)}
+    want("inputs (groups)", sorted(groups),
+         sorted({k.split(".")[1] for k in s if k.startswith("inputs.") and k.count(".") == 2}))
+    for g, x in groups.items():
+        want(f"inputs.{g}.ports", x["ports"], s.get(f"inputs.{g}.ports"))
+        want(f"inputs.{g}.max_ns", float(x["max_ns"]), s.get(f"inputs.{g}.max_ns"))
+        want(f"inputs.{g}.max_edge", "rise", s.get(f"inputs.{g}.max_edge"))
+        want(f"inputs.{g}.min_ns", float(x["min_ns"]), s.get(f"inputs.{g}.min_ns"))
+        want(f"inputs.{g}.min_edge", "fall", s.get(f"inputs.{g}.min_edge"))
     want("inputs.driving_cell", i["driving_cell"], s.get("inputs.driving_cell"))
     want("outputs.delay_ns", float(o["delay_ns"]), s.get("outputs.delay_ns"))
     want("outputs.load_pf", float(o["load_pf"]), s.get("outputs.load_pf"))

@@ -2,6 +2,8 @@
 # the routed netlist, the extracted parasitics (SPEF) when present, the block's constraints.
 # Environment: KF_LIBS (space separated), KF_NETLIST, KF_TOP, KF_SPEF (may be empty), KF_SDC,
 # KF_OUT (report file prefix), KF_SDF (may be empty: write the SDF for simulation).
+# the sticky latch's preset/clear arcs timed (the ERR network), as in the flow's every stage
+source [file join $::env(KANARYFLOP_HOME) lib orfs kanaryflop.tcl]
 foreach lib $::env(KF_LIBS) { read_liberty $lib }
 read_verilog $::env(KF_NETLIST)
 link_design $::env(KF_TOP)
@@ -30,6 +32,9 @@ puts "KF_TNS_MIN [sta::format_time [sta::total_negative_slack_cmd min] 4]"
 check_setup -verbose > $out.check_setup.rpt
 # the Razor shadow latch's hold against the falling edge: the detection-window check
 report_checks -path_delay min -through [get_pins -hierarchical *_ff*/D] -group_path_count 1 -digits 3 > $out.razor_d_min.rpt
+# the ERR network: a Razor's ERR through the OR4 tree into the sticky latch, out at err
+report_checks -path_delay max -to [get_ports err] -format full_clock_expanded -digits 3 > $out.err_max.rpt
+report_checks -path_delay min -to [get_ports err] -format full_clock_expanded -digits 3 > $out.err_min.rpt
 # slews at the library cells' input pins: their Liberty min_pulse_width tables are read at these
 foreach inst [get_cells u_*] {
   set c [get_property $inst ref_name]

@@ -75,6 +75,15 @@ def test_testbench_has_a_late_arrival_inside_the_high_phase():
     tb = sim.testbench(info, None, late_bit=3)
     assert "d[3] = ~d[3];   // late arrival" in tb
     assert 0 < sim.LATE_NS < info["high_ns"]
+    # its points in time only move forward (a point in the past fails the run: KF_CHECK schedule)
+    import re
+    pts = [10 + int(n) * info["period_ns"] + float(o)
+           for n, o in re.findall(r"wait_cycle_point\((\d+), ([\d.]+)\)", tb)]
+    assert len(pts) > 50 and all(a <= b for a, b in zip(pts, pts[1:]))
+    # the testbench moves clr_b inside the SDC's input delays (spec: clear)
+    clear = spec.load()["inputs"]["clear"]
+    assert clear["min_ns"] <= sim.CLR_AFTER_FALL_NS
+    assert info["high_ns"] + sim.CLR_AFTER_FALL_NS <= clear["max_ns"]
     for name in ("clean_err_none", "late_err_bit", "late_err_only", "late_sticky", "after_sticky",
                  "cleared_sticky"):
         assert f'"{name}"' in tb
@@ -114,8 +123,10 @@ def _mutated(path, value):
     (("clock", "period_ns"), lambda x: x - 0.01, "clock.period_ns"),
     (("clock", "high_ns"), lambda x: x + 0.01, "clock.waveform_ns"),
     (("clock", "uncertainty_ns"), lambda x: x - 0.01, "clock.uncertainty_ns"),
-    (("inputs", "max_ns"), lambda x: x + 0.01, "inputs.max_ns"),
-    (("inputs", "min_ns"), lambda x: x - 0.01, "inputs.min_ns"),
+    (("inputs", "data", "max_ns"), lambda x: x + 0.01, "inputs.data.max_ns"),
+    (("inputs", "data", "min_ns"), lambda x: x - 0.01, "inputs.data.min_ns"),
+    (("inputs", "clear", "max_ns"), lambda x: x - 0.01, "inputs.clear.max_ns"),
+    (("inputs", "clear", "ports"), lambda x: ["clr_b", "d0"], "inputs.clear.ports"),
     (("inputs", "driving_cell"), lambda x: x.replace("buf_2", "buf_1"), "inputs.driving_cell"),
     (("outputs", "delay_ns"), lambda x: x + 0.01, "outputs.delay_ns"),
     (("outputs", "load_pf"), lambda x: x * 2, "outputs.load_pf"),
@@ -239,6 +250,8 @@ def test_timing_met(report, corner):
     assert not s["errors"], s["errors"]
     assert s["wns_max"] >= 0 and s["wns_min"] >= 0, s
     assert s["violators"] == 0, s
+    # nothing unconstrained: the ERR network reaches err through the latch's timed preset arc
+    assert s["check_setup"] == [], s["check_setup"]
     # the clock's phases cover every Razor's min pulse width (read at the routed CLK slew)
     assert s["clk_pulse"] and all(w["margin_ns"] >= 0 for w in s["clk_pulse"].values()), s["clk_pulse"]
 

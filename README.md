@@ -264,18 +264,50 @@ OpenROAD found no access point on pins the cell routes on metal, and routed over
 not know about; without the mcon cuts it dropped its access mcon 35-45 nm beside the cell's own
 (ct.1/ct.2 in the merged GDS).
 
-## The routed block (issue 7)
+## The library in OpenROAD-flow-scripts (issue 17)
 
-`make block` (block/, details in block/README.md) generates an 8-bit, 2-stage Razor pipeline
-register with the ERR outputs OR-collected by the library's OR4s into the sticky error latch,
-places and routes it with OpenROAD next to sky130_fd_sc_hd cells and taps, and checks the result:
-reports/block.md. Last run, with the dense error latch and OR4s (58 s on the 8-core machine):
-22 double-height library instances, OpenROAD router DRC 0 (it reaches the li1-only pins of the
-dense cells through their whole-li1 LEF ports and the access pads kept clear for them), Magic
-DRC (full) 0 and KLayout sky130A_mr.drc 0 on the merged GDS, netgen LVS match uniquely (82
-devices), rail polarity 0 wrong of 1068 rail pins, OpenSTA met at tt/ss/ff (hold worst 0.23 ns
-at ff, with 4 delay cells per stage path and one per input), Icarus with the tt SDF 97/97 checks
-including a late arrival flagged at bit 3.
+The library ships its integration with OpenROAD-flow-scripts' sky130hd platform in `lib/orfs/`.
+After `make` (which builds the cells' GDS into build/cells), a design's config.mk needs two lines:
+
+```
+export KANARYFLOP_HOME = /path/to/kanaryflop
+include $(KANARYFLOP_HOME)/lib/orfs/config.mk
+```
+
+and its SDC one, after its clocks: `source $::env(KANARYFLOP_HOME)/lib/orfs/kanaryflop.sdc`.
+Instantiate the library's cells by name in the RTL; everything else of the platform stays as it
+is. What the fragment does, and why (each measured, shared/notes/openroad-double-height.md):
+
+- Views: ADDITIONAL_LEFS (with the library's own SITE `kanaryflop_dh`), ADDITIONAL_LIBS (tt: the
+  platform times at tt), ADDITIONAL_GDS (every MACRO of the LEF; it stops if one is not built),
+  ADDITIONAL_SITES (placement puts the double-height cells on rows of that site, each starting on
+  a VGND rail).
+- Every library cell is `dont_use : true` in its Liberty: ABC and the resizer never pick one
+  (ABC mapped ordinary logic onto the OR4; the resizer swapped Razor drives of one footprint),
+  while the instances in your RTL stay. ORFS's DONT_USE_CELLS is not applied in the floorplan's
+  repair_timing, and dont_touch stops CTS on the Razors' clock pins; the Liberty flag works in
+  every step, and a user who wants synthesis to infer the cells can remove it in one place.
+- PRE/POST_PDN_TCL take the `kanaryflop_dh` rows out while pdngen runs and put them back: pdngen
+  picks each met1 followpin's net from the row orientation, and with the double-height rows
+  present some rails that must be VGND come out VPWR; routing and the power-grid check do not
+  see it. The cells need no met2, so the platform's met1-to-met4 via stacks do not touch them.
+- PRE/POST_GLOBAL_ROUTE_TCL keep each clock's waveform: the platform's write_ref_sdc.tcl
+  re-creates the clocks at a 50 % duty cycle, and every stage after global routing would time the
+  Razor's falling-edge checks at half the period.
+- PLATFORM_TCL (`kanaryflop.tcl`) times the sticky latch's preset/clear arcs, so the ERR network
+  (Razor ERR, OR4 tree, latch, out) is a timed path; the flow rewrites the SDC each stage, so an
+  SDC cannot carry the setting.
+- `kanaryflop.sdc`: a multicycle of 2 on the Razor's falling-edge (shadow latch) setup checks; the
+  hold stays at the launch cycle's falling edge, and the flow's hold repair pads the paths.
+
+The sticky latch's Liberty is a D latch whose enable and data express set and clear (Yosys'
+`read_liberty -wb`, which ORFS runs on every Liberty, refuses a latch group with only preset and
+clear; tests prove the two forms equivalent).
+
+`make block` (block/, block/README.md) runs a block through it: an 8-bit, 2-stage Razor pipeline
+whose ERR outputs are OR-collected by the library's OR4s into the sticky error latch, synthesised
+from RTL, on the platform's own scripts plus the fragment, then signed off: reports/block.md.
+BLOCK_FIGURES
 
 ## The CI gate (issue 6)
 
