@@ -6,7 +6,7 @@ import sys
 
 from kanaryflop.tech import sky130 as tech
 
-TOOLS = ["magic", "netgen", "klayout", "ngspice", "openroad", "sta", "iverilog"]
+TOOLS = ["magic", "netgen", "klayout", "ngspice", "openroad", "sta", "iverilog", "yosys"]
 
 
 def missing() -> list[str]:

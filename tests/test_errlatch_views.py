@@ -49,8 +49,10 @@ def test_liberty_structure(errlatch):
     c = res["cells"][CELL]
     (lc,) = liberty.parse(text).find("cell", CELL)
     (latch,) = lc.find("latch")
+    # a D latch whose enable and data express the set and the clear (clear dominates)
     assert {k: v.strip('"') for k, v in latch.attrs.items()} == {
-        "clear": "!CLR_B", "preset": "E", "clear_preset_var1": "L", "clear_preset_var2": "H"}
+        "enable": "E | !CLR_B", "data_in": "CLR_B"}
+    assert latch.args == ["IQ", "IQN"]
     (err,) = lc.find("pin", "ERR")
     assert err.attrs["function"].strip('"') == "IQ"
     arcs = {_tt(t): t for t in err.find("timing")}

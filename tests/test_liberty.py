@@ -175,14 +175,10 @@ def test_corners_order_as_the_process(characterised):
 
 
 def _latch_next(lc, vec, prev):
-    """The state a Liberty latch group without enable holds after ``vec``: clear, preset (both:
-    clear_preset_var1), else ``prev``."""
+    """The state the cell's one Liberty latch group holds after ``vec`` from ``prev``
+    (liberty.latch_next: clear/preset, else data_in while enable, else ``prev``)."""
     (g,) = lc.find("latch")
-    clear = liberty.evaluate_liberty(g.attrs["clear"].strip('"'), vec)
-    preset = liberty.evaluate_liberty(g.attrs["preset"].strip('"'), vec)
-    if clear and preset:
-        return {"L": 0, "H": 1}[g.attrs["clear_preset_var1"].strip('"')]
-    return 0 if clear else 1 if preset else prev
+    return liberty.latch_next(g, vec, prev)
 
 
 def _liberty_step(lc, state, prev_in, vec):

@@ -45,7 +45,7 @@ def pick(lib_cell, cell: str, seed: int = SEED) -> dict:
     rng = random.Random(f"{seed}:{cell}")
     # delay arcs with all four tables: combinational arcs, and a flip-flop's clock-to-Q
     # (rising_edge); a sequential cell is checked on its clock-to-Q arc. A static set/clear
-    # latch (a latch group without enable) has one-edge arcs only: preset (cell_rise and
+    # latch (:func:`_set_clear`) has one-edge arcs only: preset (cell_rise and
     # rise_transition) and clear (cell_fall and fall_transition); it is checked on one of them.
     if _set_clear(lib_cell):
         timings = [(p.args[0], t) for p in lib_cell.find("pin") for t in p.find("timing")
@@ -72,7 +72,14 @@ def pick(lib_cell, cell: str, seed: int = SEED) -> dict:
 
 
 def _set_clear(lib_cell) -> bool:
-    return any("enable" not in g.attrs and "preset" in g.attrs for g in lib_cell.find("latch"))
+    """A static set/clear latch (the sticky error latch): a latch group, no ff group, and every
+    arc of its outputs a preset or a clear (no clock edge). Read from the arcs, not from the
+    latch group's form (the Liberty writes it as a D latch whose enable and data express the
+    set and the clear)."""
+    kinds = {t.attrs.get("timing_type", "").strip('"') for p in lib_cell.find("pin")
+             if p.attrs.get("direction", "").strip('"') == "output" for t in p.find("timing")}
+    return bool(lib_cell.find("latch")) and not lib_cell.find("ff") and bool(kinds) \
+        and kinds <= {"preset", "clear"}
 
 
 def _quantities(t) -> list[str]:

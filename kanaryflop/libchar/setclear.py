@@ -2,9 +2,11 @@
 every instance and every search evaluation its own ngspice run (:mod:`.runner`).
 
 A cell of such a family has no clock: a level on the set input (E) sets the output (ERR), a low
-level on the active-low clear (CLR_B) clears it and dominates. Liberty models it as a latch
-group with only ``preset`` and ``clear`` (no enable, no data), and the output's arcs as
-``timing_type : preset`` (E -> ERR, rising only) and ``clear`` (CLR_B -> ERR, falling only).
+level on the active-low clear (CLR_B) clears it and dominates. Liberty models it as a D latch
+whose enable and data express the set and the clear (``enable : "E | !CLR_B"; data_in :
+"CLR_B"``: the form Yosys and OpenSTA both read, :mod:`kanaryflop.views.liberty`), and the
+output's arcs as ``timing_type : preset`` (E -> ERR, rising only) and ``clear`` (CLR_B -> ERR,
+falling only).
 
 Every instance starts with CLR_B = 0, so the operating point is unique (ERR = 0) for all of
 them. One table instance per (input slew, load) point runs (ns, ramp starts; the point's slew on

@@ -136,8 +136,9 @@ def _seq_templates(res: dict) -> list[str]:
     return out
 
 
-def render(res: dict) -> str:
-    """The Liberty text of one corner's characterisation (libchar.run.characterise)."""
+def render(res: dict, set_clear_form: str = "d_latch") -> str:
+    """The Liberty text of one corner's characterisation (libchar.run.characterise);
+    ``set_clear_form``: the set/clear latch's group (LATCH_FORMS; lib/ has "d_latch")."""
     corner = res["corner"]
     name = corner_name(corner)
     vdd = res["vdd"]
@@ -190,7 +191,7 @@ def render(res: dict) -> str:
          *_templates(shapes), *_seq_templates(res)]
     for cell, c in res["cells"].items():
         if c.get("sequential") in SET_CLEAR:
-            L += _set_clear_cell(cell, c)
+            L += _set_clear_cell(cell, c, set_clear_form)
         else:
             L += _seq_cell(cell, c) if c.get("sequential") else _cell(cell, c)
     L.append("}")
@@ -434,13 +435,45 @@ def _check_edges(cell: str, a: dict) -> None:
 
 # --- static set/clear latches ----------------------------------------------------------------------
 
-# A static latch with no clock (the sticky error latch): a latch group with only preset and
-# clear -- no enable, no data -- and the output's function its state. clear_preset_var1/2 give
-# the state while both are active: clear dominates (IQ = L; IQN = H).
+# A static latch with no clock (the sticky error latch): a high level on its set pin sets the
+# state, a low level on its active-low clear pin clears it; "both" is the state (IQ, IQN) while
+# both are active, in clear_preset_var1/2's letters: ("L", "H"), clear dominates.
 SET_CLEAR = {"sticky_error_latch": {"state": ("IQ", "IQN"), "both": ("L", "H")}}
 
+# How the latch group is written. "d_latch" (the library's form): a D latch whose enable and
+# data express the set and the clear -- enable while either is active, data the dominant one's
+# value: with SET and CLR_B, enable : "SET | !CLR_B" and data_in : "CLR_B" (clear dominates; "SET"
+# if the set did). Yosys builds the cell's behaviour from enable and data_in and refuses a latch
+# group without them ("Latch cell ... has no data_in and/or enable attribute": OpenROAD-flow-
+# scripts' synthesis reads every Liberty with read_liberty -wb). "preset_clear": the group the
+# library wrote before, only clear, preset and clear_preset_var1/2; OpenSTA reads it with the
+# same arcs (those come from the timing groups) but Yosys does not. It is kept for the test
+# that proves the two forms equivalent (tests/test_errlatch_forms.py), never written to lib/.
+LATCH_FORMS = ("d_latch", "preset_clear")
 
-def _set_clear_cell(cell: str, c: dict) -> list[str]:
+
+def set_clear_latch(family: str, set_pin: str, clear_pin: str,
+                    form: str = "d_latch") -> list[str]:
+    """The latch group of a static set/clear cell of ``family`` (a SET_CLEAR key): set by
+    ``set_pin`` high, cleared by the active-low ``clear_pin``, in ``form`` (LATCH_FORMS)."""
+    st = SET_CLEAR[family]
+    iq, iqn = st["state"]
+    v1, v2 = st["both"]
+    if form == "preset_clear":
+        body = [f'clear : "!{clear_pin}";', f'preset : "{set_pin}";',
+                f'clear_preset_var1 : "{v1}";', f'clear_preset_var2 : "{v2}";']
+    elif form == "d_latch":
+        dominant = {("L", "H"): clear_pin, ("H", "L"): set_pin}.get((v1, v2))
+        if dominant is None:
+            raise ValueError(f"{family}: both active gives {iq} {v1}, {iqn} {v2}: a D latch "
+                             f"expresses only one input dominating (L/H or H/L)")
+        body = [f'enable : "{set_pin} | !{clear_pin}";', f'data_in : "{dominant}";']
+    else:
+        raise ValueError(f"latch form {form!r}: one of {LATCH_FORMS}")
+    return [f'        latch ("{iq}", "{iqn}") {{', *(" " * 12 + b for b in body), "        }"]
+
+
+def _set_clear_cell(cell: str, c: dict, form: str = "d_latch") -> list[str]:
     """Arcs: ``preset`` (set pin -> output, rising) and ``clear`` (clear pin -> output,
     falling), both positive_unate (the output follows the set pin's rise and the active-low
     clear's fall); min_pulse_width of the set pin high and of the clear pin low; recovery and
@@ -450,11 +483,8 @@ def _set_clear_cell(cell: str, c: dict) -> list[str]:
     shape = f"{len(i1)}x{len(i2)}"
     ind = " " * 16
     L = _stateful_header(cell, c)
-    iq, iqn = st["state"]
-    v1, v2 = st["both"]
-    L += [f'        latch ("{iq}", "{iqn}") {{', f'            clear : "!{c["clear"]}";',
-          f'            preset : "{c["set"]}";', f'            clear_preset_var1 : "{v1}";',
-          f'            clear_preset_var2 : "{v2}";', "        }"]
+    iq = st["state"][0]
+    L += set_clear_latch(c["sequential"], c["set"], c["clear"], form)
     cons = [a for a in c["arcs"] if a["kind"] == "constraint"]
     for pin in c["inputs"]:
         p = c["pins"][pin]
@@ -547,6 +577,27 @@ def middle(g: Group) -> tuple[float, float | None, float | None]:
     if i1:
         return vals[len(i1) // 2], i1[len(i1) // 2], None
     return vals[0], None, None
+
+
+def latch_next(g: Group, values: dict[str, int], prev: int) -> int:
+    """The state (the first variable) a Liberty ``latch`` group holds with the inputs at
+    ``values``, from ``prev``: an active clear gives 0 and an active preset 1 (both:
+    clear_preset_var1, L or H); else data_in while enable is true; else ``prev``. Either form
+    of a set/clear latch (LATCH_FORMS) reads this way."""
+    def on(attr):
+        return attr in g.attrs and evaluate_liberty(g.attrs[attr].strip('"'), values)
+    clear, preset = on("clear"), on("preset")
+    if clear and preset:
+        both = g.attrs.get("clear_preset_var1", "").strip('"')
+        if both not in ("L", "H"):
+            raise ValueError(f"latch {g.args}: clear and preset both active, "
+                             f"clear_preset_var1 {both!r} (L or H)")
+        return int(both == "H")
+    if clear or preset:
+        return int(preset)
+    if on("enable"):
+        return evaluate_liberty(g.attrs["data_in"].strip('"'), values)
+    return prev
 
 
 def timing_arcs(cell: Group) -> list[tuple[str, str, str, Group]]:

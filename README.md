@@ -483,14 +483,31 @@ committed-equals-regenerated test on it). `pex_sim.canonical_netlist` now sorts 
 netlist (R and C nodes sorted, elements sorted and renumbered, capacitances to 0.1 aF):
 tests/test_extraction_order.py.
 
-The sticky error latch is written as a Liberty `latch` group with only `preset : "E"` and
-`clear : "!CLR_B"` (clear dominates), `ERR : IQ`, arcs of timing_type `preset` and `clear`,
-`min_pulse_width` on E (high) and CLR_B (low), and recovery/removal of CLR_B against E
-*falling* (E is a level: E rising near the release sets ERR either way; the race that matters
-is E falling while CLR_B releases). It has its own ngspice session per corner (~130 s), so the
-OR4 decks and their numbers stay as they were. OpenSTA reads it with no warning but only times
-preset/clear arcs with `set sta_preset_clear_arcs_enabled 1` (tests/cases/sta_errlatch.sdc):
-a design using the latch needs that line.
+The sticky error latch is written as a D latch whose enable and data express the set and the
+clear: `latch ("IQ", "IQN") { enable : "E | !CLR_B"; data_in : "CLR_B"; }` (CLR_B low opens it
+onto 0 whatever E does: clear dominates; E high with CLR_B high opens it onto 1; else it holds),
+`ERR : IQ`, arcs of timing_type `preset` and `clear`, `min_pulse_width` on E (high) and CLR_B
+(low), and recovery/removal of CLR_B against E *falling* (E is a level: E rising near the
+release sets ERR either way; the race that matters is E falling while CLR_B releases). It has its
+own ngspice session per corner (~130 s), so the OR4 decks and their numbers stay as they were.
+Until issue 17 the group had only `preset`, `clear` and `clear_preset_var1/2`: legal Liberty
+that OpenSTA reads, but Yosys stops on it ("Latch cell ... has no data_in and/or enable
+attribute"), and OpenROAD-flow-scripts' synthesis reads every Liberty with `read_liberty -wb`.
+OpenSTA builds the same cell, arcs and paths from both forms (its arcs come from the timing
+groups; neither form makes E or CLR_B a clock or a latch enable, and the latch is in no
+`all_registers` list), so the ERR network is timed as before: a path from a Razor's falling
+CLK through ERR, the OR4 tree and E goes on through the preset arc to whatever samples the
+latch's ERR, and only with `set sta_preset_clear_arcs_enabled 1` (tests/cases/sta_errlatch.sdc):
+a design using the latch needs that line; E is no endpoint of its own, and CLR_B's
+recovery/removal against E is checked only where a clock reaches E. tests/test_errlatch_forms.py
+puts the old group (the writer's `set_clear_latch(..., "preset_clear")`) in place of the new one
+in each committed file and checks: the same next state over every (state, E, CLR_B); Yosys
+refuses the old text and reads the new one, plainly and as the flow does, and the latch it builds
+is proven equivalent to lib/kanaryflop.v's model (Yosys temporal induction; a latch with the set
+dominating fails it); OpenSTA's reports are identical. Simulate lib/kanaryflop.v, not a model
+built from the Liberty: the netlist Yosys writes for the D latch races in an event-driven
+simulator where CLR_B rises with E low (its enable closes on the edge that raises its data; Icarus
+stores 1).
 
 Sequential characterisation (kanaryflop/libchar/sequential.py, constraint.py): CLK->Q tables;
 the Razor's ERR, whose compare is gated by the clock (issue 16: ERR = !CLK & (Q ^ S), held low
