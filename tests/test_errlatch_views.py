@@ -52,7 +52,7 @@ def test_liberty_structure(errlatch):
     # a D latch whose enable and data express the set and the clear (clear dominates)
     assert {k: v.strip('"') for k, v in latch.attrs.items()} == {
         "enable": "E | !CLR_B", "data_in": "CLR_B"}
-    assert latch.args == ["IQ", "IQN"]
+    assert latch.args == ["IQ", "IQN"] and lc.attrs["dont_use"] == "true"
     (err,) = lc.find("pin", "ERR")
     assert err.attrs["function"].strip('"') == "IQ"
     arcs = {_tt(t): t for t in err.find("timing")}

@@ -198,12 +198,18 @@ def render(res: dict, set_clear_form: str = "d_latch") -> str:
     return "\n".join(L) + "\n"
 
 
+# Every cell is marked dont_use: synthesis (ABC, dfflibmap) never maps ordinary logic onto a
+# library cell, and the resizer never swaps one in or out (razor_1 -> razor_2), while the
+# instances a design names stay, timed as any other (README, Liberty and dont_use).
+DONT_USE = "        dont_use : true;"
+
+
 def _cell(cell: str, c: dict) -> list[str]:
     i1, i2 = c["index_1"], c["index_2"]
     shape = f"{len(i1)}x{len(i2)}"
     leak = c["leakage"]
     L = ["", f'    cell ("{cell}") {{',
-         f"        area : {num(c['area'])};",
+         f"        area : {num(c['area'])};", DONT_USE,
          f'        cell_footprint : "{c["footprint"]}";',
          f"        cell_leakage_power : {num(sum(x['power'] for x in leak) / len(leak))};"]
     for x in leak:
@@ -305,7 +311,7 @@ def _stateful_header(cell: str, c: dict) -> list[str]:
     characterised on, leakage (average and per state) and the supply pins."""
     leak = c["leakage"]
     L = ["", f'    cell ("{cell}") {{',
-         f"        area : {num(c['area'])};",
+         f"        area : {num(c['area'])};", DONT_USE,
          f'        cell_footprint : "{c["footprint"]}";',
          f"        /* characterised on the {c['netlist_kind'].replace('_', ' ')} netlist */",
          f"        cell_leakage_power : {num(sum(x['power'] for x in leak) / len(leak))};"]

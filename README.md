@@ -531,3 +531,18 @@ falling edge: `setup_falling` = the latest arrival the shadow latch still catche
 end), `hold_falling` = the short-path constraint (earlier new data would flag a false error);
 `min_pulse_width` high on CLK bounds its width. The Verilog carries the same `$setup`/`$hold` on
 `negedge CLK` and `$width`.
+
+### Liberty and dont_use
+
+Every cell is `dont_use : true`. The library's cells are placed by the user, by name; no tool
+should choose or swap them, and without it, in OpenROAD-flow-scripts on sky130hd, ABC maps ordinary
+logic onto the library's OR4 and the resizer swaps cells of one footprint (razor_1 -> razor_2).
+The attribute holds in every step that picks cells (dfflibmap and ABC read it from the Liberty,
+as the flow has no dont-use step of its own; OpenROAD's resizer, floorplan repair_timing and CTS
+read it too), and explicit instances stay and are timed as any other. The alternatives leave
+holes: the flow's DONT_USE_CELLS is not applied in floorplan's repair_timing and each user would
+have to set it; dont_touch is per instance, has no flow variable, and on the Razors (clock sinks)
+stops CTS (ODB-0370). tests/test_dont_use.py: every cell marked; the flow's synthesis steps map
+tests/cases/synth_or_ff.v onto kit cells only (onto the library's OR4 from a copy without the
+attribute); dfflibmap leaves a D flip-flop unmapped rather than take a Razor; OpenROAD reads every
+cell as dont_use.
