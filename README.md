@@ -307,7 +307,14 @@ clear; tests prove the two forms equivalent).
 `make block` (block/, block/README.md) runs a block through it: an 8-bit, 2-stage Razor pipeline
 whose ERR outputs are OR-collected by the library's OR4s into the sticky error latch, synthesised
 from RTL, on the platform's own scripts plus the fragment, then signed off: reports/block.md.
-BLOCK_FIGURES
+Last run (`taskset -c 0,1 make block`, 2 cores: 229 s, of which the flow 144 s and sign-off
+65 s): 22 double-height library instances kept as written (none swapped, resized or inserted),
+48 dlygate4sd3_1 and 18 clkdlybuf4s50_1 from the flow's hold repair, CTS with 4 kit clock
+buffers; router DRC 0; Magic DRC (full) 0 and KLayout sky130A_mr.drc 0 on the merged GDS; netgen
+LVS match uniquely (100 devices); rail polarity 0 wrong of 594 rail pins; the final SDC's clock
+10 ns high 1.5 ns as the spec; OpenSTA on per-corner OpenRCX SPEFs met at tt/ss/ff (worst setup
+0.63 ns at ss, worst hold 0.08 ns at ff), nothing unconstrained, the ERR network to `err` 2.1 ns
+of slack at ss; Icarus with the tt SDF 97/97 checks including a late arrival flagged at bit 3.
 
 ## The CI gate (issue 6)
 

@@ -24,7 +24,7 @@ Written by `make block` (block/flow.py); every figure below is from that run. Th
 | netgen LVS | match uniquely (devices [100, 100], nets [128, 128]) |
 | simulation (Icarus, SDF tt) | 97 checks passed, 0 failed; late arrival at bit 3 |
 | library LEF vs built GDS | same |
-| run time | 136 s on 8 cores (cells 0, rtl 0, orfs 93, instances 0, clock 0, routed 1, rails 0, sta 2, gds 0, png 1, drc_magic 4, drc_klayout 7, sim 0, lvs 31, signoff 38); the flow's stages: 1_1_yosys_canonicalize 0, 1_2_yosys 2, 1_synth 1, 2_1_floorplan 1, 2_2_floorplan_macro 1, 2_3_floorplan_tapcell 1, 2_4_floorplan_pdn 1, 3_1_place_gp_skip_io 1, 3_2_place_iop 1, 3_3_place_gp 2, 3_4_place_resized 1, 3_5_place_dp 1, 4_1_cts 5, 5_1_grt 17, 5_2_route 22, 5_3_fillcell 1, 6_1_fill 1, 6_1_merge 3, 6_report 3 |
+| run time | 229 s on 2 cores (cells 12, rtl 0, orfs 144, instances 0, clock 0, routed 2, rails 1, sta 5, gds 0, png 1, drc_magic 7, drc_klayout 15, sim 1, lvs 50, signoff 65); the flow's stages: 1_1_yosys_canonicalize 1, 1_2_yosys 4, 1_synth 1, 2_1_floorplan 1, 2_2_floorplan_macro 1, 2_3_floorplan_tapcell 2, 2_4_floorplan_pdn 1, 3_1_place_gp_skip_io 1, 3_2_place_iop 1, 3_3_place_gp 2, 3_4_place_resized 2, 3_5_place_dp 1, 4_1_cts 6, 5_1_grt 25, 5_2_route 40, 5_3_fillcell 1, 6_1_fill 2, 6_1_merge 9, 6_report 7 |
 
 Checks: route_drc_zero yes, library_instances_kept yes, final_sdc_clock_is_spec yes, rails_ok yes, drc_magic_zero yes, drc_klayout_zero yes, lvs_match yes, sim_ok yes, sta_tt_ss_ff_met yes, sta_nothing_unconstrained yes, clock_phases_cover_min_pulse yes, lef_matches_gds yes
 
