@@ -2,8 +2,9 @@
 damaged table is caught, and the committed files are what the code regenerates.
 
 The characterisation is cached under build/libchar/ keyed by its inputs (extracted netlists,
-code, corner), so these tests reuse one run while nothing changed; ``test_fresh_tt_run_reproduces
-_committed`` re-simulates the tt corner without the cache.
+code, corner), so these tests reuse one run while nothing changed;
+``test_fresh_run_reproduces_committed_tables`` re-simulates one cell of every family at tt
+without the cache, with one ngspice process.
 """
 from __future__ import annotations
 
@@ -291,11 +292,36 @@ def test_halved_delay_is_caught(tmp_path):
     assert pt["error"]["cell_rise"] == pytest.approx(0.5, abs=0.08)
 
 
-def test_fresh_tt_run_reproduces_committed(tmp_path):
-    """Re-simulate the tt corner from scratch (no cache): the same Liberty, digit for digit."""
+def _one_per_family() -> list[str]:
+    """The first drive of every family the library builds (the Razor X1, the OR4 X1, the latch)."""
+    seen, out = set(), []
+    for ref in library.cells():
+        fam = library.topology(ref.name).function
+        if fam not in seen:
+            seen.add(fam)
+            out.append(ref.name)
+    return out
+
+
+def cell_group(text: str, cell: str) -> str:
+    """One cell's group of a Liberty text, as written (the writer closes it at 4 spaces)."""
+    i = text.index(f'    cell ("{cell}") {{')
+    return text[i:text.index("\n    }\n", i)]
+
+
+def test_fresh_run_reproduces_committed_tables(tmp_path):
+    """Re-simulate one cell of every family at tt from scratch (no cache) with one ngspice
+    process: each cell's group is the committed one, digit for digit. The committed files were
+    written by `make` with one process per core, and test_committed_equals_regenerated
+    regenerates every cell at every corner with several: the tables depend neither on the job
+    count nor on which cells share the run."""
     _ensure_built()
-    res = run.characterise(corners=("tt",), jobs=1, use_cache=False, work=tmp_path)
-    assert liberty.render(res["tt"]) == committed("tt")
+    names = _one_per_family()
+    assert len({library.topology(n).function for n in names}) == len(names) >= 3
+    res = run.characterise(names=names, corners=("tt",), jobs=1, use_cache=False, work=tmp_path)
+    text = liberty.render(res["tt"])
+    for n in names:
+        assert cell_group(text, n) == cell_group(committed("tt"), n), f"{n}: tt differs"
 
 
 def test_leakage_falls_back_after_a_pseudo_transient_start():
