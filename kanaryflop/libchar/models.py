@@ -269,6 +269,16 @@ _MEMO: dict = {}
 _LOCK = threading.Lock()
 
 
+def model_line(corner: str, texts, work: Path = WORK) -> str:
+    """A deck's model statement for the netlist ``texts``: ``.include`` of the subset
+    (:func:`library_for`), or the kit's ``.lib <corner>`` itself when the netlists' device sizes
+    are not plain numbers (the subset cannot be cut then)."""
+    try:
+        return f'.include "{library_for(corner, texts, work)}"'
+    except ValueError:
+        return f'.lib "{tech.NGSPICE_LIB}" {corner}'
+
+
 def _write(corner: str, sizes, work: Path) -> Path:
     key = hashlib.sha256(repr((corner, str(tech.NGSPICE_LIB),
                                sorted((k, sorted(v)) for k, v in sizes.items())))

@@ -1,7 +1,8 @@
 """Delay and rise/fall balance bench on R+C-extracted layouts, ours next to the kit's.
 
 For one cell, Magic extracts R+C parasitics from its GDS (``pex_sim.extract``, mode ``rc``) and
-one ngspice run (tt models from ``tech.NGSPICE_LIB``, 1.8 V, 25 C) measures, for every input pin
+one ngspice run (tt models from ``tech.NGSPICE_LIB``, cut to the cell's devices by
+kanaryflop.libchar.models, 1.8 V, 25 C) measures, for every input pin
 with the other inputs held at the non-controlling 0:
 
 * 50 %-50 % delays from the pin to the output X (rise and fall) and to the internal NOR output Y
@@ -34,6 +35,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from kanaryflop.libchar import models
 from kanaryflop.tech import sky130 as tech
 
 from .common import BUILD, CELLS_DIR, ROOT, run_tool
@@ -161,7 +163,7 @@ def bench(cell: str, netlist_path: Path, drive: int) -> tuple[str, float, str]:
            f"{T_FALL + RAMP:.4g} 0)")
     lines = [f"* {cell}: R+C extracted, {CORNER} {VDD} V {TEMP:g} C; slew {SLEW_10_90:g} (10-90), "
              f"load {load:g}",
-             f'.lib "{tech.NGSPICE_LIB}" {CORNER}', f".temp {TEMP:g}",
+             models.model_line(CORNER, [body]), f".temp {TEMP:g}",
              f"Vvpwr VPWR 0 {VDD}", "Vvgnd VGND 0 0", body]
     meas = []
     for p in INPUTS:

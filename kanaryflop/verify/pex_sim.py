@@ -1,7 +1,8 @@
 """Check 4: parasitic extraction (C-only and R+C) simulated in ngspice at tt and ss.
 
 Both extracted netlists are instantiated in one deck per corner, on the kit's corner cut to the
-cells' devices (:func:`model_line`: ~0.3 s to load instead of ~12-20 s),
+cells' devices (kanaryflop.libchar.models: ~0.3 s to load instead of ~12-20 s; the kit's own
+statements, the same numbers: tests/test_liberty_models.py),
 driven by the same piecewise-linear inputs. A test is a list of :class:`Vector`: from time ``t``
 the inputs hold ``inputs``; just before the next vector starts (``settle`` after ``t`` at the
 latest) each output in ``expect`` must be at full swing: >= 0.9*VDD for 1, <= 0.1*VDD for 0.
@@ -16,6 +17,7 @@ import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from kanaryflop.libchar import models
 from kanaryflop.tech import sky130 as tech
 
 from .common import CheckResult, Timer, magic, run_tool
@@ -149,18 +151,6 @@ def renamed_subckt(netlist: str, cell: str, new: str) -> tuple[str, list[str]]:
     return netlist, ports
 
 
-def model_line(corner: str, texts: list[str]) -> str:
-    """The deck's model statement: the kit's corner cut to the devices of ``texts``
-    (kanaryflop.libchar.models: the kit's own statements, ~0.3 s to load instead of ~20 s;
-    tests/test_liberty_models.py shows the same numbers), or the kit's library itself when the
-    netlists' device sizes are not plain numbers."""
-    from kanaryflop.libchar import models
-    try:
-        return f'.include "{models.library_for(corner, texts)}"'
-    except ValueError:
-        return f'.lib "{tech.NGSPICE_LIB}" {corner}'
-
-
 def _pwl(values: list[tuple[float, float]]) -> str:
     return " ".join(f"{t:.4g} {v:.4g}" for t, v in values)
 
@@ -170,7 +160,7 @@ def testbench(cell: str, netlists: dict[str, Path], vectors: list[Vector], input
     """Deck text and the list of measurements (name, mode, vector index, expected, time)."""
     vdd = tech.CORNER_VDD[corner]
     lines = [f"* {cell} extracted, {corner}",
-             model_line(corner, [p.read_text() for p in netlists.values()]),
+             models.model_line(corner, [p.read_text() for p in netlists.values()]),
              f".temp {tech.CORNER_TEMPS[corner]:g}",
              ".option gmin=1e-15",
              f"Vvpwr VPWR 0 {vdd}", "Vvgnd VGND 0 0"]
