@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from kanaryflop import sizing
+from kanaryflop import simlog, sizing
 from kanaryflop.tech import sky130 as tech
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,6 +32,7 @@ def run_deck(tmp: Path, deck: str) -> str:
     tmp.mkdir(parents=True, exist_ok=True)
     (tmp / ".spiceinit").write_text(tech.NGSPICE_SPINIT.read_text() + "\nset num_threads=1\n")
     (tmp / "t.cir").write_text(deck)
+    simlog.record("tests.run_deck")
     p = subprocess.run(["ngspice", "-b", "t.cir"], cwd=tmp, capture_output=True, text=True,
                        timeout=120, env={**__import__("os").environ, "OMP_NUM_THREADS": "1"})
     out = p.stdout + p.stderr

@@ -11,6 +11,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from kanaryflop import simlog
 from kanaryflop.tech import sky130 as tech
 
 # Output that means the run is not to be trusted: stop loudly.
@@ -113,7 +114,8 @@ class Session:
         return self.cmd(f"source {deck}")
 
     def run(self, analysis: str) -> str:
-        """Run one analysis (counted as one simulation)."""
+        """Run one analysis (counted as one simulation, and in the simulation log)."""
+        simlog.record("characterise.Session")
         out = self.cmd(analysis)
         self.simulations += 1
         return out

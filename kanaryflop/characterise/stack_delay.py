@@ -89,6 +89,8 @@ def measure(corner: str, vdd: float, devices: list[str], workdir) -> dict:
             "\n.tran 1p 2n\n.control\nset num_threads=1\nrun\n" + "\n".join(meas) +
             "\n.endc\n.end\n")
     (work / "stack_delay.cir").write_text(deck)
+    from kanaryflop import simlog
+    simlog.record("stack_delay")
     p = subprocess.run(["ngspice", "-b", "stack_delay.cir"], cwd=work, capture_output=True,
                        text=True, timeout=600, env={**__import__("os").environ, "OMP_NUM_THREADS": "1"})
     (work / "stack_delay.log").write_text(p.stdout + p.stderr)

@@ -540,7 +540,7 @@ def _solve(s: Search, cwd: Path, resolution: float):
     """One search from start to end in one interactive ngspice session (the circuit parsed
     once, the varied source altered between runs). Returns ((runs, seconds), runs, seconds)."""
     runs, secs = 0, 0.0
-    with runner.Session(s.deck_at(s.hi), cwd, s.inst) as ses:
+    with runner.Session(s.deck_at(s.hi), cwd, s.inst, cell=s.cell) as ses:
         tau = s.first(resolution)
         while tau is not None:
             got, _, dt = ses.run([s.alter(tau)])
@@ -686,12 +686,12 @@ def evaluate(deck: Deck, searches: list[Search], taus: list[float], work: Path) 
     with runner.Pool() as pool:
         texts = {id(s): _template(subs[s.inst].text(), s) for s in unique}
         refs = [pool.submit(texts[id(s)].replace(PULSE_MARK, _pulse_text(s.pulse(s.hi))),
-                            cwd, s.inst) for s in unique]
+                            cwd, s.inst, cell=s.cell) for s in unique]
         for s, f in zip(unique, refs):
             s.ref = None
             ok, s.ref = s.passed(f.result()[0], s.hi)
             if not ok:
                 raise RuntimeError(f"{s.inst} {s.kind}: fails at its passing end {s.hi} ns")
         runs = [pool.submit(texts[id(s)].replace(PULSE_MARK, _pulse_text(s.pulse(x))), cwd,
-                            s.inst) for s, x in zip(searches, taus)]
+                            s.inst, cell=s.cell) for s, x in zip(searches, taus)]
         return [s.passed(f.result()[0], x)[0] for s, f, x in zip(searches, runs, taus)]

@@ -116,6 +116,12 @@ class Deck:
     def vdd(self) -> float:
         return tech.CORNER_VDD[self.corner]
 
+    @property
+    def single_cell(self) -> str | None:
+        """The cell of a deck of one cell (every split deck), else None: the cell a run of it
+        is counted for in the simulation log (:mod:`kanaryflop.simlog`)."""
+        return next(iter(self.subckts)) if len(self.subckts) == 1 else None
+
     def add_cell(self, cell: str, netlist: Path, inputs: list[str], outputs: list[str]) -> None:
         if cell in self.subckts:
             return
@@ -300,10 +306,13 @@ class Deck:
 
     def run(self, work: Path, timeout: float = 3000) -> tuple[dict[str, float], float]:
         """Run ngspice once; returns (measurement name -> value, seconds)."""
+        from kanaryflop import simlog
+
         from . import runner
         work = runner.prepare(work)
         (work / "deck.spice").write_text(self.text())
         t0 = time.time()
+        simlog.record("deck.run", self.single_cell)
         env = {"OMP_NUM_THREADS": "1", "PATH": _path()}
         p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=work, env=env, text=True,
                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
@@ -367,7 +376,7 @@ def _run_group(members: list, cwd: Path):
     k0, d0 = members[0]
     base = _values(d0.text())
     prefix = f"{k0}_".lower()
-    with runner.Session(d0.text(), cwd, k0) as ses:
+    with runner.Session(d0.text(), cwd, k0, cell=d0.single_cell) as ses:
         for k, d in members:
             mine = _values(_rename(d.text(), k, k0))
             if set(mine) != set(base):

@@ -29,6 +29,7 @@ import time
 from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
+from kanaryflop import simlog
 from kanaryflop.tech import sky130 as tech
 
 _MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
@@ -71,16 +72,18 @@ def _path() -> str:
     return os.environ.get("PATH", "/usr/bin:/bin")
 
 
-def simulate(text: str, cwd: Path, name: str = "run", timeout: float = 900
-             ) -> tuple[dict[str, float], str, float]:
+def simulate(text: str, cwd: Path, name: str = "run", timeout: float = 900,
+             cell: str | None = None) -> tuple[dict[str, float], str, float]:
     """One batch run of ``text`` in ``cwd``. Returns (measurement -> value, how the operating
-    point was found: "dc" or "transient", seconds)."""
+    point was found: "dc" or "transient", seconds). ``cell``: the cell it simulates, if one
+    (for the simulation log, :mod:`kanaryflop.simlog`)."""
     # the deck goes through a file: fed on ngspice's standard input by subprocess.run with a
     # timeout (Python then writes the pipe in small chunks), ngspice spun for ~12 s per run
     fd, deck = tempfile.mkstemp(prefix=f"{name}_", suffix=".spice", dir=cwd)
     with os.fdopen(fd, "w") as f:
         f.write(text)
     t0 = time.time()
+    simlog.record("runner.simulate", cell)
     try:
         p = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=cwd, text=True,
                            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
@@ -113,8 +116,9 @@ class Pool:
         self.seconds = 0.0
         self.runs = 0
 
-    def submit(self, text: str, cwd: Path, name: str = "run") -> Future:
-        return self.ex.submit(self._one, text, cwd, name)
+    def submit(self, text: str, cwd: Path, name: str = "run", cell: str | None = None
+               ) -> Future:
+        return self.ex.submit(self._one, text, cwd, name, cell)
 
     def call(self, fn, *args) -> Future:
         """Run ``fn(*args)`` on one of the pool's workers (it runs ngspice itself, e.g. a
@@ -127,8 +131,8 @@ class Pool:
             return res
         return self.ex.submit(task)
 
-    def _one(self, text, cwd, name):
-        got, op, dt = simulate(text, cwd, name)
+    def _one(self, text, cwd, name, cell=None):
+        got, op, dt = simulate(text, cwd, name, cell=cell)
         with self.lock:
             self.seconds += dt
             self.runs += 1
@@ -148,12 +152,13 @@ class Session:
     """One circuit loaded once in an interactive ngspice (``ngspice -p``), simulated again and
     again with sources changed by ``alter`` in between: a search's evaluations differ only in one
     source, and parsing the circuit (its transistors' model expressions) is about a fifth of a
-    run. ``run`` returns what :func:`simulate` does."""
+    run. ``run`` returns what :func:`simulate` does. ``cell``: the cell the circuit simulates,
+    if one (for the simulation log, :mod:`kanaryflop.simlog`: each ``run`` is one simulation)."""
 
     _ids = itertools.count()
 
-    def __init__(self, text: str, cwd: Path, name: str = "session"):
-        self.cwd, self.name = Path(cwd), name
+    def __init__(self, text: str, cwd: Path, name: str = "session", cell: str | None = None):
+        self.cwd, self.name, self.cell = Path(cwd), name, cell
         self.deck = self.cwd / f"{name}_{next(self._ids)}_{os.getpid()}.spice"
         self.deck.write_text(text)
         self.text = text
@@ -187,6 +192,7 @@ class Session:
 
     def run(self, alters: list[str]) -> tuple[dict[str, float], str, float]:
         t0 = time.time()
+        simlog.record("runner.Session", self.cell)
         self.p.stdin.write("".join(a + "\n" for a in alters) + "run\n")
         out = self._until_marker()
         self.p.stdin.write("destroy all\n")

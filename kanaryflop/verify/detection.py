@@ -333,7 +333,8 @@ def waveforms(cell: str, netlist: Path, corner: str, windows: dict[str, Window],
         for direction, label, a_ns, k, vecs in todo:
             text = decks[k].text().replace(
                 "\n.end\n", f"\n.control\nrun\nwrdata {k}.txt {' '.join(vecs)}\n.endc\n.end\n")
-            futs.append((direction, label, a_ns, k, pool.submit(text, cwd, f"wave_{k}")))
+            futs.append((direction, label, a_ns, k,
+                         pool.submit(text, cwd, f"wave_{k}", cell=cell)))
         for direction, label, a_ns, k, f in futs:
             f.result()
             cols = [ln.split() for ln in (cwd / f"{k}.txt").read_text().splitlines() if ln.strip()]

@@ -34,6 +34,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from kanaryflop import simlog
 from kanaryflop.tech import sky130 as tech
 
 from .common import BUILD, CELLS_DIR, ROOT, run_tool
@@ -213,6 +214,7 @@ def simulate(cell: str, netlist: Path, drive: int, work: Path) -> dict:
     shutil.copy(tech.NGSPICE_SPINIT, d / ".spiceinit")
     (d / "tb.spice").write_text(deck)
     t0 = time.perf_counter()
+    simlog.record("measure", cell)
     p = run_tool(["ngspice", "-b", "tb.spice"], d, "ngspice.log", timeout=300,
                  env={"OMP_NUM_THREADS": "1"})
     secs = time.perf_counter() - t0

@@ -16,6 +16,7 @@ import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from kanaryflop import simlog
 from kanaryflop.tech import sky130 as tech
 
 from .common import CheckResult, Timer, magic, run_tool
@@ -223,6 +224,7 @@ def simulate(cell: str, netlists: dict[str, Path], vectors: list[Vector], inputs
     d.mkdir(exist_ok=True)
     shutil.copy(tech.NGSPICE_SPINIT, d / ".spiceinit")
     (d / "tb.spice").write_text(deck)
+    simlog.record("pex_sim", cell)
     p = run_tool(["ngspice", "-b", "tb.spice"], d, "ngspice.log", env={"OMP_NUM_THREADS": "1"})
     log = p.stdout
     got = {m.group(1).lower(): float(m.group(2))

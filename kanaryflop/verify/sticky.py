@@ -352,7 +352,7 @@ def run_cases(cell: str, netlist: Path, corners, lib_dir: Path, work: Path, pool
 
             def one(dk=dk, names=names, st=st, corner=corner, kind=kind, cwd=cwd):
                 (cwd / f"{kind}.spice").write_text(dk.text())
-                got, op, dt = runner.simulate(dk.text(), cwd, kind)
+                got, op, dt = runner.simulate(dk.text(), cwd, kind, cell=cell)
                 r = judge(st, names, got, dk.vdd)
                 r.update(cell=cell, corner=corner, netlist=str(netlist), seed=seed,
                          margin_ps=MARGIN * 1e12, seconds=round(dt, 1))
