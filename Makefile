@@ -69,6 +69,13 @@ pytest: venv
 clean:
 	rm -rf build
 
+# the benchmark (issue 20): every stage's seconds, memory and simulations, and the projection
+# for the specs' cells -> reports/bench.{md,json}; BENCH_STAGES="build signoff" for a subset
+.PHONY: bench
+BENCH_STAGES ?=
+bench: venv
+	$(BIN)/kanaryflop bench -j $(JOBS) $(if $(BENCH_STAGES),--stages $(BENCH_STAGES))
+
 # the routed demonstration block (issue 7): build/block/, reports/block.md
 .PHONY: block
 block: venv

@@ -43,6 +43,10 @@ COMMANDS = {
     "layout-metrics": ("kanaryflop.verify.layout_metrics",
                        "width, device density, li1/met1/met2 cover, met2 shapes and via1 cuts of "
                        "the library's cells and kit cells -> reports/layout_metrics.{md,json}"),
+    "bench": ("kanaryflop.bench",
+              "benchmark: wall and CPU seconds, peak memory and ngspice simulations of each "
+              "stage of the build and checks, and the projection for every cell of the specs "
+              "-> reports/bench.{md,json}"),
     "not-met": ("kanaryflop.verify.not_met",
                 "the figures the library does not meet yet (missing cells, width, wiring "
                 "style) -> reports/not_met.md"),
