@@ -329,6 +329,25 @@ of the time, and there are three Razor cells now.)
 `kanaryflop build` of one cell: 0.3-0.6 s for the latch and the OR4s, 1.9-3.1 s for a Razor,
 76-136 MB peak (`/usr/bin/time`, one core).
 
+What each stage costs, and what the cells of the specs would (issue 20), is a benchmark, not a
+test: `make bench` (every core) or `taskset -c 0,1 .venv/bin/kanaryflop bench -j 2` (2 cores;
+`--stages build signoff` or `make bench BENCH_STAGES="build signoff"` for a subset, `--out DIR`
+for the report's directory). Its stages, in `make`'s order: build, pn-ratios (`kanaryflop
+characterise`), characterise-cold:tt/ss/ff (`kanaryflop bench-liberty` per corner with
+KANARYFLOP_LIBCHAR_NOCACHE=1), signoff, measure, compare-seq, err-valid, detection, block
+(`python -m block.flow`) and tests (`pytest -q -n <j> tests`); each runs as a subprocess in
+the repository, pinned to `-j` cores and given `-j`; the sign-off, P:N and block reports go to
+build/bench/, the other stages rewrite their reports as `make` does (the report lists the
+tracked files they changed). Per stage it records wall and CPU seconds (`os.wait4`: the stage
+and every descendant it waited for), peak memory (the largest resident set among them) and the
+ngspice simulations, counted through `KANARYFLOP_SIM_LOG` (kanaryflop/simlog.py: every
+simulation of the project appends one line, naming the cell when there is one), and writes
+reports/bench.md and reports/bench.json with the command, the core count, the commit (+dirty)
+and the date, a per-cell table, and the projection for every cell of the specs, each costed as
+its nearest built cell (a flip-flop-class family without a generator as the Razor of its
+drive; the method is stated in the report). A failed stage is reported with its exit code and
+the bench exits 1 at the end. All stages take about an hour on 2 cores.
+
 ## Cell specs
 
 One YAML file per family under `specs/`; `kanaryflop validate` checks them. Fields are described in
