@@ -35,6 +35,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from kanaryflop import simlog
 from kanaryflop.libchar import models
 from kanaryflop.tech import sky130 as tech
 
@@ -215,6 +216,7 @@ def simulate(cell: str, netlist: Path, drive: int, work: Path) -> dict:
     shutil.copy(tech.NGSPICE_SPINIT, d / ".spiceinit")
     (d / "tb.spice").write_text(deck)
     t0 = time.perf_counter()
+    simlog.record("measure", cell)
     p = run_tool(["ngspice", "-b", "tb.spice"], d, "ngspice.log", timeout=300,
                  env={"OMP_NUM_THREADS": "1"})
     secs = time.perf_counter() - t0
