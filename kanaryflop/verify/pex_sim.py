@@ -1,6 +1,8 @@
 """Check 4: parasitic extraction (C-only and R+C) simulated in ngspice at tt and ss.
 
-Both extracted netlists are instantiated in one deck per corner (the models load once, ~12 s),
+Both extracted netlists are instantiated in one deck per corner, on the kit's corner cut to the
+cells' devices (kanaryflop.libchar.models: ~0.3 s to load instead of ~12-20 s; the kit's own
+statements, the same numbers: tests/test_liberty_models.py),
 driven by the same piecewise-linear inputs. A test is a list of :class:`Vector`: from time ``t``
 the inputs hold ``inputs``; just before the next vector starts (``settle`` after ``t`` at the
 latest) each output in ``expect`` must be at full swing: >= 0.9*VDD for 1, <= 0.1*VDD for 0.
@@ -15,6 +17,8 @@ import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from kanaryflop import simlog
+from kanaryflop.libchar import models
 from kanaryflop.tech import sky130 as tech
 
 from .common import CheckResult, Timer, magic, run_tool
@@ -157,7 +161,7 @@ def testbench(cell: str, netlists: dict[str, Path], vectors: list[Vector], input
     """Deck text and the list of measurements (name, mode, vector index, expected, time)."""
     vdd = tech.CORNER_VDD[corner]
     lines = [f"* {cell} extracted, {corner}",
-             f'.lib "{tech.NGSPICE_LIB}" {corner}',
+             models.model_line(corner, [p.read_text() for p in netlists.values()]),
              f".temp {tech.CORNER_TEMPS[corner]:g}",
              ".option gmin=1e-15",
              f"Vvpwr VPWR 0 {vdd}", "Vvgnd VGND 0 0"]
@@ -210,6 +214,7 @@ def simulate(cell: str, netlists: dict[str, Path], vectors: list[Vector], inputs
     d.mkdir(exist_ok=True)
     shutil.copy(tech.NGSPICE_SPINIT, d / ".spiceinit")
     (d / "tb.spice").write_text(deck)
+    simlog.record("pex_sim", cell)
     p = run_tool(["ngspice", "-b", "tb.spice"], d, "ngspice.log", env={"OMP_NUM_THREADS": "1"})
     log = p.stdout
     got = {m.group(1).lower(): float(m.group(2))
