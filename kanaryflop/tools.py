@@ -1,8 +1,10 @@
 """Check that the external tools and the PDK the build relies on are present."""
 from __future__ import annotations
 
+import os
 import shutil
 import sys
+from pathlib import Path
 
 from kanaryflop.tech import sky130 as tech
 
@@ -14,6 +16,11 @@ def missing() -> list[str]:
     for p in (tech.KIT_GDS, tech.MAGICRC, tech.KLAYOUT_DRC, tech.NETGEN_SETUP, tech.NGSPICE_LIB):
         if not p.exists():
             out.append(f"{p}: missing (is PDK_ROOT set to the directory holding {tech.PDK}?)")
+    # the routed block runs OpenROAD-flow-scripts' sky130hd platform (block/config.mk)
+    flow = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    for p in (flow / "Makefile", flow / "platforms" / "sky130hd" / "config.mk"):
+        if not p.exists():
+            out.append(f"{p}: missing (is FLOW_HOME set to OpenROAD-flow-scripts' flow/?)")
     return out
 
 

@@ -271,3 +271,13 @@ def test_simulation(report):
     assert c["after_err_none"]["fail"] == 0 and c["after_sticky"]["fail"] == 0
     assert c["cleared_sticky"]["pass"] == sim.CLEAN2 and c["cleared_sticky"]["fail"] == 0
     assert s["ok"]
+
+
+def test_check_tools_names_a_missing_flow(monkeypatch):
+    """`make tools` finds OpenROAD-flow-scripts where the block needs it, and says so when
+    FLOW_HOME points elsewhere."""
+    from kanaryflop import tools
+    assert tools.missing() == []
+    monkeypatch.setenv("FLOW_HOME", "/nokit")
+    got = tools.missing()
+    assert len(got) == 2 and all("FLOW_HOME" in p and p.startswith("/nokit/") for p in got)
