@@ -15,7 +15,7 @@ from pathlib import Path
 import pytest
 
 from kanaryflop import library
-from kanaryflop.libchar import arcs, grid, interp, run, setclear, sta
+from kanaryflop.libchar import cell_arcs, grid, interp, run, setclear, sta
 from kanaryflop.schematic import behaviour
 from kanaryflop.views import liberty, writer
 
@@ -133,7 +133,7 @@ def test_tables_are_physical(characterised):
                     == ["min_pulse_width", "min_pulse_width", "recovery_falling",
                         "removal_falling"]
             else:
-                assert len(c["arcs"]) == len(arcs.arcs(topo)) == len(topo.inputs)
+                assert len(c["arcs"]) == len(cell_arcs.arcs(topo)) == len(topo.inputs)
             for a in _delay_arcs(c):
                 t = a["tables"]
                 qs = (SET_CLEAR_QS[a["kind"]] if a["kind"] in SET_CLEAR_QS

@@ -70,19 +70,6 @@ def combinational_arcs(topo) -> list[Arc]:
     return arcs
 
 
-def arcs(topo) -> list[Arc]:
-    """Delay arcs of a cell: combinational ones from its functions; a sequential cell's
-    (``topo.sequential`` names its family) from the family's description
-    (:func:`sequential.arcs`: ``rising_edge`` clock-to-output, and the error flag's
-    ``falling_edge`` set and ``rising_edge`` clear)."""
-    if topo.sequential:
-        from . import sequential
-        return sequential.arcs(topo)
-    if is_combinational(topo):
-        return combinational_arcs(topo)
-    raise NotImplementedError(f"{topo.cell}: neither combinational nor a sequential family")
-
-
 def input_states(topo) -> list[dict[str, int]]:
     """Every input vector, in binary order (A is the most significant)."""
     return [dict(zip(topo.inputs, bits))

@@ -24,7 +24,7 @@ from pathlib import Path
 
 from kanaryflop import library
 
-from . import arcs as arcs_mod
+from . import cell_arcs
 from . import combinational, grid, runner, sequential, setclear
 from .deck import Deck
 from .run import WORK, code_hash, extracted, locked, pending_input
@@ -163,7 +163,7 @@ def _simulate(corner: str, picks: list[dict], work: Path,
                                           p["load"])
                 planned.append((i, ("seq", fam, pt)))
                 continue
-            (arc,) = [a for a in arcs_mod.arcs(topo)
+            (arc,) = [a for a in cell_arcs.arcs(topo)
                       if a.pin == p["pin"] and a.related == p["related"]]
             pts = [combinational.plan_point(deck, p["cell"], topo.inputs, arc, case,
                                             p["slew"], p["load"]) for case in arc.cases]

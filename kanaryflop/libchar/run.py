@@ -36,7 +36,7 @@ from pathlib import Path
 from kanaryflop import library
 from kanaryflop.tech import sky130 as tech
 
-from . import arcs as arcs_mod
+from . import cell_arcs
 from . import capacitance, combinational, constraint, grid, leakage, runner, sequential, setclear
 from .deck import Deck
 
@@ -192,7 +192,7 @@ def plan_cell(deck: Deck, cell: str, topo, axes: dict | None = None) -> dict:
     return {
         "slews": slews, "loads": loads,
         "arcs": [combinational.plan_arc(deck, cell, topo.inputs, a, slews, loads)
-                 for a in arcs_mod.arcs(topo)],
+                 for a in cell_arcs.arcs(topo)],
         "caps": capacitance.plan(deck, topo, loads[0]),
         "leak": leakage.plan(deck, topo),
     }
