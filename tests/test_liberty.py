@@ -15,7 +15,7 @@ from pathlib import Path
 import pytest
 
 from kanaryflop import library
-from kanaryflop.libchar import cell_arcs, grid, interp, run, setclear, sta
+from kanaryflop.libchar import arcs, cell_arcs, grid, interp, run, setclear, sta
 from kanaryflop.schematic import behaviour
 from kanaryflop.views import liberty, writer
 
