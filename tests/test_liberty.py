@@ -296,9 +296,8 @@ def _one_per_family() -> list[str]:
     """The first drive of every family the library builds (the Razor X1, the OR4 X1, the latch)."""
     seen, out = set(), []
     for ref in library.cells():
-        fam = library.topology(ref.name).function
-        if fam not in seen:
-            seen.add(fam)
+        if ref.function not in seen:
+            seen.add(ref.function)
             out.append(ref.name)
     return out
 
@@ -317,7 +316,7 @@ def test_fresh_run_reproduces_committed_tables(tmp_path):
     count nor on which cells share the run."""
     _ensure_built()
     names = _one_per_family()
-    assert len({library.topology(n).function for n in names}) == len(names) >= 3
+    assert len({library.find(n).function for n in names}) == len(names) >= 3
     res = run.characterise(names=names, corners=("tt",), jobs=1, use_cache=False, work=tmp_path)
     text = liberty.render(res["tt"])
     for n in names:
