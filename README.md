@@ -326,13 +326,15 @@ routed block (DRC, LVS, rail polarity, STA, gate-level simulation), and the dama
 (spacing cut, contact removed, inputs swapped, inner node and shadow node cut, LEF pin moved,
 Liberty delay halved, naive stack, a met2 shape or too much met1 added to a copy of a cell), and
 finally `make not-met`, whose list it prints. Measured on clean clones with an empty HOME
-(`env -i HOME=<empty> PATH=... PDK_ROOT=... bash .ci/run`), at 6832558 (the three dense Razor
-drives, six cells): with `taskset -c 0,1` (2 cores), 291 passed: venv 13 s, tools 1 s, cells
-4 s, tests 2156 s, not-met 0 s, 2174 s (36.2 min) in all; on 6 cores (`taskset -c 2-7`, beside
-the 2-core run), 291 passed in 698 s; at 8001b78 (a refactor with identical GDS) 291 passed in
-631 s on 6 cores. (At 1b460c3: 290 passed in 2183 s and 697 s.) (At 8aab912, with five cells and the Razor on the stick
-template: 281 passed in 1109 s on 2 cores, 380 s on 6. The Razor's constraint searches are most
-of the time, and there are three Razor cells now.)
+(`env -i HOME=<empty> PATH=... PDK_ROOT=... FLOW_HOME=... bash .ci/run`): at c5a038a (six
+cells, the block on OpenROAD-flow-scripts) on 6 cores (`taskset -c 2-7`, the machine otherwise
+idle), 396 passed: venv 27 s, tools 2 s, cells 8 s, tests 1578 s, not-met 2 s, 1617 s (27 min)
+in all. On 2 cores (`taskset -c 0,1`), at 9eebd90 beside a 6-core run: tests 3733 s (62 min,
+394 passed; the determinism test failed at once on a wrong attribute, fixed in c5a038a, so about
+430 s of one core more in a passing run): over the 60 minutes the library commits to. The
+three corners' cold characterisation (about 3750 s of ngspice) is half of it; issue 20 is the
+work on it. (At 6832558, the three dense Razor drives: 291 passed in 2174 s on 2 cores, 698 s
+on 6.)
 `kanaryflop build` of one cell: 0.3-0.6 s for the latch and the OR4s, 1.9-3.1 s for a Razor,
 76-136 MB peak (`/usr/bin/time`, one core).
 
