@@ -154,6 +154,6 @@ WIRING_MET1_MAX_COVER = 0.10
 # Widest cell, in sites, that ORFS sky130hd's own flow can place: its `tapcell -distance 14`
 # lays a checkerboard (row r taps every 60 sites, row r+1 the same offset by 30), so a
 # double-height cell, spanning both rows, has 29 sites (13.34 um) between taps; wider cells stay
-# unplaced (DPL-0036) whatever the utilisation (shared/notes/openroad-double-height.md). (The
-# project's own block, block/pnr.tcl, lays tap columns aligned across rows instead.)
+# unplaced (DPL-0036) whatever the utilisation (shared/notes/openroad-double-height.md). The
+# project's own block runs that flow (block/config.mk).
 MAX_CELL_SITES = 29
