@@ -329,9 +329,9 @@ finally `make not-met`, whose list it prints. Measured on clean clones with an e
 (`env -i HOME=<empty> PATH=... PDK_ROOT=... FLOW_HOME=... bash .ci/run`): at c5a038a (six
 cells, the block on OpenROAD-flow-scripts) on 6 cores (`taskset -c 2-7`, the machine otherwise
 idle), 396 passed: venv 27 s, tools 2 s, cells 8 s, tests 1578 s, not-met 2 s, 1617 s (27 min)
-in all. On 2 cores (`taskset -c 0,1`), at 9eebd90 beside a 6-core run: tests 3733 s (62 min,
-394 passed; the determinism test failed at once on a wrong attribute, fixed in c5a038a, so about
-430 s of one core more in a passing run): over the 60 minutes the library commits to. The
+in all. On 2 cores (`taskset -c 0,1`) at b435be5, 396 passed: venv 25 s, tools 2 s, cells
+12 s, tests 4272 s, not-met 3 s, 4314 s (72 min) in all (its first 20 minutes beside a benchmark
+on the other cores): over the 60 minutes the library commits to. The
 three corners' cold characterisation (about 3750 s of ngspice) is half of it; issue 20 is the
 work on it. (At 6832558, the three dense Razor drives: 291 passed in 2174 s on 2 cores, 698 s
 on 6.)
