@@ -47,6 +47,7 @@ from . import gds as gds_merge
 from . import lvs as block_lvs
 from . import netlist as block_netlist
 from . import sim as block_sim
+from .spec import sdc_clock, spec_clock
 from . import views
 
 HERE = Path(__file__).resolve().parent
@@ -348,26 +349,6 @@ def _run(cmd, env, log: Path, cwd: Path | None = None) -> str:
 
 def _openroad(script: Path, env: dict, log: Path) -> str:
     return _run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], env, log)
-
-
-def sdc_clock(text: str) -> dict:
-    """The clock an SDC creates (the last create_clock): name, period and waveform (ns)."""
-    found = re.findall(r"^create_clock\s+(.*)$", text, re.M)
-    if not found:
-        raise ValueError("no create_clock in the SDC")
-    args = found[-1]
-    period = re.search(r"-period\s+([\d.]+)", args)
-    wave = re.search(r"-waveform\s+\{([^}]*)\}", args)
-    name = re.search(r"-name\s+(\S+)", args)
-    p = float(period.group(1))
-    return {"name": name.group(1) if name else None, "period_ns": p,
-            "waveform_ns": [float(x) for x in wave.group(1).split()] if wave else [0.0, p / 2]}
-
-
-def spec_clock(spec: dict = SPEC) -> dict:
-    c = spec["clock"]
-    return {"name": c["port"], "period_ns": float(c["period_ns"]),
-            "waveform_ns": [0.0, float(c["high_ns"])]}
 
 
 def verdict(res: dict) -> dict:

@@ -25,12 +25,9 @@ import argparse
 import json
 from pathlib import Path
 
-import yaml
+from . import spec, views
 
-from . import views
-
-HERE = Path(__file__).resolve().parent
-SPEC = yaml.safe_load((HERE / "spec.yaml").read_text())
+SPEC = spec.load()
 TOP = SPEC["design"]
 BITS = 8
 STAGES = 2

@@ -114,6 +114,26 @@ def sdc_values(text: str) -> dict:
     return v
 
 
+def sdc_clock(text: str) -> dict:
+    """The clock an SDC creates (its last create_clock, read as :func:`sdc_commands` reads every
+    command): name, period and waveform (ns; none given: 50 % duty)."""
+    found = [w for w in sdc_commands(text) if w[0] == "create_clock"]
+    if not found:
+        raise ValueError("no create_clock in the SDC")
+    w = found[-1]
+    p = float(_opt(w, "-period"))
+    wf = _opt(w, "-waveform")
+    return {"name": _opt(w, "-name"), "period_ns": p,
+            "waveform_ns": [float(x) for x in wf.split()] if wf else [0.0, p / 2]}
+
+
+def spec_clock(spec: dict | None = None) -> dict:
+    """The spec's clock in :func:`sdc_clock`'s terms."""
+    c = (spec or load())["clock"]
+    return {"name": c["port"], "period_ns": float(c["period_ns"]),
+            "waveform_ns": [0.0, float(c["high_ns"])]}
+
+
 def config_values(text: str) -> dict:
     """The design config's `export NAME = value` lines."""
     return dict(re.findall(r"^export\s+(\w+)\s*[:?]?=\s*(.*?)\s*$", text, re.M))
@@ -138,7 +158,7 @@ def compare(spec: dict, sdc_text: str, config_text: str, lib_corners: dict[str, 
     c, i, o = spec["clock"], spec["inputs"], spec["outputs"]
     want("clock.port", c["port"], s.get("clock.port"))
     want("clock.period_ns", float(c["period_ns"]), s.get("clock.period_ns"))
-    want("clock.waveform_ns", [0.0, float(c["high_ns"])], s.get("clock.waveform_ns"))
+    want("clock.waveform_ns", spec_clock(spec)["waveform_ns"], s.get("clock.waveform_ns"))
     want("clock.uncertainty_ns", float(c["uncertainty_ns"]), s.get("clock.uncertainty_ns"))
     groups = {k: x for k, x in i.items() if isinstance(x, dict)}
     want("inputs (groups)", sorted(groups),
