@@ -30,7 +30,7 @@ def report():
 
 def run_deck(tmp: Path, deck: str) -> str:
     tmp.mkdir(parents=True, exist_ok=True)
-    (tmp / ".spiceinit").write_text(tech.NGSPICE_SPINIT.read_text() + "\nset num_threads=1\n")
+    tech.spiceinit(tmp)
     (tmp / "t.cir").write_text(deck)
     simlog.record("tests.run_deck")
     p = subprocess.run(["ngspice", "-b", "t.cir"], cwd=tmp, capture_output=True, text=True,

@@ -9,6 +9,7 @@ import json
 
 import pytest
 
+from kanaryflop.tech import sky130 as tech
 from kanaryflop.verify import devcell, faults, harness, invariants, pex_sim, xor_kit
 
 
@@ -64,6 +65,10 @@ def test_pex_sim_vectors(dev, tmp_path):
     good = pex_sim.check(dev.cell, dev.gds, topo, tmp_path / "good", corners=("tt",))
     assert good.passed, good.details
     assert good.details["tt"]["measurements"] == 32
+    # ngspice ran with one OpenMP thread (tech.sky130.spiceinit): two spinning threads per
+    # run would starve the characterisation running beside the sign-off
+    inits = list((tmp_path / "good").rglob(".spiceinit"))
+    assert inits and all(tech.NGSPICE_ONE_THREAD in f.read_text().splitlines() for f in inits)
     # a sequence with one wrong expectation must fail exactly there, in both extractions
     wrong = [pex_sim.Vector(v.t, v.inputs, dict(v.expect)) for v in vecs[:4]]
     wrong[2].expect["X"] = 1 - wrong[2].expect["X"]

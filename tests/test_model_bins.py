@@ -2,6 +2,7 @@
 schematics use has a bin in every corner the project simulates; sizes just outside a real bin
 edge have none; and ngspice itself agrees with the parser on one size of each kind."""
 import re
+from pathlib import Path
 
 import pytest
 
@@ -104,3 +105,28 @@ def test_ngspice_agrees_with_the_parser(tmp_path):
     (inst, w), = refused
     assert inst == "x2" and float(w) == pytest.approx(w_out, rel=1e-12)
     assert log.count("could not find a valid modelname") == 1
+
+
+def test_every_ngspice_run_starts_with_one_thread(tmp_path):
+    """Each module that starts ngspice prepares its run directory through tech.sky130.spiceinit
+    (directly, or by runner.prepare / characterise.ngspice.prepare_workdir), and the kit's
+    spinit is read nowhere else: a copy of it alone leaves ngspice two spinning OpenMP threads."""
+    import kanaryflop
+    root = Path(kanaryflop.__file__).parent
+    preparers = ("spiceinit(", "runner.prepare(", "prepare_workdir(")
+    starts, bare = [], []
+    for f in sorted(list(root.rglob("*.py")) + list((root.parent / "block").rglob("*.py"))):
+        text = f.read_text()
+        if re.search(r"""\[\s*["']ngspice["']\s*,\s*["']-[bp]""", text):
+            starts.append(f.name)
+            if not any(p in text for p in preparers):
+                bare.append(f.name)
+        if "NGSPICE_SPINIT" in text and f.name != "sky130.py" and \
+                re.search(r"NGSPICE_SPINIT\s*,|NGSPICE_SPINIT\)?\.read", text):
+            bare.append(f"{f.name} (reads the kit spinit)")
+    assert {"runner.py", "ngspice.py", "pex_sim.py", "measure.py", "stack_delay.py"} <= set(starts)
+    assert bare == []
+    d = tech.spiceinit(tmp_path / "run")
+    lines = (d / ".spiceinit").read_text().splitlines()
+    assert lines[-1] == tech.NGSPICE_ONE_THREAD
+    assert lines[:-1] == tech.NGSPICE_SPINIT.read_text().rstrip("\n").splitlines()

@@ -26,7 +26,6 @@ FATAL = [
     ("iteration limit reached", "operating point did not converge"),
     ("gmin stepping failed", "operating point did not converge"),
 ]
-SPINIT_EXTRA = "* kanaryflop: one OpenMP thread per session (sessions run in parallel)\nset num_threads=1\n"
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -35,17 +34,9 @@ class NgspiceError(RuntimeError):
 
 
 def prepare_workdir(workdir: Path) -> Path:
-    """Create the work dir and put the kit's spinit beside the deck as .spiceinit.
-
-    One line is appended: ``set num_threads=1``. ngspice sets its OpenMP thread count itself
-    (default 2, whatever OMP_NUM_THREADS says); two such sessions on two cores then spin in
-    OpenMP barriers, and a 0.2 s transient took 35-100 s. With one thread each they run at full
-    speed side by side.
-    """
-    workdir.mkdir(parents=True, exist_ok=True)
-    text = Path(tech.NGSPICE_SPINIT).read_text()
-    (workdir / ".spiceinit").write_text(text.rstrip("\n") + "\n" + SPINIT_EXTRA)
-    return workdir
+    """Create the work dir with the kit's spinit as .spiceinit, one OpenMP thread
+    (:func:`kanaryflop.tech.sky130.spiceinit`)."""
+    return tech.spiceinit(workdir)
 
 
 class Session:

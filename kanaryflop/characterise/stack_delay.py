@@ -71,13 +71,12 @@ def factors(t: dict[tuple[int, int], float]) -> dict:
 def measure(corner: str, vdd: float, devices: list[str], workdir) -> dict:
     """One batch ngspice run with every device's stacks; returns {device: factors(...)}."""
     import re
-    import shutil
     import subprocess
     from pathlib import Path
 
     work = Path(workdir)
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(tech.NGSPICE_SPINIT, work / ".spiceinit")
+    tech.spiceinit(work)
     body, meas = [], []
     for d in devices:
         b, m = netlist(d, vdd)

@@ -14,7 +14,7 @@ processes of the whole run (one per core). A run is either ``ngspice -b`` on a d
 (:func:`simulate`) or one more run of a circuit already loaded in an interactive ngspice
 (:class:`Session`: a constraint search's evaluations, a table's points; parsing the circuit is
 about 0.1 s, half of a small cell's run), in a directory holding the kit's ``.spiceinit`` (with
-one OpenMP thread: see SPINIT_EXTRA). A failed run leaves its deck and log in that directory;
+one OpenMP thread: see tech.sky130.spiceinit). A failed run leaves its deck and log in that directory;
 ``runs.log`` there lists every run's seconds.
 """
 from __future__ import annotations
@@ -49,23 +49,10 @@ def default_jobs() -> int:
         return max(1, os.cpu_count() or 1)
 
 
-# ngspice sets its own OpenMP thread count (2, whatever OMP_NUM_THREADS says); two runs on two
-# cores then spin in OpenMP barriers: a 0.6 s run took 12 s (as kanaryflop.characterise.ngspice
-# found for its sessions). One thread each runs at full speed side by side.
-SPINIT_EXTRA = "set num_threads=1\n"
-
-
 def prepare(cwd: Path) -> Path:
-    """A run directory: the kit's spinit as .spiceinit, with one OpenMP thread."""
-    cwd = Path(cwd)
-    cwd.mkdir(parents=True, exist_ok=True)
-    text = Path(tech.NGSPICE_SPINIT).read_text().rstrip("\n") + "\n" + SPINIT_EXTRA
-    init = cwd / ".spiceinit"
-    if not init.exists() or init.read_text() != text:
-        tmp = cwd / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
-        tmp.write_text(text)
-        tmp.replace(init)
-    return cwd
+    """A run directory: the kit's spinit as .spiceinit, with one OpenMP thread
+    (:func:`kanaryflop.tech.sky130.spiceinit`)."""
+    return tech.spiceinit(cwd)
 
 
 def _path() -> str:

@@ -7,6 +7,7 @@ documentation. Placers, routers, writers and checks read from here; nothing else
 from __future__ import annotations
 
 import os
+import threading
 from pathlib import Path
 
 # manufacturing grid (nm): every drawn coordinate is a multiple
@@ -30,6 +31,27 @@ NETGEN_SETUP = KIT / "libs.tech" / "netgen" / f"{PDK}_setup.tcl"
 # library's figures are compared with the kit's, so they come from the models the kit agrees with.
 NGSPICE_LIB = KIT / "libs.tech" / "ngspice" / "sky130.lib.spice"
 NGSPICE_SPINIT = KIT / "libs.tech" / "ngspice" / "spinit"
+# ngspice sets its own OpenMP thread count (2, whatever OMP_NUM_THREADS says), and its threads
+# spin in barriers while they wait: two runs on two cores then crawl (a 0.2 s transient took
+# 35-100 s, a 0.6 s run 12 s), and a run beside the characterisation burns two cores for one.
+# Every ngspice run of the project starts in a directory whose .spiceinit is the kit's spinit
+# with one thread (spiceinit()).
+NGSPICE_ONE_THREAD = "set num_threads=1"
+
+
+def spiceinit(workdir) -> Path:
+    """``workdir`` (created) with the kit's spinit as its .spiceinit, plus one OpenMP thread
+    (NGSPICE_ONE_THREAD). Written atomically and only when it differs: parallel runs share
+    run directories."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    text = NGSPICE_SPINIT.read_text().rstrip("\n") + "\n" + NGSPICE_ONE_THREAD + "\n"
+    init = workdir / ".spiceinit"
+    if not init.exists() or init.read_text() != text:
+        tmp = workdir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        tmp.write_text(text)
+        tmp.replace(init)
+    return workdir
 TAP_CELL = f"{KIT_LIB}__tapvpwrvgnd_1"
 
 # Process corners, and the temperature each is simulated at: the kit's Liberty naming

@@ -213,7 +213,7 @@ def simulate(cell: str, netlist: Path, drive: int, work: Path) -> dict:
     deck, load, ynode = bench(cell, netlist, drive)
     d = work / "sim"
     d.mkdir(exist_ok=True)
-    shutil.copy(tech.NGSPICE_SPINIT, d / ".spiceinit")
+    tech.spiceinit(d)
     (d / "tb.spice").write_text(deck)
     t0 = time.perf_counter()
     simlog.record("measure", cell)

@@ -13,7 +13,6 @@ from __future__ import annotations
 
 import itertools
 import re
-import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -212,7 +211,7 @@ def simulate(cell: str, netlists: dict[str, Path], vectors: list[Vector], inputs
     deck, meas = testbench(cell, netlists, vectors, inputs, outputs, corner)
     d = work / corner
     d.mkdir(exist_ok=True)
-    shutil.copy(tech.NGSPICE_SPINIT, d / ".spiceinit")
+    tech.spiceinit(d)
     (d / "tb.spice").write_text(deck)
     simlog.record("pex_sim", cell)
     p = run_tool(["ngspice", "-b", "tb.spice"], d, "ngspice.log", env={"OMP_NUM_THREADS": "1"})
