@@ -64,7 +64,7 @@ not-met: venv
 test: tools cells pytest
 
 pytest: venv
-	$(BIN)/pytest -q -n $(JOBS) tests
+	$(BIN)/pytest -q -n $(JOBS) --dist loadgroup tests
 
 clean:
 	rm -rf build

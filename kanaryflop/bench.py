@@ -99,7 +99,8 @@ def stages() -> list[Stage]:
               _kf("detection", "-j", "{j}")),
         Stage("block", "python -m block.flow: the routed demonstration block (a fixed design)",
               ("block.flow", "--report", str(WORK / "block.md")), per_cell=False),
-        Stage("tests", "pytest -q -n <j> tests", ("pytest", "-q", "-n", "{j}", "tests")),
+        Stage("tests", "pytest -q -n <j> --dist loadgroup tests (make pytest)",
+              ("pytest", "-q", "-n", "{j}", "--dist", "loadgroup", "tests")),
     ]
     return out
 

@@ -147,6 +147,7 @@ def test_spec_comparison_catches_one_step_off(path, value, what):
     assert len(d) == 1 and d[0].startswith(what), d
 
 
+@pytest.mark.long
 def test_rail_check_sees_the_pdngen_trap(tmp_path):
     """The flow up to placement with the shipped fragment's pdngen hooks removed: the rail check
     finds double-height cells on wrong-net rails (shared/notes/openroad-double-height.md). With

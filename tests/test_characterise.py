@@ -62,6 +62,7 @@ def test_schema(report):
             assert d["mismatch"] < 0.01
 
 
+@pytest.mark.long
 @needs_ngspice
 def test_inverter_chain_balanced_at_reported_ratio(report, tmp_path):
     e = report["corners"]["tt"]["supplies"]["1.8"]
@@ -89,6 +90,7 @@ def test_inverter_chain_balanced_at_reported_ratio(report, tmp_path):
     assert r > 2.5
 
 
+@pytest.mark.long
 @needs_ngspice
 @pytest.mark.parametrize("dev,n", [("nfet_01v8", 2), ("pfet_01v8_hvt", 3)])
 def test_stack_point(report, tmp_path, dev, n):

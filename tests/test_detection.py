@@ -207,6 +207,7 @@ def test_ungate_compare_edits_by_device(tmp_path):
 
 # --- planted faults and the built cells on the simulator ---------------------------------------
 
+@pytest.mark.long
 @pytest.mark.parametrize("cell", CELLS)
 def test_old_compare_fails(cell, tmp_path):
     """(a) The design passes the reduced sweep (the X1 at tt, ss and ff, the others at tt); the
@@ -230,6 +231,7 @@ def test_old_compare_fails(cell, tmp_path):
         assert len(glitch) == 4, (corner, _problems(res, corner, "fall"))
 
 
+@pytest.mark.long
 def test_marginal_fault_fails(tmp_path):
     """(b) The ungated design with ERR's pull-up weakened to MARGINAL of its strength: over
     every arrival of the sweep outside the window (D falling, tt) its glitch peaks between 10 %
@@ -289,6 +291,7 @@ def test_cut_shadow_node_fails_lvs_and_bench(tmp_path):
     assert len(early) == len(FAULT_POINTS)
 
 
+@pytest.mark.long
 @pytest.mark.parametrize("cell", CELLS)
 def test_built_cell_against_liberty(cell, tmp_path):
     """The built cell's R+C netlist at tt, both directions: the full sweep on the X1, the

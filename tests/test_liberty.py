@@ -15,7 +15,7 @@ from pathlib import Path
 import pytest
 
 from kanaryflop import library
-from kanaryflop.libchar import arcs, cell_arcs, grid, interp, run, setclear, sta
+from kanaryflop.libchar import arcs, cell_arcs, grid, interp, run, runner, setclear, sta
 from kanaryflop.schematic import behaviour
 from kanaryflop.views import liberty, writer
 
@@ -32,12 +32,12 @@ def _ensure_built():
 @pytest.fixture(scope="module")
 def characterised():
     _ensure_built()
-    return run.characterise(corners=CORNERS, jobs=len(CORNERS))
+    return run.characterise(corners=CORNERS, jobs=runner.default_jobs())
 
 
 @pytest.fixture(scope="module")
 def regenerated(characterised):
-    return writer.timing_views(jobs=len(CORNERS))
+    return writer.timing_views(jobs=runner.default_jobs())
 
 
 def committed(corner: str) -> str:
@@ -308,6 +308,7 @@ def cell_group(text: str, cell: str) -> str:
     return text[i:text.index("\n    }\n", i)]
 
 
+@pytest.mark.long
 def test_fresh_run_reproduces_committed_tables(tmp_path):
     """Re-simulate one cell of every family at tt from scratch (no cache) with one ngspice
     process: each cell's group is the committed one, digit for digit. The committed files were

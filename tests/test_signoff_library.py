@@ -10,6 +10,7 @@ from kanaryflop.verify.common import CELLS_DIR
 CELLS = [c.name for c in library.cells()]
 
 
+@pytest.mark.long
 @pytest.mark.parametrize("cell", CELLS)
 def test_cell_passes_signoff(cell, tmp_path):
     if not (CELLS_DIR / cell / f"{cell}.gds").exists():

@@ -142,6 +142,7 @@ def _check_new(r):
         assert 0 < r["latch_clr_after_clr_b_ps"] < 0.25 * sticky.PERIOD * 1e12
 
 
+@pytest.mark.long
 @pytest.mark.parametrize("cell", RAZORS)
 def test_clock_gated_compare_keeps_the_latch_clear(cell, tmp_path):
     _built(cell)
@@ -152,21 +153,22 @@ def test_clock_gated_compare_keeps_the_latch_clear(cell, tmp_path):
         _check_new(r)
 
 
+@pytest.mark.long
 def test_old_compare_fails_the_clean_run(tmp_path):
     """The ungated compare's schematic (planted fault) fails the clean run at tt on the Razor's
-    ERR pulse at rising edges where Q moves; the same run on the cell's R+C extraction passes."""
+    ERR pulse at rising edges where Q moves. The same clean run (same stimulus, same cell) on
+    the cell's R+C extraction is test_clock_gated_compare_keeps_the_latch_clear's tt clean case,
+    which must pass: it is simulated once, there."""
     from kanaryflop.libchar import runner
     cell = RAZORS[0]
     _built(cell)
     net = sticky.ungated_netlist(cell, tmp_path)
-    with runner.Pool(2) as pool:
-        futs = sticky.run_cases(cell, net, ("tt",), LIB, tmp_path / "ungated", pool,
-                                kinds=("clean",))
-        futs += sticky.run_cases(cell, sticky.razor_netlist(cell, "rc", tmp_path), ("tt",), LIB,
-                                 tmp_path / "rc", pool, kinds=("clean",))
-        ungated, rc = [f.result() for f in futs]
+    with runner.Pool(1) as pool:
+        ungated, = [f.result() for f in sticky.run_cases(cell, net, ("tt",), LIB,
+                                                          tmp_path / "ungated", pool,
+                                                          kinds=("clean",))]
+    assert ungated["kind"] == "clean" and ungated["corner"] == "tt"
     assert ungated["q_toggles"] >= sticky.CYCLES // 4
     assert not ungated["ok"] and ungated["err_max_V"] > 0.1 * 1.8
     assert ungated["err_first_cycle"] is not None and ungated["err_first_after_rise_ps"] > 0
     assert any(p.startswith("Razor ERR reached") for p in ungated["problems"])
-    _check_new(rc)
