@@ -29,7 +29,7 @@ cells: venv
 	$(BIN)/kanaryflop build -j $(JOBS)
 
 views: cells
-	$(BIN)/kanaryflop views
+	$(BIN)/kanaryflop views -j $(JOBS)
 
 # rise/fall mismatch of every output and CLK->Q skew across drives, from the Liberty just written
 balance: views

@@ -1,10 +1,12 @@
 """Liberty views: OpenSTA reads them, the tables interpolate to fresh simulations within 10 %, a
 damaged table is caught, and the committed files are what the code regenerates.
 
-The characterisation is cached under build/libchar/ keyed by its inputs (extracted netlists,
-code, corner), so these tests reuse one run while nothing changed;
+The characterisation the Liberty is rendered from is committed (lib/libchar/<corner>.json) under
+a key hashing every input (extracted netlists, the code, the kit's models, the corner): these
+tests read it only while its key is the current inputs' (libchar.run.stored: a stale database
+fails, it is never re-simulated here; `make views` writes it);
 ``test_fresh_run_reproduces_committed_tables`` re-simulates one cell of every family at tt
-without the cache, with one ngspice process.
+from scratch with one ngspice process and must give the committed tables.
 """
 from __future__ import annotations
 
@@ -15,7 +17,7 @@ from pathlib import Path
 import pytest
 
 from kanaryflop import library
-from kanaryflop.libchar import arcs, cell_arcs, grid, interp, run, runner, setclear, sta
+from kanaryflop.libchar import arcs, cell_arcs, grid, interp, run, setclear, sta
 from kanaryflop.schematic import behaviour
 from kanaryflop.views import liberty, writer
 
@@ -31,13 +33,15 @@ def _ensure_built():
 
 @pytest.fixture(scope="module")
 def characterised():
+    """The committed characterisation, refused (run.Stale) unless its key is the current
+    inputs' (every cell re-extracted from its freshly built GDS)."""
     _ensure_built()
-    return run.characterise(corners=CORNERS, jobs=runner.default_jobs())
+    return run.stored(CORNERS)
 
 
 @pytest.fixture(scope="module")
 def regenerated(characterised):
-    return writer.timing_views(jobs=runner.default_jobs())
+    return writer.from_results(characterised)
 
 
 def committed(corner: str) -> str:
@@ -54,7 +58,10 @@ def test_file_names_pair_with_the_kit():
 
 
 def test_committed_equals_regenerated(regenerated):
-    names = [liberty.file_name(c) for c in CORNERS] + ["kanaryflop.v"]
+    """Every timing view (Liberty per corner, the Verilog models, the characterisation database
+    itself) is what the code renders from the characterisation of the current inputs."""
+    names = ([liberty.file_name(c) for c in CORNERS] + ["kanaryflop.v"]
+             + [writer.db_name(c) for c in CORNERS])
     assert sorted(regenerated) == sorted(names)
     for name in names:
         assert (LIB / name).read_text() == regenerated[name], f"lib/{name} is stale"
@@ -311,10 +318,9 @@ def cell_group(text: str, cell: str) -> str:
 @pytest.mark.long
 def test_fresh_run_reproduces_committed_tables(tmp_path):
     """Re-simulate one cell of every family at tt from scratch (no cache) with one ngspice
-    process: each cell's group is the committed one, digit for digit. The committed files were
-    written by `make` with one process per core, and test_committed_equals_regenerated
-    regenerates every cell at every corner with several: the tables depend neither on the job
-    count nor on which cells share the run."""
+    process: each cell's group is the committed one, digit for digit. The committed
+    characterisation was run by `make` with one process per core, every cell together: the
+    tables depend neither on the job count nor on which cells share the run."""
     _ensure_built()
     names = _one_per_family()
     assert len({library.find(n).function for n in names}) == len(names) >= 3
@@ -337,3 +343,37 @@ def test_leakage_falls_back_after_a_pseudo_transient_start():
     d.op = "transient"
     assert leakage.collect(plans, got, 1.8, d)[0]["power"] == pytest.approx(2.0e-12 * 1.8e9)
     assert leakage.source(d) == "late_average"
+
+
+def test_a_stale_database_is_refused(tmp_path, monkeypatch):
+    """The committed characterisation is used only under the current inputs' key: one extracted
+    capacitor of one cell 1 % larger gives another key, and a database under any other key is
+    refused by name (run.Stale), never read and never re-simulated by the tests."""
+    import json
+    cells = run.cell_inputs()
+    key = run.cache_key("tt", cells)
+    assert json.loads((run.DB / "tt.json").read_text())["key"] == key
+    name = next(iter(cells))
+    text = Path(cells[name]["netlist"]).read_text()
+    changed = re.sub(r"^(C\d+ \S+ \S+ )([\d.]+)f",
+                     lambda m: f"{m.group(1)}{float(m.group(2)) * 1.01:.4f}f", text, count=1,
+                     flags=re.M)
+    assert changed != text
+    net = tmp_path / "changed.spice"
+    net.write_text(changed)
+    assert run.cache_key("tt", {**cells, name: {**cells[name], "netlist": net}}) != key
+    db = tmp_path / "db"
+    db.mkdir()
+    data = json.loads((run.DB / "tt.json").read_text())
+    data["key"] = key[:-1] + ("1" if key[-1] == "0" else "0")
+    (db / "tt.json").write_text(json.dumps(data))
+    monkeypatch.setattr(run, "DB", db)
+    monkeypatch.setattr(run, "WORK", tmp_path / "work")
+    with pytest.raises(run.Stale, match=r"tt\.json: key .* is not the current inputs'"):
+        run.stored(("tt",))
+    (db / "tt.json").unlink()
+    with pytest.raises(run.Stale, match=r"tt\.json: missing"):
+        run.stored(("tt",))
+    data["key"] = key
+    (db / "tt.json").write_text(json.dumps(data))
+    assert run.stored(("tt",))["tt"]["cells"] == data["cells"]

@@ -11,11 +11,17 @@ pF, pJ, nW)::
                       "pins": {pin: {"capacitance", "rise_capacitance", ...}},
                       "leakage": [{"state", "power"}]}}}
 
-The result is cached in build/libchar/<corner>.json under a key hashing everything it depends on:
-each cell's extracted netlist (itself re-extracted whenever the cell's GDS changes), the
-characterisation code (this package), the model library path and the corner. An unchanged input
-reuses the stored result; a changed one re-simulates. ``KANARYFLOP_LIBCHAR_NOCACHE=1`` forces
-re-simulation.
+The result is keyed by everything it depends on (:func:`cache_key`): each cell's extracted
+netlist (itself re-extracted whenever the cell's GDS changes), name, area, function and pins, the
+code it is computed by (this package, kanaryflop.tech and kanaryflop.schematic: :func:`code_hash`),
+the kit's model text of the corner (its ``.lib`` section, includes expanded), the axes and the
+corner. A result is stored under build/libchar/<corner>.json, and the library's own is committed
+as lib/libchar/<corner>.json (the characterisation database, written by ``kanaryflop views``
+beside the Liberty it renders to, without the run's own timings: :func:`db_text`). A stored
+result whose key is the current inputs' is used as it is; any changed input re-simulates.
+``KANARYFLOP_LIBCHAR_NOCACHE=1`` forces re-simulation. :func:`stored` reads the stored results
+without ever simulating (the tests: a committed database that is not the current inputs' is
+an error, :class:`Stale`, not a 20-minute run).
 
 ``kanaryflop bench-liberty`` re-simulates (no cache) and prints the figures CI needs: the
 simulations (one instance each: table points, pins, leakage states, constraint search
@@ -41,8 +47,13 @@ from . import capacitance, combinational, constraint, grid, leakage, runner, seq
 from .deck import Deck
 
 WORK = library.BUILD / "libchar"
+DB = library.ROOT / "lib" / "libchar"      # the committed characterisation (views.writer)
 LIBERTY_CORNERS = ("tt", "ss", "ff")
 CODE_DIR = Path(__file__).resolve().parent
+# the packages whose code the results depend on: this one, the process facts (corners, supplies,
+# temperatures, the model library), the cells' topologies
+KEY_CODE = (CODE_DIR, CODE_DIR.parent / "tech", CODE_DIR.parent / "schematic")
+VOLATILE = ("ngspice_seconds",)            # a run's own timing: not in the committed database
 
 
 def log(msg: str) -> None:
@@ -57,7 +68,17 @@ def _sha(*parts: bytes) -> str:
 
 
 def code_hash() -> str:
-    return _sha(*(p.read_bytes() for p in sorted(CODE_DIR.glob("*.py"))))
+    """Every source file of KEY_CODE, with its path under the package."""
+    files = sorted(f for d in KEY_CODE for f in d.glob("*.py"))
+    root = CODE_DIR.parent
+    return _sha(*(part for f in files
+                  for part in (str(f.relative_to(root)).encode(), f.read_bytes())))
+
+
+def model_hash(corner: str) -> str:
+    """The kit's model text of ``corner`` (its ``.lib`` section with every include expanded)."""
+    from . import models
+    return _sha("\n".join(models.section(corner)).encode())
 
 
 # --- per-cell inputs -------------------------------------------------------------------------
@@ -352,13 +373,62 @@ def cell_inputs(names: list[str] | None = None, cells_dir: Path = library.CELLS_
 
 
 def cache_key(corner: str, cells: dict, axes: dict | None = None) -> str:
-    parts = [corner.encode(), json.dumps(axes or {}, sort_keys=True).encode(), str(tech.NGSPICE_LIB).encode(), code_hash().encode()]
+    parts = [corner.encode(), json.dumps(axes or {}, sort_keys=True).encode(),
+             str(tech.NGSPICE_LIB).encode(), model_hash(corner).encode(), code_hash().encode()]
     for n, info in cells.items():
         parts += [n.encode(), Path(info["netlist"]).read_bytes(),
                   info.get("netlist_kind", "rc_extracted").encode(),
                   json.dumps([info["area"], info["topology"].function,
                               info["topology"].inputs, info["topology"].outputs]).encode()]
     return _sha(*parts)
+
+
+def db_text(res: dict) -> str:
+    """A corner's result as the committed database holds it: JSON, the run's order of keys and
+    cells, without VOLATILE (what changes run to run although the results do not)."""
+    return json.dumps({k: v for k, v in res.items() if k not in VOLATILE}, indent=1) + "\n"
+
+
+class Stale(RuntimeError):
+    """No stored result is the current inputs' (the message names the corner, the file and
+    what to run)."""
+
+
+def _stored(corner: str, key: str, work: Path) -> dict | None:
+    """The stored result of ``corner`` under ``key``: build/'s, else the committed database's."""
+    for f in (Path(work) / f"{corner}.json", DB / f"{corner}.json"):
+        if f.exists():
+            data = json.loads(f.read_text())
+            if data.get("key") == key:
+                return data
+    return None
+
+
+def _shown(path: Path) -> str:
+    try:
+        return str(Path(path).relative_to(library.ROOT))
+    except ValueError:
+        return str(path)
+
+
+def stored(corners=LIBERTY_CORNERS, names: list[str] | None = None) -> dict[str, dict]:
+    """corner -> the stored result of the library's cells (as :func:`characterise` would return
+    it), never simulating: :class:`Stale` if a corner's inputs changed since it was stored."""
+    cells = cell_inputs(names)
+    out = {}
+    for c in corners:
+        key = cache_key(c, cells)
+        data = _stored(c, key, WORK)
+        if data is None:
+            f = DB / f"{c}.json"
+            had = json.loads(f.read_text()).get("key") if f.exists() else None
+            raise Stale(f"{_shown(f)}: "
+                        + (f"key {had[:12]} is not the current inputs' {key[:12]}" if had
+                           else "missing")
+                        + " (a cell's extraction, the characterisation code or the kit's "
+                          "models changed): run `make views` and commit lib/")
+        out[c] = data
+    return out
 
 
 @contextlib.contextmanager
@@ -392,13 +462,11 @@ def _characterise(names, corners, jobs, use_cache, work, axes=None,
     results, todo = {}, []
     for c in corners:
         key = cache_key(c, cells, axes)
-        f = work / f"{c}.json"
-        if use_cache and f.exists():
-            data = json.loads(f.read_text())
-            if data.get("key") == key:
-                results[c] = data
-                continue
-        todo.append((c, key, f))
+        data = _stored(c, key, work) if use_cache else None
+        if data is not None:
+            results[c] = data
+            continue
+        todo.append((c, key, work / f"{c}.json"))
 
     def one(item, pool):
         c, key, f = item

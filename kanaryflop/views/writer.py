@@ -6,6 +6,8 @@ lib/kanaryflop__<corner>.lib: Liberty per corner (tt_025C_1v80, ss_100C_1v60, ff
     kanaryflop.libchar's ngspice runs on the R+C extracted layouts (cached under build/libchar/
     while its inputs are unchanged).
 lib/kanaryflop.v: behavioural Verilog with specify delays from the tt Liberty.
+lib/libchar/<corner>.json: the characterisation the Liberty is rendered from, keyed by its inputs
+    (kanaryflop.libchar.run: a key that is the current inputs' is used instead of simulating).
 """
 from __future__ import annotations
 
@@ -19,16 +21,31 @@ from kanaryflop.views import lef, liberty, verilog
 LIB = library.ROOT / "lib"
 
 
-def timing_views(jobs: int = 3, use_cache: bool = True) -> dict[str, str]:
-    """The Liberty files and the Verilog models, keyed by file name under lib/."""
+def timing_views(jobs: int | None = None, use_cache: bool = True) -> dict[str, str]:
+    """The Liberty files, the Verilog models and the characterisation database, keyed by file
+    name under lib/."""
     from kanaryflop.libchar import run as libchar
     res = libchar.characterise(corners=libchar.LIBERTY_CORNERS, jobs=jobs, use_cache=use_cache)
+    return from_results(res)
+
+
+def from_results(res: dict[str, dict]) -> dict[str, str]:
+    """The timing views of a characterisation (corner -> result), keyed by file name under lib/."""
+    from kanaryflop.libchar import run as libchar
     out = {liberty.file_name(c): liberty.render(r) for c, r in res.items()}
     out[verilog.file_name()] = verilog.render(res["tt"], out[liberty.file_name("tt")])
+    for c, r in res.items():
+        out[db_name(c)] = libchar.db_text(r)
     return out
 
 
-def render(cells_dir: Path = library.CELLS_DIR, jobs: int = 3) -> dict[str, str]:
+def db_name(corner: str) -> str:
+    """The committed characterisation of ``corner``, relative to lib/ (libchar.run.DB)."""
+    from kanaryflop.libchar import run as libchar
+    return str((libchar.DB / f"{corner}.json").relative_to(LIB))
+
+
+def render(cells_dir: Path = library.CELLS_DIR, jobs: int | None = None) -> dict[str, str]:
     """The text of every view, keyed by file name under lib/."""
     macros, cdl = [], [f"* {tech.LIBRARY}: cell schematics (written from each family's topology)\n"]
     for ref in library.cells():
@@ -46,8 +63,9 @@ def render(cells_dir: Path = library.CELLS_DIR, jobs: int = 3) -> dict[str, str]
 def add_arguments(parser) -> None:
     parser.add_argument("--check", action="store_true",
                         help="compare with the committed files instead of writing them")
-    parser.add_argument("-j", "--jobs", type=int, default=3,
-                        help="Liberty corners characterised in parallel (one ngspice each)")
+    parser.add_argument("-j", "--jobs", type=int, default=None,
+                        help="ngspice processes at a time when the characterisation must be run "
+                             "(default: the cores this process may run on)")
 
 
 def run(args) -> int:
@@ -59,7 +77,7 @@ def run(args) -> int:
             if not path.exists() or path.read_text() != text:
                 bad.append(name)
         else:
-            LIB.mkdir(exist_ok=True)
+            path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)
             print(f"wrote {path.relative_to(library.ROOT)}")
     if bad:
