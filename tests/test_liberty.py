@@ -10,6 +10,7 @@ from scratch with one ngspice process and must give the committed tables.
 """
 from __future__ import annotations
 
+import json
 import math
 import re
 from pathlib import Path
@@ -318,7 +319,8 @@ def cell_group(text: str, cell: str) -> str:
 @pytest.mark.long
 def test_fresh_run_reproduces_committed_tables(tmp_path):
     """Re-simulate one cell of every family at tt from scratch (no cache) with one ngspice
-    process: each cell's group is the committed one, digit for digit. The committed
+    process: each cell's group is the committed one, digit for digit, and its results are the
+    committed database's to the last bit. The committed
     characterisation was run by `make` with one process per core, every cell together: the
     tables depend neither on the job count nor on which cells share the run."""
     _ensure_built()
@@ -326,8 +328,12 @@ def test_fresh_run_reproduces_committed_tables(tmp_path):
     assert len({library.find(n).function for n in names}) == len(names) >= 3
     res = run.characterise(names=names, corners=("tt",), jobs=1, use_cache=False, work=tmp_path)
     text = liberty.render(res["tt"])
+    db = json.loads((run.DB / "tt.json").read_text())["cells"]
     for n in names:
         assert cell_group(text, n) == cell_group(committed("tt"), n), f"{n}: tt differs"
+        # and the committed characterisation's own numbers, at full precision
+        fresh = json.loads(json.dumps(res["tt"]["cells"][n]))
+        assert fresh == db[n], f"{n}: {[k for k in fresh if fresh[k] != db[n].get(k)]} differ"
 
 
 def test_leakage_falls_back_after_a_pseudo_transient_start():
@@ -349,7 +355,6 @@ def test_a_stale_database_is_refused(tmp_path, monkeypatch):
     """The committed characterisation is used only under the current inputs' key: one extracted
     capacitor of one cell 1 % larger gives another key, and a database under any other key is
     refused by name (run.Stale), never read and never re-simulated by the tests."""
-    import json
     cells = run.cell_inputs()
     key = run.cache_key("tt", cells)
     assert json.loads((run.DB / "tt.json").read_text())["key"] == key
