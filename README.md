@@ -517,8 +517,9 @@ netlists), `lib/kanaryflop.lef` (the `kanaryflop_dh` SITE, 0.46 x 5.44, and ever
 li1 pins, met1 rails and OBS read from the GDS), `lib/kanaryflop.cdl` (the schematics LVS uses),
 `lib/kanaryflop__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib` (NLDM 7x7 delay/transition,
 internal power, leakage per state, pin capacitance) and `lib/kanaryflop.v` (behavioural models
-with specify paths from the tt Liberty). `kanaryflop views --check` regenerates and compares with
-the committed files. `kanaryflop datasheet` writes one PDF page per cell into build/datasheets/.
+with specify paths from the tt Liberty), and `lib/libchar/<corner>.json`, the characterisation
+those three Liberty files and the models are rendered from (below). `kanaryflop views --check`
+regenerates and compares with the committed files. `kanaryflop datasheet` writes one PDF page per cell into build/datasheets/.
 
 ### Timing views in detail
 
@@ -528,8 +529,25 @@ load) point is its own instance in one deck; corners run in parallel (`-j`). Tab
 slews (0.01-1.5 ns) by 5 loads (0.5 fF-0.13 pF times the drive): delay is near-linear in load
 (4 of 7 load points interpolated the other three within 4.6 %), not in slew. Internal power is
 energy in pJ; leakage per input state from the DC operating point; pin capacitance rise/fall from
-charge over VDD. Results are cached in `build/libchar/`, keyed on the extracted netlists, the code,
-the models and the corner (`KANARYFLOP_LIBCHAR_NOCACHE=1` forces a re-run).
+charge over VDD.
+
+Every corner's result is keyed by all it depends on (`libchar.run.cache_key`): each cell's
+extracted netlist (canonical, re-extracted from the freshly built GDS), name, area, function and
+pins, the code that computes it (kanaryflop/libchar, tech, schematic), the kit's model text of
+the corner (its `.lib` section with every include expanded), the axes and the corner. `kanaryflop
+views` commits it as `lib/libchar/<corner>.json` beside the Liberty (the run's own timings left
+out), and a stored result (build/libchar/ or lib/libchar/) whose key is the current inputs' is
+used instead of simulating: `make` on a clean clone of an unchanged library renders the Liberty
+from it; any changed input re-simulates the corner (`KANARYFLOP_LIBCHAR_NOCACHE=1` forces it).
+The tests never characterise the whole library: they read the committed database through
+`libchar.run.stored`, which fails by name when its key is not the current inputs' ("run `make
+views` and commit lib/"; tests/test_liberty.py::test_a_stale_database_is_refused: one extracted
+capacitor 1 % larger changes the key), render every timing view from it and compare with lib/
+digit for digit, and re-simulate one cell of every family at tt from scratch with one ngspice
+process (the database was written with one per core): its Liberty groups must be the committed
+ones and its numbers the database's to the last bit (they are: or4_1, razor_1, errlatch_1; 958
+simulations, 241 s on one core). A full cold characterisation of the six cells at tt, ss and ff
+takes 416 s on 6 cores (6676 simulations).
 `kanaryflop bench-liberty`: 984 instances, 136 s on 2 cores for both OR4s at three corners
 (22.6 s wall per cell per corner). `kanaryflop check-liberty`: OpenSTA reads every file with no
 warning, `report_checks` on tests/cases/sta_or4.v, one seeded off-grid point per cell re-simulated
