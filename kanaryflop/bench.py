@@ -76,14 +76,15 @@ def stages() -> list[Stage]:
         Stage("pn-ratios", "kanaryflop characterise (make characterise): P:N ratios, stack "
               "factors, the nfet L study, for the spec set (not per cell)",
               _kf("characterise", "-j", "{j}", "--out", str(WORK / "pn-ratios"),
-                  "--work", str(WORK / "pn-ratios" / "work")), per_cell=False),
+                  "--work", str(WORK / "pn-ratios" / "work")),
+              env=(("KANARYFLOP_NOCACHE", "1"),), per_cell=False),
     ]
     for c in CORNERS:
         out.append(Stage(f"characterise-cold:{c}",
                          f"kanaryflop bench-liberty at {c}, no cache "
-                         f"(KANARYFLOP_LIBCHAR_NOCACHE=1): every Liberty table and constraint",
+                         f"(KANARYFLOP_NOCACHE=1): every Liberty table and constraint",
                          _kf("bench-liberty", "--corners", c, "-j", "{j}"),
-                         env=(("KANARYFLOP_LIBCHAR_NOCACHE", "1"),), libchar_corner=c))
+                         env=(("KANARYFLOP_NOCACHE", "1"),), libchar_corner=c))
     out += [
         Stage("signoff", "kanaryflop signoff: DRC (Magic, KLayout), LVS, PEX simulation, "
               "invariants, XOR kit check per cell",

@@ -145,3 +145,69 @@ def test_sizing_refuses_unbalanced_point(tmp_path):
     p.write_text(json.dumps(rep))
     with pytest.raises(sizing.SizingError, match="no balanced P:N ratio"):
         sizing.pn_ratio(corner="ff", supply=0.3, path=p)
+
+
+# --- the report's key: kept while its inputs are unchanged --------------------------------------
+
+def test_committed_report_is_the_current_inputs(report):
+    """The committed report was computed from today's specs, code and kit models (the cells are
+    sized from it, and `make` keeps it rather than re-simulating while its key holds)."""
+    from kanaryflop import spec
+    from kanaryflop.characterise import run
+    cfg = spec.configuration(spec.load_specs())
+    assert report["key"] == run.report_key(cfg)
+
+
+def test_report_key_follows_every_input(monkeypatch):
+    """One supply more, one corner fewer, the simulator's version or one corner's model text
+    changed: each gives another key."""
+    from kanaryflop import keys, spec
+    from kanaryflop.characterise import run
+    cfg = spec.configuration(spec.load_specs())
+    base = run.report_key(cfg)
+    assert run.report_key(cfg) == base
+    assert run.report_key(cfg, supplies=(*cfg.supplies, 1.5)) != base
+    assert run.report_key(cfg, corners=cfg.corners[:-1]) != base
+    with monkeypatch.context() as m:
+        m.setattr(run, "ngspice_version", lambda: "ngspice-0")
+        assert run.report_key(cfg) != base
+    models = keys.models
+    with monkeypatch.context() as m:
+        m.setattr(keys, "models", lambda c: models(c) + ("x" if c == cfg.corners[-1] else ""))
+        assert run.report_key(cfg) != base
+    assert run.report_key(cfg) == base
+
+
+def test_a_current_report_is_kept_and_a_stale_one_refused(tmp_path, monkeypatch):
+    """`kanaryflop characterise` keeps a report whose key is the current inputs' (no simulation),
+    and with --force or KANARYFLOP_NOCACHE=1, or a key one character off, it does not keep it
+    (it re-simulates: stopped here at the first simulation)."""
+    import argparse
+    from kanaryflop.characterise import run
+    out = tmp_path / "out"
+    out.mkdir()
+    text = REPORT.read_text()
+    (out / "characterise.json").write_text(text)
+    args = argparse.Namespace(specs=None, supplies=None, corners=None, jobs=1, out=out,
+                              work=tmp_path / "work", force=False)
+    log = tmp_path / "sims.log"
+    monkeypatch.setenv(simlog.ENV, str(log))
+    assert run.run(args) == 0
+    assert (out / "characterise.json").read_text() == text and not log.exists()
+
+    class Simulated(Exception):
+        pass
+
+    def refuse(*a, **k):
+        raise Simulated
+
+    monkeypatch.setattr(run, "characterise", refuse)
+    for force, env, key_off in ((True, "", False), (False, "1", False), (False, "", True)):
+        monkeypatch.setenv("KANARYFLOP_NOCACHE", env)
+        data = json.loads(text)
+        if key_off:
+            data["key"] = data["key"][:-1] + ("1" if data["key"][-1] == "0" else "0")
+        (out / "characterise.json").write_text(json.dumps(data))
+        args.force = force
+        with pytest.raises(Simulated):
+            run.run(args)

@@ -310,30 +310,35 @@ def _one_per_family() -> list[str]:
     return out
 
 
+FRESH = _one_per_family()
+
+
 def cell_group(text: str, cell: str) -> str:
     """One cell's group of a Liberty text, as written (the writer closes it at 4 spaces)."""
     i = text.index(f'    cell ("{cell}") {{')
     return text[i:text.index("\n    }\n", i)]
 
 
+def test_one_cell_of_every_family_is_re_simulated():
+    assert len(FRESH) == len({library.find(n).function for n in FRESH}) >= 3
+    assert {library.find(n).function for n in FRESH} == {c.function for c in library.cells()}
+
+
 @pytest.mark.long
-def test_fresh_run_reproduces_committed_tables(tmp_path):
-    """Re-simulate one cell of every family at tt from scratch (no cache) with one ngspice
-    process: each cell's group is the committed one, digit for digit, and its results are the
-    committed database's to the last bit. The committed
-    characterisation was run by `make` with one process per core, every cell together: the
-    tables depend neither on the job count nor on which cells share the run."""
+@pytest.mark.parametrize("cell", FRESH)
+def test_fresh_run_reproduces_committed_tables(cell, tmp_path):
+    """Re-simulate one cell of every family (one test each) at tt from scratch (no cache) with
+    one ngspice process: its group is the committed one, digit for digit, and its results are
+    the committed database's to the last bit. The committed characterisation was run by `make`
+    with one process per core, every cell together: the tables depend neither on the job count
+    nor on which cells share the run."""
     _ensure_built()
-    names = _one_per_family()
-    assert len({library.find(n).function for n in names}) == len(names) >= 3
-    res = run.characterise(names=names, corners=("tt",), jobs=1, use_cache=False, work=tmp_path)
+    res = run.characterise(names=[cell], corners=("tt",), jobs=1, use_cache=False, work=tmp_path)
     text = liberty.render(res["tt"])
-    db = json.loads((run.DB / "tt.json").read_text())["cells"]
-    for n in names:
-        assert cell_group(text, n) == cell_group(committed("tt"), n), f"{n}: tt differs"
-        # and the committed characterisation's own numbers, at full precision
-        fresh = json.loads(json.dumps(res["tt"]["cells"][n]))
-        assert fresh == db[n], f"{n}: {[k for k in fresh if fresh[k] != db[n].get(k)]} differ"
+    assert cell_group(text, cell) == cell_group(committed("tt"), cell), f"{cell}: tt differs"
+    db = json.loads((run.DB / "tt.json").read_text())["cells"][cell]
+    fresh = json.loads(json.dumps(res["tt"]["cells"][cell]))
+    assert fresh == db, f"{cell}: {[k for k in fresh if fresh[k] != db.get(k)]} differ"
 
 
 def test_leakage_falls_back_after_a_pseudo_transient_start():

@@ -3,6 +3,12 @@
 One ngspice session per corner; corner sessions run in parallel (-j workers, OMP_NUM_THREADS=1).
 Writes reports/characterise.json and reports/characterise.md. Work files (decks, .spiceinit,
 ngspice logs) go to build/characterise/<corner>/.
+
+The report carries the key of its inputs (:func:`report_key`: what the specs ask for, this
+package's and kanaryflop.tech's code, the kit's model text of every corner, the simulator's
+version). A report already there whose key is the current inputs' is kept, not re-simulated
+(the cells are sized from it: :mod:`kanaryflop.sizing`); ``--force`` or ``KANARYFLOP_NOCACHE=1``
+re-simulates.
 """
 from __future__ import annotations
 
@@ -13,6 +19,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from kanaryflop import keys
 from kanaryflop import spec as specmod
 from kanaryflop.characterise import netlist
 from kanaryflop.characterise.corner import CharacteriseError, characterise_corner
@@ -54,6 +61,14 @@ def plan(cfg: specmod.Configuration, supplies=None, corners=None):
             lmin = netlist.L_MIN[dev]
             l_study[dev] = [lmin] + [v for v in cfg.nfet_l_study if v > lmin]
     return supplies, corners, list(cfg.pairs), stack_devices, l_study, dict(cfg.pair_supplies)
+
+
+def report_key(cfg: specmod.Configuration, supplies=None, corners=None) -> str:
+    """The key of a report: the plan (supplies, corners, pairs, stack devices, L study), the code
+    (kanaryflop/characterise, kanaryflop/tech), the model text of every corner, the simulator."""
+    p = plan(cfg, supplies, corners)
+    return keys.sha(repr(p).encode(), keys.code("characterise", "tech").encode(),
+                    *(keys.models(c).encode() for c in p[1]), ngspice_version().encode())
 
 
 def characterise(cfg, supplies=None, corners=None, jobs=None, workdir=BUILD, log=None) -> dict:
@@ -114,15 +129,25 @@ def add_arguments(parser) -> None:
                         help="report directory (default: reports/)")
     parser.add_argument("--work", type=Path, default=BUILD,
                         help="work directory for decks and logs (default: build/characterise)")
+    parser.add_argument("--force", action="store_true",
+                        help="re-simulate even when the report there is the current inputs'")
 
 
 def run(args) -> int:
+    out = args.out / "characterise.json"
     try:
         cfg = specmod.configuration(specmod.load_specs(args.specs))
+        key = report_key(cfg, args.supplies, args.corners)
+        if not (args.force or keys.fresh()) and out.exists() \
+                and json.loads(out.read_text()).get("key") == key:
+            print(f"characterise: {out} is the current inputs' (key {key[:12]}): kept, not "
+                  f"re-simulated (--force or KANARYFLOP_NOCACHE=1 re-simulates)")
+            return 0
         report = characterise(cfg, args.supplies, args.corners, args.jobs, args.work)
     except (specmod.SpecError, CharacteriseError) as e:
         print(f"kanaryflop characterise: error: {e}", file=sys.stderr)
         return 1
+    report["key"] = key
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / "characterise.json").write_text(json.dumps(report, indent=1) + "\n")
     write_markdown(report, args.out / "characterise.md")

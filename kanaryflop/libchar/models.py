@@ -27,45 +27,13 @@ import threading
 from pathlib import Path
 
 from kanaryflop.tech import sky130 as tech
+from kanaryflop.tech.sky130 import model_section as section
 
-_INC = re.compile(r'^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?', re.I)
 _ASSIGN = re.compile(r"([A-Za-z_][\w.]*)\s*=\s*('[^']*'|\{[^}]*\}|\"[^\"]*\"|[^\s'{\"]+)")
 _IDENT = re.compile(r"[A-Za-z_]\w*")
 _DEVICE = re.compile(r"^\s*X\S*\s.*?\b(sky130_fd_pr__\w+)\b(.*)$", re.I)
 WORK = Path(__file__).resolve().parents[2] / "build" / "libchar" / "models"   # library.BUILD
 SCALE = 1e-6        # the kit's ``.option scale=1.0u``: netlist sizes are in um
-
-
-def _expand(path: Path, out: list[str]) -> None:
-    path = Path(path).resolve()
-    for ln in path.read_text(errors="replace").splitlines():
-        m = _INC.match(ln)
-        if m:
-            _expand(path.parent / m.group(1), out)
-        else:
-            out.append(ln)
-
-
-def section(corner: str, lib: Path = tech.NGSPICE_LIB) -> list[str]:
-    """The ``.lib <corner>`` section of the kit's library, includes expanded."""
-    lib = Path(lib)
-    out, inside = [], False
-    for ln in lib.read_text().splitlines():
-        if re.match(rf"^\s*\.lib\s+{re.escape(corner)}\s*$", ln, re.I):
-            inside = True
-            continue
-        if not inside:
-            continue
-        if re.match(r"^\s*\.endl", ln, re.I):
-            return out
-        m = _INC.match(ln)
-        if m:
-            _expand(lib.parent / m.group(1), out)
-        elif re.match(r"^\s*\.lib\s", ln, re.I):
-            raise ValueError(f"nested .lib in section {corner}: {ln}")
-        else:
-            out.append(ln)
-    raise ValueError(f"{lib}: no section {corner}")
 
 
 def _statements(lines: list[str]) -> list[list[str]]:

@@ -19,7 +19,7 @@ corner. A result is stored under build/libchar/<corner>.json, and the library's 
 as lib/libchar/<corner>.json (the characterisation database, written by ``kanaryflop views``
 beside the Liberty it renders to, without the run's own timings: :func:`db_text`). A stored
 result whose key is the current inputs' is used as it is; any changed input re-simulates.
-``KANARYFLOP_LIBCHAR_NOCACHE=1`` forces re-simulation. :func:`stored` reads the stored results
+``KANARYFLOP_NOCACHE=1`` forces re-simulation. :func:`stored` reads the stored results
 without ever simulating (the tests: a committed database that is not the current inputs' is
 an error, :class:`Stale`, not a 20-minute run).
 
@@ -31,15 +31,13 @@ from __future__ import annotations
 
 import contextlib
 import fcntl
-import hashlib
 import json
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from kanaryflop import library
+from kanaryflop import keys, library
 from kanaryflop.tech import sky130 as tech
 
 from . import cell_arcs
@@ -49,10 +47,9 @@ from .deck import Deck
 WORK = library.BUILD / "libchar"
 DB = library.ROOT / "lib" / "libchar"      # the committed characterisation (views.writer)
 LIBERTY_CORNERS = ("tt", "ss", "ff")
-CODE_DIR = Path(__file__).resolve().parent
 # the packages whose code the results depend on: this one, the process facts (corners, supplies,
 # temperatures, the model library), the cells' topologies
-KEY_CODE = (CODE_DIR, CODE_DIR.parent / "tech", CODE_DIR.parent / "schematic")
+KEY_CODE = ("libchar", "tech", "schematic")
 VOLATILE = ("ngspice_seconds",)            # a run's own timing: not in the committed database
 
 
@@ -61,24 +58,17 @@ def log(msg: str) -> None:
 
 
 def _sha(*parts: bytes) -> str:
-    h = hashlib.sha256()
-    for p in parts:
-        h.update(hashlib.sha256(p).digest())
-    return h.hexdigest()
+    return keys.sha(*parts)
 
 
 def code_hash() -> str:
     """Every source file of KEY_CODE, with its path under the package."""
-    files = sorted(f for d in KEY_CODE for f in d.glob("*.py"))
-    root = CODE_DIR.parent
-    return _sha(*(part for f in files
-                  for part in (str(f.relative_to(root)).encode(), f.read_bytes())))
+    return keys.code(*KEY_CODE)
 
 
 def model_hash(corner: str) -> str:
     """The kit's model text of ``corner`` (its ``.lib`` section with every include expanded)."""
-    from . import models
-    return _sha("\n".join(models.section(corner)).encode())
+    return keys.models(corner)
 
 
 # --- per-cell inputs -------------------------------------------------------------------------
@@ -283,13 +273,18 @@ def _run_deck(corner: str, cells: dict[str, dict], work: Path, axes: dict,
               pool: runner.Pool) -> dict:
     deck = Deck(corner, title=f"{tech.LIBRARY} Liberty characterisation")
     seq = [c for c, i in cells.items() if i["topology"].sequential]
-    if seq:
-        deck.t_end = sequential.T_END * sequential.NS
     plans = {}
     for cell, info in cells.items():
         topo = info["topology"]
         deck.add_cell(cell, info["netlist"], topo.inputs, topo.outputs)
         plans[cell] = plan_cell(deck, cell, topo, axes)
+    # each instance runs as long as its own cell needs: a combinational cell's runs must not
+    # lengthen when a flip-flop shares the characterisation (the time axis moves its energies
+    # and capacitances in the 5th digit, and the Liberty in the 4th: the OR4 characterised
+    # alone differed from the OR4 characterised beside the Razors)
+    for k, cell in deck.cells.items():
+        if cells[cell]["topology"].sequential:
+            deck.ends.setdefault(k, sequential.T_END * sequential.NS)
     searches, caxis = [], axes.get("constraint_slews") or constraint.slews()
     # the table runs and the constraint searches share the pool: submit the tables from a
     # helper thread while this one drives the searches
@@ -374,7 +369,7 @@ def cell_inputs(names: list[str] | None = None, cells_dir: Path = library.CELLS_
 
 def cache_key(corner: str, cells: dict, axes: dict | None = None) -> str:
     parts = [corner.encode(), json.dumps(axes or {}, sort_keys=True).encode(),
-             str(tech.NGSPICE_LIB).encode(), model_hash(corner).encode(), code_hash().encode()]
+             model_hash(corner).encode(), code_hash().encode()]
     for n, info in cells.items():
         parts += [n.encode(), Path(info["netlist"]).read_bytes(),
                   info.get("netlist_kind", "rc_extracted").encode(),
@@ -456,7 +451,7 @@ def characterise(names: list[str] | None = None, corners=LIBERTY_CORNERS, jobs: 
 
 def _characterise(names, corners, jobs, use_cache, work, axes=None,
                   schematic=False) -> dict[str, dict]:
-    use_cache = use_cache and not os.environ.get("KANARYFLOP_LIBCHAR_NOCACHE")
+    use_cache = use_cache and not keys.fresh()
     work.mkdir(parents=True, exist_ok=True)
     cells = cell_inputs(names, schematic=schematic)
     results, todo = {}, []

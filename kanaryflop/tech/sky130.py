@@ -7,6 +7,7 @@ documentation. Placers, routers, writers and checks read from here; nothing else
 from __future__ import annotations
 
 import os
+import re
 import threading
 from pathlib import Path
 
@@ -179,3 +180,39 @@ WIRING_MET1_MAX_COVER = 0.10
 # unplaced (DPL-0036) whatever the utilisation (shared/notes/openroad-double-height.md). The
 # project's own block runs that flow (block/config.mk).
 MAX_CELL_SITES = 29
+
+# --- the kit's model text -------------------------------------------------------------------------
+
+_MODEL_INCLUDE = re.compile(r'^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?', re.I)
+
+
+def _expand(path: Path, out: list[str]) -> None:
+    path = Path(path).resolve()
+    for ln in path.read_text(errors="replace").splitlines():
+        m = _MODEL_INCLUDE.match(ln)
+        if m:
+            _expand(path.parent / m.group(1), out)
+        else:
+            out.append(ln)
+
+
+def model_section(corner: str, lib: Path = NGSPICE_LIB) -> list[str]:
+    """The ``.lib <corner>`` section of the kit's library, includes expanded."""
+    lib = Path(lib)
+    out, inside = [], False
+    for ln in lib.read_text().splitlines():
+        if re.match(rf"^\s*\.lib\s+{re.escape(corner)}\s*$", ln, re.I):
+            inside = True
+            continue
+        if not inside:
+            continue
+        if re.match(r"^\s*\.endl", ln, re.I):
+            return out
+        m = _MODEL_INCLUDE.match(ln)
+        if m:
+            _expand(lib.parent / m.group(1), out)
+        elif re.match(r"^\s*\.lib\s", ln, re.I):
+            raise ValueError(f"nested .lib in section {corner}: {ln}")
+        else:
+            out.append(ln)
+    raise ValueError(f"{lib}: no section {corner}")

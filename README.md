@@ -343,7 +343,7 @@ test: `make bench` (every core) or `taskset -c 0,1 .venv/bin/kanaryflop bench -j
 `--stages build signoff` or `make bench BENCH_STAGES="build signoff"` for a subset, `--out DIR`
 for the report's directory). Its stages, in `make`'s order: build, pn-ratios (`kanaryflop
 characterise`), characterise-cold:tt/ss/ff (`kanaryflop bench-liberty` per corner with
-KANARYFLOP_LIBCHAR_NOCACHE=1), signoff, measure, compare-seq, err-valid, detection, block
+KANARYFLOP_NOCACHE=1), signoff, measure, compare-seq, err-valid, detection, block
 (`python -m block.flow`) and tests (`pytest -q -n <j> tests`); each runs as a subprocess in
 the repository, pinned to `-j` cores and given `-j`; the sign-off, P:N and block reports go to
 build/bench/, the other stages rewrite their reports as `make` does (the report lists the
@@ -538,7 +538,7 @@ the corner (its `.lib` section with every include expanded), the axes and the co
 views` commits it as `lib/libchar/<corner>.json` beside the Liberty (the run's own timings left
 out), and a stored result (build/libchar/ or lib/libchar/) whose key is the current inputs' is
 used instead of simulating: `make` on a clean clone of an unchanged library renders the Liberty
-from it; any changed input re-simulates the corner (`KANARYFLOP_LIBCHAR_NOCACHE=1` forces it).
+from it; any changed input re-simulates the corner (`KANARYFLOP_NOCACHE=1` forces it).
 The tests never characterise the whole library: they read the committed database through
 `libchar.run.stored`, which fails by name when its key is not the current inputs' ("run `make
 views` and commit lib/"; tests/test_liberty.py::test_a_stale_database_is_refused: one extracted
