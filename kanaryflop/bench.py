@@ -45,6 +45,13 @@ FLOP_CLASS = ("razor_ff", "razor_ff_reset", "transition_detector_ff", "double_sa
 RAZOR = "razor_ff"
 
 
+# issue 20's targets for the tests (`.ci/run`'s test stage), on TARGET_CORES cores: as measured
+# for the cells built today, and as projected for every cell the specs ask for
+TARGET_CORES = 2
+TARGET_TESTS_S = 20 * 60
+TARGET_TESTS_PROJECTED_S = 30 * 60
+
+
 class BenchError(ValueError):
     """Wrong input to the projection: the message names the record, the field and what is
     allowed."""
@@ -480,3 +487,31 @@ def run(args) -> int:
     if bad:
         print(f"bench: failed stages: {', '.join(bad)}", file=sys.stderr)
     return 1 if bad or "error" in data["projection"] else 0
+
+
+def misses(data: dict) -> list[tuple[str, str, str]]:
+    """The benchmark's figures that miss issue 20's targets, as (what, measured, target): the
+    bench not run on TARGET_CORES cores, a failed stage, the tests stage over TARGET_TESTS_S, its
+    projection for the specs' cells over TARGET_TESTS_PROJECTED_S."""
+    out = []
+    if data.get("jobs") != TARGET_CORES:
+        out.append(("benchmark cores", f"{data.get('jobs')} cores", f"{TARGET_CORES} cores"))
+    stages = {st["stage"]: st for st in data.get("stages", [])}
+    for name, st in stages.items():
+        if not st.get("ok"):
+            out.append((f"bench stage {name}", f"exit {st.get('exit')}", "exit 0"))
+    tests = stages.get("tests")
+    if tests is None:
+        out.append(("bench stage tests", "not run", "run"))
+    elif tests.get("ok") and tests["wall_s"] > TARGET_TESTS_S:
+        out.append(("tests (`.ci/run`'s test stage) wall", f"{tests['wall_s']:.0f} s",
+                    f"<= {TARGET_TESTS_S} s on {TARGET_CORES} cores"))
+    proj = data.get("projection") or {}
+    rows = {r["stage"]: r for r in proj.get("stages", [])}
+    if "error" in proj:
+        out.append(("projection for the specs' cells", proj["error"], "computed"))
+    elif "tests" in rows and rows["tests"]["projected_wall_s"] > TARGET_TESTS_PROJECTED_S:
+        out.append(("tests wall projected for the specs' cells",
+                    f"{rows['tests']['projected_wall_s']:.0f} s",
+                    f"<= {TARGET_TESTS_PROJECTED_S} s on {TARGET_CORES} cores"))
+    return out

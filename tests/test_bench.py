@@ -242,3 +242,43 @@ def test_report_with_a_projection_error(tmp_path):
                            "cells": [O1]}}
     text = bench.write(data, tmp_path)[0].read_text()
     assert "Not projected: built: no built cell to cost the targets as" in text
+
+
+def _bench_data(tests_wall, projected, jobs=2, ok=True):
+    return {"jobs": jobs, "commit": "abc",
+            "stages": [{"stage": "build", "ok": True, "exit": 0, "wall_s": 5.0},
+                       {"stage": "tests", "ok": ok, "exit": 0 if ok else 1,
+                        "wall_s": tests_wall}],
+            "projection": {"stages": [{"stage": "tests", "projected_wall_s": projected}]}}
+
+
+def test_misses_at_the_edges_of_the_targets():
+    """Issue 20's targets as the not-met list reads them: the tests stage at its limit passes and
+    half a second over fails, the projection likewise, each alone; a bench on other than 2
+    cores, a failed stage, a missing tests stage or projection are each a row."""
+    T, P = bench.TARGET_TESTS_S, bench.TARGET_TESTS_PROJECTED_S
+    assert bench.misses(_bench_data(T, P)) == []
+    (what, measured, target), = bench.misses(_bench_data(T + 0.5, P))
+    assert what.startswith("tests (") and measured == f"{T + 0.5:.0f} s" and str(T) in target
+    (what, measured, target), = bench.misses(_bench_data(T, P + 0.5))
+    assert what.startswith("tests wall projected") and str(P) in target
+    assert [m[0] for m in bench.misses(_bench_data(T, P, jobs=3))] == ["benchmark cores"]
+    assert [m[0] for m in bench.misses(_bench_data(T + 100, P, ok=False))] == \
+        ["bench stage tests"]
+    d = _bench_data(T, P)
+    d["stages"] = d["stages"][:1]
+    assert [m[0] for m in bench.misses(d)] == ["bench stage tests"]
+    d = _bench_data(T, P)
+    d["projection"] = {"error": "no built cell"}
+    assert [m[1] for m in bench.misses(d)] == ["no built cell"]
+
+
+def test_not_met_lists_the_bench_misses(tmp_path):
+    from kanaryflop.verify import not_met
+    f = tmp_path / "bench.json"
+    assert [r.measured for r in not_met.bench_rows(f)] == ["bench.json missing"]
+    f.write_text(json.dumps(_bench_data(bench.TARGET_TESTS_S + 1, bench.TARGET_TESTS_PROJECTED_S)))
+    (r,), = [not_met.bench_rows(f)]
+    assert r.subject == "library at abc" and "tests" in r.what
+    f.write_text(json.dumps(_bench_data(bench.TARGET_TESTS_S, bench.TARGET_TESTS_PROJECTED_S)))
+    assert not_met.bench_rows(f) == []

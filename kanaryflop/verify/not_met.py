@@ -7,7 +7,9 @@ Rows, in this order:
   (library.unbuilt_families(), with the drives its specs ask for);
 - every library cell wider than tech.MAX_CELL_SITES, and every one wider than its family's
   target for its drive (library.target_sites);
-- every breach of the wiring style by a library cell (layout_metrics.wiring_style_findings).
+- every breach of the wiring style by a library cell (layout_metrics.wiring_style_findings);
+- every figure of the committed benchmark (reports/bench.json, ``kanaryflop bench``) that misses
+  issue 20's targets (bench.misses), or the benchmark itself missing.
 """
 from __future__ import annotations
 
@@ -73,8 +75,27 @@ def layout_rows(metrics: list[layout_metrics.LayoutMetrics]) -> list[Row]:
     return wide + wiring
 
 
-def rows(cells_dir: Path = layout_metrics.CELLS_DIR, spec_paths=None) -> list[Row]:
-    return missing_cell_rows(spec_paths) + layout_rows(layout_metrics.measure_library(cells_dir))
+WHY_BENCH = ("the test suite must stay within its time as the library grows to the specs' cells "
+             "(issue 20; kanaryflop bench, reports/bench.md)")
+BENCH = layout_metrics.REPORTS / "bench.json"
+
+
+def bench_rows(path: Path = BENCH) -> list[Row]:
+    import json
+
+    from kanaryflop import bench
+    if not Path(path).exists():
+        return [Row("benchmark", "library", f"{Path(path).name} missing",
+                    f"`kanaryflop bench -j {bench.TARGET_CORES}` committed", WHY_BENCH)]
+    data = json.loads(Path(path).read_text())
+    return [Row(what, f"library at {data.get('commit', '?')}", measured, target, WHY_BENCH)
+            for what, measured, target in bench.misses(data)]
+
+
+def rows(cells_dir: Path = layout_metrics.CELLS_DIR, spec_paths=None,
+         bench_json: Path = BENCH) -> list[Row]:
+    return (missing_cell_rows(spec_paths) + layout_rows(layout_metrics.measure_library(cells_dir))
+            + bench_rows(bench_json))
 
 
 def report_md(table: list[Row]) -> str:
