@@ -319,22 +319,28 @@ of slack at ss; Icarus with the tt SDF 97/97 checks including a late arrival fla
 ## The CI gate (issue 6)
 
 `.ci/run` = venv, tools, `make cells` (every cell rebuilt from source), `make pytest` (pytest
--n on every core): the sign-off harness on every cell, the views regenerated and compared with
-lib/ digit for digit, one off-grid arc per cell re-simulated, OpenSTA on every Liberty, the
-Verilog models in Icarus, the balance check, the detection bench and ERR valid time, the
+-n on every core, `--dist loadgroup`): the sign-off harness on every cell, the timing views
+rendered from the committed characterisation (refused unless its key is the current inputs')
+and compared with lib/ digit for digit, one cell of every family re-characterised at tt from
+scratch with one ngspice process (equal to the committed characterisation to the last bit), one
+off-grid arc per cell re-simulated, OpenSTA on every Liberty, the Verilog models in Icarus, the
+balance check, the detection bench and ERR valid time, the sticky latch behind every Razor, the
 routed block (DRC, LVS, rail polarity, STA, gate-level simulation), and the damaged copies
 (spacing cut, contact removed, inputs swapped, inner node and shadow node cut, LEF pin moved,
 Liberty delay halved, naive stack, a met2 shape or too much met1 added to a copy of a cell), and
-finally `make not-met`, whose list it prints. Measured on clean clones with an empty HOME
-(`env -i HOME=<empty> PATH=... PDK_ROOT=... FLOW_HOME=... bash .ci/run`): at c5a038a (six
-cells, the block on OpenROAD-flow-scripts) on 6 cores (`taskset -c 2-7`, the machine otherwise
-idle), 396 passed: venv 27 s, tools 2 s, cells 8 s, tests 1578 s, not-met 2 s, 1617 s (27 min)
-in all. On 2 cores (`taskset -c 0,1`) at b435be5, 396 passed: venv 25 s, tools 2 s, cells
-12 s, tests 4272 s, not-met 3 s, 4314 s (72 min) in all (its first 20 minutes beside a benchmark
-on the other cores): over the 60 minutes the library commits to. The
-three corners' cold characterisation (about 3750 s of ngspice) is half of it; issue 20 is the
-work on it. (At 6832558, the three dense Razor drives: 291 passed in 2174 s on 2 cores, 698 s
-on 6.)
+finally `make not-met`, whose list it prints. tests/conftest.py only schedules: the tests of one
+shared long run (the block; the committed characterisation) go to one worker, and they and the
+tests marked `long` are handed out first.
+
+Measured on clean clones with an empty HOME (`env -i HOME=<empty> PATH=... PDK_ROOT=...
+FLOW_HOME=... bash .ci/run`), 2 cores each (`taskset -c 0,1`): at 0d241db (every run of the
+tests characterised the six cells at tt, ss and ff from scratch) 396 passed in 2553 s (42.5 min;
+4809 CPU s); at 5824688 (the committed characterisation; one ngspice thread everywhere) 398
+passed in 817 s (13.6 min; 1580 CPU s). The two changes behind it: the characterisation (about
+2900 s of ngspice per run) is no longer repeated by every test run, and the sign-off's PEX
+benches and the balance bench no longer run ngspice with two spinning OpenMP threads (a Razor's
+sign-off 258 s -> 18 s on 2 cores). The longest single test is the one-process
+re-characterisation of the Razor X1 at tt (about 250 s).
 `kanaryflop build` of one cell: 0.3-0.6 s for the latch and the OR4s, 1.9-3.1 s for a Razor,
 76-136 MB peak (`/usr/bin/time`, one core).
 
@@ -376,8 +382,19 @@ writes `reports/characterise.json` and `reports/characterise.md`. The cell sizin
           "pn_ratio": { "<pfet>/<nfet>": <balanced Wp/Wn> },
           "stack": { "<device>": {"k2":..,"k3":..,"k4":..,"alpha":..,"residual":..} },
           "nfet_l_study": {...} } } } },
-  "simulations": <count>, "wall_s": <seconds> }
+  "simulations": <count>, "wall_s": <seconds>, "key": <hash of the inputs> }
 ```
+
+The report carries the key of its inputs (`characterise.run.report_key`: the supplies, corners,
+device pairs, stack devices and L study the specs ask for, the code of kanaryflop/characterise
+and kanaryflop/tech, the kit's model text of every corner, the ngspice version). `kanaryflop
+characterise` (so `make`) keeps a report whose key is the current inputs' and re-simulates
+otherwise, or with `--force` or `KANARYFLOP_NOCACHE=1`; tests/test_characterise.py checks that
+the committed report is the current inputs'. The report committed before the key (at 0d241db)
+was older than its code: re-simulated at 74aedcd, 1853 simulations in 1320 s on 4 cores (fs the
+longest corner: 907), its 1.8 V tt figures (the only ones the cells are sized from) were
+unchanged and the cells' GDS identical; the ss, ff and sf 1.8 V P:N ratios moved in the 4th-5th
+digit, the 0.2/0.3 V rows more (issue 13: those searches do not settle run to run).
 
 The delay-equivalent stack factors sit beside the DC ones as
 `supplies."1.8".stack_delay.<device>` = {by_position: {n: [k(n, p) for p = 1..n]}, k2, k3, k4,

@@ -1,6 +1,6 @@
 # SKY130 sizing characterisation
 
-Models: `/opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice` (per-corner (libs.tech/ngspice/sky130.lib.spice, .lib <file> <corner>)); ngspice-45 : Circuit level simulation program. 1741 simulations in 1225.2 s.
+Models: `/opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice` (per-corner (libs.tech/ngspice/sky130.lib.spice, .lib <file> <corner>)); ngspice-45 : Circuit level simulation program. 1853 simulations in 1319.5 s.
 
 The right-hand column quotes the 0.13 um papers in shared/reference for context only: another process, not a pass mark. The 1.8 V rows are set against the papers' nominal 1.2 V figures.
 
@@ -16,84 +16,86 @@ The right-hand column quotes the 0.13 um papers in shared/reference for context 
 
 | corner | T (C) | VDD (V) | pair | Wp/Wn | t_rise | t_fall | mismatch | 0.13 um context |
 |---|---|---|---|---|---|---|---|---|
-| tt | 25 | 1.8 | pfet_01v8_hvt/nfet_01v8 | 4.4607 | 29.47 ps | 29.47 ps | 0.009% | 2.5 (nominal 1.2 V) |
 | tt | 25 | 1.8 | pfet_01v8/nfet_01v8 | 1.8237 | 20.82 ps | 20.85 ps | 0.165% | 2.5 (nominal 1.2 V) |
-| tt | 25 | 0.3 | pfet_01v8_hvt/nfet_01v8 | 14.316 | 129.1 us | 129.1 us | 0.032% | slightly < 1.5 (0.3 V) |
-| tt | 25 | 0.2 | pfet_01v8_hvt/nfet_01v8 | 11.593 | 1.51 ms | 1.507 ms | 0.170% | 1.5 (0.2 V) |
-| ss | 100 | 1.8 | pfet_01v8_hvt/nfet_01v8 | 3.3102 | 42.02 ps | 42.06 ps | 0.079% | 2.5 (nominal 1.2 V) |
-| ss | 100 | 1.8 | pfet_01v8/nfet_01v8 | 1.4481 | 31.56 ps | 31.55 ps | 0.018% | 2.5 (nominal 1.2 V) |
-| ss | 100 | 0.3 | pfet_01v8_hvt/nfet_01v8 | 2.9019 | 11.16 us | 11.16 us | 0.007% | slightly < 1.5 (0.3 V) |
-| ss | 100 | 0.2 | pfet_01v8_hvt/nfet_01v8 | 2.9019 | 82.44 us | 82.56 us | 0.154% | 1.5 (0.2 V) |
-| ff | -40 | 1.8 | pfet_01v8_hvt/nfet_01v8 | 5.5795 | 21.89 ps | 21.85 ps | 0.160% | 2.5 (nominal 1.2 V) |
-| ff | -40 | 1.8 | pfet_01v8/nfet_01v8 | 2.2175 | 15.08 ps | 15.08 ps | 0.016% | 2.5 (nominal 1.2 V) |
-| ff | -40 | 0.3 | pfet_01v8_hvt/nfet_01v8 | 7.1438 (not balanced) | 590.7 us | 581.5 us | 1.576% | slightly < 1.5 (0.3 V) |
-| ff | -40 | 0.2 | pfet_01v8_hvt/nfet_01v8 | 0.055342 | 4.761 ms | 4.764 ms | 0.059% | 1.5 (0.2 V) |
-| sf | 25 | 1.8 | pfet_01v8_hvt/nfet_01v8 | 14.542 | 54.53 ps | 54.55 ps | 0.043% | 2.5 (nominal 1.2 V) |
-| sf | 25 | 1.8 | pfet_01v8/nfet_01v8 | 6.6402 | 31.33 ps | 31.27 ps | 0.180% | 2.5 (nominal 1.2 V) |
-| sf | 25 | 0.3 | pfet_01v8_hvt/nfet_01v8 | none | - | - | - | slightly < 1.5 (0.3 V) |
-| sf | 25 | 0.2 | pfet_01v8_hvt/nfet_01v8 | none | - | - | - | 1.5 (0.2 V) |
-| fs | 25 | 1.8 | pfet_01v8_hvt/nfet_01v8 | 1.063 | 24.29 ps | 24.3 ps | 0.043% | 2.5 (nominal 1.2 V) |
+| tt | 25 | 1.8 | pfet_01v8_hvt/nfet_01v8 | 4.4607 | 29.47 ps | 29.47 ps | 0.009% | 2.5 (nominal 1.2 V) |
+| tt | 25 | 0.3 | pfet_01v8/nfet_01v8 | 0.076883 | 3.369 us | 3.363 us | 0.176% | slightly < 1.5 (0.3 V) |
+| tt | 25 | 0.2 | pfet_01v8/nfet_01v8 | 0.084029 (not balanced) | 16.08 us | 22.61 us | 33.761% | 1.5 (0.2 V) |
+| ss | 100 | 1.8 | pfet_01v8/nfet_01v8 | 1.4419 | 31.55 ps | 31.53 ps | 0.069% | 2.5 (nominal 1.2 V) |
+| ss | 100 | 1.8 | pfet_01v8_hvt/nfet_01v8 | 3.3102 | 42.02 ps | 42.06 ps | 0.080% | 2.5 (nominal 1.2 V) |
+| ss | 100 | 0.3 | pfet_01v8/nfet_01v8 | 0.30202 | 1.903 us | 1.902 us | 0.032% | slightly < 1.5 (0.3 V) |
+| ss | 100 | 0.2 | pfet_01v8/nfet_01v8 | 0.24642 | 13.42 us | 13.42 us | 0.018% | 1.5 (0.2 V) |
+| ff | -40 | 1.8 | pfet_01v8/nfet_01v8 | 2.2176 | 15.08 ps | 15.08 ps | 0.017% | 2.5 (nominal 1.2 V) |
+| ff | -40 | 1.8 | pfet_01v8_hvt/nfet_01v8 | 5.5792 | 21.89 ps | 21.85 ps | 0.162% | 2.5 (nominal 1.2 V) |
+| ff | -40 | 0.3 | pfet_01v8/nfet_01v8 | 0.083996 (not balanced) | 11.51 us | 26.73 us | 79.572% | slightly < 1.5 (0.3 V) |
+| ff | -40 | 0.2 | pfet_01v8/nfet_01v8 | none | - | - | - | 1.5 (0.2 V) |
+| sf | 25 | 1.8 | pfet_01v8/nfet_01v8 | 6.6402 | 31.33 ps | 31.27 ps | 0.178% | 2.5 (nominal 1.2 V) |
+| sf | 25 | 1.8 | pfet_01v8_hvt/nfet_01v8 | 14.54 | 54.52 ps | 54.54 ps | 0.033% | 2.5 (nominal 1.2 V) |
+| sf | 25 | 0.3 | pfet_01v8/nfet_01v8 | 64 (not balanced) | 78.55 us | 63.86 us | 20.631% | slightly < 1.5 (0.3 V) |
+| sf | 25 | 0.2 | pfet_01v8/nfet_01v8 | 64 (not balanced) | 1.237 ms | 609 us | 68.027% | 1.5 (0.2 V) |
 | fs | 25 | 1.8 | pfet_01v8/nfet_01v8 | 0.69066 | 22.14 ps | 22.17 ps | 0.115% | 2.5 (nominal 1.2 V) |
-| fs | 25 | 0.3 | pfet_01v8_hvt/nfet_01v8 | 0.022127 (not balanced) | 8.255 us | 13.49 us | 48.151% | slightly < 1.5 (0.3 V) |
-| fs | 25 | 0.2 | pfet_01v8_hvt/nfet_01v8 | none | - | - | - | 1.5 (0.2 V) |
+| fs | 25 | 1.8 | pfet_01v8_hvt/nfet_01v8 | 1.063 | 24.29 ps | 24.3 ps | 0.043% | 2.5 (nominal 1.2 V) |
+| fs | 25 | 0.3 | pfet_01v8/nfet_01v8 | none | - | - | - | slightly < 1.5 (0.3 V) |
+| fs | 25 | 0.2 | pfet_01v8/nfet_01v8 | none | - | - | - | 1.5 (0.2 V) |
 
 Points without a balanced ratio (the best ratio found is listed; `kanaryflop.sizing.pn_ratio` refuses them):
 
-- ff 0.3 V pfet_01v8_hvt/nfet_01v8: rise/fall stays outside the 1 % band over Wp/Wn 0.03125..64: no balanced ratio
-- sf 0.3 V pfet_01v8_hvt/nfet_01v8: the chain does not switch cleanly at any Wp/Wn in 0.03125..64
-- sf 0.2 V pfet_01v8_hvt/nfet_01v8: the chain does not switch cleanly at any Wp/Wn in 0.03125..64
-- fs 0.3 V pfet_01v8_hvt/nfet_01v8: rise/fall stays outside the 1 % band over Wp/Wn 0.03125..64: no balanced ratio
-- fs 0.2 V pfet_01v8_hvt/nfet_01v8: the chain does not switch cleanly at any Wp/Wn in 0.03125..64
+- tt 0.2 V pfet_01v8/nfet_01v8: rise/fall stays outside the 1 % band over Wp/Wn 0.03125..64: no balanced ratio
+- ff 0.3 V pfet_01v8/nfet_01v8: rise/fall stays outside the 1 % band over Wp/Wn 0.03125..64: no balanced ratio
+- ff 0.2 V pfet_01v8/nfet_01v8: the chain does not switch cleanly at any Wp/Wn in 0.03125..64
+- sf 0.3 V pfet_01v8/nfet_01v8: no balanced ratio within Wp/Wn 0.03125..64
+- sf 0.2 V pfet_01v8/nfet_01v8: no balanced ratio within Wp/Wn 0.03125..64
+- fs 0.3 V pfet_01v8/nfet_01v8: the chain does not switch cleanly at any Wp/Wn in 0.03125..64
+- fs 0.2 V pfet_01v8/nfet_01v8: the chain does not switch cleanly at any Wp/Wn in 0.03125..64
 
 ## Stack factors k_n = I_single / I_stack(n), fit k_n = 1 + alpha (n-1)
 
 | corner | VDD (V) | device | k2 | k3 | k4 | alpha | 1+alpha | RMS residual | naive k4 | 0.13 um context |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 1.8 | nfet_01v8 | 1.643 | 2.319 | 3.015 | 0.666 | 1.666 | 0.018 | 4 | 1+a 1.6 (DC fit, 1.2 V) |
-| tt | 1.8 | pfet_01v8_hvt | 2.173 | 3.381 | 4.605 | 1.196 | 2.196 | 0.018 | 4 | 1+a 2.1 (DC fit, 1.2 V) |
 | tt | 1.8 | pfet_01v8 | 2.170 | 3.380 | 4.607 | 1.196 | 2.196 | 0.019 | 4 | 1+a 2.1 (DC fit, 1.2 V) |
+| tt | 1.8 | pfet_01v8_hvt | 2.173 | 3.381 | 4.605 | 1.196 | 2.196 | 0.018 | 4 | 1+a 2.1 (DC fit, 1.2 V) |
 | tt | 0.3 | nfet_01v8 | 2.867 | 4.780 | 6.705 | 1.896 | 2.896 | 0.021 | 4 | 1+a 2.413, k2 2.44 (0.3 V) |
-| tt | 0.3 | pfet_01v8_hvt | 2.249 | 3.517 | 4.807 | 1.265 | 2.265 | 0.014 | 4 | 1+a 2.707, k2 2.64 (0.3 V) |
 | tt | 0.3 | pfet_01v8 | 1.877 | 2.713 | 3.542 | 0.852 | 1.852 | 0.017 | 4 | 1+a 2.707, k2 2.64 (0.3 V) |
+| tt | 0.3 | pfet_01v8_hvt | 2.249 | 3.517 | 4.807 | 1.265 | 2.265 | 0.014 | 4 | 1+a 2.707, k2 2.64 (0.3 V) |
 | tt | 0.2 | nfet_01v8 | 2.491 | 3.856 | 5.025 | 1.377 | 2.377 | 0.107 | 4 | 1+a 2.259, k2 2.25 (0.2 V) |
-| tt | 0.2 | pfet_01v8_hvt | 2.172 | 3.433 | 4.822 | 1.250 | 2.250 | 0.072 | 4 | 1+a 2.428, k2 2.4 (0.2 V) |
 | tt | 0.2 | pfet_01v8 | 1.912 | 2.813 | 3.715 | 0.906 | 1.906 | 0.004 | 4 | 1+a 2.428, k2 2.4 (0.2 V) |
+| tt | 0.2 | pfet_01v8_hvt | 2.172 | 3.433 | 4.822 | 1.250 | 2.250 | 0.072 | 4 | 1+a 2.428, k2 2.4 (0.2 V) |
 | ss | 1.8 | nfet_01v8 | 1.864 | 2.769 | 3.693 | 0.892 | 1.892 | 0.020 | 4 | 1+a 1.6 (DC fit, 1.2 V) |
-| ss | 1.8 | pfet_01v8_hvt | 2.223 | 3.485 | 4.765 | 1.249 | 2.249 | 0.020 | 4 | 1+a 2.1 (DC fit, 1.2 V) |
 | ss | 1.8 | pfet_01v8 | 2.246 | 3.534 | 4.839 | 1.274 | 2.274 | 0.021 | 4 | 1+a 2.1 (DC fit, 1.2 V) |
+| ss | 1.8 | pfet_01v8_hvt | 2.223 | 3.485 | 4.765 | 1.249 | 2.249 | 0.020 | 4 | 1+a 2.1 (DC fit, 1.2 V) |
 | ss | 0.3 | nfet_01v8 | 2.405 | 3.839 | 5.289 | 1.425 | 2.425 | 0.016 | 4 | 1+a 2.413, k2 2.44 (0.3 V) |
-| ss | 0.3 | pfet_01v8_hvt | 2.172 | 3.380 | 4.614 | 1.198 | 2.198 | 0.021 | 4 | 1+a 2.707, k2 2.64 (0.3 V) |
 | ss | 0.3 | pfet_01v8 | 2.187 | 3.413 | 4.661 | 1.214 | 2.214 | 0.021 | 4 | 1+a 2.707, k2 2.64 (0.3 V) |
+| ss | 0.3 | pfet_01v8_hvt | 2.172 | 3.380 | 4.614 | 1.198 | 2.198 | 0.021 | 4 | 1+a 2.707, k2 2.64 (0.3 V) |
 | ss | 0.2 | nfet_01v8 | 2.242 | 3.487 | 4.716 | 1.240 | 2.240 | 0.005 | 4 | 1+a 2.259, k2 2.25 (0.2 V) |
-| ss | 0.2 | pfet_01v8_hvt | 2.119 | 3.315 | 4.606 | 1.183 | 2.183 | 0.057 | 4 | 1+a 2.428, k2 2.4 (0.2 V) |
 | ss | 0.2 | pfet_01v8 | 2.156 | 3.353 | 4.575 | 1.185 | 2.185 | 0.023 | 4 | 1+a 2.428, k2 2.4 (0.2 V) |
+| ss | 0.2 | pfet_01v8_hvt | 2.119 | 3.315 | 4.606 | 1.183 | 2.183 | 0.057 | 4 | 1+a 2.428, k2 2.4 (0.2 V) |
 | ff | 1.8 | nfet_01v8 | 1.494 | 1.990 | 2.503 | 0.499 | 1.499 | 0.006 | 4 | 1+a 1.6 (DC fit, 1.2 V) |
-| ff | 1.8 | pfet_01v8_hvt | 2.070 | 3.172 | 4.289 | 1.091 | 2.091 | 0.016 | 4 | 1+a 2.1 (DC fit, 1.2 V) |
 | ff | 1.8 | pfet_01v8 | 2.039 | 3.111 | 4.198 | 1.061 | 2.061 | 0.017 | 4 | 1+a 2.1 (DC fit, 1.2 V) |
+| ff | 1.8 | pfet_01v8_hvt | 2.070 | 3.172 | 4.289 | 1.091 | 2.091 | 0.016 | 4 | 1+a 2.1 (DC fit, 1.2 V) |
 | ff | 0.3 | nfet_01v8 | 3.825 | 6.729 | 9.562 | 2.855 | 3.855 | 0.021 | 4 | 1+a 2.413, k2 2.44 (0.3 V) |
-| ff | 0.3 | pfet_01v8_hvt | 2.273 | 3.524 | 4.782 | 1.262 | 2.262 | 0.007 | 4 | 1+a 2.707, k2 2.64 (0.3 V) |
 | ff | 0.3 | pfet_01v8 | 1.840 | 2.565 | 3.258 | 0.767 | 1.767 | 0.052 | 4 | 1+a 2.707, k2 2.64 (0.3 V) |
+| ff | 0.3 | pfet_01v8_hvt | 2.273 | 3.524 | 4.782 | 1.262 | 2.262 | 0.007 | 4 | 1+a 2.707, k2 2.64 (0.3 V) |
 | ff | 0.2 | nfet_01v8 | 2.511 | 3.224 | 3.499 | 0.961 | 1.961 | 0.425 | 4 | 1+a 2.259, k2 2.25 (0.2 V) |
-| ff | 0.2 | pfet_01v8_hvt | 2.290 | 3.654 | 5.141 | 1.359 | 2.359 | 0.066 | 4 | 1+a 2.428, k2 2.4 (0.2 V) |
 | ff | 0.2 | pfet_01v8 | 1.764 | 2.456 | 3.128 | 0.719 | 1.719 | 0.032 | 4 | 1+a 2.428, k2 2.4 (0.2 V) |
+| ff | 0.2 | pfet_01v8_hvt | 2.290 | 3.654 | 5.141 | 1.359 | 2.359 | 0.066 | 4 | 1+a 2.428, k2 2.4 (0.2 V) |
 | sf | 1.8 | nfet_01v8 | 1.512 | 2.033 | 2.569 | 0.520 | 1.520 | 0.008 | 4 | 1+a 1.6 (DC fit, 1.2 V) |
-| sf | 1.8 | pfet_01v8_hvt | 2.270 | 3.585 | 4.919 | 1.300 | 2.300 | 0.022 | 4 | 1+a 2.1 (DC fit, 1.2 V) |
 | sf | 1.8 | pfet_01v8 | 2.357 | 3.766 | 5.197 | 1.391 | 2.391 | 0.026 | 4 | 1+a 2.1 (DC fit, 1.2 V) |
+| sf | 1.8 | pfet_01v8_hvt | 2.270 | 3.585 | 4.919 | 1.300 | 2.300 | 0.022 | 4 | 1+a 2.1 (DC fit, 1.2 V) |
 | sf | 0.3 | nfet_01v8 | 3.238 | 5.573 | 7.955 | 2.304 | 3.304 | 0.050 | 4 | 1+a 2.413, k2 2.44 (0.3 V) |
-| sf | 0.3 | pfet_01v8_hvt | 17.141 | 286.655 | 4786.461 | 1067.417 | 1068.417 | 1530.925 | 4 | 1+a 2.707, k2 2.64 (0.3 V) |
 | sf | 0.3 | pfet_01v8 | 3.277 | 7.918 | 17.850 | 4.762 | 5.762 | 2.552 | 4 | 1+a 2.707, k2 2.64 (0.3 V) |
+| sf | 0.3 | pfet_01v8_hvt | 17.141 | 286.655 | 4786.461 | 1067.417 | 1068.417 | 1530.925 | 4 | 1+a 2.707, k2 2.64 (0.3 V) |
 | sf | 0.2 | nfet_01v8 | 2.820 | 4.696 | 6.593 | 1.856 | 2.856 | 0.027 | 4 | 1+a 2.259, k2 2.25 (0.2 V) |
-| sf | 0.2 | pfet_01v8_hvt | 331.885 | 166799.420 | 324401.440 | 93366.360 | 93367.360 | 60595.892 | 4 | 1+a 2.428, k2 2.4 (0.2 V) |
-| sf | 0.2 | pfet_01v8 | 22.830 | 508.263 | 11741.632 | 2589.875 | 2590.875 | 3838.224 | 4 | 1+a 2.428, k2 2.4 (0.2 V) |
+| sf | 0.2 | pfet_01v8 | 22.828 | 507.313 | 11258.546 | 2486.221 | 2487.221 | 3672.013 | 4 | 1+a 2.428, k2 2.4 (0.2 V) |
+| sf | 0.2 | pfet_01v8_hvt | 331.544 | 109825.581 | 36380288.125 | 7811488.649 | 7811489.649 | 12506883.227 | 4 | 1+a 2.428, k2 2.4 (0.2 V) |
 | fs | 1.8 | nfet_01v8 | 1.866 | 2.779 | 3.713 | 0.897 | 1.897 | 0.023 | 4 | 1+a 1.6 (DC fit, 1.2 V) |
-| fs | 1.8 | pfet_01v8_hvt | 1.974 | 2.975 | 3.988 | 0.992 | 1.992 | 0.013 | 4 | 1+a 2.1 (DC fit, 1.2 V) |
 | fs | 1.8 | pfet_01v8 | 1.938 | 2.905 | 3.885 | 0.957 | 1.957 | 0.015 | 4 | 1+a 2.1 (DC fit, 1.2 V) |
+| fs | 1.8 | pfet_01v8_hvt | 1.974 | 2.975 | 3.988 | 0.992 | 1.992 | 0.013 | 4 | 1+a 2.1 (DC fit, 1.2 V) |
 | fs | 0.3 | nfet_01v8 | 2.485 | 3.732 | 4.657 | 1.280 | 2.280 | 0.187 | 4 | 1+a 2.413, k2 2.44 (0.3 V) |
-| fs | 0.3 | pfet_01v8_hvt | 1.928 | 2.791 | 3.639 | 0.888 | 1.888 | 0.028 | 4 | 1+a 2.707, k2 2.64 (0.3 V) |
 | fs | 0.3 | pfet_01v8 | 1.706 | 2.308 | 2.875 | 0.639 | 1.639 | 0.049 | 4 | 1+a 2.707, k2 2.64 (0.3 V) |
+| fs | 0.3 | pfet_01v8_hvt | 1.928 | 2.791 | 3.639 | 0.888 | 1.888 | 0.028 | 4 | 1+a 2.707, k2 2.64 (0.3 V) |
 | fs | 0.2 | nfet_01v8 | 1.419 | 1.482 | 1.491 | 0.204 | 1.204 | 0.149 | 4 | 1+a 2.259, k2 2.25 (0.2 V) |
-| fs | 0.2 | pfet_01v8_hvt | 1.934 | 2.835 | 3.731 | 0.914 | 1.914 | 0.014 | 4 | 1+a 2.428, k2 2.4 (0.2 V) |
 | fs | 0.2 | pfet_01v8 | 1.602 | 2.128 | 2.629 | 0.553 | 1.553 | 0.035 | 4 | 1+a 2.428, k2 2.4 (0.2 V) |
+| fs | 0.2 | pfet_01v8_hvt | 1.934 | 2.835 | 3.731 | 0.914 | 1.914 | 0.014 | 4 | 1+a 2.428, k2 2.4 (0.2 V) |
 
 ## nfet current per width versus L (reverse short-channel study)
 
