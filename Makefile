@@ -40,7 +40,7 @@ signoff: cells
 
 measure: cells
 	$(BIN)/kanaryflop measure
-	$(BIN)/kanaryflop compare-seq
+	$(BIN)/kanaryflop compare-seq -j $(JOBS)
 
 # when ERR is valid after CLK falls, against the Liberty just written: the datasheet prints it
 # and the detection bench reads at it

@@ -100,7 +100,7 @@ def stages() -> list[Stage]:
         Stage("measure", "kanaryflop measure: rise/fall balance of the combinational cells",
               _kf("measure", "-j", "{j}"), families=("error_or4",)),
         Stage("compare-seq", "kanaryflop compare-seq: the Razors beside the kit composite",
-              _kf("compare-seq"), families=(RAZOR,)),
+              _kf("compare-seq", "-j", "{j}"), families=(RAZOR,)),
         Stage("err-valid", "kanaryflop err-valid: when ERR is valid, per corner",
               _kf("err-valid", "-j", "{j}")),
         Stage("detection", "kanaryflop detection: D swept across the clock edge",

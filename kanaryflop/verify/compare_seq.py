@@ -1,5 +1,7 @@
-"""The Razor flip-flops next to the kit: one bench, one ngspice run, every cell on its own R+C
-extracted layout (ours from the build, the kit's from its GDS).
+"""The Razor flip-flops next to the kit: one bench, every cell on its own R+C extracted layout
+(ours from the build, the kit's from its GDS), every instance its own ngspice run
+(:meth:`Deck.run_each`, ``jobs`` at a time: side by side in one deck, the 350 instances took
+615 s on 2 cores, each solved at every time point any of them needed).
 
 The kit composite of the same function: sky130_fd_sc_hd__dfxtp_1 (the flip-flop), dlxtp_1 (the
 shadow latch, transparent while CLK is high, as ours) and xor2_1 (ERR = Q xor shadow), wired in
@@ -67,25 +69,6 @@ def beside_kit(cell: str, path: Path = RESULT) -> str | None:
             f"{c['leakage_nW']:.1f} vs {k['leakage_nW']:.1f} nW")
 
 
-class _Deck(Deck):
-    """A deck whose CLK->Q measurements of the setup sweep may fail (late D: Q never rises);
-    every other measurement must be there."""
-
-    def run(self, work: Path, timeout: float = 3000):
-        from kanaryflop.libchar.deck import SimulationError
-        try:
-            return super().run(work, timeout)
-        except SimulationError:
-            text = (Path(work) / "ngspice.log").read_text()
-            got = {m.group(1).lower(): float(m.group(2))
-                   for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
-            names = [m.split()[2].lower() for m in self.meas]
-            missing = [n for n in names if n not in got and not n.endswith("_dq")]
-            if missing:
-                raise
-            return got, 0.0
-
-
 def _kit_netlist(cell: str, work: Path) -> Path:
     from kanaryflop.verify.measure import kit_gds
     from kanaryflop.verify.pex_sim import extract
@@ -147,7 +130,8 @@ def plan(deck: Deck, sweep: Deck, cell: str, load_pf: float) -> dict:
             d.append((T0 + (k - 1) * P + 0.75 * P - RAMP / 2, lvl, SLEW))
         i = deck.instance(cell, {"CLK": _clock(CYCLES + 1), "D": d}, loads)
         t0, t1 = T0 + P / 2, T0 + P / 2 + CYCLES * P
-        e = deck.measure(f"{i.name}_e", f"integ i({i.vdd}) from={t0:.6g} to={t1:.6g}")
+        e = deck.measure(f"{i.name}_e", f"integ i({i.vdd}) from={t0:.6g} to={t1:.6g}",
+                         [f"i({i.vdd})"])
         out["energy"][act] = e
         if act == "100%":    # Q rises at edge 1 (D set in cycle 0), falls at edge 2
             q, c = i.nodes["Q"], i.nodes["CLK"]
@@ -170,16 +154,18 @@ def plan(deck: Deck, sweep: Deck, cell: str, load_pf: float) -> dict:
             want = "rise" if kind == "setup" else "fall"
             sweep.measure(f"{i.name}_qend", f"find v({q}) at={edge + P / 2 - 0.05e-9:.6g}",
                           [f"v({q})"])
-            if kind == "setup":
+            if kind == "setup":     # a late D: Q never rises, no delay (optional)
                 sweep.measure(f"{i.name}_dq", f"trig v({c}) val={vdd / 2:g} rise=2 targ v({q}) "
-                             f"val={vdd / 2:g} {want}=1", [f"v({c})", f"v({q})"])
+                             f"val={vdd / 2:g} {want}=1", [f"v({c})", f"v({q})"],
+                             optional=True)
             out[kind].append((a, i.name))
     # leakage: CLK low after one edge, D (and Q) at 0 and at 1
     for lvl in (0, 1):
         i = sweep.instance(cell, {"CLK": _clock(1), "D": [(0, lvl, 0)]}, loads)
         t1 = sweep.t_end
         out["leak"].append(sweep.measure(f"{i.name}_leak",
-                                        f"avg i({i.vdd}) from={t1 - 1e-9:.6g} to={t1:.6g}"))
+                                        f"avg i({i.vdd}) from={t1 - 1e-9:.6g} to={t1:.6g}",
+                                        [f"i({i.vdd})"]))
     return out
 
 
@@ -204,13 +190,13 @@ def collect(pl: dict, got: dict, vdd: float) -> dict:
     return res
 
 
-def run_compare(cells: list[str], work: Path) -> dict:
+def run_compare(cells: list[str], work: Path, jobs: int | None = None) -> dict:
     from kanaryflop.libchar.run import cell_area, cell_gds, extracted
     from kanaryflop.libchar import grid
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     deck = Deck(CORNER, t_end=T0 + (CYCLES + 1.5) * P, title="Razor vs kit: energy")
-    sweep = _Deck(CORNER, t_end=T0 + 2 * P, title="Razor vs kit: setup, hold, leakage")
+    sweep = Deck(CORNER, t_end=T0 + 2 * P, title="Razor vs kit: setup, hold, leakage")
     plans, areas = {}, {}
     nets = {c: extracted(c) for c in cells}
     nets[COMPOSITE] = composite_netlist(work / "kit")
@@ -224,10 +210,10 @@ def run_compare(cells: list[str], work: Path) -> dict:
     lef = tech.KIT_LEF.read_text()
     areas[COMPOSITE] = round(sum(_lef_area(lef, c) for c in KIT_PARTS.values()), 2)
     t = time.time()
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(2) as ex:
-        (g1, dt1), (g2, dt2) = ex.map(lambda dw: dw[0].run(work / dw[1]),
-                                      [(deck, "energy"), (sweep, "sweep")])
+    from kanaryflop.libchar import runner
+    with runner.Pool(jobs) as pool:
+        g1, dt1 = deck.run_each(pool, work / "energy")
+        g2, dt2 = sweep.run_each(pool, work / "sweep")
     got, dt = {**g1, **g2}, dt1 + dt2
     out = {"conditions": {"corner": CORNER, "vdd": deck.vdd, "period_ns": P * 1e9,
                           "ramp_ps": RAMP * 1e12, "load_fF_per_drive": 4,
@@ -247,8 +233,8 @@ def _lef_area(lef: str, cell: str) -> float:
 def report_md(res: dict, command: str) -> str:
     c = res["conditions"]
     lines = ["## Razor flip-flops next to the kit", "",
-             f"Produced by `{command}` (kanaryflop.verify.compare_seq): two ngspice runs, "
-             f"{res['instances']} instances, every cell on its own R+C extracted layout; "
+             f"Produced by `{command}` (kanaryflop.verify.compare_seq): {res['instances']} "
+             "instances, each its own ngspice run, every cell on its own R+C extracted layout; "
              f"{c['corner']}, {c['vdd']} V, CLK/D ramps {c['ramp_ps']:g} ps, "
              f"{c['load_fF_per_drive']} fF per unit of drive on Q and ERR, period "
              f"{c['period_ns']:g} ns; setup/hold swept in {c['sweep_step_ps']:g} ps steps (10 % "
@@ -281,6 +267,8 @@ SECTION = "## Razor flip-flops next to the kit"
 
 def add_arguments(parser) -> None:
     parser.add_argument("cells", nargs="*", help="Razor cells (default: the library's)")
+    parser.add_argument("-j", "--jobs", type=int, default=None,
+                        help="ngspice runs at a time (default: the cores this process may use)")
 
 
 def run(args) -> int:
@@ -289,7 +277,7 @@ def run(args) -> int:
     for c in cells:
         if not (library.CELLS_DIR / c / f"{c}.gds").exists():
             library.build_cell(c)
-    res = run_compare(cells, library.BUILD / "compare_seq")
+    res = run_compare(cells, library.BUILD / "compare_seq", args.jobs)
     # the figures the datasheets print beside the kit composite (small, committed)
     RESULT.write_text(json.dumps(res, indent=1) + "\n")
     md = report_md(res, "kanaryflop compare-seq")

@@ -236,7 +236,8 @@ old function, a planted fault): it must fail the clean run (ERR 0.75 V at tt).
 
 `kanaryflop compare-seq` (part of `make measure`) runs the Razor cells and the kit composite
 dfxtp_1 + dlxtp_1 + xor2_1 (43.8 um2; dlxtp_1 is dlxtn_1's size with the enable in the phase this
-function needs) on their own R+C extracted layouts in two ngspice runs, and writes the section
+function needs) on their own R+C extracted layouts, each of its 348 instances its own ngspice run
+(`-j` at a time: 87 s on 2 cores; side by side in two decks they took 615 s), and writes the section
 "Razor flip-flops next to the kit" of reports/compare.md (and reports/compare_seq.json, which
 each Razor datasheet prints beside the cell's own figures): area, CLK->Q, setup/hold (20 ps sweep,
 10 % push-out), energy per cycle at 0/10/100 % D activity, leakage. At tt, 4 fF per unit of

@@ -26,17 +26,17 @@ Summary (worst pin):
 
 ## Razor flip-flops next to the kit
 
-Produced by `kanaryflop compare-seq` (kanaryflop.verify.compare_seq): two ngspice runs, 348 instances, every cell on its own R+C extracted layout; tt, 1.8 V, CLK/D ramps 50 ps, 4 fF per unit of drive on Q and ERR, period 4 ns; setup/hold swept in 20 ps steps (10 % CLK->Q push-out). The kit composite is dfxtp_1 + dlxtp_1 + xor2_1 (module docstring).
+Produced by `kanaryflop compare-seq` (kanaryflop.verify.compare_seq): 348 instances, each its own ngspice run, every cell on its own R+C extracted layout; tt, 1.8 V, CLK/D ramps 50 ps, 4 fF per unit of drive on Q and ERR, period 4 ns; setup/hold swept in 20 ps steps (10 % CLK->Q push-out). The kit composite is dfxtp_1 + dlxtp_1 + xor2_1 (module docstring).
 
 | cell | area um2 | CLK->Q rise / fall ps | setup ps | hold ps | energy/cycle pJ at 0 % / 10 % / 100 % D activity | leakage nW |
 |---|---|---|---|---|---|---|
-| kanaryflop__razor_1 | 47.55 | 336 / 326 | 40.0 | 60.0 | 0.0653 / 0.0720 / 0.1385 | 20.32 |
-| kanaryflop__razor_2 | 50.05 | 349 / 343 | 40.0 | 60.0 | 0.0676 / 0.0761 / 0.1563 | 19.11 |
-| kanaryflop__razor_4 | 55.05 | 325 / 336 | 60.0 | 20.0 | 0.0691 / 0.0814 / 0.1821 | 21.37 |
-| razor_kit | 43.79 | 331 / 300 | 80.0 | -60.0 | 0.0600 / 0.0693 / 0.1547 | 18.29 |
+| kanaryflop__razor_1 | 47.55 | 336 / 326 | 40.0 | 60.0 | 0.0653 / 0.0720 / 0.1385 | 20.25 |
+| kanaryflop__razor_2 | 50.05 | 349 / 343 | 40.0 | 60.0 | 0.0676 / 0.0760 / 0.1563 | 19.05 |
+| kanaryflop__razor_4 | 55.05 | 325 / 337 | 60.0 | 20.0 | 0.0691 / 0.0814 / 0.1821 | 21.34 |
+| razor_kit | 43.79 | 331 / 300 | 80.0 | -60.0 | 0.0600 / 0.0693 / 0.1547 | 18.23 |
 
 Overheads against the kit composite:
 
 - kanaryflop__razor_1: area x1.09, CLK->Q x1.02 (worst edge), energy at 10 % activity x1.04, leakage x1.11
-- kanaryflop__razor_2: area x1.14, CLK->Q x1.06 (worst edge), energy at 10 % activity x1.10, leakage x1.04
+- kanaryflop__razor_2: area x1.14, CLK->Q x1.05 (worst edge), energy at 10 % activity x1.10, leakage x1.05
 - kanaryflop__razor_4: area x1.26, CLK->Q x1.02 (worst edge), energy at 10 % activity x1.17, leakage x1.17
