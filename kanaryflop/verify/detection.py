@@ -50,6 +50,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from kanaryflop import keys
 from kanaryflop.libchar import runner
 from kanaryflop.libchar.deck import Deck
 from kanaryflop.tech import sky130 as tech
@@ -61,6 +62,7 @@ from kanaryflop.verify.sweep import (  # noqa: F401  (the bench's names, used by
 
 CORNERS = ("tt", "ss", "ff")
 REPORT_MD = "detection.md"
+REPORT_JSON = "detection.json"    # the figures of reports/detection.md, each with its inputs' key
 
 
 # --- the time axis and the measurements ------------------------------------------------------
@@ -693,13 +695,55 @@ def add_arguments(parser) -> None:
     add_bench_arguments(parser, CORNERS)
 
 
+def input_key(cell: str, corner: str, lib_dir: Path, valid: Path | None = None) -> str:
+    """The key of one cell's bench at one corner: the corner's Liberty (windows, slews, the
+    clear delay), the ERR valid figures it reads at (reports/err_valid.json's entry), the
+    cell's extracted netlist, the code (kanaryflop/verify, libchar, tech, schematic), the kit's
+    models of the corner."""
+    from kanaryflop.libchar.run import extracted
+    from kanaryflop.views.liberty import file_name
+    ev = err_valid.load(valid or err_valid.REPORT).get("cells", {}).get(cell, {}).get(corner)
+    return keys.sha((Path(lib_dir) / file_name(corner)).read_bytes(),
+                    json.dumps(ev, sort_keys=True).encode(), extracted(cell).read_bytes(),
+                    keys.code("verify", "libchar", "tech", "schematic").encode(),
+                    keys.models(corner).encode())
+
+
 def run(args) -> int:
+    """The bench of every detecting cell at every corner asked for; a cell's corner whose
+    figures in reports/detection.json carry the current inputs' key is kept, not re-simulated
+    (``KANARYFLOP_NOCACHE=1`` re-simulates)."""
     from kanaryflop import library
     lib_dir = lib_dir_of(args)
     work = library.BUILD / "detection"
     cells = args.cells or detecting_cells()
-    results = [bench_cell(c, lib_dir, work, tuple(args.corners), jobs=args.jobs) for c in cells]
     reports = library.ROOT / "reports"
+    path = reports / REPORT_JSON
+    stored = json.loads(path.read_text()) if path.exists() else {"cells": {}}
+    results = []
+    for c in cells:
+        old = stored["cells"].get(c, {})
+        kept, todo = {}, {}
+        for k in args.corners:
+            key = input_key(c, k, lib_dir)
+            oc = old.get("corners", {}).get(k)
+            if oc and oc.get("key") == key and not keys.fresh():
+                kept[k] = oc
+                print(f"{c} {k}: kept (its inputs' key {key[:12]} is unchanged; "
+                      f"KANARYFLOP_NOCACHE=1 re-simulates)")
+            else:
+                todo[k] = key
+        r = bench_cell(c, lib_dir, work, tuple(todo), jobs=args.jobs) if todo else \
+            {"cell": c, "netlist": old["netlist"], "corners": {}}
+        for k, key in todo.items():
+            r["corners"][k]["key"] = key
+        r["netlist"] = _short(r["netlist"])
+        r["corners"] = {k: kept.get(k) or r["corners"][k] for k in args.corners}
+        r["ok"] = all(not x["disagreements"] for cr in r["corners"].values()
+                      for x in cr["directions"].values())
+        results.append(r)
+        stored["cells"][c] = {**r, "corners": {**old.get("corners", {}), **r["corners"]}}
+    path.write_text(json.dumps(stored, indent=1) + "\n")
     (reports / REPORT_MD).write_text(report_md(results))
     for r in results:
         for corner, c in r["corners"].items():

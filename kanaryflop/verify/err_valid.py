@@ -24,7 +24,9 @@ no crossing: it was valid throughout.
 The results are a small committed report: ``reports/err_valid.json`` (read by the datasheet and
 the detection bench, each for the Liberty window it was measured against: a regenerated Liberty
 makes them stale, see :func:`stated`) and ``reports/err_valid.md``; the per-arrival rows go to
-build/err_valid/.
+build/err_valid/. Each cell's figures at a corner carry the key of their inputs
+(:func:`input_key`); ``kanaryflop err-valid`` keeps figures whose key is the current inputs'
+instead of re-simulating them (``KANARYFLOP_NOCACHE=1`` re-simulates).
 """
 from __future__ import annotations
 
@@ -34,7 +36,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from kanaryflop import library
+from kanaryflop import keys, library
 from kanaryflop.libchar import runner
 from kanaryflop.libchar.deck import GROUP_SIZE, Deck, _run_group
 from kanaryflop.verify import sweep
@@ -251,6 +253,19 @@ def measure(cell: str, corner: str, lib_dir: Path, pool, work: Path = WORK,
     return res
 
 
+def input_key(cell: str, corner: str, lib_dir: Path, netlist: Path | None = None) -> str:
+    """The key of one cell's figures at one corner: the Liberty window they are measured
+    against, the cell's extracted netlist, the code (kanaryflop/verify, libchar, tech,
+    schematic), the kit's models of the corner, the bench's period and load."""
+    from kanaryflop.libchar.run import extracted
+    from kanaryflop.views.liberty import file_name
+    w = window((Path(lib_dir) / file_name(corner)).read_text(), cell)
+    net = Path(netlist) if netlist else extracted(cell)
+    return keys.sha(json.dumps(window_dict(w), sort_keys=True).encode(), net.read_bytes(),
+                    keys.code("verify", "libchar", "tech", "schematic").encode(),
+                    keys.models(corner).encode(), repr((PERIOD, LOAD_PF)).encode())
+
+
 def load(path: Path = REPORT) -> dict:
     return json.loads(Path(path).read_text()) if Path(path).exists() else {}
 
@@ -373,10 +388,24 @@ def add_arguments(parser) -> None:
 def run(args) -> int:
     lib_dir = sweep.lib_dir_of(args)
     cells = args.cells or sweep.detecting_cells()
-    todo = [(c, k) for c in cells for k in args.corners]
+    data = load()
+    todo, key = [], {}
+    for c in cells:
+        for k in args.corners:
+            key[(c, k)] = input_key(c, k, lib_dir)
+            old = data.get("cells", {}).get(c, {}).get(k)
+            if old and old.get("key") == key[(c, k)] and not keys.fresh():
+                print(f"{c} {k}: kept (its inputs' key {key[(c, k)][:12]} is unchanged; "
+                      f"KANARYFLOP_NOCACHE=1 re-simulates)")
+            else:
+                todo.append((c, k))
+    if not todo:
+        return 0 if all(not data["cells"][c][k]["outside_wrong"] for c in cells
+                        for k in args.corners) else 1
     with runner.Pool(args.jobs) as pool, ThreadPoolExecutor(max_workers=len(todo)) as ex:
         results = list(ex.map(lambda ck: measure(*ck, lib_dir, pool), todo))
-    data = load()
+    for ck, r in zip(todo, results):
+        r["key"] = key[ck]
     try:
         lib_name = str(lib_dir.resolve().relative_to(library.ROOT))
     except ValueError:
@@ -394,4 +423,5 @@ def run(args) -> int:
               f"fit {g.get('fit')}; {r['runs']} runs, {r['seconds']} s")
     REPORT.write_text(json.dumps(data, indent=1) + "\n")
     REPORT_MD.write_text(report_md(data))
-    return 0 if all(not r["outside_wrong"] for r in results) else 1
+    return 0 if all(not data["cells"][c][k]["outside_wrong"] for c in cells
+                    for k in args.corners) else 1
