@@ -103,3 +103,78 @@ def test_fit_recovers_tau():
     f = err_valid.fit(pts)
     assert f["tau_ps"] == pytest.approx(40, abs=0.01) and f["r2"] == pytest.approx(1, abs=1e-6)
     assert err_valid.fit(pts[:2]) is None
+
+
+# --- keyed reuse: `kanaryflop err-valid` and `kanaryflop detection` keep current figures --------
+
+class _Simulated(Exception):
+    pass
+
+
+def _refuse(*a, **k):
+    raise _Simulated
+
+
+def test_err_valid_keeps_current_figures_and_redoes_stale_ones(tmp_path, monkeypatch):
+    """The committed figures carry their inputs' key: kept without a simulation while it holds;
+    a key one character off, or KANARYFLOP_NOCACHE=1, and the cell is simulated again. The key
+    follows the Liberty window (setup_falling 1 ps later) and the extracted netlist."""
+    import argparse
+    import json
+    cell, corner, lib = "kanaryflop__razor_1", "tt", library.ROOT / "lib"
+    key = err_valid.input_key(cell, corner, lib)
+    data = json.loads(err_valid.REPORT.read_text())
+    assert data["cells"][cell][corner]["key"] == key
+    report = tmp_path / "err_valid.json"
+    report.write_text(json.dumps(data))
+    monkeypatch.setattr(err_valid, "REPORT", report)
+    monkeypatch.setattr(err_valid, "REPORT_MD", tmp_path / "err_valid.md")
+    monkeypatch.setattr(err_valid, "measure", _refuse)
+    args = argparse.Namespace(cells=[cell], corners=[corner], lib=None, jobs=1)
+    assert err_valid.run(args) == 0
+    assert json.loads(report.read_text()) == data
+    monkeypatch.setenv("KANARYFLOP_NOCACHE", "1")
+    with pytest.raises(_Simulated):
+        err_valid.run(args)
+    monkeypatch.delenv("KANARYFLOP_NOCACHE")
+    off = json.loads(json.dumps(data))
+    off["cells"][cell][corner]["key"] = key[:-1] + ("1" if key[-1] == "0" else "0")
+    report.write_text(json.dumps(off))
+    with pytest.raises(_Simulated):
+        err_valid.run(args)
+    # the key follows its inputs: the window 1 ps later at the window's end, the netlist
+    import dataclasses
+    window = err_valid.window
+    monkeypatch.setattr(err_valid, "window", lambda t, c: dataclasses.replace(
+        window(t, c), setup_falling=window(t, c).setup_falling - 0.001))
+    assert err_valid.input_key(cell, corner, lib) != key
+    monkeypatch.setattr(err_valid, "window", window)
+    assert err_valid.input_key(cell, corner, lib) == key
+    net = tmp_path / "net.spice"
+    net.write_text(extracted(cell).read_text() + "* one more line\n")
+    assert err_valid.input_key(cell, corner, lib, net) != key
+
+
+def test_detection_keeps_current_figures_and_redoes_stale_ones(tmp_path, monkeypatch):
+    import argparse
+    import json
+    import shutil
+    cell, corner = "kanaryflop__razor_1", "tt"
+    key = detection.input_key(cell, corner, library.ROOT / "lib")
+    data = json.loads((detection.REPORTS / detection.REPORT_JSON).read_text())
+    assert data["cells"][cell]["corners"][corner]["key"] == key
+    shutil.copy(detection.REPORTS / detection.REPORT_JSON, tmp_path / detection.REPORT_JSON)
+    monkeypatch.setattr(detection, "REPORTS", tmp_path)
+    monkeypatch.setattr(detection, "bench_cell", _refuse)
+    args = argparse.Namespace(cells=[cell], corners=[corner], lib=None, jobs=1)
+    assert detection.run(args) == 0
+    assert json.loads((tmp_path / detection.REPORT_JSON).read_text()) == data
+    assert f"| {cell} | {corner} | rise |" in (tmp_path / detection.REPORT_MD).read_text()
+    monkeypatch.setenv("KANARYFLOP_NOCACHE", "1")
+    with pytest.raises(_Simulated):
+        detection.run(args)
+    monkeypatch.delenv("KANARYFLOP_NOCACHE")
+    data["cells"][cell]["corners"][corner]["key"] = key[:-1] + ("1" if key[-1] == "0" else "0")
+    (tmp_path / detection.REPORT_JSON).write_text(json.dumps(data))
+    with pytest.raises(_Simulated):
+        detection.run(args)

@@ -63,6 +63,7 @@ from kanaryflop.verify.sweep import (  # noqa: F401  (the bench's names, used by
 CORNERS = ("tt", "ss", "ff")
 REPORT_MD = "detection.md"
 REPORT_JSON = "detection.json"    # the figures of reports/detection.md, each with its inputs' key
+REPORTS = Path(__file__).resolve().parents[2] / "reports"      # library.ROOT / "reports"
 
 
 # --- the time axis and the measurements ------------------------------------------------------
@@ -717,7 +718,7 @@ def run(args) -> int:
     lib_dir = lib_dir_of(args)
     work = library.BUILD / "detection"
     cells = args.cells or detecting_cells()
-    reports = library.ROOT / "reports"
+    reports = REPORTS
     path = reports / REPORT_JSON
     stored = json.loads(path.read_text()) if path.exists() else {"cells": {}}
     results = []
