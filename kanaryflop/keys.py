@@ -27,13 +27,22 @@ def sha(*parts: bytes) -> str:
     return h.hexdigest()
 
 
-def code(*packages: str) -> str:
-    """Every source file of the named sub-packages of kanaryflop ("libchar", "tech", ...; ""
-    for the package's own top-level modules), each with its path."""
-    files = sorted(f for p in packages for f in (PACKAGE / p).glob("*.py"))
+def code(*names: str) -> str:
+    """Every source file named: a sub-package of kanaryflop ("libchar": all its modules) or one
+    module ("verify/sweep.py"), each with its path."""
+    files = set()
+    for n in names:
+        p = PACKAGE / n
+        if p.is_dir():
+            files.update(p.glob("*.py"))
+        elif p.suffix == ".py" and p.is_file():
+            files.add(p)
+        else:
+            raise ValueError(f"keys.code: {n!r} is neither a sub-package nor a module of "
+                             f"kanaryflop")
     if not files:
-        raise ValueError(f"keys.code: no source file in {packages}")
-    return sha(*(part for f in files
+        raise ValueError(f"keys.code: no source file in {names}")
+    return sha(*(part for f in sorted(files)
                  for part in (str(f.relative_to(PACKAGE)).encode(), f.read_bytes())))
 
 

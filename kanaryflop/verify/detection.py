@@ -696,18 +696,23 @@ def add_arguments(parser) -> None:
     add_bench_arguments(parser, CORNERS)
 
 
+# the code the figures depend on: this bench and what it reads (err_valid's stated time, the
+# stimulus, the model bins of its planted faults), the decks and runs, the process, the cells'
+# topologies and behaviour, the Liberty reader
+KEY_CODE = ("verify/detection.py", "verify/err_valid.py", "verify/sweep.py",
+            "verify/model_bins.py", "libchar", "tech", "schematic", "views/liberty.py")
+
+
 def input_key(cell: str, corner: str, lib_dir: Path, valid: Path | None = None) -> str:
     """The key of one cell's bench at one corner: the corner's Liberty (windows, slews, the
     clear delay), the ERR valid figures it reads at (reports/err_valid.json's entry), the
-    cell's extracted netlist, the code (kanaryflop/verify, libchar, tech, schematic), the kit's
-    models of the corner."""
+    cell's extracted netlist, the code (:data:`KEY_CODE`), the kit's models of the corner."""
     from kanaryflop.libchar.run import extracted
     from kanaryflop.views.liberty import file_name
     ev = err_valid.load(valid or err_valid.REPORT).get("cells", {}).get(cell, {}).get(corner)
     return keys.sha((Path(lib_dir) / file_name(corner)).read_bytes(),
                     json.dumps(ev, sort_keys=True).encode(), extracted(cell).read_bytes(),
-                    keys.code("verify", "libchar", "tech", "schematic").encode(),
-                    keys.models(corner).encode())
+                    keys.code(*KEY_CODE).encode(), keys.models(corner).encode())
 
 
 def run(args) -> int:

@@ -253,17 +253,23 @@ def measure(cell: str, corner: str, lib_dir: Path, pool, work: Path = WORK,
     return res
 
 
+# the code the figures depend on: this bench, the stimulus, the decks and runs, the process and
+# the cells' topologies, the Liberty reader
+KEY_CODE = ("verify/err_valid.py", "verify/sweep.py", "libchar", "tech", "schematic",
+            "views/liberty.py")
+
+
 def input_key(cell: str, corner: str, lib_dir: Path, netlist: Path | None = None) -> str:
     """The key of one cell's figures at one corner: the Liberty window they are measured
-    against, the cell's extracted netlist, the code (kanaryflop/verify, libchar, tech,
-    schematic), the kit's models of the corner, the bench's period and load."""
+    against, the cell's extracted netlist, the code (:data:`KEY_CODE`), the kit's models of
+    the corner, the bench's period and load."""
     from kanaryflop.libchar.run import extracted
     from kanaryflop.views.liberty import file_name
     w = window((Path(lib_dir) / file_name(corner)).read_text(), cell)
     net = Path(netlist) if netlist else extracted(cell)
     return keys.sha(json.dumps(window_dict(w), sort_keys=True).encode(), net.read_bytes(),
-                    keys.code("verify", "libchar", "tech", "schematic").encode(),
-                    keys.models(corner).encode(), repr((PERIOD, LOAD_PF)).encode())
+                    keys.code(*KEY_CODE).encode(), keys.models(corner).encode(),
+                    repr((PERIOD, LOAD_PF)).encode())
 
 
 def load(path: Path = REPORT) -> dict:
@@ -388,7 +394,7 @@ def add_arguments(parser) -> None:
 def run(args) -> int:
     lib_dir = sweep.lib_dir_of(args)
     cells = args.cells or sweep.detecting_cells()
-    data = load()
+    data = load(REPORT)
     todo, key = [], {}
     for c in cells:
         for k in args.corners:

@@ -187,6 +187,14 @@ The valid time is reports/err_valid.json's (refused if missing or stale; it is s
 the rise tables as labelled, `err_valid.window`). A plot per cell and corner (ERR's max and min
 per arrival, three waveforms per direction) goes to build/detection/.
 
+Both commands keep what is current: every cell's figures at a corner carry the key of their
+inputs (`err_valid.input_key`: the Liberty window, the extracted netlist, the code of
+kanaryflop/verify, libchar, tech and schematic, the corner's models; `detection.input_key`: the
+corner's Liberty, the cell's ERR valid entry, the netlist, the same code and models), and a
+figure whose key is the current inputs' is not simulated again (`KANARYFLOP_NOCACHE=1`
+re-simulates). detection's figures are reports/detection.json, its table reports/detection.md.
+Cold, on 2 cores, err-valid took more than 25 min for three Razors at three corners.
+
 reports/detection.md, the clock-gated cells on their R+C extraction: 0 disagreements at tt, ss
 and ff on every drive, both directions; ERR outside the window at most 3.1-6.6 mV over every run;
 a detected error held at 1.50-1.91 V from the valid time to the next rising edge. A detected
