@@ -413,15 +413,20 @@ def write(data: dict, out: Path) -> tuple[Path, Path]:
 
 # --- command -------------------------------------------------------------------------------------
 
-def _git(*a: str) -> str:
+def _git(*a: str, strip: bool = True) -> str:
     p = subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True)
-    return p.stdout.strip() if p.returncode == 0 else ""
+    return (p.stdout.strip() if strip else p.stdout) if p.returncode == 0 else ""
+
+
+def porcelain_paths(text: str) -> list[str]:
+    """The paths of ``git status --porcelain`` output (each line: two status columns, a space,
+    the path; the first line's leading blank column kept)."""
+    return [ln[3:] for ln in text.splitlines() if ln.strip()]
 
 
 def _tracked_changes() -> dict[str, str]:
     """path -> its blob hash in the work tree, for every tracked file that differs from HEAD."""
-    names = [ln[3:] for ln in _git("status", "--porcelain", "--untracked-files=no")
-             .splitlines() if ln]
+    names = porcelain_paths(_git("status", "--porcelain", "--untracked-files=no", strip=False))
     return {n: _git("hash-object", n) if (ROOT / n).exists() else "" for n in names}
 
 

@@ -282,3 +282,10 @@ def test_not_met_lists_the_bench_misses(tmp_path):
     assert r.subject == "library at abc" and "tests" in r.what
     f.write_text(json.dumps(_bench_data(bench.TARGET_TESTS_S, bench.TARGET_TESTS_PROJECTED_S)))
     assert not_met.bench_rows(f) == []
+
+
+def test_porcelain_paths_keep_the_first_path_whole():
+    """The bench once listed 'eports/compare_seq.json': the output was stripped, and the first
+    line's blank status column with it."""
+    assert bench.porcelain_paths(" M reports/a.json\nM  lib/b.lib\n?? c\n") == \
+        ["reports/a.json", "lib/b.lib", "c"]

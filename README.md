@@ -30,8 +30,9 @@ The command line: `.venv/bin/kanaryflop --help` (`validate`, `characterise`,
 
 What the library does not meet yet is one list, written from the code by `kanaryflop not-met`
 (part of `make`; `.ci/run` prints it at its end): reports/not_met.md. Today it holds the four
-families without a generator; every library cell meets its width target (each family's
-`TARGET_SITES`), the 29-site room and the wiring style.
+families without a generator, and the benchmark's projection of the test suite for the specs'
+cells (48 min on 2 cores against issue 20's 30: reports/bench.md); every library cell meets its
+width target (each family's `TARGET_SITES`), the 29-site room and the wiring style.
 
 ## Status
 
@@ -370,7 +371,23 @@ reports/bench.md and reports/bench.json with the command, the core count, the co
 and the date, a per-cell table, and the projection for every cell of the specs, each costed as
 its nearest built cell (a flip-flop-class family without a generator as the Razor of its
 drive; the method is stated in the report). A failed stage is reported with its exit code and
-the bench exits 1 at the end. All stages take about an hour on 2 cores.
+the bench exits 1 at the end. All stages take about two hours on 2 cores (every stage cold:
+`KANARYFLOP_NOCACHE=1` for the P:N characterisation and the Liberty corners).
+
+Last run (reports/bench.md, at db077d1, 2 cores): pn-ratios 1683 s, the cold Liberty
+characterisation 363/343/414 s at tt/ss/ff, sign-off 53 s for six cells, compare-seq 591 s
+(87 s since 92d369c), err-valid 2063 s, detection 577 s, the block 118 s, the tests 783 s;
+projected for the 15 cells of the specs (every flip-flop-class cell costed as the Razor of its
+drive): the tests 2888 s (48 min: over issue 20's 30 minutes; a not-met row), err-valid 8398 s.
+Most of a Razor's share of the tests is its own benches (the sticky latch's 4 x 200-cycle runs
+per drive, the detection sweep, the one-process re-characterisation of the X1).
+
+`make` on a clean clone, 2 cores (`taskset -c 6,7`, empty HOME): 216 s at 8c1bee5 (the P:N
+report, the Liberty characterisation, the ERR valid and detection figures all kept under their
+keys; compare-seq 91 s, sign-off 63 s), against 3302 s at a32ce9f (compare-seq in two shared
+decks 615 s, err-valid 1974 s and detection 610 s re-simulated). A changed input re-simulates
+what depends on it: a cell's layout change costs its Liberty corners (about 6 min on 2 cores
+for all six cells per corner), err-valid and detection.
 
 ## Cell specs
 
