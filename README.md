@@ -346,7 +346,10 @@ Measured on clean clones with an empty HOME (`env -i HOME=<empty> PATH=... PDK_R
 FLOW_HOME=... bash .ci/run`), 2 cores each (`taskset -c 0,1`): at 0d241db (every run of the
 tests characterised the six cells at tt, ss and ff from scratch) 396 passed in 2553 s (42.5 min;
 4809 CPU s); at 5824688 (the committed characterisation; one ngspice thread everywhere) 398
-passed in 817 s (13.6 min; 1580 CPU s). The two changes behind it: the characterisation (about
+passed in 817 s (13.6 min; 1580 CPU s); at c41691b 409 passed in 868 s and, on `taskset -c
+4,5` at the same time, in 854 s (14.5 and 14.2 min); on all 8 cores (the machine otherwise
+idle) 409 passed in 385 s (6.4 min), the one-process re-characterisation of the Razor X1 (314 s)
+its longest test. The two changes behind it: the characterisation (about
 2900 s of ngspice per run) is no longer repeated by every test run, and the sign-off's PEX
 benches and the balance bench no longer run ngspice with two spinning OpenMP threads (a Razor's
 sign-off 258 s -> 18 s on 2 cores). The longest single test is the one-process
