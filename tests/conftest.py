@@ -1,21 +1,17 @@
 """How pytest-xdist shares the tests among the cores (``make pytest``: ``-n <cores> --dist
 loadgroup``). Scheduling only: no test's content depends on it.
 
-* The tests that read one long run guarded by a lock (the cold characterisation of every cell
-  at tt/ss/ff, fixtures ``characterised`` and ``regenerated``; the routed block, fixture
-  ``report``) form one xdist group each, so they run on one worker and no other worker idles
-  waiting on the lock.
-* Those groups, then the tests marked ``long`` (single runs of a minute or more), come first:
+* The tests that read one long run guarded by a lock (the routed block, fixture ``report``) form
+  one xdist group, so they run on one worker and no other worker idles waiting on the lock.
+* That group, then the tests marked ``long`` (single runs of a minute or more), come first:
   the longest runs start while every core has other work to do beside them, instead of leaving
   one core busy and the others idle at the end.
 """
 import pytest
 
 # (test file, module fixture) -> the xdist group of every test of that file using it
-SHARED_RUNS = {("test_liberty.py", "characterised"): "libchar",
-               ("test_liberty.py", "regenerated"): "libchar",
-               ("test_block.py", "report"): "block"}
-GROUPS = ("libchar", "block")       # the longest first
+SHARED_RUNS = {("test_block.py", "report"): "block"}
+GROUPS = ("block",)                 # the longest first
 
 
 def _group(item) -> str | None:

@@ -3,8 +3,8 @@
 lib/kanaryflop.lef: the SITE and every cell's MACRO, read from build/cells/<cell>/<cell>.gds.
 lib/kanaryflop.cdl: every cell's schematic (the same netlist LVS compares against).
 lib/kanaryflop__<corner>.lib: Liberty per corner (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95), from
-    kanaryflop.libchar's ngspice runs on the R+C extracted layouts (cached under build/libchar/
-    while its inputs are unchanged).
+    kanaryflop.libchar's ngspice runs on the R+C extracted layouts (rendered from the stored
+    characterisation while its inputs are unchanged, below).
 lib/kanaryflop.v: behavioural Verilog with specify delays from the tt Liberty.
 lib/libchar/<corner>.json: the characterisation the Liberty is rendered from, keyed by its inputs
     (kanaryflop.libchar.run: a key that is the current inputs' is used instead of simulating).

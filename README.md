@@ -338,9 +338,9 @@ balance check, the detection bench and ERR valid time, the sticky latch behind e
 routed block (DRC, LVS, rail polarity, STA, gate-level simulation), and the damaged copies
 (spacing cut, contact removed, inputs swapped, inner node and shadow node cut, LEF pin moved,
 Liberty delay halved, naive stack, a met2 shape or too much met1 added to a copy of a cell), and
-finally `make not-met`, whose list it prints. tests/conftest.py only schedules: the tests of one
-shared long run (the block; the committed characterisation) go to one worker, and they and the
-tests marked `long` are handed out first.
+finally `make not-met`, whose list it prints. tests/conftest.py only schedules: the tests of the
+block's one shared run go to one worker, and they and the tests marked `long` are handed out
+first.
 
 Measured on clean clones with an empty HOME (`env -i HOME=<empty> PATH=... PDK_ROOT=...
 FLOW_HOME=... bash .ci/run`), 2 cores each (`taskset -c 0,1`): at 0d241db (every run of the
