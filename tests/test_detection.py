@@ -1,19 +1,30 @@
-"""Proof of detection (issues 6, 16): the bench watches ERR and Q over the whole run (ngspice
+"""Proof of detection (issues 6, 16, 31): the bench watches ERR and Q over the whole run (ngspice
 ``.meas`` max/min over intervals), D rising and falling, on the R+C extracted netlist, and judges
 them against the window the committed Liberty states for each direction and the reference model.
 
 * The bench's judgement, on synthetic values just past each of its limits (pure Python).
-* The window's tables: which Liberty table holds which direction of D is checked against the
-  constraint searches' own stimulus (issue 15: hold_rising's rise/fall tables are swapped).
+* The window's tables: every Liberty table is read by its label (rise_constraint is D rising),
+  checked against the constraint searches' own stimulus; the window's four ends are on the side
+  the window puts them, 0.1 ps either side of each too, and the sweep has arrivals at and 2 .. 10
+  ps beside every end.
 * Planted faults, each failing the bench on the criterion it breaks: (a) the old compare, the
   clock gating removed from the design's netlist by device (:func:`detection.ungate_compare`);
   (b) that netlist with ERR's pull-up weakened until its glitch only just crosses 10 % of VDD
-  at tt; the shadow latch's storage node cut in the layout (fails LVS and the bench).
+  at tt; the shadow latch's storage node cut in the layout (fails LVS and the bench); a Liberty
+  writer whose hold_rising tables are exchanged (tests/faults/hold_rising_swapped.patch): its
+  window disagrees with the cell near the hold end, the unpatched writer's does not.
 * The built cells over the full sweep; ERR read 100 ps before the stated valid time fails for
   every detected arrival (the falling edge sets ERR's time), slowest at the window's end.
 
 The design's netlist: the R+C extraction of the built cell (its compare is clock-gated).
 """
+import copy
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -25,6 +36,7 @@ from kanaryflop.verify import detection, err_valid, lvs, sweep
 from kanaryflop.verify.common import CELLS_DIR
 from kanaryflop.verify.lvs import add_body_labels
 from kanaryflop.verify.pex_sim import extract
+from kanaryflop.views import liberty
 from kanaryflop.views.liberty import file_name
 
 LIB = library.ROOT / "lib"
@@ -156,31 +168,247 @@ def test_reference_model_per_region(direction):
 
 def test_window_tables_follow_the_searches():
     """Each direction of D reads the Liberty table whose searches move D that way at the clock
-    edge (hold_rising's searches set D early and move it back at the edge: issue 15)."""
+    edge: every search (hold_rising's too, issue 31) moves D once, from its preparation level
+    OLD by the PULSE's step, at its constrained transition; rise_constraint is the new = 1
+    search's."""
     v = 1.8
     for kind in sweep.KINDS:
-        edge = constraint.TIMES[kind][1 if kind.endswith("falling") else 0]
         for new in (1, 0):
             s = constraint.Search("c", kind, 0.01, 0.01, new, "", "", -1, 1, v)
             v1, v2, td, tr, tf, pw, _ = s.pulse(0.0)
-            moves = [(td + tr / 2, v2 - v1), (td + tr + pw + tf / 2, v1 - v2)]
-            t, dv = min(moves, key=lambda m: abs(m[0] * 1e9 - edge))
-            direction = "rise" if dv > 0 else "fall"
+            assert v1 == 0 and pw >= constraint.LONG * constraint.NS   # one step, held to the end
+            assert s.d_prep()[-1][1] == 1 - new
+            direction = "rise" if v2 > 0 else "fall"
             table = "rise_constraint" if new == 1 else "fall_constraint"
             assert sweep.TABLE[(kind, direction)] == table, (kind, new)
 
-
 def test_liberty_window_reads_each_direction():
+    """Every kind's table by its label, hold_rising's included: rise_constraint for D rising;
+    ``as_labelled`` (err_valid's window) reads the same."""
     text = (LIB / file_name("tt")).read_text()
     rise, fall = (sweep.liberty_window(text, X1, d) for d in sweep.DIRECTIONS)
-    from kanaryflop.views import liberty
     (lc,) = liberty.parse(text).find("cell", X1)
     (d,) = lc.find("pin", "D")
-    (hold,) = [t for t in d.find("timing") if t.attrs["timing_type"].strip('"') == "hold_rising"]
-    assert rise.hold_rising == hold.find("fall_constraint")[0].table()[2][0][0]
-    assert fall.hold_rising == hold.find("rise_constraint")[0].table()[2][0][0]
+    for kind in sweep.KINDS:
+        (t,) = [t for t in d.find("timing") if t.attrs["timing_type"].strip('"') == kind]
+        assert getattr(rise, kind) == t.find("rise_constraint")[0].table()[2][0][0], kind
+        assert getattr(fall, kind) == t.find("fall_constraint")[0].table()[2][0][0], kind
+    for direction in sweep.DIRECTIONS:
+        assert sweep.liberty_window(text, X1, direction, as_labelled=True) == \
+            sweep.liberty_window(text, X1, direction)
     with pytest.raises(ValueError):
         sweep.liberty_window(text, X1, "up")
+
+
+# the region of an arrival on each end of the window, and 0.1 ps before and after it
+AT_THE_ENDS = {"setup": ("captured", "captured", "setup/hold aperture"),
+               "hold": ("setup/hold aperture", "detected", "detected"),
+               "window_end": ("detected", "detected", "window-end aperture"),
+               "next": ("window-end aperture", "next cycle", "next cycle")}
+
+
+def _committed_windows():
+    """Every detecting cell's window per direction in each committed Liberty (a missing file or
+    table raises)."""
+    out = []
+    for corner in detection.CORNERS:
+        text = (LIB / file_name(corner)).read_text()
+        out += [(f"{cell} {corner} {d}", w) for cell in CELLS
+                for d, w in detection.windows_of(text, cell).items()]
+    assert out
+    return out
+
+
+# constraints (ns) with 4 significant digits as the Liberty writes them: ends beyond 0.1 ps
+# resolution, and ends whose float arithmetic is not their decimal value (1 - 0.1003 is
+# 0.8996999999999999, 1 + 0.01049 is 1.0104899999999999)
+AWKWARD = [sweep.Window(0.02555, 0.05145, 0.05911, 0.07523, 0.01),
+           sweep.Window(0.08807, -0.01433, 0.1135, -0.07611, 0.01),
+           sweep.Window(0.1583, 0.08911, 0.2278, -0.1455, 0.01),
+           sweep.Window(0.1043, 0.01038, 0.1003, 0.01049, 0.01), W]
+
+
+def test_region_at_the_ends():
+    """An arrival exactly at -setup_rising is captured, at hold_rising detected, at P/2 -
+    setup_falling detected, at P/2 + hold_falling the next cycle's; 0.1 ps before and after
+    each lands on its side. As the bench computes them: the sweep's arrivals (s, rounded to
+    0.1 fs) in ns (:func:`sweep.arrival_ns`), judged by :func:`detection.reference`."""
+    period_ns = detection.PERIOD * 1e9
+    windows = [("synthetic", w) for w in AWKWARD] + _committed_windows()
+    for name, w in windows:
+        ends = sweep.ends(w, period_ns)
+        near = {sweep.arrival_ns(a) for a in sweep.near_ends(w)}
+        for end, want in AT_THE_ENDS.items():
+            a = ends[end]
+            assert a in near, (name, end)
+            for da, region in zip((-1e-4, 0.0, 1e-4), want):
+                got = sweep.arrival_ns(a * 1e-9 + da * 1e-9)
+                assert sweep.region(got, w, period_ns) == region, (name, end, da)
+                assert detection.reference(got, w, "rise")["region"] == region, (name, end, da)
+    # the ends are the Liberty's own values (to 0.1 fs)
+    w = AWKWARD[1]
+    assert sweep.ends(w, 2.0) == {"setup": -0.08807, "hold": -0.01433, "window_end": 0.8865,
+                                  "next": 0.92389}
+
+
+def test_sweep_arrivals_near_the_ends():
+    """Per direction: the 1 % grid and, at each of the window's four ends, the end and 2, 4, 6,
+    8 and 10 ps either side, rounded to 0.1 fs, sorted, without duplicates."""
+    period = detection.PERIOD
+    grid = sweep.arrivals(period)
+    assert len(grid) == 101
+    for name, w in [("synthetic", w) for w in AWKWARD] + _committed_windows():
+        pts = sweep.sweep_arrivals(w, period)
+        assert pts == sorted(set(pts)) and all(a == round(a, 16) for a in pts), name
+        ns = {sweep.arrival_ns(a) for a in pts}
+        grid_ns = {sweep.arrival_ns(a) for a in grid}
+        want = {round(e + k * 0.002, 7) for e in sweep.ends(w, period * 1e9).values()
+                for k in range(-5, 6)}
+        assert grid_ns <= ns and want <= ns, (name, sorted(want - ns))
+        # nothing else, each once
+        assert len(pts) == len(ns) == len(grid_ns | want) <= 101 + 44, name
+    # the bench's default: each direction its own window's arrivals
+    ws = {"rise": AWKWARD[0], "fall": AWKWARD[1]}
+    assert sweep.sweep_arrivals(ws["rise"]) != sweep.sweep_arrivals(ws["fall"])
+
+
+# --- a planted fault in the Liberty writer: hold_rising's tables exchanged --------------------
+
+FAULT_PATCH = Path(__file__).parent / "faults" / "hold_rising_swapped.patch"
+
+# run in a copy of the package (PYTHONPATH): the tt Liberty of the stored characterisation
+RENDER = """
+import json, sys
+from pathlib import Path
+from kanaryflop.views import liberty
+root = Path(sys.argv[1]).resolve()
+assert Path(liberty.__file__).resolve().is_relative_to(root), liberty.__file__
+res = json.loads(Path(sys.argv[2]).read_text())
+Path(sys.argv[3]).write_text(liberty.render(res))
+"""
+
+
+def _render_with_copy(root: Path, res_json: Path, patch: Path | None) -> str:
+    """The tt Liberty rendered by a copy of the repository's kanaryflop package under ``root``
+    (``patch`` applied to it with ``patch -p1``, no fuzz: it must apply), in a subprocess that
+    imports only the copy."""
+    shutil.copytree(library.ROOT / "kanaryflop", root / "kanaryflop",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    if patch is not None:
+        r = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-i", str(patch)],
+                           cwd=root, capture_output=True, text=True)
+        assert r.returncode == 0, f"{patch.name} does not apply: {r.stdout}{r.stderr}"
+    out = root / file_name("tt")
+    env = {**os.environ, "PYTHONPATH": str(root)}
+    r = subprocess.run([sys.executable, "-c", RENDER, str(root), str(res_json), str(out)],
+                       cwd=root, env=env, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    return out.read_text()
+
+
+def _hold_rising_swapped(top):
+    """A copy of a parsed Liberty with the rise_constraint and fall_constraint tables of every
+    hold_rising group exchanged, and the number of such groups."""
+    top = copy.deepcopy(top)
+    n = 0
+
+    def walk(g):
+        nonlocal n
+        for sub in g.groups:
+            if sub.kind == "timing" and sub.attrs.get("timing_type", "").strip('"') \
+                    == "hold_rising":
+                (r,), (f,) = sub.find("rise_constraint"), sub.find("fall_constraint")
+                r.complex, f.complex = f.complex, r.complex
+                n += 1
+            else:
+                walk(sub)
+    walk(top)
+    return top, n
+
+
+def _where(lines: list[str]) -> list[tuple[str | None, str | None]]:
+    """Per line of a Liberty text: the timing_type of the timing group it is in (None outside
+    one) and the group it is in the header or body of (the latest group opened)."""
+    kind = group = None
+    out = []
+    for ln in lines:
+        m = re.match(r"\s*(\w+) \(", ln)
+        if m:
+            group = m.group(1)
+            if group in ("timing", "pin", "cell"):
+                kind = None
+        m = re.search(r'timing_type : "(\w+)"', ln)
+        if m:
+            kind = m.group(1)
+        out.append((kind, group))
+    return out
+
+
+def test_swapped_hold_rising_tables_are_caught(tmp_path):
+    """A Liberty writer with hold_rising's rise_constraint and fall_constraint exchanged
+    (tests/faults/hold_rising_swapped.patch, applied to a copy of the package) renders, from the
+    committed characterisation (libchar.run.stored: refused if stale, never simulated), a tt
+    Liberty that differs from lib/'s only there. The razor_1's ngspice runs at the arrivals at,
+    2 ps and 10 ps beside each window's hold_rising end, both directions of D, judged against
+    each Liberty's window (one set of runs: the stimulus is the same, the slews equal; ERR read
+    at the stated valid time of lib/'s window): the damaged window disagrees with the cell, the
+    unpatched writer's Liberty (lib/'s) does not, and every disagreement is at an arrival the two
+    windows put in different regions.
+
+    (Written for the Liberty whose rise_constraint holds D rising for every timing_type,
+    issue 31. Against a Liberty still labelled as before, hold_rising's tables the other way
+    round, the roles are reversed: the unpatched side disagrees and the patched agrees.)"""
+    from kanaryflop.libchar import run
+    for ref in library.cells():
+        _built(ref.name)
+    res_json = tmp_path / "tt.json"
+    res_json.write_text(json.dumps(run.stored(("tt",))["tt"]))
+    lib_text = (LIB / file_name("tt")).read_text()
+    good = _render_with_copy(tmp_path / "unpatched", res_json, None)
+    bad = _render_with_copy(tmp_path / "patched", res_json, FAULT_PATCH)
+    assert good == lib_text, "lib/'s tt Liberty is not what the writer renders from lib/libchar"
+
+    # the damage: hold_rising's tables exchanged in every such group, nothing else
+    swapped, n = _hold_rising_swapped(liberty.parse(lib_text))
+    assert n >= len(CELLS) and swapped != liberty.parse(lib_text)
+    assert liberty.parse(bad) == swapped
+    old, new = lib_text.splitlines(), bad.splitlines()
+    assert len(old) == len(new)
+    where = _where(old)
+    changed = [i for i, (x, y) in enumerate(zip(old, new)) if x != y]
+    assert changed and all(where[i] in (("hold_rising", "rise_constraint"),
+                                         ("hold_rising", "fall_constraint")) for i in changed), \
+        [(i + 1, where[i]) for i in changed if where[i][0] != "hold_rising"]
+
+    cell, corner = X1, "tt"
+    period_ns = detection.PERIOD * 1e9
+    ws = {"unpatched": detection.windows_of(good, cell), "patched": detection.windows_of(bad, cell)}
+    for d in sweep.DIRECTIONS:
+        a, b = ws["unpatched"][d], ws["patched"][d]
+        assert a.hold_rising != b.hold_rising and a.slew == b.slew, d
+        assert (a.setup_rising, a.setup_falling, a.hold_falling) == \
+            (b.setup_rising, b.setup_falling, b.hold_falling), d
+    points = {d: sorted({round(sweep.ends(w[d], period_ns)["hold"] * 1e-9 + k * sweep.NEAR_STEP,
+                               16) for w in ws.values() for k in (-5, -1, 0, 1, 5)})
+              for d in sweep.DIRECTIONS}
+    valid = err_valid.valid_ns(cell, corner, err_valid.window(good, cell))
+    clear = detection.clear_ns(good, cell, ws["unpatched"]["rise"].slew)
+    assert clear == detection.clear_ns(bad, cell, ws["patched"]["rise"].slew)
+    sim = detection.simulate(cell, extracted(cell), corner, ws["unpatched"], tmp_path / "bench",
+                             valid, points=points, clear_ns=clear)
+    found = {}
+    for k, w in ws.items():
+        r = detection.judged(sim, w)
+        found[k] = {d: [(b["arrival_ns"], b["region"], b["problems"]) for b in
+                        r["directions"][d]["disagreements"]] for d in sweep.DIRECTIONS}
+        for d, bad_ in found[k].items():
+            assert r["directions"][d]["points"] == len(points[d])
+            # a disagreement only where the two windows differ
+            other = ws["patched" if k == "unpatched" else "unpatched"][d]
+            assert all(sweep.region(a, w[d], period_ns) != sweep.region(a, other, period_ns)
+                       for a, _, _ in bad_), (k, d, bad_)
+    count = {k: sum(len(v) for v in f.values()) for k, f in found.items()}
+    assert count["patched"] > 0 and count["unpatched"] == 0, (count, found)
 
 
 # --- the netlist edits ---------------------------------------------------------------------------

@@ -83,16 +83,70 @@ def test_a_continuous_margin_is_used():
         assert n < n_bis
 
 
-def test_pulse_width_may_end_at_its_ramp():
+def test_pulse_width_is_searched_below_its_ramp():
+    """A pulse width is searched from 0 (its lower end, where it has no 50 % points, counts as
+    a failure), not floored at its own ramp: a cell that needs 0.2 ns at a 0.5 ns slew (ramp
+    0.83 ns) is stated about 0.2 ns (until issue 31: the ramp, 0.8334)."""
     r = constraint.ramp(0.5)
-    s = _search("mpw_high", r, 5.0)
-    n = _solve(s, r - 1.0)            # works down to (and below) its own ramp
-    assert s.hi == s.lo == r and n == 1   # its ramp passes: nothing else to simulate
-    for t in (r + 0.001, 0.9, 3.3):
+    lo, hi = constraint.KINDS["mpw_high"][2]
+    assert lo == 0.0
+    for t in (0.2, r - 0.001, r + 0.001, 0.9, 3.3):
         for prior in (None, t, r):
-            s = _search("mpw_high", r, 5.0)
+            s = _search("mpw_high", lo, hi)
             _solve(s, t, prior, u0=0.1)
             _check(s, t)
+            assert s.hi < t + RESOLUTION + 1e-12
+
+
+def test_pulse_shape_keeps_its_slope_and_width():
+    """pulse_shape: both 50 % points where asked, the edges at the slope of the full ramp; a
+    width below the ramp is a triangle whose peak stays above 50 %; no width, no pulse."""
+    r = constraint.ramp(0.5)
+    for w in (0.01, 0.3, r - 1e-6, r, r + 1e-6, 2.0):
+        v0, peak, start, rise, fall, top, _ = constraint.pulse_shape(7.0, w, r, 1.8)
+        assert v0 == 0 and rise == fall and top >= 0
+        assert peak / rise == pytest.approx(1.8 / r)                  # the slope of the ramp
+        assert start + rise * 0.9 / peak == pytest.approx(7.0)     # rising 50 % at 7.0
+        fall50 = start + rise + top + fall * (peak - 0.9) / peak
+        assert fall50 - 7.0 == pytest.approx(w)
+        assert 0.9 < peak <= 1.8
+    for w in (0.0, -0.1):
+        with pytest.raises(ValueError, match="no 50 % points"):
+            constraint.pulse_shape(7.0, w, r, 1.8)
+
+
+def test_hold_rising_moves_d_once_in_the_labelled_direction():
+    """Every kind moves D once, at its constrained transition, from ``old`` to ``new``: the
+    rise_constraint (new = 1) searches move D up there (hold_rising too: issue 31), from the
+    preparation level OLD."""
+    for kind in ("setup_rising", "hold_rising", "setup_falling", "hold_falling"):
+        for new in (1, 0):
+            s = Search("c", kind, 0.01, 0.01, new, "", "", -1, 1, 1.8)
+            v1, v2, *_ = s.pulse(0.0)
+            assert v1 == 0 and (v2 > 0) == (new == 1)
+            assert s.d_prep()[-1][1] == 1 - new         # D is OLD before the step
+
+
+def test_every_hidden_state_is_prepared():
+    """The reset cycle leaves each state's Q_prev and S_prev: D = Q_prev at the reset edge,
+    S_prev while CLK is high, then the check's starting level once CLK is low."""
+    from kanaryflop.libchar.constraint import D_START, F0, NS, R0, S_AT, STATES
+    for kind in ("setup_rising", "hold_rising", "setup_falling", "hold_falling", "mpw_high"):
+        seen = set()
+        for new in (1, 0):
+            for st in STATES[kind]:
+                s = Search("c", kind, 0.01, 0.01, new, "", "", -1, 1, 1.8, state=st)
+                prep = s.d_prep()
+
+                def level(t):
+                    return [lv for tt, lv, _ in prep if tt <= t * NS][-1]
+                assert level(R0) == s.q_prev and level(F0) == s.s_prev
+                assert R0 < S_AT < F0 < D_START
+                seen.add((new, s.q_prev, s.s_prev))
+        n = len(STATES[kind])
+        assert len(seen) == 2 * n, kind
+    # the pulse-width tables: both values of D, every state where something must change
+    assert len(STATES["mpw_high"]) == 3 and constraint.MPW_VALUES == (1, 0)
 
 
 def test_a_range_without_a_passing_end_is_refused():
@@ -131,3 +185,56 @@ def test_table_value_is_never_optimistic_and_one_digit_at_most_beyond_the_guard(
         assert v - (hi + GUARD) < step + 1e-15, (hi, v)       # one step of the 4th digit at most
         assert float(num(v)) == v                             # the Liberty prints it as is
     assert table_value(0.0) == GUARD
+
+
+class _FakeSession:
+    """Stands in for runner.Session: each run reads the offset from the alter command and the
+    search's own threshold model answers (no ngspice)."""
+    def __init__(self, text, cwd, name, cell=None):
+        pass
+
+    def run(self, alters):
+        return {"tau": float(alters[0])}, "dc", 0.0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        pass
+
+
+def _point(kind, thresholds):
+    """A principal search and its other states, each passing iff tau >= its threshold."""
+    lo, hi = constraint.KINDS[kind][2]
+    states = constraint.STATES[kind]
+    ss = [Search("c", kind, 0.5, 0.5, 1, f"k{i}", "V", lo, hi, 1.8, state=states[i], variant=i)
+          for i in range(len(thresholds))]
+    for s, th in zip(ss, thresholds):
+        def measure(got, tau, th=th):
+            ok = got["tau"] >= th
+            return ok, (0.5 if ok else None), None
+        s.measure = measure
+        s.alter = lambda tau: repr(tau)
+        s.deck_at = lambda tau: ""
+    ss[0].others = ss[1:]
+    return ss
+
+
+@pytest.mark.parametrize("kind", ["hold_falling", "setup_rising", "mpw_high"])
+def test_a_point_states_its_worst_state(monkeypatch, kind):
+    """The point's value is the largest over its hidden states, whichever of them is the
+    principal (searched first) and in whichever order the others come: on unequal thresholds
+    in both orders, min and max cannot change places."""
+    monkeypatch.setattr(constraint.runner, "Session", _FakeSession)
+    for ths in ([0.05, 0.08, 0.02], [0.08, 0.05, 0.02], [0.02, 0.05, 0.08], [0.05, 0.02, 0.08]):
+        ss = _point(kind, ths)
+        ss[0].begin(None)
+        constraint._solve(ss[0], None, RESOLUTION)
+        worst = max(ths)
+        fin = ss[0].final
+        assert fin is ss[ths.index(worst)], ths
+        assert worst <= fin.hi <= worst + RESOLUTION + 1e-12, (ths, fin.hi)
+        assert all(s.finished for s in ss)
+        # every state passed at (or below) the stated point
+        for s, th in zip(ss, ths):
+            assert any(ok and t <= fin.hi + 1e-12 for t, ok in s.history), (ths, s.state)

@@ -328,15 +328,17 @@ def test_characterised_on_the_schematic_netlist(razor, inputs):
     assert inputs["netlist"].read_text() == library.topology(CELL).spice()
     # every table point and every search evaluation is its own single-instance run: 7 x 5
     # main points, CLK's capacitance and 7 energy points, D's capacitance, 8 leakage states
-    assert res["constraint_searches"] == 10
+    # 8 tables (4 kinds x D rising/falling) x 4 hidden states, and the pulse widths: high x
+    # (D 1, 0) x 3 states, low x (D 1, 0)
+    assert res["constraint_searches"] == 8 * 4 + 2 * 3 + 2
     assert res["instances"] == 35 + 9 + 8 + res["constraint_runs"]
 
 
 def test_constraints_found_are_consistent(razor, inputs, tmp_path):
     """Re-simulate every constraint point (each kind, D rising and falling, and the pulse
-    widths): the value in the table passes (the passing end, never optimistic) and MARGIN below
-    it fails (the search closed on a failure within its resolution); a pulse width that works
-    down to its own ramp reports the ramp (rounded up at its 4th digit)."""
+    widths) from every hidden state: at the value in the table every state passes (never
+    optimistic), and MARGIN below it at least one state fails (the worst state's search closed
+    on a failure within its resolution)."""
     res, _ = razor
     arcs = {a.get("timing_type"): a for a in res["cells"][CELL]["arcs"]
             if a["kind"] == "constraint"}
@@ -346,23 +348,24 @@ def test_constraints_found_are_consistent(razor, inputs, tmp_path):
     searches, taus, want = [], [], []
     planned = constraint.plan(deck, CELL, topo, res["cells"][CELL]["index_2"][0],
                               AXES["constraint_slews"])
-    for s in planned:
-        t_type = constraint.KINDS[s.kind][0]
-        tables = arcs[t_type]["tables"]
-        if s.kind.startswith("mpw"):
-            t = tables["rise_constraint" if s.kind == "mpw_high" else "fall_constraint"][0]
+    for p in (s for s in planned if s.variant == 0):
+        tables = arcs[constraint.KINDS[p.kind][0]]["tables"]
+        if p.kind.startswith("mpw"):
+            t = tables["rise_constraint" if p.kind == "mpw_high" else "fall_constraint"][0]
         else:
-            t = tables["rise_constraint" if s.new else "fall_constraint"][0][0]
+            t = tables["rise_constraint" if p.new else "fall_constraint"][0][0]
         for tau, ok in ((t, True), (t - MARGIN, False)):
-            if tau < s.lo - 1e-12:
-                assert s.kind.startswith("mpw") and t == constraint.table_value(s.lo, 0.0)
-                continue
-            searches.append(s)
-            taus.append(tau)
-            want.append(ok)
-    assert len(searches) >= 18
+            for s in (p, *p.others):
+                searches.append(s)
+                taus.append(tau)
+                want.append((id(p), tau, ok))
+    assert len(searches) == 2 * res["constraint_searches"]
     got = constraint.evaluate(deck, searches, taus, tmp_path)
-    bad = [(s.kind, s.new, tau, g) for s, tau, g, w in zip(searches, taus, got, want) if g != w]
+    verdict: dict = {}
+    for (pid, tau, ok), g in zip(want, got):
+        verdict.setdefault((pid, tau, ok), []).append(g)
+    bad = [(k, v) for k, v in verdict.items()
+           if (k[2] and not all(v)) or (not k[2] and all(v))]
     assert not bad, bad
 
 

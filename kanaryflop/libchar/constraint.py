@@ -1,5 +1,5 @@
-"""Timing constraints of sequential cells: one search per table point, each evaluation its own
-single-instance ngspice run.
+"""Timing constraints of sequential cells: one search per table point and hidden state, each
+evaluation its own single-instance ngspice run.
 
 Every constraint point is a *search*: one instance of the cell whose stimulus has a single
 variable offset tau (a PULSE source). Each evaluation simulates that instance alone at one tau
@@ -9,8 +9,16 @@ the reference delay and checks the search is sound; a glitch or pulse-width sear
 its passing end only if nothing else passes (and then must pass there). The search narrows its
 bracket [lo (failing), hi (passing)] until hi - lo <= ``RESOLUTION`` and returns hi, a point
 that passed; the Liberty states it :data:`GUARD` beyond, rounded up (:func:`table_value`): the
-constraint is never optimistic and at most RESOLUTION + GUARD pessimistic (a pulse width that
-works at its own ramp, the lowest possible, returns the ramp itself).
+constraint is never optimistic and at most RESOLUTION + GUARD pessimistic.
+
+Hidden states (:data:`STATES`): a flip-flop's constraint depends on what it held before the
+cycle under test, Q_prev and the shadow latch's S_prev (measured on the R+C Razor X1 at tt: a
+D rising after CLK falls is still caught 12 ps later with Q_prev = S_prev = 0 and D moving to
+1 during the reset's high phase than with all at 0; a D falling before CLK falls needs 25 ps
+more setup with Q_prev = 1, S_prev = 0). Every point is checked from every state, set by the
+reset cycle (:meth:`Search.d_prep`); the table states the worst (the largest). The principal
+state is searched; each other state is simulated once at the point's worst result so far and
+searched on above it only where it fails there (:func:`_solve`).
 
 How it narrows (:meth:`Search.propose`): with a guess of the result (from the table's points
 already solved, or from another drive of the cell, :func:`search`), it first tries just above
@@ -24,10 +32,18 @@ comes within some tens of ps of the capture boundary, and the glitch is either ~
 swing, so most steps are bisections; the guesses save most: 7.0 simulations per search on the
 Razor X1 against 12 for plain bisection, 4.1 on the X2 guided by the X1.)
 
+Labels: every search moves D once at its constrained transition, from ``old`` to ``new``; its
+table is ``rise_constraint`` when D rises there (new = 1), as Liberty and STA read it. (Until
+issue 31 hold_rising moved D to ``new`` early and *back* at the edge, and was filed under the
+direction of the early move: its rise and fall tables were exchanged.)
+
 Criteria (the kit's: ``violation_delay_degrade_pct : 10``):
 
-* setup_rising / hold_rising (D vs CLK rising, observed at Q): Q ends at the new value (within
-  10 % of VDD) and CLK->Q is at most 10 % longer than with D far from the edge;
+* setup_rising (D moves to ``new`` before CLK rises) and hold_rising (D holds ``old`` through
+  the edge and moves to ``new`` after it), observed at Q: Q ends at the value it must take
+  (within 10 % of VDD) and CLK->Q is at most 10 % longer than with D far from the edge; from a
+  state where Q already holds that value (``steady``) Q never leaves full swing (10 % of VDD)
+  from the edge on;
 * setup_falling (D vs CLK falling, observed at ERR: the latest D change the shadow latch still
   catches, the detection window's end): ERR ends high and CLK->ERR (from CLK's falling 50 %
   point: the compare is gated by the clock, ERR = !CLK & (Q ^ S), so a caught D flags ERR only
@@ -41,10 +57,13 @@ Criteria (the kit's: ``violation_delay_degrade_pct : 10``):
   50 %, 7.6 % to full swing with D 50 ps after CLK falls). When ERR is valid after CLK falls is
   measured by verify/err_valid.py;
 * hold_falling (the next cycle's D after CLK falling, observed at ERR): ERR never rises above
-  10 % of VDD (no false error);
-* min_pulse_width high / low (CLK pulse width, 50 %-50 %): Q ends at the new value and ERR low.
-  A pulse cannot be narrower than its own ramp (0-100 %), so the width's search starts there and
-  a cell that works down to it reports the ramp (as the kit's tables do).
+  10 % of VDD from CLK's falling ramp on (no false error);
+* min_pulse_width high / low (CLK pulse width, 50 %-50 %; D at v, 1 or 0, before the pulse):
+  Q ends at v, ERR ends low, and Q never leaves full swing where it already held v. The pulse's
+  edges keep the slope of the slew's full ramp, and a pulse narrower than that ramp is a
+  triangle that stops short of full swing (:func:`pulse_shape`): the search runs from 0, not
+  from the ramp (until issue 31 every table at a slow slew stated the ramp itself, 0.83 and
+  2.5 ns, where the cells need far less). The table is the worst over v and the states.
 
 Sign convention (Liberty's): setup is the time D may change *before* the edge, hold the time
 *after* it. Time axis of a search (ns): reset edges at 0.2 (rise, fast) and 2.5 (fall, fast),
@@ -65,7 +84,6 @@ from .deck import RAMP_PER_SLEW, Deck, Series
 
 NS = 1e-9
 R0, F0 = 0.2, 2.5
-D_EARLY = 3.0
 # kind -> (TR: CLK's rising 50 % point, TF: its falling one or None (CLK stays high), the run's
 # end), ns. Each search is its own run, so each kind's axis is only as long as its events need:
 # the reset pulse (R0, F0), D's event (at most 3 ns plus half its 2.5 ns ramp before or after
@@ -73,7 +91,7 @@ D_EARLY = 3.0
 # before CLK would fall; a falling-edge check puts its rising edge right after the reset.
 TIMES = {
     "setup_rising": (8.0, None, 12.0),      # D from TR - 4.25 ns (after the reset) to TR + 2.75
-    "hold_rising": (10.0, None, 16.0),      # D new from D_EARLY, back at up to TR + 4.25 ns
+    "hold_rising": (10.0, None, 16.0),      # D moves from TR - 3.25 ns to TR + 4.25
     "setup_falling": (5.0, 11.0, 17.0),     # D from TF - 4.25 ns to TF + 3.25
     "hold_falling": (5.0, 11.0, 17.0),
     "mpw_high": (7.0, None, 16.5),          # the pulse from TR - 1.25 ns, at most 6.25 ns wide
@@ -95,9 +113,40 @@ KINDS = {
     "hold_rising": ("hold_rising", "q", (-2.0, 3.0)),
     "setup_falling": ("setup_falling", "err", (-2.0, 3.0)),
     "hold_falling": ("hold_falling", "err", (-3.0, 3.0)),
-    "mpw_high": ("min_pulse_width", "", (None, 5.0)),
-    "mpw_low": ("min_pulse_width", "", (None, 5.0)),
+    "mpw_high": ("min_pulse_width", "", (0.0, 5.0)),
+    "mpw_low": ("min_pulse_width", "", (0.0, 5.0)),
 }
+
+# The hidden states a check starts from: (Q_prev, S_prev), the values the flip-flop and the
+# shadow latch hold before the cycle under test, each 0/1 or "old"/"new" relative to the check's
+# D (``old`` = 1 - new). The first of each kind is its principal state, searched from a guess;
+# every other state is simulated at the principal's result and searched on only if it fails
+# there (:func:`_solve`). The states are set by the reset cycle: CLK rises at R0 with D =
+# Q_prev, D moves to S_prev at S_AT while CLK is high (the shadow takes it), CLK falls at F0,
+# and D moves to the check's own starting level at D_START, in the low phase.
+#   setup_rising / setup_falling / hold_falling: D is ``old`` from D_START (captured at the
+#     rising edge) and moves to ``new`` at the constrained transition;
+#   hold_rising: D is ``old`` from D_START, captured at the rising edge, and moves to ``new``
+#     after it: Q_prev ``new`` (the principal) makes Q switch to ``old``;
+#   mpw_high: D is ``new`` (= v) from D_MPW; Q_prev = S_prev = v leaves nothing to do;
+#   mpw_low: CLK is high from R0 with D = 1 - v, D moves to v at D_MPW (the shadow takes it, ERR
+#     flags when CLK falls): one state per v.
+# A state whose Q_prev is the value Q must end at has no Q transition to time: Q must not leave
+# full swing instead (:meth:`Search.criterion`).
+OLD, NEW = "old", "new"
+STATES = {
+    "setup_rising": [(OLD, OLD), (OLD, NEW), (NEW, OLD), (NEW, NEW)],
+    "hold_rising": [(NEW, NEW), (NEW, OLD), (OLD, NEW), (OLD, OLD)],
+    "setup_falling": [(OLD, OLD), (OLD, NEW), (NEW, OLD), (NEW, NEW)],
+    "hold_falling": [(OLD, OLD), (OLD, NEW), (NEW, OLD), (NEW, NEW)],
+    "mpw_high": [(OLD, OLD), (OLD, NEW), (NEW, OLD)],
+    "mpw_low": [(OLD, NEW)],
+}
+# D's values of the pulse-width checks (v: the value Q takes): the table is the worst of both
+MPW_VALUES = (1, 0)
+S_AT = 1.2         # ns: D to S_prev while the reset pulse holds CLK high (R0 .. F0)
+D_START = 3.0      # ns: D to the check's starting level, CLK low (after F0)
+D_MPW = 4.0        # ns: D to v before a pulse-width check's pulse
 
 
 def slews() -> list[float]:
@@ -107,6 +156,20 @@ def slews() -> list[float]:
 
 def ramp(slew_ns: float) -> float:
     return slew_ns * RAMP_PER_SLEW
+
+
+def pulse_shape(t50: float, width: float, r: float, amp: float) -> list[float]:
+    """A PULSE (ns, V) whose edges have the slope of a full ramp ``r`` (0-100 %), rising
+    through its 50 % point at ``t50`` and falling through it ``width`` later: [0, peak, start,
+    rise, fall, top, period]. A width below the ramp is a triangle that stops short of the
+    full swing (peak amp (width + r) / 2r, still above 50 %): a pulse width is searched down to
+    what the cell needs, not floored at its own ramp. A width of 0 or less has no 50 % points."""
+    if width <= 0:
+        raise ValueError(f"a pulse of width {width} ns has no 50 % points")
+    if width >= r:
+        return [0, amp, t50 - r / 2, r, r, width - r, 2 * LONG]
+    a = (width + r) / 2
+    return [0, amp * a / r, t50 - r / 2, a, a, 0.0, 2 * LONG]
 
 
 @dataclass
@@ -138,30 +201,99 @@ class Search:
     last_step: str = ""
     started: bool = False
     finished: bool = False
+    # the hidden state (Q_prev, S_prev) as OLD/NEW (:data:`STATES`), its index among the
+    # point's states (0: the principal, which carries the point), the point's other states
+    # (on the principal), and the state whose result the point states (set by _solve)
+    state: tuple = (OLD, OLD)
+    variant: int = 0
+    others: list = field(default_factory=list)
+    final: "Search | None" = None
 
     @property
     def role(self) -> str:
         return KINDS[self.kind][1]
 
+    @property
+    def old(self) -> int:
+        return 1 - self.new
+
+    def level(self, rel: str) -> int:
+        """An OLD/NEW value of this check as 0/1."""
+        return self.new if rel == NEW else self.old
+
+    @property
+    def q_prev(self) -> int:
+        return self.level(self.state[0])
+
+    @property
+    def s_prev(self) -> int:
+        return self.level(self.state[1])
+
+    @property
+    def q_final(self) -> int | None:
+        """The value Q must end at where Q is observed (None where ERR is)."""
+        if self.kind in ("setup_rising", "mpw_high", "mpw_low"):
+            return self.new
+        if self.kind == "hold_rising":
+            return self.old
+        return None
+
+    @property
+    def criterion(self) -> str:
+        """``pushout`` (the output switches no more than PUSHOUT later than far from the
+        edge), ``steady`` (Q already holds the value it must end at: it never leaves full
+        swing), ``glitch`` (ERR never rises above GLITCH of VDD), ``final`` (a pulse width: Q
+        and ERR end right)."""
+        if self.kind.startswith("mpw"):
+            return "final"
+        if self.kind == "hold_falling":
+            return "glitch"
+        if self.role == "q" and self.q_prev == self.q_final:
+            return "steady"
+        return "pushout"
+
+    @property
+    def state_name(self) -> str:
+        """The state as Liberty-free text: Q_prev and S_prev as 0/1 (and D's value v for a
+        pulse width), e.g. ``q1s0`` or ``v0q1s0``."""
+        name = f"q{self.q_prev}s{self.s_prev}"
+        return f"v{self.new}{name}" if self.kind.startswith("mpw") else name
+
+    def d_prep(self) -> list:
+        """D's preparation levels (the deck's edge list, FAST edges): Q_prev at the reset
+        edge R0, S_prev at S_AT, then the check's starting level (OLD; a pulse width: v at
+        D_MPW). mpw_low: 1 - v, then v at D_MPW (CLK is high throughout)."""
+        f = FAST * NS
+        if self.kind == "mpw_low":
+            return [(0, self.old, 0), (D_MPW * NS, self.new, f)]
+        out = [(0, self.q_prev, 0)]
+        if self.s_prev != self.q_prev:
+            out.append((S_AT * NS, self.s_prev, f))
+        last = self.new if self.kind == "mpw_high" else self.old
+        if last != out[-1][1]:
+            out.append(((D_MPW if self.kind == "mpw_high" else D_START) * NS, last, f))
+        return out
+
     def pulse(self, tau: float) -> list[float]:
-        """The PULSE parameters (SI units) for offset tau (ns)."""
+        """The PULSE parameters (SI units) of the varied source for offset tau (ns). A D check:
+        D's step from OLD to NEW (added to its preparation levels, :meth:`d_prep`) at its
+        constrained transition. A pulse width: CLK's pulse, 50 %-50 % ``tau`` wide
+        (:func:`pulse_shape`), added to a low clock (high pulse) or subtracted from a high one
+        (low pulse)."""
         v = self.vdd
         rd, rc = ramp(self.d_slew), ramp(self.clk_slew)
-        old, new = (1 - self.new) * v, self.new * v
+        step = (self.new - self.old) * v
         TR, TF, _ = TIMES[self.kind]
         if self.kind == "setup_rising":
-            p = [old, new, TR - tau - rd / 2, rd, rd, LONG, 2 * LONG]
+            p = [0, step, TR - tau - rd / 2, rd, rd, LONG, 2 * LONG]
         elif self.kind == "hold_rising":
-            pw = TR + tau - rd / 2 - D_EARLY - rd
-            p = [old, new, D_EARLY, rd, rd, pw, 2 * LONG]
+            p = [0, step, TR + tau - rd / 2, rd, rd, LONG, 2 * LONG]
         elif self.kind == "setup_falling":
-            p = [old, new, TF - tau - rd / 2, rd, rd, LONG, 2 * LONG]
+            p = [0, step, TF - tau - rd / 2, rd, rd, LONG, 2 * LONG]
         elif self.kind == "hold_falling":
-            p = [old, new, TF + tau - rd / 2, rd, rd, LONG, 2 * LONG]
-        elif self.kind == "mpw_high":
-            p = [0, v, TR - rc / 2, rc, rc, tau - rc, 2 * LONG]
-        else:   # mpw_low: a negative pulse subtracted from a high clock
-            p = [0, -v, TR - rc / 2, rc, rc, tau - rc, 2 * LONG]
+            p = [0, step, TF + tau - rd / 2, rd, rd, LONG, 2 * LONG]
+        else:
+            p = pulse_shape(TR, tau, rc, v if self.kind == "mpw_high" else -v)
         return [x * (NS if k >= 2 else 1) for k, x in enumerate(p)]
 
     def event(self, tau: float) -> float:
@@ -182,18 +314,26 @@ class Search:
                 ) -> tuple[bool, float | None, float | None]:
         """(passed, delay in ns or None, margin or None). The margin is the continuous
         quantity the criterion compares, signed so that it passes at <= 0: the pushout
-        (delay / reference - 1 - PUSHOUT) or the glitch (peak / VDD - GLITCH); None where
-        there is none (a pulse width, an output that did not reach its value)."""
+        (delay / reference - 1 - PUSHOUT) or the glitch (the peak, or Q's farthest excursion
+        from the value it holds, / VDD - GLITCH); None where there is none (a pulse width, an
+        output that did not reach its value)."""
         v = self.vdd
         m = {k: got.get(f"{self.inst}_{k}")
-             for k in ("o50", "ofull", "oend", "omax", "qend", "eend")}
-        if self.kind.startswith("mpw"):
-            ok = (m["qend"] is not None and abs(m["qend"] - v) <= FINAL * v
+             for k in ("o50", "ofull", "oend", "omax", "qend", "eend", "qext")}
+        crit = self.criterion
+        if crit == "final":
+            ok = (m["qend"] is not None and abs(m["qend"] - self.new * v) <= FINAL * v
                   and m["eend"] is not None and m["eend"] <= FINAL * v)
+            if ok and self.q_prev == self.new:
+                ok = _excursion(m["qext"], self.new, v)[0]
             return ok, None, None
-        if self.kind == "hold_falling":
+        if crit == "glitch":
             return _glitch(m["omax"], v)
-        target = self.new * v if self.role == "q" else v
+        if crit == "steady":
+            if m["oend"] is None or abs(m["oend"] - self.q_final * v) > FINAL * v:
+                return False, None, None
+            return _excursion(m["qext"], self.q_final, v)
+        target = self.q_final * v if self.role == "q" else v
         if m["o50"] is None or m["ofull"] is None or m["oend"] is None \
                 or abs(m["oend"] - target) > FINAL * v:
             return False, None, None
@@ -218,8 +358,9 @@ class Search:
 
     @property
     def lo_allowed(self) -> bool:
-        """A pulse width's lower end (the pulse's own ramp) is itself a possible result."""
-        return self.kind.startswith("mpw")
+        """Whether the bracket's lower end is itself a possible result: never (a pulse width
+        is searched from 0, where it has no 50 % points: the lower end fails)."""
+        return False
 
     def deck_at(self, tau: float) -> str:
         return self.text.replace(PULSE_MARK, _pulse_text(self.pulse(tau)))
@@ -232,7 +373,7 @@ class Search:
     def needs_reference(self) -> bool:
         """A pushout criterion needs the delay at the passing end first; a glitch or a pulse
         width does not (its passing end is simulated only if no other point passes)."""
-        return self.kind in PUSHOUT_KINDS
+        return self.kind in PUSHOUT_KINDS and self.criterion == "pushout"
 
     def begin(self, prior: float | None = None, u0: float = 0.05) -> None:
         """Start; ``prior``: a guess of the result, tried first at prior + u0 and prior - u0
@@ -364,6 +505,14 @@ def _glitch(peak: float | None, v: float) -> tuple[bool, None, float | None]:
     return g <= 0, None, g
 
 
+def _excursion(extreme: float | None, held: int, v: float) -> tuple[bool, None, float | None]:
+    """Q holding ``held`` (0/1): its lowest value (held 1) or highest (held 0) over the check,
+    judged as a glitch: at most GLITCH of VDD from the rail."""
+    if extreme is None:
+        return False, None, None
+    return _glitch(v - extreme if held else extreme, v)
+
+
 def _clk_pwl(kind: str, slew: float) -> list:
     s, f = slew * NS, FAST * NS
     r = ramp(slew)
@@ -373,8 +522,10 @@ def _clk_pwl(kind: str, slew: float) -> list:
 
 
 def plan(deck: Deck, cell: str, topo, load: float, axis=None) -> list[Search]:
-    """One instance per constraint point of the cell (every kind of the family, D rising and
-    falling, CLK slew x D slew; min pulse widths per CLK slew)."""
+    """One instance per constraint point and hidden state of the cell (every kind of the
+    family, D rising and falling, CLK slew x D slew, every state of :data:`STATES`; min pulse
+    widths per CLK slew, both values of D and every state). Each point's principal state
+    comes first and carries the others (``others``)."""
     fam = sequential.family(topo)
     axis = axis or slews()
     v = deck.vdd
@@ -383,33 +534,48 @@ def plan(deck: Deck, cell: str, topo, load: float, axis=None) -> list[Search]:
     kinds = ["setup_rising", "hold_rising"]
     if fam.shadow:
         kinds += ["setup_falling", "hold_falling"]
-    for kind in kinds:
+
+    def add(kind, cs, ds, new, state, variant, principal):
         lo, hi = KINDS[kind][2]
+        s = Search(cell, kind, cs, ds, new, "", "", lo, hi, v, state=state, variant=variant)
+        drive = {p: 0 for p in topo.inputs}
+        prep = f"PWL({deck._pwl(s.d_prep())})"
+        if kind.startswith("mpw"):
+            f = FAST * NS
+            # the reset pulse, then CLK low (the high pulse added) or high (the low pulse
+            # subtracted)
+            pre = ([(0, 0, 0), (R0 * NS, 1, f), (F0 * NS, 0, f)] if kind == "mpw_high"
+                   else [(0, 0, 0), (R0 * NS, 1, f)])
+            drive[fam.clock] = Series([f"PWL({deck._pwl(pre)})", _pulse_text(s.pulse(hi))])
+            drive[fam.data] = s.d_prep()
+            pin = fam.clock
+        else:
+            drive[fam.clock] = _clk_pwl(kind, cs)
+            drive[fam.data] = Series([prep, _pulse_text(s.pulse(hi))])
+            pin = fam.data
+        inst = deck.instance(cell, drive, loads)
+        s.inst, s.src = inst.name, inst.sources[pin]
+        _measure(deck, s, inst, fam)
+        out.append(s)
+        if principal is not None:
+            principal.others.append(s)
+        return s
+
+    for kind in kinds:
         for new in (1, 0):
             for cs in axis:
                 for ds in axis:
-                    drive = {p: 0 for p in topo.inputs}
-                    drive[fam.clock] = _clk_pwl(kind, cs)
-                    s = Search(cell, kind, cs, ds, new, "", "", lo, hi, v)
-                    drive[fam.data] = Series([_pulse_text(s.pulse(hi))])
-                    inst = deck.instance(cell, drive, loads)
-                    s.inst, s.src = inst.name, inst.sources[fam.data]
-                    _measure(deck, s, inst, fam)
-                    out.append(s)
+                    first = None
+                    for k, st in enumerate(STATES[kind]):
+                        s = add(kind, cs, ds, new, st, k, first)
+                        first = first or s
     for kind in ("mpw_high", "mpw_low"):
         for cs in axis:
-            r = ramp(cs)
-            s = Search(cell, kind, cs, cs, 1, "", "", r, KINDS[kind][2][1], v)
-            f = FAST * NS
-            prep = ([(0, 0, 0), (R0 * NS, 1, f), (F0 * NS, 0, f)] if kind == "mpw_high"
-                    else [(0, 0, 0), (R0 * NS, 1, f)])
-            drive = {p: 0 for p in topo.inputs}
-            drive[fam.clock] = Series([f"PWL({deck._pwl(prep)})", _pulse_text(s.pulse(s.hi))])
-            drive[fam.data] = [(0, 0, 0), (4.0 * NS, 1, f)]
-            inst = deck.instance(cell, drive, loads)
-            s.inst, s.src = inst.name, inst.sources[fam.clock]
-            _measure(deck, s, inst, fam)
-            out.append(s)
+            first = None
+            for new in MPW_VALUES:
+                for st in STATES[kind]:
+                    s = add(kind, cs, cs, new, st, len(first.others) + 1 if first else 0, first)
+                    first = first or s
     return out
 
 
@@ -435,22 +601,34 @@ def _measure(deck: Deck, s: Search, inst, fam) -> None:
     v = deck.vdd
     k = inst.name
     q, e = inst.nodes[fam.q], inst.nodes.get(fam.err)
-    TR, _, t_end = TIMES[s.kind]
+    TR, TF, t_end = TIMES[s.kind]
     end = t_end * NS - 1e-12
-    if s.kind.startswith("mpw"):
+    r = ramp(s.clk_slew)
+    crit = s.criterion
+    if crit in ("steady", "final") and s.q_final is not None and s.q_prev == s.q_final:
+        # Q holds the value it must end at: its farthest excursion from it, from the start of
+        # the clock edge under test (a pulse width: of its pulse) to the end
+        ext = "min" if s.q_final else "max"
+        deck.measure(f"{k}_qext", f"{ext} v({q}) from={(TR - r / 2) * NS:.6g} to={end:.6g}",
+                     [f"v({q})"])
+    if crit == "final":
         deck.measure(f"{k}_qend", f"find v({q}) at={end:.6g}", [f"v({q})"])
         deck.measure(f"{k}_eend", f"find v({e}) at={end:.6g}", [f"v({e})"])
         return
     node = q if s.role == "q" else e
-    if s.kind == "hold_falling":
-        deck.measure(f"{k}_omax", f"max v({node}) from={TR * NS:.6g} to={end:.6g}",
+    if crit == "glitch":
+        # ERR is held low while CLK is high: from the falling edge's ramp on (before it, a
+        # state with an error flagged by the reset cycle is still clearing after TR)
+        deck.measure(f"{k}_omax", f"max v({node}) from={(TF - r / 2) * NS:.6g} to={end:.6g}",
                      [f"v({node})"])
         return
-    edge = ("rise" if s.new else "fall") if s.role == "q" else "rise"
+    if crit == "steady":
+        deck.measure(f"{k}_oend", f"find v({node}) at={end:.6g}", [f"v({node})"])
+        return
+    edge = ("rise" if s.q_final else "fall") if s.role == "q" else "rise"
     # from the ramp start of the edge the delay is measured from (setup_falling: CLK's falling
     # ramp; an ERR that rose while CLK was high has no rising crossing after it and fails)
-    TF = TIMES[s.kind][1]
-    t0 = (TR if s.role == "q" else TF) - ramp(s.clk_slew) / 2
+    t0 = (TR if s.role == "q" else TF) - r / 2
     deck.measure(f"{k}_o50", f"when v({node})={0.5 * v:.6g} {edge}=1 td={t0 * NS:.6g}",
                  [f"v({node})"])
     full = (1 - FINAL) * v if edge == "rise" else FINAL * v
@@ -537,21 +715,62 @@ def _reference_cells(cells) -> dict[str, str]:
 
 
 def _solve(s: Search, cwd: Path, resolution: float):
-    """One search from start to end in one interactive ngspice session (the circuit parsed
-    once, the varied source altered between runs). Returns ((runs, seconds), runs, seconds)."""
+    """One point: its principal state's search from start to end, then each other state of
+    the point (``s.others``) simulated at the worst result so far and searched on from there
+    only if it fails (:func:`_cover`); each state in its own interactive ngspice session (the
+    circuit parsed once, the varied source altered between runs). ``s.final``: the state whose
+    result is the point's (the largest: the worst over the hidden states). Returns ((runs,
+    seconds), runs, seconds)."""
+    runs, secs = _run(s, cwd, resolution)
+    if not s.kind.startswith("mpw") and all(ok for _, ok in s.history):
+        raise RuntimeError(f"{s.cell} {s.kind} ({s.inst}): passes over the whole range down "
+                           f"to {s.lo} ns: widen the search")
+    best = s
+    for o in s.others:
+        n, dt = _cover(o, best.hi, cwd, resolution)
+        runs, secs = runs + n, secs + dt
+        if o.hi > best.hi:
+            best = o
+    s.final = best
+    return (runs, secs), runs, secs
+
+
+def _run(s: Search, cwd: Path, resolution: float, at: float | None = None) -> tuple[int, float]:
+    """Drive one state's search in its own session (begun by the caller); ``at``: simulate
+    that offset first (after the reference, if the criterion needs one) and stop if it passes
+    (:func:`_cover`)."""
     runs, secs = 0, 0.0
     with runner.Session(s.deck_at(s.hi), cwd, s.inst, cell=s.cell) as ses:
         tau = s.first(resolution)
         while tau is not None:
+            if at is not None and s.stage != "ref":
+                tau, at = at, None
+                s.last_step = "cover"
+                got, _, dt = ses.run([s.alter(tau)])
+                runs, secs = runs + 1, secs + dt
+                s.feed(tau, got)
+                if s.hi == tau:           # passed: the point's result covers this state
+                    s.finished = True
+                    return runs, secs
+                # failed: search on above it, from one step over it (as around a guess)
+                s.stage, s.prior, s.base, s.steps = "up", tau, tau, 0
+                s.u = s.u0 = PRIOR_U_CELL
+                tau = s.propose(resolution)
+                continue
             got, _, dt = ses.run([s.alter(tau)])
-            runs += 1
-            secs += dt
+            runs, secs = runs + 1, secs + dt
             s.feed(tau, got)
             tau = s.propose(resolution)
-    if not s.kind.startswith("mpw") and all(ok for _, ok in s.history):
-        raise RuntimeError(f"{s.cell} {s.kind} ({s.inst}): passes over the whole range down "
-                           f"to {s.lo} ns: widen the search")
-    return (runs, secs), runs, secs
+    return runs, secs
+
+
+def _cover(o: Search, x: float, cwd: Path, resolution: float) -> tuple[int, float]:
+    """Another state of a point whose worst result so far is ``x``: simulated at x (after its
+    own reference delay, for a pushout); if it passes there it needs nothing more (its
+    boundary is at or below x: every criterion is monotonic in the offset, as the searches
+    assume), else it is searched above x like a principal state."""
+    o.begin(None, PRIOR_U_CELL)
+    return _run(o, cwd, resolution, at=x)
 
 
 def _search(deck, searches, work, pool, resolution, axis):
@@ -559,6 +778,8 @@ def _search(deck, searches, work, pool, resolution, axis):
     subs = deck.split()
     for s in searches:
         s.text = _template(subs[s.inst].text(), s)
+    # the principal states are scheduled; each carries its point's other states (_solve)
+    every, searches = searches, [s for s in searches if s.variant == 0]
     axis = list(axis or sorted({s.clk_slew for s in searches}))
     centre = (len(axis) // 2, len(axis) // 2)
     pos = {id(s): _grid_pos(s, axis) for s in searches}
@@ -618,7 +839,7 @@ def _search(deck, searches, work, pool, resolution, axis):
         for f in running:
             f.cancel()
         raise
-    if not all(s.finished for s in searches):
+    if not all(s.finished for s in every):
         raise RuntimeError("constraint searches left waiting (a scheduling error)")
     return runs, secs
 
@@ -651,6 +872,12 @@ def stated(s: "Search") -> float:
     return table_value(s.hi, 0.0 if s.lo_allowed and s.hi == s.lo else GUARD)
 
 
+def _point(mine: list[Search], kind: str, new: int, cs: float, ds: float) -> Search:
+    """The principal state's search of one point (a pulse width's: D = 1, clk_slew = ds)."""
+    return next(s for s in mine if s.kind == kind and s.new == new and s.variant == 0
+                and s.clk_slew == cs and s.d_slew == ds)
+
+
 def collect(searches: list[Search], cell: str, fam, axis=None) -> list[dict]:
     """Constraint arcs of one cell: {"kind", "pin", "related", "timing_type", "index_1" (related
     = CLK slews), "index_2" (constrained = D slews), "tables": {"rise_constraint",
@@ -662,17 +889,23 @@ def collect(searches: list[Search], cell: str, fam, axis=None) -> list[dict]:
     for kind in kinds:
         tables = {}
         for new, q in ((1, "rise_constraint"), (0, "fall_constraint")):
-            tables[q] = [[stated(next(s for s in mine if s.kind == kind and s.new == new
-                                      and s.clk_slew == cs and s.d_slew == ds))
-                          for ds in axis] for cs in axis]
+            tables[q] = [[stated(_point(mine, kind, new, cs, ds).final) for ds in axis]
+                         for cs in axis]
         out.append({"kind": "constraint", "timing_type": KINDS[kind][0], "pin": fam.data,
-                    "related": fam.clock, "index_1": axis, "index_2": axis, "tables": tables})
-    mpw = {k: [stated(next(s for s in mine if s.kind == k and s.clk_slew == cs)) for cs in axis]
+                    "related": fam.clock, "index_1": axis, "index_2": axis, "tables": tables,
+                    "worst_state": {q: [[_point(mine, kind, new, cs, ds).final.state_name
+                                         for ds in axis] for cs in axis]
+                                    for new, q in ((1, "rise_constraint"),
+                                                   (0, "fall_constraint"))}})
+    mpw = {k: [stated(_point(mine, k, 1, cs, cs).final) for cs in axis]
            for k in ("mpw_high", "mpw_low")}
     out.append({"kind": "constraint", "timing_type": "min_pulse_width", "pin": fam.clock,
                 "related": fam.clock, "index_1": axis,
                 "tables": {"rise_constraint": mpw["mpw_high"],
-                           "fall_constraint": mpw["mpw_low"]}})
+                           "fall_constraint": mpw["mpw_low"]},
+                "worst_state": {q: [_point(mine, k, 1, cs, cs).final.state_name for cs in axis]
+                                for k, q in (("mpw_high", "rise_constraint"),
+                                             ("mpw_low", "fall_constraint"))}})
     return out
 
 

@@ -71,10 +71,11 @@ LONG = constraint.LONG
 # family -> pin roles
 FAMILIES = {"sticky_error_latch": {"set": "E", "clear": "CLR_B", "q": "ERR"}}
 
-# kind -> (Liberty timing_type, (lo, hi) of tau in ns; None: the pulse's own ramp)
+# kind -> (Liberty timing_type, (lo, hi) of tau in ns; a pulse width from 0: a pulse narrower
+# than its ramp is a triangle, constraint.pulse_shape)
 KINDS = {
-    "mpw_high": ("min_pulse_width", (None, 5.0)),
-    "mpw_low": ("min_pulse_width", (None, 5.0)),
+    "mpw_high": ("min_pulse_width", (0.0, 5.0)),
+    "mpw_low": ("min_pulse_width", (0.0, 5.0)),
     "recovery": ("recovery_falling", (-3.0, 5.0)),
     "removal": ("removal_falling", (-3.0, 5.0)),
 }
@@ -263,6 +264,10 @@ class Search(constraint.Search):
         return "err"
 
     @property
+    def criterion(self) -> str:
+        return {"recovery": "pushout", "removal": "glitch"}.get(self.kind, "final")
+
+    @property
     def t_end(self) -> float:
         return T_END
 
@@ -270,9 +275,9 @@ class Search(constraint.Search):
         v = self.vdd
         rel, con = ramp(self.clk_slew), ramp(self.d_slew)
         if self.kind == "mpw_high":
-            p = [0, v, TP - rel / 2, rel, rel, tau - rel, 2 * LONG]
+            p = constraint.pulse_shape(TP, tau, rel, v)
         elif self.kind == "mpw_low":
-            p = [0, -v, TP - rel / 2, rel, rel, tau - rel, 2 * LONG]
+            p = constraint.pulse_shape(TP, tau, rel, -v)
         elif self.kind == "recovery":
             p = [0, v, TF - tau - con / 2, con, con, LONG, 2 * LONG]
         else:   # removal
@@ -308,7 +313,6 @@ def plan_constraints(deck: Deck, cell: str, topo, load: float, axis=None) -> lis
 
     def add(kind, rel_slew, con_slew, drive, src_pin):
         lo, hi = KINDS[kind][1]
-        lo = ramp(rel_slew) if lo is None else lo
         s = Search(cell, kind, rel_slew, con_slew, 1, "", "", lo, hi, v)
         drive = {p: (w(s) if callable(w) else w) for p, w in drive.items()}
         inst = deck.instance(cell, drive, outs)

@@ -39,8 +39,13 @@ ERR and Q are watched, not sampled: ngspice ``.meas`` max and min of v(ERR) over
   [TV, TR2]. Inside the window-end aperture Q is the old value either way.
 
 The arrival a runs from ``-LEAD`` (well before setup) to P/2 + ``TAIL`` (well past the window),
-in steps of STEP_FRACTION of the period P (1 %). The window, per direction of D, is the
-Liberty's (:func:`.sweep.liberty_window`, each direction its own constraints).
+in steps of STEP_FRACTION of the period P (1 %: 101 arrivals at 2 ns), and per direction of D
+also at each of the four ends of that direction's window (-S_r, H_r, P/2 - S_f, P/2 + H_f) and
+2, 4, 6, 8 and 10 ps either side of each (:func:`.sweep.sweep_arrivals`: rounded to 0.1 fs,
+deduplicated, so up to 145 arrivals per direction): the window is judged at 2 ps resolution
+near its ends, each end itself on the side the window puts it (:func:`.sweep.region`). The
+window, per direction of D, is the Liberty's (:func:`.sweep.liberty_window`, each direction its
+own constraints, every table by its label: ``rise_constraint`` is D rising).
 """
 from __future__ import annotations
 
@@ -56,9 +61,9 @@ from kanaryflop.libchar.deck import Deck
 from kanaryflop.tech import sky130 as tech
 from kanaryflop.verify import err_valid
 from kanaryflop.verify.sweep import (  # noqa: F401  (the bench's names, used by its callers)
-    DIRECTIONS, FULL, LEAD, LOAD_PF, PERIOD, STEP_FRACTION, T0, TAIL, Window, add_bench_arguments,
-    add_point, arrivals, detecting_cells, edge_times, expected, lib_dir_of, liberty_window,
-    region)
+    DIRECTIONS, FULL, LEAD, LOAD_PF, NEAR_COUNT, NEAR_STEP, PERIOD, STEP_FRACTION, T0, TAIL,
+    Window, add_bench_arguments, add_point, arrival_ns, arrivals, detecting_cells, edge_times,
+    expected, lib_dir_of, liberty_window, near_ends, region, sweep_arrivals)
 
 CORNERS = ("tt", "ss", "ff")
 REPORT_MD = "detection.md"
@@ -229,17 +234,36 @@ def judge(m: dict[str, float], exp: dict, vdd: float) -> list[str]:
 def bench(cell: str, netlist: Path, corner: str, windows: dict[str, Window], work: Path,
           valid_ns: float, period: float = PERIOD, jobs: int = 2, points=None,
           directions=DIRECTIONS, clear_ns: float | None = None) -> dict:
-    """Run the sweep at one corner: every arrival of ``points`` (s; default :func:`arrivals`)
-    in each of ``directions``, against ``windows`` (direction -> the Liberty's window), ERR
-    read from ``valid_ns`` after CLK falls (the stated ERR valid time) and clear from
-    ``clear_ns`` (default: the same) after the next rising edge. Returns, per direction, the
-    rows, the disagreements and the summary figures."""
+    """Run the sweep at one corner: every arrival of ``points`` in each of ``directions``,
+    against ``windows`` (direction -> the Liberty's window), ERR read from ``valid_ns`` after
+    CLK falls (the stated ERR valid time) and clear from ``clear_ns`` (default: the same) after
+    the next rising edge. ``points`` (s): None, each direction's :func:`.sweep.sweep_arrivals`
+    (the grid and the arrivals at and beside its window's ends); a list, the same arrivals for
+    every direction; a dict, direction -> its arrivals. Returns, per direction, the rows, the
+    disagreements and the summary figures (:func:`simulate`, then :func:`judged`)."""
+    sim = simulate(cell, netlist, corner, windows, work, valid_ns, period, jobs, points,
+                   directions, clear_ns)
+    return judged(sim, windows)
+
+
+def simulate(cell: str, netlist: Path, corner: str, windows: dict[str, Window], work: Path,
+             valid_ns: float, period: float = PERIOD, jobs: int = 2, points=None,
+             directions=DIRECTIONS, clear_ns: float | None = None) -> dict:
+    """The ngspice runs of :func:`bench` and their measurements, not yet judged: the windows
+    set only the stimulus's slew (:func:`.sweep.add_point`) and, with ``points`` None, the
+    arrivals. Returns the run's figures and ``measured``: direction -> [(arrival (s),
+    measurements (V, :data:`MEASURES`))]."""
     t = Times(period, valid_ns * 1e-9, None if clear_ns is None else clear_ns * 1e-9)
     deck = Deck(corner, t_end=t.te, title=f"{cell} detection bench")
     deck.add_cell(cell, netlist, ["CLK", "D"], ["ERR", "Q"])
-    pts = list(arrivals(period) if points is None else points)
     plan = []
     for direction in directions:
+        if points is None:
+            pts = sweep_arrivals(windows[direction], period)
+        elif isinstance(points, dict):
+            pts = points[direction]
+        else:
+            pts = points
         for a in pts:
             inst = add_point(deck, cell, windows[direction], a, period, direction=direction,
                              next_cycle=True)
@@ -247,27 +271,40 @@ def bench(cell: str, netlist: Path, corner: str, windows: dict[str, Window], wor
             plan.append((direction, a, inst.name))
     with runner.Pool(jobs) as pool:
         got, dt = deck.run_each(pool, Path(work) / corner)
-    vdd = deck.vdd
-    out = {"corner": corner, "vdd": vdd, "period_ns": period * 1e9,
-           "step_ns": STEP_FRACTION * period * 1e9, "read_after_fall_ns": valid_ns,
-           "clear_after_rise_ns": valid_ns if clear_ns is None else clear_ns,
-           "ngspice_seconds": round(dt, 1), "directions": {}}
-    for direction in directions:
+    measured = {d: [] for d in directions}
+    for d, a, k in plan:
+        measured[d].append((a, read(got, k)))
+    return {"corner": corner, "vdd": deck.vdd, "period_ns": period * 1e9,
+            "step_ns": STEP_FRACTION * period * 1e9, "read_after_fall_ns": valid_ns,
+            "clear_after_rise_ns": valid_ns if clear_ns is None else clear_ns,
+            "ngspice_seconds": round(dt, 1), "period_s": period,
+            "slews_ns": {d: windows[d].slew for d in directions}, "measured": measured}
+
+
+def judged(sim: dict, windows: dict[str, Window]) -> dict:
+    """The judgement of :func:`simulate`'s measurements against ``windows`` (direction -> the
+    Liberty's window; the slew each was simulated with must be the window's): per direction,
+    the rows, the disagreements (:func:`judge` against :func:`reference`) and the summary
+    figures."""
+    vdd, period_ns = sim["vdd"], sim["period_ns"]
+    out = {k: v for k, v in sim.items() if k not in ("measured", "slews_ns", "period_s")}
+    out["directions"] = {}
+    for direction, points in sim["measured"].items():
         w = windows[direction]
+        if w.slew != sim["slews_ns"][direction]:
+            raise ValueError(f"D {direction}: simulated at slew {sim['slews_ns'][direction]} ns, "
+                             f"the window's is {w.slew} ns")
         rows, bad = [], []
-        for d, a, k in plan:
-            if d != direction:
-                continue
-            a_ns = round(a * 1e9, 4)
-            m = read(got, k)
-            exp = reference(a_ns, w, direction, period * 1e9)
+        for a, m in points:
+            a_ns = arrival_ns(a)
+            exp = reference(a_ns, w, direction, period_ns)
             problems = judge(m, exp, vdd)
             rows.append({"arrival_ns": a_ns, "region": exp["region"],
                          "err_max_V": round(max(m[x] for x in WHOLE), 5),
                          **{x: round(v, 5) for x, v in m.items()}})
             if problems:
                 bad.append({"arrival_ns": a_ns, "region": exp["region"], "problems": problems})
-        out["directions"][direction] = summary(rows, w, vdd, period) | {
+        out["directions"][direction] = summary(rows, w, vdd, sim["period_s"]) | {
             "disagreements": bad, "rows": rows}
     return out
 
@@ -460,9 +497,15 @@ def bench_cell(cell: str, lib_dir: Path, work: Path, corners=CORNERS, netlist=No
 def report_md(results: list[dict]) -> str:
     lines = ["# Detection bench", "",
              f"D's arrival swept across the clock edge in steps of {STEP_FRACTION:.0%} of a "
-             f"{PERIOD * 1e9:g} ns period, D rising (Q 0 -> 1) and falling (Q 1 -> 0), one "
+             f"{PERIOD * 1e9:g} ns period ({len(arrivals())} arrivals), and at each of the four "
+             "ends of its direction's window with "
+             f"{', '.join(f'{k * NEAR_STEP * 1e12:g}' for k in range(1, NEAR_COUNT + 1))} ps "
+             f"either side of each (up to {len(arrivals()) + 4 * (2 * NEAR_COUNT + 1)} points "
+             "per direction: `points`), "
+             "D rising (Q 0 -> 1) and falling (Q 1 -> 0), one "
              "ngspice run per arrival on the netlist named below; the window per direction is "
-             "the cell's Liberty (each direction's own constraints), the values the reference "
+             "the cell's Liberty (each direction's own constraints, each table by its label: "
+             "rise_constraint is D rising), the values the reference "
              "model's. ERR and Q are watched, not sampled (`.meas` max and min over intervals): "
              "outside the window ERR stays below 10 % of VDD over the whole run (from the "
              "stated ERR valid time after the first falling edge to the end); a detected error "

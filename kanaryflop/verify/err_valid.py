@@ -78,11 +78,9 @@ class _Deck(Deck):
 
 def window(lib_text: str, cell: str) -> Window:
     """The window this bench measures against: D rising, every constraint read from its
-    Liberty ``rise_constraint`` table as labelled. (Its hold_rising is D *falling* at the edge,
-    issue 15, :mod:`.sweep`: 18.6 ps where D rising has -21.2 ps on the X1 at tt; it only bounds
-    the setup/hold aperture this bench leaves out, so the arrivals between the two are left out
-    too. The committed report is keyed on this window; reading D rising's own hold changes the
-    key, and the report must be measured again.)"""
+    Liberty ``rise_constraint`` table (D rising at the constrained transition, as Liberty means
+    it; since issue 31 hold_rising's too, so this is :func:`.sweep.liberty_window`'s D-rising
+    window). The committed report is keyed on this window."""
     return sweep.liberty_window(lib_text, cell, "rise", as_labelled=True)
 
 

@@ -14,14 +14,18 @@ direction D moves in:
     H_r <= a <= P/2 - S_f  the flip-flop missed D (Q = old), the shadow caught it: ERR = 1
     a >= P/2 + H_f         both missed it (it is the next cycle's data): Q = old, ERR = 0
 
-Which table holds which direction: ``setup_rising``, ``setup_falling`` and ``hold_falling`` are
-searched with D moving to the search's value at the edge, so their ``rise_constraint`` is D
-rising, as Liberty means it. ``hold_rising`` is searched with D set to the value early and moved
-*back* at the edge (:meth:`kanaryflop.libchar.constraint.Search.pulse`): its ``rise_constraint``
-holds D *falling* at the edge and its ``fall_constraint`` D rising (the known issue 15 of the
-Liberty writer). :data:`TABLE` states which table each direction reads;
-tests/test_detection.py checks it against the searches' own stimulus, so a fix of issue 15
-must change it there too.
+(:func:`region`; each end is compared at :data:`RESOLUTION_NS`, the resolution the arrivals
+are rounded to, so that an arrival placed on an end is on it.)
+
+Which table holds which direction: the table by its Liberty label, for every timing_type, as
+Liberty and STA mean it: ``rise_constraint`` holds D *rising* at the constrained transition,
+``fall_constraint`` D falling (issue 31; :data:`TABLE`).
+
+The arrivals (:func:`sweep_arrivals`): the grid of :func:`arrivals` (``LEAD`` before the rising
+edge to ``TAIL`` past the falling edge in steps of ``STEP_FRACTION`` of the period), and, per
+direction of D, each of the four ends of that direction's window with ``NEAR_COUNT`` arrivals
+``NEAR_STEP`` apart on either side of it (:func:`near_ends`), so that the Liberty's window is
+judged at 2 ps resolution where it matters.
 """
 from __future__ import annotations
 
@@ -38,13 +42,14 @@ FULL = 0.1                # full swing: within 10 % of VDD
 LOAD_PF = 0.004           # on Q and ERR
 DIRECTIONS = ("rise", "fall")   # D rising (Q 0 -> 1), D falling (Q 1 -> 0)
 
-# (timing_type, D direction) -> the Liberty table holding it (see the module docstring)
-TABLE = {("setup_rising", "rise"): "rise_constraint", ("setup_rising", "fall"): "fall_constraint",
-         ("hold_rising", "rise"): "fall_constraint", ("hold_rising", "fall"): "rise_constraint",
-         ("setup_falling", "rise"): "rise_constraint",
-         ("setup_falling", "fall"): "fall_constraint",
-         ("hold_falling", "rise"): "rise_constraint", ("hold_falling", "fall"): "fall_constraint"}
 KINDS = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
+# (timing_type, D direction) -> the Liberty table holding it: by label, for every kind
+TABLE = {(kind, d): f"{d}_constraint" for kind in KINDS for d in DIRECTIONS}
+NEAR_STEP = 2e-12         # s: the arrivals beside each aperture end ...
+NEAR_COUNT = 5            # ... this many on either side (2, 4, 6, 8, 10 ps)
+RESOLUTION = 1e-16        # s: arrivals are rounded to 0.1 fs (stable values, deduplicated)
+RESOLUTION_NS = RESOLUTION * 1e9
+_DIGITS_S, _DIGITS_NS = 16, 7   # decimals of RESOLUTION in s and in ns
 
 
 @dataclass
@@ -61,10 +66,10 @@ class Window:
 def liberty_window(lib_text: str, cell: str, direction: str = "rise",
                    as_labelled: bool = False) -> Window:
     """The first table point (fastest slews) of each constraint of ``cell``'s D in
-    ``direction`` ("rise" or "fall"), each read from the table :data:`TABLE` names.
-    ``as_labelled``: every kind's table by its Liberty label instead (``rise_constraint`` for
-    D rising), hold_rising's included: the window :mod:`.err_valid`'s report was measured
-    against."""
+    ``direction`` ("rise" or "fall"), each read from the table :data:`TABLE` names: the table
+    by its Liberty label (``rise_constraint`` for D rising). ``as_labelled``: kept for its
+    callers (:func:`.err_valid.window` passes it); now identical, since :data:`TABLE` reads
+    every kind by its label."""
     from kanaryflop.views import liberty
     if direction not in DIRECTIONS:
         raise ValueError(f"direction {direction!r}: one of {DIRECTIONS}")
@@ -76,7 +81,7 @@ def liberty_window(lib_text: str, cell: str, direction: str = "rise",
         kind = t.attrs["timing_type"].strip('"')
         if kind not in KINDS:
             continue
-        table = f"{direction}_constraint" if as_labelled else TABLE[(kind, direction)]
+        table = TABLE[(kind, direction)]
         got = t.find(table)
         if not got:
             raise ValueError(f"{cell}: the Liberty's {kind} on D has no {table}")
@@ -93,20 +98,57 @@ def liberty_window(lib_text: str, cell: str, direction: str = "rise",
 
 
 def arrivals(period: float = PERIOD) -> list[float]:
+    """The grid (s): ``LEAD`` before the rising edge to ``TAIL`` past the falling edge, in steps
+    of ``STEP_FRACTION`` of the period (101 arrivals at 2 ns)."""
     step = STEP_FRACTION * period
     n = int(round((period / 2 + TAIL + LEAD) / step))
     return [-LEAD + i * step for i in range(n + 1)]
 
 
+def arrival_ns(a: float) -> float:
+    """An arrival (s) in ns at :data:`RESOLUTION_NS` (what the benches judge and report)."""
+    return round(a * 1e9, _DIGITS_NS)
+
+
+def ends(w: Window, period_ns: float) -> dict[str, float]:
+    """The window's four ends (ns, at :data:`RESOLUTION_NS`): ``setup`` -S_r (the last arrival
+    captured), ``hold`` H_r (the first detected), ``window_end`` P/2 - S_f (the last detected)
+    and ``next`` P/2 + H_f (the first of the next cycle)."""
+    half = period_ns / 2
+    return {k: round(v, _DIGITS_NS) for k, v in (
+        ("setup", -w.setup_rising), ("hold", w.hold_rising),
+        ("window_end", half - w.setup_falling), ("next", half + w.hold_falling))}
+
+
+def near_ends(w: Window, period: float = PERIOD) -> list[float]:
+    """Arrivals (s) at each of the window's four ends (:func:`ends`) and ``NEAR_COUNT`` either
+    side of each, ``NEAR_STEP`` apart, rounded to :data:`RESOLUTION`; sorted, deduplicated."""
+    out = set()
+    for end in ends(w, period * 1e9).values():
+        for k in range(-NEAR_COUNT, NEAR_COUNT + 1):
+            out.add(round(end * 1e-9 + k * NEAR_STEP, _DIGITS_S))
+    return sorted(out)
+
+
+def sweep_arrivals(w: Window, period: float = PERIOD) -> list[float]:
+    """The arrivals (s) of one direction of D whose window is ``w``: the grid
+    (:func:`arrivals`) and the arrivals at and beside the window's ends (:func:`near_ends`),
+    rounded to :data:`RESOLUTION`, deduplicated, sorted (up to 101 + 44 at 2 ns)."""
+    return sorted({round(a, _DIGITS_S) for a in arrivals(period)} | set(near_ends(w, period)))
+
+
 def region(a_ns: float, w: Window, period_ns: float) -> str:
-    """Where the Liberty window puts an arrival a (ns)."""
-    if a_ns <= -w.setup_rising:
+    """Where the Liberty window puts an arrival a (ns): on an end (at :data:`RESOLUTION_NS`)
+    -S_r is captured, H_r and P/2 - S_f detected, P/2 + H_f the next cycle's."""
+    a = round(a_ns, _DIGITS_NS)
+    e = ends(w, period_ns)
+    if a <= e["setup"]:
         return "captured"
-    if a_ns < w.hold_rising:
+    if a < e["hold"]:
         return "setup/hold aperture"
-    if a_ns <= period_ns / 2 - w.setup_falling:
+    if a <= e["window_end"]:
         return "detected"
-    if a_ns < period_ns / 2 + w.hold_falling:
+    if a < e["next"]:
         return "window-end aperture"
     return "next cycle"
 

@@ -181,11 +181,18 @@ detected error is at or above 90 % from the valid time after CLK falls until the
 edge, and below 10 % from the valid time after that edge on; in the apertures either outcome,
 but ERR may rise only if Q clearly missed D; Q at full swing at the reference model's value
 (schematic/behaviour.py, its sampling moved into the Liberty's apertures). The window per
-direction is the committed Liberty's first table point, each direction's own constraints:
-`hold_rising`'s rise_constraint table holds D *falling* at the edge and its fall_constraint D
-rising (issue 15; verify/sweep.py `TABLE`, checked against the constraint searches' stimulus).
-The valid time is reports/err_valid.json's (refused if missing or stale; it is still keyed on
-the rise tables as labelled, `err_valid.window`). A plot per cell and corner (ERR's max and min
+direction is the committed Liberty's first table point, each direction's own constraints, every
+table read by its label (`rise_constraint`: D rising at the constrained transition, as Liberty
+and STA read it; until issue 31 the characteriser filed `hold_rising` under the other direction:
+verify/sweep.py `TABLE`, checked against the constraint searches' stimulus). Beside the 101
+arrivals of the 20 ps grid, each direction has its window's four aperture ends and arrivals
+2, 4, 6, 8 and 10 ps either side of each (`sweep.sweep_arrivals`: up to 145 per direction), so
+the window is judged at 2 ps resolution where it matters. A planted fault
+(tests/faults/hold_rising_swapped.patch, applied to a copy of the package: its Liberty writer
+exchanges hold_rising's rise and fall tables) must make the bench disagree on razor_1 at tt
+near the hold_rising ends, where the same arrivals agree with the Liberty as written
+(tests/test_detection.py `test_swapped_hold_rising_tables_are_caught`). The valid time is
+reports/err_valid.json's (refused if missing or stale; measured with D rising, `err_valid.window`). A plot per cell and corner (ERR's max and min
 per arrival, three waveforms per direction) goes to build/detection/.
 
 Both commands keep what is current: every cell's figures at a corner carry the key of their
@@ -647,6 +654,24 @@ table's inner points and by the X1 for the X2 and X4), each in its own interacti
 session; the Liberty states the passing end 0.1 ps beyond, rounded up at its 4th digit
 (`constraint.table_value`): the ERR-valid bench once resolved the X2's shadow-latch decision
 3 fs outside the window the search's passing end (rounded to the nearest) had stated.
+
+Since issue 31 every constraint point is checked from every hidden state (`constraint.STATES`):
+Q_prev and S_prev, what the flip-flop and the shadow latch held before the cycle under test, set
+by the reset cycle (D = Q_prev when CLK rises, S_prev while it is high, then the check's own
+level once it is low); the table states the worst. The principal state is searched; each other
+state is simulated at the point's worst result so far and searched on only where it fails there.
+The states matter: on the R+C X1 at tt (0.01 ns slews) hold_falling with D rising is 75 ps from
+Q_prev = S_prev = 0 but 87 ps with S_prev = 1 (the issue's independent bench saw ERR flag at
+81 ps against the 75 ps stated), and setup_falling with D falling 112 ps from Q_prev = S_prev = 1
+but 137 ps with S_prev = 0. Every search moves D once, from `old` to `new`, at its constrained
+transition, and `rise_constraint` is D rising there: hold_rising's tables had been filed under
+the direction of an early move of D and were exchanged (issue 31). A steady state (Q already
+holds the value it must end at) is judged by Q never leaving full swing instead of a pushout.
+Pulse widths are searched from 0 with edges at the slope of the slew's full ramp, a pulse below
+the ramp a triangle that stops short of VDD (`constraint.pulse_shape`), for D = 1 and 0 and
+every state where something must change; until issue 31 the search started at the ramp and
+every table stated 0.8334 and 2.5 ns at the 0.5 and 1.5 ns slews (the sticky latch's E and
+CLR_B as well). The database keeps the worst state of every point (`worst_state`).
 `kanaryflop views -j 8`: all six cells at three corners in about 4 min on the 8-core machine.
 
 Detection window (the Razor cells): D keeps the main
