@@ -53,16 +53,16 @@ module kanaryflop__razor_1 (ERR, Q, CLK, D);
         (posedge CLK => (ERR : D)) = (0.3285);
         (negedge CLK => (ERR : D)) = (0.31);
         (posedge CLK => (Q +: D)) = (0.4014, 0.3929);
-        $width(posedge CLK, 0.3781);
-        $width(negedge CLK, 0.4034);
-        $setup(posedge D, posedge CLK, 0.007425);
-        $setup(negedge D, posedge CLK, 0.06322);
-        $hold(posedge CLK, posedge D, 0.01182);
-        $hold(posedge CLK, negedge D, 0.07706);
-        $setup(posedge D, negedge CLK, 0.01195);
-        $setup(negedge D, negedge CLK, 0.1458);
-        $hold(negedge CLK, posedge D, 0.1364);
-        // hold_falling (negedge CLK, negedge D): -0.0937 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $width(posedge CLK, 0.3803);
+        $width(negedge CLK, 0.4054);
+        $setup(posedge D, posedge CLK, 0.009325);
+        $setup(negedge D, posedge CLK, 0.06512);
+        $hold(posedge CLK, posedge D, 0.01378);
+        $hold(posedge CLK, negedge D, 0.07788);
+        $setup(posedge D, negedge CLK, 0.01416);
+        $setup(negedge D, negedge CLK, 0.1443);
+        $hold(negedge CLK, posedge D, 0.1379);
+        // hold_falling (negedge CLK, negedge D): -0.09229 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 
@@ -83,16 +83,16 @@ module kanaryflop__razor_2 (ERR, Q, CLK, D);
         (posedge CLK => (ERR : D)) = (0.3651);
         (negedge CLK => (ERR : D)) = (0.3376);
         (posedge CLK => (Q +: D)) = (0.4159, 0.4077);
-        $width(posedge CLK, 0.4017);
-        $width(negedge CLK, 0.4084);
-        $setup(posedge D, posedge CLK, 0.007325);
-        $setup(negedge D, posedge CLK, 0.06312);
-        $hold(posedge CLK, posedge D, 0.01692);
-        $hold(posedge CLK, negedge D, 0.08206);
-        $setup(posedge D, negedge CLK, 0.001946);
-        $setup(negedge D, negedge CLK, 0.1458);
-        $hold(negedge CLK, posedge D, 0.144);
-        // hold_falling (negedge CLK, negedge D): -0.0887 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $width(posedge CLK, 0.4036);
+        $width(negedge CLK, 0.4104);
+        $setup(posedge D, posedge CLK, 0.007265);
+        $setup(negedge D, posedge CLK, 0.06306);
+        $hold(posedge CLK, posedge D, 0.01628);
+        $hold(posedge CLK, negedge D, 0.08538);
+        $setup(posedge D, negedge CLK, 0.000192);
+        $setup(negedge D, negedge CLK, 0.1493);
+        $hold(negedge CLK, posedge D, 0.147);
+        // hold_falling (negedge CLK, negedge D): -0.09023 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 
@@ -113,16 +113,16 @@ module kanaryflop__razor_4 (ERR, Q, CLK, D);
         (posedge CLK => (ERR : D)) = (0.3718);
         (negedge CLK => (ERR : D)) = (0.3825);
         (posedge CLK => (Q +: D)) = (0.3923, 0.4018);
-        $width(posedge CLK, 0.31);
-        $width(negedge CLK, 0.4238);
-        $setup(posedge D, posedge CLK, 0.06807);
-        $setup(negedge D, posedge CLK, 0.1346);
-        // hold_rising (posedge CLK, posedge D): -0.04996 ns, negative: no $hold limit (the interval is inside its pair's check)
-        $hold(posedge CLK, negedge D, 0.01131);
-        // setup_falling (posedge D, negedge CLK): -0.008054 ns, negative: no $setup limit (the interval is inside its pair's check)
-        $setup(negedge D, negedge CLK, 0.1533);
-        $hold(negedge CLK, posedge D, 0.114);
-        // hold_falling (negedge CLK, negedge D): -0.0987 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $width(posedge CLK, 0.3124);
+        $width(negedge CLK, 0.4233);
+        $setup(posedge D, posedge CLK, 0.06997);
+        $setup(negedge D, posedge CLK, 0.1365);
+        // hold_rising (posedge CLK, posedge D): -0.04936 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $hold(posedge CLK, negedge D, 0.01087);
+        // setup_falling (posedge D, negedge CLK): -0.005842 ns, negative: no $setup limit (the interval is inside its pair's check)
+        $setup(negedge D, negedge CLK, 0.1552);
+        $hold(negedge CLK, posedge D, 0.117);
+        // hold_falling (negedge CLK, negedge D): -0.09729 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 
@@ -140,9 +140,9 @@ module kanaryflop__errlatch_1 (ERR, CLR_B, E);
     specify
         (posedge E => (ERR +: E)) = (0.2133);
         (negedge CLR_B => (ERR +: CLR_B)) = (0.1936);
-        $width(negedge CLR_B, 0.3078);
-        $recovery(posedge CLR_B, negedge E, 0.4177);
-        // removal_falling (posedge CLR_B, negedge E): -0.2825 ns, negative: no $removal limit (the interval is inside its pair's check)
-        $width(posedge E, 0.2638);
+        $width(negedge CLR_B, 0.3072);
+        $recovery(posedge CLR_B, negedge E, 0.4185);
+        // removal_falling (posedge CLR_B, negedge E): -0.2806 ns, negative: no $removal limit (the interval is inside its pair's check)
+        $width(posedge E, 0.2657);
     endspecify
 endmodule

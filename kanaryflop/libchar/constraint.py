@@ -98,7 +98,7 @@ TIMES = {
     "mpw_low": (7.0, None, 16.5),
 }
 T_END = max(t[2] for t in TIMES.values())   # a deck holding every kind's instances
-RESOLUTION = 0.005        # ns
+RESOLUTION = 0.003        # ns: a search ends on a bracket this narrow (GUARD: below)
 PUSHOUT = 0.10
 GLITCH = 0.10             # fraction of VDD
 FINAL = 0.10              # an output "at" a value: within 10 % of VDD
@@ -844,13 +844,18 @@ def _search(deck, searches, work, pool, resolution, axis):
     return runs, secs
 
 
-# The Liberty states a constraint this far beyond the search's passing end (ns). Two benches
-# put a latch's decision point a few fs apart (their own time steps and measured 50 % points):
-# the Razor X2's hold after CLK falls at tt passed its search at 58.4792 ps, and the ERR-valid
-# bench (verify/err_valid.py, reltol 1e-6) resolved the shadow latch's decision at 58.4822 ps,
-# just outside the window the Liberty stated. A tenth of a picosecond covers that with room, and
-# is 2 % of the search's own resolution.
-GUARD = 1e-4
+# The Liberty states a constraint this far beyond the search's passing end (ns): a latch's
+# decision point moves with what the search's stimulus cannot fix, the time since the clock's
+# previous edge (dynamic stack nodes still settling). Measured on the R+C Razor X1 at tt,
+# hold_falling with D falling (0.01 ns slews, the shadow's decision): with the high phase before
+# the falling edge 6 ns long (the searches' TIMES) D passes from -76.5 ps, with 1 ns from
+# -75.5 ps and with 0.5 ns from -75.0 ps (0.25 ns: from before -77 ps); the X4 at ss moved by
+# less than its 10 ps sweep step. The independent constraint bench (tests/cbench.py, its own
+# cycle) put the same decision 1.08 ps after the 1e-4 ns guard's Liberty value. Two ps cover
+# the 1.5 ps measured; with RESOLUTION 3 ps a stated value is at most 5 ps pessimistic (plus
+# its 4th-digit rounding). (Until issue 31 the guard was 0.1 ps, for the few fs by which two
+# benches' time steps placed the X2's decision at tt.)
+GUARD = 2e-3
 
 
 def table_value(hi: float, guard: float = GUARD) -> float:

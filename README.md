@@ -649,11 +649,14 @@ window's end as a CLK->ERR pushout) and CLK's pulse widths; written as an `ff` g
 `latch` group (the shadow latch), Q = IQ, ERR = `(IQ ^ IS) & !CLK`, which OpenSTA and yosys
 (`read_liberty -lib`) accept without warning. `kanaryflop bench-liberty --schematic --liberty
 DIR` characterises on the schematic netlists (never into lib/). Every constraint point is a search (10 %
-pushout to the 50 % point and to full swing; regula falsi/bisection to 5 ps, guided by the
+pushout to the 50 % point and to full swing; regula falsi/bisection to 3 ps, guided by the
 table's inner points and by the X1 for the X2 and X4), each in its own interactive ngspice
-session; the Liberty states the passing end 0.1 ps beyond, rounded up at its 4th digit
-(`constraint.table_value`): the ERR-valid bench once resolved the X2's shadow-latch decision
-3 fs outside the window the search's passing end (rounded to the nearest) had stated.
+session; the Liberty states the passing end 2 ps beyond, rounded up at its 4th digit
+(`constraint.table_value`, `GUARD`): a latch's decision moves with the time since the clock's
+previous edge, which no single stimulus fixes (measured on the X1 at tt, hold_falling with D
+falling: -76.5 ps after a 6 ns high phase, -75.5 ps after 1 ns, -75.0 ps after 0.5 ns; the
+independent bench placed it 1.08 ps past the value a 0.1 ps guard had stated). A stated value
+is so never optimistic by that history and at most 5 ps pessimistic (plus its rounding).
 
 Since issue 31 every constraint point is checked from every hidden state (`constraint.STATES`):
 Q_prev and S_prev, what the flip-flop and the shadow latch held before the cycle under test, set
