@@ -50,6 +50,15 @@ err-valid: views
 detection: err-valid
 	$(BIN)/kanaryflop detection -j $(JOBS)
 
+# the independent constraint bench (issue 31): every constraint table of every Razor and the
+# error latch at its first point, at tt, ss and ff, each hidden state's boundary bisected to 1 ps
+# against lib/'s Liberty -> reports/constraint_bench.{md,json} (tests/cbench.py)
+.PHONY: constraint-bench
+constraint-bench: venv
+	$(BIN)/python tests/cbench.py --cells kanaryflop__razor_1 kanaryflop__razor_2 \
+	  kanaryflop__razor_4 kanaryflop__errlatch_1 --corners tt ss ff --points first \
+	  --jobs $(JOBS) --out reports/constraint_bench
+
 datasheets: views measure err-valid
 	$(BIN)/kanaryflop datasheet --png
 

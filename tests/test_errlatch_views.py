@@ -83,8 +83,12 @@ def test_liberty_structure(errlatch):
             assert r + rem[i][j] > 0, (i, j, r, rem[i][j])
     for pin, q in (("E", "rise_constraint"), ("CLR_B", "fall_constraint")):
         mpw = cons[(pin, "min_pulse_width")]["tables"][q]
-        assert all(w >= setclear.ramp(s) for w, s in zip(mpw, cons[(pin, "min_pulse_width")]
-                                                         ["index_1"]))
+        # searched from 0, not floored at the pulse's own ramp (issue 31: the tables held the
+        # ramps, 0.8334 and 2.5 ns, at the slower slews): positive, below the slowest ramp,
+        # and no narrower at a slower slew (a slower edge lingers below its threshold longer)
+        slews = cons[(pin, "min_pulse_width")]["index_1"]
+        assert all(0 < w < setclear.ramp(slews[-1]) for w in mpw), mpw
+        assert mpw == sorted(mpw), mpw
         assert 0.02 < mpw[0] < 1.0
     # leakage in every reachable state, the stored ERR = 1 (E low again) among them
     states = {tuple(x["state"].values()): x["power"] for x in c["leakage"]}

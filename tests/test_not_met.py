@@ -2,7 +2,10 @@
 code. The expected rows are recomputed here from the specs and from the built GDS: wiring style
 with wiring_style_violations, widths from the frame read with gdstk (not the metrics' KLayout
 reader)."""
+from pathlib import Path
+
 import gdstk
+import pytest
 
 from kanaryflop import cli, library, spec
 from kanaryflop.tech import sky130 as tech
@@ -106,3 +109,53 @@ def test_width_target_row_edges():
 
     assert [r.what for r in not_met.layout_rows([metrics(target + 1)])] == ["cell width target"]
     assert not_met.layout_rows([metrics(target)]) == []
+
+
+def _bench_report(tmp_path, lib_dir, agree=True, sha=None, entries=None):
+    import hashlib
+    import json
+    ents = entries if entries is not None else [
+        {"cell": "kanaryflop__errlatch_1", "corner": "tt", "pin": "E", "timing_type":
+         "min_pulse_width", "table": "rise_constraint", "index_1": 0.01, "index_2": None,
+         "L_ps": 91.6, "worst_state": "ERR0", "B_ps": 88.4, "agree": agree,
+         "why": "agrees" if agree else "optimistic: fails at L in 1 state(s)"}]
+    lib = {}
+    for corner in ("tt", "ss", "ff"):
+        (p,) = sorted(Path(lib_dir).glob(f"*__{corner}_*.lib"))
+        lib[corner] = {"sha256": sha or hashlib.sha256(p.read_text().encode()).hexdigest()}
+    path = tmp_path / "constraint_bench.json"
+    path.write_text(json.dumps({"liberty": lib, "entries": ents}))
+    return path
+
+
+def test_constraint_bench_rows(tmp_path):
+    """The independent constraint bench's report: a disagreeing entry is a row, an agreeing
+    one is not; a report judged against another Liberty, a missing report, the entries not
+    checked and every listed miss are rows; a garbled misses list raises."""
+    lib_dir = not_met.LIB
+    empty = tmp_path / "misses.tsv"
+    empty.write_text("# none\n")
+    ok = _bench_report(tmp_path, lib_dir)
+    got = not_met.constraint_rows(ok, empty, lib_dir)
+    assert [r.what for r in got] == ["constraint entries checked by the independent bench"]
+    assert got[0].measured.startswith("1 of ")
+    bad = _bench_report(tmp_path, lib_dir, agree=False)
+    got = [r.what for r in not_met.constraint_rows(bad, empty, lib_dir)]
+    assert got[0] == "constraint entry disagrees with the independent bench" and len(got) == 2
+    other = _bench_report(tmp_path, lib_dir, sha="0" * 64)
+    got = [r.subject for r in not_met.constraint_rows(other, empty, lib_dir)
+           if r.what == "independent constraint bench"]
+    assert got == ["library ff", "library ss", "library tt"]
+    got = not_met.constraint_rows(tmp_path / "none.json", empty, lib_dir)
+    assert got[0].measured == "none.json missing"
+    listed = tmp_path / "listed.tsv"
+    listed.write_text("kanaryflop__razor_1\ttt\tD\tCLK\tsetup_rising\trise_constraint\t0.026\t"
+                      "0.073\toff-grid: interpolation\n")
+    got = not_met.constraint_rows(ok, listed, lib_dir)
+    assert got[-1].what == "seeded constraint check disagrees (a listed miss)"
+    assert got[-1].measured == "off-grid: interpolation"
+    assert not_met.constraint_rows(ok, tmp_path / "gone.tsv", lib_dir)[-1].measured == \
+        "gone.tsv missing"
+    listed.write_text("kanaryflop__razor_1\ttt\tD\n")
+    with pytest.raises(ValueError, match="9 tab-separated fields"):
+        not_met.constraint_rows(ok, listed, lib_dir)

@@ -9,7 +9,10 @@ Rows, in this order:
   target for its drive (library.target_sites);
 - every breach of the wiring style by a library cell (layout_metrics.wiring_style_findings);
 - every figure of the committed benchmark (reports/bench.json, ``kanaryflop bench``) that misses
-  issue 20's targets (bench.misses), or the benchmark itself missing.
+  issue 20's targets (bench.misses), or the benchmark itself missing;
+- the independent constraint bench's findings (:func:`constraint_rows`): every constraint entry
+  that disagrees with it, the entries it has not checked, the listed misses of the CI's seeded
+  checks.
 """
 from __future__ import annotations
 
@@ -92,10 +95,97 @@ def bench_rows(path: Path = BENCH) -> list[Row]:
             for what, measured, target in bench.misses(data)]
 
 
+WHY_CONSTRAINT = ("the Liberty's constraints are the library's contract with every timing "
+                  "tool: never optimistic, at most one search step pessimistic (issue 31; "
+                  "README, \"The independent constraint bench\")")
+CONSTRAINT_TARGET = "agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below"
+CONSTRAINT_BENCH = layout_metrics.REPORTS / "constraint_bench.json"
+CONSTRAINT_MISSES = layout_metrics.REPORTS.parent / "tests" / "cases" / "constraint_bench_misses.tsv"
+LIB = layout_metrics.REPORTS.parent / "lib"
+
+
+def _liberty_entries(lib_dir: Path, cells: set[str]) -> dict[str, tuple[str, int]]:
+    """corner -> (the Liberty file's sha256, the number of constraint table entries of
+    ``cells`` in it)."""
+    import hashlib
+
+    from kanaryflop.views import liberty
+    out = {}
+    for corner in ("tt", "ss", "ff"):
+        (path,) = sorted(Path(lib_dir).glob(f"*__{corner}_*.lib"))
+        text = path.read_text()
+        n = 0
+        for cell in cells:
+            (c,) = liberty.parse(text).find("cell", cell)
+            for pin in c.find("pin"):
+                for tg in pin.find("timing"):
+                    for q in ("rise_constraint", "fall_constraint"):
+                        for g in tg.find(q):
+                            n += len(" ".join(g.complex["values"][0]).replace(",", " ")
+                                     .split())
+        out[corner] = (hashlib.sha256(text.encode()).hexdigest(), n)
+    return out
+
+
+def constraint_rows(bench_json: Path = CONSTRAINT_BENCH, misses: Path = CONSTRAINT_MISSES,
+                    lib_dir: Path = LIB) -> list[Row]:
+    """The independent constraint bench's findings (tests/cbench.py): every entry of its
+    committed report (reports/constraint_bench.json) that disagrees with the Liberty, the
+    report itself missing or judged against another Liberty, the entries it has not checked,
+    and every listed miss of the CI's seeded entries (tests/cases/constraint_bench_misses.tsv)."""
+    import json
+    rows = []
+    if not Path(bench_json).exists():
+        rows.append(Row("independent constraint bench", "library", f"{Path(bench_json).name} "
+                        "missing", "`make constraint-bench` committed", WHY_CONSTRAINT))
+    else:
+        data = json.loads(Path(bench_json).read_text())
+        ents = data["entries"]
+        cells = {e["cell"] for e in ents}
+        have = _liberty_entries(lib_dir, cells)
+        for corner, info in sorted(data["liberty"].items()):
+            if info["sha256"] != have[corner][0]:
+                rows.append(Row("independent constraint bench", f"library {corner}",
+                                "judged another Liberty than lib/'s", "re-run against lib/",
+                                WHY_CONSTRAINT))
+        for e in ents:
+            if not e["agree"]:
+                at = "/".join(f"{x:g}" for x in (e["index_1"], e["index_2"]) if x is not None)
+                rows.append(Row("constraint entry disagrees with the independent bench",
+                                f"{e['cell']} {e['corner']} {e['pin']} {e['timing_type']} "
+                                f"{e['table']} @{at} ns",
+                                f"L {e['L_ps']} ps, worst state {e['worst_state']} "
+                                f"{e['B_ps']} ps: {e['why']}", CONSTRAINT_TARGET,
+                                WHY_CONSTRAINT))
+        total = sum(n for _, n in have.values())
+        checked = len({(e["cell"], e["corner"], e["pin"], e["timing_type"], e["table"],
+                        e["index_1"], e["index_2"]) for e in ents})
+        if checked < total:
+            rows.append(Row("constraint entries checked by the independent bench",
+                            ", ".join(sorted(cells)) + " at " + "/".join(sorted(have)),
+                            f"{checked} of {total} (the first point of every table)",
+                            "every entry", WHY_CONSTRAINT))
+    if not Path(misses).exists():
+        rows.append(Row("listed misses of the seeded constraint checks", "library",
+                        f"{Path(misses).name} missing", "the list committed", WHY_CONSTRAINT))
+        return rows
+    for n, line in enumerate(Path(misses).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        f = line.split("\t")
+        if len(f) != 9:
+            raise ValueError(f"{misses}:{n}: 9 tab-separated fields expected, got {len(f)}")
+        at = f[6] if f[7] == "-" else f"{f[6]}/{f[7]}"
+        rows.append(Row("seeded constraint check disagrees (a listed miss)",
+                        f"{f[0]} {f[1]} {f[2]} {f[4]} {f[5]} @{at} ns", f[8], CONSTRAINT_TARGET,
+                        WHY_CONSTRAINT))
+    return rows
+
+
 def rows(cells_dir: Path = layout_metrics.CELLS_DIR, spec_paths=None,
          bench_json: Path = BENCH) -> list[Row]:
     return (missing_cell_rows(spec_paths) + layout_rows(layout_metrics.measure_library(cells_dir))
-            + bench_rows(bench_json))
+            + bench_rows(bench_json) + constraint_rows())
 
 
 def report_md(table: list[Row]) -> str:

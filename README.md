@@ -684,6 +684,110 @@ end), `hold_falling` = the short-path constraint (earlier new data would flag a 
 `min_pulse_width` high on CLK bounds its width. The Verilog carries the same `$setup`/`$hold` on
 `negedge CLK` and `$width`.
 
+### The independent constraint bench (issue 31)
+
+`tests/cbench.py` judges the setup/hold, min_pulse_width and recovery/removal values that
+lib/kanaryflop__*.lib state for the Razors (CLK, D, Q, ERR) and the sticky error latch (E, CLR_B,
+ERR). It shares no deck-writing, stimulus or measurement code with kanaryflop/libchar: it takes
+only the *path* of the cell's R+C netlist from `libchar.run.extracted`, reads the `.subckt` line
+for the port order (Magic's trailing `**FLOATING` remarks stripped), and writes its own deck: the
+kit's full model library (`.lib "<tech.NGSPICE_LIB>" <corner>`), `.temp` and VDD of the corner
+(`tech.CORNER_TEMPS`, `CORNER_VDD`), VPB on VPWR and VNB on VGND, `.option gmin=1e-15 klu
+reltol=1e-4`, 0.5 fF on every output (the Liberty's constraint load, its smallest table load).
+One interactive ngspice per (cell, corner) and worker (`ngspice -p`, about 20 s to parse the
+models, once): each run `alter`s the PWL sources, `tran 1p <end> 0 2p`, `wrdata`s the pins and
+`destroy`s the plot; the waveforms are measured in Python (linear interpolation between time
+points). A razor_1 run at tt takes about 1.4 s, an errlatch_1 run 0.15 s. The Liberty is read
+with `views.liberty.parse`; an off-grid slew point is interpolated bilinearly, as an STA tool
+does.
+
+Edges: a slew s (20-80 %) is a linear 0-100 % ramp of s / 0.6; a time *at* an edge is its 50 %
+point; index_1 is the related pin's slew, index_2 the constrained pin's, a pulse width's index_1
+the pin's own. Signs as Liberty's: setup is how long before the related edge the constrained pin
+may change at the latest, hold and removal how long after it at the earliest, a pulse width is
+50 %-50 %; `rise_constraint` is the constrained pin rising (min_pulse_width: the high pulse,
+`fall_constraint` the low one).
+
+Hidden states. The Razor's are Q_prev and S_prev, what the flip-flop and the shadow latch hold
+before the cycle under test, set by a preparation cycle (20 ps ramps; k = 1 at tt, 2 at ss, 0.8
+at ff): CLK rises at 0.1 ns with D = Q_prev, 0.4k later D moves to S_prev (CLK high: the shadow
+takes it), 0.4k later CLK falls, 0.4k later D moves to the check's starting level. Every run
+checks, just before the check's first CLK edge, that Q is at Q_prev and ERR at Q_prev xor S_prev
+(within 10 % of VDD; mpw low also before its pulse): a run that misses its state is an error. All
+four (Q_prev, S_prev) for every D check, each D direction its own table; for the pulse widths the
+four states times D = 0 and 1. The latch's is ERR's stored value where the check can see it
+(E's pulse: ERR = 0; CLR_B's pulse: ERR = 1; recovery and removal: ERR set by E and cleared with
+E high, or cleared before E rises). The preparation must be slower than CLK->Q: with 0.3 ns
+between its edges at tt a stack node of razor_1's master (a_306_342, between two off
+transistors) was left at 0.92 V instead of 2.04 V, and hold_rising (D falling) from Q_prev = 1,
+S_prev = 0 moved from 40 to 26 ps, setup_rising (D falling) from 73 to 86 ps; at 0.4, 0.6 and
+1.0 ns the results are identical. The check's own events follow as soon as they can: a D change
+at least 0.3k after the preparation, CLK at least 0.4k after the D level it must capture, and
+for the falling-edge checks 1.0k of high phase after CLK's rising ramp before D's change or the
+falling edge. The high phase is a condition of its own: hold_falling (D falling, razor_1 tt,
+Q_prev = S_prev = 0) is -75.7 ps after a 1 ns high phase, -76.5 ps after 2.5 ns and -76.8 ps
+after 5 ns; setup_falling (D falling, Q_prev = 1, S_prev = 0) 131.9, 132.5 and 133.1 ps after
+0.6, 1.0 and 2.5 ns. A run ends 0.8k after the last ramp (mpw low: 1.3k after the pulse).
+
+Criteria, each the boundary offset tau where the behaviour changes (v: the value D moves to;
+10 % is of VDD):
+
+| Liberty check | experiment | passes when |
+|---|---|---|
+| setup_rising | D moves to v at tE - tau, CLK rises at tE | Q ends within 10 % of v; if Q had to change, its delay from tE to its last 50 % crossing and to its last crossing into full swing (within 10 % of v) are each at most 10 % longer than the reference's (D at v since the preparation, CLK rising >= 1 ns after D's ramp); if Q_prev = v, Q stays within 10 % of v from CLK's ramp on |
+| hold_rising | D at c = not v through the edge, moves to v at tE + tau (rise: D rising, c = 0) | Q ends at c, the same pushout (reference: D not moving in the run) or no-glitch |
+| setup_falling | D = not v captured at the rising edge, moves to v at tF - tau | ERR ends within 10 % of VDD; its delays from CLK's falling 50 % point to its last 50 % and full-swing crossings at most 10 % longer than with D moving early in the high phase (>= 1 ns before CLK falls) |
+| hold_falling | D = not v through the high phase, moves to v at tF + tau | ERR never rises above 10 % from tF to the run's end (0.8k after D's ramp: ERR settles within 0.56 ns at tt) |
+| min_pulse_width rise (CLK) | D at v >= 1 ns before; CLK low, a high pulse of width w (a triangle below the ramp), low again | Q ends at v, never leaves full swing if Q_prev = v, and ERR never rises above 10 % after the pulse's falling 50 % point |
+| min_pulse_width fall (CLK) | CLK rises with D = not v (Q = not v), D moves to v while CLK is high (the shadow takes it: ERR flags when CLK falls), a low pulse of width w | Q ends at v and ERR is below 10 % from 1.0k after the pulse's rising ramp to the end |
+| min_pulse_width rise (E) | ERR = 0, CLR_B high, an E pulse of width w | ERR ends above 90 % and never leaves full swing once there |
+| min_pulse_width fall (CLR_B) | ERR = 1, E low, a CLR_B low pulse of width w | ERR never rises above 10 % after the pulse's rising 50 % point and ends below it |
+| recovery_falling rise (CLR_B vs E) | E high while CLR_B low (held clear); CLR_B releases tau before E falls | ERR ends above 90 %, its delays from the release (50 %) at most 10 % longer than with the release >= 1 ns before E's ramp |
+| removal_falling rise | CLR_B releases tau after E falls | ERR never rises above 10 % from the held clear to the end |
+
+"Never rises above 10 %" lets a level that was high at the start of the window come down: ERR
+may never be more than 10 % of VDD above its lowest value since then nor above 10 % when it ends
+(after a narrow CLK pulse ERR from the previous cycle is still clearing).
+
+Verdict, per entry (cell, corner, table, slew point): L is the Liberty's value there, q its
+4-significant-digit quantum (the largest of the table values it is interpolated from), tol = 5 ps
+(one search step of the characteriser: its final 3 ps bracket and the 2 ps it states beyond the
+bracket's passing end) + q. Each state's boundary is bisected to
+1 ps from L (then L - tol if L passes), the bracket widened by 20 ps, doubling, where it does not
+hold it (pulse widths down to 1 ps, not floored at the ramp); B is the worst (largest) state's
+least passing offset. The entry agrees when (a) every state passes at L (never optimistic) and
+(b) the worst state fails at L - tol (L - B < tol: not more than one step pessimistic). A missing
+table, a netlist or Liberty that cannot be read, an ngspice error line, a waveform line that does
+not parse, a run that stops short, a preparation that misses its state or a reference run that
+fails raises (`cbench.BenchError`): never a pass. The CI's quick form (`judge_quick`) simulates
+every state at L and then states at L - tol until one fails: the same verdict with fewer runs.
+
+`python tests/cbench.py --cells ... --corners tt ss ff --points first|all|off [--seeded] --jobs N
+--out reports/constraint_bench` writes a line per entry (L, each state's boundary, the worst, L -
+B, the verdict; the command, the commit and the Liberty's sha256) to reports/constraint_bench.md
+and .json; `make constraint-bench` runs every table's first point of the four cells at tt, ss and
+ff. tests/test_constraint_bench.py (CI): 64 seeded entries (random.Random(31), written in the
+file): every table of every Razor and of the latch at tt at its first point, one off-grid point
+per table (on one Razor, the cells spread over the tables), one entry per kind at ss and ff; three
+damaged copies of the tt Liberty it must catch (a table doubled, rise and fall exchanged, the
+least state's boundary written where the worst's belongs); and the verdict's, the Liberty
+reading's, the stimulus's and the waveform reading's logic without simulation.
+
+Results. reports/constraint_bench.md: every table's first point (0.01 ns slews) of the four
+cells at tt, ss and ff against the Liberty of c9bfa06 (`make constraint-bench`; 102 entries,
+3523 runs, 7561 s of ngspice, 35 min on 4 cores; a razor_1 run 1.4 s at tt, 2.7 s at ss, 1.3 s at
+ff, razor_4 2.0 / 3.9 / 2.0 s; an entry's full search 45-160 s of runs on a Razor, 1-2 s on the
+latch): 97 agree. Disagreeing: razor_2 ss setup_falling rise 8.95 ps pessimistic; razor_4 ss
+hold_rising fall 1.87 ps and setup_falling rise 0.62 ps optimistic (Q_prev = S_prev = 0 the
+worst state); errlatch_1 recovery_falling at tt and ff 5.2 and 5.11 ps pessimistic, at the limit.
+The Liberty as committed before issue 31's fix (351b910), razor_1 and errlatch_1 at tt: 7 of 14
+disagreed: min_pulse_width high 58.8 ps and low 45.0 ps optimistic (D = 0, where Q must fall, was
+never searched), hold_rising 65 ps pessimistic (rise) and 66 ps optimistic (fall: the exchanged
+tables), setup_falling fall 18.8 ps and hold_falling rise 11.9 ps optimistic (states other than
+Q_prev = S_prev = 0), hold_falling fall 0.6 ps optimistic. tests/test_constraint_bench.py with `-n 4` on 2 cores (beside
+other work): 8.0 min wall, 14 CPU-min, above its 10 CPU-minute budget (each (cell, corner)
+session's ~20 s model load included).
+
 ### Liberty and dont_use
 
 Every cell is `dont_use : true`. The library's cells are placed by the user, by name; no tool

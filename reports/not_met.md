@@ -2,7 +2,7 @@
 
 Written by `kanaryflop not-met` (kanaryflop/verify/not_met.py) from the specs, the library and the built GDS (build/cells); not edited by hand. Layout figures as in reports/layout_metrics.md.
 
-5 rows.
+25 rows.
 
 | what | cell/family | measured | target | why |
 |---|---|---|---|---|
@@ -11,3 +11,23 @@ Written by `kanaryflop not-met` (kanaryflop/verify/not_met.py) from the specs, t
 | family without a generator | family razor_ff_reset, drives X1/X2/X4 | no generator | every spec drive in the library | no generator module in library.FAMILIES yet |
 | family without a generator | family transition_detector_ff, drives X1/X2 | no generator | every spec drive in the library | no generator module in library.FAMILIES yet |
 | tests wall projected for the specs' cells | library at db077d1 | 2888 s | <= 1800 s on 2 cores | the test suite must stay within its time as the library grows to the specs' cells (issue 20; kanaryflop bench, reports/bench.md) |
+| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @0.01/0.01 ns | L 101.6 ps, worst state ERR0 96.4 ps: pessimistic: every state passes at L - 5.20 ps | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entry disagrees with the independent bench | kanaryflop__razor_2 ss D setup_falling rise_constraint @0.01/0.01 ns | L 143.2 ps, worst state Q0S0 134.25 ps: pessimistic: every state passes at L - 5.20 ps | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entry disagrees with the independent bench | kanaryflop__razor_4 ss D hold_rising fall_constraint @0.01/0.01 ns | L 24.85 ps, worst state Q0S0 26.72 ps: optimistic: fails at L in 1 state(s) | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entry disagrees with the independent bench | kanaryflop__razor_4 ss D setup_falling rise_constraint @0.01/0.01 ns | L 129.0 ps, worst state Q0S0 129.62 ps: optimistic: fails at L in 1 state(s) | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 ff CLR_B recovery_falling rise_constraint @0.01/0.01 ns | L 64.51 ps, worst state ERR0 59.4 ps: pessimistic: every state passes at L - 5.11 ps | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entries checked by the independent bench | kanaryflop__errlatch_1, kanaryflop__razor_1, kanaryflop__razor_2, kanaryflop__razor_4 at ff/ss/tt | 102 of 774 (the first point of every table) | every entry | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| seeded constraint check disagrees (a listed miss) | kanaryflop__errlatch_1 ff CLR_B recovery_falling rise_constraint @0.01/0.01 ns | first point: L 64.51 ps, worst state 59.40 ps: 5.11 ps pessimistic, past one step (5 ps + 0.01 ps rounding): the characteriser's 3 ps bracket and 2 ps guard beside the bench's 1 ps resolution | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| seeded constraint check disagrees (a listed miss) | kanaryflop__errlatch_1 tt E min_pulse_width rise_constraint @0.164 ns | off-grid: L 145.65 ps interpolated between the 0.01 and 0.5 ns points, the cell needs 173.77 ps (ERR0): 28.1 ps optimistic; 3 slews per axis | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| seeded constraint check disagrees (a listed miss) | kanaryflop__errlatch_1 tt CLR_B min_pulse_width fall_constraint @0.103 ns | off-grid: L 135.70 ps interpolated, the cell needs 154.45 ps (ERR1): 18.8 ps optimistic; 3 slews per axis | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| seeded constraint check disagrees (a listed miss) | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @0.01/0.01 ns | first point: L 101.6 ps, worst state 96.4 ps: 5.2 ps pessimistic, past one step (5 ps + 0.1 ps rounding): the characteriser's 3 ps bracket and 2 ps guard beside the bench's 1 ps resolution | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| seeded constraint check disagrees (a listed miss) | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @0.313/0.277 ns | off-grid: L 315.61 ps interpolated, worst state 306.04 ps: 9.6 ps pessimistic; 3 slews per axis | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| seeded constraint check disagrees (a listed miss) | kanaryflop__errlatch_1 tt CLR_B removal_falling rise_constraint @0.337/0.064 ns | off-grid: L -168.46 ps interpolated, worst state -189.28 ps: 20.8 ps pessimistic; 3 slews per axis | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| seeded constraint check disagrees (a listed miss) | kanaryflop__razor_2 tt D setup_rising fall_constraint @0.113/0.175 ns | off-grid: L 103.61 ps interpolated, worst state 96.53 ps (Q1S1): 7.1 ps pessimistic; 3 slews per axis | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| seeded constraint check disagrees (a listed miss) | kanaryflop__razor_1 tt D setup_rising rise_constraint @0.026/0.073 ns | off-grid: L 33.19 ps interpolated, Q0S0 needs 36.32 ps: 3.1 ps optimistic; 3 slews per axis | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| seeded constraint check disagrees (a listed miss) | kanaryflop__razor_1 tt D setup_falling rise_constraint @0.089/0.368 ns | off-grid: L 131.31 ps interpolated, Q0S0 needs 132.56 ps: 1.3 ps optimistic; 3 slews per axis | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| seeded constraint check disagrees (a listed miss) | kanaryflop__razor_1 tt D hold_falling rise_constraint @0.272/0.23 ns | off-grid: L 124.28 ps interpolated, worst state 116.58 ps (Q1S1): 7.7 ps pessimistic; 3 slews per axis | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| seeded constraint check disagrees (a listed miss) | kanaryflop__razor_1 tt D hold_falling fall_constraint @0.214/0.488 ns | off-grid: L -151.16 ps interpolated, every state needs -139.29 .. -136.79 ps: 14.4 ps optimistic; 3 slews per axis | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| seeded constraint check disagrees (a listed miss) | kanaryflop__razor_1 tt CLK min_pulse_width rise_constraint @0.064 ns | off-grid: L 234.28 ps interpolated, worst state 217.21 ps (Q1S1 D0): 17.1 ps pessimistic; 3 slews per axis | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| seeded constraint check disagrees (a listed miss) | kanaryflop__razor_4 tt D setup_falling fall_constraint @0.177/0.206 ns | off-grid: L 165.22 ps interpolated, worst state 148.15 ps (Q1S0): 17.1 ps pessimistic; 3 slews per axis | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| seeded constraint check disagrees (a listed miss) | kanaryflop__razor_4 tt CLK min_pulse_width fall_constraint @0.391 ns | off-grid: L 375.54 ps interpolated, Q1S0 D1 needs 379.92 ps: 4.4 ps optimistic; 3 slews per axis | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
