@@ -146,13 +146,14 @@ settling time (within 10 % of VDD of the final value, for good) over every D arr
 Liberty's apertures, rounded up to 10 ps, is the *stated ERR valid time*; the datasheet prints
 it. Inside the window-end aperture (where the shadow latch closes on a changing D) a 1 ps sweep
 gives the worst settling seen, and the latch's decision point is bisected to 0.1 fs and settling
-measured 1e-12 to 1e-15 s from it (reports/err_valid.md):
+measured 1e-12 to 1e-15 s from it (reports/err_valid.md; `kanaryflop err-valid -j 7` at c9bfa06, the
+Liberty of issue 31, 1581 s beside other work on the 8-core machine):
 
 | | tt X1 / X2 / X4 | ss X1 / X2 / X4 | ff X1 / X2 / X4 |
 |---|---|---|---|
-| ERR valid after CLK falls, D outside the apertures (ps) | 320 / 310 / 340 | 570 / 570 / 630 | 210 / 200 / 220 |
-| worst in the window-end aperture, 1 ps grid (ps) | 555 / 558 / 576 | 1243 / 1225 / 1230 | 332 / 351 / 326 |
-| shadow latch regeneration tau (ps) | 40 / 42 / 45 | 107 / 104 / 109 | 22 / 22 / 24 |
+| ERR valid after CLK falls, D outside the apertures (ps) | 310 / 310 / 340 | 570 / 570 / 630 | 210 / 200 / 220 |
+| worst in the window-end aperture, 1 ps grid (ps) | 550 / 549 / 567 | 1264 / 1703 / 1260 | 335 / 331 / 340 |
+| shadow latch regeneration tau (ps) | 41 / 42 / 44 | 103 / 104 / 119 | 22 / 23 / 24 |
 
 (With the ungated compare of issue 14 the stated times were 460 / 450 / 440 ps at tt and
 840 / 830 / 840 at ss: the gated compare flags an error from CLK's falling edge through CKB and
@@ -203,13 +204,14 @@ figure whose key is the current inputs' is not simulated again (`KANARYFLOP_NOCA
 re-simulates). detection's figures are reports/detection.json, its table reports/detection.md.
 Cold, on 2 cores, err-valid took more than 25 min for three Razors at three corners.
 
-reports/detection.md, the clock-gated cells on their R+C extraction: 0 disagreements at tt, ss
-and ff on every drive, both directions; ERR outside the window at most 3.1-6.6 mV over every run;
-a detected error held at 1.50-1.91 V from the valid time to the next rising edge. A detected
+reports/detection.md, the clock-gated cells on their R+C extraction against the Liberty of issue
+31 (`kanaryflop detection -j 5` at 9e802d1, 145 arrivals per direction, 649 s beside other work):
+0 disagreements at tt, ss and ff on every drive, both directions; ERR outside the window at most
+3.1-6.6 mV over every run; a detected error held at 1.48-1.92 V from the valid time to the next
+rising edge. A detected
 error must be clear from the Liberty's own clear after the next rising edge on (its
 rising_edge CLK->ERR cell_fall plus fall_transition at the bench's slew and load: 320-330 ps
-at tt, 620-640 ps at ss, 210-220 ps at ff; `detection.clear_ns`). 6 min for the three cells at
-three corners on 7 cores. With the old compare (issue 14's layout) the bench failed every drive:
+at tt, 620-640 ps at ss, 210-220 ps at ff; `detection.clear_ns`). With the old compare (issue 14's layout) the bench failed every drive:
 with D falling, ERR glitched to 1.3-1.96 V outside the window at every corner.
 
 Planted faults (tests/test_detection.py): `detection.ungate_compare` removes the clock gating
@@ -675,7 +677,8 @@ the ramp a triangle that stops short of VDD (`constraint.pulse_shape`), for D = 
 every state where something must change; until issue 31 the search started at the ramp and
 every table stated 0.8334 and 2.5 ns at the 0.5 and 1.5 ns slews (the sticky latch's E and
 CLR_B as well). The database keeps the worst state of every point (`worst_state`).
-`kanaryflop views -j 8`: all six cells at three corners in about 4 min on the 8-core machine.
+`kanaryflop views -j 7`: all six cells at three corners in 26.8 min on the 8-core machine beside other work
+(at c9bfa06: every constraint point from every hidden state; about 4 min before issue 31).
 
 Detection window (the Razor cells): D keeps the main
 flip-flop's `setup_rising`/`hold_rising` against CLK; the window is a second pair against the
@@ -774,12 +777,18 @@ least state's boundary written where the worst's belongs); and the verdict's, th
 reading's, the stimulus's and the waveform reading's logic without simulation.
 
 Results. reports/constraint_bench.md: every table's first point (0.01 ns slews) of the four
-cells at tt, ss and ff against the Liberty of c9bfa06 (`make constraint-bench`; 102 entries,
-3523 runs, 7561 s of ngspice, 35 min on 4 cores; a razor_1 run 1.4 s at tt, 2.7 s at ss, 1.3 s at
-ff, razor_4 2.0 / 3.9 / 2.0 s; an entry's full search 45-160 s of runs on a Razor, 1-2 s on the
-latch): 97 agree. Disagreeing: razor_2 ss setup_falling rise 8.95 ps pessimistic; razor_4 ss
-hold_rising fall 1.87 ps and setup_falling rise 0.62 ps optimistic (Q_prev = S_prev = 0 the
-worst state); errlatch_1 recovery_falling at tt and ff 5.2 and 5.11 ps pessimistic, at the limit.
+cells at tt, ss and ff against the committed Liberty (`make constraint-bench JOBS=6` at 1c16a42;
+102 entries, 3538 runs, 6369 s of ngspice, 20 min on 6 cores beside a CI run; a razor_1 run
+about 1.4 s at tt, 2.7 s at ss, 1.3 s at ff, razor_4 2.0 / 3.9 / 2.0 s; an entry's full search
+45-160 s of runs on a Razor, 1-2 s on the latch): 97 agree. Disagreeing (rows of
+reports/not_met.md): razor_4 ss hold_rising fall 1.87 ps and setup_falling rise 0.62 ps
+optimistic (Q_prev = S_prev = 0 the worst state; the 2 ps guard covers the history measured at
+tt, not all of it at ss); razor_2 ss setup_falling rise 8.85 ps pessimistic; errlatch_1
+recovery_falling at tt and ff 5.1 and 5.01 ps pessimistic, just past one step. The other 672
+entries (every point but the first of each table) have not been run through the bench: a
+not-met row. CI's seeded off-grid entries disagree by up to 28 ps either way (bilinear
+interpolation over three slews per axis): 12 listed misses, with the two latch recovery first
+points (tests/cases/constraint_bench_misses.tsv).
 The Liberty as committed before issue 31's fix (351b910), razor_1 and errlatch_1 at tt: 7 of 14
 disagreed: min_pulse_width high 58.8 ps and low 45.0 ps optimistic (D = 0, where Q must fall, was
 never searched), hold_rising 65 ps pessimistic (rise) and 66 ps optimistic (fall: the exchanged

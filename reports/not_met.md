@@ -11,11 +11,11 @@ Written by `kanaryflop not-met` (kanaryflop/verify/not_met.py) from the specs, t
 | family without a generator | family razor_ff_reset, drives X1/X2/X4 | no generator | every spec drive in the library | no generator module in library.FAMILIES yet |
 | family without a generator | family transition_detector_ff, drives X1/X2 | no generator | every spec drive in the library | no generator module in library.FAMILIES yet |
 | tests wall projected for the specs' cells | library at db077d1 | 2888 s | <= 1800 s on 2 cores | the test suite must stay within its time as the library grows to the specs' cells (issue 20; kanaryflop bench, reports/bench.md) |
-| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @0.01/0.01 ns | L 101.6 ps, worst state ERR0 96.4 ps: pessimistic: every state passes at L - 5.20 ps | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__razor_2 ss D setup_falling rise_constraint @0.01/0.01 ns | L 143.2 ps, worst state Q0S0 134.25 ps: pessimistic: every state passes at L - 5.20 ps | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @0.01/0.01 ns | L 101.6 ps, worst state ERR0 96.5 ps: pessimistic: every state passes at L - 5.10 ps | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entry disagrees with the independent bench | kanaryflop__razor_2 ss D setup_falling rise_constraint @0.01/0.01 ns | L 143.2 ps, worst state Q0S0 134.35 ps: pessimistic: every state passes at L - 5.10 ps | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
 | constraint entry disagrees with the independent bench | kanaryflop__razor_4 ss D hold_rising fall_constraint @0.01/0.01 ns | L 24.85 ps, worst state Q0S0 26.72 ps: optimistic: fails at L in 1 state(s) | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
 | constraint entry disagrees with the independent bench | kanaryflop__razor_4 ss D setup_falling rise_constraint @0.01/0.01 ns | L 129.0 ps, worst state Q0S0 129.62 ps: optimistic: fails at L in 1 state(s) | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 ff CLR_B recovery_falling rise_constraint @0.01/0.01 ns | L 64.51 ps, worst state ERR0 59.4 ps: pessimistic: every state passes at L - 5.11 ps | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 ff CLR_B recovery_falling rise_constraint @0.01/0.01 ns | L 64.51 ps, worst state ERR0 59.5 ps: pessimistic: every state passes at L - 5.01 ps | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
 | constraint entries checked by the independent bench | kanaryflop__errlatch_1, kanaryflop__razor_1, kanaryflop__razor_2, kanaryflop__razor_4 at ff/ss/tt | 102 of 774 (the first point of every table) | every entry | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
 | seeded constraint check disagrees (a listed miss) | kanaryflop__errlatch_1 ff CLR_B recovery_falling rise_constraint @0.01/0.01 ns | first point: L 64.51 ps, worst state 59.40 ps: 5.11 ps pessimistic, past one step (5 ps + 0.01 ps rounding): the characteriser's 3 ps bracket and 2 ps guard beside the bench's 1 ps resolution | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
 | seeded constraint check disagrees (a listed miss) | kanaryflop__errlatch_1 tt E min_pulse_width rise_constraint @0.164 ns | off-grid: L 145.65 ps interpolated between the 0.01 and 0.5 ns points, the cell needs 173.77 ps (ERR0): 28.1 ps optimistic; 3 slews per axis | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
