@@ -30,9 +30,12 @@ The command line: `.venv/bin/kanaryflop --help` (`validate`, `characterise`,
 
 What the library does not meet yet is one list, written from the code by `kanaryflop not-met`
 (part of `make`; `.ci/run` prints it at its end): reports/not_met.md. Today it holds the four
-families without a generator, and the benchmark's projection of the test suite for the specs'
-cells (48 min on 2 cores against issue 20's 30: reports/bench.md); every library cell meets its
-width target (each family's `TARGET_SITES`), the 29-site room and the wiring style.
+families without a generator, the benchmark's projection of the test suite for the specs'
+cells (48 min on 2 cores against issue 20's 30: reports/bench.md), and the independent
+constraint bench's findings (issue 31): the 5 of 102 first table points that disagree with the
+Liberty, the 672 entries it has not run, and the 14 listed misses of CI's seeded entries; every
+library cell meets its width target (each family's `TARGET_SITES`), the 29-site room and the
+wiring style.
 
 ## Status
 
