@@ -51,13 +51,17 @@ detection: err-valid
 	$(BIN)/kanaryflop detection -j $(JOBS)
 
 # the independent constraint bench (issue 31): every constraint table of every Razor and the
-# error latch at its first point, at tt, ss and ff, each hidden state's boundary bisected to 1 ps
-# against lib/'s Liberty -> reports/constraint_bench.{md,json} (tests/cbench.py)
+# error latch at its first point, at tt, ss and ff, and at every point at tt, each hidden state's
+# boundary bisected to 1 ps against lib/'s Liberty -> reports/constraint_bench{,_tt_all}.{md,json}
+# (tests/cbench.py); both run, and the target fails if either finds an entry that disagrees
 .PHONY: constraint-bench
+CBENCH_CELLS := kanaryflop__razor_1 kanaryflop__razor_2 kanaryflop__razor_4 kanaryflop__errlatch_1
 constraint-bench: venv
-	$(BIN)/python tests/cbench.py --cells kanaryflop__razor_1 kanaryflop__razor_2 \
-	  kanaryflop__razor_4 kanaryflop__errlatch_1 --corners tt ss ff --points first \
-	  --jobs $(JOBS) --out reports/constraint_bench
+	$(BIN)/python tests/cbench.py --cells $(CBENCH_CELLS) --corners tt ss ff --points first \
+	  --jobs $(JOBS) --out reports/constraint_bench; a=$$?; \
+	$(BIN)/python tests/cbench.py --cells $(CBENCH_CELLS) --corners tt --points all \
+	  --jobs $(JOBS) --out reports/constraint_bench_tt_all; b=$$?; \
+	test $$a = 0 && test $$b = 0
 
 datasheets: views measure err-valid
 	$(BIN)/kanaryflop datasheet --png

@@ -114,6 +114,7 @@ def test_width_target_row_edges():
 def _bench_report(tmp_path, lib_dir, agree=True, sha=None, entries=None):
     import hashlib
     import json
+    tmp_path.mkdir(exist_ok=True)
     ents = entries if entries is not None else [
         {"cell": "kanaryflop__errlatch_1", "corner": "tt", "pin": "E", "timing_type":
          "min_pulse_width", "table": "rise_constraint", "index_1": 0.01, "index_2": None,
@@ -139,13 +140,19 @@ def test_constraint_bench_rows(tmp_path):
     got = not_met.constraint_rows(ok, empty, lib_dir)
     assert [r.what for r in got] == ["constraint entries checked by the independent bench"]
     assert got[0].measured.startswith("1 of ")
+    # an entry judged by two reports counts once; a disagreement in either is its row
+    both = not_met.constraint_rows((ok, _bench_report(tmp_path / "b", lib_dir, agree=False)),
+                                   empty, lib_dir)
+    assert [r.what for r in both] == ["constraint entry disagrees with the independent bench",
+                                      "constraint entries checked by the independent bench"]
+    assert both[1].measured.startswith("1 of ")
     bad = _bench_report(tmp_path, lib_dir, agree=False)
     got = [r.what for r in not_met.constraint_rows(bad, empty, lib_dir)]
     assert got[0] == "constraint entry disagrees with the independent bench" and len(got) == 2
     other = _bench_report(tmp_path, lib_dir, sha="0" * 64)
     got = [r.subject for r in not_met.constraint_rows(other, empty, lib_dir)
            if r.what == "independent constraint bench"]
-    assert got == ["library ff", "library ss", "library tt"]
+    assert got == [f"library {c} (constraint_bench.json)" for c in ("ff", "ss", "tt")]
     got = not_met.constraint_rows(tmp_path / "none.json", empty, lib_dir)
     assert got[0].measured == "none.json missing"
     listed = tmp_path / "listed.tsv"

@@ -99,7 +99,10 @@ WHY_CONSTRAINT = ("the Liberty's constraints are the library's contract with eve
                   "tool: never optimistic, at most one search step pessimistic (issue 31; "
                   "README, \"The independent constraint bench\")")
 CONSTRAINT_TARGET = "agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below"
-CONSTRAINT_BENCH = layout_metrics.REPORTS / "constraint_bench.json"
+# the independent constraint bench's committed reports: every table's first point at tt, ss
+# and ff (`make constraint-bench`), and every point at tt
+CONSTRAINT_BENCH = (layout_metrics.REPORTS / "constraint_bench.json",
+                    layout_metrics.REPORTS / "constraint_bench_tt_all.json")
 CONSTRAINT_MISSES = layout_metrics.REPORTS.parent / "tests" / "cases" / "constraint_bench_misses.tsv"
 LIB = layout_metrics.REPORTS.parent / "lib"
 
@@ -127,44 +130,54 @@ def _liberty_entries(lib_dir: Path, cells: set[str]) -> dict[str, tuple[str, int
     return out
 
 
-def constraint_rows(bench_json: Path = CONSTRAINT_BENCH, misses: Path = CONSTRAINT_MISSES,
+def constraint_rows(bench_jsons=CONSTRAINT_BENCH, misses: Path = CONSTRAINT_MISSES,
                     lib_dir: Path = LIB) -> list[Row]:
     """The independent constraint bench's findings (tests/cbench.py): every entry of its
-    committed report (reports/constraint_bench.json) that disagrees with the Liberty, the
-    report itself missing or judged against another Liberty, the entries it has not checked,
-    and every listed miss of the CI's seeded entries (tests/cases/constraint_bench_misses.tsv)."""
+    committed reports that disagrees with the Liberty (once, whichever reports judged it), a
+    report missing or judged against another Liberty, the entries no report has checked, and
+    every listed miss of the CI's seeded entries (tests/cases/constraint_bench_misses.tsv)."""
     import json
-    rows = []
-    if not Path(bench_json).exists():
-        rows.append(Row("independent constraint bench", "library", f"{Path(bench_json).name} "
-                        "missing", "`make constraint-bench` committed", WHY_CONSTRAINT))
-    else:
+    if isinstance(bench_jsons, (str, Path)):
+        bench_jsons = (bench_jsons,)
+    rows, judged, cells = [], {}, set()
+    for bench_json in bench_jsons:
+        if not Path(bench_json).exists():
+            rows.append(Row("independent constraint bench", "library", f"{Path(bench_json).name} "
+                            "missing", "committed (`make constraint-bench`, tests/cbench.py)",
+                            WHY_CONSTRAINT))
+            continue
         data = json.loads(Path(bench_json).read_text())
         ents = data["entries"]
-        cells = {e["cell"] for e in ents}
-        have = _liberty_entries(lib_dir, cells)
+        cells |= {e["cell"] for e in ents}
+        have = _liberty_entries(lib_dir, {e["cell"] for e in ents})
         for corner, info in sorted(data["liberty"].items()):
             if info["sha256"] != have[corner][0]:
-                rows.append(Row("independent constraint bench", f"library {corner}",
-                                "judged another Liberty than lib/'s", "re-run against lib/",
-                                WHY_CONSTRAINT))
+                rows.append(Row("independent constraint bench", f"library {corner} "
+                                f"({Path(bench_json).name})", "judged another Liberty than "
+                                "lib/'s", "re-run against lib/", WHY_CONSTRAINT))
         for e in ents:
-            if not e["agree"]:
-                at = "/".join(f"{x:g}" for x in (e["index_1"], e["index_2"]) if x is not None)
-                rows.append(Row("constraint entry disagrees with the independent bench",
-                                f"{e['cell']} {e['corner']} {e['pin']} {e['timing_type']} "
-                                f"{e['table']} @{at} ns",
-                                f"L {e['L_ps']} ps, worst state {e['worst_state']} "
-                                f"{e['B_ps']} ps: {e['why']}", CONSTRAINT_TARGET,
-                                WHY_CONSTRAINT))
+            key = (e["cell"], e["corner"], e["pin"], e["timing_type"], e["table"],
+                   e["index_1"], e["index_2"])
+            if key not in judged or not e["agree"]:
+                judged[key] = e
+    for key, e in judged.items():
+        if not e["agree"]:
+            at = "/".join(f"{x:g}" for x in (e["index_1"], e["index_2"]) if x is not None)
+            rows.append(Row("constraint entry disagrees with the independent bench",
+                            f"{e['cell']} {e['corner']} {e['pin']} {e['timing_type']} "
+                            f"{e['table']} @{at} ns",
+                            f"L {e['L_ps']} ps, worst state {e['worst_state']} "
+                            f"{e['B_ps']} ps: {e['why']}", CONSTRAINT_TARGET, WHY_CONSTRAINT))
+    if judged:
+        have = _liberty_entries(lib_dir, cells)
         total = sum(n for _, n in have.values())
-        checked = len({(e["cell"], e["corner"], e["pin"], e["timing_type"], e["table"],
-                        e["index_1"], e["index_2"]) for e in ents})
-        if checked < total:
+        if len(judged) < total:
+            per = {c: sum(1 for k in judged if k[1] == c) for c in sorted(have)}
             rows.append(Row("constraint entries checked by the independent bench",
-                            ", ".join(sorted(cells)) + " at " + "/".join(sorted(have)),
-                            f"{checked} of {total} (the first point of every table)",
-                            "every entry", WHY_CONSTRAINT))
+                            ", ".join(sorted(cells)),
+                            f"{len(judged)} of {total} (" + ", ".join(
+                                f"{c} {n} of {have[c][1]}" for c, n in per.items()) + ")",
+                            "every entry at tt, ss and ff", WHY_CONSTRAINT))
     if not Path(misses).exists():
         rows.append(Row("listed misses of the seeded constraint checks", "library",
                         f"{Path(misses).name} missing", "the list committed", WHY_CONSTRAINT))

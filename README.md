@@ -32,8 +32,9 @@ What the library does not meet yet is one list, written from the code by `kanary
 (part of `make`; `.ci/run` prints it at its end): reports/not_met.md. Today it holds the four
 families without a generator, the benchmark's projection of the test suite for the specs'
 cells (48 min on 2 cores against issue 20's 30: reports/bench.md), and the independent
-constraint bench's findings (issue 31): the 5 of 102 first table points that disagree with the
-Liberty, the 672 entries it has not run, and the 14 listed misses of CI's seeded entries; every
+constraint bench's findings (issue 31): the entries that disagree with the Liberty (5 of the
+102 first points at tt/ss/ff, 19 of the 258 entries at tt), the 448 entries it has not run (ss
+and ff beyond the first point) and the 14 listed misses of CI's seeded entries; every
 library cell meets its width target (each family's `TARGET_SITES`), the 29-site room and the
 wiring style.
 
@@ -365,7 +366,11 @@ its longest test. The two changes behind it: the characterisation (about
 2900 s of ngspice per run) is no longer repeated by every test run, and the sign-off's PEX
 benches and the balance bench no longer run ngspice with two spinning OpenMP threads (a Razor's
 sign-off 258 s -> 18 s on 2 cores). The longest single test is the one-process
-re-characterisation of the Razor X1 at tt (about 250 s).
+re-characterisation of the Razor X1 at tt (about 250 s before issue 31).
+Since issue 31 (every constraint point from every hidden state; the independent constraint
+bench's seeded entries in CI): at 1c16a42, `taskset -c 0,1`, 461 passed, the tests 1741 s and
+.ci/run 1789 s in all (29.8 min, beside a constraint-bench run on the machine's other 6 cores):
+twice the 14.5 min before it, over issue 20's 20-minute target for today's cells.
 `kanaryflop build` of one cell: 0.3-0.6 s for the latch and the OR4s, 1.9-3.1 s for a Razor,
 76-136 MB peak (`/usr/bin/time`, one core).
 
@@ -787,11 +792,16 @@ about 1.4 s at tt, 2.7 s at ss, 1.3 s at ff, razor_4 2.0 / 3.9 / 2.0 s; an entry
 reports/not_met.md): razor_4 ss hold_rising fall 1.87 ps and setup_falling rise 0.62 ps
 optimistic (Q_prev = S_prev = 0 the worst state; the 2 ps guard covers the history measured at
 tt, not all of it at ss); razor_2 ss setup_falling rise 8.85 ps pessimistic; errlatch_1
-recovery_falling at tt and ff 5.1 and 5.01 ps pessimistic, just past one step. The other 672
-entries (every point but the first of each table) have not been run through the bench: a
-not-met row. CI's seeded off-grid entries disagree by up to 28 ps either way (bilinear
+recovery_falling at tt and ff 5.1 and 5.01 ps pessimistic, just past one step. CI's seeded off-grid entries disagree by up to 28 ps either way (bilinear
 interpolation over three slews per axis): 12 listed misses, with the two latch recovery first
 points (tests/cases/constraint_bench_misses.tsv).
+reports/constraint_bench_tt_all.md: every point of every table of the four cells at tt (`python
+tests/cbench.py ... --corners tt --points all --jobs 7` at 78d7534, the second half of `make
+constraint-bench`; 258 entries, 8156 runs, 18188 s of ngspice, 46 min on 7 cores): 239 agree.
+Disagreeing: hold_rising with D falling 0.6-2.5 ps optimistic at 7 points, mostly at slow D
+slews (the 2 ps guard is short there); 11 entries 5.0-8.2 ps pessimistic (just past one step;
+the latch's recovery at the 1.5 ns E slew 7.6-8.2 ps); the latch's recovery at 1.5/0.01 ns
+0.6 ps optimistic. Each is a row of reports/not_met.md.
 The Liberty as committed before issue 31's fix (351b910), razor_1 and errlatch_1 at tt: 7 of 14
 disagreed: min_pulse_width high 58.8 ps and low 45.0 ps optimistic (D = 0, where Q must fall, was
 never searched), hold_rising 65 ps pessimistic (rise) and 66 ps optimistic (fall: the exchanged
