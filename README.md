@@ -68,8 +68,8 @@ Measured on the committed build (8-core machine; one core per check):
 The balanced, double-height OR4 is 3.7 times the kit's area and three times its input
 capacitance; in return it is three times faster in its slow (falling) direction and balanced.
 The error latch (OAI21 with its pull-up chain in two fingers, plus two inverters: 12 devices, 2.76 um wide on the dense template) is 1.2 times the area of the
-same circuit built from kit cells; minimum pulses: E high 92 ps sets it, CLR_B low 95 ps clears
-it (tt, fastest slew); leakage 0.9 to 2.7 nW by state.
+same circuit built from kit cells; minimum pulses (the Liberty's, issue 31): E high 91 ps sets it, CLR_B
+low 96 ps clears it (tt, fastest slew; 0.27/0.31 ns at 0.5 ns slews, no longer the ramp); leakage 0.9 to 2.7 nW by state.
 
 ### Balance and the stack factor
 
@@ -369,8 +369,10 @@ sign-off 258 s -> 18 s on 2 cores). The longest single test is the one-process
 re-characterisation of the Razor X1 at tt (about 250 s before issue 31).
 Since issue 31 (every constraint point from every hidden state; the independent constraint
 bench's seeded entries in CI): at 1c16a42, `taskset -c 0,1`, 461 passed, the tests 1741 s and
-.ci/run 1789 s in all (29.8 min, beside a constraint-bench run on the machine's other 6 cores):
-twice the 14.5 min before it, over issue 20's 20-minute target for today's cells.
+.ci/run 1789 s in all (29.8 min, beside a constraint-bench run on the machine's other 6 cores);
+at 594c888 on an otherwise idle machine 461 passed, the tests 1836 s and .ci/run 1873 s (31.2
+min): twice the 14.5 min before it, over issue 20's 20-minute target for today's cells and over
+the 30 minutes the project allows CI on 2 cores. Not yet mended (issue 20 stays open).
 `kanaryflop build` of one cell: 0.3-0.6 s for the latch and the OR4s, 1.9-3.1 s for a Razor,
 76-136 MB peak (`/usr/bin/time`, one core).
 
