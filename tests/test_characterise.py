@@ -19,8 +19,19 @@ ROOT = Path(__file__).resolve().parent.parent
 REPORT = ROOT / "reports" / "characterise.json"
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not tech.NGSPICE_LIB.exists(),
-                                   reason="ngspice or the SKY130 models are not installed")
+def _require_ngspice():
+    """A check that cannot run fails: ngspice and the kit's models must be there."""
+    if shutil.which("ngspice") is None or not tech.NGSPICE_LIB.exists():
+        pytest.fail(f"ngspice or the SKY130 models ({tech.NGSPICE_LIB}) are not installed: "
+                    "this test cannot run (`make tools` says what is missing)")
+
+
+@pytest.fixture
+def ngspice_available():
+    _require_ngspice()
+
+
+needs_ngspice = pytest.mark.usefixtures("ngspice_available")
 
 
 @pytest.fixture(scope="module")

@@ -43,7 +43,8 @@ def cell(request, tmp_path_factory) -> CellInputs:
     lib = _library()
     if request.param == "library":
         if lib is None or not hasattr(lib, "build_cell"):
-            pytest.skip("kanaryflop.library.build_cell does not exist yet")
+            pytest.fail("kanaryflop.library.build_cell is missing: the library cell's harness "
+                        "checks cannot run")
         name = os.environ.get("KANARYFLOP_TEST_CELL") or _first_cell(lib)
         lib.build_cell(name, out)
         gds = next(out.rglob(f"{name}.gds"))
