@@ -2,7 +2,7 @@
 
 Written by `kanaryflop not-met` (kanaryflop/verify/not_met.py) from the specs, the library and the built GDS (build/cells); not edited by hand. Layout figures as in reports/layout_metrics.md.
 
-43 rows.
+48 rows.
 
 | what | cell/family | measured | target | why |
 |---|---|---|---|---|
@@ -49,3 +49,8 @@ Written by `kanaryflop not-met` (kanaryflop/verify/not_met.py) from the specs, t
 | seeded constraint check disagrees (a listed miss) | kanaryflop__razor_1 tt CLK min_pulse_width rise_constraint @0.064 ns | off-grid: L 234.28 ps interpolated, worst state 217.21 ps (Q1S1 D0): 17.1 ps pessimistic; 3 slews per axis | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
 | seeded constraint check disagrees (a listed miss) | kanaryflop__razor_4 tt D setup_falling fall_constraint @0.177/0.206 ns | off-grid: L 165.22 ps interpolated, worst state 148.15 ps (Q1S0): 17.1 ps pessimistic; 3 slews per axis | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
 | seeded constraint check disagrees (a listed miss) | kanaryflop__razor_4 tt CLK min_pulse_width fall_constraint @0.391 ns | off-grid: L 375.54 ps interpolated, Q1S0 D1 needs 379.92 ps: 4.4 ps optimistic; 3 slews per axis | agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| fault switch in the product | kanaryflop/verify/detection.py:624 | def ungate_compare(netlist: str) -> str: | a patch under tests/ applied to a copy | a planted bug is a patch under tests/ that a test applies to a copy, never a switch in the product |
+| fault switch in the product | kanaryflop/verify/detection.py:662 | def weaken_err_pullup(netlist: str, factor: float) -> str: | a patch under tests/ applied to a copy | a planted bug is a patch under tests/ that a test applies to a copy, never a switch in the product |
+| fault switch in the product | kanaryflop/verify/detection.py:698 | def cut_shadow_node(cell: str, out_dir: Path, cells_dir: Path / None = None) -> Path: | a patch under tests/ applied to a copy | a planted bug is a patch under tests/ that a test applies to a copy, never a switch in the product |
+| fault switch in the product | kanaryflop/verify/sticky.py:326 | def ungated_netlist(cell: str, work: Path) -> Path: | a patch under tests/ applied to a copy | a planted bug is a patch under tests/ that a test applies to a copy, never a switch in the product |
+| fault switch in the product | kanaryflop/library.py:169 | parser.add_argument("--naive-stack", action="store_true", | a patch under tests/ applied to a copy | a planted bug is a patch under tests/ that a test applies to a copy, never a switch in the product |
