@@ -152,13 +152,9 @@ MISSES_FILE = cb.ROOT / "tests" / "cases" / "constraint_bench_misses.tsv"
 
 def listed_misses(path=MISSES_FILE) -> dict[tuple, str]:
     """(cell, corner, pin, related, timing_type, table, s1, s2) -> the reason written."""
+    from kanaryflop.verify.not_met import read_constraint_misses
     out = {}
-    for n, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        f = line.split("\t")
-        if len(f) != 9:
-            raise ValueError(f"{path}:{n}: 9 tab-separated fields expected, got {len(f)}")
+    for n, f in read_constraint_misses(path):
         key = (*f[:6], float(f[6]), None if f[7] == "-" else float(f[7]))
         if key not in SEEDED:
             raise ValueError(f"{path}:{n}: {key} is not a seeded entry")

@@ -131,6 +131,21 @@ def _liberty_entries(lib_dir: Path, cells: set[str]) -> dict[str, tuple[str, int
     return out
 
 
+def read_constraint_misses(path: Path = CONSTRAINT_MISSES) -> list[tuple[int, list[str]]]:
+    """The listed misses of the seeded constraint checks: (line number, its 9 tab-separated
+    fields: cell, corner, pin, related, timing_type, table, index_1, index_2 or -, why);
+    comments and blank lines skipped, any other line shape an error naming the line."""
+    out = []
+    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        f = line.split("\t")
+        if len(f) != 9:
+            raise ValueError(f"{path}:{n}: 9 tab-separated fields expected, got {len(f)}")
+        out.append((n, f))
+    return out
+
+
 def constraint_rows(bench_jsons=CONSTRAINT_BENCH, misses: Path = CONSTRAINT_MISSES,
                     lib_dir: Path = LIB) -> list[Row]:
     """The independent constraint bench's findings (tests/cbench.py): every entry of its
@@ -183,12 +198,7 @@ def constraint_rows(bench_jsons=CONSTRAINT_BENCH, misses: Path = CONSTRAINT_MISS
         rows.append(Row("listed misses of the seeded constraint checks", "library",
                         f"{Path(misses).name} missing", "the list committed", WHY_CONSTRAINT))
         return rows
-    for n, line in enumerate(Path(misses).read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        f = line.split("\t")
-        if len(f) != 9:
-            raise ValueError(f"{misses}:{n}: 9 tab-separated fields expected, got {len(f)}")
+    for n, f in read_constraint_misses(misses):
         at = f[6] if f[7] == "-" else f"{f[6]}/{f[7]}"
         rows.append(Row("seeded constraint check disagrees (a listed miss)",
                         f"{f[0]} {f[1]} {f[2]} {f[4]} {f[5]} @{at} ns", f[8], CONSTRAINT_TARGET,
