@@ -16,9 +16,11 @@ cycle under test, Q_prev and the shadow latch's S_prev (measured on the R+C Razo
 D rising after CLK falls is still caught 12 ps later with Q_prev = S_prev = 0 and D moving to
 1 during the reset's high phase than with all at 0; a D falling before CLK falls needs 25 ps
 more setup with Q_prev = 1, S_prev = 0). Every point is checked from every state, set by the
-reset cycle (:meth:`Search.d_prep`); the table states the worst (the largest). The principal
-state is searched; each other state is simulated once at the point's worst result so far and
-searched on above it only where it fails there (:func:`_solve`).
+reset cycle (:meth:`Search.d_prep`), after a long and a short cycle (:data:`CYCLES`: the reset
+cycle long before the check, or ending just before it); the table states the worst (the
+largest). The principal state (the long cycle's first) is searched; each other state is
+simulated once at the point's worst result so far and searched on above it only where it fails
+there (:func:`_solve`).
 
 How it narrows (:meth:`Search.propose`): with a guess of the result (from the table's points
 already solved, or from another drive of the cell, :func:`search`), it first tries just above
@@ -80,7 +82,7 @@ from pathlib import Path
 
 
 from . import runner, sequential
-from .deck import RAMP_PER_SLEW, Deck, Series
+from .deck import RAMP_PER_SLEW, Deck, Series, pwl_points
 
 NS = 1e-9
 R0, F0 = 0.2, 2.5
@@ -98,7 +100,7 @@ TIMES = {
     "mpw_low": (7.0, None, 16.5),
 }
 T_END = max(t[2] for t in TIMES.values())   # a deck holding every kind's instances
-RESOLUTION = 0.003        # ns: a search ends on a bracket this narrow (GUARD: below)
+RESOLUTION = 0.002        # ns: a search ends on a bracket this narrow (GUARD: below)
 PUSHOUT = 0.10
 GLITCH = 0.10             # fraction of VDD
 FINAL = 0.10              # an output "at" a value: within 10 % of VDD
@@ -147,6 +149,20 @@ MPW_VALUES = (1, 0)
 S_AT = 1.2         # ns: D to S_prev while the reset pulse holds CLK high (R0 .. F0)
 D_START = 3.0      # ns: D to the check's starting level, CLK low (after F0)
 D_MPW = 4.0        # ns: D to v before a pulse-width check's pulse
+# The cycle before the check. A boundary moves with how long ago the reset cycle's edges were
+# (storage and stack nodes still settling). Measured on the R+C Razor X1 at tt with the
+# characteriser's own search at 1 ps: hold_rising, D falling, CLK 0.01 / D 0.5 ns slews: -76.95 ps
+# with CLK's previous falling edge 7.5 ns before the edge under test, -74.85 / -73.95 / -72.51 ps
+# at 3 / 2 / 1 ns (CLK 0.5 / D 0.5 ns: 75.51 -> 78.62 ps; at a 1.5 ns D slew up to 5 ps); the
+# independent bench, whose reset cycle ends just before its check, had found these entries of
+# the long cycle's Liberty 0.6-2.5 ps optimistic. setup_falling moved the other way (CLK 0.5 /
+# D 0.5 ns: 12 ps less setup at 1 ns than at 2.5 ns). Every state is therefore checked after two
+# cycles (:data:`CYCLES`): the long one (the times above, the principal's) and a short one whose
+# reset cycle ends just before the check: D's last preparation edge SHORT_GAP before the check's
+# first edge (CLK's edge under test, or D's step if that starts earlier), the reset's CLK
+# falling edge 0.5 ns before it (:meth:`Search.shift`). The table states the worst of both.
+CYCLES = ("long", "short")
+SHORT_GAP = {"tt": 0.3, "ss": 0.6, "ff": 0.25}   # ns: by the corner's delays (ss about 2x tt)
 
 
 def slews() -> list[float]:
@@ -206,6 +222,11 @@ class Search:
     # (on the principal), and the state whose result the point states (set by _solve)
     state: tuple = (OLD, OLD)
     variant: int = 0
+    # the cycle before the check: 0 the long one, else the short one's gap (ns, SHORT_GAP); the
+    # sources of its preparation (CLK's PWL, D's preparation PWL), altered with the offset
+    gap: float = 0.0
+    clk_src: str = ""
+    prep_src: str = ""
     others: list = field(default_factory=list)
     final: "Search | None" = None
 
@@ -257,22 +278,52 @@ class Search:
         """The state as Liberty-free text: Q_prev and S_prev as 0/1 (and D's value v for a
         pulse width), e.g. ``q1s0`` or ``v0q1s0``."""
         name = f"q{self.q_prev}s{self.s_prev}"
-        return f"v{self.new}{name}" if self.kind.startswith("mpw") else name
+        name = f"v{self.new}{name}" if self.kind.startswith("mpw") else name
+        return f"{name}/short" if self.gap else name
 
-    def d_prep(self) -> list:
+    def d_prep(self, sh: float = 0.0) -> list:
         """D's preparation levels (the deck's edge list, FAST edges): Q_prev at the reset
         edge R0, S_prev at S_AT, then the check's starting level (OLD; a pulse width: v at
-        D_MPW). mpw_low: 1 - v, then v at D_MPW (CLK is high throughout)."""
+        D_MPW). mpw_low: 1 - v, then v at D_MPW (CLK is high throughout). ``sh``: the reset
+        cycle moved this much later (ns; the short cycle, :meth:`shift`)."""
         f = FAST * NS
         if self.kind == "mpw_low":
-            return [(0, self.old, 0), (D_MPW * NS, self.new, f)]
+            return [(0, self.old, 0), ((D_MPW + sh) * NS, self.new, f)]
         out = [(0, self.q_prev, 0)]
         if self.s_prev != self.q_prev:
-            out.append((S_AT * NS, self.s_prev, f))
+            out.append(((S_AT + sh) * NS, self.s_prev, f))
         last = self.new if self.kind == "mpw_high" else self.old
         if last != out[-1][1]:
-            out.append(((D_MPW if self.kind == "mpw_high" else D_START) * NS, last, f))
+            out.append(((D_MPW if self.kind == "mpw_high" else D_START) * NS + sh * NS, last,
+                        f))
         return out
+
+    def clk_prep(self, sh: float = 0.0) -> list:
+        """CLK's edge list: the reset pulse (R0, F0; ``sh`` later), then a D check's own edges
+        at TR (and TF); a pulse width's low clock (the high pulse added) or high clock from R0
+        (the low pulse subtracted)."""
+        if self.kind.startswith("mpw"):
+            f = FAST * NS
+            pre = [(0, 0, 0), ((R0 + sh) * NS, 1, f)]
+            return pre + ([((F0 + sh) * NS, 0, f)] if self.kind == "mpw_high" else [])
+        return _clk_pwl(self.kind, self.clk_slew, sh)
+
+    def first_edge(self, tau: float) -> float:
+        """The start (ns) of the check's first moving edge at offset tau: the ramp of CLK's
+        edge under test (a pulse width's pulse), or D's step where that starts earlier."""
+        t = TIMES[self.kind][0] - ramp(self.clk_slew) / 2
+        if not self.kind.startswith("mpw"):
+            t = min(t, self.pulse(tau)[2] / NS)
+        return t
+
+    def shift(self, tau: float) -> float:
+        """How much later (ns) the reset cycle runs at offset tau: 0 for the long cycle; for the
+        short one, so that D's last preparation edge comes ``gap`` before the check's first
+        edge (never earlier than the long cycle's)."""
+        if not self.gap:
+            return 0.0
+        last = D_MPW if self.kind.startswith("mpw") else D_START
+        return max(0.0, self.first_edge(tau) - self.gap - last)
 
     def pulse(self, tau: float) -> list[float]:
         """The PULSE parameters (SI units) of the varied source for offset tau (ns). A D check:
@@ -363,11 +414,32 @@ class Search:
         return False
 
     def deck_at(self, tau: float) -> str:
-        return self.text.replace(PULSE_MARK, _pulse_text(self.pulse(tau)))
+        text = self.text.replace(PULSE_MARK, _pulse_text(self.pulse(tau)))
+        for src, pts in self._preps(tau):
+            pat = re.compile(rf"^({re.escape(src)} \S+ \S+ )PWL\(.*\)$", re.M)
+            text, n = pat.subn(lambda m: f"{m.group(1)}PWL({pts})", text)
+            if n != 1:
+                raise ValueError(f"{self.inst}: PWL source {src} not found once in its deck")
+        return text
+
+    def _preps(self, tau: float) -> list[tuple[str, str]]:
+        """The short cycle's preparation sources at offset tau: (source, PWL points); none for
+        the long cycle (its preparation is the deck's own)."""
+        if not self.gap:
+            return []
+        sh = self.shift(tau)
+        return [(self.clk_src, pwl_points(self.clk_prep(sh), self.vdd)),
+                (self.prep_src, pwl_points(self.d_prep(sh), self.vdd))]
 
     def alter(self, tau: float) -> str:
         """The ngspice command that sets the varied source to offset tau."""
         return f"alter @{self.src.lower()}[pulse] = [ {_pulse_values(self.pulse(tau))} ]"
+
+    def alters(self, tau: float) -> list[str]:
+        """Every command that sets the deck to offset tau: the varied source, and the short
+        cycle's preparation sources (they move with the check's first edge)."""
+        return [self.alter(tau)] + [f"alter @{src.lower()}[pwl] = [ {pts} ]"
+                                    for src, pts in self._preps(tau)]
 
     @property
     def needs_reference(self) -> bool:
@@ -513,11 +585,11 @@ def _excursion(extreme: float | None, held: int, v: float) -> tuple[bool, None, 
     return _glitch(v - extreme if held else extreme, v)
 
 
-def _clk_pwl(kind: str, slew: float) -> list:
+def _clk_pwl(kind: str, slew: float, sh: float = 0.0) -> list:
     s, f = slew * NS, FAST * NS
     r = ramp(slew)
     TR, TF, _ = TIMES[kind]
-    out = [(0, 0, 0), (R0 * NS, 1, f), (F0 * NS, 0, f), ((TR - r / 2) * NS, 1, s)]
+    out = [(0, 0, 0), ((R0 + sh) * NS, 1, f), ((F0 + sh) * NS, 0, f), ((TR - r / 2) * NS, 1, s)]
     return out + ([((TF - r / 2) * NS, 0, s)] if TF is not None else [])
 
 
@@ -535,47 +607,56 @@ def plan(deck: Deck, cell: str, topo, load: float, axis=None) -> list[Search]:
     if fam.shadow:
         kinds += ["setup_falling", "hold_falling"]
 
-    def add(kind, cs, ds, new, state, variant, principal):
+    def add(kind, cs, ds, new, state, variant, principal, gap):
         lo, hi = KINDS[kind][2]
-        s = Search(cell, kind, cs, ds, new, "", "", lo, hi, v, state=state, variant=variant)
+        s = Search(cell, kind, cs, ds, new, "", "", lo, hi, v, state=state, variant=variant,
+                   gap=gap)
         drive = {p: 0 for p in topo.inputs}
-        prep = f"PWL({deck._pwl(s.d_prep())})"
+        sh = s.shift(hi)
+        prep = f"PWL({deck._pwl(s.d_prep(sh))})"
         if kind.startswith("mpw"):
-            f = FAST * NS
             # the reset pulse, then CLK low (the high pulse added) or high (the low pulse
             # subtracted)
-            pre = ([(0, 0, 0), (R0 * NS, 1, f), (F0 * NS, 0, f)] if kind == "mpw_high"
-                   else [(0, 0, 0), (R0 * NS, 1, f)])
-            drive[fam.clock] = Series([f"PWL({deck._pwl(pre)})", _pulse_text(s.pulse(hi))])
-            drive[fam.data] = s.d_prep()
+            drive[fam.clock] = Series([f"PWL({deck._pwl(s.clk_prep(sh))})",
+                                       _pulse_text(s.pulse(hi))])
+            drive[fam.data] = s.d_prep(sh)
             pin = fam.clock
         else:
-            drive[fam.clock] = _clk_pwl(kind, cs)
+            drive[fam.clock] = s.clk_prep(sh)
             drive[fam.data] = Series([prep, _pulse_text(s.pulse(hi))])
             pin = fam.data
         inst = deck.instance(cell, drive, loads)
         s.inst, s.src = inst.name, inst.sources[pin]
+        if kind.startswith("mpw"):      # CLK: [prep PWL, pulse] in series; D: a PWL
+            s.clk_src, s.prep_src = f"VI{inst.name}_{fam.clock}_0", inst.sources[fam.data]
+        else:                           # CLK: a PWL; D: [prep PWL, step] in series
+            s.clk_src, s.prep_src = inst.sources[fam.clock], f"VI{inst.name}_{fam.data}_0"
         _measure(deck, s, inst, fam)
         out.append(s)
         if principal is not None:
             principal.others.append(s)
         return s
 
+    gaps = [0.0 if c == "long" else SHORT_GAP[deck.corner] for c in CYCLES]
     for kind in kinds:
         for new in (1, 0):
             for cs in axis:
                 for ds in axis:
                     first = None
-                    for k, st in enumerate(STATES[kind]):
-                        s = add(kind, cs, ds, new, st, k, first)
-                        first = first or s
+                    for gap in gaps:
+                        for st in STATES[kind]:
+                            s = add(kind, cs, ds, new, st,
+                                    len(first.others) + 1 if first else 0, first, gap)
+                            first = first or s
     for kind in ("mpw_high", "mpw_low"):
         for cs in axis:
             first = None
-            for new in MPW_VALUES:
-                for st in STATES[kind]:
-                    s = add(kind, cs, cs, new, st, len(first.others) + 1 if first else 0, first)
-                    first = first or s
+            for gap in gaps:
+                for new in MPW_VALUES:
+                    for st in STATES[kind]:
+                        s = add(kind, cs, cs, new, st, len(first.others) + 1 if first else 0,
+                                first, gap)
+                        first = first or s
     return out
 
 
@@ -746,7 +827,7 @@ def _run(s: Search, cwd: Path, resolution: float, at: float | None = None) -> tu
             if at is not None and s.stage != "ref":
                 tau, at = at, None
                 s.last_step = "cover"
-                got, _, dt = ses.run([s.alter(tau)])
+                got, _, dt = ses.run(s.alters(tau))
                 runs, secs = runs + 1, secs + dt
                 s.feed(tau, got)
                 if s.hi == tau:           # passed: the point's result covers this state
@@ -757,7 +838,7 @@ def _run(s: Search, cwd: Path, resolution: float, at: float | None = None) -> tu
                 s.u = s.u0 = PRIOR_U_CELL
                 tau = s.propose(resolution)
                 continue
-            got, _, dt = ses.run([s.alter(tau)])
+            got, _, dt = ses.run(s.alters(tau))
             runs, secs = runs + 1, secs + dt
             s.feed(tau, got)
             tau = s.propose(resolution)
@@ -845,15 +926,15 @@ def _search(deck, searches, work, pool, resolution, axis):
 
 
 # The Liberty states a constraint this far beyond the search's passing end (ns): a latch's
-# decision point moves with what the search's stimulus cannot fix, the time since the clock's
-# previous edge (dynamic stack nodes still settling). Measured on the R+C Razor X1 at tt,
+# decision point moves with what the two cycles (CYCLES) do not fix, the length of the high
+# phase before a falling-edge check (dynamic stack nodes still settling). Measured on the R+C Razor X1 at tt,
 # hold_falling with D falling (0.01 ns slews, the shadow's decision): with the high phase before
 # the falling edge 6 ns long (the searches' TIMES) D passes from -76.5 ps, with 1 ns from
 # -75.5 ps and with 0.5 ns from -75.0 ps (0.25 ns: from before -77 ps); the X4 at ss moved by
 # less than its 10 ps sweep step. The independent constraint bench (tests/cbench.py, its own
 # cycle) put the same decision 1.08 ps after the 1e-4 ns guard's Liberty value. Two ps cover
-# the 1.5 ps measured; with RESOLUTION 3 ps a stated value is at most 5 ps pessimistic (plus
-# its 4th-digit rounding). (Until issue 31 the guard was 0.1 ps, for the few fs by which two
+# the 1.5 ps measured; with RESOLUTION 2 ps a stated value is at most 4 ps pessimistic (plus
+# its 4th-digit rounding; RESOLUTION was 3 ps until the two cycles). (Until issue 31 the guard was 0.1 ps, for the few fs by which two
 # benches' time steps placed the X2's decision at tt.)
 GUARD = 2e-3
 
@@ -922,14 +1003,14 @@ def evaluate(deck: Deck, searches: list[Search], taus: list[float], work: Path) 
     subs = deck.split()
     unique = list({id(s): s for s in searches}.values())
     with runner.Pool() as pool:
-        texts = {id(s): _template(subs[s.inst].text(), s) for s in unique}
-        refs = [pool.submit(texts[id(s)].replace(PULSE_MARK, _pulse_text(s.pulse(s.hi))),
-                            cwd, s.inst, cell=s.cell) for s in unique]
+        for s in unique:
+            s.text = _template(subs[s.inst].text(), s)
+        refs = [pool.submit(s.deck_at(s.hi), cwd, s.inst, cell=s.cell) for s in unique]
         for s, f in zip(unique, refs):
             s.ref = None
             ok, s.ref = s.passed(f.result()[0], s.hi)
             if not ok:
                 raise RuntimeError(f"{s.inst} {s.kind}: fails at its passing end {s.hi} ns")
-        runs = [pool.submit(texts[id(s)].replace(PULSE_MARK, _pulse_text(s.pulse(x))), cwd,
-                            s.inst, cell=s.cell) for s, x in zip(searches, taus)]
+        runs = [pool.submit(s.deck_at(x), cwd, s.inst, cell=s.cell)
+                for s, x in zip(searches, taus)]
         return [s.passed(f.result()[0], x)[0] for s, f, x in zip(searches, runs, taus)]

@@ -63,6 +63,17 @@ class SimulationError(RuntimeError):
     pass
 
 
+def pwl_points(edges, vdd: float) -> str:
+    """A PWL source's points (SI units, as text) from an edge list [(0, level0, 0), (t, level,
+    slew_seconds), ...]: each edge a linear ramp of slew * RAMP_PER_SLEW from t."""
+    (_, level0, _), *rest = edges
+    pts = [(0.0, level0 * vdd)]
+    for t, lvl, slew in rest:
+        prev = pts[-1][1]
+        pts += [(t, prev), (t + slew * RAMP_PER_SLEW, lvl * vdd)]
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
+
+
 @dataclass
 class Series:
     """An input driven by voltage sources in series (SPICE source specs, e.g. ``PWL(...)``,
@@ -195,12 +206,7 @@ class Deck:
         return Instance(k, cell, vp, sources, nodes)
 
     def _pwl(self, edges) -> str:
-        (_, level0, _), *rest = edges
-        pts = [(0.0, level0 * self.vdd)]
-        for t, lvl, slew in rest:
-            prev = pts[-1][1]
-            pts += [(t, prev), (t + slew * RAMP_PER_SLEW, lvl * self.vdd)]
-        return " ".join(f"{t:.6g} {v:.6g}" for t, v in pts)
+        return pwl_points(edges, self.vdd)
 
     def measure(self, name: str, spec: str, save: list[str] = (), optional: bool = False) -> str:
         self.meas.append(f".meas tran {name} {spec}")
