@@ -77,7 +77,7 @@ not-met: venv
 test: tools cells pytest
 
 pytest: venv
-	$(BIN)/pytest -q -n $(JOBS) --dist loadgroup tests
+	$(BIN)/pytest -q -n $(JOBS) --dist loadgroup --durations=25 tests
 
 clean:
 	rm -rf build

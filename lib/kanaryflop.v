@@ -55,14 +55,14 @@ module kanaryflop__razor_1 (ERR, Q, CLK, D);
         (posedge CLK => (Q +: D)) = (0.4014, 0.3929);
         $width(posedge CLK, 0.3803);
         $width(negedge CLK, 0.4054);
-        $setup(posedge D, posedge CLK, 0.009325);
-        $setup(negedge D, posedge CLK, 0.06512);
-        $hold(posedge CLK, posedge D, 0.01378);
-        $hold(posedge CLK, negedge D, 0.07788);
-        $setup(posedge D, negedge CLK, 0.01416);
+        $setup(posedge D, posedge CLK, 0.008226);
+        $setup(negedge D, posedge CLK, 0.06408);
+        $hold(posedge CLK, posedge D, 0.01276);
+        $hold(posedge CLK, negedge D, 0.08034);
+        $setup(posedge D, negedge CLK, 0.0122);
         $setup(negedge D, negedge CLK, 0.1443);
-        $hold(negedge CLK, posedge D, 0.1379);
-        // hold_falling (negedge CLK, negedge D): -0.09229 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $hold(negedge CLK, posedge D, 0.1373);
+        // hold_falling (negedge CLK, negedge D): -0.09321 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 
@@ -85,14 +85,14 @@ module kanaryflop__razor_2 (ERR, Q, CLK, D);
         (posedge CLK => (Q +: D)) = (0.4159, 0.4077);
         $width(posedge CLK, 0.4036);
         $width(negedge CLK, 0.4104);
-        $setup(posedge D, posedge CLK, 0.007265);
-        $setup(negedge D, posedge CLK, 0.06306);
-        $hold(posedge CLK, posedge D, 0.01628);
-        $hold(posedge CLK, negedge D, 0.08538);
-        $setup(posedge D, negedge CLK, 0.000192);
-        $setup(negedge D, negedge CLK, 0.1493);
-        $hold(negedge CLK, posedge D, 0.147);
-        // hold_falling (negedge CLK, negedge D): -0.09023 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $setup(posedge D, posedge CLK, 0.004476);
+        $setup(negedge D, posedge CLK, 0.06138);
+        $hold(posedge CLK, posedge D, 0.01554);
+        $hold(posedge CLK, negedge D, 0.08626);
+        $setup(posedge D, negedge CLK, 0.0001636);
+        $setup(negedge D, negedge CLK, 0.1494);
+        $hold(negedge CLK, posedge D, 0.1464);
+        // hold_falling (negedge CLK, negedge D): -0.09017 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 
@@ -113,16 +113,16 @@ module kanaryflop__razor_4 (ERR, Q, CLK, D);
         (posedge CLK => (ERR : D)) = (0.3718);
         (negedge CLK => (ERR : D)) = (0.3825);
         (posedge CLK => (Q +: D)) = (0.3923, 0.4018);
-        $width(posedge CLK, 0.3124);
+        $width(posedge CLK, 0.3101);
         $width(negedge CLK, 0.4233);
-        $setup(posedge D, posedge CLK, 0.06997);
-        $setup(negedge D, posedge CLK, 0.1365);
-        // hold_rising (posedge CLK, posedge D): -0.04936 ns, negative: no $hold limit (the interval is inside its pair's check)
-        $hold(posedge CLK, negedge D, 0.01087);
+        $setup(posedge D, posedge CLK, 0.07085);
+        $setup(negedge D, posedge CLK, 0.1369);
+        // hold_rising (posedge CLK, posedge D): -0.049 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $hold(posedge CLK, negedge D, 0.01283);
         // setup_falling (posedge D, negedge CLK): -0.005842 ns, negative: no $setup limit (the interval is inside its pair's check)
-        $setup(negedge D, negedge CLK, 0.1552);
-        $hold(negedge CLK, posedge D, 0.117);
-        // hold_falling (negedge CLK, negedge D): -0.09729 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $setup(negedge D, negedge CLK, 0.1527);
+        $hold(negedge CLK, posedge D, 0.1153);
+        // hold_falling (negedge CLK, negedge D): -0.09821 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 
@@ -140,9 +140,9 @@ module kanaryflop__errlatch_1 (ERR, CLR_B, E);
     specify
         (posedge E => (ERR +: E)) = (0.2133);
         (negedge CLR_B => (ERR +: CLR_B)) = (0.1936);
-        $width(negedge CLR_B, 0.3072);
-        $recovery(posedge CLR_B, negedge E, 0.4185);
-        // removal_falling (posedge CLR_B, negedge E): -0.2806 ns, negative: no $removal limit (the interval is inside its pair's check)
+        $width(negedge CLR_B, 0.306);
+        $recovery(posedge CLR_B, negedge E, 0.4178);
+        // removal_falling (posedge CLR_B, negedge E): -0.2826 ns, negative: no $removal limit (the interval is inside its pair's check)
         $width(posedge E, 0.2657);
     endspecify
 endmodule

@@ -56,9 +56,10 @@ LOAD_F = 0.5e-15            # F on every output: the Liberty's constraint load, 
 PUSHOUT = 0.10              # a delay at most 10 % longer than the reference's
 BAND = 0.10                 # "at" a rail: within 10 % of VDD; a glitch: above 10 % of VDD
 # ns: one search step of the characteriser, what it states beyond a boundary at most: its final
-# bracket (3 ps) and its guard (2 ps) beyond the bracket's passing end (the Liberty's 4th-digit
-# rounding is added per value). Written here, not imported: the bench shares no code with it.
-STEP = 0.005
+# bracket (2 ps; 3 ps before the characteriser's two cycles) and its guard (2 ps) beyond the
+# bracket's passing end (the Liberty's 4th-digit rounding is added per value). Written here, not
+# imported: the bench shares no code with it.
+STEP = 0.004
 RESOLUTION = 0.001          # ns: each state's boundary is bisected to this
 WIDEN = 0.02                # ns: the first step when L does not bracket a boundary (doubles)
 PW_FLOOR = 0.001            # ns: the narrowest pulse searched
@@ -100,7 +101,7 @@ def quantum(x: float) -> float:
 
 
 def tolerance(q: float) -> float:
-    """One search step of the characteriser: 5 ps (its 3 ps bracket and 2 ps guard) + L's
+    """One search step of the characteriser: 4 ps (its 2 ps bracket and 2 ps guard) + L's
     rounding quantum."""
     return STEP + q
 
@@ -1239,8 +1240,8 @@ def write_reports(out: Path, records: list[dict], meta: dict) -> None:
              f"{meta['sim_seconds']:.0f} s of ngspice ({meta['sim_seconds'] / max(meta['sims'], 1):.2f} s each), "
              f"{meta['wall_seconds']:.0f} s wall on {meta['jobs']} jobs. "
              "Criteria and verdict: README.md, \"The independent constraint bench\". "
-             "Offsets in ps; L - B > 0: pessimistic, < 0: optimistic; tol = 5 ps + "
-             "L's rounding quantum.", "",
+             "Offsets in ps; L - B > 0: pessimistic, < 0: optimistic; "
+             f"tol = {STEP * 1e3:g} ps + L's rounding quantum.", "",
              "| entry | L | each state's boundary B | worst | L - B | verdict |",
              "|---|---|---|---|---|---|"]
     for r in records:

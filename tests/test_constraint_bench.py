@@ -429,7 +429,7 @@ def test_the_tolerance_is_one_search_step():
     assert cb.quantum(0.07523) == pytest.approx(1e-5)
     assert cb.quantum(-0.1535) == pytest.approx(1e-4)
     assert cb.quantum(2.5) == pytest.approx(1e-3)
-    assert cb.tolerance(1e-5) == pytest.approx(0.00501)
+    assert cb.tolerance(1e-5) == pytest.approx(0.00401)
 
 
 def test_a_missing_table_raises(tmp_path):

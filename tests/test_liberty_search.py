@@ -238,3 +238,56 @@ def test_a_point_states_its_worst_state(monkeypatch, kind):
         # every state passed at (or below) the stated point
         for s, th in zip(ss, ths):
             assert any(ok and t <= fin.hi + 1e-12 for t, ok in s.history), (ths, s.state)
+
+
+@pytest.mark.parametrize("kind", ["setup_rising", "hold_rising", "setup_falling", "hold_falling",
+                                  "mpw_high", "mpw_low"])
+def test_the_short_cycle_ends_just_before_the_check(kind):
+    """The short cycle moves the whole reset cycle (R0, S_AT, F0 and D's preparation edges)
+    later, so that D's last preparation edge comes ``gap`` before the check's first edge at
+    every offset (CLK's edge under test, or D's step where that starts earlier); never earlier
+    than the long cycle. The long cycle is the deck's own (no shift, one alter: the step)."""
+    from kanaryflop.libchar.constraint import D_MPW, D_START, F0, NS, R0, STATES, TIMES
+    lo, hi = constraint.KINDS[kind][2]
+    gap = constraint.SHORT_GAP["tt"]
+    last0 = D_MPW if kind.startswith("mpw") else D_START
+    for slews in ((0.01, 0.01), (0.01, 1.5), (1.5, 0.01), (0.5, 0.5)):
+        for new in (1, 0):
+            for st in STATES[kind]:
+                long_ = Search("c", kind, *slews, new, "k0", "VIk0_D_1", lo, hi, 1.8, state=st)
+                short = Search("c", kind, *slews, new, "k0", "VIk0_D_1", lo, hi, 1.8, state=st,
+                               gap=gap, clk_src="VIk0_CLK", prep_src="VIk0_D_0")
+                for tau in [t for t in (lo, -0.2, 0.0, 0.15, hi)
+                            if t > 0 or not kind.startswith("mpw")]:
+                    assert long_.shift(tau) == 0.0 and len(long_.alters(tau)) == 1
+                    sh = short.shift(tau)
+                    first = short.first_edge(tau)
+                    assert sh >= 0.0
+                    assert first <= TIMES[kind][0] - constraint.ramp(slews[0]) / 2 + 1e-12
+                    # D's last preparation edge (to OLD, or to v, where the state has one)
+                    # gap before the first edge, or the long cycle's where that is later
+                    assert last0 + sh == pytest.approx(max(first - gap, last0))
+                    assert all(t / NS <= last0 + sh + 1e-9 for t, _, _ in short.d_prep(sh))
+                    clk = short.clk_prep(sh)
+                    # the reset pulse moved with it, its length kept
+                    assert clk[1][0] / NS == pytest.approx(R0 + sh)
+                    if kind != "mpw_low":
+                        assert clk[2][0] / NS == pytest.approx(F0 + sh)
+                        assert clk[2][0] / NS < last0 + sh    # CLK falls before D's edge
+                    # the same levels as the long cycle, only later
+                    assert [lv for _, lv, _ in short.d_prep(sh)] == \
+                        [lv for _, lv, _ in long_.d_prep()]
+                    cmds = short.alters(tau)
+                    assert len(cmds) == 3 and cmds[0] == short.alter(tau)
+                    assert cmds[1].startswith("alter @vik0_clk[pwl] = [ ")
+                    assert cmds[2].startswith("alter @vik0_d_0[pwl] = [ ")
+                assert short.state_name == long_.state_name + "/short"
+
+
+def test_every_liberty_corner_has_a_short_cycle():
+    from kanaryflop.libchar import run
+    assert set(run.LIBERTY_CORNERS) <= set(constraint.SHORT_GAP)
+    assert constraint.CYCLES == ("long", "short")
+    # the corner's scale: the slow corner's gap the longest, the fast one's the shortest
+    g = constraint.SHORT_GAP
+    assert g["ff"] < g["tt"] < g["ss"]

@@ -98,7 +98,7 @@ def bench_rows(path: Path = BENCH) -> list[Row]:
 WHY_CONSTRAINT = ("the Liberty's constraints are the library's contract with every timing "
                   "tool: never optimistic, at most one search step pessimistic (issue 31; "
                   "README, \"The independent constraint bench\")")
-CONSTRAINT_TARGET = "agrees: passes at L in every state, the worst fails 5 ps (+ rounding) below"
+CONSTRAINT_TARGET = "agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below"
 # the independent constraint bench's committed reports: every table's first point at tt, ss
 # and ff (`make constraint-bench`), and every point at tt
 CONSTRAINT_BENCH = (layout_metrics.REPORTS / "constraint_bench.json",

@@ -661,14 +661,14 @@ window's end as a CLK->ERR pushout) and CLK's pulse widths; written as an `ff` g
 `latch` group (the shadow latch), Q = IQ, ERR = `(IQ ^ IS) & !CLK`, which OpenSTA and yosys
 (`read_liberty -lib`) accept without warning. `kanaryflop bench-liberty --schematic --liberty
 DIR` characterises on the schematic netlists (never into lib/). Every constraint point is a search (10 %
-pushout to the 50 % point and to full swing; regula falsi/bisection to 3 ps, guided by the
+pushout to the 50 % point and to full swing; regula falsi/bisection to 2 ps (3 ps until the two cycles below), guided by the
 table's inner points and by the X1 for the X2 and X4), each in its own interactive ngspice
 session; the Liberty states the passing end 2 ps beyond, rounded up at its 4th digit
 (`constraint.table_value`, `GUARD`): a latch's decision moves with the time since the clock's
 previous edge, which no single stimulus fixes (measured on the X1 at tt, hold_falling with D
 falling: -76.5 ps after a 6 ns high phase, -75.5 ps after 1 ns, -75.0 ps after 0.5 ns; the
 independent bench placed it 1.08 ps past the value a 0.1 ps guard had stated). A stated value
-is so never optimistic by that history and at most 5 ps pessimistic (plus its rounding).
+is so never optimistic by that history and at most 4 ps pessimistic (plus its rounding).
 
 Since issue 31 every constraint point is checked from every hidden state (`constraint.STATES`):
 Q_prev and S_prev, what the flip-flop and the shadow latch held before the cycle under test, set
@@ -687,6 +687,21 @@ the ramp a triangle that stops short of VDD (`constraint.pulse_shape`), for D = 
 every state where something must change; until issue 31 the search started at the ramp and
 every table stated 0.8334 and 2.5 ns at the 0.5 and 1.5 ns slews (the sticky latch's E and
 CLR_B as well). The database keeps the worst state of every point (`worst_state`).
+
+Every state is checked after two cycles (`constraint.CYCLES`): the long one above (the reset
+cycle's CLK falls 2.5-7.5 ns before the edge under test) and a short one, the same reset cycle
+moved later so that D's last preparation edge comes `SHORT_GAP` (tt 0.3 ns, ss 0.6, ff 0.25)
+before the check's first edge (CLK's edge under test, or D's step where that starts earlier) and
+CLK's reset edge 0.5 ns before that; it moves with the offset, as the independent bench's own
+preparation does. The boundary moves with the previous cycle's closeness: measured with the
+characteriser's own search at 1 ps on the R+C X1 at tt, hold_rising with D falling (CLK 0.01 /
+D 0.5 ns) -76.95 ps with CLK's previous fall 7.5 ns before the edge, -74.85 / -73.95 / -72.51 ps
+at 3 / 2 / 1 ns, and the short cycle -72.93 ps (the bench: -73.37); at a 1.5 ns D slew the long
+cycle was 5 ps below the bench, the short one within 0.1 ps (`/tmp` scripts driving
+`constraint.plan` and `_solve` on one point; 100 ps vs 2 ps maximum step and trtol 0.1 vs 7 moved
+these by at most 0.4 ps). The table states the worst of both cycles; a state named `.../short`
+in `worst_state` is the short cycle's. The short cycle's covers add about one simulation (two
+for a pushout, its own reference) per state and point where the long cycle's result passes.
 `kanaryflop views -j 7`: all six cells at three corners in 26.8 min on the 8-core machine beside other work
 (at c9bfa06: every constraint point from every hidden state; about 4 min before issue 31).
 
@@ -763,9 +778,9 @@ may never be more than 10 % of VDD above its lowest value since then nor above 1
 (after a narrow CLK pulse ERR from the previous cycle is still clearing).
 
 Verdict, per entry (cell, corner, table, slew point): L is the Liberty's value there, q its
-4-significant-digit quantum (the largest of the table values it is interpolated from), tol = 5 ps
-(one search step of the characteriser: its final 3 ps bracket and the 2 ps it states beyond the
-bracket's passing end) + q. Each state's boundary is bisected to
+4-significant-digit quantum (the largest of the table values it is interpolated from), tol = 4 ps
+(one search step of the characteriser: its final 2 ps bracket and the 2 ps it states beyond the
+bracket's passing end; 5 ps while the characteriser closed to 3 ps) + q. Each state's boundary is bisected to
 1 ps from L (then L - tol if L passes), the bracket widened by 20 ps, doubling, where it does not
 hold it (pulse widths down to 1 ps, not floored at the ramp); B is the worst (largest) state's
 least passing offset. The entry agrees when (a) every state passes at L (never optimistic) and
