@@ -161,8 +161,13 @@ D_MPW = 4.0        # ns: D to v before a pulse-width check's pulse
 # reset cycle ends just before the check: D's last preparation edge SHORT_GAP before the check's
 # first edge (CLK's edge under test, or D's step if that starts earlier), the reset's CLK
 # falling edge 0.5 ns before it (:meth:`Search.shift`). The table states the worst of both.
+# SHORT_GAP is the shortest on the plateau where the preparation has settled: razor_4 at tt,
+# hold_rising D rising (0.01 ns slews) -29.66 ps with a 0.3 ns gap, -32.13 ps with 0.4 and
+# 0.5 ns (razor_1 hold_rising D falling, CLK 0.01 / D 0.5 ns: -72.93, -73.10, -73.34 ps); the
+# independent bench found the same edge (0.3 ns between its preparation's edges left a stack
+# node of the master at 0.92 V instead of 2.04 V). Scaled by the corner's delays (ss ~2x tt).
 CYCLES = ("long", "short")
-SHORT_GAP = {"tt": 0.3, "ss": 0.6, "ff": 0.25}   # ns: by the corner's delays (ss about 2x tt)
+SHORT_GAP = {"tt": 0.4, "ss": 0.8, "ff": 0.32}   # ns
 
 
 def slews() -> list[float]:

@@ -690,16 +690,19 @@ CLR_B as well). The database keeps the worst state of every point (`worst_state`
 
 Every state is checked after two cycles (`constraint.CYCLES`): the long one above (the reset
 cycle's CLK falls 2.5-7.5 ns before the edge under test) and a short one, the same reset cycle
-moved later so that D's last preparation edge comes `SHORT_GAP` (tt 0.3 ns, ss 0.6, ff 0.25)
+moved later so that D's last preparation edge comes `SHORT_GAP` (tt 0.4 ns, ss 0.8, ff 0.32)
 before the check's first edge (CLK's edge under test, or D's step where that starts earlier) and
 CLK's reset edge 0.5 ns before that; it moves with the offset, as the independent bench's own
 preparation does. The boundary moves with the previous cycle's closeness: measured with the
 characteriser's own search at 1 ps on the R+C X1 at tt, hold_rising with D falling (CLK 0.01 /
 D 0.5 ns) -76.95 ps with CLK's previous fall 7.5 ns before the edge, -74.85 / -73.95 / -72.51 ps
-at 3 / 2 / 1 ns, and the short cycle -72.93 ps (the bench: -73.37); at a 1.5 ns D slew the long
+at 3 / 2 / 1 ns, and the short cycle -73.10 ps (the bench: -73.37); at a 1.5 ns D slew the long
 cycle was 5 ps below the bench, the short one within 0.1 ps (`/tmp` scripts driving
 `constraint.plan` and `_solve` on one point; 100 ps vs 2 ps maximum step and trtol 0.1 vs 7 moved
-these by at most 0.4 ps). The table states the worst of both cycles; a state named `.../short`
+these by at most 0.4 ps). `SHORT_GAP` is the shortest gap on the plateau where the preparation
+has settled: razor_4 hold_rising with D rising (0.01 ns slews) -29.66 ps with a 0.3 ns gap but
+-32.13 ps with 0.4 and 0.5 ns alike (the bench: -33.0 ps); the bench had found the same edge for
+its own preparation (below). The table states the worst of both cycles; a state named `.../short`
 in `worst_state` is the short cycle's. The short cycle's covers add about one simulation (two
 for a pushout, its own reference) per state and point where the long cycle's result passes.
 `kanaryflop views -j 7`: all six cells at three corners in 26.8 min on the 8-core machine beside other work
