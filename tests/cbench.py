@@ -56,8 +56,8 @@ LOAD_F = 0.5e-15            # F on every output: the Liberty's constraint load, 
 PUSHOUT = 0.10              # a delay at most 10 % longer than the reference's
 BAND = 0.10                 # "at" a rail: within 10 % of VDD; a glitch: above 10 % of VDD
 # ns: one search step of the characteriser, what it states beyond a boundary at most: its final
-# bracket (2 ps; 3 ps before the characteriser's two cycles) and its guard (2 ps) beyond the
-# bracket's passing end (the Liberty's 4th-digit rounding is added per value). Written here, not
+# bracket (1 ps) and its guard (3 ps) beyond the bracket's passing end (5 ps, a 3 ps bracket and
+# a 2 ps guard, before issue 31's last characterisation) (the Liberty's 4th-digit rounding is added per value). Written here, not
 # imported: the bench shares no code with it.
 STEP = 0.004
 RESOLUTION = 0.001          # ns: each state's boundary is bisected to this
@@ -101,7 +101,7 @@ def quantum(x: float) -> float:
 
 
 def tolerance(q: float) -> float:
-    """One search step of the characteriser: 4 ps (its 2 ps bracket and 2 ps guard) + L's
+    """One search step of the characteriser: 4 ps (its 1 ps bracket and 3 ps guard) + L's
     rounding quantum."""
     return STEP + q
 

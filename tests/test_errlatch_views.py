@@ -169,7 +169,8 @@ def test_off_grid_check_and_halved_delay_caught(errlatch):
 
 def test_constraints_hold_on_either_side(errlatch, tmp_path):
     """Re-simulate every constraint kind at the fastest slews: MARGIN above the found limit
-    passes, MARGIN below fails."""
+    every hidden state passes (recovery and removal: ERR cleared before E rose, or set and
+    cleared with E high), MARGIN below at least one fails."""
     res, _ = errlatch
     c = res["cells"][CELL]
     topo = library.topology(CELL)
@@ -192,4 +193,11 @@ def test_constraints_hold_on_either_side(errlatch, tmp_path):
             taus.append(limit + sign * MARGIN)
             want.append(sign > 0)
     got = constraint.evaluate(deck, searches, taus, tmp_path)
-    assert got == want, list(zip([s.kind for s in searches], taus, got))
+    above = [(s.kind, s.state_name, t, ok) for s, t, ok, w in zip(searches, taus, got, want) if w]
+    assert all(ok for *_, ok in above), above
+    below = {}
+    for s, t, ok, w in zip(searches, taus, got, want):
+        if not w:
+            below.setdefault(s.kind, []).append(ok)
+    assert set(below) == set(found) and all(not all(v) for v in below.values()), below
+    assert sum(s.kind in ("recovery", "removal") for s in searches) == 2 * 2 * 2   # 2 states

@@ -16,7 +16,7 @@ Everything here comes from the project's own ngspice runs on each cell's R+C ext
 * :mod:`.capacitance`   input pin capacitance (rise/fall) and an input pin's hidden energy;
 * :mod:`.leakage`       leakage power per input state;
 * :mod:`.constraint`    setup/hold/pulse-width searches (one instance per point, guessed from
-                    solved neighbours, closed to 2 ps at the passing end);
+                    solved neighbours, closed to 1 ps at the passing end);
 * :mod:`.run`       extraction, the per-corner runs (in parallel), the cache and the benchmark;
 * :mod:`.interp`    the off-grid re-simulation check of the tables.
 """

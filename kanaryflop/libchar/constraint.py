@@ -100,7 +100,7 @@ TIMES = {
     "mpw_low": (7.0, None, 16.5),
 }
 T_END = max(t[2] for t in TIMES.values())   # a deck holding every kind's instances
-RESOLUTION = 0.002        # ns: a search ends on a bracket this narrow (GUARD: below)
+RESOLUTION = 0.001        # ns: a search ends on a bracket this narrow (GUARD: below)
 PUSHOUT = 0.10
 GLITCH = 0.10             # fraction of VDD
 FINAL = 0.10              # an output "at" a value: within 10 % of VDD
@@ -931,17 +931,17 @@ def _search(deck, searches, work, pool, resolution, axis):
 
 
 # The Liberty states a constraint this far beyond the search's passing end (ns): a latch's
-# decision point moves with what the two cycles (CYCLES) do not fix, the length of the high
-# phase before a falling-edge check (dynamic stack nodes still settling). Measured on the R+C Razor X1 at tt,
-# hold_falling with D falling (0.01 ns slews, the shadow's decision): with the high phase before
-# the falling edge 6 ns long (the searches' TIMES) D passes from -76.5 ps, with 1 ns from
-# -75.5 ps and with 0.5 ns from -75.0 ps (0.25 ns: from before -77 ps); the X4 at ss moved by
-# less than its 10 ps sweep step. The independent constraint bench (tests/cbench.py, its own
-# cycle) put the same decision 1.08 ps after the 1e-4 ns guard's Liberty value. Two ps cover
-# the 1.5 ps measured; with RESOLUTION 2 ps a stated value is at most 4 ps pessimistic (plus
-# its 4th-digit rounding; RESOLUTION was 3 ps until the two cycles). (Until issue 31 the guard was 0.1 ps, for the few fs by which two
-# benches' time steps placed the X2's decision at tt.)
-GUARD = 2e-3
+# decision point moves with what the two cycles (CYCLES) do not fix, and with the simulator's
+# time steps. Measured: on the R+C Razor X1 at tt, hold_falling with D falling (0.01 ns slews,
+# the shadow's decision) passes from -76.5 ps after a 6 ns high phase (the searches' TIMES),
+# from -75.5 ps after 1 ns and -75.0 ps after 0.5 ns (0.25 ns: from before -77 ps); on the
+# sticky latch at tt (setclear, the same search) removal_falling moved by up to 0.2 ps and
+# recovery_falling by up to 1.7 ps between maximum time steps of 100, 20, 10 and 5 ps, and the
+# independent constraint bench (tests/cbench.py: its own cycle, 2 ps steps) put removal's
+# decision 2.1-2.2 ps after the search's passing end at two points. Three ps cover these; with
+# RESOLUTION 1 ps a stated value is at most 4 ps pessimistic (plus its 4th-digit rounding). (The
+# guard was 0.1 ps until issue 31, then 2 ps with a 3 ps and a 2 ps resolution.)
+GUARD = 3e-3
 
 
 def table_value(hi: float, guard: float = GUARD) -> float:

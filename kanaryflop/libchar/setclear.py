@@ -36,7 +36,9 @@ Constraints, searched as the flip-flops' are (:func:`constraint.search`) on a de
   is low (held clear) and falls at TF; CLR_B releases tau before it. recovery_falling: the
   smallest tau for which ERR ends set, with the release-to-ERR delay at most 10 % longer than
   with an early release; removal_falling: the smallest tau *after* E's fall (Liberty's sign)
-  for which ERR never rises above 10 % of VDD. Between the two the outcome is undefined. Against
+  for which ERR never rises above 10 % of VDD; each from both hidden states (:data:`ERR_PREV`:
+  ERR cleared before E rose, or set by E and cleared with E high), the table the worst. Between
+  the two the outcome is undefined. Against
   E *rising* there is no constraint: E is a level, so an E that rises near the release and stays
   high sets ERR whatever the order (only the time of ERR's rise moves, which the preset arc
   already bounds), and a short one is the pulse-width check.
@@ -66,6 +68,15 @@ LEAK_FROM = 20.0       # ns: the leakage instances are static from ~3 ns
 CAP_SLEW = 0.05        # ns
 TP = 10.0              # ns: the 50 % start of a pulse-width search's pulse
 TF = 12.0              # ns: E's falling 50 % point in the recovery/removal searches
+# The hidden state of a recovery or removal check, what ERR held before the clear that E's fall
+# is checked against (the independent constraint bench's two): 0, CLR_B low from the start and E
+# rising at TS (nothing was set: the principal); 1, CLR_B released at REL0, E rising at TS sets
+# ERR and CLR_B falls at T_CLEAR, clearing it with E high. Measured with the bench at tt
+# (reports/constraint_bench_tt_all): removal (0.5/0.5 ns) from ERR = 1 needs -282.5 ps, 2 ps
+# more than from 0, which the Liberty stated alone until then. The table states the worst.
+ERR_PREV = (0, 1)
+T_CLEAR = TS + 1.0     # ns: CLR_B falls (state 1)
+T_WATCH = TS + 2.0     # ns: ERR watched from here on (1 ns after state 1's clear)
 LONG = constraint.LONG
 
 # family -> pin roles
@@ -256,8 +267,14 @@ def collect_leakage(plans, got: dict[str, float], vdd: float, q: str) -> list[di
 @dataclass
 class Search(constraint.Search):
     """``clk_slew``: the related pin's slew (the pin's own for a pulse width); ``d_slew``: the
-    constrained pin's (CLR_B)."""
+    constrained pin's (CLR_B). ``err_prev``: the hidden state of a recovery or removal check
+    (:data:`ERR_PREV`)."""
     out: str = ""
+    err_prev: int = 0
+
+    @property
+    def state_name(self) -> str:
+        return f"err{self.err_prev}"
 
     @property
     def role(self) -> str:
@@ -311,26 +328,36 @@ def plan_constraints(deck: Deck, cell: str, topo, load: float, axis=None) -> lis
     rel = [(0, 0, 0), (REL0 * NS, 1, f)]
     found = []
 
-    def add(kind, rel_slew, con_slew, drive, src_pin):
+    def add(kind, rel_slew, con_slew, drive, src_pin, err_prev=0, principal=None):
         lo, hi = KINDS[kind][1]
-        s = Search(cell, kind, rel_slew, con_slew, 1, "", "", lo, hi, v)
+        s = Search(cell, kind, rel_slew, con_slew, 1, "", "", lo, hi, v, err_prev=err_prev,
+                   variant=len(principal.others) + 1 if principal else 0)
         drive = {p: (w(s) if callable(w) else w) for p, w in drive.items()}
         inst = deck.instance(cell, drive, outs)
         s.inst, s.src, s.out = inst.name, inst.sources[src_pin], inst.nodes[r["q"]]
         end = T_END * NS - 1e-12
         deck.measure(f"{s.inst}_oend", f"find v({s.out}) at={end:.6g}", [f"v({s.out})"])
         if kind == "removal":
-            deck.measure(f"{s.inst}_omax", f"max v({s.out}) from={(TS + 0.5) * NS:.6g} "
+            deck.measure(f"{s.inst}_omax", f"max v({s.out}) from={T_WATCH * NS:.6g} "
                          f"to={end:.6g}")
         if kind == "recovery":
             deck.measure(f"{s.inst}_o50", f"when v({s.out})={0.5 * v:.6g} rise=1 "
-                         f"td={(TS + 0.5) * NS:.6g}")
+                         f"td={T_WATCH * NS:.6g}")
             deck.measure(f"{s.inst}_ofull", f"when v({s.out})={(1 - constraint.FINAL) * v:.6g} "
-                         f"rise=last td={(TS + 0.5) * NS:.6g}")
+                         f"rise=last td={T_WATCH * NS:.6g}")
         found.append(s)
+        if principal is not None:
+            principal.others.append(s)
+        return s
 
     def pulse(s):
         return Series([constraint._pulse_text(s.pulse(s.hi))])
+
+    def release_after_clear(s):
+        """State 1: CLR_B released at REL0, low again at T_CLEAR, then the searched release
+        (the PULSE in series adds it)."""
+        prep = [(0, 0, 0), (REL0 * NS, 1, f), (T_CLEAR * NS, 0, f)]
+        return Series([f"PWL({deck._pwl(prep)})", constraint._pulse_text(s.pulse(s.hi))])
 
     for sl in axis:
         add("mpw_high", sl, sl, {r["clear"]: rel, r["set"]: pulse}, r["set"])
@@ -342,15 +369,17 @@ def plan_constraints(deck: Deck, cell: str, topo, load: float, axis=None) -> lis
         for es in axis:          # related: E's falling slew
             for cs in axis:      # constrained: CLR_B's rising slew
                 e_wave = [(0, 0, 0), (TS * NS, 1, f), ((TF - ramp(es) / 2) * NS, 0, es * NS)]
-                add(kind, es, cs, {r["set"]: e_wave, r["clear"]: pulse}, r["clear"])
+                first = add(kind, es, cs, {r["set"]: e_wave, r["clear"]: pulse}, r["clear"])
+                add(kind, es, cs, {r["set"]: e_wave, r["clear"]: release_after_clear},
+                    r["clear"], 1, first)
     return found
 
 
 def collect_constraints(searches: list[Search], r: dict, axis) -> list[dict]:
     def one(kind, rs, cs=None):
-        (s,) = [s for s in searches if s.kind == kind and s.clk_slew == rs
+        (s,) = [s for s in searches if s.kind == kind and s.clk_slew == rs and s.variant == 0
                 and (cs is None or s.d_slew == cs)]
-        return constraint.stated(s)
+        return constraint.stated(s.final or s)
 
     out = [{"kind": "constraint", "timing_type": "min_pulse_width", "pin": r["set"],
             "related": r["set"], "index_1": list(axis),

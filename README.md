@@ -661,14 +661,18 @@ window's end as a CLK->ERR pushout) and CLK's pulse widths; written as an `ff` g
 `latch` group (the shadow latch), Q = IQ, ERR = `(IQ ^ IS) & !CLK`, which OpenSTA and yosys
 (`read_liberty -lib`) accept without warning. `kanaryflop bench-liberty --schematic --liberty
 DIR` characterises on the schematic netlists (never into lib/). Every constraint point is a search (10 %
-pushout to the 50 % point and to full swing; regula falsi/bisection to 2 ps (3 ps until the two cycles below), guided by the
+pushout to the 50 % point and to full swing; regula falsi/bisection to 1 ps (3 ps until the two cycles below), guided by the
 table's inner points and by the X1 for the X2 and X4), each in its own interactive ngspice
-session; the Liberty states the passing end 2 ps beyond, rounded up at its 4th digit
+session; the Liberty states the passing end 3 ps beyond (2 ps until the two cycles), rounded up at its 4th digit
 (`constraint.table_value`, `GUARD`): a latch's decision moves with the time since the clock's
 previous edge, which no single stimulus fixes (measured on the X1 at tt, hold_falling with D
 falling: -76.5 ps after a 6 ns high phase, -75.5 ps after 1 ns, -75.0 ps after 0.5 ns; the
 independent bench placed it 1.08 ps past the value a 0.1 ps guard had stated). A stated value
-is so never optimistic by that history and at most 4 ps pessimistic (plus its rounding).
+is so never optimistic by that history and at most 4 ps pessimistic (plus its rounding). The
+guard also covers the simulator's time steps: on the sticky latch at tt removal_falling moved by
+up to 0.2 ps and recovery_falling by up to 1.7 ps between maximum steps of 100, 20, 10 and 5 ps,
+and the independent bench (2 ps steps) put removal's decision 2.1-2.2 ps after the search's
+passing end at two points; 3 ps cover these.
 
 Since issue 31 every constraint point is checked from every hidden state (`constraint.STATES`):
 Q_prev and S_prev, what the flip-flop and the shadow latch held before the cycle under test, set
@@ -782,8 +786,8 @@ may never be more than 10 % of VDD above its lowest value since then nor above 1
 
 Verdict, per entry (cell, corner, table, slew point): L is the Liberty's value there, q its
 4-significant-digit quantum (the largest of the table values it is interpolated from), tol = 4 ps
-(one search step of the characteriser: its final 2 ps bracket and the 2 ps it states beyond the
-bracket's passing end; 5 ps while the characteriser closed to 3 ps) + q. Each state's boundary is bisected to
+(one search step of the characteriser: its final 1 ps bracket and the 3 ps it states beyond the
+bracket's passing end; 5 ps while the characteriser closed to 3 ps with a 2 ps guard) + q. Each state's boundary is bisected to
 1 ps from L (then L - tol if L passes), the bracket widened by 20 ps, doubling, where it does not
 hold it (pulse widths down to 1 ps, not floored at the ramp); B is the worst (largest) state's
 least passing offset. The entry agrees when (a) every state passes at L (never optimistic) and
