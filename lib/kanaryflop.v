@@ -53,16 +53,16 @@ module kanaryflop__razor_1 (ERR, Q, CLK, D);
         (posedge CLK => (ERR : D)) = (0.3285);
         (negedge CLK => (ERR : D)) = (0.31);
         (posedge CLK => (Q +: D)) = (0.4014, 0.3929);
-        $width(posedge CLK, 0.3803);
-        $width(negedge CLK, 0.4054);
-        $setup(posedge D, posedge CLK, 0.008226);
-        $setup(negedge D, posedge CLK, 0.06408);
-        $hold(posedge CLK, posedge D, 0.01276);
-        $hold(posedge CLK, negedge D, 0.08034);
-        $setup(posedge D, negedge CLK, 0.0122);
-        $setup(negedge D, negedge CLK, 0.1443);
-        $hold(negedge CLK, posedge D, 0.1373);
-        // hold_falling (negedge CLK, negedge D): -0.09321 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $width(posedge CLK, 0.3813);
+        $width(negedge CLK, 0.4063);
+        $setup(posedge D, posedge CLK, 0.009183);
+        $setup(negedge D, posedge CLK, 0.06502);
+        $hold(posedge CLK, posedge D, 0.01394);
+        $hold(posedge CLK, negedge D, 0.0812);
+        $setup(posedge D, negedge CLK, 0.01357);
+        $setup(negedge D, negedge CLK, 0.1453);
+        $hold(negedge CLK, posedge D, 0.1383);
+        // hold_falling (negedge CLK, negedge D): -0.09219 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 
@@ -83,16 +83,16 @@ module kanaryflop__razor_2 (ERR, Q, CLK, D);
         (posedge CLK => (ERR : D)) = (0.3651);
         (negedge CLK => (ERR : D)) = (0.3376);
         (posedge CLK => (Q +: D)) = (0.4159, 0.4077);
-        $width(posedge CLK, 0.4036);
-        $width(negedge CLK, 0.4104);
-        $setup(posedge D, posedge CLK, 0.004476);
-        $setup(negedge D, posedge CLK, 0.06138);
-        $hold(posedge CLK, posedge D, 0.01554);
-        $hold(posedge CLK, negedge D, 0.08626);
-        $setup(posedge D, negedge CLK, 0.0001636);
-        $setup(negedge D, negedge CLK, 0.1494);
-        $hold(negedge CLK, posedge D, 0.1464);
-        // hold_falling (negedge CLK, negedge D): -0.09017 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $width(posedge CLK, 0.4039);
+        $width(negedge CLK, 0.4107);
+        $setup(posedge D, posedge CLK, 0.006058);
+        $setup(negedge D, posedge CLK, 0.06238);
+        $hold(posedge CLK, posedge D, 0.0167);
+        $hold(posedge CLK, negedge D, 0.0871);
+        $setup(posedge D, negedge CLK, 0.001191);
+        $setup(negedge D, negedge CLK, 0.1485);
+        $hold(negedge CLK, posedge D, 0.1477);
+        // hold_falling (negedge CLK, negedge D): -0.08917 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 
@@ -113,16 +113,16 @@ module kanaryflop__razor_4 (ERR, Q, CLK, D);
         (posedge CLK => (ERR : D)) = (0.3718);
         (negedge CLK => (ERR : D)) = (0.3825);
         (posedge CLK => (Q +: D)) = (0.3923, 0.4018);
-        $width(posedge CLK, 0.3101);
-        $width(negedge CLK, 0.4233);
-        $setup(posedge D, posedge CLK, 0.07085);
-        $setup(negedge D, posedge CLK, 0.1369);
-        // hold_rising (posedge CLK, posedge D): -0.049 ns, negative: no $hold limit (the interval is inside its pair's check)
-        $hold(posedge CLK, negedge D, 0.01283);
-        // setup_falling (posedge D, negedge CLK): -0.005842 ns, negative: no $setup limit (the interval is inside its pair's check)
-        $setup(negedge D, negedge CLK, 0.1527);
-        $hold(negedge CLK, posedge D, 0.1153);
-        // hold_falling (negedge CLK, negedge D): -0.09821 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $width(posedge CLK, 0.3112);
+        $width(negedge CLK, 0.4243);
+        $setup(posedge D, posedge CLK, 0.07083);
+        $setup(negedge D, posedge CLK, 0.1366);
+        // hold_rising (posedge CLK, posedge D): -0.04746 ns, negative: no $hold limit (the interval is inside its pair's check)
+        $hold(posedge CLK, negedge D, 0.0135);
+        // setup_falling (posedge D, negedge CLK): -0.005216 ns, negative: no $setup limit (the interval is inside its pair's check)
+        $setup(negedge D, negedge CLK, 0.1536);
+        $hold(negedge CLK, posedge D, 0.1166);
+        // hold_falling (negedge CLK, negedge D): -0.09719 ns, negative: no $hold limit (the interval is inside its pair's check)
     endspecify
 endmodule
 
@@ -140,9 +140,9 @@ module kanaryflop__errlatch_1 (ERR, CLR_B, E);
     specify
         (posedge E => (ERR +: E)) = (0.2133);
         (negedge CLR_B => (ERR +: CLR_B)) = (0.1936);
-        $width(negedge CLR_B, 0.306);
-        $recovery(posedge CLR_B, negedge E, 0.4178);
-        // removal_falling (posedge CLR_B, negedge E): -0.2826 ns, negative: no $removal limit (the interval is inside its pair's check)
-        $width(posedge E, 0.2657);
+        $width(negedge CLR_B, 0.307);
+        $recovery(posedge CLR_B, negedge E, 0.4198);
+        // removal_falling (posedge CLR_B, negedge E): -0.2816 ns, negative: no $removal limit (the interval is inside its pair's check)
+        $width(posedge E, 0.2661);
     endspecify
 endmodule
