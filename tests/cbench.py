@@ -1325,7 +1325,10 @@ class Workers:
                     if g not in sessions:
                         if len(sessions) >= 2:
                             sessions.pop(order.pop(0)).close()
-                        sessions[g] = Session(cell, corner, RUN_DIR / self.tag / f"w{wid}")
+                        # one run folder per worker and process: two bench processes in one
+                        # checkout once read each other's waveform files
+                        sessions[g] = Session(cell, corner, RUN_DIR / f"{self.tag}-{os.getpid()}"
+                                              / f"w{wid}")
                         order.append(g)
                     results[i] = fn(sessions[g], payload)
             except BaseException as e:      # noqa: BLE001 (re-raised in the caller)

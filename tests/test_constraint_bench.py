@@ -117,9 +117,9 @@ _SESSIONS: dict = {}
 
 def session(cell: str, corner: str) -> cb.Session:
     """This worker's ngspice session of (cell, corner), loaded once; decks and logs under
-    build/cbench/pytest/<worker>/."""
+    build/cbench/pytest/<worker>-<pid>/ (one run folder per worker and process)."""
     if (cell, corner) not in _SESSIONS:
-        wid = os.environ.get("PYTEST_XDIST_WORKER", "main")
+        wid = f'{os.environ.get("PYTEST_XDIST_WORKER", "main")}-{os.getpid()}'
         _SESSIONS[(cell, corner)] = cb.Session(
             cell, corner, cb.RUN_DIR / "pytest" / wid / f"{cell}_{corner}")
     return _SESSIONS[(cell, corner)]

@@ -19,7 +19,7 @@ from kanaryflop.libchar.deck import Deck
 from kanaryflop.views import liberty, verilog
 
 CELL = "kanaryflop__errlatch_1"
-MARGIN = 0.010   # ns, twice the bisection's resolution
+MARGIN = 0.005   # ns: one search step (RESOLUTION 1 ps + GUARD 3 ps) and the rounding
 
 
 @pytest.fixture(scope="module")

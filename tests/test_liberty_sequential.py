@@ -28,7 +28,7 @@ from kanaryflop.views import liberty
 
 CELL = "kanaryflop__razor_1"
 AXES = {"constraint_slews": [0.5]}
-MARGIN = 0.010   # ns, twice the search's resolution
+MARGIN = 0.005   # ns: one search step (RESOLUTION 1 ps + GUARD 3 ps) and the rounding
 
 
 @pytest.fixture(scope="module")
@@ -329,8 +329,8 @@ def test_characterised_on_the_schematic_netlist(razor, inputs):
     # every table point and every search evaluation is its own single-instance run: 7 x 5
     # main points, CLK's capacitance and 7 energy points, D's capacitance, 8 leakage states
     # 8 tables (4 kinds x D rising/falling) x 4 hidden states, and the pulse widths: high x
-    # (D 1, 0) x 3 states, low x (D 1, 0)
-    assert res["constraint_searches"] == 8 * 4 + 2 * 3 + 2
+    # (D 1, 0) x 3 states, low x (D 1, 0); each after the long and the short cycle
+    assert res["constraint_searches"] == len(constraint.CYCLES) * (8 * 4 + 2 * 3 + 2)
     assert res["instances"] == 35 + 9 + 8 + res["constraint_runs"]
 
 
