@@ -150,14 +150,14 @@ settling time (within 10 % of VDD of the final value, for good) over every D arr
 Liberty's apertures, rounded up to 10 ps, is the *stated ERR valid time*; the datasheet prints
 it. Inside the window-end aperture (where the shadow latch closes on a changing D) a 1 ps sweep
 gives the worst settling seen, and the latch's decision point is bisected to 0.1 fs and settling
-measured 1e-12 to 1e-15 s from it (reports/err_valid.md; `kanaryflop err-valid -j 7` at c9bfa06, the
-Liberty of issue 31, 1581 s beside other work on the 8-core machine):
+measured 1e-12 to 1e-15 s from it (reports/err_valid.md; `kanaryflop err-valid -j 4` at a676516, the
+Liberty of issue 31's two cycles, 2258 s beside a constraint-bench run on the 8-core machine):
 
 | | tt X1 / X2 / X4 | ss X1 / X2 / X4 | ff X1 / X2 / X4 |
 |---|---|---|---|
-| ERR valid after CLK falls, D outside the apertures (ps) | 310 / 310 / 340 | 570 / 570 / 630 | 210 / 200 / 220 |
-| worst in the window-end aperture, 1 ps grid (ps) | 550 / 549 / 567 | 1264 / 1703 / 1260 | 335 / 331 / 340 |
-| shadow latch regeneration tau (ps) | 41 / 42 / 44 | 103 / 104 / 119 | 22 / 23 / 24 |
+| ERR valid after CLK falls, D outside the apertures (ps) | 310 / 310 / 330 | 570 / 570 / 630 | 210 / 200 / 220 |
+| worst in the window-end aperture, 1 ps grid (ps) | 559 / 601 / 565 | 1324 / 1355 / 1244 | 335 / 322 / 338 |
+| shadow latch regeneration tau (ps) | 43 / 42 / 46 | 105 / 104 / 109 | 22 / 23 / 24 |
 
 (With the ungated compare of issue 14 the stated times were 460 / 450 / 440 ps at tt and
 840 / 830 / 840 at ss: the gated compare flags an error from CLK's falling edge through CKB and
@@ -209,7 +209,8 @@ re-simulates). detection's figures are reports/detection.json, its table reports
 Cold, on 2 cores, err-valid took more than 25 min for three Razors at three corners.
 
 reports/detection.md, the clock-gated cells on their R+C extraction against the Liberty of issue
-31 (`kanaryflop detection -j 5` at 9e802d1, 145 arrivals per direction, 649 s beside other work):
+31's two cycles (`kanaryflop detection -j 4` at a676516, 145 arrivals per direction, 619 s beside
+other work):
 0 disagreements at tt, ss and ff on every drive, both directions; ERR outside the window at most
 3.1-6.6 mV over every run; a detected error held at 1.48-1.92 V from the valid time to the next
 rising edge. A detected
