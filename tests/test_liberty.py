@@ -328,12 +328,13 @@ def test_one_cell_of_every_family_is_re_simulated():
 @pytest.mark.parametrize("cell", FRESH)
 def test_fresh_run_reproduces_committed_tables(cell, tmp_path):
     """Re-simulate one cell of every family (one test each) at tt from scratch (no cache) with
-    one ngspice process: its group is the committed one, digit for digit, and its results are
+    two ngspice processes: its group is the committed one, digit for digit, and its results are
     the committed database's to the last bit. The committed characterisation was run by `make`
     with one process per core, every cell together: the tables depend neither on the job count
-    nor on which cells share the run."""
+    nor on which cells share the run. (Two, not one: the Razor X1's run took 1631 s with one
+    process in a 2-core CI at ac5bbe9, the suite's critical path.)"""
     _ensure_built()
-    res = run.characterise(names=[cell], corners=("tt",), jobs=1, use_cache=False, work=tmp_path)
+    res = run.characterise(names=[cell], corners=("tt",), jobs=2, use_cache=False, work=tmp_path)
     text = liberty.render(res["tt"])
     assert cell_group(text, cell) == cell_group(committed("tt"), cell), f"{cell}: tt differs"
     db = json.loads((run.DB / "tt.json").read_text())["cells"][cell]

@@ -373,7 +373,13 @@ bench's seeded entries in CI): at 1c16a42, `taskset -c 0,1`, 461 passed, the tes
 .ci/run 1789 s in all (29.8 min, beside a constraint-bench run on the machine's other 6 cores);
 at 594c888 on an otherwise idle machine 461 passed, the tests 1836 s and .ci/run 1873 s (31.2
 min): twice the 14.5 min before it, over issue 20's 20-minute target for today's cells and over
-the 30 minutes the project allows CI on 2 cores. Not yet mended (issue 20 stays open).
+the 30 minutes the project allows CI on 2 cores. With the two cycles and 1 ps searches (issue 31)
+at ac5bbe9, `taskset -c 0,1` beside constraint-bench runs on the other 6 cores: 469 passed, the
+tests 2574 s and .ci/run 2622 s (43.7 min); the longest test the Razor X1's one-process fresh
+characterisation, 1631 s, the suite's critical path (the next: the seeded constraint-bench
+groups, 85-215 s each, and the sticky latch's clock-gated compare, 186-210 s per Razor). Since
+then that test runs two ngspice processes (the committed database is made with one per core; the
+tables do not depend on the job count). Not yet mended (issue 20 stays open).
 `kanaryflop build` of one cell: 0.3-0.6 s for the latch and the OR4s, 1.9-3.1 s for a Razor,
 76-136 MB peak (`/usr/bin/time`, one core).
 
@@ -812,23 +818,30 @@ least state's boundary written where the worst's belongs); and the verdict's, th
 reading's, the stimulus's and the waveform reading's logic without simulation.
 
 Results. reports/constraint_bench.md: every table's first point (0.01 ns slews) of the four
-cells at tt, ss and ff against the committed Liberty (`make constraint-bench JOBS=6` at 1c16a42;
-102 entries, 3538 runs, 6369 s of ngspice, 20 min on 6 cores beside a CI run; a razor_1 run
-about 1.4 s at tt, 2.7 s at ss, 1.3 s at ff, razor_4 2.0 / 3.9 / 2.0 s; an entry's full search
-45-160 s of runs on a Razor, 1-2 s on the latch): 97 agree. Disagreeing (rows of
-reports/not_met.md): razor_4 ss hold_rising fall 1.87 ps and setup_falling rise 0.62 ps
-optimistic (Q_prev = S_prev = 0 the worst state; the 2 ps guard covers the history measured at
-tt, not all of it at ss); razor_2 ss setup_falling rise 8.85 ps pessimistic; errlatch_1
-recovery_falling at tt and ff 5.1 and 5.01 ps pessimistic, just past one step. CI's seeded off-grid entries disagree by up to 28 ps either way (bilinear
-interpolation over three slews per axis): 12 listed misses, with the two latch recovery first
-points (tests/cases/constraint_bench_misses.tsv).
-reports/constraint_bench_tt_all.md: every point of every table of the four cells at tt (`python
-tests/cbench.py ... --corners tt --points all --jobs 7` at 78d7534, the second half of `make
-constraint-bench`; 258 entries, 8156 runs, 18188 s of ngspice, 46 min on 7 cores): 239 agree.
-Disagreeing: hold_rising with D falling 0.6-2.5 ps optimistic at 7 points, mostly at slow D
-slews (the 2 ps guard is short there); 11 entries 5.0-8.2 ps pessimistic (just past one step;
-the latch's recovery at the 1.5 ns E slew 7.6-8.2 ps); the latch's recovery at 1.5/0.01 ns
-0.6 ps optimistic. Each is a row of reports/not_met.md.
+cells at tt, ss and ff against the Liberty of a676516 (the two cycles, 1 ps searches, 3 ps
+guard; five bench processes at ac5bbe9, one per corner and at ss one per cell, 2 jobs each, beside
+CI: 102 entries, 3664 runs, 17178 s of ngspice, 37 min wall): 96 agree and none is optimistic.
+Disagreeing, each pessimistic just past one step (rows of reports/not_met.md): setup_falling with
+D falling at razor_1 tt, ss and ff (4.73 / 4.72 / 4.01 ps against 4.10 / 4.10 / 4.01 ps): the
+Liberty states the worst over the characteriser's 6 ns high phase, which the bench, after a 1 ns
+high phase, does not run (the bench's own measurement: 131.9 / 132.5 / 133.1 ps after 0.6 / 1.0
+/ 2.5 ns of high phase); razor_2 ss min_pulse_width low 4.72 ps and setup_falling rise 9.1 ps
+(cause not found); errlatch_1 ss recovery 4.73 ps. At 1c16a42, against the Liberty before the
+two cycles (one cycle, 3 ps searches, 2 ps guard, a 5 ps step), 97 of 102 had agreed, two of them
+optimistic (razor_4 ss hold_rising fall 1.87 ps, setup_falling rise 0.62 ps).
+reports/constraint_bench_tt_all.md: every point of the latch's tables at tt against the same
+Liberty (`python tests/cbench.py --cells kanaryflop__errlatch_1 --corners tt --points all --jobs
+2`, 2.3 min): 17 of 24 agree; recovery at the slower slews 4.1-9.7 ps pessimistic, and at
+1.5/1.5 ns the bench's own run failed ("timestep too small" at 5.5 ns, both states: an error,
+never a pass). The Razors' points beyond the first were not re-run against this Liberty (46 min
+on 7 cores; the razor_1 run was stopped at 258 of its 336 state searches to leave CI its cores):
+not-met counts them unchecked. Against the earlier Liberty (78d7534) 239 of 258 had agreed,
+hold_rising with D falling 0.6-2.5 ps optimistic at 7 points: the effect of the previous cycle
+that the short cycle now covers (a preview of the new Liberty against those runs' boundaries found
+no optimistic entry, 16 pessimistic by up to 10.1 ps; a preview, not a verdict).
+CI's seeded entries against the new Liberty (`pytest tests/test_constraint_bench.py -n 3`): 16
+listed misses, 12 of them off-grid (bilinear interpolation over three slews per axis, up to about
+28 ps either way), 4 first points pessimistic past one step (tests/cases/constraint_bench_misses.tsv).
 The Liberty as committed before issue 31's fix (351b910), razor_1 and errlatch_1 at tt: 7 of 14
 disagreed: min_pulse_width high 58.8 ps and low 45.0 ps optimistic (D = 0, where Q must fall, was
 never searched), hold_rising 65 ps pessimistic (rise) and 66 ps optimistic (fall: the exchanged

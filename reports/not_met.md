@@ -2,7 +2,7 @@
 
 Written by `kanaryflop not-met` (kanaryflop/verify/not_met.py) from the specs, the library and the built GDS (build/cells); not edited by hand. Layout figures as in reports/layout_metrics.md.
 
-54 rows.
+40 rows.
 
 | what | cell/family | measured | target | why |
 |---|---|---|---|---|
@@ -11,34 +11,20 @@ Written by `kanaryflop not-met` (kanaryflop/verify/not_met.py) from the specs, t
 | family without a generator | family razor_ff_reset, drives X1/X2/X4 | no generator | every spec drive in the library | no generator module in library.FAMILIES yet |
 | family without a generator | family transition_detector_ff, drives X1/X2 | no generator | every spec drive in the library | no generator module in library.FAMILIES yet |
 | tests wall projected for the specs' cells | library at db077d1 | 2888 s | <= 1800 s on 2 cores | the test suite must stay within its time as the library grows to the specs' cells (issue 20; kanaryflop bench, reports/bench.md) |
-| independent constraint bench | library ff (constraint_bench.json) | judged another Liberty than lib/'s | re-run against lib/ | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| independent constraint bench | library ss (constraint_bench.json) | judged another Liberty than lib/'s | re-run against lib/ | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| independent constraint bench | library tt (constraint_bench.json) | judged another Liberty than lib/'s | re-run against lib/ | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| independent constraint bench | library tt (constraint_bench_tt_all.json) | judged another Liberty than lib/'s | re-run against lib/ | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @0.01/0.01 ns | L 101.6 ps, worst state ERR0 96.5 ps: pessimistic: every state passes at L - 5.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__razor_2 ss D setup_falling rise_constraint @0.01/0.01 ns | L 143.2 ps, worst state Q0S0 134.35 ps: pessimistic: every state passes at L - 5.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__razor_4 ss D hold_rising fall_constraint @0.01/0.01 ns | L 24.85 ps, worst state Q0S0 26.72 ps: optimistic: fails at L in 1 state(s) | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__razor_4 ss D setup_falling rise_constraint @0.01/0.01 ns | L 129.0 ps, worst state Q0S0 129.62 ps: optimistic: fails at L in 1 state(s) | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 ff CLR_B recovery_falling rise_constraint @0.01/0.01 ns | L 64.51 ps, worst state ERR0 59.5 ps: pessimistic: every state passes at L - 5.01 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__razor_1 tt D setup_rising fall_constraint @0.5/0.01 ns | L -73.24 ps, worst state Q1S1 -78.25 ps: pessimistic: every state passes at L - 5.01 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__razor_1 tt D setup_rising fall_constraint @1.5/0.01 ns | L -216.5 ps, worst state Q1S1 -222.22 ps: pessimistic: every state passes at L - 5.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__razor_1 tt D hold_rising fall_constraint @0.01/0.5 ns | L -74.62 ps, worst state Q0S0 -73.37 ps: optimistic: fails at L in 2 state(s) | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__razor_1 tt D hold_rising fall_constraint @0.01/1.5 ns | L -185.0 ps, worst state Q0S0 -182.5 ps: optimistic: fails at L in 2 state(s) | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__razor_1 tt D hold_rising fall_constraint @0.5/0.5 ns | L 77.88 ps, worst state Q0S1 78.51 ps: optimistic: fails at L in 1 state(s) | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__razor_1 tt D hold_rising fall_constraint @0.5/1.5 ns | L -34.18 ps, worst state Q0S1 -31.68 ps: optimistic: fails at L in 2 state(s) | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__razor_1 tt D setup_falling fall_constraint @1.5/1.5 ns | L 189.0 ps, worst state Q1S0 183.9 ps: pessimistic: every state passes at L - 5.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__razor_2 tt D setup_rising rise_constraint @1.5/0.5 ns | L -66.67 ps, worst state Q0S0 -71.68 ps: pessimistic: every state passes at L - 5.01 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__razor_2 tt D hold_rising fall_constraint @0.01/1.5 ns | L -179.5 ps, worst state Q0S0 -178.88 ps: optimistic: fails at L in 1 state(s) | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__razor_2 tt D hold_rising fall_constraint @1.5/1.5 ns | L 121.8 ps, worst state Q0S1 123.05 ps: optimistic: fails at L in 1 state(s) | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__razor_4 tt D hold_rising fall_constraint @0.01/1.5 ns | L -221.5 ps, worst state Q0S0 -220.25 ps: optimistic: fails at L in 1 state(s) | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__razor_4 tt D hold_rising fall_constraint @1.5/1.5 ns | L -13.92 ps, worst state Q0S1 -12.67 ps: optimistic: fails at L in 1 state(s) | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__razor_4 tt D setup_falling fall_constraint @0.5/0.5 ns | L 155.2 ps, worst state Q1S0 150.1 ps: pessimistic: every state passes at L - 5.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @0.01/1.5 ns | L 292.8 ps, worst state ERR0 287.7 ps: pessimistic: every state passes at L - 5.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @0.5/0.5 ns | L 418.5 ps, worst state ERR0 413.4 ps: pessimistic: every state passes at L - 5.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @1.5/0.01 ns | L 1111.0 ps, worst state ERR1 1111.62 ps: optimistic: fails at L in 1 state(s) | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @1.5/0.5 ns | L 938.5 ps, worst state ERR0 930.9 ps: pessimistic: every state passes at L - 5.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @1.5/1.5 ns | L 941.2 ps, worst state ERR0 932.98 ps: pessimistic: every state passes at L - 5.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entries checked by the independent bench | kanaryflop__errlatch_1, kanaryflop__razor_1, kanaryflop__razor_2, kanaryflop__razor_4 | 326 of 774 (ff 34 of 258, ss 34 of 258, tt 258 of 258) | every entry at tt, ss and ff | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entry disagrees with the independent bench | kanaryflop__razor_1 tt D setup_falling fall_constraint @0.01/0.01 ns | L 137.4 ps, worst state Q1S0 132.67 ps: pessimistic: every state passes at L - 4.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entry disagrees with the independent bench | kanaryflop__razor_1 ss D setup_falling fall_constraint @0.01/0.01 ns | L 277.7 ps, worst state Q1S0 272.98 ps: pessimistic: every state passes at L - 4.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entry disagrees with the independent bench | kanaryflop__razor_2 ss CLK min_pulse_width fall_constraint @0.01 ns | L 359.0 ps, worst state Q0S0D0 354.28 ps: pessimistic: every state passes at L - 4.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entry disagrees with the independent bench | kanaryflop__razor_2 ss D setup_falling rise_constraint @0.01/0.01 ns | L 143.4 ps, worst state Q0S0 134.3 ps: pessimistic: every state passes at L - 4.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 ss CLR_B recovery_falling rise_constraint @0.01/0.01 ns | L 204.9 ps, worst state ERR0 200.17 ps: pessimistic: every state passes at L - 4.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entry disagrees with the independent bench | kanaryflop__razor_1 ff D setup_falling fall_constraint @0.01/0.01 ns | L 79.33 ps, worst state Q1S0 75.32 ps: pessimistic: every state passes at L - 4.01 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @0.01/0.5 ns | L 207.3 ps, worst state ERR0 202.58 ps: pessimistic: every state passes at L - 4.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @0.01/1.5 ns | L 292.0 ps, worst state ERR0 287.9 ps: pessimistic: every state passes at L - 4.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @0.5/0.01 ns | L 406.8 ps, worst state ERR0 402.7 ps: pessimistic: every state passes at L - 4.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @0.5/0.5 ns | L 419.8 ps, worst state ERR0 413.2 ps: pessimistic: every state passes at L - 4.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @0.5/1.5 ns | L 454.8 ps, worst state ERR0 450.07 ps: pessimistic: every state passes at L - 4.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @1.5/0.5 ns | L 941.0 ps, worst state ERR0 931.27 ps: pessimistic: every state passes at L - 4.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @1.5/1.5 ns | L 942.1 ps, worst state None None ps: ERROR: ERR0: ngspice run 82 of /work/main/build/cbench/cli-29228/w0/kanaryflop__errlatch_1_tt.spice: doAnalyses: TRAN:  Timestep too small; time = 5.503e-09, timestep = 2.5e-24: trouble with node "vgnd#branch" / tran simulation(s) aborted; ERR1: ngspice run 80 of /work/main/build/cbench/cli-29228/w1/kanaryflop__errlatch_1_tt.spice: doAnalyses: TRAN:  Timestep too small; time = 5.503e-09, timestep = 2.5e-24: trouble with node "vgnd#branch" / tran simulation(s) aborted | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entries checked by the independent bench | kanaryflop__errlatch_1, kanaryflop__razor_1, kanaryflop__razor_2, kanaryflop__razor_4 | 122 of 774 (ff 34 of 258, ss 34 of 258, tt 54 of 258) | every entry at tt, ss and ff | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
 | seeded constraint check disagrees (a listed miss) | kanaryflop__errlatch_1 tt E min_pulse_width rise_constraint @0.164 ns | off-grid: L 146.54 ps interpolated between the 0.01 and 0.5 ns points; optimistic: fails at L from ERR = 0 (the full search at 78d7534's Liberty: the cell needs 173.77 ps); 3 slews per axis | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
 | seeded constraint check disagrees (a listed miss) | kanaryflop__errlatch_1 tt CLR_B min_pulse_width fall_constraint @0.103 ns | off-grid: L 135.25 ps interpolated; optimistic: fails at L from ERR = 1 (the full search at 78d7534's Liberty: the cell needs 154.45 ps); 3 slews per axis | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
 | seeded constraint check disagrees (a listed miss) | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @0.313/0.277 ns | off-grid: L 316.39 ps interpolated; pessimistic: every state passes at L - 4.10 ps (the full search at 78d7534: worst state 306.04 ps); 3 slews per axis | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
