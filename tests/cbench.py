@@ -80,6 +80,19 @@ QSETTLE = 1.0               # x scale: after CLK rises, Q and the shadow settle 
                             # or D changes again (tt CLK->Q ~0.3 ns, ss ~0.6 ns at 0.01 ns slews)
 SETTLE = 0.8                # x scale: observed after the last event's ramp ends
 TCLEAR = 1.0                # x scale: ERR must be clear this long after a low pulse's rise
+# The history before the check, a hidden state of its own (every state is run after both): in the
+# "short" one the check follows its preparation as soon as it can (above); in the "long" one
+# every node has had LONG_WAIT more to settle: the check's events start LONG_WAIT later, a
+# falling-edge check's high phase (and a low pulse's) is LONG_WAIT longer, the latch is held
+# cleared with E high LONG_WAIT longer. Measured before it was added (razor_1 tt, D falling):
+# setup_falling needs 131.9 / 132.5 / 133.1 ps after a 0.6 / 1.0 / 2.5 ns high phase, and
+# hold_falling passes from -75.7 / -76.5 / -76.8 ps after 1 / 2.5 / 5 ns: the worst of a check is
+# not always after the shortest history.
+HISTORIES = ("short", "long")
+LONG_WAIT = 5.0             # ns, at every corner
+
+
+TMAX = "2p"                 # ngspice's largest time step
 
 
 class BenchError(RuntimeError):
@@ -257,9 +270,7 @@ def tables_of(fam: str) -> dict:
     return RAZOR_TABLES if fam == "razor" else LATCH_TABLES
 
 
-def states_of(kind: str) -> list[tuple]:
-    """The hidden states of a check. Razor D checks: (Q_prev, S_prev); Razor pulse widths:
-    (Q_prev, S_prev, D); the error latch: (ERR_prev,) where the check can observe it."""
+def _stored(kind: str) -> list[tuple]:
     if kind in ("setup_rising", "hold_rising", "setup_falling", "hold_falling"):
         return [(q, s) for q in (0, 1) for s in (0, 1)]
     if kind in ("mpw_high", "mpw_low"):
@@ -271,11 +282,23 @@ def states_of(kind: str) -> list[tuple]:
     return [(0,), (1,)]        # recovery / removal: ERR before the clear that holds it
 
 
+def states_of(kind: str) -> list[tuple]:
+    """The hidden states of a check, each after each history (:data:`HISTORIES`, the last
+    element). Razor D checks: (Q_prev, S_prev, h); Razor pulse widths: (Q_prev, S_prev, D, h);
+    the error latch: (ERR_prev, h) where the check can observe it."""
+    return [st + (h,) for h in HISTORIES for st in _stored(kind)]
+
+
 def state_label(kind: str, st: tuple) -> str:
-    if len(st) == 1:
-        return f"ERR{st[0]}"
-    s = f"Q{st[0]}S{st[1]}"
-    return s + (f"D{st[2]}" if len(st) == 3 else "")
+    """Q1S0, Q0S1D1, ERR0 after the short history; with "/long" after the long one."""
+    *v, h = st
+    if h not in HISTORIES:
+        raise BenchError(f"state {st}: its last element is the history, one of {HISTORIES}")
+    if len(v) == 1:
+        s = f"ERR{v[0]}"
+    else:
+        s = f"Q{v[0]}S{v[1]}" + (f"D{v[2]}" if len(v) == 3 else "")
+    return s + ("" if h == HISTORIES[0] else f"/{h}")
 
 
 @dataclass(frozen=True)
@@ -570,7 +593,7 @@ class Session:
                 raise BenchError(f"PWL of {p} not increasing from 0: {pts}")
             vec = " ".join(f"{_fmt(t * 1e-9)} {_fmt(v)}" for t, v in pts)
             cmds.append(f"alter @v{p.lower()}[pwl] = [ {vec} ]")
-        cmds.append(f"tran 1p {_fmt(t_end * 1e-9)} 0 2p")
+        cmds.append(f"tran 1p {_fmt(t_end * 1e-9)} 0 {TMAX}")
         cmds.append(f"wrdata {out_file.name} " + " ".join(f"v({node(p)})" for p in self.names))
         cmds.append("destroy all")
         t0 = time.time()
@@ -733,11 +756,16 @@ class Probe:
     preparation's end, a CLK edge at least SETUPGAP k after the last D change it must capture,
     CLK falls and the D change of a falling-edge check starts at least QSETTLE k after CLK's
     rising ramp ended (Q and the shadow settled); a reference event is FAR (1 ns) from the edge
-    it is measured against, ramp end to ramp start."""
+    it is measured against, ramp end to ramp start. After the long history (the state's last
+    element) the check starts LONG_WAIT later and its high phase is LONG_WAIT longer."""
 
     def __init__(self, entry: Entry, state: tuple, vdd: float):
         self.e, self.st, self.vdd = entry, state, vdd
         self.kind = entry.kind
+        self.hist = state[-1]
+        if self.hist not in HISTORIES:
+            raise BenchError(f"state {state}: no history, one of {HISTORIES}")
+        self.wait = LONG_WAIT if self.hist == "long" else 0.0
         self.k = SCALE[entry.corner]
         self.r1 = ramp(entry.s1)                                  # the related pin's ramp
         self.r2 = ramp(entry.s2) if entry.s2 is not None else self.r1
@@ -747,6 +775,7 @@ class Probe:
         self.c = self.b + PREP * k
         self.dm = self.c + PREP * k
         self.prep_end = self.dm + PREP_RAMP / 2
+        self.start = self.prep_end + self.wait        # the check's events from here on
         far = FAR + self.r1 / 2 + self.r2 / 2
         # the reference offset (None: no pushout criterion; REF: D at its value since the
         # preparation, CLK FAR after, shared by setup_rising and hold_rising)
@@ -767,7 +796,7 @@ class Probe:
     def times(self, tau) -> dict[str, float]:
         """The 50 % times of the check's edges at offset tau (REF: the reference run)."""
         k, r1, r2, kind = self.k, self.r1, self.r2, self.kind
-        H, S, P, Q = HOLDGAP * k, SETUPGAP * k, self.prep_end, QSETTLE * k
+        H, S, P, Q = HOLDGAP * k, SETUPGAP * k, self.start, QSETTLE * k + self.wait
         if tau is REF:
             return {"te": P + FAR + r1 / 2}
         if kind == "setup_rising":
@@ -781,16 +810,17 @@ class Probe:
             if kind == "hold_falling":
                 return {"tr": tr, "tf": max(tr + r1 + Q, tr + r1 / 2 + Q + r2 / 2 - tau)}
             tdv = tr + r1 / 2 + H + PREP_RAMP / 2
-            return {"tr": tr, "tdv": tdv, "tl": tdv + PREP_RAMP / 2 + S + r1 / 2}
+            return {"tr": tr, "tdv": tdv,
+                    "tl": tdv + PREP_RAMP / 2 + S + self.wait + r1 / 2}
         if kind == "mpw_high":
             return {"tp": P + GAP + FAR + r1 / 2}       # D set FAR before the pulse
         t1 = self.a + PREP_RAMP / 2 + H
         t2 = t1 + PREP * k
         if kind == "set_pulse":
-            return {"tp": self.a + PREP_RAMP / 2 + S + r1 / 2}
+            return {"tp": self.a + PREP_RAMP / 2 + S + self.wait + r1 / 2}
         if kind == "clear_pulse":
-            return {"t1": t1, "t2": t2, "tp": t2 + PREP_RAMP / 2 + S + r1 / 2}
-        held = t2 + PREP_RAMP / 2 + S                   # CLR_B low, E high, ERR cleared
+            return {"t1": t1, "t2": t2, "tp": t2 + PREP_RAMP / 2 + S + self.wait + r1 / 2}
+        held = t2 + PREP_RAMP / 2 + S + self.wait       # CLR_B low, E high, ERR cleared
         if kind == "recovery":
             tf = held + GAP + max(tau + r2 / 2, r1 / 2)
         else:
@@ -1161,17 +1191,25 @@ def verdict(L: float, q: float, seen: dict[tuple, dict[float, bool]]) -> Verdict
 
 # --- one entry ------------------------------------------------------------------------------
 
-def state_evals(entry: Entry, ses: Session) -> dict[tuple, StateEval]:
-    return {s: StateEval(Probe(entry, s, ses.vdd), ses) for s in states_of(entry.kind)}
+def state_evals(entry: Entry, ses: Session, histories: tuple = HISTORIES
+                ) -> dict[tuple, StateEval]:
+    if not histories or any(h not in HISTORIES for h in histories):
+        raise BenchError(f"histories: some of {HISTORIES}, not {histories}")
+    return {s: StateEval(Probe(entry, s, ses.vdd), ses) for s in states_of(entry.kind)
+            if s[-1] in histories}
 
 
 def judge_quick(entry: Entry, L: float, q: float, ses: Session,
-                order: list | None = None) -> Verdict:
+                order: list | None = None, histories: tuple = HISTORIES) -> Verdict:
     """The verdict with the fewest runs: every state at L (stopping at the first failure),
     then states at L - tol until one fails (``order``: the states to try first, in both; it
-    changes the number of runs, not the verdict)."""
+    changes the number of runs, not the verdict). ``histories``: the states after these
+    histories only (the verdict then of these states alone)."""
     tol = tolerance(q)
-    evals = state_evals(entry, ses)
+    evals = state_evals(entry, ses, histories)
+    alien = [s for s in (order or []) if s not in evals]
+    if alien:
+        raise BenchError(f"{entry.name}: {alien} are not states of {entry.kind}")
     ordered = [s for s in (order or []) if s in evals] + [s for s in evals if s not in
                                                           (order or [])]
     for s in ordered:
@@ -1203,7 +1241,8 @@ def entry_record(e: Entry, L: float, q: float, v: Verdict, evals: dict | None = 
                  seconds: float = 0.0, sims: int = 0) -> dict:
     states = {}
     for s, b in v.bounds.items():
-        rec = {"pass_at_L": v.at_L.get(s), "boundary_ps": _ps(b.hi), "fail_below_ps": _ps(b.lo)}
+        rec = {"pass_at_L": v.at_L.get(s), "boundary_ps": _ps(b.hi), "fail_below_ps": _ps(b.lo),
+               "hi_ns": b.hi, "lo_ns": b.lo}
         if evals:
             rec.update(sims=evals[s].sims, seconds=round(evals[s].seconds, 2))
         states[state_label(e.kind, s)] = rec
@@ -1214,6 +1253,71 @@ def entry_record(e: Entry, L: float, q: float, v: Verdict, evals: dict | None = 
             "worst_state": state_label(e.kind, v.worst_state) if v.worst_state else None,
             "B_ps": _ps(v.B), "L_minus_B_ps": _ps(None if v.B is None else L - v.B),
             "agree": v.agree, "why": v.why, "sims": sims, "seconds": round(seconds, 1)}
+
+
+def _state_key(kind: str, label: str) -> tuple:
+    for s in states_of(kind):
+        if state_label(kind, s) == label:
+            return s
+    raise BenchError(f"{label}: not a state of {kind}")
+
+
+def merge_records(parts: list[list[dict]], libs: dict) -> list[dict]:
+    """One record per entry from reports that each ran some of its states (``--histories``):
+    the union of the states, the verdict taken again from each state's runs at L (L and its
+    quantum read again from ``libs``, corner -> :func:`load_liberty`, and checked against the
+    reports') and its bracket (exact when the report has ``lo_ns``/``hi_ns``, else its 0.01 ps
+    figures). A state in two reports, or an entry whose states are not all there, raises."""
+    by: dict = {}
+    for recs in parts:
+        for r in recs:
+            key = (r["cell"], r["corner"], r["pin"], r["related"], r["timing_type"], r["table"],
+                   r["index_1"], r["index_2"])
+            m = by.setdefault(key, {"rec": r, "states": {}, "sims": 0, "seconds": 0.0,
+                                    "errors": []})
+            if r["L_ps"] != m["rec"]["L_ps"]:
+                raise BenchError(f"{key}: judged at L {r['L_ps']} and {m['rec']['L_ps']} ps")
+            if r["why"].startswith("ERROR"):
+                m["errors"].append(r["why"])
+            for lab, st in r["states"].items():
+                if lab in m["states"]:
+                    raise BenchError(f"{key}: state {lab} in two reports")
+                m["states"][lab] = st
+            m["sims"] += r["sims"]
+            m["seconds"] += r["seconds"]
+    out = []
+    for key, m in by.items():
+        r = m["rec"]
+        e = Entry(r["cell"], r["corner"], r["pin"], r["related"], r["timing_type"], r["table"],
+                  r["index_1"], r["index_2"])
+        L, lib_q = liberty_value(libs[e.corner], e)
+        if abs(_ps(L) - r["L_ps"]) > 0.006:
+            raise BenchError(f"{e.name}: the Liberty states {L * 1e3:.3f} ps, the report "
+                             f"{r['L_ps']} ps: judged against another Liberty")
+        if m["errors"]:
+            out.append({**r, "states": m["states"], "why": "; ".join(m["errors"]),
+                        "agree": False, "sims": m["sims"], "seconds": round(m["seconds"], 1)})
+            continue
+        want = {state_label(e.kind, s) for s in states_of(e.kind)}
+        if set(m["states"]) != want:
+            raise BenchError(f"{e.name}: states {sorted(want - set(m['states']))} not in any "
+                             "report")
+        seen = {}
+        for lab, st in m["states"].items():
+            lo = st.get("lo_ns", None if st["fail_below_ps"] is None else st["fail_below_ps"] * 1e-3)
+            hi = st.get("hi_ns", None if st["boundary_ps"] is None else st["boundary_ps"] * 1e-3)
+            runs = {round(L, 9): bool(st["pass_at_L"])}
+            if lo is not None:
+                runs[round(lo, 9)] = False
+            if hi is not None:
+                runs[round(hi, 9)] = True
+            seen[_state_key(e.kind, lab)] = runs
+        v = verdict(L, lib_q, seen)
+        rec = entry_record(e, L, lib_q, v, seconds=m["seconds"], sims=m["sims"])
+        for lab, st in m["states"].items():
+            rec["states"][lab] = st
+        out.append(rec)
+    return out
 
 
 def _fmt_b(b: dict) -> str:
@@ -1356,9 +1460,14 @@ def seeded() -> list[Entry]:
 
 
 def bench(cells, corners, points: str, jobs: int, lib_dir: Path = LIB_DIR,
-          tag: str = "cli", only: list[Entry] | None = None) -> list[dict]:
+          tag: str = "cli", only: list[Entry] | None = None,
+          histories: tuple = HISTORIES) -> list[dict]:
     """Every entry's full evaluation: per (entry, state) task, each state's boundary bisected.
-    ``only``: these entries instead of ``points`` of every table."""
+    ``only``: these entries instead of ``points`` of every table; ``histories``: the states
+    after these histories only (a partial report: its verdicts are not the entry's until
+    merged with the other histories', :func:`merge_records`)."""
+    if not histories or any(h not in HISTORIES for h in histories):
+        raise BenchError(f"histories: some of {HISTORIES}, not {histories}")
     work = []
     for corner in corners:
         lib = load_liberty(corner, lib_dir)
@@ -1368,6 +1477,8 @@ def bench(cells, corners, points: str, jobs: int, lib_dir: Path = LIB_DIR,
             for e in todo:
                 L, q = liberty_value(lib, e)
                 for s in states_of(e.kind):
+                    if s[-1] not in histories:
+                        continue
                     work.append((cell, corner, (e, L, q, s)))
 
     def one(ses, payload):
@@ -1418,12 +1529,18 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", "-j", type=int, default=1)
     ap.add_argument("--out", default="reports/constraint_bench")
     ap.add_argument("--lib-dir", default=str(LIB_DIR))
+    ap.add_argument("--histories", nargs="+", default=list(HISTORIES), choices=list(HISTORIES),
+                    help="only the states after these histories (a partial report, to merge)")
+    ap.add_argument("--merge", nargs="+", metavar="REPORT.json",
+                    help="join partial reports (each entry's states from one of them) into --out")
     a = ap.parse_args(argv)
+    if a.merge:
+        return merge_main(a, argv)
     t0 = time.time()
     libs = {c: liberty_path(c, Path(a.lib_dir)) for c in a.corners}
     texts = {c: p.read_bytes() for c, p in libs.items()}     # as read by the run below
     records = bench(a.cells, a.corners, a.points, a.jobs, Path(a.lib_dir),
-                    only=seeded() if a.seeded else None)
+                    only=seeded() if a.seeded else None, histories=tuple(a.histories))
     if any(libs[c].read_bytes() != texts[c] for c in libs):
         raise BenchError("a Liberty file changed during the run: run again")
     cmd = "python tests/cbench.py " + " ".join(argv if argv is not None else sys.argv[1:])
@@ -1433,9 +1550,48 @@ def main(argv=None) -> int:
                             "same_as_HEAD": _sha(texts[c]) == _sha(_git_bytes(p))}
                         for c, p in libs.items()},
             "date": time.strftime("%Y-%m-%d %H:%M"), "jobs": a.jobs,
+            "histories": list(a.histories),
             "sims": sum(r["sims"] for r in records),
             "sim_seconds": sum(r["seconds"] for r in records),
             "wall_seconds": time.time() - t0}
+    out = Path(a.out)
+    if not out.is_absolute():
+        out = ROOT / out
+    write_reports(out, records, meta)
+    bad = [r for r in records if not r["agree"]]
+    print(f"{len(records)} entries, {len(bad)} disagree -> {out}.md")
+    return 1 if bad else 0
+
+
+def merge_main(a, argv) -> int:
+    """``--merge``: the partial reports' entries joined (:func:`merge_records`), judged against
+    the Liberty files they name (each corner's the same in every part, and lib/'s now)."""
+    parts = [json.loads(Path(x).read_text()) for x in a.merge]
+    libs, info = {}, {}
+    for part, path in zip(parts, a.merge):
+        for c, v in part["liberty"].items():
+            if c in info and info[c]["sha256"] != v["sha256"]:
+                raise BenchError(f"{path}: judged another {c} Liberty than {a.merge[0]}")
+            info[c] = v
+    for c, v in info.items():
+        text = liberty_path(c, Path(a.lib_dir)).read_bytes()
+        if _sha(text) != v["sha256"]:
+            raise BenchError(f"{c}: the parts judged a Liberty that is not {a.lib_dir}'s now")
+        libs[c] = read_liberty(text.decode())
+    records = merge_records([p["entries"] for p in parts], libs)
+    cmd = "python tests/cbench.py " + " ".join(argv if argv is not None else sys.argv[1:])
+    meta = {"command": cmd + " (parts: " + "; ".join(
+                f"`{p['command']}` at {p['commit']}{' (modified)' if p.get('dirty') else ''}, "
+                f"{p['date']}, histories {'/'.join(p.get('histories', ['short']))}"
+                for p in parts) + ")",
+            "commit": _git("rev-parse", "--short", "HEAD"),
+            "dirty": bool(_git("status", "--porcelain", "--", "lib", "tests/cbench.py")),
+            "liberty": info, "date": time.strftime("%Y-%m-%d %H:%M"),
+            "jobs": "/".join(str(p["jobs"]) for p in parts),
+            "histories": list(HISTORIES),
+            "sims": sum(p["sims"] for p in parts),
+            "sim_seconds": sum(p["sim_seconds"] for p in parts),
+            "wall_seconds": sum(p["wall_seconds"] for p in parts)}
     out = Path(a.out)
     if not out.is_absolute():
         out = ROOT / out

@@ -14,7 +14,9 @@ README.md, "The independent constraint bench"; issue 31).
 * The verdict's logic, the Liberty reading, the stimulus and the waveform reading, without
   simulation.
 
-The seeded tests use the quick form of the verdict (:func:`cbench.judge_quick`: every state at
+The seeded tests run the bench's short history only (:data:`CI_HISTORIES`; the long one's
+states are in the full bench's reports; a row of reports/not_met.md says so) and use the quick
+form of the verdict (:func:`cbench.judge_quick`: every state at
 L, then states at L - tol until one fails): the same verdict as the full search with fewer runs.
 ``python tests/cbench.py --seeded`` runs the full search on these entries (each state's
 boundary to 1 ps).
@@ -100,17 +102,27 @@ SEEDED = [
 GROUPS = sorted({(c, corner) for c, corner, *_ in SEEDED},
                 key=lambda g: (("tt", "ss", "ff").index(g[1]), g[0]))
 
-# Which states to try first at L - tol (the worst ones of razor_1 at tt, from the full bench):
-# only the number of runs depends on it, not the verdict.
-WORST_FIRST = {
+# CI judges the seeded entries after the bench's short history only: a run after the long one
+# (5 ns more of 2 ps time steps) costs about three times as much, and both histories took the
+# seeded tests from about 17 to about 54 CPU-minutes (pytest -n 6 on 6 cores, this change's work
+# tree against a676516's Liberty). The
+# long history's states are judged by the full bench's runs (reports/constraint_bench*.md;
+# `make constraint-bench`), and reports/not_met.md lists the CI's check as short-history only.
+CI_HISTORIES = (cb.HISTORIES[0],)
+
+# Which stored states to try first at L - tol (the worst ones of razor_1 at tt, from the full
+# bench): only the number of runs depends on it, not the verdict.
+_WORST_FIRST = {
     ("setup_rising", "rise_constraint"): [(0, 0)], ("setup_rising", "fall_constraint"): [(1, 1)],
     ("hold_rising", "rise_constraint"): [(1, 0)], ("hold_rising", "fall_constraint"): [(0, 0)],
     ("setup_falling", "rise_constraint"): [(0, 0)],
     ("setup_falling", "fall_constraint"): [(1, 0)],
     ("hold_falling", "rise_constraint"): [(1, 1)], ("hold_falling", "fall_constraint"): [(0, 0)],
-    ("min_pulse_width", "rise_constraint"): [(1, 1, 0), (1, 0, 0)],
-    ("min_pulse_width", "fall_constraint"): [(0, 0, 0), (1, 1, 0)],
-}
+    ("mpw_high", "rise_constraint"): [(1, 1, 0), (1, 0, 0)],
+    ("mpw_low", "fall_constraint"): [(0, 0, 0), (1, 1, 0)],
+}   # keyed by the bench's kind (the Razor's pulse widths; the latch's have no order)
+WORST_FIRST = {k: [st + (h,) for st in v for h in CI_HISTORIES] for k, v in _WORST_FIRST.items()}
+SHORT, LONG = cb.HISTORIES
 
 _SESSIONS: dict = {}
 
@@ -176,7 +188,7 @@ def test_seeded_entries_agree(cell, corner):
     for t in mine:
         e = entry(t)
         L, q = cb.liberty_value(lib, e)
-        v = cb.judge_quick(e, L, q, ses, WORST_FIRST.get((e.timing_type, e.table)))
+        v = cb.judge_quick(e, L, q, ses, WORST_FIRST.get((e.kind, e.table)), CI_HISTORIES)
         if not v.agree and t not in listed:
             new.append(describe(e, v))
         elif v.agree and t in listed:
@@ -324,7 +336,7 @@ def test_damaged_copies_are_caught(tmp_path):
     L0 = cb.liberty_value(base, d)[0]
     L, q = cb.liberty_value(lib, d)
     assert L == pytest.approx(2 * L0, rel=1e-3) and L0 < -0.02
-    v = cb.judge_quick(d, L, q, ses, [(0, 0)])
+    v = cb.judge_quick(d, L, q, ses, [(0, 0, SHORT)], CI_HISTORIES)
     if v.agree or not v.why.startswith("optimistic"):
         missed.append("doubled: " + describe(d, v))
     # rise and fall exchanged
@@ -337,26 +349,26 @@ def test_damaged_copies_are_caught(tmp_path):
     assert cb.liberty_value(lib, e)[0] == cb.liberty_value(base, rise)[0]
     assert cb.liberty_value(lib, rise)[0] == L0
     L, q = cb.liberty_value(lib, e)
-    v = cb.judge_quick(e, L, q, ses, [(1, 1)])
+    v = cb.judge_quick(e, L, q, ses, [(1, 1, SHORT)], CI_HISTORIES)
     if v.agree or not v.why.startswith("optimistic"):
         missed.append("exchanged: " + describe(e, v))
     # the least state's boundary where the worst state's belongs
     e = entry(('kanaryflop__razor_1', 'tt', 'D', 'CLK', 'hold_falling', 'rise_constraint',
                0.01, 0.01))
     L0, q0 = cb.liberty_value(base, e)
-    least = cb.StateEval(cb.Probe(e, (0, 0), ses.vdd), ses)
+    least = cb.StateEval(cb.Probe(e, (0, 0, SHORT), ses.vdd), ses)
     b = cb.search_boundary(least, L0, cb.tolerance(q0))
     assert b.lo is not None and b.hi is not None, b
     value = float(f"{b.hi + STATED_BEYOND:.4g}")
     if value < b.hi + STATED_BEYOND:
         value = float(f"{value + cb.quantum(value):.4g}")
-    worst = cb.StateEval(cb.Probe(e, (1, 1), ses.vdd), ses)
+    worst = cb.StateEval(cb.Probe(e, (1, 1, SHORT), ses.vdd), ses)
     assert not worst.passes(value + cb.tolerance(cb.quantum(value))), \
         "the states are within a step: pick another entry"
     lib = copy("least", lambda t: _set_first(t, e.cell, e.pin, e.timing_type, e.table, value))
     L, q = cb.liberty_value(lib, e)
     assert L == pytest.approx(value)
-    v = cb.judge_quick(e, L, q, ses, [(1, 1)])
+    v = cb.judge_quick(e, L, q, ses, [(1, 1, SHORT)], CI_HISTORIES)
     if v.agree or not v.why.startswith("optimistic"):
         missed.append("least state: " + describe(e, v))
     assert not missed, "damaged copies judged agreeing:\n" + "\n".join(missed)
@@ -364,7 +376,7 @@ def test_damaged_copies_are_caught(tmp_path):
 
 # --- the verdict's logic, without simulation -------------------------------------------------
 
-A, B = (0, 0), (1, 1)
+A, B = (0, 0, "short"), (1, 1, "short")
 
 
 def test_worst_is_the_largest_boundary_in_either_order():
@@ -545,7 +557,7 @@ def test_a_run_without_its_measurement_raises():
     is an error, not a failure of the check."""
     e = cb.Entry("kanaryflop__razor_1", "tt", "D", "CLK", "setup_rising", "rise_constraint",
                  0.01, 0.01)
-    p = cb.Probe(e, (0, 1), 1.8)
+    p = cb.Probe(e, (0, 1, SHORT), 1.8)
     t = np.linspace(0, 5, 2501)
     flat = cb.Wave(t, {"CLK": 0 * t, "D": 0 * t, "Q": 0 * t, "ERR": 0 * t})  # ERR should be 1
 
@@ -557,7 +569,7 @@ def test_a_run_without_its_measurement_raises():
             return flat
     with pytest.raises(cb.BenchError, match="preparation not reached"):
         cb.StateEval(p, Ses()).passes(0.05)
-    p = cb.Probe(e, (0, 0), 1.8)             # prep fine (Q 0, ERR 0), Q never rises
+    p = cb.Probe(e, (0, 0, SHORT), 1.8)      # prep fine (Q 0, ERR 0), Q never rises
     with pytest.raises(cb.BenchError, match="reference run"):
         cb.StateEval(p, Ses()).passes(0.05)
 
@@ -620,7 +632,7 @@ def test_the_offset_is_where_the_criteria_say(kind, table):
 def test_a_pulse_is_its_width_at_50_percent(w, table):
     """A pulse narrower than its ramp is a triangle; its 50 %-50 % width is still w."""
     e = cb.Entry("kanaryflop__razor_1", "tt", "CLK", "CLK", "min_pulse_width", table, 0.5, None)
-    p = cb.Probe(e, (0, 1, 1), 1.8)
+    p = cb.Probe(e, (0, 1, 1, SHORT), 1.8)
     sig, _ = p.stimulus(w)
     start = p.times(w)["tp" if table == "rise_constraint" else "tl"]
     hi = table == "rise_constraint"
@@ -651,3 +663,105 @@ def test_the_criteria_on_synthetic_waveforms():
     assert not cb.never_rises(t, np.full_like(t, 0.5 * vdd), 0.5, vdd)   # never comes down
     assert cb.stays_near(t, np.full_like(t, 0.95 * vdd), 0, vdd, 0.1 * vdd)
     assert not cb.stays_near(t, vdd - 0.11 * vdd * (t > 3), 0, vdd, 0.1 * vdd)
+
+
+@pytest.mark.parametrize("kind,table,cell", [
+    ("setup_rising", "rise_constraint", "kanaryflop__razor_1"),
+    ("hold_rising", "fall_constraint", "kanaryflop__razor_1"),
+    ("setup_falling", "fall_constraint", "kanaryflop__razor_1"),
+    ("hold_falling", "rise_constraint", "kanaryflop__razor_1"),
+    ("min_pulse_width", "rise_constraint", "kanaryflop__razor_1"),
+    ("min_pulse_width", "fall_constraint", "kanaryflop__razor_1"),
+    ("recovery_falling", "rise_constraint", cb.ERRLATCH),
+    ("removal_falling", "rise_constraint", cb.ERRLATCH),
+    ("min_pulse_width", "rise_constraint", cb.ERRLATCH),
+    ("min_pulse_width", "fall_constraint", cb.ERRLATCH)])
+def test_every_state_is_run_after_both_histories(kind, table, cell):
+    """Every stored state after the short and the long history; after the long one the check's
+    events come LONG_WAIT later (the stored state's preparation unchanged) and a falling-edge
+    check's high phase, a low pulse's high phase and the latch's held clear last LONG_WAIT
+    longer: the offset between the check's own events is the same."""
+    pins = {"kanaryflop__razor_1": ("D", "CLK"), cb.ERRLATCH: ("CLR_B", "E")}[cell]
+    pin, related = pins
+    if kind == "min_pulse_width":
+        pin = related = {"kanaryflop__razor_1": "CLK", cb.ERRLATCH: (
+            "E" if table == "rise_constraint" else "CLR_B")}[cell]
+    e = cb.Entry(cell, "tt", pin, related, kind, table, 0.5, None if kind ==
+                 "min_pulse_width" else 0.2)
+    states = cb.states_of(e.kind)
+    assert {s[-1] for s in states} == set(cb.HISTORIES) and len(states) % 2 == 0
+    short = [s for s in states if s[-1] == SHORT]
+    assert sorted(s[:-1] + (LONG,) for s in short) == sorted(s for s in states if s[-1] == LONG)
+    assert len({cb.state_label(e.kind, s) for s in states}) == len(states)
+    for s in short:
+        a, b = cb.Probe(e, s, 1.8), cb.Probe(e, s[:-1] + (LONG,), 1.8)
+        ta, tb = a.times(0.1), b.times(0.1)
+        assert ta.keys() == tb.keys()
+        W = cb.LONG_WAIT
+        want = {"setup_rising": {"te": W}, "hold_rising": {"te": W}, "mpw_high": {"tp": W},
+                "setup_falling": {"tr": W, "tf": 2 * W}, "hold_falling": {"tr": W, "tf": 2 * W},
+                "mpw_low": {"tr": W, "tdv": W, "tl": 2 * W},
+                "set_pulse": {"tp": W}, "clear_pulse": {"t1": 0, "t2": 0, "tp": W},
+                "recovery": {"t1": 0, "t2": 0, "held": W, "tf": W},
+                "removal": {"t1": 0, "t2": 0, "held": W, "tf": W}}[e.kind]
+        assert {k: round(tb[k] - ta[k], 9) for k in ta} == pytest.approx(want)
+        if e.kind in ("setup_falling", "hold_falling"):
+            assert (tb["tf"] - tb["tr"]) - (ta["tf"] - ta["tr"]) == pytest.approx(cb.LONG_WAIT)
+    with pytest.raises(cb.BenchError, match="history"):
+        cb.state_label(e.kind, short[0][:-1])
+    with pytest.raises(cb.BenchError, match="history"):
+        cb.Probe(e, short[0][:-1] + ("medium",), 1.8)
+
+
+def _partial(e: cb.Entry, L: float, q: float, his: str, bounds: dict) -> dict:
+    """A report's record of entry e with the states of one history: stored state -> (lo, hi)."""
+    seen = {}
+    for st, (lo, hi) in bounds.items():
+        s = st + (his,)
+        seen[s] = {round(L, 9): hi <= L, round(lo, 9): False, round(hi, 9): True}
+    return cb.entry_record(e, L, q, cb.verdict(L, q, seen))
+
+
+def test_partial_reports_merge_into_the_entrys_verdict():
+    """Short-history states from one report, long-history ones from another: the merged
+    verdict is taken over all of them, whichever report comes first; a missing or a doubled
+    state raises."""
+    e = entry(('kanaryflop__razor_1', 'tt', 'D', 'CLK', 'setup_falling', 'fall_constraint',
+               0.01, 0.01))
+    lib = cb.load_liberty("tt")
+    L, q = cb.liberty_value(lib, e)
+    tol = cb.tolerance(q)
+    early = {st: (L - 0.050, L - 0.049) for st in cb._stored(e.kind)}
+    near = dict(early)
+    near[(1, 0)] = (L - tol + 0.0005, L - tol + 0.0011)        # within a step: agrees
+    short = _partial(e, L, q, SHORT, early)
+    long_ = _partial(e, L, q, LONG, near)
+    assert not short["agree"] and short["why"].startswith("pessimistic") and long_["agree"]
+    for parts in ([[short], [long_]], [[long_], [short]]):
+        (m,) = cb.merge_records(parts, {"tt": lib})
+        assert m["agree"] and m["worst_state"] == "Q1S0/long" and len(m["states"]) == 8
+    late = dict(early)
+    late[(0, 1)] = (L + 0.0004, L + 0.001)                      # fails at L: optimistic
+    for parts in ([[_partial(e, L, q, SHORT, late)], [long_]],
+                  [[long_], [_partial(e, L, q, SHORT, late)]]):
+        (m,) = cb.merge_records(parts, {"tt": lib})
+        assert not m["agree"] and m["why"].startswith("optimistic")
+    with pytest.raises(cb.BenchError, match="not in any report"):
+        cb.merge_records([[short]], {"tt": lib})
+    with pytest.raises(cb.BenchError, match="in two reports"):
+        cb.merge_records([[short], [short], [long_]], {"tt": lib})
+    with pytest.raises(cb.BenchError, match="judged at L"):
+        cb.merge_records([[dict(short, L_ps=short["L_ps"] + 1)], [long_]], {"tt": lib})
+    with pytest.raises(cb.BenchError, match="another Liberty"):
+        cb.merge_records([[dict(short, L_ps=short["L_ps"] + 1)],
+                          [dict(long_, L_ps=short["L_ps"] + 1)]], {"tt": lib})
+
+
+def test_the_short_history_only_ci_is_a_not_met_row():
+    """While CI judges fewer histories than the bench has, reports/not_met.md says so."""
+    from kanaryflop.verify import not_met
+    rows = [r for r in not_met.constraint_rows() if r.what == not_met.CI_SHORT_HISTORY[0]]
+    if set(CI_HISTORIES) != set(cb.HISTORIES):
+        assert len(rows) == 1 and "short" in rows[0].measured
+    else:
+        assert not rows

@@ -185,7 +185,8 @@ def test_constraints_hold_on_either_side(errlatch, tmp_path):
     cons = {(a["pin"], a["timing_type"]): a for a in c["arcs"] if a["kind"] == "constraint"}
     searches, taus, want = [], [], []
     for sign in (1, -1):
-        for s in setclear.plan_constraints(deck, CELL, topo, c["index_2"][0], axis):
+        for s in setclear.plan_constraints(deck, CELL, topo, c["index_2"][0], axis,
+                                           [constraint.pulse_slews()[0]]):
             pin, typ, q = found[s.kind]
             t = cons[(pin, typ)]["tables"][q]
             limit = t[0] if typ == "min_pulse_width" else t[0][0]

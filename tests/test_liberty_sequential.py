@@ -27,7 +27,7 @@ from kanaryflop.verify.detection import ungate_compare
 from kanaryflop.views import liberty
 
 CELL = "kanaryflop__razor_1"
-AXES = {"constraint_slews": [0.5]}
+AXES = {"constraint_slews": [0.5], "pulse_slews": [0.5]}
 MARGIN = 0.005   # ns: one search step (RESOLUTION 1 ps + GUARD 3 ps) and the rounding
 
 
@@ -347,7 +347,7 @@ def test_constraints_found_are_consistent(razor, inputs, tmp_path):
     deck.add_cell(CELL, inputs["netlist"], topo.inputs, topo.outputs)
     searches, taus, want = [], [], []
     planned = constraint.plan(deck, CELL, topo, res["cells"][CELL]["index_2"][0],
-                              AXES["constraint_slews"])
+                              AXES["constraint_slews"], AXES["pulse_slews"])
     for p in (s for s in planned if s.variant == 0):
         tables = arcs[constraint.KINDS[p.kind][0]]["tables"]
         if p.kind.startswith("mpw"):

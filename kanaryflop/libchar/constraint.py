@@ -171,8 +171,23 @@ SHORT_GAP = {"tt": 0.4, "ss": 0.8, "ff": 0.32}   # ns
 
 
 def slews() -> list[float]:
-    """The constraint axes (ns), the kit's: 0.01, 0.5, 1.5."""
+    """The setup/hold and recovery/removal axes (ns), the kit's: 0.01, 0.5, 1.5."""
     return [0.01, 0.5, 1.5]
+
+
+# The min_pulse_width axis (ns). A pulse narrower than its ramp is a triangle (pulse_shape), so
+# the width a cell needs grows about as the square root of the slew: the error latch's E pulse
+# at tt needs 89, 174, 205, 263 and 389 ps at 0.01, 0.164, 0.255, 0.5 and 1.5 ns (the
+# independent constraint bench, tests/cbench.py; 250-310 ps per sqrt(ns)), the Razor X1's CLK
+# low pulse 5 ps more at 0.255 ns than the kit's three points interpolate. Between 0.01 and 0.5
+# ns those three points left an STA tool's linear interpolation up to 29 ps short (optimistic).
+# These ten points keep it within 1.9 ps of 320 ps x sqrt(slew), inside the 3 ps GUARD.
+PULSE_SLEWS = (0.01, 0.025, 0.055, 0.1, 0.17, 0.29, 0.5, 0.8, 1.15, 1.5)
+
+
+def pulse_slews() -> list[float]:
+    """The min_pulse_width axis (ns): :data:`PULSE_SLEWS`."""
+    return list(PULSE_SLEWS)
 
 
 def ramp(slew_ns: float) -> float:
@@ -598,13 +613,14 @@ def _clk_pwl(kind: str, slew: float, sh: float = 0.0) -> list:
     return out + ([((TF - r / 2) * NS, 0, s)] if TF is not None else [])
 
 
-def plan(deck: Deck, cell: str, topo, load: float, axis=None) -> list[Search]:
+def plan(deck: Deck, cell: str, topo, load: float, axis=None, pulse_axis=None) -> list[Search]:
     """One instance per constraint point and hidden state of the cell (every kind of the
-    family, D rising and falling, CLK slew x D slew, every state of :data:`STATES`; min pulse
-    widths per CLK slew, both values of D and every state). Each point's principal state
-    comes first and carries the others (``others``)."""
+    family, D rising and falling, CLK slew x D slew over ``axis``, every state of
+    :data:`STATES`; min pulse widths per CLK slew of ``pulse_axis``, both values of D and every
+    state). Each point's principal state comes first and carries the others (``others``)."""
     fam = sequential.family(topo)
     axis = axis or slews()
+    pulse_axis = pulse_axis or pulse_slews()
     v = deck.vdd
     out = []
     loads = {o: load for o in topo.outputs}
@@ -654,7 +670,7 @@ def plan(deck: Deck, cell: str, topo, load: float, axis=None) -> list[Search]:
                                     len(first.others) + 1 if first else 0, first, gap)
                             first = first or s
     for kind in ("mpw_high", "mpw_low"):
-        for cs in axis:
+        for cs in pulse_axis:
             first = None
             for gap in gaps:
                 for new in MPW_VALUES:
@@ -747,9 +763,11 @@ def _template(text: str, s: Search) -> str:
     return out
 
 
-def _grid_pos(s: Search, axis: list[float]) -> tuple[int, int]:
-    i = axis.index(s.clk_slew)
-    return (i, i) if s.kind.startswith("mpw") else (i, axis.index(s.d_slew))
+def _grid_pos(s: Search, axis: list[float], pulse_axis: list[float]) -> tuple[int, int]:
+    if s.kind.startswith("mpw"):
+        i = pulse_axis.index(s.clk_slew)
+        return (i, i)
+    return (axis.index(s.clk_slew), axis.index(s.d_slew))
 
 
 def predict(pos: tuple[int, int], solved: dict[tuple[int, int], float],
@@ -770,7 +788,7 @@ def predict(pos: tuple[int, int], solved: dict[tuple[int, int], float],
 
 
 def search(deck: Deck, searches: list[Search], work: Path, pool=None,
-           resolution: float = RESOLUTION, axis=None) -> tuple[int, float]:
+           resolution: float = RESOLUTION, axis=None, pulse_axis=None) -> tuple[int, float]:
     """Solve every search (fills s.lo/s.hi/s.ref/s.history); each search runs its own instance
     alone, in its own interactive ngspice session on one of ``pool``'s workers (:func:`_solve`).
     Returns (simulations, their seconds).
@@ -783,7 +801,7 @@ def search(deck: Deck, searches: list[Search], work: Path, pool=None,
     own = pool is None
     pool = pool or runner.Pool()
     try:
-        return _search(deck, searches, Path(work), pool, resolution, axis)
+        return _search(deck, searches, Path(work), pool, resolution, axis, pulse_axis)
     finally:
         if own:
             pool.close()
@@ -859,17 +877,23 @@ def _cover(o: Search, x: float, cwd: Path, resolution: float) -> tuple[int, floa
     return _run(o, cwd, resolution, at=x)
 
 
-def _search(deck, searches, work, pool, resolution, axis):
+def _search(deck, searches, work, pool, resolution, axis, pulse_axis=None):
     cwd = runner.prepare(work)
     subs = deck.split()
     for s in searches:
         s.text = _template(subs[s.inst].text(), s)
     # the principal states are scheduled; each carries its point's other states (_solve)
     every, searches = searches, [s for s in searches if s.variant == 0]
-    axis = list(axis or sorted({s.clk_slew for s in searches}))
-    centre = (len(axis) // 2, len(axis) // 2)
-    pos = {id(s): _grid_pos(s, axis) for s in searches}
-    wave = {id(s): sum(abs(a - b) for a, b in zip(pos[id(s)], centre)) for s in searches}
+    pulse = [s.kind.startswith("mpw") for s in searches]
+    axis = list(axis or sorted({s.clk_slew for s, p in zip(searches, pulse) if not p}))
+    pulse_axis = list(pulse_axis or sorted({s.clk_slew for s, p in zip(searches, pulse) if p}))
+    # each table from its own centre: the pulse widths' axis is not the setup/hold tables'
+    centres = {False: (len(axis) // 2, len(axis) // 2),
+               True: (len(pulse_axis) // 2, len(pulse_axis) // 2)}
+    centre_of = {id(s): centres[p] for s, p in zip(searches, pulse)}
+    pos = {id(s): _grid_pos(s, axis, pulse_axis) for s in searches}
+    wave = {id(s): sum(abs(a - b) for a, b in zip(pos[id(s)], centre_of[id(s)]))
+            for s in searches}
     groups: dict[tuple, list[Search]] = {}
     for s in searches:
         groups.setdefault((s.cell, s.kind, s.new), []).append(s)
@@ -883,6 +907,7 @@ def _search(deck, searches, work, pool, resolution, axis):
         g = (s.cell, s.kind, s.new)
         own = solved[g]
         p = pos[id(s)]
+        centre = centre_of[id(s)]
         if ref[s.cell] != s.cell:
             # another drive of a solved cell: its value at the same point, shifted by the
             # difference of the two tables' centres once this one's centre is known
@@ -969,11 +994,13 @@ def _point(mine: list[Search], kind: str, new: int, cs: float, ds: float) -> Sea
                 and s.clk_slew == cs and s.d_slew == ds)
 
 
-def collect(searches: list[Search], cell: str, fam, axis=None) -> list[dict]:
+def collect(searches: list[Search], cell: str, fam, axis=None, pulse_axis=None) -> list[dict]:
     """Constraint arcs of one cell: {"kind", "pin", "related", "timing_type", "index_1" (related
     = CLK slews), "index_2" (constrained = D slews), "tables": {"rise_constraint",
-    "fall_constraint"}}; min pulse widths 1-D over the CLK slew (rise: high, fall: low)."""
+    "fall_constraint"}}; min pulse widths 1-D over the CLK slew of ``pulse_axis`` (rise: high,
+    fall: low)."""
     axis = axis or slews()
+    pulse_axis = pulse_axis or pulse_slews()
     mine = [s for s in searches if s.cell == cell]
     out = []
     kinds = dict.fromkeys(s.kind for s in mine if not s.kind.startswith("mpw"))
@@ -988,13 +1015,14 @@ def collect(searches: list[Search], cell: str, fam, axis=None) -> list[dict]:
                                          for ds in axis] for cs in axis]
                                     for new, q in ((1, "rise_constraint"),
                                                    (0, "fall_constraint"))}})
-    mpw = {k: [stated(_point(mine, k, 1, cs, cs).final) for cs in axis]
+    mpw = {k: [stated(_point(mine, k, 1, cs, cs).final) for cs in pulse_axis]
            for k in ("mpw_high", "mpw_low")}
     out.append({"kind": "constraint", "timing_type": "min_pulse_width", "pin": fam.clock,
-                "related": fam.clock, "index_1": axis,
+                "related": fam.clock, "index_1": pulse_axis,
                 "tables": {"rise_constraint": mpw["mpw_high"],
                            "fall_constraint": mpw["mpw_low"]},
-                "worst_state": {q: [_point(mine, k, 1, cs, cs).final.state_name for cs in axis]
+                "worst_state": {q: [_point(mine, k, 1, cs, cs).final.state_name
+                                    for cs in pulse_axis]
                                 for k, q in (("mpw_high", "rise_constraint"),
                                              ("mpw_low", "fall_constraint"))}})
     return out

@@ -255,7 +255,8 @@ def run_corner(corner: str, cells: dict[str, dict], work: Path, axes: dict | Non
 
         got, fig = setclear.run_corner(corner, latches, slews, loads_of,
                                        work / f"{corner}_setclear",
-                                       axes.get("constraint_slews"), pool)
+                                       axes.get("constraint_slews"), pool,
+                                       axes.get("pulse_slews"))
         for cell, c in got.items():
             c["footprint"] = footprint(cell)
         out["cells"].update(got)
@@ -286,11 +287,13 @@ def _run_deck(corner: str, cells: dict[str, dict], work: Path, axes: dict,
         if cells[cell]["topology"].sequential:
             deck.ends.setdefault(k, sequential.T_END * sequential.NS)
     searches, caxis = [], axes.get("constraint_slews") or constraint.slews()
+    paxis = axes.get("pulse_slews") or constraint.pulse_slews()
     # the table runs and the constraint searches share the pool: submit the tables from a
     # helper thread while this one drives the searches
     with ThreadPoolExecutor(max_workers=1) as helper:
         tables = helper.submit(deck.run_each, pool, work / corner)
-        runs, cdt, cmeas = (_searches(corner, cells, seq, plans, work, caxis, pool, searches)
+        runs, cdt, cmeas = (_searches(corner, cells, seq, plans, work, caxis, paxis, pool,
+                                      searches)
                             if seq else (0, 0.0, 0))
         got, dt = tables.result()
     out = {"corner": corner, "vdd": deck.vdd, "temp": tech.CORNER_TEMPS[corner],
@@ -314,20 +317,20 @@ def _run_deck(corner: str, cells: dict[str, dict], work: Path, axes: dict,
             out["cells"][cell].update({
                 "sequential": fam.name, "clock": fam.clock, "data": fam.data, "q": fam.q,
                 "err": fam.err, "shadow": fam.shadow})
-            out["cells"][cell]["arcs"] += constraint.collect(searches, cell, fam, caxis)
+            out["cells"][cell]["arcs"] += constraint.collect(searches, cell, fam, caxis, paxis)
     return out
 
 
-def _searches(corner, cells, seq, plans, work, caxis, pool, searches) -> tuple[int, float]:
+def _searches(corner, cells, seq, plans, work, caxis, paxis, pool, searches) -> tuple[int, float]:
     cdeck = Deck(corner, title=f"{tech.LIBRARY} constraint searches",
                  t_end=constraint.T_END * constraint.NS)
     for cell in seq:
         info = cells[cell]
         topo = info["topology"]
         cdeck.add_cell(cell, info["netlist"], topo.inputs, topo.outputs)
-        searches += constraint.plan(cdeck, cell, topo, plans[cell]["loads"][0], caxis)
+        searches += constraint.plan(cdeck, cell, topo, plans[cell]["loads"][0], caxis, paxis)
     runs, secs = constraint.search(cdeck, searches, work / f"{corner}_constraints", pool,
-                                   axis=caxis)
+                                   axis=caxis, pulse_axis=paxis)
     per = {}
     for m in cdeck.meas:
         k = m.split()[2].split("_", 1)[0]
@@ -442,8 +445,9 @@ def characterise(names: list[str] | None = None, corners=LIBERTY_CORNERS, jobs: 
                  use_cache: bool = True, work: Path = WORK,
                  axes: dict | None = None, schematic: bool = False) -> dict[str, dict]:
     """corner -> characterisation (see the module docstring). ``axes`` overrides the table axes
-    (keys "slews", "loads_x1", "constraint_slews"; tests use small grids), else the production
-    grids of :mod:`.grid` and :func:`constraint.slews`."""
+    (keys "slews", "loads_x1", "constraint_slews", "pulse_slews"; tests use small grids), else
+    the production grids of :mod:`.grid`, :func:`constraint.slews` and
+    :func:`constraint.pulse_slews`."""
     work = Path(work).resolve()
     with locked(work / "lock"):
         return _characterise(names, corners, jobs, use_cache, work, axes, schematic)

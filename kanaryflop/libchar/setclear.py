@@ -44,7 +44,8 @@ Constraints, searched as the flip-flops' are (:func:`constraint.search`) on a de
   already bounds), and a short one is the pulse-width check.
 
 Constraint axes: the related pin's slew (index_1) by the constrained pin's slew (index_2), the
-kit's three slews (:func:`constraint.slews`); pulse widths 1-D over the pin's own slew.
+kit's three slews (:func:`constraint.slews`); pulse widths 1-D over the pin's own slew, ten
+points (:func:`constraint.pulse_slews`).
 """
 from __future__ import annotations
 
@@ -320,9 +321,11 @@ class Search(constraint.Search):
         return self._pushout((m["o50"] * 1e9 - t, m["ofull"] * 1e9 - t))
 
 
-def plan_constraints(deck: Deck, cell: str, topo, load: float, axis=None) -> list[Search]:
+def plan_constraints(deck: Deck, cell: str, topo, load: float, axis=None,
+                     pulse_axis=None) -> list[Search]:
     r = roles(topo)
     axis = axis or constraint.slews()
+    pulse_axis = pulse_axis or constraint.pulse_slews()
     v, f = deck.vdd, FAST * NS
     outs = {r["q"]: load}
     rel = [(0, 0, 0), (REL0 * NS, 1, f)]
@@ -359,7 +362,7 @@ def plan_constraints(deck: Deck, cell: str, topo, load: float, axis=None) -> lis
         prep = [(0, 0, 0), (REL0 * NS, 1, f), (T_CLEAR * NS, 0, f)]
         return Series([f"PWL({deck._pwl(prep)})", constraint._pulse_text(s.pulse(s.hi))])
 
-    for sl in axis:
+    for sl in pulse_axis:
         add("mpw_high", sl, sl, {r["clear"]: rel, r["set"]: pulse}, r["set"])
         add("mpw_low", sl, sl,
             {r["set"]: [(0, 0, 0), (TS * NS, 1, f), ((TS + 1) * NS, 0, f)],
@@ -375,18 +378,18 @@ def plan_constraints(deck: Deck, cell: str, topo, load: float, axis=None) -> lis
     return found
 
 
-def collect_constraints(searches: list[Search], r: dict, axis) -> list[dict]:
+def collect_constraints(searches: list[Search], r: dict, axis, pulse_axis) -> list[dict]:
     def one(kind, rs, cs=None):
         (s,) = [s for s in searches if s.kind == kind and s.clk_slew == rs and s.variant == 0
                 and (cs is None or s.d_slew == cs)]
         return constraint.stated(s.final or s)
 
     out = [{"kind": "constraint", "timing_type": "min_pulse_width", "pin": r["set"],
-            "related": r["set"], "index_1": list(axis),
-            "tables": {"rise_constraint": [one("mpw_high", x) for x in axis]}},
+            "related": r["set"], "index_1": list(pulse_axis),
+            "tables": {"rise_constraint": [one("mpw_high", x) for x in pulse_axis]}},
            {"kind": "constraint", "timing_type": "min_pulse_width", "pin": r["clear"],
-            "related": r["clear"], "index_1": list(axis),
-            "tables": {"fall_constraint": [one("mpw_low", x) for x in axis]}}]
+            "related": r["clear"], "index_1": list(pulse_axis),
+            "tables": {"fall_constraint": [one("mpw_low", x) for x in pulse_axis]}}]
     for kind in ("recovery", "removal"):
         out.append({"kind": "constraint", "timing_type": KINDS[kind][0], "pin": r["clear"],
                     "related": r["set"], "index_1": list(axis), "index_2": list(axis),
@@ -398,7 +401,7 @@ def collect_constraints(searches: list[Search], r: dict, axis) -> list[dict]:
 # --- one corner ----------------------------------------------------------------------------------
 
 def run_corner(corner: str, cells: dict[str, dict], slews, loads_of, work: Path,
-               axis=None, pool=None) -> tuple[dict, dict]:
+               axis=None, pool=None, pulse_axis=None) -> tuple[dict, dict]:
     """Every set/clear latch of ``cells`` at one corner: each table, pin and leakage instance
     its own ngspice run, and the constraint searches (:func:`constraint.search`), all on
     ``pool``. ``loads_of(cell)``: the cell's load axis. Returns (cell -> characterisation, run
@@ -406,8 +409,9 @@ def run_corner(corner: str, cells: dict[str, dict], slews, loads_of, work: Path,
     from . import grid, runner
     if pool is None:
         with runner.Pool() as own:
-            return run_corner(corner, cells, slews, loads_of, work, axis, own)
+            return run_corner(corner, cells, slews, loads_of, work, axis, own, pulse_axis)
     axis = list(axis or constraint.slews())
+    pulse_axis = list(pulse_axis or constraint.pulse_slews())
     deck = Deck(corner, title="kanaryflop set/clear latches: tables", t_end=T_END * NS)
     cdeck = Deck(corner, title="kanaryflop set/clear latches: constraints", t_end=T_END * NS)
     plans, searches = {}, []
@@ -420,12 +424,12 @@ def run_corner(corner: str, cells: dict[str, dict], slews, loads_of, work: Path,
                        "tables": plan_tables(deck, cell, topo, slews, loads),
                        "pins": plan_pins(deck, cell, topo, loads[0]),
                        "leak": plan_leakage(deck, cell, topo)}
-        searches += plan_constraints(cdeck, cell, topo, loads[0], axis)
+        searches += plan_constraints(cdeck, cell, topo, loads[0], axis, pulse_axis)
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=1) as helper:
         tables = helper.submit(deck.run_each, pool, Path(work) / "tables")
         runs, cdt = constraint.search(cdeck, searches, Path(work) / "constraints", pool,
-                                      axis=axis)
+                                      axis=axis, pulse_axis=pulse_axis)
         got, dt = tables.result()
     dt += cdt
     out = {}
@@ -437,7 +441,7 @@ def run_corner(corner: str, cells: dict[str, dict], slews, loads_of, work: Path,
             "inputs": topo.inputs, "outputs": topo.outputs, "function": topo.function,
             "index_1": list(slews), "index_2": p["loads"], "max_capacitance": p["loads"][-1],
             "arcs": collect_tables(p["tables"], r, got)
-            + collect_constraints([s for s in searches if s.cell == cell], r, axis),
+            + collect_constraints([s for s in searches if s.cell == cell], r, axis, pulse_axis),
             "pins": collect_pins(p["pins"], got, deck.vdd),
             "leakage": collect_leakage(p["leak"], got, deck.vdd, r["q"]),
             "sequential": topo.sequential, "set": r["set"], "clear": r["clear"], "q": r["q"],

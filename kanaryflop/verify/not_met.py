@@ -107,6 +107,16 @@ CONSTRAINT_MISSES = layout_metrics.REPORTS.parent / "tests" / "cases" / "constra
 LIB = layout_metrics.REPORTS.parent / "lib"
 
 
+# CI's seeded constraint checks (tests/test_constraint_bench.py, CI_HISTORIES) judge the bench's
+# short history only: (what, subject, measured, target)
+CI_SHORT_HISTORY = ("seeded constraint checks judge one history",
+                    "tests/test_constraint_bench.py (CI)",
+                    "the bench's short history only: its long history (5 ns more settling) "
+                    "costs about 3x per run, 17 -> 54 CPU-minutes",
+                    "every hidden state after both histories, as the full bench "
+                    "(reports/constraint_bench*.md)")
+
+
 def _liberty_entries(lib_dir: Path, cells: set[str]) -> dict[str, tuple[str, int]]:
     """corner -> (the Liberty file's sha256, the number of constraint table entries of
     ``cells`` in it)."""
@@ -194,6 +204,7 @@ def constraint_rows(bench_jsons=CONSTRAINT_BENCH, misses: Path = CONSTRAINT_MISS
                             f"{len(judged)} of {total} (" + ", ".join(
                                 f"{c} {n} of {have[c][1]}" for c, n in per.items()) + ")",
                             "every entry at tt, ss and ff", WHY_CONSTRAINT))
+    rows.append(Row(*CI_SHORT_HISTORY, WHY_CONSTRAINT))
     if not Path(misses).exists():
         rows.append(Row("listed misses of the seeded constraint checks", "library",
                         f"{Path(misses).name} missing", "the list committed", WHY_CONSTRAINT))

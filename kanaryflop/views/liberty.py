@@ -115,7 +115,9 @@ def _seq_templates(res: dict) -> list[str]:
     """Constraint (related CLK slew x constrained D slew, the kit's ``vio`` layout), 1-D
     min-pulse-width and 1-D input power templates for the sequential cells."""
     n_c = sorted({len(a["index_1"]) for c in res["cells"].values() for a in c["arcs"]
-                  if a["kind"] == "constraint"})
+                  if a["kind"] == "constraint" and a["timing_type"] != "min_pulse_width"})
+    n_m = sorted({len(a["index_1"]) for c in res["cells"].values() for a in c["arcs"]
+                  if a["kind"] == "constraint" and a["timing_type"] == "min_pulse_width"})
     n_p = sorted({len(p["power_index"]) for c in res["cells"].values()
                   for p in c["pins"].values() if "power_index" in p})
     out = []
@@ -124,8 +126,10 @@ def _seq_templates(res: dict) -> list[str]:
         out += [f'    lu_table_template ("kf_constraint_{n}x{n}") {{',
                 '        variable_1 : "related_pin_transition";',
                 '        variable_2 : "constrained_pin_transition";',
-                f'        index_1("{idx}");', f'        index_2("{idx}");', "    }",
-                f'    lu_table_template ("kf_mpw_{n}") {{',
+                f'        index_1("{idx}");', f'        index_2("{idx}");', "    }"]
+    for n in n_m:
+        idx = ", ".join(str(k + 1) for k in range(n))
+        out += [f'    lu_table_template ("kf_mpw_{n}") {{',
                 '        variable_1 : "related_pin_transition";',
                 f'        index_1("{idx}");', "    }"]
     for n in n_p:

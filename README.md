@@ -699,6 +699,19 @@ every state where something must change; until issue 31 the search started at th
 every table stated 0.8334 and 2.5 ns at the 0.5 and 1.5 ns slews (the sticky latch's E and
 CLR_B as well). The database keeps the worst state of every point (`worst_state`).
 
+Axes: setup/hold and recovery/removal over the kit's three slews per pin (0.01, 0.5, 1.5 ns;
+`constraint.slews`); pulse widths over ten (`constraint.PULSE_SLEWS`: 0.01, 0.025, 0.055, 0.1,
+0.17, 0.29, 0.5, 0.8, 1.15, 1.5 ns). A pulse narrower than its ramp is a triangle, so the width
+a cell needs grows about as the square root of the slew, and an STA tool interpolates linearly
+between table points: with the three points the independent bench found the error latch's E and
+CLR_B pulse widths 26 and 29 ps short (optimistic) at 0.255 ns, the Razors' CLK low pulse 5 ps
+(`python tests/cbench.py --cells <the four> --corners tt --points off`, the midpoint of the first
+two slews, against a676516's Liberty); the ten points keep the interpolation within 1.9 ps of
+320 ps x sqrt(slew), inside the 3 ps guard. The setup/hold tables stay at three: at the same
+midpoint their interpolation was 1.2-3.8 ps optimistic (hold_rising and hold_falling with D
+falling) and up to 18.5 ps pessimistic (setup_falling with D falling); a denser grid there costs
+about 2.8 times the searches (not met: reports/not_met.md).
+
 Every state is checked after two cycles (`constraint.CYCLES`): the long one above (the reset
 cycle's CLK falls 2.5-7.5 ns before the edge under test) and a short one, the same reset cycle
 moved later so that D's last preparation edge comes `SHORT_GAP` (tt 0.4 ns, ss 0.8, ff 0.32)
@@ -771,7 +784,13 @@ for the falling-edge checks 1.0k of high phase after CLK's rising ramp before D'
 falling edge. The high phase is a condition of its own: hold_falling (D falling, razor_1 tt,
 Q_prev = S_prev = 0) is -75.7 ps after a 1 ns high phase, -76.5 ps after 2.5 ns and -76.8 ps
 after 5 ns; setup_falling (D falling, Q_prev = 1, S_prev = 0) 131.9, 132.5 and 133.1 ps after
-0.6, 1.0 and 2.5 ns. A run ends 0.8k after the last ramp (mpw low: 1.3k after the pulse).
+0.6, 1.0 and 2.5 ns. So every stored state is run after two histories, a hidden state of its
+own: the short one above, and a long one in which the check's events start 5 ns later (CLK low
+and D steady 5 ns longer before a rising-edge check or a high pulse), a falling-edge check's
+high phase and a low pulse's high phase last 5 ns longer, and the latch is held cleared with E
+high 5 ns longer (5 ns at every corner; the characteriser's long cycle has a 6 ns high phase).
+The long history's states are labelled `/long` (`Q1S0/long`). A run ends 0.8k after the last
+ramp (mpw low: 1.3k after the pulse).
 
 Criteria, each the boundary offset tau where the behaviour changes (v: the value D moves to;
 10 % is of VDD):
