@@ -7,12 +7,14 @@ them against the window the committed Liberty states for each direction and the 
   checked against the constraint searches' own stimulus; the window's four ends are on the side
   the window puts them, 0.1 ps either side of each too, and the sweep has arrivals at and 2 .. 10
   ps beside every end.
-* Planted faults, each failing the bench on the criterion it breaks: (a) the old compare, the
-  clock gating removed from the design's netlist by device (:func:`detection.ungate_compare`);
-  (b) that netlist with ERR's pull-up weakened until its glitch only just crosses 10 % of VDD
-  at tt; the shadow latch's storage node cut in the layout (fails LVS and the bench); a Liberty
-  writer whose hold_rising tables are exchanged (tests/faults/hold_rising_swapped.patch): its
-  window disagrees with the cell near the hold end, the unpatched writer's does not.
+* Planted faults, each a patch of tests/faults/ applied to a copy of the package (tests/planted.py),
+  each failing the bench on the criterion it breaks: (a) the old compare, the clock gating
+  removed from the design's netlist by device (ungated_compare.patch); (b) that netlist with
+  ERR's pull-up weakened until its glitch only just crosses 10 % of VDD at tt
+  (weak_err_pullup.patch); the shadow latch's storage node cut in the layout generator
+  (cut_shadow_node.patch: fails LVS and the bench); a Liberty writer whose hold_rising tables
+  are exchanged (hold_rising_swapped.patch): its window disagrees with the cell near the hold
+  end, the unpatched writer's does not.
 * The built cells over the full sweep; ERR read 100 ps before the stated valid time fails for
   every detected arrival (the falling edge sets ERR's time), slowest at the window's end.
 
@@ -38,6 +40,7 @@ from kanaryflop.verify.lvs import add_body_labels
 from kanaryflop.verify.pex_sim import extract
 from kanaryflop.views import liberty
 from kanaryflop.views.liberty import file_name
+from planted import call, patched_copy
 
 LIB = library.ROOT / "lib"
 CELLS = detection.detecting_cells()
@@ -59,19 +62,49 @@ def _built(cell):
         library.build_cell(cell)
 
 
-def _gated(text: str) -> bool:
+@pytest.fixture(scope="module")
+def faults(tmp_path_factory) -> Path:
+    """A copy of the package with the netlist faults planted: tests/faults/ungated_compare.patch,
+    then weak_err_pullup.patch."""
+    return patched_copy(tmp_path_factory.mktemp("faults"), "ungated_compare.patch",
+                        "weak_err_pullup.patch")
+
+
+def ungate_compare(faults: Path, text: str) -> str:
+    """The netlist with the compare's clock gating removed by device (the copy's
+    ungate_compare; ValueError naming what it missed if the compare is not clock-gated)."""
+    return call(faults, "kanaryflop.verify.detection", "ungate_compare", text)
+
+
+def weaken_err_pullup(faults: Path, text: str, factor: float) -> str:
+    """The netlist with ERR's pull-up ``factor`` times as strong (the copy's
+    weaken_err_pullup)."""
+    return call(faults, "kanaryflop.verify.detection", "weaken_err_pullup", text, factor)
+
+
+def cut_shadow_node(cell: str, out_dir: Path, root: Path) -> Path:
+    """The Razor built by a copy of the package (under ``root``) with
+    tests/faults/cut_shadow_node.patch applied: <out_dir>/<cell>.gds, its shadow storage node
+    cut from the inverter that writes it, with the true schematic beside it."""
+    patched_copy(root, "cut_shadow_node.patch")
+    out = Path(call(root, "kanaryflop.library", "build_cell", cell, Path(out_dir).resolve()))
+    return out / f"{cell}.gds"
+
+
+def _gated(faults: Path, text: str) -> bool:
     try:
-        detection.ungate_compare(text)
+        ungate_compare(faults, text)
     except ValueError:
         return False
     return True
 
 
-def design_netlist(cell: str, tmp_path: Path) -> Path:
+def design_netlist(cell: str, faults: Path) -> Path:
     """The built cell's R+C netlist (its compare is clock-gated)."""
     _built(cell)
     net = extracted(cell)
-    assert _gated(net.read_text()), f"{cell}: the built layout's compare is not clock-gated"
+    assert _gated(faults, net.read_text()), \
+        f"{cell}: the built layout's compare is not clock-gated"
     return net
 
 
@@ -413,9 +446,9 @@ def test_swapped_hold_rising_tables_are_caught(tmp_path):
 
 # --- the netlist edits ---------------------------------------------------------------------------
 
-def test_ungate_compare_edits_by_device(tmp_path):
+def test_ungate_compare_edits_by_device(faults):
     text = library.topology(X1).spice()
-    out = detection.ungate_compare(text)
+    out = ungate_compare(faults, text)
     old, new = text.splitlines(), out.splitlines()
     changed = [ln for ln in old if ln not in new]
     assert sorted(ln.split()[0] for ln in changed) == ["XMNXA1", "XMNXB3", "XMPXGa", "XMPXGb"]
@@ -423,12 +456,12 @@ def test_ungate_compare_edits_by_device(tmp_path):
     assert "RXMNXA1_short xn xa1" in out and "RXMNXB3_short xb2 VGND" in out
     # no longer gated, and the old layout's netlist never was: each says what it missed
     with pytest.raises(ValueError, match="not clock-gated"):
-        detection.ungate_compare(out)
+        ungate_compare(faults, out)
     _built(X1)
-    assert _gated(extracted(X1).read_text())
+    assert _gated(faults, extracted(X1).read_text())
     with pytest.raises(ValueError, match="ckb"):
-        detection.ungate_compare(text.replace(" CLK ", " CLKX "))
-    weak = detection.weaken_err_pullup(out, MARGINAL)
+        ungate_compare(faults, text.replace(" CLK ", " CLKX "))
+    weak = weaken_err_pullup(faults, out, MARGINAL)
     (p,) = [ln for ln in weak.splitlines() if ln.startswith("XMPERR ")]
     assert "w=0.42 " in p and "l=0.15" not in p
 
@@ -437,17 +470,17 @@ def test_ungate_compare_edits_by_device(tmp_path):
 
 @pytest.mark.long
 @pytest.mark.parametrize("cell", CELLS)
-def test_old_compare_fails(cell, tmp_path):
+def test_old_compare_fails(cell, tmp_path, faults):
     """(a) The design passes the reduced sweep (the X1 at tt, ss and ff, the others at tt); the
     same netlist with the clock gating removed fails it, by ERR rising above 10 % of VDD with D
     outside the window (D falling: Q 1 -> 0). (The built cell while its layout still has the
     old compare: test_built_cell_against_liberty.)"""
     corners = detection.CORNERS if cell == X1 else ("tt",)
-    net = design_netlist(cell, tmp_path)
+    net = design_netlist(cell, faults)
     good = detection.bench_cell(cell, LIB, tmp_path / "good", corners, netlist=net,
                                 points=FAULT_POINTS, waves=False)
     assert good["ok"], good
-    bad = _fault(tmp_path, "ungated.spice", detection.ungate_compare(net.read_text()))
+    bad = _fault(tmp_path, "ungated.spice", ungate_compare(faults, net.read_text()))
     res = detection.bench_cell(cell, LIB, tmp_path / "bad", corners, netlist=bad,
                                points=FAULT_POINTS, waves=False)
     assert not res["ok"]
@@ -460,14 +493,14 @@ def test_old_compare_fails(cell, tmp_path):
 
 
 @pytest.mark.long
-def test_marginal_fault_fails(tmp_path):
+def test_marginal_fault_fails(tmp_path, faults):
     """(b) The ungated design with ERR's pull-up weakened to MARGINAL of its strength: over
     every arrival of the sweep outside the window (D falling, tt) its glitch peaks between 10 %
     and 13 % of VDD, and the bench fails it on that criterion at each arrival where the design
     itself agrees with the window and the glitch crosses 10 %."""
-    net = design_netlist(X1, tmp_path)
-    weak = _fault(tmp_path, "weak.spice", detection.weaken_err_pullup(
-        detection.ungate_compare(net.read_text()), MARGINAL))
+    net = design_netlist(X1, faults)
+    weak = _fault(tmp_path, "weak.spice", weaken_err_pullup(
+        faults, ungate_compare(faults, net.read_text()), MARGINAL))
     w = sweep.liberty_window((LIB / file_name("tt")).read_text(), X1, "fall")
     outside = [a for a in detection.arrivals()
                if detection.region(a * 1e9, w, detection.PERIOD * 1e9)
@@ -498,8 +531,18 @@ def _rows(path):
 def test_cut_shadow_node_fails_lvs_and_bench(tmp_path):
     """A Razor copy whose shadow storage node is cut: LVS fails, and the bench finds ERR not
     set where the window says D rising is detected, and set before the edge with D falling."""
+    import klayout.db as kdb
+    from kanaryflop.tech import sky130 as tech
     cell = X1
-    gds = detection.cut_shadow_node(cell, tmp_path / "cut")
+    gds = cut_shadow_node(cell, tmp_path / "cut", tmp_path / "copy")
+
+    def licons(path):
+        ly = kdb.Layout()
+        ly.read(str(path))
+        return kdb.Region(ly.cell(cell).shapes(ly.layer(*tech.LAYERS["licon1"]))).count()
+    # the damage is there: the copy drew fewer contacts than the built cell has
+    _built(cell)
+    assert 0 < licons(gds) < licons(CELLS_DIR / cell / f"{cell}.gds")
     r = lvs.run_lvs(gds, tmp_path / "cut" / f"{cell}.spice", cell, tmp_path / "lvs")
     assert not r["ok"]
     lab = tmp_path / "pex" / f"{cell}.gds"
@@ -521,7 +564,7 @@ def test_cut_shadow_node_fails_lvs_and_bench(tmp_path):
 
 @pytest.mark.long
 @pytest.mark.parametrize("cell", CELLS)
-def test_built_cell_against_liberty(cell, tmp_path):
+def test_built_cell_against_liberty(cell, tmp_path, faults):
     """The built cell's R+C netlist at tt, both directions: the full sweep on the X1, the
     reduced one on the others (`kanaryflop detection` sweeps every drive at tt, ss and ff).
     With the gated compare: no disagreement, and on the full sweep ERR held only where the
@@ -538,7 +581,7 @@ def test_built_cell_against_liberty(cell, tmp_path):
     if full:
         assert all(x["points"] >= 100 for x in c["directions"].values())
         assert c["step_ns"] <= 0.01 * c["period_ns"] + 1e-9
-    assert _gated(extracted(cell).read_text())
+    assert _gated(faults, extracted(cell).read_text())
     assert res["ok"], [x["disagreements"][:5] for x in c["directions"].values()]
     for x in c["directions"].values() if full else ():
         lo, hi = x["measured_window_ns"]

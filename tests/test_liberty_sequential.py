@@ -23,8 +23,8 @@ from kanaryflop import library
 from kanaryflop.libchar import constraint, interp, run, runner, sequential, sta
 from kanaryflop.libchar.deck import RAMP_PER_SLEW, Deck
 from kanaryflop.verify import balance
-from kanaryflop.verify.detection import ungate_compare
 from kanaryflop.views import liberty
+from planted import call, patched_copy
 
 CELL = "kanaryflop__razor_1"
 AXES = {"constraint_slews": [0.5]}
@@ -173,14 +173,17 @@ def razor_compare_gates(topo):
 
 
 def test_an_ungated_compare_is_refused(tmp_path):
-    """A planted fault: the same cell with an ungated compare. ERR then rises while CLK is high
-    (at the capture and when D changes in the high phase), and the main probe refuses it; the
-    true schematic passes the same probe."""
+    """A planted fault: the same cell with an ungated compare (tests/faults/ungated_compare.patch,
+    applied to a copy of the package). ERR then rises while CLK is high (at the capture and when
+    D changes in the high phase), and the main probe refuses it; the true schematic passes the
+    same probe."""
     topo = library.topology(CELL)
+    copy = patched_copy(tmp_path / "faulty", "ungated_compare.patch")
+    ungated = call(copy, "kanaryflop.verify.detection", "ungate_compare", topo.spice())
     assert len(razor_compare_gates(topo)) == 4     # two ckb nfets, two ckb pfets
     fam = sequential.family(topo)
     results = {}
-    for name, text in (("true", topo.spice()), ("ungated", ungate_compare(topo.spice()))):
+    for name, text in (("true", topo.spice()), ("ungated", ungated)):
         net = tmp_path / f"{name}.spice"
         net.write_text(text)
         deck = Deck("tt", t_end=sequential.T_END * sequential.NS)

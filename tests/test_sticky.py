@@ -11,6 +11,7 @@ from kanaryflop.libchar.deck import Deck, Wire
 from kanaryflop.verify import sticky
 from kanaryflop.verify.common import CELLS_DIR
 from kanaryflop.views.liberty import file_name
+from planted import call, patched_copy
 
 LIB = library.ROOT / "lib"
 RAZORS = [c.name for c in library.cells() if c.function == "razor_ff"]
@@ -155,14 +156,18 @@ def test_clock_gated_compare_keeps_the_latch_clear(cell, tmp_path):
 
 @pytest.mark.long
 def test_old_compare_fails_the_clean_run(tmp_path):
-    """The ungated compare's schematic (planted fault) fails the clean run at tt on the Razor's
+    """The ungated compare's schematic (planted fault: tests/faults/ungated_compare.patch, applied
+    to a copy of the package) fails the clean run at tt on the Razor's
     ERR pulse at rising edges where Q moves. The same clean run (same stimulus, same cell) on
     the cell's R+C extraction is test_clock_gated_compare_keeps_the_latch_clear's tt clean case,
     which must pass: it is simulated once, there."""
     from kanaryflop.libchar import runner
     cell = RAZORS[0]
     _built(cell)
-    net = sticky.ungated_netlist(cell, tmp_path)
+    copy = patched_copy(tmp_path / "faulty", "ungated_compare.patch")
+    net = tmp_path / f"{cell}.ungated.spice"
+    net.write_text(call(copy, "kanaryflop.verify.detection", "ungate_compare",
+                        library.topology(cell).spice()))
     with runner.Pool(1) as pool:
         ungated, = [f.result() for f in sticky.run_cases(cell, net, ("tt",), LIB,
                                                           tmp_path / "ungated", pool,

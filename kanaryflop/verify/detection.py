@@ -50,7 +50,6 @@ own constraints, every table by its label: ``rise_constraint`` is D rising).
 from __future__ import annotations
 
 import json
-import re
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -58,7 +57,6 @@ from pathlib import Path
 from kanaryflop import keys
 from kanaryflop.libchar import runner
 from kanaryflop.libchar.deck import Deck
-from kanaryflop.tech import sky130 as tech
 from kanaryflop.verify import err_valid
 from kanaryflop.verify.sweep import (  # noqa: F401  (the bench's names, used by its callers)
     DIRECTIONS, FULL, LEAD, LOAD_PF, NEAR_COUNT, NEAR_STEP, PERIOD, STEP_FRACTION, T0, TAIL,
@@ -568,182 +566,15 @@ def _short(path: str) -> str:
         return path
 
 
-# --- planted faults ------------------------------------------------------------------------------
-
-_DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$")
-
-
-@dataclass
-class _Dev:
-    line: int
-    name: str
-    d: str
-    g: str
-    s: str
-    b: str
-    model: str
-    rest: str
-
-    @property
-    def kind(self) -> str:
-        return "pfet" if "pfet" in self.model else "nfet" if "nfet" in self.model else ""
-
-    def nets(self) -> tuple[str, str, str]:
-        return _net(self.d), _net(self.g), _net(self.s)
-
-
-def _net(node: str) -> str:
-    """The net of a node: an R+C extraction names a net's nodes <net>.t<k> / <net>.n<k>."""
-    return node.split(".", 1)[0]
-
-
-def _devices(lines: list[str]) -> list[_Dev]:
-    if any(ln.startswith("+") for ln in lines):
-        raise ValueError("the netlist continues lines with '+': not read by device")
-    out = []
-    for i, ln in enumerate(lines):
-        m = _DEVICE.match(ln)
-        if m and ("nfet" in m.group(6) or "pfet" in m.group(6)):
-            out.append(_Dev(i, *m.groups()))
-    return out
-
-
-def _compare_nets(devs: list[_Dev]) -> tuple[str, str]:
-    """(ckb, xn): the net the inverter on CLK drives, and the gate net of ERR's inverter."""
-    rails = {"VPWR", "VGND"}
-    ckb = {n for x in devs if x.nets()[1] == "CLK" for n in (x.nets()[0], x.nets()[2])} - rails
-    xn = {x.nets()[1] for x in devs if "ERR" in (x.nets()[0], x.nets()[2])}
-    if len(ckb) != 1:
-        raise ValueError(f"cannot find ckb: the devices gated by CLK drive {sorted(ckb)}")
-    if len(xn) != 1:
-        raise ValueError(f"cannot find the ERR inverter's input: ERR's devices are gated by "
-                         f"{sorted(xn)}")
-    return ckb.pop(), xn.pop()
-
-
-def ungate_compare(netlist: str) -> str:
-    """The Razor's compare without its clock gating: the old compare, ERR = Q xor S always
-    evaluated. Edits the netlist (extracted or schematic) by device: the pfets gated by ckb onto
-    xn (from VPWR, and from the pull-up's middle node) get their gate tied to VPWR (off), and
-    each nfet gated by ckb in the compare's
-    pull-down (the nfet stacks below xn) is replaced by a short (1 mOhm). ckb is found as the
-    output of the inverter on CLK, xn as the input of ERR's inverter. Raises ValueError naming
-    what it could not find (a netlist with the ungated compare has neither)."""
-    lines = netlist.splitlines()
-    devs = _devices(lines)
-    ckb, xn = _compare_nets(devs)
-    pull_up = [x for x in devs if x.kind == "pfet" and x.nets()[1] == ckb
-               and xn in (x.nets()[0], x.nets()[2])]
-    reached, stack, todo = {xn}, [], [xn]
-    while todo:
-        n = todo.pop()
-        for x in devs:
-            if x.kind == "nfet" and n in (x.nets()[0], x.nets()[2]) and x not in stack:
-                stack.append(x)
-                other = x.nets()[2] if x.nets()[0] == n else x.nets()[0]
-                if other != "VGND" and other not in reached:
-                    reached.add(other)
-                    todo.append(other)
-    pull_down = [x for x in stack if x.nets()[1] == ckb]
-    if not pull_up:
-        raise ValueError(f"no pfet gated by ckb ({ckb}) onto xn ({xn}): the compare "
-                         "is not clock-gated")
-    if not pull_down:
-        raise ValueError(f"no nfet gated by ckb ({ckb}) in the pull-down of xn ({xn}): the "
-                         "compare is not clock-gated")
-    for x in pull_up:
-        lines[x.line] = " ".join([x.name, x.d, "VPWR", x.s, x.b, x.model]) + x.rest
-    for x in pull_down:
-        lines[x.line] = (f"* ungate_compare: {x.name} (gate ckb) shorted\n"
-                         f"R{x.name}_short {x.d} {x.s} 1m")
-    return "\n".join(lines) + "\n"
-
-
-def weaken_err_pullup(netlist: str, factor: float) -> str:
-    """ERR's inverter with its pfet(s) ``factor`` (< 1) times as strong, W/L scaled: the width
-    narrowed first (w, ad and as scaled), down to the narrowest width the pfet's model bins
-    hold at its length, and the rest by a longer channel. Raises ValueError if it finds no
-    such pfet or the result has no model bin."""
-    from kanaryflop.verify import model_bins
-    if not 0 < factor <= 1:
-        raise ValueError(f"factor {factor}: a weaker pull-up is 0 < factor <= 1")
-    lines = netlist.splitlines()
-    devs = _devices(lines)
-    _, xn = _compare_nets(devs)
-    pf = [x for x in devs if x.kind == "pfet" and x.nets()[1] == xn
-          and "ERR" in (x.nets()[0], x.nets()[2])]
-    if not pf:
-        raise ValueError("no pfet of ERR's inverter")
-
-    def num(key, text):
-        return float(re.search(rf"\b{key}=([-+0-9.eE]+)", text).group(1))
-
-    for x in pf:
-        device = x.model.removeprefix("sky130_fd_pr__")
-        w, l_ = num("w", x.rest), num("l", x.rest)
-        w_min = min(b.wmin for b in model_bins.bins(device) if b.holds(b.wmin / 1e-6, l_)) / 1e-6
-        w_new = max(factor * w, w_min)
-        l_new = l_ * w_new / (factor * w)
-        k = w_new / w
-        rest = re.sub(r"\b(ad|as)=([-+0-9.eE]+)",
-                      lambda m: f"{m.group(1)}={float(m.group(2)) * k:.6g}", x.rest)
-        rest = re.sub(r"\bw=[-+0-9.eE]+", f"w={w_new:.6g}", rest)
-        rest = re.sub(r"\bl=[-+0-9.eE]+", f"l={round(l_new, 3):.6g}", rest)
-        if not model_bins.has_bin(device, round(w_new, 6), round(l_new, 3)):
-            raise ValueError(f"{x.name}: w={w_new:g} l={l_new:g} has no model bin of {device}")
-        lines[x.line] = " ".join([x.name, x.d, x.g, x.s, x.b, x.model]) + rest
-    return "\n".join(lines) + "\n"
-
-
-def cut_shadow_node(cell: str, out_dir: Path, cells_dir: Path | None = None) -> Path:
-    """A damaged copy of a Razor cell's GDS: the shadow latch's storage node h is cut from the
-    clocked inverter that writes it (the one gated by D): the contacts of that inverter's
-    output diffusion are removed, so D can no longer reach the node its keeper, its inverter
-    and the compare read. Written as <out_dir>/<cell>.gds with the true schematic beside it."""
-    import klayout.db as kdb
-    from kanaryflop import library
-    cells_dir = Path(cells_dir or library.CELLS_DIR)
-    lay = library.layout(cell)
-    xs = lay.solve_columns()
-    spans = []      # (x, y0, y1) of the licon columns of h beside a D gate
-    for st in lay.strips:
-        for k, gate in enumerate(st.gates):
-            if gate != "D":
-                continue
-            for i in (k, k + 1):
-                if st.terms[i] == "h":
-                    spans.append((xs[2 * (st.start + i)], *lay._contact_span(st, i)))
-    if not spans:
-        raise ValueError(f"{cell}: no strip of h beside a D gate")
-    ly = kdb.Layout()
-    ly.read(str(cells_dir / cell / f"{cell}.gds"))
-    top = ly.cell(cell)
-    layer = ly.layer(*tech.LAYERS["licon1"])
-    removed = 0
-    for sh in list(top.shapes(layer).each()):
-        c = sh.bbox().center()
-        if any(c.x == x and y0 <= c.y <= y1 for x, y0, y1 in spans):
-            top.shapes(layer).erase(sh)
-            removed += 1
-    if not removed:
-        raise ValueError(f"{cell}: found no contact of h's strips to remove")
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    gds = out_dir / f"{cell}.gds"
-    ly.write(str(gds))
-    (out_dir / f"{cell}.spice").write_text(library.topology(cell).spice())
-    return gds
-
-
 def add_arguments(parser) -> None:
     add_bench_arguments(parser, CORNERS)
 
 
 # the code the figures depend on: this bench and what it reads (err_valid's stated time, the
-# stimulus, the model bins of its planted faults), the decks and runs, the process, the cells'
-# topologies and behaviour, the Liberty reader
-KEY_CODE = ("verify/detection.py", "verify/err_valid.py", "verify/sweep.py",
-            "verify/model_bins.py", "libchar", "tech", "schematic", "views/liberty.py")
+# stimulus), the decks and runs, the process, the cells' topologies and behaviour, the Liberty
+# reader
+KEY_CODE = ("verify/detection.py", "verify/err_valid.py", "verify/sweep.py", "libchar", "tech",
+            "schematic", "views/liberty.py")
 
 
 def input_key(cell: str, corner: str, lib_dir: Path, valid: Path | None = None) -> str:

@@ -323,18 +323,6 @@ def write_netlist(topo, work: Path, tag: str = "schematic") -> Path:
     return p
 
 
-def ungated_netlist(cell: str, work: Path) -> Path:
-    """A planted fault: the Razor's schematic with its compare's clock gate removed
-    (:func:`.detection.ungate_compare`), ERR = Q xor S at every phase of CLK, the compare
-    before issue 16."""
-    from kanaryflop.verify.detection import ungate_compare
-    work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
-    p = work / f"{cell}.ungated.spice"
-    p.write_text(ungate_compare(library.topology(cell).spice()))
-    return p
-
-
 def run_cases(cell: str, netlist: Path, corners, lib_dir: Path, work: Path, pool,
               cycles: int = CYCLES, seed: int = SEED, kinds=("clean", "fault")) -> list:
     """Submit every (corner, clean/fault) run of ``cell`` to ``pool``; returns futures of

@@ -219,13 +219,16 @@ rising_edge CLK->ERR cell_fall plus fall_transition at the bench's slew and load
 at tt, 620-640 ps at ss, 210-220 ps at ff; `detection.clear_ns`). With the old compare (issue 14's layout) the bench failed every drive:
 with D falling, ERR glitched to 1.3-1.96 V outside the window at every corner.
 
-Planted faults (tests/test_detection.py): `detection.ungate_compare` removes the clock gating
-from a netlist by device (the ckb pfets onto xn get their gate on VPWR, the ckb nfets of xn's
-pull-down are shorted; ValueError if it finds none): it fails the bench with ERR outside the
-window at every corner (1.83 V on the X1 at tt); `weaken_err_pullup` then leaves ERR's pull-up at
-0.06 of its W/L, so the glitch peaks at 11.3 % of VDD at tt (204 mV): it fails too, on the same
-criterion. A Razor copy whose shadow storage node is cut from the clocked inverter that
-writes it fails LVS and the bench. The judgement's limits are tested on synthetic values 1 mV
+Planted faults (tests/test_detection.py), each a patch under tests/faults/ that the test applies
+to a copy of the package (tests/planted.py; the product has none of them):
+ungated_compare.patch gives the copy an `ungate_compare` that removes the clock gating from a
+netlist by device (the ckb pfets onto xn get their gate on VPWR, the ckb nfets of xn's pull-down
+are shorted; ValueError if it finds none): the design's netlist so edited fails the bench with
+ERR outside the window at every corner (1.83 V on the X1 at tt); weak_err_pullup.patch then
+leaves ERR's pull-up at 0.06 of its W/L, so the glitch peaks at 11.3 % of VDD at tt (204 mV): it
+fails too, on the same criterion. cut_shadow_node.patch makes the copy's layout generator leave
+out the contacts that join the shadow storage node to the clocked inverter that writes it: the
+Razor that copy builds fails LVS and the bench. The judgement's limits are tested on synthetic values 1 mV
 either side. Reading 100 ps before the stated time at ss fails only at the window's end.
 
 The last session's ss "metastability" disagreements were this: the bench read at a fixed 0.9 ns
