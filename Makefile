@@ -42,6 +42,13 @@ measure: cells
 	$(BIN)/kanaryflop measure
 	$(BIN)/kanaryflop compare-seq -j $(JOBS)
 
+# the OR4s sized with the textbook stack factor (k4 = 4), for the comparison in README, Balance:
+# a copy of the package in build/naive_stack/ with tests/faults/naive_stack.patch applied builds
+# and measures them -> reports/measure/<cell>__naive.json (the product has no switch for it)
+.PHONY: naive-stack
+naive-stack: venv
+	$(BIN)/python tests/naive_stack.py -j $(JOBS)
+
 # when ERR is valid after CLK falls, against the Liberty just written: the datasheet prints it
 # and the detection bench reads at it
 err-valid: views

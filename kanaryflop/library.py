@@ -91,13 +91,11 @@ def find(cell: str) -> CellRef:
     raise KeyError(f"no cell {cell!r} in the specs (known: {[c.name for c in known]})")
 
 
-def _sizing_args(ref: CellRef, naive: bool) -> dict:
+def _sizing_args(ref: CellRef) -> dict:
     pair = ref.spec.devices["logic"]
     r = sizing.pn_ratio(corner="tt", supply=1.8, pair=pair.key)
     fam = _family(ref.function)
-    if naive:
-        k4 = 4.0
-    elif hasattr(fam, "pullup_positions"):
+    if hasattr(fam, "pullup_positions"):
         # per input, the positions it takes in the parallel pull-up chains; balance the mean
         ks = [sizing.parallel_chain_factor(pair.pull_up, 4, pos) for pos in fam.pullup_positions()]
         k4 = sum(ks) / len(ks)
@@ -112,29 +110,29 @@ def _call(fn, drive: str, args: dict):
     return fn(drive, **{k: v for k, v in args.items() if k in params})
 
 
-def topology(cell: str, naive: bool = False):
+def topology(cell: str):
     ref = find(cell)
     fam = _family(ref.function)
-    return _call(fam.topology, ref.drive, _sizing_args(ref, naive))
+    return _call(fam.topology, ref.drive, _sizing_args(ref))
 
 
-def layout(cell: str, naive: bool = False):
+def layout(cell: str):
     """The cell's layout on the dense template (its family's ``layout``), not yet drawn."""
     ref = find(cell)
-    return _call(_family(ref.function).layout, ref.drive, _sizing_args(ref, naive))
+    return _call(_family(ref.function).layout, ref.drive, _sizing_args(ref))
 
 
-def build_cell(cell: str, outdir: Path | None = None, naive: bool = False) -> Path:
+def build_cell(cell: str, outdir: Path | None = None) -> Path:
     """Write the cell's schematic, GDS and .mag into outdir (default build/cells/<cell>)."""
     ref = find(cell)
     fam = _family(ref.function)
-    args = _sizing_args(ref, naive)
+    args = _sizing_args(ref)
     outdir = Path(outdir or CELLS_DIR / cell)
     tmp = outdir.with_name(outdir.name + ".tmp")
     shutil.rmtree(tmp, ignore_errors=True)
     tmp.mkdir(parents=True)
     (tmp / f"{cell}.spice").write_text(_call(fam.topology, ref.drive, args).spice())
-    shapes = layout(cell, naive).realise()
+    shapes = layout(cell).realise()
     shapes.write_gds(tmp / f"{cell}.gds", cell)
     write_mag(tmp / f"{cell}.gds", cell, tmp)
     shutil.rmtree(outdir, ignore_errors=True)
@@ -157,27 +155,24 @@ def write_mag(gds: Path, cell: str, outdir: Path) -> Path:
 
 
 def _build_one(args):
-    cell, naive, outdir = args
+    cell, outdir = args
     t = time.time()
-    build_cell(cell, outdir, naive)
+    build_cell(cell, outdir)
     return cell, time.time() - t
 
 
 def add_arguments(parser) -> None:
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
-    parser.add_argument("--naive-stack", action="store_true",
-                        help="size pull-up stacks with the textbook factor n instead of the "
-                             "measured one (into build/naive/, to show that it breaks balance)")
 
 
 def run(args) -> int:
     names = args.cells or [c.name for c in cells()]
-    base = BUILD / "naive" if args.naive_stack else CELLS_DIR
+    base = CELLS_DIR
     missing = unbuilt_families()
     if missing and not args.cells:
         print(f"kanaryflop build: no generator yet for: {', '.join(missing)}", file=sys.stderr)
-    jobs = [(n, args.naive_stack, base / n) for n in names]
+    jobs = [(n, base / n) for n in names]
     t0 = time.time()
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as ex:
         for i, (cell, dt) in enumerate(ex.map(_build_one, jobs), 1):

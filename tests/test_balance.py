@@ -1,9 +1,11 @@
 """Rise/fall balance of the OR4 on its R+C-extracted layout (tt, 1.8 V, 25 C).
 
 The measured-stack OR4 X1 and X2 meet tech.BALANCE_TOL. The same cell sized with the textbook
-stack factor (k4 = 4, ``--naive-stack``) is built and measured one command away; at 1.8 V the
-measured factor is within 2 % of 4, so the naive cell is not asserted to fail (README, Balance). Each measurement is one Magic R+C extraction
-and one ngspice run (~12 s); the three run in parallel.
+stack factor (k4 = 4) is built and measured by a copy of the package with
+tests/faults/naive_stack.patch applied (tests/planted.py; the product has no switch for it); at
+1.8 V the measured factor is within 2 % of 4, so the naive cell is not asserted to fail (README,
+Balance). Each measurement is one Magic R+C extraction and one ngspice run (~12 s); the three
+run in parallel.
 """
 from __future__ import annotations
 
@@ -13,6 +15,7 @@ import pytest
 
 from kanaryflop.tech import sky130 as tech
 from kanaryflop.verify import measure
+from planted import call, patched_copy
 
 X1, X2 = "kanaryflop__or4_1", "kanaryflop__or4_2"
 
@@ -20,14 +23,18 @@ X1, X2 = "kanaryflop__or4_1", "kanaryflop__or4_2"
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
     base = tmp_path_factory.mktemp("balance")
-    jobs = [(X1, False, None), (X2, False, None), (X1, True, base / "naive")]
+    naive_copy = patched_copy(base / "naive_copy", "naive_stack.patch")
+    jobs = [(X1, False), (X2, False), (X1, True)]
 
     def one(job):
-        cell, naive, cells_dir = job
+        cell, naive = job
         # ours: use build/cells if built there (built on the fly otherwise); naive: always
-        # built fresh into the temporary directory
-        return measure.measure_cell(cell, naive=naive, cells_dir=cells_dir,
-                                    work_base=base / "work")
+        # built fresh into the temporary directory, by the patched copy, and measured by its
+        # bench (the same bench: the patch changes only the sizing and the kind reported)
+        if naive:
+            return call(naive_copy, "kanaryflop.verify.measure", "measure_cell", cell,
+                        base / "naive", base / "work_naive")
+        return measure.measure_cell(cell, work_base=base / "work")
 
     with ThreadPoolExecutor(max_workers=3) as ex:
         r = list(ex.map(one, jobs))

@@ -10,7 +10,8 @@ pull-up is two parallel four-high chains of height H = r k4 0.42 / 2, so the NOR
 fast as it falls. Each input sits next to Y in one chain and next to VPWR in the other, so no
 input is systematically slower. Every pfet of the cell has the height H (one diffusion strip);
 each inverter finger is H of pfet over H / r of nfet, split between the two nfet rows. X1 has
-one inverter finger, X2 two. With ``--naive-stack`` sizing k4 is 4 (the textbook factor n).
+one inverter finger, X2 two. (The same cells with the textbook k4 = 4 are built only by a copy
+of the package with tests/faults/naive_stack.patch applied: README, Balance.)
 """
 from __future__ import annotations
 

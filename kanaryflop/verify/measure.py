@@ -21,8 +21,10 @@ Rise/fall mismatch = |t_rise - t_fall| / mean(t_rise, t_fall). The cell figure i
 The tolerance the library commits to is ``tech.BALANCE_TOL`` and applies to the cell output X:
 see ``BALANCE_NODE``.
 
-``kanaryflop measure [cells] [--naive] [--kit]`` writes reports/measure/<cell>.json (naive builds:
-<cell>__naive.json) and reports/compare.md.
+``kanaryflop measure [cells] [--kit]`` writes reports/measure/<cell>.json and reports/compare.md.
+The OR4s sized with the textbook stack factor (reports/measure/<cell>__naive.json) are measured
+by a copy of the package with tests/faults/naive_stack.patch applied (``make naive-stack``,
+tests/naive_stack.py), never by a switch here.
 """
 from __future__ import annotations
 
@@ -107,17 +109,17 @@ def kit_gds(cell: str, out: Path) -> Path:
     return out
 
 
-def source(cell: str, naive: bool = False, cells_dir: Path | None = None) -> tuple[Path, str]:
+def source(cell: str, cells_dir: Path | None = None) -> tuple[Path, str]:
     """(GDS, kind) for a cell; builds ours if not built yet."""
     if cell.startswith(KIT_PREFIX):
         return tech.KIT_GDS, "kit"
-    base = Path(cells_dir) if cells_dir else (BUILD / "naive" if naive else CELLS_DIR)
+    base = Path(cells_dir) if cells_dir else CELLS_DIR
     gds = base / cell / f"{cell}.gds"
     if not gds.exists():
         from kanaryflop import library
-        log(f"measure: building {cell}{' (naive stack)' if naive else ''} into {base / cell}")
-        library.build_cell(cell, base / cell, naive=naive)
-    return gds, "naive" if naive else "ours"
+        log(f"measure: building {cell} into {base / cell}")
+        library.build_cell(cell, base / cell)
+    return gds, "ours"
 
 
 # --- netlist ------------------------------------------------------------------------------------
@@ -248,12 +250,11 @@ def simulate(cell: str, netlist: Path, drive: int, work: Path) -> dict:
             "sim_seconds": round(secs, 1)}
 
 
-def measure_cell(cell: str, naive: bool = False, cells_dir: Path | None = None,
-                 work_base: Path = WORK) -> dict:
+def measure_cell(cell: str, cells_dir: Path | None = None, work_base: Path = WORK) -> dict:
     """Extract and simulate one cell; returns the report dict."""
     t0 = time.perf_counter()
-    src, kind = source(cell, naive, cells_dir)
-    work = Path(work_base).resolve() / (f"{cell}__naive" if naive else cell)
+    src, kind = source(cell, cells_dir)
+    work = Path(work_base).resolve() / cell
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     gds = work / f"{cell}.gds"
@@ -296,7 +297,7 @@ def measure_cell(cell: str, naive: bool = False, cells_dir: Path | None = None,
 # --- reports ------------------------------------------------------------------------------------
 
 def report_name(r: dict) -> str:
-    return f"{r['cell']}__naive" if r["kind"] == "naive" else r["cell"]
+    return r["cell"]
 
 
 def compare_md(results: list[dict], command: str, errors: dict | None = None) -> str:
@@ -347,8 +348,6 @@ def add_arguments(parser) -> None:
     parser.add_argument("cells", nargs="*",
                         help="cells (default: every built family cell); kit names "
                              f"({KIT_PREFIX}...) are measured from the kit GDS")
-    parser.add_argument("--naive", action="store_true",
-                        help="also the naive-stack builds (build/naive/<cell>, built if missing)")
     parser.add_argument("--kit", action="store_true",
                         help="also the kit cell of the same function and drive")
     parser.add_argument("-j", "--jobs", type=int, default=4)
@@ -361,22 +360,19 @@ def run(args) -> int:
         # this bench drives one input of a combinational cell; the flip-flops have their own
         # (kanaryflop compare-seq), the error latch its Liberty
         names = [c.name for c in library.cells() if not library.topology(c.name).sequential]
-    jobs = [(n, False) for n in names]
-    if args.naive:
-        jobs += [(n, True) for n in names if not n.startswith(KIT_PREFIX)]
+    jobs = list(names)
     if args.kit:
-        jobs += [(kit_counterpart(n), False) for n in names
+        jobs += [kit_counterpart(n) for n in names
                  if kit_counterpart(n) not in names and not n.startswith(KIT_PREFIX)]
     REPORTS.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
     results, errors = [None] * len(jobs), {}
 
     def one(i):
-        cell, naive = jobs[i]
-        tag = f"{cell}{' (naive)' if naive else ''}"
+        cell = tag = jobs[i]
         log(f"measure: {tag} ...")
         try:
-            r = measure_cell(cell, naive)
+            r = measure_cell(cell)
         except Exception as e:  # report and go on with the others
             log(f"measure: {tag} FAILED: {e}")
             errors[tag] = " ".join(str(e).split())
@@ -393,7 +389,7 @@ def run(args) -> int:
     if done:
         env = os.environ.get("KANARYFLOP_CHARACTERISE")
         cmd = (f"KANARYFLOP_CHARACTERISE={env} " if env else "") + "kanaryflop measure " + " ".join(
-            list(args.cells) + (["--naive"] if args.naive else []) + (["--kit"] if args.kit else []))
+            list(args.cells) + (["--kit"] if args.kit else []))
         COMPARE.write_text(compare_md(done, cmd.strip(), errors))
         print(f"kanaryflop measure: {len(done)} cells in {time.time() - t0:.0f} s -> {REPORTS}, "
               f"{COMPARE.relative_to(ROOT)}")

@@ -80,12 +80,16 @@ latter, because the DC figure mis-predicts switching stacks: at tt 1.8 V the pfe
 4.61 (fit 4.59), and the OR4 sized with it rose 21 % faster than it fell (X1; X2 17 %). The
 delay factors are 3.16 (switching device next to the output) to 4.54 (next to the rail), and the
 OR4's two chains give each input one position of each kind: effective k4 = 3.92. Sized with it:
-X1 7.9 %, X2 3.5 %.
+X1 6.5 %, X2 2.5 % (reports/compare.md).
 
-The textbook factor n = 4 lies within 2 % of 3.92, so at 1.8 V the naive sizing
-(`kanaryflop build --naive-stack`, then `kanaryflop measure --naive`) is **not** worse than the
-measured one by a margin a tolerance can separate (X1 9.1 %, X2 4.8 %). The project does not pick
-a tolerance to make it fail; reports/compare.md has all figures.
+The textbook factor n = 4 lies within 2 % of 3.92, so at 1.8 V the naive sizing is **not** worse
+than the measured one by a margin a tolerance can separate (X1 7.8 %, X2 3.7 %:
+reports/measure/*__naive.json). The project does not pick a tolerance to make it fail. The
+product has no switch for the naive sizing: `make naive-stack` (tests/naive_stack.py) copies the
+package into build/naive_stack/, applies tests/faults/naive_stack.patch to the copy (k4 = 4 for
+every pull-up stack, the cells reported as kind "naive"), runs the copy's `kanaryflop measure` on
+the OR4s and copies its `<cell>__naive.json` into reports/measure/; tests/test_balance.py builds
+and measures the naive X1 the same way.
 
 pfet_01v8_hvt (the kit's choice) needs P:N 4.46 at tt for balance; a balanced OR4 with it does
 not fit the 5.44 um template, so the OR4 spec uses pfet_01v8 (P:N 1.82).
@@ -581,9 +585,9 @@ nfets 1.24x, as the X2 does (`razor.BOOST_DRIVE`). ss and ff are reported beside
 Razor output within 10 % at all three corners); the cells are sized at tt.
 
 `kanaryflop measure` measures rise/fall delays on the R+C extracted netlist and compares with the
-kit's cells extracted the same way: `reports/compare.md`. `kanaryflop build --naive-stack` builds
-the cells with the textbook stack factor n into `build/naive/`, and `kanaryflop measure --naive`
-shows that it breaks the committed tolerance.
+kit's cells extracted the same way: `reports/compare.md`. The same cells sized with the textbook
+stack factor n are built and measured by a patched copy of the package (`make naive-stack`, see
+Balance and stack factor above): at 1.8 V they do not break the committed tolerance.
 
 ## Views
 
