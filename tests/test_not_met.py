@@ -169,15 +169,15 @@ def test_constraint_bench_rows(tmp_path):
 
 
 def test_fault_switch_rows(tmp_path):
-    """Each listed fault switch still in the product is a row with its line; one removed is
-    not; a file gone is a row asking for the list to be mended."""
-    got = not_met.fault_switch_rows()
-    assert len(got) == len(not_met.FAULT_SWITCHES)
-    assert all(r.subject.split(":")[0] == f for r, (f, _) in zip(got, not_met.FAULT_SWITCHES))
+    """The product has none of the listed fault switches (each is a patch under tests/faults/
+    now); one planted in a copy is a row with its line, the others are not; a file gone is a row
+    asking for the list to be mended."""
+    assert not_met.fault_switch_rows() == []
     (tmp_path / "kanaryflop" / "verify").mkdir(parents=True)
     (tmp_path / "kanaryflop" / "verify" / "detection.py").write_text("def cut_shadow_node(x):\n")
     (tmp_path / "kanaryflop" / "verify" / "sticky.py").write_text("# nothing\n")
     (tmp_path / "kanaryflop" / "library.py").write_text("# nothing\n")
+    (tmp_path / "kanaryflop" / "verify" / "measure.py").write_text("# nothing\n")
     got = not_met.fault_switch_rows(tmp_path)
     assert [r.subject for r in got] == ["kanaryflop/verify/detection.py:1"]
     (tmp_path / "kanaryflop" / "library.py").unlink()

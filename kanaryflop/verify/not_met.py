@@ -208,12 +208,14 @@ def constraint_rows(bench_jsons=CONSTRAINT_BENCH, misses: Path = CONSTRAINT_MISS
 
 WHY_FAULT = ("a planted bug is a patch under tests/ that a test applies to a copy, never a "
              "switch in the product")
-# the product's fault switches still to be moved into patches under tests/: (file, text)
+# the product's former fault switches, now patches under tests/faults/ that the tests apply to a
+# copy (tests/planted.py): (file, text); none may come back
 FAULT_SWITCHES = (("kanaryflop/verify/detection.py", "def ungate_compare("),
                   ("kanaryflop/verify/detection.py", "def weaken_err_pullup("),
                   ("kanaryflop/verify/detection.py", "def cut_shadow_node("),
                   ("kanaryflop/verify/sticky.py", "def ungated_netlist("),
-                  ("kanaryflop/library.py", '"--naive-stack"'))
+                  ("kanaryflop/library.py", '"--naive-stack"'),
+                  ("kanaryflop/verify/measure.py", '"--naive"'))
 
 
 def fault_switch_rows(root: Path = layout_metrics.REPORTS.parent) -> list[Row]:

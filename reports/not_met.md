@@ -2,7 +2,7 @@
 
 Written by `kanaryflop not-met` (kanaryflop/verify/not_met.py) from the specs, the library and the built GDS (build/cells); not edited by hand. Layout figures as in reports/layout_metrics.md.
 
-40 rows.
+35 rows.
 
 | what | cell/family | measured | target | why |
 |---|---|---|---|---|
@@ -41,8 +41,3 @@ Written by `kanaryflop not-met` (kanaryflop/verify/not_met.py) from the specs, t
 | seeded constraint check disagrees (a listed miss) | kanaryflop__razor_1 tt D setup_falling fall_constraint @0.01/0.01 ns | first point: L 137.40 ps; pessimistic: every state passes at L - 4.10 ps: the Liberty states the worst over the characteriser's 6 ns high phase, which needs about 1 ps more setup than the bench's 1 ns (measured by the bench: 131.9 / 132.5 / 133.1 ps after 0.6 / 1.0 / 2.5 ns) | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
 | seeded constraint check disagrees (a listed miss) | kanaryflop__razor_1 ss D setup_falling fall_constraint @0.01/0.01 ns | first point: L 277.70 ps; pessimistic: every state passes at L - 4.10 ps (the characteriser's 6 ns high phase, as at tt) | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
 | seeded constraint check disagrees (a listed miss) | kanaryflop__errlatch_1 ss CLR_B recovery_falling rise_constraint @0.01/0.01 ns | first point: L 204.90 ps; pessimistic: every state passes at L - 4.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| fault switch in the product | kanaryflop/verify/detection.py:624 | def ungate_compare(netlist: str) -> str: | a patch under tests/ applied to a copy | a planted bug is a patch under tests/ that a test applies to a copy, never a switch in the product |
-| fault switch in the product | kanaryflop/verify/detection.py:662 | def weaken_err_pullup(netlist: str, factor: float) -> str: | a patch under tests/ applied to a copy | a planted bug is a patch under tests/ that a test applies to a copy, never a switch in the product |
-| fault switch in the product | kanaryflop/verify/detection.py:698 | def cut_shadow_node(cell: str, out_dir: Path, cells_dir: Path / None = None) -> Path: | a patch under tests/ applied to a copy | a planted bug is a patch under tests/ that a test applies to a copy, never a switch in the product |
-| fault switch in the product | kanaryflop/verify/sticky.py:326 | def ungated_netlist(cell: str, work: Path) -> Path: | a patch under tests/ applied to a copy | a planted bug is a patch under tests/ that a test applies to a copy, never a switch in the product |
-| fault switch in the product | kanaryflop/library.py:169 | parser.add_argument("--naive-stack", action="store_true", | a patch under tests/ applied to a copy | a planted bug is a patch under tests/ that a test applies to a copy, never a switch in the product |
