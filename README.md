@@ -80,12 +80,16 @@ latter, because the DC figure mis-predicts switching stacks: at tt 1.8 V the pfe
 4.61 (fit 4.59), and the OR4 sized with it rose 21 % faster than it fell (X1; X2 17 %). The
 delay factors are 3.16 (switching device next to the output) to 4.54 (next to the rail), and the
 OR4's two chains give each input one position of each kind: effective k4 = 3.92. Sized with it:
-X1 7.9 %, X2 3.5 %.
+X1 6.5 %, X2 2.5 % (reports/compare.md).
 
-The textbook factor n = 4 lies within 2 % of 3.92, so at 1.8 V the naive sizing
-(`kanaryflop build --naive-stack`, then `kanaryflop measure --naive`) is **not** worse than the
-measured one by a margin a tolerance can separate (X1 9.1 %, X2 4.8 %). The project does not pick
-a tolerance to make it fail; reports/compare.md has all figures.
+The textbook factor n = 4 lies within 2 % of 3.92, so at 1.8 V the naive sizing is **not** worse
+than the measured one by a margin a tolerance can separate (X1 7.8 %, X2 3.7 %:
+reports/measure/*__naive.json). The project does not pick a tolerance to make it fail. The
+product has no switch for the naive sizing: `make naive-stack` (tests/naive_stack.py) copies the
+package into build/naive_stack/, applies tests/faults/naive_stack.patch to the copy (k4 = 4 for
+every pull-up stack, the cells reported as kind "naive"), runs the copy's `kanaryflop measure` on
+the OR4s and copies its `<cell>__naive.json` into reports/measure/; tests/test_balance.py builds
+and measures the naive X1 the same way.
 
 pfet_01v8_hvt (the kit's choice) needs P:N 4.46 at tt for balance; a balanced OR4 with it does
 not fit the 5.44 um template, so the OR4 spec uses pfet_01v8 (P:N 1.82).
@@ -219,13 +223,16 @@ rising_edge CLK->ERR cell_fall plus fall_transition at the bench's slew and load
 at tt, 620-640 ps at ss, 210-220 ps at ff; `detection.clear_ns`). With the old compare (issue 14's layout) the bench failed every drive:
 with D falling, ERR glitched to 1.3-1.96 V outside the window at every corner.
 
-Planted faults (tests/test_detection.py): `detection.ungate_compare` removes the clock gating
-from a netlist by device (the ckb pfets onto xn get their gate on VPWR, the ckb nfets of xn's
-pull-down are shorted; ValueError if it finds none): it fails the bench with ERR outside the
-window at every corner (1.83 V on the X1 at tt); `weaken_err_pullup` then leaves ERR's pull-up at
-0.06 of its W/L, so the glitch peaks at 11.3 % of VDD at tt (204 mV): it fails too, on the same
-criterion. A Razor copy whose shadow storage node is cut from the clocked inverter that
-writes it fails LVS and the bench. The judgement's limits are tested on synthetic values 1 mV
+Planted faults (tests/test_detection.py), each a patch under tests/faults/ that the test applies
+to a copy of the package (tests/planted.py; the product has none of them):
+ungated_compare.patch gives the copy an `ungate_compare` that removes the clock gating from a
+netlist by device (the ckb pfets onto xn get their gate on VPWR, the ckb nfets of xn's pull-down
+are shorted; ValueError if it finds none): the design's netlist so edited fails the bench with
+ERR outside the window at every corner (1.83 V on the X1 at tt); weak_err_pullup.patch then
+leaves ERR's pull-up at 0.06 of its W/L, so the glitch peaks at 11.3 % of VDD at tt (204 mV): it
+fails too, on the same criterion. cut_shadow_node.patch makes the copy's layout generator leave
+out the contacts that join the shadow storage node to the clocked inverter that writes it: the
+Razor that copy builds fails LVS and the bench. The judgement's limits are tested on synthetic values 1 mV
 either side. Reading 100 ps before the stated time at ss fails only at the window's end.
 
 The last session's ss "metastability" disagreements were this: the bench read at a fixed 0.9 ns
@@ -578,9 +585,9 @@ nfets 1.24x, as the X2 does (`razor.BOOST_DRIVE`). ss and ff are reported beside
 Razor output within 10 % at all three corners); the cells are sized at tt.
 
 `kanaryflop measure` measures rise/fall delays on the R+C extracted netlist and compares with the
-kit's cells extracted the same way: `reports/compare.md`. `kanaryflop build --naive-stack` builds
-the cells with the textbook stack factor n into `build/naive/`, and `kanaryflop measure --naive`
-shows that it breaks the committed tolerance.
+kit's cells extracted the same way: `reports/compare.md`. The same cells sized with the textbook
+stack factor n are built and measured by a patched copy of the package (`make naive-stack`, see
+Balance and stack factor above): at 1.8 V they do not break the committed tolerance.
 
 ## Views
 
