@@ -182,3 +182,15 @@ def test_fault_switch_rows(tmp_path):
     assert [r.subject for r in got] == ["kanaryflop/verify/detection.py:1"]
     (tmp_path / "kanaryflop" / "library.py").unlink()
     assert not_met.fault_switch_rows(tmp_path)[-1].measured.startswith("file missing")
+
+
+def test_stale_figure_rows(tmp_path):
+    """A listed stale figure still in its file is a row naming its line; mended, no row."""
+    (rel, text, _), = not_met.STALE_FIGURES
+    path = tmp_path / rel
+    path.parent.mkdir(parents=True)
+    path.write_text(f"x = 1\n# {text} and more\n")
+    got = not_met.stale_figure_rows(tmp_path)
+    assert [r.subject for r in got] == [f"{rel}:2"] and got[0].measured.startswith(text)
+    path.write_text("x = 1\n# the figures of the run that made them\n")
+    assert not_met.stale_figure_rows(tmp_path) == []

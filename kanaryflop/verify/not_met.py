@@ -246,10 +246,35 @@ def fault_switch_rows(root: Path = layout_metrics.REPORTS.parent) -> list[Row]:
     return rows
 
 
+# figures written in the code that a later run no longer gives: (file, text, what the run gives
+# now and which run); a row while the text is still there
+STALE_FIGURES = (
+    ("kanaryflop/tech/sky130.py", "Measured (reports/compare.md): OR4 X1 7.9 %, X2 3.5 %",
+     "reports/compare.md: OR4 X1 6.5 %, X2 2.5 %; the textbook stack factor 7.8 % / 3.7 % "
+     "(make naive-stack at 9af4b85), where the comment says 9.1 % / 4.8 %"),)
+WHY_STALE = ("a figure in docs or code names the run that made it, and is that run's; the tech "
+             "module is in the characterisation's key, so the comment is mended with the next "
+             "change that re-characterises")
+
+
+def stale_figure_rows(root: Path = layout_metrics.REPORTS.parent) -> list[Row]:
+    """A row for every :data:`STALE_FIGURES` text still in its file (with its line)."""
+    out = []
+    for rel, text, now in STALE_FIGURES:
+        path = Path(root) / rel
+        lines = path.read_text().splitlines() if path.exists() else []
+        for n, line in enumerate(lines, 1):
+            if text in line:
+                out.append(Row("stale figure in the code", f"{rel}:{n}", line.strip().lstrip("# "),
+                               now, WHY_STALE))
+    return out
+
+
 def rows(cells_dir: Path = layout_metrics.CELLS_DIR, spec_paths=None,
          bench_json: Path = BENCH) -> list[Row]:
     return (missing_cell_rows(spec_paths) + layout_rows(layout_metrics.measure_library(cells_dir))
-            + bench_rows(bench_json) + constraint_rows() + fault_switch_rows())
+            + bench_rows(bench_json) + constraint_rows() + fault_switch_rows()
+            + stale_figure_rows())
 
 
 def report_md(table: list[Row]) -> str:
