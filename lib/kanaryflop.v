@@ -53,8 +53,8 @@ module kanaryflop__razor_1 (ERR, Q, CLK, D);
         (posedge CLK => (ERR : D)) = (0.3285);
         (negedge CLK => (ERR : D)) = (0.31);
         (posedge CLK => (Q +: D)) = (0.4014, 0.3929);
-        $width(posedge CLK, 0.3813);
-        $width(negedge CLK, 0.4063);
+        $width(posedge CLK, 0.3127);
+        $width(negedge CLK, 0.3294);
         $setup(posedge D, posedge CLK, 0.009183);
         $setup(negedge D, posedge CLK, 0.06502);
         $hold(posedge CLK, posedge D, 0.01394);
@@ -83,8 +83,8 @@ module kanaryflop__razor_2 (ERR, Q, CLK, D);
         (posedge CLK => (ERR : D)) = (0.3651);
         (negedge CLK => (ERR : D)) = (0.3376);
         (posedge CLK => (Q +: D)) = (0.4159, 0.4077);
-        $width(posedge CLK, 0.4039);
-        $width(negedge CLK, 0.4107);
+        $width(posedge CLK, 0.332);
+        $width(negedge CLK, 0.3332);
         $setup(posedge D, posedge CLK, 0.006058);
         $setup(negedge D, posedge CLK, 0.06238);
         $hold(posedge CLK, posedge D, 0.0167);
@@ -113,8 +113,8 @@ module kanaryflop__razor_4 (ERR, Q, CLK, D);
         (posedge CLK => (ERR : D)) = (0.3718);
         (negedge CLK => (ERR : D)) = (0.3825);
         (posedge CLK => (Q +: D)) = (0.3923, 0.4018);
-        $width(posedge CLK, 0.3112);
-        $width(negedge CLK, 0.4243);
+        $width(posedge CLK, 0.2699);
+        $width(negedge CLK, 0.3363);
         $setup(posedge D, posedge CLK, 0.07083);
         $setup(negedge D, posedge CLK, 0.1366);
         // hold_rising (posedge CLK, posedge D): -0.04746 ns, negative: no $hold limit (the interval is inside its pair's check)
@@ -140,9 +140,9 @@ module kanaryflop__errlatch_1 (ERR, CLR_B, E);
     specify
         (posedge E => (ERR +: E)) = (0.2133);
         (negedge CLR_B => (ERR +: CLR_B)) = (0.1936);
-        $width(negedge CLR_B, 0.307);
+        $width(negedge CLR_B, 0.2454);
         $recovery(posedge CLR_B, negedge E, 0.4198);
         // removal_falling (posedge CLR_B, negedge E): -0.2816 ns, negative: no $removal limit (the interval is inside its pair's check)
-        $width(posedge E, 0.2661);
+        $width(posedge E, 0.2185);
     endspecify
 endmodule
