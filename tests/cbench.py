@@ -1564,20 +1564,20 @@ def main(argv=None) -> int:
 
 
 def merge_main(a, argv) -> int:
-    """``--merge``: the partial reports' entries joined (:func:`merge_records`), judged against
-    the Liberty files they name (each corner's the same in every part, and lib/'s now)."""
+    """``--merge``: the partial reports' entries joined (:func:`merge_records`) and judged
+    against --lib-dir's Liberty files now: every entry's L read from them must be the value its
+    parts were judged at (a part may have judged an earlier file whose entry was the same)."""
     parts = [json.loads(Path(x).read_text()) for x in a.merge]
+    corners = sorted({c for p in parts for c in p["liberty"]})
     libs, info = {}, {}
-    for part, path in zip(parts, a.merge):
-        for c, v in part["liberty"].items():
-            if c in info and info[c]["sha256"] != v["sha256"]:
-                raise BenchError(f"{path}: judged another {c} Liberty than {a.merge[0]}")
-            info[c] = v
-    for c, v in info.items():
-        text = liberty_path(c, Path(a.lib_dir)).read_bytes()
-        if _sha(text) != v["sha256"]:
-            raise BenchError(f"{c}: the parts judged a Liberty that is not {a.lib_dir}'s now")
+    for c in corners:
+        path = liberty_path(c, Path(a.lib_dir))
+        text = path.read_bytes()
         libs[c] = read_liberty(text.decode())
+        info[c] = {"path": str(path), "sha256": _sha(text),
+                   "same_as_HEAD": _sha(text) == _sha(_git_bytes(path)),
+                   "parts_judged": sorted({p["liberty"][c]["sha256"][:12] for p in parts
+                                           if c in p["liberty"]})}
     records = merge_records([p["entries"] for p in parts], libs)
     cmd = "python tests/cbench.py " + " ".join(argv if argv is not None else sys.argv[1:])
     meta = {"command": cmd + " (parts: " + "; ".join(

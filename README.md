@@ -736,7 +736,9 @@ has settled: razor_4 hold_rising with D rising (0.01 ns slews) -29.66 ps with a 
 its own preparation (below). The table states the worst of both cycles; a state named `.../short`
 in `worst_state` is the short cycle's. The short cycle's covers add about one simulation (two
 for a pushout, its own reference) per state and point where the long cycle's result passes.
-`kanaryflop views -j 8`: all six cells at three corners in 34.1 min on the 8-core machine, otherwise
+`kanaryflop views -j 8`: all six cells at three corners in 34.1 min at 8131e50 (ten pulse-width
+slews: 2264 constraint searches, 7332 / 7601 / 7337 runs at tt / ss / ff; 244.8 CPU-min, beside
+the constraint bench's runs at the lowest priority); 34.1 min on the 8-core machine, otherwise
 idle, at 8372c2e (both cycles, 1 ps searches, the latch's two recovery/removal states: 1914
 constraint searches and 5810 / 6028 / 5820 runs at tt / ss / ff; 262.7 CPU-min); 26.8 min with
 `-j 7` beside other work at c9bfa06 (one cycle, 3 ps searches); about 4 min before issue 31.
