@@ -765,3 +765,8 @@ def test_the_short_history_only_ci_is_a_not_met_row():
         assert len(rows) == 1 and "short" in rows[0].measured
     else:
         assert not rows
+
+
+def test_not_met_knows_the_benchs_histories():
+    from kanaryflop.verify import not_met
+    assert tuple(not_met.BENCH_HISTORIES) == tuple(cb.HISTORIES)

@@ -111,7 +111,8 @@ def test_width_target_row_edges():
     assert not_met.layout_rows([metrics(target)]) == []
 
 
-def _bench_report(tmp_path, lib_dir, agree=True, sha=None, entries=None):
+def _bench_report(tmp_path, lib_dir, agree=True, sha=None, entries=None,
+                  histories=("short", "long")):
     import hashlib
     import json
     tmp_path.mkdir(exist_ok=True)
@@ -125,7 +126,7 @@ def _bench_report(tmp_path, lib_dir, agree=True, sha=None, entries=None):
         (p,) = sorted(Path(lib_dir).glob(f"*__{corner}_*.lib"))
         lib[corner] = {"sha256": sha or hashlib.sha256(p.read_text().encode()).hexdigest()}
     path = tmp_path / "constraint_bench.json"
-    path.write_text(json.dumps({"liberty": lib, "entries": ents}))
+    path.write_text(json.dumps({"liberty": lib, "entries": ents, "histories": list(histories)}))
     return path
 
 
@@ -137,18 +138,24 @@ def test_constraint_bench_rows(tmp_path):
     empty = tmp_path / "misses.tsv"
     empty.write_text("# none\n")
     ok = _bench_report(tmp_path, lib_dir)
+    ci = not_met.CI_SHORT_HISTORY[0]
     got = not_met.constraint_rows(ok, empty, lib_dir)
-    assert [r.what for r in got] == ["constraint entries checked by the independent bench"]
+    assert [r.what for r in got] == ["constraint entries checked by the independent bench", ci]
     assert got[0].measured.startswith("1 of ")
+    # a report judged after one history only is a row
+    short = _bench_report(tmp_path / "s", lib_dir, histories=("short",))
+    got = not_met.constraint_rows(short, empty, lib_dir)
+    assert [r.measured for r in got if r.what == "independent constraint bench"] == [
+        "judged after the short history only"]
     # an entry judged by two reports counts once; a disagreement in either is its row
     both = not_met.constraint_rows((ok, _bench_report(tmp_path / "b", lib_dir, agree=False)),
                                    empty, lib_dir)
     assert [r.what for r in both] == ["constraint entry disagrees with the independent bench",
-                                      "constraint entries checked by the independent bench"]
+                                      "constraint entries checked by the independent bench", ci]
     assert both[1].measured.startswith("1 of ")
     bad = _bench_report(tmp_path, lib_dir, agree=False)
     got = [r.what for r in not_met.constraint_rows(bad, empty, lib_dir)]
-    assert got[0] == "constraint entry disagrees with the independent bench" and len(got) == 2
+    assert got[0] == "constraint entry disagrees with the independent bench" and len(got) == 3
     other = _bench_report(tmp_path, lib_dir, sha="0" * 64)
     got = [r.subject for r in not_met.constraint_rows(other, empty, lib_dir)
            if r.what == "independent constraint bench"]

@@ -103,6 +103,9 @@ CONSTRAINT_TARGET = "agrees: passes at L in every state, the worst fails 4 ps (+
 # and ff (`make constraint-bench`), and every point at tt
 CONSTRAINT_BENCH = (layout_metrics.REPORTS / "constraint_bench.json",
                     layout_metrics.REPORTS / "constraint_bench_tt_all.json")
+# the bench's histories before a check (tests/cbench.py HISTORIES): a report judged after fewer
+# is a row
+BENCH_HISTORIES = ("short", "long")
 CONSTRAINT_MISSES = layout_metrics.REPORTS.parent / "tests" / "cases" / "constraint_bench_misses.tsv"
 LIB = layout_metrics.REPORTS.parent / "lib"
 
@@ -176,6 +179,12 @@ def constraint_rows(bench_jsons=CONSTRAINT_BENCH, misses: Path = CONSTRAINT_MISS
         ents = data["entries"]
         cells |= {e["cell"] for e in ents}
         have = _liberty_entries(lib_dir, {e["cell"] for e in ents})
+        hist = data.get("histories", ["short"])      # reports before the long history: short
+        if sorted(hist) != sorted(BENCH_HISTORIES):
+            rows.append(Row("independent constraint bench", f"library ({Path(bench_json).name})",
+                            f"judged after the {'/'.join(hist)} history only",
+                            f"every state after each of {', '.join(BENCH_HISTORIES)} (tests/cbench.py"
+                            " HISTORIES)", WHY_CONSTRAINT))
         for corner, info in sorted(data["liberty"].items()):
             if info["sha256"] != have[corner][0]:
                 rows.append(Row("independent constraint bench", f"library {corner} "
