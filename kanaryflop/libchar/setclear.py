@@ -44,8 +44,7 @@ Constraints, searched as the flip-flops' are (:func:`constraint.search`) on a de
   already bounds), and a short one is the pulse-width check.
 
 Constraint axes: the related pin's slew (index_1) by the constrained pin's slew (index_2), the
-kit's three slews (:func:`constraint.slews`); pulse widths 1-D over the pin's own slew, ten
-points (:func:`constraint.pulse_slews`).
+kit's three slews (:func:`constraint.slews`); pulse widths 1-D over the pin's own slew.
 """
 from __future__ import annotations
 

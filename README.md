@@ -834,16 +834,25 @@ not parse, a run that stops short, a preparation that misses its state or a refe
 fails raises (`cbench.BenchError`): never a pass. The CI's quick form (`judge_quick`) simulates
 every state at L and then states at L - tol until one fails: the same verdict with fewer runs.
 
-`python tests/cbench.py --cells ... --corners tt ss ff --points first|all|off [--seeded] --jobs N
---out reports/constraint_bench` writes a line per entry (L, each state's boundary, the worst, L -
-B, the verdict; the command, the commit and the Liberty's sha256) to reports/constraint_bench.md
-and .json; `make constraint-bench` runs every table's first point of the four cells at tt, ss and
-ff. tests/test_constraint_bench.py (CI): 64 seeded entries (random.Random(31), written in the
+`python tests/cbench.py --cells ... --corners tt ss ff --points first|all|off [--seeded]
+[--histories short long] --jobs N --out reports/constraint_bench` writes a line per entry (L, each
+state's boundary, the worst, L - B, the verdict; the command, the commit and the Liberty's sha256)
+to reports/constraint_bench.md and .json; `make constraint-bench` runs every table's first point
+of the four cells at tt, ss and ff. `--histories long` runs the long history's states only: a
+partial report, whose verdicts are not the entries' until `python tests/cbench.py --merge A.json
+B.json --out ...` joins it with the short history's (each entry's states from one part, the
+verdict taken again from each state's runs at L and its bracket, against lib/'s Liberty as it is
+now: every entry's L must be the value its parts judged). tests/test_constraint_bench.py (CI): 64 seeded entries (random.Random(31), written in the
 file): every table of every Razor and of the latch at tt at its first point, one off-grid point
 per table (on one Razor, the cells spread over the tables), one entry per kind at ss and ff; three
 damaged copies of the tt Liberty it must catch (a table doubled, rise and fall exchanged, the
 least state's boundary written where the worst's belongs); and the verdict's, the Liberty
-reading's, the stimulus's and the waveform reading's logic without simulation.
+reading's, the stimulus's, the histories', the merge's and the waveform reading's logic without
+simulation. CI judges the seeded entries after the short history only: a run after the long one
+costs about three times as much (5 ns more at the 2 ps largest step, which the boundaries need:
+at 10 ps razor_1's boundaries at tt moved up to 0.6 ps, at 25 ps up to 2.2 ps: a script driving
+`cbench.StateEval` on setup_falling and hold_rising with D falling, both histories), and with both histories the seeded tests took
+54 CPU-minutes where they take 17 (pytest -n 6 on 6 busy cores); reports/not_met.md says so.
 
 Results. reports/constraint_bench.md: every table's first point (0.01 ns slews) of the four
 cells at tt, ss and ff against the Liberty of a676516 (the two cycles, 1 ps searches, 3 ps
