@@ -1529,6 +1529,8 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", "-j", type=int, default=1)
     ap.add_argument("--out", default="reports/constraint_bench")
     ap.add_argument("--lib-dir", default=str(LIB_DIR))
+    ap.add_argument("--timing-types", nargs="+", metavar="TYPE",
+                    help="only the tables of these Liberty timing_types (e.g. min_pulse_width)")
     ap.add_argument("--histories", nargs="+", default=list(HISTORIES), choices=list(HISTORIES),
                     help="only the states after these histories (a partial report, to merge)")
     ap.add_argument("--merge", nargs="+", metavar="REPORT.json",
@@ -1539,8 +1541,16 @@ def main(argv=None) -> int:
     t0 = time.time()
     libs = {c: liberty_path(c, Path(a.lib_dir)) for c in a.corners}
     texts = {c: p.read_bytes() for c, p in libs.items()}     # as read by the run below
+    only = seeded() if a.seeded else None
+    if a.timing_types:
+        if only is None:
+            only = [e for c in a.corners for cell in a.cells
+                    for e in entries(load_liberty(c, Path(a.lib_dir)), cell, c, a.points)]
+        only = [e for e in only if e.timing_type in a.timing_types]
+        if not only:
+            raise BenchError(f"no entry of timing_type {a.timing_types} in the selection")
     records = bench(a.cells, a.corners, a.points, a.jobs, Path(a.lib_dir),
-                    only=seeded() if a.seeded else None, histories=tuple(a.histories))
+                    only=only, histories=tuple(a.histories))
     if any(libs[c].read_bytes() != texts[c] for c in libs):
         raise BenchError("a Liberty file changed during the run: run again")
     cmd = "python tests/cbench.py " + " ".join(argv if argv is not None else sys.argv[1:])
