@@ -153,6 +153,16 @@ def test_constraint_bench_rows(tmp_path):
     assert [r.what for r in both] == ["constraint entry disagrees with the independent bench",
                                       "constraint entries checked by the independent bench", ci]
     assert both[1].measured.startswith("1 of ")
+    # an off-grid entry is judged (its disagreement a row) but is not a table entry checked
+    off = _bench_report(tmp_path / "o", lib_dir, agree=False, entries=[
+        {"cell": "kanaryflop__errlatch_1", "corner": "tt", "pin": "E", "timing_type":
+         "min_pulse_width", "table": "rise_constraint", "index_1": 0.0175, "index_2": None,
+         "L_ps": 95.0, "worst_state": "ERR0", "B_ps": 96.0, "agree": False,
+         "why": "optimistic: fails at L in 1 state(s)"}])
+    got = not_met.constraint_rows((ok, off), empty, lib_dir)
+    assert [r.what for r in got][:2] == ["constraint entry disagrees with the independent bench",
+                                         "constraint entries checked by the independent bench"]
+    assert got[1].measured.startswith("1 of ")
     bad = _bench_report(tmp_path, lib_dir, agree=False)
     got = [r.what for r in not_met.constraint_rows(bad, empty, lib_dir)]
     assert got[0] == "constraint entry disagrees with the independent bench" and len(got) == 3

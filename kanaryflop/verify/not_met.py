@@ -100,9 +100,11 @@ WHY_CONSTRAINT = ("the Liberty's constraints are the library's contract with eve
                   "README, \"The independent constraint bench\")")
 CONSTRAINT_TARGET = "agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below"
 # the independent constraint bench's committed reports: every table's first point at tt, ss
-# and ff (`make constraint-bench`), and every point at tt
+# and ff (`make constraint-bench`), every point of some tables at tt, and the setup/hold and
+# recovery/removal tables between their first two slews at tt (off-grid, interpolated)
 CONSTRAINT_BENCH = (layout_metrics.REPORTS / "constraint_bench.json",
-                    layout_metrics.REPORTS / "constraint_bench_tt_all.json")
+                    layout_metrics.REPORTS / "constraint_bench_tt_all.json",
+                    layout_metrics.REPORTS / "constraint_bench_off_tt.json")
 # the bench's histories before a check (tests/cbench.py HISTORIES): a report judged after fewer
 # is a row
 BENCH_HISTORIES = ("short", "long")
@@ -118,6 +120,30 @@ CI_SHORT_HISTORY = ("seeded constraint checks judge one history",
                     "costs about 3x per run, 17 -> 54 CPU-minutes",
                     "every hidden state after both histories, as the full bench "
                     "(reports/constraint_bench*.md)")
+
+
+def _grid_keys(lib_dir: Path, cells: set[str]) -> set[tuple]:
+    """Every constraint table entry of ``cells`` in the three Liberty files, keyed as the
+    bench's reports key theirs: (cell, corner, pin, timing_type, table, index_1, index_2)."""
+    from kanaryflop.views import liberty
+    out = set()
+    for corner in ("tt", "ss", "ff"):
+        (path,) = sorted(Path(lib_dir).glob(f"*__{corner}_*.lib"))
+        top = liberty.parse(path.read_text())
+        for cell in cells:
+            (c,) = top.find("cell", cell)
+            for pin in c.find("pin"):
+                for tg in pin.find("timing"):
+                    tt = tg.attrs["timing_type"].strip('"')
+                    for q in ("rise_constraint", "fall_constraint"):
+                        for g in tg.find(q):
+                            ax = [[float(x) for x in
+                                   " ".join(g.complex[k][0]).replace(",", " ").split()]
+                                  for k in ("index_1", "index_2") if k in g.complex]
+                            pts = ([(a, b) for a in ax[0] for b in ax[1]] if len(ax) == 2
+                                   else [(a, None) for a in ax[0]])
+                            out |= {(cell, corner, pin.args[0], tt, q, a, b) for a, b in pts}
+    return out
 
 
 def _liberty_entries(lib_dir: Path, cells: set[str]) -> dict[str, tuple[str, int]]:
@@ -206,11 +232,12 @@ def constraint_rows(bench_jsons=CONSTRAINT_BENCH, misses: Path = CONSTRAINT_MISS
     if judged:
         have = _liberty_entries(lib_dir, cells)
         total = sum(n for _, n in have.values())
-        if len(judged) < total:
-            per = {c: sum(1 for k in judged if k[1] == c) for c in sorted(have)}
+        on_grid = set(judged) & _grid_keys(lib_dir, cells)      # off-grid entries are extra
+        if len(on_grid) < total:
+            per = {c: sum(1 for k in on_grid if k[1] == c) for c in sorted(have)}
             rows.append(Row("constraint entries checked by the independent bench",
                             ", ".join(sorted(cells)),
-                            f"{len(judged)} of {total} (" + ", ".join(
+                            f"{len(on_grid)} of {total} (" + ", ".join(
                                 f"{c} {n} of {have[c][1]}" for c, n in per.items()) + ")",
                             "every entry at tt, ss and ff", WHY_CONSTRAINT))
     rows.append(Row(*CI_SHORT_HISTORY, WHY_CONSTRAINT))

@@ -386,7 +386,11 @@ tests 2574 s and .ci/run 2622 s (43.7 min); the longest test the Razor X1's one-
 characterisation, 1631 s, the suite's critical path (the next: the seeded constraint-bench
 groups, 85-215 s each, and the sticky latch's clock-gated compare, 186-210 s per Razor). Since
 then that test runs two ngspice processes (the committed database is made with one per core; the
-tables do not depend on the job count). Not yet mended (issue 20 stays open).
+tables do not depend on the job count). At c05c2c3: 469 passed, .ci/run 2739 s (45.7 min). With
+the ten pulse-width slews (26 % more constraint runs) at a8d2019, a clean clone, empty HOME,
+`taskset -c 0,1` beside constraint-bench runs on the other 6 cores: 482 passed and one failed
+(reports/not_met.md not yet regenerated there), the tests 3072 s (51.2 min); the Razor X1's fresh
+characterisation 1765 s. Not yet mended (issue 20 stays open; a row of reports/not_met.md).
 `kanaryflop build` of one cell: 0.3-0.6 s for the latch and the OR4s, 1.9-3.1 s for a Razor,
 76-136 MB peak (`/usr/bin/time`, one core).
 
@@ -855,37 +859,45 @@ at 10 ps razor_1's boundaries at tt moved up to 0.6 ps, at 25 ps up to 2.2 ps: a
 54 CPU-minutes where they take 17 (pytest -n 6 on 6 busy cores); reports/not_met.md says so.
 
 Results. reports/constraint_bench.md: every table's first point (0.01 ns slews) of the four
-cells at tt, ss and ff against the Liberty of a676516 (the two cycles, 1 ps searches, 3 ps
-guard; five bench processes at ac5bbe9, one per corner and at ss one per cell, 2 jobs each, beside
-CI: 102 entries, 3664 runs, 17178 s of ngspice, 37 min wall): 96 agree and none is optimistic.
-Disagreeing, each pessimistic just past one step (rows of reports/not_met.md): setup_falling with
-D falling at razor_1 tt, ss and ff (4.73 / 4.72 / 4.01 ps against 4.10 / 4.10 / 4.01 ps): the
-Liberty states the worst over the characteriser's 6 ns high phase, which the bench, after a 1 ns
-high phase, does not run (the bench's own measurement: 131.9 / 132.5 / 133.1 ps after 0.6 / 1.0
-/ 2.5 ns of high phase); razor_2 ss min_pulse_width low 4.72 ps and setup_falling rise 9.1 ps
-(cause not found); errlatch_1 ss recovery 4.73 ps. At 1c16a42, against the Liberty before the
-two cycles (one cycle, 3 ps searches, 2 ps guard, a 5 ps step), 97 of 102 had agreed, two of them
-optimistic (razor_4 ss hold_rising fall 1.87 ps, setup_falling rise 0.62 ps).
-reports/constraint_bench_tt_all.md: every point of the latch's tables at tt against the same
-Liberty (`python tests/cbench.py --cells kanaryflop__errlatch_1 --corners tt --points all --jobs
-2`, 2.3 min): 17 of 24 agree; recovery at the slower slews 4.1-9.7 ps pessimistic, and at
-1.5/1.5 ns the bench's own run failed ("timestep too small" at 5.5 ns, both states: an error,
-never a pass). The Razors' points beyond the first were not re-run against this Liberty (46 min
-on 7 cores; the razor_1 run was stopped at 258 of its 336 state searches to leave CI its cores):
-not-met counts them unchecked. Against the earlier Liberty (78d7534) 239 of 258 had agreed,
-hold_rising with D falling 0.6-2.5 ps optimistic at 7 points: the effect of the previous cycle
-that the short cycle now covers (a preview of the new Liberty against those runs' boundaries found
-no optimistic entry, 16 pessimistic by up to 10.1 ps; a preview, not a verdict).
-CI's seeded entries against the new Liberty (`pytest tests/test_constraint_bench.py -n 3`): 16
-listed misses, 12 of them off-grid (bilinear interpolation over three slews per axis, up to about
-28 ps either way), 4 first points pessimistic past one step (tests/cases/constraint_bench_misses.tsv).
+cells at tt, ss and ff, after both histories, against the ten-pulse-slew Liberty (5a8adcd),
+joined with `--merge` from three runs: the short history's states of the setup/hold and
+recovery/removal entries from ac5bbe9's run (against a676516's Liberty, whose tables there are the
+same value for value), their long history's states (`--histories long --jobs 5` at 8131e50,
+10:50-13:20 at the lowest priority beside the characterisation; its report rebuilt from its log's
+per-state brackets, as the run refused to write one once lib/ changed under it), and the pulse
+widths after both histories against the new Liberty (`--timing-types min_pulse_width`, run as
+`cbench.bench` on those entries from a /tmp driver, 4 jobs): 99 of 102 agree. Disagreeing
+(rows of reports/not_met.md): razor_4 ss setup_falling with D rising and with D falling, each
+1.25 ps optimistic after the long history (Q0S0/long 131.35 against 130.1 ps, Q1S0/long 299.15
+against 297.9 ps): at ss the bench's long high phase is 7 ns and the characteriser's 6 ns, and
+setup_falling still grows there; razor_2 ss setup_falling with D rising 8.5 ps pessimistic (cause
+not found). The long history mended the first points that were pessimistic after the short one
+(razor_1 setup_falling with D falling at tt, ss and ff; razor_2 ss min_pulse_width low; the latch's
+ss recovery). reports/constraint_bench_tt_all.md: every point of the latch's tables at tt after
+both histories (`python tests/cbench.py --cells kanaryflop__errlatch_1 --corners tt --points all
+--jobs 2` at 337b898, 10 min): 34 of 38 agree, every pulse width among them at its ten slews
+(L - B 2.6-3.6 ps); recovery at the slower slews 4.1-8.5 ps pessimistic (the long history moved
+it 1.2 ps only), and at 1.5/1.5 ns the bench's own run fails ("timestep too small", both states:
+an error, never a pass). reports/constraint_bench_off_tt.md: the setup/hold and recovery/removal
+tables at the midpoint of their first two slews (0.255 ns on both axes, interpolated) at tt
+(`--points off` at c05c2c3, short history only; 26 entries): 4 agree, 7 optimistic by 1.2-3.8 ps
+(hold_rising with D rising on all three Razors and razor_4's with D falling; hold_falling with D
+falling on all three), 15 pessimistic by up to 24.1 ps (the latch's removal; the Razors'
+setup_falling with D falling 16.6-18.5 ps): three
+slews per axis are too few for bilinear interpolation to stay within one step. The Razors' points
+beyond the first are not re-run against this Liberty (not-met counts them unchecked).
+CI's seeded entries against the ten-slew Liberty (`pytest tests/test_constraint_bench.py -n 2`,
+short history): the latch's E and CLR_B pulse widths off-grid (0.164 and 0.103 ns; were 27 and
+19 ps optimistic) and razor_1's CLK high width (0.064 ns) now agree; razor_4's CLK low width at
+0.391 ns is 1.25 ps optimistic (376.21 ps interpolated before, 378.82 now, Q1S1D1 needs 380.07);
+razor_4 ff's first CLK low width is 0.1 ps past one step pessimistic (its search ended 0.1 ps
+higher, within its bracket): 14 listed misses (tests/cases/constraint_bench_misses.tsv).
 The Liberty as committed before issue 31's fix (351b910), razor_1 and errlatch_1 at tt: 7 of 14
 disagreed: min_pulse_width high 58.8 ps and low 45.0 ps optimistic (D = 0, where Q must fall, was
 never searched), hold_rising 65 ps pessimistic (rise) and 66 ps optimistic (fall: the exchanged
 tables), setup_falling fall 18.8 ps and hold_falling rise 11.9 ps optimistic (states other than
-Q_prev = S_prev = 0), hold_falling fall 0.6 ps optimistic. tests/test_constraint_bench.py with `-n 4` on 2 cores (beside
-other work): 8.0 min wall, 14 CPU-min, above its 10 CPU-minute budget (each (cell, corner)
-session's ~20 s model load included).
+Q_prev = S_prev = 0), hold_falling fall 0.6 ps optimistic. tests/test_constraint_bench.py with
+`-n 2` on 2 cores: 10.0 min wall, 12.6 CPU-min of seeded and damaged-copy tests.
 
 ### Liberty and dont_use
 
