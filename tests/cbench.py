@@ -1564,7 +1564,12 @@ def main(argv=None) -> int:
             "sims": sum(r["sims"] for r in records),
             "sim_seconds": sum(r["seconds"] for r in records),
             "wall_seconds": time.time() - t0}
-    out = Path(a.out)
+    return _report(a.out, records, meta)
+
+
+def _report(out: str, records: list[dict], meta: dict) -> int:
+    """Write --out's reports (relative to the repository); 1 if an entry disagrees."""
+    out = Path(out)
     if not out.is_absolute():
         out = ROOT / out
     write_reports(out, records, meta)
@@ -1602,13 +1607,7 @@ def merge_main(a, argv) -> int:
             "sims": sum(p["sims"] for p in parts),
             "sim_seconds": sum(p["sim_seconds"] for p in parts),
             "wall_seconds": sum(p["wall_seconds"] for p in parts)}
-    out = Path(a.out)
-    if not out.is_absolute():
-        out = ROOT / out
-    write_reports(out, records, meta)
-    bad = [r for r in records if not r["agree"]]
-    print(f"{len(records)} entries, {len(bad)} disagree -> {out}.md")
-    return 1 if bad else 0
+    return _report(a.out, records, meta)
 
 
 if __name__ == "__main__":

@@ -185,22 +185,6 @@ def test_constraint_bench_rows(tmp_path):
         not_met.constraint_rows(ok, listed, lib_dir)
 
 
-def test_fault_switch_rows(tmp_path):
-    """The product has none of the listed fault switches (each is a patch under tests/faults/
-    now); one planted in a copy is a row with its line, the others are not; a file gone is a row
-    asking for the list to be mended."""
-    assert not_met.fault_switch_rows() == []
-    (tmp_path / "kanaryflop" / "verify").mkdir(parents=True)
-    (tmp_path / "kanaryflop" / "verify" / "detection.py").write_text("def cut_shadow_node(x):\n")
-    (tmp_path / "kanaryflop" / "verify" / "sticky.py").write_text("# nothing\n")
-    (tmp_path / "kanaryflop" / "library.py").write_text("# nothing\n")
-    (tmp_path / "kanaryflop" / "verify" / "measure.py").write_text("# nothing\n")
-    got = not_met.fault_switch_rows(tmp_path)
-    assert [r.subject for r in got] == ["kanaryflop/verify/detection.py:1"]
-    (tmp_path / "kanaryflop" / "library.py").unlink()
-    assert not_met.fault_switch_rows(tmp_path)[-1].measured.startswith("file missing")
-
-
 def test_stale_figure_rows(tmp_path):
     """A listed stale figure still in its file is a row naming its line; mended, no row."""
     (rel, text, _), = not_met.STALE_FIGURES

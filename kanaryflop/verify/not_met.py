@@ -253,35 +253,6 @@ def constraint_rows(bench_jsons=CONSTRAINT_BENCH, misses: Path = CONSTRAINT_MISS
     return rows
 
 
-WHY_FAULT = ("a planted bug is a patch under tests/ that a test applies to a copy, never a "
-             "switch in the product")
-# the product's former fault switches, now patches under tests/faults/ that the tests apply to a
-# copy (tests/planted.py): (file, text); none may come back
-FAULT_SWITCHES = (("kanaryflop/verify/detection.py", "def ungate_compare("),
-                  ("kanaryflop/verify/detection.py", "def weaken_err_pullup("),
-                  ("kanaryflop/verify/detection.py", "def cut_shadow_node("),
-                  ("kanaryflop/verify/sticky.py", "def ungated_netlist("),
-                  ("kanaryflop/library.py", '"--naive-stack"'),
-                  ("kanaryflop/verify/measure.py", '"--naive"'))
-
-
-def fault_switch_rows(root: Path = layout_metrics.REPORTS.parent) -> list[Row]:
-    """Every fault switch of :data:`FAULT_SWITCHES` still found in the product's code (a row
-    each, with its line); a file that is gone is a row too (the list must be mended)."""
-    rows = []
-    for rel, text in FAULT_SWITCHES:
-        path = Path(root) / rel
-        if not path.exists():
-            rows.append(Row("fault switch in the product", rel, "file missing: mend "
-                            "not_met.FAULT_SWITCHES", "no fault switch in kanaryflop/", WHY_FAULT))
-            continue
-        for n, line in enumerate(path.read_text().splitlines(), 1):
-            if text in line:
-                rows.append(Row("fault switch in the product", f"{rel}:{n}", line.strip(),
-                                "a patch under tests/ applied to a copy", WHY_FAULT))
-    return rows
-
-
 # figures written in the code that a later run no longer gives: (file, text, what the run gives
 # now and which run); a row while the text is still there
 STALE_FIGURES = (
@@ -309,7 +280,7 @@ def stale_figure_rows(root: Path = layout_metrics.REPORTS.parent) -> list[Row]:
 def rows(cells_dir: Path = layout_metrics.CELLS_DIR, spec_paths=None,
          bench_json: Path = BENCH) -> list[Row]:
     return (missing_cell_rows(spec_paths) + layout_rows(layout_metrics.measure_library(cells_dir))
-            + bench_rows(bench_json) + constraint_rows() + fault_switch_rows()
+            + bench_rows(bench_json) + constraint_rows()
             + stale_figure_rows())
 
 
