@@ -289,6 +289,12 @@ def states_of(kind: str) -> list[tuple]:
     return [st + (h,) for h in HISTORIES for st in _stored(kind)]
 
 
+def check_histories(histories) -> None:
+    """Some of :data:`HISTORIES`, at least one; else raise."""
+    if not histories or any(h not in HISTORIES for h in histories):
+        raise BenchError(f"histories: some of {HISTORIES}, not {histories}")
+
+
 def state_label(kind: str, st: tuple) -> str:
     """Q1S0, Q0S1D1, ERR0 after the short history; with "/long" after the long one."""
     *v, h = st
@@ -1193,8 +1199,7 @@ def verdict(L: float, q: float, seen: dict[tuple, dict[float, bool]]) -> Verdict
 
 def state_evals(entry: Entry, ses: Session, histories: tuple = HISTORIES
                 ) -> dict[tuple, StateEval]:
-    if not histories or any(h not in HISTORIES for h in histories):
-        raise BenchError(f"histories: some of {HISTORIES}, not {histories}")
+    check_histories(histories)
     return {s: StateEval(Probe(entry, s, ses.vdd), ses) for s in states_of(entry.kind)
             if s[-1] in histories}
 
@@ -1466,8 +1471,7 @@ def bench(cells, corners, points: str, jobs: int, lib_dir: Path = LIB_DIR,
     ``only``: these entries instead of ``points`` of every table; ``histories``: the states
     after these histories only (a partial report: its verdicts are not the entry's until
     merged with the other histories', :func:`merge_records`)."""
-    if not histories or any(h not in HISTORIES for h in histories):
-        raise BenchError(f"histories: some of {HISTORIES}, not {histories}")
+    check_histories(histories)
     work = []
     for corner in corners:
         lib = load_liberty(corner, lib_dir)

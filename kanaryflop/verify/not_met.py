@@ -122,14 +122,19 @@ CI_SHORT_HISTORY = ("seeded constraint checks judge one history",
                     "(reports/constraint_bench*.md)")
 
 
-def _grid_keys(lib_dir: Path, cells: set[str]) -> set[tuple]:
-    """Every constraint table entry of ``cells`` in the three Liberty files, keyed as the
-    bench's reports key theirs: (cell, corner, pin, timing_type, table, index_1, index_2)."""
+def _liberty_entries(lib_dir: Path, cells: set[str]) -> dict[str, tuple[str, set[tuple]]]:
+    """corner -> (the Liberty file's sha256, every constraint table entry of ``cells`` in it,
+    keyed as the bench's reports key theirs: (cell, corner, pin, timing_type, table, index_1,
+    index_2))."""
+    import hashlib
+
     from kanaryflop.views import liberty
-    out = set()
+    out = {}
     for corner in ("tt", "ss", "ff"):
         (path,) = sorted(Path(lib_dir).glob(f"*__{corner}_*.lib"))
-        top = liberty.parse(path.read_text())
+        text = path.read_text()
+        top = liberty.parse(text)
+        keys = set()
         for cell in cells:
             (c,) = top.find("cell", cell)
             for pin in c.find("pin"):
@@ -142,31 +147,8 @@ def _grid_keys(lib_dir: Path, cells: set[str]) -> set[tuple]:
                                   for k in ("index_1", "index_2") if k in g.complex]
                             pts = ([(a, b) for a in ax[0] for b in ax[1]] if len(ax) == 2
                                    else [(a, None) for a in ax[0]])
-                            out |= {(cell, corner, pin.args[0], tt, q, a, b) for a, b in pts}
-    return out
-
-
-def _liberty_entries(lib_dir: Path, cells: set[str]) -> dict[str, tuple[str, int]]:
-    """corner -> (the Liberty file's sha256, the number of constraint table entries of
-    ``cells`` in it)."""
-    import hashlib
-
-    from kanaryflop.views import liberty
-    out = {}
-    for corner in ("tt", "ss", "ff"):
-        (path,) = sorted(Path(lib_dir).glob(f"*__{corner}_*.lib"))
-        text = path.read_text()
-        top = liberty.parse(text)
-        n = 0
-        for cell in cells:
-            (c,) = top.find("cell", cell)
-            for pin in c.find("pin"):
-                for tg in pin.find("timing"):
-                    for q in ("rise_constraint", "fall_constraint"):
-                        for g in tg.find(q):
-                            n += len(" ".join(g.complex["values"][0]).replace(",", " ")
-                                     .split())
-        out[corner] = (hashlib.sha256(text.encode()).hexdigest(), n)
+                            keys |= {(cell, corner, pin.args[0], tt, q, a, b) for a, b in pts}
+        out[corner] = (hashlib.sha256(text.encode()).hexdigest(), keys)
     return out
 
 
@@ -231,14 +213,15 @@ def constraint_rows(bench_jsons=CONSTRAINT_BENCH, misses: Path = CONSTRAINT_MISS
                             f"{e['B_ps']} ps: {e['why']}", CONSTRAINT_TARGET, WHY_CONSTRAINT))
     if judged:
         have = _liberty_entries(lib_dir, cells)
-        total = sum(n for _, n in have.values())
-        on_grid = set(judged) & _grid_keys(lib_dir, cells)      # off-grid entries are extra
+        grid = set().union(*(k for _, k in have.values()))
+        total = len(grid)
+        on_grid = set(judged) & grid                            # off-grid entries are extra
         if len(on_grid) < total:
             per = {c: sum(1 for k in on_grid if k[1] == c) for c in sorted(have)}
             rows.append(Row("constraint entries checked by the independent bench",
                             ", ".join(sorted(cells)),
                             f"{len(on_grid)} of {total} (" + ", ".join(
-                                f"{c} {n} of {have[c][1]}" for c, n in per.items()) + ")",
+                                f"{c} {n} of {len(have[c][1])}" for c, n in per.items()) + ")",
                             "every entry at tt, ss and ff", WHY_CONSTRAINT))
     rows.append(Row(*CI_SHORT_HISTORY, WHY_CONSTRAINT))
     if not Path(misses).exists():
