@@ -50,6 +50,37 @@ def test_report_is_for_the_committed_liberty(cell, corner):
     assert g["exponential"] and g["fit"]["err_1"]["tau_ps"] > 0
 
 
+
+@pytest.mark.parametrize("corner", err_valid.CORNERS)
+def test_a_figure_under_another_key_is_stale(corner, tmp_path):
+    """The stored figure is read only under the key of its inputs as they are now: the same
+    window with a key one character off, or with no key, or keyed on another netlist (the
+    schematic instead of the R+C extraction) is refused; the committed entry itself is read."""
+    import json
+    _built(CELL)
+    w = _window(CELL, corner)
+    data = json.loads(err_valid.REPORT.read_text())
+    entry = data["cells"][CELL][corner]
+    assert entry["key"] == err_valid.window_key(CELL, corner, w)
+    other_net = tmp_path / "schematic.spice"
+    other_net.write_text(library.topology(CELL).spice())
+    assert err_valid.window_key(CELL, corner, w, other_net) != entry["key"]
+    for name, key in (("same", entry["key"]),
+                      ("one_off", entry["key"][:-1] + ("0" if entry["key"][-1] != "0" else "1")),
+                      ("none", None),
+                      ("other_netlist", err_valid.window_key(CELL, corner, w, other_net))):
+        d = json.loads(json.dumps(data))
+        if key is None:
+            del d["cells"][CELL][corner]["key"]
+        else:
+            d["cells"][CELL][corner]["key"] = key
+        path = tmp_path / f"{name}.json"
+        path.write_text(json.dumps(d))
+        got = err_valid.stated(CELL, corner, w, path)
+        assert (got is not None) == (name == "same"), name
+    with pytest.raises(LookupError):
+        err_valid.valid_ns(CELL, corner, w, tmp_path / "one_off.json")
+
 def test_datasheet_prints_valid_time():
     _built(CELL)
     fig = datasheet.figure(CELL)

@@ -259,11 +259,17 @@ KEY_CODE = ("verify/err_valid.py", "verify/sweep.py", "libchar", "tech", "schema
 
 def input_key(cell: str, corner: str, lib_dir: Path, netlist: Path | None = None) -> str:
     """The key of one cell's figures at one corner: the Liberty window they are measured
-    against, the cell's extracted netlist, the code (:data:`KEY_CODE`), the kit's models of
-    the corner, the bench's period and load."""
-    from kanaryflop.libchar.run import extracted
+    against (read from ``lib_dir``'s Liberty of the corner), then as :func:`window_key`."""
     from kanaryflop.views.liberty import file_name
     w = window((Path(lib_dir) / file_name(corner)).read_text(), cell)
+    return window_key(cell, corner, w, netlist)
+
+
+def window_key(cell: str, corner: str, w: Window, netlist: Path | None = None) -> str:
+    """The key of one cell's figures at one corner measured against window ``w``: the window,
+    the cell's extracted netlist (the library's R+C netlist unless ``netlist``), the code
+    (:data:`KEY_CODE`), the kit's models of the corner, the bench's period and load."""
+    from kanaryflop.libchar.run import extracted
     net = Path(netlist) if netlist else extracted(cell)
     return keys.sha(json.dumps(window_dict(w), sort_keys=True).encode(), net.read_bytes(),
                     keys.code(*KEY_CODE).encode(), keys.models(corner).encode(),
@@ -276,11 +282,13 @@ def load(path: Path = REPORT) -> dict:
 
 def stated(cell: str, corner: str, w: Window, path: Path = REPORT) -> dict | None:
     """The measured figures of ``cell`` at ``corner`` if the report holds them for this very
-    window (the Liberty's constraint values and slew it was measured against) and the bench's
-    period and load, else None."""
+    window (the Liberty's constraint values and slew it was measured against), the bench's
+    period and load, and under the key of every input as it is now (:func:`window_key`: the
+    cell's extracted netlist, the code, the kit's models), else None: a figure measured on
+    another layout, bench or model is stale even where its window is the same."""
     got = load(path).get("cells", {}).get(cell, {}).get(corner)
     if not got or got["window"] != window_dict(w) or got["period_ns"] != PERIOD * 1e9 \
-            or got["load_pf"] != LOAD_PF:
+            or got["load_pf"] != LOAD_PF or got.get("key") != window_key(cell, corner, w):
         return None
     return got
 
