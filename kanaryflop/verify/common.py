@@ -80,6 +80,37 @@ class Timer:
         self.seconds = time.perf_counter() - self.t0
 
 
+class LayoutError(ValueError):
+    """A layout a check cannot be run on: the GDS is missing or does not read whole, it holds no
+    cell of the name asked for, or that cell has no shapes."""
+
+
+def layout_cell(gds: Path, cell: str) -> dict:
+    """The named cell of a GDS, refused (:class:`LayoutError`) unless gdstk reads the whole file,
+    the file holds the cell and the cell, flattened, has polygons: a check run on a name the file
+    does not hold would otherwise see an empty cell (Magic's ``load`` creates one) and find no
+    error in it. Returns the flattened polygon count and the bounding box in um (labels included,
+    as Magic's and KLayout's are)."""
+    import gdstk
+    gds = Path(gds)
+    if not gds.is_file():
+        raise LayoutError(f"{gds}: no such GDS file")
+    try:
+        lib = gdstk.read_gds(str(gds), unit=1e-6)
+    except (OSError, RuntimeError) as e:
+        raise LayoutError(f"{gds}: gdstk cannot read it ({e})") from None
+    cells = {c.name: c for c in lib.cells}
+    if cell not in cells:
+        raise LayoutError(f"{gds}: no cell {cell} (the file holds {len(cells)} cells: "
+                          f"{sorted(cells)[:5]}{' ...' if len(cells) > 5 else ''})")
+    n = len(cells[cell].get_polygons())
+    bbox = cells[cell].bounding_box()
+    if not n or bbox is None:
+        raise LayoutError(f"{gds}: cell {cell} has no shapes (flattened: {n} polygons)")
+    (x0, y0), (x1, y1) = bbox
+    return {"polygons": n, "bbox_um": [x0, y0, x1, y1]}
+
+
 def top_cell_name(gds: Path) -> str:
     import gdstk
     names = [c.name for c in gdstk.read_gds(str(gds)).top_level()]

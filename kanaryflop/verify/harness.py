@@ -3,6 +3,7 @@
 ``kanaryflop signoff -j N [cells...]`` (default: every library cell built in build/cells). Each check reads the
 cell's GDS (and its reference schematic, for LVS), never the generator's data. Reports go to
 reports/signoff/<cell>.json and reports/signoff/summary.md; scratch files to build/signoff/<cell>/.
+A cell passes only when every one of CHECKS gave one result and each passed (:func:`verdict`).
 """
 from __future__ import annotations
 
@@ -58,6 +59,22 @@ def _pex(inputs: CellInputs, work: Path) -> CheckResult:
     return pex_sim.check(inputs.cell, inputs.gds, topo, work, vectors=vecs)
 
 
+def _invariants(inputs: CellInputs) -> CheckResult:
+    """The invariants, the signal pins being the reference schematic's ports without supplies
+    (none when the schematic is missing or lacks the subcircuit: the check then fails)."""
+    signals = [p for p in lvs.subckt_ports(inputs.spice, inputs.cell) if p not in SUPPLIES] \
+        if inputs.spice.exists() else None
+    return invariants.check(inputs.cell, inputs.gds, signals)
+
+
+def verdict(results: list[CheckResult]) -> bool:
+    """A cell passes only when each of CHECKS gave exactly one result and every result passed:
+    a missing check, a check that raised (_guard: a failed result) or no result is no pass."""
+    names = [r.check for r in results]
+    return (bool(results) and all(c in names for c in CHECKS) and len(names) == len(set(names))
+            and all(r.passed is True for r in results))
+
+
 def run_all(cell: str, cells_dir: Path = CELLS_DIR, reports: Path = REPORTS,
             build: Path = SIGNOFF_BUILD, checks=CHECKS, inputs: CellInputs | None = None,
             progress=None) -> dict:
@@ -80,7 +97,9 @@ def run_all(cell: str, cells_dir: Path = CELLS_DIR, reports: Path = REPORTS,
                 layouts = _guard("wrappers", wrappers.build_all, inputs.gds, cell, lw)
                 if isinstance(layouts, CheckResult):
                     note(layouts)
-                    continue
+            if isinstance(layouts, CheckResult):     # no wrapper layouts: no DRC verdict
+                note(CheckResult(name, False, 0.0, f"no wrapper layouts ({layouts.summary})"))
+                continue
             mod = drc_magic if name == "drc_magic" else drc_klayout
             note(_guard(name, mod.check, cell, layouts, work))
         elif name == "lvs":
@@ -88,17 +107,18 @@ def run_all(cell: str, cells_dir: Path = CELLS_DIR, reports: Path = REPORTS,
         elif name == "pex_sim":
             note(_guard(name, _pex, inputs, work))
         elif name == "invariants":
-            signals = [p for p in lvs.subckt_ports(inputs.spice, cell) if p not in SUPPLIES] \
-                if inputs.spice.exists() else None
-            note(_guard(name, invariants.check, cell, inputs.gds, signals))
+            note(_guard(name, _invariants, inputs))
         elif name == "xor_kit":
             note(_guard(name, xor_kit.check, cell, inputs.gds))
         else:
             raise ValueError(f"unknown check {name}")
     report = {"cell": cell, "gds": str(inputs.gds), "spice": str(inputs.spice),
-              "passed": bool(results) and all(r.passed for r in results),
+              "passed": verdict(results),
               "seconds": round(time.perf_counter() - t0, 2),
               "checks": {r.check: r.to_json() for r in results}}
+    missing = [c for c in CHECKS if c not in report["checks"]]
+    if missing:
+        report["missing"] = missing
     reports = Path(reports)
     reports.mkdir(parents=True, exist_ok=True)
     (reports / f"{cell}.json").write_text(json.dumps(report, indent=1, default=str) + "\n")

@@ -16,9 +16,10 @@ from pathlib import Path
 
 from kanaryflop.tech import sky130 as tech
 
-from .common import CheckResult, Timer
+from .common import CheckResult, Timer, layout_cell
 
 NAME = "invariants"
+INVARIANTS = ("frame", "areaid_standardc", "rails", "nfet_width", "pins_on_tracks")
 RAIL_PROBE = 5   # nm: strips this tall just outside a rail must not be fully met1 (rail not wider)
 
 
@@ -149,20 +150,31 @@ def measure(gds: Path, cell: str, signals: list[str] | None = None) -> dict:
     unpinned = sorted({s for s, x, y in li_labels
                        if not pins.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))})
     no_label = sorted(set(signals or []) - {s for s, _, _ in li_labels})
-    res["pins_on_tracks"] = {"ok": n_pins > 0 and not off and not unpinned and not no_label,
+    res["pins_on_tracks"] = {"ok": n_pins > 0 and bool(signals) and not off and not unpinned
+                             and not no_label,
                              "pin_shapes": n_pins, "off_track": off,
                              "labels_without_pin_shape": unpinned, "signals_without_label": no_label}
+    if not signals:
+        res["pins_on_tracks"]["error"] = "no signal list (the reference schematic's ports): " \
+                                         "the labels cannot be checked"
     return res
 
 
 def check(cell: str, gds: Path, signals: list[str] | None = None) -> CheckResult:
+    """Every invariant of :func:`measure`; passes only when each of INVARIANTS was measured and
+    holds (a GDS that does not read, lacks the cell or whose cell has no shapes fails)."""
     with Timer() as t:
         try:
+            layout_cell(gds, cell)
             res = measure(gds, cell, signals)
         except (ValueError, KeyError) as e:
             res = {"read": {"ok": False, "error": str(e)}}
     bad = [k for k, v in res.items() if not v["ok"]]
+    unmeasured = [k for k in INVARIANTS if k not in res]
     fr = res.get("frame", {})
     summ = (f"{fr.get('width_nm', '?')} x {fr.get('height_nm', '?')} nm; "
-            + ("all invariants hold" if not bad else f"violated: {', '.join(bad)}"))
+            + ("all invariants hold" if not bad and not unmeasured else
+               f"violated: {', '.join(bad)}" + (f"; not measured: {', '.join(unmeasured)}"
+                                                if unmeasured else "")))
+    bad += unmeasured
     return CheckResult(NAME, not bad, t.seconds, summ, res)

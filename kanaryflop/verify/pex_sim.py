@@ -20,7 +20,7 @@ from kanaryflop import simlog
 from kanaryflop.libchar import models
 from kanaryflop.tech import sky130 as tech
 
-from .common import CheckResult, Timer, magic, run_tool
+from .common import CheckResult, LayoutError, Timer, layout_cell, magic, run_tool
 from .lvs import add_body_labels
 
 NAME = "pex_sim"
@@ -206,6 +206,47 @@ def testbench(cell: str, netlists: dict[str, Path], vectors: list[Vector], input
     return "\n".join(lines) + "\n", meas
 
 
+MEAS_HEAD = "Measurements for Transient Analysis"
+MEAS_LINE = re.compile(r"^(\S+)\s*=\s*(\S+)$")
+RUN_END = "Total analysis time"
+
+
+def parse_measurements(log: str, names: list[str]) -> dict[str, float]:
+    """The measurements ngspice printed (its batch-mode output), every one of ``names`` exactly
+    once and nothing else; ValueError otherwise. The block under MEAS_HEAD runs to the first
+    blank line after its values: each line in it is ``name = number``; the run must have reached
+    its analysis time line after it (a truncated log has not)."""
+    lines = log.splitlines()
+    heads = [i for i, line in enumerate(lines) if line.strip() == MEAS_HEAD]
+    if len(heads) != 1:
+        raise ValueError(f"ngspice output has {len(heads)} '{MEAS_HEAD}' blocks, not one")
+    got: dict[str, float] = {}
+    i = heads[0] + 1
+    while i < len(lines) and not lines[i].strip():
+        i += 1
+    while i < len(lines) and lines[i].strip():
+        m = MEAS_LINE.match(lines[i].strip())
+        try:
+            if not m:
+                raise ValueError
+            name, value = m.group(1).lower(), float(m.group(2))
+        except ValueError:
+            raise ValueError(f"ngspice output line {i + 1}: not a measurement: "
+                             f"{lines[i]!r}") from None
+        if name in got:
+            raise ValueError(f"ngspice output: measurement {name} printed twice")
+        got[name] = value
+        i += 1
+    if not any(line.strip().startswith(RUN_END) for line in lines[i:]):
+        raise ValueError(f"ngspice output ends before '{RUN_END}' (the run did not finish)")
+    want = {n.lower() for n in names}
+    missing, extra = sorted(want - set(got)), sorted(set(got) - want)
+    if missing or extra:
+        raise ValueError(f"ngspice measured {len(got)} of {len(want)}: missing {missing[:5]}, "
+                         f"unexpected {extra[:5]}")
+    return got
+
+
 def simulate(cell: str, netlists: dict[str, Path], vectors: list[Vector], inputs: list[str],
              outputs: list[str], corner: str, work: Path) -> dict:
     deck, meas = testbench(cell, netlists, vectors, inputs, outputs, corner)
@@ -215,10 +256,13 @@ def simulate(cell: str, netlists: dict[str, Path], vectors: list[Vector], inputs
     (d / "tb.spice").write_text(deck)
     simlog.record("pex_sim", cell)
     p = run_tool(["ngspice", "-b", "tb.spice"], d, "ngspice.log", env={"OMP_NUM_THREADS": "1"})
-    log = p.stdout
-    got = {m.group(1).lower(): float(m.group(2))
-           for m in re.finditer(r"^(m_\S+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
     vdd = tech.CORNER_VDD[corner]
+    try:
+        got = parse_measurements(p.stdout, [m[0] for m in meas])
+    except ValueError as e:
+        return {"ok": False, "error": f"{corner}: {e} (see {corner}/ngspice.log)",
+                "measurements": len(meas), "measured": 0, "failures": [],
+                "n_failures": len(meas), "vdd": vdd, "exit": p.returncode}
     fails = []
     for name, mode, k, e, t, o in meas:
         v = got.get(name)
@@ -226,9 +270,14 @@ def simulate(cell: str, netlists: dict[str, Path], vectors: list[Vector], inputs
         if not ok:
             fails.append({"extraction": mode, "vector": k, "inputs": vectors[k].inputs,
                           "output": o, "expected": e, "volts": v, "t": t})
-    return {"ok": p.returncode == 0 and not fails and len(got) == len(meas),
-            "measurements": len(meas), "measured": len(got), "failures": fails[:20],
-            "n_failures": len(fails), "vdd": vdd, "exit": p.returncode}
+    res = {"ok": p.returncode == 0 and bool(meas) and not fails and len(got) == len(meas),
+           "measurements": len(meas), "measured": len(got), "failures": fails[:20],
+           "n_failures": len(fails), "vdd": vdd, "exit": p.returncode}
+    if p.returncode != 0:
+        res["error"] = f"{corner}: ngspice exited {p.returncode} (see {corner}/ngspice.log)"
+    elif not meas:
+        res["error"] = f"{corner}: the vectors expect no output: nothing measured"
+    return res
 
 
 def _census(netlist: Path) -> dict:
@@ -247,22 +296,30 @@ def check(cell: str, gds: Path, topology, work: Path, vectors: list[Vector] | No
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     with Timer() as t:
-        lab = work / f"{cell}.gds"
-        add_body_labels(Path(gds).resolve(), cell, lab)
-        nets = {m: extract(lab, cell, work, m) for m in MODES}
-        missing = [m for m, p in nets.items() if not p.exists()]
-        if missing:
-            res = {"error": f"extraction wrote no netlist: {missing}"}
+        try:
+            layout_cell(gds, cell)
+        except LayoutError as e:
+            res = {"error": str(e)}
         else:
-            if vectors is None:
-                vectors = combinational_vectors(topology)
-            res = {"vectors": len(vectors), "extracted": {m: _census(p) for m, p in nets.items()}}
-            for c in corners:
-                res[c] = simulate(cell, nets, vectors, topology.inputs, topology.outputs, c, work)
-    ok = "error" not in res and all(res[c]["ok"] for c in corners)
+            lab = work / f"{cell}.gds"
+            add_body_labels(Path(gds).resolve(), cell, lab)
+            nets = {m: extract(lab, cell, work, m) for m in MODES}
+            missing = [m for m, p in nets.items() if not p.exists()]
+            if missing:
+                res = {"error": f"extraction wrote no netlist: {missing}"}
+            else:
+                if vectors is None:
+                    vectors = combinational_vectors(topology)
+                res = {"vectors": len(vectors),
+                       "extracted": {m: _census(p) for m, p in nets.items()}}
+                for c in corners:
+                    res[c] = simulate(cell, nets, vectors, topology.inputs, topology.outputs, c,
+                                      work)
+    ok = bool(corners) and "error" not in res and all(res[c]["ok"] for c in corners)
     if ok and not (res["extracted"]["rc"]["resistors"] and res["extracted"]["c"]["capacitors"]):
         ok, res["error"] = False, f"parasitics missing from the extraction: {res['extracted']}"
     summ = res.get("error") or "; ".join(
+        res[c].get("error") or
         f"{c}: {res[c]['measurements'] - res[c]['n_failures']}/{res[c]['measurements']} full swing"
         for c in corners)
     return CheckResult(NAME, ok, t.seconds, summ, res)

@@ -11,6 +11,8 @@ from pathlib import Path
 
 from kanaryflop.tech import sky130 as tech
 
+from .common import layout_cell
+
 UM = 1000.0  # nm per um; gdstk libraries here are in um
 TAP = tech.TAP_CELL
 INV = f"{tech.KIT_LIB}__inv_1"
@@ -66,8 +68,10 @@ class _Placer:
 
 
 def _sources(cell_gds: Path, cell: str):
-    """The cell (from its GDS) and the kit cells (from tech.KIT_GDS)."""
+    """The cell (from its GDS: refused unless it is there with shapes) and the kit cells (from
+    tech.KIT_GDS)."""
     import gdstk
+    layout_cell(cell_gds, cell)
     dut, _ = _load(cell_gds, cell)
     kit = gdstk.read_gds(str(tech.KIT_GDS), unit=1e-6)
     return dut, {c.name: c for c in kit.cells}

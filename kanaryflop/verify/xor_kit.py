@@ -17,7 +17,7 @@ from pathlib import Path
 
 from kanaryflop.tech import sky130 as tech
 
-from .common import CheckResult, Timer
+from .common import CheckResult, LayoutError, Timer, layout_cell
 
 NAME = "xor_kit"
 LAYERS = {"diff": [(65, 20)], "poly": [(66, 20)], "li1": [(67, 20), (67, 16)],
@@ -90,6 +90,12 @@ def _xor_empty(a: dict, b: dict, clip=None) -> bool:
 
 def compare(gds: Path, cell: str) -> dict:
     import klayout.db as db
+    try:
+        layout_cell(gds, cell)
+    except LayoutError as e:
+        return {"ok": False, "error": str(e)}
+    if not kit_cells():
+        return {"ok": False, "error": f"no single-row {tech.KIT_LIB} cell read from {tech.KIT_GDS}"}
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(cell)
