@@ -3,7 +3,7 @@
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk KANARYFLOP_HOME=$PWD \
 #        BLOCK_RTL=build/block/kf_block.v WORK_HOME=build/block/orfs
 # (block/flow.py does that, writes the RTL first and checks the result). Values are
-# block/spec.yaml's (tests/test_block.py compares them).
+# block/spec.yaml's (tests/test_block_spec.py compares them).
 export DESIGN_NAME = kf_block
 export DESIGN_NICKNAME = kf_block
 export PLATFORM = sky130hd

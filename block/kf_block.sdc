@@ -1,4 +1,5 @@
-# kf_block constraints: the values are block/spec.yaml's (tests/test_block.py compares them).
+# kf_block constraints: the values are block/spec.yaml's (block/spec.py compares them with this
+# file and what it sources: tests/test_block_spec.py).
 # Read by every stage of OpenROAD-flow-scripts (block/config.mk) and by the sign-off STA at
 # tt, ss and ff (block/sta.tcl).
 current_design kf_block
@@ -25,7 +26,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_output_delay -clock clk 2.0 [all_outputs]
 set_load 0.01 [all_outputs]
 
-# on-chip variation on cell delays
+# on-chip variation on cell and net delays
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 

@@ -3,7 +3,8 @@ platform with the library's shipped fragment (lib/orfs/).
 
 The flow's results are read from build/block/report.json; the flow is run first (once per
 session) when that report is missing or older than the block's sources or the library views.
-Quick tests of the RTL generator, the spec comparison and the testbench need no flow run.
+Quick tests of the RTL generator and the testbench need no flow run (the spec comparison:
+tests/test_block_spec.py).
 """
 import fcntl
 import json
@@ -96,55 +97,6 @@ def test_rtl_instantiates_the_library_and_leaves_the_rest_to_synthesis():
     assert "sky130_fd_sc_hd__" not in text
     assert text.count("assign ") == netlist.BITS * (netlist.STAGES - 1)
     assert all(f" {c.name} " in text for c in _lib_cells())
-
-
-# --- one spec for the block's constraints -------------------------------------------------------
-
-def _diffs(s):
-    return spec.compare(s, spec.SDC_PATH.read_text(), spec.CONFIG_PATH.read_text(),
-                        views.CORNERS, flow.rc_rules)
-
-
-def test_sdc_config_and_corners_are_the_spec():
-    assert _diffs(spec.load()) == []
-
-
-def _mutated(path, value):
-    s = spec.load()
-    d = s
-    for k in path[:-1]:
-        d = d[k]
-    d[path[-1]] = value(d[path[-1]])
-    return s
-
-
-@pytest.mark.parametrize("path, value, what", [
-    (("clock", "period_ns"), lambda x: x + 0.01, "clock.period_ns"),
-    (("clock", "period_ns"), lambda x: x - 0.01, "clock.period_ns"),
-    (("clock", "high_ns"), lambda x: x + 0.01, "clock.waveform_ns"),
-    (("clock", "uncertainty_ns"), lambda x: x - 0.01, "clock.uncertainty_ns"),
-    (("inputs", "data", "max_ns"), lambda x: x + 0.01, "inputs.data.max_ns"),
-    (("inputs", "data", "min_ns"), lambda x: x - 0.01, "inputs.data.min_ns"),
-    (("inputs", "clear", "max_ns"), lambda x: x - 0.01, "inputs.clear.max_ns"),
-    (("inputs", "clear", "ports"), lambda x: ["clr_b", "d0"], "inputs.clear.ports"),
-    (("inputs", "driving_cell"), lambda x: x.replace("buf_2", "buf_1"), "inputs.driving_cell"),
-    (("outputs", "delay_ns"), lambda x: x + 0.01, "outputs.delay_ns"),
-    (("outputs", "load_pf"), lambda x: x * 2, "outputs.load_pf"),
-    (("derate", "early"), lambda x: x + 0.01, "derate.early"),
-    (("derate", "late"), lambda x: x - 0.01, "derate.late"),
-    (("limits", "max_transition_ns"), lambda x: x - 0.01, "limits.max_transition_ns"),
-    (("limits", "max_capacitance_pf"), lambda x: x + 0.01, "limits.max_capacitance_pf"),
-    (("limits", "max_fanout"), lambda x: x + 1, "limits.max_fanout"),
-    (("flow", "core_utilization"), lambda x: x + 1, "flow.core_utilization"),
-    (("flow", "hold_slack_margin_ns"), lambda x: x - 0.01, "flow.hold_slack_margin_ns"),
-    (("corners", "ss", "liberty"), lambda x: "ss_n40C_1v60", "corners.ss.liberty"),
-    (("corners", "ff", "rc"), lambda x: "nokit", "corners.ff.rc"),
-])
-def test_spec_comparison_catches_one_step_off(path, value, what):
-    """A spec one step off the SDC (a period 0.01 ns either side, ...) or the flow's settings
-    fails the comparison, on that field and only it."""
-    d = _diffs(_mutated(path, value))
-    assert len(d) == 1 and d[0].startswith(what), d
 
 
 @pytest.mark.long

@@ -13,7 +13,7 @@ OpenROAD-flow-scripts"), nothing else changed.
 | file | what |
 |---|---|
 | spec.yaml | the one place for the block's constraints: clock, I/O delays, derates, design-rule limits, the flow's settings, the sign-off corners and their RC rules |
-| spec.py | compares spec.yaml with kf_block.sdc, config.mk and the sign-off corners (tests/test_block.py) |
+| spec.py | compares spec.yaml with kf_block.sdc (and the fragment it sources, lib/orfs/kanaryflop.sdc), config.mk and the sign-off corners; refuses an SDC command it does not model (tests/test_block_spec.py) |
 | kf_block.sdc | the constraints, read by every stage of the flow and by the sign-off STA; sources lib/orfs/kanaryflop.sdc for the Razor's checks |
 | config.mk | the ORFS design config: includes lib/orfs/config.mk |
 | views.py | the library as the block sees it: every MACRO of `lib/kanaryflop.lef` that also has Liberty (tt/ss/ff), Verilog and CDL views; function and drive from `kanaryflop.library` |
