@@ -67,3 +67,58 @@ def test_naive_stack_is_built_with_the_textbook_factor(results):
     assert naive["mismatch"] != ours["mismatch"]
     for v in naive["pins"].values():
         assert 0 < v["delay_rise_ps"] < 1000 and 0 < v["delay_fall_ps"] < 1000
+
+
+# --- the verdict: never without a tolerance; the worst pin is the worst (no simulation) ---------
+
+def _fake_bench(monkeypatch, tmp_path, pins):
+    """measure_cell with its layout, extraction and ngspice steps replaced by fixed figures (the
+    verdict's own logic only)."""
+    net = tmp_path / "cell.spice"
+    net.write_text("* stand-in\n")
+    monkeypatch.setattr(measure, "source", lambda cell, d=None: (tmp_path / "x.gds", "ours"))
+    monkeypatch.setattr(measure, "add_body_labels", lambda *a: None)
+    monkeypatch.setattr(measure, "boundary_area", lambda *a: (5.0, 5.44))
+    monkeypatch.setattr(measure, "extract", lambda *a: net)
+    monkeypatch.setattr(measure, "simulate", lambda *a: {
+        "pins": {p: {"mismatch_X": x, "mismatch_Y": y, "cin_fF": 1.0} for p, (x, y) in pins.items()},
+        "load_fF": 4.0, "stage_node": "Y", "sim_seconds": 0.0})
+
+
+@pytest.mark.parametrize("pins, worst", [
+    ({"A": (0.12, 0.01), "B": (0.02, 0.03), "C": (0.03, 0.02), "D": (0.01, 0.30)}, ("A", "D")),
+    ({"A": (0.01, 0.30), "B": (0.03, 0.02), "C": (0.02, 0.03), "D": (0.12, 0.01)}, ("D", "A")),
+])
+def test_the_cell_figure_is_its_worst_pin(monkeypatch, tmp_path, pins, worst):
+    """Unequal pins in both orders: the cell's mismatch is its largest (X and Y each), and the
+    verdict is held against it: 12 % breaks 10 %."""
+    _fake_bench(monkeypatch, tmp_path, pins)
+    r = measure.measure_cell("kanaryflop__or4_1", work_base=tmp_path / "work")
+    assert (r["worst_pin_X"], r["worst_pin_Y"]) == worst
+    assert r["mismatch"] == r["mismatch_X"] == 0.12 and r["mismatch_Y"] == 0.30
+    assert r["balance_tol"] == tech.BALANCE_TOL and r["balanced"] is False
+
+
+@pytest.mark.parametrize("tol", [None, 0, "0.1"])
+def test_no_tolerance_gives_no_figure_and_fails(monkeypatch, tmp_path, capsys, tol):
+    """BALANCE_TOL missing (or not a fraction): measure_cell refuses before measuring,
+    compare_md refuses to write a table without its verdict, and `kanaryflop measure` exits 1
+    without measuring anything."""
+    if tol is None:
+        monkeypatch.delattr(tech, "BALANCE_TOL")
+    else:
+        monkeypatch.setattr(tech, "BALANCE_TOL", tol)
+
+    def no_run(*a, **k):
+        raise AssertionError("measured without a tolerance")
+
+    monkeypatch.setattr(measure, "source", no_run)
+    with pytest.raises(ValueError, match="no balance tolerance"):
+        measure.measure_cell("kanaryflop__or4_1", work_base=tmp_path / "work")
+    monkeypatch.setattr(measure, "measure_cell", no_run)
+    import argparse
+    args = argparse.Namespace(cells=["kanaryflop__or4_1"], kit=False, jobs=1)
+    assert measure.run(args) == 1
+    assert "no balance tolerance" in capsys.readouterr().out
+    with pytest.raises(ValueError, match="no balance tolerance"):
+        measure.compare_md([{"conditions": {}}], "kanaryflop measure")

@@ -128,6 +128,28 @@ def test_stack_point(report, tmp_path, dev, n):
     assert abs(fitted - k) < abs(n - k)
 
 
+def test_the_resimulation_fails_where_ngspice_or_the_models_are_missing(monkeypatch, tmp_path):
+    """A check that cannot run fails, never skips (issue 32): the independent P:N and stack
+    re-simulations need ngspice and the kit's models through the fixture that fails without
+    either; no test of this file carries a skip or xfail mark."""
+    resim = [test_inverter_chain_balanced_at_reported_ratio, test_stack_point]
+    for t in resim:
+        assert any(m.name == "usefixtures" and "ngspice_available" in m.args
+                   for m in t.pytestmark), t.__name__
+    for name, t in globals().items():
+        if name.startswith("test_"):
+            assert not {m.name for m in getattr(t, "pytestmark", [])} & {"skip", "skipif", "xfail"}, name
+    with monkeypatch.context() as m:
+        m.setenv("PATH", str(tmp_path))                   # no ngspice on it
+        with pytest.raises(pytest.fail.Exception, match="cannot run"):
+            _require_ngspice()
+    with monkeypatch.context() as m:
+        m.setattr(tech, "NGSPICE_LIB", tmp_path / "sky130.lib.spice")   # no models there
+        with pytest.raises(pytest.fail.Exception, match="cannot run"):
+            _require_ngspice()
+    _require_ngspice()                                    # this machine has both
+
+
 def test_sizing_reads_report():
     r = sizing.pn_ratio(path=REPORT)
     rep = json.loads(REPORT.read_text())

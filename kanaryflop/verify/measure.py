@@ -41,6 +41,7 @@ from kanaryflop import simlog
 from kanaryflop.libchar import models
 from kanaryflop.tech import sky130 as tech
 
+from . import balance
 from .common import BUILD, CELLS_DIR, ROOT, run_tool
 from .lvs import add_body_labels
 from .pex_sim import extract, renamed_subckt
@@ -253,6 +254,7 @@ def simulate(cell: str, netlist: Path, drive: int, work: Path) -> dict:
 def measure_cell(cell: str, cells_dir: Path | None = None, work_base: Path = WORK) -> dict:
     """Extract and simulate one cell; returns the report dict."""
     t0 = time.perf_counter()
+    tol = balance.tolerance()                    # before any run: no figure without its verdict
     src, kind = source(cell, cells_dir)
     work = Path(work_base).resolve() / cell
     shutil.rmtree(work, ignore_errors=True)
@@ -286,11 +288,9 @@ def measure_cell(cell: str, cells_dir: Path | None = None, work_base: Path = WOR
         "mismatch": pins[worst_x if BALANCE_NODE == "X" else worst_y][f"mismatch_{BALANCE_NODE}"],
         "cin_max_fF": max(p["cin_fF"] for p in pins.values()),
         "sim_seconds": res["sim_seconds"], "seconds": round(time.perf_counter() - t0, 1),
+        "balance_tol": tol,
     }
-    tol = getattr(tech, "BALANCE_TOL", None)
-    if tol is not None:
-        out["balance_tol"] = tol
-        out["balanced"] = out["mismatch"] <= tol
+    out["balanced"] = out["mismatch"] <= tol
     return out
 
 
@@ -301,7 +301,7 @@ def report_name(r: dict) -> str:
 
 
 def compare_md(results: list[dict], command: str, errors: dict | None = None) -> str:
-    tol = getattr(tech, "BALANCE_TOL", None)
+    tol = balance.tolerance()
     c = results[0]["conditions"]
     out = [
         "# OR4: ours next to the kit's", "",
@@ -313,7 +313,7 @@ def compare_md(results: list[dict], command: str, errors: dict | None = None) ->
         "transitions 10 %-90 %; input cap = |charge from the pin's source over an edge| / VDD, "
         "mean of rise and fall.", "",
         f"Mismatch = |t_rise - t_fall| / mean, worst pin. Committed tolerance on the cell output "
-        f"{BALANCE_NODE}: BALANCE_TOL = {tol if tol is not None else 'not set'} "
+        f"{BALANCE_NODE}: BALANCE_TOL = {tol} "
         "(kanaryflop/tech/sky130.py). Y = the NOR stage output (inverter gate), shown for reference.",
         "",
         "| cell | area um2 (W x H) | pin | X rise ps | X fall ps | X tr/tf ps | mismatch X | "
@@ -332,8 +332,7 @@ def compare_md(results: list[dict], command: str, errors: dict | None = None) ->
             "| cell | kind | area um2 | mismatch X | mismatch Y | vs tolerance | max Cin fF |",
             "|---|---|---|---|---|---|---|"]
     for r in results:
-        verdict = ("-" if tol is None else
-                   ("meets" if r["mismatch"] <= tol else "breaks") + f" {100 * tol:g} %")
+        verdict = ("meets" if r["mismatch"] <= tol else "breaks") + f" {100 * tol:g} %"
         out.append(f"| {report_name(r)} | {r['kind']} | {r['area_um2']:.2f} | "
                    f"{100 * r['mismatch_X']:.1f} % ({r['worst_pin_X']}) | "
                    f"{100 * r['mismatch_Y']:.1f} % ({r['worst_pin_Y']}) | {verdict} | "
@@ -354,6 +353,11 @@ def add_arguments(parser) -> None:
 
 
 def run(args) -> int:
+    try:
+        tol = balance.tolerance()
+    except ValueError as e:
+        print(f"kanaryflop measure: {e}")
+        return 1
     names = list(args.cells)
     if not names:
         from kanaryflop import library
@@ -393,9 +397,7 @@ def run(args) -> int:
         COMPARE.write_text(compare_md(done, cmd.strip(), errors))
         print(f"kanaryflop measure: {len(done)} cells in {time.time() - t0:.0f} s -> {REPORTS}, "
               f"{COMPARE.relative_to(ROOT)}")
-    tol = getattr(tech, "BALANCE_TOL", None)
-    bad = [report_name(r) for r in done if tol is not None and r["kind"] == "ours"
-           and r["mismatch"] > tol]
+    bad = [report_name(r) for r in done if r["kind"] == "ours" and r["mismatch"] > tol]
     if bad:
         print(f"kanaryflop measure: over BALANCE_TOL {tol}: {', '.join(bad)}")
     return 1 if errors or bad else 0

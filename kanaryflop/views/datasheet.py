@@ -27,7 +27,7 @@ from matplotlib.patches import Polygon  # noqa: E402
 
 from kanaryflop import library  # noqa: E402
 from kanaryflop.tech import sky130 as tech  # noqa: E402
-from kanaryflop.verify import detection, err_valid  # noqa: E402
+from kanaryflop.verify import balance, detection, err_valid  # noqa: E402
 from kanaryflop.views import liberty  # noqa: E402
 
 OUT = library.BUILD / "datasheets"
@@ -221,16 +221,15 @@ def figure(cell: str, lib_dir: Path = LIB_DIR):
     draw_layout(ax, gds, cell)
 
     # --- measured balance (kanaryflop measure) ---------------------------------------------
-    tol = getattr(tech, "BALANCE_TOL", None)
     lines = []
     if m:
+        tol = balance.tolerance()      # none found: an error, never a figure without its verdict
         cond = m["conditions"]
         lines.append(f"Area {m['area_um2']:.2f} um2 ({m['width_um']:.2f} x {m['height_um']:.2f} um)")
-        if tol is not None:
-            lines.append(f"Rise/fall mismatch at X, worst pin: {100 * m['mismatch_X']:.1f} % "
-                         f"(at the NOR output Y: {100 * m['mismatch_Y']:.1f} %); committed "
-                         f"tolerance {100 * tol:.0f} %: "
-                         f"{'met' if m['mismatch_X'] <= tol else 'NOT met'}")
+        lines.append(f"Rise/fall mismatch at X, worst pin: {100 * m['mismatch_X']:.1f} % "
+                     f"(at the NOR output Y: {100 * m['mismatch_Y']:.1f} %); committed "
+                     f"tolerance {100 * tol:.0f} %: "
+                     f"{'met' if m['mismatch_X'] <= tol else 'NOT met'}")
         keys = [k for k in cond if k not in ("models", "extraction")]
         lines.append("Conditions: " + ", ".join(f"{k} {cond[k]}" for k in keys))
     else:
@@ -374,7 +373,6 @@ def err_phases(cell: str, lib_dir: Path = LIB_DIR) -> list[str]:
 def balance_line(cell: str, lib_dir: Path = LIB_DIR) -> str:
     """Each output's rise/fall mismatch and the family's CLK->Q skew across drives, from the tt
     Liberty's middle point (kanaryflop.verify.balance), beside the committed tolerance."""
-    from kanaryflop.verify import balance
     try:
         b = balance.of_cell(cell, "tt", lib_dir)
     except FileNotFoundError:
@@ -395,6 +393,9 @@ def balance_line(cell: str, lib_dir: Path = LIB_DIR) -> str:
         per = ", ".join(f"X{c.rsplit('_', 1)[1]} {1000 * v:.0f} ps"
                         for c, v in b["skew"]["clk_to_q_ns"].items())
         text += f"; CLK->Q across drives (load scaled with drive) {per}: skew {100 * b['skew']['skew']:.1f} %"
+    if b["incomplete"]:
+        ok = False
+        text += f"; the Liberty is incomplete: {'; '.join(b['incomplete'])}"
     return text + f"; committed tolerance {100 * tol:.0f} %: {'met' if ok else 'NOT met'}"
 
 
