@@ -8,23 +8,27 @@ each step timed (build/block/report.json holds every figure, reports/block.md th
   cells     build the GDS of every cell in lib/ (kanaryflop build), and check that the LEF in lib/
             is the one the built GDS gives (a stale view would make DRC/LVS meaningless)
   rtl       block/netlist.py: the block's RTL (library cells instantiated, logic behavioural)
-  orfs      make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk, into build/block/orfs
+  orfs      make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk, into build/block/orfs;
+            the router's DRC report read whole and checked against its log's count
   instances every library instance of the RTL in the routed netlist, same master; none added
   clock     the final SDC's clock is the spec's (period and waveform)
   routed    block/routed.tcl: routed netlists, one SPEF per corner (the kit's OpenRCX rules the
             spec pairs with it), area figures
   rails     block/rails.tcl: rail polarity of every instance, from the routed database
   sta       block/sta.tcl in OpenSTA at tt, ss and ff (kit + library Liberty of the corner, that
-            corner's SPEF); the tt run writes the SDF for simulation
+            corner's SPEF, the clock propagated); block/sta.py reads all it writes: every
+            violator of every check type, OpenSTA's pulse widths, the SPEF's annotation, the
+            Liberty's pulse-width tables against the clock's phases; the tt run writes the SDF
   gds       block/gds.py: the merged GDS, from the flow's DEF with every cell from its own GDS:
             the kit's from $PDK_ROOT, the library's from build/cells (the platform's copy of the
             kit GDS is older: its clkdlybuf4s15_1 fails Magic's licon.8a; the report lists the
             used kit cells whose copy differs)
   drc       Magic (full style, flattened) and the kit's KLayout deck on that GDS
   lvs       block/lvs.py: Magic extraction, netgen against the routed netlist
-  sim       block/sim.py: Icarus with the SDF
+  sim       block/sim.py: Icarus with the SDF, vvp's whole answer judged
   png       a picture of the routed block
-Exit status 0 only if every check passes.
+Exit status 0 only if every check passes: verdict() is True for a check only when its result is
+there, whole and met (a step that did not run, a report not understood: False).
 """
 from __future__ import annotations
 
@@ -47,6 +51,7 @@ from . import gds as gds_merge
 from . import lvs as block_lvs
 from . import netlist as block_netlist
 from . import sim as block_sim
+from . import sta as block_sta
 from .spec import sdc_clock, spec_clock
 from . import views
 
@@ -114,24 +119,22 @@ class Flow:
             if p.returncode != 0:
                 raise RuntimeError(f"kanaryflop build failed (build/block/cells.log)")
         from kanaryflop.views import lef
-        lef_text = views.lef_path(self.views).read_text()
-        stale = []
+        built = {}
         for c in cells:
             g = library.CELLS_DIR / c.name / f"{c.name}.gds"
             if not g.exists():
                 raise FileNotFoundError(f"{g} missing")
             topo = library.topology(c.name)
-            mine = lef.cell_lef(g, c.name, topo.inputs, topo.outputs)
-            m = re.search(rf"^MACRO {c.name}\n.*?^END {c.name}\n", lef_text, re.M | re.S)
-            if _geometry(mine) != _geometry(m.group(0)):
-                stale.append(c.name)
+            built[c.name] = lef.cell_lef(g, c.name, topo.inputs, topo.outputs)
+        stale = lef_stale(views.lef_path(self.views).read_text(), built)
         self.res["cells"] = {"library": names, "lef_differs_from_built_gds": stale}
         return cells
 
     def rtl(self):
         info = block_netlist.write(self.out, self.views)
         self.res["netlist"] = {k: info[k] for k in ("bits", "stages", "period_ns", "high_ns",
-                                                    "cell_counts", "library_instances")}
+                                                    "inputs", "outputs", "cell_counts",
+                                                    "library_instances")}
         return info
 
     def orfs(self):
@@ -145,9 +148,9 @@ class Flow:
             if m:
                 steps[f.stem] = round(int(m.group(1) or 0) * 3600 + int(m.group(2)) * 60
                                       + float(m.group(3)), 1)
-        drc = self.dirs["reports"] / "5_route_drc.rpt"
-        n_drc = sum(1 for l in drc.read_text().splitlines() if l.startswith("violation type")) \
-            if drc.exists() else None
+        drc, log = self.dirs["reports"] / "5_route_drc.rpt", self.dirs["logs"] / "5_2_route.log"
+        n_drc = route_drc_count(drc.read_text() if drc.exists() else None,
+                                log.read_text() if log.exists() else None)
         hold = re.findall(r"Inserted (\d+) hold buffers", (self.dirs["logs"] / "4_1_cts.log").read_text())
         self.res["orfs"] = {"steps_s": steps, "route_drc": n_drc,
                             "hold_buffers": sum(map(int, hold)),
@@ -156,21 +159,12 @@ class Flow:
     def instances(self):
         """Every library instance of the RTL is in the routed netlist with the same master, and
         the tools added none: nothing swapped, resized or inserted."""
-        text = (self.dirs["results"] / "6_final.v").read_text()
-        got = {name: cell for cell, name in
-               re.findall(r"^\s*(kanaryflop__\w+)\s+\\?([\w\[\].$]+)\s*\(", text, re.M)}
-        want = self.res["netlist"]["library_instances"]
-        self.res["instances"] = {
-            "missing": sorted(set(want) - set(got)),
-            "swapped": sorted(f"{n}: {want[n]} -> {got[n]}" for n in set(want) & set(got)
-                              if want[n] != got[n]),
-            "inserted": sorted(f"{n}: {c}" for n, c in got.items() if n not in want),
-            "count": len(got)}
+        self.res["instances"] = instance_check((self.dirs["results"] / "6_final.v").read_text(),
+                                               self.res["netlist"]["library_instances"])
 
     def clock(self):
         """The clock of the flow's final SDC is the spec's: period and waveform."""
-        text = (self.dirs["results"] / "6_final.sdc").read_text()
-        self.res["clock"] = {"final_sdc": sdc_clock(text), "spec": spec_clock()}
+        self.res["clock"] = clock_check((self.dirs["results"] / "6_final.sdc").read_text())
 
     def routed(self):
         odb = self.dirs["results"] / "6_final.odb"
@@ -182,36 +176,20 @@ class Flow:
                                                    "KF_RULES": str(rc_rules(c["rc"]))},
                       self.out / f"rcx_{corner}.log")
         self.res["pnr"] = json.loads((self.out / "routed.json").read_text())
-        self.res["pnr"]["route_drc"] = self.res["orfs"]["route_drc"]
 
     def rails(self):
         self.res["rails"] = rail_check(self.dirs["results"] / "6_final.odb", self.out)
 
     def sta(self):
-        out = {}
-        d = self.out / "sta"
-        d.mkdir(exist_ok=True)
-        for corner in SPEC["corners"]:
-            env = {"KF_LIBS": f"{views.KIT_LIBERTY[corner]} {views.liberty_path(corner, self.views).resolve()}",
-                   "KF_NETLIST": str(self.out / f"{TOP}.routed.v"), "KF_TOP": TOP,
-                   "KF_SPEF": str(self.out / f"{TOP}.{corner}.spef"),
-                   "KF_SDC": str(HERE / f"{TOP}.sdc"), "KANARYFLOP_HOME": str(ROOT),
-                   "KF_OUT": str(d / corner),
-                   "KF_SDF": str(self.out / f"{TOP}.{corner}.sdf") if corner == "tt" else ""}
-            log = _run(["sta", "-no_init", "-no_splash", "-exit", str(HERE / "sta.tcl")], env,
-                       d / f"{corner}.log")
-            vals = {k.lower(): float(v) for k, v in
-                    re.findall(r"^KF_(WNS_MAX|WNS_MIN|TNS_MAX|TNS_MIN|VIOLATORS) (\S+)", log, re.M)}
-            cs = d / f"{corner}.check_setup.rpt"
-            vals["check_setup"] = cs.read_text().strip().splitlines()[:10] if cs.exists() else None
-            vals["err_max_slack"] = _slack(d / f"{corner}.err_max.rpt")
-            vals["err_min_slack"] = _slack(d / f"{corner}.err_min.rpt")
-            vals["errors"] = re.findall(r"^(?:Error|\[ERROR).*$", log, re.M)[:5]
-            n = self.res["netlist"]
-            vals["clk_pulse"] = pulse_checks(log, views.liberty_path(corner, self.views),
-                                             n["high_ns"], n["period_ns"] - n["high_ns"])
-            out[corner] = vals
-        self.res["sta"] = out
+        """block/sta.tcl at every sign-off corner on the routed netlist and that corner's SPEF
+        (block/sta.py reads what it writes); the tt run writes the SDF for simulation."""
+        self.res["sta"] = {
+            corner: block_sta.run_corner(
+                corner, self.out / f"{TOP}.routed.v", TOP, HERE / f"{TOP}.sdc",
+                self.out / f"{TOP}.{corner}.spef", views.KIT_LIBERTY[corner],
+                views.liberty_path(corner, self.views), self.out / "sta",
+                sdf=self.out / f"{TOP}.{corner}.sdf" if corner == "tt" else None)
+            for corner in SPEC["corners"]}
 
     def gds(self):
         kit = views.KIT_DIR
@@ -221,6 +199,7 @@ class Flow:
         used = sorted(k for k in self.res["pnr"]["masters"] if k.startswith(tech.KIT_LIB))
         platform = FLOW_HOME / "platforms" / PLATFORM / "gds" / f"{tech.KIT_LIB}.gds"
         self.res["gds"] = {"top_labels": r["top_labels"], "bbox_um": r["bbox_um"],
+                           "ports": self.res["netlist"]["inputs"] + self.res["netlist"]["outputs"],
                            "platform_copy_differs": gds_merge.differing_cells(platform, tech.KIT_GDS, used)}
 
     def signoff(self):
@@ -259,74 +238,125 @@ class Flow:
         v.max_hier()
         v.zoom_fit()
         v.save_image(str(self.out / f"{TOP}.png"), 1600, 1600)
-        self.res["png"] = str((self.out / f"{TOP}.png").relative_to(ROOT))
+        self.res["png"] = os.path.relpath(self.out / f"{TOP}.png", ROOT)
 
 
 def rail_check(odb: Path, out: Path) -> dict:
     """block/rails.tcl on a database: counts of rail pins on the wrong (or no) rail."""
     log = _openroad(HERE / "rails.tcl", {"KF_ODB": str(odb), "KF_OUT": str(out)}, out / "rails.log")
-    m = re.search(r"KF_RAILS instances (\d+) dh_instances (\d+) rail_pins (\d+) bad (\d+) "
-                  r"bad_dh (\d+)", log)
-    if not m:
-        raise RuntimeError(f"rail check printed no result ({out / 'rails.log'})")
-    inst, dh, pins, bad, bad_dh = map(int, m.groups())
-    return {"instances": inst, "dh_instances": dh, "rail_pins": pins, "bad": bad,
-            "bad_dh": bad_dh, "ok": bad == 0 and dh > 0}
+    txt = out / "rails.txt"
+    return parse_rails(log, txt.read_text() if txt.exists() else None)
 
 
-def min_pulse_widths(lib_path: Path) -> dict:
-    """{cell/pin: {"high"|"low": (slews, widths)}}: the Liberty's min_pulse_width tables (ns)."""
-    from kanaryflop.views import liberty
-    lib = liberty.parse(lib_path.read_text())
-    out = {}
-    for cell in lib.find("cell"):
-        for pin in cell.find("pin"):
-            for t in pin.find("timing"):
-                if t.attrs.get("timing_type", "").strip('"') != "min_pulse_width":
-                    continue
-                for kind, key in (("rise_constraint", "high"), ("fall_constraint", "low")):
-                    for g in t.find(kind):
-                        fl = lambda s: [float(x) for x in s.replace("\\", "").split(",") if x.strip()]
-                        vals = [v for r in g.complex["values"][0] for v in fl(r)]
-                        idx = fl(g.complex["index_1"][0][0]) if "index_1" in g.complex else [0.0]
-                        out.setdefault(f"{cell.args[0]}/{pin.args[0]}", {})[key] = (idx, vals)
-    return out
+def parse_rails(log: str, rails_txt: str | None) -> dict:
+    """block/rails.tcl's answer: the KF_RAILS line of its log and rails.txt (one line per
+    instance: name, master, sh|dh, orientation, then <VPWR|VGND>@y=<um>:<ok|BAD(nets)> per rail
+    pin shape), each line read and the counts checked against each other. Raises ValueError on
+    anything it cannot account for."""
+    m = re.findall(r"^KF_RAILS instances (\d+) dh_instances (\d+) rail_pins (\d+) bad (\d+) "
+                   r"bad_dh (\d+)$", log, re.M)
+    if len(m) != 1:
+        raise ValueError(f"the rail check printed {len(m)} KF_RAILS lines, not one")
+    inst, dh, pins, bad, bad_dh = map(int, m[0])
+    if rails_txt is None:
+        raise ValueError("the rail check wrote no rails.txt")
+    got = {"instances": 0, "dh_instances": 0, "rail_pins": 0, "bad": 0, "bad_dh": 0}
+    no_rail = []
+    for n, line in enumerate(rails_txt.splitlines(), 1):
+        w = re.match(r"^(\S+) (\S+) (sh|dh) (R0|MX|MY|R180)((?: (?:VPWR|VGND)@y=-?[\d.]+:"
+                     r"(?:ok|BAD\([^()]*\)))*)$", line)
+        if not w:
+            raise ValueError(f"rails.txt line {n}: not an instance's line: {line!r}")
+        checks = re.findall(r" (VPWR|VGND)@y=-?[\d.]+:(ok|BAD)", w.group(5))
+        got["instances"] += 1
+        got["dh_instances"] += w.group(3) == "dh"
+        got["rail_pins"] += len(checks)
+        nbad = sum(r == "BAD" for _, r in checks)
+        got["bad"] += nbad
+        got["bad_dh"] += nbad if w.group(3) == "dh" else 0
+        if {p for p, _ in checks} != {"VPWR", "VGND"}:
+            no_rail.append(w.group(1))
+    want = {"instances": inst, "dh_instances": dh, "rail_pins": pins, "bad": bad, "bad_dh": bad_dh}
+    if got != want:
+        raise ValueError(f"rails.txt counts {got}, the log {want}")
+    return want | {"without_both_rail_pins": no_rail,
+                   "ok": bad == 0 and dh > 0 and inst > 0 and not no_rail}
 
 
-def _interp(xs, ys, x):
-    if len(xs) == 1:
-        return ys[0]
-    x = min(max(x, xs[0]), xs[-1])
-    for i in range(len(xs) - 1):
-        if xs[i] <= x <= xs[i + 1]:
-            return ys[i] + (ys[i + 1] - ys[i]) * (x - xs[i]) / (xs[i + 1] - xs[i])
-    return ys[-1]
+def lef_stale(lef_text: str, built: dict[str, str]) -> list[str]:
+    """The cells whose MACRO in the library's LEF is missing or differs from the one their built
+    GDS gives (``built``: cell -> MACRO text)."""
+    stale = []
+    for name, mine in built.items():
+        m = re.search(rf"^MACRO {re.escape(name)}\n.*?^END {re.escape(name)}\n", lef_text,
+                      re.M | re.S)
+        if not m or _geometry(mine) != _geometry(m.group(0)):
+            stale.append(name)
+    return stale
 
 
-def pulse_checks(log: str, lib_path: Path, high: float, low: float) -> dict:
-    """OpenSTA reported no check for the Liberty's min_pulse_width tables, so the flow reads them
-    at the routed slew of each library cell input (KF_SLEW lines of block/sta.tcl) and compares
-    them with the clock's phases (CLK pins) -- the worst margin per cell pin, ns."""
-    tables = min_pulse_widths(lib_path)
-    worst = {}
-    for inst_pin, cell, slew in re.findall(r"^KF_SLEW (\S+) (\S+) (\S+)", log, re.M):
-        pin = inst_pin.split("/")[-1]
-        t = tables.get(f"{cell}/{pin}")
-        if not t or pin != "CLK":
+def route_drc_count(report: str | None, log: str | None) -> int | None:
+    """The detailed router's violations: the records of its DRC report (5_route_drc.rpt, written
+    by OpenROAD's detailed_route -output_drc, one record a violation:
+        violation type: <rule>
+          <tab>srcs: <net:..|inst:..|iterm:..|bterm:..|obstruction: ...>
+          <tab>comment: <text>                               (some records)
+          <tab>bbox = (<x>, <y>) - (<x>, <y>) on Layer <layer>
+    ) -- every line read -- and the count the router's log gives after its last iteration
+    ("[INFO DRT-0199]   Number of violations = N."); the two must agree. An empty report is a
+    clean route only with that log line. None (a failure) when the report or the log is missing,
+    a line is not understood, a record is cut short, or the counts differ."""
+    if report is None or log is None:
+        return None
+    # state: 0 before a record, 1 after its type, 2 after its srcs, 3 after its comment
+    n, state = 0, 0
+    for line in report.splitlines():
+        if not line.strip():
             continue
-        for key, phase in (("high", high), ("low", low)):
-            if key in t:
-                need = _interp(*t[key], float(slew))
-                k = f"{cell}/{pin}/{key}"
-                m = round(phase - need, 4)
-                if k not in worst or m < worst[k]["margin_ns"]:
-                    worst[k] = {"required_ns": round(need, 4), "margin_ns": m, "at": inst_pin}
-    return worst
+        if state == 0 and re.match(r"^violation type: \S.*$", line):
+            n, state = n + 1, 1
+        elif state == 1 and re.match(r"^\s+srcs:( .*)?$", line):
+            state = 2
+        elif state == 2 and re.match(r"^\s+comment: .*$", line):
+            state = 3
+        elif state in (2, 3) and re.match(rf"^\s+bbox = \( ?{_NUM}, {_NUM} ?\) - \( ?{_NUM}, "
+                                          rf"{_NUM} ?\) on Layer \S+$", line):
+            state = 0
+        else:
+            return None
+    counts = re.findall(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$", log, re.M)
+    if state != 0 or not counts or int(counts[-1]) != n:
+        return None
+    return n
 
 
-def _slack(rpt: Path) -> float | None:
-    m = re.findall(r"^\s*(-?[\d.]+)\s+slack", rpt.read_text(), re.M) if rpt.exists() else []
-    return float(m[0]) if m else None
+def instance_check(netlist: str, want: dict[str, str]) -> dict:
+    """Every library instance of the RTL (``want``: instance -> master) in the routed netlist
+    with the same master, none added: nothing swapped, resized or inserted. A netlist that is not
+    one whole module of the top (cut short) has no instance counted."""
+    whole = bool(re.search(rf"^module {TOP}\b", netlist, re.M)) and \
+        netlist.rstrip().endswith("endmodule")
+    got = {name: cell for cell, name in
+           re.findall(rf"^\s*({tech.LIBRARY}__\w+)\s+\\?([\w\[\].$]+)\s*\(", netlist, re.M)} \
+        if whole else {}
+    return {"whole_netlist": whole,
+            "missing": sorted(set(want) - set(got)),
+            "swapped": sorted(f"{n}: {want[n]} -> {got[n]}" for n in set(want) & set(got)
+                              if want[n] != got[n]),
+            "inserted": sorted(f"{n}: {c}" for n, c in got.items() if n not in want),
+            "count": len(got)}
+
+
+def clock_check(final_sdc: str) -> dict:
+    """The clock of the flow's final SDC beside the spec's (an SDC without one: None)."""
+    try:
+        got = sdc_clock(final_sdc)
+    except (ValueError, TypeError, IndexError) as e:
+        return {"final_sdc": None, "error": str(e), "spec": spec_clock()}
+    return {"final_sdc": got, "spec": spec_clock()}
+
+
+_NUM = r"-?\d+(?:\.\d+)?"
 
 
 def _geometry(macro: str) -> list[str]:
@@ -351,31 +381,80 @@ def _openroad(script: Path, env: dict, log: Path) -> str:
     return _run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], env, log)
 
 
+def _count0(x) -> bool:
+    """A count of zero: an int (not a bool, not None) equal to 0."""
+    return type(x) is int and x == 0
+
+
+def _met(x) -> bool:
+    """A slack or margin that is met: a number (not a bool, not None) >= 0."""
+    return type(x) in (int, float) and x >= 0
+
+
 def verdict(res: dict) -> dict:
-    inst = res.get("instances", {})
-    v = {
-        "route_drc_zero": res.get("pnr", {}).get("route_drc") == 0,
-        "library_instances_kept": bool(inst.get("count")) and not (
-            inst.get("missing") or inst.get("swapped") or inst.get("inserted")),
-        "final_sdc_clock_is_spec": bool(res.get("clock")) and
-        res["clock"]["final_sdc"] == res["clock"]["spec"],
-        "rails_ok": res.get("rails", {}).get("ok") is True,
-        "drc_magic_zero": res.get("drc_magic", {}).get("errors") == 0 and res["drc_magic"].get("ok"),
-        "drc_klayout_zero": res.get("drc_klayout", {}).get("violations") == 0 and res["drc_klayout"].get("ok"),
-        "lvs_match": res.get("lvs", {}).get("match") is True,
-        "sim_ok": res.get("sim", {}).get("ok") is True,
-        "sta_tt_ss_ff_met": all(res.get("sta", {}).get(c, {}).get(k, -1) >= 0
-                                for c in SPEC["corners"] for k in ("wns_max", "wns_min"))
-        and all(res["sta"][c].get("violators") == 0 for c in SPEC["corners"]),
-        "sta_nothing_unconstrained": bool(res.get("sta")) and all(
-            res["sta"].get(c, {}).get("check_setup") == [] for c in SPEC["corners"]),
-        "clock_phases_cover_min_pulse": bool(res.get("sta")) and all(
-            w["margin_ns"] >= 0 for c in SPEC["corners"]
-            for w in res["sta"].get(c, {}).get("clk_pulse", {}).values())
-        and all(res["sta"].get(c, {}).get("clk_pulse") for c in SPEC["corners"]),
-        "lef_matches_gds": not res.get("cells", {}).get("lef_differs_from_built_gds", ["?"]),
+    """Every check of the block, True only when its result is there, whole and met. A missing
+    section (a step that did not run), a corner missing, a count that is not a count: False."""
+    corners = list(SPEC["corners"])
+    sta = res.get("sta") if isinstance(res.get("sta"), dict) else {}
+    per = [sta.get(c) if isinstance(sta.get(c), dict) else None for c in corners]
+    all_c = lambda f: all(s is not None and f(s) for s in per)
+
+    def kinds(*ks):
+        return all_c(lambda s: isinstance(s.get("violators"), dict)
+                     and all(_count0(s["violators"].get(k)) for k in ks))
+
+    inst, clk, cells = (res.get(k) or {} for k in ("instances", "clock", "cells"))
+    pnr, rails, gds = (res.get(k) or {} for k in ("pnr", "rails", "gds"))
+    dm, dk, lvs, sim = (res.get(k) or {} for k in ("drc_magic", "drc_klayout", "lvs", "sim"))
+    pw = lambda s: isinstance(s.get("pulse_width"), dict) and \
+        _count0(len(s["pulse_width"].get("violated", [None]))) and \
+        s["pulse_width"].get("missing") == [] and _met(s["pulse_width"].get("worst_slack")) and \
+        type(s["pulse_width"].get("checked")) is int and s["pulse_width"]["checked"] > 0
+    other = [k for k in block_sta.KINDS if k not in (
+        "setup", "hold", "recovery", "removal", "pulse_width", "max_slew", "max_capacitance",
+        "max_fanout")]
+    return {
+        "lef_matches_gds": bool(cells.get("library")) and
+        cells.get("lef_differs_from_built_gds") == [],
+        "library_instances_kept": inst.get("whole_netlist") is True and
+        type(inst.get("count")) is int and inst["count"] > 0 and
+        inst.get("missing") == [] and inst.get("swapped") == [] and inst.get("inserted") == [],
+        "final_sdc_clock_is_spec": clk.get("final_sdc") is not None and
+        clk.get("final_sdc") == clk.get("spec"),
+        "route_drc_zero": _count0((res.get("orfs") or {}).get("route_drc")),
+        "routed_views_complete": all(_met(x) and x > 0 for x in
+                                     [*pnr.get("die_um", [0]), *pnr.get("core_um", [0]),
+                                      pnr.get("cell_area_um2", 0)]) and bool(pnr.get("masters")),
+        "routed_spef_annotated": all_c(lambda s: isinstance(s.get("parasitics"), dict) and
+                                       s["parasitics"].get("unannotated") == [] and
+                                       s["parasitics"].get("partial") == []),
+        "rails_ok": rails.get("ok") is True and _count0(rails.get("bad")) and
+        _count0(rails.get("bad_dh")),
+        "sta_complete": all_c(lambda s: _count0(s.get("exit")) and s.get("problems") == [] and
+                              s.get("errors") == []),
+        "sta_worst_slack_met": all_c(lambda s: _met(s.get("wns_max")) and _met(s.get("wns_min"))),
+        "sta_setup_met": kinds("setup"),
+        "sta_hold_met": kinds("hold"),
+        "sta_recovery_removal_met": kinds("recovery", "removal"),
+        "sta_pulse_width_met": kinds("pulse_width") and all_c(pw),
+        "sta_max_slew_met": kinds("max_slew"),
+        "sta_max_capacitance_met": kinds("max_capacitance"),
+        "sta_max_fanout_met": kinds("max_fanout"),
+        "sta_other_checks_met": kinds(*other),
+        "sta_nothing_unconstrained": all_c(lambda s: s.get("check_setup") == []),
+        "clock_phases_cover_min_pulse": all_c(
+            lambda s: isinstance(s.get("clk_pulse"), dict) and bool(s["clk_pulse"]) and
+            all(_met(w.get("margin_ns")) for w in s["clk_pulse"].values())),
+        "gds_top_labels_are_ports": bool(gds.get("ports")) and
+        set(gds["ports"]) <= set(gds.get("top_labels", [])) and
+        all(_met(x) and x > 0 for x in gds.get("bbox_um", [0])),
+        "drc_magic_zero": dm.get("ok") is True and _count0(dm.get("errors")),
+        "drc_klayout_zero": dk.get("ok") is True and _count0(dk.get("violations")),
+        # netgen matched the circuits uniquely, and block/lvs.py's "ok" (no property error, the
+        # top cell's pins equivalent) holds as well
+        "lvs_match": lvs.get("match") is True and lvs.get("ok") is True,
+        "sim_ok": sim.get("ok") is True,
     }
-    return v
 
 
 def write_report(res: dict, path: Path = REPORT_MD):
@@ -421,7 +500,7 @@ def write_report(res: dict, path: Path = REPORT_MD):
           f"{res.get('instances', {}).get('missing')}, swapped {res.get('instances', {}).get('swapped')}, "
           f"inserted {res.get('instances', {}).get('inserted')} |",
           f"| final SDC clock | {res.get('clock', {}).get('final_sdc')} (spec {res.get('clock', {}).get('spec')}) |",
-          f"| router DRC (OpenROAD) | {p.get('route_drc')} |",
+          f"| router DRC (OpenROAD) | {o.get('route_drc')} |",
           f"| rail polarity | {res.get('rails', {}).get('bad', '?')} wrong of "
           f"{res.get('rails', {}).get('rail_pins', '?')} rail pins; double-height instances "
           f"{res.get('rails', {}).get('dh_instances', '?')}, wrong {res.get('rails', {}).get('bad_dh', '?')} |"]
@@ -429,8 +508,12 @@ def write_report(res: dict, path: Path = REPORT_MD):
         if c in s:
             pulse = s[c].get("clk_pulse", {})
             pm = min((w["margin_ns"] for w in pulse.values()), default=None)
+            viol = s[c].get("violators")
+            viol = sum(viol.values()) if isinstance(viol, dict) else "unread"
+            opw = (s[c].get("pulse_width") or {}).get("worst_slack")
             L.append(f"| STA {c} worst slack setup / hold | {s[c].get('wns_max', '?')} / "
-                     f"{s[c].get('wns_min', '?')} ns; {int(s[c].get('violators', -1))} violators; "
+                     f"{s[c].get('wns_min', '?')} ns; {viol} violators of any check; OpenSTA's "
+                     f"worst pulse-width slack {opw} ns; "
                      f"Razor CLK pulse-width margin {pm} ns; to err (ERR network, clr_b) "
                      f"{s[c].get('err_max_slack')} / {s[c].get('err_min_slack')} ns |")
     dm, dk, lv, sm = (res.get(k, {}) for k in ("drc_magic", "drc_klayout", "lvs", "sim"))
@@ -462,12 +545,16 @@ def _sim(sm):
         return "not run"
     if sm.get("error"):
         return sm["error"]
+    if sm.get("problems"):
+        return "FAILED: " + "; ".join(sm["problems"][:3])
     c = sm.get("checks", {})
     fails = {k: v["fail"] for k, v in c.items() if v["fail"]}
     passes = sum(v["pass"] for v in c.values())
     return (f"{passes} checks passed, {sum(fails.values())} failed"
             + (f" ({', '.join(f'{k}: {n}' for k, n in fails.items())})" if fails else "")
-            + f"; late arrival at bit {sm.get('late_bit')}")
+            + f"; late arrival at bit {sm.get('late_bit')}; SDF messages all expected "
+            f"({len(sm.get('sdf_messages', []))}: Icarus has no timing checks, the header's "
+            "conditions carry no typical value)")
 
 
 def main(argv=None) -> int:

@@ -15,15 +15,17 @@ The testbench (written here from the block's description, build/block/kf_block.j
   after      6 clean cycles: the bit's ERR falls again, err stays 1 (sticky);
   clear      clr_b low for one cycle: err falls, and stays 0 over 5 more clean cycles.
 Every check prints a line "KF_CHECK <name> <PASS|FAIL> <detail>"; the run ends "KF_DONE".
+:func:`judge` reads vvp's whole output (and both tools' exit status): the verdict fails on a
+line it cannot account for, an SDF message not in EXPECTED_SDF, a check short or failed.
 """
 from __future__ import annotations
 
-import json
 import random
 import re
 import shutil
-import subprocess
 from pathlib import Path
+
+from kanaryflop.verify.common import run_tool
 
 from . import views
 
@@ -117,6 +119,101 @@ def testbench(info: dict, sdf: Path | None, late_bit: int, seed: int = 7) -> str
     return "\n".join(L) + "\n"
 
 
+# SDF messages of vvp's $sdf_annotate that are expected, each with the SDF line it may name and
+# the reason; any other SDF message (or vvp "Error:" line) fails the simulation.
+EXPECTED_SDF = {
+    "TIMINGCHECK not supported.": (
+        ("(TIMINGCHECK",),
+        "Icarus Verilog implements no timing check (iverilog says so for every specify check of "
+        "the kit's models); the block's timing checks are OpenSTA's (block/sta.tcl)"),
+    "Chosen value not defined.": (
+        ("(VOLTAGE", "(TEMPERATURE"),
+        "OpenSTA writes the SDF header's operating conditions as min::max, without the typical "
+        "value vvp reads; they are no delay"),
+}
+# the checks the testbench prints: KF_CHECK <name> <PASS|FAIL> t=<ns> <detail>
+_CHECK = re.compile(r"^KF_CHECK (\S+) (PASS|FAIL) t=(-?[\d.]+) (.*)$")
+
+
+def expected_checks(tb: str) -> dict[str, int]:
+    """How many times the testbench checks each name: every check() call of it runs once."""
+    out: dict[str, int] = {}
+    for name in re.findall(r'^\s+check\("(\w+)"', tb, re.M):
+        out[name] = out.get(name, 0) + 1
+    return out
+
+
+def judge(compile_exit: int | None, vvp_exit: int | None, output: str | None, tb: str,
+          sdf_text: str | None) -> dict:
+    """The simulation's verdict from everything it answered: iverilog's and vvp's exit status,
+    vvp's whole output (every line accounted for: the testbench's KF_ lines, its $finish, the SDF
+    messages of EXPECTED_SDF at the SDF lines they may name), and the testbench's checks (each
+    as many times as it asks for it, none failed)."""
+    res = {"checks": {}, "completed": False, "sdf": sdf_text is not None, "sdf_messages": [],
+           "unexpected": [], "clk_to_q_ns": None, "compile_exit": compile_exit,
+           "vvp_exit": vvp_exit, "problems": []}
+    if compile_exit != 0:
+        res["problems"].append(f"iverilog exit {compile_exit}")
+    if vvp_exit != 0:
+        res["problems"].append(f"vvp exit {vvp_exit}")
+    if output is None:
+        res["problems"].append("no simulation output")
+        output = ""
+    if sdf_text is None:
+        res["problems"].append("no SDF: the simulation had no delays to annotate")
+    sdf_lines = (sdf_text or "").splitlines()
+    done = fails = None
+    finished = False
+    for line in output.splitlines():
+        m = _CHECK.match(line)
+        if m and done is None:
+            c = res["checks"].setdefault(m.group(1), {"pass": 0, "fail": 0, "first_fail": None})
+            if m.group(2) == "PASS":
+                c["pass"] += 1
+            else:
+                c["fail"] += 1
+                c["first_fail"] = c["first_fail"] or float(m.group(3))
+            continue
+        m = re.match(r"^KF_DONE fails=(\d+)$", line)
+        if m and done is None:
+            done, fails = True, int(m.group(1))
+            continue
+        m = re.match(r"^KF_CLK_TO_Q (-?[\d.]+)$", line)
+        if m and res["clk_to_q_ns"] is None:
+            res["clk_to_q_ns"] = float(m.group(1))
+            continue
+        if done and not finished and re.match(r"^\S+:\d+: \$finish called at \d+ \(\w+\)$", line):
+            finished = True
+            continue
+        m = re.match(r"^SDF (WARNING|ERROR): (.+):(\d+): (.*)$", line)
+        if m:
+            n, msg = int(m.group(3)), m.group(4)
+            text = sdf_lines[n - 1].strip() if 0 < n <= len(sdf_lines) else ""
+            ok = msg in EXPECTED_SDF and text.startswith(EXPECTED_SDF[msg][0])
+            (res["sdf_messages"] if ok else res["unexpected"]).append(line)
+            continue
+        res["unexpected"].append(line)
+    res["completed"] = bool(done and finished)
+    if not res["completed"]:
+        res["problems"].append("the simulation did not run to its end (no KF_DONE and $finish)")
+    want = expected_checks(tb)
+    short = {k: (res["checks"].get(k, {}).get("pass", 0), n) for k, n in want.items()
+             if res["checks"].get(k, {}).get("pass", 0) != n}
+    if short:
+        res["problems"].append(f"checks passed (got, asked): {short}")
+    nfail = sum(c["fail"] for c in res["checks"].values())
+    if nfail or fails != 0 or set(res["checks"]) - set(want):
+        res["problems"].append(f"{nfail} failed checks (KF_DONE fails={fails})")
+    if res["unexpected"]:
+        res["problems"].append(f"{len(res['unexpected'])} unexpected output lines, the first: "
+                               f"{res['unexpected'][0]}")
+    if not (res["clk_to_q_ns"] or 0) > 0.05:
+        res["problems"].append(f"clock to q {res['clk_to_q_ns']} ns: the SDF delays are not in "
+                               "effect")
+    res["ok"] = not res["problems"]
+    return res
+
+
 def run(netlist: Path, info: dict, work: Path, sdf: Path | None, views_dir: Path = views.LIB,
         late_bit: int = 3) -> dict:
     work = Path(work).resolve()
@@ -124,33 +221,18 @@ def run(netlist: Path, info: dict, work: Path, sdf: Path | None, views_dir: Path
         shutil.rmtree(work)
     work.mkdir(parents=True)
     tb = work / "tb.v"
-    tb.write_text(testbench(info, Path(sdf).resolve() if sdf else None, late_bit))
-    # the routed netlist's cells only: the kit file holds every cell; iverilog elaborates the used ones
-    cmd = ["iverilog", "-g2012", "-gspecify", "-DUNIT_DELAY=#0", "-o", str(work / "sim.vvp"),
-           "-s", "tb", *[str(p) for p in views.KIT_VERILOG], str(views.verilog_path(views_dir)),
-           str(Path(netlist).resolve()), str(tb)]
-    c = subprocess.run(cmd, cwd=work, capture_output=True, text=True, timeout=600)
-    (work / "compile.log").write_text(c.stdout + c.stderr)
-    if c.returncode != 0:
-        return {"ok": False, "error": "iverilog failed (compile.log)", "checks": {}}
-    r = subprocess.run(["vvp", "-n", str(work / "sim.vvp")], cwd=work, capture_output=True,
-                       text=True, timeout=600)
-    (work / "sim.log").write_text(r.stdout + r.stderr)
-    checks: dict[str, dict] = {}
-    for m in re.finditer(r"^KF_CHECK (\S+) (PASS|FAIL) t=(\S+) (.*)$", r.stdout, re.M):
-        c = checks.setdefault(m.group(1), {"pass": 0, "fail": 0, "first_fail": None})
-        if m.group(2) == "PASS":
-            c["pass"] += 1
-        else:
-            c["fail"] += 1
-            c["first_fail"] = c["first_fail"] or float(m.group(3))
-    done = re.search(r"^KF_DONE fails=(\d+)", r.stdout, re.M)
-    sdf_warn = sorted(set(re.findall(r"SDF WARNING: \S+ (.*)", r.stdout + r.stderr)))
-    cq = re.search(r"^KF_CLK_TO_Q (\S+)", r.stdout, re.M)
-    res = {"checks": checks, "completed": bool(done), "sdf": str(sdf) if sdf else None,
-           "sdf_warnings": sdf_warn, "late_bit": late_bit,
-           "clk_to_q_ns": float(cq.group(1)) if cq else None}
-    res["ok"] = bool(done) and int(done.group(1)) == 0 and (res["clk_to_q_ns"] or 0) > 0.05 and all(
-        k in checks for k in ("clean_err_none", "late_err_bit", "late_err_only", "late_sticky",
-                              "after_sticky", "cleared_sticky"))
+    tb_text = testbench(info, Path(sdf).resolve() if sdf else None, late_bit)
+    tb.write_text(tb_text)
+    # the routed netlist's cells only: the kit file holds every cell; iverilog elaborates the used
+    # ones. -ginterconnect: the SDF's INTERCONNECT delays (the routed wires) annotate only with it
+    cmd = ["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-DUNIT_DELAY=#0",
+           "-o", str(work / "sim.vvp"), "-s", "tb", *[str(p) for p in views.KIT_VERILOG],
+           str(views.verilog_path(views_dir)), str(Path(netlist).resolve()), str(tb)]
+    c = run_tool(cmd, work, "compile.log", timeout=600)
+    r = run_tool(["vvp", "-n", str(work / "sim.vvp")], work, "sim.log", timeout=600) \
+        if c.returncode == 0 else None
+    sdf_text = Path(sdf).read_text() if sdf and Path(sdf).exists() else None
+    res = judge(c.returncode, r.returncode if r else None, r.stdout if r else None, tb_text,
+                sdf_text)
+    res.update({"sdf": str(sdf) if sdf_text is not None else None, "late_bit": late_bit})
     return res

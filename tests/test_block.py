@@ -16,6 +16,7 @@ import pytest
 # block/ is not part of the installed package: import it from the repository
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from block import flow, netlist, sim, spec, views  # noqa: E402
+from block import sta as block_sta  # noqa: E402
 from kanaryflop import library
 
 ROOT = library.ROOT
@@ -218,7 +219,7 @@ def test_library_lef_matches_built_cells(report):
 
 
 def test_router_clean(report):
-    assert report["pnr"]["route_drc"] == 0
+    assert report["orfs"]["route_drc"] == 0
 
 
 def test_rail_polarity(report):
@@ -241,20 +242,28 @@ def test_drc_klayout_zero(report):
 
 def test_lvs_matches(report):
     lvs = report["lvs"]
-    assert lvs["match"], lvs.get("report")
+    assert lvs["match"] and lvs["ok"], lvs.get("report")
     assert lvs["devices"][0] == lvs["devices"][1] > 0
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_timing_met(report, corner):
     s = report["sta"][corner]
-    assert not s["errors"], s["errors"]
+    # sta ran to its end and every line of its log and reports was read
+    assert s["exit"] == 0 and not s["errors"] and s["problems"] == [], s["problems"]
     assert s["wns_max"] >= 0 and s["wns_min"] >= 0, s
-    assert s["violators"] == 0, s
+    # no violator of any check type (block/sta.py counts every row of the violators report)
+    assert s["violators"] == dict.fromkeys(block_sta.KINDS, 0), s["violator_lines"]
     # nothing unconstrained: the ERR network reaches err through the latch's timed preset arc
     assert s["check_setup"] == [], s["check_setup"]
+    # OpenSTA's pulse-width check ran on every Razor CLK (high and low), none violated
+    pw = s["pulse_width"]
+    assert pw["checked"] >= 2 * report["netlist"]["bits"] * report["netlist"]["stages"], pw
+    assert pw["violated"] == [] and pw["missing"] == [] and pw["worst_slack"] >= 0, pw
     # the clock's phases cover every Razor's min pulse width (read at the routed CLK slew)
     assert s["clk_pulse"] and all(w["margin_ns"] >= 0 for w in s["clk_pulse"].values()), s["clk_pulse"]
+    # every driver annotated from the corner's SPEF but those driving nothing
+    assert s["parasitics"]["unannotated"] == [] and s["parasitics"]["partial"] == [], s["parasitics"]
 
 
 def test_simulation(report):
@@ -271,7 +280,14 @@ def test_simulation(report):
     # the ERR falls again, the latch holds until cleared, then stays clear
     assert c["after_err_none"]["fail"] == 0 and c["after_sticky"]["fail"] == 0
     assert c["cleared_sticky"]["pass"] == sim.CLEAN2 and c["cleared_sticky"]["fail"] == 0
+    # every line of vvp's answer accounted for: no SDF message but the expected ones
+    assert s["unexpected"] == [] and s["problems"] == [], s["problems"]
     assert s["ok"]
+
+
+def test_every_check_of_the_verdict_met(report):
+    assert report["verdict"] and all(report["verdict"].values()), \
+        [k for k, ok in report["verdict"].items() if not ok]
 
 
 def test_check_tools_names_a_missing_flow(monkeypatch):

@@ -20,10 +20,11 @@ OpenROAD-flow-scripts"), nothing else changed.
 | netlist.py | the block's RTL `kf_block`, generated from that cell list: library cells instantiated, logic behavioural |
 | routed.tcl | from the flow's final database: routed netlists, one SPEF per corner (the kit's OpenRCX rules), area figures |
 | rails.tcl | rail polarity of every instance, read from the routed database |
-| sta.tcl | OpenSTA at tt, ss, ff (kit Liberty + library Liberty of the corner, that corner's SPEF); the tt run writes the SDF |
+| sta.tcl | OpenSTA at tt, ss, ff (kit Liberty + library Liberty of the corner, that corner's SPEF, the clock propagated); the tt run writes the SDF |
+| sta.py | runs sta.tcl at one corner and reads all it writes: every violator of every check type, OpenSTA's pulse-width checks, the SPEF's annotation, the Liberty's pulse-width tables against the clock's phases (tests/test_block_verdicts.py plants one violation of each kind) |
 | gds.py | merged GDS: the flow's DEF + the kit GDS from $PDK_ROOT + `build/cells/*/*.gds` (KLayout LEF/DEF reader, kit layer map, no LEF geometry for any cell) |
 | lvs.py | Magic extraction (`kanaryflop.verify.lvs.extract`) and netgen against the routed netlist (kit spice + library CDL) |
-| sim.py | Icarus gate-level simulation of the routed netlist, kit timing models + `lib/kanaryflop.v`, SDF annotated |
+| sim.py | Icarus gate-level simulation of the routed netlist, kit timing models + `lib/kanaryflop.v`, SDF annotated (interconnect too); vvp's whole answer judged, its expected SDF messages listed with their reasons |
 | flow.py | runs it all, times each step, writes `report.json` and `reports/block.md`; Magic and KLayout DRC are `kanaryflop.verify.drc_magic` / `drc_klayout` |
 
 ## The circuit
@@ -43,8 +44,10 @@ error), and may arrive up to the next cycle's falling edge (a late arrival the R
 lib/orfs/kanaryflop.sdc says so with a multicycle of 2 on the falling-edge (setup_falling) checks
 of Razor D pins from rising-edge launches, the default hold staying at the launch cycle's falling
 edge; the flow's hold repair (at tt, with the spec's margin so that ff holds too) pads the paths.
-OpenSTA reports no check for the Liberty's tabled min_pulse_width, so the flow reads those tables
-at each Razor's routed CLK slew and compares them with the clock's phases.
+OpenSTA (3.1.0) reports no pulse-width check at all while the Razor's multicycle (a
+clock-to-clock exception with edges) is set, so sta.tcl writes OpenSTA's pulse-width report last,
+without it, and the flow also reads the Liberty's min_pulse_width tables at each Razor's routed
+CLK slew and compares them with the clock's phases.
 
 ## What the flow needed from the library (measured; shared/notes/openroad-double-height.md)
 
