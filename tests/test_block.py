@@ -131,7 +131,10 @@ def report():
     with open(lock, "w") as fh:
         fcntl.flock(fh, fcntl.LOCK_EX)
         if _stale():
-            subprocess.run([sys.executable, "-m", "block.flow"], cwd=ROOT, timeout=1200)
+            # its summary beside its results, not over the committed reports/block.md (the
+            # tests leave the work tree as they found it; `make block` writes that one)
+            subprocess.run([sys.executable, "-m", "block.flow", "--report",
+                            str(flow.OUT / "block.md")], cwd=ROOT, timeout=1200)
     assert REPORT.exists(), "the block flow wrote no report"
     r = json.loads(REPORT.read_text())
     assert r.get("error") is None, f"the block flow stopped: {r.get('error')}"
