@@ -242,6 +242,7 @@ def test_drc_klayout_zero(report):
 def test_lvs_matches(report):
     lvs = report["lvs"]
     assert lvs["match"], lvs.get("report")
+    assert lvs["ok"] and lvs["pins_equivalent"] and not lvs["property_errors"], lvs["problems"]
     assert lvs["devices"][0] == lvs["devices"][1] > 0
 
 
