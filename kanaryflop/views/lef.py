@@ -5,7 +5,8 @@ and met2 the pin's net reaches inside the cell through mcon and via1 (a placer-r
 them out, or listing them as OBS, left OpenROAD no access point on pins whose net the cell routes
 on metal). The rails are the met1 pin shapes (68/16) under the VGND/VPWR labels, and the body pins
 VPB/VNB sit on nwell/pwell as in the kit's LEF. Every other li1, met1, met2 shape and every mcon
-and via1 cut is OBS.
+and via1 cut is OBS. The PINs are listed in the cell's declared order (:func:`pin_order`), not
+the GDS's label order; a declared pin without its label is refused.
 """
 from __future__ import annotations
 
@@ -68,6 +69,12 @@ def _net_metal(ly, top, pin: db.Region) -> tuple[db.Region, db.Region]:
         own1, own2, net_li = n1, n2, nl
 
 
+def pin_order(inputs, outputs) -> list[str]:
+    """A MACRO's PIN order from the cell's declared pins (its Topology's inputs and outputs, each
+    in the declared order): the signal pins, then the rails and the bodies."""
+    return [*inputs, *outputs, "VGND", "VPWR", "VPB", "VNB"]
+
+
 def cell_lef(gds: Path, cell: str, inputs: list[str], outputs: list[str],
              antenna: dict[str, tuple[str, float]] | None = None) -> str:
     """The MACRO of one cell. ``antenna`` maps a pin to ("gate"|"diff", area um2)."""
@@ -81,9 +88,12 @@ def cell_lef(gds: Path, cell: str, inputs: list[str], outputs: list[str],
            f"  FOREIGN {cell} ;", f"  SIZE {bnd.width() / 1000:.3f} BY {bnd.height() / 1000:.3f} ;",
            "  SYMMETRY X Y ;", f"  SITE {tech.SITE_NAME} ;"]
     used_li, used_m1, used_m2 = db.Region(), db.Region(), db.Region()
+    pins: dict[str, list[str]] = {}
     for name, pt in _labels(ly, top, "li1_label"):
         if name not in inputs + outputs:
             raise ValueError(f"{cell}: label {name} is not a pin of the cell")
+        if name in pins:
+            raise ValueError(f"{cell}: pin {name} labelled twice")
         shapes = db.Region([p for p in li_pin.each() if p.inside(pt) or p.bbox().contains(pt)])
         if shapes.is_empty():
             raise ValueError(f"{cell}: label {name} has no li1 pin shape under it")
@@ -95,28 +105,34 @@ def cell_lef(gds: Path, cell: str, inputs: list[str], outputs: list[str],
         used_m1 += own1
         used_m2 += own2
         direction = "INPUT" if name in inputs else "OUTPUT"
-        out += [f"  PIN {name}", f"    DIRECTION {direction} ;", "    USE SIGNAL ;"]
+        out_pin = [f"  PIN {name}", f"    DIRECTION {direction} ;", "    USE SIGNAL ;"]
         if antenna and name in antenna:
             kind, area = antenna[name]
             key = "ANTENNAGATEAREA" if kind == "gate" else "ANTENNADIFFAREA"
-            out.append(f"    {key} {area:.6f} ;")
+            out_pin.append(f"    {key} {area:.6f} ;")
         port = _shapes(port_li, "li1", "      ")
         if not own1.is_empty():
             port += _shapes(own1, "met1", "      ")
         if not own2.is_empty():
             port += _shapes(own2, "met2", "      ")
-        out += ["    PORT"] + port + ["    END", f"  END {name}"]
+        pins[name] = out_pin + ["    PORT"] + port + ["    END", f"  END {name}"]
     for name, use in (("VGND", "GROUND"), ("VPWR", "POWER")):
         pts = [pt for n, pt in _labels(ly, top, "met1_label") if n == name]
         shapes = db.Region([p for p in m1_pin.each() if any(p.bbox().contains(pt) for pt in pts)])
         if shapes.is_empty():
             raise ValueError(f"{cell}: no met1 rail labelled {name}")
-        out += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    SHAPE ABUTMENT ;",
-                "    PORT"] + _shapes(shapes, "met1", "      ") + ["    END", f"  END {name}"]
+        pins[name] = [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {use} ;",
+                      "    SHAPE ABUTMENT ;", "    PORT"] \
+            + _shapes(shapes, "met1", "      ") + ["    END", f"  END {name}"]
     for name, layer, use in (("VPB", "nwell", "POWER"), ("VNB", "pwell", "GROUND")):
         pin = _region(ly, top, "nwell_pin" if layer == "nwell" else "pwell_pin")
-        out += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT"] \
+        pins[name] = [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT"] \
             + _shapes(pin, layer, "      ") + ["    END", f"  END {name}"]
+    order = pin_order(inputs, outputs)
+    if set(pins) != set(order):
+        raise ValueError(f"{cell}: pins {sorted(set(order) - set(pins))} have no label in the GDS")
+    for name in order:
+        out += pins[name]
     obs_li = _region(ly, top, "li1") - used_li
     obs_m1 = _region(ly, top, "met1") - m1_pin - used_m1
     obs_m2 = _region(ly, top, "met2") - used_m2

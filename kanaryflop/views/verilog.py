@@ -58,9 +58,14 @@ def _delay(x: float) -> str:
     return f"{float(f'{x:.4g}'):.4g}"
 
 
+def module_ports(inputs, outputs) -> list[str]:
+    """A model's module ports from the cell's declared pins (its Topology's inputs and outputs,
+    each in the declared order): outputs first, as the kit's models; no supply pins."""
+    return [*outputs, *inputs]
+
+
 def module(cell: str, c: dict, lib_cell: liberty.Group) -> list[str]:
-    ports = [*c["outputs"], *c["inputs"]]
-    L = [f"module {cell} ({', '.join(ports)});"]
+    L = [f"module {cell} ({', '.join(module_ports(c['inputs'], c['outputs']))});"]
     L += [f"    output {o};" for o in c["outputs"]]
     L += [f"    input {i};" for i in c["inputs"]]
     L.append("")
@@ -299,7 +304,7 @@ def sequential_module(cell: str, fam: str, timing: dict | None, lib_cell=None) -
     if missing:
         raise ValueError(f"{cell}: the {fam} model needs the cell's timing parameters {missing}")
     L = [f"// {fam} (reference: kanaryflop.schematic.behaviour)",
-         f"module {cell} ({', '.join([*fm.outputs, *fm.inputs])});"]
+         f"module {cell} ({', '.join(module_ports(fm.inputs, fm.outputs))});"]
     L += [f"    output {o};" for o in fm.outputs]
     L += [f"    input {i};" for i in fm.inputs]
     L += [f"    parameter {name} = {timing[key] * 1e9:.6g};   // ns" for name, key in params]

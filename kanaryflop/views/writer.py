@@ -45,9 +45,21 @@ def db_name(corner: str) -> str:
     return str((libchar.DB / f"{corner}.json").relative_to(LIB))
 
 
+def cdl_name() -> str:
+    return f"{tech.LIBRARY}.cdl"
+
+
+def cdl() -> str:
+    """lib/kanaryflop.cdl: every library cell's schematic, from its family's topology (the text
+    ``kanaryflop build`` writes as build/cells/<cell>/<cell>.spice, which the cell's LVS compares
+    with its layout; the block's LVS reads this file)."""
+    return "\n".join([f"* {tech.LIBRARY}: cell schematics (written from each family's topology)\n",
+                      *(library.topology(ref.name).spice() for ref in library.cells())])
+
+
 def render(cells_dir: Path = library.CELLS_DIR, jobs: int | None = None) -> dict[str, str]:
     """The text of every view, keyed by file name under lib/."""
-    macros, cdl = [], [f"* {tech.LIBRARY}: cell schematics (written from each family's topology)\n"]
+    macros = []
     for ref in library.cells():
         d = cells_dir / ref.name
         gds = d / f"{ref.name}.gds"
@@ -55,8 +67,7 @@ def render(cells_dir: Path = library.CELLS_DIR, jobs: int | None = None) -> dict
             raise FileNotFoundError(f"{gds} missing: run `kanaryflop build` first")
         topo = library.topology(ref.name)
         macros.append(lef.cell_lef(gds, ref.name, topo.inputs, topo.outputs))
-        cdl.append(topo.spice())
-    return {f"{tech.LIBRARY}.lef": lef.library_lef(macros), f"{tech.LIBRARY}.cdl": "\n".join(cdl),
+    return {f"{tech.LIBRARY}.lef": lef.library_lef(macros), cdl_name(): cdl(),
             **timing_views(jobs)}
 
 
@@ -68,13 +79,18 @@ def add_arguments(parser) -> None:
                              "(default: the cores this process may run on)")
 
 
+def differs(path: Path, text: str) -> bool:
+    """Whether the committed file at ``path`` is not ``text``, byte for byte (or is missing)."""
+    return not path.exists() or path.read_bytes() != text.encode()
+
+
 def run(args) -> int:
     views = render(jobs=args.jobs)
     bad = []
     for name, text in views.items():
         path = LIB / name
         if args.check:
-            if not path.exists() or path.read_text() != text:
+            if differs(path, text):
                 bad.append(name)
         else:
             path.parent.mkdir(parents=True, exist_ok=True)
