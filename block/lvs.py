@@ -5,11 +5,13 @@ netlists (X-lines, full model names) and the library's CDL. The verdict is the c
 (kanaryflop.verify.lvs.netgen_verdict: netgen matches uniquely, no property error, the top
 cell's pin lists equivalent, every line of the report accounted for): ``ok``.
 
-The block's top pins are its ports, which netgen pairs by name (the extraction lists them in its
-label order, the routed Verilog in its port order, and netgen still prints "Cell pin lists are
-equivalent.", as for every cell). netgen writes "Cell pin lists for kf_block and kf_block altered
-to match." only when it had to force a pairing: a port without a counterpart ("(no pin, node is
-...)") or a mismatched one; that is a wrong block, not a reordering, so it fails here too."""
+The block's top pins are its ports, which netgen pairs by name: the extraction lists them in its
+own order, the routed Verilog in its port order, and netgen prints "Cell pin lists are
+equivalent." (the routed block's run that wrote tests/cases/kf_block.netgen.out; the same for
+every cell, whose Magic port order is not the CDL's either). A reordering is therefore no reason
+for "Cell pin lists for kf_block and kf_block altered to match.": in the runs of issue 32 netgen
+wrote it for a port without a counterpart ("(no pin, node is ...)") and for pins it paired
+otherwise ("**Mismatch**"), a wrong block, so the block fails on it as a cell does."""
 from __future__ import annotations
 
 from pathlib import Path

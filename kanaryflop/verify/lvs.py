@@ -409,9 +409,10 @@ def run_lvs(gds: Path, ref_spice: Path, cell: str, work: Path,
     res = netgen(lay, ref, cell, work)
     missing = sorted(set(ref_ports) - set(lay_ports) - set(merged))
     extra = sorted(set(lay_ports) - set(ref_ports))
-    # netgen pairs the top cell's pins by name (Magic's port order is the labels', never the
-    # reference's, and netgen calls the lists equivalent): the order a consumer instantiating
-    # the CDL by position relies on is checked here, against the declared one
+    # netgen pairs the top cell's pins by name (Magic's port order is its own, VGND VPWR VPB VNB
+    # A B C D X for or4_1, and netgen calls the lists equivalent; so it does with two ports of
+    # the reference swapped): the order a consumer instantiating the CDL by position relies on
+    # is checked here, against the declared one
     if ref_ports != declared:
         res["problems"].append(f"reference .subckt ports {ref_ports} are not the declared "
                                f"order {declared}")
