@@ -197,7 +197,8 @@ def test_drc_klayout_zero(report):
 
 def test_lvs_matches(report):
     lvs = report["lvs"]
-    assert lvs["match"] and lvs["ok"], lvs.get("report")
+    assert lvs["match"], lvs.get("report")
+    assert lvs["ok"] and lvs["pins_equivalent"] and not lvs["property_errors"], lvs["problems"]
     assert lvs["devices"][0] == lvs["devices"][1] > 0
 
 
