@@ -2,15 +2,15 @@
 (block/spec.py): block/kf_block.sdc with the library's fragment it sources
 (lib/orfs/kanaryflop.sdc: the Razor's multicycle), block/config.mk and the sign-off corners.
 
-One field off on either side (the spec or a damaged copy of the SDC) is one difference; a
-command, an option, a variable or a path the comparison does not model, and a garbled line,
-raise :class:`spec.SdcError` naming the file, the line and the command (issue 32). No flow run:
-the cross-check with OpenSTA reads the SDC into the tool with a small netlist (a second or so).
+OpenSTA reads the SDC (and the spec stated as SDC) on the block's netlist and writes it back;
+one field off on either side (the spec, or a damaged copy of the SDC or of the fragment) is one
+difference. What OpenSTA cannot read (an unknown command, a garbled line, a missing source) and
+what the comparison does not model in what it writes raise :class:`spec.SdcError` naming the
+file, the line and the command (issue 32). No flow run: each OpenSTA read takes about a second.
 """
 import copy
+import functools
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,15 +18,23 @@ import pytest
 
 # block/ is not part of the installed package: import it from the repository
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from block import flow, spec, views  # noqa: E402
+from block import flow, netlist, spec, views  # noqa: E402
 
 FRAGMENT = spec.ROOT / "lib" / "orfs" / "kanaryflop.sdc"
 SDC = spec.SDC_PATH.read_text()
+FRAG = FRAGMENT.read_text()
+MCP = ("set_multicycle_path", None)
 
 
-def _diffs(s, sdc_text=SDC, sdc_file=spec.SDC_PATH, env=None):
-    return spec.compare(s, sdc_text, spec.CONFIG_PATH.read_text(), views.CORNERS, flow.rc_rules,
-                        sdc_file=sdc_file, env=env)
+@functools.cache
+def _repo() -> dict:
+    """The repository's SDC as OpenSTA reads it (once a test process)."""
+    return spec.sdc_values()
+
+
+def _diffs(s, sdc=None):
+    return spec.compare(s, spec.CONFIG_PATH.read_text(), views.CORNERS, flow.rc_rules,
+                        _repo() if sdc is None else sdc)
 
 
 def _damaged(text: str, old: str, new: str) -> str:
@@ -44,16 +52,29 @@ def _home(tmp_path: Path, fragment: str | None) -> dict:
     return {"KANARYFLOP_HOME": str(tmp_path)}
 
 
+def _sdc(tmp_path: Path, text: str) -> Path:
+    (tmp_path / "kf_block.sdc").write_text(text)
+    return tmp_path / "kf_block.sdc"
+
+
+def _line(text: str, needle: str) -> int:
+    (n,) = [i for i, line in enumerate(text.splitlines(), 1)
+            if needle in line and not line.startswith("#")]
+    return n
+
+
 def test_sdc_config_and_corners_are_the_spec():
     assert _diffs(spec.load()) == []
 
 
-def test_the_fragment_is_followed_and_its_multicycle_is_the_spec():
-    """The source line is followed to lib/orfs/kanaryflop.sdc, and what it sets is compared."""
-    v = spec.sdc_values(SDC)
-    assert v["sources"] == [str(FRAGMENT)]
-    assert v["multicycle_paths"] == spec.load()["multicycle_paths"]
-    assert v.get("false_paths") is None and v.get("case_analysis") is None
+def test_the_fragment_is_followed_and_its_multicycle_is_the_spec(tmp_path):
+    """The source line is followed to lib/orfs/kanaryflop.sdc: its multicycle is what OpenSTA
+    read, the spec's; nothing else of the fragment's kind is set."""
+    v = _repo()
+    assert v[MCP] == spec.spec_values(spec.load())[MCP] and len(v[MCP]) == 1
+    assert not [k for k in v if k[0] in ("set_false_path", "set_case_analysis")]
+    # without the fragment's multicycle (an empty fragment) the comparison sees it gone
+    assert spec.sdc_values(env=_home(tmp_path, "")).get(MCP) is None
 
 
 def _mutated(path, value):
@@ -67,238 +88,321 @@ def _mutated(path, value):
 
 MC = ("multicycle_paths", 0)
 THRU = (*MC, "through", 0)
+DATA = "set_input_delay d0 d1 d2 d3 d4 d5 d6 d7:"
+REFUSED = "refused"      # OpenSTA cannot read the spec so stated: a failure, not a difference
 
 
 @pytest.mark.parametrize("path, value, what", [
-    (("clock", "period_ns"), lambda x: x + 0.01, "clock.period_ns"),
-    (("clock", "period_ns"), lambda x: x - 0.01, "clock.period_ns"),
-    (("clock", "high_ns"), lambda x: x + 0.01, "clock.waveform_ns"),
-    (("clock", "uncertainty_ns"), lambda x: x - 0.01, "clock.uncertainty_ns"),
-    (("inputs", "data", "max_ns"), lambda x: x + 0.01, "inputs.data.max_ns"),
-    (("inputs", "data", "min_ns"), lambda x: x - 0.01, "inputs.data.min_ns"),
-    (("inputs", "clear", "max_ns"), lambda x: x - 0.01, "inputs.clear.max_ns"),
-    (("inputs", "clear", "ports"), lambda x: ["clr_b", "d0"], "inputs.clear.ports"),
-    (("inputs", "driving_cell"), lambda x: x.replace("buf_2", "buf_1"), "inputs.driving_cell"),
-    (("inputs", "driving_pin"), lambda x: "A", "inputs.driving_pin"),
-    (("outputs", "delay_ns"), lambda x: x + 0.01, "outputs.delay_ns"),
-    (("outputs", "load_pf"), lambda x: x * 2, "outputs.load_pf"),
-    (("derate", "early"), lambda x: x + 0.01, "derate.early"),
-    (("derate", "late"), lambda x: x - 0.01, "derate.late"),
-    (("limits", "max_transition_ns"), lambda x: x - 0.01, "limits.max_transition_ns"),
-    (("limits", "max_capacitance_pf"), lambda x: x + 0.01, "limits.max_capacitance_pf"),
-    (("limits", "max_fanout"), lambda x: x + 1, "limits.max_fanout"),
+    (("clock", "period_ns"), lambda x: x + 0.01, "create_clock clk:"),
+    (("clock", "period_ns"), lambda x: x - 0.01, "create_clock clk:"),
+    (("clock", "high_ns"), lambda x: x + 0.01, "create_clock clk:"),
+    (("clock", "uncertainty_ns"), lambda x: x - 0.01, "set_clock_uncertainty clk:"),
+    (("inputs", "data", "max_ns"), lambda x: x + 0.01, DATA),
+    (("inputs", "data", "min_ns"), lambda x: x - 0.01, DATA),
+    (("inputs", "clear", "max_ns"), lambda x: x - 0.01, "set_input_delay clr_b:"),
+    (("inputs", "clear", "ports"), lambda x: ["clr_b", "d0"], "set_input_delay d0:"),
+    (("inputs", "driving_cell"), lambda x: x.replace("buf_2", "buf_1"), "set_driving_cell clk"),
+    (("inputs", "driving_pin"), lambda x: "A", "set_driving_cell clk"),
+    (("outputs", "delay_ns"), lambda x: x + 0.01, "set_output_delay err q0"),
+    (("outputs", "load_pf"), lambda x: x * 2, "set_load err q0"),
+    (("derate", "early"), lambda x: x + 0.01, "set_timing_derate:"),
+    (("derate", "late"), lambda x: x - 0.01, "set_timing_derate:"),
+    (("limits", "max_transition_ns"), lambda x: x - 0.01, "set_max_transition [current_design]:"),
+    (("limits", "max_capacitance_pf"), lambda x: x + 0.01, "set_max_capacitance [current_design]:"),
+    (("limits", "max_fanout"), lambda x: x + 1, "set_max_fanout [current_design]:"),
     (("flow", "core_utilization"), lambda x: x + 1, "flow.core_utilization"),
     (("flow", "hold_slack_margin_ns"), lambda x: x - 0.01, "flow.hold_slack_margin_ns"),
     (("corners", "ss", "liberty"), lambda x: "ss_n40C_1v60", "corners.ss.liberty"),
     (("corners", "ff", "rc"), lambda x: "nokit", "corners.ff.rc"),
     # the Razor's multicycle (lib/orfs/kanaryflop.sdc): every option
-    ((*MC, "multiplier"), lambda x: x + 1, "multicycle_paths[0].multiplier"),
-    ((*MC, "multiplier"), lambda x: x - 1, "multicycle_paths[0].multiplier"),
-    ((*MC, "check"), lambda x: "hold", "multicycle_paths[0].check"),
-    ((*MC, "check"), lambda x: "setup and hold", "multicycle_paths[0].check"),
-    ((*MC, "anchor"), lambda x: "start", "multicycle_paths[0].anchor"),
-    ((*MC, "from", "edge"), lambda x: "any", "multicycle_paths[0].from"),
-    ((*MC, "from", "objects"), lambda x: [{"clocks": ["clk2"]}], "multicycle_paths[0].from"),
-    ((*MC, "to", "edge"), lambda x: "rise", "multicycle_paths[0].to"),
-    ((*MC, "through"), lambda x: x + x, "multicycle_paths[0].through"),
-    ((*THRU, "edge"), lambda x: "rise", "multicycle_paths[0].through"),
-    ((*THRU, "objects", 0, "pin"), lambda x: "Q", "multicycle_paths[0].through"),
+    ((*MC, "multiplier"), lambda x: x + 1, "set_multicycle_path:"),
+    ((*MC, "multiplier"), lambda x: x - 1, "set_multicycle_path:"),
+    ((*MC, "check"), lambda x: "hold", "set_multicycle_path:"),
+    ((*MC, "check"), lambda x: "setup and hold", "set_multicycle_path:"),
+    ((*MC, "anchor"), lambda x: "start", "set_multicycle_path:"),
+    ((*MC, "from", "edge"), lambda x: "any", "set_multicycle_path:"),
+    ((*MC, "from", "objects"), lambda x: [{"clocks": ["clk2"]}], REFUSED),
+    ((*MC, "to", "edge"), lambda x: "rise", "set_multicycle_path:"),
+    ((*MC, "through"), lambda x: x + x, "set_multicycle_path:"),
+    ((*THRU, "edge"), lambda x: "rise", "set_multicycle_path:"),
+    ((*THRU, "objects", 0, "pin"), lambda x: "Q", "set_multicycle_path:"),
     ((*THRU, "objects", 0, "cells_filter"), lambda x: x.replace("razor_*", "razor_1"),
-     "multicycle_paths[0].through"),
-    ((*THRU, "objects", 0, "hierarchical"), lambda x: not x, "multicycle_paths[0].through"),
-    (("multicycle_paths",), lambda x: [], "multicycle_paths (count)"),
+     "set_multicycle_path:"),
+    ((*THRU, "objects", 0, "hierarchical"), lambda x: not x, "set_multicycle_path:"),
+    (("multicycle_paths",), lambda x: [], "set_multicycle_path:"),
     (("false_paths",), lambda x: [{"check": "setup and hold", "from": None, "through": [],
                                    "to": {"edge": "any", "objects": [{"ports": ["err"]}]}}],
-     "false_paths (count)"),
+     "set_false_path:"),
     (("case_analysis",), lambda x: [{"value": "1", "objects": [{"ports": ["clr_b"]}]}],
-     "case_analysis (count)"),
+     "set_case_analysis clr_b:"),
 ])
 def test_spec_comparison_catches_one_step_off(path, value, what):
     """A spec one step off the SDC (a period 0.01 ns either side, the multiplier one either side,
-    ...) or the flow's settings fails the comparison, on that field and only it."""
-    d = _diffs(_mutated(path, value))
+    ...) or the flow's settings fails the comparison, on that command and only it; a spec that
+    names a clock the design has not is refused by OpenSTA itself."""
+    s = _mutated(path, value)
+    if what == REFUSED:
+        with pytest.raises(spec.SdcError, match="clock 'clk2' not found"):
+            _diffs(s)
+        return
+    d = _diffs(s)
     assert len(d) == 1 and d[0].startswith(what), d
 
 
 # --- the SDC side: damaged copies of the fragment and of the block's SDC -------------------------
 
-FRAG = FRAGMENT.read_text()
-MCP = "set_multicycle_path -setup 2 -rise_from [all_clocks] -through $kanaryflop_razor_d"
+MCP_LINE = "set_multicycle_path -setup 2 -rise_from [all_clocks] -through $kanaryflop_razor_d"
 
 
 @pytest.mark.parametrize("old, new, what", [
-    (MCP, MCP.replace(" 2 ", " 3 "), "multicycle_paths[0].multiplier: spec 2, got 3"),
-    (MCP, MCP.replace(" 2 ", " 1 "), "multicycle_paths[0].multiplier: spec 2, got 1"),
-    (MCP, MCP.replace("-setup", ""), "multicycle_paths[0].check"),
-    (MCP, MCP.replace("-setup", "-setup -start"), "multicycle_paths[0].anchor"),
-    (MCP, MCP.replace("-rise_from", "-from"), "multicycle_paths[0].from"),
-    (MCP, MCP.replace("-through", "-fall_through"), "multicycle_paths[0].through"),
-    ("-fall_to [all_clocks]", "-to [all_clocks]", "multicycle_paths[0].to"),
-    ("/D]", "/Q]", "multicycle_paths[0].through"),
-    ("kanaryflop__razor_*", "kanaryflop__razor_2", "multicycle_paths[0].through"),
-    ("-hierarchical ", "", "multicycle_paths[0].through"),
+    (MCP_LINE, MCP_LINE.replace(" 2 ", " 3 "), "set_multicycle_path"),
+    (MCP_LINE, MCP_LINE.replace(" 2 ", " 1 "), "set_multicycle_path"),
+    (MCP_LINE, MCP_LINE.replace("-setup", ""), "set_multicycle_path"),
+    (MCP_LINE, MCP_LINE.replace("-setup", "-setup -start"), "set_multicycle_path"),
+    (MCP_LINE, MCP_LINE.replace("-rise_from", "-from"), "set_multicycle_path"),
+    (MCP_LINE, MCP_LINE.replace("-through", "-fall_through"), "set_multicycle_path"),
+    ("-fall_to [all_clocks]", "-to [all_clocks]", "set_multicycle_path"),
+    ("/D]", "/Q]", "set_multicycle_path"),
+    ("kanaryflop__razor_*", "kanaryflop__razor_2", "set_multicycle_path"),
+    ("-hierarchical ", "", "set_multicycle_path"),       # the Razor one level down is lost
     ("if {[llength $kanaryflop_razor_d]}", "set kanaryflop_razor_d {}\nif {[llength $kanaryflop_razor_d]}",
-     "multicycle_paths (count)"),
-    ("\nif {", "\nset_false_path -to [get_ports err]\nif {", "false_paths (count)"),
-    ("\nif {", "\nset_case_analysis 1 [get_ports clr_b]\nif {", "case_analysis (count)"),
+     "set_multicycle_path"),
+    ("\nif {", "\nset_false_path -to [get_ports err]\nif {", "set_false_path"),
+    ("\nif {", "\nset_case_analysis 1 [get_ports clr_b]\nif {", "set_case_analysis clr_b"),
 ])
 def test_a_fragment_one_step_off_is_caught(tmp_path, old, new, what):
     """The library's fragment, as the flow sources it, damaged in one field: one difference."""
-    env = _home(tmp_path, _damaged(FRAG, old, new))
-    d = _diffs(spec.load(), env=env)
-    assert len(d) == 1 and d[0].startswith(what), d
+    d = _diffs(spec.load(), spec.sdc_values(env=_home(tmp_path, _damaged(FRAG, old, new))))
+    assert len(d) == 1 and d[0].startswith(what + ":"), d
 
 
 @pytest.mark.parametrize("old, new, what", [
-    ("-period 10.0", "-period 10.01", ["clock.period_ns"]),
-    ("-period 10.0", "-period 9.99", ["clock.period_ns"]),
-    ("{0 1.5}", "{0 1.49}", ["clock.waveform_ns"]),
-    ("-max 7.0 $data_in", "-max 7.01 $data_in", ["inputs.data.max_ns"]),
-    ("-min 0.5 -add_delay $clear_in", "-min 0.49 -add_delay $clear_in", ["inputs.clear.min_ns"]),
-    ("-clock_fall -min 0.5 -add_delay $data_in", "-min 0.5 -add_delay $data_in",
-     ["inputs.data.min_edge"]),
+    ("-period 10.0", "-period 10.01", "create_clock clk"),
+    ("-period 10.0", "-period 9.99", "create_clock clk"),
+    ("{0 1.5}", "{0 1.49}", "create_clock clk"),
+    ("-max 7.0 $data_in", "-max 7.01 $data_in", DATA[:-1]),
+    ("-min 0.5 -add_delay $clear_in", "-min 0.49 -add_delay $clear_in", "set_input_delay clr_b"),
+    ("-clock_fall -min 0.5 -add_delay $data_in", "-min 0.5 -add_delay $data_in", DATA[:-1]),
     # without -add_delay the min after the falling edge drops the max after the rising one
-    ("-clock_fall -min 0.5 -add_delay $data_in", "-clock_fall -min 0.5 $data_in",
-     ["inputs.data.max_ns", "inputs.data.max_edge", "inputs.data.max_clock"]),
-    ("-pin X", "-pin A", ["inputs.driving_pin"]),
-    ("[all_inputs]", "[get_ports {d*}]", ["inputs.driving (objects)"]),
-    ("set_output_delay -clock clk 2.0", "set_output_delay -clock clk -max 2.0",
-     ["outputs.delay_ns (max, min)", "outputs.delay (edges)", "outputs.delay (clocks)"]),
-    ("set_output_delay -clock clk 2.0", "set_output_delay -clock clk 1.99",
-     ["outputs.delay_ns (max, min)"]),
+    ("-clock_fall -min 0.5 -add_delay $data_in", "-clock_fall -min 0.5 $data_in", DATA[:-1]),
+    ("-pin X", "-pin A", "set_driving_cell clk clr_b d0"),
+    ("set_driving_cell -lib_cell", "set_driving_cell -input_transition_rise 0.1 -lib_cell",
+     "set_driving_cell clk clr_b d0"),
+    ("[all_inputs]", "[get_ports {d*}]", "set_driving_cell clk clr_b"),
+    ("set_output_delay -clock clk 2.0", "set_output_delay -clock clk -max 2.0", "set_output_delay err"),
+    ("set_output_delay -clock clk 2.0", "set_output_delay -clock clk 1.99", "set_output_delay err"),
     ("set_output_delay -clock clk 2.0", "set_output_delay -clock clk -clock_fall 2.0",
-     ["outputs.delay (edges)"]),
-    ("set_load 0.01 [all_outputs]", "set_load 0.01 [get_ports err]", ["outputs.load (objects)"]),
-    ("current_design kf_block", "current_design kf_other",
-     ["design (SDC current_design)", "limits.max_transition_ns (objects)",
-      "limits.max_capacitance_pf (objects)", "limits.max_fanout (objects)"]),
+     "set_output_delay err"),
+    ("set_load 0.01 [all_outputs]", "set_load 0.01 [get_ports err]", "set_load q0"),
     ("set_max_fanout 10 [current_design]", "set_max_fanout 11 [current_design]",
-     ["limits.max_fanout"]),
+     "set_max_fanout [current_design]"),
 ])
 def test_a_block_sdc_one_step_off_is_caught(tmp_path, old, new, what):
-    d = _diffs(spec.load(), _damaged(SDC, old, new), tmp_path / "kf_block.sdc")
-    assert [x.split(":")[0] for x in d] == what, d
+    d = _diffs(spec.load(), spec.sdc_values(_sdc(tmp_path, _damaged(SDC, old, new))))
+    assert len(d) == 1 and d[0].startswith(what), d
 
 
 def test_what_the_spec_does_not_state_is_a_difference(tmp_path):
-    """An input delay on a port of no input group: the SDC sets it, the spec states nothing of
-    it (and the groups differ)."""
-    bad = _damaged(SDC, "set_load 0.01", "set_input_delay -clock clk 1.0 [get_ports {x}]\nset_load 0.01")
-    d = _diffs(spec.load(), bad, tmp_path / "kf_block.sdc")
-    assert d[0].startswith("inputs (groups)"), d
-    assert len(d) == 7 and all("the spec states nothing of it" in x for x in d[1:]), d
+    """An input delay the spec does not state (after the falling edge, max, on clr_b): only the
+    SDC sets it. And the spec without its clear group: the SDC's clr_b delays are its only."""
+    bad = _damaged(SDC, "set_driving_cell", "set_input_delay -clock clk -clock_fall -max 3.0 "
+                                            "-add_delay $clear_in\nset_driving_cell")
+    d = _diffs(spec.load(), spec.sdc_values(_sdc(tmp_path, bad)))
+    assert len(d) == 1 and d[0].startswith("set_input_delay clr_b: only the spec's ["), d
+    spec_only, sdc_only = d[0].split(", only the SDC's ")
+    assert "3.000000 -clock [get_clocks {clk}] -clock_fall -max -add_delay" in sdc_only, d
+    assert "3.000000" not in spec_only, d
+    d = _diffs(_mutated(("inputs",), lambda i: {k: x for k, x in i.items() if k != "clear"}))
+    assert len(d) == 1 and d[0].startswith("set_input_delay clr_b: only the spec's [], "), d
 
 
-# --- what the comparison does not model is refused, with its file, line and command ------------
-
-def _refused(text: str, file: Path, env=None) -> spec.SdcError:
-    file.write_text(text)
-    with pytest.raises(spec.SdcError) as e:
-        spec.sdc_values(text, file, env)
-    return e.value
-
-
-def _line(text: str, needle: str) -> int:
-    (n,) = [i for i, line in enumerate(text.splitlines(), 1)
-            if needle in line and not line.startswith("#")]
-    return n
+def test_the_block_sdc_current_design_of_another_name_is_refused(tmp_path):
+    """OpenSTA warns of a current_design that is not the design read: a failure, not a pass."""
+    bad = _damaged(SDC, "current_design kf_block", "current_design kf_other")
+    with pytest.raises(spec.SdcError, match="current_design for other than top cell") as e:
+        spec.sdc_values(_sdc(tmp_path, bad))
+    assert e.value.file.name == "kf_block.sdc" and e.value.line == _line(bad, "kf_other")
 
 
-@pytest.mark.parametrize("old, new, why", [
-    # commands it does not know
-    ("set_load 0.01", "set_propagated_clock [all_clocks]\nset_load 0.01", "not one the comparison models"),
-    ("set_load 0.01", "set_max_delay 5.0 -to [all_outputs]\nset_load 0.01", "not one the comparison models"),
-    ("set_load 0.01", "puts hello\nset_load 0.01", "not one the comparison models"),
+# --- what OpenSTA cannot read, and what the comparison does not model, is refused --------------
+
+HERE, END, WRITTEN = "here", "end", "written"    # the line named: the damage's, the file's end
+                                                 # (after it), the written SDC's (and its command)
+
+
+@pytest.mark.parametrize("old, new, why, at", [
+    # commands it does not model (OpenSTA reads and writes them)
+    ("set_load 0.01", "set_propagated_clock [all_clocks]\nset_load 0.01",
+     "command set_propagated_clock is not one", WRITTEN),
+    ("set_load 0.01", "set_max_delay 5.0 -to [all_outputs]\nset_load 0.01",
+     "command set_max_delay is not one", WRITTEN),
     ("set_load 0.01", "set_clock_groups -asynchronous -group clk\nset_load 0.01",
-     "not one the comparison models"),
-    # options of known commands it does not know
-    ("set_load 0.01", "set_load -wire_load 0.01", "option -wire_load"),
-    ("set_clock_uncertainty 0.1", "set_clock_uncertainty -setup 0.1", "option -setup"),
-    ("set_timing_derate -early 0.95", "set_timing_derate -early -cell_delay 0.95", "option -cell_delay"),
-    ("set_driving_cell -lib_cell", "set_driving_cell -input_transition_rise 0.1 -lib_cell",
-     "option -input_transition_rise"),
-    # what it cannot resolve
+     "command set_clock_groups is not one", WRITTEN),
+    ("set_load 0.01", "puts hello\nset_load 0.01", "it printed: hello", None),
+    # options of known commands it does not model
+    ("set_load 0.01", "set_load -wire_load 0.01", "option -wire_load", WRITTEN),
+    ("set_clock_uncertainty 0.1", "set_clock_uncertainty -setup 0.1", "option -setup", WRITTEN),
+    ("set_timing_derate -early 0.95", "set_timing_derate -early -cell_delay 0.95",
+     "option -cell_delay", WRITTEN),
+    # what OpenSTA cannot resolve
     ("[file join $::env(KANARYFLOP_HOME) lib orfs kanaryflop.sdc]",
-     "[file join $::env(KANARYFLOP_LIB) orfs kanaryflop.sdc]", "$::env(KANARYFLOP_LIB) is not set"),
+     "[file join $::env(KANARYFLOP_LIB) orfs kanaryflop.sdc]",
+     "can't read \"::env(KANARYFLOP_LIB)\": no such variable", HERE),
     ("[file join $::env(KANARYFLOP_HOME) lib orfs kanaryflop.sdc]", "lib/orfs/kanaryflop.sdc",
-     "relative path"),
-    ("[file join $::env(KANARYFLOP_HOME) lib orfs kanaryflop.sdc]",
-     "[file normalize $::env(KANARYFLOP_HOME)/lib/orfs/kanaryflop.sdc]", "only `file join"),
+     "couldn't read file \"lib/orfs/kanaryflop.sdc\"", HERE),
     ("set_input_delay -clock clk -max 7.0 $data_in", "set_input_delay -clock clk -max 7.0 $dat_in",
-     "variable dat_in is not set"),
+     "can't read \"dat_in\": no such variable", HERE),
     # garbled lines: unbalanced braces, brackets, quotes; a command with a value missing
-    ("-waveform {0 1.5} [get_ports clk]", "-waveform {0 1.5 [get_ports clk]", "no close-brace"),
-    ("-waveform {0 1.5} [get_ports clk]", "-waveform 0 1.5} [get_ports clk]", "unbalanced braces"),
+    ("-waveform {0 1.5} [get_ports clk]", "-waveform {0 1.5 [get_ports clk]",
+     "incomplete command at end of file", END),
+    ("-waveform {0 1.5} [get_ports clk]", "-waveform 0 1.5} [get_ports clk]",
+     "create_clock requires zero or one positional arguments", HERE),
     ("-waveform {0 1.5} [get_ports clk]", "-waveform {0 1.5}} [get_ports clk]",
-     "extra characters after close-brace"),
-    ("set_load 0.01 [all_outputs]", "set_load 0.01 [all_outputs", "no close-bracket"),
-    ("set_load 0.01 [all_outputs]", "set_load 0.01 \"[all_outputs]", "no close-quote"),
-    ("set_load 0.01 [all_outputs]", "set_load [all_outputs]", "expects 2 value(s)"),
+     "extra characters after close-brace", HERE),
+    ("set_load 0.01 [all_outputs]", "set_load 0.01 [all_outputs", "incomplete command", END),
+    ("set_load 0.01 [all_outputs]", "set_load 0.01 \"[all_outputs]", "incomplete command", END),
+    ("set_load 0.01 [all_outputs]", "set_load [all_outputs]", "requires two positional", HERE),
     ("set_clock_uncertainty 0.1 [all_clocks]", "set_clock_uncertainty [all_clocks]",
-     "expects 2 value(s)"),
-    ("-period 10.0", "-period", "option -period has no value"),
-    ("-period 10.0", "-period ten", "not a number"),
-    ("set_max_fanout 10 [current_design]", "set_max_fanout [current_design]", "expects 2 value(s)"),
+     "is not a float", HERE),
+    ("-period 10.0", "-period", "create_clock requires zero or one positional", HERE),
+    ("-period 10.0", "-period ten", "period 'ten' is not a positive float", HERE),
+    ("set_max_fanout 10 [current_design]", "set_max_fanout [current_design]", "wrong # args", HERE),
     ("set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X", "set_driving_cell -pin X -lib_cell",
-     "expects 1 value(s)"),
+     "not found", HERE),
 ])
-def test_the_block_sdc_refuses_what_it_does_not_model(tmp_path, old, new, why):
+def test_the_block_sdc_refuses_what_it_does_not_model(tmp_path, old, new, why, at):
     bad = _damaged(SDC, old, new)
-    e = _refused(bad, tmp_path / "kf_block.sdc")
-    assert why in str(e), str(e)
-    assert e.file == tmp_path / "kf_block.sdc"
-    assert e.line == _line(bad, new.splitlines()[0]), str(e)
-    assert f"kf_block.sdc:{e.line}: `" in str(e)
-
-
-@pytest.mark.parametrize("old, new, why", [
-    ("  set_multicycle_path", "  set_max_delay 20 -through $kanaryflop_razor_d\n  set_multicycle_path",
-     "not one the comparison models"),
-    ("-setup 2", "-setup -reset_path 2", "option -reset_path"),
-    ("-setup 2", "-setup", "expects 1 value(s)"),           # the multiplier missing
-    ("-setup 2", "-setup 2.5", "not an integer"),
-    ("-setup 2", "-setup -start -end 2", "-start with -end"),
-    ("-filter \"ref_name =~ kanaryflop__razor_*\"", "-filter \"ref_name =~ kanaryflop__razor_*",
-     "no close-quote"),
-    ("if {[llength $kanaryflop_razor_d]} {", "if {$kanaryflop_razor_d ne {}} {",
-     "only `if {[llength $list]} {body}`"),
-    ("foreach kanaryflop_c", "while {0} {}\nforeach kanaryflop_c", "not one the comparison models"),
-])
-def test_the_fragment_refuses_what_it_does_not_model(tmp_path, old, new, why):
-    """Inside the sourced fragment (and inside its foreach/if bodies): the fragment's file and
-    its own line are named."""
-    bad = _damaged(FRAG, old, new)
-    env = _home(tmp_path, bad)
     with pytest.raises(spec.SdcError) as e:
-        spec.sdc_values(SDC, spec.SDC_PATH, env)
-    frag = tmp_path / "lib" / "orfs" / "kanaryflop.sdc"
+        spec.sdc_values(_sdc(tmp_path, bad), work=tmp_path)
     assert why in str(e.value), str(e.value)
-    assert e.value.file == frag
-    assert e.value.line == _line(bad, new.splitlines()[0]), str(e.value)
+    if at == WRITTEN:        # OpenSTA read it: the written SDC's file, line and command named
+        assert e.value.file == tmp_path / "written.sdc"
+        text = e.value.file.read_text().splitlines()
+        assert text[e.value.line - 1].startswith(e.value.command.split()[0]), str(e.value)
+    elif at is not None:     # OpenSTA refused it: its file and line named
+        assert e.value.file.name == "kf_block.sdc", str(e.value)
+        n = _line(bad, new.splitlines()[-1])
+        assert e.value.line == n if at == HERE else e.value.line > n, str(e.value)
+
+
+@pytest.mark.parametrize("old, new, why, line", [
+    ("  set_multicycle_path", "  set_max_delay 20 -through $kanaryflop_razor_d\n  set_multicycle_path",
+     "command set_max_delay is not one", None),
+    ("-setup 2", "-setup", "missing path multiplier argument", 19),
+    ("-setup 2", "-setup 2.5", "path multiplier '2.5' is not an integer", 19),
+    ("-setup 2", "-setup -start -end 2", "cannot use -start with -end", 19),
+    # an unclosed quote: Tcl fails the whole `source`, named at the block's SDC's source line
+    ("-filter \"ref_name =~ kanaryflop__razor_*\"", "-filter \"ref_name =~ kanaryflop__razor_*",
+     "missing \"", 13),
+])
+def test_the_fragment_refuses_what_it_does_not_model(tmp_path, old, new, why, line):
+    """Inside the sourced fragment (and inside its foreach/if bodies)."""
+    with pytest.raises(spec.SdcError) as e:
+        spec.sdc_values(env=_home(tmp_path, _damaged(FRAG, old, new)))
+    assert why in str(e.value), str(e.value)
+    assert line is None or e.value.line == line, str(e.value)
+
+
+@pytest.mark.parametrize("fragment, old, new", [
+    # Tcl that OpenSTA runs as the flow's tools do: the same constraints, no difference
+    (False, "[file join $::env(KANARYFLOP_HOME) lib orfs kanaryflop.sdc]",
+     "[file normalize $::env(KANARYFLOP_HOME)/lib/orfs/kanaryflop.sdc]"),
+    (True, "if {[llength $kanaryflop_razor_d]} {", "if {$kanaryflop_razor_d ne {}} {"),
+    (True, "foreach kanaryflop_c", "while {0} {}\nforeach kanaryflop_c"),
+    # -reset_path drops the exceptions set before on those paths: there are none
+    (True, "-setup 2", "-setup -reset_path 2"),
+])
+def test_tcl_the_tool_reads_alike_is_no_difference(tmp_path, fragment, old, new):
+    if fragment:
+        v = spec.sdc_values(env=_home(tmp_path, _damaged(FRAG, old, new)))
+    else:
+        v = spec.sdc_values(_sdc(tmp_path, _damaged(SDC, old, new)))
+    assert v == _repo() and _diffs(spec.load(), v) == []
 
 
 def test_a_source_of_a_missing_file_is_refused(tmp_path):
     """KANARYFLOP_HOME without the fragment: the block's SDC's source line is named."""
-    with pytest.raises(spec.SdcError, match="no such file") as e:
-        spec.sdc_values(SDC, spec.SDC_PATH, _home(tmp_path, None))
-    assert e.value.file == spec.SDC_PATH and e.value.line == _line(SDC, "source [file join")
-    assert e.value.command.startswith("source ")
-    # and the comparison does not turn it into a difference or a pass
-    with pytest.raises(spec.SdcError, match="no such file"):
-        _diffs(spec.load(), env=_home(tmp_path, None))
+    with pytest.raises(spec.SdcError, match="couldn't read file .*no such file") as e:
+        spec.sdc_values(env=_home(tmp_path, None))
+    assert e.value.file.name == "kf_block.sdc" and e.value.line == _line(SDC, "source [file join")
 
 
 def test_a_source_loop_is_refused(tmp_path):
     env = _home(tmp_path, FRAG + "\nsource [file join $::env(KANARYFLOP_HOME) lib orfs kanaryflop.sdc]\n")
-    with pytest.raises(spec.SdcError, match="a loop"):
-        spec.sdc_values(SDC, spec.SDC_PATH, env)
+    with pytest.raises(spec.SdcError, match="too many nested evaluations"):
+        spec.sdc_values(env=env)
 
 
-def test_every_modelled_command_says_why():
-    assert {"source", "set", "current_design", "set_multicycle_path", "set_false_path",
-            "set_case_analysis"} <= set(spec.MODELLED)
-    for name, (fn, why) in spec.MODELLED.items():
-        assert callable(fn) and len(why) > 20, name
+# --- the tool's answer: a missing sta, its exit status, its output, the written SDC ------------
+
+def test_a_missing_sta_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spec.SdcError, match="OpenSTA did not run"):
+        spec.sdc_values(work=tmp_path)
+
+
+@pytest.mark.parametrize("rc, out, write, why, line", [
+    (1, "", True, "OpenSTA exit 1; it printed: nothing", None),
+    (0, "Warning 1: kf_block.sdc line 3, something\n", True, "Warning 1", 3),
+    (0, "Error: kf_block.sdc, 3 something\n", True, "Error: kf_block.sdc", 3),
+    (0, "", False, "OpenSTA wrote no", None),
+])
+def test_stas_answer_is_read_whole(tmp_path, monkeypatch, rc, out, write, why, line):
+    """sta's exit status, any line it prints, the written SDC missing: each fails."""
+    def fake(cmd, cwd, log, timeout, env):
+        if write:
+            (cwd / "written.sdc").write_text("current_design kf_block\n")
+        return spec.subprocess.CompletedProcess(cmd, rc, out)
+
+    monkeypatch.setattr(spec, "run_tool", fake)
+    with pytest.raises(spec.SdcError, match=re.escape(why)) as e:
+        spec.sdc_values(work=tmp_path)
+    assert e.value.line == line
+
+
+@pytest.mark.parametrize("old, new, why, cmd", [
+    ("set_load -pin_load 0.010000 [get_ports {q0}]", "set_load -pin_load [get_ports {q0}]",
+     "0 words besides its options, not 1", "set_load"),
+    ("[get_ports {clk}]\n", "[get_ports {clk}\n", "no closing ]", "create_clock"),
+    ("-waveform {0.000000 1.500000}", "-waveform {0.000000 1.500000}}", "unbalanced }",
+     "create_clock"),
+    ("set_timing_derate -early", "set_timing_derate -early -clock", "option -clock",
+     "set_timing_derate"),
+    ("set_timing_derate -early", "set_timing_derate_all -early", "command set_timing_derate_all",
+     "set_timing_derate_all"),
+    ("[get_ports {err}]\n", "[get_nets {err}]\n", "not an object list write_sdc writes",
+     "set_output_delay"),
+])
+def test_a_garbled_written_sdc_is_refused(tmp_path, old, new, why, cmd):
+    """The line parser: a value missing, an unbalanced line, an option or command or object list
+    it does not know, each named by file, line and command."""
+    spec.sdc_values(work=tmp_path)
+    text = (tmp_path / "written.sdc").read_text()
+    bad = text.replace(old, new, 1)
+    assert bad != text
+    with pytest.raises(spec.SdcError, match=re.escape(why)) as e:
+        spec.values(bad, "w.sdc")
+    assert e.value.file == Path("w.sdc") and e.value.command.startswith(cmd + " ")
+    assert bad.splitlines()[e.value.line - 1].startswith(cmd + " "), str(e.value)
+
+
+def test_a_truncated_written_sdc_is_refused(tmp_path):
+    spec.sdc_values(work=tmp_path)
+    text = (tmp_path / "written.sdc").read_text()
+    cut = text[:text.index("[get_pins {u_s0_ff3/D}]")]
+    with pytest.raises(spec.SdcError, match="no closing ]") as e:
+        spec.values(cut, "w.sdc")
+    assert e.value.command.startswith("set_multicycle_path -setup")
+    assert e.value.line == _line(cut, "set_multicycle_path")
+
+
+def test_the_modelled_commands_are_those_the_spec_states():
+    """Every command the comparison models is one the spec states (with a false path and a case
+    analysis added, as the spec can state them), and the other way round."""
+    s = _mutated(("false_paths",), lambda x: [{"check": "hold", "from": None, "through": [],
+                                               "to": {"edge": "rise", "objects": [{"ports": ["err"]}]}}])
+    s["case_analysis"] = [{"value": "0", "objects": [{"ports": ["clr_b"]}]}]
+    assert {cmd for cmd, _ in spec.spec_values(s)} == set(spec.MODELLED)
 
 
 def test_the_spec_reads_the_sdc_in_the_flows_environment(monkeypatch, tmp_path):
@@ -315,52 +419,34 @@ def test_the_spec_reads_the_sdc_in_the_flows_environment(monkeypatch, tmp_path):
     assert f"KANARYFLOP_HOME={spec.FLOW_ENV['KANARYFLOP_HOME']}" in seen["cmd"]
 
 
-# --- the model against the tool: OpenSTA reads the same SDC ----------------------------------
-
 def test_opensta_reads_the_multicycle_as_the_spec_states(tmp_path):
-    """OpenSTA reads block/kf_block.sdc (and the fragment) on a netlist of every Razor and an OR4
-    (whose pin D is no Razor's) and writes the SDC as it understood it: one setup multicycle of
-    2 from the clock's rise, through every Razor's D and nothing else, to its fall; the clock is
-    the spec's (read by spec.sdc_clock, as the flow reads its final SDC)."""
-    if shutil.which("sta") is None:
-        pytest.fail("OpenSTA (sta) is not on PATH: this test cannot run")
+    """The multicycle OpenSTA read from block/kf_block.sdc (and the fragment): one setup
+    multicycle of 2 from the clock's rise, through the D pin of every Razor of the block (the one
+    a level down too) and of nothing else (the OR4s have a pin D), to its fall; the clock is the
+    spec's (read by spec.sdc_clock, as the flow reads its final SDC)."""
+    spec.sdc_values(work=tmp_path)
+    written = (tmp_path / "written.sdc").read_text()
+    assert spec.sdc_clock(written, "written.sdc") == spec.spec_clock()
     cells = views.cells()
-    razors = [c.name for c in cells if c.name.startswith("kanaryflop__razor_")]
-    or4 = next(c for c in cells if c.function == "error_or4")
-    assert len(razors) >= 2
-    insts = [f"  {r} u_ff{n} (.CLK(clk), .D(d{n}), .Q(q{n}), .ERR(e{n}));"
-             for n, r in enumerate(razors)]
-    insts.append(f"  {or4.name} u_or (.A(e0), .B(e1), .C(clr_b), .D(d0), .X(err));")
-    n = len(razors)
-    ports = ["clk", "clr_b", *(f"d{i}" for i in range(n)), *(f"q{i}" for i in range(n)), "err"]
-    (tmp_path / "t.v").write_text(
-        f"module kf_block ({', '.join(ports)});\n  input clk, clr_b, "
-        + ", ".join(f"d{i}" for i in range(n)) + ";\n  output err, "
-        + ", ".join(f"q{i}" for i in range(n)) + ";\n  wire "
-        + ", ".join(f"e{i}" for i in range(n)) + ";\n" + "\n".join(insts) + "\nendmodule\n")
-    (tmp_path / "w.tcl").write_text(
-        f"read_liberty {views.KIT_LIBERTY['tt']}\nread_liberty {views.liberty_path('tt')}\n"
-        "read_verilog t.v\nlink_design kf_block\n"
-        f"read_sdc {spec.SDC_PATH}\nwrite_sdc out.sdc\n")
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "w.tcl"], cwd=tmp_path,
-                       env={**__import__("os").environ, **spec.FLOW_ENV}, capture_output=True,
-                       text=True, timeout=120)
-    out = p.stdout + p.stderr
-    assert p.returncode == 0 and not re.search(r"^(Error|Warning)", out, re.M), out
-    written = (tmp_path / "out.sdc").read_text()
-    assert spec.sdc_clock(written) == spec.spec_clock()
-    mcp = [c for c in spec.parse(written) if c.words and spec.literal(c.words[0]) == "set_multicycle_path"]
-    assert len(mcp) == 1, written
-    words = [spec.literal(w) for w in mcp[0].words]
-    want = spec.load()["multicycle_paths"][0]
-    assert [w for w in words if w and w.startswith("-")] == \
-        [f"-{want['check']}", "-rise_from", "-through", "-fall_to"], mcp[0].text
-    assert words[-1] == str(want["multiplier"])
+    n, *_ = netlist.build(cells)
+    razors = {c.name for c in cells if c.function == "razor_ff"}
+    want = sorted(f"{name}/u/D" if k == 0 else f"{name}/D"
+                  for k, name in enumerate(name for cell, name, _ in n.insts if cell in razors))
+    assert len(want) == 16 and any(c.name.startswith("kanaryflop__or4") for c in cells)
+    (line,) = spec.values(written)[MCP]
+    assert re.fullmatch(r"2 -setup -rise_from \[get_clocks \{clk\}\] -through \[list [^-]*\] "
+                        r"-fall_to \[get_clocks \{clk\}\]", line), line
+    assert sorted(re.findall(r"get_pins \{(\S+)\}", line)) == want, line
 
-    def points(flag):
-        (part,) = mcp[0].words[words.index(flag) + 1].parts
-        return part[1] if part[0] == "cmd" else None
 
-    assert points("-rise_from") == points("-fall_to") == "get_clocks {clk}"
-    assert sorted(re.findall(r"get_pins \{(\S+)\}", points("-through"))) == \
-        sorted(f"u_ff{i}/D" for i in range(n)), mcp[0].text
+def test_sdc_clock_reads_the_final_sdc_whole():
+    """The flow's final SDC (written by OpenROAD's write_sdc): its clock; none, or a garbled
+    create_clock, fails."""
+    text = "create_clock -name clk -period 10.0000 -waveform {0.0000 1.5000} [get_ports {clk}]\n"
+    assert spec.sdc_clock("set_propagated_clock [get_clocks {clk}]\n" + text) == spec.spec_clock()
+    with pytest.raises(ValueError, match="no create_clock"):
+        spec.sdc_clock("set_propagated_clock [get_clocks {clk}]\n")
+    for bad in (text.replace("10.0000", "ten"), text.replace("-period 10.0000 ", ""),
+                text.replace("{clk}]", "{clk}"), text.replace("-waveform", "-wave")):
+        with pytest.raises(spec.SdcError):
+            spec.sdc_clock(bad)
