@@ -494,3 +494,20 @@ def test_run_all_damaged_gds(cell, tmp_path, how):
     failed = {c for c, r in rep["checks"].items() if not r["passed"]}
     assert failed == set(rep["checks"]), rep["checks"]
     assert "no wrapper layouts" in rep["checks"]["drc_magic"]["summary"]
+
+
+def test_reports_name_files_relative_to_the_repository(tmp_path):
+    """A cell's sign-off report names the repository's files relative to it (the committed
+    reports/signoff/*.json are the same on every checkout); files elsewhere stay absolute."""
+    import json as _json
+
+    from kanaryflop.verify.common import CELLS_DIR, ROOT
+    cell = library.cells()[0].name
+    if not (CELLS_DIR / cell / f"{cell}.gds").exists():
+        library.build_cell(cell)
+    harness.run_all(cell, reports=tmp_path / "reports", build=tmp_path / "build",
+                    checks=("invariants",))
+    text = (tmp_path / "reports" / f"{cell}.json").read_text()
+    rep = _json.loads(text)
+    assert rep["gds"] == f"build/cells/{cell}/{cell}.gds" and rep["checks"]["invariants"]["passed"]
+    assert str(ROOT) + "/" not in text

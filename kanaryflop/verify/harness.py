@@ -15,7 +15,7 @@ import traceback
 from pathlib import Path
 
 from . import drc_klayout, drc_magic, invariants, lvs, pex_sim, wrappers, xor_kit
-from .common import CELLS_DIR, REPORTS, SIGNOFF_BUILD, CellInputs, CheckResult, workdir
+from .common import CELLS_DIR, REPORTS, ROOT, SIGNOFF_BUILD, CellInputs, CheckResult, workdir
 
 CHECKS = ("drc_magic", "drc_klayout", "lvs", "pex_sim", "invariants", "xor_kit")
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
@@ -121,7 +121,10 @@ def run_all(cell: str, cells_dir: Path = CELLS_DIR, reports: Path = REPORTS,
         report["missing"] = missing
     reports = Path(reports)
     reports.mkdir(parents=True, exist_ok=True)
-    (reports / f"{cell}.json").write_text(json.dumps(report, indent=1, default=str) + "\n")
+    text = json.dumps(report, indent=1, default=str)
+    # files named relative to the repository (the committed reports are the same on any checkout)
+    text = text.replace(json.dumps(str(ROOT) + "/")[1:-1], "")
+    (reports / f"{cell}.json").write_text(text + "\n")
     return report
 
 

@@ -338,14 +338,18 @@ clear; tests prove the two forms equivalent).
 `make block` (block/, block/README.md) runs a block through it: an 8-bit, 2-stage Razor pipeline
 whose ERR outputs are OR-collected by the library's OR4s into the sticky error latch, synthesised
 from RTL, on the platform's own scripts plus the fragment, then signed off: reports/block.md.
-Last run (`taskset -c 0,1 make block`, 2 cores: 229 s, of which the flow 144 s and sign-off
-65 s): 22 double-height library instances kept as written (none swapped, resized or inserted),
-48 dlygate4sd3_1 and 18 clkdlybuf4s50_1 from the flow's hold repair, CTS with 4 kit clock
-buffers; router DRC 0; Magic DRC (full) 0 and KLayout sky130A_mr.drc 0 on the merged GDS; netgen
-LVS match uniquely (100 devices); rail polarity 0 wrong of 594 rail pins; the final SDC's clock
-10 ns high 1.5 ns as the spec; OpenSTA on per-corner OpenRCX SPEFs met at tt/ss/ff (worst setup
-0.63 ns at ss, worst hold 0.08 ns at ff), nothing unconstrained, the ERR network to `err` 2.1 ns
-of slack at ss; Icarus with the tt SDF 97/97 checks including a late arrival flagged at bit 3.
+Last run (`taskset -c 0,1 make block` at 8aac7ed, 2 cores: 132 s, of which the flow 85 s and
+sign-off 31 s): 22 double-height library instances kept as written (none swapped, resized or
+inserted), 48 dlygate4sd3_1 and 18 clkdlybuf4s50_1 from the flow's hold repair, CTS with 4 kit
+clock buffers; router DRC 0; Magic DRC (full) 0 and KLayout sky130A_mr.drc 0 on the merged GDS;
+netgen LVS match uniquely, no property error, the top's pins equivalent (100 devices, 128 nets);
+rail polarity 0 wrong of 594 rail pins; the final SDC's clock 10 ns high 1.5 ns as the spec;
+OpenSTA on per-corner OpenRCX SPEFs with the clock propagated (every driver annotated) met at
+tt/ss/ff, 0 violators of any check type (worst setup 1.24 ns at ss, worst hold 0.07 ns at ff;
+before issue 32 the clock was ideal: 0.63 / 0.08 ns), every Razor CLK's pulse width checked by
+OpenSTA (worst slack 1.00 ns at ss), nothing unconstrained, the ERR network to `err` 2.06 ns of
+slack at ss; Icarus with the tt SDF, interconnect delays annotated, 97/97 checks including a late
+arrival flagged at bit 3, its 19 SDF messages all of the two expected kinds.
 
 ## The CI gate (issue 6)
 
@@ -358,7 +362,9 @@ off-grid arc per cell re-simulated, OpenSTA on every Liberty, the Verilog models
 balance check, the detection bench and ERR valid time, the sticky latch behind every Razor, the
 routed block (DRC, LVS, rail polarity, STA, gate-level simulation), and the damaged copies
 (spacing cut, contact removed, inputs swapped, inner node and shadow node cut, LEF pin moved,
-Liberty delay halved, naive stack, a met2 shape or too much met1 added to a copy of a cell), and
+Liberty delay halved, naive stack, a met2 shape or too much met1 added to a copy of a cell, a
+CDL device's W or L just past the kit's tolerance, two ports swapped; garbled reports of every
+sign-off gate and of the block, one STA violation of each kind planted at one corner), and
 finally `make not-met`, whose list it prints. tests/conftest.py only schedules: the tests of the
 block's one shared run go to one worker, and they and the tests marked `long` are handed out
 first.
@@ -559,7 +565,76 @@ cell between tap cells and in an abutment array; the kit's KLayout deck (sky130A
 offgrid); Magic extraction and netgen LVS against the schematic; Magic extraction with C and R+C
 parasitics simulated in ngspice at tt and ss over every input vector; layout invariants; and a
 KLayout XOR against every sky130_fd_sc_hd cell. Results: `reports/signoff/<cell>.json` and
-`reports/signoff/summary.md`.
+`reports/signoff/summary.md`. A cell passes only when each of the six checks gave exactly one
+result and every one passed (`harness.verdict`): a check that raised, is missing or was not run
+is a failure.
+
+### Verdicts that cannot pass a wrong cell or a wrong block (issue 32)
+
+Every verdict reads its tool's whole answer and fails on anything it cannot account for: a
+missing, empty or truncated report, a line it cannot parse, a missing section, a non-zero exit,
+a missing tool or model. None defaults to 0 or "match". Each gate has tests that delete, cut or
+garble its input (tests/test_signoff_gates.py, tests/test_lvs_verdict.py,
+tests/test_block_verdicts.py, tests/test_block_spec.py).
+
+- **LVS** (`kanaryflop/verify/lvs.py`; the block's block/lvs.py calls the same parser). A match
+  only when netgen's final result says the circuits match uniquely (once), no property error is
+  reported, the top cell's own pin lists are equivalent (the last cell pair compared, named on
+  both sides, its device and net counts equal), every line of the report is accounted for and
+  the log ends with "LVS Done."; the reference .subckt's port order must be the declared one
+  (`Topology.ports`; the Verilog model's and the LEF's orders come from the same lists, and
+  tests/test_cdl.py checks all three views per cell), because netgen pairs the top cell's pins by
+  name and would not see two swapped. The block's top may not be "altered to match" either.
+  The kit's netgen setup compares W and L within 1 % (read from sky130A_setup.tcl, not
+  written here); netgen 1.5.321 fails a property when |a - b| over their mean exceeds it
+  (or4_1, device MNA, layout W 0.42 um: 0.42422 passed, 0.42423 failed; 0.41583 passed, 0.41582
+  failed). tests/test_lvs_damaged.py damages the CDL of one cell of each family built
+  (or4_1: MNX0b, merged by netgen with MNX0t, so the group's total is moved; errlatch_1:
+  MNINVERR; razor_1: MPQ), the layout unchanged: W and L just past the tolerance above and below
+  each fail LVS by a property error alone (the topology still matches uniquely), the same just
+  inside pass, and two ports swapped in the .SUBCKT line fail. The verdict before issue 32,
+  applied to the netgen reports of those 15 runs, accepted every one. `lib/kanaryflop.cdl` is compared with the CDL rendered from
+  the cells byte for byte (tests/test_cdl.py).
+- **Magic DRC** refuses a top cell the GDS does not hold or that has no shapes: gdstk reads the
+  file first (`common.layout_cell`), then Magic's own answer must agree (the cell exists before
+  `load`, the log never says it created a new one, the flattened cell has paint within gdstk's
+  box). Its report is read line by line: one CELL and STYLE line (drc(full)), each RULE with
+  exactly its count of BOX lines, one TOTAL equal to their sum. Before, a name the GDS did not
+  hold gave an empty cell and 0 errors.
+- **KLayout DRC**: the deck reads its top cell as `$top_cell`; it was given `topcell`, which it
+  never read, so it checked the file's own top cell (the same cell in every layout the harness
+  and the block check, each with one top). The lyrdb must parse whole, be the kit deck's report
+  on that top cell, list a rule of each enabled section, and every item must name a listed rule.
+- **Extracted simulation, invariants, XOR**: every ngspice measurement exactly once and the run
+  complete; the invariants pass only with all five measured; the XOR fails when it reads no kit
+  cell; each refuses a GDS that is missing, cut or lacks the cell.
+- **The block** (block/flow.py `verdict()`, one term per check, each tested alone and just past
+  its limit): OpenSTA's violators of every check type are counted in Python (block/sta.py) from
+  `report_check_types -violators -format end`, every line understood (before, block/sta.tcl
+  counted a line only if it ended in a negative number, and OpenSTA ends them with
+  "(VIOLATED)": three planted violations counted 0). tests/test_block_verdicts.py plants one
+  violation of each kind (setup, hold, recovery, removal, pulse width in the SDC and in the
+  Liberty, max slew, max capacitance, max fanout) at one corner of a small netlist, the other
+  corners clean, and each fails its term. The sign-off STA now times the clock as built
+  (`set_propagated_clock`: it was ideal); OpenSTA 3.1.0 reports no pulse-width check while the
+  Razor's clock-to-clock multicycle is set, so sta.tcl writes the pulse-width report last without
+  it and the flow requires every Razor CLK, high and low, in it; a driver the SPEF leaves out
+  fails (`routed_spef_annotated`). The router's DRC count must equal its log's last "Number of
+  violations". The gate-level simulation annotates the SDF's interconnect delays
+  (`-ginterconnect`: without it all 149 INTERCONNECT entries failed to annotate and the run
+  still passed); iverilog's and vvp's exit codes and every output line are judged, the two
+  expected SDF messages listed with their reasons.
+- **The block's SDC against block/spec.yaml** (block/spec.py): OpenSTA reads block/kf_block.sdc
+  on a structural netlist of the block (following its `source` of lib/orfs/kanaryflop.sdc) and
+  writes it back (`write_sdc`); the spec is written as SDC and read back the same way; the two
+  written forms are compared command by command, and a command or option the comparison does not
+  model, any message of OpenSTA's, or a missing written SDC raises. The Razor's multicycle
+  (setup 2, from the clock's rise through every Razor's D to its fall) is in the spec and
+  compared whole.
+- **Balance, measure, ERR valid**: a Liberty that lost an edge, a transition table, an arc or a
+  drive fails `kanaryflop balance` at any corner; `measure` refuses to give figures without the
+  tolerance; `err_valid.stated()` reads a stored figure only under the key of its inputs as they
+  are now (window, extracted netlist, code, models), for every cell and corner.
 
 ## Balance and comparison
 
