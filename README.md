@@ -346,7 +346,7 @@ netgen LVS match uniquely, no property error, the top's pins equivalent (100 dev
 rail polarity 0 wrong of 594 rail pins; the final SDC's clock 10 ns high 1.5 ns as the spec;
 OpenSTA on per-corner OpenRCX SPEFs with the clock propagated (every driver annotated) met at
 tt/ss/ff, 0 violators of any check type (worst setup 1.24 ns at ss, worst hold 0.07 ns at ff;
-before issue 32 the clock was ideal: 0.63 / 0.08 ns), every Razor CLK's pulse width checked by
+before issue 32 the sign-off timed the clock ideal), every Razor CLK's pulse width checked by
 OpenSTA (worst slack 1.00 ns at ss), nothing unconstrained, the ERR network to `err` 2.06 ns of
 slack at ss; Icarus with the tt SDF, interconnect delays annotated, 97/97 checks including a late
 arrival flagged at bit 3, its 19 SDF messages all of the two expected kinds.
