@@ -397,6 +397,9 @@ the ten pulse-width slews (26 % more constraint runs) at a8d2019, a clean clone,
 `taskset -c 0,1` beside constraint-bench runs on the other 6 cores: 482 passed and one failed
 (reports/not_met.md not yet regenerated there), the tests 3072 s (51.2 min); the Razor X1's fresh
 characterisation 1765 s. Not yet mended (issue 20 stays open; a row of reports/not_met.md).
+With issue 32's verdict tests (damaged CDLs, garbled reports of every gate, planted STA
+violations) at 0da47aa, a clean clone, empty HOME, `bash .ci/run` on all 8 cores of an otherwise
+idle machine: 1007 passed, the tests 909 s, .ci/run 937 s (not measured on 2 cores).
 `kanaryflop build` of one cell: 0.3-0.6 s for the latch and the OR4s, 1.9-3.1 s for a Razor,
 76-136 MB peak (`/usr/bin/time`, one core).
 
