@@ -34,6 +34,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from kanaryflop import simlog, spec
+from kanaryflop.paths import report_path
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "bench"
@@ -67,7 +68,7 @@ class Stage:
     env: tuple[tuple[str, str], ...] = ()
     per_cell: bool = True           # False: its cost does not grow with the cells (the block)
     families: tuple[str, ...] = ()  # the families it works on, when not every one (equal share)
-    seconds_from: str = ""          # "build-log" | "signoff-reports": per-cell seconds it reports
+    seconds_from: str = ""          # "build-log" | "signoff-log": per-cell seconds its log reports
     libchar_corner: str = ""        # its libchar json (build/libchar/bench/<corner>.json)
 
 
@@ -82,8 +83,8 @@ def stages() -> list[Stage]:
               _kf("build", "-j", "{j}"), seconds_from="build-log"),
         Stage("pn-ratios", "kanaryflop characterise (make characterise): P:N ratios, stack "
               "factors, the nfet L study, for the spec set (not per cell)",
-              _kf("characterise", "-j", "{j}", "--out", str(WORK / "pn-ratios"),
-                  "--work", str(WORK / "pn-ratios" / "work")),
+              _kf("characterise", "-j", "{j}", "--out", report_path(WORK / "pn-ratios"),
+                  "--work", report_path(WORK / "pn-ratios" / "work")),
               env=(("KANARYFLOP_NOCACHE", "1"),), per_cell=False),
     ]
     for c in CORNERS:
@@ -95,8 +96,8 @@ def stages() -> list[Stage]:
     out += [
         Stage("signoff", "kanaryflop signoff: DRC (Magic, KLayout), LVS, PEX simulation, "
               "invariants, XOR kit check per cell",
-              _kf("signoff", "-j", "{j}", "--reports", str(WORK / "signoff")),
-              seconds_from="signoff-reports"),
+              _kf("signoff", "-j", "{j}", "--reports", report_path(WORK / "signoff")),
+              seconds_from="signoff-log"),
         Stage("measure", "kanaryflop measure: rise/fall balance of the combinational cells",
               _kf("measure", "-j", "{j}"), families=("error_or4",)),
         Stage("compare-seq", "kanaryflop compare-seq: the Razors beside the kit composite",
@@ -106,7 +107,7 @@ def stages() -> list[Stage]:
         Stage("detection", "kanaryflop detection: D swept across the clock edge",
               _kf("detection", "-j", "{j}")),
         Stage("block", "python -m block.flow: the routed demonstration block (a fixed design)",
-              ("block.flow", "--report", str(WORK / "block.md")), per_cell=False),
+              ("block.flow", "--report", report_path(WORK / "block.md")), per_cell=False),
         Stage("tests", "pytest -q -n <j> --dist loadgroup tests (make pytest)",
               ("pytest", "-q", "-n", "{j}", "--dist", "loadgroup", "tests")),
     ]
@@ -136,9 +137,6 @@ def run_stage(st: Stage, jobs: int, cores: list[int], log_dir: Path = WORK) -> d
     safe = st.name.replace(":", "_")
     log, sims = log_dir / f"{safe}.log", log_dir / "sims" / f"{safe}.log"
     sims.unlink(missing_ok=True)
-    if st.seconds_from == "signoff-reports":
-        for f in (WORK / "signoff").glob("*.json"):
-            f.unlink()
     argv = [sys.executable, "-m", *(a.replace("{j}", str(jobs)) for a in st.argv)]
     env = dict(os.environ, OMP_NUM_THREADS="1", **dict(st.env))
     env[simlog.ENV] = str(sims)
@@ -158,13 +156,14 @@ def run_stage(st: Stage, jobs: int, cores: list[int], log_dir: Path = WORK) -> d
            "wall_s": round(wall, 2), "cpu_s": round(ru.ru_utime + ru.ru_stime, 2),
            "peak_mb": round(ru.ru_maxrss / 1024, 1), "simulations": simlog.count(sims),
            "per_cell": st.per_cell, "families": list(st.families),
-           "log": _rel(log), "sim_log": _rel(sims)}
+           "log": report_path(log), "sim_log": report_path(sims)}
     if st.seconds_from == "build-log":
         out["cell_seconds"] = {m.group(1): float(m.group(2)) for m in
                                re.finditer(r"built (\S+) in ([\d.]+) s", text)}
-    elif st.seconds_from == "signoff-reports":
-        out["cell_seconds"] = {f.stem: json.loads(f.read_text())["seconds"]
-                               for f in sorted((WORK / "signoff").glob("*.json"))}
+    elif st.seconds_from == "signoff-log":       # harness.run_cells: "[i/n] <cell>: PASS (s s)"
+        out["cell_seconds"] = {m.group(1): float(m.group(2)) for m in
+                               re.finditer(r"^\[\d+/\d+\] (\S+): (?:PASS|FAIL) \(([\d.]+) s\)$",
+                                           text, re.M)}
     if st.libchar_corner:
         f = ROOT / "build" / "libchar" / "bench" / f"{st.libchar_corner}.json"
         if f.exists() and p.returncode == 0:
@@ -174,13 +173,6 @@ def run_stage(st: Stage, jobs: int, cores: list[int], log_dir: Path = WORK) -> d
     if p.returncode != 0:
         out["tail"] = text.splitlines()[-8:]
     return out
-
-
-def _rel(p: Path) -> str:
-    try:
-        return str(Path(p).resolve().relative_to(ROOT))
-    except ValueError:
-        return str(p)
 
 
 # --- the projection (pure) -----------------------------------------------------------------------
@@ -329,8 +321,8 @@ def report_md(data: dict) -> str:
          f"{data['cores']} this process may run on (os.sched_getaffinity)  ",
          f"Commit: {data['commit']}  ",
          f"Date: {data['date']}  ",
-         f"Where: each stage a subprocess in the repository ({data['where']}); logs under "
-         f"build/bench/, every figure and stage command in bench.json", "",
+         "Where: each stage a subprocess in the repository; logs under "
+         "build/bench/, every figure and stage command in bench.json", "",
          "| stage | exit | wall s | CPU s | peak MB | simulations |",
          "|---|---|---|---|---|---|"]
     for st in data["stages"]:
@@ -438,7 +430,7 @@ def command_line(args) -> str:
     if args.jobs:
         out += ["-j", str(args.jobs)]
     if Path(args.out).resolve() != OUT.resolve():
-        out += ["--out", str(args.out)]
+        out += ["--out", report_path(args.out)]
     return " ".join(shlex.quote(a) for a in out)
 
 
@@ -470,7 +462,7 @@ def run(args) -> int:
     commit = _git("rev-parse", "--short", "HEAD") + ("+dirty" if before else "")
     data = {"command": command_line(args), "jobs": jobs, "cores": len(cores), "commit": commit,
             "date": datetime.datetime.now().astimezone().isoformat(timespec="seconds"),
-            "where": str(ROOT), "built": built_cells(), "targets": spec_cells(), "stages": []}
+            "built": built_cells(), "targets": spec_cells(), "stages": []}
     for st in chosen:
         print(f"bench: {st.name} ...", flush=True)
         r = run_stage(st, jobs, cores)

@@ -41,6 +41,7 @@ if str(ROOT) not in sys.path:       # run as a script from anywhere
     sys.path.insert(0, str(ROOT))
 
 from kanaryflop.tech import sky130 as tech  # noqa: E402
+from kanaryflop.paths import report_command, report_path, report_text  # noqa: E402
 from kanaryflop.views.liberty import parse as parse_liberty  # noqa: E402
 
 RUN_DIR = ROOT / "build" / "cbench"
@@ -1336,9 +1337,12 @@ def _fmt_b(b: dict) -> str:
 def write_reports(out: Path, records: list[dict], meta: dict) -> None:
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.with_suffix(".json").write_text(json.dumps({**meta, "entries": records}, indent=1) + "\n")
+    # files named as a committed report names them (relative to the repository: the Liberty,
+    # the run folders in a bench error's text; the command's other files by name)
+    out.with_suffix(".json").write_text(
+        report_text(json.dumps({**meta, "entries": records}, indent=1)) + "\n")
     n_bad = sum(not r["agree"] for r in records)
-    libs = "; ".join(f"{c}: {v['path'].replace(str(ROOT) + '/', '')} sha256 {v['sha256'][:12]}"
+    libs = "; ".join(f"{c}: {report_path(v['path'])} sha256 {v['sha256'][:12]}"
                      f" ({'as committed' if v['same_as_HEAD'] else 'NOT the committed file'})"
                      for c, v in meta.get("liberty", {}).items())
     lines = ["# The independent constraint bench (issue 31)", "",
@@ -1365,7 +1369,7 @@ def write_reports(out: Path, records: list[dict], meta: dict) -> None:
             lines[-1] = lines[-1].replace("|  |", "| - |")
     lines += ["", "A state marked ! fails at L itself. `<=x`: passes down to the search's "
               "floor; `>x`: never passes up to its cap.", ""]
-    out.with_suffix(".md").write_text("\n".join(lines))
+    out.with_suffix(".md").write_text(report_text("\n".join(lines)))
 
 
 # --- the command line -------------------------------------------------------------------------
@@ -1557,7 +1561,7 @@ def main(argv=None) -> int:
                     only=only, histories=tuple(a.histories))
     if any(libs[c].read_bytes() != texts[c] for c in libs):
         raise BenchError("a Liberty file changed during the run: run again")
-    cmd = "python tests/cbench.py " + " ".join(argv if argv is not None else sys.argv[1:])
+    cmd = "python tests/cbench.py " + report_command(argv if argv is not None else sys.argv[1:])
     meta = {"command": cmd, "commit": _git("rev-parse", "--short", "HEAD"),
             "dirty": bool(_git("status", "--porcelain", "--", "lib", "tests/cbench.py")),
             "liberty": {c: {"path": str(p), "sha256": _sha(texts[c]),
@@ -1598,7 +1602,7 @@ def merge_main(a, argv) -> int:
                    "parts_judged": sorted({p["liberty"][c]["sha256"][:12] for p in parts
                                            if c in p["liberty"]})}
     records = merge_records([p["entries"] for p in parts], libs)
-    cmd = "python tests/cbench.py " + " ".join(argv if argv is not None else sys.argv[1:])
+    cmd = "python tests/cbench.py " + report_command(argv if argv is not None else sys.argv[1:])
     meta = {"command": cmd + " (parts: " + "; ".join(
                 f"`{p['command']}` at {p['commit']}{' (modified)' if p.get('dirty') else ''}, "
                 f"{p['date']}, histories {'/'.join(p.get('histories', ['short']))}"

@@ -1,5 +1,6 @@
 """How pytest-xdist shares the tests among the cores (``make pytest``: ``-n <cores> --dist
-loadgroup``). Scheduling only: no test's content depends on it.
+loadgroup``), and one rule for every test: a test that did not run is a failure (a check that
+cannot run fails; :func:`pytest_runtest_makereport`). No test's content depends on either.
 
 * The tests that read one long run guarded by a lock (the routed block, fixture ``report``) form
   one xdist group, so they run on one worker and no other worker idles waiting on the lock.
@@ -36,3 +37,15 @@ def pytest_collection_modifyitems(config, items):
         rank[item.nodeid] = (GROUPS.index(g) if g else
                              len(GROUPS) + (0 if item.get_closest_marker("long") else 1))
     items.sort(key=lambda it: rank[it.nodeid])      # stable: collection order within a rank
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    """A test that did not run (or ran expected to fail), in any phase and for any reason, is
+    reported as failed with that reason: never a silent pass (tests/test_conftest.py)."""
+    outcome = yield
+    rep = outcome.get_result()
+    if rep.skipped:
+        rep.outcome = "failed"
+        rep.longrepr = (f"{item.nodeid} did not run, or ran expected to fail ({rep.longrepr}): "
+                        "a check that cannot run fails")

@@ -13,6 +13,7 @@ reports/measure/ (``--out``). Nothing else of the repository is written.
 from __future__ import annotations
 
 import argparse
+import json
 import shutil
 import subprocess
 import sys
@@ -21,6 +22,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import planted  # noqa: E402
+from kanaryflop.paths import report_path  # noqa: E402
 
 REPO = planted.REPO
 CELLS = ["kanaryflop__or4_1", "kanaryflop__or4_2"]
@@ -51,7 +53,10 @@ def main(argv=None) -> int:
         if not src.exists():
             print(f"naive_stack: the copy wrote no {src}", file=sys.stderr)
             return 1
-        shutil.copy2(src, args.out / src.name)
+        # the copy names its files relative to itself: named here relative to this repository
+        d = json.loads(src.read_text())
+        d["source_gds"] = report_path(root / d["source_gds"])
+        (args.out / src.name).write_text(json.dumps(d, indent=1) + "\n")
         print(f"naive_stack: {src.name} -> {args.out}")
     print(f"naive_stack: {len(args.cells)} cells in {time.time() - t0:.0f} s")
     return 0

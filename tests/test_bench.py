@@ -207,7 +207,7 @@ def test_report_writer(tmp_path):
     targets = [*BUILT, cell("canaryff X1", "canary_ff", "X1")]
     data = {"command": "kanaryflop bench --stages build signoff err-valid -j 2", "jobs": 2,
             "cores": 8, "commit": "abc1234+dirty", "date": "2026-01-02T03:04:05+00:00",
-            "where": "/repo", "built": BUILT, "targets": targets, "stages": stages,
+            "built": BUILT, "targets": targets, "stages": stages,
             "changed_files": ["reports/err_valid.json"]}
     data["projection"] = bench.project(stages, BUILT, targets)
     md, js = bench.write(data, tmp_path / "out")
@@ -236,7 +236,7 @@ def test_report_writer(tmp_path):
 
 def test_report_with_a_projection_error(tmp_path):
     data = {"command": "kanaryflop bench", "jobs": 1, "cores": 1, "commit": "abc1234",
-            "date": "d", "where": "/repo", "built": [], "targets": [O1],
+            "date": "d", "built": [], "targets": [O1],
             "stages": [stage("build", 1.0, 1.0)],
             "projection": {"error": "built: no built cell to cost the targets as",
                            "cells": [O1]}}

@@ -59,7 +59,7 @@ def value(out: str, name: str) -> float:
 
 def test_schema(report):
     assert set(report["corners"]) == set(tech.CORNERS)
-    assert report["simulations"] > 0 and report["wall_s"] > 0
+    assert report["simulations"] > 0 and "wall_s" not in report   # run times: the benchmark
     assert "sky130.lib.spice" in report["models"]["library"]
     for c, cr in report["corners"].items():
         assert cr["temp_c"] == tech.CORNER_TEMPS[c]
@@ -129,16 +129,13 @@ def test_stack_point(report, tmp_path, dev, n):
 
 
 def test_the_resimulation_fails_where_ngspice_or_the_models_are_missing(monkeypatch, tmp_path):
-    """A check that cannot run fails, never skips (issue 32): the independent P:N and stack
-    re-simulations need ngspice and the kit's models through the fixture that fails without
-    either; no test of this file carries a skip or xfail mark."""
+    """A check that cannot run fails (issue 32): the independent P:N and stack re-simulations
+    need ngspice and the kit's models through the fixture that fails without either (and
+    tests/conftest.py fails any test that did not run)."""
     resim = [test_inverter_chain_balanced_at_reported_ratio, test_stack_point]
     for t in resim:
         assert any(m.name == "usefixtures" and "ngspice_available" in m.args
                    for m in t.pytestmark), t.__name__
-    for name, t in globals().items():
-        if name.startswith("test_"):
-            assert not {m.name for m in getattr(t, "pytestmark", [])} & {"skip", "skipif", "xfail"}, name
     with monkeypatch.context() as m:
         m.setenv("PATH", str(tmp_path))                   # no ngspice on it
         with pytest.raises(pytest.fail.Exception, match="cannot run"):

@@ -85,6 +85,8 @@ def test_harness_reports(dev, tmp_path):
     saved = json.loads((tmp_path / "reports" / f"{dev.cell}.json").read_text())
     assert saved["checks"]["invariants"]["passed"] and saved["checks"]["lvs"]["passed"]
     assert not saved["checks"]["xor_kit"]["passed"] and not rep["passed"]
-    assert all(c["seconds"] > 0 for c in saved["checks"].values())
+    # run times are the run's (in the returned report), not the committed file's
+    assert all(c["seconds"] > 0 for c in rep["checks"].values())
+    assert "seconds" not in saved and all("seconds" not in c for c in saved["checks"].values())
     text = harness.summary([rep])
     assert f"| {dev.cell} |" in text and "xor_kit" in text

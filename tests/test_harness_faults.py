@@ -2,8 +2,8 @@
 unmodified cell must pass the same check.
 
 Two cells under test: one from ``kanaryflop.library.build_cell(cell, outdir)`` (cell:
-$KANARYFLOP_TEST_CELL, else the library's first cell; skipped only while build_cell does not
-exist), and the harness's kit-derived double-height test layout (kanaryflop.verify.devcell).
+$KANARYFLOP_TEST_CELL, else the library's first cell; a failure where build_cell is missing),
+and the harness's kit-derived double-height test layout (kanaryflop.verify.devcell).
 """
 from __future__ import annotations
 

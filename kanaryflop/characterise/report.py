@@ -39,8 +39,7 @@ def _ctx(table: dict, key) -> str:
 def markdown(rep: dict) -> str:
     out = ["# SKY130 sizing characterisation", "",
            f"Models: `{rep['models']['library']}` ({rep['models']['kind']}); "
-           f"{rep['models']['simulator']}. {rep['simulations']} simulations in "
-           f"{rep['wall_s']} s.", "",
+           f"{rep['models']['simulator']}. {rep['simulations']} simulations.", "",
            "The right-hand column quotes the 0.13 um papers in shared/reference for context "
            "only: another process, not a pass mark. The 1.8 V rows are set against the papers' "
            "nominal 1.2 V figures.", ""]

@@ -24,6 +24,7 @@ from kanaryflop import spec as specmod
 from kanaryflop.characterise import netlist
 from kanaryflop.characterise.corner import CharacteriseError, characterise_corner
 from kanaryflop.characterise.report import write_markdown
+from kanaryflop.paths import report_path
 from kanaryflop.tech import sky130 as tech
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -84,15 +85,15 @@ def characterise(cfg, supplies=None, corners=None, jobs=None, workdir=BUILD, log
         futures = {c: pool.submit(characterise_corner, c, supplies, pairs, stack_devices, l_study,
                                   Path(workdir) / c, log, pair_supplies) for c in corners}
         results = {c: f.result() for c, f in futures.items()}
-    wall = time.monotonic() - t0
+    log(f"characterise: every corner in {time.monotonic() - t0:.1f} s")
     sims = sum(r.pop("simulations") for r in results.values())
     for r in results.values():
         r.pop("wall_s", None)
     return {
         "models": {
-            "library": str(tech.NGSPICE_LIB),
+            "library": report_path(tech.NGSPICE_LIB),
             "kind": "per-corner (libs.tech/ngspice/sky130.lib.spice, .lib <file> <corner>)",
-            "spinit": str(tech.NGSPICE_SPINIT),
+            "spinit": report_path(tech.NGSPICE_SPINIT),
             "simulator": ngspice_version(),
         },
         "method": {
@@ -111,8 +112,7 @@ def characterise(cfg, supplies=None, corners=None, jobs=None, workdir=BUILD, log
             "temperatures": "tt 25 C, ss 100 C, ff -40 C, sf 25 C, fs 25 C",
         },
         "corners": {c: results[c] for c in corners},
-        "simulations": sims,
-        "wall_s": round(wall, 1),
+        "simulations": sims,        # run times: `kanaryflop bench` (they differ run to run)
     }
 
 
@@ -151,6 +151,6 @@ def run(args) -> int:
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / "characterise.json").write_text(json.dumps(report, indent=1) + "\n")
     write_markdown(report, args.out / "characterise.md")
-    print(f"characterise: {report['simulations']} simulations in {report['wall_s']} s; wrote "
+    print(f"characterise: {report['simulations']} simulations; wrote "
           f"{args.out / 'characterise.json'} and {args.out / 'characterise.md'}")
     return 0

@@ -24,7 +24,6 @@ from __future__ import annotations
 
 import json
 import re
-import time
 from pathlib import Path
 
 from kanaryflop.libchar.deck import RAMP_PER_SLEW, Deck
@@ -209,20 +208,18 @@ def run_compare(cells: list[str], work: Path, jobs: int | None = None) -> dict:
             areas[cell] = cell_area(cell_gds(cell), cell)
     lef = tech.KIT_LEF.read_text()
     areas[COMPOSITE] = round(sum(_lef_area(lef, c) for c in KIT_PARTS.values()), 2)
-    t = time.time()
     from kanaryflop.libchar import runner
     with runner.Pool(jobs) as pool:
-        g1, dt1 = deck.run_each(pool, work / "energy")
-        g2, dt2 = sweep.run_each(pool, work / "sweep")
-    got, dt = {**g1, **g2}, dt1 + dt2
+        g1, _ = deck.run_each(pool, work / "energy")
+        g2, _ = sweep.run_each(pool, work / "sweep")
+    got = {**g1, **g2}
     out = {"conditions": {"corner": CORNER, "vdd": deck.vdd, "period_ns": P * 1e9,
                           "ramp_ps": RAMP * 1e12, "load_fF_per_drive": 4,
                           "sweep_step_ps": STEP * 1e12},
-           "instances": deck.n + sweep.n, "ngspice_seconds": round(dt, 1), "cells": {}}
+           "instances": deck.n + sweep.n, "cells": {}}
     for cell, pl in plans.items():
         out["cells"][cell] = {"area_um2": areas[cell], **collect(pl, got, deck.vdd)}
-    out["seconds"] = round(time.time() - t, 1)
-    return out
+    return out      # no run times: they differ run to run (`kanaryflop bench` measures them)
 
 
 def _lef_area(lef: str, cell: str) -> float:

@@ -57,6 +57,7 @@ from pathlib import Path
 from kanaryflop import keys
 from kanaryflop.libchar import runner
 from kanaryflop.libchar.deck import Deck
+from kanaryflop.paths import report_path
 from kanaryflop.verify import err_valid
 from kanaryflop.verify.sweep import (  # noqa: F401  (the bench's names, used by its callers)
     DIRECTIONS, FULL, LEAD, LOAD_PF, NEAR_COUNT, NEAR_STEP, PERIOD, STEP_FRACTION, T0, TAIL,
@@ -537,7 +538,7 @@ def report_md(results: list[dict]) -> str:
                 for k, arr in kinds.items():
                     notes.append(f"- {r['cell']} {corner} D {d}: {k} at {len(arr)} arrivals "
                                  f"({min(arr):g} .. {max(arr):g} ns)")
-    nets = sorted({_short(r["netlist"]) for r in results})
+    nets = sorted({report_path(r["netlist"]) for r in results})
     return "\n".join(lines + ["", "Netlists: " + ", ".join(f"`{n}`" for n in nets), ""]
                      + (["Disagreements by kind:", ""] + notes if notes else [])) + "\n"
 
@@ -556,14 +557,6 @@ PROBLEM_KINDS = {
 
 def _kind(problem: str) -> str:
     return next((k for phrase, k in PROBLEM_KINDS.items() if phrase in problem), problem)
-
-
-def _short(path: str) -> str:
-    from kanaryflop import library
-    try:
-        return str(Path(path).resolve().relative_to(library.ROOT))
-    except ValueError:
-        return path
 
 
 def add_arguments(parser) -> None:
@@ -600,7 +593,7 @@ def run(args) -> int:
     reports = REPORTS
     path = reports / REPORT_JSON
     stored = json.loads(path.read_text()) if path.exists() else {"cells": {}}
-    results = []
+    results, took = [], {}
     for c in cells:
         old = stored["cells"].get(c, {})
         kept, todo = {}, {}
@@ -617,7 +610,10 @@ def run(args) -> int:
             {"cell": c, "netlist": old["netlist"], "corners": {}}
         for k, key in todo.items():
             r["corners"][k]["key"] = key
-        r["netlist"] = _short(r["netlist"])
+            # run times are printed, not stored: they differ run to run (`kanaryflop bench`)
+            took[(c, k)] = r["corners"][k].pop("seconds")
+            r["corners"][k].pop("ngspice_seconds")
+        r["netlist"] = report_path(r["netlist"])
         r["corners"] = {k: kept.get(k) or r["corners"][k] for k in args.corners}
         r["ok"] = all(not x["disagreements"] for cr in r["corners"].values()
                       for x in cr["directions"].values())
@@ -633,5 +629,6 @@ def run(args) -> int:
                 print(f"{r['cell']} {corner} D {d}: {x['points']} points, max ERR outside "
                       f"{'-' if mx is None else f'{1000 * mx:.1f} mV'}, min ERR held "
                       f"{'-' if mn is None else f'{1000 * mn:.0f} mV'}, "
-                      f"{len(x['disagreements'])} disagreements ({c['seconds']} s)")
+                      f"{len(x['disagreements'])} disagreements "
+                      f"({took.get((r['cell'], corner), 'kept')} s)")
     return 0 if all(r["ok"] for r in results) else 1

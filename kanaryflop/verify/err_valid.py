@@ -37,6 +37,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from kanaryflop import keys, library
+from kanaryflop.paths import report_path
 from kanaryflop.libchar import runner
 from kanaryflop.libchar.deck import GROUP_SIZE, Deck, _run_group
 from kanaryflop.verify import sweep
@@ -416,12 +417,11 @@ def run(args) -> int:
                         for k in args.corners) else 1
     with runner.Pool(args.jobs) as pool, ThreadPoolExecutor(max_workers=len(todo)) as ex:
         results = list(ex.map(lambda ck: measure(*ck, lib_dir, pool), todo))
+    took = {}
     for ck, r in zip(todo, results):
         r["key"] = key[ck]
-    try:
-        lib_name = str(lib_dir.resolve().relative_to(library.ROOT))
-    except ValueError:
-        lib_name = str(lib_dir)
+        took[ck] = r.pop("seconds")     # printed, not stored: run times are the benchmark's
+    lib_name = report_path(lib_dir)
     data.update({"command": "kanaryflop err-valid " + " ".join(
         [*(["--lib", lib_name] if args.lib else []), "--corners", *args.corners,
          "-j", str(args.jobs), *args.cells]), "lib": lib_name,
@@ -432,7 +432,7 @@ def run(args) -> int:
         g = r["regeneration"]
         print(f"{cell} {corner}: ERR valid {r['valid_ps']} ps after CLK falls; aperture worst "
               f"{r['aperture_worst'] and round(1000 * r['aperture_worst']['settle_ns'])} ps; "
-              f"fit {g.get('fit')}; {r['runs']} runs, {r['seconds']} s")
+              f"fit {g.get('fit')}; {r['runs']} runs, {took[(cell, corner)]} s")
     REPORT.write_text(json.dumps(data, indent=1) + "\n")
     REPORT_MD.write_text(report_md(data))
     return 0 if all(not data["cells"][c][k]["outside_wrong"] for c in cells

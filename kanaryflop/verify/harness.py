@@ -15,7 +15,9 @@ import traceback
 from pathlib import Path
 
 from . import drc_klayout, drc_magic, invariants, lvs, pex_sim, wrappers, xor_kit
-from .common import CELLS_DIR, REPORTS, ROOT, SIGNOFF_BUILD, CellInputs, CheckResult, workdir
+from kanaryflop.paths import report_text
+
+from .common import CELLS_DIR, REPORTS, SIGNOFF_BUILD, CellInputs, CheckResult, workdir
 
 CHECKS = ("drc_magic", "drc_klayout", "lvs", "pex_sim", "invariants", "xor_kit")
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
@@ -121,11 +123,19 @@ def run_all(cell: str, cells_dir: Path = CELLS_DIR, reports: Path = REPORTS,
         report["missing"] = missing
     reports = Path(reports)
     reports.mkdir(parents=True, exist_ok=True)
-    text = json.dumps(report, indent=1, default=str)
-    # files named relative to the repository (the committed reports are the same on any checkout)
-    text = text.replace(json.dumps(str(ROOT) + "/")[1:-1], "")
-    (reports / f"{cell}.json").write_text(text + "\n")
+    (reports / f"{cell}.json").write_text(report_json(report))
     return report
+
+
+def report_json(report: dict) -> str:
+    """The committed form of a cell's report: files named relative to the repository
+    (:func:`kanaryflop.paths.report_text`) and no run times (they differ from run to run: `kanaryflop
+    bench` measures them), so a sign-off that finds the same leaves the work tree as it was."""
+    def strip(x):
+        if isinstance(x, dict):
+            return {k: strip(v) for k, v in x.items() if k != "seconds"}
+        return [strip(v) for v in x] if isinstance(x, list) else x
+    return report_text(json.dumps(strip(report), indent=1, default=str)) + "\n"
 
 
 def _print_progress(cell: str, r: CheckResult) -> None:
@@ -140,18 +150,17 @@ def _worker(job):
 
 def summary(reports: list[dict]) -> str:
     lines = ["# Sign-off summary", "",
-             "Each entry: PASS/FAIL and the check's run time in seconds (one core). Details in "
+             "Each entry: PASS/FAIL of the check (run times: `kanaryflop bench`). Details in "
              "<cell>.json.", "",
-             "| cell | " + " | ".join(CHECKS) + " | total s | result |",
-             "|" + "---|" * (len(CHECKS) + 3)]
+             "| cell | " + " | ".join(CHECKS) + " | result |",
+             "|" + "---|" * (len(CHECKS) + 2)]
     for rep in sorted(reports, key=lambda r: r["cell"]):
         cells = []
         for c in CHECKS:
             r = rep["checks"].get(c)
-            cells.append("-" if r is None else
-                         f"{'PASS' if r['passed'] else 'FAIL'} {r['seconds']:.1f}")
+            cells.append("-" if r is None else "PASS" if r["passed"] else "FAIL")
         lines.append(f"| {rep['cell']} | " + " | ".join(cells)
-                     + f" | {rep['seconds']:.1f} | {'PASS' if rep['passed'] else 'FAIL'} |")
+                     + f" | {'PASS' if rep['passed'] else 'FAIL'} |")
     failing = [rep for rep in reports if not rep["passed"]]
     if failing:
         lines += ["", "## Failures", ""]

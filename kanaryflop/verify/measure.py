@@ -39,6 +39,7 @@ from pathlib import Path
 
 from kanaryflop import simlog
 from kanaryflop.libchar import models
+from kanaryflop.paths import report_path
 from kanaryflop.tech import sky130 as tech
 
 from . import balance
@@ -253,7 +254,6 @@ def simulate(cell: str, netlist: Path, drive: int, work: Path) -> dict:
 
 def measure_cell(cell: str, cells_dir: Path | None = None, work_base: Path = WORK) -> dict:
     """Extract and simulate one cell; returns the report dict."""
-    t0 = time.perf_counter()
     tol = balance.tolerance()                    # before any run: no figure without its verdict
     src, kind = source(cell, cells_dir)
     work = Path(work_base).resolve() / cell
@@ -273,8 +273,8 @@ def measure_cell(cell: str, cells_dir: Path | None = None, work_base: Path = WOR
     worst_x = max(pins, key=lambda p: pins[p]["mismatch_X"])
     worst_y = max(pins, key=lambda p: pins[p]["mismatch_Y"])
     out = {
-        "cell": cell, "kind": kind, "source_gds": str(src),
-        "conditions": {"corner": CORNER, "vdd": VDD, "temp_c": TEMP, "models": str(tech.NGSPICE_LIB),
+        "cell": cell, "kind": kind, "source_gds": report_path(src),
+        "conditions": {"corner": CORNER, "vdd": VDD, "temp_c": TEMP, "models": report_path(tech.NGSPICE_LIB),
                        "extraction": "magic R+C (extresist)", "input_slew_10_90_ps": SLEW_10_90 * 1e12,
                        "load_fF": res["load_fF"], "delay_thresholds": "50%-50%",
                        "transition_thresholds": "10%-90%",
@@ -287,7 +287,6 @@ def measure_cell(cell: str, cells_dir: Path | None = None, work_base: Path = WOR
         "balance_node": BALANCE_NODE,
         "mismatch": pins[worst_x if BALANCE_NODE == "X" else worst_y][f"mismatch_{BALANCE_NODE}"],
         "cin_max_fF": max(p["cin_fF"] for p in pins.values()),
-        "sim_seconds": res["sim_seconds"], "seconds": round(time.perf_counter() - t0, 1),
         "balance_tol": tol,
     }
     out["balanced"] = out["mismatch"] <= tol
@@ -376,6 +375,7 @@ def run(args) -> int:
         cell = tag = jobs[i]
         log(f"measure: {tag} ...")
         try:
+            t_cell = time.perf_counter()
             r = measure_cell(cell)
         except Exception as e:  # report and go on with the others
             log(f"measure: {tag} FAILED: {e}")
@@ -383,7 +383,7 @@ def run(args) -> int:
             return i, None
         (REPORTS / f"{report_name(r)}.json").write_text(json.dumps(r, indent=1) + "\n")
         log(f"measure: {tag}: mismatch X {100 * r['mismatch_X']:.1f} % Y {100 * r['mismatch_Y']:.1f} %"
-            f", area {r['area_um2']:.2f} um2 ({r['seconds']:.0f} s)")
+            f", area {r['area_um2']:.2f} um2 ({time.perf_counter() - t_cell:.0f} s)")
         return i, r
 
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as ex:

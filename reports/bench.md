@@ -4,7 +4,7 @@ Command: `kanaryflop bench -j 2`
 Cores: 2 given to each stage (-j; the stage pinned to them), of 2 this process may run on (os.sched_getaffinity)  
 Commit: db077d1  
 Date: 2026-12-17T17:45:37+00:00  
-Where: each stage a subprocess in the repository (/work/bench); logs under build/bench/, every figure and stage command in bench.json
+Where: each stage a subprocess in the repository; logs under build/bench/, every figure and stage command in bench.json
 
 | stage | exit | wall s | CPU s | peak MB | simulations |
 |---|---|---|---|---|---|

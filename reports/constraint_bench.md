@@ -1,6 +1,6 @@
 # The independent constraint bench (issue 31)
 
-`python tests/cbench.py --merge /tmp/s40/part_short.json /tmp/s40/part_long.json /tmp/s40/part_mpw.json --out reports/constraint_bench (parts: `python tests/cbench.py --cells <cells> --corners <corner> --points first --jobs 2 --out <part>: one process per corner (ss: one per cell, razor_4 with errlatch_1), five at once on 6-8 cores beside CI, their reports joined` at ac5bbe9, 2026-12-18 08:51, histories short; `python tests/cbench.py --cells kanaryflop__razor_1 kanaryflop__razor_2 kanaryflop__razor_4 kanaryflop__errlatch_1 --corners tt ss ff --points first --histories long --jobs 5 (at 8131e50's bench against a676516's Liberty; the run ended on 'a Liberty file changed during the run' when lib/ was regenerated with ten pulse slews, so its report was rebuilt from its log's per-state brackets; pulse widths dropped)` at 8131e50, 2026-12-18 10:50-13:20 (at the lowest priorities beside the characterisation, err-valid and detection), histories long; `python tests/cbench.py --cells <the four> --corners tt ss ff --points first --timing-types min_pulse_width --jobs 4 (run as cbench.bench(only=those entries) from a /tmp driver before --timing-types was added)` at a8d2019 (modified), 2026-12-18 13:25, histories short/long)` at commit a8d2019; 2026-12-18 13:26.
+`python tests/cbench.py --merge part_short.json part_long.json part_mpw.json --out reports/constraint_bench (parts: `python tests/cbench.py --cells <cells> --corners <corner> --points first --jobs 2 --out <part>: one process per corner (ss: one per cell, razor_4 with errlatch_1), five at once on 6-8 cores beside CI, their reports joined` at ac5bbe9, 2026-12-18 08:51, histories short; `python tests/cbench.py --cells kanaryflop__razor_1 kanaryflop__razor_2 kanaryflop__razor_4 kanaryflop__errlatch_1 --corners tt ss ff --points first --histories long --jobs 5 (at 8131e50's bench against a676516's Liberty; the run ended on 'a Liberty file changed during the run' when lib/ was regenerated with ten pulse slews, so its report was rebuilt from its log's per-state brackets; pulse widths dropped)` at 8131e50, 2026-12-18 10:50-13:20 (at the lowest priorities beside the characterisation, err-valid and detection), histories long; `python tests/cbench.py --cells <the four> --corners tt ss ff --points first --timing-types min_pulse_width --jobs 4 (run as cbench.bench(only=those entries) from a /tmp driver before --timing-types was added)` at a8d2019 (modified), 2026-12-18 13:25, histories short/long)` at commit a8d2019; 2026-12-18 13:26.
 Liberty judged: ff: lib/kanaryflop__ff_n40C_1v95.lib sha256 a09e4578386c (as committed); ss: lib/kanaryflop__ss_100C_1v60.lib sha256 34a0e907cfd7 (as committed); tt: lib/kanaryflop__tt_025C_1v80.lib sha256 492531899dfe (as committed).
 102 entries, 3 disagree; 8614 simulations, 61883 s of ngspice (7.18 s each), 16733 s wall on 10/5/4 jobs. Criteria and verdict: README.md, "The independent constraint bench". Offsets in ps; L - B > 0: pessimistic, < 0: optimistic; tol = 4 ps + L's rounding quantum.
 

@@ -1,6 +1,6 @@
 # The independent constraint bench (issue 31)
 
-`python tests/cbench.py --cells kanaryflop__errlatch_1 --corners tt --points all --jobs 2 --out /tmp/s40/latch_all` at commit 337b898; 2026-12-18 12:04.
+`python tests/cbench.py --cells kanaryflop__errlatch_1 --corners tt --points all --jobs 2 --out latch_all` at commit 337b898; 2026-12-18 12:04.
 Liberty judged: tt: lib/kanaryflop__tt_025C_1v80.lib sha256 492531899dfe (as committed).
 38 entries, 4 disagree; 663 simulations, 935 s of ngspice (1.41 s each), 608 s wall on 2 jobs. Criteria and verdict: README.md, "The independent constraint bench". Offsets in ps; L - B > 0: pessimistic, < 0: optimistic; tol = 4 ps + L's rounding quantum.
 
@@ -24,7 +24,7 @@ Liberty judged: tt: lib/kanaryflop__tt_025C_1v80.lib sha256 492531899dfe (as com
 | errlatch_1 tt CLR_B<-E recovery_falling rise @0.5/1.5 | 454.8 | ERR0 450.07, ERR1 450.07, ERR0/long 450.7, ERR1/long 450.7 | ERR0/long | 4.1 | DISAGREES: pessimistic: every state passes at L - 4.10 ps |
 | errlatch_1 tt CLR_B<-E recovery_falling rise @1.5/0.01 | 1113.0 | ERR0 1109.25, ERR1 1111.75, ERR0/long 1108.0, ERR1/long 1108.0 | ERR1 | 1.25 | agrees |
 | errlatch_1 tt CLR_B<-E recovery_falling rise @1.5/0.5 | 941.0 | ERR0 931.27, ERR1 930.65, ERR0/long 932.53, ERR1/long 932.53 | ERR0/long | 8.47 | DISAGREES: pessimistic: every state passes at L - 4.10 ps |
-| errlatch_1 tt CLR_B<-E recovery_falling rise @1.5/1.5 | 942.1 | - | None | None | DISAGREES: ERROR: ERR0: ngspice run 176 of /work/main/build/cbench/cli-11674/w1/kanaryflop__errlatch_1_tt.spice: doAnalyses: TRAN:  Timestep too small; time = 5.503e-09, timestep = 2.5e-24: trouble with node "vgnd#branch" | tran simulation(s) aborted; ERR1: ngspice run 191 of /work/main/build/cbench/cli-11674/w0/kanaryflop__errlatch_1_tt.spice: doAnalyses: TRAN:  Timestep too small; time = 5.503e-09, timestep = 2.5e-24: trouble with node "vgnd#branch" | tran simulation(s) aborted |
+| errlatch_1 tt CLR_B<-E recovery_falling rise @1.5/1.5 | 942.1 | - | None | None | DISAGREES: ERROR: ERR0: ngspice run 176 of build/cbench/cli-11674/w1/kanaryflop__errlatch_1_tt.spice: doAnalyses: TRAN:  Timestep too small; time = 5.503e-09, timestep = 2.5e-24: trouble with node "vgnd#branch" | tran simulation(s) aborted; ERR1: ngspice run 191 of build/cbench/cli-11674/w0/kanaryflop__errlatch_1_tt.spice: doAnalyses: TRAN:  Timestep too small; time = 5.503e-09, timestep = 2.5e-24: trouble with node "vgnd#branch" | tran simulation(s) aborted |
 | errlatch_1 tt CLR_B<-E removal_falling rise @0.01/0.01 | -69.21 | ERR0 -71.72, ERR1 -71.22, ERR0/long -72.22, ERR1/long -72.22 | ERR1 | 2.01 | agrees |
 | errlatch_1 tt CLR_B<-E removal_falling rise @0.01/0.5 | -168.3 | ERR0 -170.35, ERR1 -170.35, ERR0/long -171.38, ERR1/long -171.38 | ERR0 | 2.05 | agrees |
 | errlatch_1 tt CLR_B<-E removal_falling rise @0.01/1.5 | -233.7 | ERR0 -236.78, ERR1 -236.78, ERR0/long -237.29, ERR1/long -237.29 | ERR0 | 3.08 | agrees |

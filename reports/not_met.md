@@ -18,7 +18,7 @@ Written by `kanaryflop not-met` (kanaryflop/verify/not_met.py) from the specs, t
 | constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @0.5/0.5 ns | L 419.8 ps, worst state ERR0/long 414.45 ps: pessimistic: every state passes at L - 4.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
 | constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @0.5/1.5 ns | L 454.8 ps, worst state ERR0/long 450.7 ps: pessimistic: every state passes at L - 4.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
 | constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @1.5/0.5 ns | L 941.0 ps, worst state ERR0/long 932.53 ps: pessimistic: every state passes at L - 4.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
-| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @1.5/1.5 ns | L 942.1 ps, worst state None None ps: ERROR: ERR0: ngspice run 176 of /work/main/build/cbench/cli-11674/w1/kanaryflop__errlatch_1_tt.spice: doAnalyses: TRAN:  Timestep too small; time = 5.503e-09, timestep = 2.5e-24: trouble with node "vgnd#branch" / tran simulation(s) aborted; ERR1: ngspice run 191 of /work/main/build/cbench/cli-11674/w0/kanaryflop__errlatch_1_tt.spice: doAnalyses: TRAN:  Timestep too small; time = 5.503e-09, timestep = 2.5e-24: trouble with node "vgnd#branch" / tran simulation(s) aborted | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
+| constraint entry disagrees with the independent bench | kanaryflop__errlatch_1 tt CLR_B recovery_falling rise_constraint @1.5/1.5 ns | L 942.1 ps, worst state None None ps: ERROR: ERR0: ngspice run 176 of build/cbench/cli-11674/w1/kanaryflop__errlatch_1_tt.spice: doAnalyses: TRAN:  Timestep too small; time = 5.503e-09, timestep = 2.5e-24: trouble with node "vgnd#branch" / tran simulation(s) aborted; ERR1: ngspice run 191 of build/cbench/cli-11674/w0/kanaryflop__errlatch_1_tt.spice: doAnalyses: TRAN:  Timestep too small; time = 5.503e-09, timestep = 2.5e-24: trouble with node "vgnd#branch" / tran simulation(s) aborted | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
 | constraint entry disagrees with the independent bench | kanaryflop__razor_1 tt D setup_rising rise_constraint @0.255/0.255 ns | L 20.95 ps, worst state Q0S0 13.1 ps: pessimistic: every state passes at L - 4.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
 | constraint entry disagrees with the independent bench | kanaryflop__razor_1 tt D setup_rising fall_constraint @0.255/0.255 ns | L 77.49 ps, worst state Q1S1 67.14 ps: pessimistic: every state passes at L - 4.10 ps | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
 | constraint entry disagrees with the independent bench | kanaryflop__razor_1 tt D hold_rising rise_constraint @0.255/0.255 ns | L -0.97 ps, worst state Q1S0 0.91 ps: optimistic: fails at L in 2 state(s) | agrees: passes at L in every state, the worst fails 4 ps (+ rounding) below | the Liberty's constraints are the library's contract with every timing tool: never optimistic, at most one search step pessimistic (issue 31; README, "The independent constraint bench") |
