@@ -52,7 +52,7 @@ from . import lvs as block_lvs
 from . import netlist as block_netlist
 from . import sim as block_sim
 from . import sta as block_sta
-from .spec import sdc_clock, spec_clock
+from .spec import FLOW_ENV, sdc_clock, spec_clock
 from . import views
 
 HERE = Path(__file__).resolve().parent
@@ -80,12 +80,11 @@ def run_orfs(rtl: Path, work: Path, target: str = "finish", hooks: bool = True,
     """OpenROAD-flow-scripts on the block's RTL, up to ``target``, in ``work``. ``hooks``=False
     drops the shipped fragment's pdngen hooks (only to show that the rail check sees the trap)."""
     cmd = ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={HERE / 'config.mk'}",
-           f"KANARYFLOP_HOME={ROOT}", f"BLOCK_RTL={rtl}", f"WORK_HOME={work}",
+           *(f"{k}={v}" for k, v in FLOW_ENV.items()), f"BLOCK_RTL={rtl}", f"WORK_HOME={work}",
            f"FLOW_HOME={FLOW_HOME}", target]
     if not hooks:
         cmd += ["PRE_PDN_TCL=", "POST_PDN_TCL="]
-    env = {"KANARYFLOP_HOME": str(ROOT)}
-    return _run(cmd, env, log or work / "orfs.log", cwd=work)
+    return _run(cmd, FLOW_ENV, log or work / "orfs.log", cwd=work)
 
 
 class Flow:
@@ -295,6 +294,10 @@ def lef_stale(lef_text: str, built: dict[str, str]) -> list[str]:
     return stale
 
 
+_BBOX = re.compile(rf"^\s+bbox = \( ?{block_sta.NUM}, {block_sta.NUM} ?\) - "
+                   rf"\( ?{block_sta.NUM}, {block_sta.NUM} ?\) on Layer \S+$")
+
+
 def route_drc_count(report: str | None, log: str | None) -> int | None:
     """The detailed router's violations: the records of its DRC report (5_route_drc.rpt, written
     by OpenROAD's detailed_route -output_drc, one record a violation:
@@ -319,8 +322,7 @@ def route_drc_count(report: str | None, log: str | None) -> int | None:
             state = 2
         elif state == 2 and re.match(r"^\s+comment: .*$", line):
             state = 3
-        elif state in (2, 3) and re.match(rf"^\s+bbox = \( ?{_NUM}, {_NUM} ?\) - \( ?{_NUM}, "
-                                          rf"{_NUM} ?\) on Layer \S+$", line):
+        elif state in (2, 3) and _BBOX.match(line):
             state = 0
         else:
             return None
@@ -356,7 +358,6 @@ def clock_check(final_sdc: str) -> dict:
     return {"final_sdc": got, "spec": spec_clock()}
 
 
-_NUM = r"-?\d+(?:\.\d+)?"
 
 
 def _geometry(macro: str) -> list[str]:

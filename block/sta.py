@@ -19,6 +19,8 @@ from pathlib import Path
 from kanaryflop.tech import sky130 as tech
 from kanaryflop.verify.common import run_tool
 
+from .spec import FLOW_ENV
+
 HERE = Path(__file__).resolve().parent
 SCRIPT = HERE / "sta.tcl"
 
@@ -43,7 +45,7 @@ class ReportError(ValueError):
     """A tool's answer holds a line (or lacks one) that its reader cannot account for."""
 
 
-_NUM = r"-?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?"
+NUM = r"-?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?"
 _RESULT = r" \((VIOLATED|MET)\)$"
 _DASHES = re.compile(r"^-+$")
 _DELAY_TITLE = re.compile(r"^(max_delay/setup|min_delay/hold) group (.+)$")
@@ -59,16 +61,16 @@ _HEADERS = {
 }
 _ROWS = {
     # endpoint (cell or port direction): required, actual, slack
-    "delay": re.compile(rf"^(\S+)(?: \(([^()]*)\))?\s+({_NUM})\s+({_NUM})\s+({_NUM}){_RESULT}"),
+    "delay": re.compile(rf"^(\S+)(?: \(([^()]*)\))?\s+({NUM})\s+({NUM})\s+({NUM}){_RESULT}"),
     # pin: limit, value, slack; OpenSTA prints a field whose value is -1 blank (ReportPath's
     # field_blank_ is -1.0: a fanout slack of -1 comes out as "0  1      (VIOLATED)")
-    "limit": re.compile(rf"^(\S+)()\s+({_NUM})\s+({_NUM})\s+({_NUM}|){_RESULT}"),
+    "limit": re.compile(rf"^(\S+)()\s+({NUM})\s+({NUM})\s+({NUM}|){_RESULT}"),
     # pin (high|low): required width, actual width, slack
-    "pulse_width": re.compile(rf"^(\S+) \((high|low)\)\s+({_NUM})\s+({_NUM})\s+({_NUM}){_RESULT}"),
+    "pulse_width": re.compile(rf"^(\S+) \((high|low)\)\s+({NUM})\s+({NUM})\s+({NUM}){_RESULT}"),
     # clock pin (edges): required skew, actual skew, slack
-    "max_skew": re.compile(rf"^(\S+) \(([^()]*)\)\s+({_NUM})\s+({_NUM})\s+({_NUM}){_RESULT}"),
+    "max_skew": re.compile(rf"^(\S+) \(([^()]*)\)\s+({NUM})\s+({NUM})\s+({NUM}){_RESULT}"),
     # pin: period, min period, slack
-    "min_period": re.compile(rf"^(\S+)()\s+({_NUM})\s+({_NUM})\s+({_NUM}){_RESULT}"),
+    "min_period": re.compile(rf"^(\S+)()\s+({NUM})\s+({NUM})\s+({NUM}){_RESULT}"),
 }
 
 
@@ -255,7 +257,7 @@ def read_log(log: str) -> dict:
             continue
         if out["done"] and w[0].startswith("KF_"):
             out["unexpected"].append(line)          # nothing comes after KF_DONE
-        elif w[0] in single and len(w) == 2 and re.fullmatch(_NUM, w[1]):
+        elif w[0] in single and len(w) == 2 and re.fullmatch(NUM, w[1]):
             key = single[w[0]]
             if key in out["values"]:
                 out["unexpected"].append(line)
@@ -263,10 +265,10 @@ def read_log(log: str) -> dict:
         elif w[0] == "KF_REPORT" and len(w) == 3 and w[1] in REPORTS + ("parasitics",) \
                 and w[2].isdigit():
             out["reports"][w[1]] = int(w[2])
-        elif w[0] == "KF_CLOCK" and len(w) == 5 and all(re.fullmatch(_NUM, x) for x in w[2:]):
+        elif w[0] == "KF_CLOCK" and len(w) == 5 and all(re.fullmatch(NUM, x) for x in w[2:]):
             out["clocks"].append({"name": w[1], "period": float(w[2]), "rise": float(w[3]),
                                   "fall": float(w[4])})
-        elif w[0] == "KF_SLEW" and len(w) == 4 and re.fullmatch(_NUM, w[3]):
+        elif w[0] == "KF_SLEW" and len(w) == 4 and re.fullmatch(NUM, w[3]):
             out["slews"].append((w[1], w[2], float(w[3])))
         elif line == "KF_DONE":
             out["done"] = True
@@ -360,14 +362,13 @@ def run_corner(corner: str, netlist: Path, top: str, sdc: Path, spef: Path | Non
                sdf: Path | None = None, timeout: float = 600) -> dict:
     """block/sta.tcl at one corner (reports ``out/<corner>.*``, log ``out/<corner>.log``) and the
     reading of all it wrote: the corner's result as the flow's report.json holds it."""
-    from kanaryflop import library
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     netlist = Path(netlist).resolve()
     env = {"KF_LIBS": f"{Path(kit_liberty).resolve()} {Path(library_liberty).resolve()}",
            "KF_NETLIST": str(netlist), "KF_TOP": top,
            "KF_SPEF": str(Path(spef).resolve()) if spef else "",
-           "KF_SDC": str(Path(sdc).resolve()), "KANARYFLOP_HOME": str(library.ROOT),
+           "KF_SDC": str(Path(sdc).resolve()), **FLOW_ENV,
            "KF_OUT": str(out / corner), "KF_SDF": str(Path(sdf).resolve()) if sdf else ""}
     try:
         p = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], out,

@@ -90,10 +90,11 @@ def test_magic_alone_refuses_absent_or_empty_cell(tapped, tmp_path, how):
 
 
 @pytest.mark.parametrize("how", DAMAGES)
-def test_magic_damaged_gds(tapped, tmp_path, how):
+@pytest.mark.parametrize("tool, count", [(drc_magic, "errors"), (drc_klayout, "violations")])
+def test_drc_damaged_gds(tapped, tmp_path, how, tool, count):
     gds, top = tapped
-    r = drc_magic.run_one(damaged(gds, top, how, tmp_path / "bad.gds"), top, tmp_path / "w")
-    assert not r["ok"] and r["errors"] is None, r
+    r = tool.run_one(damaged(gds, top, how, tmp_path / "bad.gds"), top, tmp_path / "w")
+    assert not r["ok"] and r[count] is None, r
 
 
 @pytest.fixture(scope="module")
@@ -224,13 +225,6 @@ def test_klayout_deck_alone_refuses_absent_top_cell(tapped, tmp_path):
     not hold (it checked the file's own top cell while the name went in as $topcell)."""
     gds, _ = tapped
     r = drc_klayout.run_deck(gds, "no_such_cell", tmp_path)
-    assert not r["ok"] and r["violations"] is None, r
-
-
-@pytest.mark.parametrize("how", DAMAGES)
-def test_klayout_damaged_gds(tapped, tmp_path, how):
-    gds, top = tapped
-    r = drc_klayout.run_one(damaged(gds, top, how, tmp_path / "bad.gds"), top, tmp_path / "w")
     assert not r["ok"] and r["violations"] is None, r
 
 
