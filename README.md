@@ -22,7 +22,11 @@ pyyaml, matplotlib, gdstk, klayout, pytest). `make tools` checks the system tool
 is missing: magic, netgen, klayout, ngspice, openroad, sta, iverilog, and the SKY130 kit in
 `$PDK_ROOT` (default /opt/pdk, `$PDK` sky130A). Generated layout (GDS, .mag), extraction output
 and simulation files go to the git-ignored `build/`; small views go to `lib/`, short reports to
-`reports/`.
+`reports/`. A report names the repository's files relative to it, the kit's as
+`$PDK_ROOT/...` and any other by its name alone (kanaryflop/paths.py), and the reports `make`
+writes hold no run times (`kanaryflop bench` measures those): `make` and `make test` leave
+`git status` clean (tests/test_reports_portable.py; a test that did not run fails:
+tests/conftest.py).
 
 The command line: `.venv/bin/kanaryflop --help` (`validate`, `characterise`,
 `bench-characterise`, `build`, `views`, `signoff`, `measure`, `layout-metrics`, `not-met`,

@@ -1,6 +1,6 @@
 # SKY130 sizing characterisation
 
-Models: `/opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice` (per-corner (libs.tech/ngspice/sky130.lib.spice, .lib <file> <corner>)); ngspice-45 : Circuit level simulation program. 1853 simulations in 1319.5 s.
+Models: `$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice` (per-corner (libs.tech/ngspice/sky130.lib.spice, .lib <file> <corner>)); ngspice-45 : Circuit level simulation program. 1853 simulations.
 
 The right-hand column quotes the 0.13 um papers in shared/reference for context only: another process, not a pass mark. The 1.8 V rows are set against the papers' nominal 1.2 V figures.
 
