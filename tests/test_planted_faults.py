@@ -56,3 +56,19 @@ def test_a_planted_switch_is_found_and_nothing_else(tmp_path):
                                      "kanaryflop/verify/detection.py:2"]
     with pytest.raises(FileNotFoundError):
         switches_in(tmp_path / "gone")
+
+
+# the patches in the order the tests apply them (weak_err_pullup.patch reads ungated_compare's
+# netlist reader); each applies to the package as it is now, with no fuzz
+APPLIED_TOGETHER = [("ungated_compare.patch", "weak_err_pullup.patch"), ("cut_shadow_node.patch",),
+                    ("hold_rising_swapped.patch",), ("naive_stack.patch",)]
+
+
+def test_every_patch_applies_to_the_package_as_it_is(tmp_path):
+    """A quick guard before the benches that use them: a patch whose context the product's code
+    has moved away from fails here, by name (tests/planted.py's own check, without a bench)."""
+    import planted
+    listed = [p for group in APPLIED_TOGETHER for p in group]
+    assert sorted(listed) == sorted(f.name for f in FAULTS.glob("*.patch"))
+    for k, group in enumerate(APPLIED_TOGETHER):
+        planted.patched_copy(tmp_path / str(k), *group)
